@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and tests of the MDLL
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+BUILD   := build
+RTL     := rtl/fine_filter.sv rtl/coarse_decoder.sv rtl/loop_logic.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LOOPDIR := $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
+
+.PHONY: all rtl models loop review plot test test-unit test-logic signoff clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+all: rtl models
+
+rtl: $(BUILD)/rtl/loop_logic.vvp
+
+$(BUILD)/rtl/loop_logic.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s loop_logic_cosim -o $@ $(RTL)
+
+models: model/idac_coarse_model.spice model/idac_fine_model.spice
+
+model/idac_coarse_model.spice model/idac_fine_model.spice: model/make_idac_model.py
+	$(PYTHON) model/make_idac_model.py
+
+# ------------------------------------------------------------------------------
+# Main job and review benches
+# ------------------------------------------------------------------------------
+
+loop: all
+	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt
+
+review: all
+	for bench in bbpd_skew erl_timing dco_skew loop_direction; do \
+	  $(SIGNOFF) sim signoff/mdll.toml $$bench --corner tt || exit 1; \
+	done
+
+plot: doc/img/lock_transient.png
+
+doc/img/lock_transient.png: tools/plot_lock.py $(LOOPDIR)/loop.dat
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/plot_lock.py $(LOOPDIR)/loop.dat $@
+
+$(LOOPDIR)/loop.dat:
+	$(MAKE) loop
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: all test-unit test-logic signoff
+
+test-unit:
+	$(PYTHON) -m pytest -q bench/tests
+
+test-logic:
+	@mkdir -p $(BUILD)/tests
+	iverilog -g2012 -o $(BUILD)/tests/tb_fine_filter.vvp tests/logic/tb_fine_filter.sv rtl/fine_filter.sv rtl/coarse_decoder.sv
+	vvp -n $(BUILD)/tests/tb_fine_filter.vvp
+
+signoff:
+	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mdll_bench.py    block, band and closed-loop benches of the MDLL
+# ------------------------------------------------------------------------------
+"""Runs one bench of the MDLL at the corner that signoff gives in the
+environment and prints its figures as `name = number`.
+
+    mdll_bench.py dco            DAC currents at DC, ring f(I), coarse bands
+    mdll_bench.py loop           preset search, then the closed transistor loop
+    mdll_bench.py bbpd_skew      detector flip point before and after DOFS
+    mdll_bench.py erl_timing     SEL window against the ring edges
+    mdll_bench.py dco_skew       replica edges against the ring's own edges
+    mdll_bench.py loop_direction loop started 10 fine codes fast and slow
+
+Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
+behavioural stand-ins under model/ (bring-up only, never in sign-off).
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench" / "decks"
+MODELS = ROOT / "model"
+RTL = ROOT / "rtl"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+F_REF = 75e6
+N_DIV = 8
+F_TARGET = F_REF * N_DIV
+T0 = 1.0 / F_TARGET
+T_REF = 1.0 / F_REF
+FINE_MID = 64
+KI_NOMINAL = 3
+TRIM_NOMINAL = 4
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SPICE_FAILURES = ("simulation interrupted", "timestep too small", "singular matrix",
+                  "could not find", "unknown subckt", "error on line", "fatal error",
+                  "doanalyses", "no such vector", "unknown model")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and run folder
+# ------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"mdll_bench: {missing} is not set; run through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"mdll_bench: {path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def kit_cell_file(corner, names):
+    """Copies the named kit cells out of the kit's library into the run folder."""
+    text = KIT_CELLS.read_text()
+    pieces = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+        pieces.append(match.group(0))
+    path = corner.folder / "kit_cells.spice"
+    path.write_text("* kit cells copied at run time\n" + "\n\n".join(pieces) + "\n")
+    return path
+
+
+def model_netlist(corner, blocks):
+    """Netlist with the named blocks replaced by their behavioural stand-ins."""
+    text = corner.netlist.read_text()
+    for block in blocks:
+        text = re.sub(rf"^\.subckt {block} .*?^\.ends[^\n]*\n", "", text, flags=re.M | re.S | re.I)
+        stand_in = (MODELS / f"{block}_model.spice").read_text()
+        text += re.sub(rf"^(\.subckt|\.ends) {block}_model\b", rf"\1 {block}", stand_in, flags=re.M)
+    path = corner.folder / ("netlist_model_" + "_".join(blocks) + ".spice")
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Deck runner
+# ------------------------------------------------------------------------------
+
+def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
+    """Writes the top deck around a body deck, runs ngspice and returns its figures."""
+    params = params or {}
+    lines = [f"* {name} at {corner.name}",
+             f".include {corner.header}",
+             f".include {netlist or corner.netlist}"]
+    lines += [f".include {path}" for path in extra_includes]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += [f".include {DECKS / body}", ".end", ""]
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    log = corner.folder / f"{name}.log"
+
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+
+    text = log.read_text(errors="replace")
+    lowered = text.lower()
+    failure = next((word for word in SPICE_FAILURES if word in lowered), None)
+    if result.returncode != 0 or failure:
+        raise SimulationError(f"{name}: ngspice failed ({failure or 'exit ' + str(result.returncode)}), see {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise SimulationError(f"{deck}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def bits(prefix, code, width):
+    return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+# ------------------------------------------------------------------------------
+# Tuning: DAC currents at DC and ring f(I)
+# ------------------------------------------------------------------------------
+
+DAC_VCTRL = (0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
+
+
+def dac_currents(corner):
+    """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes."""
+    table = []
+    for index, vctrl in enumerate(DAC_VCTRL):
+        figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
+                           {"vctrl": vctrl, **bits("trim", TRIM_NOMINAL, 3)})
+        static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
+        table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
+    return np.array(table)
+
+
+def dac_current(table, coarse, fine, vctrl):
+    static = np.interp(vctrl, table[:, 0], table[:, 1])
+    unit = np.interp(vctrl, table[:, 0], table[:, 2])
+    lsb = np.interp(vctrl, table[:, 0], table[:, 3])
+    return static + coarse * unit + fine * lsb
+
+
+def ring_curve(corner, currents):
+    """Ring frequency and VCTRL at each supply current, from transients."""
+    points = []
+    for index, current in enumerate(currents):
+        figures = run_deck(corner, f"dco_ring_{index}", "dco_ring.sp", {"iring": f"{current:.6e}"})
+        frequency, vctrl = need(figures, ("freq_mhz", "vctrl_v"), "dco_ring")
+        if frequency <= 0:
+            raise SimulationError(f"dco_ring: ring did not oscillate at {current * 1e6:.1f} uA")
+        points.append((current, vctrl, frequency * 1e6))
+    points = np.array(sorted(points))
+    if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
+        raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
+    return points
+
+
+def operating_point(ring, table, coarse, fine):
+    """Frequency and VCTRL where the DAC current meets the ring's own I(VCTRL)."""
+    low, high = ring[0, 1], ring[-1, 1]
+
+    def excess(vctrl):
+        ring_current = np.interp(vctrl, ring[:, 1], ring[:, 0])
+        return dac_current(table, coarse, fine, vctrl) - ring_current
+
+    if excess(low) < 0 or excess(high) > 0:
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    vctrl = 0.5 * (low + high)
+    return float(np.interp(vctrl, ring[:, 1], ring[:, 2])), vctrl
+
+
+def tuning(corner):
+    table = dac_currents(corner)
+    lowest = dac_current(table, 0, 0, DAC_VCTRL[-1])
+    highest = dac_current(table, 127, 127, DAC_VCTRL[0])
+    currents = np.geomspace(0.8 * lowest, 1.2 * highest, 8)
+    ring = ring_curve(corner, currents)
+    return table, ring
+
+
+def band_figures(table, ring):
+    def frequency(coarse, fine):
+        point = operating_point(ring, table, coarse, fine)
+        if point is None:
+            raise SimulationError(f"code {coarse}/{fine} lies outside the ring's measured range")
+        return point[0]
+
+    low = [frequency(code, 0) for code in range(128)]
+    high = [frequency(code, 127) for code in range(128)]
+    overlaps = [(high[code] - low[code + 1]) / (high[code] - low[code]) * 100 for code in range(127)]
+    return {"fmin_mhz": low[0] / 1e6, "fmax_mhz": high[127] / 1e6,
+            "overlap_pct": min(overlaps), "overlap_worst_code": int(np.argmin(overlaps)),
+            "coarse_step_max_mhz": max(np.diff(low)) / 1e6,
+            "fine_range_min_mhz": min(h - l for h, l in zip(high, low)) / 1e6}
+
+
+def bench_dco(corner):
+    table, ring = tuning(corner)
+    figures = band_figures(table, ring)
+    for current, vctrl, frequency in ring:
+        print(f"# ring {current * 1e6:8.1f} uA  {vctrl:6.3f} V  {frequency / 1e6:8.1f} MHz", file=sys.stderr)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Presets for lock
+# ------------------------------------------------------------------------------
+
+def lock_presets(corner):
+    """Coarse code nearest the target at fine mid-scale, with its VCTRL."""
+    table, ring = tuning(corner)
+    best = None
+    for code in range(128):
+        point = operating_point(ring, table, code, FINE_MID)
+        if point and (best is None or abs(point[0] - F_TARGET) < abs(best[1] - F_TARGET)):
+            best = (code, point[0], point[1])
+    if best is None:
+        raise SimulationError("no coarse code reaches the ring's measured range")
+    return {"coarse": best[0], "preset_mhz": best[1] / 1e6, "vctrl": best[2]}
+
+
+def detector_trim(corner):
+    figures = run_deck(corner, "bbpd_skew", "bbpd_skew.sp")
+    flip0, code, flip = need(figures, ("flip_ps_dofs0", "dofs_code", "flip_ps_trimmed"), "bbpd_skew")
+    return int(round(code)), figures
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def loop_params(corner, presets, dofs, fine, phase_error, cycles):
+    params = {"coarse_code": presets["coarse"], "fine_code": fine, "ki_code": KI_NOMINAL,
+              "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{8 * T0 + phase_error:.6e}",
+              "tstop": f"{(cycles + 1.5) * T_REF + 8 * T0 + phase_error:.6e}",
+              "tstep": f"{T0 / 50:.4e}"}
+    params.update(bits("dofs", dofs, 5))
+    params.update(bits("trim", TRIM_NOMINAL, 3))
+    return params
+
+
+def compile_logic(corner):
+    sources = [RTL / "loop_logic.sv", RTL / "fine_filter.sv", RTL / "coarse_decoder.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic_cosim",
+                             "-o", str(corner.folder / "loop_logic.vvp")]
+                            + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
+
+
+def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=()):
+    compile_logic(corner)
+    netlist = model_netlist(corner, models) if models else None
+    cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
+    params = loop_params(corner, presets, dofs, fine, phase_error, cycles)
+    figures = run_deck(corner, name, "loop.sp", params, extra_includes=[cells], netlist=netlist)
+    waves = corner.folder / f"{name}.dat"
+    (corner.folder / "loop.dat").replace(waves)
+    return waves, figures
+
+
+def presets_for(corner, given):
+    """Presets measured at the corner, or given on the command line for bring-up."""
+    presets = lock_presets(corner) if given.coarse is None else \
+        {"coarse": given.coarse, "vctrl": given.vctrl, "preset_mhz": float("nan")}
+    dofs = detector_trim(corner)[0] if given.dofs is None else given.dofs
+    return presets, dofs
+
+
+def bench_loop(corner, given):
+    presets, dofs = presets_for(corner, given)
+    waves, run = run_loop(corner, presets, dofs, FINE_MID, T_REF / 4, given.cycles, "loop", given.models)
+    figures = measure.loop_figures(waves, corner.vdd)
+    figures.update({"coarse_code": presets["coarse"], "dofs_code": dofs,
+                    "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
+                    "supply_ma": run.get("supply_ma", float("nan"))})
+    return figures
+
+
+def bench_loop_direction(corner, given):
+    """Loop started 10 fine codes fast and 10 slow: the code must move back."""
+    presets, dofs = presets_for(corner, given)
+    figures = {}
+    for label, offset, sign in (("fast", +10, -1), ("slow", -10, +1)):
+        waves, _ = run_loop(corner, presets, dofs, FINE_MID + offset, 0.0, 8, f"loop_{label}", given.models)
+        codes = measure.decision_codes(waves, corner.vdd)[:5]
+        if len(codes) < 5:
+            raise SimulationError(f"loop_{label}: fewer than 4 decisions recorded")
+        moves = np.diff(codes)
+        figures[f"{label}_code_start"] = int(codes[0])
+        figures[f"{label}_code_after_4"] = int(codes[4])
+        figures[f"{label}_right_way"] = int(sign * (codes[4] - codes[0]) > 0 and all(sign * moves >= 0))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Review benches
+# ------------------------------------------------------------------------------
+
+def bench_plain(corner, deck, params=None):
+    return run_deck(corner, deck.removesuffix(".sp"), deck, params or {},
+                    extra_includes=[kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])])
+
+
+BENCHES = {
+    "dco": lambda corner, given: bench_dco(corner),
+    "loop": bench_loop,
+    "loop_direction": bench_loop_direction,
+    "bbpd_skew": lambda corner, given: detector_trim(corner)[1],
+    "erl_timing": lambda corner, given: bench_plain(corner, "erl_timing.sp"),
+    "dco_skew": lambda corner, given: bench_plain(corner, "dco_skew.sp"),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--model", default="", help="blocks to replace by behavioural stand-ins")
+    parser.add_argument("--coarse", type=int, help="preset coarse code instead of the search")
+    parser.add_argument("--vctrl", type=float, default=1.0, help="preset VCTRL with --coarse")
+    parser.add_argument("--dofs", type=int, help="preset DOFS code instead of the search")
+    parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
+    args = parser.parse_args()
+    args.models = tuple(block for block in args.model.split(",") if block)
+
+    corner = Corner()
+    try:
+        figures = BENCHES[args.bench](corner, args)
+    except (SimulationError, ValueError) as problem:
+        print(f"mdll_bench {args.bench}: {problem}", file=sys.stderr)
+        return 1
+    usage = os.times()
+    figures["cpu_minutes"] = (usage.children_user + usage.children_system + usage.user) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,280 @@
+# ------------------------------------------------------------------------------
+# measure.py    edge and lock measurements of the loop bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+T0           = 1 / 600e6        # nominal ring period (s)
+RATIO        = 8                # ring cycles per reference cycle
+SAMPLE_DELAY = 6.667e-9         # fine code sample point after REF_CK rise (s)
+WINDOW       = 16               # reference cycles judged for lock
+ERROR_LIMIT  = 25e-12           # replaced-cycle error limit (s)
+PERIOD_LIMIT = 1e-3             # relative mean period limit
+CODE_LIMIT   = 3                # fine code spread around the median
+CODE_BITS    = 7
+CODE_NAMES   = [f"F{bit}" for bit in range(CODE_BITS)]
+
+
+# ------------------------------------------------------------------------------
+# waveform file
+# ------------------------------------------------------------------------------
+
+def _column_key(name):
+    key = name.strip().lower()
+    if key.startswith("v(") and key.endswith(")"):
+        key = key[2:-1]
+    return key
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first line holds the vector names and the first column is time.
+    Names are matched without regard to case, and "v(ck)" matches "CK".
+    Returns a dict of float arrays keyed 'time' and the requested names.
+    Raises ValueError on a missing file or vector, fewer than two data rows,
+    a row of the wrong length, an unparsable or non-finite number, or a time
+    column that is not strictly increasing.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: wrdata file not found")
+
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: needs a header line and at least two data rows")
+
+    header = lines[0][1]
+    keys = [_column_key(name) for name in header]
+    columns = {}
+    for name in names:
+        if _column_key(name) not in keys[1:]:
+            raise ValueError(f"{path}: vector {name!r} not found in header {header}")
+        columns[name] = keys.index(_column_key(name), 1)
+
+    rows = lines[1:]
+    for number, fields in rows:
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, header has "
+                             f"{len(header)}")
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            for field in fields:
+                try:
+                    float(field)
+                except ValueError:
+                    raise ValueError(f"{path}:{number}: unparsable number {field!r}") from None
+        raise
+
+    bad = ~np.isfinite(data)
+    if bad.any():
+        row = int(np.flatnonzero(bad.any(axis=1))[0])
+        raise ValueError(f"{path}:{rows[row][0]}: NaN or infinite value")
+
+    time = data[:, 0]
+    step = np.diff(time)
+    if (step <= 0).any():
+        row = int(np.flatnonzero(step <= 0)[0]) + 1
+        raise ValueError(f"{path}:{rows[row][0]}: time not increasing "
+                         f"({time[row - 1]:.6e} then {time[row]:.6e})")
+
+    result = {"time": time}
+    for name, column in columns.items():
+        result[name] = data[:, column]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# edges and cycles
+# ------------------------------------------------------------------------------
+
+def edges(t, v, level, rising=True):
+    """Times where v crosses level, linearly interpolated between samples.
+
+    A rising crossing goes from at or below level to above it, a falling
+    crossing the other way.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    t_before, t_after = t[index], t[index + 1]
+    v_before, v_after = v[index], v[index + 1]
+    return t_before + (level - v_before) * (t_after - t_before) / (v_after - v_before)
+
+
+def replaced_cycles(ck_rise, sel_rise, t0=T0, ratio=RATIO):
+    """Replaced edges, their cycle errors, and the mean ring period per cycle.
+
+    The replaced edge of reference cycle k is the first rising CK edge after
+    the k-th rising SEL edge. Its error is the interval from the previous
+    rising CK edge to it, minus t0. The mean period of cycle k is the time
+    from replaced edge k to replaced edge k+1 divided by ratio, and the count
+    is the number of rising CK edges in that interval (end edge included,
+    start edge excluded). SEL edges without a CK edge before and after the
+    replaced edge are skipped.
+
+    Returns (times, errors, mean_periods, counts). Times and errors hold one
+    entry per replaced edge, mean_periods and counts one per complete cycle,
+    which is one fewer.
+    """
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    sel_rise = np.asarray(sel_rise, dtype=float)
+
+    after = np.searchsorted(ck_rise, sel_rise, side="right")
+    after = after[(after >= 1) & (after < len(ck_rise))]
+
+    times = ck_rise[after]
+    errors = times - ck_rise[after - 1] - t0
+    mean_periods = np.diff(times) / ratio
+    counts = np.diff(after)
+    return times, errors, mean_periods, counts
+
+
+def sample_code(t, bits, times, level):
+    """Integer codes of the bit waveforms sampled at the given times.
+
+    bits lists the waveforms LSB first. A bit reads 1 when its linearly
+    interpolated value is above level.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise ValueError("sample time outside the waveform record")
+
+    codes = np.zeros(times.shape, dtype=int)
+    for weight, bit in enumerate(bits):
+        codes += (np.interp(times, t, bit) > level).astype(int) << weight
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# lock verdict
+# ------------------------------------------------------------------------------
+
+def lock_verdict(errors, mean_periods, counts, codes, t0=T0, window=WINDOW,
+                 error_limit=ERROR_LIMIT, period_limit=PERIOD_LIMIT,
+                 code_limit=CODE_LIMIT, ratio=RATIO):
+    """Lock figures from per-cycle arrays of equal length, oldest cycle first.
+
+    The window is the last `window` cycles. Locked requires, over the window,
+    every |error| <= error_limit, |mean of the mean periods - t0| / t0 <=
+    period_limit, every count equal to ratio, and every code within
+    code_limit of the window median. settle_cycles is the 1-based index of
+    the first cycle after which every |error| stays within error_limit to the
+    end of the run, and cycles + 1 when the last cycle fails. Extremes are
+    taken on absolute values, so a negative extreme counts.
+    """
+    errors = np.asarray(errors, dtype=float)
+    mean_periods = np.asarray(mean_periods, dtype=float)
+    counts = np.asarray(counts)
+    codes = np.asarray(codes)
+
+    cycles = len(errors)
+    if not len(mean_periods) == len(counts) == len(codes) == cycles:
+        raise ValueError(f"per-cycle arrays differ in length ({cycles}, "
+                         f"{len(mean_periods)}, {len(counts)}, {len(codes)})")
+    if cycles < window:
+        raise ValueError(f"{cycles} complete reference cycles, at least {window} needed")
+
+    # settling
+    failed = np.flatnonzero(np.abs(errors) > error_limit)
+    settle = int(failed[-1]) + 2 if failed.size else 1
+
+    # window figures
+    last = slice(cycles - window, cycles)
+    peak = float(np.max(np.abs(errors[last])))
+    period_error = float((np.mean(mean_periods[last]) - t0) / t0)
+    median = float(np.median(codes[last]))
+    span = int(np.max(codes[last]) - np.min(codes[last]))
+
+    locked = (peak <= error_limit
+              and abs(period_error) <= period_limit
+              and bool(np.all(counts[last] == ratio))
+              and bool(np.all(np.abs(codes[last] - median) <= code_limit))
+              and settle <= cycles)
+
+    return {
+        "locked":                 int(locked),
+        "settle_cycles":          settle,
+        "replaced_error_peak_ps": peak * 1e12,
+        "mean_period_error_pct":  period_error * 100,
+        "fine_code_span":         span,
+        "fine_code_median":       median,
+        "cycles":                 cycles,
+    }
+
+
+# ------------------------------------------------------------------------------
+# loop bench figures
+# ------------------------------------------------------------------------------
+
+def fine_codes(data, level, delay=SAMPLE_DELAY):
+    """Fine code sampled at every rising REF_CK edge + delay inside the record.
+
+    data is a read_wrdata dict holding REF_CK and F0..F6. Returns the sample
+    times and the codes.
+    """
+    t = data["time"]
+    sample_times = edges(t, data["REF_CK"], level) + delay
+    sample_times = sample_times[sample_times <= t[-1]]
+    codes = sample_code(t, [data[name] for name in CODE_NAMES], sample_times, level)
+    return sample_times, codes
+
+
+def decision_codes(path, vdd):
+    """Fine code of every reference cycle of a wrdata file, oldest first."""
+    data = read_wrdata(path, ["REF_CK"] + CODE_NAMES)
+    return fine_codes(data, vdd / 2)[1]
+
+
+def loop_figures(path, vdd, t0=T0):
+    """Read a loop bench wrdata file and return the lock figures.
+
+    Cycle k runs from replaced edge k to replaced edge k+1 and carries the
+    error of replaced edge k, so the last replaced edge only closes a cycle.
+    A cycle takes the last fine code sample at or before its closing edge,
+    and the first sample when none is that early.
+    """
+    data = read_wrdata(path, ["CK", "SEL", "REF_CK"] + CODE_NAMES)
+    t = data["time"]
+    level = vdd / 2
+
+    ck_rise = edges(t, data["CK"], level)
+    sel_rise = edges(t, data["SEL"], level)
+    times, errors, mean_periods, counts = replaced_cycles(ck_rise, sel_rise, t0)
+
+    # one code per cycle
+    sample_times, samples = fine_codes(data, level)
+    if not samples.size:
+        raise ValueError(f"{path}: no fine code sample, REF_CK never rises in time")
+    pick = np.searchsorted(sample_times, times[1:], side="right") - 1
+    codes = samples[np.clip(pick, 0, None)]
+
+    return lock_verdict(errors[:-1], mean_periods, counts, codes, t0)
+
+
+def format_figures(figures):
+    """One `name = number` line per figure."""
+    formats = {
+        "replaced_error_peak_ps": "{:.3f}",
+        "mean_period_error_pct":  "{:.4f}",
+        "fine_code_median":       "{:g}",
+    }
+    return "\n".join(f"{name} = " + formats.get(name, "{:d}").format(value)
+                     for name, value in figures.items())
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: measure.py WRDATA_FILE VDD")
+    print(format_figures(loop_figures(sys.argv[1], float(sys.argv[2]))))

@@ -1,0 +1,334 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    known-answer tests of the loop bench measurements
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import measure  # noqa: E402
+
+VDD    = 1.8
+T0     = 1 / 600e6
+RAMP   = 40e-12             # 0 to VDD ramp of every synthetic edge
+STEP   = 10e-12             # sample step, finer than RAMP so crossings interpolate exactly
+CYCLES = 20
+PS     = 1e-12
+
+
+# ------------------------------------------------------------------------------
+# synthetic loop bench waveforms
+# ------------------------------------------------------------------------------
+
+def logic(grid, toggles, initial=0):
+    """Piecewise-linear logic wave that toggles at the given mid-ramp times."""
+    level = initial
+    times, values = [grid[0]], [level * VDD]
+    for toggle in sorted(toggles):
+        times += [toggle - RAMP / 2, toggle + RAMP / 2]
+        values += [level * VDD, (1 - level) * VDD]
+        level = 1 - level
+    times.append(grid[-1])
+    values.append(level * VDD)
+    return np.interp(grid, times, values)
+
+
+def ring_rises(cycles=CYCLES, period=T0, extras=0.0, start=2e-9, tail=6):
+    """Rising CK edges with replaced edges at indices 8, 16, ..., 8 * (cycles + 1).
+
+    extras holds the added length of each replaced cycle (s). The other seven
+    cycles are shortened by extra / 7, so the mean period stays at period.
+    """
+    extras = np.broadcast_to(np.asarray(extras, dtype=float), (cycles + 1,))
+    rises = [start]
+    for index in range(1, 8 * (cycles + 1) + tail + 1):
+        group = min((index - 1) // 8, cycles)
+        extra = extras[group]
+        rises.append(rises[-1] + (period + extra if index % 8 == 0 else period - extra / 7))
+    return np.array(rises)
+
+
+def write_loop(path, rises, codes, drop=()):
+    """Write a wrdata file of CK, SEL, REF_CK and F0..F6 for the given ring edges.
+
+    SEL is high for 0.6 * T0 around every replaced edge. REF_CK rises 0.2 ns
+    before it and the fine code changes 1 ns after that rise. Ring edges
+    listed in drop are removed after the replaced edges have been placed.
+    """
+    replaced = rises[8::8][:len(codes) + 1]
+    ring = np.delete(rises, list(drop))
+    grid = np.arange(0.0, ring[-1] + T0, STEP)
+
+    ck_toggles = np.sort(np.concatenate([ring, (ring[:-1] + ring[1:]) / 2]))
+    sel_toggles = np.concatenate([replaced - 0.3 * T0, replaced + 0.3 * T0])
+    ref_rise = replaced - 0.2e-9
+    ref_toggles = np.concatenate([ref_rise, ref_rise + 4 * T0])
+
+    columns = [grid, logic(grid, ck_toggles), logic(grid, sel_toggles),
+               logic(grid, ref_toggles)]
+    held = list(codes) + [codes[-1]]
+    for bit in range(7):
+        levels = [(code >> bit) & 1 for code in held]
+        toggles = [ref_rise[k] + 1e-9 for k in range(1, len(held))
+                   if levels[k] != levels[k - 1]]
+        columns.append(logic(grid, toggles, initial=levels[0]))
+
+    names = ["time", "CK", "SEL", "REF_CK"] + [f"F{bit}" for bit in range(7)]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt=" %.8e", delimiter=" ")
+    return path
+
+
+def loop_cycles(path):
+    data = measure.read_wrdata(path, ["CK", "SEL"])
+    ck_rise = measure.edges(data["time"], data["CK"], VDD / 2)
+    sel_rise = measure.edges(data["time"], data["SEL"], VDD / 2)
+    return measure.replaced_cycles(ck_rise, sel_rise, T0)
+
+
+def window_arrays(errors=(), codes=()):
+    """Clean per-cycle arrays of 16 cycles with the given tail values patched in."""
+    window_errors = np.zeros(16)
+    window_codes = np.full(16, 64)
+    if len(errors):
+        window_errors[-len(errors):] = errors
+    if len(codes):
+        window_codes[-len(codes):] = codes
+    return window_errors, np.full(16, T0), np.full(16, 8), window_codes
+
+
+# ------------------------------------------------------------------------------
+# edges
+# ------------------------------------------------------------------------------
+
+def test_edges_interpolate_and_keep_direction():
+    t = np.array([0, 100, 200, 300, 400]) * PS
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+
+    # interpolation point, level at a quarter of the ramp (factor 2)
+    assert measure.edges(t, v, 0.45) == pytest.approx([25 * PS], abs=0.01 * PS)
+
+    # rising and falling not swapped
+    assert measure.edges(t, v, 0.9, rising=True) == pytest.approx([50 * PS], abs=0.01 * PS)
+    assert measure.edges(t, v, 0.9, rising=False) == pytest.approx([250 * PS], abs=0.01 * PS)
+
+
+def test_replaced_cycle_uses_rising_ck_edges(tmp_path):
+    rises = ring_rises(extras=10 * PS)
+    path = write_loop(tmp_path / "loop.txt", rises, [64] * CYCLES)
+    data = measure.read_wrdata(path, ["CK", "SEL"])
+    sel_rise = measure.edges(data["time"], data["SEL"], VDD / 2)
+    ck_fall = measure.edges(data["time"], data["CK"], VDD / 2, rising=False)
+    ck_rise = measure.edges(data["time"], data["CK"], VDD / 2)
+
+    # rising edges land on the generated rise times
+    assert ck_rise == pytest.approx(rises, abs=0.01 * PS)
+
+    # falling edges give a different replaced edge
+    times, _, _, _ = measure.replaced_cycles(ck_rise, sel_rise, T0)
+    wrong, _, _, _ = measure.replaced_cycles(ck_fall, sel_rise, T0)
+    assert times == pytest.approx(rises[8::8], abs=0.01 * PS)
+    assert not np.allclose(wrong, times, atol=1 * PS)
+
+
+# ------------------------------------------------------------------------------
+# replaced cycle and mean period
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("extra", [+10 * PS, -10 * PS])
+def test_replaced_cycle_error(tmp_path, extra):
+    rises = ring_rises(extras=extra)
+    path = write_loop(tmp_path / "loop.txt", rises, [64] * CYCLES)
+    _, errors, mean_periods, counts = loop_cycles(path)
+
+    # sign and factor 2 of the replaced-cycle error
+    assert errors == pytest.approx(np.full(CYCLES + 1, extra), abs=0.5 * PS)
+    assert mean_periods == pytest.approx(np.full(CYCLES, T0), rel=1e-6)
+    assert list(counts) == [8] * CYCLES
+
+    figures = measure.loop_figures(path, VDD)
+    assert figures["replaced_error_peak_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["locked"] == 1
+    assert figures["settle_cycles"] == 1
+    assert figures["cycles"] == CYCLES
+
+
+def test_mean_period_of_slow_ring(tmp_path):
+    path = write_loop(tmp_path / "slow.txt", ring_rises(period=T0 * 1.0005), [64] * CYCLES)
+    figures = measure.loop_figures(path, VDD)
+
+    # sign and factor 2 of the mean period error, within the 0.1 % limit
+    assert figures["mean_period_error_pct"] == pytest.approx(0.05, abs=0.001)
+    assert figures["locked"] == 1
+
+
+def test_mean_period_outside_limit_unlocks(tmp_path):
+    path = write_loop(tmp_path / "fast.txt", ring_rises(period=T0 * 0.998), [64] * CYCLES)
+    figures = measure.loop_figures(path, VDD)
+
+    assert figures["mean_period_error_pct"] == pytest.approx(-0.2, abs=0.001)
+    assert figures["locked"] == 0
+
+
+def test_settle_cycles_after_startup_errors(tmp_path):
+    extras = np.zeros(CYCLES + 1)
+    extras[:4] = [-200 * PS, 150 * PS, 40 * PS, -26 * PS]
+    path = write_loop(tmp_path / "settle.txt", ring_rises(extras=extras), [64] * CYCLES)
+    figures = measure.loop_figures(path, VDD)
+
+    # cycle 4 still fails on its negative error, so cycle 5 is the first settled one
+    assert figures["settle_cycles"] == 5
+    assert figures["locked"] == 1
+
+
+# ------------------------------------------------------------------------------
+# fine code
+# ------------------------------------------------------------------------------
+
+def test_sample_code_bit_order():
+    t = np.array([0.0, 1e-9])
+    code = 0b1010011
+    bits = [np.full(2, VDD * ((code >> bit) & 1)) for bit in range(7)]
+
+    # F0 is the LSB, a reversed bit order would read 0b1100101
+    assert list(measure.sample_code(t, bits, [0.5e-9], VDD / 2)) == [code]
+
+
+def test_fine_codes_from_waveforms(tmp_path):
+    codes = [10, 20, 30, 40] + [63, 65] * 8
+    path = write_loop(tmp_path / "codes.txt", ring_rises(), codes)
+    figures = measure.loop_figures(path, VDD)
+
+    assert figures["fine_code_median"] == 64
+    assert figures["fine_code_span"] == 2
+    assert figures["locked"] == 1
+
+
+def test_decision_codes(tmp_path):
+    codes = [54, 55, 57, 60, 62, 63, 64, 64]
+    path = write_loop(tmp_path / "codes.txt", ring_rises(cycles=8), codes)
+    assert list(measure.decision_codes(path, VDD)) == codes + [64]
+
+
+@pytest.mark.parametrize("code, locked", [(67, 1), (68, 0), (61, 1), (60, 0)])
+def test_fine_code_limit(code, locked):
+    figures = measure.lock_verdict(*window_arrays(codes=[code]), T0)
+    assert figures["locked"] == locked
+
+
+def test_fine_code_outside_limit_in_waveforms(tmp_path):
+    codes = [64] * (CYCLES - 3) + [68, 64, 64]
+    path = write_loop(tmp_path / "codes.txt", ring_rises(), codes)
+    figures = measure.loop_figures(path, VDD)
+
+    assert figures["fine_code_span"] == 4
+    assert figures["locked"] == 0
+
+
+# ------------------------------------------------------------------------------
+# verdict
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, settle", [
+    ([+30, -5], 16),
+    ([-30, +5], 16),
+    ([+5, -30], 17),
+    ([-5, +30], 17),
+])
+def test_worst_error_either_sign(errors, settle):
+    figures = measure.lock_verdict(*window_arrays(errors=np.array(errors) * PS), T0)
+
+    # a negative extreme must count, and its size must not be halved or doubled
+    assert figures["replaced_error_peak_ps"] == pytest.approx(30, abs=1e-6)
+    assert figures["settle_cycles"] == settle
+    assert figures["locked"] == 0
+
+
+def test_seven_edge_cycle_unlocks(tmp_path):
+    rises = ring_rises()
+    path = write_loop(tmp_path / "short.txt", rises, [64] * CYCLES, drop=[8 * 15 + 3])
+    _, _, _, counts = loop_cycles(path)
+    figures = measure.loop_figures(path, VDD)
+
+    assert counts[14] == 7
+    assert figures["replaced_error_peak_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["locked"] == 0
+
+
+def test_seven_edge_count_unlocks():
+    errors, periods, counts, codes = window_arrays()
+    counts[5] = 7
+    assert measure.lock_verdict(errors, periods, counts, codes, T0)["locked"] == 0
+
+
+def test_fewer_than_sixteen_cycles():
+    errors, periods, counts, codes = window_arrays()
+    with pytest.raises(ValueError, match="16"):
+        measure.lock_verdict(errors[1:], periods[1:], counts[1:], codes[1:], T0)
+
+
+def test_short_run_raises(tmp_path):
+    path = write_loop(tmp_path / "short.txt", ring_rises(cycles=15), [64] * 15)
+    with pytest.raises(ValueError, match="15 complete"):
+        measure.loop_figures(path, VDD)
+
+
+def test_format_figures():
+    figures = measure.lock_verdict(*window_arrays(errors=[-12.5 * PS]), T0)
+    lines = measure.format_figures(figures).splitlines()
+    assert lines == [
+        "locked = 1",
+        "settle_cycles = 1",
+        "replaced_error_peak_ps = 12.500",
+        "mean_period_error_pct = 0.0000",
+        "fine_code_span = 0",
+        "fine_code_median = 64",
+        "cycles = 16",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# file errors
+# ------------------------------------------------------------------------------
+
+GOOD = " time  CK  SEL\n 0.0e+00 0.0 0.0\n 1.0e-12 1.8 0.0\n 2.0e-12 1.8 1.8\n"
+
+
+def test_reads_columns_by_name(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(GOOD.replace("CK", "ck").replace("SEL", "v(sel)"))
+    data = measure.read_wrdata(path, ["SEL", "CK"])
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(data["SEL"]) == [0.0, 0.0, 1.8]
+    assert list(data["CK"]) == [0.0, 1.8, 1.8]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "data rows"),
+    (" time  CK  SEL\n", "data rows"),
+    (GOOD.replace("1.8 1.8", "1.8 1.8x"), "unparsable"),
+    (GOOD.replace("1.0e-12 1.8", "1.0e-12 nan"), "NaN"),
+    (GOOD.replace("2.0e-12", "1.0e-12"), "not increasing"),
+    (GOOD.replace("2.0e-12 1.8 1.8", "2.0e-12 1.8"), "columns"),
+])
+def test_bad_file_raises(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        measure.read_wrdata(path, ["CK", "SEL"])
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["CK"])
+
+
+def test_missing_vector_raises(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(GOOD)
+    with pytest.raises(ValueError, match="REF_CK"):
+        measure.read_wrdata(path, ["CK", "REF_CK"])

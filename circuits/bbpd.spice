@@ -1,0 +1,112 @@
+* ------------------------------------------------------------------------------
+* bbpd.spice    StrongARM bang-bang phase detector with offset trim
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* gates
+* ------------------------------------------------------------------------------
+.subckt bbpd_inv a y vdd vss wn=0.42 wp=0.84
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends bbpd_inv
+
+.subckt bbpd_nand2 a b y vdd vss wn=0.84 wp=0.84
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a s   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends bbpd_nand2
+
+* ------------------------------------------------------------------------------
+* binary switched load, bit k adds 2^k unit MIM caps of 1 um x 1 um
+* ------------------------------------------------------------------------------
+* The NMOS switches pass the falling edge of the node well, which is the edge
+* that carries a rising PRE_CK or REFR_CK. Switch width scales with the cap.
+.subckt bbpd_load node b0 b1 b2 b3 b4 vss
+xs0 node b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xs1 node b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xs2 node b2 c2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xs3 node b3 c3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+xs4 node b4 c4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2
+xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4
+xc3 c3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xc4 c4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends bbpd_load
+
+* ------------------------------------------------------------------------------
+* StrongARM comparator, outp falls when inp is above inn at the clock edge
+* ------------------------------------------------------------------------------
+.subckt bbpd_sa inp inn clk outp outn vdd vss
+xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ fast integration at 1.71 V
+xinp  xp   inp  tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xinn  xn   inn  tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xlnp  outp outn xp   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlnn  outn outp xn   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlpp  outp outn vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlpn  outn outp vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrop  outp clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xron  outn clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrxp  xp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ clears the xp memory between samples
+xrxn  xn   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+
+* wire
+cw_tl tail vss 0.5f
+cw_xp xp   vss 0.5f
+cw_xn xn   vss 0.5f
+cw_op outp vss 1f
+cw_on outn vss 1f
+.ends bbpd_sa
+
+* ------------------------------------------------------------------------------
+* phase detector
+* ------------------------------------------------------------------------------
+* The reference path repeats the first inverter and the switched load (all
+* bits off) of the data path, so both paths track over corners. Its extra
+* buffer stage and the comparator aperture put the zero-skew code near the
+* middle of the range at tt. EARLY is held by the NAND latch while the
+* comparator is in reset.
+.subckt bbpd PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDD VSS
+
+* data path with trim
+* The first inverter sets the trim step (about 4 ps per unit cap). Two more
+* stages restore sharp edges, so the trim acts as a pure delay and the
+* comparator inputs settle within its aperture.
+xd1   PRE_CK data_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
+xdl   data_b DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS bbpd_load
+xd2   data_b data_a  VDD VSS bbpd_inv wn=1.0  wp=2.0
+xd3   data_a data_n  VDD VSS bbpd_inv wn=1.0  wp=2.0
+
+* true input through an always-on transmission gate matched to xd3, so data
+* and data_n cross near mid-rail
+xtgn  data VDD data_a VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp  data VSS data_a VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference path
+xr1   REFR_CK clk_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
+xrl   clk_b VSS VSS VSS VSS VSS VSS bbpd_load
+xr2   clk_b   clk_a  VDD VSS bbpd_inv wn=1.0  wp=2.0
+xr3   clk_a   clk_c  VDD VSS bbpd_inv wn=1.0  wp=2.0
+xr4   clk_c   clk    VDD VSS bbpd_inv wn=2.0  wp=4.0 $ comparator clock, about 10 fF
+
+* comparator
+xsa   data data_n clk outp outn VDD VSS bbpd_sa
+
+* output latch
+xlat_e outp  hold_l hold_e VDD VSS bbpd_nand2
+xlat_l outn  hold_e hold_l VDD VSS bbpd_nand2
+xout   hold_l EARLY  VDD VSS bbpd_inv wn=0.84 wp=1.68
+
+* wire
+cw_db  data_b VSS 2f
+cw_da  data_a VSS 1f
+cw_d   data   VSS 1f
+cw_dn  data_n VSS 1f
+cw_cb  clk_b  VSS 2f
+cw_ca  clk_a  VSS 1f
+cw_cc  clk_c  VSS 1f
+cw_c   clk    VSS 2f
+cw_e   hold_e VSS 0.5f
+cw_l   hold_l VSS 0.5f
+.ends bbpd

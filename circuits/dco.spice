@@ -1,0 +1,119 @@
+* ------------------------------------------------------------------------------
+* dco.spice        ring oscillator with edge mux on VCTRL
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* delay inverter
+* ------------------------------------------------------------------------------
+.subckt dco_inv IN OUT VCTRL VSS
+XMP     OUT    IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ LVT at its minimum length, twice the n width
+XMN     OUT    IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets the 600 MHz point against the tap load
+.ends dco_inv
+
+* ------------------------------------------------------------------------------
+* keeper latch
+* ------------------------------------------------------------------------------
+.subckt dco_latch A B VCTRL VSS
+XMPA    A      B      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ half the delay inverter, keeps the rails apart
+XMNA    A      B      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMPB    B      A      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+.ends dco_latch
+
+* ------------------------------------------------------------------------------
+* clocked inverter
+* ------------------------------------------------------------------------------
+* Enable devices sit at the rails, so a disabled input only couples through its
+* own data device.
+.subckt dco_cinv IN OUT EN ENB VCTRL VSS
+XMPE    PM     ENB    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
+XMPD    OUT    IN     PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
+XMND    OUT    IN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMNE    NM     EN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+Cw_pm PM VSS 0.3f $ wire load estimate
+Cw_nm NM VSS 0.3f $ wire load estimate
+.ends dco_cinv
+
+* ------------------------------------------------------------------------------
+* delay stage
+* ------------------------------------------------------------------------------
+.subckt dco_stage INP INN OUTP OUTN VCTRL VSS
+Xip INP OUTN VCTRL VSS dco_inv
+Xin INN OUTP VCTRL VSS dco_inv
+Xkeep OUTP OUTN VCTRL VSS dco_latch
+Cw_p OUTP VSS 3f $ wire load estimate
+Cw_n OUTN VSS 3f $ wire load estimate
+.ends dco_stage
+
+* ------------------------------------------------------------------------------
+* edge mux
+* ------------------------------------------------------------------------------
+* Inputs A pass with SEL low, inputs B with SEL high. Both halves stay wired to
+* the output, so the load on the ring does not depend on SEL.
+.subckt dco_mux AP AN BP BN SEL SELB OUTP OUTN VCTRL VSS
+Xap AP OUTN SELB SEL VCTRL VSS dco_cinv
+Xan AN OUTP SELB SEL VCTRL VSS dco_cinv
+Xbp BP OUTN SEL SELB VCTRL VSS dco_cinv
+Xbn BN OUTP SEL SELB VCTRL VSS dco_cinv
+Xkeep OUTP OUTN VCTRL VSS dco_latch
+Cw_p OUTP VSS 3f $ wire load estimate
+Cw_n OUTN VSS 3f $ wire load estimate
+.ends dco_mux
+
+* ------------------------------------------------------------------------------
+* reference input stage
+* ------------------------------------------------------------------------------
+* Copy of the mux with one half always on and the other always off, so the
+* replica chain starts from the same output drive and load as the ring.
+.subckt dco_input INP INN OUTP OUTN VCTRL VDD VSS
+Xonp INP OUTN VDD VSS VCTRL VSS dco_cinv
+Xonn INN OUTP VDD VSS VCTRL VSS dco_cinv
+Xoffp VSS OUTN VSS VDD VCTRL VSS dco_cinv
+Xoffn VSS OUTP VSS VDD VCTRL VSS dco_cinv
+Xkeep OUTP OUTN VCTRL VSS dco_latch
+Cw_p OUTP VSS 3f $ wire load estimate
+Cw_n OUTN VSS 3f $ wire load estimate
+.ends dco_input
+
+* ------------------------------------------------------------------------------
+* dco
+* ------------------------------------------------------------------------------
+.subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD VSS
+
+* ring
+Xmux  PRE_P PRE_N REFR_P REFR_N SEL SELB PH_P PH_N VCTRL VSS dco_mux
+Xd1   PH_P PH_N D1_P D1_N VCTRL VSS dco_stage
+* Stage 2 is wired crossed to close the loop with an odd count of inversions.
+Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
+
+* replica chain
+Xin   REF_P REF_N RIN_P RIN_N VCTRL VDD VSS dco_input
+Xr1   RIN_P RIN_N R1_P R1_N VCTRL VSS dco_stage
+Xr2   R1_P R1_N REFR_P REFR_N VCTRL VSS dco_stage
+
+* tap loads
+* Nodes without an outside restorer get a real one here, so every stage sees
+* exactly one restorer input. The dummy outputs carry the same wire load.
+Xtd1  D1_P D1_N DUM_D1 VDD VSS ring_restore
+Xtin  RIN_P RIN_N DUM_IN VDD VSS ring_restore
+Xtr1  R1_P R1_N DUM_R1 VDD VSS ring_restore
+Cw_dd1 DUM_D1 VSS 20f $ wire load estimate, as an outside clock net
+Cw_din DUM_IN VSS 20f $ wire load estimate, as an outside clock net
+Cw_dr1 DUM_R1 VSS 20f $ wire load estimate, as an outside clock net
+
+* tap wires
+* Runs from the ring to the outside restorers.
+Cw_ph_p    PH_P    VSS 2f $ wire load estimate
+Cw_ph_n    PH_N    VSS 2f $ wire load estimate
+Cw_pre_p   PRE_P   VSS 2f $ wire load estimate
+Cw_pre_n   PRE_N   VSS 2f $ wire load estimate
+Cw_refr_p  REFR_P  VSS 2f $ wire load estimate
+Cw_refr_n  REFR_N  VSS 2f $ wire load estimate
+* Same run to the inside dummy restorers.
+Cw_d1_p    D1_P    VSS 2f $ wire load estimate
+Cw_d1_n    D1_N    VSS 2f $ wire load estimate
+Cw_rin_p   RIN_P   VSS 2f $ wire load estimate
+Cw_rin_n   RIN_N   VSS 2f $ wire load estimate
+Cw_r1_p    R1_P    VSS 2f $ wire load estimate
+Cw_r1_n    R1_N    VSS 2f $ wire load estimate
+.ends dco

@@ -1,0 +1,94 @@
+* ------------------------------------------------------------------------------
+* div_select.spice    TSPC divide-by-8 select counter
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* static inverter
+* ------------------------------------------------------------------------------
+.subckt div_select_inv a y vdd vss wn=0.42 wp=0.84
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends div_select_inv
+
+* ------------------------------------------------------------------------------
+* TSPC flop with static reset, qb = not d after the rising clock edge
+* ------------------------------------------------------------------------------
+* While rstb is low, x and qb are pulled high and the x pull-down is opened,
+* so no node floats whatever the clock does. Node y is then driven to the
+* inverse of ck (precharged when ck is low, discharged through x when high).
+.subckt div_select_tspc d ck rstb qb vdd vss
+
+* input latch, transparent while ck is low
+xp1  a1 d    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ stacked pair, sized for x rise at 1 GHz
+xp2  x  ck   a1  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xn1  x  d    b1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnr1 b1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens x pull-down in reset
+xpr1 x  rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset pull-up, minimum
+
+* precharge stage
+xp3  y  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xn2  y  x    b2  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ fast y discharge keeps the qb dip small
+xn3  b2 ck   vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+
+* output stage, holds while ck is low
+xp4  qb y    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ drives one inverter plus wire
+xn4  qb ck   b3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn5  b3 y    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpr2 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset pull-up, minimum
+
+* wire
+cw_a1 a1 vss 0.3f
+cw_x  x  vss 0.5f
+cw_y  y  vss 0.5f
+cw_b2 b2 vss 0.3f
+cw_b3 b3 vss 0.3f
+.ends div_select_tspc
+
+* ------------------------------------------------------------------------------
+* divider
+* ------------------------------------------------------------------------------
+* Four-stage Johnson counter (states q0..q3 = 0000, 1000, 1100, ... 0001).
+* The loop holds seven inversions. COUNT is the decode of state 1000, so it is
+* high for exactly one CK period in eight and changes one TSPC plus two gate
+* delays after the rising CK edge.
+*
+* DIV16 is not implemented in this cut. It enters the COUNT decode, so tying
+* it high blocks COUNT and leaves the ring free-running.
+.subckt div_select CK RSTB DIV16 COUNT VDD VSS
+
+* counter stages
+xff0 o3 CK RSTB o0 VDD VSS div_select_tspc
+xff1 q0 CK RSTB o1 VDD VSS div_select_tspc
+xff2 q1 CK RSTB o2 VDD VSS div_select_tspc
+xff3 q2 CK RSTB o3 VDD VSS div_select_tspc
+
+* stage outputs
+xbuf0 o0 q0 VDD VSS div_select_inv wn=0.5 wp=1.0 $ drives next d, decode, wire
+xbuf1 o1 q1 VDD VSS div_select_inv wn=0.5 wp=1.0
+xbuf2 o2 q2 VDD VSS div_select_inv wn=0.5 wp=1.0
+
+* state 1000 decode
+* The decode takes q0 through a second inverter instead of the raw o0, because
+* the raw TSPC output can dip for a few ps after a rising CK edge.
+xbuf0b q0 q0b VDD VSS div_select_inv wn=0.42 wp=0.84
+xnp1 c1    q0b   VDD VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ three in series, sized for 30 fF
+xnp2 c2    q1    c1  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xnp3 COUNT DIV16 c2  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xnn1 COUNT q0b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xnn2 COUNT q1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xnn3 COUNT DIV16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+
+* wire
+cw_ck CK    VSS 4f
+cw_o0 o0    VSS 1f
+cw_o1 o1    VSS 1f
+cw_o2 o2    VSS 1f
+cw_o3 o3    VSS 2f $ feedback run back to the first stage
+cw_q0 q0    VSS 1f
+cw_q1 q1    VSS 1.5f
+cw_q2 q2    VSS 1f
+cw_qb q0b   VSS 0.5f
+cw_c1 c1    VSS 0.3f
+cw_c2 c2    VSS 0.3f
+cw_ct COUNT VSS 3f
+.ends div_select

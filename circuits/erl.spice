@@ -1,0 +1,125 @@
+* ------------------------------------------------------------------------------
+* erl.spice    edge replacement select logic
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* gates
+* ------------------------------------------------------------------------------
+.subckt erl_inv a y vdd vss wn=0.42 wp=0.84
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends erl_inv
+
+.subckt erl_nand2 a b y vdd vss wn=0.84 wp=0.84
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a s   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends erl_nand2
+
+.subckt erl_nand3 a b c y vdd vss wn=1.26 wp=0.84
+xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y  a s1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb s1 b s2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends erl_nand3
+
+.subckt erl_nor2 a b y vdd vss wn=0.42 wp=1.68
+xpa s a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b s   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends erl_nor2
+
+* transmission gate, on while en is high
+.subckt erl_tg a y en enb vdd vss wn=0.5 wp=0.5
+xn y en  a vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y enb a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends erl_tg
+
+* ------------------------------------------------------------------------------
+* select flop, captures d on the rising edge of ck, rst high clears q
+* ------------------------------------------------------------------------------
+* The caller supplies both clock phases (ck and its inverse ckb) to save a
+* local clock buffer on the PRE_CK to SEL path. The master is cleared to
+* d = 0 through its NAND by rstb, the slave through its NOR by rst.
+.subckt erl_flop d ck ckb rst rstb q qb vdd vss
+
+* master, transparent while ck is low
+xtg1 d  m1 ckb ck  vdd vss erl_tg
+xnm  m1 rstb m2 vdd vss erl_nand2 wn=1.0 wp=1.0 $ drives the slave through xtg3
+xim  m2 m3 vdd vss erl_inv
+xtg2 m3 m1 ck  ckb vdd vss erl_tg
+
+* slave, transparent while ck is high
+xtg3 m2 s1 ck  ckb vdd vss erl_tg wn=1.0 wp=1.0
+xns  s1 rst q  vdd vss erl_nor2 wn=0.84 wp=2.0 $ q rise is the slow step of the set path
+xis  q  qb vdd vss erl_inv wn=1.0 wp=2.0 $ qb also feeds the select drivers
+xtg4 qb s1 ckb ck  vdd vss erl_tg
+
+* wire
+cw_m1 m1 vss 0.5f
+cw_m2 m2 vss 0.5f
+cw_m3 m3 vss 0.3f
+cw_s1 s1 vss 0.5f
+cw_qb qb vss 0.3f
+.ends erl_flop
+
+* ------------------------------------------------------------------------------
+* edge replacement logic
+* ------------------------------------------------------------------------------
+* SEL is set by the falling PRE_CK edge that finds COUNT high, which is the
+* ring's falling edge just ahead of the replaced rising edge. It is cleared
+* once REFR_CK has risen after SEL rose (arm latch) and PRE_CK is high.
+* A second falling PRE_CK edge also clears SEL because COUNT is then low. In a
+* waiting ring PRE_CK stays high, so this only acts if the reference is lost.
+*
+* CK is not used. The set edge is taken from PRE_CK, the signal at the mux
+* ring input, so the SEL window does not depend on the mux delay.
+.subckt erl COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDD VSS
+
+* input buffers
+* PRE_CK and REFR_CK see one identical inverter each, to keep the restorer
+* loads equal for the bbpd.
+xin_pre   PRE_CK  pre_b  VDD VSS erl_inv wn=0.5  wp=1.0
+xin_refr  REFR_CK refr_b VDD VSS erl_inv wn=0.5  wp=1.0
+xbuf_pre  pre_b   pre_i  VDD VSS erl_inv wn=0.5  wp=1.0 $ second flop clock phase
+
+* select flop, clocked on falling PRE_CK
+xflop COUNT pre_b pre_i rst rst_b q qb VDD VSS erl_flop
+
+* arm latch, set while q is high and REFR_CK is low, reset by q low
+xarm_set q       refr_b set_b VDD VSS erl_nand2 wn=0.5 wp=0.5 $ off the timing path, light load on q
+xarm_a   set_b   arm_b  arm   VDD VSS erl_nand2 wn=0.5 wp=0.5
+xarm_b   arm     q      arm_b VDD VSS erl_nand2 wn=0.5 wp=0.5
+
+* clear
+* The NAND3 takes PRE_CK and REFR_CK directly to save two stages on the clear
+* path. Both inputs then see the same inverter plus NAND3 gate load.
+xclr   arm   REFR_CK PRE_CK clr_b VDD VSS erl_nand3
+xrst   clr_b ERL_EN rst   VDD VSS erl_nand2 wn=1.0 wp=1.68 $ slave reset, on the SEL fall path
+xrstb  rst    rst_b  VDD VSS erl_inv wn=0.5 wp=1.0
+
+* select drivers
+* SEL and SELB each see about 4 clocked-inverter gates (12 fF) plus wire.
+* SELB is one small inverter later than SEL.
+xdrv_sel qb    SEL   VDD VSS erl_inv wn=2.0  wp=4.0
+xdrv_qd  qb    q_d   VDD VSS erl_inv wn=0.84 wp=1.68
+xdrv_slb q_d   SELB  VDD VSS erl_inv wn=2.0  wp=4.0
+
+* wire
+cw_pb  pre_b  VSS 2f $ runs to the four flop gates
+cw_pi  pre_i  VSS 2f
+cw_rb  refr_b VSS 1f
+cw_q   q      VSS 1.5f
+cw_qb  qb     VSS 1f
+cw_qd  q_d    VSS 0.5f
+cw_sb  set_b  VSS 0.3f
+cw_arm arm    VSS 0.5f
+cw_amb arm_b  VSS 0.3f
+cw_clr clr_b  VSS 0.5f
+cw_rst rst    VSS 1.5f
+cw_rsb rst_b  VSS 0.5f
+.ends erl

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* idac_fine.spice    7-bit binary PMOS current DAC, fine tuning
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Scaling
+* ------------------------------------------------------------------------------
+* idac_fine_scale multiplies the device count of every bit, so the LSB scales
+* with it at fixed VBPF. At scale 1 the LSB is one w=1 l=1 device, 1/70 of the
+* VBPF reference current (0.12 uA at tt, TRIM = 4).
+.param idac_fine_scale = 1.0
+
+* ------------------------------------------------------------------------------
+* Bit cell
+* ------------------------------------------------------------------------------
+* Source and cascode are LSB devices in parallel (m = weight), matching the
+* VBPF diode in the bias. F switches the cascode gate between VBPC and VDD.
+.subckt idac_fine_bit F VBPF VBPC VCTRL VDD VSS weight=1
+
+* cascode gate switch
+xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* current source
+xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
+xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse cascode
+
+Cw_cg cg  VSS 1f $ wire load estimate
+Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
+
+.ends idac_fine_bit
+
+* ------------------------------------------------------------------------------
+* DAC
+* ------------------------------------------------------------------------------
+.subckt idac_fine F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDD VSS
+
+* enable
+* EN low disconnects the local cascode bias and lifts it to VDD.
+xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* binary bits
+xb0   F0  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=1
+xb1   F1  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=2
+xb2   F2  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=4
+xb3   F3  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=8
+xb4   F4  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=16
+xb5   F5  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=32
+xb6   F6  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=64
+
+* bus wiring
+Cw_vbpf  VBPF    VSS 20f $ wire load estimate
+Cw_vbpc  vbpc_en VSS 10f $ wire load estimate
+Cw_vctrl VCTRL   VSS 20f $ wire load estimate
+
+.ends idac_fine

@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* ring_restore.spice VCTRL-swing clock to 1.8 V CMOS
+* ------------------------------------------------------------------------------
+
+.subckt ring_restore INP INN OUT VDD VSS
+
+* level shifter
+* Each pull-up has a series PMOS on the input of its own side. At a 0.8 V input
+* swing it is only half off, so the pull-ups stay narrow.
+XMNA    A      INP    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ input pair, sets tap load
+XMNB    B      INN    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMPA    XA     B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ cross-coupled load
+XMPB    XB     A      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMPIA   A      INP    XA     VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ eases the fight while INP is high
+XMPIB   B      INN    XB     VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+Cw_a A VSS 1f $ wire load estimate
+Cw_b B VSS 1f $ wire load estimate
+Cw_xa XA VSS 0.3f $ wire load estimate
+Cw_xb XB VSS 0.3f $ wire load estimate
+
+* output buffer
+* A falls on a rising INP, so one inverter gives the required sense. B carries an
+* equal dummy inverter to keep both input gates loaded the same.
+XMPO    OUT    A      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ drives a few tens of fF
+XMNO    OUT    A      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMPD    BD     B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ dummy, balances A and B
+XMND    BD     B      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+Cw_bd BD VSS 1f $ wire load estimate
+.ends ring_restore

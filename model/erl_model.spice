@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* erl_model.spice    behavioural stand-in for the edge replacement logic
+* ------------------------------------------------------------------------------
+* SEL is armed on the falling CK edge inside the COUNT cycle and stays armed.
+* The first rising REFR_CK edge after arming is remembered, and SEL is cleared
+* once PRE_CK is also high.
+.subckt erl_model COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VSUP VSS
+Rsupply VSUP   supply 1
+Ain     [COUNT CK PRE_CK REFR_CK ERL_EN] [count ck pre refr en] erl_model_adc
+Ackb    ck ckb erl_model_inv
+Aarm_in [count en] arm_req erl_model_and
+Ahold   [arm_req armed] arm_d erl_model_or
+Aarm    arm_d ckb NULL clear armed armedb erl_model_dff
+Aseen   armed refr NULL armedb seen seenb erl_model_dff
+Aclr    [seen pre] clear_ref erl_model_and
+Aoff    en enb erl_model_inv
+Aclear  [clear_ref enb] clear erl_model_or
+Aout    [armed armedb] [SEL SELB] erl_model_dac
+Cin1    CK VSS 3f
+Cin2    PRE_CK VSS 3f
+Cin3    REFR_CK VSS 3f
+.model erl_model_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
+.model erl_model_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=40p t_fall=40p)
+.model erl_model_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model erl_model_and d_and(rise_delay=20p fall_delay=20p)
+.model erl_model_or d_or(rise_delay=20p fall_delay=20p)
+.model erl_model_dff d_dff(clk_delay=60p set_delay=60p reset_delay=60p rise_delay=1p fall_delay=1p ic=0)
+.ends erl_model

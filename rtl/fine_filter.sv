@@ -1,0 +1,53 @@
+// -----------------------------------------------------------------------------
+// fine_filter.sv    first-order fine-loop filter
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module fine_filter #(
+  parameter int FRAC = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       early,
+  input  logic       freeze,
+  input  logic [3:0] ki,
+  input  logic [6:0] preset,
+  output logic [6:0] fine
+);
+
+  localparam int WIDTH = 7 + FRAC;
+  localparam logic [WIDTH-1:0] FULL = '1;
+
+  // Reset loads half a code of fraction, so the truncated output takes about
+  // as many decisions for its first step down as for its first step up.
+  localparam logic [FRAC-1:0] HALF = 1 << (FRAC - 1);
+
+  logic [WIDTH-1:0] accumulator;
+  logic [WIDTH:0]   sum;
+  logic [WIDTH-1:0] raised;
+  logic [WIDTH-1:0] lowered;
+  logic [WIDTH-1:0] next;
+
+  // Saturating step
+  assign sum     = {1'b0, accumulator} + (WIDTH+1)'(ki);
+  assign raised  = sum[WIDTH] ? FULL : sum[WIDTH-1:0];
+  assign lowered = (accumulator < WIDTH'(ki)) ? '0 : accumulator - WIDTH'(ki);
+  assign next    = early ? lowered : raised;
+
+  // Accumulator
+  // The decision on a replaced edge settles about 1.5 ns after that REF_CK
+  // edge and goes straight into the accumulator on the next rising edge,
+  // without a separate sampling flop, so fine[] moves one reference cycle
+  // after the replaced edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      accumulator <= {preset, HALF};
+    else if (!freeze)
+      accumulator <= next;
+  end
+
+  // Truncated integer part
+  assign fine = accumulator[WIDTH-1:FRAC];
+
+endmodule
