@@ -47,7 +47,7 @@ TRIM_NOMINAL = 4
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SPICE_FAILURES = ("simulation interrupted", "timestep too small", "singular matrix",
                   "could not find", "unknown subckt", "error on line", "fatal error",
-                  "doanalyses", "no such vector", "unknown model")
+                  "doanalyses", "no such vector", "unknown model", "redefinition of .subckt")
 
 
 class SimulationError(RuntimeError):
@@ -93,7 +93,7 @@ def model_netlist(corner, blocks):
     """Netlist with the named blocks replaced by their behavioural stand-ins."""
     text = corner.netlist.read_text()
     for block in blocks:
-        text = re.sub(rf"^\.subckt {block} .*?^\.ends[^\n]*\n", "", text, flags=re.M | re.S | re.I)
+        text = re.sub(rf"^\.subckt {block}\b.*?^\.ends[^\n]*\n", "", text, flags=re.M | re.S | re.I)
         stand_in = (MODELS / f"{block}_model.spice").read_text()
         text += re.sub(rf"^(\.subckt|\.ends) {block}_model\b", rf"\1 {block}", stand_in, flags=re.M)
     path = corner.folder / ("netlist_model_" + "_".join(blocks) + ".spice")
@@ -112,8 +112,9 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
              f".include {corner.header}",
              f".include {netlist or corner.netlist}"]
     lines += [f".include {path}" for path in extra_includes]
+    lines += [f".include {DECKS / body}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    lines += [f".include {DECKS / body}", ".end", ""]
+    lines += [".end", ""]
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = corner.folder / f"{name}.log"
@@ -158,7 +159,7 @@ def dac_currents(corner):
     table = []
     for index, vctrl in enumerate(DAC_VCTRL):
         figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
-                           {"vctrl": vctrl, **bits("trim", TRIM_NOMINAL, 3)})
+                           {"vctrl": vctrl, "trim": TRIM_NOMINAL})
         static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
         table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
     return np.array(table)
@@ -310,8 +311,19 @@ def bench_loop(corner, given):
     figures = measure.loop_figures(waves, corner.vdd)
     figures.update({"coarse_code": presets["coarse"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
-                    "supply_ma": run.get("supply_ma", float("nan"))})
+                    "supply_ma": supply_current(waves) * 1e3})
     return figures
+
+
+def supply_current(waves, window=16):
+    """Mean current from VDD over the last whole reference cycles of the run."""
+    data = measure.read_wrdata(waves, ["ref_ck", "i(vdd)"])
+    starts = measure.edges(data["time"], data["ref_ck"], 0.5 * float(os.environ["SIGNOFF_VDD"]))
+    if len(starts) < window + 1:
+        raise SimulationError("too few reference cycles for the supply current")
+    inside = (data["time"] >= starts[-window - 1]) & (data["time"] <= starts[-1])
+    time, current = data["time"][inside], -data["i(vdd)"][inside]
+    return float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
 def bench_loop_direction(corner, given):

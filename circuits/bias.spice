@@ -5,30 +5,32 @@
 * ------------------------------------------------------------------------------
 * Scaling
 * ------------------------------------------------------------------------------
-* The core current sets every DAC current. bias_rcore_l is the length of the
-* core resistor (xhigh poly, w=1.41), which trims the core current at tt.
-.param bias_rcore_l = 4.5
-.param bias_rcasc_l = 20
+* The core current I0 sets every DAC current. bias_rcore_l is the length of the
+* core resistor (xhigh poly, w=1.41) and trims I0 to 10 uA at tt. bias_rcasc_l
+* is the length of the VBPC resistor and sets the source Vds of every DAC unit.
+.param bias_rcore_l = 4.8
+.param bias_rcasc_l = 18
 
 .subckt bias EN HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Control inverters
 * ------------------------------------------------------------------------------
-xenp  enb   EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenn  enb   EN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhdp  holdb HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhdn  holdb HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenp  enb   EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xenn  enb   EN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xhdp  holdb HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xhdn  holdb HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 
 * ------------------------------------------------------------------------------
 * Constant-gm core
 * ------------------------------------------------------------------------------
 * The core is left uncascoded so that it has one start-up problem only. Every
-* output branch below mirrors n1 and is cascoded.
+* output branch below mirrors n1 and is cascoded. Every NMOS in the mirrors is
+* the same w=0.5 l=2 unit, so the ratios hold across corners.
 xmpa  n1    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ long l against Vds mismatch
-xmpb  pc    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmn1  n1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ moderate inversion, 10 uA
-xmn2  pc    n1    nr  VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ K = 4
+xmpb  pc    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xmpa
+xmn1  n1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate inversion, 10 uA
+xmn2  pc    n1    nr  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ K = 4
 xrc   nr    VSS   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={bias_rcore_l} $ sets gm and I0
 
 Cw_n1 n1 VSS 20f $ wire load estimate
@@ -42,8 +44,8 @@ Cw_nr nr VSS 5f  $ wire load estimate
 * from pc into n1. Once the core runs, n1 pulls su to ground and xms2 is off.
 xmsp  su    enb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak; l=20 has no valid ss model bin
 xmsn  su    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ twice the MN1 density, so it releases early
-xmse  su    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms2  pc    su    n1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmse  su    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds su low while disabled
+xms2  pc    su    n1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak kick, l=1 limits the injected current
 Cw_su su VSS 2f $ wire load estimate
 
 * ------------------------------------------------------------------------------
@@ -52,20 +54,21 @@ Cw_su su VSS 2f $ wire load estimate
 * Four coarse DAC source and cascode devices carry 2 x I0, so one DAC unit gets
 * I0/2 at the same density and the same source Vds. The diode is taken at the
 * cascode drain.
-xmnp  vbpi  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 2 x I0
+xmnp  vbpi  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
 xmpp  cp    vbpi  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 m=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 DAC units
-xmppc vbpi  VBPC  cp  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ DAC cascode density
+xmppc vbpi  VBPC  cp  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 4 DAC cascodes
 Cw_cp   cp   VSS 10f $ wire load estimate
 Cw_vbpi vbpi VSS 10f $ wire load estimate
 
 * ------------------------------------------------------------------------------
 * Cascode bias VBPC
 * ------------------------------------------------------------------------------
-* The resistor drop (5 uA through rcasc) sets Vds of every DAC source device.
-* The drop is proportional to the constant-gm overdrive, so it tracks Vdsat.
-xmnc  VBPC  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0/2
-xmpr  VBPC  VBPC  ct  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ DAC cascode replica
-xrt   VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 40 kohm
+* The resistor drop (I0/2 through xrt) sets Vds of every DAC source device.
+* The drop follows the constant-gm overdrive but rises faster with temperature
+* than Vdsat (source Vds about 0.2 V at -40 C and 0.36 V at 125 C).
+xmnc  VBPC  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0/2
+xmpr  VBPC  VBPC  ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ DAC cascode replica
+xrt   VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 55 kohm
 Cw_ct ct VSS 5f $ wire load estimate
 Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 
@@ -74,17 +77,17 @@ Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 * ------------------------------------------------------------------------------
 * Sink units are I0/16 each, 12 fixed plus TRIM weighted 1, 2, 4. Code 4 gives
 * 16 units (nominal), code 0 gives 0.75 and code 7 gives 1.19 of nominal.
-* The diode is 70 fine LSB devices, so LSB = Iref/70.
-xmpf  cf    VBPF  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=70 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 70 LSB devices, trimmed for 0.12 uA
-xmpfc VBPF  VBPC  cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=80 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode density
+* The diode is 300 fine LSB devices, so LSB = Iref/300.
+xmpf  cf    VBPF  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 LSB devices, 34 nA LSB for 140 kHz a code
+xmpfc VBPF  VBPC  cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine DAC cascode
 
 xmtf  VBPF  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 12 units
-xst0  t0    TRIM0 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt0  t0    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xst1  t1    TRIM1 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1  t1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xst2  t2    TRIM2 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2  t2    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xst0  t0    TRIM0 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 0.6 uA
+xmt0  t0    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 sink unit
+xst1  t1    TRIM1 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 1.3 uA
+xmt1  t1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 sink units
+xst2  t2    TRIM2 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 2.5 uA
+xmt2  t2    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 sink units
 Cw_cf cf VSS 5f $ wire load estimate
 Cw_t0 t0 VSS 2f $ wire load estimate
 Cw_t1 t1 VSS 2f $ wire load estimate
@@ -104,10 +107,14 @@ Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 * Disable
 * ------------------------------------------------------------------------------
 * EN low stops the core and lifts every DAC gate to VDD.
-xdn1  n1    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdpc  pc    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdvbp VBP   EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdvbf VBPF  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn1  n1    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xdpc  pc    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+* The VBP pull-up is a long two-device stack because its off-state leakage
+* is the main droop of the held node at 125 C.
+xdvb1 VBP   EN    vbpu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
+xdvb2 vbpu  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
+Cw_vbpu vbpu VSS 1f $ wire load estimate
+xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the 5 uA VBPC sink
+xdvbf VBPF  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the VBPF sinks
 
 .ends bias

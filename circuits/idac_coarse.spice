@@ -6,11 +6,12 @@
 * Scaling
 * ------------------------------------------------------------------------------
 * idac_coarse_scale multiplies the source and cascode width of every unit, so
-* every unit current scales with it at fixed VBP. At scale 1 a unit
-* is I0/2 of the bias core (5.1 uA at tt). The static unit is
-* idac_coarse_static_units unit widths wide.
-.param idac_coarse_scale        = 1.0
-.param idac_coarse_static_units = 30
+* every unit current scales with it at fixed VBP. At scale 1 a unit is I0/2 of
+* the bias core (5.1 uA at tt); 0.256 gives the 1.3 uA step that the ring's
+* f(I) needs for about 5 MHz a code at 600 MHz. The static unit is
+* idac_coarse_static_units units wide (40 uA, the bottom of the coarse range).
+.param idac_coarse_scale        = 0.256
+.param idac_coarse_static_units = 31
 
 * ------------------------------------------------------------------------------
 * Unit cell
@@ -21,14 +22,16 @@
 .subckt idac_coarse_unit T VBP VBPC VCTRL VDD VSS units=1
 
 * cascode gate switch
-xpass cg  T    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff  cg  T    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass cg  T    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xoff  cg  T    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
 
 * current source
 xsrc  x   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w={40*idac_coarse_scale} l=1 m={units}
 + ad={11.6*idac_coarse_scale} as={11.6*idac_coarse_scale} pd={80*idac_coarse_scale+0.58} ps={80*idac_coarse_scale+0.58} $ low density, Vdsat near 70 mV
-xcas  VCTRL cg x   VDD sky130_fd_pr__pfet_01v8 w={40*idac_coarse_scale} l=0.5 m={units}
-+ ad={11.6*idac_coarse_scale} as={11.6*idac_coarse_scale} pd={80*idac_coarse_scale+0.58} ps={80*idac_coarse_scale+0.58} $ short l, lower Vdsat
+* The cascode is kept small (two fingers around one drain) because its drain
+* capacitance sits on VCTRL 157 times over.
+xcas  VCTRL cg x   VDD sky130_fd_pr__pfet_01v8 w={10*idac_coarse_scale} l=0.25 nf=2 m={units}
++ ad={1.45*idac_coarse_scale} as={2.9*idac_coarse_scale} pd={10*idac_coarse_scale+0.58} ps={20*idac_coarse_scale+1.16}
 
 Cw_cg cg  VSS 2f $ wire load estimate
 Cw_x  x   VSS 3f $ wire load estimate
@@ -38,6 +41,9 @@ Cw_x  x   VSS 3f $ wire load estimate
 * ------------------------------------------------------------------------------
 * DAC
 * ------------------------------------------------------------------------------
+* An instance of this subckt has 133 nodes. On lines that long, ngspice 45
+* replaces a node whose name equals a .param name (vdd, for one) with that
+* parameter, so the instance must not use such names for its nets.
 
 .subckt idac_coarse
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
@@ -53,8 +59,8 @@ Cw_x  x   VSS 3f $ wire load estimate
 * enable
 * EN low disconnects the local cascode bias and lifts it to VDD, so every
 * unit is off while the bias block itself is left undisturbed.
-xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate charge of the units only
+xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-up
 
 * static unit, on while EN is high
 xstatic EN VBP vbpc_en VCTRL VDD VSS idac_coarse_unit units={idac_coarse_static_units}

@@ -6,8 +6,8 @@
 * Scaling
 * ------------------------------------------------------------------------------
 * idac_fine_scale multiplies the device count of every bit, so the LSB scales
-* with it at fixed VBPF. At scale 1 the LSB is one w=1 l=1 device, 1/70 of the
-* VBPF reference current (0.12 uA at tt, TRIM = 4).
+* with it at fixed VBPF. At scale 1 the LSB is one w=1 l=1 device, 1/300 of the
+* VBPF reference current (34 nA at tt, TRIM = 4).
 .param idac_fine_scale = 1.0
 
 * ------------------------------------------------------------------------------
@@ -18,12 +18,12 @@
 .subckt idac_fine_bit F VBPF VBPC VCTRL VDD VSS weight=1
 
 * cascode gate switch
-xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
 
 * current source
 xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
-xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse cascode
+xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 splits the headroom evenly at ss -40 C
 
 Cw_cg cg  VSS 1f $ wire load estimate
 Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
@@ -37,8 +37,8 @@ Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 
 * enable
 * EN low disconnects the local cascode bias and lifts it to VDD.
-xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate charge of the units only
+xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-up
 
 * binary bits
 xb0   F0  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=1

@@ -4,9 +4,9 @@
 * An ideal flop: no offset, no metastability, DOFS ignored.
 .subckt bbpd_model PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VSUP VSS
 Rsupply VSUP   supply 1
-Ain     [PRE_CK REFR_CK] [pre refr] bbpd_model_adc
-Aff     pre refr NULL NULL early earlyb bbpd_model_dff
-Aout    [early] [EARLY] bbpd_model_dac
+Ain     [PRE_CK REFR_CK] [d_pre d_refr] bbpd_model_adc
+Aff     d_pre d_refr NULL NULL d_early d_earlyb bbpd_model_dff
+Aout    [d_early] [EARLY] bbpd_model_dac
 Cin1    PRE_CK VSS 3f
 Cin2    REFR_CK VSS 3f
 .model bbpd_model_adc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)

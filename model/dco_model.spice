@@ -7,7 +7,7 @@
 * its capacitance is doubled. Bring-up and two-run settling only, never in the IP.
 
 .subckt dco_model_stage IN OUT VCTRL VSS sense=-1
-.param cstage=40f vthr=0.35 gain=9.5e-5
+.param cstage=16f vthr=0.35 gain=3.95e-5
 Btarget target VSS V = v(VCTRL,VSS)*(0.5+0.5*sense*tanh((v(IN,VSS)-0.5*v(VCTRL,VSS))/0.04))
 Bup     VCTRL  OUT I = gain*pow(max(v(VCTRL,VSS)-vthr,0.01),1.5)*max(v(target,VSS)-v(OUT,VSS),0)
 Bdown   OUT    VSS I = gain*pow(max(v(VCTRL,VSS)-vthr,0.01),1.5)*max(v(OUT,VSS)-v(target,VSS),0)
@@ -39,5 +39,5 @@ Bpre_n  PRE_N  VSS V = v(VCTRL,VSS)-v(PRE_P,VSS)
 Brefr_n REFR_N VSS V = v(VCTRL,VSS)-v(REFR_P,VSS)
 
 * crowbar and latch current of the cross-coupled stages
-Bstatic VCTRL  VSS I = 2.5e-4*pow(max(v(VCTRL,VSS)-0.3,0),1.5)
+Bstatic VCTRL  VSS I = 8e-5*pow(max(v(VCTRL,VSS)-0.3,0),1.5)
 .ends dco_model

@@ -6,16 +6,16 @@
 * once PRE_CK is also high.
 .subckt erl_model COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VSUP VSS
 Rsupply VSUP   supply 1
-Ain     [COUNT CK PRE_CK REFR_CK ERL_EN] [count ck pre refr en] erl_model_adc
-Ackb    ck ckb erl_model_inv
-Aarm_in [count en] arm_req erl_model_and
-Ahold   [arm_req armed] arm_d erl_model_or
-Aarm    arm_d ckb NULL clear armed armedb erl_model_dff
-Aseen   armed refr NULL armedb seen seenb erl_model_dff
-Aclr    [seen pre] clear_ref erl_model_and
-Aoff    en enb erl_model_inv
-Aclear  [clear_ref enb] clear erl_model_or
-Aout    [armed armedb] [SEL SELB] erl_model_dac
+Ain     [COUNT CK PRE_CK REFR_CK ERL_EN] [d_count d_ck d_pre d_refr d_en] erl_model_adc
+Ackb    d_ck d_ckb erl_model_inv
+Aarm_in [d_count d_en] d_arm_req erl_model_and
+Ahold   [d_arm_req d_armed] d_arm_d erl_model_or
+Aarm    d_arm_d d_ckb NULL d_clear d_armed d_armedb erl_model_dff
+Aseen   d_armed d_refr NULL d_armedb d_seen d_seenb erl_model_dff
+Aclr    [d_seen d_pre] d_clear_ref erl_model_and
+Aoff    d_en d_enb erl_model_inv
+Aclear  [d_clear_ref d_enb] d_clear erl_model_or
+Aout    [d_armed d_armedb] [SEL SELB] erl_model_dac
 Cin1    CK VSS 3f
 Cin2    PRE_CK VSS 3f
 Cin3    REFR_CK VSS 3f

@@ -13,7 +13,7 @@
 + T111 T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126
 + EN VBP VBPC VCTRL VSUP VSS
 Rsupply VSUP    supply 1
-.param istatic=150u iunit=5u
+.param istatic=40u iunit=1.3u
 Bon     enable     VSS V = 0.5*(1+tanh((v(EN,VSS)-0.9)/0.05))
 Bstatic supply  VCTRL I = istatic*v(enable)
 B0      supply  VCTRL I = iunit*v(enable)*0.5*(1+tanh((v(T0,VSS)-0.9)/0.05))

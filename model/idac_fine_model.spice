@@ -6,7 +6,7 @@
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_fine_model F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VSUP VSS
 Rsupply VSUP    supply 1
-.param ilsb=0.12u
+.param ilsb=34n
 Bon     enable     VSS V = 0.5*(1+tanh((v(EN,VSS)-0.9)/0.05))
 B0      supply  VCTRL I = ilsb*1*v(enable)*0.5*(1+tanh((v(F0,VSS)-0.9)/0.05))
 B1      supply  VCTRL I = ilsb*2*v(enable)*0.5*(1+tanh((v(F1,VSS)-0.9)/0.05))

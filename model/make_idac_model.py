@@ -28,7 +28,7 @@ def coarse():
 {ports}
 + EN VBP VBPC VCTRL VSUP VSS
 Rsupply VSUP    supply 1
-.param istatic=150u iunit=5u
+.param istatic=40u iunit=1.3u
 Bon     enable     VSS V = {switch('EN')}
 Bstatic supply  VCTRL I = istatic*v(enable)
 {units}
@@ -46,7 +46,7 @@ def fine():
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_fine_model F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VSUP VSS
 Rsupply VSUP    supply 1
-.param ilsb=0.12u
+.param ilsb=34n
 Bon     enable     VSS V = {switch('EN')}
 {units}
 .ends idac_fine_model

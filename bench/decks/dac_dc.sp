@@ -1,4 +1,3 @@
-* dac_dc.sp    DAC and bias operating points
 * ------------------------------------------------------------------------------
 * dac_dc.sp    DAC currents, LSB and headroom at DC
 * ------------------------------------------------------------------------------
@@ -31,8 +30,8 @@ rtr2  tr2s  tr2 100
 * ------------------------------------------------------------------------------
 * Code inputs
 * ------------------------------------------------------------------------------
-* One source drives every T input through its own resistor, another every F
-* input, so a code is all-zero or all-one.
+* One source drives every T input through its own resistor and another every
+* F input, so each code is either all-zero or all-one.
 vtbus tbus 0 0
 rt0   tbus t0   100
 rt1   tbus t1   100
@@ -163,100 +162,113 @@ rt125 tbus t125 100
 rt126 tbus t126 100
 
 vfbus fbus 0 0
-rf0 fbus f0 100
-rf1 fbus f1 100
-rf2 fbus f2 100
-rf3 fbus f3 100
-rf4 fbus f4 100
-rf5 fbus f5 100
-rf6 fbus f6 100
+rf0   fbus f0 100
+rf1   fbus f1 100
+rf2   fbus f2 100
+rf3   fbus f3 100
+rf4   fbus f4 100
+rf5   fbus f5 100
+rf6   fbus f6 100
 
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
 xbias   en hold tr0 tr1 tr2 vbp vbpc vbpf vdd_bias 0 bias
-xcoarse t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95 t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111 t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
+xcoarse
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79
++ t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95
++ t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
++ t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + en vbp vbpc vctrl_bus vdd_dac 0 idac_coarse
 xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 
 .option method=trap
 
+* ------------------------------------------------------------------------------
+* Operating points
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 
-* all codes low
+* every code low
 op
-let vs = v(vdd_dac)
-set vsup = "$&vs"
-let i0 = i(vvc)
-set ist = "$&i0"
-let pb = -i(vddb)*v(vdd_bias)
-set pbias = "$&pb"
+let supply = v(vdd_dac)
+set vsup = "$&supply"
+let current = i(vvc)
+set i_static = "$&current"
+let power = -i(vddb)*v(vdd_bias)
+set p_bias = "$&power"
 
 * every coarse unit on
 alter vtbus dc = $vsup
 op
-let i1 = i(vvc)
-set ical = "$&i1"
-let ms = abs(@m.xcoarse.xu0.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xu0.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
-let mc = abs(@m.xcoarse.xu0.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xu0.xcas.msky130_fd_pr__pfet_01v8[vdsat])
-let mss = abs(@m.xcoarse.xstatic.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xstatic.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
-let msc = abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vdsat])
-let mcoarse = min(min(ms, mc), min(mss, msc))
-set mco = "$&mcoarse"
+let current = i(vvc)
+set i_coarse_all = "$&current"
+let unit_source = abs(@m.xcoarse.xu0.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xu0.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let unit_cascode = abs(@m.xcoarse.xu0.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xu0.xcas.msky130_fd_pr__pfet_01v8[vdsat])
+let static_source = abs(@m.xcoarse.xstatic.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xstatic.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let static_cascode = abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = min(min(unit_source, unit_cascode), min(static_source, static_cascode))
+set margin_coarse = "$&margin"
 
 * every fine bit on, nominal TRIM
 alter vtbus dc = 0
 alter vfbus dc = $vsup
 op
-let i2 = i(vvc)
-set ifal = "$&i2"
-let fs = abs(@m.xfine.xb6.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfine.xb6.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
-let fc = abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vdsat])
-let mfine = min(fs, fc)
-set mfi = "$&mfine"
+let current = i(vvc)
+set i_fine_all = "$&current"
+let msb_source = abs(@m.xfine.xb6.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfine.xb6.xsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let msb_cascode = abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = min(msb_source, msb_cascode)
+set margin_fine = "$&margin"
 
 * TRIM = 0
 alter vtr0 dc = 0
 alter vtr1 dc = 0
 alter vtr2 dc = 0
 op
-let i3 = i(vvc)
-set ift0h = "$&i3"
+let current = i(vvc)
+set i_trim0_high = "$&current"
 alter vfbus dc = 0
 op
-let i4 = i(vvc)
-set ift0l = "$&i4"
+let current = i(vvc)
+set i_trim0_low = "$&current"
 
 * TRIM = 7
 alter vtr0 dc = $vsup
 alter vtr1 dc = $vsup
 alter vtr2 dc = $vsup
 op
-let i5 = i(vvc)
-set ift7l = "$&i5"
+let current = i(vvc)
+set i_trim7_low = "$&current"
 alter vfbus dc = $vsup
 op
-let i6 = i(vvc)
-set ift7h = "$&i6"
+let current = i(vvc)
+set i_trim7_high = "$&current"
 
 * EN low with every code high
 alter ven dc = 0
 alter vtbus dc = $vsup
 op
-let i7 = i(vvc)
-set ioff = "$&i7"
+let current = i(vvc)
+set i_disabled = "$&current"
 
 * figures
-let istatic_ua       = $ist*1e6
-let icoarse_unit_ua  = ($ical - $ist)/127*1e6
-let icoarse_all_ua   = $ical*1e6
-let ifine_lsb_ua     = ($ifal - $ist)/127*1e6
-let ifine_lsb_ua_trim0 = ($ift0h - $ift0l)/127*1e6
-let ifine_lsb_ua_trim7 = ($ift7h - $ift7l)/127*1e6
-let vds_minus_vdsat_v = min($mco, $mfi)
-let ien_off_ua       = $ioff*1e6
-let pbias_uw         = $pbias*1e6
+let istatic_ua               = $i_static*1e6
+let icoarse_unit_ua          = ($i_coarse_all - $i_static)/127*1e6
+let icoarse_all_ua           = $i_coarse_all*1e6
+let ifine_lsb_ua             = ($i_fine_all - $i_static)/127*1e6
+let ifine_lsb_ua_trim0       = ($i_trim0_high - $i_trim0_low)/127*1e6
+let ifine_lsb_ua_trim7       = ($i_trim7_high - $i_trim7_low)/127*1e6
+let vds_minus_vdsat_v        = min($margin_coarse, $margin_fine)
+let vds_minus_vdsat_coarse_v = $margin_coarse
+let vds_minus_vdsat_fine_v   = $margin_fine
+let ien_off_ua               = $i_disabled*1e6
+let pbias_uw                 = $p_bias*1e6
 echo "istatic_ua = $&istatic_ua"
 echo "icoarse_unit_ua = $&icoarse_unit_ua"
 echo "icoarse_all_ua = $&icoarse_all_ua"
@@ -264,8 +276,8 @@ echo "ifine_lsb_ua = $&ifine_lsb_ua"
 echo "ifine_lsb_ua_trim0 = $&ifine_lsb_ua_trim0"
 echo "ifine_lsb_ua_trim7 = $&ifine_lsb_ua_trim7"
 echo "vds_minus_vdsat_v = $&vds_minus_vdsat_v"
-echo "vds_minus_vdsat_coarse_v = $mco"
-echo "vds_minus_vdsat_fine_v = $mfi"
+echo "vds_minus_vdsat_coarse_v = $&vds_minus_vdsat_coarse_v"
+echo "vds_minus_vdsat_fine_v = $&vds_minus_vdsat_fine_v"
 echo "ien_off_ua = $&ien_off_ua"
 echo "pbias_uw = $&pbias_uw"
 .endc

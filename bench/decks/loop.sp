@@ -112,8 +112,5 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat ck sel ref_ck refr_ck pre_ck early vctrl f0 f1 f2 f3 f4 f5 f6
-let ivdd = -i(vdd)
-meas tran idd_avg avg ivdd from=50n to=600n
-echo "supply_ma = $&idd_avg"
+wrdata loop.dat ck sel ref_ck refr_ck pre_ck early vctrl f0 f1 f2 f3 f4 f5 f6 i(vdd)
 .endc
