@@ -10,13 +10,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR := $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 
-.PHONY: all rtl models loop review plot test test-unit test-logic signoff clean
+.PHONY: all setup rtl models loop review plot test test-unit test-logic signoff clean
 
 # ------------------------------------------------------------------------------
-# Build
+# Set-up and build
 # ------------------------------------------------------------------------------
 
 all: rtl models
+
+setup:
+	bash tools/setup.sh
 
 rtl: $(BUILD)/rtl/loop_logic.vvp
 

@@ -73,6 +73,28 @@ class Corner:
             if not path.is_file():
                 raise SystemExit(f"mdll_bench: {path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist = single_definitions(self.netlist, self.folder / "cells_once.spice")
+
+
+def single_definitions(source, target):
+    """Copy of a netlist with repeated, identical subcircuits kept once.
+
+    signoff writes a block's children again after the block (dco holds its
+    own ring_restore), and ngspice warns and keeps the first. A name defined
+    twice with different bodies is an error."""
+    text = source.read_text()
+    seen = {}
+    def keep(match):
+        name = match.group(1).lower()
+        body = match.group(0)
+        if name in seen:
+            if seen[name] != body:
+                raise SystemExit(f"mdll_bench: subcircuit {name} is defined twice with different bodies")
+            return ""
+        seen[name] = body
+        return body
+    target.write_text(re.sub(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", keep, text, flags=re.M | re.S | re.I))
+    return target
 
 
 def kit_cell_file(corner, names):
@@ -151,7 +173,7 @@ def bits(prefix, code, width):
 # Tuning: DAC currents at DC and ring f(I)
 # ------------------------------------------------------------------------------
 
-DAC_VCTRL = (0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
+DAC_VCTRL = (0.7, 0.9, 1.1, 1.3, 1.5)
 
 
 def dac_currents(corner):
@@ -172,15 +194,37 @@ def dac_current(table, coarse, fine, vctrl):
     return static + coarse * unit + fine * lsb
 
 
+def ring_point(path, vdd, settle=15e-9, periods=2):
+    """Ring frequency and mean VCTRL over whole reference periods after settle."""
+    data = measure.read_wrdata(path, ["ck", "ref_ck", "vctrl"])
+    time = data["time"]
+    ring = measure.edges(time, data["ck"], vdd / 2)
+    reference = measure.edges(time, data["ref_ck"], vdd / 2)
+    reference = reference[reference > settle]
+    if len(reference) < periods + 1:
+        raise SimulationError(f"{path}: fewer than {periods + 1} reference edges after settling")
+    start, stop = reference[0], reference[periods]
+    first = ring[ring > start]
+    last = ring[ring > stop]
+    if not len(first) or not len(last):
+        raise SimulationError(f"{path}: the ring stopped")
+    count = np.count_nonzero((ring > first[0]) & (ring <= last[0]))
+    if count < 2:
+        raise SimulationError(f"{path}: the ring did not oscillate")
+    inside = (time >= start) & (time <= stop)
+    vctrl = float(np.trapezoid(data["vctrl"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return count / (last[0] - first[0]), vctrl
+
+
 def ring_curve(corner, currents):
     """Ring frequency and VCTRL at each supply current, from transients."""
     points = []
     for index, current in enumerate(currents):
-        figures = run_deck(corner, f"dco_ring_{index}", "dco_ring.sp", {"iring": f"{current:.6e}"})
-        frequency, vctrl = need(figures, ("freq_mhz", "vctrl_v"), "dco_ring")
-        if frequency <= 0:
-            raise SimulationError(f"dco_ring: ring did not oscillate at {current * 1e6:.1f} uA")
-        points.append((current, vctrl, frequency * 1e6))
+        run_deck(corner, f"dco_ring_{index}", "dco_ring.sp", {"iring": f"{current:.6e}"})
+        waves = corner.folder / f"dco_ring_{index}.dat"
+        (corner.folder / "dco_ring.dat").replace(waves)
+        frequency, vctrl = ring_point(waves, corner.vdd)
+        points.append((current, vctrl, frequency))
     points = np.array(sorted(points))
     if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
@@ -245,16 +289,19 @@ def bench_dco(corner):
 # ------------------------------------------------------------------------------
 
 def lock_presets(corner):
-    """Coarse code nearest the target at fine mid-scale, with its VCTRL."""
+    """Coarse code nearest the target at fine mid-scale, then the fine code
+    nearest the target at that coarse code, with its VCTRL."""
     table, ring = tuning(corner)
-    best = None
-    for code in range(128):
-        point = operating_point(ring, table, code, FINE_MID)
-        if point and (best is None or abs(point[0] - F_TARGET) < abs(best[1] - F_TARGET)):
-            best = (code, point[0], point[1])
-    if best is None:
-        raise SimulationError("no coarse code reaches the ring's measured range")
-    return {"coarse": best[0], "preset_mhz": best[1] / 1e6, "vctrl": best[2]}
+
+    def nearest(points):
+        points = [point for point in points if point[1] is not None]
+        if not points:
+            raise SimulationError("no code reaches the ring's measured range")
+        return min(points, key=lambda point: abs(point[1][0] - F_TARGET))
+
+    coarse, _ = nearest([(code, operating_point(ring, table, code, FINE_MID)) for code in range(128)])
+    fine, (frequency, vctrl) = nearest([(code, operating_point(ring, table, coarse, code)) for code in range(128)])
+    return {"coarse": coarse, "fine": fine, "preset_mhz": frequency / 1e6, "vctrl": vctrl}
 
 
 def detector_trim(corner):
@@ -300,16 +347,16 @@ def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=()):
 def presets_for(corner, given):
     """Presets measured at the corner, or given on the command line for bring-up."""
     presets = lock_presets(corner) if given.coarse is None else \
-        {"coarse": given.coarse, "vctrl": given.vctrl, "preset_mhz": float("nan")}
+        {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
     dofs = detector_trim(corner)[0] if given.dofs is None else given.dofs
     return presets, dofs
 
 
 def bench_loop(corner, given):
     presets, dofs = presets_for(corner, given)
-    waves, run = run_loop(corner, presets, dofs, FINE_MID, T_REF / 4, given.cycles, "loop", given.models)
+    waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop", given.models)
     figures = measure.loop_figures(waves, corner.vdd)
-    figures.update({"coarse_code": presets["coarse"], "dofs_code": dofs,
+    figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(waves) * 1e3})
     return figures
@@ -331,7 +378,7 @@ def bench_loop_direction(corner, given):
     presets, dofs = presets_for(corner, given)
     figures = {}
     for label, offset, sign in (("fast", +10, -1), ("slow", -10, +1)):
-        waves, _ = run_loop(corner, presets, dofs, FINE_MID + offset, 0.0, 8, f"loop_{label}", given.models)
+        waves, _ = run_loop(corner, presets, dofs, presets["fine"] + offset, 0.0, 8, f"loop_{label}", given.models)
         codes = measure.decision_codes(waves, corner.vdd)[:5]
         if len(codes) < 5:
             raise SimulationError(f"loop_{label}: fewer than 4 decisions recorded")
@@ -356,8 +403,8 @@ BENCHES = {
     "loop": bench_loop,
     "loop_direction": bench_loop_direction,
     "bbpd_skew": lambda corner, given: detector_trim(corner)[1],
-    "erl_timing": lambda corner, given: bench_plain(corner, "erl_timing.sp"),
-    "dco_skew": lambda corner, given: bench_plain(corner, "dco_skew.sp"),
+    "erl_timing": lambda corner, given: bench_plain(corner, "erl_timing.sp", given.param),
+    "dco_skew": lambda corner, given: bench_plain(corner, "dco_skew.sp", given.param),
 }
 
 
@@ -366,11 +413,15 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--model", default="", help="blocks to replace by behavioural stand-ins")
     parser.add_argument("--coarse", type=int, help="preset coarse code instead of the search")
+    parser.add_argument("--fine", type=int, default=FINE_MID, help="preset fine code with --coarse")
     parser.add_argument("--vctrl", type=float, default=1.0, help="preset VCTRL with --coarse")
     parser.add_argument("--dofs", type=int, help="preset DOFS code instead of the search")
     parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="deck parameter of a review bench, such as tck=1.70n")
     args = parser.parse_args()
     args.models = tuple(block for block in args.model.split(",") if block)
+    args.param = dict(item.split("=", 1) for item in args.param)
 
     corner = Corner()
     try:

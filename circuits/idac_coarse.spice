@@ -9,9 +9,9 @@
 * every unit current scales with it at fixed VBP. At scale 1 a unit is I0/2 of
 * the bias core (5.1 uA at tt); 0.256 gives the 1.3 uA step that the ring's
 * f(I) needs for about 5 MHz a code at 600 MHz. The static unit is
-* idac_coarse_static_units units wide (40 uA, the bottom of the coarse range).
+* idac_coarse_static_units units wide (47 uA, the bottom of the coarse range).
 .param idac_coarse_scale        = 0.256
-.param idac_coarse_static_units = 31
+.param idac_coarse_static_units = 34
 
 * ------------------------------------------------------------------------------
 * Unit cell

@@ -24,15 +24,28 @@ module fine_filter #(
   localparam logic [FRAC-1:0] HALF = 1 << (FRAC - 1);
 
   logic [WIDTH-1:0] accumulator;
+  logic             acquiring;
+  logic             previous;
+  logic             decided;
+  logic             reversal;
+  logic [5:0]       step;
   logic [WIDTH:0]   sum;
   logic [WIDTH-1:0] raised;
   logic [WIDTH-1:0] lowered;
   logic [WIDTH-1:0] next;
 
+  // Acquisition gain
+  // After reset the step is 4 x ki until the first decision that reverses the
+  // one before it. That reversal and every later decision use ki. The first
+  // decision after reset has nothing to reverse, so decided blocks it whichever
+  // way it points.
+  assign reversal = decided && (early != previous);
+  assign step     = (acquiring && !reversal) ? {ki, 2'b00} : {2'b00, ki};
+
   // Saturating step
-  assign sum     = {1'b0, accumulator} + (WIDTH+1)'(ki);
+  assign sum     = {1'b0, accumulator} + (WIDTH+1)'(step);
   assign raised  = sum[WIDTH] ? FULL : sum[WIDTH-1:0];
-  assign lowered = (accumulator < WIDTH'(ki)) ? '0 : accumulator - WIDTH'(ki);
+  assign lowered = (accumulator < WIDTH'(step)) ? '0 : accumulator - WIDTH'(step);
   assign next    = early ? lowered : raised;
 
   // Accumulator
@@ -45,6 +58,19 @@ module fine_filter #(
       accumulator <= {preset, HALF};
     else if (!freeze)
       accumulator <= next;
+  end
+
+  // Acquisition state
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acquiring <= 1'b1;
+      previous  <= 1'b0;
+      decided   <= 1'b0;
+    end else if (!freeze) begin
+      acquiring <= acquiring && !reversal;
+      previous  <= early;
+      decided   <= 1'b1;
+    end
   end
 
   // Truncated integer part

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* dco_ring.sp    free-running ring frequency against DAC current
+* dco_ring.sp    ring frequency against DAC current, reference running
 * ------------------------------------------------------------------------------
 
 .param iring=100u
@@ -11,8 +11,16 @@
 Vdd    VDD    0  {vdd}
 Vsel   SEL    0  0
 Vselb  SELB   0  {vdd}
-Vrefp  REF_P  0  0
-Vrefn  REF_N  0  {vdd}
+Voff   OFF    0  0
+
+* The reference runs with SEL low, so the input stage and replicas draw their
+* share of the VCTRL current as they do in the closed loop.
+.param tref={1/75e6}
+Vref   ref_s  0  PULSE(0 {vdd} 2n 100p 100p {tref/2-100p} {tref})
+Rref   ref_s  REF 50
+Xrefbuf REF OFF REF_CK REF_P REF_N REF_SYNC VDD 0 refbuf
+Cref_ck REF_CK   0 50f
+Csync   REF_SYNC 0 10f
 
 * DAC stand-in
 Iring  VDD    VCTRL  {iring}
@@ -37,17 +45,14 @@ Crefr  REFR_CK  0  20f
 .ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)=1.0
 
 * ------------------------------------------------------------------------------
-* frequency over six cycles after settling
+* waveforms for the bench script
 * ------------------------------------------------------------------------------
+* The bench script counts ring edges over whole reference periods after
+* 15 ns, because every reference edge stretches the ring period around it.
 .control
 set num_threads=1
-tran 5p 40n uic
-let vhalf = v(vdd)[0] / 2
-meas tran t_first when v(ck)=vhalf rise=1 td=15n
-meas tran t_last  when v(ck)=vhalf rise=7 td=15n
-meas tran vctrl_avg avg v(vctrl) from=15n to=40n
-let freq_mhz = 6 / (t_last - t_first) / 1e6
-let vctrl_v = vctrl_avg
-echo "freq_mhz = $&freq_mhz"
-echo "vctrl_v = $&vctrl_v"
+tran 5p 52n uic
+set wr_singlescale
+set wr_vecnames
+wrdata dco_ring.dat ck ref_ck vctrl
 .endc

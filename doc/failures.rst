@@ -1,0 +1,201 @@
+========================
+MDLL design failures log
+========================
+
+1. Failures met in the first loop
+=================================
+
+Every design failure met while the blocks and the first closed loop were
+brought up is listed below with its cause and its fix. Failures that are still
+open say so.
+
+1.1 Ring and restorers
+----------------------
+
+The following table lists the failures of the dco and ring_restore blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Ring with pfet_01v8 (L 0.15 um) reached 707 MHz at ss, -40 C,
+       1.71 V and VCTRL 1.30 V, against a budget of 750 MHz.
+     - The standard PMOS threshold leaves little overdrive on a 1.3 V supply
+       in the cold slow corner.
+     - Pull-ups changed to pfet_01v8_lvt at its minimum length of 0.35 um,
+       902 MHz at the same widths with an ideal VCTRL.
+   * - Restorer gave no output at ss, -40 C with a 0.8 V input swing.
+     - In a plain cross-coupled level shifter the LVT input pair could not
+       overpower the 1.8 V pull-ups.
+     - A series PMOS gated by the same-side input in each pull-up.
+   * - Restorer falling delay of 570 to 780 ps with long, weak pull-ups.
+     - The weak pull-up made the falling output edge slow.
+     - The series input PMOS allowed 0.84/0.15 pull-ups, 270 to 630 ps.
+   * - Ring frequency read at low currents was wrong (60 uA gave 402 MHz
+       instead of 430 MHz).
+     - VCTRL had not settled from 0 V by the measurement window.
+     - VCTRL preset in the bench and a longer transient.
+   * - Still open: every reference edge stretches the ring period around it
+       (1622 ps before the first edge, 1686 to 1846 ps after it, tt).
+     - The input stage and replicas draw their charge from VCTRL.
+     - The ring bench runs with the reference toggling, so its f(I) carries
+       the load that the loop sees (554 MHz at 100 uA against 605 MHz with
+       the reference stopped, tt). A separate supply copy for the replica
+       path is the fix for a later revision.
+
+1.2 Detector, divider and select logic
+--------------------------------------
+
+The following table lists the failures of bbpd, div_select and erl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - EARLY was 1 for every input skew within +-150 ps.
+     - The reference path loaded its trim replica at code 16 and drove the
+       comparator clock from a weak inverter, so the decision came about
+       200 ps late.
+     - Replica load tied to code 0 and a four-stage clock buffer.
+   * - The flip point moved only 0.1 to 0.2 ps a DOFS step.
+     - The comparator sampled the slow trimmed edge directly.
+     - Two restoring stages after the trim node, complementary inputs.
+       The step is 3.9 ps on average at tt.
+   * - SEL toggled on every PRE_CK edge.
+     - Gate and source pins of a transmission gate were swapped.
+     - Pin order corrected.
+   * - SEL set and clear took about 400 ps at tt.
+     - The slave output drove the SELB driver and the clear path had two
+       input buffers.
+     - Drivers moved behind the flop's feedback inverter, and the NAND3
+       takes PRE_CK and REFR_CK directly (322 and 277 ps).
+   * - A false SEL pulse when ERL_EN rose.
+     - The master latch was reset into the state for d = 1.
+     - Master cleared through a NAND to d = 0.
+   * - EARLY failed at ff and the DOFS curve was not monotonic.
+     - A latch node named ``early`` was the port EARLY, because SPICE names
+       ignore case, and the output inverter fought the latch.
+     - Latch nodes renamed, every earlier result discarded and rerun.
+
+1.3 DACs and bias
+-----------------
+
+The following table lists the failures of idac_coarse, idac_fine, bias and
+vctrl_cap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias core stayed at zero current at tt.
+     - The core's cascodes were biased from VBPC, which the core itself
+       makes.
+     - Uncascoded core, cascoded output mirrors.
+   * - False start-up state at ss, -40 C.
+     - The start-up release device did not reach threshold.
+     - Release device widened to w = 8 um.
+   * - The coarse DAC drew no current in its bench.
+     - ngspice 45 renames a node that is called like a parameter (vdd) on an
+       instance line of about 100 nodes or more, so the DAC lost its supply.
+     - No net of the DAC instance is called like a parameter. The loop deck's
+       supply net is VDDA.
+   * - Fine-to-coarse ratio moved 35 % across corners.
+     - Narrow-width threshold shift between the trim sinks and the core.
+     - Every bias NMOS built from one w = 0.5 um, l = 2 um unit.
+   * - Held VBP rose 0.63 mV in 10 us at ss, 125 C.
+     - Subthreshold leakage of the EN pull-up on VBP.
+     - A stack of two long pull-ups, 0.0024 mV in 10 us.
+   * - DAC unit currents were four times the ring's need (5.1 uA a unit,
+       152 uA static).
+     - The DACs were sized from an early estimate of the ring current before
+       the ring's f(I) was measured (99 uA at 600 MHz, tt).
+     - idac_coarse_scale 0.256 and 31 static units (1.39 uA a unit, 43 uA
+       static), and a fine diode of 300 LSB devices (34 nA a code).
+   * - Still open: at ss, 125 C with VCTRL at 1.30 V the coarse cascode leaves
+       saturation.
+     - The VBPC resistor drop grows with temperature.
+     - A share of VBPC current with a negative temperature coefficient, in a
+       later revision.
+
+1.4 Reference and output buffers
+--------------------------------
+
+The following table lists the failures of refbuf and outbuf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - REF_P and REF_N were 34 ps apart on the falling edge.
+     - The first P-side inverter was too weak for its load.
+     - Inverter and pass gate upsized, 2.2 ps at tt.
+   * - Still open: REF_P against REF_N is 5.2 ps at ss.
+     - Residual imbalance of the two paths.
+     - None yet.
+   * - Still open: OUTCLK can give one whole pulse after power-up with OUT_EN
+       low (seen at ss).
+     - The enable flops have no reset, because a clear from OUT_EN would race
+       the clock and could cut a pulse.
+     - OUT_EN held low for two CK cycles after CK starts. A reset port is
+       the fix for a later revision.
+
+1.5 Logic, co-simulation and benches
+------------------------------------
+
+The following table lists the failures of the logic, its co-simulation and the
+loop bench itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice hung when the logic ran in d_cosim with a 127-bit output.
+     - The Icarus link keeps each port in one 32-bit word.
+     - The co-simulation top ``loop_logic_cosim`` sends the thermometer code
+       as four slices of at most 32 bits.
+   * - The digital outputs of a co-simulation deck read unknown.
+     - Digital and analog nodes differed only in case, which SPICE ignores.
+     - Distinct internal names in the fragment.
+   * - Behavioural divider raised COUNT in three states of eight, so the ring
+       waited twice in a reference cycle.
+     - The decode of the Johnson counter took q0 low and q3 high, which
+       holds in three states.
+     - COUNT decoded from q3 high and q2 low, which holds in one state.
+   * - Behavioural DAC and divider stand-ins failed the operating point.
+     - The same node renaming as for the coarse DAC, and digital nodes named
+       like ports.
+     - B-sources hang on an inner supply node and digital nodes carry a
+       ``d_`` prefix.
+   * - The first transistor loop ran at 555 MHz from a coarse code chosen for
+       600 MHz.
+     - The coarse code came from a ring f(I) taken with the reference
+       stopped, and the reference path draws VCTRL current in the loop.
+     - The ring bench runs with the reference toggling.
+
+2. Bench CPU time
+=================
+
+The CPU time of every bench at tt, on one core, is given in the following
+table (review finding R11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes at tt
+     - Run

@@ -1,0 +1,86 @@
+# genburstclock: 600 MHz burst-mode MDLL on SKY130
+
+genburstclock is a multiplying DLL that makes the 600 MHz forwarded clock of a
+1.8 V die-to-die link from a 75 MHz reference (×8). It is a split-tuned
+edge-replacement MDLL after Anand et al., "A 2.5GHz 2.2mW/25uW On/Off-State
+Power 2psrms-Long-Term-Jitter Digital Clock Multiplier with 3-Reference-Cycles
+Power-On Time" (ISSCC 2013, paper 14.5), ported to SKY130 at 1.8 V. A
+pseudo-differential ring on a current-fed virtual supply (VCTRL) has a 2:1 edge
+mux that replaces every eighth rising ring edge with the reference edge, so the
+phase is taken from the reference in every reference cycle. A coarse
+thermometer DAC sets the band and a bang-bang detector with a first-order
+digital filter trims a small binary DAC until the replaced edge and the ring's
+own edge coincide. The analog blocks are hand-written SPICE on the kit's
+devices, and the run-time logic is synthesisable SystemVerilog.
+
+## 1. Block diagram
+
+```
+ REF ─► refbuf ─┬─ REF_P/N ─► input stage ─► replica ─► replica ─ REFR ─┐
+   (gated, OFF) │                    (all on VCTRL)                     ▼
+                │                  ┌──────────────── ring ─────────► MUX ─ PH ─► stage ─► stage ─ PRE ─┐
+                │                  │                                 ▲ SEL                             │
+                │                  └─────────────────────────────────┼───────────────────────────────┘
+                │        ring_restore ×3 (PH → CK, PRE → PRE_CK, REFR → REFR_CK)
+                │                                  │
+                │   CK ─► div_select (TSPC ÷8) ─► COUNT ─► erl ◄── PRE_CK, REFR_CK
+                │   CK ─► outbuf ─► OUTCLK (0.3 pF lane)        └─► SEL/SELB
+                │   PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
+                └─ REF_CK ─► logic: fine filter F[6:0], coarse decoder T[126:0]
+                                   │ kit-cell buffers
+        bias (constant-gm, MIM hold) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap
+```
+
+## 2. Results
+
+The table gives every figure measured so far. Each names the run that made it
+and whether it comes from the schematic or the model. No block has been drawn
+yet, so no figure comes from an extracted layout.
+
+| Quantity | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| Lowest band, lowest fine code, tt | at most 525 MHz | 281 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner tt` |
+| Highest band, highest fine code, tt | at least 675 MHz | 950 MHz | schematic | same run |
+| Least band overlap, share of fine range, tt | at least 33.34 % | 64.7 % | schematic | same run |
+
+Rows not met yet, and every part of the specification not built yet, are
+listed in `signoff/pending` with their reasons.
+
+## 3. Tools
+
+The project needs ngspice 45 (with its XSPICE code models and the Icarus
+co-simulation library), Icarus Verilog 13, the SKY130 PDK (sky130A) under
+`$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, GNU make, and
+`signoff`, the project's sign-off command. The last line of `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending` the verdict is SIGNOFF OPEN.
+
+## 4. Use
+
+On a fresh machine of this kind, one command sets up and runs the main job,
+the closed transistor loop at the typical corner:
+
+    make setup loop
+
+and one command sets up and passes the tests, as CI does:
+
+    make setup test
+
+`make test` builds everything from source, runs the tests of the measurement
+code and the logic, and then `signoff run` on every configuration in
+`signoff/`. `make review` runs the short review benches at tt, and `make plot`
+draws the lock transient from the last loop run.
+
+## 5. Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit file per analog block |
+| rtl/ | fine-loop filter, coarse decoder and the co-simulation top |
+| model/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
+| bench/mdll_bench.py | the bench script that signoff runs (dco, loop and the review benches) |
+| bench/decks/ | ngspice deck bodies of the benches |
+| bench/measure.py | edge, period and lock measurements of the loop bench |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | logic testbench and tests of the measurement code |
+| doc/ | bench record, review findings and design failures |
