@@ -50,3 +50,161 @@ span (largest less smallest code).
 
 The short benches below cover findings of the design review. Each was run once
 at the corners named, outside CI.
+
+2.1 Detector offset (R3)
+------------------------
+
+The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the
+detector and bisects to the skew at which EARLY changes (0.5 ps resolution),
+first at DOFS 0 and then at the DOFS code that brings the flip point nearest
+zero. The following table gives its figures (schematic, run
+``signoff sim signoff/mdll.toml bbpd_skew --corner tt``, 1.3 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Flip point at DOFS 0
+     - 67.1 ps
+   * - Flip point at DOFS 31
+     - -52.5 ps
+   * - Trimmed code
+     - 15
+   * - Flip point at the trimmed code
+     - -0.73 ps
+   * - Mean DOFS step
+     - 3.86 ps
+
+The same bench, run once by its designer at the other corners, gave code 19
+(flip point 0.24 ps) at ss, 125 C, 1.71 V and code 13 (0.24 ps) at ff, -40 C,
+1.89 V. The edge bench with mismatch samples is not built yet.
+
+2.2 SEL timing (R4)
+-------------------
+
+The erl_timing bench drives div_select and erl (with the detector as a load)
+from clocks that stand for the ring: CK at the ring period, PRE_CK two stage
+delays later and REFR_CK at the replaced edge. It measures the margin from the
+previous falling PRE_CK edge to SEL rising, from SEL rising to the replaced
+edge, and from SEL falling to the next falling PRE_CK edge. The ring periods of
+1.642 ns and 1.692 ns stand for the two ends of the fine range (+-1.5 %). The
+runs used the deck body through the bench script with the corner's header and
+a netlist that held bbpd, because the bench's cell list lacked it then; the
+list has since been corrected. Every run gave four SEL pulses in the right
+order. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring period
+     - Rise margin
+     - Setup to replaced edge
+     - Clear margin
+   * - ss_hot
+     - 1.6667 ns
+     - 407 ps
+     - 424 ps
+     - 469 ps
+   * - ss_hot
+     - 1.642 ns
+     - 407 ps
+     - 412 ps
+     - 457 ps
+   * - ss_hot
+     - 1.692 ns
+     - 407 ps
+     - 437 ps
+     - 482 ps
+   * - ff_cold
+     - 1.6667 ns
+     - 263 ps
+     - 569 ps
+     - 614 ps
+   * - ff_cold
+     - 1.642 ns
+     - 263 ps
+     - 557 ps
+     - 602 ps
+   * - ff_cold
+     - 1.692 ns
+     - 263 ps
+     - 582 ps
+     - 627 ps
+
+The margins are measured at the restorer outputs. At the mux inputs the edges
+come about 100 ps earlier, so the setup and clear margins there are about
+100 ps smaller. Each run took 0.7 to 0.8 CPU minutes.
+
+2.3 Replica against ring edges (R13)
+------------------------------------
+
+The dco_skew bench runs the ring at about 590 MHz from a bench current and
+passes one reference edge through the input stage and the two replicas. It
+compares the replica stage delay with the ring stage delay and the edges at
+the two mux inputs. A positive skew means the replica path is slower. The
+following table gives its figures (schematic, runs
+``signoff sim signoff/mdll.toml dco_skew --corner tt`` and ``--corner
+ss_hot``, 0.2 CPU minutes each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Ring stage delay
+     - 285.0 ps
+     - 291.4 ps
+   * - Replica stage delay
+     - 266.9 ps
+     - 290.5 ps
+   * - Input stage delay
+     - 219.9 ps
+     - 249.9 ps
+   * - Skew, rising edge
+     - -36.3 ps
+     - -1.7 ps
+   * - Skew, falling edge
+     - +69.6 ps
+     - +85.5 ps
+   * - Rise time, REFR_P against PRE_P
+     - 197 ps against 221 ps
+     - 212 ps against 196 ps
+
+The replica path is not matched to the ring within the 6 ps that the budget
+gives it. The loop removes the static part of this skew, because the detector
+compares the two edges at the mux inputs, so what remains in the replaced
+cycle is the difference in edge shape through the mux and the restorers. That
+remainder is measured by the loop run and, with mismatch, by the edge bench
+when it is built.
+
+2.4 Ring speed and DAC headroom at the cold slow crossing (R1)
+--------------------------------------------------------------
+
+The dco bench was run once outside CI at ss process, -40 C and 1.71 V, with
+the res and cap corner of ss_hot (high). The header was the ss_hot header with
+only the temperature changed, and the run was ``bench/mdll_bench.py dco``
+with that header and the dco bench's netlist. Figures are from the schematic
+(4.8 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Highest band at its highest fine code (fmax)
+     - 758.4 MHz
+   * - VCTRL at which the ring reaches 750 MHz
+     - 1.275 V (interpolated between 1.246 V and 1.356 V)
+   * - Least Vds - Vdsat of a DAC unit at VCTRL 1.30 V
+     - 0.113 V (fine MSB), 0.118 V (coarse unit)
+   * - Lowest band at its lowest fine code
+     - 201.9 MHz
+   * - Least band overlap
+     - 65.4 %
+
+The first run of this crossing, with 31 static units, gave 748.6 MHz, because
+the DAC ran out of current before the ring did. The static unit was widened to
+34 units and the crossing run again.

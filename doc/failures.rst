@@ -118,8 +118,13 @@ vctrl_cap.
        152 uA static).
      - The DACs were sized from an early estimate of the ring current before
        the ring's f(I) was measured (99 uA at 600 MHz, tt).
-     - idac_coarse_scale 0.256 and 31 static units (1.39 uA a unit, 43 uA
+     - idac_coarse_scale 0.256 and 34 static units (1.39 uA a unit, 47 uA
        static), and a fine diode of 300 LSB devices (34 nA a code).
+   * - The top code reached 748.6 MHz at ss, -40 C, 1.71 V, against the
+       750 MHz budget.
+     - With 31 static units the DAC ran out of current (144.9 uA) before the
+       ring reached 750 MHz (145.2 uA at 1.275 V).
+     - 34 static units, 758.4 MHz at the same crossing.
    * - Still open: at ss, 125 C with VCTRL at 1.30 V the coarse cascode leaves
        saturation.
      - The VBPC resistor drop grows with temperature.
