@@ -8,9 +8,10 @@ BUILD   := build
 RTL     := rtl/fine_filter.sv rtl/coarse_decoder.sv rtl/loop_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LOOPDIR := $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
+LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
+DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl models loop review plot test test-unit test-logic signoff clean
+.PHONY: all setup rtl models loop review plot tuning test test-unit test-logic signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -52,6 +53,12 @@ doc/img/lock_transient.png: tools/plot_lock.py $(LOOPDIR)/loop.dat
 
 $(LOOPDIR)/loop.dat:
 	$(MAKE) loop
+
+tuning: all
+	$(SIGNOFF) sim signoff/mdll.toml dco --corner tt
+	@mkdir -p doc/img
+	$(PYTHON) tools/plot_tuning.py $(DCODIR) doc/img/tuning_tt.png \
+	  --title "coarse bands at tt, schematic (signoff sim signoff/mdll.toml dco --corner tt)"
 
 # ------------------------------------------------------------------------------
 # Tests

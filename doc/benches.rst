@@ -45,13 +45,96 @@ replaced-cycle error stays within 25 ps. The bench also prints the peak
 replaced-cycle error over the window, the mean period error and the fine-code
 span (largest less smallest code).
 
-2. Review benches
+1.4 Bring-up
+------------
+
+The loop was first closed with every analog block replaced by its behavioural
+stand-in from ``model/`` and then with eight of the eleven blocks as
+transistors (the two DACs and the bias still behavioural). Both bring-up runs
+were 20 reference cycles long and took their coarse code by hand
+(``bench/mdll_bench.py loop --model ... --coarse ... --cycles 20``), so neither
+was expected to lock. The following table gives what they showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it showed
+     - CPU minutes
+   * - All blocks behavioural, coarse code 38
+     - Eight ring edges in every reference cycle after the first wait for the
+       reference, EARLY and the fine code moving the right way, and a ring
+       about 8 % fast for its hand-picked code (peak replaced-cycle error
+       537 ps), beyond the fine range.
+     - 8.0
+   * - Transistors but for the DACs and bias, coarse code 44
+     - The ring ran at about 555 MHz instead of 600 MHz, because the code had
+       been chosen from a ring f(I) taken with the reference stopped. The ring
+       bench now runs with the reference toggling.
+     - 13.8
+
+2. Tuning range
+===============
+
+The dco bench measures the DAC unit currents at DC at five VCTRL values and
+the ring's frequency and VCTRL at eight supply currents, with the reference
+running and SEL low, because the input stage and replicas draw part of the
+VCTRL current in the loop. Every band is then the frequency where the DAC
+current of a code meets the ring's own I(VCTRL). The following table gives its
+figures at the three corners (schematic, runs ``signoff sim signoff/mdll.toml
+dco --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Lowest band at fine code 0 (fmin)
+     - 307.1 MHz
+     - 305.6 MHz
+     - 320.7 MHz
+     - at most 525 MHz
+   * - Highest band at fine code 127 (fmax)
+     - 960.8 MHz
+     - 892.6 MHz
+     - 1048.0 MHz
+     - at least 675 MHz
+   * - Least overlap of adjacent bands, share of the fine range
+     - 65.0 %
+     - 64.4 %
+     - 64.4 %
+     - at least 33.34 %
+   * - Largest coarse step
+     - 8.2 MHz
+     - 7.7 MHz
+     - 8.4 MHz
+     -
+   * - Smallest fine range
+     - 10.8 MHz
+     - 9.0 MHz
+     - 12.5 MHz
+     -
+   * - CPU minutes
+     - 3.8
+     - 3.7
+     - 5.2
+     -
+
+The coarse bands at tt are drawn below (made by
+``make tuning``).
+
+.. image:: img/tuning_tt.png
+
+3. Review benches
 =================
 
 The short benches below cover findings of the design review. Each was run once
 at the corners named, outside CI.
 
-2.1 Detector offset (R3)
+3.1 Detector offset (R3)
 ------------------------
 
 The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the
@@ -80,7 +163,7 @@ The same bench, run once by its designer at the other corners, gave code 19
 (flip point 0.24 ps) at ss, 125 C, 1.71 V and code 13 (0.24 ps) at ff, -40 C,
 1.89 V. The edge bench with mismatch samples is not built yet.
 
-2.2 SEL timing (R4)
+3.2 SEL timing (R4)
 -------------------
 
 The erl_timing bench drives div_select and erl (with the detector as a load)
@@ -137,7 +220,7 @@ The margins are measured at the restorer outputs. At the mux inputs the edges
 come about 100 ps earlier, so the setup and clear margins there are about
 100 ps smaller. Each run took 0.7 to 0.8 CPU minutes.
 
-2.3 Replica against ring edges (R13)
+3.3 Replica against ring edges (R13)
 ------------------------------------
 
 The dco_skew bench runs the ring at about 590 MHz from a bench current and
@@ -180,7 +263,7 @@ cycle is the difference in edge shape through the mux and the restorers. That
 remainder is measured by the loop run and, with mismatch, by the edge bench
 when it is built.
 
-2.4 Ring speed and DAC headroom at the cold slow crossing (R1)
+3.4 Ring speed and DAC headroom at the cold slow crossing (R1)
 --------------------------------------------------------------
 
 The dco bench was run once outside CI at ss process, -40 C and 1.71 V, with

@@ -9,7 +9,7 @@ The plan of the MDLL was reviewed before any block was designed. Each finding
 below names the case that fails, its severity, the fix taken into the design
 and the bench or run that covers it. Where that bench belongs to later work it
 is said plainly, and the item stands in ``signoff/pending``. Results of the
-runs named here are in the bench record (doc/benches.rst), each with the run
+runs named here are in the MDLL bench record, each with the run
 that made it.
 
 .. list-table::
@@ -101,7 +101,8 @@ that made it.
      - serious
      - Short benches, 50 steps a ring cycle, the two-run scheme for slow
        corners, and ``minutes`` set on every bench.
-     - CPU minutes of every bench at tt are recorded in doc/failures.rst.
+     - CPU minutes of every bench at tt are recorded in the MDLL design
+       failures log, section 2.
    * - R12
      - Count windows and trim order leave calibrations outside the fine range.
      - moderate

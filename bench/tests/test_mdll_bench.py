@@ -10,13 +10,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mdll_bench  # noqa: E402
+from synthetic import RAMP, STEP, VDD, logic  # noqa: E402
 
-VDD   = 1.8
 T0    = 1 / 600e6
 T_REF = 1 / 75e6
-RAMP  = 40e-12              # 0 to VDD ramp of every synthetic edge
-STEP  = 10e-12              # sample step, finer than RAMP so crossings interpolate exactly
 UA    = 1e-6
 MHZ   = 1e6
 
@@ -25,17 +24,6 @@ MHZ   = 1e6
 # synthetic waveforms
 # ------------------------------------------------------------------------------
 
-def logic(grid, toggles, initial=0):
-    """Piecewise-linear logic wave that toggles at the given mid-ramp times."""
-    level = initial
-    times, values = [grid[0]], [level * VDD]
-    for toggle in sorted(toggles):
-        times += [toggle - RAMP / 2, toggle + RAMP / 2]
-        values += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    times.append(grid[-1])
-    values.append(level * VDD)
-    return np.interp(grid, times, values)
 
 
 def clock(grid, rises):

@@ -9,12 +9,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from synthetic import RAMP, STEP, VDD, logic  # noqa: E402
 
-VDD    = 1.8
 T0     = 1 / 600e6
-RAMP   = 40e-12             # 0 to VDD ramp of every synthetic edge
-STEP   = 10e-12             # sample step, finer than RAMP so crossings interpolate exactly
 CYCLES = 20
 PS     = 1e-12
 
@@ -23,17 +22,6 @@ PS     = 1e-12
 # synthetic loop bench waveforms
 # ------------------------------------------------------------------------------
 
-def logic(grid, toggles, initial=0):
-    """Piecewise-linear logic wave that toggles at the given mid-ramp times."""
-    level = initial
-    times, values = [grid[0]], [level * VDD]
-    for toggle in sorted(toggles):
-        times += [toggle - RAMP / 2, toggle + RAMP / 2]
-        values += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    times.append(grid[-1])
-    values.append(level * VDD)
-    return np.interp(grid, times, values)
 
 
 def ring_rises(cycles=CYCLES, period=T0, extras=0.0, start=2e-9, tail=6):

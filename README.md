@@ -37,11 +37,13 @@ The table gives every figure measured so far. Each names the run that made it
 and whether it comes from the schematic or the model. No block has been drawn
 yet, so no figure comes from an extracted layout.
 
-| Quantity | Limit | Result | Source | Run |
-|---|---|---|---|---|
-| Lowest band, lowest fine code, tt | at most 525 MHz | 281 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner tt` |
-| Highest band, highest fine code, tt | at least 675 MHz | 950 MHz | schematic | same run |
-| Least band overlap, share of fine range, tt | at least 33.34 % | 64.7 % | schematic | same run |
+| Quantity | Limit | tt | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest band, fine code 0 | at most 525 MHz | 307 MHz | 306 MHz | 321 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
+| Highest band, fine code 127 | at least 675 MHz | 961 MHz | 893 MHz | 1048 MHz | schematic | same runs |
+| Least band overlap, share of fine range | at least 33.34 % | 65.0 % | 64.4 % | 64.4 % | schematic | same runs |
+| Highest band at ss, -40 C, 1.71 V | 750 MHz budget | 758 MHz | | | schematic | dco bench with that crossing's header, outside CI |
+| Detector flip point after DOFS trim | | -0.7 ps (code 15) | | | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
 
 Rows not met yet, and every part of the specification not built yet, are
 listed in `signoff/pending` with their reasons.
