@@ -291,3 +291,17 @@ with that header and the dco bench's netlist. Figures are from the schematic
 The first run of this crossing, with 31 static units, gave 748.6 MHz, because
 the DAC ran out of current before the ring did. The static unit was widened to
 34 units and the crossing run again.
+
+3.5 Correction sign (R14)
+-------------------------
+
+The loop_direction bench starts the closed transistor loop 10 fine codes fast
+and then 10 codes slow, with no phase error, and checks that the fine code
+moves the right way over its first four decisions. Only the fast half was run
+to its end (``signoff sim signoff/mdll.toml loop_direction --corner tt``,
+stopped during the slow half to free the machine for CI). In the fast half,
+with coarse code 45 and fine code 73, EARLY was high and the fine code read
+73, 72, 72, 72 and 72 over the first five reference cycles, so the correction
+has the right sign. The ring itself ran away in the same run, as the design
+failures log describes (section 1.6, attempt 2). The slow half has not been
+run.

@@ -192,6 +192,66 @@ loop bench itself.
        stopped, and the reference path draws VCTRL current in the loop.
      - The ring bench runs with the reference toggling.
 
+1.6 Closed loop
+---------------
+
+The closed transistor loop does not hold lock yet, so the rows lock_typical
+and lock_corners stand in the pending list. The attempts so far are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Attempt
+     - What was run
+     - What it showed
+   * - 1
+     - Loop bench at tt with every block on transistors, fine code preset to
+       64, nominal filter gain only.
+     - The transient had not ended when the bench's limit of 60 minutes ran
+       out, so no waveform was written and no figure exists. The limit was
+       raised to 100 minutes.
+   * - 2
+     - Loop started 10 fine codes fast (loop_direction bench, first half),
+       every block on transistors, coarse code 45, fine code 73, 8 reference
+       cycles.
+     - The fine code moved the right way (73 to 71) and EARLY was high, but
+       the ring sped up in every cycle. Its period fell from 1.69 ns to
+       1.16 ns while it waited up to 4.4 ns for each reference edge, and VCTRL
+       rose from 1.07 V to 1.31 V.
+   * - 3
+     - The loop deck at tt for 20 reference cycles with a 2.5 kohm resistor
+       from VCTRL to VSS, outside the IP, and behavioural DACs and bias raised
+       to match (532 uA static, 170 nA a fine code), to test the cure below.
+     - VCTRL stayed between 1.076 V and 1.083 V for the whole run, so the
+       load stops the runaway. The loop still did not lock (peak
+       replaced-cycle error 282 ps, mean period 2.0 % long), because the ring
+       started late: the reference edge came before SEL rose, erl dropped SEL
+       again one ring period later, no edge was replaced, the phase slipped,
+       and the detector compared the reference with the wrong ring edge.
+
+The cause is the charge balance on VCTRL. While the ring waits for a late
+reference edge it stops switching and draws almost no current, but the DACs
+go on charging C_D. The ring cannot spend that charge, because it makes
+exactly eight cycles in every reference cycle and its charge per cycle hardly
+grows with VCTRL (about 183 fC at 1.08 V and 200 fC at 1.27 V at tt). VCTRL
+therefore rises, the ring runs faster, waits longer and charges VCTRL further.
+Linearised at tt, the charge that the wait adds is about 240 uS times the VCTRL
+error, while the extra charge that the faster ring spends is about 50 uS times
+the error, so an early ring runs away. A late ring is pulled in by the
+reference instead and recovers. The fine DAC (34 nA a code) cannot oppose
+this. The cure must make VCTRL draw current while the ring waits, either a
+load of well above 200 uS on VCTRL (which raises the DAC currents several
+times) or a VCTRL set by a voltage rather than by a current.
+
+Attempt 3 showed a second fault. erl sets SEL from a flop that samples COUNT
+on every falling PRE_CK edge, so when the reference edge has come before SEL
+rises (a late ring), SEL falls again after one ring period and the reference
+edge is never waited for. SEL must hold until the rising REFR_CK edge clears
+it, so that a late ring also waits for the next reference edge and acquires
+its phase.
+
 2. Bench CPU time
 =================
 
@@ -204,3 +264,28 @@ table (review finding R11).
    * - Bench
      - CPU minutes at tt
      - Run
+   * - dco
+     - 3.8
+     - ``signoff sim signoff/mdll.toml dco --corner tt``
+   * - loop
+     - LOOP_CPU
+     - ``signoff run signoff/mdll.toml`` in CI, loop bench at tt
+   * - bbpd_skew
+     - 1.3
+     - ``signoff sim signoff/mdll.toml bbpd_skew --corner tt``
+   * - dco_skew
+     - 0.2
+     - ``signoff sim signoff/mdll.toml dco_skew --corner tt``
+   * - erl_timing
+     - 0.7 to 0.8 (ss_hot and ff_cold)
+     - bench script with the corner's header, ring period 1.642 to 1.692 ns
+   * - loop_direction
+     - not measured
+     - the run was stopped during its second half
+
+The loop bench at tt spends about 5 CPU minutes on the DAC and ring runs that
+find its presets and the rest on the 48-cycle transient, at about 5 CPU
+seconds a nanosecond of simulated time with four simulations sharing the
+machine. It therefore exceeds the 30 minutes a corner after which the
+specification allows the two-run scheme, which is not built yet
+(two_run_scheme in the pending list).

@@ -16,37 +16,51 @@ devices, and the run-time logic is synthesisable SystemVerilog.
 ## 1. Block diagram
 
 ```
- REF ─► refbuf ─┬─ REF_P/N ─► input stage ─► replica ─► replica ─ REFR ─┐
-   (gated, OFF) │                    (all on VCTRL)                     ▼
-                │                  ┌──────────────── ring ─────────► MUX ─ PH ─► stage ─► stage ─ PRE ─┐
-                │                  │                                 ▲ SEL                             │
-                │                  └─────────────────────────────────┼───────────────────────────────┘
-                │        ring_restore ×3 (PH → CK, PRE → PRE_CK, REFR → REFR_CK)
-                │                                  │
-                │   CK ─► div_select (TSPC ÷8) ─► COUNT ─► erl ◄── PRE_CK, REFR_CK
-                │   CK ─► outbuf ─► OUTCLK (0.3 pF lane)        └─► SEL/SELB
-                │   PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
-                └─ REF_CK ─► logic: fine filter F[6:0], coarse decoder T[126:0]
-                                   │ kit-cell buffers
-        bias (constant-gm, MIM hold) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap
+ REF ─► refbuf ─► input stage ─► replica ─► replica ─REFR─► MUX ─PH─► stage ─► stage ─PRE─┐
+          │      (input stage, replicas, mux and stages on VCTRL)  ▲  ▲                        │
+          │                                                     SEL  └────────────────────────┘
+          │  ring_restore ×3: PH ─► CK, PRE ─► PRE_CK, REFR ─► REFR_CK
+          │  CK ─► div_select (TSPC ÷8) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
+          │  PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
+          │  CK ─► outbuf ─► OUTCLK (0.3 pF lane)
+          └─► REF_CK ─► logic: fine filter F[6:0], coarse decoder T[126:0], kit-cell buffers
+ bias (constant-gm, MIM hold) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap (C_D, pull-up)
 ```
 
 ## 2. Results
 
-The table gives every figure measured so far. Each names the run that made it
-and whether it comes from the schematic or the model. No block has been drawn
-yet, so no figure comes from an extracted layout.
+The first table gives the rows of the specification measured so far, at the
+three corners of the sign-off. Each figure names the run that made it and
+whether it comes from the schematic or the model. No block has been drawn yet,
+so no figure comes from an extracted layout.
 
-| Quantity | Limit | tt | ss_hot | ff_cold | Source | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band, fine code 0 | at most 525 MHz | 307 MHz | 306 MHz | 321 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
-| Highest band, fine code 127 | at least 675 MHz | 961 MHz | 893 MHz | 1048 MHz | schematic | same runs |
-| Least band overlap, share of fine range | at least 33.34 % | 65.0 % | 64.4 % | 64.4 % | schematic | same runs |
-| Highest band at ss, -40 C, 1.71 V | 750 MHz budget | 758 MHz | | | schematic | dco bench with that crossing's header, outside CI |
-| Detector flip point after DOFS trim | | -0.7 ps (code 15) | | | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 307 MHz | 306 MHz | 321 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
+| band_high: highest band, fine code 127 | at least 675 MHz | 961 MHz | 893 MHz | 1048 MHz | schematic | same runs |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 65.0 % | 64.4 % | 64.4 % | schematic | same runs |
+| lock_typical, lock_corners: closed transistor loop holds lock | locked = 1 | not met | not met | not met | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+
+The closed loop runs with every analog block on transistors and the logic from
+its RTL, and the edge replacement acquires the reference phase, but the loop
+does not hold lock yet. While the ring waits for a late reference edge the
+DACs keep charging VCTRL, so an early ring speeds up further. The cause and the
+attempts are in the design failures log (section 1.6).
+
+The second table gives figures of the review benches, each run once at the
+corner named, outside CI.
+
+| Figure | Value | Corner | Source | Run |
+|---|---|---|---|---|
+| Highest band at the ss, -40 C, 1.71 V crossing | 758 MHz (budget 750 MHz) | crossing | schematic | dco bench with that crossing's header |
+| Least DAC-unit Vds - Vdsat at VCTRL 1.30 V | 0.113 V (budget 0.1 V) | crossing | schematic | same run |
+| Detector flip point after the DOFS trim | -0.7 ps at code 15 (67.1 ps at code 0) | tt | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
+| Least SEL setup to the replaced edge, fine-range ends | 412 ps | ss_hot | schematic | erl_timing bench, ring period 1.642 ns |
+| Replica against ring edge at the mux inputs, rising | -36.3 ps | tt | schematic | `signoff sim signoff/mdll.toml dco_skew --corner tt` |
 
 Rows not met yet, and every part of the specification not built yet, are
-listed in `signoff/pending` with their reasons.
+listed in `signoff/pending` with their reasons. The coarse bands at tt are
+drawn in `doc/img/tuning_tt.png`.
 
 ## 3. Tools
 
