@@ -45,6 +45,18 @@ replaced-cycle error stays within 25 ps. The bench also prints the peak
 replaced-cycle error over the window, the mean period error and the fine-code
 span (largest less smallest code).
 
+1.3 Result
+----------
+
+The loop does not hold lock yet (the design failures log, section 1.6, gives
+the cause). The run of ``signoff run signoff/mdll.toml`` on a clean clone gave
+at ss_hot: locked 0, peak replaced-cycle error 1325 ps over the last 16
+cycles, mean period error 0.017 %, fine-code span 11 codes around a median of
+28.5, from coarse code 48, fine code 59 and DOFS code 17, with VCTRL rising
+from its preset 1.217 V to 1.31 V and falling back only as the fine code ran
+down (75 CPU minutes). The runs at tt and ff_cold had not ended when this was
+written.
+
 1.4 Bring-up
 ------------
 
