@@ -54,8 +54,10 @@ at ss_hot: locked 0, peak replaced-cycle error 1325 ps over the last 16
 cycles, mean period error 0.017 %, fine-code span 11 codes around a median of
 28.5, from coarse code 48, fine code 59 and DOFS code 17, with VCTRL rising
 from its preset 1.217 V to 1.31 V and falling back only as the fine code ran
-down (75 CPU minutes). The runs at tt and ff_cold had not ended when this was
-written.
+down (75 CPU minutes). The same run gave at tt: locked 0, peak replaced-cycle
+error 1614 ps, mean period error 0.055 %, fine-code span 11 codes around a
+median of 32.5, from coarse code 45 and fine code 63. The run at ff_cold had
+not ended when this was written.
 
 1.4 Bring-up
 ------------
