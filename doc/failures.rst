@@ -268,10 +268,8 @@ table (review finding R11).
      - 3.8
      - ``signoff sim signoff/mdll.toml dco --corner tt``
    * - loop
-     - more than 65
-     - ``signoff run signoff/mdll.toml`` at tt on a clean clone, whose
-       transient was still running after 65 minutes, so the exact figure
-       was not recorded
+     - 88.5
+     - ``signoff run signoff/mdll.toml`` at tt on a clean clone
    * - bbpd_skew
      - 1.3
      - ``signoff sim signoff/mdll.toml bbpd_skew --corner tt``
