@@ -176,15 +176,21 @@ def bits(prefix, code, width):
 DAC_VCTRL = (0.7, 0.9, 1.1, 1.3, 1.5)
 
 
+DAC_CAPACITANCE = ("c_dac_low_pf", "c_coarse_unit_ff", "c_fine_lsb_ff", "c_vctrl_cap_pf", "c_ring_pf")
+
+
 def dac_currents(corner):
-    """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes."""
-    table = []
+    """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes,
+    and the capacitances on VCTRL at the middle point of the table."""
+    table, capacitance = [], None
     for index, vctrl in enumerate(DAC_VCTRL):
         figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
                            {"vctrl": vctrl, "trim": TRIM_NOMINAL})
         static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
         table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
-    return np.array(table)
+        if index == len(DAC_VCTRL) // 2:
+            capacitance = dict(zip(DAC_CAPACITANCE, need(figures, DAC_CAPACITANCE, "dac_dc")))
+    return np.array(table), capacitance
 
 
 def dac_current(table, coarse, fine, vctrl):
@@ -195,8 +201,9 @@ def dac_current(table, coarse, fine, vctrl):
 
 
 def ring_point(path, vdd, settle=15e-9, periods=2):
-    """Ring frequency and mean VCTRL over whole reference periods after settle."""
-    data = measure.read_wrdata(path, ["ck", "ref_ck", "vctrl"])
+    """Ring frequency, mean VCTRL and mean R_L current over whole reference
+    periods after settle."""
+    data = measure.read_wrdata(path, ["ck", "ref_ck", "vctrl", "i(vrl)"])
     time = data["time"]
     ring = measure.edges(time, data["ck"], vdd / 2)
     reference = measure.edges(time, data["ref_ck"], vdd / 2)
@@ -212,8 +219,11 @@ def ring_point(path, vdd, settle=15e-9, periods=2):
     if count < 2:
         raise SimulationError(f"{path}: the ring did not oscillate")
     inside = (time >= start) & (time <= stop)
-    vctrl = float(np.trapezoid(data["vctrl"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return count / (last[0] - first[0]), vctrl
+
+    def mean(values):
+        return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    return count / (last[0] - first[0]), mean(data["vctrl"]), abs(mean(data["i(vrl)"]))
 
 
 def ring_curve(corner, currents):
@@ -223,8 +233,8 @@ def ring_curve(corner, currents):
         run_deck(corner, f"dco_ring_{index}", "dco_ring.sp", {"iring": f"{current:.6e}"})
         waves = corner.folder / f"dco_ring_{index}.dat"
         (corner.folder / "dco_ring.dat").replace(waves)
-        frequency, vctrl = ring_point(waves, corner.vdd)
-        points.append((current, vctrl, frequency))
+        frequency, vctrl, load = ring_point(waves, corner.vdd)
+        points.append((current, vctrl, frequency, load))
     points = np.array(sorted(points))
     if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
@@ -252,12 +262,12 @@ def operating_point(ring, table, coarse, fine):
 
 
 def tuning(corner):
-    table = dac_currents(corner)
+    table, capacitance = dac_currents(corner)
     lowest = dac_current(table, 0, 0, DAC_VCTRL[-1])
     highest = dac_current(table, 127, 127, DAC_VCTRL[0])
-    currents = np.geomspace(0.8 * lowest, 1.2 * highest, 8)
+    currents = np.geomspace(0.95 * lowest, 1.1 * highest, 8)
     ring = ring_curve(corner, currents)
-    return table, ring
+    return table, ring, capacitance
 
 
 def band_figures(table, ring):
@@ -276,11 +286,43 @@ def band_figures(table, ring):
             "fine_range_min_mhz": min(h - l for h, l in zip(high, low)) / 1e6}
 
 
+def vctrl_conductance(ring, capacitance, coarse, fine):
+    """Conductances that the DACs see on VCTRL at the target frequency, and the
+    locked VCTRL pole (architecture section 1.1).
+
+    Running free the supply current is I(V) = f(V) Q(V) + I_rep + V/R_L, and
+    in lock edge replacement holds f at N f_ref, so only Q(V) and the load
+    move with VCTRL. Q is taken as (I - I_RL)/f, which carries the replica
+    path's charge as I_rep/f; at f = N f_ref that is exact for the balance
+    and leaves dQ/dV off by the slope of I_rep alone."""
+    current, vctrl, frequency, load = ring.T
+    if not frequency[0] < F_TARGET < frequency[-1]:
+        raise SimulationError("the ring's measured range does not contain the target frequency")
+    at = float(np.interp(F_TARGET, frequency, vctrl))
+    charge = (current - load) / frequency
+
+    def slope(values):
+        return float(np.interp(at, vctrl, np.gradient(values, vctrl)))
+
+    g_free = slope(current)
+    g_load = slope(load)
+    g_lock = N_DIV * F_REF * slope(charge) + g_load
+    c_v = (capacitance["c_dac_low_pf"] * 1e-12 + coarse * capacitance["c_coarse_unit_ff"] * 1e-15
+           + fine * capacitance["c_fine_lsb_ff"] * 1e-15 + capacitance["c_vctrl_cap_pf"] * 1e-12
+           + capacitance["c_ring_pf"] * 1e-12)
+    return {"vctrl_lock_v": at, "g_free_us": g_free * 1e6, "g_lock_us": g_lock * 1e6,
+            "g_load_us": g_load * 1e6, "g_ratio": g_free / g_lock,
+            "c_v_pf": c_v * 1e12, "pole_ns": c_v / g_lock * 1e9}
+
+
 def bench_dco(corner):
-    table, ring = tuning(corner)
+    table, ring, capacitance = tuning(corner)
     figures = band_figures(table, ring)
-    for current, vctrl, frequency in ring:
-        print(f"# ring {current * 1e6:8.1f} uA  {vctrl:6.3f} V  {frequency / 1e6:8.1f} MHz", file=sys.stderr)
+    presets = nearest_codes(table, ring)
+    figures.update(vctrl_conductance(ring, capacitance, presets["coarse"], presets["fine"]))
+    for current, vctrl, frequency, load in ring:
+        print(f"# ring {current * 1e6:8.1f} uA  {vctrl:6.3f} V  {frequency / 1e6:8.1f} MHz"
+              f"  R_L {load * 1e6:6.1f} uA", file=sys.stderr)
     return figures
 
 
@@ -288,11 +330,9 @@ def bench_dco(corner):
 # Presets for lock
 # ------------------------------------------------------------------------------
 
-def lock_presets(corner):
+def nearest_codes(table, ring):
     """Coarse code nearest the target at fine mid-scale, then the fine code
     nearest the target at that coarse code, with its VCTRL."""
-    table, ring = tuning(corner)
-
     def nearest(points):
         points = [point for point in points if point[1] is not None]
         if not points:
@@ -302,6 +342,11 @@ def lock_presets(corner):
     coarse, _ = nearest([(code, operating_point(ring, table, code, FINE_MID)) for code in range(128)])
     fine, (frequency, vctrl) = nearest([(code, operating_point(ring, table, coarse, code)) for code in range(128)])
     return {"coarse": coarse, "fine": fine, "preset_mhz": frequency / 1e6, "vctrl": vctrl}
+
+
+def lock_presets(corner):
+    table, ring, _ = tuning(corner)
+    return nearest_codes(table, ring)
 
 
 def detector_trim(corner):

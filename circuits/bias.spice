@@ -63,12 +63,20 @@ Cw_vbpi vbpi VSS 10f $ wire load estimate
 * ------------------------------------------------------------------------------
 * Cascode bias VBPC
 * ------------------------------------------------------------------------------
-* The resistor drop (I0/2 through xrt) sets Vds of every DAC source device.
-* The drop follows the constant-gm overdrive but rises faster with temperature
-* than Vdsat (source Vds about 0.2 V at -40 C and 0.36 V at 125 C).
-xmnc  VBPC  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0/2
-xmpr  VBPC  VBPC  ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ DAC cascode replica
-xrt   VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 55 kohm
+* The resistor drop (2 x I0 through four xrt in parallel) sets Vds of every DAC
+* source device. The drop follows the constant-gm overdrive but rises faster
+* with temperature than Vdsat (source Vds about 0.2 V at -40 C and 0.36 V at
+* 125 C).
+* VCTRL couples into VBPC through every cascode's gate-drain overlap, so the
+* branch runs at 2 x I0 for a low source impedance and VBPC is decoupled to VDD,
+* the rail that the cascode gates are referred to.
+xmnc  VBPC  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
+xmpr  VBPC  VBPC  ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ four DAC cascode replicas
+xrt1  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 55 kohm each
+xrt2  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
+xrt3  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
+xrt4  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
+xcpc  VBPC  VDD   sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, 20 x the cascodes' gate-drain overlap at scale 0.69
 Cw_ct ct VSS 5f $ wire load estimate
 Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 
@@ -114,7 +122,7 @@ xdpc  pc    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xdvb1 VBP   EN    vbpu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
 xdvb2 vbpu  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
 Cw_vbpu vbpu VSS 1f $ wire load estimate
-xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the 5 uA VBPC sink
+xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, lifts VBPC while the core is off
 xdvbf VBPF  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the VBPF sinks
 
 .ends bias

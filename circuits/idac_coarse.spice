@@ -7,11 +7,12 @@
 * ------------------------------------------------------------------------------
 * idac_coarse_scale multiplies the source and cascode width of every unit, so
 * every unit current scales with it at fixed VBP. At scale 1 a unit is I0/2 of
-* the bias core (5.1 uA at tt); 0.256 gives the 1.3 uA step that the ring's
-* f(I) needs for about 5 MHz a code at 600 MHz. The static unit is
-* idac_coarse_static_units units wide (47 uA, the bottom of the coarse range).
-.param idac_coarse_scale        = 0.256
-.param idac_coarse_static_units = 34
+* the bias core (5.1 uA at tt). With R_L on VCTRL the locked supply current is
+* about 0.6 mA at tt, of which the ring takes a sixth, so the band needs about
+* 0.45 mA across the 127 units (scale 0.69, 3.5 uA a unit). The static unit
+* idac_coarse_static_units units wide sets the bottom of the coarse range.
+.param idac_coarse_scale        = 0.69
+.param idac_coarse_static_units = 111
 
 * ------------------------------------------------------------------------------
 * Unit cell

@@ -7,8 +7,10 @@
 * ------------------------------------------------------------------------------
 * idac_fine_scale multiplies the device count of every bit, so the LSB scales
 * with it at fixed VBPF. At scale 1 the LSB is one w=1 l=1 device, 1/300 of the
-* VBPF reference current (34 nA at tt, TRIM = 4).
-.param idac_fine_scale = 1.0
+* VBPF reference current (34 nA at tt, TRIM = 4). Scale 2 gives 67 nA, a fine
+* range of about 2.4 coarse units, because R_L raised the conductance that the
+* DACs drive.
+.param idac_fine_scale = 2
 
 * ------------------------------------------------------------------------------
 * Bit cell

@@ -1,13 +1,22 @@
 * ------------------------------------------------------------------------------
-* vctrl_cap.spice    loop capacitor and pull-up on VCTRL
+* vctrl_cap.spice    loop capacitor, switched load and pull-up on VCTRL
 * ------------------------------------------------------------------------------
 
 .subckt vctrl_cap VCTRL RUN VDD VSS
 
 * loop capacitor
-* 1.7 pF rather than 2 pF because both DACs add 0.8 to 1.2 pF on VCTRL, and
-* the total must stay within 3 pF.
-xcd   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.70 pF
+* The DAC drains already put about 2 to 3 pF on VCTRL, so C_D is only what
+* keeps the locked VCTRL pole, C_V over G_lock, near its 10 ns budget.
+xcd   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF
+
+* load R_L
+* Edge replacement forces eight ring cycles into every reference cycle, so
+* the ring alone gives the DACs about a third of its free-running conductance.
+* R_L draws current while a fast ring waits for the reference and sets the
+* ratio of free-running to locked conductance near 1.5.
+xrl   VCTRL rl  VSS sky130_fd_pr__res_high_po w=2.85 l=18 $ 2.17 kohm, 0.5 mA at lock, 0.18 mA/um of width
+xrs   rl    RUN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 40 ohm, under 5 % of R_L
+Cw_rl rl VSS 5f $ wire load estimate
 
 * pull-up while RUN is low
 * Holds VCTRL above 1.5 V against a 500 uA ring load at ss 125 C. l=0.25

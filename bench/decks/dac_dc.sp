@@ -186,6 +186,22 @@ xcoarse
 + en vbp vbpc vctrl_bus vdd_dac 0 idac_coarse
 xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 
+* The rest of C_V, each on its own VCTRL source: vctrl_cap in the run state
+* and the dco held by SEL with the reference stopped.
+vvcap   vctrl_cap_bus  0 {vctrl}
+vrun    run_on         0 {vdd}
+xcd     vctrl_cap_bus  run_on vdd_dac 0 vctrl_cap
+vvring  vctrl_ring_bus 0 {vctrl}
+vsel    sel_on         0 {vdd}
+vselb   selb_off       0 0
+vrefp   ref_p_low      0 0
+vrefn   ref_n_high     0 {vdd}
+xdco    vctrl_ring_bus sel_on selb_off ref_p_low ref_n_high ph_p ph_n pre_p pre_n
++ refr_p refr_n vdd_dac 0 dco
+xck     ph_p   ph_n   ck_out   vdd_dac 0 ring_restore
+xpre    pre_p  pre_n  pre_out  vdd_dac 0 ring_restore
+xrefr   refr_p refr_n refr_out vdd_dac 0 ring_restore
+
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -203,6 +219,18 @@ set i_static = "$&current"
 let power = -i(vddb)*v(vdd_bias)
 set p_bias = "$&power"
 
+* capacitance on VCTRL at 1 MHz, every code low
+alter vvc ac = 1
+alter vvcap ac = 1
+alter vvring ac = 1
+ac lin 1 1meg 1meg
+let cap = abs(imag(i(vvc)))/(2*pi*1e6)
+set c_dac_low = "$&cap"
+let cap = abs(imag(i(vvcap)))/(2*pi*1e6)
+set c_vctrl_cap = "$&cap"
+let cap = abs(imag(i(vvring)))/(2*pi*1e6)
+set c_ring = "$&cap"
+
 * every coarse unit on
 alter vtbus dc = $vsup
 op
@@ -214,6 +242,9 @@ let static_source = abs(@m.xcoarse.xstatic.xsrc.msky130_fd_pr__pfet_01v8[vds]) -
 let static_cascode = abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcoarse.xstatic.xcas.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = min(min(unit_source, unit_cascode), min(static_source, static_cascode))
 set margin_coarse = "$&margin"
+ac lin 1 1meg 1meg
+let cap = abs(imag(i(vvc)))/(2*pi*1e6)
+set c_dac_coarse = "$&cap"
 
 * every fine bit on, nominal TRIM
 alter vtbus dc = 0
@@ -225,6 +256,9 @@ let msb_source = abs(@m.xfine.xb6.xsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x
 let msb_cascode = abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfine.xb6.xcas.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = min(msb_source, msb_cascode)
 set margin_fine = "$&margin"
+ac lin 1 1meg 1meg
+let cap = abs(imag(i(vvc)))/(2*pi*1e6)
+set c_dac_fine = "$&cap"
 
 * TRIM = 0
 alter vtr0 dc = 0
@@ -280,4 +314,14 @@ echo "vds_minus_vdsat_coarse_v = $&vds_minus_vdsat_coarse_v"
 echo "vds_minus_vdsat_fine_v = $&vds_minus_vdsat_fine_v"
 echo "ien_off_ua = $&ien_off_ua"
 echo "pbias_uw = $&pbias_uw"
+let c_dac_low_pf    = $c_dac_low*1e12
+let c_coarse_unit_ff = ($c_dac_coarse - $c_dac_low)/127*1e15
+let c_fine_lsb_ff   = ($c_dac_fine - $c_dac_low)/127*1e15
+let c_vctrl_cap_pf  = $c_vctrl_cap*1e12
+let c_ring_pf       = $c_ring*1e12
+echo "c_dac_low_pf = $&c_dac_low_pf"
+echo "c_coarse_unit_ff = $&c_coarse_unit_ff"
+echo "c_fine_lsb_ff = $&c_fine_lsb_ff"
+echo "c_vctrl_cap_pf = $&c_vctrl_cap_pf"
+echo "c_ring_pf = $&c_ring_pf"
 .endc

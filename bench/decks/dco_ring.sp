@@ -22,9 +22,12 @@ Xrefbuf REF OFF REF_CK REF_P REF_N REF_SYNC VDD 0 refbuf
 Cref_ck REF_CK   0 50f
 Csync   REF_SYNC 0 10f
 
-* DAC stand-in
+* DAC stand-in and the VCTRL load as in the loop
+* vctrl_cap returns to its own 0 V source, so the bench reads the R_L current.
 Iring  VDD    VCTRL  {iring}
-Cd     VCTRL  0      1p
+Vrun   RUN    0      {vdd}
+Vrl    RL_RET 0      0
+Xcd    VCTRL  RUN    VDD RL_RET vctrl_cap
 
 * ------------------------------------------------------------------------------
 * ring and restorers
@@ -54,5 +57,5 @@ set num_threads=1
 tran 5p 52n uic
 set wr_singlescale
 set wr_vecnames
-wrdata dco_ring.dat ck ref_ck vctrl
+wrdata dco_ring.dat ck ref_ck vctrl i(vrl)
 .endc
