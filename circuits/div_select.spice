@@ -16,7 +16,9 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 * While rstb is low, x and qb are pulled high and the x pull-down is opened,
 * so no node floats whatever the clock does. Node y is then driven to the
 * inverse of ck (precharged when ck is low, discharged through x when high).
-.subckt div_select_tspc d ck rstb qb vdd vss
+* A high clr while ck is high discharges y, so qb rises and holds through the
+* next low ck phase.
+.subckt div_select_tspc d ck rstb clr qb vdd vss
 
 * input latch, transparent while ck is low
 xp1  a1 d    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ stacked pair, sized for x rise at 1 GHz
@@ -29,6 +31,7 @@ xpr1 x  rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xp3  y  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xn2  y  x    b2  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ fast y discharge keeps the qb dip small
 xn3  b2 ck   vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xnc  y  clr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, y floats while ck is high
 
 * output stage, holds while ck is low
 xp4  qb y    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ drives one inverter plus wire
@@ -57,10 +60,12 @@ cw_b3 b3 vss 0.3f
 .subckt div_select CK RSTB DIV16 COUNT VDD VSS
 
 * counter stages
-xff0 o3 CK RSTB o0 VDD VSS div_select_tspc
-xff1 q0 CK RSTB o1 VDD VSS div_select_tspc
-xff2 q1 CK RSTB o2 VDD VSS div_select_tspc
-xff3 q2 CK RSTB o3 VDD VSS div_select_tspc
+* Stage 0 carries the restart device too, tied off, to keep the four stages
+* loaded alike.
+xff0 o3 CK RSTB VSS     o0 VDD VSS div_select_tspc
+xff1 q0 CK RSTB restart o1 VDD VSS div_select_tspc
+xff2 q1 CK RSTB restart o2 VDD VSS div_select_tspc
+xff3 q2 CK RSTB restart o3 VDD VSS div_select_tspc
 
 * stage outputs
 xbuf0 o0 q0 VDD VSS div_select_inv wn=0.5 wp=1.0 $ drives next d, decode, wire
@@ -78,6 +83,24 @@ xnn1 COUNT q0b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.14
 xnn2 COUNT q1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 xnn3 COUNT DIV16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
+* ------------------------------------------------------------------------------
+* restart after a held reference period
+* ------------------------------------------------------------------------------
+* CK stays high for several ns only when erl holds SEL over a reference period
+* (the reference edge came before SEL rose). The ring edge launched by SEL has
+* then moved the counter from 1000 to 1100. Once CK has been high for 2.2 to
+* 3.5 ns (ff_cold to ss_hot), restart clears q1 to q3, so the counter is back
+* in 1000 and the reference edge that ends the hold moves it to 1100 like a
+* normal replaced edge. The slowest band keeps CK high for at most 1.64 ns,
+* which leaves timer at least 0.1 V above the first inverter's threshold.
+xtp  timer CK    VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ recharges timer in the shortest CK low phase
+xtn  tr    CK    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtr  timer tr    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.5 $ about 63 kohm at tt, with ctc sets the delay
+xtc  timer VSS   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF at tt
+xti1 timer r1      VDD VSS div_select_inv
+xti2 r1    r2      VDD VSS div_select_inv
+xti3 r2    restart VDD VSS div_select_inv wn=0.84 wp=1.68 $ three y gates plus wire
+
 * wire
 cw_ck CK    VSS 4f
 cw_o0 o0    VSS 1f
@@ -91,4 +114,8 @@ cw_qb q0b   VSS 0.5f
 cw_c1 c1    VSS 0.3f
 cw_c2 c2    VSS 0.3f
 cw_ct COUNT VSS 3f
+cw_tm timer VSS 0.5f
+cw_r1 r1    VSS 0.3f
+cw_r2 r2    VSS 0.3f
+cw_rs restart VSS 2f $ runs to three stages
 .ends div_select

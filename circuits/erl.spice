@@ -40,16 +40,24 @@ xp y enb a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 .ends erl_tg
 
 * ------------------------------------------------------------------------------
-* select flop, captures d on the rising edge of ck, rst high clears q
+* select flop, captures d or q on the rising edge of ck, rst high clears q
 * ------------------------------------------------------------------------------
 * The caller supplies both clock phases (ck and its inverse ckb) to save a
 * local clock buffer on the PRE_CK to SEL path. The master is cleared to
-* d = 0 through its NAND by rstb, the slave through its NOR by rst.
+* d = 0 by rstb, the slave through its NOR by rst.
 .subckt erl_flop d ck ckb rst rstb q qb vdd vss
 
 * master, transparent while ck is low
+* Its gate is m2 = not((m1 or q) and rstb), so a set flop holds at every clock
+* edge until rst clears it. The q term sits in the gate rather than ahead of d
+* to keep the COUNT to falling PRE_CK setup free of extra stages.
 xtg1 d  m1 ckb ck  vdd vss erl_tg
-xnm  m1 rstb m2 vdd vss erl_nand2 wn=1.0 wp=1.0 $ drives the slave through xtg3
+xnmd m2 m1   mn  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ as the NAND it replaces, drives the slave through xtg3
+xnmq m2 q    mn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds m2 low, light load on q
+xnmr mn rstb vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmd m2 m1   mp  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ m2 rise follows a falling COUNT, off the timing path
+xpmq mp q    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmr m2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xim  m2 m3 vdd vss erl_inv
 xtg2 m3 m1 ck  ckb vdd vss erl_tg
 
@@ -63,6 +71,8 @@ xtg4 qb s1 ckb ck  vdd vss erl_tg
 cw_m1 m1 vss 0.5f
 cw_m2 m2 vss 0.5f
 cw_m3 m3 vss 0.3f
+cw_mn mn vss 0.2f
+cw_mp mp vss 0.2f
 cw_s1 s1 vss 0.5f
 cw_qb qb vss 0.3f
 .ends erl_flop
@@ -71,10 +81,11 @@ cw_qb qb vss 0.3f
 * edge replacement logic
 * ------------------------------------------------------------------------------
 * SEL is set by the falling PRE_CK edge that finds COUNT high, which is the
-* ring's falling edge just ahead of the replaced rising edge. It is cleared
-* once REFR_CK has risen after SEL rose (arm latch) and PRE_CK is high.
-* A second falling PRE_CK edge also clears SEL because COUNT is then low. In a
-* waiting ring PRE_CK stays high, so this only acts if the reference is lost.
+* ring's falling edge just ahead of the replaced rising edge, and then holds
+* whatever PRE_CK does. It is cleared once REFR_CK has risen after SEL rose
+* (arm latch) and PRE_CK is high, so at the later of the two rising edges.
+* When REFR_CK is already high as SEL rises, the arm waits for the next
+* reference edge, and the ring is held over one reference period.
 *
 * CK is not used. The set edge is taken from PRE_CK, the signal at the mux
 * ring input, so the SEL window does not depend on the mux delay.
