@@ -453,7 +453,8 @@ def bench_erl_timing(corner, given):
     current = i1 + share * (i2 - i1)
     fixed = {"rset": "1e12", "iring": f"{current:.4e}", "vctrl0": f"{vctrl:.4f}"}
 
-    # ring's own edge and the reference path delay, reference well after the ring
+    # The ring's own edge comes from a run with the reference well after it,
+    # because a late ring may lose that edge once SEL passes the reference.
     probe_ref = t_en + 6 * T0
     data = run("erl_probe", {**fixed, "tref0": f"{probe_ref:.4e}", "tstop": f"{probe_ref + 2e-9:.4e}"})
     own = own_edge(data, after(crossings(data, "sel"), t_en))
@@ -479,7 +480,6 @@ def bench_erl_timing(corner, given):
             raise SimulationError(f"erl_timing {tag}: too few reference or SEL edges")
 
         # first replaced edge
-        ring_own = own_edge(data, sel_rise[0])
         ref_first = int(refr_mux[0] < sel_rise[0])
         held = int(after(sel_fall, sel_rise[0]) > refr[1])
         ending = refr[1] if held else refr[0]
@@ -498,16 +498,16 @@ def bench_erl_timing(corner, given):
         # SEL window of every pulse that the reference did not beat
         setup, clear = [], []
         for rise in sel_rise:
-            beaten = np.any((refr_mux > rise - T0) & (refr_mux < rise))
+            beaten = np.any((refr_mux > rise - T_REF / 2) & (refr_mux < rise))
             falls = sel_fall[sel_fall > rise]
             if beaten or not len(falls) or falls[0] > pre_fall[-1]:
                 continue
             setup.append(after(pre_rise, rise) - rise)
             clear.append(after(pre_fall, falls[0]) - falls[0])
 
-        offset += ring_own - refr_mux[0] - late * 1e-9
+        offset += own - refr_mux[0] - late * 1e-9
         figures.update({
-            tag + "lateness_ps": (ring_own - refr_mux[0]) * 1e12,
+            tag + "lateness_ps": (own - refr_mux[0]) * 1e12,
             tag + "ref_first": ref_first,
             tag + "held": held,
             tag + "ref_to_edge_ps": (after(ck_rise, ending) - ending) * 1e12,

@@ -40,23 +40,23 @@ xp y enb a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 .ends erl_tg
 
 * ------------------------------------------------------------------------------
-* select flop, captures d or q on the rising edge of ck, rst high clears q
+* select flop, captures d or hold on the rising edge of ck, rst high clears q
 * ------------------------------------------------------------------------------
 * The caller supplies both clock phases (ck and its inverse ckb) to save a
 * local clock buffer on the PRE_CK to SEL path. The master is cleared to
 * d = 0 by rstb, the slave through its NOR by rst.
-.subckt erl_flop d ck ckb rst rstb q qb vdd vss
+.subckt erl_flop d ck ckb rst rstb hold q qb vdd vss
 
 * master, transparent while ck is low
-* Its gate is m2 = not((m1 or q) and rstb), so a set flop holds at every clock
-* edge until rst clears it. The q term sits in the gate rather than ahead of d
-* to keep the COUNT to falling PRE_CK setup free of extra stages.
+* Its gate is m2 = not((m1 or hold) and rstb). The hold term sits in the gate
+* rather than ahead of d to keep the COUNT to falling PRE_CK setup free of
+* extra stages.
 xtg1 d  m1 ckb ck  vdd vss erl_tg
 xnmd m2 m1   mn  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ as the NAND it replaces, drives the slave through xtg3
-xnmq m2 q    mn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds m2 low, light load on q
+xnmq m2 hold mn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds m2 low
 xnmr mn rstb vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xpmd m2 m1   mp  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ m2 rise follows a falling COUNT, off the timing path
-xpmq mp q    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmq mp hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xpmr m2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xim  m2 m3 vdd vss erl_inv
 xtg2 m3 m1 ck  ckb vdd vss erl_tg
@@ -99,7 +99,9 @@ xin_refr  REFR_CK refr_b VDD VSS erl_inv wn=0.5  wp=1.0
 xbuf_pre  pre_b   pre_i  VDD VSS erl_inv wn=0.5  wp=1.0 $ second flop clock phase
 
 * select flop, clocked on falling PRE_CK
-xflop COUNT pre_b pre_i rst rst_b q qb VDD VSS erl_flop
+* SEL feeds the hold input, which keeps the extra gate load off q on the set
+* path. SEL falls two stages after q, before rst releases the flop.
+xflop COUNT pre_b pre_i rst rst_b SEL q qb VDD VSS erl_flop
 
 * arm latch, set while q is high and REFR_CK is low, reset by q low
 xarm_set q       refr_b set_b VDD VSS erl_nand2 wn=0.5 wp=0.5 $ off the timing path, light load on q
