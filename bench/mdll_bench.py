@@ -444,7 +444,7 @@ def bench_erl_timing(corner, given):
         count = np.count_nonzero((ring > start) & (ring <= stop))
         return count / (stop - start), current
 
-    first, second = 1.1, None
+    first = 1.1
     f1, i1 = free_run(0, first)
     second = first + float(np.clip((target - f1) / 1.3e9, -0.3, 0.3))
     f2, i2 = free_run(1, second)
@@ -461,7 +461,7 @@ def bench_erl_timing(corner, given):
     path = crossings(data, "refr_mid", level=0)[0] - probe_ref
     if own > probe_ref:
         raise SimulationError("erl_timing: the probe reference came before the ring's replaced edge")
-    figures = {"ring_free_mhz_at_v1": f1 / 1e6, "iring_ua": current * 1e6, "vctrl_v": vctrl}
+    figures = {"ring_mhz_at_1v1": f1 / 1e6, "iring_ua": current * 1e6, "vctrl_v": vctrl}
 
     # Each run's measured lateness corrects the probe's estimate for the next.
     offset = 0.0

@@ -92,10 +92,10 @@ xnn3 COUNT DIV16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.14
 * 3.5 ns (ff_cold to ss_hot), restart clears q1 to q3, so the counter is back
 * in 1000 and the reference edge that ends the hold moves it to 1100 like a
 * normal replaced edge. The slowest band keeps CK high for at most 1.64 ns,
-* which leaves timer at least 0.1 V above the first inverter's threshold.
+* after which the timer node is still above 1.0 V at every corner.
 xtp  timer CK    VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ recharges timer in the shortest CK low phase
 xtn  tr    CK    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtr  timer tr    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.5 $ about 63 kohm at tt, with ctc sets the delay
+xtr  timer tr    VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.5 $ about 63 kohm at tt, with xtc sets the delay
 xtc  timer VSS   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF at tt
 xti1 timer r1      VDD VSS div_select_inv
 xti2 r1    r2      VDD VSS div_select_inv
