@@ -76,7 +76,7 @@ xrt1  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about
 xrt2  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
 xrt3  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
 xrt4  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
-xcpc  VBPC  VDD   sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, 20 x the cascodes' gate-drain overlap at scale 0.69
+xcpc  VBPC  VDD   sky130_fd_pr__cap_mim_m3_1 w=89 l=89 $ 16 pF, 5 x the cascodes' whole gate at scale 0.69
 Cw_ct ct VSS 5f $ wire load estimate
 Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 
@@ -107,7 +107,11 @@ Cw_vbpf VBPF VSS 30f $ wire load estimate
 * ------------------------------------------------------------------------------
 * NMOS pass device because VBP sits near 0.6 to 0.9 V, below a PMOS threshold
 * from ground. The long channel keeps off-state leakage and charge injection low.
-xhold vbpi  holdb VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBP carries about 40 pF of DAC gate, so the switch is wide enough that a
+* disturbance from a VCTRL excursion settles in about 100 ns rather than 1 us.
+* The same gate capacitance holds VBP in the off-state, so the wider switch's
+* leakage still droops it by under 0.07 mV in 10 us.
+xhold vbpi  holdb VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 2.5 kohm
 xchold VBP  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, referred to VDD like the DAC gates
 Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 

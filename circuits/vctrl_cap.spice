@@ -5,9 +5,10 @@
 .subckt vctrl_cap VCTRL RUN VDD VSS
 
 * loop capacitor
-* The DAC drains already put about 2 to 3 pF on VCTRL, so C_D is only what
-* keeps the locked VCTRL pole, C_V over G_lock, near its 10 ns budget.
-xcd   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF
+* The DAC drains already put about 1.5 pF on VCTRL. C_D halves the VCTRL step
+* of a ring that waits for the reference, and keeps the locked VCTRL pole,
+* C_V over G_lock, within its 10 ns budget.
+xcd   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2.0 pF
 
 * load R_L
 * Edge replacement forces eight ring cycles into every reference cycle, so
