@@ -8,9 +8,10 @@
 * ------------------------------------------------------------------------------
 * supplies and select
 * ------------------------------------------------------------------------------
+* SEL is low until the last run, which moves its pulse to the replaced edge.
 Vdd    VDD    0  {vdd}
-Vsel   SEL    0  0
-Vselb  SELB   0  {vdd}
+Vsel   SEL    0  pulse(0 {vdd} 1 100p 100p 1n 2)
+Vselb  SELB   0  pulse({vdd} 0 1 100p 100p 1n 2)
 
 * DAC stand-in
 Iring  VDD    VCTRL  {iring}
@@ -19,7 +20,8 @@ Cd     VCTRL  0      1p
 * ------------------------------------------------------------------------------
 * reference, 75 MHz through 50 ohm
 * ------------------------------------------------------------------------------
-* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in.
+* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in,
+* and is then moved by the control section.
 Vrefp  REFS_P  0  pulse(0 {vdd} 18n 100p 100p 6.567n 13.333n)
 Vrefn  REFS_N  0  pulse({vdd} 0 18n 100p 100p 6.567n 13.333n)
 Rrefp  REFS_P  REF_P  50
@@ -43,80 +45,221 @@ Crefr  REFR_CK  0  20f
 * ------------------------------------------------------------------------------
 * measurements
 * ------------------------------------------------------------------------------
-* Crossings are taken at half the mean VCTRL, transitions from 20 % to 80 %.
-* The ring edge that is replaced (PRE_P rising) is launched by PH_N rising two
-* stages earlier, and REFR_P rising is launched the same way by RIN_P rising at
-* the input stage output, so both paths are pull-up, pull-down, pull-up.
+* The reference edge is moved until REFR_CK rises with a PRE_CK edge, as the
+* detector holds them in lock, because the VCTRL dip of the reference path
+* shapes both edges and the ring's own edge couples into the disabled mux half.
+* A last run raises SEL around that edge, so that the reference edge replaces
+* the ring's, and compares the two mux outputs.
 *
-*   ring_stage_delay_ps      (PH_N rise to PRE_P rise) / 2
-*   replica_stage_delay_ps   (RIN_P rise to REFR_P rise) / 2
-*   input_stage_delay_ps     REF_P rise (vdd/2) to RIN_P rise
-*   mux_delay_ps             PRE_N fall to PH_P rise, SEL low
-*   skew_rise_ps             (RIN_P to REFR_P rise) - (PH_N to PRE_P rise),
-*                            positive when the replicas are slower
-*   skew_fall_ps             same for the falling edges (RIN_P fall, PH_N fall)
-*   tr_refr_ps, tr_pre_ps    20-80 % rise time of REFR_P and PRE_P
-*   tf_refr_ps, tf_pre_ps    80-20 % fall time of REFR_P and PRE_P
+* A crossing is where the two nodes of a pair are equal. Edge times are taken
+* at half the instantaneous VCTRL, transitions from 20 % to 80 % of it, and
+* restored edges at VDD/2.
+*
+*   replaced_skew_ps  mux output edge from the reference less that from the
+*                     ring, less align_ps (the path skew of the replaced
+*                     cycle)
+*   pn_refr_ps        REFR_P rise less REFR_N fall, replica P/N balance
+*   pn_pre_ps         PRE_P rise less PRE_N fall, the ring's own balance
+*   skew_rise_ps      REFR_P rise after the REFR crossing, less PRE_P rise
+*                     after the PRE crossing (positive when the replica lags)
+*   skew_fall_ps      same for REFR_N fall and PRE_N fall
+*   skew_restored_ps  REFR_CK rise after the REFR crossing, less PRE_CK rise
+*                     after the PRE crossing
+*   align_ps          REFR_CK rise less PRE_CK rise after the moves
+*   pn_rin_ps         RIN_P rise less RIN_N fall at the input stage output
+*   pn_ph_ps          PH_N rise less PH_P fall at the mux output
+*   path_delay_ps     REF_P rise (VDD/2) to the REFR crossing
+*   ring_stage_delay_ps     (PH crossing to PRE crossing) / 2
+*   replica_stage_delay_ps  (RIN crossing to REFR crossing) / 2
+*   mux_delay_ps      PRE crossing to PH crossing, before the reference edge
+*   tr_*, tf_*        REFR_P and PRE_P rise, REFR_N and PRE_N fall
+*   freq_free_mhz     ring over two periods before the first reference edge
+*   freq_mhz          ring over two reference periods with the reference
+*                     running, counted as in the dco bench
+*   vctrl_v           mean VCTRL over the same two reference periods
 .control
 set num_threads=1
-tran 5p 30n uic
+set tedge = 18e-9
+set error = 0
+set move = 0
 
-meas tran vctrl_avg avg v(vctrl) from=14n to=30n
-let vc50 = vctrl_avg * 0.5
-let vc20 = vctrl_avg * 0.2
-let vc80 = vctrl_avg * 0.8
+* reference edge placement
+* Every move after the first is scaled by the response to the one before,
+* because the ring's own edge moves a little with the reference edge.
+let pass = 0
+while pass < 3
+  let pass = pass + 1
+  tran 5p 25n uic
+  let vd = v(vdd)[0]
+  let vd50 = vd * 0.5
+  let tfrom = $tedge - 0.5n
+  meas tran t_rck when v(refr_ck)=vd50 rise=1 td=$&tfrom
+  let k = 0
+  let t_before = 0
+  let t_after = 0
+  while t_after < t_rck
+    let k = k + 1
+    if k > 40
+      break
+    end
+    let t_before = t_after
+    meas tran t_pck when v(pre_ck)=vd50 rise=$&k td=14n
+    let t_after = t_pck
+  end
+  let error = t_rck - t_after
+  if (t_rck - t_before) < (t_after - t_rck)
+    let error = t_rck - t_before
+  end
+  let gain = 1
+  if pass > 1
+    if abs($move) > 1p
+      let gain = (error - $error) / $move
+    end
+  end
+  if gain < 0.5
+    let gain = 1
+  end
+  let move = -error / gain
+  let tedge = $tedge + move
+  set error = $&error
+  set move = $&move
+  set tedge = $&tedge
+
+  * free ring before the reference edge
+  if pass < 2
+    meas tran t_prex_free when v(pre_p)=v(pre_n) rise=1 td=14n
+    meas tran t_phx_free  when v(ph_n)=v(ph_p) fall=1 td=$&t_prex_free
+    meas tran t_ck1 when v(ck)=vd50 rise=1 td=14n
+    meas tran t_ck2 when v(ck)=vd50 rise=3 td=14n
+    let freq_free_mhz = 2 / (t_ck2 - t_ck1) / 1e6
+    let mux_delay_ps = (t_phx_free - t_prex_free) * 1e12
+    set freq_free_mhz = $&freq_free_mhz
+    set mux_delay_ps = $&mux_delay_ps
+  end
+
+  alter @vrefp[pulse] = [ 0 $&vd $&tedge 100p 100p 6.567n 13.333n ]
+  alter @vrefn[pulse] = [ $&vd 0 $&tedge 100p 100p 6.567n 13.333n ]
+end
+
+* measured run
+tran 5p 50n uic
+let tedge = $tedge
 let vd50 = v(vdd)[0] * 0.5
+let vc50 = v(vctrl) * 0.5
+let vc20 = v(vctrl) * 0.2
+let vc80 = v(vctrl) * 0.8
+let tstart = tedge - 1n
 
-* rising replica edge
-meas tran t_ref_r   when v(ref_p)=vd50 rise=1 td=17n
-meas tran t_rin_r   when v(xdco.rin_p)=vc50 rise=1 td=17n
-meas tran t_refr_r  when v(refr_p)=vc50 rise=1 td=17n
-meas tran tr_refr   trig v(refr_p) val=vc20 rise=1 td=17n targ v(refr_p) val=vc80 rise=1 td=17n
+* replica pair at the mux
+meas tran t_ref_r    when v(ref_p)=vd50 rise=1 td=$&tstart
+meas tran t_refx     when v(refr_p)=v(refr_n) rise=1 td=$&tstart
+let tpair = t_refx - 0.5n
+meas tran t_refr_r   when v(refr_p)=vc50 rise=1 td=$&tpair
+meas tran t_refr_f   when v(refr_n)=vc50 fall=1 td=$&tpair
+meas tran t_refr_r20 when v(refr_p)=vc20 rise=1 td=$&tpair
+meas tran t_refr_r80 when v(refr_p)=vc80 rise=1 td=$&tpair
+meas tran t_refr_f80 when v(refr_n)=vc80 fall=1 td=$&tpair
+meas tran t_refr_f20 when v(refr_n)=vc20 fall=1 td=$&tpair
+meas tran t_refr_ck  when v(refr_ck)=vd50 rise=1 td=$&t_refx
 
-* falling replica edge
-meas tran t_rin_f   when v(xdco.rin_p)=vc50 fall=1 td=24n
-meas tran t_refr_f  when v(refr_p)=vc50 fall=1 td=24n
-meas tran tf_refr   trig v(refr_p) val=vc80 fall=1 td=24n targ v(refr_p) val=vc20 fall=1 td=24n
+* ring pair at the mux, the edge nearest the replica's
+let tring = t_refx - 0.8n
+meas tran t_prex     when v(pre_p)=v(pre_n) rise=1 td=$&tring
+let tpair = t_prex - 0.5n
+meas tran t_pre_r    when v(pre_p)=vc50 rise=1 td=$&tpair
+meas tran t_pre_f    when v(pre_n)=vc50 fall=1 td=$&tpair
+meas tran t_pre_r20  when v(pre_p)=vc20 rise=1 td=$&tpair
+meas tran t_pre_r80  when v(pre_p)=vc80 rise=1 td=$&tpair
+meas tran t_pre_f80  when v(pre_n)=vc80 fall=1 td=$&tpair
+meas tran t_pre_f20  when v(pre_n)=vc20 fall=1 td=$&tpair
+meas tran t_pre_ck   when v(pre_ck)=vd50 rise=1 td=$&t_prex
 
-* ring edges in the same window
-meas tran t_phn_r   when v(ph_n)=vc50 rise=1 td=17n
-let td_ring = t_phn_r
-meas tran t_pre_r   when v(pre_p)=vc50 rise=1 td=$&td_ring
-meas tran tr_pre    trig v(pre_p) val=vc20 rise=1 td=$&td_ring targ v(pre_p) val=vc80 rise=1 td=$&td_ring
-meas tran t_phn_f   when v(ph_n)=vc50 fall=1 td=24n
-let td_ring = t_phn_f
-meas tran t_pre_f   when v(pre_p)=vc50 fall=1 td=$&td_ring
-meas tran tf_pre    trig v(pre_p) val=vc80 fall=1 td=$&td_ring targ v(pre_p) val=vc20 fall=1 td=$&td_ring
+* pairs that launch them
+let tpair = t_ref_r - 0.2n
+meas tran t_rinx     when v(xdco.rin_p)=v(xdco.rin_n) rise=1 td=$&tpair
+let tpair = t_rinx - 0.5n
+meas tran t_rin_r    when v(xdco.rin_p)=vc50 rise=1 td=$&tpair
+meas tran t_rin_f    when v(xdco.rin_n)=vc50 fall=1 td=$&tpair
+let tring = t_prex - 1.2n
+meas tran t_phx      when v(ph_n)=v(ph_p) rise=1 td=$&tring
+let tpair = t_phx - 0.5n
+meas tran t_ph_r     when v(ph_n)=vc50 rise=1 td=$&tpair
+meas tran t_ph_f     when v(ph_p)=vc50 fall=1 td=$&tpair
 
-* ring frequency and mux delay before the reference edge
-meas tran t_ck1 when v(ck)=vd50 rise=1 td=13n
-meas tran t_ck2 when v(ck)=vd50 rise=4 td=13n
-meas tran t_pren_f when v(pre_n)=vc50 fall=1 td=13n
-let td_ring = t_pren_f
-meas tran t_php_r when v(ph_p)=vc50 rise=1 td=$&td_ring
-let freq_mhz = 3 / (t_ck2 - t_ck1) / 1e6
-let mux_delay_ps = (t_php_r - t_pren_f) * 1e12
+* ring's own edge at the mux output
+let tring = t_prex - 0.3n
+meas tran t_ph_ring  when v(ph_n)=v(ph_p) fall=1 td=$&tring
 
-let ring_stage_delay_ps    = (t_pre_r - t_phn_r) / 2 * 1e12
-let replica_stage_delay_ps = (t_refr_r - t_rin_r) / 2 * 1e12
-let input_stage_delay_ps   = (t_rin_r - t_ref_r) * 1e12
-let skew_rise_ps = ((t_refr_r - t_rin_r) - (t_pre_r - t_phn_r)) * 1e12
-let skew_fall_ps = ((t_refr_f - t_rin_f) - (t_pre_f - t_phn_f)) * 1e12
-let tr_refr_ps = tr_refr * 1e12
-let tr_pre_ps  = tr_pre * 1e12
-let tf_refr_ps = tf_refr * 1e12
-let tf_pre_ps  = tf_pre * 1e12
+* ring with the reference running
+let tend = t_ref_r + 2 * 13.333n
+meas tran t_first when v(ck)=vd50 rise=1 td=$&t_ref_r
+let k = 1
+let t_last = t_first
+while t_last < tend
+  let k = k + 1
+  if k > 60
+    break
+  end
+  meas tran t_ck when v(ck)=vd50 rise=$&k td=$&t_ref_r
+  let t_last = t_ck
+end
+meas tran vctrl_avg avg v(vctrl) from=$&t_ref_r to=$&tend
+
+* figures
+let pn_refr_ps = (t_refr_r - t_refr_f) * 1e12
+let pn_pre_ps  = (t_pre_r - t_pre_f) * 1e12
+let skew_rise_ps = ((t_refr_r - t_refx) - (t_pre_r - t_prex)) * 1e12
+let skew_fall_ps = ((t_refr_f - t_refx) - (t_pre_f - t_prex)) * 1e12
+let skew_restored_ps = ((t_refr_ck - t_refx) - (t_pre_ck - t_prex)) * 1e12
+let align_ps = (t_refr_ck - t_pre_ck) * 1e12
+let pn_rin_ps  = (t_rin_r - t_rin_f) * 1e12
+let pn_ph_ps   = (t_ph_r - t_ph_f) * 1e12
+let path_delay_ps = (t_refx - t_ref_r) * 1e12
+let ring_stage_delay_ps = (t_prex - t_phx) / 2 * 1e12
+let replica_stage_delay_ps = (t_refx - t_rinx) / 2 * 1e12
+let mux_delay_ps = $mux_delay_ps
+let tr_refr_ps = (t_refr_r80 - t_refr_r20) * 1e12
+let tr_pre_ps  = (t_pre_r80 - t_pre_r20) * 1e12
+let tf_refr_ps = (t_refr_f20 - t_refr_f80) * 1e12
+let tf_pre_ps  = (t_pre_f20 - t_pre_f80) * 1e12
+let freq_free_mhz = $freq_free_mhz
+let freq_mhz = (k - 1) / (t_last - t_first) / 1e6
 let vctrl_v = vctrl_avg
-echo "vctrl_v = $&vctrl_v"
-echo "freq_mhz = $&freq_mhz"
-echo "mux_delay_ps = $&mux_delay_ps"
-echo "ring_stage_delay_ps = $&ring_stage_delay_ps"
-echo "replica_stage_delay_ps = $&replica_stage_delay_ps"
-echo "input_stage_delay_ps = $&input_stage_delay_ps"
+echo "pn_refr_ps = $&pn_refr_ps"
+echo "pn_pre_ps = $&pn_pre_ps"
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
+echo "skew_restored_ps = $&skew_restored_ps"
+echo "align_ps = $&align_ps"
+echo "pn_rin_ps = $&pn_rin_ps"
+echo "pn_ph_ps = $&pn_ph_ps"
+echo "path_delay_ps = $&path_delay_ps"
+echo "ring_stage_delay_ps = $&ring_stage_delay_ps"
+echo "replica_stage_delay_ps = $&replica_stage_delay_ps"
+echo "mux_delay_ps = $&mux_delay_ps"
 echo "tr_refr_ps = $&tr_refr_ps"
 echo "tr_pre_ps = $&tr_pre_ps"
 echo "tf_refr_ps = $&tf_refr_ps"
 echo "tf_pre_ps = $&tf_pre_ps"
+echo "freq_free_mhz = $&freq_free_mhz"
+echo "freq_mhz = $&freq_mhz"
+echo "vctrl_v = $&vctrl_v"
+
+* replaced edge
+* SEL rises 0.4 ns ahead of the edge at the mux input, inside the setup that
+* erl gives, and falls once both edges have passed the mux.
+let vd = v(vdd)[0]
+let tsel = t_prex - 0.4n
+let tstop = t_prex + 1.5n
+let tring = t_prex - 0.3n
+set t_ph_ring = $&t_ph_ring
+set align_ps = $&align_ps
+set tring = $&tring
+set tstop = $&tstop
+alter @vsel[pulse] = [ 0 $&vd $&tsel 100p 100p 1n 1 ]
+alter @vselb[pulse] = [ $&vd 0 $&tsel 100p 100p 1n 1 ]
+tran 5p $tstop uic
+meas tran t_ph_rep when v(ph_n)=v(ph_p) fall=1 td=$tring
+let replaced_skew_ps = (t_ph_rep - $t_ph_ring) * 1e12 - $align_ps
+echo "replaced_skew_ps = $&replaced_skew_ps"
 .endc
