@@ -87,13 +87,20 @@ Xd1   PH_P PH_N D1_P D1_N VCTRL VSS dco_stage
 Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
 
 * replica chain
-Xin   REF_P REF_N RIN_P RIN_N VCTRL VDD VSS dco_input
+* Two ring inverters bring the reference pair to VCTRL swing ahead of the input
+* stage, so that it is driven as the mux is. Driven at 1.8 V, its pull-downs are
+* overdriven and its pull-ups turn on late, which skews the pair at the mux.
+Xvp   REF_N REFV_P VCTRL VSS dco_inv $ ring inverter, same gate area as an input stage data pair
+Xvn   REF_P REFV_N VCTRL VSS dco_inv
+Xin   REFV_P REFV_N RIN_P RIN_N VCTRL VDD VSS dco_input
 Xr1   RIN_P RIN_N R1_P R1_N VCTRL VSS dco_stage
 Xr2   R1_P R1_N REFR_P REFR_N VCTRL VSS dco_stage
 
 * tap loads
-* Nodes without an outside restorer get a real one here, so every stage sees
-* exactly one restorer input. The dummy outputs carry the same wire load.
+* Stage outputs without an outside restorer get a real one here, so every stage
+* sees exactly one restorer input. The dummy outputs carry the same wire load.
+* REFV_P/REFV_N get none, because a dummy there costs VCTRL charge and does not
+* improve the match at the mux.
 Xtd1  D1_P D1_N DUM_D1 VDD VSS ring_restore
 Xtin  RIN_P RIN_N DUM_IN VDD VSS ring_restore
 Xtr1  R1_P R1_N DUM_R1 VDD VSS ring_restore
@@ -116,4 +123,7 @@ Cw_rin_p   RIN_P   VSS 2f $ wire load estimate
 Cw_rin_n   RIN_N   VSS 2f $ wire load estimate
 Cw_r1_p    R1_P    VSS 2f $ wire load estimate
 Cw_r1_n    R1_N    VSS 2f $ wire load estimate
+* Local run from the inverters to the input stage.
+Cw_refv_p  REFV_P  VSS 1f $ wire load estimate
+Cw_refv_n  REFV_N  VSS 1f $ wire load estimate
 .ends dco
