@@ -57,7 +57,7 @@ Crefr  REFR_CK  0  20f
 *
 *   replaced_skew_ps  mux output edge from the reference less that from the
 *                     ring, less align_ps (the path skew of the replaced
-*                     cycle)
+*                     cycle, with the select switch's own share)
 *   pn_refr_ps        REFR_P rise less REFR_N fall, replica P/N balance
 *   pn_pre_ps         PRE_P rise less PRE_N fall, the ring's own balance
 *   skew_rise_ps      REFR_P rise after the REFR crossing, less PRE_P rise
@@ -247,7 +247,9 @@ echo "vctrl_v = $&vctrl_v"
 
 * replaced edge
 * SEL rises 0.4 ns ahead of the edge at the mux input, inside the setup that
-* erl gives, and falls once both edges have passed the mux.
+* erl gives, and falls once both edges have passed the mux. The switch itself
+* moves the replaced edge early, by about 0.9 ps less for every extra 0.1 ns of
+* lead at tt, so the figure holds for this lead only.
 let vd = v(vdd)[0]
 let tsel = t_prex - 0.4n
 let tstop = t_prex + 1.5n
