@@ -228,11 +228,29 @@ def merge_drivers(text, code, cells):
     if sorted(drivers) != list(range(LINES)):
         raise HeldCodeError(f"the logic deck drives {len(drivers)} thermometer lines, not {LINES}")
 
+    bridge = re.search(r"^\.model\s+(\S+)\s+dac_bridge\b.*?(?=^[^+])", text, re.M | re.S | re.I)
+    if not bridge or "out_undef" not in bridge.group(0).lower():
+        raise HeldCodeError("the logic deck has no dac_bridge model with out_undef")
+
+    # The register that holds the coarse code was loaded long before the run,
+    # so each merged driver's bridge gives the held level until the RTL speaks.
     merged = [f"* {on} thermometer drivers on and {off} off, merged for a held coarse code",
               scaled_copy(find_subckt(cells, BUFFER).group(0), held).rstrip()]
-    for line_number, copies in ((0, on), (LINES - 1, off)):
+    for line_number, copies, level in ((0, on, "out_high"), (LINES - 1, off, "out_low")):
         _, name, nodes = drivers[line_number]
-        merged.append(join_instance(name, nodes, held, [f"{SCALE}={copies}"]))
+        analog = nodes[0]
+        digital = re.sub(r"_a(\d+)$", r"_d\1", analog)
+        if digital == analog:
+            raise HeldCodeError(f"driver {name} is not fed by a logic_..._aN bridge output")
+        model = f"{bridge.group(1)}_held_t{line_number}"
+        value = re.search(rf"{level}\s*=\s*(\S+)", bridge.group(0), re.I)
+        if not value:
+            raise HeldCodeError(f"the dac_bridge model has no {level}")
+        held_model = re.sub(r"out_undef\s*=\s*\S+", f"out_undef={value.group(1)}",
+                            bridge.group(0).rstrip(), flags=re.I)
+        merged.append(held_model.replace(bridge.group(1), model, 1))
+        merged.append(f"A{name[1:]}_bridge [{digital}] [{analog}_held] {model}")
+        merged.append(join_instance(name, [f"{analog}_held", *nodes[1:]], held, [f"{SCALE}={copies}"]))
 
     removed = {index for index, _, _ in drivers.values()}
     first = min(removed)

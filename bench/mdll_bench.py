@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import held_code  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -379,11 +380,17 @@ def compile_logic(corner):
 
 
 def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=()):
+    """Closed loop from the presets. The coarse code is held for the whole run,
+    so the deck merges its on and off units and their drivers (exact for the
+    schematic) and solves with KLU, which is never used for a noise run."""
     compile_logic(corner)
-    netlist = model_netlist(corner, models) if models else None
+    netlist = model_netlist(corner, models) if models else corner.netlist
     cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
+    netlist, deck = held_code.held_loop(corner.folder, netlist, cells, presets["coarse"])
+    start = corner.folder / "loop_start.sp"
+    start.write_text(".options klu\n")
     params = loop_params(corner, presets, dofs, fine, phase_error, cycles)
-    figures = run_deck(corner, name, "loop.sp", params, extra_includes=[cells], netlist=netlist)
+    figures = run_deck(corner, name, deck, params, extra_includes=[cells, start], netlist=netlist)
     waves = corner.folder / f"{name}.dat"
     (corner.folder / "loop.dat").replace(waves)
     return waves, figures
