@@ -294,8 +294,9 @@ def vctrl_conductance(ring, capacitance, coarse, fine):
     Running free the supply current is I(V) = f(V) Q(V) + I_rep + V/R_L, and
     in lock edge replacement holds f at N f_ref, so only Q(V) and the load
     move with VCTRL. Q is taken as (I - I_RL)/f, which carries the replica
-    path's charge as I_rep/f; at f = N f_ref that is exact for the balance
-    and leaves dQ/dV off by the slope of I_rep alone."""
+    path's current as I_rep/f. That is exact for the balance at f = N f_ref,
+    but it lowers g_lock by I_rep (df/dV)/f, about 30 uS at tt for the
+    replica path's 14 uA, so the ratio and the pole read on the high side."""
     current, vctrl, frequency, load = ring.T
     if not frequency[0] < F_TARGET < frequency[-1]:
         raise SimulationError("the ring's measured range does not contain the target frequency")
@@ -603,7 +604,7 @@ def main():
     corner = Corner()
     try:
         figures = BENCHES[args.bench](corner, args)
-    except (SimulationError, ValueError) as problem:
+    except (SimulationError, ValueError, IndexError) as problem:
         print(f"mdll_bench {args.bench}: {problem}", file=sys.stderr)
         return 1
     usage = os.times()

@@ -19,11 +19,11 @@ Xbuf        IN VSS VSS VDDA VDDA OUT sky130_fd_sc_hd__buf_1
 Ven         en_l     0        {vdd}
 Vhold       hold_l   0        0
 Vrun        run_l    0        {vdd}
-Verl        erl_l    0        {vdd}
+Verl        erl_l    0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
 Voe         oe_l     0        {vdd}
 Voff        off_l    0        0
 Vdiv16      div16_l  0        0
-Vrstb       rstb_l   0        {vdd}
+Vrstb       rstb_l   0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
 Xen         en_l     EN       VDDA VSS preset_bit
 Xhold       hold_l   HOLD     VDDA VSS preset_bit
 Xrun        run_l    RUN      VDDA VSS preset_bit
@@ -50,6 +50,12 @@ Vtrim2      trim2_l  0        {vdd*trim2}
 Xtrim0      trim0_l  TRIM0    VDDA VSS preset_bit
 Xtrim1      trim1_l  TRIM1    VDDA VSS preset_bit
 Xtrim2      trim2_l  TRIM2    VDDA VSS preset_bit
+
+* The ring runs free from its preset VCTRL with erl and div_select held in
+* reset. Releasing both half a ring period before the ring's seventh rising
+* edge puts the first COUNT there, so the eighth edge is the first replaced one
+* and waits for the reference edge at tref0.
+.param trelease={6.5*tref/8}
 
 * logic reset released after the first reference edge
 Vrstn       rstn_s   0        PWL(0 0 {tref0+2n} 0 {tref0+2.1n} {vdd})

@@ -142,25 +142,57 @@ X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
 """
 
 
-def logic_deck(lines=range(LINES)):
+BRIDGE = [".model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9",
+          "+ input_load=1e-12 t_rise=50p t_fall=50p"]
+
+# levels on the continuation line, out_undef first, and no level of 0 or VDD
+OTHER_BRIDGE = [".model logic_dac dac_bridge out_undef = 0.9 input_load=1e-12",
+                "+ out_high = 1.62 out_low = 0.12 t_rise=50p"]
+
+
+def logic_deck(lines=range(LINES), bridge=BRIDGE):
     drivers = [f"Xlogic_buf_t{line} logic_therm_a{line} VSS VSS VDDA VDDA T{line} sky130_fd_sc_hd__buf_1"
                for line in lines]
-    return "\n".join(["* output buffers",
+    return "\n".join(["* output bridges", *bridge, "", "* output buffers",
                       "Xlogic_buf_f0 logic_fine_a0 VSS VSS VDDA VDDA F0 sky130_fd_sc_hd__buf_1",
                       "", *drivers, "", "* end"]) + "\n"
 
 
-@pytest.mark.parametrize("code", [1, 63, 126])
-def test_drivers_merged(code):
-    merged = held_code.merge_drivers(logic_deck(), code, KIT_BUFFER).splitlines()
-    buffers = [line for line in merged if line.startswith("Xlogic")]
+def held_drivers(code, models):
+    lines = []
+    for (line, copies), model in zip(((0, code), (LINES - 1, LINES - code)), models):
+        lines += [*model,
+                  f"Alogic_buf_t{line}_bridge [logic_therm_d{line}] [logic_therm_a{line}_held] "
+                  f"logic_dac_held_t{line}",
+                  f"Xlogic_buf_t{line} logic_therm_a{line}_held VSS VSS VDDA VDDA T{line} "
+                  f"sky130_fd_sc_hd__buf_1_held copies={copies}"]
+    return lines
 
-    assert buffers == [
-        "Xlogic_buf_f0 logic_fine_a0 VSS VSS VDDA VDDA F0 sky130_fd_sc_hd__buf_1",
-        f"Xlogic_buf_t0 logic_therm_a0 VSS VSS VDDA VDDA T0 sky130_fd_sc_hd__buf_1_held copies={code}",
-        f"Xlogic_buf_t126 logic_therm_a126 VSS VSS VDDA VDDA T126 sky130_fd_sc_hd__buf_1_held "
-        f"copies={LINES - code}"]
-    assert merged[-1] == "* end"
+
+# T0 holds out_high and T126 out_low until the logic drives them
+HELD_MODELS = [
+    (BRIDGE, [[".model logic_dac_held_t0 dac_bridge out_low=0 out_high=1.8 out_undef=1.8", BRIDGE[1]],
+              [".model logic_dac_held_t126 dac_bridge out_low=0 out_high=1.8 out_undef=0", BRIDGE[1]]]),
+    (OTHER_BRIDGE, [[".model logic_dac_held_t0 dac_bridge out_undef=1.62 input_load=1e-12", OTHER_BRIDGE[1]],
+                    [".model logic_dac_held_t126 dac_bridge out_undef=0.12 input_load=1e-12",
+                     OTHER_BRIDGE[1]]]),
+]
+
+
+@pytest.mark.parametrize("bridge, models", HELD_MODELS)
+@pytest.mark.parametrize("code", [1, 63, 126])
+def test_drivers_merged(code, bridge, models):
+    merged = held_code.merge_drivers(logic_deck(bridge=bridge), code, KIT_BUFFER).splitlines()
+    buffers = merged.index("* output buffers")
+    held = merged.index(".ends sky130_fd_sc_hd__buf_1_held") + 1
+
+    assert merged[:buffers] == ["* output bridges", *bridge, ""]
+    assert merged[buffers:buffers + 5] == [
+        "* output buffers",
+        "Xlogic_buf_f0 logic_fine_a0 VSS VSS VDDA VDDA F0 sky130_fd_sc_hd__buf_1", "",
+        f"* {code} thermometer drivers on and {LINES - code} off, merged for a held coarse code",
+        ".subckt sky130_fd_sc_hd__buf_1_held A VGND VNB VPB VPWR X copies=1"]
+    assert merged[held:] == held_drivers(code, models) + ["", "* end"]
 
 
 def test_held_buffer_scales_every_transistor():
@@ -175,15 +207,41 @@ def test_held_buffer_scales_every_transistor():
 def test_drivers_of_the_logic_deck():
     text = (ROOT / "bench" / "decks" / "logic_cosim.sp").read_text()
     merged = held_code.merge_drivers(text, 45, KIT_BUFFER)
-    assert len(merged.splitlines()) == len(text.splitlines()) - LINES + 3 + 4
+    lines = merged.splitlines()
+
+    # 127 drivers go, and a comment, the 4-line buffer and two sets of model, bridge and buffer come
+    assert len(lines) == len(text.splitlines()) - LINES + 1 + 4 + 2 * (2 + 1 + 1)
+    assert [line for line in lines if line.startswith("Xlogic_buf_t")] == [
+        "Xlogic_buf_t0 logic_therm_a0_held VSS VSS VDDA VDDA T0 sky130_fd_sc_hd__buf_1_held copies=45",
+        "Xlogic_buf_t126 logic_therm_a126_held VSS VSS VDDA VDDA T126 sky130_fd_sc_hd__buf_1_held copies=82"]
+    assert [line for line in lines if "_held_t" in line] == [
+        ".model logic_dac_held_t0 dac_bridge out_low=0 out_high=1.8 out_undef=1.8",
+        "Alogic_buf_t0_bridge [logic_therm_d0] [logic_therm_a0_held] logic_dac_held_t0",
+        ".model logic_dac_held_t126 dac_bridge out_low=0 out_high=1.8 out_undef=0",
+        "Alogic_buf_t126_bridge [logic_therm_d126] [logic_therm_a126_held] logic_dac_held_t126"]
+
+    # the new bridges read digital nodes that the RTL drives
+    outputs = re.search(r"^Alogic_out\n(.*?)\]", text, re.M | re.S).group(1).split()
+    assert {"logic_therm_d0", "logic_therm_d126"} <= set(outputs)
 
 
 @pytest.mark.parametrize("deck, cells, message", [
     (logic_deck(range(1, LINES)), KIT_BUFFER, "126 thermometer lines"),
     (logic_deck(), "* no cells\n", "no .subckt sky130_fd_sc_hd__buf_1"),
+    (logic_deck(bridge=[]), KIT_BUFFER, "no dac_bridge model with out_undef"),
+    (logic_deck(bridge=[BRIDGE[0].replace(" out_undef=0.9", ""), BRIDGE[1]]), KIT_BUFFER,
+     "no dac_bridge model with out_undef"),
+    (logic_deck(bridge=[BRIDGE[0].replace("dac_bridge", "adc_bridge"), BRIDGE[1]]), KIT_BUFFER,
+     "no dac_bridge model with out_undef"),
+    (logic_deck(bridge=[BRIDGE[0].replace(" out_high=1.8", ""), BRIDGE[1]]), KIT_BUFFER,
+     "has no out_high"),
+    (logic_deck(bridge=[BRIDGE[0].replace(" out_low=0", ""), BRIDGE[1]]), KIT_BUFFER,
+     "has no out_low"),
+    (logic_deck().replace("Xlogic_buf_t0 logic_therm_a0", "Xlogic_buf_t0 logic_therm_0"), KIT_BUFFER,
+     "Xlogic_buf_t0 is not fed by a logic_..._aN bridge output"),
 ])
 def test_drivers_refused(deck, cells, message):
-    with pytest.raises(held_code.HeldCodeError, match=message):
+    with pytest.raises(held_code.HeldCodeError, match=re.escape(message)):
         held_code.merge_drivers(deck, 45, cells)
 
 

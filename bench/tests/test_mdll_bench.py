@@ -18,6 +18,8 @@ T0    = 1 / 600e6
 T_REF = 1 / 75e6
 UA    = 1e-6
 MHZ   = 1e6
+PS    = 1e-12
+R_L   = 2.5e3               # VCTRL load of the synthetic ring records
 
 
 # ------------------------------------------------------------------------------
@@ -44,11 +46,13 @@ def regular(first, period, stop):
     return np.arange(first, stop, period)
 
 
-def write_ring(path, ck_rises, ref_rises, vctrl, stop=50e-9):
-    """wrdata file of CK, REF_CK and VCTRL, with VCTRL a function of time."""
+def write_ring(path, ck_rises, ref_rises, vctrl, stop=50e-9, sign=1):
+    """wrdata file of CK, REF_CK, VCTRL and the R_L current, with VCTRL a
+    function of time and the current VCTRL / R_L times sign."""
     grid = np.arange(0.0, stop, STEP)
-    return write_wrdata(path, ["time", "ck", "ref_ck", "vctrl"],
-                        [grid, clock(grid, ck_rises), clock(grid, ref_rises), vctrl(grid)])
+    return write_wrdata(path, ["time", "ck", "ref_ck", "vctrl", "i(vrl)"],
+                        [grid, clock(grid, ck_rises), clock(grid, ref_rises), vctrl(grid),
+                         sign * vctrl(grid) / R_L])
 
 
 def window(ref_rises, settle=15e-9, periods=2):
@@ -57,7 +61,7 @@ def window(ref_rises, settle=15e-9, periods=2):
 
 
 # ------------------------------------------------------------------------------
-# ring frequency and VCTRL
+# ring frequency, VCTRL and R_L current
 # ------------------------------------------------------------------------------
 
 REF_RISES = regular(2e-9, T_REF, 50e-9)
@@ -67,11 +71,12 @@ REF_RISES = regular(2e-9, T_REF, 50e-9)
 def test_ring_frequency(tmp_path, frequency):
     path = write_ring(tmp_path / "ring.dat", regular(0.37e-9, 1 / frequency, 50e-9),
                       REF_RISES, lambda time: np.full_like(time, 0.95))
-    measured, vctrl = mdll_bench.ring_point(path, VDD)
+    measured, vctrl, load = mdll_bench.ring_point(path, VDD)
 
     # one edge more or less in the 16 cycles is 6 %, and counting both edges doubles it
     assert measured == pytest.approx(frequency, rel=1e-4)
     assert vctrl == pytest.approx(0.95, abs=1e-9)
+    assert load == pytest.approx(380 * UA, rel=1e-9)
 
 
 @pytest.mark.parametrize("delay", [0.2e-9, 0.2e-9 + 3.5 * T0, 8 * T0 - 0.1e-9])
@@ -92,20 +97,25 @@ def test_ring_frequency_with_long_cycle(tmp_path, delay):
     assert count == 16
     assert abs(expected / 600e6 - 1) > 5e-3
 
-    measured, _ = mdll_bench.ring_point(path, VDD)
+    measured, _, _ = mdll_bench.ring_point(path, VDD)
     assert measured == pytest.approx(expected, rel=1e-4)
 
 
-def test_ring_vctrl_ramp(tmp_path):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ring_vctrl_ramp(tmp_path, sign):
     def ramp(time):
         return 0.6 + 1e7 * time
 
-    path = write_ring(tmp_path / "ring.dat", regular(0.37e-9, T0, 50e-9), REF_RISES, ramp)
-    _, vctrl = mdll_bench.ring_point(path, VDD)
+    path = write_ring(tmp_path / "ring.dat", regular(0.37e-9, T0, 50e-9), REF_RISES, ramp, sign=sign)
+    _, vctrl, load = mdll_bench.ring_point(path, VDD)
 
-    # mean over the two reference periods, not the whole record
+    # Means over the two reference periods, not the whole record, which
+    # would read 37 mV and 15 uA low. The current's sign depends only on the
+    # orientation of the source.
     start, stop = window(REF_RISES)
-    assert vctrl == pytest.approx(ramp((start + stop) / 2), abs=2e-4)
+    middle = ramp((start + stop) / 2)
+    assert vctrl == pytest.approx(middle, abs=2e-4)
+    assert load == pytest.approx(middle / R_L, rel=2e-4)
 
 
 def garble(path):
@@ -116,14 +126,16 @@ def garble(path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def drop_vctrl(path):
-    lines = [line.split()[:3] for line in path.read_text().splitlines()]
-    path.write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
+def drop_column(path, name):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    column = rows[0].index(name)
+    path.write_text("\n".join(" ".join(fields[:column] + fields[column + 1:]) for fields in rows) + "\n")
 
 
 @pytest.mark.parametrize("case, error, message", [
     ("missing file",   ValueError,                 "not found"),
-    ("missing column", ValueError,                 "vctrl"),
+    ("no vctrl",       ValueError,                 "'vctrl'"),
+    ("no R_L current", ValueError,                 r"'i\(vrl\)'"),
     ("garbled number", ValueError,                 "unparsable"),
     ("short record",   mdll_bench.SimulationError, "fewer than 3 reference edges"),
     ("ring stops",     mdll_bench.SimulationError, "stopped"),
@@ -136,8 +148,10 @@ def test_ring_point_raises(tmp_path, case, error, message):
                lambda time: np.full_like(time, 0.9), stop=record)
     if case == "missing file":
         path.unlink()
-    elif case == "missing column":
-        drop_vctrl(path)
+    elif case == "no vctrl":
+        drop_column(path, "vctrl")
+    elif case == "no R_L current":
+        drop_column(path, "i(vrl)")
     elif case == "garbled number":
         garble(path)
 
@@ -223,6 +237,219 @@ def test_band_figures(slopes, fmax, overlap, worst):
     assert figures["fmax_mhz"] == pytest.approx(fmax, abs=1e-6)
     assert figures["overlap_pct"] == pytest.approx(overlap, abs=1e-6)
     assert figures["overlap_worst_code"] == worst
+
+
+# ------------------------------------------------------------------------------
+# VCTRL conductance and pole
+# ------------------------------------------------------------------------------
+
+# Uneven steps as from a geometric current sweep. The target's VCTRL (0.8 V)
+# lies between two inner points, where np.gradient is exact for a quadratic.
+RING_VCTRL = np.array([0.5, 0.6, 0.72, 0.78, 0.86, 0.95, 1.1])
+
+CAPACITANCE = {"c_dac_low_pf": 0.3, "c_coarse_unit_ff": 12.0, "c_fine_lsb_ff": 0.5,
+               "c_vctrl_cap_pf": 2.0, "c_ring_pf": 0.15}
+
+
+def charge_ring(charge, slope, load, vctrl=RING_VCTRL):
+    """Ring rows with f = 1.5 GHz/V * (V - 0.4), a charge per cycle of
+    charge + slope * V, an R_L of `load` and I = f Q + V / R_L."""
+    frequency = 1.5e9 * (vctrl - 0.4)
+    current = frequency * (charge + slope * vctrl) + vctrl / load
+    return np.column_stack([current, vctrl, frequency, vctrl / load])
+
+
+@pytest.mark.parametrize("charge, slope, load, g_free, g_lock", [
+    # K (a + 2 b V - b V0) + 1/R = 810 + 50 uS, and 600 MHz * b + 1/R = 120 + 50 uS
+    (0.3e-12, 0.2e-12, 20e3, 860, 170),
+    # charge falling with VCTRL: 660 + 250 uS, and -30 + 250 uS
+    (0.5e-12, -0.05e-12, 4e3, 910, 220),
+])
+@pytest.mark.parametrize("coarse, fine, c_v", [
+    # 0.3 + 0.54 + 0.035 + 2 + 0.15 pF, and with the codes swapped 0.3 + 0.84 + 0.0225 + 2 + 0.15 pF
+    (45, 70, 3.025),
+    (70, 45, 3.3125),
+])
+def test_vctrl_conductance(charge, slope, load, g_free, g_lock, coarse, fine, c_v):
+    figures = mdll_bench.vctrl_conductance(charge_ring(charge, slope, load), CAPACITANCE, coarse, fine)
+
+    assert figures["vctrl_lock_v"] == pytest.approx(0.8, abs=1e-9)
+    assert figures["g_free_us"] == pytest.approx(g_free, rel=1e-9)
+    assert figures["g_lock_us"] == pytest.approx(g_lock, rel=1e-9)
+    assert figures["g_load_us"] == pytest.approx(1e6 / load, rel=1e-9)
+    assert figures["g_ratio"] == pytest.approx(g_free / g_lock, rel=1e-9)
+    assert figures["c_v_pf"] == pytest.approx(c_v, rel=1e-9)
+    assert figures["pole_ns"] == pytest.approx(c_v / g_lock * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, top", [
+    (0.45, 0.7, None),      # 75 to 450 MHz
+    (0.9,  1.3, None),      # 750 MHz to 1.35 GHz
+    (0.5,  0.8, 600e6),     # ends exactly at the target
+])
+def test_vctrl_conductance_target_outside_ring(low, high, top):
+    ring = charge_ring(0.3e-12, 0.2e-12, 20e3, np.linspace(low, high, 7))
+    if top:
+        ring[-1, 2] = top
+    with pytest.raises(mdll_bench.SimulationError, match="does not contain the target"):
+        mdll_bench.vctrl_conductance(ring, CAPACITANCE, 45, 70)
+
+
+# ------------------------------------------------------------------------------
+# edge replacement timing
+# ------------------------------------------------------------------------------
+
+ERL_PERIOD = 1 / 612e6      # ring period at the bench's 2 % fast target
+ERL_WAIT   = T_REF - 8 * ERL_PERIOD
+PROBE_PATH = 0.30e-9        # reference source to mux in the probe run
+LATE_PATH  = 0.33e-9        # the same in the lateness runs
+CK_DELAY   = 60e-12         # mux to CK
+PRE_DELAY  = 20e-12         # mux input to PRE_CK
+REFR_DELAY = 25e-12         # mux input to REFR_CK
+FIRST_SEL  = 0.45e-9        # SEL rise after the falling PRE edge, first pulse
+LATER_SEL  = 0.40e-9        # the same, every later pulse
+SUFFIXES   = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def spice_value(value):
+    text = str(value)
+    return float(text[:-1]) * SUFFIXES[text[-1]] if text[-1] in SUFFIXES else float(text)
+
+
+def erl_frequency(vctrl):
+    return 1.6e9 * (vctrl - 0.7)
+
+
+def erl_current(vctrl):
+    return 500 * UA * (vctrl - 0.5)
+
+
+def erl_events(period, t_en, references, stop, target):
+    """Ring edges at the mux input, CK edges at the mux output, SEL pulses and
+    stalled ring edges of an ideal edge replacement.
+
+    SEL rises FIRST_SEL or LATER_SEL after the falling PRE edge before the
+    ring edge that it replaces, and the mux passes the first reference edge
+    after that rise, so the ring waits for the reference or is cut short. The
+    first pulse replaces the target-th ring edge after the enable, every
+    later one the 8th edge after the last replaced edge."""
+    before = int(np.floor((t_en - 0.25e-9) / period)) + 1
+    edges = 0.25e-9 + period * np.arange(before + target)
+    ring, ck, sel, stalled, margin = [], [], [], [], FIRST_SEL
+    while True:
+        replaced = edges[-1]
+        ring += list(edges)
+        ck += list(edges[:-1])
+        rise = replaced - period / 2 + margin
+        if rise >= stop:
+            return ring, ck, sel, stalled
+        later = references[references > rise]
+        if not len(later):
+            sel.append((rise, None))
+            return ring, ck, sel, stalled
+        if later[0] > replaced + period / 2:
+            stalled.append(replaced)
+        sel.append((rise, later[0] + period / 4))
+        ck.append(later[0])
+        edges = later[0] + period * np.arange(1, 9)
+        margin = LATER_SEL
+
+
+def pulses(grid, rises, width):
+    rises = np.asarray(rises)
+    toggles = np.concatenate([rises, rises + width])
+    return logic(grid, toggles[toggles < grid[-1] - RAMP])
+
+
+def write_erl(path, params, delay, target):
+    """erl_timing record of the ideal edge replacement above. With t_en past
+    the record the ring runs free, and with rset at 1 ohm VSET supplies the
+    ring's current."""
+    vctrl, t_en = spice_value(params["vctrl0"]), spice_value(params["t_en"])
+    tref0, stop = spice_value(params["tref0"]), spice_value(params["tstop"])
+    grid = np.arange(0.0, stop, STEP)
+    period = 1 / erl_frequency(vctrl)
+    references = tref0 + delay + T_REF * np.arange(np.ceil((stop - tref0) / T_REF))
+    references = references[references < stop]
+    if t_en < stop:
+        ring, ck, sel, stalled = erl_events(period, t_en, references, stop, target)
+    else:
+        ring = ck = list(regular(0.25e-9, period, stop))
+        sel = stalled = []
+
+    ck_wave = pulses(grid, np.array(ck) + CK_DELAY, period / 2)
+    for edge in stalled:
+        # a stalled edge leaves a runt at 40 % of VDD on CK
+        ck_wave += np.interp(grid, edge + CK_DELAY + np.array([-30e-12, 0, 30e-12]), [0, 0.4 * VDD, 0])
+    sel_toggles = [time for pulse in sel for time in pulse if time is not None]
+    current = erl_current(vctrl) if spice_value(params["rset"]) == 1 else 0.0
+    columns = {"ck":      ck_wave,
+               "pre_ck":  pulses(grid, np.array(ring) + PRE_DELAY, period / 2),
+               "refr_ck": pulses(grid, references + REFR_DELAY, T_REF / 2),
+               "sel":     logic(grid, [time for time in sel_toggles if time < grid[-1] - RAMP]),
+               "pre_p":   pulses(grid, ring, period / 2) * vctrl / VDD,
+               "refr_p":  pulses(grid, references, T_REF / 2) * vctrl / VDD,
+               "vctrl":   np.full_like(grid, vctrl),
+               "ref_ck":  pulses(grid, references - delay + 0.1e-9, T_REF / 2),
+               "i(vset)": np.full_like(grid, -current)}
+    return write_wrdata(path, ["time", *columns], [grid, *columns.values()])
+
+
+def run_erl(monkeypatch, folder, lateness, target=4):
+    runs = []
+
+    def run_deck(corner, name, body, params):
+        assert body == "erl_timing.sp"
+        runs.append(name)
+        write_erl(corner.folder / "erl_timing.dat", params,
+                  PROBE_PATH if name == "erl_probe" else LATE_PATH, target)
+        return {}
+
+    monkeypatch.setattr(mdll_bench, "run_deck", run_deck)
+    corner = SimpleNamespace(folder=folder, vdd=VDD)
+    given = SimpleNamespace(param={"lateness": lateness})
+    return mdll_bench.bench_erl_timing(corner, given), runs
+
+
+def test_erl_timing(tmp_path, monkeypatch):
+    figures, runs = run_erl(monkeypatch, tmp_path, "0,0.2,0.6")
+    assert runs == ["erl_free_0", "erl_free_1", "erl_probe", "erl_late000", "erl_late200", "erl_late600"]
+
+    # f(V) and I(V) are straight lines, so the two free runs find 612 MHz at
+    # 1.0825 V and 291.25 uA. The second run's VCTRL is rounded to 0.1 mV in
+    # the deck, and the mean current lacks up to one sample step at each end
+    # of the window.
+    assert figures["ring_mhz_at_1v1"] == pytest.approx(640, rel=1e-6)
+    assert figures["vctrl_v"] == pytest.approx(1.0825, abs=1e-4)
+    assert figures["iring_ua"] == pytest.approx(291.25, rel=1e-3)
+
+    # The first run misses by the probe's 30 ps shorter path, and the next runs are corrected.
+    half = ERL_PERIOD / 2 / PS
+    setup_first = half - (FIRST_SEL - PRE_DELAY) / PS
+    setup_later = half - (LATER_SEL - PRE_DELAY) / PS
+    clear = (ERL_PERIOD / 4 - ERL_WAIT + PRE_DELAY) / PS
+    expected = {
+        "late000_": {"lateness_ps": -30, "ref_first": 0, "held": 0, "ck_low_min_ps": half,
+                     "ck_partial_pulses": 0, "sel_setup_ps": setup_first},
+        "late200_": {"lateness_ps": 200, "ref_first": 0, "held": 0, "ck_low_min_ps": half - 200,
+                     "ck_partial_pulses": 0, "sel_setup_ps": setup_first},
+        # The reference beats SEL, so the ring waits a whole reference period
+        # and the first pulse's setup is left out.
+        "late600_": {"lateness_ps": 600, "ref_first": 1, "held": 1, "ck_low_min_ps": half,
+                     "ck_partial_pulses": 1, "sel_setup_ps": setup_later},
+    }
+    for tag, values in expected.items():
+        values.update({"ref_to_edge_ps": (CK_DELAY - REFR_DELAY) / PS, "edges_next": 8, "edges_ok": 1,
+                       "ck_high_min_ps": half, "sel_clear_ps": clear})
+        for name, value in values.items():
+            assert figures[tag + name] == pytest.approx(value, abs=0.5), tag + name
+
+
+def test_erl_timing_probe_after_replaced_edge(tmp_path, monkeypatch):
+    # SEL is set to replace the 7th edge after the enable, at 13.32 ns, after
+    # the probe's reference at 13 ns
+    with pytest.raises(mdll_bench.SimulationError, match="probe reference came before"):
+        run_erl(monkeypatch, tmp_path, "0", target=7)
 
 
 # ------------------------------------------------------------------------------
