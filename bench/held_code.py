@@ -28,6 +28,7 @@ LOGIC     = "logic_cosim.sp"
 SCALE     = "copies"
 SCALABLE  = "xmcrld"                # element letters that take m in ngspice
 THERM     = re.compile(r"^t(\d+)$", re.I)
+CHECKED   = ("logic_therm_a0", "logic_therm_a126")   # RTL outputs of the two merged lines
 MULTIPLY  = re.compile(r"(?<=\s)m\s*=\s*(\{[^}]*\}|\S+)", re.I)
 
 
@@ -228,30 +229,18 @@ def merge_drivers(text, code, cells):
     if sorted(drivers) != list(range(LINES)):
         raise HeldCodeError(f"the logic deck drives {len(drivers)} thermometer lines, not {LINES}")
 
-    bridge = re.search(r"^\.model\s+(\S+)\s+dac_bridge\b.*?(?=^[^+])", text, re.M | re.S | re.I)
-    if not bridge or "out_undef" not in bridge.group(0).lower():
-        raise HeldCodeError("the logic deck has no dac_bridge model with out_undef")
-
     # The register that holds the coarse code was loaded long before the run,
-    # so each merged driver's bridge gives the held level until the RTL speaks.
+    # so each merged driver takes the held level through 1 kohm from the
+    # operating point on. The RTL's own T0 and T126 outputs still leave the
+    # logic on their bridges and are recorded, so the bench can check them.
     merged = [f"* {on} thermometer drivers on and {off} off, merged for a held coarse code",
               scaled_copy(find_subckt(cells, BUFFER).group(0), held).rstrip()]
-    for line_number, copies, level in ((0, on, "out_high"), (LINES - 1, off, "out_low")):
+    for line_number, copies, level in ((0, on, "{vdd}"), (LINES - 1, off, "0")):
         _, name, nodes = drivers[line_number]
-        analog = nodes[0]
-        digital = re.sub(r"_a(\d+)$", r"_d\1", analog)
-        if digital == analog:
-            raise HeldCodeError(f"driver {name} is not fed by a logic_..._aN bridge output")
-        model = f"{bridge.group(1)}_held_t{line_number}"
-        value = re.search(rf"{level}\s*=\s*(\S+)", bridge.group(0), re.I)
-        if not value:
-            raise HeldCodeError(f"the dac_bridge model has no {level}")
-        held_model = re.sub(r"out_undef\s*=\s*\S+", f"out_undef={value.group(1)}",
-                            bridge.group(0).rstrip(), flags=re.I)
-        merged.append(held_model.replace(bridge.group(1), model, 1))
-        merged.append(f"A{name[1:]}_bridge [{digital}] [{analog}_held] {model}")
-        merged.append(join_instance(name, [f"{analog}_held", *nodes[1:]], held, [f"{SCALE}={copies}"]))
-
+        source = f"{nodes[0]}_held"
+        merged.append(f"V{name[1:]}_level {source}_level 0 {level}")
+        merged.append(f"R{name[1:]}_level {source}_level {source} 1k")
+        merged.append(join_instance(name, [source, *nodes[1:]], held, [f"{SCALE}={copies}"]))
     removed = {index for index, _, _ in drivers.values()}
     first = min(removed)
     kept = [line for index, line in enumerate(lines) if index not in removed]
@@ -293,5 +282,9 @@ def held_loop(folder, netlist, cells, code, decks=DECKS):
     logic = folder / f"logic_cosim_held_{code}.sp"
     logic.write_text(merge_drivers((decks / LOGIC).read_text(), code, Path(cells).read_text()))
     loop = folder / f"loop_held_{code}.sp"
-    loop.write_text(swap_logic((decks / "loop.sp").read_text(), logic.resolve(), decks))
+    deck = swap_logic((decks / "loop.sp").read_text(), logic.resolve(), decks)
+    deck, found = re.subn(r"^[ \t]*(wrdata[ \t].*)$", rf"\1 {CHECKED[0]} {CHECKED[1]}", deck, flags=re.M | re.I)
+    if found != 1:
+        raise HeldCodeError(f"the loop deck has {found} wrdata lines, not one")
+    loop.write_text(deck)
     return merged, loop

@@ -394,7 +394,21 @@ def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=()):
     figures = run_deck(corner, name, deck, params, extra_includes=[cells, start], netlist=netlist)
     waves = corner.folder / f"{name}.dat"
     (corner.folder / "loop.dat").replace(waves)
+    held_code_agrees(waves, corner.vdd)
     return waves, figures
+
+
+def held_code_agrees(waves, vdd):
+    """The merged coarse lines take the preset level, so the RTL's own T0 and
+    T126 must show the same code at every reference edge after the first."""
+    data = measure.read_wrdata(waves, ["ref_ck", *held_code.CHECKED])
+    time = data["time"]
+    samples = measure.edges(time, data["ref_ck"], vdd / 2)[1:]
+    if not len(samples):
+        raise SimulationError("no reference edge to check the thermometer code at")
+    on, off = (np.interp(samples, time, data[name]) for name in held_code.CHECKED)
+    if np.any(on <= vdd / 2) or np.any(off >= vdd / 2):
+        raise SimulationError("the logic's thermometer code disagrees with the held coarse preset")
 
 
 def presets_for(corner, given):

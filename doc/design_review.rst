@@ -177,3 +177,98 @@ concern are not built.
      - not built yet
      - Rule for the sequencer: gate OUTCLK at once but finish a running
        calibration before the off-state. Listed as logic_sequencer.
+
+3. Review of the first transistor loop
+======================================
+
+The first transistor loop acquired phase but did not hold lock. Its review
+gave nine further findings. The table gives each with its fix in the present
+design and the run that covers it. Figures are from the schematic, and the
+runs are named in the MDLL bench record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Edge replacement forces eight ring cycles into every reference cycle,
+       so the DACs see a third of the ring's free-running conductance and a
+       fast ring runs away while it waits.
+     - serious
+     - Switched load R_L (res_high_po, 2.17 kohm, RUN switch of about
+       40 ohm) in vctrl_cap, both DACs rescaled to the loaded ring (static
+       111 units, 3.55 uA a unit, fine LSB 69 nA at tt).
+     - dco bench at every corner prints g_free_us, g_lock_us, g_ratio, c_v_pf
+       and pole_ns. The gain trim aimed at the locked loop gain is pending
+       with the logic (logic_trims).
+   * - R16
+     - erl drops SEL one ring period after it rose when the reference edge
+       came first, so a late ring slips a cycle.
+     - serious
+     - The select flop's master gate holds its state while SEL is high, so
+       SEL stays high until the clear of R22.
+     - erl_timing bench on the real ring, lateness 0.1 to 0.8 ns at tt,
+       ss_hot and ff_cold, and every loop run.
+   * - R17
+     - The replica path reaches the mux with a P/N imbalance that the ring
+       does not have.
+     - serious
+     - Two copies of the ring's delay inverter on VCTRL drive the input
+       stage, so it sees ring-swing edges.
+     - dco_skew bench at tt, ss_hot and ff_cold. The replica follows the
+       ring's own edges within 1.2 ps. The REF_RP rise and REF_RN fall stay
+       22 to 35 ps apart, because the ring's own pair is 23 to 37 ps apart,
+       so the plan's 10 ps balance is not met and stands in the pending list
+       (replica_balance).
+   * - R18
+     - The 48-cycle transistor loop takes 88 CPU minutes a corner.
+     - moderate
+     - Held-code loop deck (merged coarse units and drivers, KLU).
+     - CPU minutes of the loop bench in the MDLL design failures log,
+       section 2. The two-run scheme is pending (two_run_scheme).
+   * - R19
+     - VCTRL couples into VBP and VBPC, so the DAC current with held codes
+       rises with VCTRL's swing.
+     - serious
+     - VBPC decoupled to VDD by 16 pF of kit MIM and driven by a branch at
+       2 x I0, the VBP hold switch widened to w = 10 um so VBP settles in
+       about 100 ns, and the loop bench's held coarse code valid from its
+       operating point.
+     - Scratch copies of the tt loop deck with ammeters in the DAC outputs,
+       recorded in the MDLL design failures log, section 1.7. The held-code
+       charge run with the ring waiting 0, 1, 2 and 4 ns is pending
+       (charge_run).
+   * - R20
+     - VCTRL cannot settle at wake while SEL holds the ring.
+     - serious
+     - The first reference edge after START releases the ring and
+       div_select, in the sequencer.
+     - Pending with the sequencer and the wake benches (logic_sequencer,
+       wake).
+   * - R21
+     - The raised DACs bring their drain capacitance to VCTRL and slow its
+       locked pole.
+     - serious
+     - C_V is taken from the netlist (AC at 1 MHz in the DAC bench) and C_D
+       is 2 pF.
+     - dco bench prints c_v_pf and pole_ns at every corner (budget 10 ns).
+   * - R22
+     - SEL cleared by REFR_CK alone lets the mux switch back and forth for a
+       ring late by 0.3 to 0.5 ns.
+     - serious
+     - SEL is cleared at the later of the REFR_CK and PRE_CK rises after it
+       was set, and div_select restarts its count when CK stays high far
+       longer than any ring half period, which only a held period does.
+     - erl_timing bench: least CK pulse widths and the edge count of the
+       next reference period at every lateness.
+   * - R23
+     - The CPU time of the loop and wake benches exceeds the plan.
+     - moderate
+     - Coarse units and their drivers merged into scaled copies for a held
+       code (exact for the schematic), KLU for the loop transient.
+     - CPU minutes of every bench in the MDLL design failures log, section 2.

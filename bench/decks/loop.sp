@@ -58,7 +58,8 @@ Xtrim2      trim2_l  TRIM2    VDDA VSS preset_bit
 .param trelease={6.5*tref/8}
 
 * logic reset released after the first reference edge
-Vrstn       rstn_s   0        PWL(0 0 {tref0+2n} 0 {tref0+2.1n} {vdd})
+* RSTN falls once at 0.2 ns, because the filter loads its preset on that edge.
+Vrstn       rstn_s   0        PWL(0 {vdd} 0.1n {vdd} 0.2n 0 {tref0+2n} 0 {tref0+2.1n} {vdd})
 Rrstn       rstn_s   RSTN     1k
 Crstn       RSTN     0        5f
 
@@ -109,7 +110,11 @@ Clane       OUTCLK   0        0.3p
 * Start and run
 * ------------------------------------------------------------------------------
 .param tref={1/75e6}
-.ic v(VCTRL)={vctrl0} v(PH_P)=0
+* Every ring node starts at a rail, one stage out of step, so the ring starts
+* at once. Started from the mid-rail operating point, its crowbar current
+* pulled VCTRL 0.2 V low for 4 ns and disturbed the held DAC bias.
+.ic v(VCTRL)={vctrl0} v(PH_P)=0 v(PH_N)={vctrl0}
+.ic v(xdco.d1_p)=0 v(xdco.d1_n)={vctrl0} v(PRE_P)={vctrl0} v(PRE_N)=0
 .option method=trap
 .tran {tstep} {tstop}
 

@@ -145,10 +145,6 @@ X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
 BRIDGE = [".model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9",
           "+ input_load=1e-12 t_rise=50p t_fall=50p"]
 
-# levels on the continuation line, out_undef first, and no level of 0 or VDD
-OTHER_BRIDGE = [".model logic_dac dac_bridge out_undef = 0.9 input_load=1e-12",
-                "+ out_high = 1.62 out_low = 0.12 t_rise=50p"]
-
 
 def logic_deck(lines=range(LINES), bridge=BRIDGE):
     drivers = [f"Xlogic_buf_t{line} logic_therm_a{line} VSS VSS VDDA VDDA T{line} sky130_fd_sc_hd__buf_1"
@@ -158,41 +154,45 @@ def logic_deck(lines=range(LINES), bridge=BRIDGE):
                       "", *drivers, "", "* end"]) + "\n"
 
 
-def held_drivers(code, models):
+def held_drivers(code, inputs=("logic_therm_a0", "logic_therm_a126")):
+    """T0 held at VDD with the on copies, T126 at 0 with the off copies."""
     lines = []
-    for (line, copies), model in zip(((0, code), (LINES - 1, LINES - code)), models):
-        lines += [*model,
-                  f"Alogic_buf_t{line}_bridge [logic_therm_d{line}] [logic_therm_a{line}_held] "
-                  f"logic_dac_held_t{line}",
-                  f"Xlogic_buf_t{line} logic_therm_a{line}_held VSS VSS VDDA VDDA T{line} "
+    for line, copies, level, source in ((0, code, "{vdd}", inputs[0]),
+                                        (LINES - 1, LINES - code, "0", inputs[1])):
+        lines += [f"Vlogic_buf_t{line}_level {source}_held_level 0 {level}",
+                  f"Rlogic_buf_t{line}_level {source}_held_level {source}_held 1k",
+                  f"Xlogic_buf_t{line} {source}_held VSS VSS VDDA VDDA T{line} "
                   f"sky130_fd_sc_hd__buf_1_held copies={copies}"]
     return lines
 
 
-# T0 holds out_high and T126 out_low until the logic drives them
-HELD_MODELS = [
-    (BRIDGE, [[".model logic_dac_held_t0 dac_bridge out_low=0 out_high=1.8 out_undef=1.8", BRIDGE[1]],
-              [".model logic_dac_held_t126 dac_bridge out_low=0 out_high=1.8 out_undef=0", BRIDGE[1]]]),
-    (OTHER_BRIDGE, [[".model logic_dac_held_t0 dac_bridge out_undef=1.62 input_load=1e-12", OTHER_BRIDGE[1]],
-                    [".model logic_dac_held_t126 dac_bridge out_undef=0.12 input_load=1e-12",
-                     OTHER_BRIDGE[1]]]),
-]
-
-
-@pytest.mark.parametrize("bridge, models", HELD_MODELS)
 @pytest.mark.parametrize("code", [1, 63, 126])
-def test_drivers_merged(code, bridge, models):
-    merged = held_code.merge_drivers(logic_deck(bridge=bridge), code, KIT_BUFFER).splitlines()
+def test_drivers_merged(code):
+    merged = held_code.merge_drivers(logic_deck(), code, KIT_BUFFER).splitlines()
     buffers = merged.index("* output buffers")
     held = merged.index(".ends sky130_fd_sc_hd__buf_1_held") + 1
 
-    assert merged[:buffers] == ["* output bridges", *bridge, ""]
+    assert merged[:buffers] == ["* output bridges", *BRIDGE, ""]
     assert merged[buffers:buffers + 5] == [
         "* output buffers",
         "Xlogic_buf_f0 logic_fine_a0 VSS VSS VDDA VDDA F0 sky130_fd_sc_hd__buf_1", "",
         f"* {code} thermometer drivers on and {LINES - code} off, merged for a held coarse code",
         ".subckt sky130_fd_sc_hd__buf_1_held A VGND VNB VPB VPWR X copies=1"]
-    assert merged[held:] == held_drivers(code, models) + ["", "* end"]
+    assert merged[held:] == held_drivers(code) + ["", "* end"]
+
+
+@pytest.mark.parametrize("bridge", [BRIDGE, [], ["* no bridge model"]])
+def test_drivers_merged_without_bridge_model(bridge):
+    merged = held_code.merge_drivers(logic_deck(bridge=bridge), 63, KIT_BUFFER)
+    assert "dac_bridge" not in merged.replace(BRIDGE[0], "")
+    assert merged.splitlines()[-8:] == held_drivers(63) + ["", "* end"]
+
+
+def test_drivers_fed_by_any_node():
+    deck = logic_deck().replace("Xlogic_buf_t0 logic_therm_a0 ", "Xlogic_buf_t0 held_on ")
+    deck = deck.replace("Xlogic_buf_t126 logic_therm_a126 ", "Xlogic_buf_t126 held_off ")
+    merged = held_code.merge_drivers(deck, 63, KIT_BUFFER)
+    assert merged.splitlines()[-8:] == held_drivers(63, ("held_on", "held_off")) + ["", "* end"]
 
 
 def test_held_buffer_scales_every_transistor():
@@ -209,36 +209,23 @@ def test_drivers_of_the_logic_deck():
     merged = held_code.merge_drivers(text, 45, KIT_BUFFER)
     lines = merged.splitlines()
 
-    # 127 drivers go, and a comment, the 4-line buffer and two sets of model, bridge and buffer come
-    assert len(lines) == len(text.splitlines()) - LINES + 1 + 4 + 2 * (2 + 1 + 1)
-    assert [line for line in lines if line.startswith("Xlogic_buf_t")] == [
-        "Xlogic_buf_t0 logic_therm_a0_held VSS VSS VDDA VDDA T0 sky130_fd_sc_hd__buf_1_held copies=45",
-        "Xlogic_buf_t126 logic_therm_a126_held VSS VSS VDDA VDDA T126 sky130_fd_sc_hd__buf_1_held copies=82"]
-    assert [line for line in lines if "_held_t" in line] == [
-        ".model logic_dac_held_t0 dac_bridge out_low=0 out_high=1.8 out_undef=1.8",
-        "Alogic_buf_t0_bridge [logic_therm_d0] [logic_therm_a0_held] logic_dac_held_t0",
-        ".model logic_dac_held_t126 dac_bridge out_low=0 out_high=1.8 out_undef=0",
-        "Alogic_buf_t126_bridge [logic_therm_d126] [logic_therm_a126_held] logic_dac_held_t126"]
+    # 127 drivers go, and a comment, the 4-line buffer and two sets of source, resistor and buffer come
+    assert len(lines) == len(text.splitlines()) - LINES + 1 + 4 + 2 * 3
+    assert [line for line in lines if "_held" in line and not line.startswith((".", "X0", "X1"))] \
+        == held_drivers(45)
 
-    # the new bridges read digital nodes that the RTL drives
-    outputs = re.search(r"^Alogic_out\n(.*?)\]", text, re.M | re.S).group(1).split()
-    assert {"logic_therm_d0", "logic_therm_d126"} <= set(outputs)
+    # the RTL's own T0 and T126 still leave the logic on the output bridge, for the record
+    outputs = re.search(r"^Alogic_out\n(.*?)\] logic_dac$", merged, re.M | re.S).group(1).split()
+    assert {"logic_therm_a0", "logic_therm_a126"} <= set(outputs)
+    assert held_code.CHECKED == ("logic_therm_a0", "logic_therm_a126")
 
 
 @pytest.mark.parametrize("deck, cells, message", [
     (logic_deck(range(1, LINES)), KIT_BUFFER, "126 thermometer lines"),
+    (logic_deck([*range(LINES), 5]), KIT_BUFFER, "T5 has two drivers"),
+    (logic_deck().replace("T7 sky130_fd_sc_hd__buf_1", "T7 sky130_fd_sc_hd__buf_1 m=2"), KIT_BUFFER,
+     "Xlogic_buf_t7 already has parameters"),
     (logic_deck(), "* no cells\n", "no .subckt sky130_fd_sc_hd__buf_1"),
-    (logic_deck(bridge=[]), KIT_BUFFER, "no dac_bridge model with out_undef"),
-    (logic_deck(bridge=[BRIDGE[0].replace(" out_undef=0.9", ""), BRIDGE[1]]), KIT_BUFFER,
-     "no dac_bridge model with out_undef"),
-    (logic_deck(bridge=[BRIDGE[0].replace("dac_bridge", "adc_bridge"), BRIDGE[1]]), KIT_BUFFER,
-     "no dac_bridge model with out_undef"),
-    (logic_deck(bridge=[BRIDGE[0].replace(" out_high=1.8", ""), BRIDGE[1]]), KIT_BUFFER,
-     "has no out_high"),
-    (logic_deck(bridge=[BRIDGE[0].replace(" out_low=0", ""), BRIDGE[1]]), KIT_BUFFER,
-     "has no out_low"),
-    (logic_deck().replace("Xlogic_buf_t0 logic_therm_a0", "Xlogic_buf_t0 logic_therm_0"), KIT_BUFFER,
-     "Xlogic_buf_t0 is not fed by a logic_..._aN bridge output"),
 ])
 def test_drivers_refused(deck, cells, message):
     with pytest.raises(held_code.HeldCodeError, match=re.escape(message)):
@@ -253,3 +240,65 @@ def test_logic_include_swapped(tmp_path):
                                     f".include {tmp_path / 'ring.sp'}", ".tran 1p 1n"]
     with pytest.raises(held_code.HeldCodeError, match="0 times"):
         held_code.swap_logic(deck.replace("logic_cosim", "logic"), tmp_path / "logic_held.sp")
+
+
+# ------------------------------------------------------------------------------
+# loop deck
+# ------------------------------------------------------------------------------
+
+WRDATA = "wrdata loop.dat ck ref_ck vctrl i(vdd)"
+
+
+def loop_folders(tmp_path, control):
+    decks = tmp_path / "decks"
+    run = tmp_path / "run"
+    decks.mkdir()
+    run.mkdir()
+    (decks / "logic_cosim.sp").write_text(logic_deck())
+    (decks / "loop.sp").write_text("\n".join([
+        "* loop", "Vdd VDDA 0 {vdd}", ".include logic_cosim.sp", ".include ring.sp",
+        ".tran 1p 1n", ".control", "run", "set wr_singlescale", *control, ".endc"]) + "\n")
+    (tmp_path / "cells.spice").write_text(KIT_BUFFER)
+    (tmp_path / "netlist.spice").write_text(netlist())
+    return decks, run
+
+
+@pytest.mark.parametrize("control", [[WRDATA], ["* wrdata old.dat ck", WRDATA.upper()]])
+def test_held_loop_records_the_checked_lines(tmp_path, control):
+    decks, run = loop_folders(tmp_path, control)
+    merged, loop = held_code.held_loop(run, tmp_path / "netlist.spice", tmp_path / "cells.spice", 63, decks)
+
+    assert merged == run / "cells_held_63.spice"
+    assert loop == run / "loop_held_63.sp"
+    assert unit_lines(subckt(merged.read_text(), "idac_coarse"))[1:] == [
+        "xu0 T0 VBP vbpc_en VCTRL VDD VSS idac_coarse_unit_held copies=63",
+        "xu126 T126 VBP vbpc_en VCTRL VDD VSS idac_coarse_unit_held copies=64"]
+    assert (run / "logic_cosim_held_63.sp").read_text().splitlines()[-8:] == held_drivers(63) + ["", "* end"]
+    assert loop.read_text().splitlines() == [
+        "* loop", "Vdd VDDA 0 {vdd}", f".include {(run / 'logic_cosim_held_63.sp').resolve()}",
+        f".include {(decks / 'ring.sp').resolve()}", ".tran 1p 1n", ".control", "run", "set wr_singlescale",
+        *control[:-1], control[-1] + " logic_therm_a0 logic_therm_a126", ".endc"]
+
+
+@pytest.mark.parametrize("control, count", [
+    ([], 0),
+    (["* wrdata loop.dat ck"], 0),
+    ([WRDATA, "wrdata more.dat vctrl"], 2),
+])
+def test_held_loop_refuses_wrdata_count(tmp_path, control, count):
+    decks, run = loop_folders(tmp_path, control)
+    with pytest.raises(held_code.HeldCodeError, match=f"has {count} wrdata lines, not one"):
+        held_code.held_loop(run, tmp_path / "netlist.spice", tmp_path / "cells.spice", 63, decks)
+    assert not (run / "loop_held_63.sp").exists()
+
+
+def test_held_loop_of_the_project_decks(tmp_path):
+    (tmp_path / "cells.spice").write_text(KIT_BUFFER)
+    netlist_file = ROOT / "circuits" / "idac_coarse.spice"
+    _, loop = held_code.held_loop(tmp_path, netlist_file, tmp_path / "cells.spice", 45)
+    source = (ROOT / "bench" / "decks" / "loop.sp").read_text().splitlines()
+    written = loop.read_text().splitlines()
+
+    assert len(written) == len(source)
+    assert [line for line in written if line.lower().startswith("wrdata")] == [
+        line + " logic_therm_a0 logic_therm_a126" for line in source if line.lower().startswith("wrdata")]

@@ -495,6 +495,84 @@ def test_model_netlist(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# held coarse code against the logic
+# ------------------------------------------------------------------------------
+
+HELD_RISES = regular(2e-9, T_REF, 2e-9 + 4.5 * T_REF)
+HELD_FALLS = (HELD_RISES[:-1] + HELD_RISES[1:]) / 2
+NS         = 1e-9
+
+
+def held_line(grid, initial, toggles=(), high=VDD, low=0.0):
+    return low + (high - low) * logic(grid, toggles, initial) / VDD
+
+
+def write_held(path, on=None, off=None, rises=HELD_RISES):
+    """wrdata file of REF_CK and the RTL's T0 and T126, by default high and
+    low for the whole record."""
+    grid = np.arange(0.0, rises[-1] + 5e-9, STEP)
+    return write_wrdata(path, ["time", "ref_ck", "logic_therm_a0", "logic_therm_a126"],
+                        [grid, clock(grid, rises), held_line(grid, **(on or {"initial": 1})),
+                         held_line(grid, **(off or {"initial": 0}))])
+
+
+def dip(edge, width=2 * NS):
+    return [edge - width / 2, edge + width / 2]
+
+
+@pytest.mark.parametrize("on, off", [
+    (None, None),
+    ({"initial": 1, "high": 0.6 * VDD}, {"initial": 1, "high": 0.4 * VDD}),
+    ({"initial": 0, "toggles": [HELD_RISES[0] + NS]}, {"initial": 1, "toggles": [HELD_RISES[0] + NS]}),
+    ({"initial": 1, "toggles": np.concatenate([dip(fall, NS) for fall in HELD_FALLS])},
+     {"initial": 0, "toggles": np.concatenate([dip(fall, NS) for fall in HELD_FALLS])}),
+], ids=["rails", "near threshold", "wrong up to first edge", "wrong at falling edges"])
+def test_held_code_agrees(tmp_path, on, off):
+    mdll_bench.held_code_agrees(write_held(tmp_path / "loop.dat", on, off), VDD)
+
+
+@pytest.mark.parametrize("on, off", [
+    ({"initial": 1, "toggles": dip(HELD_RISES[2])}, None),
+    (None, {"initial": 0, "toggles": dip(HELD_RISES[2])}),
+    ({"initial": 1, "toggles": [HELD_RISES[-1] - NS]}, None),
+    (None, {"initial": 0, "toggles": [HELD_RISES[-1] - NS]}),
+    ({"initial": 0, "toggles": [HELD_RISES[1] + NS]}, None),
+    (None, {"initial": 1, "toggles": [HELD_RISES[1] + NS]}),
+    ({"initial": 1, "high": 0.4 * VDD}, None),
+    (None, {"initial": 1, "high": 0.6 * VDD}),
+], ids=["T0 low at one edge", "T126 high at one edge", "T0 low at last edge", "T126 high at last edge",
+        "T0 low up to second edge", "T126 high up to second edge", "T0 below threshold",
+        "T126 above threshold"])
+def test_held_code_disagrees(tmp_path, on, off):
+    path = write_held(tmp_path / "loop.dat", on, off)
+    with pytest.raises(mdll_bench.SimulationError, match="disagrees with the held coarse preset"):
+        mdll_bench.held_code_agrees(path, VDD)
+
+
+def test_held_code_undefined_level(tmp_path):
+    # The logic's dac_bridge gives out_undef = 0.9 V, exactly VDD/2 at 1.8 V,
+    # for an unknown RTL output. Neither line is then above or below VDD/2.
+    middle = {"initial": 1, "high": VDD / 2, "low": VDD / 2}
+    path = write_held(tmp_path / "loop.dat", middle, middle)
+    with pytest.raises(mdll_bench.SimulationError, match="disagrees with the held coarse preset"):
+        mdll_bench.held_code_agrees(path, VDD)
+
+
+def test_held_code_one_reference_edge(tmp_path):
+    path = write_held(tmp_path / "loop.dat", rises=HELD_RISES[:1])
+    with pytest.raises(mdll_bench.SimulationError, match="no reference edge"):
+        mdll_bench.held_code_agrees(path, VDD)
+
+
+@pytest.mark.parametrize("name", ["ref_ck", "logic_therm_a0", "logic_therm_a126"])
+def test_held_code_missing_column(tmp_path, name):
+    path = write_held(tmp_path / "loop.dat")
+    drop_column(path, name)
+    with pytest.raises(ValueError, match=f"'{name}' not found"):
+        mdll_bench.held_code_agrees(path, VDD)
+
+
+# ------------------------------------------------------------------------------
 # supply current and code bits
 # ------------------------------------------------------------------------------
 
