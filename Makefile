@@ -49,7 +49,8 @@ plot: doc/img/lock_transient.png
 
 doc/img/lock_transient.png: tools/plot_lock.py $(LOOPDIR)/loop.dat
 	@mkdir -p $(dir $@)
-	$(PYTHON) tools/plot_lock.py $(LOOPDIR)/loop.dat $@
+	$(PYTHON) tools/plot_lock.py $(LOOPDIR)/loop.dat $@ \
+	  --title "lock transient at tt, schematic (signoff sim signoff/mdll.toml loop --corner tt)"
 
 $(LOOPDIR)/loop.dat:
 	$(MAKE) loop

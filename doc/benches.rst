@@ -10,16 +10,32 @@ MDLL bench record
 
 The loop bench (``bench/mdll_bench.py loop``) first measures what the lock
 needs from the blocks at the corner. The DAC currents are taken at DC at five
-VCTRL values, the ring's frequency and VCTRL at eight supply currents with the
-reference running, and the coarse code nearest 600 MHz at fine code 64 is taken
-where the DAC current meets the ring's own current. The DOFS code comes from
-the detector's skew sweep. The whole transistor deck (``bench/decks/loop.sp``)
-then starts from these codes, with VCTRL preset and the first reference edge a
-quarter of a reference period (3.333 ns) after the ring's eighth edge, and runs
-for 48 reference cycles at a time step of at most 1/50 of a ring period. The
-fine-loop filter runs from its RTL through d_cosim in Icarus, and every logic
-output reaches the analog blocks through a ``sky130_fd_sc_hd__buf_1``. REF is
-driven through 50 ohm with 100 ps edges and OUTCLK drives the 0.3 pF lane load.
+VCTRL values, the ring's frequency, VCTRL and R_L current at eight supply
+currents with the reference running, and the coarse code nearest 600 MHz at
+fine code 64 is taken where the DAC current meets the loaded ring's own
+current, then the fine code nearest 600 MHz at that coarse code. The DOFS code
+comes from the detector's skew sweep. The whole transistor deck
+(``bench/decks/loop.sp``) then starts from these codes with VCTRL preset and
+runs for 48 reference cycles at a time step of at most 1/50 of a ring period.
+The fine-loop filter runs from its RTL through d_cosim in Icarus, and every
+logic output reaches the analog blocks through a ``sky130_fd_sc_hd__buf_1``.
+REF is driven through 50 ohm with 100 ps edges and OUTCLK drives the 0.3 pF
+lane load.
+
+The coarse code is held for the whole run, so the bench builds a held-code
+copy of the deck (``bench/held_code.py``): the 53 or so coarse units that are
+on are one scaled copy of the unit cell, the units that are off another, and
+likewise their kit-cell drivers. Every element of a copy is multiplied by the
+count, which is exact for the schematic, and the transient is solved with KLU.
+The merged lines take the preset register level through 1 kohm from the
+operating point on, and the RTL's own decode of the held code (its T0 and T126
+outputs) is checked at every reference edge after the first, so a wrong decode
+fails the run. The ring starts with every node at a rail, and erl and
+div_select are held in reset by ERL_EN and RSTB until 6.5 ring periods, so
+the ring's eighth rising edge is the first replaced one and waits for the
+first reference edge, a quarter of a reference period (3.333 ns) late. The
+filter loads its preset code on an RSTN edge at 0.2 ns and leaves reset after
+the first reference edge.
 
 1.2 Lock criterion
 ------------------
@@ -48,16 +64,62 @@ span (largest less smallest code).
 1.3 Result
 ----------
 
-The loop does not hold lock yet (the design failures log, section 1.6, gives
-the cause). The run of ``signoff run signoff/mdll.toml`` on a clean clone gave
-at ss_hot: locked 0, peak replaced-cycle error 1325 ps over the last 16
-cycles, mean period error 0.017 %, fine-code span 11 codes around a median of
-28.5, from coarse code 48, fine code 59 and DOFS code 17, with VCTRL rising
-from its preset 1.217 V to 1.31 V and falling back only as the fine code ran
-down (75 CPU minutes). The same run gave at tt: locked 0, peak replaced-cycle
-error 1614 ps, mean period error 0.055 %, fine-code span 11 codes around a
-median of 32.5, from coarse code 45 and fine code 63. The run at ff_cold had
-not ended when this was written.
+The following table gives the loop bench's figures at the three corners
+(schematic, runs ``signoff sim signoff/mdll.toml loop --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - locked
+     - 1
+     - 0
+     - 1
+   * - Settling cycle count
+     - 14
+     - 50 (not settled in 48)
+     - 10
+   * - Peak replaced-cycle error, last 16 cycles
+     - 15.3 ps
+     - 33.3 ps
+     - 21.5 ps
+   * - Mean period error, last 16 cycles
+     - 0.0006 %
+     - 0.0030 %
+     - -0.00003 %
+   * - Fine-code span and median, last 16 cycles
+     - 3, 80.5
+     - 5, 34
+     - 2, 80
+   * - Coarse code, fine preset, DOFS code
+     - 53, 87, 15
+     - 29, 63, 17
+     - 71, 87, 15
+   * - Preset VCTRL
+     - 1.077 V
+     - 1.217 V
+     - 0.976 V
+   * - Supply current of the deck, last 16 cycles
+     - 1.54 mA
+     - 1.52 mA
+     - 1.61 mA
+   * - CPU minutes of the bench
+     - 25.8
+     - 22.4
+     - 30.7
+
+At tt the ring took its phase from the first reference edge and the
+replaced-cycle error stayed within 25 ps from cycle 14. The fine code then
+fell slowly, from 86 at cycle 15 to 79 at cycle 49, about one code every five
+reference cycles, which the lock criterion allows (span 3 in the window). This
+is the held DAC bias still settling from the start of the run behind its hold
+switch, and the held-code charge run that would size it is listed as pending
+(charge_run). At ss_hot the preset fine code was 29 codes away from the lock
+value, and the filter, slewing at 0.75 codes a cycle in acquisition, reached it
+only at cycle 40, so the 16-cycle window of a 48-cycle run was not settled.
 
 1.4 Bring-up
 ------------
@@ -91,12 +153,17 @@ was expected to lock. The following table gives what they showed.
 ===============
 
 The dco bench measures the DAC unit currents at DC at five VCTRL values and
-the ring's frequency and VCTRL at eight supply currents, with the reference
-running and SEL low, because the input stage and replicas draw part of the
-VCTRL current in the loop. Every band is then the frequency where the DAC
-current of a code meets the ring's own I(VCTRL). The following table gives its
-figures at the three corners (schematic, runs ``signoff sim signoff/mdll.toml
-dco --corner CORNER``).
+the ring's frequency, VCTRL and R_L current at eight supply currents, with the
+reference running, SEL low and vctrl_cap in its run state, because R_L and the
+replica path draw part of the VCTRL current in the loop. Every band is then the
+frequency where the DAC current of a code meets the loaded ring's own
+I(VCTRL). From the same runs it takes, at the code pair nearest 600 MHz, the
+conductances of section 1.1 of the plan and the locked VCTRL pole, with C_V
+from an AC run at 1 MHz of the DACs, vctrl_cap and the held ring in the DAC
+bench. The locked conductance reads low by the replica path's current times
+its slope of frequency, about 30 uS at tt, so the ratio and the pole read on
+the high side. The following table gives its figures at the three corners
+(schematic, runs ``signoff sim signoff/mdll.toml dco --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -105,36 +172,66 @@ dco --corner CORNER``).
      - tt
      - ss_hot
      - ff_cold
-     - Limit
+     - Limit or budget
    * - Lowest band at fine code 0 (fmin)
-     - 307.1 MHz
-     - 305.6 MHz
-     - 320.7 MHz
+     - 246.6 MHz
+     - 414.9 MHz
+     - 116.4 MHz
      - at most 525 MHz
    * - Highest band at fine code 127 (fmax)
-     - 960.8 MHz
-     - 892.6 MHz
-     - 1048.0 MHz
+     - 987.8 MHz
+     - 1022.2 MHz
+     - 932.9 MHz
      - at least 675 MHz
    * - Least overlap of adjacent bands, share of the fine range
-     - 65.0 %
-     - 64.4 %
-     - 64.4 %
+     - 56.7 %
+     - 55.4 %
+     - 57.6 %
      - at least 33.34 %
    * - Largest coarse step
-     - 8.2 MHz
-     - 7.7 MHz
-     - 8.4 MHz
+     - 6.95 MHz
+     - 6.71 MHz
+     - 7.07 MHz
      -
    * - Smallest fine range
      - 10.8 MHz
-     - 9.0 MHz
-     - 12.5 MHz
+     - 7.5 MHz
+     - 13.2 MHz
      -
+   * - VCTRL at 600 MHz
+     - 1.077 V
+     - 1.217 V
+     - 0.976 V
+     -
+   * - Free-running conductance g_free
+     - 783 uS
+     - 678 uS
+     - 911 uS
+     -
+   * - Locked conductance g_lock
+     - 535 uS
+     - 470 uS
+     - 628 uS
+     -
+   * - Ratio g_free / g_lock
+     - 1.46
+     - 1.44
+     - 1.45
+     - at most 1.5
+   * - C_V at the preset codes
+     - 3.52 pF
+     - 3.74 pF
+     - 3.44 pF
+     -
+   * - Locked VCTRL pole C_V / g_lock
+     - 6.6 ns
+     - 8.0 ns
+     - 5.5 ns
+     - at most 10 ns
    * - CPU minutes
-     - 3.8
-     - 3.7
+     - 4.5
      - 5.2
+     - 7.5
      -
 
 The coarse bands at tt are drawn below (made by
@@ -177,134 +274,250 @@ The same bench, run once by its designer at the other corners, gave code 19
 (flip point 0.24 ps) at ss, 125 C, 1.71 V and code 13 (0.24 ps) at ff, -40 C,
 1.89 V. The edge bench with mismatch samples is not built yet.
 
-3.2 SEL timing (R4)
--------------------
+3.2 SEL timing on the real ring (R4, R16, R22)
+-----------------------------------------------
 
-The erl_timing bench drives div_select and erl (with the detector as a load)
-from clocks that stand for the ring: CK at the ring period, PRE_CK two stage
-delays later and REFR_CK at the replaced edge. It measures the margin from the
-previous falling PRE_CK edge to SEL rising, from SEL rising to the replaced
-edge, and from SEL falling to the next falling PRE_CK edge. The ring periods of
-1.642 ns and 1.692 ns stand for the two ends of the fine range (+-1.5 %). The
-runs used the deck body through the bench script with the corner's header and
-a netlist that held bbpd, because the bench's cell list lacked it then; the
-list has since been corrected. Every run gave four SEL pulses in the right
-order. Figures are from the schematic.
+The erl_timing bench runs the real dco, the three restorers, div_select, erl
+and bbpd (DOFS 16) from a bench current into VCTRL with a 20 pF bench
+capacitor, and REF through 50 ohm and refbuf. Two runs with VCTRL forced give
+the ring's f(V) and I(V), and the current is then set so that the ring runs
+2 % fast, so that every cycle after the first is a locked one. The lateness is
+the ring's own PRE_P rise, taken from a probe run with the reference far away,
+less the REFR_P rise at the mux input, both at half VCTRL. The first reference
+edge sets it, and each run's measured lateness corrects the next. The runs were
+``signoff sim`` of this bench at each corner, through a copy of the
+configuration whose erl_timing cell list had the ring blocks that the
+project's configuration now lists, 2.7 to 3.8 CPU minutes each. In every run
+the reference period after the replaced edge held exactly eight CK rising
+edges, every later period was right, and CK left the 20 % to 80 % band and
+came back to the same side nowhere. The following table gives the figures
+(schematic). The setup and clear are measured at the restorer outputs, and a
+dash means that the reference beat every SEL pulse of the run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ring period
-     - Rise margin
-     - Setup to replaced edge
-     - Clear margin
+     - Lateness (ps)
+     - Reference first
+     - SEL held
+     - Reference to edge (ps)
+     - Least CK high (ps)
+     - Least CK low (ps)
+     - Setup (ps)
+     - Clear (ps)
    * - ss_hot
-     - 1.6667 ns
-     - 407 ps
-     - 424 ps
-     - 469 ps
+     - -43
+     - 0
+     - 0
+     - 425
+     - 1027
+     - 575
+     - 183
+     - 644
    * - ss_hot
-     - 1.642 ns
-     - 407 ps
-     - 412 ps
-     - 457 ps
+     - 108, 204
+     - 1
+     - 0
+     - 483, 556
+     - 1026
+     - 501 to 523
+     - 186
+     - 649 to 654
    * - ss_hot
-     - 1.692 ns
-     - 407 ps
-     - 437 ps
-     - 482 ps
+     - 303 to 798
+     - 1
+     - 1
+     - 410 to 412
+     - 960
+     - 503 to 512
+     - -
+     - -
    * - ff_cold
-     - 1.6667 ns
-     - 263 ps
-     - 569 ps
-     - 614 ps
+     - -69 to 205
+     - 0
+     - 0
+     - 402 to 405
+     - 914
+     - 465 to 685
+     - 413 to 422
+     - 486 to 694
    * - ff_cold
-     - 1.642 ns
-     - 263 ps
-     - 557 ps
-     - 602 ps
+     - 306, 402
+     - 1
+     - 0
+     - 429, 499
+     - 890 to 903
+     - 385 to 399
+     - 420 to 421
+     - 702 to 703
    * - ff_cold
-     - 1.692 ns
-     - 263 ps
-     - 582 ps
-     - 627 ps
+     - 499 to 800
+     - 1
+     - 1
+     - 379 to 380
+     - 832
+     - 368 to 379
+     - -
+     - -
+   * - tt
+     - -58, 107
+     - 0
+     - 0
+     - 418
+     - 959
+     - 531 to 642
+     - 327 to 328
+     - 570 to 673
+   * - tt
+     - 206, 304
+     - 1
+     - 0
+     - 445, 515
+     - 952 to 961
+     - 439 to 460
+     - 329 to 331
+     - 684 to 685
+   * - tt
+     - 402 to 796
+     - 1
+     - 1
+     - 400 to 402
+     - 885 to 887
+     - 434 to 447
+     - -
+     - -
 
-The margins are measured at the restorer outputs. At the mux inputs the edges
-come about 100 ps earlier, so the setup and clear margins there are about
-100 ps smaller. Each run took 0.7 to 0.8 CPU minutes.
+Where the reference edge reaches the mux shortly before SEL rises (reference
+first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
+than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
+and the pulse widths stay right there. At ss_hot SEL leads the ring's edge at
+the mux by only about 27 ps. Both are listed in the design failures log
+(section 1.8). Before the change, at tt with the ring 0.44 ns late, SEL fell
+one ring period after it rose and every replaced edge came from SEL about
+660 ps after REFR_CK.
 
-3.3 Replica against ring edges (R13)
-------------------------------------
+3.3 Replica against ring edges (R13, R17)
+-----------------------------------------
 
-The dco_skew bench runs the ring at about 590 MHz from a bench current and
-passes one reference edge through the input stage and the two replicas. It
-compares the replica stage delay with the ring stage delay and the edges at
-the two mux inputs. A positive skew means the replica path is slower. The
-following table gives its figures (schematic, runs
-``signoff sim signoff/mdll.toml dco_skew --corner tt`` and ``--corner
-ss_hot``, 0.2 CPU minutes each).
+The dco_skew bench runs the ring from a 100 uA bench current and moves the
+reference edge in three passes until REFR_CK rises with a PRE_CK edge, as the
+detector holds them in lock (to within 0.11 ps). Edge times are taken at half
+the instantaneous VCTRL, and a pair's crossing is where its two nodes are
+equal. A last run raises SEL 0.4 ns ahead of the edge and compares the mux
+output launched by the reference with the ring's own. The following table
+gives its figures before and after the input stage was driven through two ring
+inverters (schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner
+CORNER``, about 1 CPU minute each). A positive skew means the replica path is
+later.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt before
      - tt
+     - ss_hot before
      - ss_hot
-   * - Ring stage delay
-     - 285.0 ps
-     - 291.4 ps
-   * - Replica stage delay
-     - 266.9 ps
-     - 290.5 ps
-   * - Input stage delay
-     - 219.9 ps
-     - 249.9 ps
-   * - Skew, rising edge
-     - -36.3 ps
-     - -1.7 ps
-   * - Skew, falling edge
-     - +69.6 ps
-     - +85.5 ps
-   * - Rise time, REFR_P against PRE_P
-     - 197 ps against 221 ps
-     - 212 ps against 196 ps
+     - ff_cold before
+     - ff_cold
+   * - REF_RP rise less REF_RN fall
+     - 43.5 ps
+     - 32.8 ps
+     - 42.7 ps
+     - 22.0 ps
+     - 40.5 ps
+     - 35.1 ps
+   * - Ring's own PRE_P rise less PRE_N fall
+     - 33.8 ps
+     - 33.8 ps
+     - 22.9 ps
+     - 22.6 ps
+     - 36.6 ps
+     - 36.6 ps
+   * - Rising skew, replica against ring
+     - +5.8 ps
+     - -0.1 ps
+     - +10.5 ps
+     - -0.0 ps
+     - +2.7 ps
+     - -0.3 ps
+   * - Falling skew, replica against ring
+     - -4.0 ps
+     - +1.0 ps
+     - -9.3 ps
+     - +0.6 ps
+     - -1.2 ps
+     - +1.2 ps
+   * - Replaced edge against the ring's own
+     - -5.4 ps
+     - -4.3 ps
+     - -7.1 ps
+     - -3.9 ps
+     - -3.8 ps
+     - -3.4 ps
+   * - Ring at 100 uA, reference running
+     - 555.4 MHz
+     - 553.7 MHz
+     - 500.9 MHz
+     - 496.1 MHz
+     - 598.3 MHz
+     - 595.6 MHz
 
-The replica path is not matched to the ring within the 6 ps that the budget
-gives it. The loop removes the static part of this skew, because the detector
-compares the two edges at the mux inputs, so what remains in the replaced
-cycle is the difference in edge shape through the mux and the restorers. That
-remainder is measured by the loop run and, with mismatch, by the edge bench
-when it is built.
+The replica now follows the ring's own edges within 1.2 ps at every corner.
+The plan's balance of the REF_RP rise against the REF_RN fall within 10 ps is
+not met, because the ring's own pair is 23 to 37 ps apart and a replica
+balanced to 10 ps would sit 13 to 27 ps off the ring. It stands in the pending
+list (replica_balance). The remaining -3 to -4 ps of the replaced edge comes
+from the mux's own select switch, and moves with how far ahead SEL rises
+(-5.1 ps at 0.3 ns to -2.1 ps at 0.6 ns at tt). The reference path draws 182
+to 186 fC a reference cycle from VCTRL at tt (13.7 uA), 11 to 14 fC more than
+before. The earlier figures of this bench (-36 and +70 ps at tt) timed the
+replica from a node that the input stage itself skews and took the ring edge
+at an unrelated phase.
 
 3.4 Ring speed and DAC headroom at the cold slow crossing (R1)
 --------------------------------------------------------------
 
 The dco bench was run once outside CI at ss process, -40 C and 1.71 V, with
-the res and cap corner of ss_hot (high). The header was the ss_hot header with
-only the temperature changed, and the run was ``bench/mdll_bench.py dco``
-with that header and the dco bench's netlist. Figures are from the schematic
-(4.8 CPU minutes).
+the res and cap corner of ss_hot (high), on the second build (R_L and the
+rescaled DACs). The header was the ss_hot header with only the temperature
+changed. The bench script itself stopped, because at 0.95 times the lowest DAC
+current the ring does not oscillate there, so the same functions were run from
+a scratch script with the ring sweep started at 1.4 times that current
+(1.25 times also failed to oscillate). Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+     - Budget
    * - Highest band at its highest fine code (fmax)
-     - 758.4 MHz
-   * - VCTRL at which the ring reaches 750 MHz
-     - 1.275 V (interpolated between 1.246 V and 1.356 V)
+     - 532.4 MHz, at VCTRL 1.123 V
+     - 750 MHz at VCTRL at most 1.30 V
+   * - Coarse DAC current, static and every unit on, at VCTRL 1.3 V
+     - 250.0 and 536.1 uA (394 and 844 uA at tt)
+     -
+   * - Ring at the top of the sweep
+     - 640.2 MHz at 597.3 uA and 1.197 V
+     -
    * - Least Vds - Vdsat of a DAC unit at VCTRL 1.30 V
-     - 0.113 V (fine MSB), 0.118 V (coarse unit)
-   * - Lowest band at its lowest fine code
-     - 201.9 MHz
-   * - Least band overlap
-     - 65.4 %
+     - 0.113 V
+     - 0.1 V
+   * - Lowest ring current that oscillated
+     - 349 uA (120 MHz at 0.823 V)
+     -
 
-The first run of this crossing, with 31 static units, gave 748.6 MHz, because
-the DAC ran out of current before the ring did. The static unit was widened to
-34 units and the crossing run again.
+The crossing misses the budget by far. The DAC current falls to 0.63 of its tt
+value there (bias core on the cold, high xhigh-poly resistor) while R_L, a
+high-poly resistor, draws most of the current that the ring needs, so the
+DAC runs out before the ring reaches 675 MHz. The first build reached
+758.4 MHz at the same crossing, when the ring alone took the DAC current.
+A mend needs the coarse range widened or R_L made to track the bias resistor,
+with the fine step scaled to keep the overlap. It stands in the pending list
+(crossings) with this figure. The sign-off corners are not affected (section
+2).
 
 3.5 Correction sign (R14)
 -------------------------

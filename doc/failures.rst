@@ -195,9 +195,9 @@ loop bench itself.
 1.6 Closed loop
 ---------------
 
-The closed transistor loop does not hold lock yet, so the rows lock_typical
-and lock_corners stand in the pending list. The attempts so far are listed
-below.
+The first closed transistor loop did not hold lock. Its three attempts are
+listed below, and the cause found from them is given after the table. The
+second build, which locks at tt, is described in section 1.7.
 
 .. list-table::
    :header-rows: 1
@@ -250,42 +250,182 @@ on every falling PRE_CK edge, so when the reference edge has come before SEL
 rises (a late ring), SEL falls again after one ring period and the reference
 edge is never waited for. SEL must hold until the rising REFR_CK edge clears
 it, so that a late ring also waits for the next reference edge and acquires
-its phase.
+its phase. Both faults are mended in the second build (sections 1.7 and 1.8).
+
+1.7 Second loop build
+---------------------
+
+The second build added the load R_L to VCTRL and rescaled both DACs to the
+loaded ring (review findings R15 and R21), held SEL for a late ring (R16,
+R22) and drove the replica input at ring swing (R17). Every attempt below ran
+the loop deck at tt from coarse code 53 with every block on transistors, as a
+scratch run of the bench script with the presets given on its command line.
+The following table lists what each attempt showed and what was changed
+after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - What it showed
+     - Change made after it
+   * - 4
+     - R_L of 2.17 kohm, C_D 1 pF, VBPC decoupled by 8 pF, full deck, 16
+       cycles. VCTRL no longer ran away (1.16 to 1.29 V), but the ring ran at
+       770 MHz and waited 4.1 ns for every reference edge (locked 0, peak
+       replaced-cycle error 3247 ps). A copy of the deck with ammeters in the
+       DAC outputs read 655 to 670 uA from the coarse DAC against 581 uA at
+       DC. VBP sat 8 mV low behind the hold switch and VBPC 70 mV high. The
+       thermometer lines came up 1 to 5 ns after the start, and the first
+       wait took VCTRL to 1.46 V, where the cascodes leave saturation.
+     - VBP hold switch widened from w = 1 to 10 um, so that VBP settles in
+       about 100 ns; VBPC decoupled by 16 pF; C_D raised to 2 pF.
+   * - 5
+     - The same copy with the changes: still 652 to 672 uA, and the diode
+       node behind the switch now moved with VBP.
+     - Thermometer lines set at the operating point in a copy of the deck.
+   * - 6
+     - With the lines right from the operating point the coarse DAC gave 578
+       to 588 uA and VBP stayed within 0.2 mV, so the disturbance came from
+       the start of the run, not from the loop.
+     - Held-code deck (merged units and drivers, KLU) for the bench.
+   * - 7
+     - 24 cycles. The new erl came out of the operating point with SEL high,
+       so the ring waited from t = 0 to the first reference edge at 17 ns and
+       VCTRL rose to 1.44 V. VCTRL then took more than 24 cycles to come back
+       (locked 0, peak 1737 ps).
+     - erl and div_select held in reset by ERL_EN and RSTB until 6.5 ring
+       periods, so the eighth edge is the first replaced one.
+   * - 8
+     - The ring ran from the start, but VCTRL fell to 0.89 V in the first
+       4 ns and then settled 0.11 V high, with VBP 7 mV low. The merged
+       drivers' bridges gave 0 at the operating point, so the 53 on units
+       started off and turned on 0.2 ns later. Starting the ring nodes at the
+       rails changed nothing.
+     - The merged drivers take the preset level through 1 kohm from the
+       operating point on, and the RTL's own T0 and T126 are checked against
+       it at every reference edge. The filter's preset is loaded by an RSTN
+       edge at 0.2 ns instead of staying unknown until the first reference
+       edge.
+   * - 9
+     - 24 cycles. VCTRL 1.061 to 1.087 V, eight edges in every cycle, mean
+       period error -0.0006 %, fine code within 85 to 87. The replaced-cycle
+       error fell from -74 ps at cycle 5 to -16 ps at cycle 24, with a time
+       constant of about 8 reference cycles (VBP settling behind the hold
+       switch), so the 16-cycle window of a 24-cycle run still held errors
+       above 25 ps (locked 0, peak 57 ps).
+     - None. The bench runs 48 cycles.
+   * - 10
+     - The loop bench, 48 cycles, at all three corners (``signoff sim
+       signoff/mdll.toml loop --corner CORNER``). Locked at tt (settle 14,
+       peak 15.3 ps) and at ff_cold (settle 10, peak 21.5 ps). At ss_hot the
+       preset fine code 63 lay 29 codes from the lock value 34, the filter
+       slewed at 0.75 codes a cycle until its first sign change at cycle 40,
+       and the last 16 cycles were not settled (settle 50, peak 33.3 ps).
+     - None yet. lock_corners stands in the pending list with these figures.
+       The preset is taken from the free-running balance, and the loop lands
+       7 codes (tt) to 29 codes (ss_hot) below it, which a closer preset or
+       a higher acquisition gain would absorb.
+
+Two faults of the bench itself were found on the way. The thermometer bridges
+of the co-simulation and the logic's fine-code output are unknown until the
+logic's first event, and an unknown or late coarse line at the start pulls the
+held DAC bias for hundreds of nanoseconds. The held coarse code is therefore
+taken from the preset register level, and the RTL's decode of it is checked
+in every run. In ngspice 45 an ``m`` on a subcircuit instance is not a
+multiplier: it is ignored on a subcircuit without parameters (the kit buffer)
+and replaces every device's own ``m`` on one with parameters, for every
+instance of that subcircuit. The merged cells are therefore copies with a
+``copies`` parameter that scales every element. KLU refuses an ``.ic`` on a
+node that has no diagonal matrix entry, such as a bridge output.
+
+1.8 Edge replacement and replica path
+-------------------------------------
+
+The following table lists the failures of erl, div_select and the replica
+path found while the second build was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - For a ring late by 0.44 ns, SEL fell one ring period after it rose,
+       and every replaced edge came from SEL about 660 ps after REFR_CK
+       (R16).
+     - The select flop sampled COUNT on every falling PRE_CK edge.
+     - The master gate of the flop holds its state while SEL is high, so SEL
+       stays until the clear at the later of the REFR_CK and PRE_CK rises.
+   * - With SEL held, a held period counted seven CK edges.
+     - The edge launched by SEL moved div_select on by one state.
+     - A timer in div_select clears the counter back to the COUNT state
+       when CK stays high for 2.2 to 3.5 ns, which only a held period does
+       (the slowest band keeps CK high for 1.64 ns at most).
+   * - Still open: a reference edge that reaches the mux about one restorer
+       delay before SEL rises is not held, and SEL launches the replaced
+       edge up to 131 ps late (ss_hot).
+     - erl sees the reference through REFR_CK, one restorer delay after the
+       mux.
+     - None yet. The count and the pulse widths stay correct there.
+   * - Still open: SEL leads the ring's edge at the mux by about 27 ps at
+       ss_hot (183 ps at the restorer output).
+     - The erl delay and the ring speed spread differently over corners. An
+       SR-latch erl gave 355 ps but a partial CK pulse at ff_cold.
+     - None yet.
+   * - The replica edges at the mux were 22 to 64 ps off the ring's own
+       (R13, R17).
+     - The input stage was driven by the 1.8 V REF_P/REF_N from refbuf.
+     - Two ring inverters on VCTRL drive the input stage. The replica now
+       follows the ring's edges within 1.2 ps at every corner.
+   * - The dco_skew bench had reported -36 and +70 ps at tt.
+     - It timed the replica from a node that the input stage itself skews,
+       and took the ring edge at an unrelated phase.
+     - The bench aligns REFR_CK with PRE_CK as the detector holds them and
+       takes every edge at half the instantaneous VCTRL.
+
 
 2. Bench CPU time
 =================
 
-The CPU time of every bench at tt, on one core, is given in the following
-table (review finding R11).
+The CPU time of every bench on one core is given in the following table
+(review findings R11, R18 and R23). The figures were read from the runs named,
+with other simulations sharing the machine, so they vary by up to about 40 %
+from run to run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU minutes at tt
+     - CPU minutes
      - Run
    * - dco
-     - 3.8
-     - ``signoff sim signoff/mdll.toml dco --corner tt``
+     - 4.5 (tt), 5.2 (ss_hot), 7.5 (ff_cold)
+     - ``signoff sim signoff/mdll.toml dco --corner CORNER``
    * - loop
-     - 88.5
-     - ``signoff run signoff/mdll.toml`` at tt on a clean clone
+     - 25.8 (tt), 22.4 (ss_hot), 30.7 (ff_cold)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
    * - bbpd_skew
-     - 1.3
-     - ``signoff sim signoff/mdll.toml bbpd_skew --corner tt``
+     - 1.3 (tt)
+     - ``signoff sim signoff/mdll.toml bbpd_skew --corner tt``, first build
    * - dco_skew
-     - 0.2
-     - ``signoff sim signoff/mdll.toml dco_skew --corner tt``
+     - 1.0 (tt), 1.0 (ss_hot), 0.9 (ff_cold)
+     - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
    * - erl_timing
-     - 0.7 to 0.8 (ss_hot and ff_cold)
-     - bench script with the corner's header, ring period 1.642 to 1.692 ns
+     - 2.8 (tt), 2.7 (ss_hot), 3.8 (ff_cold)
+     - the erl_timing bench through a copy of the configuration, MDLL bench
+       record section 3.2
    * - loop_direction
      - not measured
-     - the run was stopped during its second half
+     - not run on the second build
 
-The loop bench at tt spends about 5 CPU minutes on the DAC and ring runs that
-find its presets and the rest on the 48-cycle transient, at about 5 CPU
-seconds a nanosecond of simulated time with four simulations sharing the
-machine. It therefore exceeds the 30 minutes a corner after which the
-specification allows the two-run scheme, which is not built yet
-(two_run_scheme in the pending list).
+The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
+that find its presets and the rest on the 48-cycle transient. The held-code
+deck with KLU ran at about 1.8 CPU seconds a simulated nanosecond at tt in a
+timing of 2 and 6 reference cycles, against 2.3 with the sparse solver and
+7.8 for the full deck, which took 88.5 CPU minutes for the same 48 cycles in
+the first build. The whole bench takes 22 to 31 CPU minutes a corner, so it
+sits at the 30 minutes a corner after which the specification allows the
+two-run scheme, which is not built yet (two_run_scheme in the pending list).

@@ -21,6 +21,7 @@ def main():
     parser.add_argument("wrdata", help="wrdata file of the loop bench")
     parser.add_argument("png", nargs="?", help="output file (default: wrdata file with .png suffix)")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply for the vdd/2 threshold (V)")
+    parser.add_argument("--title", help="plot title (default: the wrdata file's name)")
     args = parser.parse_args()
     out = Path(args.png) if args.png else Path(args.wrdata).with_suffix(".png")
 
@@ -56,7 +57,7 @@ def main():
     bottom.set_xlabel("time (reference cycles)")
     bottom.grid(alpha=0.3)
 
-    figure.suptitle(Path(args.wrdata).name, fontsize=10)
+    figure.suptitle(args.title or Path(args.wrdata).name, fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     print(f"wrote {out}")

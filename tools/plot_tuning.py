@@ -55,8 +55,8 @@ def main():
     # ring f(I)
     ring = []
     for deck in sorted(folder.glob("dco_ring_*.sp")):
-        frequency, vctrl = mdll_bench.ring_point(deck.with_suffix(".dat"), args.vdd)
-        ring.append((parameter(deck, "iring"), vctrl, frequency))
+        frequency, vctrl, load = mdll_bench.ring_point(deck.with_suffix(".dat"), args.vdd)
+        ring.append((parameter(deck, "iring"), vctrl, frequency, load))
     ring = np.array(sorted(ring))
 
     codes = np.arange(128)

@@ -16,51 +16,84 @@ devices, and the run-time logic is synthesisable SystemVerilog.
 ## 1. Block diagram
 
 ```
- REF ─► refbuf ─► input stage ─► replica ─► replica ─REFR─► MUX ─PH─► stage ─► stage ─PRE─┐
-          │      (input stage, replicas, mux and stages on VCTRL)  ▲  ▲                        │
-          │                                                     SEL  └────────────────────────┘
+ REF ─► refbuf ─► 2 ring inverters ─► input stage ─► replica ─► replica ─REFR─► MUX ─PH─► stage ─► stage ─PRE─┐
+          │      (all on VCTRL, like the ring)                                      ▲  ▲                        │
+          │                                                                       SEL  └────────────────────────┘
           │  ring_restore ×3: PH ─► CK, PRE ─► PRE_CK, REFR ─► REFR_CK
-          │  CK ─► div_select (TSPC ÷8) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
+          │  CK ─► div_select (TSPC ÷8, restart after a held period) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
           │  PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
           │  CK ─► outbuf ─► OUTCLK (0.3 pF lane)
           └─► REF_CK ─► logic: fine filter F[6:0], coarse decoder T[126:0], kit-cell buffers
- bias (constant-gm, MIM hold) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap (C_D, pull-up)
+ bias (constant-gm, MIM hold, VBPC decoupled) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
 ```
+
+The ring runs on VCTRL, which the two DACs feed and the switched poly load
+R_L (2.17 kohm) draws from. Edge replacement forces eight ring cycles into
+every reference cycle, so without R_L a ring that waits for the reference
+would keep charging VCTRL and run away. With R_L the DACs see a locked
+conductance of about two thirds of the free-running one.
 
 ## 2. Results
 
 The first table gives the rows of the specification measured so far, at the
-three corners of the sign-off. Each figure names the run that made it and
-whether it comes from the schematic or the model. No block has been drawn yet,
-so no figure comes from an extracted layout.
+three corners of the sign-off. Each figure names the run that made it. Every
+figure comes from the schematic with junction areas and estimated wire loads.
+No block has been drawn yet, so no figure comes from an extracted layout, and
+no row of the model is built yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 307 MHz | 306 MHz | 321 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
-| band_high: highest band, fine code 127 | at least 675 MHz | 961 MHz | 893 MHz | 1048 MHz | schematic | same runs |
-| band_overlap: least overlap, share of fine range | at least 33.34 % | 65.0 % | 64.4 % | 64.4 % | schematic | same runs |
-| lock_typical, lock_corners: closed transistor loop holds lock | locked = 1 | not met | not met | not met | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 246.6 MHz | 414.9 MHz | 116.4 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
+| band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
+| lock_corners: the same at every corner | locked = 1 | 1 | 0 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 
-The closed loop runs with every analog block on transistors and the logic from
-its RTL, and the edge replacement acquires the reference phase, but the loop
-does not hold lock yet. While the ring waits for a late reference edge the
-DACs keep charging VCTRL, so an early ring speeds up further. The cause and the
-attempts are in the design failures log (section 1.6).
+The loop bench starts the whole transistor deck from preset codes with the
+first reference edge a quarter of a reference period late and runs 48
+reference cycles. The following table gives its figures (schematic, same
+runs). `locked = 1` is defined in the MDLL bench record, section 1.2.
 
-The second table gives figures of the review benches, each run once at the
-corner named, outside CI.
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked | 1 | 0 | 1 |
+| Settling cycle count | 14 | 50 (not settled) | 10 |
+| Peak replaced-cycle error, last 16 cycles | 15.3 ps | 33.3 ps | 21.5 ps |
+| Mean period error, last 16 cycles | 0.0006 % | 0.0030 % | -0.00003 % |
+| Fine-code span, last 16 cycles (median) | 3 (80.5) | 5 (34) | 2 (80) |
+| Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 15 |
+| CPU minutes of the bench | 25.8 | 22.4 | 30.7 |
+
+At ss_hot the fine code had to travel 29 codes from its preset and reached
+its lock value only at cycle 40, so 48 cycles did not leave the 16-cycle
+window settled. The lock transient at tt is drawn in
+`doc/img/lock_transient.png` and the coarse bands at tt in
+`doc/img/tuning_tt.png`.
+
+The second table gives the loop design figures that the dco bench prints at
+every corner (schematic, the dco runs above).
+
+| Figure | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Free-running conductance on VCTRL | | 783 uS | 678 uS | 911 uS |
+| Locked conductance on VCTRL | | 535 uS | 470 uS | 628 uS |
+| Ratio of the two | at most 1.5 | 1.46 | 1.44 | 1.45 |
+| C_V, all capacitance on VCTRL | | 3.52 pF | 3.74 pF | 3.44 pF |
+| Locked VCTRL pole | at most 10 ns | 6.6 ns | 8.0 ns | 5.5 ns |
+
+The third table gives figures of the review benches, each run once at the
+corners named, outside CI.
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
-| Highest band at the ss, -40 C, 1.71 V crossing | 758 MHz (budget 750 MHz) | crossing | schematic | dco bench with that crossing's header |
+| Highest band at the ss, -40 C, 1.71 V crossing | 532 MHz (budget 750 MHz, missed) | crossing | schematic | dco bench functions with that crossing's header, MDLL bench record 3.4 |
 | Least DAC-unit Vds - Vdsat at VCTRL 1.30 V | 0.113 V (budget 0.1 V) | crossing | schematic | same run |
-| Detector flip point after the DOFS trim | -0.7 ps at code 15 (67.1 ps at code 0) | tt | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
-| Least SEL setup to the replaced edge, fine-range ends | 412 ps | ss_hot | schematic | erl_timing bench, ring period 1.642 ns |
-| Replica against ring edge at the mux inputs, rising | -36.3 ps | tt | schematic | `signoff sim signoff/mdll.toml dco_skew --corner tt` |
+| Detector flip point after the DOFS trim | -0.7 ps at code 15 (67.1 ps at code 0) | tt | schematic | detector trim step of `signoff sim signoff/mdll.toml loop --corner tt` |
+| SEL held for a late ring, lateness 0.1 to 0.8 ns | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | schematic | erl_timing bench, MDLL bench record 3.2 |
+| Replica against ring edge at the mux, rising and falling | within 1.2 ps | tt, ss_hot, ff_cold | schematic | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` |
 
 Rows not met yet, and every part of the specification not built yet, are
-listed in `signoff/pending` with their reasons. The coarse bands at tt are
-drawn in `doc/img/tuning_tt.png`.
+listed in `signoff/pending` with their reasons.
 
 ## 3. Tools
 
@@ -97,6 +130,7 @@ draws the lock transient from the last loop run.
 | bench/mdll_bench.py | the bench script that signoff runs (dco, loop and the review benches) |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop bench |
+| bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | logic testbench and tests of the measurement code |
 | doc/ | bench record, review findings and design failures |
