@@ -362,9 +362,12 @@ def detector_trim(corner):
 # ------------------------------------------------------------------------------
 
 def loop_params(corner, presets, dofs, fine, phase_error, cycles):
+    """Deck parameters of a loop run. The run stops a quarter ring period after
+    a falling reference edge, because a stop on that breakpoint can leave two
+    time points that wrdata prints alike."""
     params = {"coarse_code": presets["coarse"], "fine_code": fine, "ki_code": KI_NOMINAL,
               "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{8 * T0 + phase_error:.6e}",
-              "tstop": f"{(cycles + 1.5) * T_REF + 8 * T0 + phase_error:.6e}",
+              "tstop": f"{(cycles + 1.5) * T_REF + 8 * T0 + phase_error + T0 / 4:.6e}",
               "tstep": f"{T0 / 50:.4e}"}
     params.update(bits("dofs", dofs, 5))
     params.update(bits("trim", TRIM_NOMINAL, 3))

@@ -523,12 +523,17 @@ with the fine step scaled to keep the overlap. It stands in the pending list
 -------------------------
 
 The loop_direction bench starts the closed transistor loop 10 fine codes fast
-and then 10 codes slow, with no phase error, and checks that the fine code
-moves the right way over its first four decisions. Only the fast half was run
-to its end (``signoff sim signoff/mdll.toml loop_direction --corner tt``,
-stopped during the slow half to free the machine for CI). In the fast half,
-with coarse code 45 and fine code 73, EARLY was high and the fine code read
-73, 72, 72, 72 and 72 over the first five reference cycles, so the correction
-has the right sign. The ring itself ran away in the same run, as the design
-failures log describes (section 1.6, attempt 2). The slow half has not been
-run.
+and then 10 codes slow of the preset, with no phase error and VCTRL preset for
+the preset code, and checks that the fine code moves the right way over its
+first four decisions. On the second build it was run once at tt as a scratch
+run of the bench script with the presets of the tt loop run (coarse 53, fine
+87, DOFS 15, VCTRL 1.0773 V), 8 reference cycles each, 6.1 CPU minutes. The
+fast half moved the right way (97 to 95). The slow half moved the wrong way
+(77 to 75). The loop's own lock code at tt is about 80 (section 1.3), 7 codes
+below the preset, so the slow start lay only about 3 codes below lock, within
+the reach of the start transient of VCTRL, which begins at the preset code's
+voltage. The check needs its offsets taken from the lock code, and the miss
+stands in the pending list (loop_direction_slow). The first run of this bench
+on the second build stopped on a wrdata time row printed twice at the run's
+stop, which fell on a reference edge; every loop run now stops a quarter ring
+period after it.

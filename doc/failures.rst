@@ -418,8 +418,9 @@ from run to run.
      - the erl_timing bench through a copy of the configuration, MDLL bench
        record section 3.2
    * - loop_direction
-     - not measured
-     - not run on the second build
+     - 6.1 (tt)
+     - scratch run of the bench script with the tt presets, MDLL bench record
+       section 3.5
 
 The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
 that find its presets and the rest on the 48-cycle transient. The held-code
