@@ -117,9 +117,16 @@ fell slowly, from 86 at cycle 15 to 79 at cycle 49, about one code every five
 reference cycles, which the lock criterion allows (span 3 in the window). This
 is the held DAC bias still settling from the start of the run behind its hold
 switch, and the held-code charge run that would size it is listed as pending
-(charge_run). At ss_hot the preset fine code was 29 codes away from the lock
-value, and the filter, slewing at 0.75 codes a cycle in acquisition, reached it
-only at cycle 40, so the 16-cycle window of a 48-cycle run was not settled.
+(charge_run). At ss_hot the preset fine code was 29 codes away from the lock value, and the
+filter, slewing at 0.75 codes a cycle in acquisition, reached it only at cycle
+40. The replaced-cycle error then sat at -23 to -34 ps, a static offset of the
+replaced edge against the ring's own cycle that the detector does not see. A
+second run at ss_hot with the filter gain raised from 3/16 to 5/16 (the loop
+bench's Ki changed in a scratch copy of the project, the same ``signoff sim``
+command, 20.3 CPU minutes) reached the lock code at cycle 23 and showed the
+same offset (-18 to -34 ps from cycle 24 on, locked 0, peak 29.1 ps), so the
+miss at ss_hot is the offset, not the settling. It is the subject of the edge
+bench and the replaced_error budget.
 
 1.4 Bring-up
 ------------

@@ -120,7 +120,10 @@ that made it.
      - minor
      - EARLY is taken on the rising REF_CK edge one reference cycle after its
        decision, and EARLY high lowers the fine code.
-     - loop_direction bench, started 10 codes fast and 10 codes slow.
+     - loop_direction bench, started 10 codes fast and 10 codes slow. On
+       the second build the fast half moved the right way and the slow half
+       did not, because the preset lies above the lock code (MDLL bench
+       record, section 3.5, pending as loop_direction_slow).
 
 2. Second reading of the plan
 =============================

@@ -322,11 +322,18 @@ after it.
        peak 15.3 ps) and at ff_cold (settle 10, peak 21.5 ps). At ss_hot the
        preset fine code 63 lay 29 codes from the lock value 34, the filter
        slewed at 0.75 codes a cycle until its first sign change at cycle 40,
-       and the last 16 cycles were not settled (settle 50, peak 33.3 ps).
-     - None yet. lock_corners stands in the pending list with these figures.
-       The preset is taken from the free-running balance, and the loop lands
-       7 codes (tt) to 29 codes (ss_hot) below it, which a closer preset or
-       a higher acquisition gain would absorb.
+       and the replaced-cycle error then sat at -23 to -34 ps (settle 50,
+       peak 33.3 ps).
+     - Filter gain raised from 3/16 to 5/16 in a scratch copy, at ss_hot
+       only.
+   * - 11
+     - ss_hot with the filter gain at 5/16: the lock code was reached at
+       cycle 23, and the replaced-cycle error stayed at -18 to -34 ps from
+       cycle 24 on (locked 0, peak 29.1 ps). The miss at ss_hot is a static
+       offset of the replaced edge against the ring's own cycle, which the
+       detector does not see, not the settling.
+     - None. The gain stays at 3/16, and lock_corners stands in the pending
+       list with these two attempts.
 
 Two faults of the bench itself were found on the way. The thermometer bridges
 of the co-simulation and the logic's fine-code output are unknown until the

@@ -51,7 +51,8 @@ no row of the model is built yet.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
-reference cycles. The following table gives its figures (schematic, same
+reference cycles. The held coarse units and their drivers are merged into
+scaled copies, which is exact for the schematic. The following table gives its figures (schematic, same
 runs). `locked = 1` is defined in the MDLL bench record, section 1.2.
 
 | Figure | tt | ss_hot | ff_cold |
@@ -65,8 +66,10 @@ runs). `locked = 1` is defined in the MDLL bench record, section 1.2.
 | CPU minutes of the bench | 25.8 | 22.4 | 30.7 |
 
 At ss_hot the fine code had to travel 29 codes from its preset and reached
-its lock value only at cycle 40, so 48 cycles did not leave the 16-cycle
-window settled. The lock transient at tt is drawn in
+its lock value only at cycle 40, and once there the replaced-cycle error sat
+at -23 to -34 ps, a static offset beyond the 25 ps of the lock criterion. A
+second run with a filter gain of 5/16 (against 3/16) reached the lock code at
+cycle 23 and showed the same offset. The lock transient at tt is drawn in
 `doc/img/lock_transient.png` and the coarse bands at tt in
 `doc/img/tuning_tt.png`.
 
