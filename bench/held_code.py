@@ -12,7 +12,7 @@ Each merged cell is a copy of the original subckt whose elements all have
 their multiplier scaled by the parameter `copies`. An `m` on the instance does
 not do this in ngspice 45. On a subckt without parameters (the kit buffer) it
 is ignored without a warning, and on one with parameters it replaces the `m`
-of every device inside, for every instance, so the static unit (units=34)
+of every device inside, for every instance, so the static unit (units=111)
 would shrink to one unit.
 """
 
@@ -205,8 +205,8 @@ def held_netlist(source, target, code):
 def merge_drivers(text, code, cells):
     """Logic deck text with the kit buffers of T0 to T126 merged for a held code.
 
-    T0 is on and T126 off at every code, so their buffers, each fed by its own
-    RTL output, drive the merged units and the other lines are left undriven.
+    T0 is on and T126 off at every code, so their buffers, fed by the preset
+    levels, drive the merged units and the other lines are left undriven.
     `cells` is SPICE text that holds the kit buffer's definition."""
     on, off = counts(code)
     held = f"{BUFFER}_held"

@@ -111,8 +111,7 @@ Clane       OUTCLK   0        0.3p
 * ------------------------------------------------------------------------------
 .param tref={1/75e6}
 * Every ring node starts at a rail, one stage out of step, so the ring starts
-* at once. Started from the mid-rail operating point, its crowbar current
-* pulled VCTRL 0.2 V low for 4 ns and disturbed the held DAC bias.
+* at once from a defined state rather than from the mid-rail operating point.
 .ic v(VCTRL)={vctrl0} v(PH_P)=0 v(PH_N)={vctrl0}
 .ic v(xdco.d1_p)=0 v(xdco.d1_n)={vctrl0} v(PRE_P)={vctrl0} v(PRE_N)=0
 .option method=trap
