@@ -28,10 +28,10 @@ $(BUILD)/rtl/loop_logic.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s loop_logic_cosim -o $@ $(RTL)
 
-models: model/idac_coarse_model.spice model/idac_fine_model.spice
+models: bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice
 
-model/idac_coarse_model.spice model/idac_fine_model.spice: model/make_idac_model.py
-	$(PYTHON) model/make_idac_model.py
+bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice: bench/standins/make_idac_model.py
+	$(PYTHON) bench/standins/make_idac_model.py
 
 # ------------------------------------------------------------------------------
 # Main job and review benches

@@ -13,7 +13,7 @@ environment and prints its figures as `name = number`.
     mdll_bench.py loop_direction loop started 10 fine codes fast and slow
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
-behavioural stand-ins under model/ (bring-up only, never in sign-off).
+behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
 """
 
 import argparse
@@ -32,7 +32,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "decks"
-MODELS = ROOT / "model"
+STANDINS = ROOT / "bench" / "standins"
 RTL = ROOT / "rtl"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -117,7 +117,7 @@ def model_netlist(corner, blocks):
     text = corner.netlist.read_text()
     for block in blocks:
         text = re.sub(rf"^\.subckt {block}\b.*?^\.ends[^\n]*\n", "", text, flags=re.M | re.S | re.I)
-        stand_in = (MODELS / f"{block}_model.spice").read_text()
+        stand_in = (STANDINS / f"{block}_model.spice").read_text()
         text += re.sub(rf"^(\.subckt|\.ends) {block}_model\b", rf"\1 {block}", stand_in, flags=re.M)
     path = corner.folder / ("netlist_model_" + "_".join(blocks) + ".spice")
     path.write_text(text)

@@ -132,7 +132,7 @@ bench and the replaced_error budget.
 ------------
 
 The loop was first closed with every analog block replaced by its behavioural
-stand-in from ``model/`` and then with eight of the eleven blocks as
+stand-in from ``bench/standins/`` and then with eight of the eleven blocks as
 transistors (the two DACs and the bias still behavioural). Both bring-up runs
 were 20 reference cycles long and took their coarse code by hand
 (``bench/mdll_bench.py loop --model ... --coarse ... --cycles 20``), so neither

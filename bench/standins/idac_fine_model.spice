@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * idac_fine_model.spice    behavioural stand-in for the fine DAC
 * ------------------------------------------------------------------------------
-* Written by model/make_idac_model.py. The B-sources hang on an inner supply
+* Written by bench/standins/make_idac_model.py. The B-sources hang on an inner supply
 * node, because ngspice renames a B-source's node that is called like a deck
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_fine_model F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VSUP VSS

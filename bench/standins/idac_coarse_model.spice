@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * idac_coarse_model.spice    behavioural stand-in for the coarse DAC
 * ------------------------------------------------------------------------------
-* Written by model/make_idac_model.py. The B-sources hang on an inner supply
+* Written by bench/standins/make_idac_model.py. The B-sources hang on an inner supply
 * node, because ngspice renames a B-source's node that is called like a deck
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_coarse_model

@@ -21,7 +21,7 @@ def coarse():
     return f"""{BANNER}
 * idac_coarse_model.spice    behavioural stand-in for the coarse DAC
 {BANNER}
-* Written by model/make_idac_model.py. The B-sources hang on an inner supply
+* Written by bench/standins/make_idac_model.py. The B-sources hang on an inner supply
 * node, because ngspice renames a B-source's node that is called like a deck
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_coarse_model
@@ -41,7 +41,7 @@ def fine():
     return f"""{BANNER}
 * idac_fine_model.spice    behavioural stand-in for the fine DAC
 {BANNER}
-* Written by model/make_idac_model.py. The B-sources hang on an inner supply
+* Written by bench/standins/make_idac_model.py. The B-sources hang on an inner supply
 * node, because ngspice renames a B-source's node that is called like a deck
 * parameter (the top-level VDD against the parameter vdd).
 .subckt idac_fine_model F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VSUP VSS

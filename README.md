@@ -129,7 +129,7 @@ draws the lock transient from the last loop run.
 |---|---|
 | circuits/ | one SPICE subcircuit file per analog block |
 | rtl/ | fine-loop filter, coarse decoder and the co-simulation top |
-| model/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
+| bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
 | bench/mdll_bench.py | the bench script that signoff runs (dco, loop and the review benches) |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop bench |
