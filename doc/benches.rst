@@ -544,3 +544,246 @@ stands in the pending list (loop_direction_slow). The first run of this bench
 on the second build stopped on a wrdata time row printed twice at the run's
 stop, which fell on a reference edge; every loop run now stops a quarter ring
 period after it.
+
+4. Noise budget
+===============
+
+The random jitter rows of the specification are judged on an estimate from
+device noise and simulated sensitivities, made by ``model/noise_budget.py``.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so no run shows random jitter by itself. Every figure of this
+section is an estimate from the model, built on the schematic netlists with
+junction areas and estimated wire loads.
+
+4.1 Method
+----------
+
+The budget first finds the lock point. Two pairs of ring transients with
+VCTRL held by a source (ring, restorers, refbuf, vctrl_cap with R_L on, SEL
+low, 75 MHz reference) find the VCTRL of 600 MHz, the ring gain K_V and the
+locked conductance G_lock as the dco bench defines it. The DAC bench deck at
+that VCTRL gives the unit currents, the lock codes and C_V, so the VCTRL pole
+is taken at the lock point itself.
+
+The ring's own noise comes from one transient of the running ring with 24
+charge kicks of 0.5 fC into PRE_P, two cycles apart and stepping through one
+cycle, against a run with the same breakpoints and no charge. The shift of a
+later PRE_CK edge per coulomb is the impulse sensitivity of the node. A
+dco_stage held by voltage sources at the node voltages of each kick gives the
+noise current into PRE_P with .noise (sensed through 1 ohm), split into a
+white and a 1/f part from its values at 100 kHz and 1 GHz. The six ring nodes
+are taken equal to PRE_P. The integral of the sensitivity squared times the
+white noise gives the period jitter of a cycle, and the integral of the
+sensitivity times the root of the 1/f part gives the ring's 1/f frequency
+noise.
+
+The same transient kicks REFR_P and REF_P at offsets across their own
+transitions, on alternate reference edges of a 250 MHz reference used in this
+run only, and the REFR_CK edge gives the sensitivity. The replica stage is held
+as a dco_stage and the REF_P node as its refbuf output inverter. Each path is
+counted as four node pairs equal to the one kicked. The detector's timing
+noise comes from .noise of the sense amplifier held at its balance point with
+the clock high, input-referred and integrated to 10 GHz, over the slope of
+data less data_n where it crosses zero in the ring run, with the eight gates
+of its two input paths counted as refbuf nodes. It is not taken from a seeded
+transient.
+
+The bias, both DACs at the lock codes and vctrl_cap feed a held VCTRL in one
+.noise run, and each device's noise current is assigned to its source. Each
+source becomes a frequency noise through 1/(G_lock + j 2 pi f C_V) and K_V.
+
+The loop carries every source to the output. Cycle j of reference period n
+lasts T0 + tau(n, j), and the equations are:
+
+.. code-block:: text
+
+   x(n, k)  = r(n) + tau(n, 1) + ... + tau(n, k)      k = 0..7
+   d(n)     = r(n) - r(n+1) + tau(n, 1) + ... + tau(n, 8) + e(n)
+   c(n+1)   = c(n) + Ki sgn(d(n-1))  ~  c(n) + Ki sqrt(2/pi) / sigma * d(n-1)
+   tau(n,j) = kappa c(n) - T0 y(t) + u(n, j)
+   xbar(n)  = (x(n, 0) + ... + x(n, 7)) / 8
+
+The first holds because the replaced edge starts every period at the
+reference edge r(n), so the ring's accumulated error is reset each reference
+period. The second is the detector, which compares the ring's own eighth edge
+with the next replaced edge and adds its own noise e(n). The third is the
+first-order filter with Ki = 3/16 a decision, one reference cycle late, with
+the bang-bang detector linearised for a Gaussian input of rms sigma. The
+fourth sets each cycle from the fine code (kappa seconds a code, the fine
+step over f0 squared), the fractional frequency noise y of the ring and
+VCTRL, and the white period jitter u. The fifth is the figure judged, the
+mean edge error of a period, a sequence at 75 MHz whose band ends at
+37.5 MHz. In z = exp(j 2 pi f / f_ref) a frequency noise enters the period
+through the transfer of one reference period, which is zero at every
+harmonic of f_ref. The spectra of every alias of y up to 3 GHz are summed.
+Sigma is the closed-loop rms at the detector input from 1 kHz to 37.5 MHz,
+found by iteration with the gain that it sets. The spectrum of xbar is
+integrated from 10 kHz to 37.5 MHz.
+
+The budget takes 3.3 to 4.1 CPU minutes a corner and 2.0 to 2.3 minutes of
+wall time, with at most two ngspice runs at a time.
+
+4.2 Result
+----------
+
+The following table gives the estimate at the three corners, in ps rms from
+10 kHz to 37.5 MHz, with the detector and loop figures that it used. Each
+figure comes from the model (``model/noise_budget.py WORKDIR`` with
+SIGNOFF_HEADER and SIGNOFF_NETLIST from the run folder of ``signoff sim
+signoff/mdll.toml dco --corner CORNER``). That netlist holds no bbpd, so the
+detector was taken from ``circuits/bbpd.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Total (rj_ps)
+     - 11.19
+     - 6.08
+     - 15.39
+   * - Bias core (constant-gm core into every DAC)
+     - 10.49
+     - 5.34
+     - 14.56
+   * - Bias VBP branch and hold switch
+     - 3.29
+     - 1.85
+     - 4.46
+   * - Bias VBPC branch
+     - 0.13
+     - 0.07
+     - 0.20
+   * - Bias VBPF branch
+     - 0.14
+     - 0.12
+     - 0.11
+   * - Coarse DAC static unit
+     - 1.04
+     - 0.90
+     - 1.10
+   * - Coarse DAC units at the lock code
+     - 0.78
+     - 0.52
+     - 0.91
+   * - Fine DAC at the lock code
+     - 0.12
+     - 0.10
+     - 0.11
+   * - R_L and its switch
+     - 0.06
+     - 0.05
+     - 0.03
+   * - Ring, white (period jitter)
+     - 1.40
+     - 1.86
+     - 1.53
+   * - Ring, 1/f
+     - 0.04
+     - 0.14
+     - 0.01
+   * - Replica path
+     - 0.70
+     - 0.67
+     - 0.55
+   * - Reference buffer
+     - 0.15
+     - 0.18
+     - 0.20
+   * - Detector
+     - 0.02
+     - 0.05
+     - 0.01
+   * - Share of the bias core
+     - 88.0 %
+     - 77.1 %
+     - 89.6 %
+   * - Detector input rms in closed loop (detector_sigma_ps)
+     - 25.3 ps
+     - 13.6 ps
+     - 35.0 ps
+   * - Detector's own rms (comparator and gates)
+     - 0.42 ps
+     - 0.80 ps
+     - 0.30 ps
+   * - Fine-loop bandwidth at that sigma
+     - 0.27 MHz
+     - 0.52 MHz
+     - 0.20 MHz
+   * - Ring period jitter, one cycle
+     - 0.94 ps
+     - 1.25 ps
+     - 1.03 ps
+   * - Lock VCTRL, K_V
+     - 1.078 V, 1309 MHz/V
+     - 1.217 V, 964 MHz/V
+     - 0.975 V, 1630 MHz/V
+   * - G_lock, C_V, VCTRL pole
+     - 542 uS, 3.63 pF, 6.7 ns
+     - 462 uS, 4.71 pF, 10.2 ns
+     - 641 uS, 3.63 pF, 5.7 ns
+   * - Lock codes, coarse and fine
+     - 53, 83
+     - 28, 82
+     - 70, 65
+   * - CPU minutes
+     - 3.3
+     - 3.3
+     - 4.1
+
+The following table sets the estimate against the two random jitter rows of
+the specification, which apply at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Estimate at tt
+     - Status
+   * - random_jitter
+     - at most 8 ps rms, 10 kHz to 37.5 MHz
+     - 11.19 ps rms
+     - missed
+   * - random_jitter_stretch
+     - at most 6 ps rms, same terms
+     - 11.19 ps rms
+     - missed
+
+The bias core sets the estimate at every corner. Its noise (mostly the
+diode xmn1, about 0.23 nA/rtHz at 1 MHz in the VCTRL current at tt) is
+multiplied by the mirror ratio of every DAC and passes the VBP hold switch
+and its capacitor, a pole near 1.4 MHz by hand (2.5 kohm against about
+44 pF). That wander of the ring frequency dominates the detector input
+(25 ps rms at tt), so the bang-bang gain falls and the fine loop tracks only to about
+0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth row. With
+the detector gain set by the white sources alone (sigma 2.9 ps at tt, 3.5 MHz)
+the same sources would give 6.68 ps at tt, 4.29 ps at ss_hot and 9.68 ps at
+ff_cold (rj_white_sigma_ps of the same runs). The C_V of this budget is taken
+at the lock VCTRL, so at ss_hot it reads 4.71 pF against the dco bench's
+3.74 pF at 1.1 V, and the pole 10.2 ns against the plan's 10 ns.
+
+The phase noise of the output by source at tt is drawn in
+``doc/img/phase_noise_tt.png``, which ``tools/plot_noise.py`` generates from
+the ``noise_budget.json`` of the tt run.
+
+4.3 Limits of the estimate
+--------------------------
+
+The estimate rests on these simplifications, each a possible error of its
+result:
+
+- Five of the six ring nodes, three of the four node pairs of the replica
+  path, the refbuf chain and the detector's gates are counted as copies of
+  the node kicked, not kicked themselves.
+- The comparator's input-referred noise is integrated to 10 GHz, which
+  overstates it.
+- The pattern of edge errors within a reference period is left out of the
+  band, and the fine code's bang-bang dither is not counted as random jitter.
+- Supply noise and the noise of the reference source itself are not
+  included.
+- A linear loop with a Gaussian detector input is assumed. At sigma 25 ps
+  the fine loop slews at most 0.19 codes a cycle, and the model bench, not
+  this budget, shows whether it stays linear.

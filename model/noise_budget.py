@@ -602,7 +602,7 @@ def estimate(workdir, header, netlist, corner):
                    + pwl_kicks("Ikref", "REF_P", same("ref_p"), 0))
     dac_job = job(run, workdir, "dac_noise")
     deck = dac_deck(dac_job.folder, coarse, fine, vctrl, run.vdd)
-    kicked_path, clean_path, dac_figures = in_parallel(
+    kicked_path, clean_path, _ = in_parallel(
         lambda: ring_run(run, workdir, "kicked", vctrl, tstop, tstep, REF_PERIOD, kicks),
         lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, clean_kicks),
         lambda: run_deck(dac_job, "dac_noise", deck))
