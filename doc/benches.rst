@@ -621,7 +621,11 @@ found by iteration with the gain that it sets. The spectrum of xbar is
 integrated from 10 kHz to 37.5 MHz.
 
 The budget takes 3.3 to 4.1 CPU minutes a corner and 2.0 to 2.3 minutes of
-wall time, with at most two ngspice runs at a time.
+wall time, with at most two ngspice runs at a time. A check at tt with
+kicks of 0.25 fC (the budget run once with only that charge changed, 2.7 CPU
+minutes) gave a ring period jitter of 0.957 ps against 0.942 ps, a replica
+edge of 0.722 ps against 0.701 ps and the same total of 11.19 ps, so the
+kicks of 0.5 fC are small enough.
 
 4.2 Result
 ----------
