@@ -546,11 +546,12 @@ def phase_noise_dbc(psd_seconds, f0=F0):
 # Budget
 # ------------------------------------------------------------------------------
 
-def estimate(workdir, header, netlist, corner):
+def estimate(workdir, header, netlist, corner, out=None):
     """Random jitter at the corner, in ps rms from 10 kHz to 37.5 MHz, by source.
 
     An estimate from simulated sensitivities and device noise: ngspice has no
-    periodic noise analysis and its devices are silent in transient."""
+    periodic noise analysis and its devices are silent in transient. The
+    figures go to out (standard output by default), one a line."""
     began = os.times()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -663,7 +664,7 @@ def estimate(workdir, header, netlist, corner):
     record = {"sources": sources, "figures": figures, "frequency_hz": f.tolist(),
               "psd_s2_per_hz": {source: values.tolist() for source, values in psd.items()}}
     (workdir / "noise_budget.json").write_text(json.dumps(record, indent=1))
-    report(figures, corner)
+    report(figures, corner, out or sys.stdout)
     return figures
 
 
@@ -802,11 +803,11 @@ def loop_bandwidth(loop):
     return float(f[below[0]]) if len(below) else float("nan")
 
 
-def report(figures, corner):
-    print(f"# random jitter at {corner.name}: an estimate from simulated sensitivities and device noise,")
-    print("# since ngspice has no periodic noise analysis and its devices are silent in transient")
+def report(figures, corner, out):
+    print(f"# random jitter at {corner.name}: an estimate from simulated sensitivities and device noise,", file=out)
+    print("# since ngspice has no periodic noise analysis and its devices are silent in transient", file=out)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", file=out)
 
 
 def main():

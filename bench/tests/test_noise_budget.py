@@ -190,3 +190,83 @@ def test_flicker_and_white_split():
     flicker, white = nb.flicker_and_white(low, high)
     assert flicker == pytest.approx(1e-20, rel=1e-6)
     assert white == pytest.approx(1e-24, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# charge kicks
+# ------------------------------------------------------------------------------
+
+VDD = 1.8
+
+
+def square(time, rises, period):
+    """Clock with 20 ps ramps, high for half a period after each rise."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / 20e-12, 0, 1) - np.clip((time - rise - period / 2) / 20e-12, 0, 1)
+    return VDD * wave
+
+
+def kick_waves(ring_lags, path_lags):
+    """Ring clock with a lag that steps at each kick, and a reference clock
+    whose rising edges lag by the given amounts."""
+    time = np.arange(0, 40e-9, 1e-12)
+    rises = np.arange(1e-9, 39e-9, T0)
+    lag = np.zeros_like(rises)
+    for moment, step in ring_lags:
+        lag[rises > moment] += step
+    reference = np.arange(2e-9, 38e-9, 4e-9)
+    shifted = reference + np.array([path_lags.get(index, 0.0) for index in range(len(reference))])
+    data = {"time": time, "pre_ck": square(time, rises + lag, T0), "refr_ck": square(time, shifted, 4e-9)}
+    return data, reference
+
+
+def test_kick_shifts_keep_size_and_sign():
+    kicks = [5e-9, 9e-9, 13e-9]
+    clean, reference = kick_waves([], {})
+    kicked, _ = kick_waves([(5e-9, 2e-12), (9e-9, -1e-12), (13e-9, 0.5e-12)], {2: 3e-12, 5: -2e-12})
+    path = {"refr_p": [(reference[2] - 0.5e-9, reference[2] - 0.5e-9, True)],
+            "ref_p": [(reference[5] - 0.5e-9, reference[5] - 0.5e-9, True)]}
+    ring_h, path_h = nb.kick_shifts(clean, kicked, VDD, kicks, path)
+    assert ring_h == pytest.approx(np.array([2e-12, -1e-12, 0.5e-12]) / nb.Q_KICK, rel=0.02)
+    assert path_h["refr_p"] == pytest.approx([3e-12 / nb.Q_KICK], rel=0.02)
+    assert path_h["ref_p"] == pytest.approx([-2e-12 / nb.Q_KICK], rel=0.02)
+
+
+def test_kick_shifts_fail_when_the_ring_stops():
+    clean, _ = kick_waves([], {})
+    stopped = dict(clean, pre_ck=np.where(clean["time"] < 10e-9, clean["pre_ck"], 0.0))
+    with pytest.raises(SimulationError):
+        nb.kick_shifts(clean, stopped, VDD, [5e-9, 20e-9], {"refr_p": [], "ref_p": []})
+
+
+def test_period_jitter_integral():
+    # h = 1e4 s/C and 1e-24 A^2/Hz over a whole 1 ns cycle: 1e8 * 0.5e-24 * 1e-9
+    phases = np.linspace(0, 1e-9, 24, endpoint=False)
+    value = nb.periodic_integral(phases, np.full(24, 1e8 * 1e-24 / 2), 1e-9)
+    assert value == pytest.approx(5e-26, rel=1e-9)
+    # sin squared over a period gives half the period
+    assert nb.periodic_integral(phases, np.sin(2 * np.pi * phases / 1e-9) ** 2, 1e-9) == pytest.approx(0.5e-9, rel=1e-6)
+
+
+def test_edge_noise_adds_both_edges():
+    # rising: h = 1e4 s/C over 100 ps, falling: 2e4 s/C over 100 ps, 1e-24 A^2/Hz white
+    offsets = np.linspace(-50e-12, 50e-12, 5)
+    kicks = [(offset, 0.0, True) for offset in offsets] + [(offset, 0.0, False) for offset in offsets]
+    shifts = np.array([1e4] * 5 + [2e4] * 5)
+    noise = np.array([[0.0, 1e-24]] * 10)
+    white, flicker = nb.edge_noise(kicks, shifts, noise)
+    assert white == pytest.approx((1e8 + 4e8) * 0.5e-24 * 100e-12, rel=1e-9)
+    assert flicker == 0.0
+    with pytest.raises(SimulationError):
+        nb.edge_noise(kicks[:7], shifts[:7], noise[:7])
+
+
+def test_comparator_slope():
+    # data - data_n rises through zero at 1.8 V / 100 ps
+    time = np.arange(0, 40e-9, 1e-12)
+    rising = np.clip((np.mod(time, 5e-9) - 1e-9) / 100e-12, 0, 1) * VDD
+    data = {"time": time, "xbbpd.data": rising, "xbbpd.data_n": VDD - rising}
+    slope, common = nb.comparator_input(data, VDD)
+    assert slope == pytest.approx(2 * VDD / 100e-12, rel=0.01)
+    assert common == pytest.approx(VDD / 2, rel=0.01)
