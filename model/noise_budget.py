@@ -435,24 +435,28 @@ def comparator_input(clean, vdd):
 # ------------------------------------------------------------------------------
 # Sampled loop
 # ------------------------------------------------------------------------------
-# Cycle j = 1..8 of reference period n lasts T0 + tau(n, j). The replaced edge
-# starts the period at r(n), so ring edge k lies at
-#     x(n, k) = r(n) + sum(tau(n, 1..k))          k = 0..7
-#     edge replacement resets the sum in every period
-# The detector compares the ring's own eighth edge with the next reference
-#     d(n) = r(n) - r(n+1) + sum(tau(n, 1..8)) + e(n)
-# and the filter steps the fine code c by Ki per decision, one period late,
-#     c(n+1) = c(n) + Ki sgn(d(n-1))  ~  c(n) + Ki sqrt(2/pi)/sigma d(n-1)
-#     the bang-bang detector linearised for a Gaussian input of rms sigma
-# with the code setting the period, kappa seconds a code (negative),
-#     tau(n, j) = kappa c(n) - T0 y(t)  +  u(n, j)
-#     y the fractional frequency noise, u the white period jitter
-# The output figure is the mean edge error of each period,
-#     xbar(n) = (1/8) sum over k of x(n, k)
-#     a sequence at f_ref whose band ends at f_ref/2, 37.5 MHz
-# so in z = exp(j 2 pi f / f_ref), with loop gain L = 8 kappa G,
-#     G = g z^-(1+LATENCY) / (1 - z^-1),  g = Ki sqrt(2/pi)/sigma
-#     C = G (D_in) / (1 - L)
+# Cycle j = 1..8 of reference period n lasts T0 + tau(n, j), and each line
+# below is followed by its reason.
+#
+#     x(n, k)   = r(n) + tau(n, 1) + ... + tau(n, k)            k = 0..7
+#                 the replaced edge r(n) starts every period, so the ring's
+#                 accumulated error is reset each reference period
+#     d(n)      = r(n) - r(n+1) + tau(n, 1) + ... + tau(n, 8) + e(n)
+#                 the detector sets the ring's own eighth edge against the
+#                 next replaced edge, with its own noise e
+#     c(n+1)    = c(n) + Ki sgn(d(n-1)) ~ c(n) + Ki sqrt(2/pi)/sigma d(n-1)
+#                 first-order filter one reference cycle late, the sign
+#                 linearised for a Gaussian input of rms sigma
+#     tau(n, j) = kappa c(n) - T0 y(t) + u(n, j)
+#                 the fine code moves the period by kappa a code (negative),
+#                 y is fractional frequency noise, u white period jitter
+#     xbar(n)   = (x(n, 0) + ... + x(n, 7)) / 8
+#                 the figure judged, a sequence at f_ref whose band ends at
+#                 f_ref/2, 37.5 MHz
+#
+# In z = exp(j 2 pi f / f_ref) the code is C = G D_in / (1 - 8 kappa G), with
+# G = Ki sqrt(2/pi)/sigma z^-(1+LATENCY) / (1 - z^-1) and D_in the detector
+# input without the code's own term.
 
 
 def weights(n=N_DIV):
