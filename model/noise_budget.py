@@ -741,6 +741,7 @@ def budget(sources, f_ref=F_REF, n=N_DIV):
     variance = {source: integrate(f, values, band) for source, values in psd.items()}
     total = sum(variance.values())
     figures = {"rj_ps": math.sqrt(total) * 1e12}
+    checked = time_domain(sources, loop)
 
     # the same budget with the detector gain set by the white sources alone
     white = dict(loop, sigma=math.sqrt(n * sources["ring_white"] + sources["gate_white"] + sources["comparator_white"]
@@ -758,6 +759,9 @@ def budget(sources, f_ref=F_REF, n=N_DIV):
         "replica_edge_sigma_fs": math.sqrt(sources["replica_white"]) * 1e15,
         "refbuf_edge_sigma_fs": math.sqrt(sources["refbuf_white"]) * 1e15,
         "fine_bandwidth_mhz": loop_bandwidth(loop) / 1e6,
+        "rj_time_domain_ps": checked[0] * 1e12,
+        "detector_sigma_time_domain_ps": checked[1] * 1e12,
+        "rj_time_domain_quantised_ps": time_domain(sources, loop, quantised=True)[0] * 1e12,
         "fine_step_khz": sources["k_v"] * sources["lsb"] / sources["g_lock"] / 1e3,
         "vctrl_lock_v": sources["vctrl_lock_v"], "k_v_mhz_per_v": sources["k_v"] / 1e6,
         "g_lock_us": sources["g_lock"] * 1e6, "c_v_pf": sources["c_v"] * 1e12,
@@ -796,6 +800,70 @@ def edge_noise(kicks, shifts, noise):
         white += float(np.trapezoid(h ** 2 * whites / 2, offsets[order]))
         flicker += float(np.trapezoid(h * np.sqrt(flick), offsets[order])) ** 2
     return white, flicker
+
+
+# ------------------------------------------------------------------------------
+# Time-domain check of the linearised loop
+# ------------------------------------------------------------------------------
+
+def synthesise(psd, periods, f_ref, generator):
+    """Real sequence at f_ref with the one-sided PSD psd(f), by random phases."""
+    f = np.arange(periods // 2 + 1) * f_ref / periods
+    density = np.zeros_like(f)
+    density[1:] = psd(f[1:])
+    spectrum = np.sqrt(periods * f_ref * density / 4) * (generator.standard_normal(len(f))
+                                                         + 1j * generator.standard_normal(len(f)))
+    return np.fft.irfft(spectrum, n=periods)
+
+
+def band_variance(sequence, f_ref, band):
+    """Variance of a sequence at f_ref within band, by Parseval."""
+    spectrum = np.fft.rfft(sequence - np.mean(sequence))
+    f = np.arange(len(spectrum)) * f_ref / len(sequence)
+    inside = (f >= band[0]) & (f <= band[1])
+    weight = np.where((f == 0) | (f == f_ref / 2), 1.0, 2.0)
+    return float(np.sum(weight[inside] * np.abs(spectrum[inside]) ** 2) / len(sequence) ** 2)
+
+
+def time_domain(sources, loop, periods=2 ** 17, seed=1, quantised=False, band=BAND):
+    """The sampled loop run period by period with the sign detector itself.
+
+    The slow frequency noise enters as its mean over each period (aliases
+    left out), the other sources as drawn. Returns the band rms of the mean
+    edge error and the rms detector input, in seconds."""
+    generator = np.random.default_rng(seed)
+    f_ref, n = loop["f_ref"], loop["n"]
+    t0 = 1 / (f_ref * n)
+    _, sum_w = weights(n)
+    frequency = np.array(sources["dac_frequency"])
+    slow = [lambda x: sources["ring_flicker"] / np.maximum(x, 1.0)]
+    slow += [vctrl_frequency_noise(np.array(density), frequency, sources["k_v"], sources["g_lock"], sources["c_v"],
+                                   f_ref * n) for density in sources["dac_noise"].values()]
+    average = lambda x: np.abs(cycle_transfer(x, sum_w, t0) / (n * t0)) ** 2
+    y = synthesise(lambda x: average(x) * sum(s_y(x) for s_y in slow), periods, f_ref, generator)
+    cycles = generator.standard_normal((periods, n)) * math.sqrt(sources["ring_white"])
+    mean_w, _ = weights(n)
+    reference = lambda white, flicker: synthesise(lambda x: flicker / x, periods, f_ref, generator) \
+        + generator.standard_normal(periods) * math.sqrt(white)
+    r = reference(sources["replica_white"] + sources["refbuf_white"],
+                  sources["replica_flicker"] + sources["refbuf_flicker"])
+    e = reference(sources["gate_white"] + sources["comparator_white"], sources["gate_flicker"])
+
+    # open-loop parts of the detector input and of the mean edge
+    base = r - np.roll(r, -1) - n * t0 * y + cycles.sum(axis=1) + e
+    mean = r - (n - 1) / 2 * t0 * y + cycles @ mean_w
+
+    # sign detector and first-order filter, one cycle late
+    accumulator, code = 0.0, np.zeros(periods)
+    detector = np.zeros(periods)
+    for index in range(periods):
+        code[index] = math.floor(accumulator) if quantised else accumulator
+        detector[index] = base[index] + n * loop["kappa"] * code[index]
+        if index >= loop["latency"]:
+            accumulator += loop["ki"] * math.copysign(1.0, detector[index - loop["latency"]])
+    settled = slice(periods // 8, None)
+    output = mean + (n - 1) / 2 * loop["kappa"] * code
+    return math.sqrt(band_variance(output[settled], f_ref, band)), float(np.std(detector[settled]))
 
 
 def loop_bandwidth(loop):

@@ -270,3 +270,29 @@ def test_comparator_slope():
     slope, common = nb.comparator_input(data, VDD)
     assert slope == pytest.approx(2 * VDD / 100e-12, rel=0.01)
     assert common == pytest.approx(VDD / 2, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# time-domain check
+# ------------------------------------------------------------------------------
+
+def test_time_domain_white_period_jitter():
+    sources = dict(synthetic_sources(), replica_white=0.0, comparator_white=0.0, dac_noise={})
+    rj, _ = nb.time_domain(sources, open_loop(), periods=2 ** 15)
+    assert rj == pytest.approx(1.479 * PS, rel=0.03)
+
+
+def test_synthesised_white_sequence_has_its_variance():
+    generator = np.random.default_rng(3)
+    sequence = nb.synthesise(lambda f: np.full_like(f, 2 * PS ** 2 / F_REF), 2 ** 16, F_REF, generator)
+    assert np.std(sequence) == pytest.approx(PS, rel=0.02)
+
+
+def test_time_domain_sign_detector_agrees_with_the_linear_loop():
+    # a strong DAC noise makes the detector input wide, as at the corners
+    sources = dict(synthetic_sources(), dac_frequency=[1e3, 1e5, 1e7, 1e10],
+                   dac_noise={"bias_core": [1e-17, 1e-19, 1e-21, 1e-24]})
+    figures, _, _ = nb.budget(sources)
+    assert figures["rj_time_domain_ps"] == pytest.approx(figures["rj_ps"], rel=0.1)
+    assert figures["detector_sigma_time_domain_ps"] == pytest.approx(figures["detector_sigma_ps"], rel=0.1)
+    assert figures["detector_sigma_ps"] > 5
