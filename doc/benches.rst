@@ -620,12 +620,19 @@ Sigma is the closed-loop rms at the detector input from 1 kHz to 37.5 MHz,
 found by iteration with the gain that it sets. The spectrum of xbar is
 integrated from 10 kHz to 37.5 MHz.
 
-The budget takes 3.3 to 4.1 CPU minutes a corner and 2.0 to 2.3 minutes of
-wall time, with at most two ngspice runs at a time. A check at tt with
-kicks of 0.25 fC (the budget run once with only that charge changed, 2.7 CPU
-minutes) gave a ring period jitter of 0.957 ps against 0.942 ps, a replica
-edge of 0.722 ps against 0.701 ps and the same total of 11.19 ps, so the
-kicks of 0.5 fC are small enough.
+The linearised detector is checked by running the same equations period by
+period with the sign itself, for 131072 reference periods from seed 1, with
+the slow frequency noise drawn as its mean over each period. The band rms of
+xbar from that run is printed as rj_time_domain_ps, and again with the fine
+code cut to whole codes (rj_time_domain_quantised_ps).
+
+The budget took 2.9 to 4.1 CPU minutes a corner in two runs of each corner
+on a shared machine, and 1.8 to 2.3 minutes of wall time, with at most two
+ngspice runs at a time. A check at tt with kicks of 0.25 fC (the budget run
+once with only that charge changed, 2.7 CPU minutes) gave a ring period
+jitter of 0.957 ps against 0.942 ps, a replica edge of 0.722 ps against
+0.701 ps and the same total of 11.19 ps, so the kicks of 0.5 fC are small
+enough.
 
 4.2 Result
 ----------
@@ -700,6 +707,14 @@ detector was taken from ``circuits/bbpd.spice``.
      - 0.02
      - 0.05
      - 0.01
+   * - Time-domain run, sign detector
+     - 11.28
+     - 6.19
+     - 15.45
+   * - Time-domain run, whole fine codes
+     - 11.29
+     - 6.22
+     - 15.46
    * - Share of the bias core
      - 88.0 %
      - 77.1 %
@@ -708,6 +723,10 @@ detector was taken from ``circuits/bbpd.spice``.
      - 25.3 ps
      - 13.6 ps
      - 35.0 ps
+   * - Detector input rms, time-domain run
+     - 25.7 ps
+     - 13.9 ps
+     - 35.3 ps
    * - Detector's own rms (comparator and gates)
      - 0.42 ps
      - 0.80 ps
@@ -732,10 +751,10 @@ detector was taken from ``circuits/bbpd.spice``.
      - 53, 83
      - 28, 82
      - 70, 65
-   * - CPU minutes
-     - 3.3
-     - 3.3
-     - 4.1
+   * - CPU minutes, two runs
+     - 3.3, 2.9
+     - 3.3, 3.1
+     - 4.1, 3.4
 
 The following table sets the estimate against the two random jitter rows of
 the specification, which apply at the typical corner.
@@ -765,7 +784,10 @@ and its capacitor, a pole near 1.4 MHz by hand (2.5 kohm against about
 0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth row. With
 the detector gain set by the white sources alone (sigma 2.9 ps at tt, 3.5 MHz)
 the same sources would give 6.68 ps at tt, 4.29 ps at ss_hot and 9.68 ps at
-ff_cold (rj_white_sigma_ps of the same runs). The C_V of this budget is taken
+ff_cold (rj_white_sigma_ps of the same runs). The time-domain run with the
+sign detector agrees with the linearised loop within 2 % on the total and on
+the detector input at every corner, so the wide detector input and the low
+bandwidth are not an artefact of the linearisation. The C_V of this budget is taken
 at the lock VCTRL, so at ss_hot it reads 4.71 pF against the dco bench's
 3.74 pF at 1.1 V, and the pole 10.2 ns against the plan's 10 ns.
 
@@ -788,6 +810,5 @@ result:
   band, and the fine code's bang-bang dither is not counted as random jitter.
 - Supply noise and the noise of the reference source itself are not
   included.
-- A linear loop with a Gaussian detector input is assumed. At sigma 25 ps
-  the fine loop slews at most 0.19 codes a cycle, and the model bench, not
-  this budget, shows whether it stays linear.
+- The time-domain run leaves out the aliases of the slow frequency noise,
+  and both loop figures take the fine DAC step as linear.
