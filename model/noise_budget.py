@@ -64,11 +64,12 @@ BAND      = (10e3, 37.5e6)
 # ------------------------------------------------------------------------------
 Q_KICK        = 0.5e-15       # about 4 % of a ring node's swing charge
 KICK_WIDTH    = 10e-12
-RING_KICKS    = 24
+RING_KICKS    = 32            # 16 a node, PRE_P and PH_P alternating
 RING_SPACING  = 2             # ring cycles between kicks
 KICK_START    = 8e-9
-REF_PERIOD    = 4e-9          # reference of the kick run only
-RING_NODES    = 6             # PH, D1 and PRE pairs, taken equal to PRE_P
+REF_PERIOD    = 3e-9          # reference of the kick runs only
+PATH_WINDOW   = 60e-9         # path kicks, on 20 edges of each sense
+RING_NODES    = {"pre_p": 4, "ph_p": 2}    # D1 and PRE pairs as PRE_P, the mux pair as PH_P
 REPLICA_PAIRS = 4             # REFV, RIN, R1 and REFR, taken equal to REFR
 REFBUF_PAIRS  = 4             # ref_b, ref_g, the P and N chains, taken equal to REF_P/REF_N
 DETECTOR_GATE_NODES = 8       # bbpd data and clock paths, taken equal to a REF_P node
@@ -171,28 +172,38 @@ def pwl_kicks(name, node, times, charge):
     return f"{name} 0 {node} PWL(" + " ".join(points) + ")\n"
 
 
-def kick_plan(clean, vdd, vctrl):
-    """Kick times on the ring node PRE_P and on the path nodes REFR_P and REF_P.
+def kick_plan(plan, vdd, vctrl):
+    """Kick times on the ring nodes PRE_P and PH_P and on the path nodes
+    REFR_P and REF_P, from a short run without kicks.
 
-    Ring kicks step through one cycle while the ring runs, two cycles apart.
-    Path kicks sit at offsets across the node's own transition, taken from
-    the clean run, alternating REFR_P and REF_P from one reference edge to the
-    next, on rising and on falling edges."""
-    time_ = clean["time"]
-    period = np.mean(np.diff(measure.edges(time_, clean["pre_ck"], vdd / 2)[-8:]))
-    ring = [KICK_START + index * (RING_SPACING + 1 / RING_KICKS) * period for index in range(RING_KICKS)]
-
+    Ring kicks alternate between the two nodes two cycles apart, each node's
+    16 kicks stepping through one cycle. Path kicks go to a run of their own,
+    because a kick on REFR_P also couples into the ring through the disabled
+    half of the mux. They sit at offsets across the node's own transition,
+    alternating REFR_P and REF_P from one reference edge to the next, on
+    rising and on falling edges. The reference is
+    periodic and VCTRL held, so the transitions of the short run's last
+    reference period repeat in every later one."""
+    time_ = plan["time"]
+    period = np.mean(np.diff(measure.edges(time_, plan["pre_ck"], vdd / 2)[-6:]))
+    half = RING_KICKS // 2
+    ring = [(KICK_START + (index * RING_SPACING + (index // 2) / half) * period, ("pre_p", "ph_p")[index % 2])
+            for index in range(RING_KICKS)]
     path = {"refr_p": [], "ref_p": []}
     for rising in (True, False):
-        ref_edges = measure.edges(time_, clean["ref_p"], vdd / 2, rising)
-        ref_edges = ref_edges[(ref_edges > KICK_START) & (ref_edges < ring[-1])]
-        for index, edge in enumerate(ref_edges):
-            node, level = ("refr_p", vctrl / 2) if index % 2 == 0 else ("ref_p", vdd / 2)
-            crossing = after(measure.edges(time_, clean[node], level, rising), edge - 50e-12)
-            span = transition(time_, clean[node], crossing, rising)
-            share = (index // 2) / max(1, (len(ref_edges) - 1) // 2)
-            offset = -2.5 * span + share * 4.0 * span
-            path[node].append((crossing + offset, edge, rising))
+        edges = measure.edges(time_, plan["ref_p"], vdd / 2, rising)
+        last = edges[edges < time_[-1] - 3e-9][-1]
+        shape = {}
+        for node, level in (("refr_p", vctrl / 2), ("ref_p", vdd / 2)):
+            crossing = after(measure.edges(time_, plan[node], level, rising), last - 50e-12)
+            shape[node] = (crossing - last, transition(time_, plan[node], crossing, rising))
+        first = last - math.floor((last - KICK_START) / REF_PERIOD) * REF_PERIOD
+        edges = np.arange(first, KICK_START + PATH_WINDOW, REF_PERIOD)
+        for index, edge in enumerate(edges):
+            node = ("refr_p", "ref_p")[index % 2]
+            delay, span = shape[node]
+            share = (index // 2) / max(1, (len(edges) - 1) // 2)
+            path[node].append((edge + delay - 2.5 * span + share * 4.0 * span, edge, rising))
     return period, ring, path
 
 
@@ -214,8 +225,9 @@ def transition(time_, wave, crossing, rising):
     return after(stop, crossing) - start[start < crossing][-1]
 
 
-def kick_shifts(clean, kicked, vdd, ring, path):
-    """Edge shift per kick, in seconds per coulomb."""
+def kick_shifts(clean, kicked, path_kicked, vdd, ring, path):
+    """Edge shift per kick, in seconds per coulomb, ring kicks from one run
+    and path kicks from the other."""
     def rises(data, rising=True):
         return measure.edges(data["time"], data["pre_ck"], vdd / 2, rising)
 
@@ -238,7 +250,7 @@ def kick_shifts(clean, kicked, vdd, ring, path):
         values = []
         for kick, edge, rising in kicks:
             out_clean = after(measure.edges(clean["time"], clean["refr_ck"], vdd / 2, rising), edge)
-            out_kicked = after(measure.edges(kicked["time"], kicked["refr_ck"], vdd / 2, rising), edge)
+            out_kicked = after(measure.edges(path_kicked["time"], path_kicked["refr_ck"], vdd / 2, rising), edge)
             values.append((out_kicked - out_clean) / Q_KICK)
         path_h[node] = np.array(values)
     return np.array(ring_h), path_h
@@ -269,7 +281,8 @@ def held_deck(folder, netlist_text, points, vctrl, vdd):
     """Noise current into a node held with its neighbours at each bias point.
 
     Ring stage (PRE_P) and replica stage (REFR_P) are dco_stage copies, the
-    refbuf node REF_P its own output inverter. A 1 ohm sense turns the current
+    mux output PH_P a dco_mux with SEL low, the refbuf node REF_P its own
+    output inverter. A 1 ohm sense turns the current
     in the holding source into the output voltage of .noise."""
     lines = ["* held nodes of the ring, replica and refbuf",
              f"Vhc  hc_vctrl 0 dc {vctrl:.5f} ac 1",
@@ -281,11 +294,18 @@ def held_deck(folder, netlist_text, points, vctrl, vdd):
              "Vhbi hb_in 0 0", "Vhbo hb_out_h 0 0", "Vhbs hb_out_h hb_out 0",
              output_inverter(netlist_text),
              "Hhb hb_sense 0 Vhbs 1",
+             f"Vhmd hm_vdd 0 {vdd}",
+             "Vhma hm_ap 0 0", "Vhmb hm_an 0 0", "Vhmc hm_bp 0 0", "Vhme hm_bn 0 0",
+             "Vhmo hm_outp_h 0 0", "Vhmn hm_outn 0 0", "Vhms hm_outp_h hm_outp 0",
+             "Xheldmux hm_ap hm_an hm_bp hm_bn 0 hm_vdd hm_outp hm_outn hc_vctrl 0 dco_mux",
+             "Hhm hm_sense 0 Vhms 1",
              ".option method=trap", ".control", "set num_threads=1"]
     count = 0
     for index, (kind, volts) in enumerate(points):
         if kind == "stage":
             sources, sense = ("vhsi", "vhsn", "vhso", "vhsm"), "hs_sense"
+        elif kind == "mux":
+            sources, sense = ("vhma", "vhmb", "vhmc", "vhme", "vhmo", "vhmn"), "hm_sense"
         else:
             sources, sense = ("vhbi", "vhbo"), "hb_sense"
         lines += [f"alter {source} dc = {value:.5f}" for source, value in zip(sources, volts)]
@@ -581,15 +601,15 @@ def estimate(workdir, header, netlist, corner, out=None):
     # clean ring run and DAC currents at the lock VCTRL
     tstep = T0 / 200
     tstop = KICK_START + RING_KICKS * (RING_SPACING + 1 / RING_KICKS) * T0 * 1.05 + 3e-9
-    names = ["pre_ck", "refr_ck", "pre_p", "pre_n", "xdco.d1_p", "xdco.d1_n", "refr_p", "refr_n",
+    names = ["pre_ck", "refr_ck", "pre_p", "pre_n", "ph_p", "ph_n", "xdco.d1_p", "xdco.d1_n", "refr_p", "refr_n",
              "xdco.r1_p", "xdco.r1_n", "ref_p", "xrefbuf.p_b", "xbbpd.data", "xbbpd.data_n"]
-    kick_names = ("Ikring PRE_P", "Ikrefr REFR_P", "Ikref REF_P")
-    silent = "".join(pwl_kicks(name.split()[0], name.split()[1], [], 0) for name in kick_names)
-    clean_path, dac = in_parallel(
-        lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, silent),
+    kick_nodes = {"pre_p": "Ikpre PRE_P", "ph_p": "Ikph PH_P", "refr_p": "Ikrefr REFR_P", "ref_p": "Ikref REF_P"}
+    silent = "".join(pwl_kicks(*name.split(), [], 0) for name in kick_nodes.values())
+    plan_path, dac = in_parallel(
+        lambda: ring_run(run, workdir, "plan", vctrl, KICK_START + 3 * REF_PERIOD, tstep, REF_PERIOD, silent),
         lambda: run_deck(job(run, workdir, "dac_dc"), "dac_dc", "dac_dc.sp",
                          {"vctrl": f"{vctrl:.5f}", "trim": mdll_bench.TRIM_NOMINAL}))
-    clean = measure.read_wrdata(clean_path, names)
+    plan = measure.read_wrdata(plan_path, names)
     static, unit, lsb = (value * 1e-6 for value in need(dac, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc"))
     coarse = int(np.clip(round((point["i_lock_a"] - static - 64 * lsb) / unit), 0, 127))
     fine = int(np.clip(round((point["i_lock_a"] - static - coarse * unit) / lsb), 0, 127))
@@ -597,29 +617,40 @@ def estimate(workdir, header, netlist, corner, out=None):
     g_lock, c_v = locked_conductance(ring, capacitance, coarse, fine)
     k_v = point["k_v_hz_per_v"]
 
-    # kicked run beside the DAC noise
-    period, ring_times, path = kick_plan(clean, run.vdd, vctrl)
-    same = lambda node: [kick for kick, _, _ in path[node]]
-    kicks = (pwl_kicks("Ikring", "PRE_P", ring_times, Q_KICK) + pwl_kicks("Ikrefr", "REFR_P", same("refr_p"), Q_KICK)
-             + pwl_kicks("Ikref", "REF_P", same("ref_p"), Q_KICK))
-    # the clean run carries the same breakpoints with no charge
-    clean_kicks = (pwl_kicks("Ikring", "PRE_P", ring_times, 0) + pwl_kicks("Ikrefr", "REFR_P", same("refr_p"), 0)
-                   + pwl_kicks("Ikref", "REF_P", same("ref_p"), 0))
+    # kicked runs beside the DAC noise
+    period, ring, path = kick_plan(plan, run.vdd, vctrl)
+    ring_times = [moment for moment, _ in ring]
+    times = {node: [moment for moment, kind in ring if kind == node] for node in RING_NODES}
+    times.update({node: [kick for kick, _, _ in path[node]] for node in path})
+
+    def kick_sources(ring_charge, path_charge):
+        return "".join(pwl_kicks(*kick_nodes[node].split(), times[node], ring_charge if node in RING_NODES
+                                 else path_charge) for node in kick_nodes)
+
+    # every run carries the same breakpoints, with or without charge
+    ring_kicks, path_kicks, clean_kicks = kick_sources(Q_KICK, 0), kick_sources(0, Q_KICK), kick_sources(0, 0)
     dac_job = job(run, workdir, "dac_noise")
     deck = dac_deck(dac_job.folder, coarse, fine, vctrl, run.vdd)
-    kicked_path, clean_path, _ = in_parallel(
-        lambda: ring_run(run, workdir, "kicked", vctrl, tstop, tstep, REF_PERIOD, kicks),
-        lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, clean_kicks),
+    kicked_path, clean_path = in_parallel(
+        lambda: ring_run(run, workdir, "kicked", vctrl, tstop, tstep, REF_PERIOD, ring_kicks),
+        lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, clean_kicks))
+    path_path, _ = in_parallel(
+        lambda: ring_run(run, workdir, "path_kicked", vctrl, KICK_START + PATH_WINDOW + 3e-9, tstep, REF_PERIOD,
+                         path_kicks),
         lambda: run_deck(dac_job, "dac_noise", deck))
     kicked = measure.read_wrdata(kicked_path, names)
     clean = measure.read_wrdata(clean_path, names)
-    ring_h, path_h = kick_shifts(clean, kicked, run.vdd, ring_times, path)
+    path_kicked = measure.read_wrdata(path_path, names)
+    ring_h, path_h = kick_shifts(clean, kicked, path_kicked, run.vdd, ring_times, path)
     frequency, dac_noise = dac_groups(read_raw(dac_job.folder / "dac_noise.raw"))
 
     # held bias points and the comparator
-    points = [("stage", sample(clean, ["xdco.d1_n", "xdco.d1_p", "pre_p", "pre_n"], t)) for t in ring_times]
-    points += [("stage", sample(clean, ["xdco.r1_p", "xdco.r1_n", "refr_p", "refr_n"], t)) for t in same("refr_p")]
-    points += [("inverter", sample(clean, ["xrefbuf.p_b", "ref_p"], t)) for t in same("ref_p")]
+    held_nodes = {"pre_p": ["xdco.d1_n", "xdco.d1_p", "pre_p", "pre_n"],
+                  "ph_p": ["pre_p", "pre_n", "refr_p", "refr_n", "ph_p", "ph_n"]}
+    kinds = {"pre_p": "stage", "ph_p": "mux"}
+    points = [(kinds[node], sample(clean, held_nodes[node], moment)) for moment, node in ring]
+    points += [("stage", sample(clean, ["xdco.r1_p", "xdco.r1_n", "refr_p", "refr_n"], t)) for t in times["refr_p"]]
+    points += [("inverter", sample(clean, ["xrefbuf.p_b", "ref_p"], t)) for t in times["ref_p"]]
     held_job, sa_job = job(run, workdir, "held_noise"), job(run, workdir, "sa_noise")
     slope, common = comparator_input(clean, run.vdd)
     held, sa = in_parallel(
@@ -637,10 +668,15 @@ def estimate(workdir, header, netlist, corner, out=None):
 
     # ring: white period jitter and flicker frequency noise
     phases = np.array([ring_phase(clean, run.vdd, t) for t in ring_times]) * period
-    ring_noise = node_noise[:RING_KICKS]
-    order = np.argsort(phases)
-    ring_white = RING_NODES * periodic_integral(phases[order], ring_h[order] ** 2 * ring_noise[order, 1] / 2, period)
-    ring_flicker_root = periodic_integral(phases[order], ring_h[order] * np.sqrt(ring_noise[order, 0]), period) / period
+    ring_white = ring_flicker = 0.0
+    ring_isf = {}
+    for node, count in RING_NODES.items():
+        chosen = np.array([index for index, (_, kind) in enumerate(ring) if kind == node])
+        chosen = chosen[np.argsort(phases[chosen])]
+        h, noise = ring_h[chosen], node_noise[chosen]
+        ring_white += count * periodic_integral(phases[chosen], h ** 2 * noise[:, 1] / 2, period)
+        ring_flicker += count * (periodic_integral(phases[chosen], h * np.sqrt(noise[:, 0]), period) / period) ** 2
+        ring_isf[node] = {"phase_s": phases[chosen].tolist(), "shift_s_per_c": h.tolist()}
 
     # replica path, refbuf and detector: timing noise of one edge
     count_refr = len(path["refr_p"])
@@ -652,14 +688,14 @@ def estimate(workdir, header, netlist, corner, out=None):
         "corner": corner.name, "process": getattr(corner, "process", ""),
         "vctrl_lock_v": vctrl, "k_v": k_v, "g_lock": g_lock, "c_v": c_v, "lsb": lsb,
         "coarse_code": coarse, "fine_code": fine,
-        "ring_white": ring_white, "ring_flicker": RING_NODES * ring_flicker_root ** 2,
+        "ring_white": ring_white, "ring_flicker": ring_flicker,
         "replica_white": REPLICA_PAIRS * edge["refr_p"][0], "replica_flicker": REPLICA_PAIRS * edge["refr_p"][1],
         "refbuf_white": REFBUF_PAIRS * edge["ref_p"][0], "refbuf_flicker": REFBUF_PAIRS * edge["ref_p"][1],
         "gate_white": DETECTOR_GATE_NODES / 2 * edge["ref_p"][0],
         "gate_flicker": DETECTOR_GATE_NODES / 2 * edge["ref_p"][1],
         "comparator_white": (sa_sigma_v / slope) ** 2,
         "dac_frequency": frequency.tolist(), "dac_noise": {group: values.tolist() for group, values in dac_noise.items()},
-        "ring_isf": {"phase_s": phases[order].tolist(), "shift_s_per_c": ring_h[order].tolist()},
+        "ring_isf": ring_isf,
         "high_voltage_devices": len(high_voltage),
         "cpu_minutes": (usage.children_user + usage.children_system + usage.user
                         - began.children_user - began.children_system - began.user) / 60,

@@ -59,5 +59,5 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata noise_ring.dat ck ref_ck vctrl pre_ck refr_ck pre_p pre_n xdco.d1_p xdco.d1_n refr_p refr_n xdco.r1_p xdco.r1_n ref_p xrefbuf.p_b xbbpd.data xbbpd.data_n i(vvc) i(vrl)
+wrdata noise_ring.dat ck ref_ck vctrl pre_ck refr_ck pre_p pre_n ph_p ph_n xdco.d1_p xdco.d1_n refr_p refr_n xdco.r1_p xdco.r1_n ref_p xrefbuf.p_b xbbpd.data xbbpd.data_n i(vvc) i(vrl)
 .endc

@@ -227,7 +227,7 @@ def test_kick_shifts_keep_size_and_sign():
     kicked, _ = kick_waves([(5e-9, 2e-12), (9e-9, -1e-12), (13e-9, 0.5e-12)], {2: 3e-12, 5: -2e-12})
     path = {"refr_p": [(reference[2] - 0.5e-9, reference[2] - 0.5e-9, True)],
             "ref_p": [(reference[5] - 0.5e-9, reference[5] - 0.5e-9, True)]}
-    ring_h, path_h = nb.kick_shifts(clean, kicked, VDD, kicks, path)
+    ring_h, path_h = nb.kick_shifts(clean, kicked, kicked, VDD, kicks, path)
     assert ring_h == pytest.approx(np.array([2e-12, -1e-12, 0.5e-12]) / nb.Q_KICK, rel=0.02)
     assert path_h["refr_p"] == pytest.approx([3e-12 / nb.Q_KICK], rel=0.02)
     assert path_h["ref_p"] == pytest.approx([-2e-12 / nb.Q_KICK], rel=0.02)
@@ -237,7 +237,7 @@ def test_kick_shifts_fail_when_the_ring_stops():
     clean, _ = kick_waves([], {})
     stopped = dict(clean, pre_ck=np.where(clean["time"] < 10e-9, clean["pre_ck"], 0.0))
     with pytest.raises(SimulationError):
-        nb.kick_shifts(clean, stopped, VDD, [5e-9, 20e-9], {"refr_p": [], "ref_p": []})
+        nb.kick_shifts(clean, stopped, stopped, VDD, [5e-9, 20e-9], {"refr_p": [], "ref_p": []})
 
 
 def test_period_jitter_integral():
