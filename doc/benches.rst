@@ -565,21 +565,27 @@ locked conductance G_lock as the dco bench defines it. The DAC bench deck at
 that VCTRL gives the unit currents, the lock codes and C_V, so the VCTRL pole
 is taken at the lock point itself.
 
-The ring's own noise comes from one transient of the running ring with 24
-charge kicks of 0.5 fC into PRE_P, two cycles apart and stepping through one
-cycle, against a run with the same breakpoints and no charge. The shift of a
-later PRE_CK edge per coulomb is the impulse sensitivity of the node. A
-dco_stage held by voltage sources at the node voltages of each kick gives the
-noise current into PRE_P with .noise (sensed through 1 ohm), split into a
-white and a 1/f part from its values at 100 kHz and 1 GHz. The six ring nodes
-are taken equal to PRE_P. The integral of the sensitivity squared times the
-white noise gives the period jitter of a cycle, and the integral of the
-sensitivity times the root of the 1/f part gives the ring's 1/f frequency
-noise.
+The ring's own noise comes from one transient of the running ring with 32
+charge kicks of 0.5 fC, two cycles apart, alternating between PRE_P (a delay
+stage output) and PH_P (the mux output) so that each node's 16 kicks step
+through one cycle. It is set against a run with the same breakpoints and no
+charge, and the shift of a later PRE_CK edge per coulomb is the impulse
+sensitivity of the node. A dco_stage (for PRE_P) or a dco_mux with SEL low
+(for PH_P), held by voltage sources at the node voltages of each kick, gives
+the noise current into the node with .noise (sensed through 1 ohm), split
+into a white and a 1/f part from its values at 100 kHz and 1 GHz. The D1 and
+PRE pairs are taken equal to PRE_P and the PH pair to PH_P. The integral of
+the sensitivity squared times the white noise gives the period jitter of a
+cycle, and the integral of the sensitivity times the root of the 1/f part
+gives the ring's 1/f frequency noise.
 
-The same transient kicks REFR_P and REF_P at offsets across their own
-transitions, on alternate reference edges of a 250 MHz reference used in this
-run only, and the REFR_CK edge gives the sensitivity. The replica stage is held
+A second kicked run places kicks on REFR_P and REF_P at offsets across their
+own transitions, on alternate reference edges of a 333 MHz reference used in
+these runs only, and the REFR_CK edge gives the sensitivity. The path kicks
+need a run of their own, because a kick on REFR_P also couples into the ring
+through the disabled half of the mux. In a development run of the budget
+with both kinds in one transient the ring period jitter read 1.11 ps at tt
+instead of 0.88 ps. The replica stage is held
 as a dco_stage and the REF_P node as its refbuf output inverter. Each path is
 counted as four node pairs equal to the one kicked. The detector's timing
 noise comes from .noise of the sense amplifier held at its balance point with

@@ -313,7 +313,11 @@ def held_deck(folder, netlist_text, points, vctrl, vdd):
         count += 1
         spectrum = f"noise{2 * count - 1}.onoise_spectrum"
         lines += [f"let s_low = {spectrum}[0]^2", f"let s_high = {spectrum}[1]^2",
-                  f'echo "held{index}_low = $&s_low"', f'echo "held{index}_high = $&s_high"']
+                  f'set held{index}_low = "$&s_low"', f'set held{index}_high = "$&s_high"']
+    # Model warnings can split a line printed between two analyses, so every
+    # figure is printed after the last one.
+    for index in range(len(points)):
+        lines += [f'echo "held{index}_low = $held{index}_low"', f'echo "held{index}_high = $held{index}_high"']
     lines += [".endc", ""]
     path = folder / "held_noise_body.sp"
     path.write_text("\n".join(lines))
