@@ -632,13 +632,12 @@ the slow frequency noise drawn as its mean over each period. The band rms of
 xbar from that run is printed as rj_time_domain_ps, and again with the fine
 code cut to whole codes (rj_time_domain_quantised_ps).
 
-The budget took 2.9 to 4.1 CPU minutes a corner in two runs of each corner
-on a shared machine, and 1.8 to 2.3 minutes of wall time, with at most two
-ngspice runs at a time. A check at tt with kicks of 0.25 fC (the budget run
-once with only that charge changed, 2.7 CPU minutes) gave a ring period
-jitter of 0.957 ps against 0.942 ps, a replica edge of 0.722 ps against
-0.701 ps and the same total of 11.19 ps, so the kicks of 0.5 fC are small
-enough.
+The budget took 3.1 to 4.2 CPU minutes a corner on a shared machine, and
+2.0 to 2.8 minutes of wall time, with at most two ngspice runs at a time. A
+check at tt with kicks of 0.25 fC (the budget run once with only that charge
+changed, 3.7 CPU minutes) gave a ring period jitter of 0.910 ps against
+0.879 ps, a replica edge of 0.583 ps against 0.577 ps and a total of
+11.17 ps against 11.16 ps, so the kicks of 0.5 fC are small enough.
 
 4.2 Result
 ----------
@@ -658,16 +657,16 @@ detector was taken from ``circuits/bbpd.spice``.
      - ss_hot
      - ff_cold
    * - Total (rj_ps)
-     - 11.19
-     - 6.08
-     - 15.39
+     - 11.16
+     - 6.00
+     - 15.37
    * - Bias core (constant-gm core into every DAC)
      - 10.49
-     - 5.34
+     - 5.32
      - 14.56
    * - Bias VBP branch and hold switch
      - 3.29
-     - 1.85
+     - 1.84
      - 4.46
    * - Bias VBPC branch
      - 0.13
@@ -694,57 +693,57 @@ detector was taken from ``circuits/bbpd.spice``.
      - 0.05
      - 0.03
    * - Ring, white (period jitter)
-     - 1.40
-     - 1.86
-     - 1.53
+     - 1.30
+     - 1.70
+     - 1.33
    * - Ring, 1/f
-     - 0.04
-     - 0.14
+     - 0.05
+     - 0.05
      - 0.01
    * - Replica path
-     - 0.70
-     - 0.67
-     - 0.55
+     - 0.58
+     - 0.53
+     - 0.58
    * - Reference buffer
-     - 0.15
-     - 0.18
-     - 0.20
+     - 0.12
+     - 0.17
+     - 0.10
    * - Detector
      - 0.02
      - 0.05
      - 0.01
    * - Time-domain run, sign detector
-     - 11.28
-     - 6.19
-     - 15.45
+     - 11.26
+     - 6.12
+     - 15.43
    * - Time-domain run, whole fine codes
-     - 11.29
-     - 6.22
-     - 15.46
+     - 11.27
+     - 6.14
+     - 15.44
    * - Share of the bias core
-     - 88.0 %
-     - 77.1 %
-     - 89.6 %
+     - 88.3 %
+     - 78.6 %
+     - 89.8 %
    * - Detector input rms in closed loop (detector_sigma_ps)
      - 25.3 ps
-     - 13.6 ps
-     - 35.0 ps
+     - 13.4 ps
+     - 34.9 ps
    * - Detector input rms, time-domain run
      - 25.7 ps
-     - 13.9 ps
-     - 35.3 ps
+     - 13.8 ps
+     - 35.2 ps
    * - Detector's own rms (comparator and gates)
-     - 0.42 ps
+     - 0.41 ps
      - 0.80 ps
-     - 0.30 ps
+     - 0.25 ps
    * - Fine-loop bandwidth at that sigma
      - 0.27 MHz
      - 0.52 MHz
      - 0.20 MHz
    * - Ring period jitter, one cycle
-     - 0.94 ps
-     - 1.25 ps
-     - 1.03 ps
+     - 0.88 ps
+     - 1.14 ps
+     - 0.90 ps
    * - Lock VCTRL, K_V
      - 1.078 V, 1309 MHz/V
      - 1.217 V, 964 MHz/V
@@ -757,10 +756,10 @@ detector was taken from ``circuits/bbpd.spice``.
      - 53, 83
      - 28, 82
      - 70, 65
-   * - CPU minutes, two runs
-     - 3.3, 2.9
-     - 3.3, 3.1
-     - 4.1, 3.4
+   * - CPU minutes
+     - 3.1
+     - 4.2
+     - 4.1
 
 The following table sets the estimate against the two random jitter rows of
 the specification, which apply at the typical corner.
@@ -774,11 +773,11 @@ the specification, which apply at the typical corner.
      - Status
    * - random_jitter
      - at most 8 ps rms, 10 kHz to 37.5 MHz
-     - 11.19 ps rms
+     - 11.16 ps rms
      - missed
    * - random_jitter_stretch
      - at most 6 ps rms, same terms
-     - 11.19 ps rms
+     - 11.16 ps rms
      - missed
 
 The bias core sets the estimate at every corner. Its noise (mostly the
@@ -788,18 +787,20 @@ and its capacitor, a pole near 1.4 MHz by hand (2.5 kohm against about
 44 pF). That wander of the ring frequency dominates the detector input
 (25 ps rms at tt), so the bang-bang gain falls and the fine loop tracks only to about
 0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth row. With
-the detector gain set by the white sources alone (sigma 2.9 ps at tt, 3.5 MHz)
-the same sources would give 6.68 ps at tt, 4.29 ps at ss_hot and 9.68 ps at
-ff_cold (rj_white_sigma_ps of the same runs). The time-domain run with the
-sign detector agrees with the linearised loop within 2 % on the total and on
-the detector input at every corner, so the wide detector input and the low
+the detector gain set by the white sources alone (sigma 2.65 ps at tt,
+4.0 MHz) the same sources would give 6.48 ps at tt, 4.09 ps at ss_hot and
+9.31 ps at ff_cold (rj_white_sigma_ps of the same runs). The time-domain run
+with the sign detector agrees with the linearised loop within 3 % on the
+total and on the detector input at every corner, so the wide detector input and the low
 bandwidth are not an artefact of the linearisation. The C_V of this budget is taken
 at the lock VCTRL, so at ss_hot it reads 4.71 pF against the dco bench's
 3.74 pF at 1.1 V, and the pole 10.2 ns against the plan's 10 ns.
 
 The phase noise of the output by source at tt is drawn in
 ``doc/img/phase_noise_tt.png``, which ``tools/plot_noise.py`` generates from
-the ``noise_budget.json`` of the tt run.
+the ``noise_budget.json`` that the tt run leaves in its work folder
+(``python3 tools/plot_noise.py WORKDIR/noise_budget.json
+doc/img/phase_noise_tt.png --title TITLE``, the title naming the run).
 
 4.3 Limits of the estimate
 --------------------------
@@ -818,3 +819,8 @@ result:
   included.
 - The time-domain run leaves out the aliases of the slow frequency noise,
   and both loop figures take the fine DAC step as linear.
+- The free ring's phase in two runs with different time steps wanders apart
+  by up to about 0.5 ps over a few cycles (a check run at tt with three kicks
+  15 cycles apart), against 1 to 6 ps of shift a kick, so each sensitivity
+  carries that error. The replica figure moved by about 20 % between
+  development runs with different kick offsets.
