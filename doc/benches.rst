@@ -785,16 +785,17 @@ diode xmn1, about 0.23 nA/rtHz at 1 MHz in the VCTRL current at tt) is
 multiplied by the mirror ratio of every DAC and passes the VBP hold switch
 and its capacitor, a pole near 1.4 MHz by hand (2.5 kohm against about
 44 pF). That wander of the ring frequency dominates the detector input
-(25 ps rms at tt), so the bang-bang gain falls and the fine loop tracks only to about
-0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth row. With
-the detector gain set by the white sources alone (sigma 2.65 ps at tt,
-4.0 MHz) the same sources would give 6.48 ps at tt, 4.09 ps at ss_hot and
-9.31 ps at ff_cold (rj_white_sigma_ps of the same runs). The time-domain run
-with the sign detector agrees with the linearised loop within 3 % on the
-total and on the detector input at every corner, so the wide detector input and the low
-bandwidth are not an artefact of the linearisation. The C_V of this budget is taken
-at the lock VCTRL, so at ss_hot it reads 4.71 pF against the dco bench's
-3.74 pF at 1.1 V, and the pole 10.2 ns against the plan's 10 ns.
+(25 ps rms at tt), so the bang-bang gain falls and the fine loop tracks only
+to about 0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth
+row. With the detector gain set by the white sources alone (sigma 2.65 ps at
+tt, 4.0 MHz) the same sources would give 6.48 ps at tt, 4.09 ps at ss_hot
+and 9.31 ps at ff_cold (rj_white_sigma_ps of the same runs). The time-domain
+run with the sign detector agrees with the linearised loop within 3 % on the
+total and on the detector input at every corner, so the wide detector input
+and the low bandwidth are not an artefact of the linearisation. The C_V of
+this budget is taken at the lock VCTRL, so at ss_hot it reads 4.71 pF
+against the dco bench's 3.74 pF at 1.1 V, and the pole 10.2 ns against the
+plan's 10 ns.
 
 The phase noise of the output by source at tt is drawn in
 ``doc/img/phase_noise_tt.png``, which ``tools/plot_noise.py`` generates from
@@ -808,17 +809,19 @@ doc/img/phase_noise_tt.png --title TITLE``, the title naming the run).
 The estimate rests on these simplifications, each a possible error of its
 result:
 
-- Five of the six ring nodes, three of the four node pairs of the replica
-  path, the refbuf chain and the detector's gates are counted as copies of
-  the node kicked, not kicked themselves.
+- Four of the six ring nodes (D1_P, D1_N, PRE_N and PH_N), three of the
+  four node pairs of the replica path, the refbuf chain and the detector's
+  gates are counted as copies of a node kicked, not kicked themselves.
 - The comparator's input-referred noise is integrated to 10 GHz, which
   overstates it.
 - The pattern of edge errors within a reference period is left out of the
-  band, and the fine code's bang-bang dither is not counted as random jitter.
+  band. The fine code's dither between whole codes is left out of rj_ps; the
+  time-domain run with whole codes gives 11.27 ps at tt against 11.26 ps
+  without.
 - Supply noise and the noise of the reference source itself are not
   included.
 - The time-domain run leaves out the aliases of the slow frequency noise,
-  and both loop figures take the fine DAC step as linear.
+  and every fine code step is taken as equal.
 - The free ring's phase in two runs with different time steps wanders apart
   by up to about 0.5 ps over a few cycles (a check run at tt with three kicks
   15 cycles apart), against 1 to 6 ps of shift a kick, so each sensitivity
