@@ -11,6 +11,7 @@ environment and prints its figures as `name = number`.
     mdll_bench.py erl_timing     SEL window against the ring edges
     mdll_bench.py dco_skew       replica edges against the ring's own edges
     mdll_bench.py loop_direction loop started 10 fine codes fast and slow
+    mdll_bench.py edge           replaced-cycle error at the trimmed detector's balance
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
 behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
@@ -22,6 +23,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -593,6 +595,218 @@ def bench_erl_timing(corner, given):
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Edge bench
+# ------------------------------------------------------------------------------
+
+# Coarse code, lock fine code and VCTRL at 600 MHz of the dco and loop runs at
+# each corner. The balance search starts there and must find the balance
+# inside the fine range.
+EDGE_START = {"tt": (53, 80, 1.060), "ss_hot": (29, 34, 1.217), "ff_cold": (71, 80, 0.976)}
+EDGE_CYCLES = 5
+EDGE_JUDGED = 2
+EDGE_RUNS = 10
+CAL_SKEW = 16e-12
+CAL_STEPS = 5
+PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
+
+
+class Pipe:
+    """One ngspice process fed through its pipe, so that every run of a
+    sample shares one netlist and one mismatch draw and the ring run can be
+    stopped, altered and resumed."""
+
+    def __init__(self, corner, name, deck, params, extra_includes):
+        self.corner, self.count = corner, 0
+        lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+        lines += [f".include {path}" for path in extra_includes]
+        lines += [f".include {DECKS / deck}"]
+        lines += [f".param {key}={value}" for key, value in params.items()]
+        (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
+        self.log = corner.folder / f"{name}.log"
+        self.out = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=self.out, stderr=subprocess.STDOUT)
+        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        """Sends the commands and waits for ngspice to finish them."""
+        self.count += 1
+        flag = self.corner.folder / f"pipe_{self.count:03d}.done"
+        self.process.stdin.write("\n".join(commands + [f"shell touch {flag.name}", ""]))
+        self.process.stdin.flush()
+        while not flag.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"ngspice stopped (exit {self.process.returncode}), see {self.log}")
+            time.sleep(0.05)
+        flag.unlink()
+        lowered = self.log.read_text(errors="replace").lower()
+        failure = next((word for word in PIPE_FAILURES if word in lowered), None)
+        if failure:
+            raise SimulationError(f"ngspice failed ({failure}), see {self.log}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.out.close()
+
+
+def alter_bits(prefix, code, width, vdd):
+    return [f"alter {prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
+
+
+class EdgeDeck:
+    def __init__(self, corner, coarse, vctrl):
+        self.corner, self.vdd = corner, corner.vdd
+        cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
+        # The ring's eighth edge from the rails comes about 3 ns after 8 T0.
+        self.tref0 = 8 * T0 + 3e-9
+        self.pipe = Pipe(corner, "edge", "edge.sp", {"units": f"{{idac_coarse_static_units+{coarse}}}",
+                                                     "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
+                         [cells])
+        self.calibrating = False
+        self.runs = self.rings = 0
+
+    def links(self, calibrate):
+        if calibrate != self.calibrating:
+            cut, drive = ("1e9", "100") if calibrate else ("1", "1e9")
+            self.pipe.send([f"alter rpre_d {cut}", f"alter rrefr_d {cut}",
+                            f"alter rcalp {drive}", f"alter rcalr {drive}"])
+            self.calibrating = calibrate
+
+    def decision(self, code, skew):
+        """EARLY for one bench edge on both detector inputs, PRE_CK later by skew."""
+        self.links(True)
+        self.runs += 1
+        name = f"cal_{self.runs:02d}.dat"
+        self.pipe.send(alter_bits("vdofs", code, 5, self.vdd)
+                       + [f"alter @vcalp[pulse] = [ 0 {self.vdd} {1e-9 + skew - 25e-12:.5e} 50p 50p 5n 10n ]",
+                          "tran 10p 1.6n", f"wrdata {name} early pre_d refr_d", "destroy all"])
+        data = measure.read_wrdata(self.corner.folder / name, ["EARLY", "PRE_D", "REFR_D"])
+        level = self.vdd / 2
+        applied = measure.detector_skews(measure.edges(data["time"], data["PRE_D"], level),
+                                         measure.edges(data["time"], data["REFR_D"], level))
+        if abs(applied[0] - skew) > 1e-12:
+            raise SimulationError(f"edge: calibration skew {applied[0] * 1e12:.2f} ps, {skew * 1e12:.2f} ps set")
+        return int(measure.decisions(data["time"], data["EARLY"], [1.55e-9], level)[0])
+
+    def flip(self, code, low, high):
+        """Skew at which EARLY changes, by bisection between low (EARLY 1) and high."""
+        for _ in range(CAL_STEPS):
+            middle = 0.5 * (low + high)
+            if self.decision(code, middle):
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def calibrate(self):
+        """DOFS for equal decisions with one edge on both detector inputs, and
+        of the two codes around the change the one whose flip lies nearer zero."""
+        low, high = 0, 31
+        if self.decision(low, 0.0) != 1 or self.decision(high, 0.0) != 0:
+            raise SimulationError("edge: the DOFS range does not span the detector offset")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.decision(middle, 0.0):
+                low = middle
+            else:
+                high = middle
+        if self.decision(low, CAL_SKEW) != 0 or self.decision(high, -CAL_SKEW) != 1:
+            raise SimulationError(f"edge: a DOFS step exceeds {CAL_SKEW * 1e12:.0f} ps")
+        flips = {low: self.flip(low, 0.0, CAL_SKEW), high: self.flip(high, -CAL_SKEW, 0.0)}
+        code = min(flips, key=lambda key: abs(flips[key]))
+        return code, flips[code], flips
+
+    def ring(self, code, dofs):
+        """Ring run at one fine code from the operating point, figures of its
+        last EDGE_JUDGED reference cycles."""
+        self.links(False)
+        self.rings += 1
+        stop = self.tref0 + (EDGE_CYCLES - 1 + 0.45) * T_REF
+        self.pipe.send(alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", code, 7, self.vdd)
+                       + [f"tran {T0 / 50:.4e} {stop:.6e}", "wrdata ring.dat ck pre_ck refr_ck sel early vctrl",
+                          "destroy all"])
+        return measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
+
+
+def bench_edge(corner, given):
+    """Replaced-cycle error at the detector balance, with the detector
+    trimmed on the sample, and the dither between the two fine codes around
+    the balance."""
+    if corner.name not in EDGE_START:
+        raise SimulationError(f"edge: no start point for corner {corner.name}")
+    coarse, start, vctrl_start = EDGE_START[corner.name]
+    deck = EdgeDeck(corner, coarse, vctrl_start)
+    try:
+        return edge_search(deck, start)
+    finally:
+        deck.pipe.close()
+
+
+def edge_search(deck, start):
+    dofs, flip, flips = deck.calibrate()
+    runs = {}
+
+    def ring(code):
+        if code not in runs:
+            if not 0 <= code <= 127:
+                raise SimulationError("edge: the balance lies outside the fine range")
+            if len(runs) >= EDGE_RUNS:
+                raise SimulationError(f"edge: no balance after {EDGE_RUNS} ring runs")
+            figures = runs[code] = deck.ring(code, dofs)
+            print(f"# edge fine {code:3d}  early {figures['early'].tolist()}  skew "
+                  f"{np.round(figures['skews'] * 1e12, 2).tolist()} ps  error "
+                  f"{np.round(figures['errors'] * 1e12, 2).tolist()} ps  VCTRL {figures['vctrl']:.4f} V",
+                  file=sys.stderr)
+        return runs[code]
+
+    def skew(code):
+        return float(ring(code)["skews"][-1])
+
+    def decided():
+        return {code: int(figures["early"][-1]) for code, figures in runs.items()}
+
+    # Steps of four codes until the decision changes, then each run aims at
+    # the middle of the skew interval in which it changes.
+    second = start - 4 if ring(start)["early"][-1] else start + 4
+    ring(second)
+    while (pair := measure.balance(decided())) is None or pair[1] - pair[0] > 1:
+        if pair is None:
+            ring(min(runs) - 4 if ring(start)["early"][-1] else max(runs) + 4)
+            continue
+        low, high = pair
+        slope = (skew(high) - skew(low)) / (high - low)
+        aim = low + (0.5 * (skew(low) + skew(high)) - skew(low)) / slope
+        ring(int(np.clip(round(aim), low + 1, high - 1)))
+    low, high = pair
+
+    error = {code: float(figures["errors"][-1]) for code, figures in runs.items()}
+    error_balance = 0.5 * (error[low] + error[high])
+    skew_balance = 0.5 * (skew(low) + skew(high))
+    slope = (error[high] - error[low]) / (skew(high) - skew(low))
+    settle = max(abs(float(np.diff(runs[code]["errors"])[-1])) for code in (low, high))
+    return {
+        "replaced_error_ps": max(abs(error[low]), abs(error[high])) * 1e12,
+        "error_at_balance_ps": error_balance * 1e12,
+        "detector_offset_ps": skew_balance * 1e12,
+        "path_skew_ps": (error_balance - slope * skew_balance) * 1e12,
+        "dither_ps": 0.5 * abs(error[high] - error[low]) * 1e12,
+        "dofs_code": dofs,
+        "flip_ps_trimmed": flip * 1e12,
+        "fine_code_low": low,
+        "error_code_low_ps": error[low] * 1e12,
+        "error_code_high_ps": error[high] * 1e12,
+        "skew_code_low_ps": skew(low) * 1e12,
+        "skew_code_high_ps": skew(high) * 1e12,
+        "settle_step_ps": settle * 1e12,
+        "ring_runs": deck.rings,
+        "cal_runs": deck.runs,
+    }
+
+
 BENCHES = {
     "dco": lambda corner, given: bench_dco(corner),
     "loop": bench_loop,
@@ -600,6 +814,7 @@ BENCHES = {
     "bbpd_skew": lambda corner, given: detector_trim(corner)[1],
     "erl_timing": bench_erl_timing,
     "dco_skew": lambda corner, given: bench_plain(corner, "dco_skew.sp", given.param),
+    "edge": bench_edge,
 }
 
 

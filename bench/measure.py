@@ -263,6 +263,87 @@ def loop_figures(path, vdd, t0=T0):
     return lock_verdict(errors[:-1], mean_periods, counts, codes, t0)
 
 
+# ------------------------------------------------------------------------------
+# edge bench figures
+# ------------------------------------------------------------------------------
+
+def detector_skews(pre_rise, refr_rise):
+    """PRE_CK rise nearest each REFR_CK rise, less that REFR_CK rise.
+
+    A positive skew is a ring edge later than the reference at the detector.
+    Raises ValueError when either list is empty or not increasing.
+    """
+    pre_rise = np.asarray(pre_rise, dtype=float)
+    refr_rise = np.asarray(refr_rise, dtype=float)
+    for name, times in (("PRE_CK", pre_rise), ("REFR_CK", refr_rise)):
+        if not times.size:
+            raise ValueError(f"no rising {name} edge")
+        if np.any(np.diff(times) <= 0):
+            raise ValueError(f"rising {name} edges are not in order")
+    after = np.clip(np.searchsorted(pre_rise, refr_rise), 1, len(pre_rise) - 1)
+    before = after - 1
+    later = np.abs(pre_rise[after] - refr_rise) < np.abs(pre_rise[before] - refr_rise)
+    nearest = np.where(later, pre_rise[after], pre_rise[before])
+    return nearest - refr_rise
+
+
+def decisions(t, early, times, level):
+    """EARLY read at each of the given times, as 0 or 1."""
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise ValueError("decision time outside the waveform record")
+    return (np.interp(times, t, early) > level).astype(int)
+
+
+def edge_run(path, vdd, t_ref, cycles=2):
+    """Figures of the last `cycles` reference cycles of an edge bench run.
+
+    Each of those cycles must hold eight CK rises. Returns the replaced-cycle
+    errors against t_ref / 8 (s), the detector skews of the REFR_CK rises
+    ahead of them (s), the EARLY decision that each of those rises made, read
+    a quarter reference period later, and the mean VCTRL over the cycles.
+    """
+    data = read_wrdata(path, ["CK", "PRE_CK", "REFR_CK", "SEL", "EARLY", "VCTRL"])
+    t = data["time"]
+    level = vdd / 2
+    ck_rise = edges(t, data["CK"], level)
+    times, errors, _, counts = replaced_cycles(ck_rise, edges(t, data["SEL"], level), t_ref / RATIO)
+    if len(times) < cycles + 1 or np.any(counts[-cycles:] != RATIO):
+        raise ValueError(f"{path}: the last {cycles} reference cycles do not hold {RATIO} edges each")
+
+    refr_rise = edges(t, data["REFR_CK"], level)
+    refr_rise = refr_rise[refr_rise < times[-1]][-cycles:]
+    if len(refr_rise) < cycles:
+        raise ValueError(f"{path}: fewer than {cycles} REFR_CK rises")
+    skews = detector_skews(edges(t, data["PRE_CK"], level), refr_rise)
+    early = decisions(t, data["EARLY"], refr_rise + t_ref / 4, level)
+
+    inside = (t >= times[-cycles - 1]) & (t <= times[-1])
+    vctrl = float(np.trapezoid(data["VCTRL"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return {"errors": errors[-cycles:], "skews": skews, "early": early, "vctrl": vctrl}
+
+
+def balance(runs):
+    """Adjacent runs around the detector's balance.
+
+    runs maps the ring's fine weight to its EARLY decision (1 for a ring
+    early at the detector). Returns the highest weight that decided 0 and
+    the lowest that decided 1 above it, or None when no such pair exists.
+    Raises ValueError when a lower weight decided 1 and a higher one 0 on
+    both sides of another, which a monotonic ring cannot give.
+    """
+    weights = sorted(runs)
+    bits = [runs[weight] for weight in weights]
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"decisions must be 0 or 1: {bits}")
+    flips = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if len(flips) > 1 or (flips and bits[flips[0]] == 0):
+        raise ValueError(f"decisions do not rise once with the fine weight: {dict(zip(weights, bits))}")
+    if not flips:
+        return None
+    return weights[flips[0] - 1], weights[flips[0]]
+
+
 def format_figures(figures):
     """One `name = number` line per figure."""
     formats = {

@@ -320,3 +320,118 @@ def test_missing_vector_raises(tmp_path):
     path.write_text(GOOD)
     with pytest.raises(ValueError, match="REF_CK"):
         measure.read_wrdata(path, ["CK", "REF_CK"])
+
+
+# ------------------------------------------------------------------------------
+# edge bench
+# ------------------------------------------------------------------------------
+
+T_REF = 8 * T0
+
+
+def write_edge(path, rises, skews, early_bits, drop=()):
+    """wrdata file of CK, PRE_CK, REFR_CK, SEL, EARLY and VCTRL.
+
+    PRE_CK rises 0.4 ns before every CK edge, REFR_CK at the PRE_CK rise of
+    each replaced edge less its skew, and EARLY takes its bit 0.5 ns after
+    that REFR_CK rise. VCTRL is 1.1 V.
+    """
+    replaced = rises[8::8]
+    ring = np.delete(rises, list(drop))
+    grid = np.arange(0.0, ring[-1] + 2 * T0, STEP)
+    pre = ring - 0.4e-9
+    refr = replaced[:len(skews)] - 0.4e-9 - np.asarray(skews)
+    sel = replaced[:len(skews)]
+    early, toggles = 0, []
+    for time, bit in zip(refr + 0.5e-9, early_bits):
+        if bit != early:
+            toggles.append(time)
+            early = bit
+    columns = [grid,
+               logic(grid, np.sort(np.concatenate([ring, ring + T0 / 2]))),
+               logic(grid, np.sort(np.concatenate([pre, pre + T0 / 2]))),
+               logic(grid, np.sort(np.concatenate([refr, refr + 4 * T0]))),
+               logic(grid, np.sort(np.concatenate([sel - 0.3 * T0, sel + 0.3 * T0]))),
+               logic(grid, toggles),
+               np.full(grid.shape, 1.1)]
+    names = ["time", "CK", "PRE_CK", "REFR_CK", "SEL", "EARLY", "VCTRL"]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt=" %.8e", delimiter=" ")
+    return path
+
+
+@pytest.mark.parametrize("pre, refr, skews", [
+    ([1e-9, 2e-9, 3e-9], [2.02e-9], [-20e-12]),
+    ([1e-9, 2e-9, 3e-9], [1.97e-9, 2.99e-9], [30e-12, 10e-12]),
+    ([1e-9, 2e-9], [0.5e-9, 2.5e-9], [0.5e-9, -0.5e-9]),
+])
+def test_detector_skews(pre, refr, skews):
+    assert measure.detector_skews(pre, refr) == pytest.approx(skews, abs=1e-15)
+
+
+def test_detector_skews_sign_follows_the_ring():
+    early = measure.detector_skews([1.0e-9], [1.01e-9])
+    late = measure.detector_skews([1.01e-9], [1.0e-9])
+    assert early[0] == pytest.approx(-10e-12) and late[0] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("pre, refr, message", [
+    ([], [1e-9], "PRE_CK"),
+    ([1e-9], [], "REFR_CK"),
+    ([2e-9, 1e-9], [1e-9], "order"),
+])
+def test_detector_skews_bad_input(pre, refr, message):
+    with pytest.raises(ValueError, match=message):
+        measure.detector_skews(pre, refr)
+
+
+def test_decisions_read_the_level():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    early = np.array([0.0, 0.0, 1.8, 1.8])
+    assert list(measure.decisions(t, early, [0.5e-9, 2.5e-9], 0.9)) == [0, 1]
+    with pytest.raises(ValueError, match="outside"):
+        measure.decisions(t, early, [4e-9], 0.9)
+
+
+@pytest.mark.parametrize("extra", [12e-12, -25e-12])
+def test_edge_run_known_answer(tmp_path, extra):
+    rises = ring_rises(cycles=4, extras=extra)
+    path = write_edge(tmp_path / "edge.txt", rises, [5e-12, -8e-12, 3e-12, 20e-12], [0, 1, 0, 1])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert figures["errors"] == pytest.approx([extra, extra], abs=0.2e-12)
+    assert figures["skews"] == pytest.approx([3e-12, 20e-12], abs=0.2e-12)
+    assert list(figures["early"]) == [0, 1]
+    assert figures["vctrl"] == pytest.approx(1.1)
+
+
+def test_edge_run_needs_eight_edges(tmp_path):
+    rises = ring_rises(cycles=4)
+    path = write_edge(tmp_path / "edge.txt", rises, [0, 0, 0, 0], [0, 0, 0, 0], drop=[30])
+    with pytest.raises(ValueError, match="8 edges"):
+        measure.edge_run(path, VDD, T_REF, cycles=2)
+
+
+def test_edge_run_missing_vector(tmp_path):
+    path = tmp_path / "edge.txt"
+    path.write_text(GOOD)
+    with pytest.raises(ValueError, match="PRE_CK"):
+        measure.edge_run(path, VDD, T_REF)
+
+
+@pytest.mark.parametrize("runs, pair", [
+    ({80: 1, 72: 0}, (72, 80)),
+    ({72: 0, 80: 1}, (72, 80)),
+    ({70: 0, 75: 0, 76: 1, 90: 1}, (75, 76)),
+    ({75.5: 1, 75: 0, 76: 1}, (75, 75.5)),
+    ({80: 1, 88: 1}, None),
+    ({30: 0}, None),
+])
+def test_balance(runs, pair):
+    assert measure.balance(runs) == pair
+
+
+@pytest.mark.parametrize("runs", [{70: 1, 80: 0}, {70: 0, 75: 1, 80: 0}, {70: 0, 80: 2}])
+def test_balance_rejects_non_monotonic_decisions(runs):
+    with pytest.raises(ValueError):
+        measure.balance(runs)

@@ -1,0 +1,99 @@
+* ------------------------------------------------------------------------------
+* edge.sp    replaced edge against the ring at the detector balance
+* ------------------------------------------------------------------------------
+* The bench script drives this deck through ngspice's pipe and sets the fine
+* code, DOFS and the detector links with alter between runs.
+
+.option method=trap
+.param tref    = {1/75e6}
+.param units   = 164
+.param vctrl0  = 1.08
+.param tref0   = {8/600e6}
+.param tcal    = 1n
+.param trelease = {6.5/600e6}
+
+* ------------------------------------------------------------------------------
+* supplies and static controls
+* ------------------------------------------------------------------------------
+Vdd      VDDA     0        {vdd}
+Voff     OFF      0        0
+Vdiv16   DIV16    0        0
+Vhold    HOLD     0        0
+Vtrim0   TRIM0    0        0
+Vtrim1   TRIM1    0        0
+Vtrim2   TRIM2    0        {vdd}
+Vdofs0   DOFS0    0        0
+Vdofs1   DOFS1    0        0
+Vdofs2   DOFS2    0        0
+Vdofs3   DOFS3    0        0
+Vdofs4   DOFS4    0        0
+Vf0      F0       0        0
+Vf1      F1       0        0
+Vf2      F2       0        0
+Vf3      F3       0        0
+Vf4      F4       0        0
+Vf5      F5       0        0
+Vf6      F6       0        0
+
+* erl and div_select leave reset half a ring period before the seventh edge
+Ven      en_s     0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
+Rrstb    en_s     RSTB     1k
+Ren      en_s     ERL_EN   1k
+Crstb    RSTB     0        5f
+Cen      ERL_EN   0        5f
+
+* ------------------------------------------------------------------------------
+* ring supply
+* ------------------------------------------------------------------------------
+* The held coarse code is one copy of the coarse unit, which is exact for the
+* schematic, and the fine DAC is the real one.
+Xbias    VDDA HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA 0 bias
+Xcoarse  VDDA VBP VBPC VCTRL VDDA 0 idac_coarse_unit units={units}
+Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC VCTRL VDDA 0 idac_fine
+Xcd      VCTRL VDDA VDDA 0 vctrl_cap
+
+* ------------------------------------------------------------------------------
+* reference through 50 ohm, 100 ps edges
+* ------------------------------------------------------------------------------
+Vref     ref_s    0        PULSE(0 {vdd} {tref0} 100p 100p {tref/2-100p} {tref})
+Rref     ref_s    REF      50
+Cpad     REF      0        50f
+
+* ------------------------------------------------------------------------------
+* blocks
+* ------------------------------------------------------------------------------
+Xrefbuf  REF OFF REF_CK REF_P REF_N REF_SYNC VDDA 0 refbuf
+Csync    REF_SYNC 0        10f
+Cref_ck  REF_CK   0        50f
+
+Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA 0 dco
+Xrck     PH_P PH_N CK VDDA 0 ring_restore
+Xrpre    PRE_P PRE_N PRE_CK VDDA 0 ring_restore
+Xrref    REFR_P REFR_N REFR_CK VDDA 0 ring_restore
+
+Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
+Xerl     COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA 0 erl
+Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA 0 bbpd
+Cearly   EARLY    0        5f
+Xout     CK VDDA OUTCLK VDDA 0 outbuf
+Clane    OUTCLK   0        0.3p
+
+* ------------------------------------------------------------------------------
+* detector inputs
+* ------------------------------------------------------------------------------
+* The 1 ohm links stand for wire. For the offset calibration the script opens
+* them and the bench edge drives both inputs through equal 100 ohm, as in
+* bbpd_skew, with Vcalp's delay setting the skew.
+Rpre_d   PRE_CK   PRE_D    1
+Rrefr_d  REFR_CK  REFR_D   1
+Vcalp    calp_s   0        PULSE(0 {vdd} {tcal-25p} 50p 50p 5n 10n)
+Vcalr    calr_s   0        PULSE(0 {vdd} {tcal-25p} 50p 50p 5n 10n)
+Rcalp    calp_s   PRE_D    1e9
+Rcalr    calr_s   REFR_D   1e9
+
+* ------------------------------------------------------------------------------
+* run
+* ------------------------------------------------------------------------------
+* Every ring node starts at a rail, one stage out of step, as in the loop deck.
+.ic v(VCTRL)={vctrl0} v(PH_P)=0 v(PH_N)={vctrl0}
+.ic v(xdco.d1_p)=0 v(xdco.d1_n)={vctrl0} v(PRE_P)={vctrl0} v(PRE_N)=0
