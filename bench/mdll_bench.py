@@ -683,14 +683,14 @@ class EdgeDeck:
         name = f"cal_{self.runs:02d}.dat"
         self.pipe.send(alter_bits("vdofs", code, 5, self.vdd)
                        + [f"alter @vcalp[pulse] = [ 0 {self.vdd} {1e-9 + skew - 25e-12:.5e} 50p 50p 5n 10n ]",
-                          "tran 10p 1.6n", f"wrdata {name} early pre_d refr_d", "destroy all"])
+                          "tran 10p 1.8n", f"wrdata {name} early pre_d refr_d", "destroy all"])
         data = measure.read_wrdata(self.corner.folder / name, ["EARLY", "PRE_D", "REFR_D"])
         level = self.vdd / 2
         applied = measure.detector_skews(measure.edges(data["time"], data["PRE_D"], level),
                                          measure.edges(data["time"], data["REFR_D"], level))
         if abs(applied[0] - skew) > 1e-12:
             raise SimulationError(f"edge: calibration skew {applied[0] * 1e12:.2f} ps, {skew * 1e12:.2f} ps set")
-        return int(measure.decisions(data["time"], data["EARLY"], [1.55e-9], level)[0])
+        return int(measure.decisions(data["time"], data["EARLY"], [1.75e-9], level)[0])
 
     def flip(self, code, low, high):
         """Skew at which EARLY changes, by bisection between low (EARLY 1) and high."""
