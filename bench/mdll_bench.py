@@ -720,15 +720,19 @@ class EdgeDeck:
         code = min(flips, key=lambda key: abs(flips[key]))
         return code, flips[code], flips
 
-    def ring(self, code, dofs):
-        """Ring run at one fine code from the operating point, figures of its
-        last EDGE_JUDGED reference cycles."""
+    def ring(self, code, dofs, vctrl):
+        """Ring run at one fine code from the operating point, with VCTRL
+        pinned at vctrl until the first replaced edge, figures of its last
+        EDGE_JUDGED reference cycles."""
         self.links(False)
         self.rings += 1
+        release = self.tref0 + 3e-9
         stop = self.tref0 + (EDGE_CYCLES - 1 + 0.45) * T_REF
         self.pipe.send(alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", code, 7, self.vdd)
-                       + [f"tran {T0 / 50:.4e} {stop:.6e}", "wrdata ring.dat ck pre_ck refr_ck sel early vctrl",
-                          "destroy all"])
+                       + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "delete all",
+                          f"stop when time > {release:.6e}", f"tran {T0 / 50:.4e} {stop:.6e}",
+                          "alter rpin 1e12", "resume",
+                          "wrdata ring.dat ck pre_ck refr_ck sel early vctrl", "destroy all"])
         return measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
 
 
@@ -741,13 +745,15 @@ def bench_edge(corner, given):
     coarse, start, vctrl_start = EDGE_START[corner.name]
     deck = EdgeDeck(corner, coarse, vctrl_start)
     try:
-        return edge_search(deck, start)
+        return edge_search(deck, start, vctrl_start)
     finally:
         deck.pipe.close()
 
 
-def edge_search(deck, start):
+def edge_search(deck, start, vctrl_start):
     dofs, flip, flips = deck.calibrate()
+    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
+          file=sys.stderr)
     runs = {}
 
     def ring(code):
@@ -756,7 +762,10 @@ def edge_search(deck, start):
                 raise SimulationError("edge: the balance lies outside the fine range")
             if len(runs) >= EDGE_RUNS:
                 raise SimulationError(f"edge: no balance after {EDGE_RUNS} ring runs")
-            figures = runs[code] = deck.ring(code, dofs)
+            known = sorted(runs)
+            vctrl = vctrl_start if not known else runs[known[0]]["vctrl"] if len(known) == 1 else \
+                float(np.polyval(np.polyfit(known, [runs[key]["vctrl"] for key in known], 1), code))
+            figures = runs[code] = deck.ring(code, dofs, vctrl)
             print(f"# edge fine {code:3d}  early {figures['early'].tolist()}  skew "
                   f"{np.round(figures['skews'] * 1e12, 2).tolist()} ps  error "
                   f"{np.round(figures['errors'] * 1e12, 2).tolist()} ps  VCTRL {figures['vctrl']:.4f} V",

@@ -52,6 +52,12 @@ Xcoarse  VDDA VBP VBPC VCTRL VDDA 0 idac_coarse_unit units={units}
 Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC VCTRL VDDA 0 idac_fine
 Xcd      VCTRL VDDA VDDA 0 vctrl_cap
 
+* VCTRL is pinned until the first replaced edge, so that the ring's start and
+* its first wait for the reference leave no charge on it. The script sets the
+* level from the earlier runs and opens Rpin once that edge has passed.
+Vpin     pin      0        {vctrl0}
+Rpin     pin      VCTRL    1e12
+
 * ------------------------------------------------------------------------------
 * reference through 50 ohm, 100 ps edges
 * ------------------------------------------------------------------------------
