@@ -731,7 +731,7 @@ class EdgeDeck:
         self.pipe.send(alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", code, 7, self.vdd)
                        + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "delete all",
                           f"stop when time > {release:.6e}", f"tran {T0 / 50:.4e} {stop:.6e}",
-                          "alter rpin 1e12", "resume",
+                          "alter rpin 1e12", "delete all", "resume",
                           "wrdata ring.dat ck pre_ck refr_ck sel early vctrl", "destroy all"])
         return measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
 
