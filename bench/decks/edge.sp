@@ -4,7 +4,9 @@
 * The bench script drives this deck through ngspice's pipe and sets the fine
 * code, DOFS and the detector links with alter between runs.
 
-.option method=trap
+* With the default reltol of 1e-3 the replaced-cycle error wandered by 5 to
+* 10 ps from one reference cycle to the next at a fixed code.
+.option method=trap reltol=1e-4
 .param tref    = {1/75e6}
 .param units   = 164
 .param vctrl0  = 1.08
