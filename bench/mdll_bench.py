@@ -745,13 +745,23 @@ def bench_edge(corner, given):
     coarse, start, vctrl_start = EDGE_START[corner.name]
     deck = EdgeDeck(corner, coarse, vctrl_start)
     try:
-        return edge_search(deck, start, vctrl_start)
+        return edge_search(deck, start, vctrl_start, given.dofs)
     finally:
         deck.pipe.close()
 
 
-def edge_search(deck, start, vctrl_start):
-    dofs, flip, flips = deck.calibrate()
+def edge_search(deck, start, vctrl_start, dofs=None):
+    """Balance search at the calibrated DOFS, or at a given one (bring-up).
+
+    The replaced edge comes from the reference, which the detector holds the
+    detector offset s ahead of the ring's own edge, and the mux path adds p
+    to it, so the replaced cycle is p - s longer than the ring's own and
+    its error against the mean of the eight is 7/8 (p - s). The path skew p
+    is taken back from the error at the balance."""
+    if dofs is None:
+        dofs, flip, flips = deck.calibrate()
+    else:
+        flip, flips = float("nan"), {}
     print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
           file=sys.stderr)
     runs = {}
@@ -795,13 +805,12 @@ def edge_search(deck, start, vctrl_start):
     error = {code: float(figures["errors"][-1]) for code, figures in runs.items()}
     error_balance = 0.5 * (error[low] + error[high])
     skew_balance = 0.5 * (skew(low) + skew(high))
-    slope = (error[high] - error[low]) / (skew(high) - skew(low))
     settle = max(abs(float(np.diff(runs[code]["errors"])[-1])) for code in (low, high))
-    return {
+    figures = {
         "replaced_error_ps": max(abs(error[low]), abs(error[high])) * 1e12,
         "error_at_balance_ps": error_balance * 1e12,
         "detector_offset_ps": skew_balance * 1e12,
-        "path_skew_ps": (error_balance - slope * skew_balance) * 1e12,
+        "path_skew_ps": (skew_balance + error_balance * N_DIV / (N_DIV - 1)) * 1e12,
         "dither_ps": 0.5 * abs(error[high] - error[low]) * 1e12,
         "dofs_code": dofs,
         "flip_ps_trimmed": flip * 1e12,
@@ -814,6 +823,7 @@ def edge_search(deck, start, vctrl_start):
         "ring_runs": deck.rings,
         "cal_runs": deck.runs,
     }
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
 
 
 BENCHES = {

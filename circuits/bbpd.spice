@@ -20,14 +20,28 @@ xnb s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 * ------------------------------------------------------------------------------
 * binary switched load, bit k adds 2^k unit MIM caps of 1 um x 1 um
 * ------------------------------------------------------------------------------
-* The NMOS switches pass the falling edge of the node well, which is the edge
-* that carries a rising PRE_CK or REFR_CK. Switch width scales with the cap.
-.subckt bbpd_load node b0 b1 b2 b3 b4 vss
+* Each cap is switched by a transmission gate, so that it follows the node to
+* both rails within about 100 ps. With an NMOS switch alone it charged only
+* towards VDD - Vth in the subthreshold tail, and the charge that the falling
+* edge met, and with it the step, depended on how long PRE_CK had been low.
+* The restorer holds PRE_CK low for 0.5 to 0.6 ns in lock, the detector bench
+* for 0.8 ns and the offset calibration for as long as it likes.
+.subckt bbpd_load node b0 b1 b2 b3 b4 vdd vss
 xs0 node b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xs1 node b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xs2 node b2 c2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xs3 node b3 c3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xs4 node b4 c4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xp0 node n0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ as the NMOS, it only has to reach VDD within half a period
+xp1 node n1 c1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xp2 node n2 c2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xp3 node n3 c3 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+xp4 node n4 c4 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xi0 b0 n0 vdd vss bbpd_inv
+xi1 b1 n1 vdd vss bbpd_inv
+xi2 b2 n2 vdd vss bbpd_inv
+xi3 b3 n3 vdd vss bbpd_inv
+xi4 b4 n4 vdd vss bbpd_inv
 xc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2
 xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4
@@ -62,20 +76,21 @@ cw_on outn vss 1f
 * ------------------------------------------------------------------------------
 * phase detector
 * ------------------------------------------------------------------------------
-* The reference path repeats the first inverter and the switched load (all
-* bits off) of the data path, so both paths track over corners. Its extra
+* The reference path repeats the first two inverters and the switched load
+* (all bits off) of the data path, so both paths track over corners. Its extra
 * buffer stage and the comparator aperture put the zero-skew code near the
 * middle of the range at tt. EARLY is held by the NAND latch while the
 * comparator is in reset.
 .subckt bbpd PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDD VSS
 
 * data path with trim
-* The first inverter sets the trim step (about 4 ps per unit cap). Two more
-* stages restore sharp edges, so the trim acts as a pure delay and the
-* comparator inputs settle within its aperture.
+* The trim sits on the second stage, behind a first inverter that is loaded
+* exactly as its twin in the reference path. Both then hand the same edge to
+* the trimmed stage whatever the slope of PRE_CK and REFR_CK, so the trim is
+* a pure delay.
 xd1   PRE_CK data_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
-xdl   data_b DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS bbpd_load
-xd2   data_b data_a  VDD VSS bbpd_inv wn=1.0  wp=2.0
+xd2   data_b data_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ twice xd1, keeps the step near 4 ps on the smaller swing share
+xdl   data_a DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VDD VSS bbpd_load
 xd3   data_a data_n  VDD VSS bbpd_inv wn=1.0  wp=2.0
 
 * true input through an always-on transmission gate matched to xd3, so data
@@ -85,8 +100,8 @@ xtgp  data VSS data_a VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 
 * reference path
 xr1   REFR_CK clk_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
-xrl   clk_b VSS VSS VSS VSS VSS VSS bbpd_load
-xr2   clk_b   clk_a  VDD VSS bbpd_inv wn=1.0  wp=2.0
+xr2   clk_b   clk_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ as xd2
+xrl   clk_a VSS VSS VSS VSS VSS VDD VSS bbpd_load
 xr3   clk_a   clk_c  VDD VSS bbpd_inv wn=1.0  wp=2.0
 xr4   clk_c   clk    VDD VSS bbpd_inv wn=2.0  wp=4.0 $ comparator clock, about 10 fF
 
