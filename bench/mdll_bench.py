@@ -803,15 +803,9 @@ def edge_search(deck, start, vctrl_start, dofs=None):
     low, high = pair
 
     error = {code: float(figures["errors"][-1]) for code, figures in runs.items()}
-    error_balance = 0.5 * (error[low] + error[high])
-    skew_balance = 0.5 * (skew(low) + skew(high))
     settle = max(abs(float(np.diff(runs[code]["errors"])[-1])) for code in (low, high))
-    figures = {
-        "replaced_error_ps": max(abs(error[low]), abs(error[high])) * 1e12,
-        "error_at_balance_ps": error_balance * 1e12,
-        "detector_offset_ps": skew_balance * 1e12,
-        "path_skew_ps": (skew_balance + error_balance * N_DIV / (N_DIV - 1)) * 1e12,
-        "dither_ps": 0.5 * abs(error[high] - error[low]) * 1e12,
+    figures = measure.edge_figures((error[low], skew(low)), (error[high], skew(high)))
+    figures.update({
         "dofs_code": dofs,
         "flip_ps_trimmed": flip * 1e12,
         "fine_code_low": low,
@@ -822,7 +816,7 @@ def edge_search(deck, start, vctrl_start, dofs=None):
         "settle_step_ps": settle * 1e12,
         "ring_runs": deck.rings,
         "cal_runs": deck.runs,
-    }
+    })
     return {name: value for name, value in figures.items() if math.isfinite(value)}
 
 

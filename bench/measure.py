@@ -344,6 +344,30 @@ def balance(runs):
     return weights[flips[0] - 1], weights[flips[0]]
 
 
+def edge_figures(low, high, ratio=RATIO):
+    """Figures of the two adjacent fine codes around the detector balance.
+
+    low and high are (error, skew) pairs in seconds of the lower and the
+    higher code. The peak is the larger error magnitude of the two, the
+    dither half their difference, and the path skew the detector offset plus
+    ratio / (ratio - 1) of the error at the balance. Returns picoseconds.
+    Raises ValueError on a value that is not finite.
+    """
+    values = np.array([*low, *high], dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"edge figures need finite (error, skew) pairs, got {low} and {high}")
+    (error_low, skew_low), (error_high, skew_high) = low, high
+    error = 0.5 * (error_low + error_high)
+    skew = 0.5 * (skew_low + skew_high)
+    return {
+        "replaced_error_ps": max(abs(error_low), abs(error_high)) * 1e12,
+        "error_at_balance_ps": error * 1e12,
+        "detector_offset_ps": skew * 1e12,
+        "path_skew_ps": (skew + error * ratio / (ratio - 1)) * 1e12,
+        "dither_ps": 0.5 * abs(error_high - error_low) * 1e12,
+    }
+
+
 def format_figures(figures):
     """One `name = number` line per figure."""
     formats = {

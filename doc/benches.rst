@@ -258,28 +258,46 @@ at the corners named, outside CI.
 The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the
 detector and bisects to the skew at which EARLY changes (0.5 ps resolution),
 first at DOFS 0 and then at the DOFS code that brings the flip point nearest
-zero. The following table gives its figures (schematic, run
-``signoff sim signoff/mdll.toml bbpd_skew --corner tt``, 1.3 CPU minutes).
+zero. PRE_CK is a 600 MHz clock with 50 ps edges through 100 ohm. The
+following table gives its figures for the detector with the trim on its
+second stage through transmission gates (schematic, runs ``signoff sim
+signoff/mdll.toml bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - Flip point at DOFS 0
-     - 67.1 ps
+     - 92.5 ps
+     - 127.2 ps
+     - 66.7 ps
    * - Flip point at DOFS 31
-     - -52.5 ps
+     - -98.4 ps
+     - -105.2 ps
+     - -81.8 ps
    * - Trimmed code
      - 15
+     - 17
+     - 14
    * - Flip point at the trimmed code
-     - -0.73 ps
+     - 0.73 ps
+     - -2.69 ps
+     - 0.73 ps
    * - Mean DOFS step
-     - 3.86 ps
+     - 6.16 ps
+     - 7.50 ps
+     - 4.79 ps
 
-The same bench, run once by its designer at the other corners, gave code 19
-(flip point 0.24 ps) at ss, 125 C, 1.71 V and code 13 (0.24 ps) at ff, -40 C,
-1.89 V. The edge bench with mismatch samples is not built yet.
+The first detector, with NMOS switches on the first stage, gave code 15 at
+tt (flip point -0.73 ps, step 3.86 ps), 19 at ss, 125 C, 1.71 V and 13 at
+ff, -40 C, 1.89 V. Its trim depended on how long PRE_CK had been low, which
+is why it was changed (design failures log, section 1.7, attempt 12). The
+larger step of the present detector leaves at most 3.8 ps at the nearest
+code, inside the 4 ps that the plan gives the detector offset after
+compensation.
 
 3.2 SEL timing on the real ring (R4, R16, R22)
 -----------------------------------------------
@@ -544,3 +562,130 @@ stands in the pending list (loop_direction_slow). The first run of this bench
 on the second build stopped on a wrdata time row printed twice at the run's
 stop, which fell on a reference edge; every loop run now stops a quarter ring
 period after it.
+
+4. Replaced edge
+================
+
+4.1 Run
+-------
+
+The edge bench (``bench/mdll_bench.py edge``, deck ``bench/decks/edge.sp``)
+holds refbuf, the dco with its three restorers, div_select, erl, bbpd,
+outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the real fine
+DAC and by one copy of the coarse unit cell at the held code, both on the
+bias block, which is exact for the schematic. The held code is taken rather
+than a bench current so that VCTRL sees the DAC drains, C_D and R_L of the
+loop, whose ripple from the reference path moves the ring's last edge ahead
+of the replaced one. The coarse code and the first fine code are those of
+the dco and loop runs (53 and 80 at tt, 29 and 34 at ss_hot, 71 and 80 at
+ff_cold), and a balance outside the fine range fails the run.
+
+The whole search of a sample runs in one ngspice process fed through its
+pipe, so every step sees the same mismatch draw. The DOFS code is found
+first as the calibration finds it, with one bench edge (50 ps, 100 ohm) on
+both detector inputs from rest: a bisection of the code for the change of
+EARLY, then the flip point of the two codes around it, of which the nearer
+to zero is kept. The detector inputs are cut from the restorers by 1 ohm
+links that the script opens for these runs. Each ring run then starts from
+the operating point at one fine code with VCTRL pinned until the first
+replaced edge, runs six reference cycles and is judged on the last two,
+which must hold eight CK edges each. Fine codes are stepped by four until
+EARLY changes and then bisected to two adjacent codes with opposite
+decisions, the codes between which the locked loop dithers. A run uses
+reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps from cycle to
+cycle at a fixed code.
+
+The bench prints the following figures, each from the last judged cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``replaced_error_ps``
+     - larger magnitude of the replaced-cycle error at the two codes, the
+       row's figure
+   * - ``error_at_balance_ps``
+     - mean error of the two codes
+   * - ``detector_offset_ps``
+     - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
+       positive for a ring late
+   * - ``path_skew_ps``
+     - skew that the path adds to the replaced edge, detector offset plus
+       8/7 of the error at the balance
+   * - ``dither_ps``
+     - half the error step between the two codes
+   * - ``dofs_code``, ``flip_ps_trimmed``
+     - the calibrated code and its flip point with the bench edge
+
+The replaced cycle and its error are those of the loop bench (section 1.2),
+the interval from the CK rise before the replaced edge to it, less the mean
+period of 1/600 MHz, so the figure compares with the lock criterion. The
+error is 7/8 of the path skew less the detector offset when the ring's own
+cycles are equal. They are not, because the reference path draws its charge
+from VCTRL on both REF edges, four ring cycles apart. At ss_hot the ring's
+own cycles spread from 1649 to 1685 ps over a reference cycle, with the
+shortest just before the replaced edge, so the path skew printed holds that
+share too.
+
+4.2 Result
+----------
+
+The following table gives the bench's figures without mismatch (schematic,
+runs ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``).
+The first column is the first detector, the others the detector of section
+3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, first detector
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Replaced-cycle error, peak of the two codes
+     - 34.6 ps
+     - 17.2 ps
+     - 9.0 ps
+     - PEAK_FF
+   * - Error at the balance
+     - -33.3 ps
+     - -15.5 ps
+     - -7.5 ps
+     - EBAL_FF
+   * - Detector offset after trim
+     - 41.3 ps
+     - 4.4 ps
+     - 0.5 ps
+     - DET_FF
+   * - Path skew
+     - 3.2 ps
+     - -13.4 ps
+     - -8.1 ps
+     - PATH_FF
+   * - Dither
+     - 1.3 ps
+     - 1.7 ps
+     - 1.4 ps
+     - DITH_FF
+   * - DOFS code, flip point with the bench edge
+     - 11, 2.75 ps
+     - 14, 2.75 ps
+     - 17, -0.25 ps
+     - DOFS_FF
+   * - Fine codes around the balance
+     - 30, 31
+     - 81, 82
+     - 40, 41
+     - CODES_FF
+   * - CPU minutes
+     - 7.2
+     - 9.6
+     - 9.3
+     - CPU_FF
+
+A sample takes 7 to 10 CPU minutes, about three times the 3 minutes that
+30 samples in CI allow. Of that, the 19 calibration runs take about
+1.5 minutes and each ring run 1.5 to 2 minutes. No mismatch sample has been
+run yet.

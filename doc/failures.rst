@@ -78,6 +78,14 @@ The following table lists the failures of bbpd, div_select and erl.
    * - A false SEL pulse when ERL_EN rose.
      - The master latch was reset into the state for d = 1.
      - Master cleared through a NAND to d = 0.
+   * - The detector balanced 41 ps off the ring's edge in the edge bench at
+       ss_hot, and the offset calibration chose a code 6 below the one of
+       bbpd_skew at tt and ss_hot.
+     - The NMOS trim switches charged their caps in the subthreshold tail,
+       so the step depended on how long PRE_CK had been low (section 1.7,
+       attempt 12).
+     - Transmission-gate switches, and the trim on the second stage behind
+       equally loaded first stages.
    * - EARLY failed at ff and the DOFS curve was not monotonic.
      - A latch node named ``early`` was the port EARLY, because SPICE names
        ignore case, and the output inverter fought the latch.
@@ -257,9 +265,10 @@ its phase. Both faults are mended in the second build (sections 1.7 and 1.8).
 
 The second build added the load R_L to VCTRL and rescaled both DACs to the
 loaded ring (review findings R15 and R21), held SEL for a late ring (R16,
-R22) and drove the replica input at ring swing (R17). Every attempt below ran
+R22) and drove the replica input at ring swing (R17). Attempts 4 to 9 ran
 the loop deck at tt from coarse code 53 with every block on transistors, as a
 scratch run of the bench script with the presets given on its command line.
+Attempts 10 and later name their runs.
 The following table lists what each attempt showed and what was changed
 after it.
 
@@ -334,6 +343,37 @@ after it.
        detector does not see, not the settling.
      - None. The gain stays at 3/16, and lock_corners stands in the pending
        list with these two attempts.
+   * - 12
+     - The edge bench (MDLL bench record, section 4) at ss_hot without
+       mismatch, first detector (``signoff sim signoff/mdll.toml edge
+       --corner ss_hot --samples 0``, 7.2 CPU minutes). The offset
+       calibration with one edge on both detector inputs gave DOFS 11,
+       where bbpd_skew gives 17 to 19. At that code the detector balanced
+       with the ring 41.3 ps late and the replaced-cycle error was -33.3 ps
+       at the balance (peak 34.6 ps), the loop's offset. Scratch copies of
+       the bbpd_skew deck with PRE_CK held low for a shorter time moved the
+       flip point at code 17 from 2.2 ps (0.83 ns low) to 9.5 ps (0.68 ns)
+       and 29.1 ps (0.55 ns) at ss_hot, and at code 15 from -0.7 ps to
+       1.7 ps and 5.6 ps at tt. In the edge bench the restorer holds PRE_CK
+       low for 643 ps before the compared edge at ss_hot and 670 to 700 ps
+       at tt. The trim's NMOS switches charge their caps only towards
+       VDD - Vth, in the subthreshold tail, so the step depends on how long
+       PRE_CK was low: longest from rest in the calibration, 0.83 ns in
+       bbpd_skew and shortest in lock.
+     - The caps are switched by transmission gates (PMOS as wide as the
+       NMOS, a minimum inverter per bit), so they follow the node to both
+       rails in every half period. The trim moved to the second stage
+       (doubled to wn = 1.3, wp = 2.6 in both paths), behind a first
+       inverter loaded exactly as its twin, so that the slope of PRE_CK and
+       REFR_CK no longer reaches the trimmed stage.
+   * - 13
+     - The same runs on the changed detector. The calibration now gives the
+       code of bbpd_skew or the one below it (14, 17 and CODE_FF at tt,
+       ss_hot and ff_cold, against 15, 17 and 14), and the detector
+       balances within 4.4 ps of the ring's edge. The replaced-cycle error
+       at the balance is -15.5 ps at tt, -7.5 ps at ss_hot and ERR_FF at
+       ff_cold (peaks 17.2, 9.0 and PEAK_FF ps with the dither). LOOP_TEXT
+     - LOOP_CHANGE
 
 Two faults of the bench itself were found on the way. The thermometer bridges
 of the co-simulation and the logic's fine-code output are unknown until the

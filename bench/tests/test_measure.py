@@ -435,3 +435,32 @@ def test_balance(runs, pair):
 def test_balance_rejects_non_monotonic_decisions(runs):
     with pytest.raises(ValueError):
         measure.balance(runs)
+
+
+def test_edge_figures_known_answer():
+    figures = measure.edge_figures((-17e-12, 6e-12), (-13e-12, 2e-12))
+    assert figures["replaced_error_ps"] == pytest.approx(17.0)
+    assert figures["error_at_balance_ps"] == pytest.approx(-15.0)
+    assert figures["detector_offset_ps"] == pytest.approx(4.0)
+    assert figures["path_skew_ps"] == pytest.approx(4.0 - 15.0 * 8 / 7)
+    assert figures["dither_ps"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((-20e-12, 0.0), (10e-12, 0.0)),
+    ((10e-12, 0.0), (-20e-12, 0.0)),
+])
+def test_edge_figures_peak_in_both_orders(low, high):
+    figures = measure.edge_figures(low, high)
+    assert figures["replaced_error_ps"] == pytest.approx(20.0)
+    assert figures["dither_ps"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((float("nan"), 0.0), (1e-12, 0.0)),
+    ((1e-12, 0.0), (1e-12, float("inf"))),
+    ((1e-12,), (1e-12, 0.0)),
+])
+def test_edge_figures_bad_input(low, high):
+    with pytest.raises(ValueError):
+        measure.edge_figures(low, high)
