@@ -602,7 +602,7 @@ def bench_erl_timing(corner, given):
 # Coarse code, lock fine code and VCTRL at 600 MHz of the dco and loop runs at
 # each corner. The balance search starts there and must find the balance
 # inside the fine range.
-EDGE_START = {"tt": (53, 80, 1.060), "ss_hot": (29, 34, 1.217), "ff_cold": (71, 80, 0.976)}
+EDGE_START = {"tt": (53, 80, 1.077), "ss_hot": (29, 34, 1.217), "ff_cold": (71, 80, 0.976)}
 EDGE_CYCLES = 6
 EDGE_JUDGED = 2
 EDGE_RUNS = 10
