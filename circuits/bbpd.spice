@@ -24,7 +24,7 @@ xnb s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 * both rails within about 100 ps. With an NMOS switch alone it charged only
 * towards VDD - Vth in the subthreshold tail, and the charge that the falling
 * edge met, and with it the step, depended on how long PRE_CK had been low.
-* The restorer holds PRE_CK low for 0.5 to 0.6 ns in lock, the detector bench
+* The restorer holds PRE_CK low for about 0.65 ns in lock, the detector bench
 * for 0.8 ns and the offset calibration for as long as it likes.
 .subckt bbpd_load node b0 b1 b2 b3 b4 vdd vss
 xs0 node b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -89,7 +89,7 @@ cw_on outn vss 1f
 * the trimmed stage whatever the slope of PRE_CK and REFR_CK, so the trim is
 * a pure delay.
 xd1   PRE_CK data_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
-xd2   data_b data_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ twice xd1, keeps the step near 4 ps on the smaller swing share
+xd2   data_b data_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ twice xd1, holds the full-swing step to 5 to 7.5 ps
 xdl   data_a DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VDD VSS bbpd_load
 xd3   data_a data_n  VDD VSS bbpd_inv wn=1.0  wp=2.0
 

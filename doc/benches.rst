@@ -64,8 +64,9 @@ span (largest less smallest code).
 1.3 Result
 ----------
 
-The following table gives the loop bench's figures at the three corners
-(schematic, runs ``signoff sim signoff/mdll.toml loop --corner CORNER``).
+The following table gives the loop bench's figures at the three corners with
+the detector of section 3.1 (schematic, runs ``signoff sim
+signoff/mdll.toml loop --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -76,57 +77,60 @@ The following table gives the loop bench's figures at the three corners
      - ff_cold
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - Settling cycle count
-     - 14
-     - 50 (not settled in 48)
-     - 10
+     - 13
+     - 24
+     - 11
    * - Peak replaced-cycle error, last 16 cycles
-     - 15.3 ps
-     - 33.3 ps
-     - 21.5 ps
+     - 10.2 ps
+     - 8.0 ps
+     - 24.5 ps
    * - Mean period error, last 16 cycles
+     - 0.0005 %
+     - -0.00001 %
      - 0.0006 %
-     - 0.0030 %
-     - -0.00003 %
    * - Fine-code span and median, last 16 cycles
-     - 3, 80.5
-     - 5, 34
+     - 3, 82.5
+     - 3, 42.5
      - 2, 80
    * - Coarse code, fine preset, DOFS code
      - 53, 87, 15
      - 29, 63, 17
-     - 71, 87, 15
+     - 71, 87, 14
    * - Preset VCTRL
      - 1.077 V
      - 1.217 V
      - 0.976 V
    * - Supply current of the deck, last 16 cycles
-     - 1.54 mA
-     - 1.52 mA
-     - 1.61 mA
+     - 1.58 mA
+     - 1.56 mA
+     - 1.64 mA
    * - CPU minutes of the bench
-     - 25.8
-     - 22.4
-     - 30.7
+     - 25.5
+     - 21.5
+     - 29.6
 
-At tt the ring took its phase from the first reference edge and the
-replaced-cycle error stayed within 25 ps from cycle 14. The fine code then
-fell slowly, from 86 at cycle 15 to 79 at cycle 49, about one code every five
-reference cycles, which the lock criterion allows (span 3 in the window). This
-is the held DAC bias still settling from the start of the run behind its hold
-switch, and the held-code charge run that would size it is listed as pending
-(charge_run). At ss_hot the preset fine code was 29 codes away from the lock value, and the
-filter, slewing at 0.75 codes a cycle in acquisition, reached it only at cycle
-40. The replaced-cycle error then sat at -23 to -34 ps, a static offset of the
-replaced edge against the ring's own cycle that the detector does not see. A
-second run at ss_hot with the filter gain raised from 3/16 to 5/16 (the loop
-bench's Ki changed in a scratch copy of the project, the same ``signoff sim``
-command, 20.3 CPU minutes) reached the lock code at cycle 23 and showed the
-same offset (-18 to -34 ps from cycle 24 on, locked 0, peak 29.1 ps), so the
-miss at ss_hot is the offset, not the settling. It is the subject of the edge
-bench and the replaced_error budget.
+At every corner the ring took its phase from the first reference edge. At
+ss_hot the preset fine code lay about 21 codes from the lock value, and the
+replaced-cycle error stayed within 25 ps from cycle 24 on. The median fine
+codes in lock are 2 (tt) and 8.5 (ss_hot) higher than with the first
+detector, because the detector now balances with the ring nearer its own
+edge.
+
+With the first detector (NMOS trim switches on the first stage) the same runs
+locked at tt (settle 14, peak 15.3 ps, median code 80.5) and ff_cold (settle
+10, peak 21.5 ps, median 80), but not at ss_hot. There the preset lay 29
+codes from the lock value, the filter reached it only at cycle 40, and the
+replaced-cycle error then sat at -23 to -34 ps (settle 50, peak 33.3 ps). A
+second run with the filter gain raised from 3/16 to 5/16 (a scratch copy of
+the project, the same command, 20.3 CPU minutes) reached the lock code at
+cycle 23 and showed the same offset (peak 29.1 ps). The cause was the
+detector's trim, which depended on how long PRE_CK had been low (design
+failures log, section 1.7, attempts 12 and 13). At tt the fine code of the
+first detector's run fell from 86 at cycle 15 to 79 at cycle 49, the held DAC
+bias still settling behind its hold switch (charge_run in the pending list).
 
 1.4 Bring-up
 ------------
@@ -648,44 +652,52 @@ The first column is the first detector, the others the detector of section
      - 34.6 ps
      - 17.2 ps
      - 9.0 ps
-     - PEAK_FF
+     - 27.2 ps
    * - Error at the balance
      - -33.3 ps
      - -15.5 ps
      - -7.5 ps
-     - EBAL_FF
+     - -25.9 ps
    * - Detector offset after trim
      - 41.3 ps
      - 4.4 ps
      - 0.5 ps
-     - DET_FF
+     - 2.7 ps
    * - Path skew
      - 3.2 ps
      - -13.4 ps
      - -8.1 ps
-     - PATH_FF
+     - -26.9 ps
    * - Dither
      - 1.3 ps
      - 1.7 ps
      - 1.4 ps
-     - DITH_FF
+     - 1.3 ps
    * - DOFS code, flip point with the bench edge
      - 11, 2.75 ps
      - 14, 2.75 ps
      - 17, -0.25 ps
-     - DOFS_FF
+     - 14, 0.75 ps
    * - Fine codes around the balance
      - 30, 31
      - 81, 82
      - 40, 41
-     - CODES_FF
+     - 74, 75
    * - CPU minutes
      - 7.2
      - 9.6
      - 9.3
-     - CPU_FF
+     - 13.9
 
-A sample takes 7 to 10 CPU minutes, about three times the 3 minutes that
-30 samples in CI allow. Of that, the 19 calibration runs take about
-1.5 minutes and each ring run 1.5 to 2 minutes. No mismatch sample has been
-run yet.
+The changed detector balances within 4.4 ps of the ring's edge at every
+corner, and its calibration now gives the code of bbpd_skew or the one below
+it. The error that is left is the path term. It misses 25 ps at ff_cold,
+where the ring's own cycles in the judged reference cycle of code 75 ran from
+1636 to 1703 ps, with the last before the replaced edge 31 ps short of the
+mean and the replaced cycle 6 ps longer than that last one. The row stays in
+the pending list with these figures.
+
+A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
+takes about 3), several times the 3 minutes that 30 samples in CI allow. The
+19 calibration runs take about 1.5 minutes of it. No mismatch sample has
+been run yet.

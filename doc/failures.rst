@@ -367,13 +367,22 @@ after it.
        inverter loaded exactly as its twin, so that the slope of PRE_CK and
        REFR_CK no longer reaches the trimmed stage.
    * - 13
-     - The same runs on the changed detector. The calibration now gives the
-       code of bbpd_skew or the one below it (14, 17 and CODE_FF at tt,
-       ss_hot and ff_cold, against 15, 17 and 14), and the detector
-       balances within 4.4 ps of the ring's edge. The replaced-cycle error
-       at the balance is -15.5 ps at tt, -7.5 ps at ss_hot and ERR_FF at
-       ff_cold (peaks 17.2, 9.0 and PEAK_FF ps with the dither). LOOP_TEXT
-     - LOOP_CHANGE
+     - The same runs on the changed detector (``signoff sim
+       signoff/mdll.toml edge --corner CORNER --samples 0``, 9.6, 9.3 and
+       13.9 CPU minutes at tt, ss_hot and ff_cold). The calibration now gives
+       the code of bbpd_skew or the one below it (14, 17 and 14, against 15,
+       17 and 14), and the detector balances within 4.4 ps of the ring's
+       edge. The replaced-cycle error at the balance is -15.5 ps at tt,
+       -7.5 ps at ss_hot and -25.9 ps at ff_cold (peaks 17.2, 9.0 and
+       27.2 ps with the dither). The loop bench (``signoff sim
+       signoff/mdll.toml loop --corner CORNER``) locked at every corner,
+       settling in 13, 24 and 11 cycles with peaks of 10.2, 8.0 and 24.5 ps
+       (25.5, 21.5 and 29.6 CPU minutes).
+     - None in the circuit. At ff_cold the ring's own cycles in the judged
+       reference cycle ran from 1636 to 1703 ps, the last before the
+       replaced edge 31 ps short of the mean, so the error left there is the
+       share of the VCTRL ripple, not the detector's. replaced_error stays
+       in the pending list.
 
 Two faults of the bench itself were found on the way. The thermometer bridges
 of the co-simulation and the logic's fine-code output are unknown until the
@@ -452,11 +461,14 @@ from run to run.
      - 4.5 (tt), 5.2 (ss_hot), 7.5 (ff_cold)
      - ``signoff sim signoff/mdll.toml dco --corner CORNER``
    * - loop
-     - 25.8 (tt), 22.4 (ss_hot), 30.7 (ff_cold)
+     - 25.5 (tt), 21.5 (ss_hot), 29.6 (ff_cold)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+   * - edge
+     - 9.6 (tt), 9.3 (ss_hot), 13.9 (ff_cold), a sample
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``
    * - bbpd_skew
-     - 1.3 (tt)
-     - ``signoff sim signoff/mdll.toml bbpd_skew --corner tt``, first build
+     - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold)
+     - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
    * - dco_skew
      - 1.0 (tt), 1.0 (ss_hot), 0.9 (ff_cold)
      - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``

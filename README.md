@@ -47,7 +47,8 @@ no row of the model is built yet.
 | band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
-| lock_corners: the same at every corner | locked = 1 | 1 | 0 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps | schematic, no mismatch sample yet | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
@@ -57,20 +58,29 @@ runs). `locked = 1` is defined in the MDLL bench record, section 1.2.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| Settling cycle count | 14 | 50 (not settled) | 10 |
-| Peak replaced-cycle error, last 16 cycles | 15.3 ps | 33.3 ps | 21.5 ps |
-| Mean period error, last 16 cycles | 0.0006 % | 0.0030 % | -0.00003 % |
-| Fine-code span, last 16 cycles (median) | 3 (80.5) | 5 (34) | 2 (80) |
-| Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 15 |
-| CPU minutes of the bench | 25.8 | 22.4 | 30.7 |
+| locked | 1 | 1 | 1 |
+| Settling cycle count | 13 | 24 | 11 |
+| Peak replaced-cycle error, last 16 cycles | 10.2 ps | 8.0 ps | 24.5 ps |
+| Mean period error, last 16 cycles | 0.0005 % | -0.00001 % | 0.0006 % |
+| Fine-code span, last 16 cycles (median) | 3 (82.5) | 3 (42.5) | 2 (80) |
+| Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 14 |
+| CPU minutes of the bench | 25.5 | 21.5 | 29.6 |
 
-At ss_hot the fine code had to travel 29 codes from its preset and reached
-its lock value only at cycle 40, and once there the replaced-cycle error sat
-at -23 to -34 ps, a static offset beyond the 25 ps of the lock criterion. A
-second run with a filter gain of 5/16 (against 3/16) reached the lock code at
-cycle 23 and showed the same offset. The lock transient at tt is drawn in
-`doc/img/lock_transient.png` and the coarse bands at tt in
+With the first detector the loop missed lock at ss_hot, where the
+replaced-cycle error sat at -23 to -34 ps once the fine code had reached its
+lock value. The detector's DOFS trim depended on how long PRE_CK had been
+low, and the restorer holds it low for a shorter time in lock than the
+detector bench did. The trim now switches its caps through transmission
+gates on the detector's second stage (MDLL design failures log, section 1.7).
+
+The edge bench finds the detector balance on the ring, mux, replica and
+restorer path at held DAC codes, after the offset calibration has run on the
+sample, and prints the replaced-cycle error at the two fine codes around it.
+At ff_cold the error misses 25 ps. The detector balances within 3 ps there,
+but the ring's own cycles follow a VCTRL ripple that repeats every four ring
+cycles, with both REF edges, and the last own cycle before the replaced edge
+is about 30 ps short (MDLL bench record, section 4). The lock transient at tt is drawn in
+`doc/img/lock_transient.png` (first detector) and the coarse bands at tt in
 `doc/img/tuning_tt.png`.
 
 The second table gives the loop design figures that the dco bench prints at
@@ -91,7 +101,7 @@ corners named, outside CI.
 |---|---|---|---|---|
 | Highest band at the ss, -40 C, 1.71 V crossing | 532 MHz (budget 750 MHz, missed) | crossing | schematic | dco bench functions with that crossing's header, MDLL bench record 3.4 |
 | Least DAC-unit Vds - Vdsat at VCTRL 1.30 V | 0.113 V (budget 0.1 V) | crossing | schematic | same run |
-| Detector flip point after the DOFS trim | -0.7 ps at code 15 (67.1 ps at code 0) | tt | schematic | detector trim step of `signoff sim signoff/mdll.toml loop --corner tt` |
+| Detector flip point after the DOFS trim | 0.7 ps at code 15 (92.5 ps at code 0) | tt | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
 | SEL held for a late ring, lateness 0.1 to 0.8 ns | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | schematic | erl_timing bench, MDLL bench record 3.2 |
 | Replica against ring edge at the mux, rising and falling | within 1.2 ps | tt, ss_hot, ff_cold | schematic | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` |
 
@@ -130,9 +140,9 @@ draws the lock transient from the last loop run.
 | circuits/ | one SPICE subcircuit file per analog block |
 | rtl/ | fine-loop filter, coarse decoder and the co-simulation top |
 | bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
-| bench/mdll_bench.py | the bench script that signoff runs (dco, loop and the review benches) |
+| bench/mdll_bench.py | the bench script that signoff runs (dco, loop, edge and the review benches) |
 | bench/decks/ | ngspice deck bodies of the benches |
-| bench/measure.py | edge, period and lock measurements of the loop bench |
+| bench/measure.py | edge, period and lock measurements of the loop and edge benches |
 | bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | logic testbench and tests of the measurement code |
