@@ -417,6 +417,15 @@ dash means that the reference beat every SEL pulse of the run.
      - -
      - -
 
+After the detector change of section 3.1 the bench was run again at each
+corner (``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 2.6
+and 2.9 CPU minutes at tt and ff_cold, 0.8 at ss_hot until it stopped). At tt the figures repeat those above to within 2 ps for
+the SEL setup. At ff_cold every lateness from 0 to 0.8 ns gave eight CK
+edges in every later period and no partial pulse. At ss_hot the bench stops
+at the first lateness with too few reference or SEL edges, on the first
+detector as well, so the ss_hot rows above come from the earlier copy of the
+configuration and are not repeated by the project's own.
+
 Where the reference edge reaches the mux shortly before SEL rises (reference
 first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
 than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
