@@ -587,9 +587,9 @@ holds refbuf, the dco with its three restorers, div_select, erl, bbpd,
 outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the real fine
 DAC and by one copy of the coarse unit cell at the held code, both on the
 bias block, which is exact for the schematic. The held code is taken rather
-than a bench current so that VCTRL sees the DAC drains, C_D and R_L of the
-loop, whose ripple from the reference path moves the ring's last edge ahead
-of the replaced one. The coarse code and the first fine code are those of
+than a bench current so that VCTRL carries the DAC drains, C_D and R_L of the
+loop, which shape the ring's own cycles around the replaced edge (section
+4.2). The coarse code and the first fine code are those of
 the dco and loop runs (53 and 80 at tt, 29 and 34 at ss_hot, 71 and 80 at
 ff_cold), and a balance outside the fine range fails the run.
 
@@ -703,8 +703,10 @@ corner, and its calibration now gives the code of bbpd_skew or the one below
 it. The error that is left is the path term. It misses 25 ps at ff_cold,
 where the ring's own cycles in the judged reference cycle of code 75 ran from
 1636 to 1703 ps, with the last before the replaced edge 31 ps short of the
-mean and the replaced cycle 6 ps longer than that last one. The row stays in
-the pending list with these figures.
+mean and the replaced cycle 6 ps longer than that last one. With C_D doubled
+in a scratch copy the error grew by 12 ps at the same code (design failures
+log, section 1.7, attempt 14), so the cause is not the amplitude of the
+VCTRL ripple. The row stays in the pending list with these figures.
 
 A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
 takes about 3), several times the 3 minutes that 30 samples in CI allow. The

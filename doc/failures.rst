@@ -380,9 +380,19 @@ after it.
        (25.5, 21.5 and 29.6 CPU minutes).
      - None in the circuit. At ff_cold the ring's own cycles in the judged
        reference cycle ran from 1636 to 1703 ps, the last before the
-       replaced edge 31 ps short of the mean, so the error left there is the
-       share of the VCTRL ripple, not the detector's. replaced_error stays
-       in the pending list.
+       replaced edge 31 ps short of the mean, so the error left there lies
+       in the path, not in the detector. C_D doubled in a scratch copy, to
+       test whether the VCTRL ripple sets it.
+   * - 14
+     - The edge bench at ff_cold in a scratch copy of the project with C_D
+       at 4 pF (``signoff sim signoff/mdll.toml edge --corner ff_cold
+       --samples 0`` in that copy, stopped after three ring runs). At code
+       76 the detector skew was -3.6 ps and the error -32.6 ps, against
+       -3.9 ps and -20.8 ps with C_D at 2 pF, and at code 72 -44.5 ps
+       against -33.1 ps. A larger C_D makes the error larger, so the
+       ripple's amplitude is not its cause.
+     - None. C_D stays at 2 pF. replaced_error stays in the pending list
+       with the figures of attempt 13, after three attempts.
 
 Two faults of the bench itself were found on the way. The thermometer bridges
 of the co-simulation and the logic's fine-code output are unknown until the

@@ -77,9 +77,10 @@ The edge bench finds the detector balance on the ring, mux, replica and
 restorer path at held DAC codes, after the offset calibration has run on the
 sample, and prints the replaced-cycle error at the two fine codes around it.
 At ff_cold the error misses 25 ps. The detector balances within 3 ps there,
-but the ring's own cycles follow a VCTRL ripple that repeats every four ring
-cycles, with both REF edges, and the last own cycle before the replaced edge
-is about 30 ps short (MDLL bench record, section 4). The lock transient at tt is drawn in
+but the ring's own cycles spread over 67 ps in a pattern that repeats every
+four ring cycles, with both REF edges, and the last own cycle before the
+replaced edge is 31 ps short of the mean (MDLL bench record, section 4). A
+larger C_D made the error larger, so its cause is still open. The lock transient at tt is drawn in
 `doc/img/lock_transient.png` (first detector) and the coarse bands at tt in
 `doc/img/tuning_tt.png`.
 
