@@ -64,8 +64,9 @@ span (largest less smallest code).
 1.3 Result
 ----------
 
-The following table gives the loop bench's figures at the three corners
-(schematic, runs ``signoff sim signoff/mdll.toml loop --corner CORNER``).
+The following table gives the loop bench's figures at the three corners with
+the detector of section 3.1 (schematic, runs ``signoff sim
+signoff/mdll.toml loop --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -76,57 +77,60 @@ The following table gives the loop bench's figures at the three corners
      - ff_cold
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - Settling cycle count
-     - 14
-     - 50 (not settled in 48)
-     - 10
+     - 13
+     - 24
+     - 11
    * - Peak replaced-cycle error, last 16 cycles
-     - 15.3 ps
-     - 33.3 ps
-     - 21.5 ps
+     - 10.2 ps
+     - 8.0 ps
+     - 24.5 ps
    * - Mean period error, last 16 cycles
+     - 0.0005 %
+     - -0.00001 %
      - 0.0006 %
-     - 0.0030 %
-     - -0.00003 %
    * - Fine-code span and median, last 16 cycles
-     - 3, 80.5
-     - 5, 34
+     - 3, 82.5
+     - 3, 42.5
      - 2, 80
    * - Coarse code, fine preset, DOFS code
      - 53, 87, 15
      - 29, 63, 17
-     - 71, 87, 15
+     - 71, 87, 14
    * - Preset VCTRL
      - 1.077 V
      - 1.217 V
      - 0.976 V
    * - Supply current of the deck, last 16 cycles
-     - 1.54 mA
-     - 1.52 mA
-     - 1.61 mA
+     - 1.58 mA
+     - 1.56 mA
+     - 1.64 mA
    * - CPU minutes of the bench
-     - 25.8
-     - 22.4
-     - 30.7
+     - 25.5
+     - 21.5
+     - 29.6
 
-At tt the ring took its phase from the first reference edge and the
-replaced-cycle error stayed within 25 ps from cycle 14. The fine code then
-fell slowly, from 86 at cycle 15 to 79 at cycle 49, about one code every five
-reference cycles, which the lock criterion allows (span 3 in the window). This
-is the held DAC bias still settling from the start of the run behind its hold
-switch, and the held-code charge run that would size it is listed as pending
-(charge_run). At ss_hot the preset fine code was 29 codes away from the lock value, and the
-filter, slewing at 0.75 codes a cycle in acquisition, reached it only at cycle
-40. The replaced-cycle error then sat at -23 to -34 ps, a static offset of the
-replaced edge against the ring's own cycle that the detector does not see. A
-second run at ss_hot with the filter gain raised from 3/16 to 5/16 (the loop
-bench's Ki changed in a scratch copy of the project, the same ``signoff sim``
-command, 20.3 CPU minutes) reached the lock code at cycle 23 and showed the
-same offset (-18 to -34 ps from cycle 24 on, locked 0, peak 29.1 ps), so the
-miss at ss_hot is the offset, not the settling. It is the subject of the edge
-bench and the replaced_error budget.
+At every corner the ring took its phase from the first reference edge. At
+ss_hot the preset fine code lay about 21 codes from the lock value, and the
+replaced-cycle error stayed within 25 ps from cycle 24 on. The median fine
+codes in lock are 2 (tt) and 8.5 (ss_hot) higher than with the first
+detector, because the detector now balances with the ring nearer its own
+edge.
+
+With the first detector (NMOS trim switches on the first stage) the same runs
+locked at tt (settle 14, peak 15.3 ps, median code 80.5) and ff_cold (settle
+10, peak 21.5 ps, median 80), but not at ss_hot. There the preset lay 29
+codes from the lock value, the filter reached it only at cycle 40, and the
+replaced-cycle error then sat at -23 to -34 ps (settle 50, peak 33.3 ps). A
+second run with the filter gain raised from 3/16 to 5/16 (a scratch copy of
+the project, the same command, 20.3 CPU minutes) reached the lock code at
+cycle 23 and showed the same offset (peak 29.1 ps). The cause was the
+detector's trim, which depended on how long PRE_CK had been low (design
+failures log, section 1.7, attempts 12 and 13). At tt the fine code of the
+first detector's run fell from 86 at cycle 15 to 79 at cycle 49, the held DAC
+bias still settling behind its hold switch (charge_run in the pending list).
 
 1.4 Bring-up
 ------------
@@ -258,28 +262,46 @@ at the corners named, outside CI.
 The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the
 detector and bisects to the skew at which EARLY changes (0.5 ps resolution),
 first at DOFS 0 and then at the DOFS code that brings the flip point nearest
-zero. The following table gives its figures (schematic, run
-``signoff sim signoff/mdll.toml bbpd_skew --corner tt``, 1.3 CPU minutes).
+zero. PRE_CK is a 600 MHz clock with 50 ps edges through 100 ohm. The
+following table gives its figures for the detector with the trim on its
+second stage through transmission gates (schematic, runs ``signoff sim
+signoff/mdll.toml bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - Flip point at DOFS 0
-     - 67.1 ps
+     - 92.5 ps
+     - 127.2 ps
+     - 66.7 ps
    * - Flip point at DOFS 31
-     - -52.5 ps
+     - -98.4 ps
+     - -105.2 ps
+     - -81.8 ps
    * - Trimmed code
      - 15
+     - 17
+     - 14
    * - Flip point at the trimmed code
-     - -0.73 ps
+     - 0.73 ps
+     - -2.69 ps
+     - 0.73 ps
    * - Mean DOFS step
-     - 3.86 ps
+     - 6.16 ps
+     - 7.50 ps
+     - 4.79 ps
 
-The same bench, run once by its designer at the other corners, gave code 19
-(flip point 0.24 ps) at ss, 125 C, 1.71 V and code 13 (0.24 ps) at ff, -40 C,
-1.89 V. The edge bench with mismatch samples is not built yet.
+The first detector, with NMOS switches on the first stage, gave code 15 at
+tt (flip point -0.73 ps, step 3.86 ps), 19 at ss, 125 C, 1.71 V and 13 at
+ff, -40 C, 1.89 V. Its trim depended on how long PRE_CK had been low, which
+is why it was changed (design failures log, section 1.7, attempt 12). The
+larger step of the present detector leaves at most 3.8 ps at the nearest
+code, inside the 4 ps that the plan gives the detector offset after
+compensation.
 
 3.2 SEL timing on the real ring (R4, R16, R22)
 -----------------------------------------------
@@ -394,6 +416,15 @@ dash means that the reference beat every SEL pulse of the run.
      - 434 to 447
      - -
      - -
+
+After the detector change of section 3.1 the bench was run again at each
+corner (``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 2.6
+and 2.9 CPU minutes at tt and ff_cold, 0.8 at ss_hot until it stopped). At tt the figures repeat those above to within 2 ps for
+the SEL setup. At ff_cold every lateness from 0 to 0.8 ns gave eight CK
+edges in every later period and no partial pulse. At ss_hot the bench stops
+at the first lateness with too few reference or SEL edges, on the first
+detector as well, so the ss_hot rows above come from the earlier copy of the
+configuration and are not repeated by the project's own.
 
 Where the reference edge reaches the mux shortly before SEL rises (reference
 first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
@@ -827,3 +858,140 @@ result:
   15 cycles apart), against 1 to 6 ps of shift a kick, so each sensitivity
   carries that error. The replica figure moved by about 20 % between
   development runs with different kick offsets.
+
+5. Replaced edge
+================
+
+5.1 Run
+-------
+
+The edge bench (``bench/mdll_bench.py edge``, deck ``bench/decks/edge.sp``)
+holds refbuf, the dco with its three restorers, div_select, erl, bbpd,
+outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the real fine
+DAC and by one copy of the coarse unit cell at the held code, both on the
+bias block, which is exact for the schematic. The held code is taken rather
+than a bench current so that VCTRL carries the DAC drains, C_D and R_L of the
+loop, which shape the ring's own cycles around the replaced edge (section
+4.2). The coarse code and the first fine code are those of
+the dco and loop runs (53 and 80 at tt, 29 and 34 at ss_hot, 71 and 80 at
+ff_cold), and a balance outside the fine range fails the run.
+
+The whole search of a sample runs in one ngspice process fed through its
+pipe, so every step sees the same mismatch draw. The DOFS code is found
+first as the calibration finds it, with one bench edge (50 ps, 100 ohm) on
+both detector inputs from rest: a bisection of the code for the change of
+EARLY, then the flip point of the two codes around it, of which the nearer
+to zero is kept. The detector inputs are cut from the restorers by 1 ohm
+links that the script opens for these runs. Each ring run then starts from
+the operating point at one fine code with VCTRL pinned until the first
+replaced edge, runs six reference cycles and is judged on the last two,
+which must hold eight CK edges each. Fine codes are stepped by four until
+EARLY changes and then bisected to two adjacent codes with opposite
+decisions, the codes between which the locked loop dithers. A run uses
+reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps from cycle to
+cycle at a fixed code.
+
+The bench prints the following figures, each from the last judged cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``replaced_error_ps``
+     - larger magnitude of the replaced-cycle error at the two codes, the
+       row's figure
+   * - ``error_at_balance_ps``
+     - mean error of the two codes
+   * - ``detector_offset_ps``
+     - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
+       positive for a ring late
+   * - ``path_skew_ps``
+     - skew that the path adds to the replaced edge, detector offset plus
+       8/7 of the error at the balance
+   * - ``dither_ps``
+     - half the error step between the two codes
+   * - ``dofs_code``, ``flip_ps_trimmed``
+     - the calibrated code and its flip point with the bench edge
+
+The replaced cycle and its error are those of the loop bench (section 1.2),
+the interval from the CK rise before the replaced edge to it, less the mean
+period of 1/600 MHz, so the figure compares with the lock criterion. The
+error is 7/8 of the path skew less the detector offset when the ring's own
+cycles are equal. They are not, because the reference path draws its charge
+from VCTRL on both REF edges, four ring cycles apart. At ss_hot the ring's
+own cycles spread from 1649 to 1685 ps over a reference cycle, with the
+shortest just before the replaced edge, so the path skew printed holds that
+share too.
+
+5.2 Result
+----------
+
+The following table gives the bench's figures without mismatch (schematic,
+runs ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``).
+The first column is the first detector, the others the detector of section
+3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, first detector
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Replaced-cycle error, peak of the two codes
+     - 34.6 ps
+     - 17.2 ps
+     - 9.0 ps
+     - 27.2 ps
+   * - Error at the balance
+     - -33.3 ps
+     - -15.5 ps
+     - -7.5 ps
+     - -25.9 ps
+   * - Detector offset after trim
+     - 41.3 ps
+     - 4.4 ps
+     - 0.5 ps
+     - 2.7 ps
+   * - Path skew
+     - 3.2 ps
+     - -13.4 ps
+     - -8.1 ps
+     - -26.9 ps
+   * - Dither
+     - 1.3 ps
+     - 1.7 ps
+     - 1.4 ps
+     - 1.3 ps
+   * - DOFS code, flip point with the bench edge
+     - 11, 2.75 ps
+     - 14, 2.75 ps
+     - 17, -0.25 ps
+     - 14, 0.75 ps
+   * - Fine codes around the balance
+     - 30, 31
+     - 81, 82
+     - 40, 41
+     - 74, 75
+   * - CPU minutes
+     - 7.2
+     - 9.6
+     - 9.3
+     - 13.9
+
+The changed detector balances within 4.4 ps of the ring's edge at every
+corner, and its calibration now gives the code of bbpd_skew or the one below
+it. The error that is left is the path term. It misses 25 ps at ff_cold,
+where the ring's own cycles in the judged reference cycle of code 75 ran from
+1636 to 1703 ps, with the last before the replaced edge 31 ps short of the
+mean and the replaced cycle 6 ps longer than that last one. With C_D doubled
+in a scratch copy the error grew by 12 ps at the same code (design failures
+log, section 1.7, attempt 14), so the cause is not the amplitude of the
+VCTRL ripple. The row stays in the pending list with these figures.
+
+A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
+takes about 3), several times the 3 minutes that 30 samples in CI allow. The
+19 calibration runs take about 1.5 minutes of it. No mismatch sample has
+been run yet.
