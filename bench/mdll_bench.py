@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.modules.setdefault("mdll_bench", sys.modules[__name__])
 import held_code  # noqa: E402
 import measure  # noqa: E402
 
@@ -178,11 +179,13 @@ DAC_VCTRL = (0.7, 0.9, 1.1, 1.3, 1.5)
 
 
 DAC_CAPACITANCE = ("c_dac_low_pf", "c_coarse_unit_ff", "c_fine_lsb_ff", "c_vctrl_cap_pf", "c_ring_pf")
+DAC_TRIM = ("ifine_lsb_ua", "ifine_lsb_ua_trim0", "ifine_lsb_ua_trim7")
 
 
 def dac_currents(corner):
     """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes,
-    and the capacitances on VCTRL at the middle point of the table."""
+    and the capacitances on VCTRL and the fine LSB at TRIM 0, 4 and 7 at the
+    middle point of the table."""
     table, capacitance = [], None
     for index, vctrl in enumerate(DAC_VCTRL):
         figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
@@ -190,7 +193,8 @@ def dac_currents(corner):
         static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
         table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
         if index == len(DAC_VCTRL) // 2:
-            capacitance = dict(zip(DAC_CAPACITANCE, need(figures, DAC_CAPACITANCE, "dac_dc")))
+            capacitance = dict(zip(DAC_CAPACITANCE + DAC_TRIM,
+                                   need(figures, DAC_CAPACITANCE + DAC_TRIM, "dac_dc")))
     return np.array(table), capacitance
 
 
