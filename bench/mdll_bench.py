@@ -6,11 +6,13 @@
 environment and prints its figures as `name = number`.
 
     mdll_bench.py dco            DAC currents at DC, ring f(I), coarse bands
-    mdll_bench.py loop           preset search, then the closed transistor loop
+    mdll_bench.py loop           preset search, the closed transistor loop and
+                                 the model from the same start
     mdll_bench.py bbpd_skew      detector flip point before and after DOFS
     mdll_bench.py erl_timing     SEL window against the ring edges
     mdll_bench.py dco_skew       replica edges against the ring's own edges
     mdll_bench.py loop_direction loop started 10 fine codes fast and slow
+    mdll_bench.py model          model fit at the corner, wake and fine-loop runs
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
 behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
@@ -427,12 +429,28 @@ def presets_for(corner, given):
 
 
 def bench_loop(corner, given):
-    presets, dofs = presets_for(corner, given)
+    """Closed transistor loop from the presets, then the model fitted at the
+    same corner run from the same start and compared with it."""
+    import model_bench
+
+    table, ring, middle = tuning(corner)
+    presets = nearest_codes(table, ring) if given.coarse is None else \
+        {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
+    dofs, detector = detector_trim(corner)
+    if given.dofs is not None:
+        dofs = given.dofs
     waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop", given.models)
     figures = measure.loop_figures(waves, corner.vdd)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(waves) * 1e3})
+
+    params, _ = model_bench.fit_model(corner, table, ring, middle, detector, model_bench.SIGMA_PS)
+    start = {"coarse": presets["coarse"], "fine": presets["fine"], "dofs": dofs, "ki": KI_NOMINAL,
+             "vctrl": presets["vctrl"], "phase_error": T_REF / 4, "cycles": given.cycles}
+    figures["model_error_pct"], _ = model_bench.model_agreement(waves, corner.vdd, params, start, corner.folder)
+    print("# model_error_pct: model (fitted at this corner) against this run's transistor loop",
+          file=sys.stderr)
     return figures
 
 
@@ -607,6 +625,14 @@ BENCHES = {
 }
 
 
+def bench_model(corner, given):
+    import model_bench
+    return model_bench.bench_model(corner, given)
+
+
+BENCHES["model"] = bench_model
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -618,6 +644,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="deck parameter of a review bench, such as tck=1.70n")
+    parser.add_argument("--sigma-ps", type=float, default=5.0,
+                        help="model: detector timing noise sigma while the noise budget is absent")
+    parser.add_argument("--seeds", type=int, default=48, help="model: fixed seeds of the step runs")
     args = parser.parse_args()
     args.models = tuple(block for block in args.model.split(",") if block)
     args.param = dict(item.split("=", 1) for item in args.param)

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
 
-MODEL_SOURCES = ["mdll_model.sv", "model_refbuf.sv", "model_dac.sv", "model_ring.sv",
+MODEL_SOURCES = ["model_params.sv", "mdll_model.sv", "model_refbuf.sv", "model_dac.sv", "model_ring.sv",
                  "model_divider.sv", "model_erl.sv", "model_detector.sv", "model_outbuf.sv"]
 
 F_REF        = bench.F_REF

@@ -34,27 +34,32 @@ module model_tb;
   // ---------------------------------------------------------------------------
   real tref_ns, tref0_ns, step_ppm, stop_ns, start_off_ns, start_on_ns, rstn_ns;
   int  step_cycle, log_fd;
+  bit  controls_read = 1'b0;
   string log_path;
 
+  // Every process starts from the one block that reads the run controls, so
+  // none can run on a control that is not read yet.
   initial begin
-    if (!$value$plusargs("tref_ns=%f", tref_ns))       tref_ns      = 1.0e3 / 75.0;
-    if (!$value$plusargs("tref0_ns=%f", tref0_ns))     tref0_ns     = 5.0;
-    if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle   = -1;
-    if (!$value$plusargs("step_ppm=%f", step_ppm))     step_ppm     = 0.0;
+    if (!$value$plusargs("tref_ns=%f", tref_ns))           tref_ns      = 1.0e3 / 75.0;
+    if (!$value$plusargs("tref0_ns=%f", tref0_ns))         tref0_ns     = 5.0;
+    if (!$value$plusargs("step_cycle=%d", step_cycle))     step_cycle   = -1;
+    if (!$value$plusargs("step_ppm=%f", step_ppm))         step_ppm     = 0.0;
     if (!$value$plusargs("start_off_ns=%f", start_off_ns)) start_off_ns = -1.0;
     if (!$value$plusargs("start_on_ns=%f", start_on_ns))   start_on_ns  = -1.0;
-    if (!$value$plusargs("rstn_ns=%f", rstn_ns))       rstn_ns      = 1.0;
-    if (!$value$plusargs("stop_ns=%f", stop_ns))       $fatal(1, "no +stop_ns");
-    if (!$value$plusargs("log=%s", log_path))          $fatal(1, "no +log=FILE");
+    if (!$value$plusargs("rstn_ns=%f", rstn_ns))           rstn_ns      = 1.0;
+    if (!$value$plusargs("stop_ns=%f", stop_ns))           $fatal(1, "no +stop_ns");
+    if (!$value$plusargs("log=%s", log_path))              $fatal(1, "no +log=FILE");
+    if (tref_ns <= 1.0 || stop_ns <= 0.0)                  $fatal(1, "bad reference period or stop time");
     log_fd = $fopen(log_path, "w");
     if (log_fd == 0) $fatal(1, "cannot write %s", log_path);
+    controls_read = 1'b1;
   end
 
-  // reference through the bench's period, with one step of its frequency
+  // reference at the bench's period, with one step of its frequency
   initial begin : reference
-    int cycle;
+    wait (controls_read);
     #(tref0_ns);
-    for (cycle = 0; ; cycle++) begin
+    for (int cycle = 0; ; cycle++) begin
       if (cycle == step_cycle) tref_ns = tref_ns / (1.0 + step_ppm * 1.0e-6);
       REF = 1'b1;
       #(tref_ns / 2.0);
@@ -67,14 +72,18 @@ module model_tb;
   initial begin
     START = 1'b1;
     RSTN  = 1'b0;
+    wait (controls_read);
     #(rstn_ns) RSTN = 1'b1;
   end
 
-  initial if (start_off_ns >= 0.0) begin
-    #(start_off_ns) START = 1'b0;
-    $fdisplay(log_fd, "start_off %.6f", $realtime);
-    #(start_on_ns - start_off_ns) START = 1'b1;
-    $fdisplay(log_fd, "start_on %.6f", $realtime);
+  initial begin
+    wait (controls_read);
+    if (start_off_ns >= 0.0) begin
+      #(start_off_ns) START = 1'b0;
+      $fdisplay(log_fd, "start_off %.6f", $realtime);
+      #(start_on_ns - start_off_ns) START = 1'b1;
+      $fdisplay(log_fd, "start_on %.6f", $realtime);
+    end
   end
 
   // ---------------------------------------------------------------------------
@@ -92,6 +101,7 @@ module model_tb;
   end
 
   initial begin
+    wait (controls_read);
     #(stop_ns);
     $fdisplay(log_fd, "end %.6f", $realtime);
     $fclose(log_fd);

@@ -15,7 +15,7 @@ module model_dac (
   output real          c_v         // F on VCTRL
 );
 
-`include "model_params.svh"
+  import model_params::*;
 
   // ---------------------------------------------------------------------------
   // Fitted tables

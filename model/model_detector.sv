@@ -13,7 +13,7 @@ module model_detector (
   output logic       early
 );
 
-`include "model_params.svh"
+  import model_params::*;
 
   localparam real DECIDE_NS = 1.5;     // EARLY valid after REF_CK rises
   localparam real LATE_PS   = 1000.0;  // skew given to an edge still missing

@@ -20,7 +20,7 @@ module model_ring (
   output real  replaced_error_ps
 );
 
-`include "model_params.svh"
+  import model_params::*;
 
   // ---------------------------------------------------------------------------
   // Fitted tables

@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py    tests of the model fit and the model's figures
+# ------------------------------------------------------------------------------
+
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import mdll_bench  # noqa: E402
+import model_bench  # noqa: E402
+
+VDD   = 1.8
+T0_NS = 1e3 / 600
+F_REF = 75e6
+
+
+# ------------------------------------------------------------------------------
+# Held bias
+# ------------------------------------------------------------------------------
+
+def hold_record(step, droop_per_s, tau, driven=450e-6):
+    """DAC current of the bias_hold deck: HOLD at 20 ns, EN low from 40 ns to
+    1 us and from 1.2 us to 3 us, first-order restart with time constant tau."""
+    time = np.arange(0, 3.1e-6, 0.2e-9)
+    enable = np.where((time > 40e-9) & (time < 1e-6) | (time > 1.2e-6) & (time < 3e-6), 0.0, VDD)
+    held = driven * (1 + step + droop_per_s * np.clip(time - 20e-9, 0, None))
+    level = np.where(time < 20e-9, driven, held)
+    current = np.zeros_like(time)
+    for rise in (1e-6, 3e-6):
+        after = time >= rise
+        current[after] = level[after] * (1 - np.exp(-(time[after] - rise) / tau))
+    current[time < 40e-9] = level[time < 40e-9]
+    window = (time >= 1e-6) & (time < 1.2e-6)
+    current[~window & (time >= 40e-9) & (time < 3e-6)] = 0.0
+    return time, current, enable
+
+
+@pytest.mark.parametrize("droop", [+2e3, -5e3])
+def test_hold_figures(droop):
+    time, current, enable = hold_record(300e-6, droop, 3e-9)
+    figures = model_bench.hold_figures(time, current, enable, VDD)
+    assert figures["hold_droop_ppm_per_us"] == pytest.approx(droop * 1e6 * 1e-6, rel=0.05)
+    assert figures["hold_step_ppm"] == pytest.approx(300, abs=15)
+    assert figures["dac_enable_ns"] == pytest.approx(3.0, rel=0.1)
+
+
+def test_hold_figures_need_two_windows():
+    time, current, enable = hold_record(0, 0, 3e-9)
+    enable[time > 1.1e-6] = VDD
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.hold_figures(time, current, enable, VDD)
+
+
+def test_hold_figures_need_current():
+    time, current, enable = hold_record(0, 0, 3e-9)
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.hold_figures(time, 0 * current, enable, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+MIDDLE = {"ifine_lsb_ua": 0.068, "ifine_lsb_ua_trim0": 0.051, "ifine_lsb_ua_trim7": 0.081,
+          "c_dac_low_pf": 1.0, "c_vctrl_cap_pf": 2.0, "c_ring_pf": 0.2,
+          "c_coarse_unit_ff": 5.5, "c_fine_lsb_ff": 0.12}
+
+
+def test_trim_scales():
+    scales = model_bench.trim_scales(MIDDLE)
+    assert scales[4] == pytest.approx(1.0)
+    assert scales[0] == pytest.approx(0.051 / 0.068)
+    assert scales[7] == pytest.approx(0.081 / 0.068)
+    assert scales[2] == pytest.approx((scales[0] + 1) / 2)
+    assert all(np.diff(scales) > 0)
+
+
+def test_trim_scales_reject_falling_trim():
+    swapped = dict(MIDDLE, ifine_lsb_ua_trim0=0.081, ifine_lsb_ua_trim7=0.051)
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.trim_scales(swapped)
+
+
+def synthetic_ring(r_load=2170.0, charge=200e-15):
+    vctrl = np.linspace(0.8, 1.5, 6)
+    frequency = 1.3e9 * (vctrl - 0.6)
+    load = vctrl / r_load
+    current = frequency * charge + load
+    return np.column_stack([current, vctrl, frequency, load])
+
+
+def test_load_resistance():
+    assert model_bench.load_resistance(synthetic_ring(2170.0)) == pytest.approx(2170.0)
+    assert model_bench.load_resistance(synthetic_ring(4340.0)) == pytest.approx(4340.0)
+
+
+def test_load_resistance_rejects_reversed_current():
+    ring = synthetic_ring()
+    ring[:, 3] *= -1
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.load_resistance(ring)
+
+
+def synthetic_table():
+    return np.array([(vctrl, 390e-6, 3.5e-6, 68e-9) for vctrl in mdll_bench.DAC_VCTRL])
+
+
+DETECTOR = {"flip_ps_dofs0": 67.0, "dofs_step_ps": 3.9}
+HOLD = {"hold_step_ppm": 10.0, "hold_droop_ppm_per_us": 1.0, "dac_enable_ns": 2.0}
+
+
+def test_fit_parameters():
+    params = model_bench.fit_parameters(synthetic_table(), synthetic_ring(charge=200e-15), MIDDLE,
+                                        DETECTOR, HOLD, VDD, 5.0)
+    assert params["ring_points"] == 6
+    assert params["ring_charge_fc_0"] == pytest.approx(200.0)
+    assert params["ring_freq_mhz_5"] == pytest.approx(1.3e3 * 0.9)
+    assert params["r_load_ohm"] == pytest.approx(2170.0)
+    assert params["c_fixed_pf"] == pytest.approx(3.2)
+    assert params["dac_unit_ua_2"] == pytest.approx(3.5)
+    assert params["det_flip0_ps"] == 67.0 and params["det_sigma_ps"] == 5.0
+
+
+def test_fit_parameters_reject_nan():
+    table = synthetic_table()
+    table[2, 2] = np.nan
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.fit_parameters(table, synthetic_ring(), MIDDLE, DETECTOR, HOLD, VDD, 5.0)
+
+
+def test_fit_parameters_need_every_figure():
+    with pytest.raises(KeyError):
+        model_bench.fit_parameters(synthetic_table(), synthetic_ring(), MIDDLE,
+                                   {"flip_ps_dofs0": 67.0}, HOLD, VDD, 5.0)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = {"r_pullup_ohm": 200.0, "ring_points": 3, "c_unit_ff": 5.50622}
+    path = model_bench.write_parameters(params, tmp_path / "p.txt", "test")
+    assert model_bench.read_parameters(path) == params
+
+
+def test_parameter_file_rejects_garbled_line(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("r_load_ohm 2170\nc_unit_ff 5.5 7\n")
+    with pytest.raises(ValueError):
+        model_bench.read_parameters(path)
+
+
+# ------------------------------------------------------------------------------
+# Wake error
+# ------------------------------------------------------------------------------
+
+def wake_record(errors):
+    """CK rises of a locked ring, 8 a reference cycle from a reference edge at
+    0.45 ns after each REF rise, with period errors (fraction) placed as
+    {(cycle, edge): error}. START rises 3 ns before the first REF edge."""
+    ref = 3.0 + np.arange(80) * 8 * T0_NS
+    ck = []
+    for cycle, start in enumerate(ref):
+        for edge in range(8):
+            ck.append(start + 0.45 + edge * T0_NS)
+    ck = np.array(ck)
+    for (cycle, edge), error in errors.items():
+        index = cycle * 8 + edge
+        ck[index:] += error * T0_NS
+    return ck, ref, 0.0
+
+
+def test_wake_error_known_answer():
+    ck, ref, start = wake_record({(12, 3): 0.02})
+    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.012), (-0.012, 0.005)])
+def test_wake_error_takes_worst_of_either_order(first, second):
+    ck, ref, start = wake_record({(10, 2): first, (40, 5): second})
+    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_wake_error_window():
+    # cycle k starts at the k-th REF edge after START (index k - 1 here)
+    ck, ref, start = wake_record({(5, 4): 0.05, (70, 1): 0.04, (20, 0): 0.003})
+    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_wake_error_needs_64_cycles():
+    ck, ref, start = wake_record({})
+    with pytest.raises(ValueError):
+        model_bench.wake_error_pct(ck, ref[:60], start, T0_NS)
+
+
+def test_wake_error_needs_ring_edges():
+    ck, ref, start = wake_record({})
+    with pytest.raises(ValueError):
+        model_bench.wake_error_pct(ck[::2], ref, start, T0_NS)
+
+
+# ------------------------------------------------------------------------------
+# Fine-loop bandwidth
+# ------------------------------------------------------------------------------
+
+def test_loop_response_latency():
+    response = model_bench.loop_response(0.2, 5)
+    assert response[0] == 0
+    assert response[1] == pytest.approx(0.2)
+    assert response[2] == pytest.approx(0.4)
+    assert response[3] == pytest.approx(0.4 + 0.2 * 0.8)
+
+
+@pytest.mark.parametrize("gain", [0.04, 0.08, 0.2])
+def test_fit_gain_recovers_gain(gain):
+    rng = np.random.default_rng(3)
+    trajectory = 1.3 * model_bench.loop_response(gain, 64) + rng.normal(0, 0.03, 64)
+    fitted, amplitude = model_bench.fit_gain(trajectory)
+    assert fitted == pytest.approx(gain, rel=0.1)
+    assert amplitude == pytest.approx(1.3, rel=0.05)
+
+
+def test_fit_gain_rejects_short_trajectory():
+    with pytest.raises(ValueError):
+        model_bench.fit_gain([0.0, 0.1, 0.2])
+
+
+def test_sampled_bandwidth_small_gain():
+    # a first-order loop of small gain g has its -3 dB point near g f_ref / 2 pi
+    bandwidth = model_bench.sampled_bandwidth(0.02, F_REF)
+    assert bandwidth == pytest.approx(0.02 * F_REF / (2 * math.pi), rel=0.05)
+    assert model_bench.sampled_bandwidth(0.04, F_REF) == pytest.approx(2 * bandwidth, rel=0.05)
+
+
+def test_sampled_bandwidth_rejects_unstable_gain():
+    with pytest.raises(ValueError):
+        model_bench.sampled_bandwidth(1.5)
+
+
+def test_formula_gain():
+    expected = 3 / 16 * math.sqrt(2 / math.pi) / 5.0 * 8 * 0.5
+    assert model_bench.formula_gain(3, 5.0, 0.5) == pytest.approx(expected)
+    assert model_bench.formula_gain(3, 10.0, 0.5) == pytest.approx(expected / 2)
+
+
+# ------------------------------------------------------------------------------
+# Agreement with the transistor loop
+# ------------------------------------------------------------------------------
+
+def settling(start, final, rate, cycles=48, dither=True):
+    codes = []
+    code = start
+    for cycle in range(cycles):
+        codes.append(round(code) + (cycle % 2 if dither and code == final else 0))
+        code = max(final, code - rate) if start > final else min(final, code + rate)
+    return np.array(codes, float)
+
+
+def test_agreement_identical_is_zero():
+    codes = settling(87, 80, 0.75)
+    assert model_bench.agreement_pct(codes, codes) == 0.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_agreement_offset_both_orders(order):
+    # 1 code apart against a start error of 9.5 codes (90 against 80.5)
+    transistor = settling(90, 80, 1.0)
+    model = transistor + (1 if order == 0 else -1)
+    assert model_bench.agreement_pct(model, transistor) == pytest.approx(100 / 9.5)
+
+
+def test_agreement_ignores_dither_phase():
+    transistor = settling(90, 80, 1.0)
+    model = transistor.copy()
+    model[20:] = np.roll(transistor[20:], 1)
+    model[20] = transistor[20]
+    assert model_bench.agreement_pct(model, transistor) <= 5.0
+
+
+def test_agreement_sees_slow_model():
+    transistor = settling(90, 80, 1.0)
+    model = settling(90, 80, 0.5)
+    assert model_bench.agreement_pct(model, transistor) >= 40.0
+
+
+def test_agreement_rejects_short_or_flat_records():
+    with pytest.raises(ValueError):
+        model_bench.agreement_pct(np.full(10, 80.0), np.full(10, 80.0))
+    with pytest.raises(ValueError):
+        model_bench.agreement_pct(np.full(30, 80.0), np.full(30, 80.0))
+
+
+# ------------------------------------------------------------------------------
+# Model log
+# ------------------------------------------------------------------------------
+
+def test_parse_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("ck 5.45 1\nref 5.0\ncode 11.767 87 0 1.0073 0.000\nstart_on 100.5\nend 200.0\n")
+    record = model_bench.parse_log(path)
+    assert record["ck"].tolist() == [5.45] and record["launch"].tolist() == [1]
+    assert record["code"].tolist() == [87] and record["start_on"] == 100.5
+
+
+@pytest.mark.parametrize("text", ["ck 5.45\nend 2.0\n", "ck 5.45 1\n", "code 1.0 x 0 1.0 0\nend 2.0\n"])
+def test_parse_log_rejects_garbled(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_bench.parse_log(path)
+
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+
+def model_parameters(sigma_ps=0.0):
+    ring = synthetic_ring(charge=180e-15)
+    table = synthetic_table()
+    return model_bench.fit_parameters(table, ring, MIDDLE, DETECTOR, HOLD, VDD, sigma_ps)
+
+
+def lock_codes(params):
+    """Coarse and fine code whose balance at 600 MHz the synthetic ring meets."""
+    ring = synthetic_ring(charge=180e-15)
+    table = synthetic_table()
+    return mdll_bench.nearest_codes(table, ring)
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus is not installed")
+
+
+@needs_icarus
+def test_model_locks_with_eight_edges(tmp_path):
+    params = model_parameters()
+    path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    presets = lock_codes(params)
+    vvp = model_bench.compile_model(tmp_path)
+    record = model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, tref0_ns=5.0,
+                                   vctrl0=f"{presets['vctrl']:.4f}", stop_ns=1000.0,
+                                   **model_bench.model_plusargs(presets["coarse"], presets["fine"], 17, 4))
+    launches = np.flatnonzero(record["launch"])
+    counts = np.diff(launches)[-20:]
+    assert np.all(counts == 8)
+    periods = np.diff(record["ck"][launches[-20]:])
+    assert np.mean(periods) == pytest.approx(T0_NS, rel=1e-3)
+
+
+@needs_icarus
+def test_model_stops_on_missing_parameter(tmp_path):
+    params = model_parameters()
+    del params["c_lsb_ff"]
+    path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    vvp = model_bench.compile_model(tmp_path)
+    with pytest.raises(mdll_bench.SimulationError, match="c_lsb_ff"):
+        model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
+                              **model_bench.model_plusargs(40, 64, 17, 4))
