@@ -36,7 +36,8 @@ T0_NS        = T_REF_NS / bench.N_DIV
 KI_NOMINAL   = bench.KI_NOMINAL
 FINE_TARGET  = 140e3            # fine step after trim (Hz a code)
 SIGMA_PS     = 5.0              # detector timing noise until the noise budget gives it
-LOCK_CYCLES  = 120              # reference cycles before the wake or the step
+LOCK_CYCLES  = 80               # reference cycles before the wake or the step
+RING_POINTS  = 6                # ring f(I) transients of the fit
 OFF_NS       = 10000.0          # off window of the wake run
 WAKE_PHASES  = 8
 WAKE_FIRST   = 8
@@ -57,39 +58,50 @@ Error = bench.SimulationError
 # ------------------------------------------------------------------------------
 
 def bias_hold(corner):
-    """Held-bias DAC current: step at the hold, droop and restart time."""
+    """Held-bias DAC current against the time held, and the restart time."""
     bench.run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
-    return hold_figures(data["time"], -data["i(vvc)"], data["v(en)"], corner.vdd)
+    return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
 
 
-def hold_figures(time, current, enable, vdd, t_hold=20e-9, settle=60e-9):
-    """Relative step and droop of the DAC current with VBP held, from a run
-    with HOLD rising at t_hold and EN low over two windows.
+HOLD_RISE = 200e-9              # HOLD rises in bias_hold.sp
+HOLD_READ = 60e-9               # current read this long after each EN rise
 
-    The current is read `settle` after each EN rise. The droop is the change
-    between the two reads over the time between them, and the step is what
-    is left at the first read after the droop is taken out. The restart time
-    constant is the 90 % time of the first restart over ln 10."""
+
+def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ):
+    """DAC current with VBP held, as a share of the driven current, against
+    the time held, from a run with one EN window before HOLD rises at t_hold
+    and two after it.
+
+    The driven current is read just before the first EN window. The first
+    held point is read just before the second window, so it holds the step
+    of the opening switch, and the others `settle` after each later EN rise.
+    The restart time constant is the 90 % time of the first restart, with
+    the switch still closed, over ln 10."""
     rises = measure.edges(time, enable, vdd / 2)
     falls = measure.edges(time, enable, vdd / 2, rising=False)
-    if len(rises) != 2 or len(falls) != 2:
-        raise Error(f"bias_hold: expected two EN windows, found {len(falls)} falls and {len(rises)} rises")
-    driven = float(np.interp(t_hold - 2e-9, time, current))
+    if len(rises) != 3 or len(falls) != 3:
+        raise Error(f"bias_hold: expected three EN windows, found {len(falls)} falls and {len(rises)} rises")
+    if not falls[0] < rises[0] < t_hold < falls[1]:
+        raise Error("bias_hold: HOLD does not rise between the first and second EN windows")
+    driven = float(np.interp(falls[0] - 2e-9, time, current))
     if driven <= 0:
         raise Error("bias_hold: no DAC current before the hold")
-    first, second = (float(np.interp(rise + settle, time, current)) for rise in rises)
-    held_first = rises[0] + settle - t_hold
-    droop = (second - first) / driven / (rises[1] - rises[0])
-    step = (first - driven) / driven - droop * held_first
+    reads = [falls[1] - 2e-9] + [rise + settle for rise in rises[1:]]
+    points = [(0.0, 1.0)] + [((read - t_hold) * 1e6, float(np.interp(read, time, current)) / driven)
+                             for read in reads]
 
-    after = (time > rises[0]) & (time < rises[0] + settle)
-    reached = np.flatnonzero(current[after] >= 0.9 * first)
-    if not len(reached):
+    restart = (time > rises[0]) & (time < rises[0] + settle)
+    settled = float(np.interp(rises[0] + settle, time, current))
+    reached = np.flatnonzero(current[restart] >= 0.9 * settled)
+    if settled <= 0 or not len(reached):
         raise Error("bias_hold: the DAC current did not restart")
-    t90 = time[after][reached[0]] - rises[0]
-    return {"hold_step_ppm": step * 1e6, "hold_droop_ppm_per_us": droop * 1e6 * 1e-6,
-            "dac_enable_ns": max(t90 / math.log(10), 1e-12) * 1e9}
+    t90 = time[restart][reached[0]] - rises[0]
+    figures = {"hold_points": len(points), "dac_enable_ns": max(t90 / math.log(10), 1e-12) * 1e9}
+    for index, (held_us, share) in enumerate(points):
+        figures[f"hold_time_us_{index}"] = held_us
+        figures[f"hold_scale_{index}"] = share
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -139,11 +151,11 @@ def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
         params[f"dac_lsb_ua_{index}"] = lsb * 1e6
     for code, scale in enumerate(trim_scales(middle)):
         params[f"trim_scale_{code}"] = scale
-    params.update({key: hold[key] for key in ("hold_step_ppm", "hold_droop_ppm_per_us", "dac_enable_ns")})
+    params.update(hold)
     params.update({"c_fixed_pf": middle["c_dac_low_pf"] + middle["c_vctrl_cap_pf"] + middle["c_ring_pf"],
                    "c_unit_ff": middle["c_coarse_unit_ff"], "c_lsb_ff": middle["c_fine_lsb_ff"]})
-    params.update({"det_flip0_ps": detector["flip_ps_dofs0"], "det_dofs_step_ps": detector["dofs_step_ps"],
-                   "det_sigma_ps": sigma_ps})
+    params.update(detector_table(detector))
+    params["det_sigma_ps"] = sigma_ps
     bad = [name for name, value in params.items() if not math.isfinite(value)]
     if bad:
         raise Error(f"fit gave no finite value for {', '.join(bad)}")
@@ -176,6 +188,21 @@ def read_parameters(path):
             raise ValueError(f"{path}:{number}: expected `name value`")
         params[fields[0]] = float(fields[1])
     return params
+
+
+def detector_table(detector):
+    """Flip point against DOFS, piecewise linear through the codes that the
+    trim search measured: 0, the chosen code and 31."""
+    code = int(round(detector["dofs_code"]))
+    points = [(0, detector["flip_ps_dofs0"]), (code, detector["flip_ps_trimmed"]), (31, detector["flip_ps_dofs31"])]
+    points = sorted(dict(points).items())
+    if len(points) < 2 or any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise Error(f"detector flip point does not fall with DOFS: {points}")
+    table = {"det_points": len(points)}
+    for index, (dofs, flip) in enumerate(points):
+        table[f"det_dofs_{index}"] = dofs
+        table[f"det_flip_ps_{index}"] = flip
+    return table
 
 
 def with_trim(table, scale):
@@ -456,8 +483,18 @@ def fit_model(corner, table, ring, middle, detector, sigma_ps):
     return path, params
 
 
+def model_tuning(corner):
+    """DAC table and a ring f(I) sweep over the span of the dco bench, with
+    fewer transients."""
+    table, middle = bench.dac_currents(corner)
+    lowest = bench.dac_current(table, 0, 0, bench.DAC_VCTRL[-1])
+    highest = bench.dac_current(table, 127, 127, bench.DAC_VCTRL[0])
+    ring = bench.ring_curve(corner, np.geomspace(0.95 * lowest, 1.1 * highest, RING_POINTS))
+    return table, ring, middle
+
+
 def bench_model(corner, given):
-    table, ring, middle = bench.tuning(corner)
+    table, ring, middle = model_tuning(corner)
     dofs, detector = bench.detector_trim(corner)
     sigma, budget = detector_sigma(corner, given)
     path, params = fit_model(corner, table, ring, middle, detector, sigma)
@@ -496,8 +533,8 @@ def bench_model(corner, given):
         "dofs_code": dofs,
         "c_v_pf": conductance["c_v_pf"],
         "r_load_ohm": params["r_load_ohm"],
-        "hold_step_ppm": params["hold_step_ppm"],
-        "hold_droop_ppm_per_us": params["hold_droop_ppm_per_us"],
+        "hold_share_last": params[f"hold_scale_{int(params['hold_points']) - 1}"],
+        "hold_time_last_us": params[f"hold_time_us_{int(params['hold_points']) - 1}"],
     }
     if budget is not None:
         figures["rj_ps"] = budget["rj_ps"]

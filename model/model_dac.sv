@@ -22,7 +22,8 @@ module model_dac (
   // ---------------------------------------------------------------------------
   real table_v[], table_static[], table_unit[], table_lsb[];
   real trim_scale[8];
-  real hold_step, hold_droop, enable_ns;
+  real hold_time[], hold_scale[];
+  real enable_ns;
   real c_fixed, c_unit, c_lsb;
   bit  loaded = 1'b0;
 
@@ -41,8 +42,13 @@ module model_dac (
     end
     for (int k = 0; k < 8; k++)
       trim_scale[k] = param($sformatf("trim_scale_%0d", k));
-    hold_step  = param("hold_step_ppm") * 1.0e-6;
-    hold_droop = param("hold_droop_ppm_per_us") * 1.0e-6;
+    points     = int'(param("hold_points"));
+    hold_time  = new[points];
+    hold_scale = new[points];
+    for (int k = 0; k < points; k++) begin
+      hold_time[k]  = param($sformatf("hold_time_us_%0d", k)) * 1.0e3;
+      hold_scale[k] = param($sformatf("hold_scale_%0d", k));
+    end
     enable_ns  = param("dac_enable_ns");
     c_fixed    = param("c_fixed_pf") * 1.0e-12;
     c_unit     = param("c_unit_ff") * 1.0e-15;
@@ -54,16 +60,18 @@ module model_dac (
   // Held bias and enable
   // ---------------------------------------------------------------------------
   // VBP sits on its MIM while HOLD is high, so the coarse and static units
-  // carry the step taken when the switch opened plus a droop that grows with
-  // the time held. VBPF comes from the core and follows TRIM at once.
+  // follow the measured share of their driven current against the time held.
+  // VBPF comes from the core and follows TRIM at once.
   realtime t_hold, t_enable;
 
   always @(posedge hold) t_hold   = $realtime;
   always @(posedge en)   t_enable = $realtime;
 
   function automatic real held_scale();
+    real share;
     if (!hold) return 1.0;
-    return 1.0 + hold_step + hold_droop * ($realtime - t_hold) / 1000.0;
+    share = table_lookup($realtime - t_hold, hold_time, hold_scale);
+    return (share < 0.0) ? 0.0 : share;
   endfunction
 
   function automatic real enable_ramp();

@@ -18,12 +18,19 @@ module model_detector (
   localparam real DECIDE_NS = 1.5;     // EARLY valid after REF_CK rises
   localparam real LATE_PS   = 1000.0;  // skew given to an edge still missing
 
-  real flip0_ps, step_ps, sigma_ps;
+  real table_dofs[], table_flip[];
+  real sigma_ps;
   int  seed;
 
   initial begin
-    flip0_ps = param("det_flip0_ps");
-    step_ps  = param("det_dofs_step_ps");
+    int points;
+    points     = int'(param("det_points"));
+    table_dofs = new[points];
+    table_flip = new[points];
+    for (int k = 0; k < points; k++) begin
+      table_dofs[k] = param($sformatf("det_dofs_%0d", k));
+      table_flip[k] = param($sformatf("det_flip_ps_%0d", k));
+    end
     sigma_ps = param("det_sigma_ps");
     if (!$value$plusargs("seed=%d", seed))
       $fatal(1, "model_detector: no +seed=N given");
@@ -50,7 +57,7 @@ module model_detector (
   // EARLY = 1 when the ring edge leads the reference edge by more than the
   // flip point. Each decision draws one Gaussian sample of timing noise.
   function automatic real flip_ps();
-    return flip0_ps - step_ps * dofs;
+    return table_lookup(real'(dofs), table_dofs, table_flip);
   endfunction
 
   always @(posedge ref_ck) begin : decide

@@ -30,8 +30,8 @@ module model_ring (
   real table_q[];              // charge a ring cycle (C)
   real r_load, r_pullup, q_rep, vdd;
 
-  localparam real STEP_NS      = 0.1;     // integration step while the ring runs
-  localparam real IDLE_NS      = 0.1;     // step while stopped with VCTRL moving
+  localparam real STEP_NS      = 0.25;    // integration step while the ring runs
+  localparam real IDLE_NS      = 0.25;    // step while stopped with VCTRL moving
   localparam real OFF_NS       = 100.0;   // step in the off-state
   localparam real F_FLOOR      = 1.0e6;   // extrapolation floor of f(V)
   localparam real RUNT_NS      = 0.4;     // shortest legal CK phase

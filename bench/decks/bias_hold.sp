@@ -4,10 +4,12 @@
 
 .param vctrl  = 1.1
 .param trim   = 4
-.param t_hold = 20n
-.param t_off  = 40n
-.param t_on1  = 1u
-.param t_off2 = 1.2u
+.param t_off0 = 20n
+.param t_on0  = 60n
+.param t_hold = 200n
+.param t_off1 = 240n
+.param t_on1  = 1.2u
+.param t_off2 = 1.3u
 .param t_on2  = 3u
 
 * ------------------------------------------------------------------------------
@@ -18,9 +20,11 @@ vdd   vdd_dac   0 {vdd}
 vddb  vdd_bias  0 {vdd}
 vvc   vctrl_bus 0 {vctrl}
 
-* HOLD rises once and stays high. EN falls for two off windows, so the DAC
-* current after each restart comes from VBP held for two lengths of time.
-ven   ens   0 PWL(0 {vdd} {t_off} {vdd} {t_off+100p} 0 {t_on1} 0 {t_on1+100p} {vdd}
+* A first EN window with the hold switch closed gives the restart of the
+* driven bias. HOLD then rises and stays high, and two more EN windows give
+* the DAC current from VBP held for two lengths of time.
+ven   ens   0 PWL(0 {vdd} {t_off0} {vdd} {t_off0+100p} 0 {t_on0} 0 {t_on0+100p} {vdd}
++                {t_off1} {vdd} {t_off1+100p} 0 {t_on1} 0 {t_on1+100p} {vdd}
 +                {t_off2} {vdd} {t_off2+100p} 0 {t_on2} 0 {t_on2+100p} {vdd})
 ren   ens   en 100
 vhold holds 0 PWL(0 0 {t_hold} 0 {t_hold+100p} {vdd})

@@ -23,41 +23,48 @@ F_REF = 75e6
 # Held bias
 # ------------------------------------------------------------------------------
 
-def hold_record(step, droop_per_s, tau, driven=450e-6):
-    """DAC current of the bias_hold deck: HOLD at 20 ns, EN low from 40 ns to
-    1 us and from 1.2 us to 3 us, first-order restart with time constant tau."""
+def hold_record(share_at, tau, driven=450e-6):
+    """DAC current of the bias_hold deck: EN low from 20 to 60 ns, HOLD at
+    200 ns, EN low from 240 ns to 1.2 us and from 1.3 us to 3 us. The held
+    current is driven * share_at(time held), and each restart is first order
+    with time constant tau."""
     time = np.arange(0, 3.1e-6, 0.2e-9)
-    enable = np.where((time > 40e-9) & (time < 1e-6) | (time > 1.2e-6) & (time < 3e-6), 0.0, VDD)
-    held = driven * (1 + step + droop_per_s * np.clip(time - 20e-9, 0, None))
-    level = np.where(time < 20e-9, driven, held)
-    current = np.zeros_like(time)
-    for rise in (1e-6, 3e-6):
-        after = time >= rise
-        current[after] = level[after] * (1 - np.exp(-(time[after] - rise) / tau))
-    current[time < 40e-9] = level[time < 40e-9]
-    window = (time >= 1e-6) & (time < 1.2e-6)
-    current[~window & (time >= 40e-9) & (time < 3e-6)] = 0.0
+    windows = [(20e-9, 60e-9), (240e-9, 1.2e-6), (1.3e-6, 3e-6)]
+    enable = np.full_like(time, VDD)
+    for low, high in windows:
+        enable[(time > low) & (time < high)] = 0.0
+    held = np.array([share_at(max(moment - 200e-9, 0.0)) for moment in time])
+    level = driven * np.where(time < 200e-9, 1.0, held)
+    current = level.copy()
+    for low, high in windows:
+        current[(time > low) & (time <= high)] = 0.0
+    for (low, high), (next_low, _) in zip(windows, windows[1:] + [(9.0, 0)]):
+        span = (time > high) & (time <= next_low)
+        current[span] = level[span] * (1 - np.exp(-(time[span] - high) / tau))
     return time, current, enable
 
 
-@pytest.mark.parametrize("droop", [+2e3, -5e3])
-def test_hold_figures(droop):
-    time, current, enable = hold_record(300e-6, droop, 3e-9)
-    figures = model_bench.hold_figures(time, current, enable, VDD)
-    assert figures["hold_droop_ppm_per_us"] == pytest.approx(droop * 1e6 * 1e-6, rel=0.05)
-    assert figures["hold_step_ppm"] == pytest.approx(300, abs=15)
+@pytest.mark.parametrize("rate", [+0.02, -0.3])
+def test_hold_figures(rate):
+    figures = model_bench.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6, 3e-9), VDD)
+    assert figures["hold_points"] == 4
+    assert figures["hold_time_us_0"] == 0 and figures["hold_scale_0"] == 1
+    assert figures["hold_time_us_1"] == pytest.approx(0.038, abs=1e-3)
+    assert figures["hold_scale_1"] == pytest.approx(1.001 + rate * 0.038, abs=1e-3)
+    assert figures["hold_time_us_3"] == pytest.approx(3.06 - 0.2, abs=1e-3)
+    assert figures["hold_scale_3"] == pytest.approx(1.001 + rate * 2.86, rel=1e-3)
     assert figures["dac_enable_ns"] == pytest.approx(3.0, rel=0.1)
 
 
-def test_hold_figures_need_two_windows():
-    time, current, enable = hold_record(0, 0, 3e-9)
-    enable[time > 1.1e-6] = VDD
+def test_hold_figures_need_three_windows():
+    time, current, enable = hold_record(lambda held: 1.0, 3e-9)
+    enable[time > 1.25e-6] = VDD
     with pytest.raises(mdll_bench.SimulationError):
         model_bench.hold_figures(time, current, enable, VDD)
 
 
 def test_hold_figures_need_current():
-    time, current, enable = hold_record(0, 0, 3e-9)
+    time, current, enable = hold_record(lambda held: 1.0, 3e-9)
     with pytest.raises(mdll_bench.SimulationError):
         model_bench.hold_figures(time, 0 * current, enable, VDD)
 
@@ -110,8 +117,9 @@ def synthetic_table():
     return np.array([(vctrl, 390e-6, 3.5e-6, 68e-9) for vctrl in mdll_bench.DAC_VCTRL])
 
 
-DETECTOR = {"flip_ps_dofs0": 67.0, "dofs_step_ps": 3.9}
-HOLD = {"hold_step_ppm": 10.0, "hold_droop_ppm_per_us": 1.0, "dac_enable_ns": 2.0}
+DETECTOR = {"flip_ps_dofs0": 67.0, "flip_ps_trimmed": -0.7, "flip_ps_dofs31": -52.5, "dofs_code": 15}
+HOLD = {"hold_points": 2, "hold_time_us_0": 0.0, "hold_scale_0": 1.0, "hold_time_us_1": 10.0,
+        "hold_scale_1": 0.999, "dac_enable_ns": 2.0}
 
 
 def test_fit_parameters():
@@ -123,7 +131,23 @@ def test_fit_parameters():
     assert params["r_load_ohm"] == pytest.approx(2170.0)
     assert params["c_fixed_pf"] == pytest.approx(3.2)
     assert params["dac_unit_ua_2"] == pytest.approx(3.5)
-    assert params["det_flip0_ps"] == 67.0 and params["det_sigma_ps"] == 5.0
+    assert params["det_points"] == 3 and params["det_dofs_1"] == 15
+    assert params["det_flip_ps_1"] == -0.7 and params["det_sigma_ps"] == 5.0
+
+
+@pytest.mark.parametrize("code", [0, 15, 31])
+def test_detector_table_holds_trim_code(code):
+    flips = {0: 67.0, 15: -0.7, 31: -52.5}
+    table = model_bench.detector_table({"flip_ps_dofs0": 67.0, "flip_ps_trimmed": flips[code],
+                                        "flip_ps_dofs31": -52.5, "dofs_code": code})
+    assert table["det_points"] == (3 if code == 15 else 2)
+    assert table["det_flip_ps_0"] == 67.0
+
+
+def test_detector_table_rejects_rising_flip():
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.detector_table({"flip_ps_dofs0": -52.5, "flip_ps_trimmed": -0.7,
+                                    "flip_ps_dofs31": 67.0, "dofs_code": 15})
 
 
 def test_fit_parameters_reject_nan():
@@ -136,7 +160,7 @@ def test_fit_parameters_reject_nan():
 def test_fit_parameters_need_every_figure():
     with pytest.raises(KeyError):
         model_bench.fit_parameters(synthetic_table(), synthetic_ring(), MIDDLE,
-                                   {"flip_ps_dofs0": 67.0}, HOLD, VDD, 5.0)
+                                   {"flip_ps_dofs0": 67.0, "dofs_code": 15}, HOLD, VDD, 5.0)
 
 
 def test_parameter_file_round_trip(tmp_path):
