@@ -1,0 +1,180 @@
+// -----------------------------------------------------------------------------
+// sequencer.sv    power-up, off-state and wake sequencer
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       start_sync,
+  input  logic       recalibrate,
+  input  logic       calibration_busy,
+  input  logic       calibration_done,
+  input  logic       calibration_failed,
+  input  logic       lost,
+  output logic       off_ready,
+  output logic       hold,
+  output logic       erl_en,
+  output logic       freeze,
+  output logic       filter_load,
+  output logic       tracking,
+  output logic       out_enable,
+  output logic       start_full,
+  output logic       start_search,
+  output logic [2:0] state_code
+);
+
+  localparam logic [5:0] RECLOSE     = 6'd32;
+  localparam logic [2:0] REFRESH     = 3'd4;
+  localparam logic [2:0] WAKE_FREEZE = 3'd4;
+
+  typedef enum logic [1:0] {COLD, CALIBRATE, TRACK, FAIL} state_t;
+
+  state_t     state;
+  logic       start_seen;
+  logic       start_rise;
+  logic [5:0] reclose;
+  logic [2:0] closed;
+  logic       refreshed;
+  logic [2:0] settle;
+  logic       start_low;
+  logic       go_off;
+
+  assign start_rise = start_sync && !start_seen;
+  assign refreshed  = !hold && (closed == REFRESH);
+  assign state_code = {1'b0, state};
+
+  // Off-state entry
+  // A running calibration is finished first, and a hold switch that has not
+  // closed since the last wake is closed for REFRESH cycles, so the bias
+  // held through the off-state is a fresh one.
+  assign go_off = !start_sync && !off_ready && !calibration_busy && refreshed
+                  && !start_full && !start_search;
+
+  // ---------------------------------------------------------------------------
+  // Falling START
+  // ---------------------------------------------------------------------------
+
+  // START is taken on the falling REF_CK edge, half a period ahead of the
+  // rising edge that uses it, so the filter stops on the first decision after
+  // START falls rather than after the two-flop synchroniser. Half a period is
+  // its settling time.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_low <= 1'b1;
+    else
+      start_low <= !start;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Hold switch
+  // ---------------------------------------------------------------------------
+
+  // The switch opens when the off-state is entered and closes RECLOSE cycles
+  // after START rises, a count that restarts at every rising START.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_seen <= 1'b0;
+      reclose    <= '0;
+      closed     <= '0;
+      hold       <= 1'b1;
+    end else begin
+      start_seen <= start_sync;
+
+      if (start_rise)
+        reclose <= '0;
+      else if (reclose != RECLOSE)
+        reclose <= reclose + 6'd1;
+
+      if (go_off)
+        hold <= 1'b1;
+      else if (!start_rise && reclose == RECLOSE - 6'd1)
+        hold <= 1'b0;
+
+      if (hold || go_off)
+        closed <= '0;
+      else if (closed != REFRESH)
+        closed <= closed + 3'd1;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Operating state
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= COLD;
+      off_ready    <= 1'b0;
+      erl_en       <= 1'b0;
+      settle       <= '0;
+      filter_load  <= 1'b0;
+      out_enable   <= 1'b0;
+      start_full   <= 1'b0;
+      start_search <= 1'b0;
+    end else begin
+      off_ready    <= go_off;
+      filter_load  <= 1'b0;
+      start_full   <= 1'b0;
+      start_search <= 1'b0;
+
+      if (erl_en && settle != WAKE_FREEZE)
+        settle <= settle + 3'd1;
+
+      if (go_off)
+        erl_en <= 1'b0;
+
+      case (state)
+        COLD:
+          if (start_sync && refreshed) begin
+            state      <= CALIBRATE;
+            start_full <= 1'b1;
+          end
+
+        CALIBRATE:
+          if (calibration_done) begin
+            if (calibration_failed) begin
+              state <= FAIL;
+            end else begin
+              state       <= TRACK;
+              filter_load <= 1'b1;
+              out_enable  <= 1'b1;
+            end
+          end
+
+        // ERL_EN rises once start_sync is high, after a wake too, and the
+        // filter waits WAKE_FREEZE cycles after it.
+        TRACK:
+          if (recalibrate && start_sync) begin
+            state      <= CALIBRATE;
+            start_full <= 1'b1;
+            erl_en     <= 1'b0;
+            out_enable <= 1'b0;
+          end else if (lost) begin
+            state        <= CALIBRATE;
+            start_search <= 1'b1;
+            erl_en       <= 1'b0;
+            out_enable   <= 1'b0;
+          end else if (start_sync && !erl_en && !go_off) begin
+            erl_en <= 1'b1;
+            settle <= '0;
+          end
+
+        FAIL:
+          if (recalibrate && start_sync) begin
+            state      <= CALIBRATE;
+            start_full <= 1'b1;
+          end
+
+        default:
+          state <= COLD;
+      endcase
+    end
+  end
+
+  assign freeze   = start_low || state != TRACK || !erl_en || settle != WAKE_FREEZE;
+  assign tracking = !freeze;
+
+endmodule
