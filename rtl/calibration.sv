@@ -42,6 +42,7 @@ module calibration #(
   localparam logic [2:0]       NO_TRIM    = 3'd4;
   localparam logic [4:0]       MID_OFFSET = 5'd16;
   localparam logic [1:0]       SAME_BAND  = 2'd3;
+  localparam logic [1:0]       WALKS      = 2'd3;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -70,6 +71,7 @@ module calibration #(
   logic [4:0]       dofs_trial;
   logic [6:0]       last_band;
   logic [1:0]       repeats;
+  logic [1:0]       walks;
   logic             settled;
   logic             measured;
 
@@ -142,6 +144,7 @@ module calibration #(
       dofs_trial     <= MID_OFFSET;
       last_band      <= MID_SCALE;
       repeats        <= '0;
+      walks          <= '0;
       counter_start  <= 1'b0;
       counter_long   <= 1'b0;
       done           <= 1'b0;
@@ -230,6 +233,7 @@ module calibration #(
             if (position == 3'd0) begin
               band   <= band_kept;
               coarse <= band_kept;
+              walks  <= '0;
               state  <= BRACKET_LOW;
             end else begin
               band_trial <= band_kept | (band_bit >> 1);
@@ -256,12 +260,25 @@ module calibration #(
             end
           end
 
+        // A re-count can differ from the search's count by one, so a pair
+        // that does not bracket the target is walked by up to WALKS bands
+        // towards it before the search is declared failed.
         BRACKET_HIGH:
           if (measured) begin
             if (bracketed) begin
               band   <= nearest;
               coarse <= nearest;
               state  <= CHOSEN;
+            end else if (walks != WALKS && counter_value < TARGET && band != 7'd126) begin
+              walks     <= walks + 2'd1;
+              band      <= band + 7'd1;
+              count_low <= counter_value;
+              coarse    <= band + 7'd2;
+            end else if (walks != WALKS && count_low > TARGET && band != 7'd0) begin
+              walks  <= walks + 2'd1;
+              band   <= band - 7'd1;
+              coarse <= band - 7'd1;
+              state  <= BRACKET_LOW;
             end else begin
               coarse <= band;
               state  <= IDLE;

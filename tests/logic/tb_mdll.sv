@@ -1,0 +1,603 @@
+// -----------------------------------------------------------------------------
+// tb_mdll.sv    self-checking logic bench around the analog model
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module tb_mdll;
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+
+  localparam real REF_MHZ       = 75.0;
+  localparam real TARGET_NS     = 1000.0 / 600.0;
+  localparam real CODE_MHZ      = 0.14;
+  localparam real BAND_MHZ      = 7.0;
+  localparam int  POWER_UP      = 20000;
+  localparam int  RELOCK        = 600;
+  localparam int  SETTLED       = 3000;
+  localparam int  OFF_CYCLES    = 750;
+
+  localparam logic [3:0] STATUS = 4'h1;
+  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] COARSE = 4'h2;
+  localparam logic [3:0] FINE = 4'h3;
+  localparam logic [3:0] TRIMS = 4'h4;
+  localparam logic [3:0] COARSE_FORCE = 4'h5;
+  localparam logic [3:0] FINE_FORCE = 4'h6;
+  localparam logic [3:0] TRIMS_FORCE = 4'h7;
+  localparam logic [3:0] KI = 4'h8;
+  localparam logic [3:0] GAIN_TARGET = 4'h9;
+  localparam logic [3:0] GAIN_RATIO = 4'hA;
+
+  localparam logic [2:0] TRACK_STATE = 3'd2;
+  localparam logic [2:0] FAIL_STATE  = 3'd3;
+
+  // calibration states
+  localparam int SEARCH_STATE = 2;
+  localparam int TRIM_LOW     = 6;
+  localparam int TRIM_HIGH    = 7;
+
+  // ---------------------------------------------------------------------------
+  // Logic and model, pin by pin
+  // ---------------------------------------------------------------------------
+
+  real          ref_mhz = REF_MHZ;
+  logic         REF = 1'b0;
+  logic         START = 1'b0;
+  logic         RSTN;
+  logic         REF_SYNC;
+  logic         REF_CK;
+  logic         EARLY;
+  logic         COUNT;
+  logic         OFF;
+  logic         EN;
+  logic         RUN;
+  logic         HOLD;
+  logic [2:0]   TRIM;
+  logic [126:0] T;
+  logic [6:0]   F;
+  logic [4:0]   DOFS;
+  logic         DCAL;
+  logic         ERL_EN;
+  logic         RSTB;
+  logic         DIV16;
+  logic         OUT_EN;
+  logic         OUTCLK;
+  logic         LOCK;
+  logic [3:0]   REG_ADDR = 4'h0;
+  logic [7:0]   REG_WDATA = 8'h00;
+  logic         REG_WE = 1'b0;
+  logic [7:0]   REG_RDATA;
+  real          vctrl;
+  real          period_ns;
+  real          replaced_error_ps;
+
+  mdll_logic logic_top (.*);
+
+  mdll_model analog (.*);
+
+  always #(500.0 / ref_mhz) REF = ~REF;
+
+  // ---------------------------------------------------------------------------
+  // Checks
+  // ---------------------------------------------------------------------------
+
+  string case_name;
+  int    failures = 0;
+  int    checks = 0;
+
+  task automatic check(input string name, input bit ok, input string detail = "");
+    checks++;
+    if (!ok) failures++;
+    if (detail != "")
+      detail = {" (", detail, ")"};
+    $display("%s %s: %s%s", ok ? "PASS" : "FAIL", case_name, name, detail);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Monitors
+  // ---------------------------------------------------------------------------
+
+  int   cycles = 0;
+  int   searches = 0;
+  int   calibrations = 0;
+  int   off_while_high = 0;
+  bit   lock_seen = 1'b0;
+  int   search_cycle = -1;
+
+  always @(posedge REF) cycles++;
+
+  always @(posedge REF_CK) begin
+    if (logic_top.start_search) begin
+      searches++;
+      search_cycle = cycles;
+    end
+    if (logic_top.start_full) calibrations++;
+  end
+
+  always @(OFF) if (REF !== 1'b0 && $realtime > 0) off_while_high++;
+  always @(posedge LOCK) lock_seen = 1'b1;
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+
+  function automatic real ring_to_ref(input real ring_mhz);
+    return REF_MHZ * (1.0 + ring_mhz / 600.0);
+  endfunction
+
+  task automatic run(input int count);
+    repeat (count) @(posedge REF);
+  endtask
+
+  task automatic wait_for_lock(input int limit, output int taken);
+    taken = 0;
+    while (LOCK !== 1'b1 && taken < limit) begin
+      @(posedge REF);
+      taken++;
+    end
+  endtask
+
+  task automatic wait_for_calibration(input int limit, output int taken);
+    taken = 0;
+    while (logic_top.state_code != TRACK_STATE && logic_top.state_code != FAIL_STATE && taken < limit) begin
+      @(posedge REF);
+      taken++;
+    end
+  endtask
+
+  task automatic register_write(input logic [3:0] address, input logic [7:0] data);
+    @(negedge REF_CK);
+    REG_ADDR  = address;
+    REG_WDATA = data;
+    REG_WE    = 1'b1;
+    @(negedge REF_CK);
+    REG_WE = 1'b0;
+  endtask
+
+  task automatic register_read(input logic [3:0] address, output logic [7:0] data);
+    @(negedge REF_CK);
+    REG_ADDR = address;
+    #1;
+    data = REG_RDATA;
+  endtask
+
+  // Reset, then START at a reference frequency
+  task automatic power_up(input real frequency);
+    START   = 1'b0;
+    RSTN    = 1'b0;
+    ref_mhz = frequency;
+    run(8);
+    RSTN = 1'b1;
+    run(3);
+    #(3.7);
+    START = 1'b1;
+  endtask
+
+  // Largest period error over a number of reference cycles, in %
+  task automatic period_error(input int count, output real worst);
+    real error;
+    worst = 0.0;
+    repeat (count) begin
+      @(posedge REF);
+      #(2.0);
+      error = 100.0 * (period_ns * 8.0 * ref_mhz / 1000.0 - 1.0);
+      if (error < 0) error = -error;
+      if (error > worst) worst = error;
+    end
+  endtask
+
+  // Full power-up checks shared by the corner and spread cases
+  task automatic check_power_up(input string label, output int fine_code);
+    int   taken;
+    logic [7:0] status;
+    real  worst;
+    searches = 0;
+    wait_for_lock(POWER_UP, taken);
+    check({label, "LOCK after calibration"}, LOCK === 1'b1, $sformatf("%0d cycles", taken));
+    register_read(STATUS, status);
+    check({label, "no calibration failure in STATUS"}, status[1] === 1'b0, $sformatf("STATUS %02h", status));
+    check({label, "no band search again before LOCK"}, searches == 0, $sformatf("%0d", searches));
+    fine_code = F;
+    check({label, "fine code at LOCK away from its ends"}, F >= 7'd8 && F <= 7'd119,
+          $sformatf("coarse %0d, fine %0d, trim %0d, dofs %0d", $countones(T), F, TRIM, DOFS));
+    period_error(64, worst);
+    check({label, "ring period within 0.1 % over 64 cycles after LOCK"}, worst <= 0.1,
+          $sformatf("%.4f %%", worst));
+    run(SETTLED);
+    check({label, "LOCK held and no band search for 3000 cycles"}, LOCK === 1'b1 && searches == 0,
+          $sformatf("LOCK %b, %0d searches", LOCK, searches));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  task automatic case_power_up();
+    int fine_code;
+    power_up(REF_MHZ);
+    check_power_up("", fine_code);
+    check("one full calibration", calibrations == 1, $sformatf("%0d", calibrations));
+  endtask
+
+  // Calibration order: the trim runs at the band of a first search, and a
+  // second search follows it.
+  task automatic case_order();
+    int taken;
+    logic [6:0] first_band;
+    bit   same_band = 1'b1;
+    bit   trimmed = 1'b0;
+    int   search_entries = 0;
+    power_up(REF_MHZ);
+    taken = 0;
+    while (logic_top.calibration.state != TRIM_LOW && taken < POWER_UP) begin
+      @(posedge REF_CK);
+      taken++;
+    end
+    first_band = logic_top.calibration.band;
+    while (logic_top.state_code != TRACK_STATE && taken < POWER_UP) begin
+      @(posedge REF_CK);
+      taken++;
+      if (logic_top.calibration.state == TRIM_LOW
+          || logic_top.calibration.state == TRIM_HIGH) begin
+        trimmed = 1'b1;
+        if ($countones(T) != first_band) same_band = 1'b0;
+      end
+      if (trimmed && logic_top.calibration.state == SEARCH_STATE) search_entries++;
+    end
+    check("gain trim at the band of the first search", trimmed && same_band,
+          $sformatf("band %0d", first_band));
+    check("band search again after the trim", search_entries > 0);
+  endtask
+
+  // A 25-code residual after the search
+  task automatic case_residual();
+    int taken;
+    power_up(REF_MHZ);
+    wait_for_calibration(POWER_UP, taken);
+    searches = 0;
+    ref_mhz = ring_to_ref(25 * CODE_MHZ);
+    wait_for_lock(RELOCK, taken);
+    check("LOCK with a 25-code residual", LOCK === 1'b1, $sformatf("%0d cycles, fine %0d", taken, F));
+    run(SETTLED);
+    check("no band search for the residual", searches == 0 && LOCK === 1'b1,
+          $sformatf("%0d searches", searches));
+  endtask
+
+  // A 2.8 MHz shift of mid-scale by the trim, taken into the second search
+  task automatic case_trim_shift();
+    int taken;
+    power_up(REF_MHZ);
+    taken = 0;
+    while (logic_top.calibration.state != TRIM_HIGH && taken < POWER_UP) begin
+      @(posedge REF);
+      taken++;
+    end
+    while (logic_top.calibration.state != SEARCH_STATE && taken < POWER_UP) begin
+      @(posedge REF);
+      taken++;
+    end
+    ref_mhz = ring_to_ref(2.8);
+    searches = 0;
+    wait_for_lock(POWER_UP, taken);
+    check("LOCK after a 2.8 MHz shift during the trim", LOCK === 1'b1, $sformatf("%0d cycles", taken));
+    check("shift taken by the second search", F >= 7'd39 && F <= 7'd89, $sformatf("fine %0d", F));
+    run(SETTLED);
+    check("no band search after LOCK", searches == 0 && LOCK === 1'b1, $sformatf("%0d searches", searches));
+  endtask
+
+  // A 20-code step after LOCK stays on the fine loop
+  task automatic case_step_codes();
+    int taken;
+    int start_code;
+    power_up(REF_MHZ);
+    wait_for_lock(POWER_UP, taken);
+    run(200);
+    start_code   = F;
+    searches = 0;
+    ref_mhz  = ring_to_ref(20 * CODE_MHZ);
+    run(SETTLED);
+    check("no band search after a 20-code step", searches == 0, $sformatf("%0d", searches));
+    check("LOCK after a 20-code step", LOCK === 1'b1);
+    check("fine code moved up by 10 to 40 codes", int'(F) - start_code >= 10 && int'(F) - start_code <= 40,
+          $sformatf("%0d to %0d", start_code, F));
+  endtask
+
+  // A 5 MHz step after LOCK needs exactly one band search
+  task automatic case_step_band();
+    int taken;
+    int band;
+    power_up(REF_MHZ);
+    wait_for_lock(POWER_UP, taken);
+    run(200);
+    band     = $countones(T);
+    searches = 0;
+    ref_mhz  = ring_to_ref(5.0);
+    run(2 * POWER_UP / 3);
+    check("exactly one band search after a 5 MHz step", searches == 1, $sformatf("%0d", searches));
+    check("LOCK after the search", LOCK === 1'b1);
+    check("band moved up", $countones(T) > band, $sformatf("%0d to %0d", band, $countones(T)));
+  endtask
+
+  // Parts spread over the fine range, as reference offsets of a sixth of a band
+  task automatic case_spread();
+    int fine_code;
+    int taken;
+    logic [7:0] status;
+    for (int part = 0; part < 6; part++) begin
+      power_up(ring_to_ref(part * BAND_MHZ / 6.0));
+      searches = 0;
+      wait_for_lock(POWER_UP, taken);
+      register_read(STATUS, status);
+      check($sformatf("part %0d calibrated, locked, fine code away from its ends", part),
+            LOCK === 1'b1 && status[1] === 1'b0 && F >= 7'd8 && F <= 7'd119 && searches == 0,
+            $sformatf("coarse %0d, fine %0d, %0d cycles", $countones(T), F, taken));
+    end
+  endtask
+
+  // START falling again inside the reclose window
+  task automatic case_reclose();
+    int   taken;
+    int   rise;
+    bit   refreshed;
+    power_up(REF_MHZ);
+    wait_for_lock(POWER_UP, taken);
+    run(100);
+
+    // off, then back on
+    START = 1'b0;
+    taken = 0;
+    while (OFF !== 1'b1 && taken < 100) begin
+      @(posedge REF);
+      taken++;
+    end
+    check("OFF after START falls", OFF === 1'b1, $sformatf("%0d cycles", taken));
+    check("hold switch open in the off-state", HOLD === 1'b1);
+    run(150);
+    #(1.1);
+    START = 1'b1;
+    rise  = cycles;
+
+    // START falls again 10 cycles later, with the switch still open
+    run(10);
+    START = 1'b0;
+    refreshed = 1'b0;
+    taken = 0;
+    while (OFF !== 1'b1 && taken < 200) begin
+      @(posedge REF);
+      taken++;
+      if (HOLD === 1'b0) refreshed = 1'b1;
+    end
+    check("OFF again after the second fall", OFF === 1'b1, $sformatf("%0d cycles", taken));
+    check("hold switch closed start_code the off-state", refreshed);
+    check("hold switch open again in the off-state", HOLD === 1'b1);
+
+    // a short low pulse inside the window restarts the count
+    run(150);
+    START = 1'b1;
+    run(12);
+    START = 1'b0;
+    run(2);
+    START = 1'b1;
+    rise = cycles;
+    run(30);
+    check("hold switch still open 30 cycles after the later rise", HOLD === 1'b1);
+    taken = 0;
+    while (HOLD !== 1'b0 && taken < 40) begin
+      @(posedge REF);
+      taken++;
+    end
+    check("hold switch closed 32 to 36 cycles after the later rise",
+          HOLD === 1'b0 && cycles - rise >= 32 && cycles - rise <= 36, $sformatf("%0d cycles", cycles - rise));
+    wait_for_lock(RELOCK, taken);
+    check("LOCK after the wake", LOCK === 1'b1, $sformatf("%0d cycles", taken));
+  endtask
+
+  // Wake after 10 us off
+  task automatic case_wake();
+    int   taken;
+    real  start_time;
+    real  enable_time;
+    real  worst;
+    int   frozen;
+    bit   held;
+    logic [6:0] code;
+    power_up(REF_MHZ);
+    wait_for_lock(POWER_UP, taken);
+    run(200);
+    searches = 0;
+
+    START = 1'b0;
+    @(posedge LOCK or negedge LOCK or posedge OFF);
+    check("LOCK low start_code OFF rises", LOCK === 1'b0 || OFF === 1'b1);
+    taken = 0;
+    while (OFF !== 1'b1 && taken < 100) begin
+      @(posedge REF);
+      taken++;
+    end
+    check("OFF within 4 cycles of START falling", OFF === 1'b1 && taken <= 4, $sformatf("%0d cycles", taken));
+    check("EN low, HOLD high, RSTB low in the off-state", EN === 1'b0 && HOLD === 1'b1 && RSTB === 1'b0);
+    run(OFF_CYCLES);
+
+    #(2.9);
+    START      = 1'b1;
+    start_time = $realtime;
+    #(0.5);
+    check("EN and RUN high within 0.5 ns of START", EN === 1'b1 && RUN === 1'b1);
+    taken = 0;
+    while (OFF !== 1'b0 && taken < 4) begin
+      @(REF);
+      taken++;
+    end
+    check("OFF low within two REF edges of START", OFF === 1'b0, $sformatf("%0d edges", taken));
+
+    // ERL_EN after the synchroniser, filter frozen for 4 cycles after it
+    taken = 0;
+    while (ERL_EN !== 1'b1 && taken < 8) begin
+      @(posedge REF_CK);
+      #(0.5);
+      taken++;
+    end
+    check("ERL_EN within 4 cycles of OFF falling", ERL_EN === 1'b1 && taken <= 4, $sformatf("%0d cycles", taken));
+    code = F;
+    held = 1'b1;
+    repeat (4) begin
+      @(posedge REF_CK);
+      #(0.5);
+      if (F !== code) held = 1'b0;
+    end
+    check("fine code frozen for 4 cycles after ERL_EN", held);
+
+    // period error judged from cycle 8 to 64 after START
+    while ($realtime < start_time + 7.5 * 1000.0 / ref_mhz) @(posedge REF);
+    period_error(56, worst);
+    check("period within 1 % from cycle 8 to 64", worst <= 1.0, $sformatf("%.3f %%", worst));
+    wait_for_lock(RELOCK, taken);
+    check("LOCK again after the wake, no band search", LOCK === 1'b1 && searches == 0,
+          $sformatf("%0d more cycles, %0d searches", taken, searches));
+  endtask
+
+  // Calibration that cannot succeed: the ring too slow, then too fast, for every band
+  task automatic case_failure();
+    int   taken;
+    logic [7:0] status;
+    real  frequencies[2] = '{140.0, 20.0};
+    foreach (frequencies[part]) begin
+      lock_seen = 1'b0;
+      power_up(frequencies[part]);
+      wait_for_calibration(POWER_UP, taken);
+      run(5000);
+      register_read(STATUS, status);
+      check($sformatf("reference %.0f MHz: calibration failure in STATUS, LOCK never high", frequencies[part]),
+            status[1] === 1'b1 && status[6:4] == FAIL_STATE && !lock_seen && LOCK === 1'b0,
+            $sformatf("STATUS %02h, %0d cycles to the verdict", status, taken));
+    end
+  endtask
+
+  // Registers
+  task automatic case_registers();
+    logic [7:0] data;
+    power_up(REF_MHZ);
+    run(8);
+    register_read(KI, data);
+    check("KI resets to 3", data === 8'd3, $sformatf("%02h", data));
+    register_read(GAIN_TARGET, data);
+    check("GAIN_TARGET resets to 30", data === 8'd30, $sformatf("%02h", data));
+    register_read(GAIN_RATIO, data);
+    check("GAIN_RATIO resets to 23", data === 8'd23, $sformatf("%02h", data));
+    register_write(KI, 8'h05);
+    register_read(KI, data);
+    check("KI reads back", data === 8'h05, $sformatf("%02h", data));
+    register_write(COARSE_FORCE, 8'd37);
+    register_write(FINE_FORCE, 8'd101);
+    register_write(TRIMS_FORCE, {3'd6, 5'd9});
+    register_write(CONTROL, 8'b0001_1111);
+    run(2);
+    check("forced codes reach T, F, TRIM and DOFS, DIV16 set",
+          $countones(T) == 37 && F === 7'd101 && TRIM === 3'd6 && DOFS === 5'd9 && DIV16 === 1'b1,
+          $sformatf("%0d %0d %0d %0d %b", $countones(T), F, TRIM, DOFS, DIV16));
+    register_read(COARSE, data);
+    check("COARSE reads the code in use", data === 8'd37, $sformatf("%0d", data));
+    register_read(TRIMS, data);
+    check("TRIMS reads the trims in use", data === {3'd6, 5'd9}, $sformatf("%02h", data));
+    register_read(CONTROL, data);
+    check("CONTROL reads back", data === 8'b0001_1111, $sformatf("%02h", data));
+    register_write(CONTROL, 8'h00);
+    register_read(STATUS, data);
+    check("STATUS reads a known state", !$isunknown(data), $sformatf("%02h", data));
+  endtask
+
+  // COUNT against the reference window, phase swept (R8)
+  logic counter_reference = 1'b0;
+  logic counter_clock = 1'b0;
+  logic counter_reset_n = 1'b0;
+  logic counter_start = 1'b0;
+  logic counter_done;
+  logic [12:0] counter_value;
+  real  counter_period = 1000.0 / REF_MHZ;
+  bit   counter_running = 1'b0;
+
+  always #(500.0 / REF_MHZ) counter_reference = ~counter_reference;
+  always begin
+    if (counter_running) #(counter_period / 2.0) counter_clock = ~counter_clock;
+    else #1;
+  end
+
+  freq_counter #(.WIDTH(13)) counter_check (
+    .ref_ck      (counter_reference),
+    .ref_rst_n   (counter_reset_n),
+    .count_clk   (counter_clock),
+    .count_rst_n (counter_reset_n),
+    .start       (counter_start),
+    .long_window (1'b0),
+    .done        (counter_done),
+    .value       (counter_value)
+  );
+
+  task automatic case_count();
+    real offsets[4] = '{-1.2, -0.5, 0.5, 1.2};
+    real expected;
+    bit  right;
+    string values;
+    RSTN = 1'b0;
+    counter_running = 1'b1;
+    repeat (4) @(posedge counter_reference);
+    counter_reset_n = 1'b1;
+    foreach (offsets[i]) begin
+      right  = 1'b1;
+      values = "";
+      expected = 256.0 * (1.0 + offsets[i] / 100.0);
+      for (int phase = 0; phase < 8; phase++) begin
+        counter_running = 1'b0;
+        #(phase * counter_period / 8.0 + 0.37);
+        counter_period  = 1000.0 / (REF_MHZ * (1.0 + offsets[i] / 100.0));
+        counter_running = 1'b1;
+        repeat (4) @(posedge counter_reference);
+        #0.1 counter_start = 1'b1;
+        @(posedge counter_reference);
+        #0.1 counter_start = 1'b0;
+        while (!counter_done) @(posedge counter_reference);
+        values = $sformatf("%s %0d", values, counter_value);
+        if ((offsets[i] < 0) != (counter_value < 256) || counter_value == 256
+            || counter_value < expected - 1.0 || counter_value > expected + 1.0)
+          right = 1'b0;
+      end
+      check($sformatf("COUNT at %+.1f %%: sign and size within 1 count of %.1f", offsets[i], expected),
+            right, values);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "tb_mdll: no +case given");
+    #1 RSTN = 1'b0;
+
+    if (case_name == "power_up_tt" || case_name == "power_up_ss_hot" || case_name == "power_up_ff_cold")
+      case_power_up();
+    else if (case_name == "calibration_order")   case_order();
+    else if (case_name == "residual_25_codes")   case_residual();
+    else if (case_name == "trim_shift")          case_trim_shift();
+    else if (case_name == "step_20_codes")       case_step_codes();
+    else if (case_name == "step_5_mhz")          case_step_band();
+    else if (case_name == "fine_range_spread")   case_spread();
+    else if (case_name == "reclose_window")      case_reclose();
+    else if (case_name == "wake_10_us")          case_wake();
+    else if (case_name == "calibration_failure") case_failure();
+    else if (case_name == "registers")           case_registers();
+    else if (case_name == "count_sign")          case_count();
+    else
+      $fatal(1, "tb_mdll: unknown case %s", case_name);
+
+    check("OFF changed only while REF was low", off_while_high == 0, $sformatf("%0d changes", off_while_high));
+    $display("case %s done, %0d checks", case_name, checks);
+    $display("logic.failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule
