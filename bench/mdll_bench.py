@@ -646,7 +646,6 @@ def main():
                         help="deck parameter of a review bench, such as tck=1.70n")
     parser.add_argument("--sigma-ps", type=float, default=5.0,
                         help="model: detector timing noise sigma while the noise budget is absent")
-    parser.add_argument("--seeds", type=int, default=48, help="model: fixed seeds of the step runs")
     args = parser.parse_args()
     args.models = tuple(block for block in args.model.split(",") if block)
     args.param = dict(item.split("=", 1) for item in args.param)

@@ -6,7 +6,7 @@
 of the real-number model, runs the model in Icarus around the RTL and prints
 its figures as `name = number`.
 
-    model_bench.py [--sigma-ps S] [--seeds N]
+    model_bench.py [--sigma-ps S]
 """
 
 import argparse
@@ -34,7 +34,6 @@ F_REF        = bench.F_REF
 T_REF_NS     = 1e9 / F_REF
 T0_NS        = T_REF_NS / bench.N_DIV
 KI_NOMINAL   = bench.KI_NOMINAL
-FINE_TARGET  = 140e3            # fine step after trim (Hz a code)
 SIGMA_PS     = 5.0              # detector timing noise until the noise budget gives it
 LOCK_CYCLES  = 80               # reference cycles before the wake or the step
 RING_POINTS  = 6                # ring f(I) transients of the fit
@@ -43,8 +42,12 @@ WAKE_PHASES  = 8
 WAKE_FIRST   = 8
 WAKE_LAST    = 64
 STEP_CODES   = 1.0              # frequency step of the bandwidth run, in fine codes
-STEP_CYCLES  = 64               # cycles recorded after the step
-STEP_SEEDS   = 48
+STEP_CYCLES  = 48               # reference cycles from one step to the next
+STEP_BEFORE  = 16               # cycles before a step that set its base line
+STEP_PAIRS   = 24               # up and down steps after the wakes
+SEED         = 1                # detector noise seed of the model run
+KI_MODEL     = 8                # filter gain 8/16, set for 2.8 MHz at tt with sigma 5 ps
+LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LATENCY      = 2                # decision to ring period, reference cycles
 SMOOTH       = 4                # agreement: cycles in the moving mean
 
@@ -64,8 +67,8 @@ def bias_hold(corner):
     return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
 
 
-HOLD_RISE = 200e-9              # HOLD rises in bias_hold.sp
-HOLD_READ = 60e-9               # current read this long after each EN rise
+HOLD_RISE = 1.6e-6              # HOLD rises in bias_hold.sp
+HOLD_READ = 60e-9               # held current read this long after each EN rise
 
 
 def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ):
@@ -73,29 +76,28 @@ def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ)
     the time held, from a run with one EN window before HOLD rises at t_hold
     and two after it.
 
-    The driven current is read just before the first EN window. The first
-    held point is read just before the second window, so it holds the step
-    of the opening switch, and the others `settle` after each later EN rise.
-    The restart time constant is the 90 % time of the first restart, with
-    the switch still closed, over ln 10."""
+    The driven current is read just before HOLD rises. The first held point
+    is read just before the second window, so it holds the step of the
+    opening switch, and the others `settle` after each later EN rise. The
+    restart time constant is the time of the first restart, with the switch
+    still closed, to 90 % of the driven current, over ln 10."""
     rises = measure.edges(time, enable, vdd / 2)
     falls = measure.edges(time, enable, vdd / 2, rising=False)
     if len(rises) != 3 or len(falls) != 3:
         raise Error(f"bias_hold: expected three EN windows, found {len(falls)} falls and {len(rises)} rises")
     if not falls[0] < rises[0] < t_hold < falls[1]:
         raise Error("bias_hold: HOLD does not rise between the first and second EN windows")
-    driven = float(np.interp(falls[0] - 2e-9, time, current))
+    driven = float(np.interp(t_hold - 2e-9, time, current))
     if driven <= 0:
         raise Error("bias_hold: no DAC current before the hold")
     reads = [falls[1] - 2e-9] + [rise + settle for rise in rises[1:]]
     points = [(0.0, 1.0)] + [((read - t_hold) * 1e6, float(np.interp(read, time, current)) / driven)
                              for read in reads]
 
-    restart = (time > rises[0]) & (time < rises[0] + settle)
-    settled = float(np.interp(rises[0] + settle, time, current))
-    reached = np.flatnonzero(current[restart] >= 0.9 * settled)
-    if settled <= 0 or not len(reached):
-        raise Error("bias_hold: the DAC current did not restart")
+    restart = (time > rises[0]) & (time < t_hold)
+    reached = np.flatnonzero(current[restart] >= 0.9 * driven)
+    if not len(reached):
+        raise Error("bias_hold: the DAC current did not restart before the hold")
     t90 = time[restart][reached[0]] - rises[0]
     figures = {"hold_points": len(points), "dac_enable_ns": max(t90 / math.log(10), 1e-12) * 1e9}
     for index, (held_us, share) in enumerate(points):
@@ -205,24 +207,6 @@ def detector_table(detector):
     return table
 
 
-def with_trim(table, scale):
-    scaled = table.copy()
-    scaled[:, 3] *= scale
-    return scaled
-
-
-def trim_code(table, ring, middle, coarse, fine):
-    """TRIM whose locked fine step at the given codes is nearest the target.
-    The gain trim aims at the locked loop gain, because that is the gain the
-    fine loop sees."""
-    steps = []
-    for code in range(8):
-        step, _ = locked_step(table, ring, middle, coarse, fine, code)
-        steps.append((abs(step - FINE_TARGET), code, step))
-    _, code, step = min(steps)
-    return code, step
-
-
 def locked_step(table, ring, middle, coarse, fine, trim):
     """Frequency step a fine code in lock (Hz), from K_V, the fine LSB and the
     locked conductance on VCTRL."""
@@ -237,12 +221,23 @@ def locked_step(table, ring, middle, coarse, fine, trim):
 # Model runs
 # ------------------------------------------------------------------------------
 
-def compile_model(folder):
-    target = Path(folder) / "model_tb.vvp"
-    sources = [MODEL / name for name in MODEL_SOURCES]
-    sources += [ROOT / "bench" / "model_loop_logic.sv", ROOT / "bench" / "model_tb.sv",
-                RTL / "fine_filter.sv", RTL / "coarse_decoder.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-s", "model_tb", "-o", str(target)]
+LOGIC_SOURCES = ["mdll_logic.sv", "reset_sync.sv", "sync2.sv", "start_control.sv", "sequencer.sv",
+                 "freq_counter.sv", "calibration.sv", "lock_detect.sv", "register_block.sv",
+                 "fine_filter.sv", "coarse_decoder.sv"]
+
+
+def compile_model(folder, logic=True):
+    """Model testbench around the logic top (mdll_logic), or around the fine
+    filter alone as the transistor loop deck runs it (logic=False)."""
+    target = Path(folder) / ("model_tb_logic.vvp" if logic else "model_tb_loop.vvp")
+    sources = [MODEL / name for name in MODEL_SOURCES] + [ROOT / "bench" / "model_tb.sv"]
+    if logic:
+        sources += [RTL / name for name in LOGIC_SOURCES]
+        defines = ["-DMDLL_LOGIC"]
+    else:
+        sources += [ROOT / "bench" / "model_loop_logic.sv", RTL / "fine_filter.sv", RTL / "coarse_decoder.sv"]
+        defines = []
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-I", str(MODEL), "-s", "model_tb", "-o", str(target)]
                             + [str(path) for path in sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise Error("iverilog failed on the model:\n" + result.stdout + result.stderr)
@@ -265,9 +260,10 @@ def run_model(vvp, params, log, **plusargs):
 
 def parse_log(path):
     """Record of a model run: CK rises with the reference-launch flag, REF
-    rises, fine-code samples and the START edges."""
+    rises, fine-code samples, the START edges and the reference steps."""
     record = {"ck": [], "launch": [], "ref": [], "code_time": [], "code": [], "early": [],
-              "vctrl": [], "start_off": None, "start_on": None, "end": None}
+              "vctrl": [], "start_off": [], "start_on": [], "step_time": [], "step_sign": [],
+              "lock": None, "calibration": None, "ki": None, "end": None}
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: model log not found")
@@ -284,15 +280,30 @@ def parse_log(path):
                 record["code"].append(int(fields[2]))
                 record["early"].append(int(fields[3]))
                 record["vctrl"].append(float(fields[4]))
-            elif fields[0] in ("start_off", "start_on", "end") and len(fields) == 2:
-                record[fields[0]] = float(fields[1])
+            elif fields[0] in ("start_off", "start_on") and len(fields) == 2:
+                record[fields[0]].append(float(fields[1]))
+            elif fields[0] == "step" and len(fields) == 3:
+                record["step_time"].append(float(fields[1]))
+                record["step_sign"].append(int(fields[2]))
+            elif fields[0] == "lock" and len(fields) == 6:
+                record["lock"] = float(fields[1])
+                record["calibration"] = dict(zip(("coarse", "fine", "trim", "dofs"), map(int, fields[2:])))
+            elif fields[0] == "end" and len(fields) == 2:
+                record["end"] = float(fields[1])
+            elif fields[0] == "ki" and len(fields) == 2:
+                record["ki"] = int(fields[1])
+            elif fields[0] == "cap" and len(fields) == 2:
+                raise ValueError(f"{path}: the run reached its time cap before its sequence ended")
             else:
-                raise ValueError
-        except (ValueError, IndexError):
+                raise IndexError
+        except (ValueError, IndexError) as problem:
+            if "time cap" in str(problem):
+                raise
             raise ValueError(f"{path}:{number}: unreadable line {line!r}") from None
     if record["end"] is None:
         raise ValueError(f"{path}: the run did not reach its end")
-    for key in ("ck", "launch", "ref", "code_time", "code", "early", "vctrl"):
+    for key in ("ck", "launch", "ref", "code_time", "code", "early", "vctrl",
+                "start_off", "start_on", "step_time", "step_sign"):
         record[key] = np.array(record[key])
     return record
 
@@ -308,33 +319,37 @@ def model_plusargs(coarse, fine, dofs, trim, ki=KI_NOMINAL):
 def wake_error_pct(ck, ref, start_on, t0_ns, first=WAKE_FIRST, last=WAKE_LAST):
     """Worst CK period error from reference cycle `first` to `last` after
     START rose, in % of t0. Cycle k runs from the k-th rising REF edge after
-    START to the next, and a period belongs to the cycle of its closing edge."""
+    START to the next, and a period belongs to the cycle of its closing edge.
+    A ring that has stopped counts with the time from its last edge to the
+    end of the window, so a stall is never read as a small error."""
     ck, ref = np.asarray(ck, float), np.asarray(ref, float)
     edges = ref[ref > start_on]
     if len(edges) < last + 1:
         raise ValueError(f"{len(edges)} reference edges after START, {last + 1} needed")
     begin, end = edges[first - 1], edges[last]
+    started = ck[ck > start_on]
+    if not len(started):
+        raise ValueError("the ring made no edge after START")
     closing = np.flatnonzero((ck[1:] >= begin) & (ck[1:] < end)) + 1
-    if len(closing) < 8 * (last - first):
-        raise ValueError(f"only {len(closing)} ring periods in cycles {first} to {last}")
-    periods = ck[closing] - ck[closing - 1]
-    return float(np.max(np.abs(periods - t0_ns)) / t0_ns * 100)
+    periods = list(ck[closing] - ck[closing - 1])
+    before_end = started[started < end]
+    if len(before_end):
+        periods.append(max(end - before_end[-1], t0_ns))
+    return float(np.max(np.abs(np.array(periods) - t0_ns)) / t0_ns * 100)
 
 
-def wake_runs(vvp, params, folder, start, phases=WAKE_PHASES):
-    """Wake after OFF_NS off with START's phase swept over the reference
-    period. Returns the worst error and the error of each phase."""
-    tref0 = 5.0
+def wake_errors(record, phases=WAKE_PHASES):
+    """Wake error of every wake in a run, each judged up to the next falling
+    START."""
+    if len(record["start_on"]) != phases:
+        raise ValueError(f"{len(record['start_on'])} wakes recorded, {phases} asked")
     errors = []
-    for phase in range(phases):
-        off = tref0 + LOCK_CYCLES * T_REF_NS + T_REF_NS / 4
-        on = off + OFF_NS + (phase + 0.5) / phases * T_REF_NS
-        log = Path(folder) / f"model_wake_{phase}.log"
-        record = run_model(vvp, params, log, seed=phase + 1, tref0_ns=tref0, vctrl0=start["vctrl"],
-                           start_off_ns=f"{off:.4f}", start_on_ns=f"{on:.4f}",
-                           stop_ns=f"{on + (WAKE_LAST + 2) * T_REF_NS:.4f}", **start["codes"])
-        errors.append(wake_error_pct(record["ck"], record["ref"], record["start_on"], T0_NS))
-    return max(errors), errors
+    for on in record["start_on"]:
+        later = record["start_off"][record["start_off"] > on]
+        until = later[0] if len(later) else record["end"]
+        errors.append(wake_error_pct(record["ck"][record["ck"] < until],
+                                     record["ref"][record["ref"] < until], on, T0_NS))
+    return errors
 
 
 # ------------------------------------------------------------------------------
@@ -350,20 +365,23 @@ def loop_response(gain, cycles, latency=LATENCY):
     return response[latency - 1:latency - 1 + cycles]
 
 
-def fit_gain(trajectory, latency=LATENCY):
-    """Loop gain and amplitude whose step response best fits the averaged
-    trajectory (least squares over a gain grid, amplitude solved per gain)."""
+def fit_gain(trajectory, latencies=(LATENCY, LATENCY + 1)):
+    """Loop gain, amplitude and latency whose step response best fits the
+    averaged trajectory (least squares over a gain grid for each latency,
+    amplitude solved per gain). The second latency takes in the VCTRL pole,
+    which delays the ring's answer to a code change by part of a cycle."""
     trajectory = np.asarray(trajectory, float)
     if len(trajectory) < 8 or not np.all(np.isfinite(trajectory)):
         raise ValueError("step trajectory too short or not finite")
     best = None
-    for gain in np.geomspace(0.003, 0.9, 600):
-        shape = loop_response(gain, len(trajectory), latency)
-        amplitude = float(shape @ trajectory / (shape @ shape))
-        residual = float(np.sum((trajectory - amplitude * shape) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, gain, amplitude)
-    return best[1], best[2]
+    for latency in latencies:
+        for gain in np.geomspace(0.003, 0.9, 600):
+            shape = loop_response(gain, len(trajectory), latency)
+            amplitude = float(shape @ trajectory / (shape @ shape))
+            residual = float(np.sum((trajectory - amplitude * shape) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, gain, amplitude, latency)
+    return best[1], best[2], best[3]
 
 
 def sampled_bandwidth(gain, f_ref=F_REF, latency=LATENCY):
@@ -385,26 +403,21 @@ def formula_gain(ki, sigma_ps, ps_per_code):
     return ki / 16 * math.sqrt(2 / math.pi) / sigma_ps * bench.N_DIV * ps_per_code
 
 
-def step_runs(vvp, params, folder, start, step_hz, seeds=STEP_SEEDS):
-    """Averaged fine-code response to a reference step of step_hz at the ring,
-    normalised to STEP_CODES."""
-    ppm = step_hz * STEP_CODES / bench.F_TARGET * 1e6
-    tref0 = 5.0
-    cycles = LOCK_CYCLES + STEP_CYCLES
-    runs = []
-    for seed in range(1, seeds + 1):
-        log = Path(folder) / "model_step.log"
-        record = run_model(vvp, params, log, seed=seed, tref0_ns=tref0, vctrl0=start["vctrl"],
-                           step_cycle=LOCK_CYCLES, step_ppm=f"{ppm:.4f}",
-                           stop_ns=f"{tref0 + (cycles + 1) * T_REF_NS:.4f}", **start["codes"])
-        step_time = tref0 + LOCK_CYCLES * T_REF_NS
-        codes = record["code"][record["code_time"] > step_time - 32 * T_REF_NS][:32 + STEP_CYCLES]
-        if len(codes) < 32 + STEP_CYCLES:
-            raise Error(f"step run {seed}: {len(codes)} code samples, {32 + STEP_CYCLES} needed")
-        runs.append(codes)
-    mean = np.mean(runs, axis=0)
-    before = float(np.mean(mean[:32]))
-    return (mean[32:] - before) / STEP_CODES
+def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
+    """Fine-code response to each reference step of a run, the sign of the
+    step taken out, as rows of cycles after the step less the mean of the
+    `before` cycles ahead of it."""
+    rows = []
+    for time, sign in zip(record["step_time"], record["step_sign"]):
+        index = int(np.searchsorted(record["code_time"], time))
+        if index < before or index + cycles > len(record["code"]):
+            raise ValueError(f"step at {time:.1f} ns lacks {before} code samples before it "
+                             f"or {cycles} after it")
+        codes = record["code"].astype(float)
+        rows.append(sign * (codes[index:index + cycles] - np.mean(codes[index - before:index])))
+    if not rows:
+        raise ValueError("no reference step recorded")
+    return np.array(rows)
 
 
 # ------------------------------------------------------------------------------
@@ -448,7 +461,7 @@ def model_agreement(waves, vdd, params, start, folder):
     quiet["det_sigma_ps"] = 0.0
     quiet_path = write_parameters(quiet, folder / "model_params_quiet.txt",
                                   "model parameters with the detector noise off")
-    vvp = compile_model(folder)
+    vvp = compile_model(folder, logic=False)
     tref0 = 8 * T0_NS + start["phase_error"] * 1e9
     record = run_model(vvp, quiet_path, folder / "model_agreement.log", seed=1, free_start=True,
                        release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
@@ -494,47 +507,67 @@ def model_tuning(corner):
 
 
 def bench_model(corner, given):
+    """Block runs, fit, then one model run closed around mdll_logic: cold
+    start and calibration, lock, the wakes and the reference steps."""
     table, ring, middle = model_tuning(corner)
     dofs, detector = bench.detector_trim(corner)
     sigma, budget = detector_sigma(corner, given)
     path, params = fit_model(corner, table, ring, middle, detector, sigma)
-
     presets = bench.nearest_codes(table, ring)
-    trim, _ = trim_code(table, ring, middle, presets["coarse"], presets["fine"])
-    trimmed = bench.nearest_codes(with_trim(table, trim_scales(middle)[trim]), ring)
-    step_hz, conductance = locked_step(table, ring, middle, trimmed["coarse"], trimmed["fine"], trim)
-    start = {"vctrl": f"{trimmed['vctrl']:.4f}",
-             "codes": model_plusargs(trimmed["coarse"], trimmed["fine"], dofs, trim)}
+    guess, _ = locked_step(table, ring, middle, presets["coarse"], presets["fine"], bench.TRIM_NOMINAL)
+    ppm = guess * STEP_CODES / bench.F_TARGET * 1e6
 
     vvp = compile_model(corner.folder)
-    wake, per_phase = wake_runs(vvp, path, corner.folder, start)
-    trajectory = step_runs(vvp, path, corner.folder, start, step_hz, given.seeds)
-    gain, amplitude = fit_gain(trajectory)
+    steps = 2 * STEP_PAIRS
+    cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
+        + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
+    record = run_model(vvp, path, corner.folder / "model_run.log", seed=SEED, set_ki=KI_MODEL,
+                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
+                       wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
+                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    calibration = record["calibration"]
+    if calibration is None:
+        raise Error("model run: no lock recorded")
+    if record["ki"] != KI_MODEL:
+        raise Error(f"model run: the logic reads back Ki {record['ki']}, not {KI_MODEL}")
+    per_phase = wake_errors(record)
+
+    rows = step_response(record)
+    trajectory = np.mean(rows, axis=0) / STEP_CODES
+    gain, amplitude, latency = fit_gain(trajectory)
+    step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
+                                       calibration["trim"])
     ps_per_code = T0_NS * 1e3 * step_hz / bench.F_TARGET
-    formula = formula_gain(KI_NOMINAL, sigma, ps_per_code)
+    formula = formula_gain(KI_MODEL, sigma, ps_per_code)
 
     for phase, error in enumerate(per_phase):
-        print(f"# source: model, wake phase {phase}/{WAKE_PHASES}: {error:.4f} %", file=sys.stderr)
-    print(f"# source: model, step response over {given.seeds} seeds: "
+        print(f"# source: model, wake with START at {phase + 0.5:.1f}/{WAKE_PHASES} of the reference "
+              f"period: {error:.4f} %", file=sys.stderr)
+    print(f"# source: model, fine-code response averaged over {len(rows)} steps (seed {SEED}): "
           + " ".join(f"{value:.2f}" for value in trajectory[:24]), file=sys.stderr)
     figures = {
-        "wake_error_pct": wake,
-        "fine_bw_mhz": sampled_bandwidth(gain) / 1e6,
+        "wake_error_pct": max(per_phase),
+        "fine_bw_mhz": sampled_bandwidth(gain, latency=latency) / 1e6,
         "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
         "loop_gain_fitted": gain,
+        "loop_latency_fitted": latency,
         "loop_gain_formula": formula,
         "step_amplitude": amplitude,
+        "step_count": len(rows),
         "detector_sigma_ps": sigma,
-        "step_seeds": given.seeds,
-        "trim_code": trim,
+        "ki": KI_MODEL,
+        "lock_us": record["lock"] / 1e3,
+        "coarse_code": calibration["coarse"],
+        "fine_code_at_lock": calibration["fine"],
+        "trim_code": calibration["trim"],
+        "dofs_code": calibration["dofs"],
+        "dofs_code_bench": dofs,
         "fine_step_locked_khz": step_hz / 1e3,
-        "coarse_code": trimmed["coarse"],
-        "fine_preset": trimmed["fine"],
-        "dofs_code": dofs,
         "c_v_pf": conductance["c_v_pf"],
         "r_load_ohm": params["r_load_ohm"],
         "hold_share_last": params[f"hold_scale_{int(params['hold_points']) - 1}"],
         "hold_time_last_us": params[f"hold_time_us_{int(params['hold_points']) - 1}"],
+        "dac_enable_ns": params["dac_enable_ns"],
     }
     if budget is not None:
         figures["rj_ps"] = budget["rj_ps"]
@@ -545,7 +578,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--sigma-ps", type=float, default=SIGMA_PS,
                         help="detector timing noise sigma while the noise budget is absent")
-    parser.add_argument("--seeds", type=int, default=STEP_SEEDS, help="fixed seeds of the step runs")
     args = parser.parse_args()
 
     corner = bench.Corner()

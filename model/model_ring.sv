@@ -30,8 +30,8 @@ module model_ring (
   real table_q[];              // charge a ring cycle (C)
   real r_load, r_pullup, q_rep, vdd;
 
-  localparam real STEP_NS      = 0.25;    // integration step while the ring runs
-  localparam real IDLE_NS      = 0.25;    // step while stopped with VCTRL moving
+  localparam real STEP_NS      = 0.5;     // integration step while the ring runs
+  localparam real IDLE_NS      = 0.5;     // step while stopped with VCTRL moving
   localparam real OFF_NS       = 100.0;   // step in the off-state
   localparam real F_FLOOR      = 1.0e6;   // extrapolation floor of f(V)
   localparam real RUNT_NS      = 0.4;     // shortest legal CK phase
@@ -78,6 +78,8 @@ module model_ring (
   bit     started;
   real    t_rise, t_fall, t_launch_ref;
   int     edges_since_ref;
+  int     last_count = 0;
+  int     generation = 0;
   bit     previous_ref_launch;
   event   kick;
 
@@ -116,10 +118,13 @@ module model_ring (
     if (from_ref) begin
       if (edges_since_ref == (div16 ? 15 : 7) && t_rise > t_launch_ref)
         replaced_error_ps = ((now - t_rise) - (t_rise - t_launch_ref) / real'(edges_since_ref)) * 1.0e3;
-      // in lock every reference period holds exactly N ring edges
-      if (previous_ref_launch)
-        assert (edges_since_ref + 1 == (div16 ? 16 : 8))
-          else $error("model_ring: %0d ring edges in a reference period", edges_since_ref + 1);
+      // In lock every reference period holds exactly N ring edges. Lock is
+      // taken as a full period launched by the reference just before.
+      if (previous_ref_launch && last_count == (div16 ? 16 : 8))
+        assert (edges_since_ref + 1 == last_count)
+          else $error("model_ring: %0d ring edges in a reference period after a locked one",
+                      edges_since_ref + 1);
+      last_count      = previous_ref_launch ? edges_since_ref + 1 : 0;
       edges_since_ref = 0;
       t_launch_ref    = now;
     end else begin
@@ -127,8 +132,16 @@ module model_ring (
     end
     previous_ref_launch = from_ref;
 
-    assert (now - t_fall >= RUNT_NS || !started || t_fall < t_rise)
-      else $error("model_ring: runt on CK, low for %0.3f ns", now - t_fall);
+    // A launch that finds CK still high ends that high phase at once.
+    if (ck) begin
+      assert (now - t_rise >= RUNT_NS)
+        else $error("model_ring: runt on CK, high for %0.3f ns", now - t_rise);
+      ck     = 1'b0;
+      t_fall = now;
+      #0;
+    end else if (started)
+      assert (now - t_fall >= RUNT_NS)
+        else $error("model_ring: runt on CK, low for %0.3f ns", now - t_fall);
     if (started && t_rise > 0.0) period_ns = now - t_rise;
     t_rise  = now;
     launched_by_ref = from_ref;
@@ -137,21 +150,21 @@ module model_ring (
     started = 1'b1;
     phase   = 0.0;
     half_ns = 0.5e9 / frequency(v);
+    generation++;
+    fork
+      fall(generation, half_ns);
+    join_none
     -> kick;
   endtask
 
   // CK falls half a period after it rose, unless a new launch came first
-  always @(posedge ck) begin : fall_timer
-    real rose;
-    rose = $realtime;
-    #(half_ns);
-    if (t_rise == rose) begin
+  task automatic fall(input int launch, input real delay);
+    #(delay);
+    if (launch == generation && ck) begin
       ck     = 1'b0;
       t_fall = $realtime;
-      assert (t_fall - t_rise >= RUNT_NS)
-        else $error("model_ring: runt on CK, high for %0.3f ns", t_fall - t_rise);
     end
-  end
+  endtask
 
   // The ring's own edge reaches the mux. SEL (or the off-state) blocks it and
   // the ring waits with its supply current near zero.
@@ -221,11 +234,11 @@ module model_ring (
         if (step < EDGE_NS) step = EDGE_NS;
       end else
         step = (!run && i_dac == 0.0) ? OFF_NS : IDLE_NS;
-      fork
+      fork : step_wait
         #(step);
         @(kick);
       join_any
-      disable fork;
+      disable step_wait;
       advance();
       if (!waiting && started && (1.0 - phase) / frequency(v) * 1.0e9 < EDGE_NS)
         own_edge();

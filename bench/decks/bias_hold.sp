@@ -6,11 +6,11 @@
 .param trim   = 4
 .param t_off0 = 20n
 .param t_on0  = 60n
-.param t_hold = 200n
-.param t_off1 = 240n
-.param t_on1  = 1.2u
-.param t_off2 = 1.3u
-.param t_on2  = 3u
+.param t_hold = 1.6u
+.param t_off1 = 1.65u
+.param t_on1  = 2.6u
+.param t_off2 = 2.7u
+.param t_on2  = 4.4u
 
 * ------------------------------------------------------------------------------
 * Supplies and control
@@ -21,8 +21,9 @@ vddb  vdd_bias  0 {vdd}
 vvc   vctrl_bus 0 {vctrl}
 
 * A first EN window with the hold switch closed gives the restart of the
-* driven bias. HOLD then rises and stays high, and two more EN windows give
-* the DAC current from VBP held for two lengths of time.
+* driven bias, which takes about a microsecond because VBP is pulled up while
+* EN is low. HOLD then rises and stays high, and two more EN windows give the
+* DAC current from VBP held for two lengths of time.
 ven   ens   0 PWL(0 {vdd} {t_off0} {vdd} {t_off0+100p} 0 {t_on0} 0 {t_on0+100p} {vdd}
 +                {t_off1} {vdd} {t_off1+100p} 0 {t_on1} 0 {t_on1+100p} {vdd}
 +                {t_off2} {vdd} {t_off2+100p} 0 {t_on2} 0 {t_on2+100p} {vdd})
@@ -201,7 +202,7 @@ xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 0.5n 3.1u 0 2n
+tran 0.5n 4.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata bias_hold.dat i(vvc) v(vbp) v(en)

@@ -25,16 +25,16 @@ F_REF = 75e6
 
 def hold_record(share_at, tau, driven=450e-6):
     """DAC current of the bias_hold deck: EN low from 20 to 60 ns, HOLD at
-    200 ns, EN low from 240 ns to 1.2 us and from 1.3 us to 3 us. The held
+    1.6 us, EN low from 1.65 to 2.6 us and from 2.7 to 4.4 us. The held
     current is driven * share_at(time held), and each restart is first order
     with time constant tau."""
-    time = np.arange(0, 3.1e-6, 0.2e-9)
-    windows = [(20e-9, 60e-9), (240e-9, 1.2e-6), (1.3e-6, 3e-6)]
+    time = np.arange(0, 4.5e-6, 0.2e-9)
+    windows = [(20e-9, 60e-9), (1.65e-6, 2.6e-6), (2.7e-6, 4.4e-6)]
     enable = np.full_like(time, VDD)
     for low, high in windows:
         enable[(time > low) & (time < high)] = 0.0
-    held = np.array([share_at(max(moment - 200e-9, 0.0)) for moment in time])
-    level = driven * np.where(time < 200e-9, 1.0, held)
+    held = np.array([share_at(max(moment - 1.6e-6, 0.0)) for moment in time])
+    level = driven * np.where(time < 1.6e-6, 1.0, held)
     current = level.copy()
     for low, high in windows:
         current[(time > low) & (time <= high)] = 0.0
@@ -49,16 +49,16 @@ def test_hold_figures(rate):
     figures = model_bench.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6, 3e-9), VDD)
     assert figures["hold_points"] == 4
     assert figures["hold_time_us_0"] == 0 and figures["hold_scale_0"] == 1
-    assert figures["hold_time_us_1"] == pytest.approx(0.038, abs=1e-3)
-    assert figures["hold_scale_1"] == pytest.approx(1.001 + rate * 0.038, abs=1e-3)
-    assert figures["hold_time_us_3"] == pytest.approx(3.06 - 0.2, abs=1e-3)
+    assert figures["hold_time_us_1"] == pytest.approx(0.048, abs=1e-3)
+    assert figures["hold_scale_1"] == pytest.approx(1.001 + rate * 0.048, abs=1e-3)
+    assert figures["hold_time_us_3"] == pytest.approx(4.46 - 1.6, abs=1e-3)
     assert figures["hold_scale_3"] == pytest.approx(1.001 + rate * 2.86, rel=1e-3)
     assert figures["dac_enable_ns"] == pytest.approx(3.0, rel=0.1)
 
 
 def test_hold_figures_need_three_windows():
     time, current, enable = hold_record(lambda held: 1.0, 3e-9)
-    enable[time > 1.25e-6] = VDD
+    enable[time > 2.65e-6] = VDD
     with pytest.raises(mdll_bench.SimulationError):
         model_bench.hold_figures(time, current, enable, VDD)
 
@@ -219,10 +219,23 @@ def test_wake_error_needs_64_cycles():
         model_bench.wake_error_pct(ck, ref[:60], start, T0_NS)
 
 
+def test_wake_error_of_a_slow_ring():
+    ck, ref, start = wake_record({})
+    assert model_bench.wake_error_pct(ck[::2], ref, start, T0_NS) == pytest.approx(100.0, rel=1e-3)
+
+
+def test_wake_error_of_a_stalled_ring():
+    ck, ref, start = wake_record({})
+    stalled = ck[ck < ref[20]]
+    # last edge 0.45 ns + 7 periods into cycle 20, window ends at REF edge 65
+    expected = ((ref[64] - stalled[-1]) / T0_NS - 1) * 100
+    assert model_bench.wake_error_pct(stalled, ref, start, T0_NS) == pytest.approx(expected, rel=1e-6)
+
+
 def test_wake_error_needs_ring_edges():
     ck, ref, start = wake_record({})
     with pytest.raises(ValueError):
-        model_bench.wake_error_pct(ck[::2], ref, start, T0_NS)
+        model_bench.wake_error_pct(ck[:3], ref, 100.0, T0_NS)
 
 
 # ------------------------------------------------------------------------------
@@ -237,13 +250,16 @@ def test_loop_response_latency():
     assert response[3] == pytest.approx(0.4 + 0.2 * 0.8)
 
 
-@pytest.mark.parametrize("gain", [0.04, 0.08, 0.2])
-def test_fit_gain_recovers_gain(gain):
+@pytest.mark.parametrize("gain, latency", [(0.04, 2), (0.08, 3), (0.2, 2), (0.2, 3)])
+def test_fit_gain_recovers_gain(gain, latency):
     rng = np.random.default_rng(3)
-    trajectory = 1.3 * model_bench.loop_response(gain, 64) + rng.normal(0, 0.03, 64)
-    fitted, amplitude = model_bench.fit_gain(trajectory)
+    trajectory = 1.3 * model_bench.loop_response(gain, 64, latency) + rng.normal(0, 0.03, 64)
+    fitted, amplitude, found = model_bench.fit_gain(trajectory)
     assert fitted == pytest.approx(gain, rel=0.1)
     assert amplitude == pytest.approx(1.3, rel=0.05)
+    # a slow loop hardly tells one cycle of latency from two
+    if gain >= 0.08:
+        assert found == latency
 
 
 def test_fit_gain_rejects_short_trajectory():
@@ -362,7 +378,7 @@ def test_model_locks_with_eight_edges(tmp_path):
     params = model_parameters()
     path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
     presets = lock_codes(params)
-    vvp = model_bench.compile_model(tmp_path)
+    vvp = model_bench.compile_model(tmp_path, logic=False)
     record = model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, tref0_ns=5.0,
                                    vctrl0=f"{presets['vctrl']:.4f}", stop_ns=1000.0,
                                    **model_bench.model_plusargs(presets["coarse"], presets["fine"], 17, 4))
@@ -378,7 +394,7 @@ def test_model_stops_on_missing_parameter(tmp_path):
     params = model_parameters()
     del params["c_lsb_ff"]
     path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
-    vvp = model_bench.compile_model(tmp_path)
+    vvp = model_bench.compile_model(tmp_path, logic=False)
     with pytest.raises(mdll_bench.SimulationError, match="c_lsb_ff"):
         model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
                               **model_bench.model_plusargs(40, 64, 17, 4))
