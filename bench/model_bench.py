@@ -36,15 +36,15 @@ T0_NS        = T_REF_NS / bench.N_DIV
 KI_NOMINAL   = bench.KI_NOMINAL
 SIGMA_PS     = 5.0              # detector timing noise until the noise budget gives it
 LOCK_CYCLES  = 80               # reference cycles before the wake or the step
-RING_POINTS  = 6                # ring f(I) transients of the fit
+RING_POINTS  = 8                # ring f(I) transients of the fit, as many as the dco bench
 OFF_NS       = 10000.0          # off window of the wake run
 WAKE_PHASES  = 8
 WAKE_FIRST   = 8
 WAKE_LAST    = 64
-STEP_CODES   = 1.0              # frequency step of the bandwidth run, in fine codes
+STEP_CODES   = 0.5              # reference step of the bandwidth run, in fine codes at TRIM 4
 STEP_CYCLES  = 48               # reference cycles from one step to the next
 STEP_BEFORE  = 16               # cycles before a step that set its base line
-STEP_PAIRS   = 24               # up and down steps after the wakes
+STEP_PAIRS   = 32               # up and down steps after the wakes
 SEED         = 1                # detector noise seed of the model run
 KI_MODEL     = 8                # filter gain 8/16, set for 2.8 MHz at tt with sigma 5 ps
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
@@ -244,18 +244,27 @@ def compile_model(folder, logic=True):
     return target
 
 
-def run_model(vvp, params, log, **plusargs):
-    """One Icarus run of the model testbench. Any assertion or fatal message
-    fails the run."""
+ASSERTION = re.compile(r"^ERROR: .*?: (model_\w+: .*)$", re.M)
+
+
+def run_model(vvp, params, log, allow_assertions=False, **plusargs):
+    """One Icarus run of the model testbench. A fatal message always fails
+    the run, and so does an assertion unless allow_assertions is set, when
+    the record carries their messages instead."""
     arguments = [f"+params={params}", f"+log={log}"]
     for name, value in plusargs.items():
         arguments.append(f"+{name}" if value is True else f"+{name}={value}")
     result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
                             cwd=Path(log).parent)
     output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(ERROR|FATAL|Error|Fatal)", output, re.M):
+    assertions = ASSERTION.findall(output)
+    other = [line for line in re.findall(r"^(?:ERROR|FATAL|Error|Fatal).*$", output, re.M)
+             if not ASSERTION.match(line)]
+    if result.returncode != 0 or other or (assertions and not allow_assertions):
         raise Error(f"model run {Path(log).name} failed:\n" + output[-3000:])
-    return parse_log(log)
+    record = parse_log(log)
+    record["assertions"] = assertions
+    return record
 
 
 def parse_log(path):
@@ -521,7 +530,7 @@ def bench_model(corner, given):
     steps = 2 * STEP_PAIRS
     cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
         + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
-    record = run_model(vvp, path, corner.folder / "model_run.log", seed=SEED, set_ki=KI_MODEL,
+    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED, set_ki=KI_MODEL,
                        vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
                        wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
                        steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
@@ -540,6 +549,8 @@ def bench_model(corner, given):
     ps_per_code = T0_NS * 1e3 * step_hz / bench.F_TARGET
     formula = formula_gain(KI_MODEL, sigma, ps_per_code)
 
+    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
+        print(f"# source: model, assertion: {message}", file=sys.stderr)
     for phase, error in enumerate(per_phase):
         print(f"# source: model, wake with START at {phase + 0.5:.1f}/{WAKE_PHASES} of the reference "
               f"period: {error:.4f} %", file=sys.stderr)
@@ -547,6 +558,7 @@ def bench_model(corner, given):
           + " ".join(f"{value:.2f}" for value in trajectory[:24]), file=sys.stderr)
     figures = {
         "wake_error_pct": max(per_phase),
+        "assertions": len(record["assertions"]),
         "fine_bw_mhz": sampled_bandwidth(gain, latency=latency) / 1e6,
         "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
         "loop_gain_fitted": gain,

@@ -62,10 +62,12 @@ module model_dac (
   // VBP sits on its MIM while HOLD is high, so the coarse and static units
   // follow the measured share of their driven current against the time held.
   // VBPF comes from the core and follows TRIM at once.
-  realtime t_hold, t_enable;
+  // An input already high when the run starts counts as high long before,
+  // as the transistor decks start from their operating point.
+  realtime t_hold = -1.0e9, t_enable = -1.0e9;
 
-  always @(posedge hold) t_hold   = $realtime;
-  always @(posedge en)   t_enable = $realtime;
+  always @(posedge hold) if ($realtime > 0.0) t_hold   = $realtime;
+  always @(posedge en)   if ($realtime > 0.0) t_enable = $realtime;
 
   function automatic real held_scale();
     real share;
