@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl models loop review plot tuning test test-unit test-logic signoff clean
+.PHONY: all setup rtl models loop model review plot tuning test test-unit test-logic signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -39,6 +39,9 @@ bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice: ben
 
 loop: all
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt
+
+model: all
+	$(SIGNOFF) sim signoff/mdll.toml model --corner tt
 
 review: all
 	for bench in bbpd_skew erl_timing dco_skew loop_direction; do \

@@ -46,12 +46,13 @@ STEP_CYCLES  = 48               # reference cycles from one step to the next
 STEP_BEFORE  = 16               # cycles before a step that set its base line
 STEP_PAIRS   = 32               # up and down steps after the wakes
 SEED         = 1                # detector noise seed of the model run
-KI_MODEL     = 8                # filter gain 8/16, set for 2.8 MHz at tt with sigma 5 ps
+KI_MODEL     = 8                # filter gain 8/16 a decision, the top of the planned range
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LATENCY      = 2                # decision to ring period, reference cycles
 SMOOTH       = 4                # agreement: cycles in the moving mean
 
 R_PULLUP_OHM = 200.0
+TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
 
 Error = bench.SimulationError
 
@@ -505,14 +506,29 @@ def fit_model(corner, table, ring, middle, detector, sigma_ps):
     return path, params
 
 
+def supply_end(corner, table, margin=TOP_MARGIN):
+    """DAC table carried up to VDD: one more DC run at VDD less margin, and
+    zero current at VDD, where the source and cascode have no drop left."""
+    figures = bench.run_deck(corner, "dac_dc_top", "dac_dc.sp",
+                             {"vctrl": f"{corner.vdd - margin:.4f}", "trim": bench.TRIM_NOMINAL})
+    static, unit, lsb = bench.need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
+    return extend_table(table, corner.vdd, margin, (static * 1e-6, unit * 1e-6, lsb * 1e-6))
+
+
+def extend_table(table, vdd, margin, near_top):
+    if vdd - margin <= table[-1, 0]:
+        raise Error(f"VDD {vdd} V leaves no room above the DAC table's last point")
+    return np.vstack([table, [vdd - margin, *near_top], [vdd, 0.0, 0.0, 0.0]])
+
+
 def model_tuning(corner):
-    """DAC table and a ring f(I) sweep over the span of the dco bench, with
-    fewer transients."""
+    """DAC table up to VDD and a ring f(I) sweep over the span of the dco
+    bench."""
     table, middle = bench.dac_currents(corner)
     lowest = bench.dac_current(table, 0, 0, bench.DAC_VCTRL[-1])
     highest = bench.dac_current(table, 127, 127, bench.DAC_VCTRL[0])
     ring = bench.ring_curve(corner, np.geomspace(0.95 * lowest, 1.1 * highest, RING_POINTS))
-    return table, ring, middle
+    return supply_end(corner, table), ring, middle
 
 
 def bench_model(corner, given):

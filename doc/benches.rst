@@ -35,7 +35,9 @@ div_select are held in reset by ERL_EN and RSTB until 6.5 ring periods, so
 the ring's eighth rising edge is the first replaced one and waits for the
 first reference edge, a quarter of a reference period (3.333 ns) late. The
 filter loads its preset code on an RSTN edge at 0.2 ns and leaves reset after
-the first reference edge.
+the first reference edge. After the transistor run the bench fits the
+real-number model at the same corner and runs it from the same start
+(section 4.5).
 
 1.2 Lock criterion
 ------------------
@@ -544,3 +546,248 @@ stands in the pending list (loop_direction_slow). The first run of this bench
 on the second build stopped on a wrdata time row printed twice at the run's
 stop, which fell on a reference edge; every loop run now stops a quarter ring
 period after it.
+
+
+4. Real-number model
+====================
+
+4.1 Blocks
+----------
+
+The model of the analog side is SystemVerilog with real-valued state, one
+block a file under ``model/``, run in Icarus. Its top ``mdll_model`` has the
+pins of the analog blocks as the logic sees them, so ``mdll_logic`` connects
+to it pin by pin. The following table gives the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``model_ring.sv``
+     - VCTRL as the state of C_V dV/dt = I_DAC - f(V) Q(V) - V/R_L while the
+       ring runs. The ring term drops out while its own edge waits at the mux
+       for the reference, so a reference period draws N Q(V) + V T_ref/R_L
+       and the charge left while the ring waits stays on VCTRL. f(V) and Q(V)
+       are tables. RUN low takes R_L out and pulls VCTRL to VDD. The mux
+       passes a reference edge that finds SEL high and launches the next
+       cycle from it.
+   * - ``model_dac.sv``
+     - Static, coarse-unit and fine-LSB currents against VCTRL, TRIM scaling
+       the fine LSB, EN with the measured restart time constant. While HOLD
+       is high the static and coarse units carry the measured share of their
+       driven current against the time held. It also gives C_V for the codes.
+   * - ``model_detector.sv``
+     - Flip point against DOFS through the measured codes, Gaussian timing
+       noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
+       DCAL puts one reference edge on both inputs.
+   * - ``model_divider.sv``, ``model_erl.sv``
+     - Divide by 8 or 16, the static reset one state short of COUNT, a
+       restart on every edge launched by the reference. SEL is set on the
+       falling PRE_CK edge that finds COUNT high and cleared at the later of
+       the next REFR_CK and PRE_CK rises.
+   * - ``model_refbuf.sv``, ``model_outbuf.sv``
+     - REF_CK and the reference path gated by OFF, REF_SYNC ungated, OUT_EN
+       retimed on the falling CK edge.
+   * - ``model_params.sv``
+     - Parameter lookup from ``+params=FILE``. A missing name stops the run.
+
+The model asserts that a reference period after a locked one holds exactly N
+ring edges, that CK has no phase shorter than 0.4 ns, that VCTRL stays
+between 0 and VDD, that OFF changes only while REF is low and that the
+coarse code is a thermometer code. COUNT is high for one CK period in eight,
+as div_select makes it. The replica path's charge is held in the ring's
+charge table, which is measured with the reference running, so the separate
+Q_rep term is zero.
+
+4.2 Fit
+-------
+
+The model bench (``bench/model_bench.py``, run as ``mdll_bench.py model``)
+simulates the blocks at the corner through the corner's header and netlist
+and fits the parameters in the same run. The DAC currents come from the dco
+bench's DC runs at five VCTRL values, with the fine LSB at TRIM 0, 4 and 7,
+and C_V from its AC run. The ring's frequency, VCTRL and R_L current come
+from eight transients with the reference running, R_L from the R_L currents
+and Q(V) as (I - I_RL)/f. The detector's flip point at DOFS 0, at the
+trimmed code and at 31 comes from the bbpd_skew search. A transient of the
+bias with the whole coarse DAC (``bench/decks/bias_hold.sp``) gives the
+restart after EN rises and the held current at 0.05, 1.06 and 2.86 us after
+HOLD rises. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
+because the model only needs VCTRL at VDD after the off-state. The
+parameters are written to ``model_params.txt`` in the run folder. The
+following table gives the main ones (schematic, runs ``signoff sim
+signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+   * - R_L
+     - 2271 ohm
+     - @RL_SS@
+     - @RL_FF@
+   * - C_V without the coarse and fine units
+     - 3.22 pF
+     - @CV_SS@
+     - @CV_FF@
+   * - Coarse unit, fine LSB at VCTRL 1.1 V, TRIM 4
+     - 3.544 uA, 68.9 nA
+     - @DAC_SS@
+     - @DAC_FF@
+   * - Fine LSB at TRIM 0 and 7, against TRIM 4
+     - 0.752, 1.186
+     - @TRIM_SS@
+     - @TRIM_FF@
+   * - Ring table, lowest and highest point
+     - 206 MHz at 0.777 V, 1096 MHz at 1.481 V
+     - @RING_SS@
+     - @RING_FF@
+   * - Charge a ring cycle, same points
+     - 149 fC, 261 fC
+     - @Q_SS@
+     - @Q_FF@
+   * - Detector flip point at DOFS 0, trimmed code, 31
+     - 67.1, -0.7 (15), -52.5 ps
+     - @DET_SS@
+     - @DET_FF@
+   * - Held DAC current at 0.05, 1.06, 2.86 us, share of driven
+     - 1.019, 0.0021, 0.00016
+     - @HOLD_SS@
+     - @HOLD_FF@
+   * - DAC restart time constant after EN
+     - 176 ns
+     - @EN_SS@
+     - @EN_FF@
+
+4.3 Model run
+-------------
+
+The model then runs once in Icarus, closed around ``mdll_logic`` from the
+RTL, with VCTRL at VDD and the ring stopped. The bench writes Ki = 8 (half a
+code a decision) through the register port and reads it back. The logic
+calibrates from reset (offset search with DCAL, gain trim, band search),
+closes the fine loop and raises LOCK. 80 reference cycles later come eight
+wakes, each after 10 us off at constant temperature with the codes held, with
+START rising at 0.5/8 to 7.5/8 of the reference period. The wake error is
+the worst CK period error from the 8th to the 64th reference cycle after
+START, a ring that has stopped counting with the time since its last edge.
+After the wakes the reference frequency steps up and down by half a fine
+code 64 times, 48 cycles apart, and the fine code's response is averaged
+over the 64 steps (one fixed seed, 1). The loop gain and latency of the
+sampled first-order loop whose step response fits the average best give the
+fine-loop bandwidth as the -3 dB frequency of g z^-L / (1 - z^-1 + g z^-L).
+Beside it the bench prints the bandwidth of the same loop with L = 2 and g
+from the plan's detector gain sqrt(2/pi)/sigma, the filter step Ki/16 and the
+locked fine step, with the detector sigma at 5 ps until the noise budget
+gives it.
+
+4.4 Results
+-----------
+
+The following table gives the model's figures (model, runs ``signoff sim
+signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Wake error, worst of 8 phases (wake_error)
+     - 26038 %
+     - @WAKE_SS@
+     - @WAKE_FF@
+     - at most 1 %
+   * - Fine-loop bandwidth from the step response (fine_bandwidth)
+     - 2.85 MHz
+     - @BW_SS@
+     - @BW_FF@
+     - 2 to 4 MHz
+   * - Sampled-loop formula, L = 2
+     - 4.55 MHz
+     - @BWF_SS@
+     - @BWF_FF@
+     -
+   * - Fitted loop gain and latency
+     - 0.139, 3 cycles
+     - @G_SS@
+     - @G_FF@
+     -
+   * - Calibrated coarse, fine, TRIM and DOFS codes
+     - 54, 35, 0, 14
+     - @CAL_SS@
+     - @CAL_FF@
+     -
+   * - Locked fine step
+     - 127 kHz
+     - @STEP_SS@
+     - @STEP_FF@
+     -
+   * - Lock after reset
+     - 158 us
+     - @LOCK_SS@
+     - @LOCK_FF@
+     -
+   * - Assertions that fired
+     - 43
+     - @ASSERT_SS@
+     - @ASSERT_FF@
+     -
+   * - CPU minutes of the bench
+     - 7.8
+     - @CPU_SS@
+     - @CPU_FF@
+     -
+
+The wake fails at every corner because the held bias does not hold. While EN
+is low, the pull-up of VBP in the bias (xdvb1 and xdvb2, on while EN is low)
+drains the charge that the hold switch keeps on VBP, so the coarse and static
+units give 0.2 % of their current after 1 us in the off-state, and the ring
+stalls for hundreds of nanoseconds after START. The assertions that fired are
+runts on CK in that stall, where the slow ring's SEL window and the reference
+edge overlap. The model has no random jitter figure yet, because the noise
+budget is not in this tree, and the detector sigma is 5 ps at every corner.
+The model needs about 0.4 CPU seconds a microsecond of simulated time, most
+of it in calibration (about 160 us).
+
+4.5 Agreement with the transistor loop
+--------------------------------------
+
+The loop bench fits the model at its corner, from the same block runs, and
+runs it from the transistor run's own start: the same coarse code, fine
+preset, DOFS code, Ki, VCTRL preset, the ring free from time zero with erl and
+div_select released at 6.5 ring periods, the first reference edge a quarter
+of a reference period late, and the detector noise off as in the transistor
+deck. The logic is the fine filter alone, as in the transistor deck. The
+model error (loop.model_error_pct) is the largest difference of the two
+fine-code trajectories, each a moving mean over 4 cycles, in % of the
+transistor loop's initial code error (its first code against the median of
+its last 16 codes). A bang-bang loop in lock dithers by one or two codes with
+a period of a few cycles, and the phase of that dither follows differences of
+a picosecond, so comparing raw codes would count a shifted dither as a model
+error as large as the whole settling. The 4-cycle mean removes the dither and
+keeps the slew and the settled code, which are what the model must predict.
+
+On the record of ``signoff sim signoff/mdll.toml loop --corner tt``
+(schematic, 48 cycles) and the model fitted in ``signoff sim
+signoff/mdll.toml model --corner tt``, the error was 130.8 % (limit 20 %). The
+transistor loop turned at code 84 after five cycles and then slewed down by
+one code every five cycles to 79 at the end of its run, while the model
+slewed straight down at the acquisition gain and dithered between 77 and 79
+from cycle 14 on.
+
+4.6 Circuit fault on a model row
+--------------------------------
+
+``tests/faults/fault_circuit_model_row.patch`` draws the fixed sink of the
+fine DAC's reference in the bias with 24 units instead of 12, so the fine
+LSB is 1.6 to 2 times its design value over the TRIM codes and the gain trim
+cannot bring the locked fine step back to its target. Its entry in
+``signoff/mdll.toml`` expects fine_bandwidth to fail. @FAULT@

@@ -163,6 +163,18 @@ def test_fit_parameters_need_every_figure():
                                    {"flip_ps_dofs0": 67.0, "dofs_code": 15}, HOLD, VDD, 5.0)
 
 
+def test_extend_table_to_supply():
+    table = model_bench.extend_table(synthetic_table(), VDD, 0.1, (200e-6, 1.5e-6, 30e-9))
+    assert table.shape == (7, 4)
+    assert table[-2].tolist() == pytest.approx([1.7, 200e-6, 1.5e-6, 30e-9])
+    assert table[-1].tolist() == [VDD, 0.0, 0.0, 0.0]
+
+
+def test_extend_table_needs_room():
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.extend_table(synthetic_table(), 1.55, 0.1, (200e-6, 1.5e-6, 30e-9))
+
+
 def test_parameter_file_round_trip(tmp_path):
     params = {"r_pullup_ohm": 200.0, "ring_points": 3, "c_unit_ff": 5.50622}
     path = model_bench.write_parameters(params, tmp_path / "p.txt", "test")
