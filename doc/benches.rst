@@ -608,7 +608,10 @@ The model bench (``bench/model_bench.py``, run as ``mdll_bench.py model``)
 simulates the blocks at the corner through the corner's header and netlist
 and fits the parameters in the same run. The DAC currents come from the dco
 bench's DC runs at five VCTRL values, with the fine LSB at TRIM 0, 4 and 7,
-and C_V from its AC run. The ring's frequency, VCTRL and R_L current come
+and C_V from its AC run. One more DC run at VDD less 0.1 V, and zero current
+at VDD, where the source and cascode have no drop left, carry the table up
+to the supply, so VCTRL pulled up in the off-state starts the wake with the
+DAC current it really has. The ring's frequency, VCTRL and R_L current come
 from eight transients with the reference running, R_L from the R_L currents
 and Q(V) as (I - I_RL)/f. The detector's flip point at DOFS 0, at the
 trimmed code and at 31 comes from the bbpd_skew search. A transient of the
@@ -629,40 +632,40 @@ signoff/mdll.toml model --corner CORNER``).
      - ff_cold
    * - R_L
      - 2271 ohm
-     - @RL_SS@
-     - @RL_FF@
+     - 2745 ohm
+     - 1871 ohm
    * - C_V without the coarse and fine units
      - 3.22 pF
-     - @CV_SS@
-     - @CV_FF@
+     - 3.56 pF
+     - 2.96 pF
    * - Coarse unit, fine LSB at VCTRL 1.1 V, TRIM 4
      - 3.544 uA, 68.9 nA
-     - @DAC_SS@
-     - @DAC_FF@
+     - 4.093 uA, 79.8 nA
+     - 3.389 uA, 65.7 nA
    * - Fine LSB at TRIM 0 and 7, against TRIM 4
      - 0.752, 1.186
-     - @TRIM_SS@
-     - @TRIM_FF@
+     - 0.755, 1.185
+     - 0.751, 1.186
    * - Ring table, lowest and highest point
      - 206 MHz at 0.777 V, 1096 MHz at 1.481 V
-     - @RING_SS@
-     - @RING_FF@
+     - 364 MHz at 0.977 V, 1111 MHz at 1.879 V
+     - 78 MHz at 0.643 V, 1063 MHz at 1.252 V
    * - Charge a ring cycle, same points
      - 149 fC, 261 fC
-     - @Q_SS@
-     - @Q_FF@
+     - 185 fC, 359 fC
+     - 173 fC, 215 fC
    * - Detector flip point at DOFS 0, trimmed code, 31
      - 67.1, -0.7 (15), -52.5 ps
-     - @DET_SS@
-     - @DET_FF@
+     - 89.1, 2.2 (17), -36.4 ps
+     - 50.0, -0.7 (15), -46.1 ps
    * - Held DAC current at 0.05, 1.06, 2.86 us, share of driven
      - 1.019, 0.0021, 0.00016
-     - @HOLD_SS@
-     - @HOLD_FF@
+     - 1.013, 0.022, 0.0009
+     - 1.025, 0.0001, 0.0001
    * - DAC restart time constant after EN
      - 176 ns
-     - @EN_SS@
-     - @EN_FF@
+     - 223 ns
+     - 149 ns
 
 4.3 Model run
 -------------
@@ -702,48 +705,48 @@ signoff/mdll.toml model --corner CORNER``).
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
      - 26038 %
-     - @WAKE_SS@
-     - @WAKE_FF@
+     - 26100 %
+     - 25980 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response (fine_bandwidth)
      - 2.85 MHz
-     - @BW_SS@
-     - @BW_FF@
+     - 2.94 MHz
+     - 2.13 MHz
      - 2 to 4 MHz
    * - Sampled-loop formula, L = 2
      - 4.55 MHz
-     - @BWF_SS@
-     - @BWF_FF@
+     - 4.67 MHz
+     - 4.85 MHz
      -
    * - Fitted loop gain and latency
      - 0.139, 3 cycles
-     - @G_SS@
-     - @G_FF@
+     - 0.142, 3 cycles
+     - 0.117, 3 cycles
      -
    * - Calibrated coarse, fine, TRIM and DOFS codes
      - 54, 35, 0, 14
-     - @CAL_SS@
-     - @CAL_FF@
+     - 29, 66, 1, 17
+     - 71, 106, 0, 14
      -
    * - Locked fine step
      - 127 kHz
-     - @STEP_SS@
-     - @STEP_FF@
+     - 129 kHz
+     - 132 kHz
      -
    * - Lock after reset
      - 158 us
-     - @LOCK_SS@
-     - @LOCK_FF@
+     - 155 us
+     - 155 us
      -
    * - Assertions that fired
      - 43
-     - @ASSERT_SS@
-     - @ASSERT_FF@
+     - 60
+     - 40
      -
    * - CPU minutes of the bench
-     - 7.8
-     - @CPU_SS@
-     - @CPU_FF@
+     - 8.1
+     - 8.8
+     - 10.5
      -
 
 The wake fails at every corner because the held bias does not hold. While EN
@@ -754,8 +757,14 @@ stalls for hundreds of nanoseconds after START. The assertions that fired are
 runts on CK in that stall, where the slow ring's SEL window and the reference
 edge overlap. The model has no random jitter figure yet, because the noise
 budget is not in this tree, and the detector sigma is 5 ps at every corner.
-The model needs about 0.4 CPU seconds a microsecond of simulated time, most
-of it in calibration (about 160 us).
+The fine-loop bandwidth from the model lies 1.6 to 2.3 times below the
+formula's at every corner. The fit finds three cycles of latency, not two,
+because the VCTRL pole (about 7 ns) delays the ring's answer to a code
+change, and with Ki = 8 the loop's own dither at the detector is larger than
+the 5 ps of timing noise, so the dither, not the noise, sets the detector's
+gain. The model needs about 0.4 CPU seconds a microsecond of simulated time,
+most of it in calibration (about 155 us). The bench takes 8.1 to 10.5 CPU
+minutes a corner, over the 8 minutes it aims at, at ff_cold.
 
 4.5 Agreement with the transistor loop
 --------------------------------------
