@@ -792,11 +792,50 @@ one code every five cycles to 79 at the end of its run, while the model
 slewed straight down at the acquisition gain and dithered between 77 and 79
 from cycle 14 on.
 
-4.6 Circuit fault on a model row
---------------------------------
+4.6 Circuit faults on a model row
+---------------------------------
 
-``tests/faults/fault_circuit_model_row.patch`` draws the fixed sink of the
-fine DAC's reference in the bias with 24 units instead of 12, so the fine
-LSB is 1.6 to 2 times its design value over the TRIM codes and the gain trim
-cannot bring the locked fine step back to its target. Its entry in
-``signoff/mdll.toml`` expects fine_bandwidth to fail. @FAULT@
+Two circuit faults are planted for the model's rows, each a patch applied to
+a copy of the project, with an entry in ``signoff/mdll.toml`` that expects
+fine_bandwidth to fail. Neither is caught yet, and both stay in as listed
+misses. ``tests/faults/fault_circuit_model_row.patch`` draws the fixed sink
+of the fine DAC's reference in the bias with 24 units instead of 12, so the
+fine LSB is 1.6 to 2 times its design value over the TRIM codes.
+``tests/faults/fault_circuit_model_row_cd.patch`` draws C_D with w=310
+instead of 31, about 20 pF instead of 2 pF. The following table gives the
+model's figures of each patched copy against the clean design (model, runs
+``signoff sim signoff/mdll.toml model --corner tt`` in the patched copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Fine reference sink doubled
+     - C_D ten times
+   * - Fine-loop bandwidth (fine_bandwidth)
+     - 2.85 MHz
+     - 2.94 MHz
+     - 2.23 MHz
+   * - Sampled-loop formula
+     - 4.55 MHz
+     - 13.66 MHz
+     - 2.24 MHz
+   * - Locked fine step
+     - 127 kHz
+     - 255 kHz
+     - 80 kHz
+   * - C_V at the calibrated codes
+     - 3.52 pF
+     - 3.52 pF
+     - 20.96 pF
+   * - Wake error (wake_error)
+     - 26038 %
+     - 26034 %
+     - 27945 %
+
+The sink fault doubles the locked fine step, and the formula's bandwidth
+with it, yet the model's bandwidth moves by 3 %, because the loop's own
+dither sets the detector's gain and scales with the fine step. The C_D fault
+slows the loop by 22 % and stays inside the row. wake_error, the model's
+other row, already fails on the clean design.
