@@ -6,12 +6,14 @@
 environment and prints its figures as `name = number`.
 
     mdll_bench.py dco            DAC currents at DC, ring f(I), coarse bands
-    mdll_bench.py loop           preset search, then the closed transistor loop
+    mdll_bench.py loop           preset search, the closed transistor loop and
+                                 the model from the same start
     mdll_bench.py bbpd_skew      detector flip point before and after DOFS
     mdll_bench.py erl_timing     SEL window against the ring edges
     mdll_bench.py dco_skew       replica edges against the ring's own edges
     mdll_bench.py loop_direction loop started 10 fine codes fast and slow
     mdll_bench.py edge           replaced-cycle error at the trimmed detector's balance
+    mdll_bench.py model          model fit at the corner, wake and fine-loop runs
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
 behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
@@ -29,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.modules.setdefault("mdll_bench", sys.modules[__name__])
 import held_code  # noqa: E402
 import measure  # noqa: E402
 
@@ -180,11 +183,13 @@ DAC_VCTRL = (0.7, 0.9, 1.1, 1.3, 1.5)
 
 
 DAC_CAPACITANCE = ("c_dac_low_pf", "c_coarse_unit_ff", "c_fine_lsb_ff", "c_vctrl_cap_pf", "c_ring_pf")
+DAC_TRIM = ("ifine_lsb_ua", "ifine_lsb_ua_trim0", "ifine_lsb_ua_trim7")
 
 
 def dac_currents(corner):
     """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes,
-    and the capacitances on VCTRL at the middle point of the table."""
+    and the capacitances on VCTRL and the fine LSB at TRIM 0, 4 and 7 at the
+    middle point of the table."""
     table, capacitance = [], None
     for index, vctrl in enumerate(DAC_VCTRL):
         figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
@@ -192,7 +197,8 @@ def dac_currents(corner):
         static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
         table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
         if index == len(DAC_VCTRL) // 2:
-            capacitance = dict(zip(DAC_CAPACITANCE, need(figures, DAC_CAPACITANCE, "dac_dc")))
+            capacitance = dict(zip(DAC_CAPACITANCE + DAC_TRIM,
+                                   need(figures, DAC_CAPACITANCE + DAC_TRIM, "dac_dc")))
     return np.array(table), capacitance
 
 
@@ -425,12 +431,28 @@ def presets_for(corner, given):
 
 
 def bench_loop(corner, given):
-    presets, dofs = presets_for(corner, given)
+    """Closed transistor loop from the presets, then the model fitted at the
+    same corner run from the same start and compared with it."""
+    import model_bench
+
+    table, ring, middle = tuning(corner)
+    presets = nearest_codes(table, ring) if given.coarse is None else \
+        {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
+    dofs, detector = detector_trim(corner)
+    if given.dofs is not None:
+        dofs = given.dofs
     waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop", given.models)
     figures = measure.loop_figures(waves, corner.vdd)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(waves) * 1e3})
+
+    params, _ = model_bench.fit_model(corner, table, ring, middle, detector, model_bench.SIGMA_PS)
+    start = {"coarse": presets["coarse"], "fine": presets["fine"], "dofs": dofs, "ki": KI_NOMINAL,
+             "vctrl": presets["vctrl"], "phase_error": T_REF / 4, "cycles": given.cycles}
+    figures["model_error_pct"], _ = model_bench.model_agreement(waves, corner.vdd, params, start, corner.folder)
+    print("# model_error_pct: model (fitted at this corner) against this run's transistor loop",
+          file=sys.stderr)
     return figures
 
 
@@ -831,6 +853,14 @@ BENCHES = {
 }
 
 
+def bench_model(corner, given):
+    import model_bench
+    return model_bench.bench_model(corner, given)
+
+
+BENCHES["model"] = bench_model
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -842,6 +872,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="deck parameter of a review bench, such as tck=1.70n")
+    parser.add_argument("--sigma-ps", type=float, default=5.0,
+                        help="model: detector timing noise sigma while the noise budget is absent")
     args = parser.parse_args()
     args.models = tuple(block for block in args.model.split(",") if block)
     args.param = dict(item.split("=", 1) for item in args.param)

@@ -35,7 +35,9 @@ div_select are held in reset by ERL_EN and RSTB until 6.5 ring periods, so
 the ring's eighth rising edge is the first replaced one and waits for the
 first reference edge, a quarter of a reference period (3.333 ns) late. The
 filter loads its preset code on an RSTN edge at 0.2 ns and leaves reset after
-the first reference edge.
+the first reference edge. After the transistor run the bench fits the
+real-number model at the same corner and runs it from the same start
+(section 4.5).
 
 1.2 Lock criterion
 ------------------
@@ -995,3 +997,295 @@ A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
 takes about 3), several times the 3 minutes that 30 samples in CI allow. The
 19 calibration runs take about 1.5 minutes of it. No mismatch sample has
 been run yet.
+
+6. Real-number model
+====================
+
+6.1 Blocks
+----------
+
+The model of the analog side is SystemVerilog with real-valued state, one
+block a file under ``model/``, run in Icarus. Its top ``mdll_model`` has the
+pins of the analog blocks as the logic sees them, so ``mdll_logic`` connects
+to it pin by pin. The following table gives the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``model_ring.sv``
+     - VCTRL as the state of C_V dV/dt = I_DAC - f(V) Q(V) - V/R_L while the
+       ring runs. The ring term drops out while its own edge waits at the mux
+       for the reference, so a reference period draws N Q(V) + V T_ref/R_L
+       and the charge left while the ring waits stays on VCTRL. f(V) and Q(V)
+       are tables. RUN low takes R_L out and pulls VCTRL to VDD. The mux
+       passes a reference edge that finds SEL high and launches the next
+       cycle from it.
+   * - ``model_dac.sv``
+     - Static, coarse-unit and fine-LSB currents against VCTRL, TRIM scaling
+       the fine LSB, EN with the measured restart time constant. While HOLD
+       is high the static and coarse units carry the measured share of their
+       driven current against the time held. It also gives C_V for the codes.
+   * - ``model_detector.sv``
+     - Flip point against DOFS through the measured codes, Gaussian timing
+       noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
+       DCAL puts one reference edge on both inputs.
+   * - ``model_divider.sv``, ``model_erl.sv``
+     - Divide by 8 or 16, the static reset one state short of COUNT, a
+       restart on every edge launched by the reference. SEL is set on the
+       falling PRE_CK edge that finds COUNT high and cleared at the later of
+       the next REFR_CK and PRE_CK rises.
+   * - ``model_refbuf.sv``, ``model_outbuf.sv``
+     - REF_CK and the reference path gated by OFF, REF_SYNC ungated, OUT_EN
+       retimed on the falling CK edge.
+   * - ``model_params.sv``
+     - Parameter lookup from ``+params=FILE``. A missing name stops the run.
+
+The model asserts that a reference period after a locked one holds exactly N
+ring edges, that CK has no phase shorter than 0.4 ns, that VCTRL stays
+between 0 and VDD, that OFF changes only while REF is low and that the
+coarse code is a thermometer code. COUNT is high for one CK period in eight,
+as div_select makes it. The replica path's charge is held in the ring's
+charge table, which is measured with the reference running, so the separate
+Q_rep term is zero.
+
+6.2 Fit
+-------
+
+The model bench (``bench/model_bench.py``, run as ``mdll_bench.py model``)
+simulates the blocks at the corner through the corner's header and netlist
+and fits the parameters in the same run. The DAC currents come from the dco
+bench's DC runs at five VCTRL values, with the fine LSB at TRIM 0, 4 and 7,
+and C_V from its AC run. One more DC run at VDD less 0.1 V, and zero current
+at VDD, where the source and cascode have no drop left, carry the table up
+to the supply, so VCTRL pulled up in the off-state starts the wake with the
+DAC current it really has. The ring's frequency, VCTRL and R_L current come
+from eight transients with the reference running, R_L from the R_L currents
+and Q(V) as (I - I_RL)/f. The detector's flip point at DOFS 0, at the
+trimmed code and at 31 comes from the bbpd_skew search. A transient of the
+bias with the whole coarse DAC (``bench/decks/bias_hold.sp``) gives the
+restart after EN rises and the held current at 0.05, 1.06 and 2.86 us after
+HOLD rises. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
+because the model only needs VCTRL at VDD after the off-state. The
+parameters are written to ``model_params.txt`` in the run folder. The
+following table gives the main ones (schematic, runs ``signoff sim
+signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+   * - R_L
+     - 2271 ohm
+     - 2745 ohm
+     - 1871 ohm
+   * - C_V without the coarse and fine units
+     - 3.22 pF
+     - 3.56 pF
+     - 2.96 pF
+   * - Coarse unit, fine LSB at VCTRL 1.1 V, TRIM 4
+     - 3.544 uA, 68.9 nA
+     - 4.093 uA, 79.8 nA
+     - 3.389 uA, 65.7 nA
+   * - Fine LSB at TRIM 0 and 7, against TRIM 4
+     - 0.752, 1.186
+     - 0.755, 1.185
+     - 0.751, 1.186
+   * - Ring table, lowest and highest point
+     - 206 MHz at 0.777 V, 1096 MHz at 1.481 V
+     - 364 MHz at 0.977 V, 1111 MHz at 1.879 V
+     - 78 MHz at 0.643 V, 1063 MHz at 1.252 V
+   * - Charge a ring cycle, same points
+     - 149 fC, 261 fC
+     - 185 fC, 359 fC
+     - 173 fC, 215 fC
+   * - Detector flip point at DOFS 0, trimmed code, 31
+     - 67.1, -0.7 (15), -52.5 ps
+     - 89.1, 2.2 (17), -36.4 ps
+     - 50.0, -0.7 (15), -46.1 ps
+   * - Held DAC current at 0.05, 1.06, 2.86 us, share of driven
+     - 1.019, 0.0021, 0.00016
+     - 1.013, 0.022, 0.0009
+     - 1.025, 0.0001, 0.0001
+   * - DAC restart time constant after EN
+     - 176 ns
+     - 223 ns
+     - 149 ns
+
+6.3 Model run
+-------------
+
+The model then runs once in Icarus, closed around ``mdll_logic`` from the
+RTL, with VCTRL at VDD and the ring stopped. The bench writes Ki = 8 (half a
+code a decision) through the register port and reads it back. The logic
+calibrates from reset (offset search with DCAL, gain trim, band search),
+closes the fine loop and raises LOCK. 80 reference cycles later come eight
+wakes, each after 10 us off at constant temperature with the codes held, with
+START rising at 0.5/8 to 7.5/8 of the reference period. The wake error is
+the worst CK period error from the 8th to the 64th reference cycle after
+START, a ring that has stopped counting with the time since its last edge.
+After the wakes the reference frequency steps up and down by half a fine
+code 64 times, 48 cycles apart, and the fine code's response is averaged
+over the 64 steps (one fixed seed, 1). The loop gain and latency of the
+sampled first-order loop whose step response fits the average best give the
+fine-loop bandwidth as the -3 dB frequency of g z^-L / (1 - z^-1 + g z^-L).
+Beside it the bench prints the bandwidth of the same loop with L = 2 and g
+from the plan's detector gain sqrt(2/pi)/sigma, the filter step Ki/16 and the
+locked fine step, with the detector sigma at 5 ps until the noise budget
+gives it.
+
+6.4 Results
+-----------
+
+The following table gives the model's figures (model, runs ``signoff sim
+signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Wake error, worst of 8 phases (wake_error)
+     - 26038 %
+     - 26100 %
+     - 25980 %
+     - at most 1 %
+   * - Fine-loop bandwidth from the step response (fine_bandwidth)
+     - 2.85 MHz
+     - 2.94 MHz
+     - 2.13 MHz
+     - 2 to 4 MHz
+   * - Sampled-loop formula, L = 2
+     - 4.55 MHz
+     - 4.67 MHz
+     - 4.85 MHz
+     -
+   * - Fitted loop gain and latency
+     - 0.139, 3 cycles
+     - 0.142, 3 cycles
+     - 0.117, 3 cycles
+     -
+   * - Calibrated coarse, fine, TRIM and DOFS codes
+     - 54, 35, 0, 14
+     - 29, 66, 1, 17
+     - 71, 106, 0, 14
+     -
+   * - Locked fine step
+     - 127 kHz
+     - 129 kHz
+     - 132 kHz
+     -
+   * - Lock after reset
+     - 158 us
+     - 155 us
+     - 155 us
+     -
+   * - Assertions that fired
+     - 43
+     - 60
+     - 40
+     -
+   * - CPU minutes of the bench
+     - 8.1
+     - 8.8
+     - 10.5
+     -
+
+The wake fails at every corner because the held bias does not hold. While EN
+is low, the pull-up of VBP in the bias (xdvb1 and xdvb2, on while EN is low)
+drains the charge that the hold switch keeps on VBP, so the coarse and static
+units give 0.2 % of their current after 1 us in the off-state, and the ring
+stalls for hundreds of nanoseconds after START. The assertions that fired are
+runts on CK in that stall, where the slow ring's SEL window and the reference
+edge overlap. The model has no random jitter figure yet, because the noise
+budget is not in this tree, and the detector sigma is 5 ps at every corner.
+The fine-loop bandwidth from the model lies 1.6 to 2.3 times below the
+formula's at every corner. The fit finds three cycles of latency, not two,
+because the VCTRL pole (about 7 ns) delays the ring's answer to a code
+change, and with Ki = 8 the loop's own dither at the detector is larger than
+the 5 ps of timing noise, so the dither, not the noise, sets the detector's
+gain. The model needs about 0.4 CPU seconds a microsecond of simulated time,
+most of it in calibration (about 155 us). The bench takes 8.1 to 10.5 CPU
+minutes a corner, over the 8 minutes it aims at, at ff_cold.
+
+6.5 Agreement with the transistor loop
+--------------------------------------
+
+The loop bench fits the model at its corner, from the same block runs, and
+runs it from the transistor run's own start: the same coarse code, fine
+preset, DOFS code, Ki, VCTRL preset, the ring free from time zero with erl and
+div_select released at 6.5 ring periods, the first reference edge a quarter
+of a reference period late, and the detector noise off as in the transistor
+deck. The logic is the fine filter alone, as in the transistor deck. The
+model error (loop.model_error_pct) is the largest difference of the two
+fine-code trajectories, each a moving mean over 4 cycles, in % of the
+transistor loop's initial code error (its first code against the median of
+its last 16 codes). A bang-bang loop in lock dithers by one or two codes with
+a period of a few cycles, and the phase of that dither follows differences of
+a picosecond, so comparing raw codes would count a shifted dither as a model
+error as large as the whole settling. The 4-cycle mean removes the dither and
+keeps the slew and the settled code, which are what the model must predict.
+
+On the record of ``signoff sim signoff/mdll.toml loop --corner tt``
+(schematic, 48 cycles) and the model fitted in ``signoff sim
+signoff/mdll.toml model --corner tt``, the error was 130.8 % (limit 20 %). The
+transistor loop turned at code 84 after five cycles and then slewed down by
+one code every five cycles to 79 at the end of its run, while the model
+slewed straight down at the acquisition gain and dithered between 77 and 79
+from cycle 14 on.
+
+6.6 Circuit faults on a model row
+---------------------------------
+
+Two circuit faults are planted for the model's rows, each a patch applied to
+a copy of the project, with an entry in ``signoff/mdll.toml`` that expects
+fine_bandwidth to fail. Neither is caught yet, and both stay in as listed
+misses. ``tests/faults/fault_circuit_model_row.patch`` draws the fixed sink
+of the fine DAC's reference in the bias with 24 units instead of 12, so the
+fine LSB is 1.6 to 2 times its design value over the TRIM codes.
+``tests/faults/fault_circuit_model_row_cd.patch`` draws C_D with w=310
+instead of 31, about 20 pF instead of 2 pF. The following table gives the
+model's figures of each patched copy against the clean design (model, runs
+``signoff sim signoff/mdll.toml model --corner tt`` in the patched copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Fine reference sink doubled
+     - C_D ten times
+   * - Fine-loop bandwidth (fine_bandwidth)
+     - 2.85 MHz
+     - 2.94 MHz
+     - 2.23 MHz
+   * - Sampled-loop formula
+     - 4.55 MHz
+     - 13.66 MHz
+     - 2.24 MHz
+   * - Locked fine step
+     - 127 kHz
+     - 255 kHz
+     - 80 kHz
+   * - C_V at the calibrated codes
+     - 3.52 pF
+     - 3.52 pF
+     - 20.96 pF
+   * - Wake error (wake_error)
+     - 26038 %
+     - 26034 %
+     - 27945 %
+
+The sink fault doubles the locked fine step, and the formula's bandwidth
+with it, yet the model's bandwidth moves by 3 %, because the loop's own
+dither sets the detector's gain and scales with the fine step. The C_D fault
+slows the loop by 22 % and stays inside the row. wake_error, the model's
+other row, already fails on the clean design.

@@ -1,0 +1,626 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py    model fit at the corner and the model's rows
+# ------------------------------------------------------------------------------
+"""Measures the blocks at the corner that signoff gives, fits the parameters
+of the real-number model, runs the model in Icarus around the RTL and prints
+its figures as `name = number`.
+
+    model_bench.py [--sigma-ps S]
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mdll_bench as bench  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl"
+
+MODEL_SOURCES = ["model_params.sv", "mdll_model.sv", "model_refbuf.sv", "model_dac.sv", "model_ring.sv",
+                 "model_divider.sv", "model_erl.sv", "model_detector.sv", "model_outbuf.sv"]
+
+F_REF        = bench.F_REF
+T_REF_NS     = 1e9 / F_REF
+T0_NS        = T_REF_NS / bench.N_DIV
+KI_NOMINAL   = bench.KI_NOMINAL
+SIGMA_PS     = 5.0              # detector timing noise until the noise budget gives it
+LOCK_CYCLES  = 80               # reference cycles before the wake or the step
+RING_POINTS  = 8                # ring f(I) transients of the fit, as many as the dco bench
+OFF_NS       = 10000.0          # off window of the wake run
+WAKE_PHASES  = 8
+WAKE_FIRST   = 8
+WAKE_LAST    = 64
+STEP_CODES   = 0.5              # reference step of the bandwidth run, in fine codes at TRIM 4
+STEP_CYCLES  = 48               # reference cycles from one step to the next
+STEP_BEFORE  = 16               # cycles before a step that set its base line
+STEP_PAIRS   = 32               # up and down steps after the wakes
+SEED         = 1                # detector noise seed of the model run
+KI_MODEL     = 8                # filter gain 8/16 a decision, the top of the planned range
+LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
+LATENCY      = 2                # decision to ring period, reference cycles
+SMOOTH       = 4                # agreement: cycles in the moving mean
+
+R_PULLUP_OHM = 200.0
+TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
+
+Error = bench.SimulationError
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def bias_hold(corner):
+    """Held-bias DAC current against the time held, and the restart time."""
+    bench.run_deck(corner, "bias_hold", "bias_hold.sp")
+    data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
+    return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+
+
+HOLD_RISE = 1.6e-6              # HOLD rises in bias_hold.sp
+HOLD_READ = 60e-9               # held current read this long after each EN rise
+
+
+def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ):
+    """DAC current with VBP held, as a share of the driven current, against
+    the time held, from a run with one EN window before HOLD rises at t_hold
+    and two after it.
+
+    The driven current is read just before HOLD rises. The first held point
+    is read just before the second window, so it holds the step of the
+    opening switch, and the others `settle` after each later EN rise. The
+    restart time constant is the time of the first restart, with the switch
+    still closed, to 90 % of the driven current, over ln 10."""
+    rises = measure.edges(time, enable, vdd / 2)
+    falls = measure.edges(time, enable, vdd / 2, rising=False)
+    if len(rises) != 3 or len(falls) != 3:
+        raise Error(f"bias_hold: expected three EN windows, found {len(falls)} falls and {len(rises)} rises")
+    if not falls[0] < rises[0] < t_hold < falls[1]:
+        raise Error("bias_hold: HOLD does not rise between the first and second EN windows")
+    driven = float(np.interp(t_hold - 2e-9, time, current))
+    if driven <= 0:
+        raise Error("bias_hold: no DAC current before the hold")
+    reads = [falls[1] - 2e-9] + [rise + settle for rise in rises[1:]]
+    points = [(0.0, 1.0)] + [((read - t_hold) * 1e6, float(np.interp(read, time, current)) / driven)
+                             for read in reads]
+
+    restart = (time > rises[0]) & (time < t_hold)
+    reached = np.flatnonzero(current[restart] >= 0.9 * driven)
+    if not len(reached):
+        raise Error("bias_hold: the DAC current did not restart before the hold")
+    t90 = time[restart][reached[0]] - rises[0]
+    figures = {"hold_points": len(points), "dac_enable_ns": max(t90 / math.log(10), 1e-12) * 1e9}
+    for index, (held_us, share) in enumerate(points):
+        figures[f"hold_time_us_{index}"] = held_us
+        figures[f"hold_scale_{index}"] = share
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def trim_scales(middle):
+    """Fine LSB at each TRIM code against code 4, piecewise linear through the
+    measured codes 0, 4 and 7."""
+    nominal = middle["ifine_lsb_ua"]
+    low = middle["ifine_lsb_ua_trim0"] / nominal
+    high = middle["ifine_lsb_ua_trim7"] / nominal
+    if not 0 < low < 1 < high:
+        raise Error(f"fine LSB does not rise with TRIM: {low:.3f}, 1, {high:.3f}")
+    return [low + (1 - low) * code / 4 if code <= 4 else 1 + (high - 1) * (code - 4) / 3
+            for code in range(8)]
+
+
+def load_resistance(ring):
+    """R_L from the mean load current at each ring point, least squares
+    through the origin."""
+    vctrl, load = ring[:, 1], ring[:, 3]
+    if np.any(load <= 0):
+        raise Error("R_L current is not positive at every ring point")
+    return float(np.sum(vctrl ** 2) / np.sum(vctrl * load))
+
+
+def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
+    """Model parameters from the block runs. Q(V) is (I - I_RL)/f, which holds
+    the replica path's charge, so q_rep is zero."""
+    current, vctrl, frequency, load = ring.T
+    charge = (current - load) / frequency
+    if np.any(charge <= 0):
+        raise Error("ring charge a cycle is not positive at every point")
+    params = {"vdd_v": vdd, "ring_points": len(ring)}
+    for index in range(len(ring)):
+        params[f"ring_vctrl_v_{index}"] = vctrl[index]
+        params[f"ring_freq_mhz_{index}"] = frequency[index] / 1e6
+        params[f"ring_charge_fc_{index}"] = charge[index] * 1e15
+    params.update({"r_load_ohm": load_resistance(ring), "r_pullup_ohm": R_PULLUP_OHM, "q_rep_fc": 0.0})
+
+    params["dac_points"] = len(table)
+    for index, (level, static, unit, lsb) in enumerate(table):
+        params[f"dac_vctrl_v_{index}"] = level
+        params[f"dac_static_ua_{index}"] = static * 1e6
+        params[f"dac_unit_ua_{index}"] = unit * 1e6
+        params[f"dac_lsb_ua_{index}"] = lsb * 1e6
+    for code, scale in enumerate(trim_scales(middle)):
+        params[f"trim_scale_{code}"] = scale
+    params.update(hold)
+    params.update({"c_fixed_pf": middle["c_dac_low_pf"] + middle["c_vctrl_cap_pf"] + middle["c_ring_pf"],
+                   "c_unit_ff": middle["c_coarse_unit_ff"], "c_lsb_ff": middle["c_fine_lsb_ff"]})
+    params.update(detector_table(detector))
+    params["det_sigma_ps"] = sigma_ps
+    bad = [name for name, value in params.items() if not math.isfinite(value)]
+    if bad:
+        raise Error(f"fit gave no finite value for {', '.join(bad)}")
+    return params
+
+
+NOTES = {
+    "r_pullup_ohm": "not measured; sets only how fast VCTRL reaches VDD in the off-state",
+    "q_rep_fc": "the ring charge table holds the replica path's charge",
+}
+
+
+def write_parameters(params, path, title):
+    lines = [f"# {title}", "# generated by bench/model_bench.py"]
+    for name, value in params.items():
+        note = f"    # {NOTES[name]}" if name in NOTES else ""
+        lines.append(f"{name:<24} {value:.9g}{note}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_parameters(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected `name value`")
+        params[fields[0]] = float(fields[1])
+    return params
+
+
+def detector_table(detector):
+    """Flip point against DOFS, piecewise linear through the codes that the
+    trim search measured: 0, the chosen code and 31."""
+    code = int(round(detector["dofs_code"]))
+    points = [(0, detector["flip_ps_dofs0"]), (code, detector["flip_ps_trimmed"]), (31, detector["flip_ps_dofs31"])]
+    points = sorted(dict(points).items())
+    if len(points) < 2 or any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise Error(f"detector flip point does not fall with DOFS: {points}")
+    table = {"det_points": len(points)}
+    for index, (dofs, flip) in enumerate(points):
+        table[f"det_dofs_{index}"] = dofs
+        table[f"det_flip_ps_{index}"] = flip
+    return table
+
+
+def locked_step(table, ring, middle, coarse, fine, trim):
+    """Frequency step a fine code in lock (Hz), from K_V, the fine LSB and the
+    locked conductance on VCTRL."""
+    conductance = bench.vctrl_conductance(ring, middle, coarse, fine)
+    vctrl = conductance["vctrl_lock_v"]
+    k_v = float(np.interp(vctrl, ring[:, 1], np.gradient(ring[:, 2], ring[:, 1])))
+    lsb = float(np.interp(vctrl, table[:, 0], table[:, 3])) * trim_scales(middle)[trim]
+    return k_v * lsb / (conductance["g_lock_us"] * 1e-6), conductance
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+LOGIC_SOURCES = ["mdll_logic.sv", "reset_sync.sv", "sync2.sv", "start_control.sv", "sequencer.sv",
+                 "freq_counter.sv", "calibration.sv", "lock_detect.sv", "register_block.sv",
+                 "fine_filter.sv", "coarse_decoder.sv"]
+
+
+def compile_model(folder, logic=True):
+    """Model testbench around the logic top (mdll_logic), or around the fine
+    filter alone as the transistor loop deck runs it (logic=False)."""
+    target = Path(folder) / ("model_tb_logic.vvp" if logic else "model_tb_loop.vvp")
+    sources = [MODEL / name for name in MODEL_SOURCES] + [ROOT / "bench" / "model_tb.sv"]
+    if logic:
+        sources += [RTL / name for name in LOGIC_SOURCES]
+        defines = ["-DMDLL_LOGIC"]
+    else:
+        sources += [ROOT / "bench" / "model_loop_logic.sv", RTL / "fine_filter.sv", RTL / "coarse_decoder.sv"]
+        defines = []
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-I", str(MODEL), "-s", "model_tb", "-o", str(target)]
+                            + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise Error("iverilog failed on the model:\n" + result.stdout + result.stderr)
+    return target
+
+
+ASSERTION = re.compile(r"^ERROR: .*?: (model_\w+: .*)$", re.M)
+
+
+def run_model(vvp, params, log, allow_assertions=False, **plusargs):
+    """One Icarus run of the model testbench. A fatal message always fails
+    the run, and so does an assertion unless allow_assertions is set, when
+    the record carries their messages instead."""
+    arguments = [f"+params={params}", f"+log={log}"]
+    for name, value in plusargs.items():
+        arguments.append(f"+{name}" if value is True else f"+{name}={value}")
+    result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
+                            cwd=Path(log).parent)
+    output = result.stdout + result.stderr
+    assertions = ASSERTION.findall(output)
+    other = [line for line in re.findall(r"^(?:ERROR|FATAL|Error|Fatal).*$", output, re.M)
+             if not ASSERTION.match(line)]
+    if result.returncode != 0 or other or (assertions and not allow_assertions):
+        raise Error(f"model run {Path(log).name} failed:\n" + output[-3000:])
+    record = parse_log(log)
+    record["assertions"] = assertions
+    return record
+
+
+def parse_log(path):
+    """Record of a model run: CK rises with the reference-launch flag, REF
+    rises, fine-code samples, the START edges and the reference steps."""
+    record = {"ck": [], "launch": [], "ref": [], "code_time": [], "code": [], "early": [],
+              "vctrl": [], "start_off": [], "start_on": [], "step_time": [], "step_sign": [],
+              "lock": None, "calibration": None, "ki": None, "end": None}
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: model log not found")
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            if fields[0] == "ck" and len(fields) == 3:
+                record["ck"].append(float(fields[1]))
+                record["launch"].append(int(fields[2]))
+            elif fields[0] == "ref" and len(fields) == 2:
+                record["ref"].append(float(fields[1]))
+            elif fields[0] == "code" and len(fields) == 6:
+                record["code_time"].append(float(fields[1]))
+                record["code"].append(int(fields[2]))
+                record["early"].append(int(fields[3]))
+                record["vctrl"].append(float(fields[4]))
+            elif fields[0] in ("start_off", "start_on") and len(fields) == 2:
+                record[fields[0]].append(float(fields[1]))
+            elif fields[0] == "step" and len(fields) == 3:
+                record["step_time"].append(float(fields[1]))
+                record["step_sign"].append(int(fields[2]))
+            elif fields[0] == "lock" and len(fields) == 6:
+                record["lock"] = float(fields[1])
+                record["calibration"] = dict(zip(("coarse", "fine", "trim", "dofs"), map(int, fields[2:])))
+            elif fields[0] == "end" and len(fields) == 2:
+                record["end"] = float(fields[1])
+            elif fields[0] == "ki" and len(fields) == 2:
+                record["ki"] = int(fields[1])
+            elif fields[0] == "cap" and len(fields) == 2:
+                raise ValueError(f"{path}: the run reached its time cap before its sequence ended")
+            else:
+                raise IndexError
+        except (ValueError, IndexError) as problem:
+            if "time cap" in str(problem):
+                raise
+            raise ValueError(f"{path}:{number}: unreadable line {line!r}") from None
+    if record["end"] is None:
+        raise ValueError(f"{path}: the run did not reach its end")
+    for key in ("ck", "launch", "ref", "code_time", "code", "early", "vctrl",
+                "start_off", "start_on", "step_time", "step_sign"):
+        record[key] = np.array(record[key])
+    return record
+
+
+def model_plusargs(coarse, fine, dofs, trim, ki=KI_NOMINAL):
+    return {"coarse": coarse, "fine": fine, "dofs": dofs, "trim": trim, "ki": ki}
+
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+
+def wake_error_pct(ck, ref, start_on, t0_ns, first=WAKE_FIRST, last=WAKE_LAST):
+    """Worst CK period error from reference cycle `first` to `last` after
+    START rose, in % of t0. Cycle k runs from the k-th rising REF edge after
+    START to the next, and a period belongs to the cycle of its closing edge.
+    A ring that has stopped counts with the time from its last edge to the
+    end of the window, so a stall is never read as a small error."""
+    ck, ref = np.asarray(ck, float), np.asarray(ref, float)
+    edges = ref[ref > start_on]
+    if len(edges) < last + 1:
+        raise ValueError(f"{len(edges)} reference edges after START, {last + 1} needed")
+    begin, end = edges[first - 1], edges[last]
+    started = ck[ck > start_on]
+    if not len(started):
+        raise ValueError("the ring made no edge after START")
+    closing = np.flatnonzero((ck[1:] >= begin) & (ck[1:] < end)) + 1
+    periods = list(ck[closing] - ck[closing - 1])
+    before_end = started[started < end]
+    if len(before_end):
+        periods.append(max(end - before_end[-1], t0_ns))
+    return float(np.max(np.abs(np.array(periods) - t0_ns)) / t0_ns * 100)
+
+
+def wake_errors(record, phases=WAKE_PHASES):
+    """Wake error of every wake in a run, each judged up to the next falling
+    START."""
+    if len(record["start_on"]) != phases:
+        raise ValueError(f"{len(record['start_on'])} wakes recorded, {phases} asked")
+    errors = []
+    for on in record["start_on"]:
+        later = record["start_off"][record["start_off"] > on]
+        until = later[0] if len(later) else record["end"]
+        errors.append(wake_error_pct(record["ck"][record["ck"] < until],
+                                     record["ref"][record["ref"] < until], on, T0_NS))
+    return errors
+
+
+# ------------------------------------------------------------------------------
+# Fine-loop bandwidth
+# ------------------------------------------------------------------------------
+
+def loop_response(gain, cycles, latency=LATENCY):
+    """Unit step response of the sampled first-order loop
+    c[k+1] = c[k] + gain * (1 - c[k+1-latency])."""
+    response = np.zeros(cycles + latency)
+    for k in range(latency - 1, cycles + latency - 1):
+        response[k + 1] = response[k] + gain * (1 - response[k + 1 - latency])
+    return response[latency - 1:latency - 1 + cycles]
+
+
+def fit_gain(trajectory, latencies=(LATENCY, LATENCY + 1)):
+    """Loop gain, amplitude and latency whose step response best fits the
+    averaged trajectory (least squares over a gain grid for each latency,
+    amplitude solved per gain). The second latency takes in the VCTRL pole,
+    which delays the ring's answer to a code change by part of a cycle."""
+    trajectory = np.asarray(trajectory, float)
+    if len(trajectory) < 8 or not np.all(np.isfinite(trajectory)):
+        raise ValueError("step trajectory too short or not finite")
+    best = None
+    for latency in latencies:
+        for gain in np.geomspace(0.003, 0.9, 600):
+            shape = loop_response(gain, len(trajectory), latency)
+            amplitude = float(shape @ trajectory / (shape @ shape))
+            residual = float(np.sum((trajectory - amplitude * shape) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, gain, amplitude, latency)
+    return best[1], best[2], best[3]
+
+
+def sampled_bandwidth(gain, f_ref=F_REF, latency=LATENCY):
+    """-3 dB frequency of H(z) = g z^-L / (1 - z^-1 + g z^-L)."""
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain {gain} outside (0, 1)")
+    frequency = np.linspace(1e3, f_ref / 2, 20000)
+    z = np.exp(1j * 2 * np.pi * frequency / f_ref)
+    magnitude = np.abs(gain * z ** -latency / (1 - 1 / z + gain * z ** -latency))
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if not len(below):
+        raise ValueError("closed loop never falls 3 dB below its DC gain")
+    return float(frequency[below[0]])
+
+
+def formula_gain(ki, sigma_ps, ps_per_code):
+    """Linearised loop gain: filter step ki/16 code, detector sqrt(2/pi)/sigma,
+    detector input 8 ring periods of ps_per_code each a code."""
+    return ki / 16 * math.sqrt(2 / math.pi) / sigma_ps * bench.N_DIV * ps_per_code
+
+
+def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
+    """Fine-code response to each reference step of a run, the sign of the
+    step taken out, as rows of cycles after the step less the mean of the
+    `before` cycles ahead of it."""
+    rows = []
+    for time, sign in zip(record["step_time"], record["step_sign"]):
+        index = int(np.searchsorted(record["code_time"], time))
+        if index < before or index + cycles > len(record["code"]):
+            raise ValueError(f"step at {time:.1f} ns lacks {before} code samples before it "
+                             f"or {cycles} after it")
+        codes = record["code"].astype(float)
+        rows.append(sign * (codes[index:index + cycles] - np.mean(codes[index - before:index])))
+    if not rows:
+        raise ValueError("no reference step recorded")
+    return np.array(rows)
+
+
+# ------------------------------------------------------------------------------
+# Agreement with the transistor loop
+# ------------------------------------------------------------------------------
+
+def moving_mean(values, width=SMOOTH):
+    values = np.asarray(values, float)
+    if len(values) < width:
+        raise ValueError(f"{len(values)} values, at least {width} needed")
+    return np.convolve(values, np.ones(width) / width, mode="valid")
+
+
+def agreement_pct(model_codes, transistor_codes, window=measure.WINDOW):
+    """Largest difference of the two fine-code trajectories, each a moving
+    mean over SMOOTH cycles, in % of the transistor loop's initial code
+    error (its first code against the median of its last `window` codes)."""
+    model_codes = np.asarray(model_codes, float)
+    transistor_codes = np.asarray(transistor_codes, float)
+    cycles = min(len(model_codes), len(transistor_codes))
+    if cycles < window + SMOOTH:
+        raise ValueError(f"{cycles} common cycles, at least {window + SMOOTH} needed")
+    initial = abs(transistor_codes[0] - np.median(transistor_codes[cycles - window:cycles]))
+    if initial < 1:
+        raise ValueError("the transistor loop started within one code of its lock code")
+    difference = moving_mean(model_codes[:cycles]) - moving_mean(transistor_codes[:cycles])
+    return float(np.max(np.abs(difference)) / initial * 100)
+
+
+def model_agreement(waves, vdd, params, start, folder):
+    """Model error on the transistor loop's response, in %.
+
+    The model runs from the transistor run's start: its coarse code, fine
+    preset, DOFS, Ki and VCTRL preset, the ring free from time zero, erl and
+    the divider released at 6.5 ring periods and the first reference edge
+    late by the same phase error, with the detector noise off as in the
+    transistor deck. Both fine-code records are sampled like measure.py does."""
+    folder = Path(folder)
+    transistor = measure.decision_codes(waves, vdd)
+    quiet = read_parameters(params)
+    quiet["det_sigma_ps"] = 0.0
+    quiet_path = write_parameters(quiet, folder / "model_params_quiet.txt",
+                                  "model parameters with the detector noise off")
+    vvp = compile_model(folder, logic=False)
+    tref0 = 8 * T0_NS + start["phase_error"] * 1e9
+    record = run_model(vvp, quiet_path, folder / "model_agreement.log", seed=1, free_start=True,
+                       release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
+                       vctrl0=f"{start['vctrl']:.4f}",
+                       stop_ns=f"{tref0 + (start['cycles'] + 1.5) * T_REF_NS:.4f}",
+                       **model_plusargs(start["coarse"], start["fine"], start["dofs"], bench.TRIM_NOMINAL,
+                                        start.get("ki", KI_NOMINAL)))
+    return agreement_pct(record["code"], transistor), record
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def detector_sigma(corner, given):
+    """Detector timing noise sigma (ps) for the corner. The noise budget is
+    used once it is present, otherwise the command-line value."""
+    try:
+        sys.path.insert(0, str(MODEL))
+        import noise_budget
+    except ImportError:
+        return given.sigma_ps, None
+    budget = noise_budget.estimate(corner.folder, corner.header, corner.netlist, corner.name)
+    return budget["detector_sigma_ps"], budget
+
+
+def fit_model(corner, table, ring, middle, detector, sigma_ps):
+    hold = bias_hold(corner)
+    params = fit_parameters(table, ring, middle, detector, hold, corner.vdd, sigma_ps)
+    path = write_parameters(params, corner.folder / "model_params.txt",
+                            f"model parameters at {corner.name}, fitted from this run's block benches")
+    return path, params
+
+
+def supply_end(corner, table, margin=TOP_MARGIN):
+    """DAC table carried up to VDD: one more DC run at VDD less margin, and
+    zero current at VDD, where the source and cascode have no drop left."""
+    figures = bench.run_deck(corner, "dac_dc_top", "dac_dc.sp",
+                             {"vctrl": f"{corner.vdd - margin:.4f}", "trim": bench.TRIM_NOMINAL})
+    static, unit, lsb = bench.need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
+    return extend_table(table, corner.vdd, margin, (static * 1e-6, unit * 1e-6, lsb * 1e-6))
+
+
+def extend_table(table, vdd, margin, near_top):
+    if vdd - margin <= table[-1, 0]:
+        raise Error(f"VDD {vdd} V leaves no room above the DAC table's last point")
+    return np.vstack([table, [vdd - margin, *near_top], [vdd, 0.0, 0.0, 0.0]])
+
+
+def model_tuning(corner):
+    """DAC table up to VDD and a ring f(I) sweep over the span of the dco
+    bench."""
+    table, middle = bench.dac_currents(corner)
+    lowest = bench.dac_current(table, 0, 0, bench.DAC_VCTRL[-1])
+    highest = bench.dac_current(table, 127, 127, bench.DAC_VCTRL[0])
+    ring = bench.ring_curve(corner, np.geomspace(0.95 * lowest, 1.1 * highest, RING_POINTS))
+    return supply_end(corner, table), ring, middle
+
+
+def bench_model(corner, given):
+    """Block runs, fit, then one model run closed around mdll_logic: cold
+    start and calibration, lock, the wakes and the reference steps."""
+    table, ring, middle = model_tuning(corner)
+    dofs, detector = bench.detector_trim(corner)
+    sigma, budget = detector_sigma(corner, given)
+    path, params = fit_model(corner, table, ring, middle, detector, sigma)
+    presets = bench.nearest_codes(table, ring)
+    guess, _ = locked_step(table, ring, middle, presets["coarse"], presets["fine"], bench.TRIM_NOMINAL)
+    ppm = guess * STEP_CODES / bench.F_TARGET * 1e6
+
+    vvp = compile_model(corner.folder)
+    steps = 2 * STEP_PAIRS
+    cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
+        + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
+    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED, set_ki=KI_MODEL,
+                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
+                       wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
+                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    calibration = record["calibration"]
+    if calibration is None:
+        raise Error("model run: no lock recorded")
+    if record["ki"] != KI_MODEL:
+        raise Error(f"model run: the logic reads back Ki {record['ki']}, not {KI_MODEL}")
+    per_phase = wake_errors(record)
+
+    rows = step_response(record)
+    trajectory = np.mean(rows, axis=0) / STEP_CODES
+    gain, amplitude, latency = fit_gain(trajectory)
+    step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
+                                       calibration["trim"])
+    ps_per_code = T0_NS * 1e3 * step_hz / bench.F_TARGET
+    formula = formula_gain(KI_MODEL, sigma, ps_per_code)
+
+    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
+        print(f"# source: model, assertion: {message}", file=sys.stderr)
+    for phase, error in enumerate(per_phase):
+        print(f"# source: model, wake with START at {phase + 0.5:.1f}/{WAKE_PHASES} of the reference "
+              f"period: {error:.4f} %", file=sys.stderr)
+    print(f"# source: model, fine-code response averaged over {len(rows)} steps (seed {SEED}): "
+          + " ".join(f"{value:.2f}" for value in trajectory[:24]), file=sys.stderr)
+    figures = {
+        "wake_error_pct": max(per_phase),
+        "assertions": len(record["assertions"]),
+        "fine_bw_mhz": sampled_bandwidth(gain, latency=latency) / 1e6,
+        "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
+        "loop_gain_fitted": gain,
+        "loop_latency_fitted": latency,
+        "loop_gain_formula": formula,
+        "step_amplitude": amplitude,
+        "step_count": len(rows),
+        "detector_sigma_ps": sigma,
+        "ki": KI_MODEL,
+        "lock_us": record["lock"] / 1e3,
+        "coarse_code": calibration["coarse"],
+        "fine_code_at_lock": calibration["fine"],
+        "trim_code": calibration["trim"],
+        "dofs_code": calibration["dofs"],
+        "dofs_code_bench": dofs,
+        "fine_step_locked_khz": step_hz / 1e3,
+        "c_v_pf": conductance["c_v_pf"],
+        "r_load_ohm": params["r_load_ohm"],
+        "hold_share_last": params[f"hold_scale_{int(params['hold_points']) - 1}"],
+        "hold_time_last_us": params[f"hold_time_us_{int(params['hold_points']) - 1}"],
+        "dac_enable_ns": params["dac_enable_ns"],
+    }
+    if budget is not None:
+        figures["rj_ps"] = budget["rj_ps"]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--sigma-ps", type=float, default=SIGMA_PS,
+                        help="detector timing noise sigma while the noise budget is absent")
+    args = parser.parse_args()
+
+    corner = bench.Corner()
+    try:
+        figures = bench_model(corner, args)
+    except (Error, ValueError, IndexError) as problem:
+        print(f"model_bench: {problem}", file=sys.stderr)
+        return 1
+    usage = os.times()
+    figures["cpu_minutes"] = (usage.children_user + usage.children_system + usage.user) / 60
+    print("# source: model (real-number SystemVerilog fitted at this corner, Icarus)", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
