@@ -5,13 +5,16 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
-RTL     := rtl/fine_filter.sv rtl/coarse_decoder.sv rtl/loop_logic.sv
+RTL     := rtl/reset_sync.sv rtl/sync2.sv rtl/start_control.sv rtl/sequencer.sv \
+           rtl/calibration.sv rtl/freq_counter.sv rtl/lock_detect.sv rtl/register_block.sv \
+           rtl/fine_filter.sv rtl/coarse_decoder.sv rtl/mdll_logic.sv
+COSIM   := rtl/fine_filter.sv rtl/coarse_decoder.sv rtl/loop_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl models loop review plot tuning test test-unit test-logic signoff clean
+.PHONY: all setup rtl lint models loop review plot tuning test test-unit test-logic signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -22,11 +25,19 @@ all: rtl models
 setup:
 	bash tools/setup.sh
 
-rtl: $(BUILD)/rtl/loop_logic.vvp
+rtl: $(BUILD)/rtl/loop_logic.vvp $(BUILD)/rtl/mdll_logic.vvp
 
-$(BUILD)/rtl/loop_logic.vvp: $(RTL)
+$(BUILD)/rtl/loop_logic.vvp: $(COSIM)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s loop_logic_cosim -o $@ $(RTL)
+	iverilog -g2012 -Wall -s loop_logic_cosim -o $@ $(COSIM)
+
+$(BUILD)/rtl/mdll_logic.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s mdll_logic -o $@ $(RTL)
+
+lint:
+	verilator --lint-only -Wall --top-module mdll_logic $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top mdll_logic; check -assert"
 
 models: bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice
 
@@ -74,6 +85,9 @@ test-logic:
 	@mkdir -p $(BUILD)/tests
 	iverilog -g2012 -o $(BUILD)/tests/tb_fine_filter.vvp tests/logic/tb_fine_filter.sv rtl/fine_filter.sv rtl/coarse_decoder.sv
 	vvp -n $(BUILD)/tests/tb_fine_filter.vvp
+	$(PYTHON) tests/logic/run_logic_bench.py --folder $(BUILD)/tests/logic | tee $(BUILD)/tests/logic.txt
+	grep -qx "failures = 0" $(BUILD)/tests/logic.txt
+	grep -qx "unknown_outputs = 0" $(BUILD)/tests/logic.txt
 
 signoff:
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending

@@ -41,6 +41,7 @@ module sequencer (
   logic [2:0] settle;
   logic       start_low;
   logic       go_off;
+  logic       erl_request;
 
   assign start_rise = start_sync && !start_seen;
   assign refreshed  = !hold && (closed == REFRESH);
@@ -66,6 +67,16 @@ module sequencer (
       start_low <= 1'b1;
     else
       start_low <= !start;
+  end
+
+  // ERL_EN changes on the falling REF_CK edge, half a period away from the
+  // replaced edge, because erl clears SEL at once when ERL_EN falls and a SEL
+  // cut short while the ring waits for the reference leaves a runt on CK.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      erl_en <= 1'b0;
+    else
+      erl_en <= erl_request;
   end
 
   // ---------------------------------------------------------------------------
@@ -108,7 +119,7 @@ module sequencer (
     if (!rst_n) begin
       state        <= COLD;
       off_ready    <= 1'b0;
-      erl_en       <= 1'b0;
+      erl_request  <= 1'b0;
       settle       <= '0;
       filter_load  <= 1'b0;
       out_enable   <= 1'b0;
@@ -120,11 +131,11 @@ module sequencer (
       start_full   <= 1'b0;
       start_search <= 1'b0;
 
-      if (erl_en && settle != WAKE_FREEZE)
+      if (erl_request && settle != WAKE_FREEZE)
         settle <= settle + 3'd1;
 
       if (go_off)
-        erl_en <= 1'b0;
+        erl_request <= 1'b0;
 
       case (state)
         COLD:
@@ -150,16 +161,16 @@ module sequencer (
           if (recalibrate && start_sync) begin
             state      <= CALIBRATE;
             start_full <= 1'b1;
-            erl_en     <= 1'b0;
+            erl_request <= 1'b0;
             out_enable <= 1'b0;
           end else if (lost) begin
             state        <= CALIBRATE;
             start_search <= 1'b1;
-            erl_en       <= 1'b0;
+            erl_request  <= 1'b0;
             out_enable   <= 1'b0;
-          end else if (start_sync && !erl_en && !go_off) begin
-            erl_en <= 1'b1;
-            settle <= '0;
+          end else if (start_sync && !erl_request && !go_off) begin
+            erl_request <= 1'b1;
+            settle      <= '0;
           end
 
         FAIL:
@@ -174,7 +185,7 @@ module sequencer (
     end
   end
 
-  assign freeze   = start_low || state != TRACK || !erl_en || settle != WAKE_FREEZE;
+  assign freeze   = start_low || state != TRACK || !erl_request || settle != WAKE_FREEZE;
   assign tracking = !freeze;
 
 endmodule

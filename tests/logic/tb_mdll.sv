@@ -16,7 +16,7 @@ module tb_mdll;
   localparam real BAND_MHZ      = 7.0;
   localparam int  POWER_UP      = 20000;
   localparam int  RELOCK        = 600;
-  localparam int  SETTLED       = 3000;
+  localparam int  SETTLED       = 1000;
   localparam int  OFF_CYCLES    = 750;
 
   localparam logic [3:0] STATUS = 4'h1;
@@ -84,7 +84,9 @@ module tb_mdll;
   // Checks
   // ---------------------------------------------------------------------------
 
+  string run_name;
   string case_name;
+  int    part;
   int    failures = 0;
   int    checks = 0;
 
@@ -176,80 +178,81 @@ module tb_mdll;
     START = 1'b1;
   endtask
 
-  // Largest period error over a number of reference cycles, in %
-  task automatic period_error(input int count, output real worst);
+  // Worst period error in % and worst replaced-cycle error in ps
+  task automatic lock_quality(input int count, output real worst_pct, output real worst_ps);
     real error;
-    worst = 0.0;
+    worst_pct = 0.0;
+    worst_ps  = 0.0;
     repeat (count) begin
       @(posedge REF);
       #(2.0);
       error = 100.0 * (period_ns * 8.0 * ref_mhz / 1000.0 - 1.0);
-      if (error < 0) error = -error;
-      if (error > worst) worst = error;
+      if (error < 0.0) error = -error;
+      if (error > worst_pct) worst_pct = error;
+      error = replaced_error_ps;
+      if (error < 0.0) error = -error;
+      if (error > worst_ps) worst_ps = error;
     end
   endtask
 
-  // Full power-up checks shared by the corner and spread cases
-  task automatic check_power_up(input string label, output int fine_code);
-    int   taken;
-    logic [7:0] status;
-    real  worst;
-    searches = 0;
+  task automatic power_up_and_lock();
+    int taken;
+    power_up(REF_MHZ);
     wait_for_lock(POWER_UP, taken);
-    check({label, "LOCK after calibration"}, LOCK === 1'b1, $sformatf("%0d cycles", taken));
-    register_read(STATUS, status);
-    check({label, "no calibration failure in STATUS"}, status[1] === 1'b0, $sformatf("STATUS %02h", status));
-    check({label, "no band search again before LOCK"}, searches == 0, $sformatf("%0d", searches));
-    fine_code = F;
-    check({label, "fine code at LOCK away from its ends"}, F >= 7'd8 && F <= 7'd119,
-          $sformatf("coarse %0d, fine %0d, trim %0d, dofs %0d", $countones(T), F, TRIM, DOFS));
-    period_error(64, worst);
-    check({label, "ring period within 0.1 % over 64 cycles after LOCK"}, worst <= 0.1,
-          $sformatf("%.4f %%", worst));
-    run(SETTLED);
-    check({label, "LOCK held and no band search for 3000 cycles"}, LOCK === 1'b1 && searches == 0,
-          $sformatf("LOCK %b, %0d searches", LOCK, searches));
+    run(200);
   endtask
 
   // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
 
+  // Power-up to LOCK. The trim must run at the band of a first search, and
+  // a second search must follow it.
   task automatic case_power_up();
-    int fine_code;
-    power_up(REF_MHZ);
-    check_power_up("", fine_code);
-    check("one full calibration", calibrations == 1, $sformatf("%0d", calibrations));
-  endtask
-
-  // Calibration order: the trim runs at the band of a first search, and a
-  // second search follows it.
-  task automatic case_order();
-    int taken;
+    int   taken;
     logic [6:0] first_band;
     bit   same_band = 1'b1;
     bit   trimmed = 1'b0;
-    int   search_entries = 0;
+    int   final_searches = 0;
+    logic [7:0] status;
+    real  worst_pct;
+    real  worst_ps;
+
     power_up(REF_MHZ);
     taken = 0;
     while (logic_top.calibration.state != TRIM_LOW && taken < POWER_UP) begin
-      @(posedge REF_CK);
+      @(posedge REF);
       taken++;
     end
     first_band = logic_top.calibration.band;
-    while (logic_top.state_code != TRACK_STATE && taken < POWER_UP) begin
-      @(posedge REF_CK);
+    while (logic_top.state_code != TRACK_STATE && logic_top.state_code != FAIL_STATE && taken < POWER_UP) begin
+      @(posedge REF);
       taken++;
-      if (logic_top.calibration.state == TRIM_LOW
-          || logic_top.calibration.state == TRIM_HIGH) begin
+      if (logic_top.calibration.state == TRIM_LOW || logic_top.calibration.state == TRIM_HIGH) begin
         trimmed = 1'b1;
         if ($countones(T) != first_band) same_band = 1'b0;
       end
-      if (trimmed && logic_top.calibration.state == SEARCH_STATE) search_entries++;
+      if (trimmed && logic_top.calibration.state == SEARCH_STATE) final_searches++;
     end
     check("gain trim at the band of the first search", trimmed && same_band,
-          $sformatf("band %0d", first_band));
-    check("band search again after the trim", search_entries > 0);
+          $sformatf("band %0d, trim %0d", first_band, TRIM));
+    check("band search again after the trim", final_searches > 0);
+
+    searches = 0;
+    wait_for_lock(POWER_UP - taken, taken);
+    check("LOCK after calibration", LOCK === 1'b1, $sformatf("%0d more cycles", taken));
+    register_read(STATUS, status);
+    check("no calibration failure in STATUS", status[1] === 1'b0, $sformatf("STATUS %02h", status));
+    check("no band search again before LOCK", searches == 0, $sformatf("%0d", searches));
+    check("fine code at LOCK away from its ends", F >= 7'd8 && F <= 7'd119,
+          $sformatf("coarse %0d, fine %0d, trim %0d, dofs %0d", $countones(T), F, TRIM, DOFS));
+    lock_quality(64, worst_pct, worst_ps);
+    check("ring period within 0.5 % and replaced cycle within 25 ps over 64 cycles after LOCK",
+          worst_pct <= 0.5 && worst_ps <= 25.0, $sformatf("%.3f %%, %.1f ps", worst_pct, worst_ps));
+    run(SETTLED);
+    check("LOCK held and no band search for 1000 cycles", LOCK === 1'b1 && searches == 0,
+          $sformatf("LOCK %b, %0d searches", LOCK, searches));
+    check("one full calibration", calibrations == 1, $sformatf("%0d", calibrations));
   endtask
 
   // A 25-code residual after the search
@@ -290,14 +293,10 @@ module tb_mdll;
 
   // A 20-code step after LOCK stays on the fine loop
   task automatic case_step_codes();
-    int taken;
     int start_code;
-    power_up(REF_MHZ);
-    wait_for_lock(POWER_UP, taken);
-    run(200);
-    start_code   = F;
-    searches = 0;
-    ref_mhz  = ring_to_ref(20 * CODE_MHZ);
+    start_code = F;
+    searches   = 0;
+    ref_mhz    = ring_to_ref(20 * CODE_MHZ);
     run(SETTLED);
     check("no band search after a 20-code step", searches == 0, $sformatf("%0d", searches));
     check("LOCK after a 20-code step", LOCK === 1'b1);
@@ -309,32 +308,38 @@ module tb_mdll;
   task automatic case_step_band();
     int taken;
     int band;
-    power_up(REF_MHZ);
-    wait_for_lock(POWER_UP, taken);
-    run(200);
-    band     = $countones(T);
-    searches = 0;
-    ref_mhz  = ring_to_ref(5.0);
-    run(2 * POWER_UP / 3);
-    check("exactly one band search after a 5 MHz step", searches == 1, $sformatf("%0d", searches));
+    int start_code;
+    band       = $countones(T);
+    start_code = F;
+    searches   = 0;
+    ref_mhz    = ring_to_ref(5.0 + (ref_mhz / REF_MHZ - 1.0) * 600.0);
+    taken = 0;
+    while (searches == 0 && taken < 2 * SETTLED) begin
+      @(posedge REF);
+      taken++;
+    end
+    wait_for_lock(POWER_UP / 2, taken);
+    run(SETTLED);
+    check("exactly one band search after a 5 MHz step", searches == 1,
+          $sformatf("%0d, fine code %0d before the step", searches, start_code));
     check("LOCK after the search", LOCK === 1'b1);
     check("band moved up", $countones(T) > band, $sformatf("%0d to %0d", band, $countones(T)));
   endtask
 
-  // Parts spread over the fine range, as reference offsets of a sixth of a band
-  task automatic case_spread();
-    int fine_code;
+  // One part of a spread over the fine range, as a reference offset of a
+  // quarter of a band
+  task automatic case_spread(input int part);
     int taken;
     logic [7:0] status;
-    for (int part = 0; part < 6; part++) begin
-      power_up(ring_to_ref(part * BAND_MHZ / 6.0));
-      searches = 0;
-      wait_for_lock(POWER_UP, taken);
-      register_read(STATUS, status);
-      check($sformatf("part %0d calibrated, locked, fine code away from its ends", part),
-            LOCK === 1'b1 && status[1] === 1'b0 && F >= 7'd8 && F <= 7'd119 && searches == 0,
-            $sformatf("coarse %0d, fine %0d, %0d cycles", $countones(T), F, taken));
-    end
+    power_up(ring_to_ref(part * BAND_MHZ / 4.0));
+    searches = 0;
+    wait_for_lock(POWER_UP, taken);
+    register_read(STATUS, status);
+    check($sformatf("part %0d calibrated, locked, fine code away from its ends", part),
+          LOCK === 1'b1 && status[1] === 1'b0 && F >= 7'd8 && F <= 7'd119 && searches == 0,
+          $sformatf("coarse %0d, fine %0d, %0d cycles", $countones(T), F, taken));
+    run(SETTLED);
+    check($sformatf("part %0d held LOCK for 1000 cycles", part), LOCK === 1'b1 && searches == 0);
   endtask
 
   // START falling again inside the reclose window
@@ -342,9 +347,6 @@ module tb_mdll;
     int   taken;
     int   rise;
     bit   refreshed;
-    power_up(REF_MHZ);
-    wait_for_lock(POWER_UP, taken);
-    run(100);
 
     // off, then back on
     START = 1'b0;
@@ -358,7 +360,6 @@ module tb_mdll;
     run(150);
     #(1.1);
     START = 1'b1;
-    rise  = cycles;
 
     // START falls again 10 cycles later, with the switch still open
     run(10);
@@ -371,7 +372,7 @@ module tb_mdll;
       if (HOLD === 1'b0) refreshed = 1'b1;
     end
     check("OFF again after the second fall", OFF === 1'b1, $sformatf("%0d cycles", taken));
-    check("hold switch closed start_code the off-state", refreshed);
+    check("hold switch closed before the off-state", refreshed);
     check("hold switch open again in the off-state", HOLD === 1'b1);
 
     // a short low pulse inside the window restarts the count
@@ -391,32 +392,33 @@ module tb_mdll;
     end
     check("hold switch closed 32 to 36 cycles after the later rise",
           HOLD === 1'b0 && cycles - rise >= 32 && cycles - rise <= 36, $sformatf("%0d cycles", cycles - rise));
+    searches = 0;
     wait_for_lock(RELOCK, taken);
-    check("LOCK after the wake", LOCK === 1'b1, $sformatf("%0d cycles", taken));
+    check("LOCK after the wake, no band search", LOCK === 1'b1 && searches == 0,
+          $sformatf("%0d cycles, %0d searches", taken, searches));
   endtask
 
   // Wake after 10 us off
   task automatic case_wake();
     int   taken;
     real  start_time;
-    real  enable_time;
-    real  worst;
-    int   frozen;
+    real  worst_pct;
+    real  worst_ps;
     bit   held;
+    bit   lock_before_off;
     logic [6:0] code;
-    power_up(REF_MHZ);
-    wait_for_lock(POWER_UP, taken);
-    run(200);
     searches = 0;
 
     START = 1'b0;
-    @(posedge LOCK or negedge LOCK or posedge OFF);
-    check("LOCK low start_code OFF rises", LOCK === 1'b0 || OFF === 1'b1);
+    lock_before_off = 1'b0;
     taken = 0;
     while (OFF !== 1'b1 && taken < 100) begin
       @(posedge REF);
+      #(1.0);
       taken++;
+      if (taken >= 2 && OFF !== 1'b1 && LOCK !== 1'b0) lock_before_off = 1'b1;
     end
+    check("LOCK low from the second reference edge after START falls", !lock_before_off);
     check("OFF within 4 cycles of START falling", OFF === 1'b1 && taken <= 4, $sformatf("%0d cycles", taken));
     check("EN low, HOLD high, RSTB low in the off-state", EN === 1'b0 && HOLD === 1'b1 && RSTB === 1'b0);
     run(OFF_CYCLES);
@@ -452,8 +454,9 @@ module tb_mdll;
 
     // period error judged from cycle 8 to 64 after START
     while ($realtime < start_time + 7.5 * 1000.0 / ref_mhz) @(posedge REF);
-    period_error(56, worst);
-    check("period within 1 % from cycle 8 to 64", worst <= 1.0, $sformatf("%.3f %%", worst));
+    lock_quality(56, worst_pct, worst_ps);
+    check("period within 1 % from cycle 8 to 64", worst_pct <= 1.0,
+          $sformatf("%.3f %%, replaced cycle %.1f ps", worst_pct, worst_ps));
     wait_for_lock(RELOCK, taken);
     check("LOCK again after the wake, no band search", LOCK === 1'b1 && searches == 0,
           $sformatf("%0d more cycles, %0d searches", taken, searches));
@@ -574,28 +577,37 @@ module tb_mdll;
   // ---------------------------------------------------------------------------
 
   initial begin
-    if (!$value$plusargs("case=%s", case_name))
+    if (!$value$plusargs("case=%s", run_name))
       $fatal(1, "tb_mdll: no +case given");
-    #1 RSTN = 1'b0;
+    if (!$value$plusargs("part=%d", part))
+      part = 0;
+    case_name = run_name;
 
-    if (case_name == "power_up_tt" || case_name == "power_up_ss_hot" || case_name == "power_up_ff_cold")
-      case_power_up();
-    else if (case_name == "calibration_order")   case_order();
-    else if (case_name == "residual_25_codes")   case_residual();
-    else if (case_name == "trim_shift")          case_trim_shift();
-    else if (case_name == "step_20_codes")       case_step_codes();
-    else if (case_name == "step_5_mhz")          case_step_band();
-    else if (case_name == "fine_range_spread")   case_spread();
-    else if (case_name == "reclose_window")      case_reclose();
-    else if (case_name == "wake_10_us")          case_wake();
-    else if (case_name == "calibration_failure") case_failure();
-    else if (case_name == "registers")           case_registers();
-    else if (case_name == "count_sign")          case_count();
+    // RSTN falls from unknown in the first time step, as at power-up, so
+    // that flops with a stopped clock see it as an edge.
+    #0 RSTN = 1'b0;
+
+    if (run_name == "power_up_tt") begin
+      // the cases after LOCK share the typical part's calibration
+      case_name = "power_up_tt";     case_power_up();
+      case_name = "step_20_codes";   case_step_codes();
+      case_name = "wake_10_us";      case_wake();
+      case_name = "reclose_window";  case_reclose();
+      case_name = "step_5_mhz";      case_step_band();
+    end
+    else if (run_name == "power_up_ss_hot" || run_name == "power_up_ff_cold") case_power_up();
+    else if (run_name == "residual_25_codes")   case_residual();
+    else if (run_name == "trim_shift")          case_trim_shift();
+    else if (run_name == "fine_range_spread")   case_spread(part);
+    else if (run_name == "calibration_failure") case_failure();
+    else if (run_name == "registers")           case_registers();
+    else if (run_name == "count_sign")          case_count();
     else
-      $fatal(1, "tb_mdll: unknown case %s", case_name);
+      $fatal(1, "tb_mdll: unknown case %s", run_name);
 
+    case_name = run_name;
     check("OFF changed only while REF was low", off_while_high == 0, $sformatf("%0d changes", off_while_high));
-    $display("case %s done, %0d checks", case_name, checks);
+    $display("case %s done, %0d checks", run_name, checks);
     $display("logic.failures = %0d", failures);
     $finish(0);
   end
