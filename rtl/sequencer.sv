@@ -28,7 +28,8 @@ module sequencer (
 
   localparam logic [5:0] RECLOSE     = 6'd32;
   localparam logic [2:0] REFRESH     = 3'd4;
-  localparam logic [2:0] WAKE_FREEZE = 3'd4;
+  localparam logic [3:0] WAKE_FREEZE = 4'd4;
+  localparam logic [3:0] CLOSE_FREEZE = 4'd8;
 
   typedef enum logic [1:0] {COLD, CALIBRATE, TRACK, FAIL} state_t;
 
@@ -38,7 +39,8 @@ module sequencer (
   logic [5:0] reclose;
   logic [2:0] closed;
   logic       refreshed;
-  logic [2:0] settle;
+  logic [3:0] settle;
+  logic [3:0] settle_end;
   logic       start_low;
   logic       go_off;
   logic       erl_request;
@@ -121,6 +123,7 @@ module sequencer (
       off_ready    <= 1'b0;
       erl_request  <= 1'b0;
       settle       <= '0;
+      settle_end   <= CLOSE_FREEZE;
       filter_load  <= 1'b0;
       out_enable   <= 1'b0;
       start_full   <= 1'b0;
@@ -131,11 +134,13 @@ module sequencer (
       start_full   <= 1'b0;
       start_search <= 1'b0;
 
-      if (erl_request && settle != WAKE_FREEZE)
-        settle <= settle + 3'd1;
+      if (erl_request && settle != settle_end)
+        settle <= settle + 4'd1;
 
-      if (go_off)
+      if (go_off) begin
         erl_request <= 1'b0;
+        settle_end  <= WAKE_FREEZE;
+      end
 
       case (state)
         COLD:
@@ -152,17 +157,20 @@ module sequencer (
               state       <= TRACK;
               filter_load <= 1'b1;
               out_enable  <= 1'b1;
+              settle_end  <= CLOSE_FREEZE;
             end
           end
 
-        // ERL_EN rises once start_sync is high, after a wake too, and the
-        // filter waits WAKE_FREEZE cycles after it.
+        // ERL_EN rises once start_sync is high, after a wake too. The filter
+        // waits CLOSE_FREEZE cycles after it when the loop is first closed,
+        // while the ring leaves its free-running state, and WAKE_FREEZE
+        // cycles after a wake.
         TRACK:
           if (recalibrate && start_sync) begin
-            state      <= CALIBRATE;
-            start_full <= 1'b1;
+            state       <= CALIBRATE;
+            start_full  <= 1'b1;
             erl_request <= 1'b0;
-            out_enable <= 1'b0;
+            out_enable  <= 1'b0;
           end else if (lost) begin
             state        <= CALIBRATE;
             start_search <= 1'b1;
@@ -185,7 +193,7 @@ module sequencer (
     end
   end
 
-  assign freeze   = start_low || state != TRACK || !erl_request || settle != WAKE_FREEZE;
+  assign freeze   = start_low || state != TRACK || !erl_request || settle != settle_end;
   assign tracking = !freeze;
 
 endmodule

@@ -435,10 +435,11 @@ module tb_mdll;
     end
     check("OFF low within two REF edges of START", OFF === 1'b0, $sformatf("%0d edges", taken));
 
-    // ERL_EN after the synchroniser, filter frozen for 4 cycles after it
+    // ERL_EN after the synchroniser, on a falling REF_CK edge, and the filter
+    // frozen on the 4 rising edges after it
     taken = 0;
     while (ERL_EN !== 1'b1 && taken < 8) begin
-      @(posedge REF_CK);
+      @(negedge REF_CK);
       #(0.5);
       taken++;
     end
