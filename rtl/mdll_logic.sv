@@ -37,6 +37,7 @@ module mdll_logic (
   logic        count_rst_n;
   logic        start_sync;
   logic        off_ready;
+  logic        restart;
 
   logic        calibration_busy;
   logic        calibration_done;
@@ -99,6 +100,7 @@ module mdll_logic (
     .rst_n         (RSTN),
     .start         (START),
     .off_ready     (off_ready),
+    .restart       (restart),
     .start_sync    (start_sync),
     .off           (OFF)
   );
@@ -118,6 +120,7 @@ module mdll_logic (
     .calibration_failed (calibration_failed),
     .lost               (lost),
     .off_ready          (off_ready),
+    .restart            (restart),
     .hold               (hold),
     .erl_en             (erl_en),
     .freeze             (freeze),

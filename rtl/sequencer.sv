@@ -15,6 +15,7 @@ module sequencer (
   input  logic       calibration_failed,
   input  logic       lost,
   output logic       off_ready,
+  output logic       restart,
   output logic       hold,
   output logic       erl_en,
   output logic       freeze,
@@ -121,6 +122,7 @@ module sequencer (
     if (!rst_n) begin
       state        <= COLD;
       off_ready    <= 1'b0;
+      restart      <= 1'b0;
       erl_request  <= 1'b0;
       settle       <= '0;
       settle_end   <= CLOSE_FREEZE;
@@ -130,6 +132,7 @@ module sequencer (
       start_search <= 1'b0;
     end else begin
       off_ready    <= go_off;
+      restart      <= 1'b0;
       filter_load  <= 1'b0;
       start_full   <= 1'b0;
       start_search <= 1'b0;
@@ -149,12 +152,16 @@ module sequencer (
             start_full <= 1'b1;
           end
 
+        // The loop is closed from a ring started again by the reference, as
+        // at a wake, because a free-running ring of unknown phase can put
+        // the first replaced edge inside the SEL setup and leave a runt on CK.
         CALIBRATE:
           if (calibration_done) begin
             if (calibration_failed) begin
               state <= FAIL;
             end else begin
               state       <= TRACK;
+              restart     <= start_sync;
               filter_load <= 1'b1;
               out_enable  <= 1'b1;
               settle_end  <= CLOSE_FREEZE;

@@ -9,12 +9,14 @@ module start_control (
   input  logic rst_n,
   input  logic start,
   input  logic off_ready,
+  input  logic restart,
   output logic start_sync,
   output logic off
 );
 
   logic rst_sync_n;
   logic start_capture;
+  logic restart_seen;
 
   reset_sync reset_ref_sync (
     .clk        (ref_sync),
@@ -42,13 +44,22 @@ module start_control (
   // falling edge after START is captured, so the next reference edge releases
   // the ring. It rises only when the REF_CK logic has finished its off-state
   // entry (off_ready), which that logic clears on its first edge after a wake.
+  // A rising restart, held while REF_CK is stopped, raises OFF for one
+  // reference period, so the ring and the divider start again from the next
+  // reference edge.
   always_ff @(negedge ref_sync or negedge rst_sync_n) begin
-    if (!rst_sync_n)
-      off <= 1'b1;
-    else if (start_capture)
-      off <= 1'b0;
-    else if (off_ready)
-      off <= 1'b1;
+    if (!rst_sync_n) begin
+      off          <= 1'b1;
+      restart_seen <= 1'b0;
+    end else begin
+      restart_seen <= restart;
+      if (restart && !restart_seen)
+        off <= 1'b1;
+      else if (start_capture)
+        off <= 1'b0;
+      else if (off_ready)
+        off <= 1'b1;
+    end
   end
 
 endmodule
