@@ -544,3 +544,127 @@ stands in the pending list (loop_direction_slow). The first run of this bench
 on the second build stopped on a wrdata time row printed twice at the run's
 stop, which fell on a reference edge; every loop run now stops a quarter ring
 period after it.
+
+4. Logic bench
+==============
+
+4.1 Run
+-------
+
+The logic bench (``tests/logic/run_logic_bench.py``, bench ``logic``) runs the
+whole logic (``mdll_logic``) in Icarus, connected pin by pin to the
+real-number model of the analog side (``mdll_model``), and checks its
+sequences. The model takes the parameter file of a corner from
+``tests/cases``. These files are made by ``tests/cases/make_model_params.py``
+from the schematic figures of the dco runs of section 2 and the detector
+run of section 3.1, with a ring that is linear in VCTRL about its 600 MHz
+point and DAC currents that do not depend on VCTRL. The TRIM law (0.6 to 1.3
+of the fine step), the hold droop and the DAC start-up time are not measured
+and are stated as such in the generator. The model's detector noise is seeded
+with seed 1. Every run ends by a count of reference cycles, and a run that
+ends before its last case stops the bench. Every check prints one line with
+its case, and every assertion of the model counts as a failed check. The same
+bench runs the reset test (``tests/logic/tb_reset.sv``), which holds RSTN low
+while REF, COUNT and START toggle, releases it, and counts the output bits
+that are unknown at any of four samples, every register address read at
+each. It prints ``logic.failures`` and ``logic.unknown_outputs``.
+
+Frequency steps are steps of the reference, which the bench owns. A step of
+the ring by x MHz is a step of the reference by x / 600 of 75 MHz, and a code
+is taken as the target step of 140 kHz.
+
+4.2 Cases
+---------
+
+The following table gives the cases and their result (model, run
+``signoff sim signoff/mdll.toml logic --corner tt``). The cases from the
+20-code step to the 5 MHz step follow each other in the run of the typical
+part, after its power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Case
+     - Checks
+     - Result
+   * - power_up_tt, power_up_ss_hot, power_up_ff_cold
+     - The trim runs at the band of the first search and a second search
+       follows it, LOCK rises with no calibration failure and no further
+       search, the fine code at LOCK lies between 8 and 119, the ring period
+       stays within 0.5 % and the replaced cycle within 25 ps over 64 cycles,
+       and LOCK holds for 1000 cycles with one full calibration.
+     - passed. Band, fine code, TRIM, DOFS: 57, 46, 4, 17 at tt; 38, 48, 7,
+       18 at ss_hot; 67, 83, 3, 12 at ff_cold. LOCK 49 cycles after the
+       calibration at each corner. Worst period error 0.171, 0.238 and
+       0.438 %, replaced cycle 3.3, 4.5 and 8.3 ps.
+   * - residual_25_codes
+     - A step of 25 codes at the end of the calibration. LOCK without a
+       band search, held for 1000 cycles.
+     - passed, LOCK after 54 cycles at fine code 87
+   * - trim_shift
+     - A step of 2.8 MHz after the trim, before the second search. LOCK with
+       the fine code between 39 and 89 and no further search.
+     - passed, fine code 79
+   * - step_20_codes
+     - A step of 20 codes after LOCK. No band search in 1000 cycles, LOCK
+       held, fine code up by 10 to 40 codes.
+     - passed, fine code 46 to 81
+   * - wake_10_us
+     - START low for 750 reference cycles (10 us). LOCK low from the second
+       reference edge, OFF within 4 cycles, EN low, HOLD high and RSTB low
+       while off; EN and RUN within 0.5 ns of START, OFF low within two REF
+       edges, ERL_EN within 4 cycles, the fine code frozen on the 4 edges
+       after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
+       with no band search.
+     - passed, worst period error 0.165 % from cycle 8 to 64
+   * - reclose_window
+     - START falls 10 cycles after a wake, inside the reclose window: the
+       hold switch closes before OFF rises and opens again while off. A low
+       pulse of 2 cycles inside the window restarts the count: the switch is
+       still open 30 cycles after the later rise and closed 32 to 36 cycles
+       after it.
+     - passed, closed 34 cycles after the later rise
+   * - step_5_mhz
+     - A step of 5 MHz after LOCK, from fine code 79 (after the 20-code
+       step). Exactly one band search, LOCK again, the band moved up.
+     - passed, band 57 to 58
+   * - fine_range_spread
+     - Four parts whose target lies 0, 1/4, 1/2 and 3/4 of a 7 MHz band
+       above that of the typical part. Each calibrates, locks with the fine
+       code between 8 and 119 and no further search, and holds LOCK for
+       1000 cycles.
+     - PARTS
+   * - calibration_failure
+     - A reference of 140 MHz, so the ring is too slow for every band, and
+       one of 20 MHz, so it is too fast for every band. The calibration
+       failure in STATUS, state 3, LOCK never high, a verdict within 20000
+       cycles.
+     - FAILURE
+   * - registers
+     - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
+       forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,
+       COARSE, TRIMS and CONTROL read back, STATUS known.
+     - passed
+   * - count_sign
+     - The frequency counter alone, with COUNT at -1.2, -0.5, +0.5 and
+       +1.2 % of the target and its phase swept over 8 steps of a period. Every
+       count has the right sign and lies within one count of 256 times the
+       ratio.
+     - passed, counts 252 to 253, 254 to 255, 257 to 258 and 259
+   * - every run
+     - OFF changes only while REF is low.
+     - passed
+   * - reset test
+     - Unknown output bits after reset.
+     - UNKNOWN
+
+The 5 MHz step is taken from the fine code left by the 20-code step. From the
+typical part's own lock code (46) the fine loop would take the 36 codes of
+the step without reaching an end or 256 decisions of one sign, so no search
+would follow, which the loss-of-lock rule allows.
+
+4.3 CPU time
+------------
+
+CPUTEXT

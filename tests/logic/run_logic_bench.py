@@ -39,6 +39,8 @@ RUNS = [
     ("fine_range_spread", "tt", 2),
     ("fine_range_spread", "tt", 3),
     ("calibration_failure", "tt", 0),
+    ("start_in_calibration", "tt", 0),
+    ("lock_timeout", "tt", 0),
     ("registers", "tt", 0),
     ("count_sign", "tt", 0),
 ]

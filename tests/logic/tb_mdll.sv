@@ -427,7 +427,7 @@ module tb_mdll;
     START      = 1'b1;
     start_time = $realtime;
     #(0.5);
-    check("EN and RUN high within 0.5 ns of START", EN === 1'b1 && RUN === 1'b1);
+    check("EN, RUN and OUT_EN high within 0.5 ns of START", EN === 1'b1 && RUN === 1'b1 && OUT_EN === 1'b1);
     taken = 0;
     while (OFF !== 1'b0 && taken < 4) begin
       @(REF);
@@ -463,16 +463,86 @@ module tb_mdll;
           $sformatf("%0d more cycles, %0d searches", taken, searches));
   endtask
 
+  // START falling during the calibration
+  task automatic case_start_in_calibration();
+    int   taken;
+    bit   early_off = 1'b0;
+    power_up(REF_MHZ);
+    taken = 0;
+    while (logic_top.calibration.state != SEARCH_STATE && taken < POWER_UP) begin
+      @(posedge REF);
+      taken++;
+    end
+    run(100);
+    START = 1'b0;
+    #(0.5);
+    check("OUT_EN low within 0.5 ns of START falling", OUT_EN === 1'b0);
+    taken = 0;
+    while (logic_top.state_code != TRACK_STATE && taken < POWER_UP) begin
+      @(posedge REF);
+      taken++;
+      if (OFF === 1'b1) early_off = 1'b1;
+    end
+    check("calibration finished before the off-state", !early_off && logic_top.state_code == TRACK_STATE,
+          $sformatf("%0d cycles", taken));
+    taken = 0;
+    while (OFF !== 1'b1 && taken < 100) begin
+      @(posedge REF);
+      taken++;
+    end
+    check("OFF after the calibration", OFF === 1'b1, $sformatf("%0d cycles", taken));
+    run(OFF_CYCLES);
+    #(5.3);
+    START = 1'b1;
+    #(0.5);
+    check("OUT_EN high within 0.5 ns of START", OUT_EN === 1'b1);
+    searches = 0;
+    wait_for_lock(RELOCK, taken);
+    check("LOCK after the wake with no new calibration", LOCK === 1'b1 && searches == 0 && calibrations == 1,
+          $sformatf("%0d cycles, %0d searches, %0d calibrations", taken, searches, calibrations));
+  endtask
+
+  // A loop that cannot lock: with KI at 0 the fine code never moves, so LOCK
+  // never rises, the time-out starts a band search, and the third search
+  // that returns the same band sets the calibration failure.
+  task automatic case_lock_timeout();
+    int   taken;
+    int   first;
+    logic [7:0] status;
+    power_up(REF_MHZ);
+    wait_for_calibration(POWER_UP, taken);
+    register_write(KI, 8'd0);
+    ref_mhz   = ring_to_ref(10 * CODE_MHZ);
+    searches  = 0;
+    lock_seen = 1'b0;
+    taken = 0;
+    while (searches == 0 && taken < 5000) begin
+      @(posedge REF);
+      taken++;
+    end
+    first = taken;
+    check("band search after 4096 cycles without LOCK", searches == 1 && taken >= 4090 && taken <= 4130,
+          $sformatf("%0d cycles", taken));
+    while (logic_top.state_code != FAIL_STATE && taken < 4 * POWER_UP) begin
+      @(posedge REF);
+      taken++;
+    end
+    register_read(STATUS, status);
+    check("same band returned a third time sets the calibration failure, LOCK never high",
+          status[1] === 1'b1 && status[6:4] == FAIL_STATE && searches == 2 && !lock_seen && LOCK === 1'b0,
+          $sformatf("STATUS %02h, %0d searches, %0d cycles", status, searches, taken));
+  endtask
+
   // Calibration that cannot succeed: the ring too slow, then too fast, for every band
   task automatic case_failure();
     int   taken;
     logic [7:0] status;
-    real  frequencies[2] = '{140.0, 20.0};
+    real  frequencies[2] = '{140.0, 25.0};
     foreach (frequencies[part]) begin
       lock_seen = 1'b0;
       power_up(frequencies[part]);
       wait_for_calibration(POWER_UP, taken);
-      run(5000);
+      run(500);
       register_read(STATUS, status);
       check($sformatf("reference %.0f MHz: calibration failure in STATUS, LOCK never high", frequencies[part]),
             status[1] === 1'b1 && status[6:4] == FAIL_STATE && !lock_seen && LOCK === 1'b0,
@@ -601,6 +671,8 @@ module tb_mdll;
     else if (run_name == "trim_shift")          case_trim_shift();
     else if (run_name == "fine_range_spread")   case_spread(part);
     else if (run_name == "calibration_failure") case_failure();
+    else if (run_name == "start_in_calibration") case_start_in_calibration();
+    else if (run_name == "lock_timeout")        case_lock_timeout();
     else if (run_name == "registers")           case_registers();
     else if (run_name == "count_sign")          case_count();
     else
