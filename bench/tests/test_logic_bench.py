@@ -48,11 +48,14 @@ def test_every_fail_line_counts():
     assert sum(line.startswith("FAIL") for line in checks) == 2
 
 
-def test_model_assertion_counts_as_a_failure():
-    text = GOOD.replace("case power_up_tt", "ERROR: model_ring: runt on CK, low for 0.120 ns\ncase power_up_tt")
-    checks, failed = bench.bench_result(text, "power_up_tt")
-    assert failed == 3
-    assert checks[-1] == "FAIL power_up_tt: model assertion, model_ring: runt on CK, low for 0.120 ns"
+def test_model_assertion_counts_once_for_each_place():
+    fired = ("ERROR: model_ring.sv:131: runt on CK, low for 0.120 ns\n"
+             "ERROR: model_ring.sv:234: VCTRL 1.8032 V outside 0 to VDD\n"
+             "ERROR: model_ring.sv:131: runt on CK, low for 0.180 ns\n")
+    checks, failed = bench.bench_result(GOOD.replace("case power_up_tt", fired + "case power_up_tt"), "power_up_tt")
+    assert failed == 4
+    assert checks[-2] == "FAIL power_up_tt: model assertion, model_ring.sv:131: runt on CK, low for 0.120 ns (2 times)"
+    assert checks[-1] == "FAIL power_up_tt: model assertion, model_ring.sv:234: VCTRL 1.8032 V outside 0 to VDD (1 times)"
 
 
 def test_run_that_stops_early_fails():

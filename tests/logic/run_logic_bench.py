@@ -67,12 +67,13 @@ def figure(text, name):
 
 
 def bench_result(text, run):
-    """Check lines and failure count of one bench run. Every FAIL line and
-    every model assertion counts; the run's own count must agree with its
-    FAIL lines, and its end line must be there."""
+    """Check lines and failure count of one bench run. Every FAIL line counts,
+    and so does every place in the model whose assertion fired, once however
+    often it fired. The run's own count must agree with its FAIL lines, and
+    its end line must be there."""
     if not re.search(rf"^case {re.escape(run)} done, \d+ checks$", text, re.MULTILINE):
         raise BenchError(f"run {run} ended before its last case")
-    checks, failed = [], 0
+    checks, failed, fired = [], 0, {}
     for line in text.splitlines():
         match = CHECK.match(line)
         if match:
@@ -81,14 +82,17 @@ def bench_result(text, run):
             continue
         match = ASSERTION.match(line)
         if match:
-            checks.append(f"FAIL {run}: model assertion, {match.group(1)}")
-            failed += 1
+            place = match.group(1).split(": ", 1)[0]
+            first, count = fired.get(place, (match.group(1), 0))
+            fired[place] = (first, count + 1)
     counted = figure(text, "failures")
-    if counted != sum(line.startswith("FAIL") and "model assertion" not in line for line in checks):
+    if counted != failed:
         raise BenchError(f"run {run} counts {counted} failures against its own FAIL lines")
     if not checks:
         raise BenchError(f"run {run} printed no checks")
-    return checks, failed
+    for first, count in fired.values():
+        checks.append(f"FAIL {run}: model assertion, {first} ({count} times)")
+    return checks, failed + len(fired)
 
 
 # ------------------------------------------------------------------------------
