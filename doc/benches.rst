@@ -563,7 +563,8 @@ of the fine step), the hold droop and the DAC start-up time are not measured
 and are stated as such in the generator. The model's detector noise is seeded
 with seed 1. Every run ends by a count of reference cycles, and a run that
 ends before its last case stops the bench. Every check prints one line with
-its case, and every assertion of the model counts as a failed check. The same
+its case, and every place in the model whose assertion fires counts as one
+failed check, however often it fires. The same
 bench runs the reset test (``tests/logic/tb_reset.sv``), which holds RSTN low
 while REF, COUNT and START toggle, releases it, and counts the output bits
 that are unknown at any of four samples, every register address read at
@@ -597,7 +598,10 @@ part, after its power-up.
      - passed. Band, fine code, TRIM, DOFS: 57, 46, 4, 17 at tt; 38, 48, 7,
        18 at ss_hot; 67, 83, 3, 12 at ff_cold. LOCK 49 cycles after the
        calibration at each corner. Worst period error 0.171, 0.238 and
-       0.438 %, replaced cycle 3.3, 4.5 and 8.3 ps.
+       0.438 %, replaced cycle 3.3, 4.5 and 8.3 ps. The DOFS codes lie within
+       one step below the model's flip points (17.4, 19.0 and 13.0 codes),
+       found through the model's DCAL path, which the circuits do not have
+       yet.
    * - residual_25_codes
      - A step of 25 codes at the end of the calibration. LOCK without a
        band search, held for 1000 cycles.
@@ -634,13 +638,27 @@ part, after its power-up.
        above that of the typical part. Each calibrates, locks with the fine
        code between 8 and 119 and no further search, and holds LOCK for
        1000 cycles.
-     - PARTS
+     - passed. Band and fine code at LOCK: 57, 46; 57, 62; 57, 79; 58, 37.
    * - calibration_failure
      - A reference of 140 MHz, so the ring is too slow for every band, and
        one of 20 MHz, so it is too fast for every band. The calibration
        failure in STATUS, state 3, LOCK never high, a verdict within 20000
        cycles.
      - FAILURE
+   * - start_in_calibration
+     - START falls during the first band search. OUT_EN low within 0.5 ns,
+       OFF only after the calibration has finished and the sequencer is in
+       its closed-loop state, then 10 us off, OUT_EN
+       high within 0.5 ns of START, LOCK after the wake with no new
+       calibration or search.
+     - STARTCAL
+   * - lock_timeout
+     - KI written to 0 at the end of the calibration and a step of 10 codes,
+       so the fine code cannot move and LOCK cannot rise. A band search
+       4096 cycles later (4090 to 4130 allowed), and the band found a third
+       time (the calibration's and two searches) sets the calibration
+       failure with LOCK never high.
+     - TIMEOUT
    * - registers
      - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
        forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,

@@ -393,6 +393,46 @@ path found while the second build was made.
      - The bench aligns REFR_CK with PRE_CK as the detector holds them and
        takes every edge at half the instantaneous VCTRL.
 
+1.9 Logic around the model
+--------------------------
+
+The following table lists the failures that the logic bench found in the
+logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LOCK rose 22 cycles after the loop was closed at ff_cold while the
+       fine code was still slewing from 63 to 83, one code every 5 cycles,
+       and the replaced cycle was still 46 ps short.
+     - Lock detect asked only for both decision signs somewhere in its
+       16-cycle window, and the window opened on the first decisions after
+       closing, which came from the ring's change from free running to edge
+       replacement.
+     - LOCK needs at least 4 decisions of each sign in the window, and the
+       filter is held for 8 cycles (4 after a wake) when the loop is first
+       closed. LOCK then rose 49 cycles after closing at fine code 83, with a
+       worst replaced cycle of 8.3 ps over the next 64 cycles.
+   * - A runt on CK, low for 0.11 ns, when the loop was closed after the band
+       search that followed a 5 MHz step at tt.
+     - The free-running ring has no set phase against the reference, and the
+       falling PRE_CK edge that set SEL came 0.03 ns before the reference
+       edge, so the reference launched a rising edge 0.11 ns after CK fell.
+       ERL_EN changing on the rising REF_CK edge could also cut a SEL short.
+     - ERL_EN changes on the falling REF_CK edge, and the loop is closed from
+       a ring that a one-cycle OFF pulse stops and the next reference edge
+       starts again, with div_select reset, as at a wake. No runt since.
+   * - The model's simulation ended at time zero with no message when RSTN
+       was unknown for the first nanosecond.
+     - EN and RUN were unknown for that nanosecond, and the model did not
+       run past time zero with them unknown.
+     - The bench drives RSTN low in the first time step, which the flops
+       with stopped clocks still see as an edge.
+
 
 2. Bench CPU time
 =================

@@ -478,19 +478,14 @@ module tb_mdll;
     #(0.5);
     check("OUT_EN low within 0.5 ns of START falling", OUT_EN === 1'b0);
     taken = 0;
-    while (logic_top.state_code != TRACK_STATE && taken < POWER_UP) begin
+    while (OFF !== 1'b1 && taken < POWER_UP) begin
       @(posedge REF);
+      #(1.0);
       taken++;
-      if (OFF === 1'b1) early_off = 1'b1;
+      if (OFF === 1'b1 && logic_top.calibration_busy !== 1'b0) early_off = 1'b1;
     end
-    check("calibration finished before the off-state", !early_off && logic_top.state_code == TRACK_STATE,
-          $sformatf("%0d cycles", taken));
-    taken = 0;
-    while (OFF !== 1'b1 && taken < 100) begin
-      @(posedge REF);
-      taken++;
-    end
-    check("OFF after the calibration", OFF === 1'b1, $sformatf("%0d cycles", taken));
+    check("OFF only after the calibration has finished", OFF === 1'b1 && !early_off
+          && logic_top.state_code == TRACK_STATE, $sformatf("%0d cycles", taken));
     run(OFF_CYCLES);
     #(5.3);
     START = 1'b1;

@@ -128,12 +128,12 @@ draws the lock transient from the last loop run.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit file per analog block |
-| rtl/ | fine-loop filter, coarse decoder and the co-simulation top |
+| rtl/ | the logic (top `mdll_logic`: START control, sequencer, calibration, frequency counter, fine filter, lock detect, registers) and the co-simulation top of the loop deck |
 | bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
 | bench/mdll_bench.py | the bench script that signoff runs (dco, loop and the review benches) |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop bench |
 | bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | logic testbench and tests of the measurement code |
-| doc/ | bench record, review findings and design failures |
+| tests/ | logic testbenches, the logic bench around the model with its parameter files, and the planted faults |
+| doc/ | bench record, review findings, design failures and the logic's register map |
