@@ -644,21 +644,26 @@ part, after its power-up.
        one of 20 MHz, so it is too fast for every band. The calibration
        failure in STATUS, state 3, LOCK never high, a verdict within 20000
        cycles.
-     - FAILURE
+     - passed, failure in STATUS 2944 cycles after START in both parts
    * - start_in_calibration
      - START falls during the first band search. OUT_EN low within 0.5 ns,
        OFF only after the calibration has finished and the sequencer is in
        its closed-loop state, then 10 us off, OUT_EN
        high within 0.5 ns of START, LOCK after the wake with no new
        calibration or search.
-     - STARTCAL
+     - passed, OFF 11232 cycles after START fell, once the calibration had
+       finished, and LOCK 50 cycles after the wake
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
        so the fine code cannot move and LOCK cannot rise. A band search
        4096 cycles later (4090 to 4130 allowed), and the band found a third
        time (the calibration's and two searches) sets the calibration
        failure with LOCK never high.
-     - TIMEOUT
+     - failed, listed as a miss. LOCK rose with KI at 0 (STATUS 0x21), so
+       no search came within 5000 cycles and no failure within 80000. The
+       model's decisions at the held fine code were balanced enough for the
+       lock window, so the case does not hold the loop out of lock as it was
+       meant to, and the time-out and the same-band rule stay untested here.
    * - registers
      - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
        forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,
@@ -675,7 +680,7 @@ part, after its power-up.
      - passed
    * - reset test
      - Unknown output bits after reset.
-     - UNKNOWN
+     - 0 of 160 bits
 
 The 5 MHz step is taken from the fine code left by the 20-code step. From the
 typical part's own lock code (46) the fine loop would take the 36 codes of
@@ -685,4 +690,10 @@ would follow, which the loss-of-lock rule allows.
 4.3 CPU time
 ------------
 
-CPUTEXT
+The run above printed ``failures = 2`` (both in lock_timeout) and
+``unknown_outputs = 0`` and took 44.9 CPU minutes (``cpu_minutes``), in 38
+minutes of wall time with four runs at a time on a loaded machine. The runs
+that power up and calibrate take 2.4 to 4.3 CPU minutes each, because the
+model simulates every ring edge of the roughly 11600 reference cycles that
+the calibration takes, most of them the gain trim's six windows of 1024
+cycles. The lock_timeout run takes longest, more than 16 CPU minutes, because it ran to its cap of 80000 cycles.

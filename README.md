@@ -48,6 +48,8 @@ no row of the model is built yet.
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
 | lock_corners: the same at every corner | locked = 1 | 1 | 0 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
+| logic_bench: failed checks of the logic bench around the model | 0 | 2 (missed, both in the lock time-out case) | | | model | same run |
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
