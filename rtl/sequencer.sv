@@ -15,6 +15,7 @@ module sequencer (
   input  logic       calibration_failed,
   input  logic       lost,
   output logic       off_ready,
+  output logic       restart,
   output logic       hold,
   output logic       erl_en,
   output logic       freeze,
@@ -28,7 +29,8 @@ module sequencer (
 
   localparam logic [5:0] RECLOSE     = 6'd32;
   localparam logic [2:0] REFRESH     = 3'd4;
-  localparam logic [2:0] WAKE_FREEZE = 3'd4;
+  localparam logic [3:0] WAKE_FREEZE = 4'd4;
+  localparam logic [3:0] CLOSE_FREEZE = 4'd8;
 
   typedef enum logic [1:0] {COLD, CALIBRATE, TRACK, FAIL} state_t;
 
@@ -38,9 +40,11 @@ module sequencer (
   logic [5:0] reclose;
   logic [2:0] closed;
   logic       refreshed;
-  logic [2:0] settle;
+  logic [3:0] settle;
+  logic [3:0] settle_end;
   logic       start_low;
   logic       go_off;
+  logic       erl_request;
 
   assign start_rise = start_sync && !start_seen;
   assign refreshed  = !hold && (closed == REFRESH);
@@ -66,6 +70,16 @@ module sequencer (
       start_low <= 1'b1;
     else
       start_low <= !start;
+  end
+
+  // ERL_EN changes on the falling REF_CK edge, half a period away from the
+  // replaced edge, because erl clears SEL at once when ERL_EN falls and a SEL
+  // cut short while the ring waits for the reference leaves a runt on CK.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      erl_en <= 1'b0;
+    else
+      erl_en <= erl_request;
   end
 
   // ---------------------------------------------------------------------------
@@ -108,23 +122,28 @@ module sequencer (
     if (!rst_n) begin
       state        <= COLD;
       off_ready    <= 1'b0;
-      erl_en       <= 1'b0;
+      restart      <= 1'b0;
+      erl_request  <= 1'b0;
       settle       <= '0;
+      settle_end   <= CLOSE_FREEZE;
       filter_load  <= 1'b0;
       out_enable   <= 1'b0;
       start_full   <= 1'b0;
       start_search <= 1'b0;
     end else begin
       off_ready    <= go_off;
+      restart      <= 1'b0;
       filter_load  <= 1'b0;
       start_full   <= 1'b0;
       start_search <= 1'b0;
 
-      if (erl_en && settle != WAKE_FREEZE)
-        settle <= settle + 3'd1;
+      if (erl_request && settle != settle_end)
+        settle <= settle + 4'd1;
 
-      if (go_off)
-        erl_en <= 1'b0;
+      if (go_off) begin
+        erl_request <= 1'b0;
+        settle_end  <= WAKE_FREEZE;
+      end
 
       case (state)
         COLD:
@@ -133,33 +152,40 @@ module sequencer (
             start_full <= 1'b1;
           end
 
+        // The loop is closed from a ring started again by the reference, as
+        // at a wake, because a free-running ring of unknown phase can put
+        // the first replaced edge inside the SEL setup and leave a runt on CK.
         CALIBRATE:
           if (calibration_done) begin
             if (calibration_failed) begin
               state <= FAIL;
             end else begin
               state       <= TRACK;
+              restart     <= start_sync;
               filter_load <= 1'b1;
               out_enable  <= 1'b1;
+              settle_end  <= CLOSE_FREEZE;
             end
           end
 
-        // ERL_EN rises once start_sync is high, after a wake too, and the
-        // filter waits WAKE_FREEZE cycles after it.
+        // ERL_EN rises once start_sync is high, after a wake too. The filter
+        // waits CLOSE_FREEZE cycles after it when the loop is first closed,
+        // while the ring leaves its free-running state, and WAKE_FREEZE
+        // cycles after a wake.
         TRACK:
           if (recalibrate && start_sync) begin
-            state      <= CALIBRATE;
-            start_full <= 1'b1;
-            erl_en     <= 1'b0;
-            out_enable <= 1'b0;
+            state       <= CALIBRATE;
+            start_full  <= 1'b1;
+            erl_request <= 1'b0;
+            out_enable  <= 1'b0;
           end else if (lost) begin
             state        <= CALIBRATE;
             start_search <= 1'b1;
-            erl_en       <= 1'b0;
+            erl_request  <= 1'b0;
             out_enable   <= 1'b0;
-          end else if (start_sync && !erl_en && !go_off) begin
-            erl_en <= 1'b1;
-            settle <= '0;
+          end else if (start_sync && !erl_request && !go_off) begin
+            erl_request <= 1'b1;
+            settle      <= '0;
           end
 
         FAIL:
@@ -174,7 +200,7 @@ module sequencer (
     end
   end
 
-  assign freeze   = start_low || state != TRACK || !erl_en || settle != WAKE_FREEZE;
+  assign freeze   = start_low || state != TRACK || !erl_request || settle != settle_end;
   assign tracking = !freeze;
 
 endmodule

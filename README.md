@@ -49,6 +49,8 @@ no row of the model is built yet.
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
 | lock_corners: the same at every corner | locked = 1 | 1 | 1 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps | schematic, no mismatch sample yet | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
+| logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
+| logic_bench: failed checks of the logic bench around the model | 0 | 2 (missed, both in the lock time-out case) | | | model | same run |
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
@@ -139,12 +141,12 @@ draws the lock transient from the last loop run.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit file per analog block |
-| rtl/ | fine-loop filter, coarse decoder and the co-simulation top |
+| rtl/ | the logic (top `mdll_logic`: START control, sequencer, calibration, frequency counter, fine filter, lock detect, registers) and the co-simulation top of the loop deck |
 | bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
 | bench/mdll_bench.py | the bench script that signoff runs (dco, loop, edge and the review benches) |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop and edge benches |
 | bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | logic testbench and tests of the measurement code |
-| doc/ | bench record, review findings and design failures |
+| tests/ | logic testbenches, the logic bench around the model with its parameter files, and the planted faults |
+| doc/ | bench record, review findings, design failures and the logic's register map |
