@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl models loop review plot tuning test test-unit test-logic signoff clean
+.PHONY: all setup rtl models loop loop-full crossings review plot tuning test test-unit test-logic signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -39,6 +39,17 @@ bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice: ben
 
 loop: all
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt
+
+# Every coarse unit and kit driver in the deck, about 90 CPU minutes, outside CI
+loop-full: all
+	$(SIGNOFF) sim signoff/mdll.toml loop_full --corner tt
+
+# Short block benches at tt, then at each corner crossing from their tt headers
+crossings: all
+	for bench in dco bbpd_skew erl_timing dco_skew; do \
+	  $(SIGNOFF) sim signoff/mdll.toml $$bench --corner tt || exit 1; \
+	done
+	$(PYTHON) tools/crossings.py
 
 review: all
 	for bench in bbpd_skew erl_timing dco_skew loop_direction; do \

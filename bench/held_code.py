@@ -248,6 +248,12 @@ def merge_drivers(text, code, cells):
     return "\n".join(kept[:position] + merged + kept[position:]) + "\n"
 
 
+def held_buffer(cells):
+    """The kit buffer's scaled copy, for a deck that drives the two merged
+    lines itself. `cells` is SPICE text that holds the kit buffer."""
+    return scaled_copy(find_subckt(cells, BUFFER).group(0), f"{BUFFER}_held")
+
+
 def swap_logic(text, logic, decks=DECKS):
     """Loop deck text with its logic deck replaced by `logic` and every other
     relative .include made absolute, so the deck can live in the run folder."""

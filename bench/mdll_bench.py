@@ -7,10 +7,12 @@ environment and prints its figures as `name = number`.
 
     mdll_bench.py dco            DAC currents at DC, ring f(I), coarse bands
     mdll_bench.py loop           preset search, then the closed transistor loop
+    mdll_bench.py loop_full      the same with every coarse unit and driver in the deck
     mdll_bench.py bbpd_skew      detector flip point before and after DOFS
     mdll_bench.py erl_timing     SEL window against the ring edges
     mdll_bench.py dco_skew       replica edges against the ring's own edges
-    mdll_bench.py loop_direction loop started 10 fine codes fast and slow
+    mdll_bench.py loop_direction loop started 10 fine codes fast and slow of its lock code
+    mdll_bench.py charge         held codes, DAC currents and charges as the ring waits
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
 behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
@@ -383,21 +385,25 @@ def compile_logic(corner):
         raise SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
 
 
-def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=()):
+def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=(), merged=True):
     """Closed loop from the presets. The coarse code is held for the whole run,
     so the deck merges its on and off units and their drivers (exact for the
-    schematic) and solves with KLU, which is never used for a noise run."""
+    schematic) and solves with KLU, which is never used for a noise run. With
+    merged=False every coarse unit and kit driver stays in the deck."""
     compile_logic(corner)
     netlist = model_netlist(corner, models) if models else corner.netlist
     cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
-    netlist, deck = held_code.held_loop(corner.folder, netlist, cells, presets["coarse"])
+    deck = "loop.sp"
+    if merged:
+        netlist, deck = held_code.held_loop(corner.folder, netlist, cells, presets["coarse"])
     start = corner.folder / "loop_start.sp"
     start.write_text(".options klu\n")
     params = loop_params(corner, presets, dofs, fine, phase_error, cycles)
     figures = run_deck(corner, name, deck, params, extra_includes=[cells, start], netlist=netlist)
     waves = corner.folder / f"{name}.dat"
     (corner.folder / "loop.dat").replace(waves)
-    held_code_agrees(waves, corner.vdd)
+    if merged:
+        held_code_agrees(waves, corner.vdd)
     return waves, figures
 
 
@@ -422,9 +428,10 @@ def presets_for(corner, given):
     return presets, dofs
 
 
-def bench_loop(corner, given):
+def bench_loop(corner, given, merged=True):
     presets, dofs = presets_for(corner, given)
-    waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop", given.models)
+    waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop",
+                          given.models, merged)
     figures = measure.loop_figures(waves, corner.vdd)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
@@ -443,16 +450,46 @@ def supply_current(waves, window=16):
     return float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
+SETTLE_CYCLES = 24
+SETTLE_WINDOW = 8
+
+
 def bench_loop_direction(corner, given):
-    """Loop started 10 fine codes fast and 10 slow: the code must move back."""
-    presets, dofs = presets_for(corner, given)
-    figures = {}
+    """Loop started 10 fine codes fast and 10 slow of its own lock code: the
+    code must move back. The lock code is the median fine code of the last 8
+    cycles of a 24-cycle settling run from the presets, because the loop at tt
+    settles several codes below the preset. Each start presets VCTRL at the
+    operating point of its own code."""
+    if given.coarse is None:
+        table, ring, _ = tuning(corner)
+        presets = nearest_codes(table, ring)
+    else:
+        table = ring = None
+        presets = {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
+    dofs = detector_trim(corner)[0] if given.dofs is None else given.dofs
+
+    waves, _ = run_loop(corner, presets, dofs, presets["fine"], 0.0, SETTLE_CYCLES, "loop_settle", given.models)
+    settled = measure.decision_codes(waves, corner.vdd)
+    if len(settled) < SETTLE_WINDOW:
+        raise SimulationError(f"loop_settle: {len(settled)} decisions recorded, not {SETTLE_WINDOW}")
+    lock = int(round(float(np.median(settled[-SETTLE_WINDOW:]))))
+    figures = {"fine_preset": presets["fine"], "lock_code": lock,
+               "lock_code_span": int(np.ptp(settled[-SETTLE_WINDOW:]))}
+
     for label, offset, sign in (("fast", +10, -1), ("slow", -10, +1)):
-        waves, _ = run_loop(corner, presets, dofs, presets["fine"] + offset, 0.0, 8, f"loop_{label}", given.models)
+        start = lock + offset
+        vctrl = presets["vctrl"]
+        if ring is not None:
+            point = operating_point(ring, table, presets["coarse"], start)
+            if point is None:
+                raise SimulationError(f"code {presets['coarse']}/{start} lies outside the ring's measured range")
+            vctrl = point[1]
+        waves, _ = run_loop(corner, {**presets, "vctrl": vctrl}, dofs, start, 0.0, 8, f"loop_{label}", given.models)
         codes = measure.decision_codes(waves, corner.vdd)[:5]
         if len(codes) < 5:
             raise SimulationError(f"loop_{label}: fewer than 4 decisions recorded")
         moves = np.diff(codes)
+        figures[f"{label}_vctrl_preset_v"] = vctrl
         figures[f"{label}_code_start"] = int(codes[0])
         figures[f"{label}_code_after_4"] = int(codes[4])
         figures[f"{label}_right_way"] = int(sign * (codes[4] - codes[0]) > 0 and all(sign * moves >= 0))
@@ -593,10 +630,144 @@ def bench_erl_timing(corner, given):
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Held-code charge run
+# ------------------------------------------------------------------------------
+
+CHARGE_WAITS_NS = (0, 1, 2, 4)
+CHARGE_CYCLES = 16
+CHARGE_DOFS = 16
+CHARGE_VECTORS = ["ck", "sel", "ref_ck", "vctrl", "vbp", "vbpc", "vbpf",
+                  "i(vcoarse)", "i(vfine)", "i(vring)", "i(vrl)"]
+
+
+def charge_deck(corner, coarse):
+    """Held-code netlist and kit cells of the charge deck at a coarse code."""
+    cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
+    text = cells.read_text()
+    cells.write_text(text + "\n" + held_code.held_buffer(text))
+    netlist = held_code.held_netlist(corner.netlist, corner.folder / f"cells_held_{coarse}.spice", coarse)
+    return netlist, cells
+
+
+def charge_cycles(waves, vdd, charge):
+    """Figures of every reference cycle of a charge run, from the first
+    rising REF_CK edge on."""
+    data = measure.read_wrdata(waves, CHARGE_VECTORS)
+    time = data["time"]
+    starts = measure.edges(time, data["ref_ck"], vdd / 2)
+    ck_rise = measure.edges(time, data["ck"], vdd / 2)
+    if len(starts) < 3:
+        raise SimulationError(f"{waves}: fewer than two whole reference cycles")
+    replaced, waits = measure.replaced_waits(ck_rise, measure.edges(time, data["sel"], vdd / 2))
+    if not len(replaced):
+        raise SimulationError(f"{waves}: no replaced edge")
+    pick = np.array([np.argmin(np.abs(replaced - start)) for start in starts[:-1]])
+    if np.any(np.abs(replaced[pick] - starts[:-1]) > T_REF / 4):
+        raise SimulationError(f"{waves}: a reference cycle has no replaced edge near its start")
+    span = np.diff(starts)
+    at_start = np.interp(starts, time, data["vctrl"])
+    return {
+        "wait_ns": waits[pick] * 1e9,
+        "coarse_ua": measure.window_means(time, data["i(vcoarse)"], starts) * 1e6,
+        "fine_ua": measure.window_means(time, data["i(vfine)"], starts) * 1e6,
+        "vbp_v": measure.window_means(time, data["vbp"], starts),
+        "vbpc_v": measure.window_means(time, data["vbpc"], starts),
+        "vbpf_v": measure.window_means(time, data["vbpf"], starts),
+        "vctrl_v": measure.window_means(time, data["vctrl"], starts),
+        "vctrl_peak_v": np.array([data["vctrl"][(time >= start) & (time <= stop)].max()
+                                  for start, stop in zip(starts[:-1], starts[1:])]),
+        "ck_edges": measure.window_counts(ck_rise, starts),
+        "dac_fc": measure.window_integrals(time, data["i(vcoarse)"] + data["i(vfine)"], starts) * 1e15,
+        "ring_fc": measure.window_integrals(time, data["i(vring)"], starts) * 1e15,
+        "ring_model_fc": measure.ring_charge(time, data["vctrl"], ck_rise, starts, charge) * 1e15,
+        "load_fc": measure.window_integrals(time, data["i(vrl)"], starts) * 1e15,
+        "vctrl_step_mv": np.diff(at_start) * 1e3,
+        "span_ns": span * 1e9,
+    }
+
+
+def bench_charge(corner, given):
+    """Held codes, the ring made to wait for the reference by each value of
+    --param waits (ns), and the DAC currents and charges of every reference
+    cycle against the ring's own Q(V) from the dco bench's functions."""
+    waits_ns = [float(value) for value in given.param.get("waits", ",".join(map(str, CHARGE_WAITS_NS))).split(",")]
+    cycles = int(given.param.get("cycles", CHARGE_CYCLES))
+    table, ring, _ = tuning(corner)
+    presets = nearest_codes(table, ring)
+    coarse = presets["coarse"] if given.coarse is None else given.coarse
+    fine = presets["fine"] if given.coarse is None else given.fine
+    point = operating_point(ring, table, coarse, fine)
+    if point is None:
+        raise SimulationError(f"code {coarse}/{fine} lies outside the ring's measured range")
+    current, vctrl, frequency, load = ring.T
+    per_cycle = (current - load) / frequency
+
+    def charge(level):
+        return float(np.interp(level, vctrl, per_cycle))
+
+    netlist, cells = charge_deck(corner, coarse)
+    base = {"coarse_code": coarse, "vctrl0": f"{point[1]:.4f}", "tstep": f"{T0 / 50:.4e}"}
+    base.update(bits("fbit", fine, 7))
+    base.update(bits("dofs", CHARGE_DOFS, 5))
+    base.update(bits("trim", TRIM_NOMINAL, 3))
+
+    def run(name, tref0, count):
+        params = {**base, "tref0": f"{tref0:.6e}", "tstop": f"{tref0 + (count + 0.25) * T_REF:.6e}"}
+        run_deck(corner, name, "charge.sp", params, extra_includes=[cells], netlist=netlist)
+        waves = corner.folder / f"{name}.dat"
+        (corner.folder / "charge.dat").replace(waves)
+        return waves
+
+    # The first wait of a probe run sets the reference phase of the others.
+    probe_ref = 8 * T0 + 3e-9
+    probe = charge_cycles(run("charge_probe", probe_ref, 2), corner.vdd, charge)
+    figures = {"coarse_code": coarse, "fine_code": fine, "preset_mhz": point[0] / 1e6, "vctrl_preset_v": point[1],
+               "probe_wait_ns": probe["wait_ns"][0]}
+
+    moves = []
+    for wait in waits_ns:
+        tag = f"wait{round(wait * 1000):04d}_"
+        tref0 = probe_ref - probe["wait_ns"][0] * 1e-9 + wait * 1e-9
+        result = charge_cycles(run(f"charge_{tag[:-1]}", tref0, cycles), corner.vdd, charge)
+        dac = result["coarse_ua"] + result["fine_ua"]
+        with open(corner.folder / f"charge_{tag[:-1]}.csv", "w") as table_file:
+            names = list(result)
+            table_file.write("cycle," + ",".join(names) + "\n")
+            for index in range(len(dac)):
+                table_file.write(f"{index + 1}," + ",".join(f"{result[name][index]:.6g}" for name in names) + "\n")
+        print(f"# wait {wait:g} ns: cycle, wait ns, coarse uA, fine uA, VBP, VBPC, VBPF, VCTRL mean, peak,"
+              f" CK edges, DAC fC, ring fC, ring Q(V) fC, R_L fC", file=sys.stderr)
+        for index in range(len(dac)):
+            print(f"#  {index + 1:2d} {result['wait_ns'][index]:6.3f} {result['coarse_ua'][index]:8.2f}"
+                  f" {result['fine_ua'][index]:6.2f} {result['vbp_v'][index]:.4f} {result['vbpc_v'][index]:.4f}"
+                  f" {result['vbpf_v'][index]:.4f} {result['vctrl_v'][index]:.4f} {result['vctrl_peak_v'][index]:.4f}"
+                  f" {result['ck_edges'][index]:2d} {result['dac_fc'][index]:8.1f} {result['ring_fc'][index]:8.1f}"
+                  f" {result['ring_model_fc'][index]:8.1f} {result['load_fc'][index]:7.1f}", file=sys.stderr)
+        move = measure.move_pct(dac)
+        moves.append(move)
+        ring_error = (result["ring_fc"] - result["ring_model_fc"]) / result["ring_fc"] * 100
+        figures.update({
+            tag + "first_wait_ns": result["wait_ns"][0],
+            tag + "dac_move_pct": move,
+            tag + "dac_ua": float(dac.mean()),
+            tag + "vbp_move_mv": float(np.ptp(result["vbp_v"]) * 1e3),
+            tag + "vbpc_move_mv": float(np.ptp(result["vbpc_v"]) * 1e3),
+            tag + "vbpf_move_mv": float(np.ptp(result["vbpf_v"]) * 1e3),
+            tag + "vctrl_peak_v": float(result["vctrl_peak_v"].max()),
+            tag + "edges_ok": int(np.all(result["ck_edges"] == N_DIV)),
+            tag + "ring_charge_error_pct": float(ring_error[np.argmax(np.abs(ring_error))]),
+        })
+    figures["dac_current_move_pct"] = max(moves)
+    return figures
+
+
 BENCHES = {
     "dco": lambda corner, given: bench_dco(corner),
     "loop": bench_loop,
+    "loop_full": lambda corner, given: bench_loop(corner, given, merged=False),
     "loop_direction": bench_loop_direction,
+    "charge": bench_charge,
     "bbpd_skew": lambda corner, given: detector_trim(corner)[1],
     "erl_timing": bench_erl_timing,
     "dco_skew": lambda corner, given: bench_plain(corner, "dco_skew.sp", given.param),

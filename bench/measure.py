@@ -263,6 +263,97 @@ def loop_figures(path, vdd, t0=T0):
     return lock_verdict(errors[:-1], mean_periods, counts, codes, t0)
 
 
+# ------------------------------------------------------------------------------
+# held-code charge run
+# ------------------------------------------------------------------------------
+
+def _windows(starts):
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or len(starts) < 2 or not np.all(np.isfinite(starts)):
+        raise ValueError("need at least two finite window starts")
+    if np.any(np.diff(starts) <= 0):
+        raise ValueError("window starts are not strictly increasing")
+    return starts
+
+
+def window_integrals(t, values, starts):
+    """Integral of values over each window [starts[k], starts[k+1]], with the
+    ends interpolated. The waveform must cover every window."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    starts = _windows(starts)
+    if t.shape != values.shape or len(t) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("time and values must be finite arrays of one length")
+    if starts[0] < t[0] or starts[-1] > t[-1]:
+        raise ValueError("the windows run outside the waveform")
+    result = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        inside = (t > start) & (t < stop)
+        time = np.concatenate(([start], t[inside], [stop]))
+        value = np.interp(time, t, values)
+        result.append(float(np.trapezoid(value, time)))
+    return np.array(result)
+
+
+def window_means(t, values, starts):
+    """Mean of values over each window."""
+    starts = _windows(starts)
+    return window_integrals(t, values, starts) / np.diff(starts)
+
+
+def window_counts(times, starts):
+    """Events in each window (start excluded, end included)."""
+    starts = _windows(starts)
+    times = np.asarray(times, dtype=float)
+    return np.array([np.count_nonzero((times > start) & (times <= stop))
+                     for start, stop in zip(starts[:-1], starts[1:])])
+
+
+def replaced_waits(ck_rise, sel_rise, before=7):
+    """How long the ring waited at each replaced edge: the replaced cycle less
+    the median of the `before` ring periods ahead of it. SEL edges with fewer
+    than `before` periods ahead of their replaced edge, or none after, are
+    skipped. Returns (replaced edge times, waits)."""
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    sel_rise = np.asarray(sel_rise, dtype=float)
+    if np.any(np.diff(ck_rise) <= 0):
+        raise ValueError("CK edges are not strictly increasing")
+    after = np.searchsorted(ck_rise, sel_rise, side="right")
+    after = after[(after >= before + 1) & (after < len(ck_rise))]
+    times, waits = [], []
+    for index in after:
+        own = np.median(np.diff(ck_rise[index - before - 1:index]))
+        times.append(ck_rise[index])
+        waits.append(ck_rise[index] - ck_rise[index - 1] - own)
+    return np.array(times), np.array(waits)
+
+
+def ring_charge(t, vctrl, ck_rise, starts, charge):
+    """Charge the ring draws in each window from its own Q(V): every ring
+    cycle (CK rise to CK rise) that ends in a window adds charge(V), with V the
+    mean VCTRL over that ring cycle."""
+    starts = _windows(starts)
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    if len(ck_rise) < 2 or np.any(np.diff(ck_rise) <= 0):
+        raise ValueError("need strictly increasing CK edges")
+    levels = window_means(t, vctrl, ck_rise)
+    drawn = np.array([charge(level) for level in levels])
+    ends = ck_rise[1:]
+    return np.array([drawn[(ends > start) & (ends <= stop)].sum()
+                     for start, stop in zip(starts[:-1], starts[1:])])
+
+
+def move_pct(values):
+    """Largest less smallest value, as a share of the mean, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need at least two finite values")
+    mean = values.mean()
+    if mean <= 0:
+        raise ValueError("the mean is not positive")
+    return float((values.max() - values.min()) / mean * 100)
+
+
 def format_figures(figures):
     """One `name = number` line per figure."""
     formats = {
