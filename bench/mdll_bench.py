@@ -650,7 +650,7 @@ def charge_deck(corner, coarse):
     return netlist, cells
 
 
-def charge_cycles(waves, vdd, charge):
+def charge_cycles(waves, vdd, charge, dac_capacitance):
     """Figures of every reference cycle of a charge run, from the first
     rising REF_CK edge on."""
     data = measure.read_wrdata(waves, CHARGE_VECTORS)
@@ -669,6 +669,8 @@ def charge_cycles(waves, vdd, charge):
     at_start = np.interp(starts, time, data["vctrl"])
     return {
         "wait_ns": waits[pick] * 1e9,
+        "dac_ua": measure.channel_means(time, data["i(vcoarse)"] + data["i(vfine)"], data["vctrl"], starts,
+                                        dac_capacitance) * 1e6,
         "coarse_ua": measure.window_means(time, data["i(vcoarse)"], starts) * 1e6,
         "fine_ua": measure.window_means(time, data["i(vfine)"], starts) * 1e6,
         "vbp_v": measure.window_means(time, data["vbp"], starts),
@@ -693,7 +695,7 @@ def bench_charge(corner, given):
     cycle against the ring's own Q(V) from the dco bench's functions."""
     waits_ns = [float(value) for value in given.param.get("waits", ",".join(map(str, CHARGE_WAITS_NS))).split(",")]
     cycles = int(given.param.get("cycles", CHARGE_CYCLES))
-    table, ring, _ = tuning(corner)
+    table, ring, capacitance = tuning(corner)
     presets = nearest_codes(table, ring)
     coarse = presets["coarse"] if given.coarse is None else given.coarse
     fine = presets["fine"] if given.coarse is None else given.fine
@@ -706,6 +708,8 @@ def bench_charge(corner, given):
     def charge(level):
         return float(np.interp(level, vctrl, per_cycle))
 
+    dac_capacitance = (capacitance["c_dac_low_pf"] * 1e-12 + coarse * capacitance["c_coarse_unit_ff"] * 1e-15
+                       + fine * capacitance["c_fine_lsb_ff"] * 1e-15)
     netlist, cells = charge_deck(corner, coarse)
     base = {"coarse_code": coarse, "vctrl0": f"{point[1]:.4f}", "tstep": f"{T0 / 50:.4e}"}
     base.update(bits("fbit", fine, 7))
@@ -721,25 +725,28 @@ def bench_charge(corner, given):
 
     # The first wait of a probe run sets the reference phase of the others.
     probe_ref = 8 * T0 + 3e-9
-    probe = charge_cycles(run("charge_probe", probe_ref, 2), corner.vdd, charge)
+    probe = charge_cycles(run("charge_probe", probe_ref, 2), corner.vdd, charge, dac_capacitance)
     figures = {"coarse_code": coarse, "fine_code": fine, "preset_mhz": point[0] / 1e6, "vctrl_preset_v": point[1],
-               "probe_wait_ns": probe["wait_ns"][0]}
+               "dac_capacitance_pf": dac_capacitance * 1e12, "probe_wait_ns": probe["wait_ns"][0]}
 
-    moves = []
+    # Each run's first wait corrects the probe's estimate for the next.
+    moves, offset = [], 0.0
     for wait in waits_ns:
         tag = f"wait{round(wait * 1000):04d}_"
-        tref0 = probe_ref - probe["wait_ns"][0] * 1e-9 + wait * 1e-9
-        result = charge_cycles(run(f"charge_{tag[:-1]}", tref0, cycles), corner.vdd, charge)
-        dac = result["coarse_ua"] + result["fine_ua"]
+        tref0 = probe_ref - probe["wait_ns"][0] * 1e-9 + wait * 1e-9 + offset
+        result = charge_cycles(run(f"charge_{tag[:-1]}", tref0, cycles), corner.vdd, charge, dac_capacitance)
+        offset += (wait - result["wait_ns"][0]) * 1e-9
+        dac = result["dac_ua"]
+        port = result["coarse_ua"] + result["fine_ua"]
         with open(corner.folder / f"charge_{tag[:-1]}.csv", "w") as table_file:
             names = list(result)
             table_file.write("cycle," + ",".join(names) + "\n")
             for index in range(len(dac)):
                 table_file.write(f"{index + 1}," + ",".join(f"{result[name][index]:.6g}" for name in names) + "\n")
-        print(f"# wait {wait:g} ns: cycle, wait ns, coarse uA, fine uA, VBP, VBPC, VBPF, VCTRL mean, peak,"
-              f" CK edges, DAC fC, ring fC, ring Q(V) fC, R_L fC", file=sys.stderr)
+        print(f"# wait {wait:g} ns: cycle, wait ns, DAC channel uA, coarse uA, fine uA, VBP, VBPC, VBPF,"
+              f" VCTRL mean, peak, CK edges, DAC fC, ring fC, ring Q(V) fC, R_L fC", file=sys.stderr)
         for index in range(len(dac)):
-            print(f"#  {index + 1:2d} {result['wait_ns'][index]:6.3f} {result['coarse_ua'][index]:8.2f}"
+            print(f"#  {index + 1:2d} {result['wait_ns'][index]:6.3f} {dac[index]:8.2f} {result['coarse_ua'][index]:8.2f}"
                   f" {result['fine_ua'][index]:6.2f} {result['vbp_v'][index]:.4f} {result['vbpc_v'][index]:.4f}"
                   f" {result['vbpf_v'][index]:.4f} {result['vctrl_v'][index]:.4f} {result['vctrl_peak_v'][index]:.4f}"
                   f" {result['ck_edges'][index]:2d} {result['dac_fc'][index]:8.1f} {result['ring_fc'][index]:8.1f}"
@@ -749,14 +756,18 @@ def bench_charge(corner, given):
         ring_error = (result["ring_fc"] - result["ring_model_fc"]) / result["ring_fc"] * 100
         figures.update({
             tag + "first_wait_ns": result["wait_ns"][0],
+            tag + "second_wait_ns": result["wait_ns"][1],
             tag + "dac_move_pct": move,
+            tag + "dac_port_move_pct": measure.move_pct(port),
             tag + "dac_ua": float(dac.mean()),
             tag + "vbp_move_mv": float(np.ptp(result["vbp_v"]) * 1e3),
             tag + "vbpc_move_mv": float(np.ptp(result["vbpc_v"]) * 1e3),
             tag + "vbpf_move_mv": float(np.ptp(result["vbpf_v"]) * 1e3),
             tag + "vctrl_peak_v": float(result["vctrl_peak_v"].max()),
             tag + "edges_ok": int(np.all(result["ck_edges"] == N_DIV)),
-            tag + "ring_charge_error_pct": float(ring_error[np.argmax(np.abs(ring_error))]),
+            tag + "ring_charge_error_pct": float((result["ring_fc"].sum() - result["ring_model_fc"].sum())
+                                                 / result["ring_fc"].sum() * 100),
+            tag + "ring_charge_cycle_error_pct": float(ring_error[np.argmax(np.abs(ring_error))]),
         })
     figures["dac_current_move_pct"] = max(moves)
     return figures

@@ -301,6 +301,17 @@ def window_means(t, values, starts):
     return window_integrals(t, values, starts) / np.diff(starts)
 
 
+def channel_means(t, port_current, vctrl, starts, capacitance):
+    """Mean current of a source into VCTRL over each window, less the charge
+    that its own output capacitance gives back as VCTRL moves: the port
+    current is the channel current less C dV/dt."""
+    if not np.isfinite(capacitance) or capacitance < 0:
+        raise ValueError("the output capacitance must be finite and not negative")
+    starts = _windows(starts)
+    step = np.diff(np.interp(starts, np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)))
+    return window_means(t, port_current, starts) + capacitance * step / np.diff(starts)
+
+
 def window_counts(times, starts):
     """Events in each window (start excluded, end included)."""
     starts = _windows(starts)

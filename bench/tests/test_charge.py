@@ -153,3 +153,33 @@ def test_move_both_orders():
 def test_move_garbled_fails(values):
     with pytest.raises(ValueError):
         measure.move_pct(values)
+
+
+# ------------------------------------------------------------------------------
+# channel current less the output capacitance's charge
+# ------------------------------------------------------------------------------
+
+def test_channel_removes_displacement():
+    t = np.linspace(0, 20 * NS, 20001)
+    vctrl = 1.0 + 0.1 * np.exp(-t / (3 * NS))           # falls back after a wait
+    capacitance = 1.3e-12
+    port = 500e-6 - capacitance * np.gradient(vctrl, t)
+    starts = [1 * NS, 5 * NS, 12 * NS]
+    assert measure.channel_means(t, port, vctrl, starts, capacitance) == pytest.approx([500e-6, 500e-6], rel=1e-4)
+    raw = measure.window_means(t, port, starts)
+    assert raw[0] > 500e-6 * 1.01                      # the port reads high while VCTRL falls
+
+
+def test_channel_sign_of_capacitance():
+    t = np.linspace(0, 10 * NS, 1001)
+    vctrl = 1.0 + 0.1 * t / (10 * NS)                   # rises 0.1 V
+    port = np.full_like(t, 400e-6)
+    means = measure.channel_means(t, port, vctrl, [0.0, 10 * NS], 1e-12)
+    assert means[0] == pytest.approx(400e-6 + 1e-12 * 0.1 / (10 * NS))
+
+
+@pytest.mark.parametrize("capacitance", [-1e-12, np.nan])
+def test_channel_bad_capacitance_fails(capacitance):
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(ValueError):
+        measure.channel_means(t, np.ones_like(t), np.ones_like(t), [0.0, 10 * NS], capacitance)
