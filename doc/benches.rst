@@ -694,20 +694,48 @@ design failures log, section 1.9, and the crossings stay in the pending list.
 -------------------------
 
 The loop_direction bench starts the closed transistor loop 10 fine codes fast
-and then 10 codes slow of the preset, with no phase error and VCTRL preset for
-the preset code, and checks that the fine code moves the right way over its
-first four decisions. On the second build it was run once at tt as a scratch
-run of the bench script with the presets of the tt loop run (coarse 53, fine
-87, DOFS 15, VCTRL 1.0773 V), 8 reference cycles each, 6.1 CPU minutes. The
-fast half moved the right way (97 to 95). The slow half moved the wrong way
-(77 to 75). The loop's own lock code at tt is about 80 (section 1.3), 7 codes
-below the preset, so the slow start lay only about 3 codes below lock, within
-the reach of the start transient of VCTRL, which begins at the preset code's
-voltage. The check needs its offsets taken from the lock code, and the miss
-stands in the pending list (loop_direction_slow). The first run of this bench
-on the second build stopped on a wrdata time row printed twice at the run's
-stop, which fell on a reference edge; every loop run now stops a quarter ring
-period after it.
+and then 10 codes slow of the loop's own lock code at the corner, with no
+phase error, and checks that the fine code moves the right way over its first
+four decisions. The lock code is the median fine code of the last 8 of 24
+reference cycles of a settling run from the presets with no phase error, and
+each start presets VCTRL at the operating point of its own code from the dco
+bench's functions. The following table gives its figures (schematic, run
+``signoff sim signoff/mdll.toml loop_direction --corner tt``, 21.3 CPU
+minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast half
+     - Slow half
+   * - Lock code of the settling run (preset 87, span 1 over its last 8 cycles)
+     - 85
+     - 85
+   * - Start code and VCTRL preset
+     - 95, 1.078 V
+     - 75, 1.076 V
+   * - Fine codes of the first nine decisions
+     - 95, 94, 94, 93, 92, 92, 92, 93, 93
+     - 75, 74, 74, 73, 73, 73, 73, 74, 74
+   * - Right way over the first four decisions
+     - 1
+     - 0
+
+The settling run held its code within 85 and 86 from its fourth cycle on,
+and its first four decisions also went down (87, 86, 86, 85), so the slow
+half's wrong first moves are not an offset from the lock code. Both halves
+moved down for four or five decisions and then up by one code, whichever side
+of the lock code they started on. The start of every loop run makes the ring
+early for its first cycles (the charge run of section 3.6 waits 0.23, 0.10
+and 0.02 ns at its first three replaced edges when aimed at no wait), which
+at about 3 ps a fine code outweighs a 10-code offset, and the filter slews at
+most about 0.75 codes a decision. The check in its present form therefore
+cannot tell the correction sign, and it stays in the pending list
+(loop_direction_slow). A start whose phase transient has died out, or runs
+long enough to judge decisions after it, is needed. The earlier run of this
+bench (presets of the tt loop run, offsets from the preset 87) moved 97 to 95
+fast and 77 to 75 slow.
 
 3.6 Held-code charge run (R19)
 ------------------------------

@@ -394,6 +394,46 @@ path found while the second build was made.
        takes every edge at half the instantaneous VCTRL.
 
 
+1.9 Charge run, full loop and crossings
+--------------------------------------
+
+The held-code charge run (MDLL bench record, section 3.6) was built to find
+whether the held DAC bias was still settling at the end of the loop bench's
+48 cycles at tt, where the fine code fell by about one code every five
+reference cycles. It was not. With the codes held, the DAC channel current
+came back to 587.26 uA within three reference cycles of a 4 ns wait and moved
+by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
+change was made to the bias or the DACs. The first reading of the bench,
+which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
+was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
+the wait, and the bench now adds it back. The cause of the slow fall of the
+loop's fine code stays open. The charge run holds the fine code still, so it
+cannot show what the loop's own decisions do to VCTRL and VBPC when several
+fine bits switch together (as from 80 to 79), and the loop's lock code lies
+7 or more codes below the code at which the held codes null the wait.
+
+The full transistor loop (bench record, section 1.5) did not lock in 48
+cycles at tt. Its coarse lines are driven by the RTL through the
+co-simulation bridges and are low at the operating point, which is the start
+disturbance that the held-code deck was made to avoid (section 1.7, attempts
+4 to 8). The ring waited 4.97 ns at the first replaced edge, and the wait and
+VCTRL then decayed with a time constant of about 160 ns while the fine code
+slewed from 87 to 51. About 160 ns is of the order of VBP settling behind its
+hold switch with the coarse DAC's gate capacitance on it, but the bench did
+not record VBP, so this stays to be shown. A start of the full deck with the
+coarse code valid from the operating point, as the sequencer must provide
+before RUN, is the next step.
+
+The crossings (bench record, section 3.4) found two faults. The erl_timing
+bench stopped at ss, -40 C, 1.71 V, because its runs ended 1.5 ns after the
+third reference edge while the reference path there takes about 1 ns to
+reach REFR_CK, so the last REFR_CK edge fell outside the run. Each run now
+ends the probe's measured path delay plus 1.5 ns after that edge. The second
+fault is in the design: the DAC range does not follow the ring over
+temperature. The following table lists the attempt to mend it.
+
+MEND_TABLE
+
 2. Bench CPU time
 =================
 
