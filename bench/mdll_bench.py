@@ -576,7 +576,7 @@ def bench_erl_timing(corner, given):
         tref0 = own - late * 1e-9 - path + offset
         tag = f"late{round(late * 1000):03d}_"
         data = run(f"erl_{tag[:-1]}", {**fixed, "tref0": f"{tref0:.4e}",
-                                        "tstop": f"{tref0 + 2 * T_REF + 1.5e-9:.4e}"})
+                                        "tstop": f"{tref0 + 2 * T_REF + path + 1.5e-9:.4e}"})
         ck_rise, ck_fall = crossings(data, "ck"), crossings(data, "ck", False)
         pre_rise, pre_fall = crossings(data, "pre_ck"), crossings(data, "pre_ck", False)
         sel_rise, sel_fall = crossings(data, "sel"), crossings(data, "sel", False)
@@ -607,7 +607,7 @@ def bench_erl_timing(corner, given):
         for rise in sel_rise:
             beaten = np.any((refr_mux > rise - T_REF / 2) & (refr_mux < rise))
             falls = sel_fall[sel_fall > rise]
-            if beaten or not len(falls) or falls[0] > pre_fall[-1]:
+            if beaten or not len(falls) or falls[0] > pre_fall[-1] or not np.any(pre_rise > rise):
                 continue
             setup.append(after(pre_rise, rise) - rise)
             clear.append(after(pre_fall, falls[0]) - falls[0])
