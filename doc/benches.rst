@@ -114,10 +114,9 @@ The following table gives the loop bench's figures at the three corners
 At tt the ring took its phase from the first reference edge and the
 replaced-cycle error stayed within 25 ps from cycle 14. The fine code then
 fell slowly, from 86 at cycle 15 to 79 at cycle 49, about one code every five
-reference cycles, which the lock criterion allows (span 3 in the window). This
-is the held DAC bias still settling from the start of the run behind its hold
-switch, and the held-code charge run that would size it is listed as pending
-(charge_run). At ss_hot the preset fine code was 29 codes away from the lock value, and the
+reference cycles, which the lock criterion allows (span 3 in the window). The
+held-code charge run (section 3.6) shows that this is not the held DAC bias
+settling, and its cause is still open. At ss_hot the preset fine code was 29 codes away from the lock value, and the
 filter, slewing at 0.75 codes a cycle in acquisition, reached it only at cycle
 40. The replaced-cycle error then sat at -23 to -34 ps, a static offset of the
 replaced edge against the ring's own cycle that the detector does not see. A
@@ -167,7 +166,8 @@ KLU. The thermometer lines come from the RTL's decode through the
 co-simulation bridges, so they are low at the operating point and the coarse
 units that should be on turn on only once the logic has run. The
 following table gives its figures (schematic, run ``signoff sim
-signoff/mdll.toml loop_full --corner tt``).
+signoff/mdll.toml loop_full --corner tt``) beside those of the loop bench at
+tt (section 1.3).
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +197,14 @@ signoff/mdll.toml loop_full --corner tt``).
      - 49.9
      - 25.8
 
-Every reference cycle held eight CK edges, but the ring waited 4.97 ns at the
-first replaced edge and still 3.17, 2.72 and 2.52 ns at the next three. The
-wait then fell by about a twelfth in every cycle, to 62 ps at cycle 49, while
-the mean VCTRL of a cycle fell from 1.251 V to 1.080 V and the fine code
-slewed down from 87 to 51 at about 0.75 codes a cycle. The ring ran fast for
-the whole run because the DAC current stood high after the start, and it
-decayed with a time constant of about 160 ns (12 reference cycles).
+Every reference cycle held eight CK edges, but the first replaced cycle was
+4.97 ns longer than 1/600 MHz, the ring's wait for the reference, and the next
+three 3.17, 2.72 and 2.52 ns. The excess then fell by about a twelfth in
+every cycle, to 62 ps at cycle 49, while the mean VCTRL of a cycle fell from
+1.251 V to 1.080 V and the fine code slewed down from 87 to 51 at about 0.75
+codes a cycle. The ring ran fast for the whole run because VCTRL stood high
+after the start and decayed with a time constant of about 160 ns (12
+reference cycles).
 
 2. Tuning range
 ===============
@@ -599,7 +600,9 @@ comparison with tt.
    * - ss_cold
      - dco
      - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current. SS_COLD_FMAX
+       current. The same functions with the ring sweep started at 1.4 times
+       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
+       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
      - miss (band_high)
    * - ff_hot
      - dco
@@ -638,8 +641,11 @@ comparison with tt.
      - pass
    * - ss_cold
      - erl_timing
-     - SS_COLD_ERL
-     - SS_COLD_ERL_VERDICT
+     - right from -79 to 108 ps (reference not held). With SEL held, at
+       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
+       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
+       112 and 137 ps
+     - miss (edge count)
    * - ff_hot
      - erl_timing
      - eight CK edges in every next period and no partial pulse at every
@@ -678,8 +684,14 @@ comparison with tt.
      - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
      - pass
 
-The detector, SEL timing and replica path hold at every crossing. The DACs
-do not. At the hot crossings the lowest band lies above 525 MHz, and at
+The detector and the replica path hold at every crossing. At ss_cold the
+held period of a ring late by 0.2 to 0.5 ns is followed by a period of nine
+CK edges. The likely cause, not yet shown, is the restart timer of
+div_select, an RC on xhigh-poly that clears the count when CK stays high for
+2.2 to 3.5 ns at the sign-off corners and is slowest at this crossing (cold,
+res high). The first runs of erl_timing at ss_cold
+stopped on two faults of the bench, given in the design failures log,
+section 1.9. The DACs do not hold either. At the hot crossings the lowest band lies above 525 MHz, and at
 ff_hot above 600 MHz, so the loop cannot reach its target there at all. At the
 cold crossings the DAC current is too low for the ring: at ss_cold the top
 band misses 675 MHz and at both the lowest codes leave the ring stopped. The

@@ -432,7 +432,61 @@ ends the probe's measured path delay plus 1.5 ns after that edge. The second
 fault is in the design: the DAC range does not follow the ring over
 temperature. The following table lists the attempt to mend it.
 
-MEND_TABLE
+The attempt changed the bias core resistor xrc from xhigh-poly (w = 1.41 um,
+l = 4.8 um, temperature coefficient about -2.5e-3 /K) to high-poly, the
+material of R_L (w = 1.41 um, l = 29.75 um, about +0.5e-3 /K), with the length
+chosen so that the static DAC current at tt stays at 393.8 uA against
+393.4 uA at VCTRL 1.1 V. It was run in a scratch copy of the tt netlist with
+the dco bench's functions, the bench script with headers made as for the
+crossings, and is not in ``circuits/bias.spice``. The following table gives
+the figures before and after (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Before
+     - Attempt 1 (core resistor in high-poly)
+     - Limit or budget
+   * - tt: fmin, fmax, overlap
+     - 246.6, 987.8 MHz, 56.7 %
+     - 247.8, 988.6 MHz, 56.8 %
+     - at most 525 MHz, at least 675 MHz, at least 33.34 %
+   * - ss_hot: fmin, fmax, overlap
+     - 414.9, 1022.2 MHz, 55.4 %
+     - 377.0, 980.2 MHz, 56.0 %
+     - the same
+   * - ff_cold: fmin, fmax, overlap
+     - 116.4, 932.9 MHz, 57.6 %
+     - FF_COLD_MEND
+     - the same
+   * - ff_hot: fmin
+     - 629.3 MHz
+     - 547.7 MHz (fmax 1263.3 MHz, overlap 55.6 %)
+     - at most 525 MHz
+   * - ss_rc_low: fmin
+     - 576.3 MHz
+     - 509.6 MHz (fmax 1144.7 MHz, overlap 55.3 %)
+     - at most 525 MHz
+   * - ss_cold: fmax, ring sweep from 1.4 times the lowest current
+     - 532.4 MHz
+     - 600.7 MHz (DAC at 127/127 and 1.3 V: 576.4 against 541.7 uA)
+     - at least 675 MHz, budget 750 MHz
+   * - ff_rc_high: lowest codes
+     - ring stopped
+     - FF_RC_HIGH_MEND
+     - a running ring
+
+The high-poly core takes away the resistor's share of the bias current's
+rise with temperature. It brings ss_rc_low within band_low, and ff_hot and
+ss_cold about half way, while tt, ss_hot and ff_cold keep their rows, the
+locked conductance ratio (1.46 at tt, 1.45 at ss_hot) and the pole (6.8 and
+8.1 ns). The rest of the spread is the mobility term of the constant-gm
+current, which a resistor of stronger positive coefficient or a bias current
+referred to R_L itself would have to remove. Only this attempt was made, so
+the crossings stay pending, and the change was not put into the bias because
+the loop, the charge run and the correction-sign run were all made with the
+present one.
 
 2. Bench CPU time
 =================
@@ -465,15 +519,25 @@ from run to run.
      - the erl_timing bench through a copy of the configuration, MDLL bench
        record section 3.2
    * - loop_direction
-     - 6.1 (tt)
-     - scratch run of the bench script with the tt presets, MDLL bench record
-       section 3.5
+     - 21.3 (tt)
+     - ``signoff sim signoff/mdll.toml loop_direction --corner tt``, with its
+       24-cycle settling run
+   * - loop_full
+     - 49.9 (tt)
+     - ``signoff sim signoff/mdll.toml loop_full --corner tt``
+   * - charge
+     - 17.1 (tt)
+     - ``signoff sim signoff/mdll.toml charge --corner tt``
+   * - crossings
+     - 42 for the four tt runs and sixteen crossing runs
+     - ``make crossings``
 
 The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
 that find its presets and the rest on the 48-cycle transient. The held-code
 deck with KLU ran at about 1.8 CPU seconds a simulated nanosecond at tt in a
 timing of 2 and 6 reference cycles, against 2.3 with the sparse solver and
 7.8 for the full deck, which took 88.5 CPU minutes for the same 48 cycles in
-the first build. The whole bench takes 22 to 31 CPU minutes a corner, so it
+the first build. With KLU the full deck now takes 49.9 CPU minutes for the
+whole loop_full bench. The whole bench takes 22 to 31 CPU minutes a corner, so it
 sits at the 30 minutes a corner after which the specification allows the
 two-run scheme, which is not built yet (two_run_scheme in the pending list).
