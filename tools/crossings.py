@@ -100,9 +100,15 @@ def main():
                          **{name: f"{value:.6g}" for name, value in figures.items()}})
             print(f"{crossing:12s} {bench:11s} " + (f"stopped: {stopped}" if stopped else
                   " ".join(f"{name}={value:.4g}" for name, value in figures.items())), flush=True)
-    names = sorted({name for row in rows for name in row} - {"crossing", "bench", "stopped"})
-    with open(out / "crossings.csv", "w", newline="") as table:
-        writer = csv.DictWriter(table, ["crossing", "bench", "stopped", *names])
+    # rows of earlier runs that this one did not repeat are kept
+    path = out / "crossings.csv"
+    if path.is_file():
+        done = {(row["crossing"], row["bench"]) for row in rows}
+        with open(path, newline="") as table:
+            rows = [row for row in csv.DictReader(table) if (row["crossing"], row["bench"]) not in done] + rows
+    names = sorted({name for row in rows for name in row if row.get(name)} - {"crossing", "bench", "stopped"})
+    with open(path, "w", newline="") as table:
+        writer = csv.DictWriter(table, ["crossing", "bench", "stopped", *names], extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
     return int(any(row["stopped"] for row in rows))
