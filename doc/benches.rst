@@ -740,9 +740,10 @@ half's wrong first moves are not an offset from the lock code. Both halves
 moved down for four or five decisions and then up by one code, whichever side
 of the lock code they started on. The start of every loop run makes the ring
 early for its first cycles (the charge run of section 3.6 waits 0.23, 0.10
-and 0.02 ns at its first three replaced edges when aimed at no wait), which
-at about 3 ps a fine code outweighs a 10-code offset, and the filter slews at
-most about 0.75 codes a decision. The check in its present form therefore
+and 0.02 ns at its first three replaced edges when aimed at no wait). A
+10-code offset moves the ring's edge by an estimated 30 ps a reference cycle
+(about 3 ps a code from the fine range and the conductance ratio), less than
+that start, and the filter slews at most about 0.75 codes a decision. The check in its present form therefore
 cannot tell the correction sign, and it stays in the pending list
 (loop_direction_slow). A start whose phase transient has died out, or runs
 long enough to judge decisions after it, is needed. The earlier run of this

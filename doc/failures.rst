@@ -458,7 +458,7 @@ the figures before and after (schematic).
      - the same
    * - ff_cold: fmin, fmax, overlap
      - 116.4, 932.9 MHz, 57.6 %
-     - FF_COLD_MEND
+     - 139.0, 971.4 MHz, 58.0 %
      - the same
    * - ff_hot: fmin
      - 629.3 MHz
@@ -480,8 +480,8 @@ the figures before and after (schematic).
 The high-poly core takes away the resistor's share of the bias current's
 rise with temperature. It brings ss_rc_low within band_low, and ff_hot and
 ss_cold about half way, while tt, ss_hot and ff_cold keep their rows, the
-locked conductance ratio (1.46 at tt, 1.45 at ss_hot) and the pole (6.8 and
-8.1 ns). The rest of the spread is the mobility term of the constant-gm
+locked conductance ratio (1.46 at tt, 1.45 at ss_hot and ff_cold) and the
+pole (6.8, 8.1 and 5.8 ns). The rest of the spread is the mobility term of the constant-gm
 current, which a resistor of stronger positive coefficient or a bias current
 referred to R_L itself would have to remove. Only this attempt was made, so
 the crossings stay pending, and the change was not put into the bias because
