@@ -474,12 +474,13 @@ the figures before and after (schematic).
      - at least 675 MHz, budget 750 MHz
    * - ff_rc_high: lowest codes
      - ring stopped
-     - FF_RC_HIGH_MEND
+     - ring stopped
      - a running ring
 
 The high-poly core takes away the resistor's share of the bias current's
 rise with temperature. It brings ss_rc_low within band_low, and ff_hot and
-ss_cold about half way, while tt, ss_hot and ff_cold keep their rows, the
+ss_cold about half way, but leaves the lowest codes of ff_rc_high with the
+ring stopped, while tt, ss_hot and ff_cold keep their rows, the
 locked conductance ratio (1.46 at tt, 1.45 at ss_hot and ff_cold) and the
 pole (6.8, 8.1 and 5.8 ns). The rest of the spread is the mobility term of the constant-gm
 current, which a resistor of stronger positive coefficient or a bias current
