@@ -858,8 +858,62 @@ with N Q(V) within 0.33 %. Single cycles after a wait are off by up to 3.9 %,
 because the ring cycle that holds the wait straddles the reference edge that
 bounds the window, so part of its charge is counted in the cycle before.
 
-The held DAC current therefore settles within three reference cycles of a
-4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3) is
-not the held bias settling. The full-deck loop of section 1.5, whose coarse
-lines come up late, settles far more slowly, which is taken up in the design
-failures log, section 1.9.
+The same bench at ss_hot (run ``signoff sim signoff/mdll.toml charge
+--corner ss_hot``, 13.6 CPU minutes, codes 29 and 63, VCTRL preset 1.217 V,
+DAC output capacitance 1.33 pF) gives the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ss_hot
+     - wait 0 ns
+     - wait 1 ns
+     - wait 2 ns
+     - wait 4 ns
+   * - Waits at the first two replaced edges
+     - 0.14, 0.18 ns
+     - 0.98, 0.39 ns
+     - 1.96, 0.64 ns
+     - 3.94, 1.00 ns
+   * - Peak VCTRL
+     - 1.237 V
+     - 1.243 V
+     - 1.266 V
+     - 1.304 V
+   * - Channel current move (dac_move_pct)
+     - 0.120 %
+     - 0.087 %
+     - 0.272 %
+     - 1.078 %
+   * - Port current move
+     - 0.282 %
+     - 0.203 %
+     - 0.779 %
+     - 2.124 %
+   * - VBP and VBPC move
+     - 0.002, 0.18 mV
+     - 0.020, 0.36 mV
+     - 0.046, 0.63 mV
+     - 0.099, 1.27 mV
+   * - Ring charge against N Q(V), 16 cycles
+     - +0.17 %
+     - -0.15 %
+     - -0.15 %
+     - -0.13 %
+
+dac_current_move_pct is 1.078 % at ss_hot, beyond the 0.5 % budget, at the
+4 ns wait only. The channel current of the first cycle is 584.0 uA against
+577.8 uA from the third cycle on, while VCTRL peaks at 1.304 V. That is where
+the coarse cascodes leave saturation at ss_hot (design failures log, section
+1.3). The likely cause, not yet shown, is that the DAC's inner nodes then
+follow VCTRL and give back more charge than the 1.33 pF taken at 1 MHz and
+1.1 V accounts for. Every cycle kept eight CK edges, and the current is back within 0.01 % by the third cycle. With the held
+codes the ring settles 53 ps early at ss_hot, on the same side as the loop's
+lock code at ss_hot, 29 codes below the preset (section 1.3).
+
+At tt the held DAC current therefore settles within three reference cycles
+of a 4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3)
+is not the held bias settling from a held start. A scratch copy of the deck
+that loads the fine code at 0.2 ns, as the loop deck's RSTN edge does, shows
+the cause (design failures log, section 1.9). The full-deck loop of section
+1.5, whose coarse lines come up late, settles far more slowly.

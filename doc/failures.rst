@@ -406,11 +406,21 @@ by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
 change was made to the bias or the DACs. The first reading of the bench,
 which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
 was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
-the wait, and the bench now adds it back. The cause of the slow fall of the
-loop's fine code stays open. The charge run holds the fine code still, so it
-cannot show what the loop's own decisions do to VCTRL and VBPC when several
-fine bits switch together (as from 80 to 79), and the loop's lock code lies
-7 or more codes below the code at which the held codes null the wait.
+the wait, and the bench now adds it back. The slow fall of the loop's fine code comes from the start of the loop
+deck instead. A scratch copy of the charge deck at tt with the fine lines low
+at the operating point and loaded with code 87 at 0.2 ns, as the loop deck's
+RSTN edge loads the filter preset, and a first wait of 3.3 ns as in the loop
+bench, ran 24 reference cycles (3.1 CPU minutes). Switching 87 codes of
+fine cascode gates from VDD to VBPC at once lifted VBPC by 8.7 mV, which then
+fell back by only about 0.4 mV a reference cycle. Over the 24 cycles the DAC
+channel current rose from 585.3 to 587.0 uA (0.22 % from the fourth cycle
+on), and the wait of the held ring went from -80 ps to -22 ps. A loop must
+follow that rise with its fine code, about 25 nA or a third of a code a
+cycle near the end, the order of the fall seen (one code every five cycles).
+The fix belongs to the bench: the fine preset must be valid from the
+operating point, as the coarse lines are. The same kick at every band or
+trim change in the chip is to be covered by the sequencer, which must allow
+VBPC to settle before the fine loop runs.
 
 The full transistor loop (bench record, section 1.5) did not lock in 48
 cycles at tt. Its coarse lines are driven by the RTL through the
