@@ -411,16 +411,16 @@ deck instead. A scratch copy of the charge deck at tt with the fine lines low
 at the operating point and loaded with code 87 at 0.2 ns, as the loop deck's
 RSTN edge loads the filter preset, and a first wait of 3.3 ns as in the loop
 bench, ran 24 reference cycles (3.1 CPU minutes). Switching 87 codes of
-fine cascode gates from VDD to VBPC at once lifted VBPC by 8.7 mV, which then
-fell back by only about 0.4 mV a reference cycle. Over the 24 cycles the DAC
-channel current rose from 585.3 to 587.0 uA (0.22 % from the fourth cycle
-on), and the wait of the held ring went from -80 ps to -22 ps. A loop must
-follow that rise with its fine code, about 25 nA or a third of a code a
-cycle near the end, the order of the fall seen (one code every five cycles).
+fine cascode gates from VDD to VBPC at once lifted VBPC by at least 8.7 mV,
+which then fell back by only 0.2 to 0.9 mV a reference cycle. From the
+fourth to the 24th cycle the DAC channel current rose from 585.7 to 587.0 uA
+(0.22 %), and the wait of the held ring went from -80 ps to -22 ps. A loop
+must follow that rise with its fine code, about 30 nA (half a code) a cycle
+near the end, the order of the fall seen (one code every five cycles).
 The fix belongs to the bench: the fine preset must be valid from the
-operating point, as the coarse lines are. The same kick at every band or
-trim change in the chip is to be covered by the sequencer, which must allow
-VBPC to settle before the fine loop runs.
+operating point, as the coarse lines are. The same kick follows every large
+fine-code step in the chip, so the sequencer would have to let VBPC settle
+before the fine loop is judged.
 
 The full transistor loop (bench record, section 1.5) did not lock in 48
 cycles at tt. Its coarse lines are driven by the RTL through the
