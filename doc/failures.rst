@@ -439,6 +439,10 @@ bench stopped at ss, -40 C, 1.71 V, because its runs ended 1.5 ns after the
 third reference edge while the reference path there takes about 1 ns to
 reach REFR_CK, so the last REFR_CK edge fell outside the run. Each run now
 ends the probe's measured path delay plus 1.5 ns after that edge. The second
+run then stopped on a SEL pulse near the end of a run whose PRE_CK rise fell
+after the stop, and such a pulse is no longer timed. The third run completed
+(2.4 CPU minutes, ``tools/crossings.py --crossings ss_cold --benches
+erl_timing``). The second
 fault is in the design: the DAC range does not follow the ring over
 temperature. The following table lists the attempt to mend it.
 
