@@ -406,8 +406,10 @@ by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
 change was made to the bias or the DACs. The first reading of the bench,
 which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
 was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
-the wait, and the bench now adds it back. The slow fall of the loop's fine code comes from the start of the loop
-deck instead. A scratch copy of the charge deck at tt with the fine lines low
+the wait, and the bench now adds it back.
+
+The slow fall of the loop's fine code comes from the start of the loop deck
+instead. A scratch copy of the charge deck at tt with the fine lines low
 at the operating point and loaded with code 87 at 0.2 ns, as the loop deck's
 RSTN edge loads the filter preset, and a first wait of 3.3 ns as in the loop
 bench, ran 24 reference cycles (3.1 CPU minutes). Switching 87 codes of
@@ -434,17 +436,19 @@ not record VBP, so this stays to be shown. A start of the full deck with the
 coarse code valid from the operating point, as the sequencer must provide
 before RUN, is the next step.
 
-The crossings (bench record, section 3.4) found two faults. The erl_timing
-bench stopped at ss, -40 C, 1.71 V, because its runs ended 1.5 ns after the
-third reference edge while the reference path there takes about 1 ns to
-reach REFR_CK, so the last REFR_CK edge fell outside the run. Each run now
-ends the probe's measured path delay plus 1.5 ns after that edge. The second
-run then stopped on a SEL pulse near the end of a run whose PRE_CK rise fell
-after the stop, and such a pulse is no longer timed. The third run completed
-(2.4 CPU minutes, ``tools/crossings.py --crossings ss_cold --benches
-erl_timing``). The second
-fault is in the design: the DAC range does not follow the ring over
-temperature. The following table lists the attempt to mend it.
+The crossings (bench record, section 3.4) found two faults of the
+erl_timing bench and two of the design. The bench stopped at ss, -40 C,
+1.71 V, because its runs ended 1.5 ns after the third reference edge while
+the reference path there takes about 1 ns to reach REFR_CK, so the last
+REFR_CK edge fell outside the run. Each run now ends the probe's measured
+path delay plus 1.5 ns after that edge. The second run then stopped on a SEL
+pulse near the end of a run whose PRE_CK rise fell after the stop, and such a
+pulse is no longer timed. The third run completed (2.4 CPU minutes,
+``tools/crossings.py --crossings ss_cold --benches erl_timing``) and showed
+the first design fault, nine CK edges in the period after a held one for a
+ring late by 0.2 to 0.5 ns, which is not mended. The second design fault is
+that the DAC range does not follow the ring over temperature, and one
+attempt was made to mend it.
 
 The attempt changed the bias core resistor xrc from xhigh-poly (w = 1.41 um,
 l = 4.8 um, temperature coefficient about -2.5e-3 /K) to high-poly, the
