@@ -759,8 +759,9 @@ bias, vctrl_cap, ring, mux, replica path, restorers, div_select, erl, bbpd
 and outbuf of the loop deck (``bench/decks/charge.sp``). The logic is replaced
 by held levels, each through a ``sky130_fd_sc_hd__buf_1`` as the register
 would drive it, and the coarse units and their drivers are merged as in the
-loop bench. Ammeters sit in both DAC outputs, in the ring's VCTRL supply and
-in the return of vctrl_cap. A probe run with the first reference edge 3 ns
+loop bench. The detector only loads its clocks here, with DOFS held at 16.
+Ammeters sit in both DAC outputs, in the ring's VCTRL supply and in the
+return of vctrl_cap. A probe run with the first reference edge 3 ns
 after the ring's eighth edge gives the reference phase, and four runs of 16
 reference cycles then make the ring wait 0, 1, 2 and 4 ns at its first
 replaced edge, each run's measured wait correcting the phase of the next.
@@ -769,7 +770,8 @@ Every reference cycle, from one rising REF_CK edge to the next, is printed
 with the wait at its replaced edge (the replaced cycle less the median of the
 seven ring periods before it), the coarse and fine DAC currents, VBP, VBPC,
 VBPF, the mean and peak VCTRL, the CK edges counted, the DAC charge, the
-ring's own charge and the charge of vctrl_cap. The ring's charge is compared
+ring's own charge and the charge of vctrl_cap, and the same table is left in
+the run folder as ``charge_waitNNNN.csv``. The ring's charge is compared
 with the sum over its cycles of Q(V) at the cycle's mean VCTRL, where Q(V) is
 (I - I_RL)/f from the ring runs of the same bench. That Q carries the replica
 path's charge as I_rep/f, so N Q(V) stands for N Q(V) + Q_rep at 600 MHz.
