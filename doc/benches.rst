@@ -913,6 +913,15 @@ follow VCTRL and give back more charge than the 1.33 pF taken at 1 MHz and
 codes the ring settles 53 ps early at ss_hot, on the same side as the loop's
 lock code at ss_hot, 29 codes below the preset (section 1.3).
 
+At ff_cold (run ``signoff sim signoff/mdll.toml charge --corner ff_cold``,
+18.5 CPU minutes, codes 71 and 87, VCTRL preset 0.976 V, DAC output
+capacitance 1.49 pF) dac_current_move_pct is 0.470 %, within the budget. The
+channel current moves by 0.046, 0.050, 0.205 and 0.470 % at the waits of
+0.25, 0.95, 1.92 and 3.90 ns (port current 0.044, 0.043, 0.346 and 0.945 %),
+VCTRL peaks at 1.063 V, VBP moves by at most 0.004 mV and VBPC by 0.26 mV,
+every cycle keeps eight CK edges, and the ring's charge over the 16 cycles
+agrees with N Q(V) within 0.25 %.
+
 At tt the held DAC current therefore settles within three reference cycles
 of a 4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3)
 is not the held bias settling from a held start. A scratch copy of the deck

@@ -403,7 +403,9 @@ whether the held DAC bias was still settling at the end of the loop bench's
 reference cycles. It was not. With the codes held, the DAC channel current
 came back to 587.26 uA within three reference cycles of a 4 ns wait and moved
 by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
-change was made to the bias or the DACs. The first reading of the bench,
+change was made to the bias or the DACs. ff_cold gave 0.470 %. ss_hot gave
+1.078 % at the 4 ns wait only, with VCTRL at 1.304 V, where the coarse
+cascodes leave saturation (section 1.3), and that miss stays open. The first reading of the bench,
 which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
 was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
 the wait, and the bench now adds it back.
@@ -545,8 +547,8 @@ from run to run.
      - 49.9 (tt)
      - ``signoff sim signoff/mdll.toml loop_full --corner tt``
    * - charge
-     - 17.1 (tt)
-     - ``signoff sim signoff/mdll.toml charge --corner tt``
+     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold)
+     - ``signoff sim signoff/mdll.toml charge --corner CORNER``
    * - crossings
      - 42 for the four tt runs and sixteen crossing runs
      - ``make crossings``
