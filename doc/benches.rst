@@ -131,8 +131,10 @@ the project, the same command, 20.3 CPU minutes) reached the lock code at
 cycle 23 and showed the same offset (peak 29.1 ps). The cause was the
 detector's trim, which depended on how long PRE_CK had been low (design
 failures log, section 1.7, attempts 12 and 13). At tt the fine code of the
-first detector's run fell from 86 at cycle 15 to 79 at cycle 49, the held DAC
-bias still settling behind its hold switch (charge_run in the pending list).
+first detector's run fell from 86 at cycle 15 to 79 at cycle 49. The held-code
+charge run (section 3.6) shows that the held DAC bias is not still settling
+there, and traces the fall to the bench loading the fine preset at 0.2 ns,
+which lifts VBPC by 8.7 mV.
 
 1.4 Bring-up
 ------------
@@ -161,6 +163,57 @@ was expected to lock. The following table gives what they showed.
        been chosen from a ring f(I) taken with the reference stopped. The ring
        bench now runs with the reference toggling.
      - 13.8
+
+1.5 Full transistor loop
+------------------------
+
+The loop_full bench (``make loop-full``, which runs ``signoff sim
+signoff/mdll.toml loop_full --corner tt``, outside CI) is the loop bench with
+every one of the 127 coarse units and its kit-cell driver left in the deck.
+It takes its presets in the same way and solves the 48-cycle transient with
+KLU. The thermometer lines come from the RTL's decode through the
+co-simulation bridges, so they are low at the operating point and the coarse
+units that should be on turn on only once the logic has run. The
+following table gives its figures (schematic, run ``signoff sim
+signoff/mdll.toml loop_full --corner tt``) beside those of the loop bench at
+tt (section 1.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - loop_full, tt
+     - loop (held code), tt
+   * - locked
+     - 0
+     - 1
+   * - Settling cycle count
+     - 50 (not settled in 48)
+     - 14
+   * - Peak replaced-cycle error, last 16 cycles
+     - 395.9 ps
+     - 15.3 ps
+   * - Mean period error, last 16 cycles
+     - 0.0127 %
+     - 0.0006 %
+   * - Fine-code span and median, last 16 cycles
+     - 11, 56.5
+     - 3, 80.5
+   * - Supply current of the deck, last 16 cycles
+     - 1.54 mA
+     - 1.54 mA
+   * - CPU minutes of the bench
+     - 49.9
+     - 25.8
+
+Every reference cycle held eight CK edges, but the first replaced cycle was
+4.97 ns longer than 1/600 MHz, the ring's wait for the reference, and the next
+three 3.17, 2.72 and 2.52 ns. The excess then fell by about a twelfth in
+every cycle, to 62 ps at cycle 49, while the mean VCTRL of a cycle fell from
+1.251 V to 1.080 V and the fine code slewed down from 87 to 51 at about 0.75
+codes a cycle. The ring ran fast for the whole run because VCTRL stood high
+after the start and decayed with a time constant of about 160 ns (12
+reference cycles).
 
 2. Tuning range
 ===============
@@ -516,67 +569,401 @@ before. The earlier figures of this bench (-36 and +70 ps at tt) timed the
 replica from a node that the input stage itself skews and took the ring edge
 at an unrelated phase.
 
-3.4 Ring speed and DAC headroom at the cold slow crossing (R1)
---------------------------------------------------------------
+3.4 Corner crossings (R1, R2)
+-----------------------------
 
-The dco bench was run once outside CI at ss process, -40 C and 1.71 V, with
-the res and cap corner of ss_hot (high), on the second build (R_L and the
-rescaled DACs). The header was the ss_hot header with only the temperature
-changed. The bench script itself stopped, because at 0.95 times the lowest DAC
-current the ring does not oscillate there, so the same functions were run from
-a scratch script with the ring sweep started at 1.4 times that current
-(1.25 times also failed to oscillate). Figures are from the schematic.
+The short benches of every block were run once outside CI at four crossings
+that the sign-off corners do not cover. Each crossing's header is the header
+that ``signoff sim`` left in the bench's own tt run folder, with the FET
+parameter and corner files set to the crossing's process, the res and cap
+parameter and rescap files set to its res/cap corner, ``.temp`` set to its
+temperature and ``.param vdd`` to its supply
+(``tools/crossings.py``, which fails unless it finds each of these items
+exactly once). The bench script then runs with the environment that
+``signoff sim`` gives it and the tt run folder's netlist. ``make crossings``
+runs the four benches at tt through ``signoff sim`` and then every crossing.
+The following table gives the crossings.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Budget
-   * - Highest band at its highest fine code (fmax)
-     - 532.4 MHz, at VCTRL 1.123 V
-     - 750 MHz at VCTRL at most 1.30 V
-   * - Coarse DAC current, static and every unit on, at VCTRL 1.3 V
-     - 250.0 and 536.1 uA (394 and 844 uA at tt)
-     -
-   * - Ring at the top of the sweep
-     - 640.2 MHz at 597.3 uA and 1.197 V
-     -
-   * - Least Vds - Vdsat of a DAC unit at VCTRL 1.30 V
-     - 0.113 V
-     - 0.1 V
-   * - Lowest ring current that oscillated
-     - 349 uA (120 MHz at 0.823 V)
-     -
+   * - Crossing
+     - Process
+     - Temperature
+     - Supply
+     - Res and cap
+   * - ss_cold
+     - ss
+     - -40 C
+     - 1.71 V
+     - high, as ss_hot
+   * - ff_hot
+     - ff
+     - 125 C
+     - 1.71 V
+     - low, as ff_cold
+   * - ss_rc_low
+     - ss
+     - 125 C
+     - 1.71 V
+     - low, opposite to ss_hot
+   * - ff_rc_high
+     - ff
+     - -40 C
+     - 1.89 V
+     - high, opposite to ff_cold
 
-The crossing misses the budget by far. The DAC current falls to 0.63 of its tt
-value there (bias core on the cold, high xhigh-poly resistor) while R_L, a
-high-poly resistor, draws most of the current that the ring needs, so the
-DAC runs out before the ring reaches 675 MHz. The first build reached
-758.4 MHz at the same crossing, when the ring alone took the DAC current.
-A mend needs the coarse range widened or R_L made to track the bias resistor,
-with the fine step scaled to keep the overlap. It stands in the pending list
-(crossings) with this figure. The sign-off corners are not affected (section
-2).
+The following table gives the figures of every run (schematic, ``make
+crossings``, 42 CPU minutes for the four tt runs and the sixteen crossing
+runs). A bench passes where it runs to its end and its figures meet the rows
+or budgets of sections 2 and 3. The detector and replica figures have no
+budget at a crossing, so they pass when the bench runs and are given for
+comparison with tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 56 20
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Pass or miss
+   * - tt
+     - dco
+     - fmin 246.6 MHz, fmax 987.8 MHz, overlap 56.7 %, g ratio 1.46, pole
+       6.6 ns
+     - pass
+   * - ss_cold
+     - dco
+     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
+       current. The same functions with the ring sweep started at 1.4 times
+       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
+       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
+     - miss (band_high)
+   * - ff_hot
+     - dco
+     - fmin 629.3 MHz, fmax 1355.9 MHz, overlap 55.8 %, VCTRL at 600 MHz
+       0.997 V, g ratio 1.46, pole 5.5 ns
+     - miss (band_low)
+   * - ss_rc_low
+     - dco
+     - fmin 576.3 MHz, fmax 1201.8 MHz, overlap 49.4 %, VCTRL at 600 MHz
+       1.217 V, g ratio 1.37, pole 5.9 ns
+     - miss (band_low)
+   * - ff_rc_high
+     - dco
+     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
+       current
+     - miss (lowest bands dead)
+   * - tt
+     - bbpd_skew
+     - flip point 67.1 ps at DOFS 0, code 15, -0.73 ps trimmed, step 3.86 ps
+     - pass
+   * - ss_cold
+     - bbpd_skew
+     - 77.9 ps, code 10, 0.73 ps, step 5.26 ps
+     - pass
+   * - ff_hot
+     - bbpd_skew
+     - 67.1 ps, code 22, -0.73 ps, step 2.80 ps
+     - pass
+   * - ss_rc_low
+     - bbpd_skew
+     - 89.1 ps, code 20, -0.24 ps, step 3.81 ps
+     - pass
+   * - ff_rc_high
+     - bbpd_skew
+     - 50.0 ps, code 12, -0.73 ps, step 3.54 ps
+     - pass
+   * - ss_cold
+     - erl_timing
+     - right from -79 to 108 ps (reference not held). With SEL held, at
+       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
+       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
+       112 and 137 ps
+     - miss (edge count)
+   * - ff_hot
+     - erl_timing
+     - eight CK edges in every next period and no partial pulse at every
+       lateness from -74 to 796 ps, least CK high 879 ps and low 413 ps,
+       setup 294 to 361 ps
+     - pass
+   * - ss_rc_low
+     - erl_timing
+     - the same from -65 to 796 ps, least CK high 960 ps and low 502 ps,
+       setup 109 to 189 ps
+     - pass
+   * - ff_rc_high
+     - erl_timing
+     - the same from -90 to 802 ps, least CK high 834 ps and low 366 ps,
+       setup 339 to 422 ps
+     - pass
+   * - tt
+     - dco_skew
+     - replica against ring -0.07 ps rising and 0.96 ps falling, replaced
+       edge -4.3 ps, ring pair 33.8 ps apart
+     - pass
+   * - ss_cold
+     - dco_skew
+     - -0.48 and 1.27 ps, -9.7 ps, 50.5 ps
+     - pass
+   * - ff_hot
+     - dco_skew
+     - 0.26 and -0.30 ps, 5.0 ps, -4.0 ps
+     - pass
+   * - ss_rc_low
+     - dco_skew
+     - -0.03 and 0.57 ps, -3.8 ps, 22.6 ps
+     - pass
+   * - ff_rc_high
+     - dco_skew
+     - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
+     - pass
+
+The detector and the replica path hold at every crossing. At ss_cold the
+held period of a ring late by 0.2 to 0.5 ns is followed by a period of nine
+CK edges. The likely cause, not yet shown, is the restart timer of
+div_select, an RC on xhigh-poly that clears the count when CK stays high for
+2.2 to 3.5 ns at the sign-off corners and is slowest at this crossing (cold,
+res high). The first runs of erl_timing at ss_cold
+stopped on two faults of the bench, given in the design failures log,
+section 1.9. The DACs do not hold either. At the hot crossings the lowest band lies above 525 MHz, and at
+ff_hot above 600 MHz, so the loop cannot reach its target there at all. At the
+cold crossings the DAC current is too low for the ring: at ss_cold the top
+band misses 675 MHz and at both the lowest codes leave the ring stopped. The
+DAC current follows the bias core's constant-gm current, which rises steeply
+with temperature because the core resistor is xhigh-poly (temperature
+coefficient about -2.5e-3 /K in the kit's model) and the mobility falls,
+while R_L, which takes most of the ring's current, is high-poly with a
+coefficient of about +0.5e-3 /K. The mend attempted is recorded in the
+design failures log, section 1.9, and the crossings stay in the pending list.
 
 3.5 Correction sign (R14)
 -------------------------
 
 The loop_direction bench starts the closed transistor loop 10 fine codes fast
-and then 10 codes slow of the preset, with no phase error and VCTRL preset for
-the preset code, and checks that the fine code moves the right way over its
-first four decisions. On the second build it was run once at tt as a scratch
-run of the bench script with the presets of the tt loop run (coarse 53, fine
-87, DOFS 15, VCTRL 1.0773 V), 8 reference cycles each, 6.1 CPU minutes. The
-fast half moved the right way (97 to 95). The slow half moved the wrong way
-(77 to 75). The loop's own lock code at tt is about 80 (section 1.3), 7 codes
-below the preset, so the slow start lay only about 3 codes below lock, within
-the reach of the start transient of VCTRL, which begins at the preset code's
-voltage. The check needs its offsets taken from the lock code, and the miss
-stands in the pending list (loop_direction_slow). The first run of this bench
-on the second build stopped on a wrdata time row printed twice at the run's
-stop, which fell on a reference edge; every loop run now stops a quarter ring
-period after it.
+and then 10 codes slow of the loop's own lock code at the corner, with no
+phase error, and checks that the fine code moves the right way over its first
+four decisions. The lock code is the median fine code of the last 8 of 24
+reference cycles of a settling run from the presets with no phase error, and
+each start presets VCTRL at the operating point of its own code from the dco
+bench's functions. The following table gives its figures (schematic, run
+``signoff sim signoff/mdll.toml loop_direction --corner tt``, 21.3 CPU
+minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast half
+     - Slow half
+   * - Lock code of the settling run (preset 87, span 1 over its last 8 cycles)
+     - 85
+     - 85
+   * - Start code and VCTRL preset
+     - 95, 1.078 V
+     - 75, 1.076 V
+   * - Fine codes of the first nine decisions
+     - 95, 94, 94, 93, 92, 92, 92, 93, 93
+     - 75, 74, 74, 73, 73, 73, 73, 74, 74
+   * - Right way over the first four decisions
+     - 1
+     - 0
+
+The settling run held its code within 85 and 86 from its fourth cycle on,
+and its first four decisions also went down (87, 86, 86, 85), so the slow
+half's wrong first moves are not an offset from the lock code. Both halves
+moved down for four or five decisions and then up by one code, whichever side
+of the lock code they started on. The start of every loop run makes the ring
+early for its first cycles (the charge run of section 3.6 waits 0.23, 0.10
+and 0.02 ns at its first three replaced edges when aimed at no wait). A
+10-code offset moves the ring's edge by an estimated 30 ps a reference cycle
+(about 3 ps a code from the fine range and the conductance ratio), less than
+that start, and the filter slews at most about 0.75 codes a decision. The check in its present form therefore
+cannot tell the correction sign, and it stays in the pending list
+(loop_direction_slow). A start whose phase transient has died out, or runs
+long enough to judge decisions after it, is needed. The earlier run of this
+bench (presets of the tt loop run, offsets from the preset 87) moved 97 to 95
+fast and 77 to 75 slow.
+
+3.6 Held-code charge run (R19)
+------------------------------
+
+The charge bench holds the coarse and fine codes that the dco bench's
+functions give for 600 MHz (the loop bench's presets) and runs the DACs,
+bias, vctrl_cap, ring, mux, replica path, restorers, div_select, erl, bbpd
+and outbuf of the loop deck (``bench/decks/charge.sp``). The logic is replaced
+by held levels, each through a ``sky130_fd_sc_hd__buf_1`` as the register
+would drive it, and the coarse units and their drivers are merged as in the
+loop bench. The detector only loads its clocks here, with DOFS held at 16.
+Ammeters sit in both DAC outputs, in the ring's VCTRL supply and in the
+return of vctrl_cap. A probe run with the first reference edge 3 ns
+after the ring's eighth edge gives the reference phase, and four runs of 16
+reference cycles then make the ring wait 0, 1, 2 and 4 ns at its first
+replaced edge, each run's measured wait correcting the phase of the next.
+
+Every reference cycle, from one rising REF_CK edge to the next, is printed
+with the wait at its replaced edge (the replaced cycle less the median of the
+seven ring periods before it), the coarse and fine DAC currents, VBP, VBPC,
+VBPF, the mean and peak VCTRL, the CK edges counted, the DAC charge, the
+ring's own charge and the charge of vctrl_cap, and the same table is left in
+the run folder as ``charge_waitNNNN.csv``. The ring's charge is compared
+with the sum over its cycles of Q(V) at the cycle's mean VCTRL, where Q(V) is
+(I - I_RL)/f from the ring runs of the same bench. That Q carries the replica
+path's charge as I_rep/f, so N Q(V) stands for N Q(V) + Q_rep at 600 MHz.
+
+The DAC current of a cycle is the channel current: the charge through the
+ammeters plus the DAC output capacitance (from the AC run of the DAC bench in
+the same run) times the VCTRL change over the cycle. The port current alone
+also carries the charge that the drains give back as VCTRL falls after a
+wait, which is not a change of the DAC current. dac_current_move_pct is the
+largest less the smallest channel current over the 16 cycles, as a share of
+their mean, at the worst wait (budget 0.5 %).
+
+The following table gives the bench's figures at tt (schematic, run
+``signoff sim signoff/mdll.toml charge --corner tt``, 17.1 CPU minutes, coarse
+code 53 and fine code 87, VCTRL preset 1.077 V, DAC output capacitance
+1.35 pF). The waits are those of the first two replaced edges, and the bias
+moves are the largest less the smallest cycle mean over the 16 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - wait 0 ns
+     - wait 1 ns
+     - wait 2 ns
+     - wait 4 ns
+   * - Waits at the first two replaced edges
+     - 0.23, 0.10 ns
+     - 0.97, 0.32 ns
+     - 1.93, 0.62 ns
+     - 3.90, 1.02 ns
+   * - Peak VCTRL
+     - 1.093 V
+     - 1.097 V
+     - 1.125 V
+     - 1.174 V
+   * - DAC channel current, mean
+     - 587.24 uA
+     - 587.23 uA
+     - 587.19 uA
+     - 587.15 uA
+   * - Channel current move (dac_move_pct)
+     - 0.049 %
+     - 0.053 %
+     - 0.161 %
+     - 0.254 %
+   * - Port current move, without the capacitance term
+     - 0.088 %
+     - 0.075 %
+     - 0.470 %
+     - 1.187 %
+   * - VBP, VBPC and VBPF move
+     - 0.002, 0.04, 0.007 mV
+     - 0.001, 0.09, 0.010 mV
+     - 0.004, 0.16, 0.017 mV
+     - 0.004, 0.30, 0.033 mV
+   * - Eight CK edges in every cycle
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Ring charge against N Q(V), 16 cycles
+     - +0.33 %
+     - +0.05 %
+     - +0.05 %
+     - +0.08 %
+   * - Ring charge against N Q(V), worst cycle
+     - +0.43 %
+     - -3.81 %
+     - -2.00 %
+     - -3.89 %
+
+dac_current_move_pct is 0.254 % at tt, within the 0.5 % of the plan. In every
+run the channel current is 587.26 uA from the fourth cycle on and the
+smallest value is that of the first cycle (585.79 uA at the 4 ns wait, while
+the mean VCTRL of that cycle is 36 mV above its settled value). VBP moves by
+at most 0.004 mV and VBPC by 0.30 mV, and the DAC's DC output conductance is
+about 1 uS (0.21 uA from 0.9 to 1.1 V in the same run), so neither the held
+bias nor the output conductance accounts for the 1.5 uA. The port current
+moves by 1.19 % at the 4 ns wait because the DAC drains give back 113 fC as
+VCTRL falls by 83 mV in the first cycle. With the held codes the ring
+settles to a wait of -0.007 ns, that is with the reference edge 7 ps ahead of
+the ring's own edge, so a loop that nulled the wait would settle a few codes
+above the preset of 87, where the held-code loop bench came to about 80. The ring's charge over the 16 cycles agrees
+with N Q(V) within 0.33 %. Single cycles after a wait are off by up to 3.9 %,
+because the ring cycle that holds the wait straddles the reference edge that
+bounds the window, so part of its charge is counted in the cycle before.
+
+The same bench at ss_hot (run ``signoff sim signoff/mdll.toml charge
+--corner ss_hot``, 13.6 CPU minutes, codes 29 and 63, VCTRL preset 1.217 V,
+DAC output capacitance 1.33 pF) gives the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ss_hot
+     - wait 0 ns
+     - wait 1 ns
+     - wait 2 ns
+     - wait 4 ns
+   * - Waits at the first two replaced edges
+     - 0.14, 0.18 ns
+     - 0.98, 0.39 ns
+     - 1.96, 0.64 ns
+     - 3.94, 1.00 ns
+   * - Peak VCTRL
+     - 1.237 V
+     - 1.243 V
+     - 1.266 V
+     - 1.304 V
+   * - Channel current move (dac_move_pct)
+     - 0.120 %
+     - 0.087 %
+     - 0.272 %
+     - 1.078 %
+   * - Port current move
+     - 0.282 %
+     - 0.203 %
+     - 0.779 %
+     - 2.124 %
+   * - VBP and VBPC move
+     - 0.002, 0.18 mV
+     - 0.020, 0.36 mV
+     - 0.046, 0.63 mV
+     - 0.099, 1.27 mV
+   * - Ring charge against N Q(V), 16 cycles
+     - +0.17 %
+     - -0.15 %
+     - -0.15 %
+     - -0.13 %
+
+dac_current_move_pct is 1.078 % at ss_hot, beyond the 0.5 % budget, at the
+4 ns wait only. The channel current of the first cycle is 584.0 uA against
+577.8 uA from the third cycle on, while VCTRL peaks at 1.304 V. That is where
+the coarse cascodes leave saturation at ss_hot (design failures log, section
+1.3). The likely cause, not yet shown, is that the DAC's inner nodes then
+follow VCTRL and give back more charge than the 1.33 pF taken at 1 MHz and
+1.1 V accounts for. Every cycle kept eight CK edges, and the current is back within 0.01 % by the third cycle. With the held
+codes the ring settles 53 ps early at ss_hot, on the same side as the loop's
+lock code at ss_hot, 29 codes below the preset (section 1.3).
+
+At ff_cold (run ``signoff sim signoff/mdll.toml charge --corner ff_cold``,
+18.5 CPU minutes, codes 71 and 87, VCTRL preset 0.976 V, DAC output
+capacitance 1.49 pF) dac_current_move_pct is 0.470 %, within the budget. The
+channel current moves by 0.046, 0.050, 0.205 and 0.470 % at the waits of
+0.25, 0.95, 1.92 and 3.90 ns (port current 0.044, 0.043, 0.346 and 0.945 %),
+VCTRL peaks at 1.063 V, VBP moves by at most 0.004 mV and VBPC by 0.26 mV,
+every cycle keeps eight CK edges, and the ring's charge over the 16 cycles
+agrees with N Q(V) within 0.25 %.
+
+At tt the held DAC current therefore settles within three reference cycles
+of a 4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3)
+is not the held bias settling from a held start. A scratch copy of the deck
+that loads the fine code at 0.2 ns, as the loop deck's RSTN edge does, shows
+the cause (design failures log, section 1.9). The full-deck loop of section
+1.5, whose coarse lines come up late, settles far more slowly.
 
 4. Noise budget
 ===============

@@ -493,6 +493,121 @@ logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
        with stopped clocks still see as an edge.
 
 
+1.9 Charge run, full loop and crossings
+--------------------------------------
+
+The held-code charge run (MDLL bench record, section 3.6) was built to find
+whether the held DAC bias was still settling at the end of the loop bench's
+48 cycles at tt, where the fine code fell by about one code every five
+reference cycles. It was not. With the codes held, the DAC channel current
+came back to 587.26 uA within three reference cycles of a 4 ns wait and moved
+by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
+change was made to the bias or the DACs. ff_cold gave 0.470 %. ss_hot gave
+1.078 % at the 4 ns wait only, with VCTRL at 1.304 V, where the coarse
+cascodes leave saturation (section 1.3), and that miss stays open. The first reading of the bench,
+which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
+was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
+the wait, and the bench now adds it back.
+
+The slow fall of the loop's fine code comes from the start of the loop deck
+instead. A scratch copy of the charge deck at tt with the fine lines low
+at the operating point and loaded with code 87 at 0.2 ns, as the loop deck's
+RSTN edge loads the filter preset, and a first wait of 3.3 ns as in the loop
+bench, ran 24 reference cycles (3.1 CPU minutes). Switching 87 codes of
+fine cascode gates from VDD to VBPC at once lifted VBPC by at least 8.7 mV,
+which then fell back by only 0.2 to 0.9 mV a reference cycle. From the
+fourth to the 24th cycle the DAC channel current rose from 585.7 to 587.0 uA
+(0.22 %), and the wait of the held ring went from -80 ps to -22 ps. A loop
+must follow that rise with its fine code, about 30 nA (half a code) a cycle
+near the end, the order of the fall seen (one code every five cycles).
+The fix belongs to the bench: the fine preset must be valid from the
+operating point, as the coarse lines are. The same kick follows every large
+fine-code step in the chip, so the sequencer would have to let VBPC settle
+before the fine loop is judged.
+
+The full transistor loop (bench record, section 1.5) did not lock in 48
+cycles at tt. Its coarse lines are driven by the RTL through the
+co-simulation bridges and are low at the operating point, which is the start
+disturbance that the held-code deck was made to avoid (section 1.7, attempts
+4 to 8). The ring waited 4.97 ns at the first replaced edge, and the wait and
+VCTRL then decayed with a time constant of about 160 ns while the fine code
+slewed from 87 to 51. About 160 ns is of the order of VBP settling behind its
+hold switch with the coarse DAC's gate capacitance on it, but the bench did
+not record VBP, so this stays to be shown. A start of the full deck with the
+coarse code valid from the operating point, as the sequencer must provide
+before RUN, is the next step.
+
+The crossings (bench record, section 3.4) found two faults of the
+erl_timing bench and two of the design. The bench stopped at ss, -40 C,
+1.71 V, because its runs ended 1.5 ns after the third reference edge while
+the reference path there takes about 1 ns to reach REFR_CK, so the last
+REFR_CK edge fell outside the run. Each run now ends the probe's measured
+path delay plus 1.5 ns after that edge. The second run then stopped on a SEL
+pulse near the end of a run whose PRE_CK rise fell after the stop, and such a
+pulse is no longer timed. The third run completed (2.4 CPU minutes,
+``tools/crossings.py --crossings ss_cold --benches erl_timing``) and showed
+the first design fault, nine CK edges in the period after a held one for a
+ring late by 0.2 to 0.5 ns, which is not mended. The second design fault is
+that the DAC range does not follow the ring over temperature, and one
+attempt was made to mend it.
+
+The attempt changed the bias core resistor xrc from xhigh-poly (w = 1.41 um,
+l = 4.8 um, temperature coefficient about -2.5e-3 /K) to high-poly, the
+material of R_L (w = 1.41 um, l = 29.75 um, about +0.5e-3 /K), with the length
+chosen so that the static DAC current at tt stays at 393.8 uA against
+393.4 uA at VCTRL 1.1 V. It was run in a scratch copy of the tt netlist with
+the dco bench's functions, the bench script with headers made as for the
+crossings, and is not in ``circuits/bias.spice``. The following table gives
+the figures before and after (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Before
+     - Attempt 1 (core resistor in high-poly)
+     - Limit or budget
+   * - tt: fmin, fmax, overlap
+     - 246.6, 987.8 MHz, 56.7 %
+     - 247.8, 988.6 MHz, 56.8 %
+     - at most 525 MHz, at least 675 MHz, at least 33.34 %
+   * - ss_hot: fmin, fmax, overlap
+     - 414.9, 1022.2 MHz, 55.4 %
+     - 377.0, 980.2 MHz, 56.0 %
+     - the same
+   * - ff_cold: fmin, fmax, overlap
+     - 116.4, 932.9 MHz, 57.6 %
+     - 139.0, 971.4 MHz, 58.0 %
+     - the same
+   * - ff_hot: fmin
+     - 629.3 MHz
+     - 547.7 MHz (fmax 1263.3 MHz, overlap 55.6 %)
+     - at most 525 MHz
+   * - ss_rc_low: fmin
+     - 576.3 MHz
+     - 509.6 MHz (fmax 1144.7 MHz, overlap 55.3 %)
+     - at most 525 MHz
+   * - ss_cold: fmax, ring sweep from 1.4 times the lowest current
+     - 532.4 MHz
+     - 600.7 MHz (DAC at 127/127 and 1.3 V: 576.4 against 541.7 uA)
+     - at least 675 MHz, budget 750 MHz
+   * - ff_rc_high: lowest codes
+     - ring stopped
+     - ring stopped
+     - a running ring
+
+The high-poly core takes away the resistor's share of the bias current's
+rise with temperature. It brings ss_rc_low within band_low, and ff_hot and
+ss_cold about half way, but leaves the lowest codes of ff_rc_high with the
+ring stopped, while tt, ss_hot and ff_cold keep their rows, the
+locked conductance ratio (1.46 at tt, 1.45 at ss_hot and ff_cold) and the
+pole (6.8, 8.1 and 5.8 ns). The rest of the spread is the mobility term of the constant-gm
+current, which a resistor of stronger positive coefficient or a bias current
+referred to R_L itself would have to remove. Only this attempt was made, so
+the crossings stay pending, and the change was not put into the bias because
+the loop, the charge run and the correction-sign run were all made with the
+present one.
+
 2. Bench CPU time
 =================
 
@@ -527,15 +642,25 @@ from run to run.
      - the erl_timing bench through a copy of the configuration, MDLL bench
        record section 3.2
    * - loop_direction
-     - 6.1 (tt)
-     - scratch run of the bench script with the tt presets, MDLL bench record
-       section 3.5
+     - 21.3 (tt)
+     - ``signoff sim signoff/mdll.toml loop_direction --corner tt``, with its
+       24-cycle settling run
+   * - loop_full
+     - 49.9 (tt)
+     - ``signoff sim signoff/mdll.toml loop_full --corner tt``
+   * - charge
+     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold)
+     - ``signoff sim signoff/mdll.toml charge --corner CORNER``
+   * - crossings
+     - 42 for the four tt runs and sixteen crossing runs
+     - ``make crossings``
 
 The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
 that find its presets and the rest on the 48-cycle transient. The held-code
 deck with KLU ran at about 1.8 CPU seconds a simulated nanosecond at tt in a
 timing of 2 and 6 reference cycles, against 2.3 with the sparse solver and
 7.8 for the full deck, which took 88.5 CPU minutes for the same 48 cycles in
-the first build. The whole bench takes 22 to 31 CPU minutes a corner, so it
+the first build. With KLU the full deck now takes 49.9 CPU minutes for the
+whole loop_full bench. The whole bench takes 22 to 31 CPU minutes a corner, so it
 sits at the 30 minutes a corner after which the specification allows the
 two-run scheme, which is not built yet (two_run_scheme in the pending list).
