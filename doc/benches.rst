@@ -37,7 +37,7 @@ first reference edge, a quarter of a reference period (3.333 ns) late. The
 filter loads its preset code on an RSTN edge at 0.2 ns and leaves reset after
 the first reference edge. After the transistor run the bench fits the
 real-number model at the same corner and runs it from the same start
-(section 4.5).
+(section 6.5).
 
 1.2 Lock criterion
 ------------------
@@ -727,7 +727,7 @@ div_select, an RC on xhigh-poly that clears the count when CK stays high for
 2.2 to 3.5 ns at the sign-off corners and is slowest at this crossing (cold,
 res high). The first runs of erl_timing at ss_cold
 stopped on two faults of the bench, given in the design failures log,
-section 1.9. The DACs do not hold either. At the hot crossings the lowest band lies above 525 MHz, and at
+section 1.10. The DACs do not hold either. At the hot crossings the lowest band lies above 525 MHz, and at
 ff_hot above 600 MHz, so the loop cannot reach its target there at all. At the
 cold crossings the DAC current is too low for the ring: at ss_cold the top
 band misses 675 MHz and at both the lowest codes leave the ring stopped. The
@@ -736,7 +736,7 @@ with temperature because the core resistor is xhigh-poly (temperature
 coefficient about -2.5e-3 /K in the kit's model) and the mobility falls,
 while R_L, which takes most of the ring's current, is high-poly with a
 coefficient of about +0.5e-3 /K. The mend attempted is recorded in the
-design failures log, section 1.9, and the crossings stay in the pending list.
+design failures log, section 1.10, and the crossings stay in the pending list.
 
 3.5 Correction sign (R14)
 -------------------------
@@ -962,7 +962,7 @@ At tt the held DAC current therefore settles within three reference cycles
 of a 4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3)
 is not the held bias settling from a held start. A scratch copy of the deck
 that loads the fine code at 0.2 ns, as the loop deck's RSTN edge does, shows
-the cause (design failures log, section 1.9). The full-deck loop of section
+the cause (design failures log, section 1.10). The full-deck loop of section
 1.5, whose coarse lines come up late, settles far more slowly.
 
 4. Noise budget

@@ -493,8 +493,8 @@ logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
        with stopped clocks still see as an edge.
 
 
-1.9 Charge run, full loop and crossings
---------------------------------------
+1.10 Charge run, full loop and crossings
+---------------------------------------
 
 The held-code charge run (MDLL bench record, section 3.6) was built to find
 whether the held DAC bias was still settling at the end of the loop bench's
