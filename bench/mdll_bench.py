@@ -1053,8 +1053,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="deck parameter of a review bench, such as tck=1.70n")
-    parser.add_argument("--sigma-ps", type=float, default=5.0,
-                        help="model: detector timing noise sigma while the noise budget is absent")
+    parser.add_argument("--sigma-ps", type=float, default=None,
+                        help="model, bring-up only: detector timing noise sigma in place of the noise budget")
     args = parser.parse_args()
     args.models = tuple(block for block in args.model.split(",") if block)
     args.param = dict(item.split("=", 1) for item in args.param)

@@ -10,6 +10,7 @@ its figures as `name = number`.
 """
 
 import argparse
+import io
 import math
 import os
 import re
@@ -34,7 +35,7 @@ F_REF        = bench.F_REF
 T_REF_NS     = 1e9 / F_REF
 T0_NS        = T_REF_NS / bench.N_DIV
 KI_NOMINAL   = bench.KI_NOMINAL
-SIGMA_PS     = 5.0              # detector timing noise until the noise budget gives it
+SIGMA_PS     = 5.0              # fit value of the agreement run, whose detector noise is off
 LOCK_CYCLES  = 80               # reference cycles before the wake or the step
 RING_POINTS  = 8                # ring f(I) transients of the fit, as many as the dco bench
 OFF_NS       = 10000.0          # off window of the wake run
@@ -487,14 +488,19 @@ def model_agreement(waves, vdd, params, start, folder):
 # ------------------------------------------------------------------------------
 
 def detector_sigma(corner, given):
-    """Detector timing noise sigma (ps) for the corner. The noise budget is
-    used once it is present, otherwise the command-line value."""
-    try:
-        sys.path.insert(0, str(MODEL))
-        import noise_budget
-    except ImportError:
+    """Detector timing noise sigma (ps) at the corner, from the noise budget
+    run on this corner's netlist. Its lines are printed as comments, because
+    signoff reads both output streams, so that rj_ps and detector_sigma_ps
+    are printed once, by this bench. --sigma-ps replaces the budget in
+    bring-up runs only."""
+    if given.sigma_ps is not None:
         return given.sigma_ps, None
-    budget = noise_budget.estimate(corner.folder, corner.header, corner.netlist, corner.name)
+    sys.path.insert(0, str(MODEL))
+    import noise_budget
+    lines = io.StringIO()
+    budget = noise_budget.estimate(corner.folder / "noise", corner.header, corner.netlist, corner, out=lines)
+    for line in lines.getvalue().splitlines():
+        print(f"# noise budget: {line.lstrip('# ')}", file=sys.stderr)
     return budget["detector_sigma_ps"], budget
 
 
@@ -604,8 +610,8 @@ def bench_model(corner, given):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--sigma-ps", type=float, default=SIGMA_PS,
-                        help="detector timing noise sigma while the noise budget is absent")
+    parser.add_argument("--sigma-ps", type=float, default=None,
+                        help="bring-up only: detector timing noise sigma in place of the noise budget")
     args = parser.parse_args()
 
     corner = bench.Corner()
