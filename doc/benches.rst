@@ -784,13 +784,13 @@ a picosecond, so comparing raw codes would count a shifted dither as a model
 error as large as the whole settling. The 4-cycle mean removes the dither and
 keeps the slew and the settled code, which are what the model must predict.
 
-On the record of ``signoff sim signoff/mdll.toml loop --corner tt``
-(schematic, 48 cycles) and the model fitted in ``signoff sim
-signoff/mdll.toml model --corner tt``, the error was 130.8 % (limit 20 %). The
-transistor loop turned at code 84 after five cycles and then slewed down by
-one code every five cycles to 79 at the end of its run, while the model
-slewed straight down at the acquisition gain and dithered between 77 and 79
-from cycle 14 on.
+The loop bench at tt (schematic against model, run ``signoff sim
+signoff/mdll.toml loop --corner tt``, 48 cycles, 20.1 CPU minutes with the
+model) gave a model error of 130.8 % against the 20 % limit. The transistor
+loop turned at code 84 after five cycles and then slewed down by one code
+every five cycles to 79 at the end of its run, while the model slewed
+straight down at the acquisition gain and dithered between 77 and 79 from
+cycle 14 on.
 
 4.6 Circuit faults on a model row
 ---------------------------------
