@@ -118,14 +118,11 @@ Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 * ------------------------------------------------------------------------------
 * Disable
 * ------------------------------------------------------------------------------
-* EN low stops the core and lifts every DAC gate to VDD.
+* EN low stops the core and lifts the cascode and fine reference gates to
+* VDD, which turns every DAC unit off. VBP itself is not pulled up, because it
+* must keep its held level on the MIM through the off-state.
 xdn1  n1    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xdpc  pc    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-* The VBP pull-up is a long two-device stack because its off-state leakage
-* is the main droop of the held node at 125 C.
-xdvb1 VBP   EN    vbpu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
-xdvb2 vbpu  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long stack, low leakage onto held VBP
-Cw_vbpu vbpu VSS 1f $ wire load estimate
 xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, lifts VBPC while the core is off
 xdvbf VBPF  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the VBPF sinks
 
