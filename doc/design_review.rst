@@ -207,8 +207,11 @@ runs are named in the MDLL bench record.
        40 ohm) in vctrl_cap, both DACs rescaled to the loaded ring (static
        111 units, 3.55 uA a unit, fine LSB 69 nA at tt).
      - dco bench at every corner prints g_free_us, g_lock_us, g_ratio, c_v_pf
-       and pole_ns. The gain trim aimed at the locked loop gain is pending
-       with the logic (logic_trims).
+       and pole_ns. The gain trim of the logic (rtl/calibration.sv) counts
+       the ring at fine codes 0 and 127 over 1024 reference cycles and scales
+       its target by a register ratio for the locked gain, exercised by the
+       logic bench around the model at three corners (signoff sim
+       signoff/mdll.toml logic).
    * - R16
      - erl drops SEL one ring period after it rose when the reference edge
        came first, so a late ring slips a cycle.
@@ -216,7 +219,8 @@ runs are named in the MDLL bench record.
      - The select flop's master gate holds its state while SEL is high, so
        SEL stays high until the clear of R22.
      - erl_timing bench on the real ring, lateness 0.1 to 0.8 ns at tt,
-       ss_hot and ff_cold, and every loop run.
+       ss_hot and ff_cold, and every loop run (locked at tt, ss_hot and
+       ff_cold on the schematic, signoff sim signoff/mdll.toml loop).
    * - R17
      - The replica path reaches the mux with a P/N imbalance that the ring
        does not have.
@@ -233,7 +237,10 @@ runs are named in the MDLL bench record.
      - moderate
      - Held-code loop deck (merged coarse units and drivers, KLU).
      - CPU minutes of the loop bench in the MDLL design failures log,
-       section 2. The two-run scheme is pending (two_run_scheme).
+       section 2: 21 to 30 CPU minutes a corner for the whole held-code
+       loop, which runs in CI at every corner. The whole unmerged loop is
+       ``make loop-full`` at tt (49.9 CPU minutes, bench record section
+       1.5). The two-run scheme is pending (two_run_scheme).
    * - R19
      - VCTRL couples into VBP and VBPC, so the DAC current with held codes
        rises with VCTRL's swing.
@@ -242,17 +249,22 @@ runs are named in the MDLL bench record.
        2 x I0, the VBP hold switch widened to w = 10 um so VBP settles in
        about 100 ns, and the loop bench's held coarse code valid from its
        operating point.
-     - Scratch copies of the tt loop deck with ammeters in the DAC outputs,
-       recorded in the MDLL design failures log, section 1.7. The held-code
-       charge run with the ring waiting 0, 1, 2 and 4 ns is pending
-       (charge_run).
+     - Held-code charge run with the ring waiting 0, 1, 2 and 4 ns (signoff
+       sim signoff/mdll.toml charge, bench record section 3.6): the DAC
+       current moves by 0.254 % at tt and 0.470 % at ff_cold, within 0.5 %,
+       and by 1.078 % at ss_hot at the 4 ns wait, which stands in the
+       pending list (charge_run).
    * - R20
      - VCTRL cannot settle at wake while SEL holds the ring.
      - serious
      - The first reference edge after START releases the ring and
        div_select, in the sequencer.
-     - Pending with the sequencer and the wake benches (logic_sequencer,
-       wake).
+     - rtl/sequencer.sv drives RSTB as the inverse of OFF, and OFF falls on
+       the falling REF_SYNC edge, so the first reference edge after it
+       releases the ring and the divider. The logic bench's wake case and
+       the model bench's wake with START at eight phases of the reference
+       period (signoff sim signoff/mdll.toml model) cover it. The wake on
+       transistors is pending (wake_transistors).
    * - R21
      - The raised DACs bring their drain capacitance to VCTRL and slow its
        locked pole.

@@ -608,6 +608,43 @@ the crossings stay pending, and the change was not put into the bias because
 the loop, the charge run and the correction-sign run were all made with the
 present one.
 
+1.11 Held bias in the off-state
+-------------------------------
+
+The real-number model's wake missed by far at every corner (bench record,
+section 6.4): after 1 us in the off-state the held coarse and static DAC
+current was 0.2 % of its driven value at tt, and the ring stalled for about
+430 ns after START. The model took that droop from a transient of the bias
+block with HOLD high and EN low (``bench/decks/bias_hold.sp``), so the fault
+was in the circuit. Two series PMOS devices in the bias pulled VBP to VDD
+while EN was low, to lift every DAC gate in the off-state, and so drained the
+charge that the open hold switch was to keep on VBP. They were removed. EN
+low still turns every DAC unit off, because it lifts the cascode gate VBPC
+and the fine reference VBPF to VDD, and VBP now keeps its level on its MIM
+through the off-state. The model bench measures the held current again at
+every corner in CI.
+
+1.12 Bias noise
+---------------
+
+The noise budget (bench record, section 4) puts 78 to 90 % of the random
+jitter estimate into the bias core, whose noise every DAC unit multiplies
+behind the VBP hold switch alone (a pole near 1.4 MHz). Four attempts at a
+filter were made in a copy of the design and are not in it. The third, 1.8
+Mohm of xhigh poly between the VBP diode and the hold switch (a pole near
+2 kHz) with a timed bypass for the first 9 to 19 us after EN rises, brought
+the estimate to 2.13 ps rms at tt, 2.18 ps at ss_hot and 2.33 ps at ff_cold
+with the bands, ratio and pole still met, and the detector input to 4.3 to
+4.8 ps rms, for a fine-loop bandwidth of 1.74 to 1.96 MHz by the budget's
+formula. The loop bench at tt on that copy (with the first detector) did not
+lock in its 48 cycles (settle 41, peak 32.9 ps, fine code median 90 against
+80.5), because VBP behind 1.8 Mohm no longer recovers within the run from
+VCTRL's start transient. The fourth attempt also filtered VBPC and gave 2.05
+to 2.16 ps and 1.94 to 2.08 MHz, but gives up the low-impedance drive of
+VBPC that the charge balance needs (review finding R19). The filter waits for
+a loop bench that starts with VBP settled, and random_jitter stays in the
+pending list with the present design's estimate.
+
 2. Bench CPU time
 =================
 
