@@ -476,10 +476,14 @@ After the detector change of section 3.1 the bench was run again at each
 corner (``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 2.6
 and 2.9 CPU minutes at tt and ff_cold, 0.8 at ss_hot until it stopped). At tt the figures repeat those above to within 2 ps for
 the SEL setup. At ff_cold every lateness from 0 to 0.8 ns gave eight CK
-edges in every later period and no partial pulse. At ss_hot the bench stops
-at the first lateness with too few reference or SEL edges, on the first
-detector as well, so the ss_hot rows above come from the earlier copy of the
-configuration and are not repeated by the project's own.
+edges in every later period and no partial pulse. At ss_hot the bench first
+stopped at the first lateness with too few reference or SEL edges, on the
+first detector as well, because its runs ended before the last SEL pulse had
+a PRE_CK rise after it. With the runs ending a path delay later (section 3.4)
+it ran through at ss_hot (``signoff sim signoff/mdll.toml erl_timing --corner
+ss_hot``): every lateness from 0 to 0.8 ns gave eight CK edges in the next
+period and no partial pulse, SEL held the ring from 0.3 ns of lateness on,
+and the SEL setup at lateness 0 was 183 ps.
 
 Where the reference edge reaches the mux shortly before SEL rises (reference
 first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
