@@ -3,12 +3,12 @@
 # make_model_params.py    model parameter files for the logic bench
 # ------------------------------------------------------------------------------
 """Writes tests/cases/model_params_{tt,ss_hot,ff_cold}.txt for the logic bench
-from the schematic figures of the MDLL bench record, so that the bench runs
-without ngspice. The ring is linear in VCTRL about its 600 MHz point, with the
-slope and the charge a cycle that the conductances g_free and g_lock give, and
-the DAC currents are constant, with the static current at the lowest band, the
-fine LSB from the smallest fine range and the coarse unit spreading the rest
-up to the highest band."""
+in the parameter format of bench/model_bench.py, from the figures that the
+bench record gives for the model fit and the tuning range, so that the bench
+runs without ngspice. A fitted file is not kept for every corner, so the
+tables are rebuilt from the recorded points: the ring through its lowest
+point, its 600 MHz point and its highest point, the DAC currents flat up to
+the last measured point below VDD and zero at VDD, and C_V constant."""
 
 from pathlib import Path
 
@@ -18,80 +18,114 @@ HERE = Path(__file__).resolve().parent
 # Figures
 # ------------------------------------------------------------------------------
 
-# Tuning range (dco bench, schematic): VCTRL at 600 MHz (V), lowest and
-# highest band (MHz), g_free and g_lock (uS), C_V (pF), smallest fine range
-# (MHz). Detector: flip point at DOFS 0 (ps), from the bbpd_skew bench at tt
-# and from its trimmed codes times the mean step at the other corners.
-FIGURES = {
-    #           vctrl  fmin    fmax    g_free g_lock c_v   fine  flip
-    "tt":      (1.077, 246.6,  987.8,  783,   535,   3.52, 10.8, 67.1),
-    "ss_hot":  (1.217, 414.9, 1022.2,  678,   470,   3.74,  7.5, 73.3),
-    "ff_cold": (0.976, 116.4,  932.9,  911,   628,   3.44, 13.2, 50.2),
+# Model fit (schematic, signoff sim signoff/mdll.toml model --corner CORNER):
+# R_L (ohm), coarse unit and fine LSB at 1.1 V and TRIM 4 (uA), fine LSB at
+# TRIM 0 and 7 against TRIM 4, ring table ends (V, MHz, fC), detector flip
+# point at DOFS 0, at the trimmed code and at 31 (ps), held DAC share at
+# 0.05, 1.06 and 2.86 us, DAC restart time constant (ns).
+MODEL = {
+    "tt": {"r_load": 2271, "unit": 3.544, "lsb": 0.0689, "trim": (0.752, 1.186),
+           "low": (0.777, 206, 149), "high": (1.481, 1096, 261),
+           "flip": ((0, 67.1), (15, -0.7), (31, -52.5)),
+           "hold": (1.019, 0.0021, 0.00016), "enable_ns": 176},
+    "ss_hot": {"r_load": 2745, "unit": 4.093, "lsb": 0.0798, "trim": (0.755, 1.185),
+               "low": (0.977, 364, 185), "high": (1.879, 1111, 359),
+               "flip": ((0, 89.1), (17, 2.2), (31, -36.4)),
+               "hold": (1.013, 0.022, 0.0009), "enable_ns": 223},
+    "ff_cold": {"r_load": 1871, "unit": 3.389, "lsb": 0.0657, "trim": (0.751, 1.186),
+                "low": (0.643, 78, 173), "high": (1.252, 1063, 215),
+                "flip": ((0, 50.0), (15, -0.7), (31, -46.1)),
+                "hold": (1.025, 0.0001, 0.0001), "enable_ns": 149},
 }
-RUNS = ("signoff sim signoff/mdll.toml dco --corner {corner} and "
-        "signoff sim signoff/mdll.toml bbpd_skew --corner tt")
 
-R_LOAD_OHM  = 2170.0     # R_L of the second build
-Q600_FC     = 183.0      # ring charge a cycle at 600 MHz and 1.077 V, tt
-DOFS_STEP   = 3.86       # mean DOFS step at tt, ps
-SIGMA_PS    = 5.0        # detector timing noise, the plan's budget
+# Tuning range (schematic, signoff sim signoff/mdll.toml dco --corner CORNER):
+# supply (V), VCTRL at 600 MHz (V), lowest band at fine code 0 (MHz), C_V at
+# the preset codes (pF).
+TUNING = {
+    "tt":      (1.80, 1.077, 246.6, 3.52),
+    "ss_hot":  (1.71, 1.217, 414.9, 3.74),
+    "ff_cold": (1.89, 0.976, 116.4, 3.44),
+}
 
-# Not measured: TRIM law, held bias and DAC start-up. These set only how the
-# trim and the wake behave in the bench, and are stated as such.
-TRIM_SCALES = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
-HOLD_STEP   = 0.0
-HOLD_DROOP  = 5.0
-ENABLE_NS   = 5.0
+HOLD_TIMES_US = (0.05, 1.06, 2.86)
+TOP_MARGIN_V  = 0.1
+SIGMA_PS      = 5.0       # detector timing noise, as in the model bench
+
+NOTES = {
+    "r_pullup_ohm": "not measured; sets only how fast VCTRL reaches VDD in the off-state",
+    "q_rep_fc": "the ring charge table holds the replica path's charge",
+    "ring_charge_fc_1": "interpolated in VCTRL between the table's ends",
+    "dac_static_ua_0": "the loaded ring's current at the lowest band",
+    "c_unit_ff": "C_V taken at the preset codes for every code",
+}
 
 
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
 
+def interpolate(x, xs, ys):
+    for k in range(len(xs) - 1):
+        if x <= xs[k + 1] or k == len(xs) - 2:
+            return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
 def parameters(corner):
-    vctrl, fmin, fmax, g_free, g_lock, c_v, fine, flip = FIGURES[corner]
-    g_free, g_lock = g_free * 1e-6, g_lock * 1e-6
-    charge = Q600_FC * 1e-15 * vctrl / 1.077
-    slope_charge = (g_lock - 1 / R_LOAD_OHM) / 600e6
-    slope_freq = (g_free - 1 / R_LOAD_OHM - 600e6 * slope_charge) / charge
+    fit = MODEL[corner]
+    vdd, vctrl_600, fmin, c_v = TUNING[corner]
+    (v_low, f_low, q_low), (v_high, f_high, q_high) = fit["low"], fit["high"]
+    q_600 = interpolate(vctrl_600, (v_low, v_high), (q_low, q_high))
+    ring = [(v_low, f_low, q_low), (vctrl_600, 600.0, q_600), (v_high, f_high, q_high)]
 
-    def level(mhz):
-        return vctrl + (mhz * 1e6 - 600e6) / slope_freq
-
-    def current(mhz):
-        volts = level(mhz)
-        return mhz * 1e6 * (charge + slope_charge * (volts - vctrl)) + volts / R_LOAD_OHM
-
-    lsb = fine * 1e6 * g_free / slope_freq / 127
-    static = current(fmin)
-    unit = (current(fmax) - static - 127 * lsb) / 127
-
-    params = {"vdd_v": 1.8, "ring_points": 8}
-    low, high = level(fmin) - 0.1, level(fmax) + 0.1
-    for index in range(8):
-        volts = low + (high - low) * index / 7
+    params = {"vdd_v": vdd, "ring_points": len(ring)}
+    for index, (volts, mhz, charge) in enumerate(ring):
         params[f"ring_vctrl_v_{index}"] = volts
-        params[f"ring_freq_mhz_{index}"] = (600e6 + slope_freq * (volts - vctrl)) / 1e6
-        params[f"ring_charge_fc_{index}"] = (charge + slope_charge * (volts - vctrl)) * 1e15
-    params.update({"r_load_ohm": R_LOAD_OHM, "r_pullup_ohm": 1000.0, "q_rep_fc": 0.0, "dac_points": 2})
-    for index, volts in enumerate((0.5, 1.6)):
-        params[f"dac_vctrl_v_{index}"] = volts
-        params[f"dac_static_ua_{index}"] = static * 1e6
-        params[f"dac_unit_ua_{index}"] = unit * 1e6
-        params[f"dac_lsb_ua_{index}"] = lsb * 1e6
-    for code, scale in enumerate(TRIM_SCALES):
-        params[f"trim_scale_{code}"] = scale
-    params.update({"hold_step_ppm": HOLD_STEP, "hold_droop_ppm_per_us": HOLD_DROOP, "dac_enable_ns": ENABLE_NS,
-                   "c_fixed_pf": c_v, "c_unit_ff": 0.0, "c_lsb_ff": 0.0,
-                   "det_flip0_ps": flip, "det_dofs_step_ps": DOFS_STEP, "det_sigma_ps": SIGMA_PS})
+        params[f"ring_freq_mhz_{index}"] = mhz
+        params[f"ring_charge_fc_{index}"] = charge
+    params.update({"r_load_ohm": fit["r_load"], "r_pullup_ohm": 200.0, "q_rep_fc": 0.0})
+
+    # Static current: what the loaded ring draws at the lowest band
+    volts = interpolate(fmin, [point[1] for point in ring], [point[0] for point in ring])
+    charge = interpolate(volts, [point[0] for point in ring], [point[2] for point in ring])
+    static = fmin * 1e6 * charge * 1e-15 + volts / fit["r_load"]
+
+    levels = (0.5, vdd - TOP_MARGIN_V, vdd)
+    params["dac_points"] = len(levels)
+    for index, level in enumerate(levels):
+        on = level < vdd
+        params[f"dac_vctrl_v_{index}"] = level
+        params[f"dac_static_ua_{index}"] = static * 1e6 if on else 0.0
+        params[f"dac_unit_ua_{index}"] = fit["unit"] if on else 0.0
+        params[f"dac_lsb_ua_{index}"] = fit["lsb"] if on else 0.0
+
+    low, high = fit["trim"]
+    for code in range(8):
+        params[f"trim_scale_{code}"] = low + (1 - low) * code / 4 if code <= 4 else 1 + (high - 1) * (code - 4) / 3
+
+    params["hold_points"] = len(HOLD_TIMES_US) + 1
+    params["dac_enable_ns"] = fit["enable_ns"]
+    for index, (time, share) in enumerate(zip((0.0,) + HOLD_TIMES_US, (1.0,) + fit["hold"])):
+        params[f"hold_time_us_{index}"] = time
+        params[f"hold_scale_{index}"] = share
+
+    params.update({"c_fixed_pf": c_v, "c_unit_ff": 0.0, "c_lsb_ff": 0.0})
+    params["det_points"] = len(fit["flip"])
+    for index, (code, flip) in enumerate(fit["flip"]):
+        params[f"det_dofs_{index}"] = code
+        params[f"det_flip_ps_{index}"] = flip
+    params["det_sigma_ps"] = SIGMA_PS
     return params
 
 
 def main():
-    for corner in FIGURES:
-        lines = [f"# typed from the schematic runs {RUNS.format(corner=corner)}",
+    for corner in MODEL:
+        lines = [f"# model parameters at {corner}, rebuilt from the recorded figures of "
+                 f"signoff sim signoff/mdll.toml model --corner {corner} and "
+                 f"signoff sim signoff/mdll.toml dco --corner {corner} (schematic)",
                  "# generated by tests/cases/make_model_params.py"]
-        lines += [f"{name:<24} {value:.9g}" for name, value in parameters(corner).items()]
+        for name, value in parameters(corner).items():
+            note = f"    # {NOTES[name]}" if name in NOTES else ""
+            lines.append(f"{name:<24} {value:.9g}{note}")
         (HERE / f"model_params_{corner}.txt").write_text("\n".join(lines) + "\n")
 
 

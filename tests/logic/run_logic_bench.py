@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ["rtl/reset_sync.sv", "rtl/sync2.sv", "rtl/start_control.sv", "rtl/sequencer.sv",
        "rtl/calibration.sv", "rtl/freq_counter.sv", "rtl/lock_detect.sv", "rtl/register_block.sv",
        "rtl/fine_filter.sv", "rtl/coarse_decoder.sv", "rtl/mdll_logic.sv"]
-MODEL = ["model/mdll_model.sv", "model/model_dac.sv", "model/model_detector.sv", "model/model_divider.sv",
+# The package goes first, because every model block imports it
+MODEL = ["model/model_params.sv", "model/mdll_model.sv", "model/model_dac.sv", "model/model_detector.sv", "model/model_divider.sv",
          "model/model_erl.sv", "model/model_outbuf.sv", "model/model_refbuf.sv", "model/model_ring.sv"]
 PARAMS = "tests/cases/model_params_{corner}.txt"
 SEED = 1
