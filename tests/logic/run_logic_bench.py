@@ -28,7 +28,7 @@ MODEL = ["model/model_params.sv", "model/mdll_model.sv", "model/model_dac.sv", "
 PARAMS = "tests/cases/model_params_{corner}.txt"
 SEED = 1
 
-# run, corner of the parameter file, part
+# run, parameter file (a corner or a test part), part
 RUNS = [
     ("power_up_tt", "tt", 0),
     ("power_up_ss_hot", "ss_hot", 0),
@@ -42,6 +42,7 @@ RUNS = [
     ("calibration_failure", "tt", 0),
     ("start_in_calibration", "tt", 0),
     ("lock_timeout", "tt", 0),
+    ("lock_timeout_fine_range", "tt_weak_fine", 0),
     ("registers", "tt", 0),
     ("count_sign", "tt", 0),
 ]

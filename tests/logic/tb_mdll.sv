@@ -528,6 +528,38 @@ module tb_mdll;
           $sformatf("STATUS %02h, %0d searches, %0d cycles", status, searches, taken));
   endtask
 
+  // Lock time-out of a part whose fine range cannot reach the target
+  // The part's fine DAC gives an eighth of its LSB, and the target lies half a
+  // band away from the typical part's, so the fine code runs to an end in
+  // every band that the search can return.
+  task automatic case_lock_timeout_fine_range();
+    int   taken;
+    int   band;
+    int   fine;
+    logic [7:0] status;
+    lock_seen = 1'b0;
+    power_up(ring_to_ref(BAND_MHZ / 2.0));
+    wait_for_calibration(POWER_UP, taken);
+    searches = 0;
+    taken = 0;
+    while (searches == 0 && taken < 5000) begin
+      band = $countones(T);
+      fine = F;
+      @(posedge REF);
+      taken++;
+    end
+    check("band search after 4096 cycles without LOCK", searches == 1 && taken >= 4090 && taken <= 4130 && !lock_seen,
+          $sformatf("%0d cycles, coarse %0d and fine %0d before it", taken, band, fine));
+    while (logic_top.state_code != FAIL_STATE && taken < 4 * POWER_UP) begin
+      @(posedge REF);
+      taken++;
+    end
+    register_read(STATUS, status);
+    check("same band returned a third time sets the calibration failure, LOCK never high",
+          status[1] === 1'b1 && status[6:4] == FAIL_STATE && searches == 2 && !lock_seen && LOCK === 1'b0,
+          $sformatf("STATUS %02h, %0d searches, %0d cycles", status, searches, taken));
+  endtask
+
   // Calibration that cannot succeed: the ring too slow, then too fast, for every band
   task automatic case_failure();
     int   taken;
@@ -668,6 +700,7 @@ module tb_mdll;
     else if (run_name == "calibration_failure") case_failure();
     else if (run_name == "start_in_calibration") case_start_in_calibration();
     else if (run_name == "lock_timeout")        case_lock_timeout();
+    else if (run_name == "lock_timeout_fine_range") case_lock_timeout_fine_range();
     else if (run_name == "registers")           case_registers();
     else if (run_name == "count_sign")          case_count();
     else
