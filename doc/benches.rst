@@ -1299,14 +1299,45 @@ other row, already fails on the clean design.
 The logic bench (``tests/logic/run_logic_bench.py``, bench ``logic``) runs the
 whole logic (``mdll_logic``) in Icarus, connected pin by pin to the
 real-number model of the analog side (``mdll_model``), and checks its
-sequences. The model takes the parameter file of a corner from
-``tests/cases``. These files are made by ``tests/cases/make_model_params.py``
-from the schematic figures of the dco runs of section 2 and the detector
-run of section 3.1, with a ring that is linear in VCTRL about its 600 MHz
-point and DAC currents that do not depend on VCTRL. The TRIM law (0.6 to 1.3
-of the fine step), the hold droop and the DAC start-up time are not measured
-and are stated as such in the generator. The model's detector noise is seeded
-with seed 1. Every run ends by a count of reference cycles, and a run that
+sequences. The driver compiles the model's parameter package
+(``model_params.sv``) ahead of the blocks that import it. The model takes the
+parameter file of a corner from ``tests/cases``, in the format that the model
+bench writes (section 6.2). A fitted file is kept only in the run folder of
+the model bench, and not for every corner, so these files are rebuilt by
+``tests/cases/make_model_params.py`` from the figures that sections 2 and 6.2
+record (schematic). The following table gives how each part of the file is
+made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Source
+   * - Ring table
+     - Three points: the lowest and highest points of the fitted table and
+       600 MHz at the VCTRL of section 2, its charge interpolated in VCTRL
+   * - R_L, coarse unit, fine LSB, TRIM scales
+     - Section 6.2, the TRIM scales linear between the codes 0, 4 and 7
+   * - Static DAC current
+     - The loaded ring's current at the lowest band of section 2 (393.7 uA
+       at tt, against 393.7 uA in the fit)
+   * - DAC table against VCTRL
+     - Flat from 0.5 V to VDD less 0.1 V, zero at VDD
+   * - C_V
+     - C_V at the preset codes of section 2 for every code
+   * - Held DAC current, restart time constant, detector flip points
+     - Section 6.2
+   * - Detector noise
+     - 5 ps rms, as in the model bench, seeded with seed 1
+
+The rebuilt tables move the calibration a little. The typical part
+calibrates to band 55, fine code 64 and TRIM 1 with the rebuilt file, and to
+band 54, fine code 35 and TRIM 0 with the file that ``signoff sim
+signoff/mdll.toml loop --corner tt`` fits from its own block runs, tried
+outside the bench. One more file,
+``model_params_tt_weak_fine.txt``, is a test part: the tt file with the fine
+LSB at an eighth of its value. Every run ends by a count of reference cycles, and a run that
 ends before its last case stops the bench. Every check prints one line with
 its case, and every place in the model whose assertion fires counts as one
 failed check, however often it fires. The same
@@ -1340,25 +1371,30 @@ part, after its power-up.
        search, the fine code at LOCK lies between 8 and 119, the ring period
        stays within 0.5 % and the replaced cycle within 25 ps over 64 cycles,
        and LOCK holds for 1000 cycles with one full calibration.
-     - passed. Band, fine code, TRIM, DOFS: 57, 46, 4, 17 at tt; 38, 48, 7,
-       18 at ss_hot; 67, 83, 3, 12 at ff_cold. LOCK 49 cycles after the
-       calibration at each corner. Worst period error 0.171, 0.238 and
-       0.438 %, replaced cycle 3.3, 4.5 and 8.3 ps. The DOFS codes lie within
-       one step below the model's flip points (17.4, 19.0 and 13.0 codes),
-       found through the model's DCAL path, which the circuits do not have
-       yet.
+     - passed. Band, fine code, TRIM, DOFS: 55, 64, 1, 14 at tt; 30, 49, 3,
+       17 at ss_hot; 76, 84, 1, 14 at ff_cold. LOCK 27, 55 and 54 cycles
+       after the calibration. Worst period error 0.221, 0.231 and 0.277 %,
+       replaced cycle 4.2, 4.4 and 5.3 ps. The DOFS codes lie within one code
+       below the codes where the model's flip point crosses zero (14.9, 17.8
+       and 14.8), found through the model's DCAL path, which the circuits do
+       not have yet. The run of the typical part fails one more check, for
+       the runts on CK after its wake (see wake_10_us).
    * - residual_25_codes
      - A step of 25 codes at the end of the calibration. LOCK without a
        band search, held for 1000 cycles.
-     - passed, LOCK after 54 cycles at fine code 87
+     - passed, LOCK after 76 cycles at fine code 103
    * - trim_shift
      - A step of 2.8 MHz after the trim, before the second search. LOCK with
        the fine code between 39 and 89 and no further search.
-     - passed, fine code 79
+     - failed, listed as a miss. LOCK at fine code 32. The shift is half a
+       band of the rebuilt tt part (5.6 MHz, 62 fine codes at TRIM 1), so the
+       search may take either band and leave 31 codes, more than the 25
+       that the check allows. With the fitted tt file of section 7.1 the
+       case passed at fine code 65.
    * - step_20_codes
      - A step of 20 codes after LOCK. No band search in 1000 cycles, LOCK
        held, fine code up by 10 to 40 codes.
-     - passed, fine code 46 to 81
+     - passed, fine code 64 to 95
    * - wake_10_us
      - START low for 750 reference cycles (10 us). LOCK low from the second
        reference edge, OFF within 4 cycles, EN low, HOLD high and RSTB low
@@ -1366,7 +1402,12 @@ part, after its power-up.
        edges, ERL_EN within 4 cycles, the fine code frozen on the 4 edges
        after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
        with no band search.
-     - passed, worst period error 0.165 % from cycle 8 to 64
+     - failed, listed as a miss. The ring stalls after START, so the worst
+       period error from cycle 8 to 64 is 601999.9 % (a ring that has
+       stopped, counted with the time since its last edge), and CK has 6
+       runts, 0.20 to 0.39 ns low. The held bias drains in the off-state, as
+       section 6.4 gives for the model's own wake run. Every other check of
+       the case passed.
    * - reclose_window
      - START falls 10 cycles after a wake, inside the reclose window: the
        hold switch closes before OFF rises and opens again while off. A low
@@ -1377,38 +1418,45 @@ part, after its power-up.
    * - step_5_mhz
      - A step of 5 MHz after LOCK, from fine code 79 (after the 20-code
        step). Exactly one band search, LOCK again, the band moved up.
-     - passed, band 57 to 58
+     - passed, band 55 to 56, from fine code 96
    * - fine_range_spread
      - Four parts whose target lies 0, 1/4, 1/2 and 3/4 of a 7 MHz band
        above that of the typical part. Each calibrates, locks with the fine
        code between 8 and 119 and no further search, and holds LOCK for
        1000 cycles.
-     - passed. Band and fine code at LOCK: 57, 46; 57, 62; 57, 79; 58, 37.
+     - passed. Band and fine code at LOCK: 55, 64; 55, 81; 56, 39; 56, 55.
    * - calibration_failure
      - A reference of 140 MHz, so the ring is too slow for every band, and
-       one of 20 MHz, so it is too fast for every band. The calibration
+       one of 25 MHz, so it is too fast for every band. The calibration
        failure in STATUS, state 3, LOCK never high, a verdict within 20000
        cycles.
-     - passed, failure in STATUS 2944 cycles after START in both parts
+     - passed, failure in STATUS 2468 and 2736 cycles after START
    * - start_in_calibration
      - START falls during the first band search. OUT_EN low within 0.5 ns,
        OFF only after the calibration has finished and the sequencer is in
        its closed-loop state, then 10 us off, OUT_EN
        high within 0.5 ns of START, LOCK after the wake with no new
        calibration or search.
-     - passed, OFF 11232 cycles after START fell, once the calibration had
-       finished, and LOCK 50 cycles after the wake
+     - failed, listed as a miss. OFF 11233 cycles after START fell, once the
+       calibration had finished, and LOCK 55 cycles after the wake, but CK
+       has 5 runts, 0.24 to 0.39 ns low, in the stall after the wake (see
+       wake_10_us).
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
        so the fine code cannot move and LOCK cannot rise. A band search
        4096 cycles later (4090 to 4130 allowed), and the band found a third
        time (the calibration's and two searches) sets the calibration
        failure with LOCK never high.
-     - failed, listed as a miss. LOCK rose with KI at 0 (STATUS 0x21), so
-       no search came within 5000 cycles and no failure within 80000. The
-       model's decisions at the held fine code were balanced enough for the
-       lock window, so the case does not hold the loop out of lock as it was
-       meant to, and the time-out and the same-band rule stay untested here.
+     - passed, band search 4106 cycles after the loop closed, failure in
+       STATUS after 13258 cycles and two searches. The fine code is held at
+       64 with the replaced cycle 33.2 ps short, so every decision is late.
+   * - lock_timeout_fine_range
+     - The test part of section 7.1, whose fine range (about 1.7 MHz at
+       TRIM 7) cannot reach a target half a 7 MHz band above the typical
+       part's. The same checks as lock_timeout, with KI at its reset value.
+     - passed, the fine code at 127 in band 56 with the replaced cycle
+       35.6 ps short, band search after 4108 cycles, failure in STATUS after
+       13264 cycles and two searches
    * - registers
      - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
        forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,
@@ -1427,10 +1475,8 @@ part, after its power-up.
      - Unknown output bits after reset.
      - 0 of 160 bits
 
-The 5 MHz step is taken from the fine code left by the 20-code step. From the
-typical part's own lock code (46) the fine loop would take the 36 codes of
-the step without reaching an end or 256 decisions of one sign, so no search
-would follow, which the loss-of-lock rule allows.
+The 5 MHz step is taken from the fine code left by the 20-code step (96), so
+the 55 codes of the step take the fine code to its end and a search follows.
 
 7.3 CPU time
 ------------

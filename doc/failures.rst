@@ -491,6 +491,40 @@ logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
        run past time zero with them unknown.
      - The bench drives RSTN low in the first time step, which the flops
        with stopped clocks still see as an edge.
+   * - The bench stopped at compile, with a syntax error at line 18 of
+       model_dac.sv and the same in model_detector.sv and model_ring.sv.
+     - The model's blocks now import a parameter package, which the driver
+       did not compile, and the parameter files of ``tests/cases`` were in
+       the model's earlier format.
+     - The driver compiles ``model_params.sv`` first, and the files are
+       rebuilt in the present format from the recorded fit (benches, section
+       7.1).
+   * - In lock_timeout LOCK rose with KI at 0 and the reference 10 codes up
+       (STATUS 0x21), so neither the lock time-out nor the same-band rule
+       was reached.
+     - The stimulus, not the model or lock detect. With the earlier model
+       and its typed parameter file the calibration left the ring about 10
+       codes fast at the held fine code 64 (period 1.6628 ns, 601.4 MHz), so
+       the step moved the target onto that code. The replaced cycle was
+       0.36 ps short, well inside the 5 ps detector noise, the decisions
+       split 8 to 8 in the window, and LOCK rose 17 cycles after the loop
+       closed, as it must for a loop that meets its target.
+     - The case is kept as it is. With the present model the held code lies
+       10 codes from the target (replaced cycle 33.2 ps short) and the case
+       passes. Because it still depends on the calibration's residual,
+       lock_timeout_fine_range holds a test part out of lock with a fine
+       range that cannot reach its target, and passes as well.
+   * - After a wake of 10 us the ring stalls (period error 601999.9 % from
+       cycle 8 to 64 in wake_10_us) and CK has runts of 0.20 to 0.39 ns in
+       the runs of power_up_tt and start_in_calibration.
+     - The held bias drains in the off-state (benches, section 6.4), a fault
+       of the circuits that the model carries.
+     - None yet. The three checks stay listed as misses.
+   * - trim_shift locked at fine code 32, outside the 39 to 89 it allows.
+     - The 2.8 MHz shift is half a band of the rebuilt tt part, so the
+       search may take either band and leave 31 fine codes.
+     - None yet. The case passed at fine code 65 with the tt file fitted by
+       the loop bench, and stays listed as a miss with the rebuilt file.
 
 
 2. Bench CPU time

@@ -543,8 +543,10 @@ module tb_mdll;
     searches = 0;
     taken = 0;
     while (searches == 0 && taken < 5000) begin
-      band = $countones(T);
-      fine = F;
+      if (logic_top.state_code == TRACK_STATE) begin
+        band = $countones(T);
+        fine = F;
+      end
       @(posedge REF);
       taken++;
     end
