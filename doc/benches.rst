@@ -1315,13 +1315,16 @@ made.
    * - Parameters
      - Source
    * - Ring table
-     - Three points: the lowest and highest points of the fitted table and
-       600 MHz at the VCTRL of section 2, its charge interpolated in VCTRL
+     - Five points: the lowest and highest points of the fitted table, and
+       600 MHz at the VCTRL of section 2 with a point 0.1 V either side on
+       the slopes that g_free and g_lock give (dQ/dV from g_lock less 1/R_L
+       at 600 MHz, Q df/dV from g_free less g_lock). The charge at 600 MHz
+       is the DAC current at the codes that the model run calibrated
+       (section 6.4) less the R_L current.
    * - R_L, coarse unit, fine LSB, TRIM scales
      - Section 6.2, the TRIM scales linear between the codes 0, 4 and 7
    * - Static DAC current
-     - The loaded ring's current at the lowest band of section 2 (393.7 uA
-       at tt, against 393.7 uA in the fit)
+     - The loaded ring's current at the lowest band of section 2
    * - DAC table against VCTRL
      - Flat from 0.5 V to VDD less 0.1 V, zero at VDD
    * - C_V
@@ -1331,11 +1334,14 @@ made.
    * - Detector noise
      - 5 ps rms, as in the model bench, seeded with seed 1
 
-The rebuilt tables move the calibration a little. The typical part
-calibrates to band 55, fine code 64 and TRIM 1 with the rebuilt file, and to
-band 54, fine code 35 and TRIM 0 with the file that ``signoff sim
-signoff/mdll.toml loop --corner tt`` fits from its own block runs, tried
-outside the bench. One more file,
+The rebuilt files come close to the fitted ones. At tt the ring table passes
+within 3 MHz and 1 fC of the fitted table at 0.977 and 1.177 V, and the
+static current is 393.4 uA against 393.7 uA. The calibrated codes (coarse,
+fine, TRIM) of the power-up cases are 53, 94, 1 at tt, 29, 66, 1 at ss_hot
+and 71, 97, 1 at ff_cold, against 54, 35, 0, then 29, 66, 1 and 71, 106, 0
+in the model runs of section 6.4. At tt band 53 at fine code 94 lies within
+a few fine codes of band 54 at fine code 35, so the two parts differ in
+TRIM, which the gain trim sets from a count near its threshold. One more file,
 ``model_params_tt_weak_fine.txt``, is a test part: the tt file with the fine
 LSB at an eighth of its value. Every run ends by a count of reference cycles, and a run that
 ends before its last case stops the bench. Every check prints one line with
