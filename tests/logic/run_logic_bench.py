@@ -22,12 +22,13 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ["rtl/reset_sync.sv", "rtl/sync2.sv", "rtl/start_control.sv", "rtl/sequencer.sv",
        "rtl/calibration.sv", "rtl/freq_counter.sv", "rtl/lock_detect.sv", "rtl/register_block.sv",
        "rtl/fine_filter.sv", "rtl/coarse_decoder.sv", "rtl/mdll_logic.sv"]
-MODEL = ["model/mdll_model.sv", "model/model_dac.sv", "model/model_detector.sv", "model/model_divider.sv",
+# The package goes first, because every model block imports it
+MODEL = ["model/model_params.sv", "model/mdll_model.sv", "model/model_dac.sv", "model/model_detector.sv", "model/model_divider.sv",
          "model/model_erl.sv", "model/model_outbuf.sv", "model/model_refbuf.sv", "model/model_ring.sv"]
 PARAMS = "tests/cases/model_params_{corner}.txt"
 SEED = 1
 
-# run, corner of the parameter file, part
+# run, parameter file (a corner or a test part), part
 RUNS = [
     ("power_up_tt", "tt", 0),
     ("power_up_ss_hot", "ss_hot", 0),
@@ -41,6 +42,7 @@ RUNS = [
     ("calibration_failure", "tt", 0),
     ("start_in_calibration", "tt", 0),
     ("lock_timeout", "tt", 0),
+    ("lock_timeout_fine_range", "tt_weak_fine", 0),
     ("registers", "tt", 0),
     ("count_sign", "tt", 0),
 ]
