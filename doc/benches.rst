@@ -1723,7 +1723,7 @@ made.
    * - Held DAC current, restart time constant, detector flip points
      - Section 6.2
    * - Detector noise
-     - 5 ps rms, as in the model bench, seeded with seed 1
+     - 5 ps rms, the plan's estimate of the detector's timing noise (the model bench takes its sigma from the noise budget at its corner), seeded with seed 1
 
 The rebuilt files come close to the fitted ones. At tt the ring table passes
 within 3 MHz and 1 fC of the fitted table at 0.977 and 1.177 V, and the

@@ -654,9 +654,14 @@ was in the circuit. Two series PMOS devices in the bias pulled VBP to VDD
 while EN was low, to lift every DAC gate in the off-state, and so drained the
 charge that the open hold switch was to keep on VBP. They were removed. EN
 low still turns every DAC unit off, because it lifts the cascode gate VBPC
-and the fine reference VBPF to VDD, and VBP now keeps its level on its MIM
-through the off-state. The model bench measures the held current again at
-every corner in CI.
+and the fine reference VBPF to VDD. With them removed, the same deck at tt
+(``signoff sim signoff/mdll.toml model --corner tt``) shows VBP held at
+0.8134 V from 1.7 to 4.6 us, but two faults remain. EN's fall lifts VBP by
+40 mV (0.7734 to 0.8134 V) through the DAC devices as VBPC rises to VDD, and
+with HOLD high the DAC current does not come back when EN rises (2.0 uA of
+849 uA 60 ns after the second EN rise, 1.0 uA after the third), so the
+model's wake still misses by far (wake_error 26036 % at tt). Their causes are
+not found yet, and wake_error stays in the pending list.
 
 1.12 Bias noise
 ---------------

@@ -55,7 +55,7 @@ SLOPE_SPAN_V = 0.1        # ring table points either side of 600 MHz
 
 HOLD_TIMES_US = (0.05, 1.06, 2.86)
 TOP_MARGIN_V  = 0.1
-SIGMA_PS      = 5.0       # detector timing noise, as in the model bench
+SIGMA_PS      = 5.0       # detector timing noise of the bench's parts, the plan's estimate
 
 # A tt part whose fine DAC gives an eighth of its LSB, so that its fine range
 # (about 1.4 MHz) cannot reach a target half a band away from every band.

@@ -133,8 +133,11 @@ and one command sets up and passes the tests, as CI does:
 
 `make test` builds everything from source, runs the tests of the measurement
 code and the logic, and then `signoff run` on every configuration in
-`signoff/`. `make review` runs the short review benches at tt, and `make plot`
-draws the lock transient from the last loop run.
+`signoff/`. `make review` runs the short review benches at tt, `make plot`
+draws the lock transient from the last loop run, `make model` runs the model
+bench at tt, `make logic-bench` the logic bench around the model, `make
+loop-full` the whole unmerged transistor loop at tt and `make crossings` the
+short block benches at the corner crossings (the last two outside CI).
 
 ## 5. Files
 
@@ -142,11 +145,14 @@ draws the lock transient from the last loop run.
 |---|---|
 | circuits/ | one SPICE subcircuit file per analog block |
 | rtl/ | the logic (top `mdll_logic`: START control, sequencer, calibration, frequency counter, fine filter, lock detect, registers) and the co-simulation top of the loop deck |
+| model/ | the real-number SystemVerilog model of the analog side (ring with VCTRL as its state, DACs, detector, divider, erl, buffers) and the noise budget (`noise_budget.py`) |
 | bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
-| bench/mdll_bench.py | the bench script that signoff runs (dco, loop, edge and the review benches) |
+| bench/mdll_bench.py | the bench script that signoff runs (dco, loop, edge, model and the review benches) |
+| bench/model_bench.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, and the model's agreement with the transistor loop |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop and edge benches |
 | bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | logic testbenches, the logic bench around the model with its parameter files, and the planted faults |
+| tools/ | plots of the tuning curves, lock transient and phase noise, and the crossing runner |
 | doc/ | bench record, review findings, design failures and the logic's register map |
