@@ -529,16 +529,16 @@ module tb_mdll;
   endtask
 
   // Lock time-out of a part whose fine range cannot reach the target
-  // The part's fine DAC gives an eighth of its LSB, and the target lies half a
-  // band away from the typical part's, so the fine code runs to an end in
-  // every band that the search can return.
+  // The part's fine DAC gives a sixteenth of its LSB, and its bands are placed
+  // so that the target lies 0.3 of a band above the nearest one, so the fine
+  // code runs to its end in the band that every search returns.
   task automatic case_lock_timeout_fine_range();
     int   taken;
     int   band;
     int   fine;
     logic [7:0] status;
     lock_seen = 1'b0;
-    power_up(ring_to_ref(BAND_MHZ / 2.0));
+    power_up(REF_MHZ);
     wait_for_calibration(POWER_UP, taken);
     searches = 0;
     taken = 0;
