@@ -1343,7 +1343,8 @@ in the model runs of section 6.4. At tt band 53 at fine code 94 lies within
 a few fine codes of band 54 at fine code 35, so the two parts differ in
 TRIM, which the gain trim sets from a count near its threshold. One more file,
 ``model_params_tt_weak_fine.txt``, is a test part: the tt file with the fine
-LSB at an eighth of its value. Every run ends by a count of reference cycles, and a run that
+LSB at a sixteenth of its value and the static current moved so that the
+target lies 0.3 of a coarse unit above band 54 at mid-scale fine code. Every run ends by a count of reference cycles, and a run that
 ends before its last case stops the bench. Every check prints one line with
 its case, and every place in the model whose assertion fires counts as one
 failed check, however often it fires. The same
@@ -1377,10 +1378,10 @@ part, after its power-up.
        search, the fine code at LOCK lies between 8 and 119, the ring period
        stays within 0.5 % and the replaced cycle within 25 ps over 64 cycles,
        and LOCK holds for 1000 cycles with one full calibration.
-     - passed. Band, fine code, TRIM, DOFS: 55, 64, 1, 14 at tt; 30, 49, 3,
-       17 at ss_hot; 76, 84, 1, 14 at ff_cold. LOCK 27, 55 and 54 cycles
-       after the calibration. Worst period error 0.221, 0.231 and 0.277 %,
-       replaced cycle 4.2, 4.4 and 5.3 ps. The DOFS codes lie within one code
+     - passed. Band, fine code, TRIM, DOFS: 53, 94, 1, 14 at tt; 29, 66, 1,
+       17 at ss_hot; 71, 97, 1, 14 at ff_cold. LOCK 65, 27 and 98 cycles
+       after the calibration. Worst period error 0.279, 0.210 and 0.216 %,
+       replaced cycle 5.3, 4.0 and 4.1 ps. The DOFS codes lie within one code
        below the codes where the model's flip point crosses zero (14.9, 17.8
        and 14.8), found through the model's DCAL path, which the circuits do
        not have yet. The run of the typical part fails one more check, for
@@ -1388,19 +1389,20 @@ part, after its power-up.
    * - residual_25_codes
      - A step of 25 codes at the end of the calibration. LOCK without a
        band search, held for 1000 cycles.
-     - passed, LOCK after 76 cycles at fine code 103
+     - failed, listed as a miss. The fine code ran to 127 and LOCK had not
+       risen after 600 cycles. The typical part sits at fine code 94, 30
+       codes above mid-scale, because its target lies close to halfway
+       between bands 53 and 54, so the 25 codes (about 39 fine codes at
+       TRIM 1) are out of its reach. The check assumes a part near
+       mid-scale.
    * - trim_shift
      - A step of 2.8 MHz after the trim, before the second search. LOCK with
        the fine code between 39 and 89 and no further search.
-     - failed, listed as a miss. LOCK at fine code 32. The shift is half a
-       band of the rebuilt tt part (5.6 MHz, 62 fine codes at TRIM 1), so the
-       search may take either band and leave 31 codes, more than the 25
-       that the check allows. With the fitted tt file of section 7.1 the
-       case passed at fine code 65.
+     - passed, fine code 60
    * - step_20_codes
      - A step of 20 codes after LOCK. No band search in 1000 cycles, LOCK
        held, fine code up by 10 to 40 codes.
-     - passed, fine code 64 to 95
+     - passed, fine code 93 to 123
    * - wake_10_us
      - START low for 750 reference cycles (10 us). LOCK low from the second
        reference edge, OFF within 4 cycles, EN low, HOLD high and RSTB low
@@ -1409,9 +1411,9 @@ part, after its power-up.
        after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
        with no band search.
      - failed, listed as a miss. The ring stalls after START, so the worst
-       period error from cycle 8 to 64 is 601999.9 % (a ring that has
-       stopped, counted with the time since its last edge), and CK has 6
-       runts, 0.20 to 0.39 ns low. The held bias drains in the off-state, as
+       period error from cycle 8 to 64 is 602000 % (a ring that has
+       stopped, counted with the time since its last edge), and CK has 7
+       runts, 0.17 to 0.39 ns low. The held bias drains in the off-state, as
        section 6.4 gives for the model's own wake run. Every other check of
        the case passed.
    * - reclose_window
@@ -1424,28 +1426,28 @@ part, after its power-up.
    * - step_5_mhz
      - A step of 5 MHz after LOCK, from fine code 79 (after the 20-code
        step). Exactly one band search, LOCK again, the band moved up.
-     - passed, band 55 to 56, from fine code 96
+     - passed, band 53 to 55, from fine code 122
    * - fine_range_spread
      - Four parts whose target lies 0, 1/4, 1/2 and 3/4 of a 7 MHz band
        above that of the typical part. Each calibrates, locks with the fine
        code between 8 and 119 and no further search, and holds LOCK for
        1000 cycles.
-     - passed. Band and fine code at LOCK: 55, 64; 55, 81; 56, 39; 56, 55.
+     - passed. Band and fine code at LOCK: 53, 94; 54, 52; 54, 67; 54, 85.
    * - calibration_failure
      - A reference of 140 MHz, so the ring is too slow for every band, and
        one of 25 MHz, so it is too fast for every band. The calibration
        failure in STATUS, state 3, LOCK never high, a verdict within 20000
        cycles.
-     - passed, failure in STATUS 2468 and 2736 cycles after START
+     - passed, failure in STATUS 2469 and 2735 cycles after START
    * - start_in_calibration
      - START falls during the first band search. OUT_EN low within 0.5 ns,
        OFF only after the calibration has finished and the sequencer is in
        its closed-loop state, then 10 us off, OUT_EN
        high within 0.5 ns of START, LOCK after the wake with no new
        calibration or search.
-     - failed, listed as a miss. OFF 11233 cycles after START fell, once the
+     - failed, listed as a miss. OFF 11513 cycles after START fell, once the
        calibration had finished, and LOCK 55 cycles after the wake, but CK
-       has 5 runts, 0.24 to 0.39 ns low, in the stall after the wake (see
+       has 7 runts, 0.12 to 0.38 ns low, in the stall after the wake (see
        wake_10_us).
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
@@ -1453,16 +1455,22 @@ part, after its power-up.
        4096 cycles later (4090 to 4130 allowed), and the band found a third
        time (the calibration's and two searches) sets the calibration
        failure with LOCK never high.
-     - passed, band search 4106 cycles after the loop closed, failure in
-       STATUS after 13258 cycles and two searches. The fine code is held at
-       64 with the replaced cycle 33.2 ps short, so every decision is late.
+     - failed, listed as a miss. The band search came 4106 cycles after the
+       loop closed, without LOCK, and the failure in STATUS after 19894
+       cycles, but after three searches, not two. The calibration left the
+       part in band 53, and with the fine code held at 64 and the reference
+       10 codes up the target lies nearer band 54, so the first search
+       moved to band 54, which two more searches then returned. The logic
+       did as it is designed to, and the check assumes the calibration's
+       band.
    * - lock_timeout_fine_range
-     - The test part of section 7.1, whose fine range (about 1.7 MHz at
-       TRIM 7) cannot reach a target half a 7 MHz band above the typical
-       part's. The same checks as lock_timeout, with KI at its reset value.
-     - passed, the fine code at 127 in band 56 with the replaced cycle
-       35.6 ps short, band search after 4108 cycles, failure in STATUS after
-       13264 cycles and two searches
+     - The test part of section 7.1, at 75 MHz. Its fine DAC gives a
+       sixteenth of the LSB, so its fine code reaches 0.11 of a coarse unit
+       either side at TRIM 7, and its static current places the target 0.3
+       of a unit above band 54. The same checks as lock_timeout, with KI at
+       its reset value.
+     - passed, the fine code at 127 in band 54, band search after 4108
+       cycles, failure in STATUS after 13262 cycles and two searches
    * - registers
      - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
        forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,
@@ -1481,16 +1489,23 @@ part, after its power-up.
      - Unknown output bits after reset.
      - 0 of 160 bits
 
-The 5 MHz step is taken from the fine code left by the 20-code step (96), so
-the 55 codes of the step take the fine code to its end and a search follows.
+The 5 MHz step is taken from the fine code left by the 20-code step (122),
+so the step takes the fine code to its end and a search follows.
 
 7.3 CPU time
 ------------
 
-The run above printed ``failures = 2`` (both in lock_timeout) and
-``unknown_outputs = 0`` and took 44.9 CPU minutes (``cpu_minutes``), in 38
-minutes of wall time with four runs at a time on a loaded machine. The runs
-that power up and calibrate take 2.4 to 4.3 CPU minutes each, because the
-model simulates every ring edge of the roughly 11600 reference cycles that
-the calibration takes, most of them the gain trim's six windows of 1024
-cycles. The lock_timeout run takes longest, more than 16 CPU minutes, because it ran to its cap of 80000 cycles.
+The run above printed ``failures = 6`` and ``unknown_outputs = 0`` and took
+12.2 CPU minutes (``cpu_minutes``), in 4.2 minutes of wall time with four
+runs at a time. The six failed checks are the wake's period, the runts in
+power_up_tt and start_in_calibration, the two checks of residual_25_codes
+and the searches of lock_timeout. The runs that power up and calibrate take
+about 0.9 CPU minutes each, most of it the gain trim's six windows of 1024
+reference cycles, and lock_timeout_fine_range takes 1.3 CPU minutes. The model's ring step is 0.5 ns while the ring runs. At 2.0 ns, one
+step to a ring cycle, power_up_tt took 18.2 CPU seconds against 51.8, with
+the fine code at LOCK one code lower and the replaced cycle 5.7 ps against
+4.2 ps (tried on a scratch copy of the ring with an earlier rebuilt tt
+file, not in the bench). The run of a
+case grows by about 90 kB a reference cycle in Icarus (2.2 GB after 25000
+cycles), so a case that runs to its cap of 80000 cycles after the
+calibration needs about 8 GB.

@@ -457,6 +457,8 @@ path found while the second build was made.
 
 The following table lists the failures that the logic bench found in the
 logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
+The last four rows come from the run ``signoff sim signoff/mdll.toml logic
+--corner tt``, which printed ``failures = 6`` and ``unknown_outputs = 0``.
 
 .. list-table::
    :header-rows: 1
@@ -509,22 +511,27 @@ logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
        0.36 ps short, well inside the 5 ps detector noise, the decisions
        split 8 to 8 in the window, and LOCK rose 17 cycles after the loop
        closed, as it must for a loop that meets its target.
-     - The case is kept as it is. With the present model the held code lies
-       10 codes from the target (replaced cycle 33.2 ps short) and the case
-       passes. Because it still depends on the calibration's residual,
+     - The case is kept as it is. With the present model and the rebuilt
+       files the held code lies far from the target, the time-out comes
+       after 4106 cycles and the calibration failure after 19894, but after
+       three searches, because the first search moves the part from band 53
+       to 54, and the check, which expects two, stays a listed miss. Because
+       the case depends on the calibration's residual,
        lock_timeout_fine_range holds a test part out of lock with a fine
-       range that cannot reach its target, and passes as well.
-   * - After a wake of 10 us the ring stalls (period error 601999.9 % from
-       cycle 8 to 64 in wake_10_us) and CK has runts of 0.20 to 0.39 ns in
+       range that cannot reach its target, and passes.
+   * - After a wake of 10 us the ring stalls (period error 602000 % from
+       cycle 8 to 64 in wake_10_us) and CK has runts of 0.12 to 0.39 ns in
        the runs of power_up_tt and start_in_calibration.
      - The held bias drains in the off-state (benches, section 6.4), a fault
        of the circuits that the model carries.
      - None yet. The three checks stay listed as misses.
-   * - trim_shift locked at fine code 32, outside the 39 to 89 it allows.
-     - The 2.8 MHz shift is half a band of the rebuilt tt part, so the
-       search may take either band and leave 31 fine codes.
-     - None yet. The case passed at fine code 65 with the tt file fitted by
-       the loop bench, and stays listed as a miss with the rebuilt file.
+   * - In residual_25_codes the fine code ran to 127 and LOCK had not risen
+       after 600 cycles.
+     - The typical part's target lies close to halfway between bands 53
+       and 54, and the search took band 53, so the part sits at fine code
+       94 and the 25-code residual is out of its reach. The check assumes a
+       part near mid-scale.
+     - None yet. The case stays listed as a miss.
 
 
 2. Bench CPU time
