@@ -1335,8 +1335,9 @@ made.
      - 5 ps rms, as in the model bench, seeded with seed 1
 
 The rebuilt files come close to the fitted ones. At tt the ring table passes
-within 3 MHz and 1 fC of the fitted table at 0.977 and 1.177 V, and the
-static current is 393.4 uA against 393.7 uA. The calibrated codes (coarse,
+within 3 MHz and 1 fC of the table that ``signoff sim signoff/mdll.toml loop
+--corner tt`` fits, at 0.977 and 1.177 V, and the static current is 393.4 uA
+against 393.7 uA. The calibrated codes (coarse,
 fine, TRIM) of the power-up cases are 53, 94, 1 at tt, 29, 66, 1 at ss_hot
 and 71, 97, 1 at ff_cold, against 54, 35, 0, then 29, 66, 1 and 71, 106, 0
 in the model runs of section 6.4. At tt band 53 at fine code 94 lies within
@@ -1344,8 +1345,10 @@ a few fine codes of band 54 at fine code 35, so the two parts differ in
 TRIM, which the gain trim sets from a count near its threshold. One more file,
 ``model_params_tt_weak_fine.txt``, is a test part: the tt file with the fine
 LSB at a sixteenth of its value and the static current moved so that the
-target lies 0.3 of a coarse unit above band 54 at mid-scale fine code. Every run ends by a count of reference cycles, and a run that
-ends before its last case stops the bench. Every check prints one line with
+target lies 0.3 of a coarse unit above band 54 at mid-scale fine code.
+
+Every run ends by a count of reference cycles, and a run that ends before its
+last case stops the bench. Every check prints one line with
 its case, and every place in the model whose assertion fires counts as one
 failed check, however often it fires. The same
 bench runs the reset test (``tests/logic/tb_reset.sv``), which holds RSTN low
