@@ -1590,22 +1590,74 @@ signoff/mdll.toml model --corner CORNER``).
      - 10.5
      -
 
-The wake fails at every corner because the held bias does not hold. While EN
-is low, the pull-up of VBP in the bias (xdvb1 and xdvb2, on while EN is low)
-drains the charge that the hold switch keeps on VBP, so the coarse and static
-units give 0.2 % of their current after 1 us in the off-state, and the ring
-stalls for hundreds of nanoseconds after START. The assertions that fired are
-runts on CK in that stall, where the slow ring's SEL window and the reference
-edge overlap. The model has no random jitter figure yet, because the noise
-budget is not in this tree, and the detector sigma is 5 ps at every corner.
-The fine-loop bandwidth from the model lies 1.6 to 2.3 times below the
+These runs took the detector sigma at 5 ps. The wake failed at every corner
+because the held bias did not hold. While EN was low, a pull-up of VBP in the
+bias drained the charge that the hold switch keeps on VBP, so the coarse and
+static units gave 0.2 % of their current after 1 us in the off-state, and the
+ring stalled for hundreds of nanoseconds after START. The assertions that
+fired are runts on CK in that stall, where the slow ring's SEL window and the
+reference edge overlap.
+
+With 5 ps the fine-loop bandwidth from the model lay 1.6 to 2.3 times below the
 formula's at every corner. The fit finds three cycles of latency, not two,
 because the VCTRL pole (about 7 ns) delays the ring's answer to a code
 change, and with Ki = 8 the loop's own dither at the detector is larger than
 the 5 ps of timing noise, so the dither, not the noise, sets the detector's
 gain. The model needs about 0.4 CPU seconds a microsecond of simulated time,
-most of it in calibration (about 155 us). The bench takes 8.1 to 10.5 CPU
-minutes a corner, over the 8 minutes it aims at, at ff_cold.
+most of it in calibration (about 155 us). The bench took 8.1 to 10.5 CPU
+minutes a corner.
+
+The bench now runs the noise budget (section 4) on its own netlist and takes
+the detector sigma and rj_ps from it, and the VBP pull-up is gone (design
+failures log, section 1.11). The following table gives the same bench after
+both changes (model, runs ``signoff sim signoff/mdll.toml model --corner
+CORNER``, 15.6, 15.6 and 20.0 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Wake error (wake_error)
+     - 26036 %
+     - 26099 %
+     - 25980 %
+     - at most 1 %
+   * - Fine-loop bandwidth from the step response (fine_bandwidth)
+     - 11.6 MHz
+     - 0.66 MHz
+     - 0.83 MHz
+     - 2 to 4 MHz
+   * - Sampled-loop formula
+     - 0.57 MHz
+     - 1.18 MHz
+     - 0.42 MHz
+     -
+   * - Detector sigma from the noise budget
+     - 25.3 ps
+     - 13.4 ps
+     - 35.0 ps
+     -
+   * - Random jitter estimate (random_jitter, tt only)
+     - 11.16 ps
+     - 6.00 ps
+     - 15.41 ps
+     - at most 8 ps
+   * - Held DAC current after 2.86 us, share
+     - 0.0012
+     - 0.011
+     - 0.00005
+     -
+
+With a sigma of 13 to 35 ps the averaged response to 64 half-code steps is
+mostly noise, so the fitted bandwidth at tt (a gain of 0.50 with three cycles
+of latency against a step amplitude of -0.22 code) is not a meaningful
+figure, and the rows stay missed at every corner. VBP now holds its level,
+but the DAC current still does not return while HOLD is high (section 1.11
+of the failures log), so the wake is unchanged.
 
 6.5 Agreement with the transistor loop
 --------------------------------------

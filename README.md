@@ -23,7 +23,8 @@ devices, and the run-time logic is synthesisable SystemVerilog.
           │  CK ─► div_select (TSPC ÷8, restart after a held period) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
           │  PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
           │  CK ─► outbuf ─► OUTCLK (0.3 pF lane)
-          └─► REF_CK ─► logic: fine filter F[6:0], coarse decoder T[126:0], kit-cell buffers
+          └─► REF_CK, REF_SYNC ─► logic (mdll_logic: START control, sequencer, calibration, band search, fine filter,
+                                  lock detect, registers) ─► T[126:0], F[6:0], TRIM, DOFS, EN, RUN, HOLD, OFF, RSTB, ERL_EN
  bias (constant-gm, MIM hold, VBPC decoupled) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
 ```
 
@@ -35,11 +36,12 @@ conductance of about two thirds of the free-running one.
 
 ## 2. Results
 
-The first table gives the rows of the specification measured so far, at the
-three corners of the sign-off. Each figure names the run that made it. Every
-figure comes from the schematic with junction areas and estimated wire loads.
-No block has been drawn yet, so no figure comes from an extracted layout, and
-no row of the model is built yet.
+The first table gives every row of the specification at the three corners
+of the sign-off. Each figure names the run that made it and says whether it
+comes from the schematic (with junction areas and estimated wire loads) or
+from the model. No block has been drawn yet, so no figure comes from an
+extracted layout. A row that is missed stands in `signoff/pending` with its
+reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
@@ -47,44 +49,46 @@ no row of the model is built yet.
 | band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
-| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 1 | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps | schematic, no mismatch sample yet | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
+| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.4 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps (missed) | schematic, without mismatch | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 26036 % (missed) | 26099 % (missed) | 25980 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
+| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 11.6 MHz (missed) | 0.66 MHz (missed) | 0.83 MHz (missed) | model | same runs |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.16 ps (missed) | 6.00 ps | 15.41 ps | model (noise budget) | same runs |
+| model_agreement: model against transistors, loop response | at most 20 % | 130.8 % (missed) | 71.9 % (missed) | 100 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
-| logic_bench: failed checks of the logic bench around the model | 0 | 2 (missed, both in the lock time-out case) | | | model | same run |
+| logic_bench: failed checks of the logic bench around the model | 0 | 6 (missed) | | | RTL and model | same run |
+| power_on, power_off, wake_transistors, logic flow rows | | not built | | | | |
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
 reference cycles. The held coarse units and their drivers are merged into
-scaled copies, which is exact for the schematic. The following table gives its figures (schematic, same
-runs). `locked = 1` is defined in the MDLL bench record, section 1.2.
+scaled copies, which is exact for the schematic. The following table gives its figures (schematic,
+runs `signoff sim signoff/mdll.toml loop --corner CORNER`; tt and ss_hot
+before the VBP pull-up of the bias was removed, which the loop deck, with EN
+high, does not use). `locked = 1` is defined in the MDLL bench record,
+section 1.2.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
-| Settling cycle count | 13 | 24 | 11 |
-| Peak replaced-cycle error, last 16 cycles | 10.2 ps | 8.0 ps | 24.5 ps |
-| Mean period error, last 16 cycles | 0.0005 % | -0.00001 % | 0.0006 % |
+| locked | 1 | 1 | 0 |
+| Settling cycle count | 13 | 24 | 49 |
+| Peak replaced-cycle error, last 16 cycles | 10.2 ps | 8.0 ps | 27.4 ps |
 | Fine-code span, last 16 cycles (median) | 3 (82.5) | 3 (42.5) | 2 (80) |
 | Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 14 |
-| CPU minutes of the bench | 25.5 | 21.5 | 29.6 |
+| CPU minutes of the bench | 25.5 | 21.5 | 33 |
 
-With the first detector the loop missed lock at ss_hot, where the
-replaced-cycle error sat at -23 to -34 ps once the fine code had reached its
-lock value. The detector's DOFS trim depended on how long PRE_CK had been
-low, and the restorer holds it low for a shorter time in lock than the
-detector bench did. The trim now switches its caps through transmission
-gates on the detector's second stage (MDLL design failures log, section 1.7).
-
-The edge bench finds the detector balance on the ring, mux, replica and
-restorer path at held DAC codes, after the offset calibration has run on the
-sample, and prints the replaced-cycle error at the two fine codes around it.
-At ff_cold the error misses 25 ps. The detector balances within 3 ps there,
-but the ring's own cycles spread over 67 ps in a pattern that repeats every
-four ring cycles, with both REF edges, and the last own cycle before the
-replaced edge is 31 ps short of the mean (MDLL bench record, section 4). A
-larger C_D made the error larger, so its cause is still open. The lock transient at tt is drawn in
-`doc/img/lock_transient.png` (first detector) and the coarse bands at tt in
-`doc/img/tuning_tt.png`.
+The ff_cold loop sits on the limit. A run of the same deck before the VBP
+pull-up was removed locked there with a peak of 24.5 ps, and the edge bench
+misses 25 ps at ff_cold too. The detector balances within 3 ps there, but the
+ring's own cycles spread over 67 ps in a pattern that repeats every four ring
+cycles, and the last own cycle before the replaced edge is 31 ps short of the
+mean (MDLL bench record, section 5). Its cause is still open. At ss_hot the
+first detector missed lock, because its DOFS trim depended on how long
+PRE_CK had been low. The trim now switches its caps through transmission
+gates on the detector's second stage (MDLL design failures log, section
+1.7). The lock transient at tt is drawn in `doc/img/lock_transient.png`
+(first detector), the coarse bands at tt in `doc/img/tuning_tt.png`, and the
+phase noise by source at tt in `doc/img/phase_noise_tt.png` (estimate).
 
 The second table gives the loop design figures that the dco bench prints at
 every corner (schematic, the dco runs above).
@@ -97,19 +101,26 @@ every corner (schematic, the dco runs above).
 | C_V, all capacitance on VCTRL | | 3.52 pF | 3.74 pF | 3.44 pF |
 | Locked VCTRL pole | at most 10 ns | 6.6 ns | 8.0 ns | 5.5 ns |
 
+The model rows miss for reasons found in the circuits. The noise budget puts
+78 to 90 % of the random jitter into the bias core's noise, which every DAC
+unit multiplies, and the same noise widens the detector input to 13 to 35 ps
+rms, so the bang-bang gain and with it the fine-loop bandwidth fall. A 1.8
+Mohm filter on VBP brought the estimate to 2.1 to 2.3 ps rms but stopped the
+tt loop from locking within its 48 cycles, and is not in the design (MDLL
+design failures log, section 1.12). The model's wake fails because the DAC
+current does not restart while the bias is held (section 1.11 there).
+
 The third table gives figures of the review benches, each run once at the
-corners named, outside CI.
+corners named, outside CI (schematic).
 
-| Figure | Value | Corner | Source | Run |
-|---|---|---|---|---|
-| Highest band at the ss, -40 C, 1.71 V crossing | 532 MHz (budget 750 MHz, missed) | crossing | schematic | dco bench functions with that crossing's header, MDLL bench record 3.4 |
-| Least DAC-unit Vds - Vdsat at VCTRL 1.30 V | 0.113 V (budget 0.1 V) | crossing | schematic | same run |
-| Detector flip point after the DOFS trim | 0.7 ps at code 15 (92.5 ps at code 0) | tt | schematic | `signoff sim signoff/mdll.toml bbpd_skew --corner tt` |
-| SEL held for a late ring, lateness 0.1 to 0.8 ns | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | schematic | erl_timing bench, MDLL bench record 3.2 |
-| Replica against ring edge at the mux, rising and falling | within 1.2 ps | tt, ss_hot, ff_cold | schematic | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` |
-
-Rows not met yet, and every part of the specification not built yet, are
-listed in `signoff/pending` with their reasons.
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| Held-code DAC current move over the loop's VCTRL waveform, ring waiting 0 to 4 ns | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` |
+| Detector flip point after the DOFS trim | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` |
+| SEL held for a late ring, lateness 0.1 to 0.8 ns | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` |
+| Replica against ring edge at the mux, rising and falling | within 1.2 ps | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` |
+| Whole unmerged transistor loop, 48 cycles | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` |
+| Crossings (ss -40 C 1.71 V, ff 125 C 1.71 V, passives against process) | bands miss at all four, detector and replica hold | crossings | `make crossings`, MDLL bench record 3.4 |
 
 ## 3. Tools
 
