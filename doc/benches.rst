@@ -119,8 +119,9 @@ After the VBP pull-up of the bias was removed (design failures log, section
 run again at ss_hot and ff_cold (the same command, with the model agreement
 of section 6.5 after it). ss_hot repeated its figures (locked 1). At ff_cold
 the loop missed lock: settle 49 cycles, peak 27.4 ps, span 2 at median 80,
-33 CPU minutes. Nothing in the loop deck's circuit changed, so the ff_cold
-loop sits on the limit, where the deck's reltol of 1e-3 moves the
+33 CPU minutes. The only change in the deck's circuit was the removal of two
+PMOS devices that are off while EN is high, so the ff_cold loop sits on the
+limit, where the deck's reltol of 1e-3 moves the
 replaced-cycle error by 5 to 10 ps and the edge bench misses 25 ps too
 (section 5), and lock_corners stands in the pending list.
 
