@@ -691,6 +691,20 @@ VBPC that the charge balance needs (review finding R19). The filter waits for
 a loop bench that starts with VBP settled, and random_jitter stays in the
 pending list with the present design's estimate.
 
+1.13 Edge bench with mismatch
+-----------------------------
+
+The edge bench was written and checked without mismatch. In the first
+sign-off run on a clean clone, with the kit's mismatch at fixed seeds, every
+sample at tt and ss_hot stopped: in 13 of them a ring run's last two
+reference cycles did not hold eight CK edges each, and in 4 at tt the search
+found no balance within 10 ring runs. The search starts at the fine code of
+the nominal balance and judges each ring run on its last two reference
+cycles, so a mismatched detector or replica path that moves the balance
+further than the search reaches, or a ring run that has not settled to eight
+edges by then, stops the sample. The cause has not been narrowed to one of
+these, and replaced_error stays in the pending list.
+
 2. Bench CPU time
 =================
 
