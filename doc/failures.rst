@@ -695,10 +695,10 @@ pending list with the present design's estimate.
 -----------------------------
 
 The edge bench was written and checked without mismatch. In the first
-sign-off run on a clean clone, with the kit's mismatch at fixed seeds, every
-sample at tt and ss_hot stopped: in 13 of them a ring run's last two
-reference cycles did not hold eight CK edges each, and in 4 at tt the search
-found no balance within 10 ring runs. The search starts at the fine code of
+sign-off run on a clean clone, with the kit's mismatch at fixed seeds, all
+30 samples stopped: in 15 of them a ring run's last two reference cycles did
+not hold eight CK edges each, in 11 the search found no balance within 10
+ring runs, and in 4 at ss_hot the balance lay outside the fine range. The search starts at the fine code of
 the nominal balance and judges each ring run on its last two reference
 cycles, so a mismatched detector or replica path that moves the balance
 further than the search reaches, or a ring run that has not settled to eight

@@ -50,7 +50,7 @@ reason.
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.1 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` and the sign-off run on a clean clone |
 | lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.4 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps (missed) | schematic, without mismatch; with mismatch every tt and ss_hot sample stopped (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps (missed) | schematic, without mismatch; with mismatch all 30 samples stopped (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 26036 % (missed) | 26099 % (missed) | 25980 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
 | fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 11.6 MHz (missed) | 0.66 MHz (missed) | 0.83 MHz (missed) | model | same runs |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.16 ps (missed) | 6.00 ps | 15.41 ps | model (noise budget) | same runs |
