@@ -84,16 +84,34 @@ module model_dac (
   // Currents and capacitance
   // ---------------------------------------------------------------------------
   int  units;
+  int  k;
   real static_i, unit_i, lsb_i;
 
+  // The three tables share their VCTRL points, so the segment is found once
+  // and each is interpolated as table_lookup does. This block runs at every
+  // step of the ring, where a lookup is the slowest part in Icarus.
+  function automatic int segment(input real x);
+    int index;
+    index = 0;
+    while (index < table_v.size() - 2 && x > table_v[index + 1])
+      index++;
+    return index;
+  endfunction
+
+  function automatic real between(input real low, input real high, input real x);
+    return low + (high - low) * (x - table_v[k]) / (table_v[k + 1] - table_v[k]);
+  endfunction
+
+  always @(t) units = $countones(t);
+
   always @* begin
-    units = $countones(t);
     if (!loaded || !en) begin
       i_dac = 0.0;
     end else begin
-      static_i = table_lookup(vctrl, table_v, table_static);
-      unit_i   = table_lookup(vctrl, table_v, table_unit);
-      lsb_i    = table_lookup(vctrl, table_v, table_lsb);
+      k        = segment(vctrl);
+      static_i = between(table_static[k], table_static[k + 1], vctrl);
+      unit_i   = between(table_unit[k], table_unit[k + 1], vctrl);
+      lsb_i    = between(table_lsb[k], table_lsb[k + 1], vctrl);
       i_dac    = enable_ramp() * ((static_i + units * unit_i) * held_scale()
                                   + f * lsb_i * trim_scale[trim]);
     end

@@ -54,16 +54,28 @@ module model_ring (
     vdd      = param("vdd_v");
   end
 
+  // A table lookup is the slowest part of a step in Icarus, and a step asks
+  // for the same VCTRL several times, so the last lookup of each is kept.
+  real f_at, f_last, q_at, q_last;
+  bit  f_known = 1'b0;
+  bit  q_known = 1'b0;
+
   function automatic real frequency(input real v);
-    real f;
-    f = table_lookup(v, table_v, table_f);
-    return (f < F_FLOOR) ? F_FLOOR : f;
+    if (!f_known || v != f_at) begin
+      f_at    = v;
+      f_last  = table_lookup(v, table_v, table_f);
+      f_known = 1'b1;
+    end
+    return (f_last < F_FLOOR) ? F_FLOOR : f_last;
   endfunction
 
   function automatic real charge(input real v);
-    real q;
-    q = table_lookup(v, table_v, table_q);
-    return (q < 0.0) ? 0.0 : q;
+    if (!q_known || v != q_at) begin
+      q_at    = v;
+      q_last  = table_lookup(v, table_v, table_q);
+      q_known = 1'b1;
+    end
+    return (q_last < 0.0) ? 0.0 : q_last;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -81,7 +93,10 @@ module model_ring (
   int     last_count = 0;
   int     generation = 0;
   bit     previous_ref_launch;
-  event   kick;
+  int     kicks = 0;           // input changes and launches, counted
+  int     kicks_seen;
+  int     alarm = 0;           // number of the step whose time is up
+  int     alarm_set = 0;
 
   // ---------------------------------------------------------------------------
   // VCTRL charge balance
@@ -154,7 +169,7 @@ module model_ring (
     fork
       fall(generation, half_ns);
     join_none
-    -> kick;
+    kicks++;
   endtask
 
   // CK falls half a period after it rose, unless a new launch came first
@@ -210,7 +225,7 @@ module model_ring (
     vctrl = v;
   end
 
-  always @(i_dac or c_v or run or stop) -> kick;
+  always @(i_dac or c_v or run or stop) kicks++;
 
   // ---------------------------------------------------------------------------
   // Time steps
@@ -234,11 +249,18 @@ module model_ring (
         if (step < EDGE_NS) step = EDGE_NS;
       end else
         step = (!run && i_dac == 0.0) ? OFF_NS : IDLE_NS;
-      fork : step_wait
-        #(step);
-        @(kick);
-      join_any
-      disable step_wait;
+
+      // A step ends at its time or at the first kick. A disabled fork leaks
+      // about 3 kB a step in Icarus, so the time comes from a numbered
+      // delayed write, and a write left from a step that a kick ended is
+      // ignored.
+      alarm_set++;
+      kicks_seen = kicks;
+      alarm <= #(step) alarm_set;
+      @(alarm or kicks);
+      while (alarm != alarm_set && kicks == kicks_seen)
+        @(alarm or kicks);
+
       advance();
       if (!waiting && started && (1.0 - phase) / frequency(v) * 1.0e9 < EDGE_NS)
         own_edge();
