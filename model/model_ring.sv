@@ -36,6 +36,7 @@ module model_ring (
   localparam real F_FLOOR      = 1.0e6;   // extrapolation floor of f(V)
   localparam real RUNT_NS      = 0.4;     // shortest legal CK phase
   localparam real EDGE_NS      = 1.0e-5;  // own edge taken as reached
+  localparam real SETTLED_V    = 1.0e-12; // VCTRL change of a step taken as settled
 
   initial begin
     int points;
@@ -230,8 +231,21 @@ module model_ring (
   // ---------------------------------------------------------------------------
   // Time steps
   // ---------------------------------------------------------------------------
+  // Settled steps
+  // With +settled_step_ns=N a step after one in which no input changed and
+  // VCTRL moved by less than SETTLED_V may last up to N ns, still ending at
+  // the ring's own edge. The currents then stay put over the step, so a
+  // longer step integrates VCTRL and the phase as well as a short one.
+  real settled_ns;
+  bit  settled = 1'b0;
+  real v_start;
+
+  initial
+    if (!$value$plusargs("settled_step_ns=%f", settled_ns)) settled_ns = 0.0;
+
   initial begin
     real step;
+    bit  long_step;
     ck = 1'b0; pre_ck = 1'b0; launched_by_ref = 1'b0;
     period_ns = 0.0; replaced_error_ps = 0.0;
     t_rise = 0.0; t_fall = 0.0; t_launch_ref = 0.0;
@@ -242,13 +256,17 @@ module model_ring (
     t_last = 0.0;
     vctrl  = v;
     forever begin
-      #0 i_used = i_dac;
+      #0;
+      long_step = settled_ns > 0.0 && settled && i_dac == i_used;
+      i_used    = i_dac;
       if (!waiting && started) begin
         step = (1.0 - phase) / frequency(v) * 1.0e9;
-        if (step > STEP_NS) step = STEP_NS;
+        if (step > (long_step ? settled_ns : STEP_NS)) step = long_step ? settled_ns : STEP_NS;
         if (step < EDGE_NS) step = EDGE_NS;
-      end else
-        step = (!run && i_dac == 0.0) ? OFF_NS : IDLE_NS;
+      end else if (!run && i_dac == 0.0)
+        step = OFF_NS;
+      else
+        step = long_step ? settled_ns : IDLE_NS;
 
       // A step ends at its time or at the first kick. A disabled fork leaks
       // about 3 kB a step in Icarus, so the time comes from a numbered
@@ -256,12 +274,14 @@ module model_ring (
       // ignored.
       alarm_set++;
       kicks_seen = kicks;
+      v_start    = v;
       alarm <= #(step) alarm_set;
       @(alarm or kicks);
       while (alarm != alarm_set && kicks == kicks_seen)
         @(alarm or kicks);
 
       advance();
+      settled = kicks == kicks_seen && v - v_start < SETTLED_V && v_start - v < SETTLED_V;
       if (!waiting && started && (1.0 - phase) / frequency(v) * 1.0e9 < EDGE_NS)
         own_edge();
       vctrl = v;

@@ -27,6 +27,9 @@ MODEL = ["model/model_params.sv", "model/mdll_model.sv", "model/model_dac.sv", "
          "model/model_erl.sv", "model/model_outbuf.sv", "model/model_refbuf.sv", "model/model_ring.sv"]
 PARAMS = "tests/cases/model_params_{corner}.txt"
 SEED = 1
+# Longest ring step of the model once VCTRL has settled (ns). The bench
+# printed the same figures with and without it, in a third of the time.
+SETTLED_STEP_NS = 10.0
 
 # run, parameter file (a corner or a test part), part
 RUNS = [
@@ -124,7 +127,8 @@ def simulate(vvp, folder, arguments):
 
 def run_case(vvp, folder, run, corner, part):
     params = ROOT / PARAMS.format(corner=corner)
-    text = simulate(vvp, folder, [f"+case={run}", f"+part={part}", f"+seed={SEED}", f"+params={params}"])
+    text = simulate(vvp, folder, [f"+case={run}", f"+part={part}", f"+seed={SEED}", f"+params={params}",
+                                  f"+settled_step_ns={SETTLED_STEP_NS}"])
     (folder / f"{run}_{part}.log").write_text(text)
     return bench_result(text, run)
 

@@ -36,6 +36,8 @@ module tb_mdll;
 
   // calibration states
   localparam int SEARCH_STATE = 2;
+  localparam int BRACKET_LOW  = 3;
+  localparam int BRACKET_HIGH = 4;
   localparam int TRIM_LOW     = 6;
   localparam int TRIM_HIGH    = 7;
 
@@ -111,12 +113,16 @@ module tb_mdll;
 
   always @(posedge REF) cycles++;
 
+  // bands returned by the calibration and by every band search after it
+  int   bands[$];
+
   always @(posedge REF_CK) begin
     if (logic_top.start_search) begin
       searches++;
       search_cycle = cycles;
     end
     if (logic_top.start_full) calibrations++;
+    if (logic_top.calibration.done) bands.push_back(logic_top.calibration.band);
   end
 
   always @(OFF) if (REF !== 1'b0 && $realtime > 0) off_while_high++;
@@ -256,12 +262,30 @@ module tb_mdll;
   endtask
 
   // A 25-code residual after the search
+  // The search leaves the target up to half a band from the mid-scale of the
+  // band it takes, so the reference is moved until the target lies 25 codes
+  // above that band's free-running frequency at mid-scale, as the final
+  // search counted it, rather than 25 codes from where the search left it.
   task automatic case_residual();
-    int taken;
+    int  taken;
+    int  band;
+    real band_mhz[0:127];
+    foreach (band_mhz[index]) band_mhz[index] = 0.0;
     power_up(REF_MHZ);
-    wait_for_calibration(POWER_UP, taken);
+    taken = 0;
+    while (logic_top.state_code != TRACK_STATE && logic_top.state_code != FAIL_STATE && taken < POWER_UP) begin
+      @(posedge REF);
+      taken++;
+      if (logic_top.calibration.final_pass && period_ns > 0.0
+          && (logic_top.calibration.state == BRACKET_LOW || logic_top.calibration.state == BRACKET_HIGH))
+        band_mhz[$countones(T)] = 1000.0 / period_ns;
+    end
+    band = $countones(T);
+    check("mid-scale frequency of the band found", band_mhz[band] > 0.0,
+          $sformatf("band %0d, fine %0d, %.3f MHz", band, F, band_mhz[band]));
+    if (band_mhz[band] == 0.0) band_mhz[band] = 8.0 * REF_MHZ;
     searches = 0;
-    ref_mhz = ring_to_ref(25 * CODE_MHZ);
+    ref_mhz = ring_to_ref(band_mhz[band] - 8.0 * REF_MHZ + 25 * CODE_MHZ);
     wait_for_lock(RELOCK, taken);
     check("LOCK with a 25-code residual", LOCK === 1'b1, $sformatf("%0d cycles, fine %0d", taken, F));
     run(SETTLED);
@@ -497,13 +521,36 @@ module tb_mdll;
           $sformatf("%0d cycles, %0d searches, %0d calibrations", taken, searches, calibrations));
   endtask
 
+  // Calibration failure by the same-band rule
+  // The rule counts the returns of one band in a row, the calibration's own
+  // included, so the failure must come with the first search that returns
+  // the band of the two returns before it. That is the second search when
+  // every search returns the calibration's band, and the third when the
+  // first search moves the part to another band.
+  task automatic check_same_band(input int taken);
+    logic [7:0] status;
+    int    expected;
+    string returned;
+    expected = 0;
+    returned = "";
+    foreach (bands[index]) begin
+      returned = $sformatf("%s %0d", returned, bands[index]);
+      if (expected == 0 && index >= 2 && bands[index] == bands[index - 1] && bands[index] == bands[index - 2])
+        expected = index;
+    end
+    register_read(STATUS, status);
+    check("band returned a third time in a row sets the calibration failure, LOCK never high",
+          status[1] === 1'b1 && status[6:4] == FAIL_STATE && expected > 0 && searches == expected
+          && bands.size() == expected + 1 && !lock_seen && LOCK === 1'b0,
+          $sformatf("STATUS %02h, %0d searches, bands%s, %0d cycles", status, searches, returned, taken));
+  endtask
+
   // A loop that cannot lock: with KI at 0 the fine code never moves, so LOCK
-  // never rises, the time-out starts a band search, and the third search
-  // that returns the same band sets the calibration failure.
+  // never rises, the time-out starts a band search, and the searches go on
+  // until one band has been returned three times in a row.
   task automatic case_lock_timeout();
     int   taken;
     int   first;
-    logic [7:0] status;
     power_up(REF_MHZ);
     wait_for_calibration(POWER_UP, taken);
     register_write(KI, 8'd0);
@@ -522,10 +569,7 @@ module tb_mdll;
       @(posedge REF);
       taken++;
     end
-    register_read(STATUS, status);
-    check("same band returned a third time sets the calibration failure, LOCK never high",
-          status[1] === 1'b1 && status[6:4] == FAIL_STATE && searches == 2 && !lock_seen && LOCK === 1'b0,
-          $sformatf("STATUS %02h, %0d searches, %0d cycles", status, searches, taken));
+    check_same_band(taken);
   endtask
 
   // Lock time-out of a part whose fine range cannot reach the target
@@ -536,7 +580,6 @@ module tb_mdll;
     int   taken;
     int   band;
     int   fine;
-    logic [7:0] status;
     lock_seen = 1'b0;
     power_up(REF_MHZ);
     wait_for_calibration(POWER_UP, taken);
@@ -556,10 +599,7 @@ module tb_mdll;
       @(posedge REF);
       taken++;
     end
-    register_read(STATUS, status);
-    check("same band returned a third time sets the calibration failure, LOCK never high",
-          status[1] === 1'b1 && status[6:4] == FAIL_STATE && searches == 2 && !lock_seen && LOCK === 1'b0,
-          $sformatf("STATUS %02h, %0d searches, %0d cycles", status, searches, taken));
+    check_same_band(taken);
   endtask
 
   // Calibration that cannot succeed: the ring too slow, then too fast, for every band
