@@ -1844,14 +1844,12 @@ part, after its power-up.
        not have yet. The run of the typical part fails one more check, for
        the runts on CK after its wake (see wake_10_us).
    * - residual_25_codes
-     - A step of 25 codes at the end of the calibration. LOCK without a
+     - At the end of the calibration the reference is moved so that the
+       target lies 25 codes (3.5 MHz) above the free-running frequency of
+       the band found at mid-scale, taken from the model's ring period while
+       the final search counts that band. LOCK within 600 cycles without a
        band search, held for 1000 cycles.
-     - failed, listed as a miss. The fine code ran to 127 and LOCK had not
-       risen after 600 cycles. The typical part sits at fine code 94, 30
-       codes above mid-scale, because its target lies close to halfway
-       between bands 53 and 54, so the 25 codes (about 39 fine codes at
-       TRIM 1) are out of its reach. The check assumes a part near
-       mid-scale.
+     - passed. Band 53 at 597.008 MHz, LOCK after 70 cycles at fine code 98.
    * - trim_shift
      - A step of 2.8 MHz after the trim, before the second search. LOCK with
        the fine code between 39 and 89 and no further search.
@@ -1909,17 +1907,14 @@ part, after its power-up.
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
        so the fine code cannot move and LOCK cannot rise. A band search
-       4096 cycles later (4090 to 4130 allowed), and the band found a third
-       time (the calibration's and two searches) sets the calibration
-       failure with LOCK never high.
-     - failed, listed as a miss. The band search came 4106 cycles after the
-       loop closed, without LOCK, and the failure in STATUS after 19894
-       cycles, but after three searches, not two. The calibration left the
-       part in band 53, and with the fine code held at 64 and the reference
-       10 codes up the target lies nearer band 54, so the first search
-       moved to band 54, which two more searches then returned. The logic
-       did as it is designed to, and the check assumes the calibration's
-       band.
+       4096 cycles later (4090 to 4130 allowed). The calibration failure in
+       STATUS, with LOCK never high, at the first search that returns the
+       band of the two returns before it, the calibration's included, and
+       no search after it.
+     - passed. The band search came 4106 cycles after the loop closed. The
+       first search moved the part from band 53 to 54, two more returned
+       54, and the failure came after the third search, 19894 cycles after
+       the loop closed.
    * - lock_timeout_fine_range
      - The test part of section 7.1, at 75 MHz. Its fine DAC gives a
        sixteenth of the LSB, so its fine code reaches 0.11 of a coarse unit
@@ -1927,7 +1922,8 @@ part, after its power-up.
        of a unit above band 54. The same checks as lock_timeout, with KI at
        its reset value.
      - passed, the fine code at 127 in band 54, band search after 4108
-       cycles, failure in STATUS after 13262 cycles and two searches
+       cycles, failure in STATUS after 13262 cycles and two searches, each
+       returning band 54
    * - registers
      - Reset values of KI, GAIN_TARGET and GAIN_RATIO, a KI write read back,
        forced coarse, fine, TRIM and DOFS codes on the pins with DIV16,
@@ -1952,17 +1948,39 @@ so the step takes the fine code to its end and a search follows.
 7.3 CPU time
 ------------
 
-The run above printed ``failures = 6`` and ``unknown_outputs = 0`` and took
-12.2 CPU minutes (``cpu_minutes``), in 4.2 minutes of wall time with four
-runs at a time. The six failed checks are the wake's period, the runts in
-power_up_tt and start_in_calibration, the two checks of residual_25_codes
-and the searches of lock_timeout. The runs that power up and calibrate take
-about 0.9 CPU minutes each, most of it the gain trim's six windows of 1024
-reference cycles, and lock_timeout_fine_range takes 1.3 CPU minutes. The model's ring step is 0.5 ns while the ring runs. At 2.0 ns, one
-step to a ring cycle, power_up_tt took 18.2 CPU seconds against 51.8, with
-the fine code at LOCK one code lower and the replaced cycle 5.7 ps against
-4.2 ps (tried on a scratch copy of the ring with an earlier rebuilt tt
-file, not in the bench). The run of a
-case grows by about 90 kB a reference cycle in Icarus (2.2 GB after 25000
-cycles), so a case that runs to its cap of 80000 cycles after the
-calibration needs about 8 GB.
+The run ``signoff sim signoff/mdll.toml logic --corner tt`` printed
+``failures = 3`` and ``unknown_outputs = 0`` and took 3.32 CPU minutes
+(``cpu_minutes``), in 1.7 minutes of wall time with three runs at a time.
+The three failed checks are the wake's period and the runts in power_up_tt
+and start_in_calibration (wake_10_us). Before the changes in the following
+table the same bench took 13.3 CPU minutes. Each change was checked by a
+whole run of the driver against the one before it, and none moved a printed
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change in the model
+     - Effect
+   * - The ring's step ends on a numbered delayed write instead of a
+       disabled fork.
+     - The fork leaked about 3 kB a step in Icarus, 90 kB a reference cycle,
+       and lock_timeout grew to 2.2 GB. A run now stays below 10 MB.
+   * - The ring keeps its last lookups of f(V) and Q(V), and the DAC finds
+       its table segment once for its three tables.
+     - 5.92 CPU minutes with the first change. Every log the same, down to
+       the time of each model assertion.
+   * - With ``+settled_step_ns=10``, which only the logic bench passes, a
+       ring step after one with no input change and a VCTRL move below
+       1 pV may last up to 10 ns, still ending at the ring's own edge.
+     - 3.66 CPU minutes. Steps stay at 0.5 ns while the loop is closed,
+       because every replaced edge is an input change.
+
+The model bench does not pass ``+settled_step_ns``, so its runs keep the
+0.5 ns step throughout. Most of the remaining time is spent with the loop
+closed. Run alone with settled steps, lock_timeout took 58.6 CPU seconds,
+most of it in the two 4096-cycle waits in band 54, where the ring runs
+1.6 MHz fast with its fine code held and waits for the reference in every
+cycle, power_up_tt took 25.7 s,
+lock_timeout_fine_range 20.1 s, and each other run that calibrates 7 to 14 s.

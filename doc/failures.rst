@@ -457,8 +457,9 @@ path found while the second build was made.
 
 The following table lists the failures that the logic bench found in the
 logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
-The last four rows come from the run ``signoff sim signoff/mdll.toml logic
---corner tt``, which printed ``failures = 6`` and ``unknown_outputs = 0``.
+The last five rows come from the run ``signoff sim signoff/mdll.toml logic
+--corner tt``, which printed ``failures = 6`` and ``unknown_outputs = 0``
+before the last two were mended, and ``failures = 3`` after.
 
 .. list-table::
    :header-rows: 1
@@ -512,13 +513,10 @@ The last four rows come from the run ``signoff sim signoff/mdll.toml logic
        split 8 to 8 in the window, and LOCK rose 17 cycles after the loop
        closed, as it must for a loop that meets its target.
      - The case is kept as it is. With the present model and the rebuilt
-       files the held code lies far from the target, the time-out comes
-       after 4106 cycles and the calibration failure after 19894, but after
-       three searches, because the first search moves the part from band 53
-       to 54, and the check, which expects two, stays a listed miss. Because
-       the case depends on the calibration's residual,
-       lock_timeout_fine_range holds a test part out of lock with a fine
-       range that cannot reach its target, and passes.
+       files the held code lies far from the target, and the time-out comes
+       after 4106 cycles. Because the case depends on the calibration's
+       residual, lock_timeout_fine_range holds a test part out of lock with
+       a fine range that cannot reach its target.
    * - After a wake of 10 us the ring stalls (period error 602000 % from
        cycle 8 to 64 in wake_10_us) and CK has runts of 0.12 to 0.39 ns in
        the runs of power_up_tt and start_in_calibration.
@@ -527,11 +525,39 @@ The last four rows come from the run ``signoff sim signoff/mdll.toml logic
      - None yet. The three checks stay listed as misses.
    * - In residual_25_codes the fine code ran to 127 and LOCK had not risen
        after 600 cycles.
-     - The typical part's target lies close to halfway between bands 53
-       and 54, and the search took band 53, so the part sits at fine code
-       94 and the 25-code residual is out of its reach. The check assumes a
-       part near mid-scale.
-     - None yet. The case stays listed as a miss.
+     - The stimulus, not the band search. At fine code 64 and TRIM 1 the
+       model's ring ran at 597.008 MHz in band 53 and 603.004 MHz in band
+       54, 2.992 and 3.004 MHz from the target, and the final search counted
+       255 and 257 for the expected 254.72 and 257.28, so it took the nearer
+       band. That left a residual of 2.99 MHz (21 codes of 140 kHz), inside
+       the half band that a correct search may leave. The case then moved
+       the reference by 25 codes more, which put the target 6.49 MHz above
+       the band's mid-scale. The part's fine code reaches 5.97 MHz above it
+       (602.98 MHz at code 127), because in lock it tracks at the
+       free-running step of about 95 kHz a code, while the trim sets the
+       locked step of the loop gain to 140 kHz.
+     - The case places the target 25 codes (3.5 MHz) above the band's
+       mid-scale frequency, which the bench takes from the model's ring
+       period while the final search counts that band. The checks are
+       unchanged, and a new check fails when that frequency is missing. The
+       case passes, with LOCK 70 cycles after the calibration at fine code
+       98 and no band search in 1000 cycles.
+   * - In lock_timeout the time-out and the calibration failure came, but
+       after three band searches, and the check expected two.
+     - The check, not the logic. The calibration left the part in band 53,
+       and with the fine code held at 64 and the reference 10 codes up the
+       target lies nearer band 54, so the first search moved the part there
+       and the next two returned it again (bands 53, 54, 54, 54). The rule
+       counts the returns of one band in a row, the calibration's own
+       included, so band 54 reached its third return with the third search.
+       The check had assumed that every search returns the calibration's
+       band.
+     - The bench records the band of the calibration and of every search,
+       and the check expects the failure with the first search that returns
+       the band of the two returns before it, with no search after it.
+       lock_timeout passes with three searches (failure after 19894 cycles)
+       and lock_timeout_fine_range with two (bands 54, 54, 54, after 13262
+       cycles).
 
 
 1.10 Charge run, full loop and crossings

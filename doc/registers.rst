@@ -103,8 +103,9 @@ code that opened the window, lies between 4 and 123, and both decision signs
 occur. Once LOCK is high, a fine code of 0 or 127, or 256 decisions of one sign
 in a row, clears LOCK and starts a band search (step 2 alone). A loop that has
 not locked after 4096 cycles starts a band search too. A band search that
-returns the band of the search before it for the third time sets the
-calibration failure, as does a search without a bracketing pair. The logic
+returns the same band as the two returns before it sets the calibration
+failure, the band of the full calibration counting as the first return, as
+does a search without a bracketing pair. The logic
 then stays in its failure state with ERL_EN and LOCK low until a calibration
 is requested through CONTROL.
 
