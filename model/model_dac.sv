@@ -102,18 +102,50 @@ module model_dac (
     return low + (high - low) * (x - table_v[k]) / (table_v[k + 1] - table_v[k]);
   endfunction
 
+  // Current kept while only VCTRL moves
+  // Once the enable ramp has reached exactly 1.0 with HOLD low, a move of
+  // VCTRL inside a segment where all three tables are flat gives the same
+  // i_dac to the last bit, so the block keeps it. The ring moves VCTRL at
+  // every step, and this block was then most of the bench's run time. The
+  // test and the record are functions, so that @* gains no inputs.
+  bit         kept = 1'b0;
+  real        kept_low, kept_high;
+  int         kept_units;
+  logic [6:0] kept_f;
+  logic [2:0] kept_trim;
+  realtime    kept_enable;
+  real        ramp;
+
+  function automatic bit unchanged();
+    return kept && !hold && units == kept_units && f == kept_f && trim == kept_trim
+           && t_enable == kept_enable && vctrl > kept_low && vctrl <= kept_high;
+  endfunction
+
+  function automatic bit keep();
+    kept_low    = (k == 0) ? -1.0e300 : table_v[k];
+    kept_high   = (k == table_v.size() - 2) ? 1.0e300 : table_v[k + 1];
+    kept_units  = units;
+    kept_f      = f;
+    kept_trim   = trim;
+    kept_enable = t_enable;
+    return ramp == 1.0 && !hold && table_static[k] == table_static[k + 1]
+           && table_unit[k] == table_unit[k + 1] && table_lsb[k] == table_lsb[k + 1];
+  endfunction
+
   always @(t) units = $countones(t);
 
   always @* begin
     if (!loaded || !en) begin
       i_dac = 0.0;
-    end else begin
+      kept  = 1'b0;
+    end else if (!unchanged()) begin
       k        = segment(vctrl);
       static_i = between(table_static[k], table_static[k + 1], vctrl);
       unit_i   = between(table_unit[k], table_unit[k + 1], vctrl);
       lsb_i    = between(table_lsb[k], table_lsb[k + 1], vctrl);
-      i_dac    = enable_ramp() * ((static_i + units * unit_i) * held_scale()
-                                  + f * lsb_i * trim_scale[trim]);
+      ramp     = enable_ramp();
+      i_dac    = ramp * ((static_i + units * unit_i) * held_scale() + f * lsb_i * trim_scale[trim]);
+      kept     = keep();
     end
     c_v = loaded ? c_fixed + units * c_unit + f * c_lsb : 1.0e-12;
   end
