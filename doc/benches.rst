@@ -1949,13 +1949,13 @@ so the step takes the fine code to its end and a search follows.
 ------------
 
 The run ``signoff sim signoff/mdll.toml logic --corner tt`` printed
-``failures = 3`` and ``unknown_outputs = 0`` and took 3.32 CPU minutes
-(``cpu_minutes``), in 1.7 minutes of wall time with three runs at a time.
-The three failed checks are the wake's period and the runts in power_up_tt
-and start_in_calibration (wake_10_us). Before the changes in the following
-table the same bench took 13.3 CPU minutes. Each change was checked by a
-whole run of the driver against the one before it, and none moved a printed
-figure.
+``failures = 3`` and ``unknown_outputs = 0`` and took 3.31 CPU minutes
+(``cpu_minutes``), in 1.5 minutes of wall time with three runs at a time on
+a machine loaded by about six other processes. The three failed checks are
+the wake's period and the runts in power_up_tt and start_in_calibration
+(wake_10_us). Before the changes in the following table the same bench took
+13.3 CPU minutes. Each change was checked by a whole run of the driver
+against the one before it, and none moved a printed figure.
 
 .. list-table::
    :header-rows: 1
@@ -1976,11 +1976,20 @@ figure.
        1 pV may last up to 10 ns, still ending at the ring's own edge.
      - 3.66 CPU minutes. Steps stay at 0.5 ns while the loop is closed,
        because every replaced edge is an input change.
+   * - The DAC keeps its current while only VCTRL moves inside a segment
+       where its three tables are flat, with the enable ramp at exactly 1.0
+       and HOLD low.
+     - 3.24 CPU minutes. Every log the same, with and without settled steps.
 
 The model bench does not pass ``+settled_step_ns``, so its runs keep the
 0.5 ns step throughout. Most of the remaining time is spent with the loop
-closed. Run alone with settled steps, lock_timeout took 58.6 CPU seconds,
-most of it in the two 4096-cycle waits in band 54, where the ring runs
-1.6 MHz fast with its fine code held and waits for the reference in every
-cycle, power_up_tt took 25.7 s,
-lock_timeout_fine_range 20.1 s, and each other run that calibrates 7 to 14 s.
+closed. Run one by one with settled steps, the runs took 2.95 CPU minutes in
+all: lock_timeout 43.6 s, most of it in the two 4096-cycle waits in band 54,
+where the ring runs 1.6 MHz fast with its fine code held and waits for the
+reference in every cycle, power_up_tt 20.8 s, lock_timeout_fine_range 17.7 s,
+and each other run that calibrates 4 to 12 s.
+
+With the planted fault of ``tests/faults/fault_logic.patch`` (the band
+search's comparison swapped) applied to a copy, the driver printed
+``failures = 56`` in 8.17 CPU minutes. The typical part then calibrated to
+band 127 and ran with its fine code at 127.
