@@ -74,15 +74,16 @@ HOLD_READ = 60e-9               # held current read this long after each EN rise
 
 
 def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ):
-    """DAC current with VBP held, as a share of the driven current, against
-    the time held, from a run with one EN window before HOLD rises at t_hold
-    and two after it.
+    """DAC current with the bias held, as a share of the driven current,
+    against the time held, from a run with one EN window before HOLD rises at
+    t_hold and two after it.
 
     The driven current is read just before HOLD rises. The first held point
     is read just before the second window, so it holds the step of the
-    opening switch, and the others `settle` after each later EN rise. The
-    restart time constant is the time of the first restart, with the switch
-    still closed, to 90 % of the driven current, over ln 10."""
+    opening switches, and the others `settle` after each later EN rise. The
+    restart time constant is the time that the last restart, the longest held,
+    takes to stay within 10 % of its current at the read, over ln 10. That
+    current must be within 1 % of the one halfway to the read."""
     rises = measure.edges(time, enable, vdd / 2)
     falls = measure.edges(time, enable, vdd / 2, rising=False)
     if len(rises) != 3 or len(falls) != 3:
@@ -92,16 +93,23 @@ def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ)
     driven = float(np.interp(t_hold - 2e-9, time, current))
     if driven <= 0:
         raise Error("bias_hold: no DAC current before the hold")
+    start = (time > rises[0]) & (time < t_hold)
+    if not np.any(current[start] >= 0.9 * driven):
+        raise Error("bias_hold: the DAC current did not start before the hold")
     reads = [falls[1] - 2e-9] + [rise + settle for rise in rises[1:]]
     points = [(0.0, 1.0)] + [((read - t_hold) * 1e6, float(np.interp(read, time, current)) / driven)
                              for read in reads]
 
-    restart = (time > rises[0]) & (time < t_hold)
-    reached = np.flatnonzero(current[restart] >= 0.9 * driven)
-    if not len(reached):
-        raise Error("bias_hold: the DAC current did not restart before the hold")
-    t90 = time[restart][reached[0]] - rises[0]
-    figures = {"hold_points": len(points), "dac_enable_ns": max(t90 / math.log(10), 1e-12) * 1e9}
+    final = points[-1][1] * driven
+    restart = (time > rises[-1]) & (time <= reads[-1])
+    if final <= 0 or not np.any(restart):
+        raise Error("bias_hold: no DAC current after the last EN rise")
+    halfway = float(np.interp(reads[-1] - settle / 2, time, current))
+    if abs(halfway - final) > 0.01 * final:
+        raise Error("bias_hold: the DAC current has not settled by the read after the last EN rise")
+    outside = np.flatnonzero(np.abs(current[restart] - final) > 0.1 * final)
+    t10 = time[restart][outside[-1]] - rises[-1] if len(outside) else 0.0
+    figures = {"hold_points": len(points), "dac_enable_ns": max(t10 / math.log(10), 1e-12) * 1e9}
     for index, (held_us, share) in enumerate(points):
         figures[f"hold_time_us_{index}"] = held_us
         figures[f"hold_scale_{index}"] = share

@@ -20,6 +20,8 @@ xenp  enb   EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xenn  enb   EN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 xhdp  holdb HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 xhdn  holdb HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xhtp  holdd holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xhtn  holdd holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 
 * ------------------------------------------------------------------------------
 * Constant-gm core
@@ -56,7 +58,7 @@ Cw_su su VSS 2f $ wire load estimate
 * cascode drain.
 xmnp  vbpi  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
 xmpp  cp    vbpi  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 m=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 DAC units
-xmppc vbpi  VBPC  cp  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 4 DAC cascodes
+xmppc vbpi  vbpci cp  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 4 DAC cascodes
 Cw_cp   cp   VSS 10f $ wire load estimate
 Cw_vbpi vbpi VSS 10f $ wire load estimate
 
@@ -70,8 +72,8 @@ Cw_vbpi vbpi VSS 10f $ wire load estimate
 * VCTRL couples into VBPC through every cascode's gate-drain overlap, so the
 * branch runs at 2 x I0 for a low source impedance and VBPC is decoupled to VDD,
 * the rail that the cascode gates are referred to.
-xmnc  VBPC  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
-xmpr  VBPC  VBPC  ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ four DAC cascode replicas
+xmnc  vbpci n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
+xmpr  vbpci vbpci ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ four DAC cascode replicas
 xrt1  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 55 kohm each
 xrt2  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
 xrt3  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
@@ -86,15 +88,15 @@ Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 * Sink units are I0/16 each, 12 fixed plus TRIM weighted 1, 2, 4. Code 4 gives
 * 16 units (nominal), code 0 gives 0.75 and code 7 gives 1.19 of nominal.
 * The diode is 300 fine LSB devices, so LSB = Iref/300.
-xmpf  cf    VBPF  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 LSB devices, 34 nA LSB for 140 kHz a code
-xmpfc VBPF  VBPC  cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine DAC cascode
+xmpf  cf    vbpfi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 LSB devices, 34 nA LSB for 140 kHz a code
+xmpfc vbpfi vbpci cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine DAC cascode
 
-xmtf  VBPF  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 12 units
-xst0  t0    TRIM0 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 0.6 uA
+xmtf  vbpfi n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 12 units
+xst0  t0    TRIM0 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 0.6 uA
 xmt0  t0    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 sink unit
-xst1  t1    TRIM1 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 1.3 uA
+xst1  t1    TRIM1 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 1.3 uA
 xmt1  t1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 sink units
-xst2  t2    TRIM2 VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 2.5 uA
+xst2  t2    TRIM2 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 2.5 uA
 xmt2  t2    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 sink units
 Cw_cf cf VSS 5f $ wire load estimate
 Cw_t0 t0 VSS 2f $ wire load estimate
@@ -103,7 +105,7 @@ Cw_t2 t2 VSS 2f $ wire load estimate
 Cw_vbpf VBPF VSS 30f $ wire load estimate
 
 * ------------------------------------------------------------------------------
-* Hold switch and storage
+* Hold switches and storage
 * ------------------------------------------------------------------------------
 * NMOS pass device because VBP sits near 0.6 to 0.9 V, below a PMOS threshold
 * from ground. The long channel keeps off-state leakage and charge injection low.
@@ -111,19 +113,31 @@ Cw_vbpf VBPF VSS 30f $ wire load estimate
 * disturbance from a VCTRL excursion settles in about 100 ns rather than 1 us.
 * The same gate capacitance holds VBP in the off-state, so the wider switch's
 * leakage still droops it by under 0.07 mV in 10 us.
+* Opening the switch leaves about 1.1 mV of channel charge on VBP, 2 % of DAC
+* current. The dummy takes it back. Its gate is HOLD delayed by two inverters,
+* so the dummy turns on only after xhold is off.
 xhold vbpi  holdb VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 2.5 kohm
+xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ dummy, half of xhold
 xchold VBP  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, referred to VDD like the DAC gates
 Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
+
+* VBPC and VBPF are held the same way, so the DAC units have their bias the
+* moment EN rises, long before the core has restarted (about 50 ns). Both are
+* far less sensitive than VBP (10 mV of VBPC moves the DAC current by 0.08 %),
+* so the switches are small and need no dummy.
+xholdc vbpci holdb VBPC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.4 kohm, under a tenth of the diode branch; 0.7 mV injected
+xholdn vbpfi holdb VBPF VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair injects charge of both signs
+xholdp vbpfi HOLD  VBPF VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts near 1 V, where the NMOS is weak
+xcpf  VBPF  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, twice the fine DAC's gate
+Cw_vbpci vbpci VSS 5f $ wire load estimate
+Cw_vbpfi vbpfi VSS 5f $ wire load estimate
 
 * ------------------------------------------------------------------------------
 * Disable
 * ------------------------------------------------------------------------------
-* EN low stops the core and lifts the cascode and fine reference gates to
-* VDD, which turns every DAC unit off. VBP itself is not pulled up, because it
-* must keep its held level on the MIM through the off-state.
+* EN low stops the core and nothing else. Every DAC unit is off in the
+* off-state because VCTRL is pulled to VDD, so the held nodes keep their level.
 xdn1  n1    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xdpc  pc    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xdvbc VBPC  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, lifts VBPC while the core is off
-xdvbf VBPF  EN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, overrides the VBPF sinks
 
 .ends bias

@@ -37,23 +37,21 @@ Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 * ------------------------------------------------------------------------------
 .subckt idac_fine F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDD VSS
 
-* enable
-* EN low disconnects the local cascode bias and lifts it to VDD.
-xenp  vbpc_en EN VBPC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate charge of the units only
-xenu  vbpc_en EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-up
+* off-state
+* EN is not used here, as in the coarse DAC. VCTRL at VDD turns every bit off.
 
 * binary bits
-xb0   F0  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=1
-xb1   F1  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=2
-xb2   F2  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=4
-xb3   F3  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=8
-xb4   F4  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=16
-xb5   F5  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=32
-xb6   F6  VBPF vbpc_en VCTRL VDD VSS idac_fine_bit weight=64
+xb0   F0  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
+xb1   F1  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=2
+xb2   F2  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=4
+xb3   F3  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=8
+xb4   F4  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=16
+xb5   F5  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=32
+xb6   F6  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=64
 
 * bus wiring
 Cw_vbpf  VBPF    VSS 20f $ wire load estimate
-Cw_vbpc  vbpc_en VSS 10f $ wire load estimate
+Cw_vbpc  VBPC    VSS 10f $ wire load estimate
 Cw_vctrl VCTRL   VSS 20f $ wire load estimate
 
 .ends idac_fine

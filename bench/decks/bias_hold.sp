@@ -8,9 +8,9 @@
 .param t_on0  = 60n
 .param t_hold = 1.6u
 .param t_off1 = 1.65u
-.param t_on1  = 2.6u
-.param t_off2 = 2.7u
-.param t_on2  = 4.4u
+.param t_on1  = 2.65u
+.param t_off2 = 2.95u
+.param t_on2  = 12.95u
 
 * ------------------------------------------------------------------------------
 * Supplies and control
@@ -18,12 +18,19 @@
 * Node names must differ from every .param name (see dac_dc.sp).
 vdd   vdd_dac   0 {vdd}
 vddb  vdd_bias  0 {vdd}
-vvc   vctrl_bus 0 {vctrl}
 
-* A first EN window with the hold switch closed gives the restart of the
-* driven bias, which takes about a microsecond because VBP is pulled up while
-* EN is low. HOLD then rises and stays high, and two more EN windows give the
-* DAC current from VBP held for two lengths of time.
+* VCTRL is pulled to VDD while EN is low, as RUN does in the off-state, which
+* is what turns the DAC units off. Its 1 ns ramps stand in for the pull-up
+* and for the ring's first cycles at wake.
+vvc   vctrl_bus 0 PWL(0 {vctrl} {t_off0} {vctrl} {t_off0+1n} {vdd} {t_on0} {vdd} {t_on0+1n} {vctrl}
++                {t_off1} {vctrl} {t_off1+1n} {vdd} {t_on1} {vdd} {t_on1+1n} {vctrl}
++                {t_off2} {vctrl} {t_off2+1n} {vdd} {t_on2} {vdd} {t_on2+1n} {vctrl})
+
+* A first EN window with the hold switches closed gives the start of the
+* driven bias, which takes about a microsecond because the core stops and its
+* outputs drift while EN is low. HOLD then rises and stays high, and two more
+* EN windows, 1 and 10 us long, give the restart from the held bias and the
+* DAC current against the time held.
 ven   ens   0 PWL(0 {vdd} {t_off0} {vdd} {t_off0+100p} 0 {t_on0} 0 {t_on0+100p} {vdd}
 +                {t_off1} {vdd} {t_off1+100p} 0 {t_on1} 0 {t_on1+100p} {vdd}
 +                {t_off2} {vdd} {t_off2+100p} 0 {t_on2} 0 {t_on2+100p} {vdd})
@@ -195,15 +202,19 @@ xcoarse
 + en vbp vbpc vctrl_bus vdd_dac 0 idac_coarse
 xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 
-.option method=trap
+* Gear, because trap rings without damping on the DAC's drain nodes after a
+* VCTRL step, by 10 % of the current from one time point to the next. The
+* held current is read to 0.01 %, and with the default tolerances every EN
+* window moved VBP by 0.05 mV (0.08 % of current) that charge does not explain.
+.option method=gear reltol=1e-5 chgtol=1e-18
 
 * ------------------------------------------------------------------------------
 * Waveforms for the bench script
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 0.5n 4.5u 0 2n
+tran 0.5n 13.1u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata bias_hold.dat i(vvc) v(vbp) v(en)
+wrdata bias_hold.dat i(vvc) v(vbp) v(en) v(vbpc) v(vbpf)
 .endc

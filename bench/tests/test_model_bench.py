@@ -23,48 +23,73 @@ F_REF = 75e6
 # Held bias
 # ------------------------------------------------------------------------------
 
-def hold_record(share_at, tau, driven=450e-6):
+WINDOWS = [(20e-9, 60e-9), (1.65e-6, 2.65e-6), (2.95e-6, 12.95e-6)]
+
+
+def hold_record(share_at, taus, driven=450e-6):
     """DAC current of the bias_hold deck: EN low from 20 to 60 ns, HOLD at
-    1.6 us, EN low from 1.65 to 2.6 us and from 2.7 to 4.4 us. The held
-    current is driven * share_at(time held), and each restart is first order
-    with time constant tau."""
-    time = np.arange(0, 4.5e-6, 0.2e-9)
-    windows = [(20e-9, 60e-9), (1.65e-6, 2.6e-6), (2.7e-6, 4.4e-6)]
+    1.6 us, EN low from 1.65 to 2.65 us and from 2.95 to 12.95 us. The held
+    current is driven * share_at(time held), and the restart after each
+    window is first order with its time constant in taus."""
+    time = np.arange(0, 13.1e-6, 0.2e-9)
     enable = np.full_like(time, VDD)
-    for low, high in windows:
+    for low, high in WINDOWS:
         enable[(time > low) & (time < high)] = 0.0
     held = np.array([share_at(max(moment - 1.6e-6, 0.0)) for moment in time])
     level = driven * np.where(time < 1.6e-6, 1.0, held)
     current = level.copy()
-    for low, high in windows:
+    for low, high in WINDOWS:
         current[(time > low) & (time <= high)] = 0.0
-    for (low, high), (next_low, _) in zip(windows, windows[1:] + [(9.0, 0)]):
+    for (low, high), (next_low, _), tau in zip(WINDOWS, WINDOWS[1:] + [(9.0, 0)], taus):
         span = (time > high) & (time <= next_low)
         current[span] = level[span] * (1 - np.exp(-(time[span] - high) / tau))
     return time, current, enable
 
 
-@pytest.mark.parametrize("rate", [+0.02, -0.3])
+@pytest.mark.parametrize("rate", [+0.002, -0.03])
 def test_hold_figures(rate):
-    figures = model_bench.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6, 3e-9), VDD)
+    figures = model_bench.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6,
+                                                    (100e-9, 3e-9, 3e-9)), VDD)
     assert figures["hold_points"] == 4
     assert figures["hold_time_us_0"] == 0 and figures["hold_scale_0"] == 1
     assert figures["hold_time_us_1"] == pytest.approx(0.048, abs=1e-3)
     assert figures["hold_scale_1"] == pytest.approx(1.001 + rate * 0.048, abs=1e-3)
-    assert figures["hold_time_us_3"] == pytest.approx(4.46 - 1.6, abs=1e-3)
-    assert figures["hold_scale_3"] == pytest.approx(1.001 + rate * 2.86, rel=1e-3)
+    assert figures["hold_time_us_2"] == pytest.approx(2.71 - 1.6, abs=1e-3)
+    assert figures["hold_time_us_3"] == pytest.approx(13.01 - 1.6, abs=1e-3)
+    assert figures["hold_scale_3"] == pytest.approx(1.001 + rate * 11.41, rel=1e-3)
     assert figures["dac_enable_ns"] == pytest.approx(3.0, rel=0.1)
 
 
+@pytest.mark.parametrize("taus, expected", [((100e-9, 2e-9, 6e-9), 6.0), ((100e-9, 6e-9, 2e-9), 2.0)],
+                         ids=["slower last", "faster last"])
+def test_hold_figures_enable_from_last_restart(taus, expected):
+    figures = model_bench.hold_figures(*hold_record(lambda held: 1.0, taus), VDD)
+    assert figures["dac_enable_ns"] == pytest.approx(expected, rel=0.1)
+
+
+def test_hold_figures_overshoot_counts():
+    time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
+    spike = (time > 12.95e-6) & (time < 12.95e-6 + 10e-9)
+    current[spike] *= 1.5
+    figures = model_bench.hold_figures(time, current, enable, VDD)
+    assert figures["dac_enable_ns"] == pytest.approx(10 / math.log(10), rel=0.05)
+
+
+def test_hold_figures_need_settled_restart():
+    time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 1e-6))
+    with pytest.raises(mdll_bench.SimulationError):
+        model_bench.hold_figures(time, current, enable, VDD)
+
+
 def test_hold_figures_need_three_windows():
-    time, current, enable = hold_record(lambda held: 1.0, 3e-9)
-    enable[time > 2.65e-6] = VDD
+    time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
+    enable[time > 2.7e-6] = VDD
     with pytest.raises(mdll_bench.SimulationError):
         model_bench.hold_figures(time, current, enable, VDD)
 
 
 def test_hold_figures_need_current():
-    time, current, enable = hold_record(lambda held: 1.0, 3e-9)
+    time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
     with pytest.raises(mdll_bench.SimulationError):
         model_bench.hold_figures(time, 0 * current, enable, VDD)
 
