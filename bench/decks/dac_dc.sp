@@ -284,9 +284,11 @@ op
 let current = i(vvc)
 set i_trim7_high = "$&current"
 
-* EN low with every code high
+* off-state with every code high
+* EN stops the bias core and RUN pulls VCTRL to VDD, which turns the units off.
 alter ven dc = 0
 alter vtbus dc = $vsup
+alter vvc dc = $vsup
 op
 let current = i(vvc)
 set i_disabled = "$&current"
