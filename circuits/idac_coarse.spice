@@ -24,7 +24,7 @@
 
 * cascode gate switch
 xpass cg  T    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
-xoff  cg  T    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xoff  cg  T    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=1 keeps its leakage off the held VBPC at 125 C
 
 * current source
 xsrc  x   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w={40*idac_coarse_scale} l=1 m={units}

@@ -21,7 +21,7 @@
 
 * cascode gate switch
 xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
-xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=1 keeps its leakage off the held VBPC at 125 C
 
 * current source
 xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
