@@ -117,7 +117,7 @@ Cw_vbpf VBPF VSS 30f $ wire load estimate
 * current. The dummy takes it back. Its gate is HOLD delayed by two inverters,
 * so the dummy turns on only after xhold is off.
 xhold vbpi  holdb VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 2.5 kohm
-xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.51 as=1.51 pd=11 ps=11 $ dummy, half of xhold trimmed at the three corners
+xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.51 as=1.51 pd=11 ps=11 $ dummy, about half of xhold, width trimmed at three corners
 xchold VBP  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, referred to VDD like the DAC gates
 Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 

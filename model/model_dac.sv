@@ -69,10 +69,13 @@ module model_dac (
   always @(posedge hold) if ($realtime > 0.0) t_hold   = $realtime;
   always @(posedge en)   if ($realtime > 0.0) t_enable = $realtime;
 
+  // Past the last measured time the share stays at its last value. A linear
+  // extension would run away for an input high since the start of the run.
   function automatic real held_scale();
-    real share;
+    real held, share;
     if (!hold) return 1.0;
-    share = table_lookup($realtime - t_hold, hold_time, hold_scale);
+    held  = $realtime - t_hold;
+    share = table_lookup((held < hold_time[$]) ? held : hold_time[$], hold_time, hold_scale);
     return (share < 0.0) ? 0.0 : share;
   endfunction
 
