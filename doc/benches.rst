@@ -1429,7 +1429,8 @@ to it pin by pin. The following table gives the blocks.
      - Static, coarse-unit and fine-LSB currents against VCTRL, TRIM scaling
        the fine LSB, EN with the measured restart time constant. While HOLD
        is high the static and coarse units carry the measured share of their
-       driven current against the time held. It also gives C_V for the codes.
+       driven current against the time held, and its last value past the
+       last time measured. It also gives C_V for the codes.
    * - ``model_detector.sv``
      - Flip point against DOFS through the measured codes, Gaussian timing
        noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
@@ -1467,9 +1468,12 @@ DAC current it really has. The ring's frequency, VCTRL and R_L current come
 from eight transients with the reference running, R_L from the R_L currents
 and Q(V) as (I - I_RL)/f. The detector's flip point at DOFS 0, at the
 trimmed code and at 31 comes from the bbpd_skew search. A transient of the
-bias with the whole coarse DAC (``bench/decks/bias_hold.sp``) gives the
-restart after EN rises and the held current at 0.05, 1.06 and 2.86 us after
-HOLD rises. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
+bias with the whole coarse DAC (``bench/decks/bias_hold.sp``) gives the held
+current just before the first EN fall after HOLD rises and 60 ns after EN
+rises again from 1 and 10 us off, 0.05, 1.11 and 11.41 us after HOLD rises.
+VCTRL is at VDD while EN is low, as in the off-state. The restart time
+constant is taken from the last EN rise, with HOLD high, as the time to stay
+within 10 % of the read current over ln 10. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
 because the model only needs VCTRL at VDD after the off-state. The
 parameters are written to ``model_params.txt`` in the run folder. The
 following table gives the main ones (schematic, runs ``signoff sim
@@ -1510,14 +1514,18 @@ signoff/mdll.toml model --corner CORNER``).
      - 67.1, -0.7 (15), -52.5 ps
      - 89.1, 2.2 (17), -36.4 ps
      - 50.0, -0.7 (15), -46.1 ps
-   * - Held DAC current at 0.05, 1.06, 2.86 us, share of driven
-     - 1.019, 0.0021, 0.00016
-     - 1.013, 0.022, 0.0009
-     - 1.025, 0.0001, 0.0001
-   * - DAC restart time constant after EN
-     - 176 ns
-     - 223 ns
-     - 149 ns
+   * - Held DAC current at 0.05, 1.11, 11.41 us, share of driven
+     - 0.99982, 0.99982, 0.99984
+     - 0.99968, 0.99980, 1.00089
+     - 1.00014, 1.00014, 1.00017
+   * - DAC restart time constant after EN, HOLD high
+     - 2.14 ns
+     - 0.81 ns
+     - 1.68 ns
+
+The held current and restart rows come from the runs after the held-bias
+change of the design failures log, section 1.11 (the same command), and the
+other rows from the earlier runs.
 
 6.3 Model run
 -------------
@@ -1669,6 +1677,58 @@ of latency against a step amplitude of -0.22 code) is not a meaningful
 figure, and the rows stay missed at every corner. VBP now holds its level,
 but the DAC current still does not return while HOLD is high (section 1.11
 of the failures log), so the wake is unchanged.
+
+VBPC and VBPF are now held as VBP is, and the DACs keep their cascode gates on
+VBPC in the off-state (design failures log, section 1.11). The following
+table gives the bench after that change (model, runs ``signoff sim
+signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Wake error (wake_error)
+     - 0.962 %
+     - 1.18 %
+     - 1.04 %
+     - at most 1 %
+   * - Fine-loop bandwidth from the step response (fine_bandwidth)
+     - 0.31 MHz
+     - 0.37 MHz
+     - 0.04 MHz
+     - 2 to 4 MHz
+   * - Held DAC current after 11.41 us, share
+     - 0.99984
+     - 1.00089
+     - 1.00017
+     -
+   * - DAC restart time constant, HOLD high
+     - 2.14 ns
+     - 0.81 ns
+     - 1.68 ns
+     -
+   * - Assertions that fired
+     - 0
+     - 0
+     - 0
+     -
+   * - CPU minutes of the bench
+     - 17.2
+     - 19.1
+     - 24.4
+     -
+
+The ring no longer stalls after START. The worst period error of a wake
+falls either in the 8th cycle, where VCTRL is still settling from VDD, or
+within ten cycles after the hold switches close in the 32nd cycle, where the
+fine loop takes out the step between the held and the driven current. The
+worst wakes are at ss_hot in the 37th cycle (1.18 %) and at ff_cold in the
+32nd (1.04 %). fine_bandwidth is still buried in the detector noise, as
+above.
 
 6.5 Agreement with the transistor loop
 --------------------------------------

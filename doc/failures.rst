@@ -659,16 +659,134 @@ current was 0.2 % of its driven value at tt, and the ring stalled for about
 block with HOLD high and EN low (``bench/decks/bias_hold.sp``), so the fault
 was in the circuit. Two series PMOS devices in the bias pulled VBP to VDD
 while EN was low, to lift every DAC gate in the off-state, and so drained the
-charge that the open hold switch was to keep on VBP. They were removed. EN
-low still turns every DAC unit off, because it lifts the cascode gate VBPC
-and the fine reference VBPF to VDD. With them removed, the same deck at tt
-(``signoff sim signoff/mdll.toml model --corner tt``) shows VBP held at
-0.8134 V from 1.7 to 4.6 us, but two faults remain. EN's fall lifts VBP by
-40 mV (0.7734 to 0.8134 V) through the DAC devices as VBPC rises to VDD, and
-with HOLD high the DAC current does not come back when EN rises (2.0 uA of
-849 uA 60 ns after the second EN rise, 1.0 uA after the third), so the
-model's wake still misses by far (wake_error 26036 % at tt). Their causes are
-not found yet, and wake_error stays in the pending list.
+charge that the open hold switch was to keep on VBP. They were removed. With
+them removed, the same deck at tt (``signoff sim signoff/mdll.toml model
+--corner tt``) showed VBP held at 0.8134 V from 1.7 to 4.6 us, but EN's fall
+lifted VBP by 40 mV, and with HOLD high the DAC current did not come back
+when EN rose (2.0 uA of 849 uA 60 ns after the second EN rise, 1.0 uA after
+the third). The model's wake still missed by far (wake_error 26036 % at tt).
+
+A scratch copy of the deck at tt that also wrote VBPC, VBPF, n1, the DACs'
+cascode gate bus and the supply currents showed two causes. EN low lifted
+VBPC (16 pF of MIM) and VBPF to VDD through two more PMOS devices in the
+bias. When EN rose, only the 20 uA branch of the core pulled VBPC down again,
+and only after the core's own start-up of about 50 ns, so VBPC was still at
+1.79 V 100 ns after EN rose and every cascode stayed off. The 40 mV rise of
+VBP came from the DACs instead. Each DAC lifted its own cascode gate bus to
+VDD while EN was low, the drains of its source devices rose to VDD, and their
+gate charge moved the held VBP. That rise is undone when the units conduct
+again, as long as nothing else has changed on VBP.
+
+The following table gives the attempts. Each was run on a scratch copy of the
+bias_hold deck at tt (schematic, 1.2 to 2.3 CPU minutes a run) with EN
+windows of 1 and 10 us after HOLD rose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - VBPC and VBPF held behind hold switches of their own, with a 4 pF MIM
+       on VBPF, and the bias's PMOS pull-ups removed. VCTRL fixed at 1.1 V.
+     - VBPC rose from 0.574 to 0.672 V at the first EN rise with HOLD high,
+       because the DACs' cascode buses, lifted to VDD while EN was low, put
+       their gate charge onto it. The current reached 97 % of its final
+       value 45 ns after EN rose and settled 2.1 % below the driven current.
+       The next window lifted VBPC to 0.765 V, and 140 ns after EN rose the
+       current was 10 % low. The static unit was slowest, because its
+       cascode gate (1.6 pF) is switched by a minimum device.
+   * - 2
+     - As 1, and the DACs no longer use EN. Their cascode gates stay on VBPC
+       and the static unit is always selected. VCTRL goes to VDD while EN is
+       low, as RUN sets it, and the deck runs with Gear, because trap rang
+       on the DAC drains after each VCTRL step.
+     - The current was within 1 % of its value before EN fell 12 ns after
+       EN rose, after 1 and 10 us off, and VBP came back within 0.05 mV.
+       Opening the VBP hold switch, however, lowered VBP by 1.14 mV, so the
+       held current was 1.9 % above the driven one.
+   * - 3
+     - As 2, with a dummy of half the VBP switch (w = 5 um, l = 2 um) on VBP,
+       its gate HOLD delayed by two inverters. A dummy of w = 6.5 um
+       overcompensated by 0.30 mV.
+     - The step of VBP at HOLD's rise fell to 0.034 mV. With reltol 1e-5 in
+       the deck, the current was within 1 % of its final value 7.4 ns and
+       within 0.1 % 9.9 ns after EN rose. The model bench at tt (``signoff
+       sim signoff/mdll.toml model --corner tt``, 16.5 CPU minutes) took a
+       held share of 1.00055, 1.00054 and 1.00037 at 0.05, 1.11 and 11.41 us
+       and gave wake_error 1.54 %. The same model run with every held share
+       set to 1 gave 0.86 %, so 0.05 % of DAC current costs about 0.7 % of
+       period error at wake.
+   * - 4
+     - As 3, with the dummy at w = 5.2 um, and the PMOS that lifts the
+       cascode gate of an unselected DAC unit lengthened from 0.15 to 1 um.
+       The dummy's best width was 5.15, 5.06 and 5.23 um at tt, ss_hot and
+       ff_cold. At ss_hot the held VBPC had risen 22 mV in 10 us, because
+       those PMOS devices of every selected unit leak from VDD into VBPC
+       (about 30 nA at 125 C), and the current came back 0.52 % low.
+     - Held share after 1 and 10 us off 0.9998 and 0.9999 at tt, 0.9998
+       and 1.0009 at ss_hot, 1.0002 and 1.0002 at ff_cold. VBPC held within
+       0.5 mV at ss_hot. The current was within 1 % 7.7, 13.6 and 5.5 ns
+       after EN rose at tt, ss_hot and ff_cold.
+
+The fourth attempt is the design. EN stops the bias core and nothing else.
+VBP, VBPC and VBPF each sit on their own MIM behind a switch that HOLD opens,
+so the DAC units have their bias the moment EN rises, while the core is still
+starting. In the off-state RUN pulls VCTRL to VDD (``vctrl_cap``), so every
+DAC unit has no drain voltage and carries no current. In the off-state the
+DACs draw 0.16, 1.3 and 0.20 nA and the bias 0.72, 4.6 and 0.63 nA from VDD
+at tt, ss_hot and ff_cold (scratch runs of attempt 4), far below the 50 uW of
+the power_off row.
+With the deck's default tolerances (reltol 1e-3) every EN window moved VBP by
+0.05 mV and the current 10 ns after EN rose read 1.5 % high. Neither is in
+the circuit, as a run with reltol 1e-5 and chgtol 1e-18 shows, so the deck
+now runs with those tolerances.
+
+The model bench with the fourth attempt (``signoff sim signoff/mdll.toml
+model --corner CORNER``) gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Held share at 0.05, 1.11 and 11.41 us
+     - 0.99982, 0.99982, 0.99984
+     - 0.99968, 0.99980, 1.00089
+     - 1.00014, 1.00014, 1.00017
+   * - Restart time constant with HOLD high (dac_enable_ns)
+     - 2.14 ns
+     - 0.81 ns
+     - 1.68 ns
+   * - Current within 1 % after EN rose (10 us off)
+     - 7.8 ns
+     - 13.7 ns
+     - 5.3 ns
+   * - Wake error (wake_error)
+     - 0.962 %
+     - 1.18 %
+     - 1.04 %
+   * - CPU minutes of the bench
+     - 17.2
+     - 19.1
+     - 24.4
+
+The current now comes back, and the wake error fell from about 26000 % to
+about 1 %. tt meets the row, and two corners still miss. At ss_hot VBP falls by 0.077 mV in 10 us
+at 125 C, just over the plan's 0.07 mV, mostly through the junction under
+the dummy's channel, and the held current is 0.09 % high. A model run with
+every held share set to 1 gives 0.58 % there. At ff_cold the same model run
+gives 1.10 %, so the miss there does not come from the held bias but from
+the loop's dither with a detector sigma of 35 ps. At
+tt the first model run of the fourth attempt fired 650 assertions at the
+start of the run, where HOLD has been high since time zero and the model
+extended the held share linearly to 1 s. The model now keeps the last
+measured share past the last held time, which removes them and leaves every
+wake error unchanged. wake_error stays in the pending list.
 
 1.12 Bias noise
 ---------------
