@@ -118,6 +118,11 @@ module model_ring (
       v_inf = vdd + (i_used - i_ring) * r_pullup;
       tau   = r_pullup * c_v;
     end
+
+    // The DAC current is held over the step, but its PMOS outputs give none
+    // at VDD, so no step takes VCTRL above VDD.
+    if (v_inf > vdd)
+      v_inf = vdd;
     v_end = v_inf + (v - v_inf) * $exp(-dt * 1.0e-9 / tau);
     if (!waiting && started)
       phase += frequency(0.5 * (v + v_end)) * dt * 1.0e-9;

@@ -27,21 +27,21 @@ HERE = Path(__file__).resolve().parent
 # R_L (ohm), coarse unit and fine LSB at 1.1 V and TRIM 4 (uA), fine LSB at
 # TRIM 0 and 7 against TRIM 4, ring table ends (V, MHz, fC), detector flip
 # point at DOFS 0, at the trimmed code and at 31 (ps), held DAC share at
-# 0.05, 1.06 and 2.86 us, DAC restart time constant (ns). Model run (same
+# 0.05, 1.11 and 11.41 us, DAC restart time constant (ns). Model run (same
 # command): calibrated coarse, fine and TRIM codes.
 MODEL = {
     "tt": {"r_load": 2271, "unit": 3.544, "lsb": 0.0689, "trim": (0.752, 1.186),
            "low": (0.777, 206, 149), "high": (1.481, 1096, 261),
            "flip": ((0, 67.1), (15, -0.7), (31, -52.5)),
-           "hold": (1.019, 0.0021, 0.00016), "enable_ns": 176, "codes": (54, 35, 0)},
+           "hold": (0.99982, 0.99982, 0.99984), "enable_ns": 2.14, "codes": (54, 35, 0)},
     "ss_hot": {"r_load": 2745, "unit": 4.093, "lsb": 0.0798, "trim": (0.755, 1.185),
                "low": (0.977, 364, 185), "high": (1.879, 1111, 359),
                "flip": ((0, 89.1), (17, 2.2), (31, -36.4)),
-               "hold": (1.013, 0.022, 0.0009), "enable_ns": 223, "codes": (29, 66, 1)},
+               "hold": (0.99968, 0.99980, 1.00089), "enable_ns": 0.81, "codes": (29, 66, 1)},
     "ff_cold": {"r_load": 1871, "unit": 3.389, "lsb": 0.0657, "trim": (0.751, 1.186),
                 "low": (0.643, 78, 173), "high": (1.252, 1063, 215),
                 "flip": ((0, 50.0), (15, -0.7), (31, -46.1)),
-                "hold": (1.025, 0.0001, 0.0001), "enable_ns": 149, "codes": (71, 106, 0)},
+                "hold": (1.00014, 1.00014, 1.00017), "enable_ns": 1.68, "codes": (71, 106, 0)},
 }
 
 # Tuning range (schematic, signoff sim signoff/mdll.toml dco --corner CORNER):
@@ -54,7 +54,7 @@ TUNING = {
 }
 SLOPE_SPAN_V = 0.1        # ring table points either side of 600 MHz
 
-HOLD_TIMES_US = (0.05, 1.06, 2.86)
+HOLD_TIMES_US = (0.05, 1.11, 11.41)
 TOP_MARGIN_V  = 0.1
 SIGMA_PS      = 5.0       # detector timing noise of the bench's parts, the plan's estimate
 
