@@ -1880,7 +1880,9 @@ is taken as the target step of 140 kHz.
 The following table gives the cases and their result (model, run
 ``signoff sim signoff/mdll.toml logic --corner tt``). The cases from the
 20-code step to the 5 MHz step follow each other in the run of the typical
-part, after its power-up.
+part, after its power-up. The results of wake_10_us and start_in_calibration
+come from the later run ``python3 tests/logic/run_logic_bench.py`` with the
+mended bias (section 7.3).
 
 .. list-table::
    :header-rows: 1
@@ -1925,12 +1927,10 @@ part, after its power-up.
        edges, ERL_EN within 4 cycles, the fine code frozen on the 4 edges
        after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
        with no band search.
-     - failed, listed as a miss. The ring stalls after START, so the worst
-       period error from cycle 8 to 64 is 602000 % (a ring that has
-       stopped, counted with the time since its last edge), and CK has 7
-       runts, 0.17 to 0.39 ns low. The held bias drains in the off-state, as
-       section 6.4 gives for the model's own wake run. Every other check of
-       the case passed.
+     - passed, worst period error 0.522 % and replaced cycle 9.9 ps from
+       cycle 8 to 64, with the held-bias figures of the mended bias (model
+       parameter files of section 7.1). Before the bias was mended the ring
+       stalled after START (602000 %) and CK had 7 runts.
    * - reclose_window
      - START falls 10 cycles after a wake, inside the reclose window: the
        hold switch closes before OFF rises and opens again while off. A low
@@ -1960,10 +1960,9 @@ part, after its power-up.
        its closed-loop state, then 10 us off, OUT_EN
        high within 0.5 ns of START, LOCK after the wake with no new
        calibration or search.
-     - failed, listed as a miss. OFF 11513 cycles after START fell, once the
-       calibration had finished, and LOCK 55 cycles after the wake, but CK
-       has 7 runts, 0.12 to 0.38 ns low, in the stall after the wake (see
-       wake_10_us).
+     - passed, OFF 11513 cycles after START fell, once the calibration had
+       finished, and LOCK 66 cycles after the wake. Before the bias was
+       mended CK had 7 runts in the stall after the wake.
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
        so the fine code cannot move and LOCK cannot rise. A band search
@@ -2040,6 +2039,11 @@ against the one before it, and none moved a printed figure.
        where its three tables are flat, with the enable ramp at exactly 1.0
        and HOLD low.
      - 3.24 CPU minutes. Every log the same, with and without settled steps.
+
+With the bias mended (held VBPC and VBPF), its held-bias figures in the
+parameter files and the model ring's bound at VDD (design failures log,
+section 1.9), the run ``python3 tests/logic/run_logic_bench.py`` printed
+``failures = 0`` and ``unknown_outputs = 0`` in 2.03 CPU minutes.
 
 The model bench does not pass ``+settled_step_ns``, so its runs keep the
 0.5 ns step throughout. Most of the remaining time is spent with the loop

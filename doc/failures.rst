@@ -457,9 +457,10 @@ path found while the second build was made.
 
 The following table lists the failures that the logic bench found in the
 logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
-The last five rows come from the run ``signoff sim signoff/mdll.toml logic
---corner tt``, which printed ``failures = 6`` and ``unknown_outputs = 0``
-before the last two were mended, and ``failures = 3`` after.
+The fourth to eighth rows come from the run ``signoff sim signoff/mdll.toml
+logic --corner tt``, which printed ``failures = 6`` and ``unknown_outputs =
+0`` before the residual and time-out cases were mended, and ``failures = 3``
+after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +523,21 @@ before the last two were mended, and ``failures = 3`` after.
        the runs of power_up_tt and start_in_calibration.
      - The held bias drains in the off-state (benches, section 6.4), a fault
        of the circuits that the model carries.
-     - None yet. The three checks stay listed as misses.
+     - The bias now holds VBPC and VBPF as it holds VBP (section 1.11), and
+       the parameter files carry the held DAC share and restart time of that
+       design. The three checks pass.
+   * - With the mended bias, power_up_ss_hot stopped on the model ring's
+       assertion that VCTRL stays within 0 V and VDD (1.7703 V against
+       1.71 V).
+     - The model, not the logic. The DAC now restarts in 0.81 ns at ss_hot,
+       and the ring holds the DAC current over a step, so a step that began
+       with VCTRL just below VDD and the ring waiting aimed at the full DAC
+       current through R_L, above VDD.
+     - No step aims VCTRL above VDD, because the DAC's PMOS outputs give no
+       current there. ``python3 tests/logic/run_logic_bench.py`` then
+       printed ``failures = 0`` and ``unknown_outputs = 0`` (2.03 CPU
+       minutes), and the same run on a copy with the logic fault applied
+       printed ``failures = 54``.
    * - In residual_25_codes the fine code ran to 127 and LOCK had not risen
        after 600 cycles.
      - The stimulus, not the band search. At fine code 64 and TRIM 1 the
