@@ -22,12 +22,14 @@ behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
 """
 
 import argparse
+import copy
 import math
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -166,6 +168,29 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
     return figures
 
 
+def apart(corner, name):
+    """Copy of the corner whose runs go to a folder of their own, so that
+    decks can run at once."""
+    run = copy.copy(corner)
+    run.folder = corner.folder / name
+    run.folder.mkdir(parents=True, exist_ok=True)
+    return run
+
+
+def lift(run, corner, names):
+    """Moves a run's files up into the corner's folder."""
+    for source, target in names:
+        (run.folder / source).replace(corner.folder / target)
+
+
+def in_parallel(calls, workers=2):
+    """Results of the calls in order, at most `workers` at a time. Each
+    ngspice run stays on one thread."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def need(figures, names, deck):
     missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
     if missing:
@@ -192,10 +217,17 @@ def dac_currents(corner):
     """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes,
     and the capacitances on VCTRL and the fine LSB at TRIM 0, 4 and 7 at the
     middle point of the table."""
+    def point(index, vctrl):
+        name = f"dac_dc_{index}"
+        run = apart(corner, name)
+        figures = run_deck(run, name, "dac_dc.sp", {"vctrl": vctrl, "trim": TRIM_NOMINAL})
+        lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log")])
+        return figures
+
+    found = in_parallel([lambda index=index, vctrl=vctrl: point(index, vctrl)
+                         for index, vctrl in enumerate(DAC_VCTRL)])
     table, capacitance = [], None
-    for index, vctrl in enumerate(DAC_VCTRL):
-        figures = run_deck(corner, f"dac_dc_{index}", "dac_dc.sp",
-                           {"vctrl": vctrl, "trim": TRIM_NOMINAL})
+    for index, (vctrl, figures) in enumerate(zip(DAC_VCTRL, found)):
         static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
         table.append((vctrl, static * 1e-6, unit * 1e-6, lsb * 1e-6))
         if index == len(DAC_VCTRL) // 2:
@@ -239,14 +271,17 @@ def ring_point(path, vdd, settle=15e-9, periods=2):
 
 def ring_curve(corner, currents):
     """Ring frequency and VCTRL at each supply current, from transients."""
-    points = []
-    for index, current in enumerate(currents):
-        run_deck(corner, f"dco_ring_{index}", "dco_ring.sp", {"iring": f"{current:.6e}"})
-        waves = corner.folder / f"dco_ring_{index}.dat"
-        (corner.folder / "dco_ring.dat").replace(waves)
-        frequency, vctrl, load = ring_point(waves, corner.vdd)
-        points.append((current, vctrl, frequency, load))
-    points = np.array(sorted(points))
+    def point(index, current):
+        name = f"dco_ring_{index}"
+        run = apart(corner, name)
+        run_deck(run, name, "dco_ring.sp", {"iring": f"{current:.6e}"})
+        lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log"),
+                           ("dco_ring.dat", f"{name}.dat")])
+        frequency, vctrl, load = ring_point(corner.folder / f"{name}.dat", corner.vdd)
+        return current, vctrl, frequency, load
+
+    points = np.array(sorted(in_parallel([lambda index=index, current=current: point(index, current)
+                                          for index, current in enumerate(currents)])))
     if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
     return points
@@ -441,10 +476,10 @@ def bench_loop(corner, given, merged=True):
     same corner run from the same start and compared with it."""
     import model_bench
 
-    table, ring, middle = tuning(corner)
+    (table, ring, middle), (dofs, detector), hold = in_parallel(
+        [lambda: tuning(corner), lambda: detector_trim(corner), lambda: model_bench.bias_hold(corner)], workers=3)
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
-    dofs, detector = detector_trim(corner)
     if given.dofs is not None:
         dofs = given.dofs
     waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop",
@@ -454,7 +489,7 @@ def bench_loop(corner, given, merged=True):
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(waves) * 1e3})
 
-    params, _ = model_bench.fit_model(corner, table, ring, middle, detector, model_bench.SIGMA_PS)
+    params, _ = model_bench.fit_model(corner, table, ring, middle, detector, model_bench.SIGMA_PS, hold)
     start = {"coarse": presets["coarse"], "fine": presets["fine"], "dofs": dofs, "ki": KI_NOMINAL,
              "vctrl": presets["vctrl"], "phase_error": T_REF / 4, "cycles": given.cycles}
     figures["model_error_pct"], _ = model_bench.model_agreement(waves, corner.vdd, params, start, corner.folder)

@@ -512,8 +512,9 @@ def detector_sigma(corner, given):
     return budget["detector_sigma_ps"], budget
 
 
-def fit_model(corner, table, ring, middle, detector, sigma_ps):
-    hold = bias_hold(corner)
+def fit_model(corner, table, ring, middle, detector, sigma_ps, hold=None):
+    if hold is None:
+        hold = bias_hold(corner)
     params = fit_parameters(table, ring, middle, detector, hold, corner.vdd, sigma_ps)
     path = write_parameters(params, corner.folder / "model_params.txt",
                             f"model parameters at {corner.name}, fitted from this run's block benches")
@@ -548,10 +549,10 @@ def model_tuning(corner):
 def bench_model(corner, given):
     """Block runs, fit, then one model run closed around mdll_logic: cold
     start and calibration, lock, the wakes and the reference steps."""
-    table, ring, middle = model_tuning(corner)
-    dofs, detector = bench.detector_trim(corner)
-    sigma, budget = detector_sigma(corner, given)
-    path, params = fit_model(corner, table, ring, middle, detector, sigma)
+    (table, ring, middle), (dofs, detector), (sigma, budget), hold = bench.in_parallel(
+        [lambda: model_tuning(corner), lambda: bench.detector_trim(corner),
+         lambda: detector_sigma(corner, given), lambda: bias_hold(corner)], workers=3)
+    path, params = fit_model(corner, table, ring, middle, detector, sigma, hold)
     presets = bench.nearest_codes(table, ring)
     guess, _ = locked_step(table, ring, middle, presets["coarse"], presets["fine"], bench.TRIM_NOMINAL)
     ppm = guess * STEP_CODES / bench.F_TARGET * 1e6
