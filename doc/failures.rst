@@ -911,6 +911,12 @@ from run to run.
      - 42 for the four tt runs and sixteen crossing runs
      - ``make crossings``
 
+The model and loop benches run their DAC, ring, detector, held-bias and noise
+decks at once, each ngspice run on one thread in a folder of its own. The
+model bench at tt then took 6.4 minutes of wall time for 15.9 CPU minutes
+(``signoff sim signoff/mdll.toml model --corner tt -j 1``), with figures equal
+to those of the same bench run one deck after another (17.4 CPU minutes).
+
 The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
 that find its presets and the rest on the 48-cycle transient. The held-code
 deck with KLU ran at about 1.8 CPU seconds a simulated nanosecond at tt in a

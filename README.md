@@ -51,12 +51,12 @@ reason.
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.1 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` and the sign-off run on a clean clone |
 | lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.4 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 17.2 ps | 9.0 ps | 27.2 ps (missed) | schematic, without mismatch; with mismatch all 30 samples stopped (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 26036 % (missed) | 26099 % (missed) | 25980 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
-| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 11.6 MHz (missed) | 0.66 MHz (missed) | 0.83 MHz (missed) | model | same runs |
-| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.16 ps (missed) | 6.00 ps | 15.41 ps | model (noise budget) | same runs |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.962 % | 1.180 % (missed) | 1.039 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
+| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 0.31 MHz (missed) | 0.37 MHz (missed) | 0.04 MHz (missed) | model | same runs |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.06 ps (missed) | 5.88 ps | 15.35 ps | model (noise budget) | same runs |
 | model_agreement: model against transistors, loop response | at most 20 % | 205.6 % (missed) | 71.9 % (missed) | 100 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER`; tt from the sign-off run on a clean clone |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
-| logic_bench: failed checks of the logic bench around the model | 0 | 6 (missed) | | | RTL and model | same run |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | `python3 tests/logic/run_logic_bench.py` (the bench `logic` of the sign-off) |
 | power_on, power_off, wake_transistors, logic flow rows | | not built | | | | |
 
 The loop bench starts the whole transistor deck from preset codes with the
@@ -102,13 +102,16 @@ every corner (schematic, the dco runs above).
 | Locked VCTRL pole | at most 10 ns | 6.6 ns | 8.0 ns | 5.5 ns |
 
 The model rows miss for reasons found in the circuits. The noise budget puts
-78 to 90 % of the random jitter into the bias core's noise, which every DAC
-unit multiplies, and the same noise widens the detector input to 13 to 35 ps
-rms, so the bang-bang gain and with it the fine-loop bandwidth fall. A 1.8
-Mohm filter on VBP brought the estimate to 2.1 to 2.3 ps rms but stopped the
-tt loop from locking within its 48 cycles, and is not in the design (MDLL
-design failures log, section 1.12). The model's wake fails because the DAC
-current does not restart while the bias is held (section 1.11 there).
+most of the random jitter into the bias core's noise, which every DAC unit
+multiplies, and the same noise widens the detector input to 13 to 35 ps rms,
+so the bang-bang gain and with it the fine-loop bandwidth fall. A 1.8 Mohm
+filter on VBP brought the estimate to 2.1 to 2.3 ps rms but stopped the tt
+loop from locking within its 48 cycles, and is not in the design (MDLL design
+failures log, section 1.12). The bias now holds VBPC and VBPF as it holds VBP,
+and the DACs keep their cascode gates on VBPC in the off-state, so the DAC
+current returns within 1 % 5 to 14 ns after EN rises with the bias held. The
+model's wake then meets its row at tt and misses by 0.18 and 0.04 points at
+ss_hot and ff_cold (section 1.11 there).
 
 The third table gives figures of the review benches, each run once at the
 corners named, outside CI (schematic).
