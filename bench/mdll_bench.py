@@ -658,13 +658,20 @@ def bench_erl_timing(corner, given):
 # Edge bench
 # ------------------------------------------------------------------------------
 
-# Coarse code, lock fine code and VCTRL at 600 MHz of the dco and loop runs at
-# each corner. The balance search starts there and must find the balance
-# inside the fine range.
-EDGE_START = {"tt": (53, 80, 1.077), "ss_hot": (29, 34, 1.217), "ff_cold": (71, 80, 0.976)}
-EDGE_CYCLES = 6
+# Coarse code and VCTRL at 600 MHz of the dco runs at each corner. The pinned
+# runs of every sample start there.
+EDGE_START = {"tt": (53, 1.077), "ss_hot": (29, 1.217), "ff_cold": (71, 0.976)}
+EDGE_PIN_SLOPE = -30e-12 / 1e-3
+EDGE_PIN_STEP = 0.03
+EDGE_PIN_MIN = 0.003
+EDGE_PIN_NEAR = 30e-12
+EDGE_PIN_RUNS = 3
+EDGE_RUNS = 5
 EDGE_JUDGED = 2
-EDGE_RUNS = 10
+EDGE_EXTEND = 2
+EDGE_SETTLE = 1.5e-12
+EDGE_FAR_STEP = 16
+EDGE_LENGTH = 60
 CAL_SKEW = 16e-12
 CAL_STEPS = 5
 PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
@@ -704,6 +711,11 @@ class Pipe:
         if failure:
             raise SimulationError(f"ngspice failed ({failure}), see {self.log}")
 
+    def cpu_seconds(self):
+        """CPU time of the ngspice process so far, from /proc."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -716,17 +728,28 @@ def alter_bits(prefix, code, width, vdd):
     return [f"alter {prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
 
 
+def static_units(netlist):
+    match = re.search(r"^\.param\s+idac_coarse_static_units\s*=\s*(\d+)\s*$", netlist.read_text(), re.M | re.I)
+    if not match:
+        raise SimulationError(f"{netlist}: no idac_coarse_static_units")
+    return int(match.group(1))
+
+
 class EdgeDeck:
     def __init__(self, corner, coarse, vctrl):
         self.corner, self.vdd = corner, corner.vdd
+        self.static = static_units(corner.netlist)
         cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
         # The ring's eighth edge from the rails comes about 3 ns after 8 T0.
         self.tref0 = 8 * T0 + 3e-9
-        self.pipe = Pipe(corner, "edge", "edge.sp", {"units": f"{{idac_coarse_static_units+{coarse}}}",
+        self.pipe = Pipe(corner, "edge", "edge.sp", {"units": self.static + coarse,
                                                      "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
                          [cells])
+        self.coarse = coarse
         self.calibrating = False
-        self.runs = self.rings = 0
+        self.running = None
+        self.clock = 0.0
+        self.runs = self.rings = self.pins = self.points = 0
 
     def links(self, calibrate):
         if calibrate != self.calibrating:
@@ -735,9 +758,17 @@ class EdgeDeck:
                             f"alter rcalp {drive}", f"alter rcalr {drive}"])
             self.calibrating = calibrate
 
+    def set_coarse(self, coarse):
+        """Coarse code of the held cell. ngspice parses the deck again, which
+        keeps the mismatch draw and drops every alter."""
+        if coarse != self.coarse:
+            self.pipe.send([f"alterparam units={self.static + coarse}", "reset"])
+            self.coarse, self.calibrating, self.running = coarse, False, None
+
     def decision(self, code, skew):
         """EARLY for one bench edge on both detector inputs, PRE_CK later by skew."""
         self.links(True)
+        self.running = None
         self.runs += 1
         name = f"cal_{self.runs:02d}.dat"
         self.pipe.send(alter_bits("vdofs", code, 5, self.vdd)
@@ -779,37 +810,147 @@ class EdgeDeck:
         code = min(flips, key=lambda key: abs(flips[key]))
         return code, flips[code], flips
 
+    def advance(self, kind, start, cycles, stop):
+        """Runs on to `cycles` reference cycles after `stop`, the time the
+        running transient of this kind has reached, or starts one with the
+        commands in `start`. A transient runs for EDGE_LENGTH reference
+        cycles at most and is stopped at each step."""
+        target = stop + cycles * T_REF
+        if target > self.tref0 + EDGE_LENGTH * T_REF:
+            raise SimulationError(f"edge: the {kind} run would pass {EDGE_LENGTH} reference cycles")
+        if self.running == kind:
+            commands = ["delete all", f"stop when time > {target:.6e}", "resume"]
+        else:
+            commands = start + ["delete all", f"stop when time > {target:.6e}", "resume"]
+            self.running = kind
+        self.clock = target
+        return commands
+
+    def pinned(self, dofs, level):
+        """Figures of the last reference cycle with VCTRL pinned at level and
+        edge replacement on. The first call starts the run, the later ones
+        move the pin and judge the second reference cycle after the move."""
+        self.links(False)
+        self.pins += 1
+        if self.running == "pinned":
+            commands = [f"alter vpin dc = {level:.5f}"] + self.advance("pinned", [], 2, self.clock)
+        else:
+            # The second reference cycle after the start is off by tens of ps even with VCTRL pinned.
+            start = (alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", FINE_MID, 7, self.vdd)
+                     + [f"alter vpin dc = {level:.5f}", "alter rpin 1", "destroy all", "delete all",
+                        f"stop when time > {self.tref0:.6e}",
+                        f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}"])
+            self.running = None
+            commands = self.advance("pinned", start, 2.45, self.tref0)
+        self.pipe.send(commands + ["wrdata pin.dat ck pre_ck refr_ck sel early vctrl i(vpin) i(vcoarse) i(vfine)"])
+        return measure.pinned_point(self.corner.folder / "pin.dat", self.vdd, T_REF)
+
+    def dac_current(self, code, level):
+        """Coarse plus fine DAC current (A) at a fine code with VCTRL held at
+        level, from an operating point."""
+        self.points += 1
+        self.running = None
+        name = f"op_{self.points:02d}.txt"
+        self.pipe.send(alter_bits("vf", code, 7, self.vdd)
+                       + [f"alter vpin dc = {level:.5f}", "alter rpin 1", "op", f"print i(vcoarse) i(vfine) > {name}"])
+        text = (self.corner.folder / name).read_text()
+        values = [re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", text, re.M) for vector in ("i(vcoarse)", "i(vfine)")]
+        if not all(values):
+            raise SimulationError(f"edge: no DAC current in {name}")
+        total = sum(float(value.group(1)) for value in values)
+        if not math.isfinite(total):
+            raise SimulationError(f"edge: DAC current {total} in {name}")
+        return total
+
     def ring(self, code, dofs, vctrl):
-        """Ring run at one fine code from the operating point, with VCTRL
-        pinned at vctrl until the first replaced edge, figures of its last
-        EDGE_JUDGED reference cycles."""
+        """Figures of the last EDGE_JUDGED reference cycles of a ring run at
+        one fine code, from the operating point with VCTRL pinned at vctrl
+        until the first replaced edge and free after it. A run whose judged
+        errors still move by more than EDGE_SETTLE goes on by one reference
+        cycle, EDGE_EXTEND times at most.
+
+        Every run starts afresh. A fine bit switched on in a running ring
+        gives its full current only after several reference cycles, while
+        the node above its source device charges from the LSB current, so a
+        code change in a running ring looks settled long before it is."""
         self.links(False)
         self.rings += 1
+        self.running = None
         release = self.tref0 + 3e-9
-        stop = self.tref0 + (EDGE_CYCLES - 1 + 0.45) * T_REF
-        self.pipe.send(alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", code, 7, self.vdd)
-                       + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "delete all",
-                          f"stop when time > {release:.6e}", f"tran {T0 / 50:.4e} {stop:.6e}",
-                          "alter rpin 1e12", "delete all", "resume",
-                          "wrdata ring.dat ck pre_ck refr_ck sel early vctrl", "destroy all"])
-        return measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
+        start = (alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", code, 7, self.vdd)
+                 + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "destroy all", "delete all",
+                    f"stop when time > {release:.6e}",
+                    f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}", "alter rpin 1e12"])
+        commands = self.advance("ring", start, EDGE_JUDGED + 1.45, self.tref0)
+        for extension in range(EDGE_EXTEND + 1):
+            self.pipe.send(commands + ["wrdata ring.dat ck pre_ck refr_ck sel early vctrl"])
+            figures = measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
+            figures["extended"] = extension
+            if not figures["counted"] or settle_step(figures) <= EDGE_SETTLE or extension == EDGE_EXTEND:
+                return figures
+            commands = self.advance("ring", [], 1, self.clock)
+
+
+def settle_step(figures):
+    return abs(float(np.diff(figures["errors"])[-1]))
 
 
 def bench_edge(corner, given):
     """Replaced-cycle error at the detector balance, with the detector
-    trimmed on the sample, and the dither between the two fine codes around
-    the balance."""
+    trimmed on the sample, the coarse and fine codes set from pinned runs on
+    the sample, and the dither between the two fine codes around the
+    balance."""
     if corner.name not in EDGE_START:
         raise SimulationError(f"edge: no start point for corner {corner.name}")
-    coarse, start, vctrl_start = EDGE_START[corner.name]
-    deck = EdgeDeck(corner, coarse, vctrl_start)
+    coarse, vctrl = EDGE_START[corner.name]
+    deck = EdgeDeck(corner, coarse, vctrl)
     try:
-        return edge_search(deck, start, vctrl_start, given.dofs)
+        return edge_search(deck, vctrl, given.dofs)
     finally:
         deck.pipe.close()
 
 
-def edge_search(deck, start, vctrl_start, dofs=None):
+def edge_operating_point(deck, dofs, flip, vctrl):
+    """Codes of the balance from pinned runs at the start coarse code.
+
+    The first level is vctrl. Each later one goes to the balance along
+    EDGE_PIN_SLOPE from one level, or along the line through two, by at
+    least EDGE_PIN_MIN from every level and at most EDGE_PIN_STEP, or by
+    that step on the side of the ring's pace when no level has counted
+    eight edges. The pinned runs end once a level
+    lies within EDGE_PIN_NEAR of the flip point, and the estimate comes from
+    the two levels nearest to it."""
+    points, level = [], vctrl
+    for _ in range(EDGE_PIN_RUNS):
+        point = deck.pinned(dofs, level)
+        if point["counted"]:
+            points.append(point)
+            print(f"# edge pinned {point['vctrl']:.4f} V  skew {point['skew'] * 1e12:8.2f} ps  load "
+                  f"{point['load'] * 1e6:8.3f} uA  coarse {point['coarse'] * 1e6:8.3f} uA  fine "
+                  f"{point['fine'] * 1e6:6.3f} uA", file=sys.stderr)
+        else:
+            print(f"# edge pinned {level:.4f} V  edges do not count, ring {'fast' if point['fast'] else 'slow'}",
+                  file=sys.stderr)
+        points.sort(key=lambda item: abs(item["skew"] - flip))
+        if len(points) >= 2 and abs(points[0]["skew"] - flip) <= EDGE_PIN_NEAR:
+            break
+        if len(points) >= 2:
+            first, second = points[:2]
+            slope = (second["skew"] - first["skew"]) / (second["vctrl"] - first["vctrl"])
+        elif points:
+            first, slope = points[0], EDGE_PIN_SLOPE
+        else:
+            level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
+            continue
+        step = (flip - first["skew"]) / slope if slope < 0 else math.copysign(EDGE_PIN_STEP, first["skew"] - flip)
+        step = math.copysign(float(np.clip(abs(step), EDGE_PIN_MIN, EDGE_PIN_STEP)), step)
+        level = first["vctrl"] + step
+    if len(points) < 2:
+        raise SimulationError(f"edge: fewer than two of {EDGE_PIN_RUNS} pinned runs counted eight edges")
+    return measure.balance_codes(points[0], points[1], flip, deck.static + deck.coarse, FINE_MID, deck.static)
+
+
+def edge_search(deck, vctrl, dofs=None):
     """Balance search at the calibrated DOFS, or at a given one (bring-up).
 
     The replaced edge comes from the reference, which the detector holds the
@@ -823,50 +964,105 @@ def edge_search(deck, start, vctrl_start, dofs=None):
         flip, flips = float("nan"), {}
     print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
           file=sys.stderr)
-    runs = {}
+    aim_flip = flip if math.isfinite(flip) else 0.0
+    spent = [deck.pipe.cpu_seconds()]
+
+    estimate = edge_operating_point(deck, dofs, aim_flip, vctrl)
+    spent.append(deck.pipe.cpu_seconds())
+    print(f"# edge balance estimate: coarse {estimate['coarse_code']}, fine {estimate['fine_code']}, "
+          f"VCTRL {estimate['vctrl']:.4f} V, {estimate['skew_per_amp'] * 1e6:.2f} ps a uA", file=sys.stderr)
+    deck.set_coarse(estimate["coarse_code"])
+    level = estimate["vctrl"]
+    currents, runs = {}, {}
+
+    def current(code):
+        if code not in currents:
+            currents[code] = deck.dac_current(code, level)
+        return currents[code]
+
+    def nearest(target, low, high):
+        """Code between low and high whose DAC current lies nearest target."""
+        if low > high:
+            raise SimulationError(f"edge: the balance lies outside the fine range at coarse code {deck.coarse}")
+        if current(low) >= target or low == high:
+            return low
+        if current(high) <= target:
+            return high
+        while high - low > 1:
+            middle = (low + high) // 2
+            if current(middle) <= target:
+                low = middle
+            else:
+                high = middle
+        return low if target - current(low) <= current(high) - target else high
 
     def ring(code):
-        if code not in runs:
-            if not 0 <= code <= 127:
-                raise SimulationError("edge: the balance lies outside the fine range")
-            if len(runs) >= EDGE_RUNS:
-                raise SimulationError(f"edge: no balance after {EDGE_RUNS} ring runs")
-            known = sorted(runs)
-            vctrl = vctrl_start if not known else runs[known[0]]["vctrl"] if len(known) == 1 else \
-                float(np.polyval(np.polyfit(known, [runs[key]["vctrl"] for key in known], 1), code))
-            figures = runs[code] = deck.ring(code, dofs, vctrl)
-            print(f"# edge fine {code:3d}  early {figures['early'].tolist()}  skew "
+        if len(runs) >= EDGE_RUNS:
+            raise SimulationError(f"edge: no balance after {EDGE_RUNS} ring runs")
+        vctrl = level + (current(code) - estimate["load"]) * estimate["vctrl_per_amp"]
+        figures = runs[code] = deck.ring(code, dofs, vctrl)
+        if figures["counted"]:
+            print(f"# edge fine {code:3d}  DAC {current(code) * 1e6:8.3f} uA  early {figures['early'].tolist()}  skew "
                   f"{np.round(figures['skews'] * 1e12, 2).tolist()} ps  error "
-                  f"{np.round(figures['errors'] * 1e12, 2).tolist()} ps  VCTRL {figures['vctrl']:.4f} V",
+                  f"{np.round(figures['errors'] * 1e12, 2).tolist()} ps  VCTRL {figures['vctrl']:.4f} V"
+                  f"  cycles added {figures['extended']}", file=sys.stderr)
+        else:
+            print(f"# edge fine {code:3d}  edges do not count, ring {'fast' if figures['fast'] else 'slow'}",
                   file=sys.stderr)
-        return runs[code]
+
+    def decided(code):
+        figures = runs[code]
+        return int(figures["early"][-1]) if figures["counted"] else figures["fast"]
 
     def skew(code):
-        return float(ring(code)["skews"][-1])
+        return float(runs[code]["skews"][-1])
 
-    def decided():
-        return {code: int(figures["early"][-1]) for code, figures in runs.items()}
+    def slope():
+        counted = sorted((current(code), skew(code)) for code in runs if runs[code]["counted"])
+        for (first, early), (second, late) in zip(counted, counted[1:]):
+            if second > first and late < early:
+                return (late - early) / (second - first)
+        return estimate["skew_per_amp"]
 
-    # Steps of four codes until the decision changes, then each run aims at
-    # the middle of the skew interval in which it changes.
-    second = start - 4 if ring(start)["early"][-1] else start + 4
-    ring(second)
-    while (pair := measure.balance(decided())) is None or pair[1] - pair[0] > 1:
+    # The DAC current, not the code, is the axis of the search, so a fine
+    # DAC with large steps at its carries does not mislead it. From one side
+    # of the balance each run aims at it along the skew slope, and from two
+    # sides at the point in between where the skew meets the flip point.
+    ring(nearest(estimate["load"], 0, 127))
+    while (pair := measure.balance({code: decided(code) for code in runs})) is None or pair[1] - pair[0] > 1:
         if pair is None:
-            ring(min(runs) - 4 if ring(start)["early"][-1] else max(runs) + 4)
+            early = decided(min(runs))
+            edge = min(runs) if early else max(runs)
+            if runs[edge]["counted"]:
+                target = current(edge) + (aim_flip - skew(edge)) / slope()
+            else:
+                target = current(edge) + (-EDGE_FAR_STEP if early else EDGE_FAR_STEP) * estimate["lsb"]
+            ring(nearest(target, 0, edge - 1) if early else nearest(target, edge + 1, 127))
             continue
         low, high = pair
-        slope = (skew(high) - skew(low)) / (high - low)
-        aim = low + (0.5 * (skew(low) + skew(high)) - skew(low)) / slope
-        ring(int(np.clip(round(aim), low + 1, high - 1)))
+        if runs[low]["counted"] and runs[high]["counted"] and skew(high) < skew(low):
+            target = current(low) + (aim_flip - skew(low)) * (current(high) - current(low)) / (skew(high) - skew(low))
+        else:
+            target = 0.5 * (current(low) + current(high))
+        ring(nearest(target, low + 1, high - 1))
     low, high = pair
+    spent.append(deck.pipe.cpu_seconds())
+    print(f"# edge CPU minutes: calibration {spent[0] / 60:.2f}, pinned runs {(spent[1] - spent[0]) / 60:.2f}, "
+          f"ring runs {(spent[2] - spent[1]) / 60:.2f}", file=sys.stderr)
 
-    error = {code: float(figures["errors"][-1]) for code, figures in runs.items()}
-    settle = max(abs(float(np.diff(runs[code]["errors"])[-1])) for code in (low, high))
+    for code in (low, high):
+        if not runs[code]["counted"]:
+            raise SimulationError(f"edge: fine code {code} next to the balance does not count eight edges")
+        if settle_step(runs[code]) > EDGE_SETTLE:
+            raise SimulationError(f"edge: the error at fine code {code} still moved by "
+                                  f"{settle_step(runs[code]) * 1e12:.2f} ps")
+    error = {code: float(figures["errors"][-1]) for code, figures in runs.items() if figures["counted"]}
+    settle = max(settle_step(runs[code]) for code in (low, high))
     figures = measure.edge_figures((error[low], skew(low)), (error[high], skew(high)))
     figures.update({
         "dofs_code": dofs,
         "flip_ps_trimmed": flip * 1e12,
+        "coarse_code": deck.coarse,
         "fine_code_low": low,
         "error_code_low_ps": error[low] * 1e12,
         "error_code_high_ps": error[high] * 1e12,
@@ -874,6 +1070,8 @@ def edge_search(deck, start, vctrl_start, dofs=None):
         "skew_code_high_ps": skew(high) * 1e12,
         "settle_step_ps": settle * 1e12,
         "ring_runs": deck.rings,
+        "pinned_runs": deck.pins,
+        "dac_points": deck.points,
         "cal_runs": deck.runs,
     })
     return {name: value for name, value in figures.items() if math.isfinite(value)}

@@ -295,21 +295,38 @@ def decisions(t, early, times, level):
     return (np.interp(times, t, early) > level).astype(int)
 
 
+def ring_pace(ck_rise, t0):
+    """1 for a ring whose median CK period is shorter than t0, 0 for a longer
+    one. The median leaves out the one long cycle of a ring held for the
+    reference and the one short cycle of a late replaced edge."""
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    if ck_rise.ndim != 1 or len(ck_rise) < 4:
+        raise ValueError(f"need at least 4 CK rises to judge the ring's pace, got {ck_rise.size}")
+    periods = np.diff(ck_rise)
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("CK rises must be finite and rising")
+    return int(np.median(periods) < t0)
+
+
 def edge_run(path, vdd, t_ref, cycles=2):
     """Figures of the last `cycles` reference cycles of an edge bench run.
 
-    Each of those cycles must hold eight CK rises. Returns the replaced-cycle
-    errors against t_ref / 8 (s), the detector skews of the REFR_CK rises
-    ahead of them (s), the EARLY decision that each of those rises made, read
-    a quarter reference period later, and the mean VCTRL over the cycles.
+    counted is True when each of those cycles holds eight CK rises. Then the
+    run also gives the replaced-cycle errors against t_ref / 8 (s), the
+    detector skews of the REFR_CK rises ahead of them (s), the EARLY decision
+    that each of those rises made, read a quarter reference period later,
+    the mean VCTRL over the cycles and the span of the cycles (s). fast is
+    the ring's pace over the last `cycles` reference periods (ring_pace),
+    which tells a search the way to go when the edges do not count.
     """
     data = read_wrdata(path, ["CK", "PRE_CK", "REFR_CK", "SEL", "EARLY", "VCTRL"])
     t = data["time"]
     level = vdd / 2
     ck_rise = edges(t, data["CK"], level)
+    fast = ring_pace(ck_rise[ck_rise > t[-1] - cycles * t_ref], t_ref / RATIO)
     times, errors, _, counts = replaced_cycles(ck_rise, edges(t, data["SEL"], level), t_ref / RATIO)
     if len(times) < cycles + 1 or np.any(counts[-cycles:] != RATIO):
-        raise ValueError(f"{path}: the last {cycles} reference cycles do not hold {RATIO} edges each")
+        return {"counted": False, "fast": fast}
 
     refr_rise = edges(t, data["REFR_CK"], level)
     refr_rise = refr_rise[refr_rise < times[-1]][-cycles:]
@@ -320,7 +337,71 @@ def edge_run(path, vdd, t_ref, cycles=2):
 
     inside = (t >= times[-cycles - 1]) & (t <= times[-1])
     vctrl = float(np.trapezoid(data["VCTRL"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return {"errors": errors[-cycles:], "skews": skews, "early": early, "vctrl": vctrl}
+    return {"counted": True, "fast": fast, "errors": errors[-cycles:], "skews": skews, "early": early,
+            "vctrl": vctrl, "span": (float(times[-cycles - 1]), float(times[-1]))}
+
+
+def pinned_point(path, vdd, t_ref):
+    """Last reference cycle of a run with VCTRL pinned: counted and fast as
+    edge_run gives them, and for a counted cycle the detector skew (s) and
+    the mean currents (A) of the coarse and fine DACs and of the VCTRL load,
+    which is the DAC current less the current that the pin takes."""
+    figures = edge_run(path, vdd, t_ref, cycles=1)
+    if not figures["counted"]:
+        return figures
+    data = read_wrdata(path, ["i(vpin)", "i(vcoarse)", "i(vfine)"])
+    t = data["time"]
+    start, stop = figures["span"]
+    coarse, fine, pin = (window_means(t, data[name], [start, stop])[0]
+                         for name in ("i(vcoarse)", "i(vfine)", "i(vpin)"))
+    return {"counted": True, "fast": figures["fast"], "skew": float(figures["skews"][-1]),
+            "vctrl": figures["vctrl"], "coarse": float(coarse), "fine": float(fine),
+            "load": float(coarse + fine - pin)}
+
+
+def balance_codes(first, second, flip, units, fine, static, codes=128):
+    """Coarse and fine code whose current holds the ring at the detector
+    balance, from two pinned runs at one code.
+
+    first and second hold vctrl (V), skew (s), load, coarse and fine (A) of
+    pinned_point at two VCTRL levels, flip is the trimmed detector's flip
+    point (s), units the coarse units on during the runs (static included),
+    fine their fine code and static the static units. The skew and the load
+    are taken as linear in VCTRL. The coarse code leaves the fine code
+    nearest mid-scale. Returns the VCTRL at the balance, the load there,
+    both codes, the fine LSB, and the skew (s) and VCTRL (V) that one ampere
+    more of DAC current moves the balance by.
+    Raises ValueError on a value that is not finite, a skew that does not
+    fall or a load that does not rise with VCTRL, or a coarse code outside
+    the range.
+    """
+    keys = ("vctrl", "skew", "load", "coarse", "fine")
+    values = np.array([[point[key] for key in keys] for point in (first, second)], dtype=float)
+    if not np.all(np.isfinite(values)) or units <= 0 or fine <= 0:
+        raise ValueError(f"balance codes need finite pinned points and codes, got {first} and {second}")
+    (v1, s1, i1, c1, f1), (v2, s2, i2, c2, f2) = values
+    if v1 == v2:
+        raise ValueError("the pinned runs share one VCTRL level")
+    if (s2 - s1) / (v2 - v1) >= 0:
+        raise ValueError(f"the detector skew does not fall with VCTRL: {s1 * 1e12:.2f} ps at {v1:.4f} V, "
+                         f"{s2 * 1e12:.2f} ps at {v2:.4f} V")
+    if (i2 - i1) / (v2 - v1) <= 0:
+        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
+                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V")
+    share = (flip - s1) / (s2 - s1)
+    vctrl = v1 + share * (v2 - v1)
+    load = i1 + share * (i2 - i1)
+    unit = (c1 + share * (c2 - c1)) / units
+    lsb = (f1 + share * (f2 - f1)) / fine
+    if unit <= 0 or lsb <= 0:
+        raise ValueError(f"DAC currents must be positive: unit {unit:.3e} A, LSB {lsb:.3e} A")
+    coarse = int(round((load - (codes // 2) * lsb) / unit)) - static
+    if not 0 <= coarse < codes:
+        raise ValueError(f"the balance needs coarse code {coarse}, outside 0 to {codes - 1}")
+    fine_code = int(np.clip(round((load - (static + coarse) * unit) / lsb), 0, codes - 1))
+    return {"vctrl": float(vctrl), "load": float(load), "coarse_code": coarse, "fine_code": fine_code,
+            "lsb": float(lsb), "skew_per_amp": float((s2 - s1) / (i2 - i1)),
+            "vctrl_per_amp": float((v2 - v1) / (i2 - i1))}
 
 
 def balance(runs):

@@ -48,10 +48,13 @@ Cen      ERL_EN   0        5f
 * ring supply
 * ------------------------------------------------------------------------------
 * The held coarse code is one copy of the coarse unit, which is exact for the
-* schematic, and the fine DAC is the real one.
+* schematic, and the fine DAC is the real one. Vcoarse and Vfine read the DAC
+* currents for the operating-point runs.
 Xbias    VDDA HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA 0 bias
-Xcoarse  VDDA VBP VBPC VCTRL VDDA 0 idac_coarse_unit units={units}
-Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC VCTRL VDDA 0 idac_fine
+Xcoarse  VDDA VBP VBPC coarse_out VDDA 0 idac_coarse_unit units={units}
+Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC fine_out VDDA 0 idac_fine
+Vcoarse  coarse_out VCTRL  0
+Vfine    fine_out   VCTRL  0
 Xcd      VCTRL VDDA VDDA 0 vctrl_cap
 
 * VCTRL is pinned until the first replaced edge, so that the ring's start and

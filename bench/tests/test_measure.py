@@ -405,11 +405,148 @@ def test_edge_run_known_answer(tmp_path, extra):
     assert figures["vctrl"] == pytest.approx(1.1)
 
 
-def test_edge_run_needs_eight_edges(tmp_path):
+@pytest.mark.parametrize("extra", [12e-12, -25e-12])
+def test_edge_run_counts_and_span(tmp_path, extra):
+    rises = ring_rises(cycles=4, extras=extra)
+    path = write_edge(tmp_path / "edge.txt", rises, [5e-12, -8e-12, 3e-12, 20e-12], [0, 1, 0, 1])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert figures["counted"]
+    assert figures["span"] == pytest.approx((rises[16], rises[32]), abs=1e-13)
+
+
+def test_edge_run_without_eight_edges_gives_the_pace(tmp_path):
     rises = ring_rises(cycles=4)
     path = write_edge(tmp_path / "edge.txt", rises, [0, 0, 0, 0], [0, 0, 0, 0], drop=[30])
-    with pytest.raises(ValueError, match="8 edges"):
-        measure.edge_run(path, VDD, T_REF, cycles=2)
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert not figures["counted"] and "errors" not in figures
+    assert figures["fast"] in (0, 1)
+
+
+@pytest.mark.parametrize("scale, fast", [(0.97, 1), (1.03, 0)])
+def test_edge_run_pace_of_a_ring_that_misses_the_count(tmp_path, scale, fast):
+    rises = ring_rises(cycles=4, period=T0 * scale)
+    path = write_edge(tmp_path / "edge.txt", rises, [0, 0, 0, 0], [0, 0, 0, 0], drop=[30])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert not figures["counted"] and figures["fast"] == fast
+
+
+@pytest.mark.parametrize("periods, fast", [
+    ([0.98 * T0] * 6 + [5 * T0], 1),
+    ([1.02 * T0] * 6 + [0.2 * T0], 0),
+    ([1.02 * T0] * 3 + [0.5 * T0] * 2, 0),
+])
+def test_ring_pace_known_answer(periods, fast):
+    assert measure.ring_pace(np.cumsum([1e-9] + periods), T0) == fast
+
+
+@pytest.mark.parametrize("rises", [[], [1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, 2e-9, float("nan"), 4e-9]])
+def test_ring_pace_bad_input(rises):
+    with pytest.raises(ValueError):
+        measure.ring_pace(rises, T0)
+
+
+def add_currents(path, coarse, fine, pin):
+    """Appends constant DAC and pin current columns to a wrdata file."""
+    lines = path.read_text().splitlines()
+    lines[0] += " i(vcoarse)      i(vfine)        i(vpin)"
+    lines[1:] = [f"{line}  {coarse:.8e}  {fine:.8e}  {pin:.8e}" for line in lines[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pinned_point_known_answer(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [9e-12, -30e-12, 12e-12], [0, 1, 0])
+    add_currents(path, 580e-6, 4.4e-6, -2e-6)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert point["counted"]
+    assert point["skew"] == pytest.approx(12e-12, abs=0.2e-12)
+    assert point["load"] == pytest.approx(586.4e-6)
+    assert point["coarse"] == pytest.approx(580e-6) and point["fine"] == pytest.approx(4.4e-6)
+
+
+def test_pinned_point_pin_sign(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0])
+    add_currents(path, 580e-6, 4.4e-6, 2e-6)
+    assert measure.pinned_point(path, VDD, T_REF)["load"] == pytest.approx(582.4e-6)
+
+
+def test_pinned_point_without_eight_edges(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0], drop=[20])
+    add_currents(path, 580e-6, 4.4e-6, 0.0)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert not point["counted"] and "load" not in point
+
+
+def test_pinned_point_missing_current(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0])
+    with pytest.raises(ValueError, match="not found"):
+        measure.pinned_point(path, VDD, T_REF)
+
+
+# Two pinned levels 10 mV apart: skew 30 ps a mV, load 0.6 uA a mV, coarse
+# unit 3.5 uA, fine LSB 0.07 uA, balance at 1.080 V where the load is 587 uA.
+UNIT, LSB, STATIC = 3.5e-6, 0.07e-6, 111
+
+
+def pinned_level(vctrl, units=164, fine=64):
+    return {"vctrl": vctrl, "skew": -30e-9 * (vctrl - 1.080), "load": 587e-6 + 0.6e-3 * (vctrl - 1.080),
+            "coarse": units * UNIT, "fine": fine * LSB}
+
+
+def test_balance_codes_known_answer():
+    estimate = measure.balance_codes(pinned_level(1.075), pinned_level(1.085), 0.0, 164, 64, STATIC)
+    assert estimate["vctrl"] == pytest.approx(1.080)
+    assert estimate["load"] == pytest.approx(587e-6)
+    # 587 uA less 64 LSB is 166.43 units, so coarse 55, and the 6 uA left is 85.7 LSB.
+    assert estimate["coarse_code"] == 55
+    assert estimate["fine_code"] == 86
+    assert estimate["lsb"] == pytest.approx(LSB)
+    assert estimate["skew_per_amp"] == pytest.approx(-30e-9 / 0.6e-3)
+    assert estimate["vctrl_per_amp"] == pytest.approx(1 / 0.6e-3)
+
+
+def test_balance_codes_in_both_orders_and_with_the_flip():
+    forward = measure.balance_codes(pinned_level(1.075), pinned_level(1.085), 60e-12, 164, 64, STATIC)
+    backward = measure.balance_codes(pinned_level(1.085), pinned_level(1.075), 60e-12, 164, 64, STATIC)
+    assert forward == pytest.approx(backward)
+    assert forward["vctrl"] == pytest.approx(1.078)
+
+
+def test_balance_codes_scales_by_the_codes_of_the_runs():
+    estimate = measure.balance_codes(pinned_level(1.075, units=82, fine=32), pinned_level(1.085, units=82, fine=32),
+                                     0.0, 82, 32, STATIC)
+    assert estimate["coarse_code"] == 55 and estimate["fine_code"] == 86
+
+
+@pytest.mark.parametrize("change", [
+    {"skew": 300e-12},
+    {"load": 580e-6},
+])
+def test_balance_codes_wrong_sign(change):
+    second = {**pinned_level(1.085), **change}
+    with pytest.raises(ValueError):
+        measure.balance_codes(pinned_level(1.075), second, 0.0, 164, 64, STATIC)
+
+
+@pytest.mark.parametrize("first, second, units", [
+    ({**pinned_level(1.075), "skew": float("nan")}, pinned_level(1.085), 164),
+    (pinned_level(1.075), pinned_level(1.075), 164),
+    (pinned_level(1.075), {k: v for k, v in pinned_level(1.085).items() if k != "load"}, 164),
+    (pinned_level(1.075), pinned_level(1.085), 0),
+])
+def test_balance_codes_bad_input(first, second, units):
+    with pytest.raises((ValueError, KeyError)):
+        measure.balance_codes(first, second, 0.0, units, 64, STATIC)
+
+
+def test_balance_codes_coarse_outside_the_range():
+    weak = [{**pinned_level(level), "coarse": 164 * 2e-6} for level in (1.075, 1.085)]
+    with pytest.raises(ValueError, match="coarse code"):
+        measure.balance_codes(*weak, 0.0, 164, 64, STATIC)
 
 
 def test_edge_run_missing_vector(tmp_path):
