@@ -668,8 +668,9 @@ EDGE_PIN_NEAR = 30e-12
 EDGE_PIN_RUNS = 3
 EDGE_RUNS = 5
 EDGE_JUDGED = 2
-EDGE_EXTEND = 2
-EDGE_SETTLE = 1.5e-12
+EDGE_EXTEND = 3
+EDGE_FLIP_MARGIN = 8e-12
+EDGE_SETTLE = 2e-12
 EDGE_FAR_STEP = 16
 EDGE_LENGTH = 60
 CAL_SKEW = 16e-12
@@ -1017,6 +1018,22 @@ def edge_search(deck, vctrl, dofs=None):
     def skew(code):
         return float(runs[code]["skews"][-1])
 
+    def flip_point():
+        """The calibrated flip point, moved past the skew of every counted run
+        that decided the other way, because the restorers' edges need not
+        flip the detector where the bench edge did."""
+        counted = [code for code in runs if runs[code]["counted"]]
+        early = [skew(code) for code in counted if decided(code)]
+        late = [skew(code) for code in counted if not decided(code)]
+        point = aim_flip
+        if early and point <= max(early):
+            point = max(early) + EDGE_FLIP_MARGIN
+        if late and point >= min(late):
+            point = min(late) - EDGE_FLIP_MARGIN
+        if early and late and max(early) < min(late) and not max(early) < point < min(late):
+            point = 0.5 * (max(early) + min(late))
+        return point
+
     def slope():
         counted = sorted((current(code), skew(code)) for code in runs if runs[code]["counted"])
         for (first, early), (second, late) in zip(counted, counted[1:]):
@@ -1034,14 +1051,14 @@ def edge_search(deck, vctrl, dofs=None):
             early = decided(min(runs))
             edge = min(runs) if early else max(runs)
             if runs[edge]["counted"]:
-                target = current(edge) + (aim_flip - skew(edge)) / slope()
+                target = current(edge) + (flip_point() - skew(edge)) / slope()
             else:
                 target = current(edge) + (-EDGE_FAR_STEP if early else EDGE_FAR_STEP) * estimate["lsb"]
             ring(nearest(target, 0, edge - 1) if early else nearest(target, edge + 1, 127))
             continue
         low, high = pair
         if runs[low]["counted"] and runs[high]["counted"] and skew(high) < skew(low):
-            target = current(low) + (aim_flip - skew(low)) * (current(high) - current(low)) / (skew(high) - skew(low))
+            target = current(low) + (flip_point() - skew(low)) * (current(high) - current(low)) / (skew(high) - skew(low))
         else:
             target = 0.5 * (current(low) + current(high))
         ring(nearest(target, low + 1, high - 1))
