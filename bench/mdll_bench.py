@@ -870,10 +870,9 @@ class EdgeDeck:
         errors still move by more than EDGE_SETTLE goes on by one reference
         cycle, EDGE_EXTEND times at most.
 
-        Every run starts afresh. A fine bit switched on in a running ring
-        gives its full current only after several reference cycles, while
-        the node above its source device charges from the LSB current, so a
-        code change in a running ring looks settled long before it is."""
+        Every run starts afresh. A code change in a running ring looked
+        settled cycles before it was, likely while the node above the source
+        device of a fine bit switched on charged from the LSB current."""
         self.links(False)
         self.rings += 1
         self.running = None

@@ -1276,24 +1276,74 @@ DAC and by one copy of the coarse unit cell at the held code, both on the
 bias block, which is exact for the schematic. The held code is taken rather
 than a bench current so that VCTRL carries the DAC drains, C_D and R_L of the
 loop, which shape the ring's own cycles around the replaced edge (section
-4.2). The coarse code and the first fine code are those of
-the dco and loop runs (53 and 80 at tt, 29 and 34 at ss_hot, 71 and 80 at
-ff_cold), and a balance outside the fine range fails the run.
+4.2). Two 0 V sources in the DAC outputs read the coarse and fine currents.
 
-The whole search of a sample runs in one ngspice process fed through its
-pipe, so every step sees the same mismatch draw. The DOFS code is found
-first as the calibration finds it, with one bench edge (50 ps, 100 ohm) on
-both detector inputs from rest: a bisection of the code for the change of
-EARLY, then the flip point of the two codes around it, of which the nearer
-to zero is kept. The detector inputs are cut from the restorers by 1 ohm
-links that the script opens for these runs. Each ring run then starts from
-the operating point at one fine code with VCTRL pinned until the first
-replaced edge, runs six reference cycles and is judged on the last two,
-which must hold eight CK edges each. Fine codes are stepped by four until
-EARLY changes and then bisected to two adjacent codes with opposite
-decisions, the codes between which the locked loop dithers. A run uses
-reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps from cycle to
-cycle at a fixed code.
+Every run of a sample goes through one ngspice process fed through its
+pipe, so every step sees the same mismatch draw. A change of the coarse code
+is an ``alterparam`` of the held cell's unit count and a ``reset``, which
+keeps the draw and drops every earlier ``alter``. A sample runs in four
+steps, as the part's calibration would:
+
+1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
+   inputs from rest, with the 1 ohm links from the restorers opened. A
+   bisection of the code finds the change of EARLY, then the flip point of
+   the two codes around it is bisected in 0.5 ps steps, and the code whose
+   flip lies nearer zero is kept.
+2. Pinned runs. VCTRL is held through 1 ohm at a level, with edge
+   replacement on, at the corner's start code. The last reference cycle
+   gives the detector skew and the VCTRL load, which is the DAC current less
+   the current taken by the pin. The first level is the corner's VCTRL at
+   600 MHz, the next one is aimed at the skew of the flip point along
+   -30 ps/mV (then along the line through two levels), at least 3 mV and at
+   most 30 mV away. The pinned runs end once a level lies within 30 ps of
+   the flip point, after three levels at most. The second reference cycle
+   after the start is off by 20 to 40 ps even with VCTRL pinned, so the
+   first level is judged on the third reference edge, and each later one,
+   which moves the pin in the running transient, on the second edge after
+   the move.
+3. Codes. The skew and the load are taken as linear in VCTRL between the two
+   levels nearest the flip point, which gives the VCTRL and the load at the
+   balance. The coarse unit current there sets the coarse code that leaves
+   the fine code nearest mid-scale. Every fine code that the search aims at
+   is then found from DAC operating points with VCTRL held at that level
+   (``op``, about 1 s each), by bisection for the code whose current lies
+   nearest the wanted one.
+4. Ring runs. Each starts afresh from the operating point at one fine code,
+   with VCTRL pinned until the first replaced edge at the level that the
+   pinned runs give for that code's current, and is judged on the third and
+   fourth reference edges. Where the error still moves by more than 2 ps
+   between them, the run goes on by one reference cycle, three times at
+   most.
+
+The search works on the DAC current, not on the code, so a step of the fine
+DAC at a carry does not mislead it. The first ring run is at the estimated
+code. From one side of the balance the next run aims at it along the skew
+slope per ampere (from the pinned runs, later from two ring runs), and from
+two sides at the current in between where the skew meets the flip point,
+until two adjacent codes decide opposite ways. The flip point is the
+calibrated one until a ring run decides against it, and is then moved 8 ps
+past that run's skew, because the restorers' edges need not flip the
+detector where the bench edge did. A ring run whose judged
+cycles do not hold eight CK edges each tells the search the way to go from
+its median CK period, shorter than 1/600 MHz for a fast ring. The limits are
+counts: 19 calibration runs, 3 pinned levels, 5 ring runs and 3 added
+cycles a run, and each aim takes at most 9 operating points. A sample that
+reaches one of them, whose pinned levels do not count eight edges, whose
+balance needs a coarse or fine code outside 0 to 127, or whose two final
+codes do not count eight edges or still move by more than 2 ps, stops with
+its reason and prints no figure.
+
+A code is never changed in a running ring, because the ring then settles
+slowly, likely while the node above the source device of a fine bit switched
+on charges from the LSB current. In scratch runs on the tt schematic without mismatch that changed the code in
+the running ring, the judged error moved by less than 1.5 ps a cycle and was
+still 5 ps from the value that a fresh run at the same code reaches after
+ten reference cycles. Releasing VCTRL one reference cycle later, after the
+disturbed second edge, put the first free edge 90 ps off, so the pin is
+released 3 ns after the first replaced edge.
+
+A run uses reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps
+from cycle to cycle at a fixed code.
 
 The bench prints the following figures, each from the last judged cycle.
 
@@ -1317,6 +1367,15 @@ The bench prints the following figures, each from the last judged cycle.
      - half the error step between the two codes
    * - ``dofs_code``, ``flip_ps_trimmed``
      - the calibrated code and its flip point with the bench edge
+   * - ``coarse_code``, ``fine_code_low``
+     - the coarse code from the pinned runs and the lower of the two fine
+       codes
+   * - ``settle_step_ps``
+     - larger error step between the two judged cycles of the two codes
+   * - ``cal_runs``, ``pinned_runs``, ``dac_points``, ``ring_runs``
+     - counts of the runs of each step
+   * - ``cpu_minutes``
+     - CPU time of the sample, ngspice included
 
 The replaced cycle and its error are those of the loop bench (section 1.2),
 the interval from the CK rise before the replaced edge to it, less the mean
