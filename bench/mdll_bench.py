@@ -666,7 +666,7 @@ EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
 EDGE_PIN_NEAR = 30e-12
 EDGE_PIN_RUNS = 3
-EDGE_RUNS = 5
+EDGE_RUNS = 6
 EDGE_JUDGED = 2
 EDGE_EXTEND = 3
 EDGE_FLIP_MARGIN = 8e-12
@@ -1050,7 +1050,9 @@ def edge_search(deck, vctrl, dofs=None):
             early = decided(min(runs))
             edge = min(runs) if early else max(runs)
             if runs[edge]["counted"]:
-                target = current(edge) + (flip_point() - skew(edge)) / slope()
+                # Half an LSB past the balance, so that the run lands on its far side.
+                target = current(edge) + (flip_point() - skew(edge)) / slope() \
+                    + (-0.5 if early else 0.5) * estimate["lsb"]
             else:
                 target = current(edge) + (-EDGE_FAR_STEP if early else EDGE_FAR_STEP) * estimate["lsb"]
             ring(nearest(target, 0, edge - 1) if early else nearest(target, edge + 1, 127))

@@ -1317,8 +1317,9 @@ steps, as the part's calibration would:
 
 The search works on the DAC current, not on the code, so a step of the fine
 DAC at a carry does not mislead it. The first ring run is at the estimated
-code. From one side of the balance the next run aims at it along the skew
-slope per ampere (from the pinned runs, later from two ring runs), and from
+code. From one side of the balance the next run aims half an LSB past it along
+the skew slope per ampere (from the pinned runs, later from two ring runs),
+so that it lands on the far side, and from
 two sides at the current in between where the skew meets the flip point,
 until two adjacent codes decide opposite ways. The flip point is the
 calibrated one until a ring run decides against it, and is then moved 8 ps
@@ -1326,7 +1327,7 @@ past that run's skew, because the restorers' edges need not flip the
 detector where the bench edge did. A ring run whose judged
 cycles do not hold eight CK edges each tells the search the way to go from
 its median CK period, shorter than 1/600 MHz for a fast ring. The limits are
-counts: 19 calibration runs, 3 pinned levels, 5 ring runs and 3 added
+counts: 19 calibration runs, 3 pinned levels, 6 ring runs and 3 added
 cycles a run, and each aim takes at most 9 operating points. A sample that
 reaches one of them, whose pinned levels do not count eight edges, whose
 balance needs a coarse or fine code outside 0 to 127, or whose two final
