@@ -1455,10 +1455,136 @@ in a scratch copy the error grew by 12 ps at the same code (design failures
 log, section 1.7, attempt 14), so the cause is not the amplitude of the
 VCTRL ripple. The row stays in the pending list with these figures.
 
-A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
-takes about 3), several times the 3 minutes that 30 samples in CI allow. The
-19 calibration runs take about 1.5 minutes of it. No mismatch sample has
-been run yet.
+The table above comes from the search that kept the nominal codes. The
+present bench at tt without mismatch (schematic, run ``signoff sim
+signoff/mdll.toml edge --corner tt --samples 0 -j 1``) trims the detector to
+DOFS 16 (flip point 0.25 ps with the bench edge, against 14 and 2.75 ps in
+the table), keeps coarse code 53 and finds the balance between fine codes 83
+and 84. Its peak is 9.1 ps, the error at the balance -7.6 ps, the detector
+offset -4.6 ps, the path skew -13.3 ps (-13.4 ps in the table) and the
+dither 1.5 ps. The path skew is unchanged, and the balance sits two fine
+codes higher with the other DOFS code, about 3 ps of error a code. The
+circuits changed after the table's runs (the VBP pull-up of the design
+failures log, section 1.11, is gone) and the earlier search was not rerun on
+them, so the change of the DOFS code is not traced to one cause. The ss_hot
+and ff_cold columns were not rerun.
+
+The following table gives the samples with mismatch (schematic, runs
+``signoff sim signoff/mdll.toml edge --corner tt --samples 3 -j 1 --out
+build/signoff/edge_samples_tt`` and ``signoff sim signoff/mdll.toml edge
+--corner ff_cold,ss_hot --samples 3 -j 2 --out
+build/signoff/edge_samples_ff_ss``, fixed seeds 1 to 3). The codes are DOFS, coarse and the two fine
+codes, the runs are pinned levels and ring runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Peak
+     - Error at the balance
+     - Path skew
+     - Dither
+     - Codes
+     - Runs
+     - CPU minutes
+   * - tt nominal
+     - 9.1 ps
+     - -7.6 ps
+     - -13.3 ps
+     - 1.5 ps
+     - 16, 53, 83/84
+     - 2, 5
+     - 12.9
+   * - tt sample 1
+     - 31.5 ps
+     - -16.8 ps
+     - -30.3 ps
+     - 14.7 ps
+     - 14, 60, 63/64
+     - 3, 2
+     - 7.2
+   * - tt sample 2
+     - 21.7 ps
+     - -20.6 ps
+     - -14.7 ps
+     - 1.2 ps
+     - 14, 25, 88/89
+     - 2, 5
+     - 14.4
+   * - tt sample 3
+     - 43.5 ps
+     - 7.7 ps
+     - -1.2 ps
+     - 35.8 ps
+     - 16, 21, 63/64
+     - 3, 2
+     - 6.7
+   * - ff_cold sample 1
+     - 41.7 ps
+     - -39.8 ps
+     - -43.9 ps
+     - 1.9 ps
+     - 14, 78, 83/84
+     - 3, 3
+     - 15.8
+   * - ff_cold sample 2
+     - 28.3 ps
+     - -26.7 ps
+     - -29.4 ps
+     - 1.6 ps
+     - 15, 34, 57/58
+     - 3, 3
+     - 15.8
+   * - ff_cold sample 3
+     - 10.7 ps
+     - -9.4 ps
+     - -13.6 ps
+     - 1.3 ps
+     - 16, 28, 85/86
+     - 2, 4
+     - 14.0
+   * - ss_hot sample 1
+     - 35.6 ps
+     - -23.9 ps
+     - -13.6 ps
+     - 11.8 ps
+     - 17, 34, 63/64
+     - 3, 2
+     - 6.9
+   * - ss_hot sample 2
+     - 17.8 ps
+     - -16.1 ps
+     - -2.5 ps
+     - 1.7 ps
+     - 14, 10, 52/53
+     - 3, 6
+     - 12.5
+   * - ss_hot sample 3
+     - stopped unfinished
+     -
+     -
+     -
+     -
+     -
+     -
+
+With mismatch the coarse code moves far from the nominal one (25 and 60
+against 53 at tt, 28 to 78 against 71 at ff_cold), because the bias core's
+mismatch moved the DAC current at the same code by up to 20 % at tt, while the
+VCTRL load at the balance, which is the ring's own figure, stays within
+about 1 % from sample to sample. Three samples (tt 1 and 3, ss_hot 1)
+balance on the fine DAC's mid-scale carry, where one code (63 to 64) steps
+the current by 0.70 to 1.66 uA, 7 to 25 LSB, so their dither is 12 to 36
+ps. At ff_cold samples 1 and 2 the path skew grows to -44 and -29 ps.
+ss_hot sample 3 was stopped unfinished, and ss_hot sample 2 used all six
+ring runs.
+
+A sample takes 7 to 16 CPU minutes, against the 4 minutes aimed at, so 30
+samples need about 5 CPU hours. The calibration takes 1 to 3 minutes and
+the pinned runs 2 to 3, and the ring runs take the rest, 60 to 100 ns each
+at 1.1 (tt) to 2 (ff_cold) CPU seconds a simulated nanosecond. Each sample
+needs at least two ring runs, and the settling of the judged cycles sets
+their length.
 
 6. Real-number model
 ====================

@@ -698,12 +698,51 @@ The edge bench was written and checked without mismatch. In the first
 sign-off run on a clean clone, with the kit's mismatch at fixed seeds, all
 30 samples stopped: in 15 of them a ring run's last two reference cycles did
 not hold eight CK edges each, in 11 the search found no balance within 10
-ring runs, and in 4 at ss_hot the balance lay outside the fine range. The search starts at the fine code of
-the nominal balance and judges each ring run on its last two reference
-cycles, so a mismatched detector or replica path that moves the balance
-further than the search reaches, or a ring run that has not settled to eight
-edges by then, stops the sample. The cause has not been narrowed to one of
-these, and replaced_error stays in the pending list.
+ring runs, and in 4 at ss_hot the balance lay outside the fine range. Their
+logs show the cause. The search kept the nominal coarse code, while the
+mismatch of the bias core and the DACs moved the DAC current at that code
+far outside the fine range (about 1.5 % of the current). With the ring held
+by edge replacement, the excess current raised VCTRL (1.21 V at ff_cold
+against 0.976 V nominal) until the ring waited 1 to 4.4 ns for every
+reference edge, and ten steps of four fine codes moved the error by less
+than 2 %.
+
+The bench now gives each sample its own operating point before the fine
+search (MDLL bench record, section 5.1). Pinned runs with edge replacement
+on give the detector skew and the VCTRL load at two or three VCTRL levels,
+and from them the VCTRL and the load at the balance, the coarse code, and
+through DAC operating points the fine code. Ring runs then start afresh at
+each code, are judged once their error moves by 2 ps or less between two
+reference cycles, and are led by the DAC current rather than by the code. A
+run whose edges do not count tells the search the way to go from its median
+CK period. Every limit is a count. The MDLL bench record, section 5.2,
+gives the figures of every run (schematic, ``signoff sim signoff/mdll.toml
+edge --corner tt --samples 0 -j 1`` and ``signoff sim signoff/mdll.toml edge
+--corner tt --samples 3 -j 1 --out build/signoff/edge_samples_tt`` and
+``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot --samples 3 -j
+2 --out build/signoff/edge_samples_ff_ss``).
+
+Without mismatch the bench gives 9.1 ps at tt. Each of the eight mismatch
+samples that finished found its balance, with two to six ring runs, and
+ss_hot sample 3 was stopped unfinished. The coarse current at the start code
+and 1.077 V was 565.5 to 721.9 uA at tt against 581.3 uA without mismatch,
+and the coarse code moved to 21 to 60 from 53. The VCTRL load at the
+balance, the ring's own figure, stayed within about 1 % from sample to
+sample. The row misses with mismatch: the peak is 21.7 to 43.5 ps at tt,
+10.7 to 41.7 ps at ff_cold and 17.8 and 35.6 ps at ss_hot. At tt samples 1
+and 3 and ss_hot sample 1 the balance fell on the fine DAC's mid-scale
+carry, where one code (63 to 64) stepped the DAC current by 0.70 to 1.66 uA,
+7 to 25 LSB, so the two codes around the balance lie 24 to 72 ps of error
+apart. The coarse code is chosen for a fine code near mid-scale, as the band
+search does, which puts the balance near that carry on many samples.
+
+The bench is still too slow. A sample took 7 to 16 CPU minutes against the 4
+minutes aimed at, most of it in ring runs of 60 to 100 ns at 1.1 (tt) to 2
+(ff_cold) CPU seconds a simulated nanosecond. A pinned level can also repeat
+the VCTRL of an earlier one (ff_cold sample 2, ss_hot sample 1), because the
+step of at least 3 mV is taken from the level nearest the flip point and not
+checked against the others. That costs one level of about 27 ns and changes
+no figure.
 
 2. Bench CPU time
 =================
