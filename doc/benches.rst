@@ -1568,7 +1568,7 @@ codes, the runs are pinned levels and ring runs.
      -
      -
 
-With mismatch the coarse code moves far from the nominal one (25 and 60
+With mismatch the coarse code moves far from the nominal one (21 to 60
 against 53 at tt, 28 to 78 against 71 at ff_cold), because the bias core's
 mismatch moved the DAC current at the same code by up to 20 % at tt, while the
 VCTRL load at the balance, which is the ring's own figure, stays within
