@@ -666,6 +666,11 @@ EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
 EDGE_PIN_NEAR = 30e-12
 EDGE_PIN_RUNS = 3
+EDGE_BALANCE_RUNS = 5
+EDGE_BRACKET = 20e-12
+EDGE_PAST = 10e-12
+EDGE_PIN_FINE = 0.05e-3
+EDGE_DAC_STEP = 0.005
 EDGE_RUNS = 6
 EDGE_JUDGED = 2
 EDGE_EXTEND = 3
@@ -783,16 +788,6 @@ class EdgeDeck:
             raise SimulationError(f"edge: calibration skew {applied[0] * 1e12:.2f} ps, {skew * 1e12:.2f} ps set")
         return int(measure.decisions(data["time"], data["EARLY"], [1.75e-9], level)[0])
 
-    def flip(self, code, low, high):
-        """Skew at which EARLY changes, by bisection between low (EARLY 1) and high."""
-        for _ in range(CAL_STEPS):
-            middle = 0.5 * (low + high)
-            if self.decision(code, middle):
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
-
     def calibrate(self):
         """DOFS for equal decisions with one edge on both detector inputs, and
         of the two codes around the change the one whose flip lies nearer zero."""
@@ -807,8 +802,32 @@ class EdgeDeck:
                 high = middle
         if self.decision(low, CAL_SKEW) != 0 or self.decision(high, -CAL_SKEW) != 1:
             raise SimulationError(f"edge: a DOFS step exceeds {CAL_SKEW * 1e12:.0f} ps")
-        flips = {low: self.flip(low, 0.0, CAL_SKEW), high: self.flip(high, -CAL_SKEW, 0.0)}
-        code = min(flips, key=lambda key: abs(flips[key]))
+        return self.nearer_flip(low, high)
+
+    def nearer_flip(self, low, high):
+        """Of two adjacent DOFS codes, the one whose flip lies nearer zero, and
+        its flip to CAL_STEPS bisections. The two flips are bisected in turn
+        only until their bounds settle the choice."""
+        bounds = {low: [0.0, CAL_SKEW], high: [-CAL_SKEW, 0.0]}
+        steps = {low: 0, high: 0}
+
+        def distance(code):
+            first, last = bounds[code]
+            return (0.0 if first <= 0 <= last else min(abs(first), abs(last))), max(abs(first), abs(last))
+
+        while True:
+            settled = next((code for code, other in ((low, high), (high, low))
+                            if distance(code)[1] < distance(other)[0]), None)
+            if settled is not None and steps[settled] >= CAL_STEPS:
+                break
+            if settled is None and min(steps.values()) >= CAL_STEPS:
+                break
+            code = settled if settled is not None else min(steps, key=lambda key: (steps[key], key))
+            middle = 0.5 * sum(bounds[code])
+            bounds[code][0 if self.decision(code, middle) else 1] = middle
+            steps[code] += 1
+        flips = {code: 0.5 * sum(bounds[code]) for code in (low, high)}
+        code = settled if settled is not None else min(flips, key=lambda key: abs(flips[key]))
         return code, flips[code], flips
 
     def advance(self, kind, start, cycles, stop):
@@ -905,9 +924,130 @@ def bench_edge(corner, given):
     coarse, vctrl = EDGE_START[corner.name]
     deck = EdgeDeck(corner, coarse, vctrl)
     try:
-        return edge_search(deck, vctrl, given.dofs)
+        if given.ring_runs:
+            return edge_search(deck, vctrl, given.dofs)
+        return edge_pinned(deck, vctrl, given.dofs)
     finally:
         deck.pipe.close()
+
+
+def edge_bracket(deck, dofs, flip, vctrl):
+    """Two pinned levels around the detector's decision change, at most
+    EDGE_BALANCE_RUNS levels from vctrl. Until the decisions change, each
+    level aims EDGE_PAST beyond the flip point along the line through the
+    two levels nearest to it (EDGE_PIN_SLOPE with one level), and then
+    inside the bracket at the flip point, until the bracket spans at most
+    EDGE_BRACKET of skew."""
+    points, level, pair = [], vctrl, None
+    for _ in range(EDGE_BALANCE_RUNS):
+        point = deck.pinned(dofs, level)
+        if point["counted"]:
+            points.append(point)
+            print(f"# edge pinned {point['vctrl']:.5f} V  early {point['early']}  skew {point['skew'] * 1e12:8.2f} ps"
+                  f"  error {point['error'] * 1e12:8.2f} ps  load {point['load'] * 1e6:8.3f} uA", file=sys.stderr)
+        else:
+            print(f"# edge pinned {level:.5f} V  edges do not count, ring {'fast' if point['fast'] else 'slow'}",
+                  file=sys.stderr)
+        pair = measure.pinned_bracket(points) if points else None
+        if pair and pair[0]["skew"] - pair[1]["skew"] <= EDGE_BRACKET:
+            return pair
+        if pair:
+            late, early = pair
+            span = early["vctrl"] - late["vctrl"]
+            share = (flip - late["skew"]) / (early["skew"] - late["skew"])
+            level = late["vctrl"] + float(np.clip(share, 0.1, 0.9)) * span
+            continue
+        if not points:
+            level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
+            continue
+        nearest = sorted(points, key=lambda item: abs(item["skew"] - flip))[:2]
+        first, slope = nearest[0], EDGE_PIN_SLOPE
+        if len(nearest) == 2 and nearest[1]["skew"] != first["skew"]:
+            secant = (nearest[1]["skew"] - first["skew"]) / (nearest[1]["vctrl"] - first["vctrl"])
+            slope = secant if secant < 0 else slope
+        aim = flip - EDGE_PAST if first["early"] == 0 else flip + EDGE_PAST
+        step = (aim - first["skew"]) / slope
+        level = first["vctrl"] + math.copysign(float(np.clip(abs(step), EDGE_PIN_FINE, EDGE_PIN_STEP)), step)
+    if pair is None:
+        raise SimulationError(f"edge: the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
+    return pair
+
+
+def edge_pinned(deck, vctrl, dofs=None):
+    """Replaced-cycle error at the detector balance from pinned-VCTRL runs.
+
+    The balance is interpolated between the two pinned levels that bracket
+    the decision change (measure.pinned_balance). The fine codes around it
+    are those whose DAC currents at the balance VCTRL bracket the load
+    there, and each code's error follows from measure.code_errors, with the
+    DAC's output conductance from operating points EDGE_DAC_STEP higher.
+    The peak and the dither of the two codes are those of the ring runs
+    (measure.edge_figures), the dither being half of
+
+        (d error / dV) (I_high - I_low) / (g_lock + g_dac)."""
+    if dofs is None:
+        dofs, flip, flips = deck.calibrate()
+    else:
+        flip, flips = float("nan"), {}
+    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
+          file=sys.stderr)
+    aim_flip = flip if math.isfinite(flip) else 0.0
+    spent = [deck.pipe.cpu_seconds()]
+
+    late, early = edge_bracket(deck, dofs, aim_flip, vctrl)
+    spent.append(deck.pipe.cpu_seconds())
+    balance = measure.pinned_balance(late, early, aim_flip)
+    estimate = measure.balance_codes(late, early, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
+    print(f"# edge balance: VCTRL {balance['vctrl']:.5f} V, error {balance['error'] * 1e12:.2f} ps, load "
+          f"{balance['load'] * 1e6:.3f} uA, {balance['error_per_volt'] * 1e9:.2f} ps a mV, g_lock "
+          f"{balance['conductance'] * 1e6:.1f} uS, coarse {estimate['coarse_code']}", file=sys.stderr)
+    deck.set_coarse(estimate["coarse_code"])
+
+    currents = {}
+
+    def current(code, level=balance["vctrl"]):
+        if (code, level) not in currents:
+            currents[code, level] = deck.dac_current(code, level)
+        return currents[code, level]
+
+    if not current(0) <= balance["load"] < current(127):
+        raise SimulationError(f"edge: the balance lies outside the fine range at coarse code {deck.coarse}")
+    low, high = 0, 127
+    while high - low > 1:
+        middle = (low + high) // 2
+        if current(middle) <= balance["load"]:
+            low = middle
+        else:
+            high = middle
+    raised = balance["vctrl"] + EDGE_DAC_STEP
+    dac_conductance = -0.5 * sum(current(code, raised) - current(code) for code in (low, high)) / EDGE_DAC_STEP
+    errors = measure.code_errors(balance, {low: current(low), high: current(high)}, dac_conductance)
+    spent.append(deck.pipe.cpu_seconds())
+    print(f"# edge fine {low}/{high}  DAC {current(low) * 1e6:.3f}/{current(high) * 1e6:.3f} uA  g_dac "
+          f"{dac_conductance * 1e6:.1f} uS  error {errors[low][0] * 1e12:.2f}/{errors[high][0] * 1e12:.2f} ps",
+          file=sys.stderr)
+    print(f"# edge CPU minutes: calibration {spent[0] / 60:.2f}, pinned runs {(spent[1] - spent[0]) / 60:.2f}, "
+          f"operating points {(spent[2] - spent[1]) / 60:.2f}", file=sys.stderr)
+
+    figures = measure.edge_figures(errors[low], errors[high])
+    figures.update({
+        "balance_error_ps": balance["error"] * 1e12,
+        "bracket_ps": (late["skew"] - early["skew"]) * 1e12,
+        "dofs_code": dofs,
+        "flip_ps_trimmed": flip * 1e12,
+        "coarse_code": deck.coarse,
+        "fine_code_low": low,
+        "error_code_low_ps": errors[low][0] * 1e12,
+        "error_code_high_ps": errors[high][0] * 1e12,
+        "fine_step_ua": (current(high) - current(low)) * 1e6,
+        "error_per_mv_ps": balance["error_per_volt"] * 1e9,
+        "g_lock_us": balance["conductance"] * 1e6,
+        "g_dac_us": dac_conductance * 1e6,
+        "pinned_runs": deck.pins,
+        "dac_points": deck.points,
+        "cal_runs": deck.runs,
+    })
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
 
 
 def edge_operating_point(deck, dofs, flip, vctrl):
@@ -1266,6 +1406,8 @@ def main():
     parser.add_argument("--fine", type=int, default=FINE_MID, help="preset fine code with --coarse")
     parser.add_argument("--vctrl", type=float, default=1.0, help="preset VCTRL with --coarse")
     parser.add_argument("--dofs", type=int, help="preset DOFS code instead of the search")
+    parser.add_argument("--ring-runs", action="store_true",
+                        help="edge, review only: balance from free-VCTRL ring runs instead of pinned runs")
     parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="deck parameter of a review bench, such as tck=1.70n")

@@ -2,6 +2,7 @@
 # measure.py    edge and lock measurements of the loop bench
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -355,8 +356,111 @@ def pinned_point(path, vdd, t_ref):
     coarse, fine, pin = (window_means(t, data[name], [start, stop])[0]
                          for name in ("i(vcoarse)", "i(vfine)", "i(vpin)"))
     return {"counted": True, "fast": figures["fast"], "skew": float(figures["skews"][-1]),
+            "error": float(figures["errors"][-1]), "early": int(figures["early"][-1]),
             "vctrl": figures["vctrl"], "coarse": float(coarse), "fine": float(fine),
             "load": float(coarse + fine - pin)}
+
+
+def pinned_bracket(points):
+    """Adjacent pinned levels around the detector's decision change.
+
+    points are pinned_point results with vctrl and early. A faster ring, at
+    a higher VCTRL, is early at the detector. Returns the highest level that
+    decided 0 and the lowest level above it, which decided 1, or None when
+    every level decided the same way.
+    Raises ValueError on a missing vctrl or early, two levels at one VCTRL,
+    or decisions that change more than once or the wrong way.
+    """
+    try:
+        levels = sorted((float(point["vctrl"]), int(point["early"]), index) for index, point in enumerate(points))
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"pinned points need vctrl and early: {missing}") from None
+    if any(bit not in (0, 1) for _, bit, _ in levels):
+        raise ValueError(f"decisions must be 0 or 1: {[bit for _, bit, _ in levels]}")
+    if any(first[0] == second[0] for first, second in zip(levels, levels[1:])):
+        raise ValueError("two pinned levels share one VCTRL")
+    pair = balance({vctrl: bit for vctrl, bit, _ in levels})
+    if pair is None:
+        return None
+    index = {vctrl: position for vctrl, _, position in levels}
+    return points[index[pair[0]]], points[index[pair[1]]]
+
+
+def pinned_balance(late, early, flip):
+    """Balance between two pinned levels that bracket the decision change.
+
+    late and early are pinned_point results (vctrl, skew, error, load) of
+    the levels that decided 0 and 1. The balance lies where the skew meets
+    calibrated flip point. The decisions place the flip inside the bracket,
+    so a calibrated flip outside it, which the ring's own edges contradict,
+    gives way to the middle of the bracket. Skew, error and load are taken as linear in
+    VCTRL between the levels. Returns the share of the way from late to
+    early, VCTRL, skew, error and load at the balance, and the slopes of
+    skew, error and load against VCTRL, the last being the locked
+    conductance of the sample.
+    Raises ValueError on a value that is not finite, levels in the wrong
+    order, or a skew that does not fall or a load that does not rise with
+    VCTRL.
+    """
+    keys = ("vctrl", "skew", "error", "load")
+    try:
+        values = np.array([[point[key] for key in keys] for point in (late, early)] + [[flip] * 4], dtype=float)
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"pinned balance needs {keys}: {missing}") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"pinned balance needs finite values, got {late}, {early} and flip {flip}")
+    (v1, s1, e1, i1), (v2, s2, e2, i2) = values[:2]
+    if v2 <= v1:
+        raise ValueError(f"the early level {v2:.4f} V must lie above the late one {v1:.4f} V")
+    if s2 >= s1:
+        raise ValueError(f"the detector skew does not fall with VCTRL: {s1 * 1e12:.2f} ps at {v1:.4f} V, "
+                         f"{s2 * 1e12:.2f} ps at {v2:.4f} V")
+    if i2 <= i1:
+        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
+                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V")
+    share = (flip - s1) / (s2 - s1)
+    share = float(share) if 0.0 <= share <= 1.0 else 0.5
+    span = v2 - v1
+    return {"share": share, "vctrl": v1 + share * span, "skew": s1 + share * (s2 - s1),
+            "error": e1 + share * (e2 - e1), "load": i1 + share * (i2 - i1),
+            "skew_per_volt": (s2 - s1) / span, "error_per_volt": (e2 - e1) / span,
+            "conductance": (i2 - i1) / span}
+
+
+def code_errors(balance, currents, dac_conductance):
+    """Error and skew of the loop held at each fine code, from the pinned
+    balance.
+
+    A code whose DAC current at the balance VCTRL is I settles where the
+    DAC current meets the load, so VCTRL moves from the balance by
+
+        dV = (I - I_load) / (g_lock + g_dac)
+
+    with g_lock the locked conductance from the pinned runs and g_dac the
+    DAC's output conductance (current lost a volt of VCTRL), and the error
+    and skew follow their slopes against VCTRL:
+
+        error = error_balance + (d error / dV) dV
+        skew  = skew_balance + (d skew / dV) dV
+
+    balance is a pinned_balance result, currents maps codes to DAC currents
+    (A) at the balance VCTRL. Returns (error, skew) in seconds for each code.
+    Raises ValueError on no codes, a current that is not finite or a
+    conductance sum that is not positive.
+    """
+    if not currents:
+        raise ValueError("no DAC currents")
+    total = balance["conductance"] + dac_conductance
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError(f"the locked and DAC conductances sum to {total * 1e6:.1f} uS")
+    result = {}
+    for code, current in currents.items():
+        if not math.isfinite(current):
+            raise ValueError(f"DAC current {current} at code {code}")
+        move = (current - balance["load"]) / total
+        result[code] = (balance["error"] + balance["error_per_volt"] * move,
+                        balance["skew"] + balance["skew_per_volt"] * move)
+    return result
 
 
 def balance_codes(first, second, flip, units, fine, static, codes=128):

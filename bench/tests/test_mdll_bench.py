@@ -615,3 +615,35 @@ def test_supply_current_too_few_cycles(tmp_path, monkeypatch):
 def test_bits_lsb_first():
     assert mdll_bench.bits("dofs", 0b10110, 5) == {
         "dofs0": 0, "dofs1": 1, "dofs2": 1, "dofs3": 0, "dofs4": 1}
+
+
+# ------------------------------------------------------------------------------
+# DOFS choice
+# ------------------------------------------------------------------------------
+
+class Detector:
+    """EARLY of a detector whose DOFS codes flip at the given skews."""
+
+    def __init__(self, flips):
+        self.flips, self.calls = flips, 0
+
+    def decision(self, code, skew):
+        self.calls += 1
+        return int(skew < self.flips[code])
+
+
+@pytest.mark.parametrize("flips, chosen", [({14: 2.75 * PS, 15: -4.25 * PS}, 14),
+                                           ({14: 6.0 * PS, 15: -1.3 * PS}, 15)])
+def test_nearer_flip_stops_the_other_code_early(flips, chosen):
+    detector = Detector(flips)
+    code, flip, _ = mdll_bench.EdgeDeck.nearer_flip(detector, 14, 15)
+    assert code == chosen
+    assert flip == pytest.approx(flips[chosen], abs=0.5 * PS)
+    assert detector.calls < 2 * mdll_bench.CAL_STEPS
+
+
+def test_nearer_flip_bisects_both_when_close():
+    detector = Detector({14: 3.1 * PS, 15: -2.9 * PS})
+    code, flip, flips = mdll_bench.EdgeDeck.nearer_flip(detector, 14, 15)
+    assert code == 15 and flip == pytest.approx(-2.9 * PS, abs=0.5 * PS)
+    assert detector.calls == 2 * mdll_bench.CAL_STEPS

@@ -601,3 +601,104 @@ def test_edge_figures_peak_in_both_orders(low, high):
 def test_edge_figures_bad_input(low, high):
     with pytest.raises(ValueError):
         measure.edge_figures(low, high)
+
+
+# pinned balance
+# ------------------------------------------------------------------------------
+
+# Two pinned levels 1 mV apart: skew -40 ps a mV, error 3 ps a mV, load 0.6 uA
+# a mV, flip point 2 ps reached 0.25 of the way from the late level.
+def pinned(vctrl, early):
+    move = vctrl - 1.0800
+    return {"vctrl": vctrl, "early": early, "skew": 12e-12 - 40e-9 * move, "error": -10e-12 + 3e-9 * move,
+            "load": 587e-6 + 0.6e-3 * move}
+
+
+def test_pinned_point_gives_error_and_decision(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [9e-12, -30e-12, 12e-12], [0, 1, 1])
+    add_currents(path, 580e-6, 4.4e-6, 0.0)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert point["early"] == 1
+    assert point["error"] == pytest.approx(measure.edge_run(path, VDD, T_REF, cycles=1)["errors"][-1])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
+def test_pinned_bracket_picks_the_decision_change(order):
+    levels = [pinned(1.0780, 0), pinned(1.0800, 0), pinned(1.0810, 1), pinned(1.0850, 1)]
+    late, early = measure.pinned_bracket([levels[index] for index in order])
+    assert late["vctrl"] == 1.0800 and early["vctrl"] == 1.0810
+
+
+def test_pinned_bracket_one_way():
+    assert measure.pinned_bracket([pinned(1.078, 1), pinned(1.080, 1)]) is None
+    assert measure.pinned_bracket([pinned(1.078, 0)]) is None
+
+
+@pytest.mark.parametrize("levels", [
+    [pinned(1.078, 1), pinned(1.080, 0)],
+    [pinned(1.078, 0), pinned(1.079, 1), pinned(1.080, 0)],
+    [pinned(1.078, 0), pinned(1.078, 1)],
+    [{"vctrl": 1.078}, pinned(1.080, 1)],
+    [pinned(1.078, 0), dict(pinned(1.080, 1), early=2)],
+])
+def test_pinned_bracket_bad_input(levels):
+    with pytest.raises(ValueError):
+        measure.pinned_bracket(levels)
+
+
+def test_pinned_balance_known_answer():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    assert balance["share"] == pytest.approx(0.25)
+    assert balance["vctrl"] == pytest.approx(1.08025)
+    assert balance["skew"] == pytest.approx(2e-12)
+    assert balance["error"] == pytest.approx(-10e-12 + 0.75e-12)
+    assert balance["load"] == pytest.approx(587.15e-6)
+    assert balance["error_per_volt"] == pytest.approx(3e-9)
+    assert balance["skew_per_volt"] == pytest.approx(-40e-9)
+    assert balance["conductance"] == pytest.approx(600e-6)
+
+
+@pytest.mark.parametrize("flip, share", [(30e-12, 0.5), (-40e-12, 0.5), (12e-12, 0.0), (-27.9e-12, 0.9975)])
+def test_pinned_balance_stays_inside_the_bracket(flip, share):
+    assert measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), flip)["share"] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("late, early, flip", [
+    (pinned(1.0810, 1), pinned(1.0800, 0), 2e-12),
+    (pinned(1.0800, 0), dict(pinned(1.0810, 1), skew=20e-12), 2e-12),
+    (pinned(1.0800, 0), dict(pinned(1.0810, 1), load=580e-6), 2e-12),
+    (pinned(1.0800, 0), pinned(1.0810, 1), float("nan")),
+    (pinned(1.0800, 0), {"vctrl": 1.081, "skew": 0.0, "load": 588e-6}, 2e-12),
+])
+def test_pinned_balance_bad_input(late, early, flip):
+    with pytest.raises(ValueError):
+        measure.pinned_balance(late, early, flip)
+
+
+def test_code_errors_known_answer():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    # 0.7 uA below and above the load over 600 + 100 uS: 1 mV each way
+    errors = measure.code_errors(balance, {63: 587.15e-6 - 0.7e-6, 64: 587.15e-6 + 0.7e-6}, 100e-6)
+    assert errors[63][0] == pytest.approx(-9.25e-12 - 3e-12)
+    assert errors[64][0] == pytest.approx(-9.25e-12 + 3e-12)
+    assert errors[63][1] == pytest.approx(2e-12 + 40e-12)
+    assert errors[64][1] == pytest.approx(2e-12 - 40e-12)
+    figures = measure.edge_figures(errors[63], errors[64])
+    assert figures["dither_ps"] == pytest.approx(3.0)
+    assert figures["replaced_error_ps"] == pytest.approx(12.25)
+
+
+def test_code_errors_dac_conductance_sign():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    wide = measure.code_errors(balance, {1: balance["load"] + 0.6e-6}, 0.0)[1][0]
+    narrow = measure.code_errors(balance, {1: balance["load"] + 0.6e-6}, 600e-6)[1][0]
+    assert wide - balance["error"] == pytest.approx(3e-12)
+    assert narrow - balance["error"] == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("currents, conductance", [({}, 0.0), ({1: float("nan")}, 0.0), ({1: 587e-6}, -700e-6)])
+def test_code_errors_bad_input(currents, conductance):
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    with pytest.raises(ValueError):
+        measure.code_errors(balance, currents, conductance)
