@@ -19,6 +19,8 @@ environment and prints its figures as `name = number`.
 
 Options: --model BLOCK[,BLOCK] swaps blocks of the loop deck for their
 behavioural stand-ins under bench/standins/ (bring-up only, never in sign-off).
+--ring-runs takes the edge bench's balance from free-VCTRL ring runs instead
+of pinned runs (review only, for comparison at tt without mismatch).
 """
 
 import argparse
@@ -937,8 +939,10 @@ def edge_bracket(deck, dofs, flip, vctrl):
     level aims EDGE_PAST beyond the flip point along the line through the
     two levels nearest to it (EDGE_PIN_SLOPE with one level), and then
     inside the bracket at the flip point, until the bracket spans at most
-    EDGE_BRACKET of skew."""
-    points, level, pair = [], vctrl, None
+    EDGE_BRACKET of skew. A step inside the bracket that leaves more than
+    half of its span is followed by one to the middle, because the skew
+    bends over a wide bracket and the line would keep landing on one side."""
+    points, level, pair, spans = [], vctrl, None, []
     for _ in range(EDGE_BALANCE_RUNS):
         point = deck.pinned(dofs, level)
         if point["counted"]:
@@ -955,7 +959,9 @@ def edge_bracket(deck, dofs, flip, vctrl):
             late, early = pair
             span = early["vctrl"] - late["vctrl"]
             share = (flip - late["skew"]) / (early["skew"] - late["skew"])
-            level = late["vctrl"] + float(np.clip(share, 0.1, 0.9)) * span
+            share = 0.5 if spans and span > 0.5 * spans[-1] else float(np.clip(share, 0.1, 0.9))
+            spans.append(span)
+            level = late["vctrl"] + share * span
             continue
         if not points:
             level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
