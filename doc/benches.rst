@@ -1281,72 +1281,76 @@ loop, which shape the ring's own cycles around the replaced edge (section
 Every run of a sample goes through one ngspice process fed through its
 pipe, so every step sees the same mismatch draw. A change of the coarse code
 is an ``alterparam`` of the held cell's unit count and a ``reset``, which
-keeps the draw and drops every earlier ``alter``. A sample runs in four
+keeps the draw and drops every earlier ``alter``. A sample runs in three
 steps, as the part's calibration would:
 
 1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
    inputs from rest, with the 1 ohm links from the restorers opened. A
-   bisection of the code finds the change of EARLY, then the flip point of
-   the two codes around it is bisected in 0.5 ps steps, and the code whose
-   flip lies nearer zero is kept.
-2. Pinned runs. VCTRL is held through 1 ohm at a level, with edge
-   replacement on, at the corner's start code. The last reference cycle
-   gives the detector skew and the VCTRL load, which is the DAC current less
-   the current taken by the pin. The first level is the corner's VCTRL at
-   600 MHz, the next one is aimed at the skew of the flip point along
-   -30 ps/mV (then along the line through two levels), at least 3 mV and at
-   most 30 mV away. The pinned runs end once a level lies within 30 ps of
-   the flip point, after three levels at most. The second reference cycle
-   after the start is off by 20 to 40 ps even with VCTRL pinned, so the
-   first level is judged on the third reference edge, and each later one,
-   which moves the pin in the running transient, on the second edge after
-   the move.
-3. Codes. The skew and the load are taken as linear in VCTRL between the two
-   levels nearest the flip point, which gives the VCTRL and the load at the
-   balance. The coarse unit current there sets the coarse code that leaves
-   the fine code nearest mid-scale. Every fine code that the search aims at
-   is then found from DAC operating points with VCTRL held at that level
-   (``op``, about 1 s each), by bisection for the code whose current lies
-   nearest the wanted one.
-4. Ring runs. Each starts afresh from the operating point at one fine code,
-   with VCTRL pinned until the first replaced edge at the level that the
-   pinned runs give for that code's current, and is judged on the third and
-   fourth reference edges. Where the error still moves by more than 2 ps
-   between them, the run goes on by one reference cycle, three times at
-   most.
+   bisection of the code finds the change of EARLY. The flip points of the
+   two codes around it are then bisected in turn from 16 ps, each step
+   halving one bound, only until their bounds show which code flips nearer
+   zero. That code is bisected on to 0.5 ps and kept. This takes 15 to 19
+   runs instead of 19.
+2. Pinned runs. VCTRL is held through the 1 ohm pin for the whole run, with
+   edge replacement on, at the corner's start code. Each level gives the
+   detector skew, the EARLY decision, the replaced-cycle error and the VCTRL
+   load (the DAC current less the current taken by the pin) of one reference
+   cycle. The first level is the corner's VCTRL at 600 MHz and is judged on
+   the third reference edge. Each later level moves the pin in the running
+   transient and is judged on the second edge after the move. Until the
+   decisions differ, the next level aims 10 ps past the flip point along
+   -30 ps/mV, or along the line through the two levels nearest it (steps of
+   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the next
+   level lies where the line between them meets the flip point, kept 10 %
+   of the span away from either end. The runs end when the bracket spans
+   20 ps of skew or less, after five levels at most.
+3. Balance and codes. Skew, error and load are taken as linear in VCTRL
+   between the two levels of the bracket. The balance lies where the skew
+   meets the calibrated flip point, or in the middle of the bracket when
+   the ring's own edges put the flip outside it. The coarse unit current
+   there sets the coarse code that leaves the fine code nearest mid-scale.
+   DAC operating points at the balance VCTRL (``op``, about 1 s each) find
+   by bisection the two adjacent fine codes whose currents lie on either
+   side of the load, and two more, 5 mV higher, give the DAC's output
+   conductance g_dac.
 
-The search works on the DAC current, not on the code, so a step of the fine
-DAC at a carry does not mislead it. The first ring run is at the estimated
-code. From one side of the balance the next run aims half an LSB past it along
-the skew slope per ampere (from the pinned runs, later from two ring runs),
-so that it lands on the far side, and from
-two sides at the current in between where the skew meets the flip point,
-until two adjacent codes decide opposite ways. The flip point is the
-calibrated one until a ring run decides against it, and is then moved 8 ps
-past that run's skew, because the restorers' edges need not flip the
-detector where the bench edge did. A ring run whose judged
-cycles do not hold eight CK edges each tells the search the way to go from
-its median CK period, shorter than 1/600 MHz for a fast ring. The limits are
-counts: 19 calibration runs, 3 pinned levels, 6 ring runs and 3 added
-cycles a run, and each aim takes at most 9 operating points. A sample that
-reaches one of them, whose pinned levels do not count eight edges, whose
-balance needs a coarse or fine code outside 0 to 127, or whose two final
-codes do not count eight edges or still move by more than 2 ps, stops with
-its reason and prints no figure.
+The error of the loop held at a fine code follows from the balance. A code
+whose DAC current at the balance VCTRL is I settles where that current
+meets the load, at dV = (I - I_load) / (g_lock + g_dac) from the balance,
+where g_lock is the load's slope in the two pinned levels (the locked
+conductance of the sample). Its error is then the error at the balance plus
+the error's slope against VCTRL times dV, and its skew follows in the same
+way. The dither is half the difference of the two codes' errors, so a large
+step of the fine DAC at a carry shows in it in full.
 
-A code is never changed in a running ring, because the ring then settles
-slowly, likely while the node above the source device of a fine bit switched
-on charges from the LSB current. In scratch runs on the tt schematic without mismatch that changed the code in
-the running ring, the judged error moved by less than 1.5 ps a cycle and was
-still 5 ps from the value that a fresh run at the same code reaches after
-ten reference cycles. Releasing VCTRL one reference cycle later, after the
-disturbed second edge, put the first free edge 90 ps off, so the pin is
-released 3 ns after the first replaced edge.
+The limits are counts: 19 calibration runs, 5 pinned levels and 13 operating
+points. A sample whose levels all decide one way, whose balance needs a coarse
+or fine code outside 0 to 127, or whose skew does not fall or load does not
+rise with VCTRL, stops with its reason and prints no figure.
+
+The ring-run search of the earlier bench stays reachable as a review option
+(``python3 bench/mdll_bench.py edge --ring-runs``), for a comparison at tt
+without mismatch. After the same calibration and pinned runs it sets the
+codes from the pinned estimate and runs the ring with VCTRL free from the
+first replaced edge on, up to six runs of 60 to 100 ns, each judged on its
+third and fourth reference edges, until two adjacent fine codes decide
+opposite ways. The ring's detector flip point is moved 8 ps past any ring
+run that decided against the calibrated one.
+
+In the ring runs a code is never changed in a running ring, because the
+ring then settles slowly, likely while the node above the source device of a
+fine bit switched on charges from the LSB current. In scratch runs on the tt
+schematic without mismatch that changed the code in the running ring, the
+judged error moved by less than 1.5 ps a cycle and was still 5 ps from the
+value that a fresh run at the same code reaches after ten reference cycles.
+Releasing VCTRL one reference cycle later, after the disturbed second edge,
+put the first free edge 90 ps off, so a ring run releases the pin 3 ns after
+the first replaced edge.
 
 A run uses reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps
 from cycle to cycle at a fixed code.
 
-The bench prints the following figures, each from the last judged cycle.
+The bench prints the following figures.
 
 .. list-table::
    :header-rows: 1
@@ -1358,6 +1362,10 @@ The bench prints the following figures, each from the last judged cycle.
        row's figure
    * - ``error_at_balance_ps``
      - mean error of the two codes
+   * - ``balance_error_ps``
+     - error at the balance, interpolated between the two pinned levels
+   * - ``bracket_ps``
+     - skew span of the two pinned levels around the decision change
    * - ``detector_offset_ps``
      - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
        positive for a ring late
@@ -1371,9 +1379,14 @@ The bench prints the following figures, each from the last judged cycle.
    * - ``coarse_code``, ``fine_code_low``
      - the coarse code from the pinned runs and the lower of the two fine
        codes
-   * - ``settle_step_ps``
-     - larger error step between the two judged cycles of the two codes
-   * - ``cal_runs``, ``pinned_runs``, ``dac_points``, ``ring_runs``
+   * - ``error_code_low_ps``, ``error_code_high_ps``
+     - error of each of the two codes
+   * - ``fine_step_ua``
+     - DAC current step between the two codes
+   * - ``error_per_mv_ps``, ``g_lock_us``, ``g_dac_us``
+     - slope of the error against VCTRL, locked conductance and DAC output
+       conductance used for the codes' errors
+   * - ``cal_runs``, ``pinned_runs``, ``dac_points``
      - counts of the runs of each step
    * - ``cpu_minutes``
      - CPU time of the sample, ngspice included
@@ -1390,6 +1403,126 @@ share too.
 
 5.2 Result
 ----------
+
+The following table gives the pinned-run bench at tt without mismatch
+(schematic, run ``signoff sim signoff/mdll.toml edge --corner tt --samples 0
+-j 1``) and on six mismatch samples (schematic, run ``signoff sim
+signoff/mdll.toml edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
+build/signoff/edge_cheap``, fixed seeds 1 and 2). The codes are DOFS,
+coarse and the two fine codes, the runs are calibration runs, pinned levels
+and operating points. The last column gives the peak of the ring-run search
+for the same sample from the tables further below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Peak
+     - Error at the balance
+     - Path skew
+     - Dither
+     - Bracket
+     - Codes
+     - Runs
+     - CPU minutes
+     - Ring-run peak
+   * - tt nominal
+     - 22.8 ps
+     - -22.6 ps
+     - -30.1 ps
+     - 0.9 ps
+     - 6.1 ps
+     - 16, 53, 82/83
+     - 16, 2, 11
+     - 3.5
+     - 9.1 ps
+   * - tt sample 1
+     - 42.4 ps
+     - -34.8 ps
+     - -46.3 ps
+     - 12.9 ps
+     - 18.0 ps
+     - 14, 60, 63/64
+     - 17, 5, 11
+     - 5.2
+     - 31.5 ps
+   * - tt sample 2
+     - 35.6 ps
+     - -34.5 ps
+     - -33.8 ps
+     - 1.6 ps
+     - 3.3 ps
+     - 14, 25, 88/89
+     - 19, 5, 11
+     - 5.0
+     - 21.7 ps
+   * - ff_cold sample 1
+     - 61.2 ps
+     - -60.5 ps
+     - -67.8 ps
+     - 2.7 ps
+     - 13.1 ps
+     - 14, 78, 82/83
+     - 18, 4, 11
+     - 7.4
+     - 41.7 ps
+   * - ff_cold sample 2
+     - 44.4 ps
+     - -44.3 ps
+     - -52.4 ps
+     - 1.2 ps
+     - 36.5 ps
+     - 15, 34, 57/58
+     - 18, 5, 11
+     - 7.8
+     - 28.3 ps
+   * - ss_hot sample 1
+     - 43.2 ps
+     - -27.3 ps
+     - -29.3 ps
+     - 12.4 ps
+     - 23.2 ps
+     - 17, 34, 63/64
+     - 15, 5, 11
+     - 4.0
+     - 35.6 ps
+   * - ss_hot sample 2
+     - 21.2 ps
+     - -17.8 ps
+     - -16.9 ps
+     - 1.9 ps
+     - 42.6 ps
+     - 14, 10, 54/55
+     - 17, 5, 11
+     - 4.6
+     - 17.8 ps
+
+The pinned runs find the same DOFS and coarse codes as the ring-run search on
+every sample and the fine codes within two codes of it, and tt sample 1 and
+ss_hot sample 1 land on the same mid-scale carry (63/64, a step of 0.700 and
+0.705 uA against 0.062 to 0.098 uA elsewhere), which their dither of 12.9
+and 12.4 ps shows. The error is larger with VCTRL pinned, by 13.7 ps at tt
+without mismatch and by 3.4 to 19.5 ps on the six samples. The ring-run search lets VCTRL
+carry the reference path's charge and the ring's own ripple, which the 1 ohm
+pin removes, so the pinned figure is the error of a ring without that
+ripple. The cause of the difference is not traced further, and the pinned
+figure lies above the ring-run figure on every run compared.
+
+Five of the six samples used all five levels, and ff_cold sample 2 and
+ss_hot sample 2 ended with a bracket of 36.5 and 42.6 ps, because the line
+through the bracket kept landing on one side of it where the ring's edges
+flip the detector a few ps away from the bench edge. The bench now steps to
+the middle of the bracket after a step that leaves more than half of it.
+The six samples above were run before that change.
+
+A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
+six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
+to 4.7 and the operating points 0.1 to 1.4. ff_cold misses the 5 minutes aimed at, because its
+pinned levels run at about 2 CPU seconds a simulated nanosecond against 1.1
+at tt, and each later level needs two reference cycles (27 ns).
+
+The tables below come from the ring-run search, which the bench now runs
+only with ``--ring-runs``.
 
 The following table gives the bench's figures without mismatch (schematic,
 runs ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``).
@@ -1579,8 +1712,8 @@ ps. At ff_cold samples 1 and 2 the path skew grows to -44 and -29 ps.
 ss_hot sample 3 was stopped unfinished, and ss_hot sample 2 used all six
 ring runs.
 
-A sample takes 7 to 16 CPU minutes, against the 4 minutes aimed at, so 30
-samples need about 5 CPU hours. The calibration takes 1 to 3 minutes and
+With ring runs a sample took 7 to 16 CPU minutes, so 30 samples needed
+about 5 CPU hours. The calibration takes 1 to 3 minutes and
 the pinned runs 2 to 3, and the ring runs take the rest, 60 to 100 ns each
 at 1.1 (tt) to 2 (ff_cold) CPU seconds a simulated nanosecond. Each sample
 needs at least two ring runs, and the settling of the judged cycles sets

@@ -744,6 +744,27 @@ step of at least 3 mV is taken from the level nearest the flip point and not
 checked against the others. That costs one level of about 27 ns and changes
 no figure.
 
+The sign-off run needs 30 samples within the CI run, which has 120 minutes
+on 8 cores for every bench, and with ring runs they took about 5 CPU hours.
+The bench now takes the balance and the error from pinned runs only (MDLL
+bench record, section 5.1). The pinned levels bracket the detector's own
+decision change, so the flip point of the ring's edges needs no correction,
+and the error of the two fine codes follows from the pinned error slope,
+the locked conductance of the pinned levels and the DAC current step
+between the codes. The ring-run search stays as a review option
+(``python3 bench/mdll_bench.py edge --ring-runs``). The pinned bench gave
+22.8 ps at tt without mismatch, against 9.1 ps from the ring runs
+(schematic, ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j
+1``), and on the six samples of ``signoff sim signoff/mdll.toml edge
+--corner ff_cold,ss_hot,tt --samples 2 -j 3 --out build/signoff/edge_cheap``
+35.6 and 42.4 ps at tt, 44.4 and 61.2 ps at ff_cold and 21.2 and 43.2 ps at
+ss_hot. On every sample the pinned peak lies 3.4 to 19.5 ps above the
+ring-run peak, with the same DOFS and coarse codes
+and fine codes within two. A sample took 3.5 to 7.8 CPU minutes against 7
+to 16 with ring runs. ff_cold, at 7.4 and 7.8 CPU minutes, still misses the
+5 minutes aimed at. The row misses with the pinned figure as it did with the
+ring-run one.
+
 2. Bench CPU time
 =================
 
@@ -765,8 +786,11 @@ from run to run.
      - 25.5 (tt), 21.5 (ss_hot), 29.6 (ff_cold)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
    * - edge
-     - 9.6 (tt), 9.3 (ss_hot), 13.9 (ff_cold), a sample
-     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``
+     - 3.5 (tt), 5.0 to 5.2 (tt samples), 4.0 and 4.6 (ss_hot), 7.4 and 7.8
+       (ff_cold), a sample
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1`` and
+       ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot,tt
+       --samples 2 -j 3 --out build/signoff/edge_cheap``
    * - bbpd_skew
      - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold)
      - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
