@@ -1517,9 +1517,10 @@ The six samples above were run before that change.
 
 A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
 six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
-to 4.7 and the operating points 0.1 to 1.4. ff_cold misses the 5 minutes aimed at, because its
-pinned levels run at about 2 CPU seconds a simulated nanosecond against 1.1
-at tt, and each later level needs two reference cycles (27 ns).
+to 4.7 and the operating points 0.1 to 1.4. The tt samples (5.0 and 5.2) and ff_cold (7.4 and 7.8)
+miss the 5 minutes aimed at. Each later level needs two reference cycles
+(27 ns), and ff_cold runs at about 2 CPU seconds a simulated nanosecond
+against 1.1 at tt.
 
 The tables below come from the ring-run search, which the bench now runs
 only with ``--ring-runs``.

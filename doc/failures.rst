@@ -761,8 +761,9 @@ between the codes. The ring-run search stays as a review option
 ss_hot. On every sample the pinned peak lies 3.4 to 19.5 ps above the
 ring-run peak, with the same DOFS and coarse codes
 and fine codes within two. A sample took 3.5 to 7.8 CPU minutes against 7
-to 16 with ring runs. ff_cold, at 7.4 and 7.8 CPU minutes, still misses the
-5 minutes aimed at. The row misses with the pinned figure as it did with the
+to 16 with ring runs. The tt samples at 5.0 and 5.2 CPU minutes and the
+ff_cold samples at 7.4 and 7.8 still miss the 5 minutes aimed at, most of it
+in five pinned levels. The row misses with the pinned figure as it did with the
 ring-run one.
 
 2. Bench CPU time
