@@ -937,12 +937,12 @@ def edge_bracket(deck, dofs, flip, vctrl):
     """Two pinned levels around the detector's decision change, at most
     EDGE_BALANCE_RUNS levels from vctrl. Until the decisions change, each
     level aims EDGE_PAST beyond the flip point along the line through the
-    two levels nearest to it (EDGE_PIN_SLOPE with one level), and then
-    inside the bracket at the flip point, until the bracket spans at most
-    EDGE_BRACKET of skew. A step inside the bracket that leaves more than
-    half of its span is followed by one to the middle, because the skew
-    bends over a wide bracket and the line would keep landing on one side."""
-    points, level, pair, spans = [], vctrl, None, []
+    two levels nearest to it (EDGE_PIN_SLOPE with one level). Once they
+    change, the same aim is kept between 10 and 90 % of the bracket, until
+    the bracket spans at most EDGE_BRACKET of skew. The line through the
+    bracket's ends is not used, because the skew bends over a wide bracket
+    and that line kept landing on one side of it."""
+    points, level, pair = [], vctrl, None
     for _ in range(EDGE_BALANCE_RUNS):
         point = deck.pinned(dofs, level)
         if point["counted"]:
@@ -955,14 +955,6 @@ def edge_bracket(deck, dofs, flip, vctrl):
         pair = measure.pinned_bracket(points) if points else None
         if pair and pair[0]["skew"] - pair[1]["skew"] <= EDGE_BRACKET:
             return pair
-        if pair:
-            late, early = pair
-            span = early["vctrl"] - late["vctrl"]
-            share = (flip - late["skew"]) / (early["skew"] - late["skew"])
-            share = 0.5 if spans and span > 0.5 * spans[-1] else float(np.clip(share, 0.1, 0.9))
-            spans.append(span)
-            level = late["vctrl"] + share * span
-            continue
         if not points:
             level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
             continue
@@ -974,6 +966,10 @@ def edge_bracket(deck, dofs, flip, vctrl):
         aim = flip - EDGE_PAST if first["early"] == 0 else flip + EDGE_PAST
         step = (aim - first["skew"]) / slope
         level = first["vctrl"] + math.copysign(float(np.clip(abs(step), EDGE_PIN_FINE, EDGE_PIN_STEP)), step)
+        if pair:
+            late, early = pair
+            span = early["vctrl"] - late["vctrl"]
+            level = float(np.clip(level, late["vctrl"] + 0.1 * span, early["vctrl"] - 0.1 * span))
     if pair is None:
         raise SimulationError(f"edge: the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
     return pair
