@@ -1300,10 +1300,9 @@ steps, as the part's calibration would:
    transient and is judged on the second edge after the move. Until the
    decisions differ, the next level aims 10 ps past the flip point along
    -30 ps/mV, or along the line through the two levels nearest it (steps of
-   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the next
-   level lies where the line between them meets the flip point, kept 10 %
-   of the span away from either end. The runs end when the bracket spans
-   20 ps of skew or less, after five levels at most.
+   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the same
+   aim is kept between 10 and 90 % of the bracket. The runs end when the
+   bracket spans 20 ps of skew or less, after five levels at most.
 3. Balance and codes. Skew, error and load are taken as linear in VCTRL
    between the two levels of the bracket. The balance lies where the skew
    meets the calibrated flip point, or in the middle of the bracket when
@@ -1511,9 +1510,18 @@ figure lies above the ring-run figure on every run compared.
 Five of the six samples used all five levels, and ff_cold sample 2 and
 ss_hot sample 2 ended with a bracket of 36.5 and 42.6 ps, because the line
 through the bracket kept landing on one side of it where the ring's edges
-flip the detector a few ps away from the bench edge. The bench now steps to
-the middle of the bracket after a step that leaves more than half of it.
-The six samples above were run before that change.
+flip the detector a few ps away from the bench edge. The six samples above
+aimed inside the bracket along the line through its two ends.
+
+A second rule, a step to the middle of the bracket in VCTRL after a step
+that left more than half of it, was tried in ``signoff sim signoff/mdll.toml
+edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
+build/signoff/edge_cheap2``, stopped after three samples. It closed ff_cold
+sample 2 in four levels (bracket 13.7 ps, peak 44.5 ps, 7.1 CPU minutes), but
+left ss_hot sample 1 with a bracket of 124.1 ps (peak 34.4 ps), because the
+first level lay 309 ps from the flip and the skew is far from linear over
+that span. The bench now keeps aiming 10 ps past the flip along the line
+through the two levels nearest it, held inside the bracket.
 
 A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
 six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
