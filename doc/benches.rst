@@ -1526,14 +1526,14 @@ through the two levels nearest it, held inside the bracket.
 With that rule (``signoff sim signoff/mdll.toml edge --corner ss_hot,tt
 --samples 2 -j 3 --out build/signoff/edge_cheap3``) ss_hot sample 1 closed
 in five levels with a bracket of 25.7 ps and a peak of 44.5 ps (4.2 CPU
-minutes), tt sample 1 gave 43.6 ps (5.1 CPU minutes, bracket 60.3 ps after
+minutes), tt sample 1 gave 43.6 ps (5.1 CPU minutes, bracket 20.9 ps after
 five levels), and ss_hot sample 2 gave 35.0 ps (4.3 CPU minutes). On ss_hot
 sample 2 the ring's edges still decided early at a skew of 16.7 ps, 14 ps
 past the calibrated flip of 2.75 ps, so the balance was taken in the middle
 of a 26.3 ps bracket, where the first rule had interpolated at the
 calibrated flip, which the decisions contradict, and gave 21.2 ps. The
 figure thus moves by up to 14 ps with the place of the ring's own flip
-point inside a bracket of 20 to 60 ps.
+point inside a bracket of 20 to 26 ps.
 
 A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
 six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
