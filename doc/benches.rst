@@ -1527,7 +1527,8 @@ With that rule (``signoff sim signoff/mdll.toml edge --corner ss_hot,tt
 --samples 2 -j 3 --out build/signoff/edge_cheap3``) ss_hot sample 1 closed
 in five levels with a bracket of 25.7 ps and a peak of 44.5 ps (4.2 CPU
 minutes), tt sample 1 gave 43.6 ps (5.1 CPU minutes, bracket 20.9 ps after
-five levels), and ss_hot sample 2 gave 35.0 ps (4.3 CPU minutes). On ss_hot
+five levels), tt sample 2 gave 34.5 ps (4.2 CPU minutes, four levels) and
+ss_hot sample 2 gave 35.0 ps (4.3 CPU minutes). On ss_hot
 sample 2 the ring's edges still decided early at a skew of 16.7 ps, 14 ps
 past the calibrated flip of 2.75 ps, so the balance was taken in the middle
 of a 26.3 ps bracket, where the first rule had interpolated at the

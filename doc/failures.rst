@@ -763,7 +763,13 @@ ring-run peak, with the same DOFS and coarse codes
 and fine codes within two. A sample took 3.5 to 7.8 CPU minutes against 7
 to 16 with ring runs. The tt samples at 5.0 and 5.2 CPU minutes and the
 ff_cold samples at 7.4 and 7.8 still miss the 5 minutes aimed at, most of it
-in five pinned levels. The row misses with the pinned figure as it did with the
+in five pinned levels. With the final rule for the pinned levels
+(``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2 -j 3
+--out build/signoff/edge_cheap3``) ss_hot samples 1 and 2 gave 44.5 and
+35.0 ps and tt samples 1 and 2 gave 43.6 and 34.5 ps, at 4.2 to 5.1 CPU
+minutes a sample. On ss_hot sample 2 the ring's edges flipped the detector
+more than 14 ps away from the bench edge, which moves the pinned figure by up
+to 14 ps within its bracket. The row misses with the pinned figure as it did with the
 ring-run one.
 
 2. Bench CPU time
