@@ -2,6 +2,7 @@
 # measure.py    edge and lock measurements of the loop bench
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -295,21 +296,38 @@ def decisions(t, early, times, level):
     return (np.interp(times, t, early) > level).astype(int)
 
 
+def ring_pace(ck_rise, t0):
+    """1 for a ring whose median CK period is shorter than t0, 0 for a longer
+    one. The median leaves out the one long cycle of a ring held for the
+    reference and the one short cycle of a late replaced edge."""
+    ck_rise = np.asarray(ck_rise, dtype=float)
+    if ck_rise.ndim != 1 or len(ck_rise) < 4:
+        raise ValueError(f"need at least 4 CK rises to judge the ring's pace, got {ck_rise.size}")
+    periods = np.diff(ck_rise)
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("CK rises must be finite and rising")
+    return int(np.median(periods) < t0)
+
+
 def edge_run(path, vdd, t_ref, cycles=2):
     """Figures of the last `cycles` reference cycles of an edge bench run.
 
-    Each of those cycles must hold eight CK rises. Returns the replaced-cycle
-    errors against t_ref / 8 (s), the detector skews of the REFR_CK rises
-    ahead of them (s), the EARLY decision that each of those rises made, read
-    a quarter reference period later, and the mean VCTRL over the cycles.
+    counted is True when each of those cycles holds eight CK rises. Then the
+    run also gives the replaced-cycle errors against t_ref / 8 (s), the
+    detector skews of the REFR_CK rises ahead of them (s), the EARLY decision
+    that each of those rises made, read a quarter reference period later,
+    the mean VCTRL over the cycles and the span of the cycles (s). fast is
+    the ring's pace over the last `cycles` reference periods (ring_pace),
+    which tells a search the way to go when the edges do not count.
     """
     data = read_wrdata(path, ["CK", "PRE_CK", "REFR_CK", "SEL", "EARLY", "VCTRL"])
     t = data["time"]
     level = vdd / 2
     ck_rise = edges(t, data["CK"], level)
+    fast = ring_pace(ck_rise[ck_rise > t[-1] - cycles * t_ref], t_ref / RATIO)
     times, errors, _, counts = replaced_cycles(ck_rise, edges(t, data["SEL"], level), t_ref / RATIO)
     if len(times) < cycles + 1 or np.any(counts[-cycles:] != RATIO):
-        raise ValueError(f"{path}: the last {cycles} reference cycles do not hold {RATIO} edges each")
+        return {"counted": False, "fast": fast}
 
     refr_rise = edges(t, data["REFR_CK"], level)
     refr_rise = refr_rise[refr_rise < times[-1]][-cycles:]
@@ -320,7 +338,174 @@ def edge_run(path, vdd, t_ref, cycles=2):
 
     inside = (t >= times[-cycles - 1]) & (t <= times[-1])
     vctrl = float(np.trapezoid(data["VCTRL"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return {"errors": errors[-cycles:], "skews": skews, "early": early, "vctrl": vctrl}
+    return {"counted": True, "fast": fast, "errors": errors[-cycles:], "skews": skews, "early": early,
+            "vctrl": vctrl, "span": (float(times[-cycles - 1]), float(times[-1]))}
+
+
+def pinned_point(path, vdd, t_ref):
+    """Last reference cycle of a run with VCTRL pinned: counted and fast as
+    edge_run gives them, and for a counted cycle the detector skew (s) and
+    the mean currents (A) of the coarse and fine DACs and of the VCTRL load,
+    which is the DAC current less the current that the pin takes."""
+    figures = edge_run(path, vdd, t_ref, cycles=1)
+    if not figures["counted"]:
+        return figures
+    data = read_wrdata(path, ["i(vpin)", "i(vcoarse)", "i(vfine)"])
+    t = data["time"]
+    start, stop = figures["span"]
+    coarse, fine, pin = (window_means(t, data[name], [start, stop])[0]
+                         for name in ("i(vcoarse)", "i(vfine)", "i(vpin)"))
+    return {"counted": True, "fast": figures["fast"], "skew": float(figures["skews"][-1]),
+            "error": float(figures["errors"][-1]), "early": int(figures["early"][-1]),
+            "vctrl": figures["vctrl"], "coarse": float(coarse), "fine": float(fine),
+            "load": float(coarse + fine - pin)}
+
+
+def pinned_bracket(points):
+    """Adjacent pinned levels around the detector's decision change.
+
+    points are pinned_point results with vctrl and early. A faster ring, at
+    a higher VCTRL, is early at the detector. Returns the highest level that
+    decided 0 and the lowest level above it, which decided 1, or None when
+    every level decided the same way.
+    Raises ValueError on a missing vctrl or early, two levels at one VCTRL,
+    or decisions that change more than once or the wrong way.
+    """
+    try:
+        levels = sorted((float(point["vctrl"]), int(point["early"]), index) for index, point in enumerate(points))
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"pinned points need vctrl and early: {missing}") from None
+    if any(bit not in (0, 1) for _, bit, _ in levels):
+        raise ValueError(f"decisions must be 0 or 1: {[bit for _, bit, _ in levels]}")
+    if any(first[0] == second[0] for first, second in zip(levels, levels[1:])):
+        raise ValueError("two pinned levels share one VCTRL")
+    pair = balance({vctrl: bit for vctrl, bit, _ in levels})
+    if pair is None:
+        return None
+    index = {vctrl: position for vctrl, _, position in levels}
+    return points[index[pair[0]]], points[index[pair[1]]]
+
+
+def pinned_balance(late, early, flip):
+    """Balance between two pinned levels that bracket the decision change.
+
+    late and early are pinned_point results (vctrl, skew, error, load) of
+    the levels that decided 0 and 1. The balance lies where the skew meets
+    calibrated flip point. The decisions place the flip inside the bracket,
+    so a calibrated flip outside it, which the ring's own edges contradict,
+    gives way to the middle of the bracket. Skew, error and load are taken as linear in
+    VCTRL between the levels. Returns the share of the way from late to
+    early, VCTRL, skew, error and load at the balance, and the slopes of
+    skew, error and load against VCTRL, the last being the locked
+    conductance of the sample.
+    Raises ValueError on a value that is not finite, levels in the wrong
+    order, or a skew that does not fall or a load that does not rise with
+    VCTRL.
+    """
+    keys = ("vctrl", "skew", "error", "load")
+    try:
+        values = np.array([[point[key] for key in keys] for point in (late, early)] + [[flip] * 4], dtype=float)
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"pinned balance needs {keys}: {missing}") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"pinned balance needs finite values, got {late}, {early} and flip {flip}")
+    (v1, s1, e1, i1), (v2, s2, e2, i2) = values[:2]
+    if v2 <= v1:
+        raise ValueError(f"the early level {v2:.4f} V must lie above the late one {v1:.4f} V")
+    if s2 >= s1:
+        raise ValueError(f"the detector skew does not fall with VCTRL: {s1 * 1e12:.2f} ps at {v1:.4f} V, "
+                         f"{s2 * 1e12:.2f} ps at {v2:.4f} V")
+    if i2 <= i1:
+        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
+                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V")
+    share = (flip - s1) / (s2 - s1)
+    share = float(share) if 0.0 <= share <= 1.0 else 0.5
+    span = v2 - v1
+    return {"share": share, "vctrl": v1 + share * span, "skew": s1 + share * (s2 - s1),
+            "error": e1 + share * (e2 - e1), "load": i1 + share * (i2 - i1),
+            "skew_per_volt": (s2 - s1) / span, "error_per_volt": (e2 - e1) / span,
+            "conductance": (i2 - i1) / span}
+
+
+def code_errors(balance, currents, dac_conductance):
+    """Error and skew of the loop held at each fine code, from the pinned
+    balance.
+
+    A code whose DAC current at the balance VCTRL is I settles where the
+    DAC current meets the load, so VCTRL moves from the balance by
+
+        dV = (I - I_load) / (g_lock + g_dac)
+
+    with g_lock the locked conductance from the pinned runs and g_dac the
+    DAC's output conductance (current lost a volt of VCTRL), and the error
+    and skew follow their slopes against VCTRL:
+
+        error = error_balance + (d error / dV) dV
+        skew  = skew_balance + (d skew / dV) dV
+
+    balance is a pinned_balance result, currents maps codes to DAC currents
+    (A) at the balance VCTRL. Returns (error, skew) in seconds for each code.
+    Raises ValueError on no codes, a current that is not finite or a
+    conductance sum that is not positive.
+    """
+    if not currents:
+        raise ValueError("no DAC currents")
+    total = balance["conductance"] + dac_conductance
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError(f"the locked and DAC conductances sum to {total * 1e6:.1f} uS")
+    result = {}
+    for code, current in currents.items():
+        if not math.isfinite(current):
+            raise ValueError(f"DAC current {current} at code {code}")
+        move = (current - balance["load"]) / total
+        result[code] = (balance["error"] + balance["error_per_volt"] * move,
+                        balance["skew"] + balance["skew_per_volt"] * move)
+    return result
+
+
+def balance_codes(first, second, flip, units, fine, static, codes=128):
+    """Coarse and fine code whose current holds the ring at the detector
+    balance, from two pinned runs at one code.
+
+    first and second hold vctrl (V), skew (s), load, coarse and fine (A) of
+    pinned_point at two VCTRL levels, flip is the trimmed detector's flip
+    point (s), units the coarse units on during the runs (static included),
+    fine their fine code and static the static units. The skew and the load
+    are taken as linear in VCTRL. The coarse code leaves the fine code
+    nearest mid-scale. Returns the VCTRL at the balance, the load there,
+    both codes, the fine LSB, and the skew (s) and VCTRL (V) that one ampere
+    more of DAC current moves the balance by.
+    Raises ValueError on a value that is not finite, a skew that does not
+    fall or a load that does not rise with VCTRL, or a coarse code outside
+    the range.
+    """
+    keys = ("vctrl", "skew", "load", "coarse", "fine")
+    values = np.array([[point[key] for key in keys] for point in (first, second)], dtype=float)
+    if not np.all(np.isfinite(values)) or units <= 0 or fine <= 0:
+        raise ValueError(f"balance codes need finite pinned points and codes, got {first} and {second}")
+    (v1, s1, i1, c1, f1), (v2, s2, i2, c2, f2) = values
+    if v1 == v2:
+        raise ValueError("the pinned runs share one VCTRL level")
+    if (s2 - s1) / (v2 - v1) >= 0:
+        raise ValueError(f"the detector skew does not fall with VCTRL: {s1 * 1e12:.2f} ps at {v1:.4f} V, "
+                         f"{s2 * 1e12:.2f} ps at {v2:.4f} V")
+    if (i2 - i1) / (v2 - v1) <= 0:
+        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
+                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V")
+    share = (flip - s1) / (s2 - s1)
+    vctrl = v1 + share * (v2 - v1)
+    load = i1 + share * (i2 - i1)
+    unit = (c1 + share * (c2 - c1)) / units
+    lsb = (f1 + share * (f2 - f1)) / fine
+    if unit <= 0 or lsb <= 0:
+        raise ValueError(f"DAC currents must be positive: unit {unit:.3e} A, LSB {lsb:.3e} A")
+    coarse = int(round((load - (codes // 2) * lsb) / unit)) - static
+    if not 0 <= coarse < codes:
+        raise ValueError(f"the balance needs coarse code {coarse}, outside 0 to {codes - 1}")
+    fine_code = int(np.clip(round((load - (static + coarse) * unit) / lsb), 0, codes - 1))
+    return {"vctrl": float(vctrl), "load": float(load), "coarse_code": coarse, "fine_code": fine_code,
+            "lsb": float(lsb), "skew_per_amp": float((s2 - s1) / (i2 - i1)),
+            "vctrl_per_amp": float((v2 - v1) / (i2 - i1))}
 
 
 def balance(runs):

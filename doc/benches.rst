@@ -1276,26 +1276,80 @@ DAC and by one copy of the coarse unit cell at the held code, both on the
 bias block, which is exact for the schematic. The held code is taken rather
 than a bench current so that VCTRL carries the DAC drains, C_D and R_L of the
 loop, which shape the ring's own cycles around the replaced edge (section
-4.2). The coarse code and the first fine code are those of
-the dco and loop runs (53 and 80 at tt, 29 and 34 at ss_hot, 71 and 80 at
-ff_cold), and a balance outside the fine range fails the run.
+4.2). Two 0 V sources in the DAC outputs read the coarse and fine currents.
 
-The whole search of a sample runs in one ngspice process fed through its
-pipe, so every step sees the same mismatch draw. The DOFS code is found
-first as the calibration finds it, with one bench edge (50 ps, 100 ohm) on
-both detector inputs from rest: a bisection of the code for the change of
-EARLY, then the flip point of the two codes around it, of which the nearer
-to zero is kept. The detector inputs are cut from the restorers by 1 ohm
-links that the script opens for these runs. Each ring run then starts from
-the operating point at one fine code with VCTRL pinned until the first
-replaced edge, runs six reference cycles and is judged on the last two,
-which must hold eight CK edges each. Fine codes are stepped by four until
-EARLY changes and then bisected to two adjacent codes with opposite
-decisions, the codes between which the locked loop dithers. A run uses
-reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps from cycle to
-cycle at a fixed code.
+Every run of a sample goes through one ngspice process fed through its
+pipe, so every step sees the same mismatch draw. A change of the coarse code
+is an ``alterparam`` of the held cell's unit count and a ``reset``, which
+keeps the draw and drops every earlier ``alter``. A sample runs in three
+steps, as the part's calibration would:
 
-The bench prints the following figures, each from the last judged cycle.
+1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
+   inputs from rest, with the 1 ohm links from the restorers opened. A
+   bisection of the code finds the change of EARLY. The flip points of the
+   two codes around it are then bisected in turn from 16 ps, each step
+   halving one bound, only until their bounds show which code flips nearer
+   zero. That code is bisected on to 0.5 ps and kept. This takes 15 to 19
+   runs instead of 19.
+2. Pinned runs. VCTRL is held through the 1 ohm pin for the whole run, with
+   edge replacement on, at the corner's start code. Each level gives the
+   detector skew, the EARLY decision, the replaced-cycle error and the VCTRL
+   load (the DAC current less the current taken by the pin) of one reference
+   cycle. The first level is the corner's VCTRL at 600 MHz and is judged on
+   the third reference edge. Each later level moves the pin in the running
+   transient and is judged on the second edge after the move. Until the
+   decisions differ, the next level aims 10 ps past the flip point along
+   -30 ps/mV, or along the line through the two levels nearest it (steps of
+   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the same
+   aim is kept between 10 and 90 % of the bracket. The runs end when the
+   bracket spans 20 ps of skew or less, after five levels at most.
+3. Balance and codes. Skew, error and load are taken as linear in VCTRL
+   between the two levels of the bracket. The balance lies where the skew
+   meets the calibrated flip point, or in the middle of the bracket when
+   the ring's own edges put the flip outside it. The coarse unit current
+   there sets the coarse code that leaves the fine code nearest mid-scale.
+   DAC operating points at the balance VCTRL (``op``, about 1 s each) find
+   by bisection the two adjacent fine codes whose currents lie on either
+   side of the load, and two more, 5 mV higher, give the DAC's output
+   conductance g_dac.
+
+The error of the loop held at a fine code follows from the balance. A code
+whose DAC current at the balance VCTRL is I settles where that current
+meets the load, at dV = (I - I_load) / (g_lock + g_dac) from the balance,
+where g_lock is the load's slope in the two pinned levels (the locked
+conductance of the sample). Its error is then the error at the balance plus
+the error's slope against VCTRL times dV, and its skew follows in the same
+way. The dither is half the difference of the two codes' errors, so a large
+step of the fine DAC at a carry shows in it in full.
+
+The limits are counts: 19 calibration runs, 5 pinned levels and 13 operating
+points. A sample whose levels all decide one way, whose balance needs a coarse
+or fine code outside 0 to 127, or whose skew does not fall or load does not
+rise with VCTRL, stops with its reason and prints no figure.
+
+The ring-run search of the earlier bench stays reachable as a review option
+(``python3 bench/mdll_bench.py edge --ring-runs``), for a comparison at tt
+without mismatch. After the same calibration and pinned runs it sets the
+codes from the pinned estimate and runs the ring with VCTRL free from the
+first replaced edge on, up to six runs of 60 to 100 ns, each judged on its
+third and fourth reference edges, until two adjacent fine codes decide
+opposite ways. The ring's detector flip point is moved 8 ps past any ring
+run that decided against the calibrated one.
+
+In the ring runs a code is never changed in a running ring, because the
+ring then settles slowly, likely while the node above the source device of a
+fine bit switched on charges from the LSB current. In scratch runs on the tt
+schematic without mismatch that changed the code in the running ring, the
+judged error moved by less than 1.5 ps a cycle and was still 5 ps from the
+value that a fresh run at the same code reaches after ten reference cycles.
+Releasing VCTRL one reference cycle later, after the disturbed second edge,
+put the first free edge 90 ps off, so a ring run releases the pin 3 ns after
+the first replaced edge.
+
+A run uses reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps
+from cycle to cycle at a fixed code.
+
+The bench prints the following figures.
 
 .. list-table::
    :header-rows: 1
@@ -1307,6 +1361,10 @@ The bench prints the following figures, each from the last judged cycle.
        row's figure
    * - ``error_at_balance_ps``
      - mean error of the two codes
+   * - ``balance_error_ps``
+     - error at the balance, interpolated between the two pinned levels
+   * - ``bracket_ps``
+     - skew span of the two pinned levels around the decision change
    * - ``detector_offset_ps``
      - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
        positive for a ring late
@@ -1317,6 +1375,20 @@ The bench prints the following figures, each from the last judged cycle.
      - half the error step between the two codes
    * - ``dofs_code``, ``flip_ps_trimmed``
      - the calibrated code and its flip point with the bench edge
+   * - ``coarse_code``, ``fine_code_low``
+     - the coarse code from the pinned runs and the lower of the two fine
+       codes
+   * - ``error_code_low_ps``, ``error_code_high_ps``
+     - error of each of the two codes
+   * - ``fine_step_ua``
+     - DAC current step between the two codes
+   * - ``error_per_mv_ps``, ``g_lock_us``, ``g_dac_us``
+     - slope of the error against VCTRL, locked conductance and DAC output
+       conductance used for the codes' errors
+   * - ``cal_runs``, ``pinned_runs``, ``dac_points``
+     - counts of the runs of each step
+   * - ``cpu_minutes``
+     - CPU time of the sample, ngspice included
 
 The replaced cycle and its error are those of the loop bench (section 1.2),
 the interval from the CK rise before the replaced edge to it, less the mean
@@ -1330,6 +1402,149 @@ share too.
 
 5.2 Result
 ----------
+
+The following table gives the pinned-run bench at tt without mismatch
+(schematic, run ``signoff sim signoff/mdll.toml edge --corner tt --samples 0
+-j 1``) and on six mismatch samples (schematic, run ``signoff sim
+signoff/mdll.toml edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
+build/signoff/edge_cheap``, fixed seeds 1 and 2). The codes are DOFS,
+coarse and the two fine codes, the runs are calibration runs, pinned levels
+and operating points. The last column gives the peak of the ring-run search
+for the same sample from the tables further below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Peak
+     - Error at the balance
+     - Path skew
+     - Dither
+     - Bracket
+     - Codes
+     - Runs
+     - CPU minutes
+     - Ring-run peak
+   * - tt nominal
+     - 22.8 ps
+     - -22.6 ps
+     - -30.1 ps
+     - 0.9 ps
+     - 6.1 ps
+     - 16, 53, 82/83
+     - 16, 2, 11
+     - 3.5
+     - 9.1 ps
+   * - tt sample 1
+     - 42.4 ps
+     - -34.8 ps
+     - -46.3 ps
+     - 12.9 ps
+     - 18.0 ps
+     - 14, 60, 63/64
+     - 17, 5, 11
+     - 5.2
+     - 31.5 ps
+   * - tt sample 2
+     - 35.6 ps
+     - -34.5 ps
+     - -33.8 ps
+     - 1.6 ps
+     - 3.3 ps
+     - 14, 25, 88/89
+     - 19, 5, 11
+     - 5.0
+     - 21.7 ps
+   * - ff_cold sample 1
+     - 61.2 ps
+     - -60.5 ps
+     - -67.8 ps
+     - 2.7 ps
+     - 13.1 ps
+     - 14, 78, 82/83
+     - 18, 4, 11
+     - 7.4
+     - 41.7 ps
+   * - ff_cold sample 2
+     - 44.4 ps
+     - -44.3 ps
+     - -52.4 ps
+     - 1.2 ps
+     - 36.5 ps
+     - 15, 34, 57/58
+     - 18, 5, 11
+     - 7.8
+     - 28.3 ps
+   * - ss_hot sample 1
+     - 43.2 ps
+     - -27.3 ps
+     - -29.3 ps
+     - 12.4 ps
+     - 23.2 ps
+     - 17, 34, 63/64
+     - 15, 5, 11
+     - 4.0
+     - 35.6 ps
+   * - ss_hot sample 2
+     - 21.2 ps
+     - -17.8 ps
+     - -16.9 ps
+     - 1.9 ps
+     - 42.6 ps
+     - 14, 10, 54/55
+     - 17, 5, 11
+     - 4.6
+     - 17.8 ps
+
+The pinned runs find the same DOFS and coarse codes as the ring-run search on
+every sample and the fine codes within two codes of it, and tt sample 1 and
+ss_hot sample 1 land on the same mid-scale carry (63/64, a step of 0.700 and
+0.705 uA against 0.062 to 0.098 uA elsewhere), which their dither of 12.9
+and 12.4 ps shows. The error is larger with VCTRL pinned, by 13.7 ps at tt
+without mismatch and by 3.4 to 19.5 ps on the six samples. The ring-run search lets VCTRL
+carry the reference path's charge and the ring's own ripple, which the 1 ohm
+pin removes, so the pinned figure is the error of a ring without that
+ripple. The cause of the difference is not traced further, and the pinned
+figure lies above the ring-run figure on every run compared.
+
+Five of the six samples used all five levels, and ff_cold sample 2 and
+ss_hot sample 2 ended with a bracket of 36.5 and 42.6 ps, because the line
+through the bracket kept landing on one side of it where the ring's edges
+flip the detector a few ps away from the bench edge. The six samples above
+aimed inside the bracket along the line through its two ends.
+
+A second rule, a step to the middle of the bracket in VCTRL after a step
+that left more than half of it, was tried in ``signoff sim signoff/mdll.toml
+edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
+build/signoff/edge_cheap2``, stopped after three samples. It closed ff_cold
+sample 2 in four levels (bracket 13.7 ps, peak 44.5 ps, 7.1 CPU minutes), but
+left ss_hot sample 1 with a bracket of 124.1 ps (peak 34.4 ps), because the
+first level lay 309 ps from the flip and the skew is far from linear over
+that span. The bench now keeps aiming 10 ps past the flip along the line
+through the two levels nearest it, held inside the bracket.
+
+With that rule (``signoff sim signoff/mdll.toml edge --corner ss_hot,tt
+--samples 2 -j 3 --out build/signoff/edge_cheap3``) ss_hot sample 1 closed
+in five levels with a bracket of 25.7 ps and a peak of 44.5 ps (4.2 CPU
+minutes), tt sample 1 gave 43.6 ps (5.1 CPU minutes, bracket 20.9 ps after
+five levels), tt sample 2 gave 34.5 ps (4.2 CPU minutes, four levels) and
+ss_hot sample 2 gave 35.0 ps (4.3 CPU minutes). On ss_hot
+sample 2 the ring's edges still decided early at a skew of 16.7 ps, 14 ps
+past the calibrated flip of 2.75 ps, so the balance was taken in the middle
+of a 26.3 ps bracket, where the first rule had interpolated at the
+calibrated flip, which the decisions contradict, and gave 21.2 ps. The
+figure thus moves by up to 14 ps with the place of the ring's own flip
+point inside a bracket of 20 to 26 ps.
+
+A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
+six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
+to 4.7 and the operating points 0.1 to 1.4. The tt samples (5.0 and 5.2) and ff_cold (7.4 and 7.8)
+miss the 5 minutes aimed at. Each later level needs two reference cycles
+(27 ns), and ff_cold runs at about 2 CPU seconds a simulated nanosecond
+against 1.1 at tt.
+
+The tables below come from the ring-run search, which the bench now runs
+only with ``--ring-runs``.
 
 The following table gives the bench's figures without mismatch (schematic,
 runs ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``).
@@ -1395,10 +1610,136 @@ in a scratch copy the error grew by 12 ps at the same code (design failures
 log, section 1.7, attempt 14), so the cause is not the amplitude of the
 VCTRL ripple. The row stays in the pending list with these figures.
 
-A sample takes 7 to 14 CPU minutes (the most at ff_cold, where a ring run
-takes about 3), several times the 3 minutes that 30 samples in CI allow. The
-19 calibration runs take about 1.5 minutes of it. No mismatch sample has
-been run yet.
+The table above comes from the search that kept the nominal codes. The
+present bench at tt without mismatch (schematic, run ``signoff sim
+signoff/mdll.toml edge --corner tt --samples 0 -j 1``) trims the detector to
+DOFS 16 (flip point 0.25 ps with the bench edge, against 14 and 2.75 ps in
+the table), keeps coarse code 53 and finds the balance between fine codes 83
+and 84. Its peak is 9.1 ps, the error at the balance -7.6 ps, the detector
+offset -4.6 ps, the path skew -13.3 ps (-13.4 ps in the table) and the
+dither 1.5 ps. The path skew is unchanged, and the balance sits two fine
+codes higher with the other DOFS code, about 3 ps of error a code. The
+circuits changed after the table's runs (the VBP pull-up of the design
+failures log, section 1.11, is gone) and the earlier search was not rerun on
+them, so the change of the DOFS code is not traced to one cause. The ss_hot
+and ff_cold columns were not rerun.
+
+The following table gives the samples with mismatch (schematic, runs
+``signoff sim signoff/mdll.toml edge --corner tt --samples 3 -j 1 --out
+build/signoff/edge_samples_tt`` and ``signoff sim signoff/mdll.toml edge
+--corner ff_cold,ss_hot --samples 3 -j 2 --out
+build/signoff/edge_samples_ff_ss``, fixed seeds 1 to 3). The codes are DOFS, coarse and the two fine
+codes, the runs are pinned levels and ring runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Peak
+     - Error at the balance
+     - Path skew
+     - Dither
+     - Codes
+     - Runs
+     - CPU minutes
+   * - tt nominal
+     - 9.1 ps
+     - -7.6 ps
+     - -13.3 ps
+     - 1.5 ps
+     - 16, 53, 83/84
+     - 2, 5
+     - 12.9
+   * - tt sample 1
+     - 31.5 ps
+     - -16.8 ps
+     - -30.3 ps
+     - 14.7 ps
+     - 14, 60, 63/64
+     - 3, 2
+     - 7.2
+   * - tt sample 2
+     - 21.7 ps
+     - -20.6 ps
+     - -14.7 ps
+     - 1.2 ps
+     - 14, 25, 88/89
+     - 2, 5
+     - 14.4
+   * - tt sample 3
+     - 43.5 ps
+     - 7.7 ps
+     - -1.2 ps
+     - 35.8 ps
+     - 16, 21, 63/64
+     - 3, 2
+     - 6.7
+   * - ff_cold sample 1
+     - 41.7 ps
+     - -39.8 ps
+     - -43.9 ps
+     - 1.9 ps
+     - 14, 78, 83/84
+     - 3, 3
+     - 15.8
+   * - ff_cold sample 2
+     - 28.3 ps
+     - -26.7 ps
+     - -29.4 ps
+     - 1.6 ps
+     - 15, 34, 57/58
+     - 3, 3
+     - 15.8
+   * - ff_cold sample 3
+     - 10.7 ps
+     - -9.4 ps
+     - -13.6 ps
+     - 1.3 ps
+     - 16, 28, 85/86
+     - 2, 4
+     - 14.0
+   * - ss_hot sample 1
+     - 35.6 ps
+     - -23.9 ps
+     - -13.6 ps
+     - 11.8 ps
+     - 17, 34, 63/64
+     - 3, 2
+     - 6.9
+   * - ss_hot sample 2
+     - 17.8 ps
+     - -16.1 ps
+     - -2.5 ps
+     - 1.7 ps
+     - 14, 10, 52/53
+     - 3, 6
+     - 12.5
+   * - ss_hot sample 3
+     - stopped unfinished
+     -
+     -
+     -
+     -
+     -
+     -
+
+With mismatch the coarse code moves far from the nominal one (21 to 60
+against 53 at tt, 28 to 78 against 71 at ff_cold), because the bias core's
+mismatch moved the DAC current at the same code by up to 20 % at tt, while the
+VCTRL load at the balance, which is the ring's own figure, stays within
+about 1 % from sample to sample. Three samples (tt 1 and 3, ss_hot 1)
+balance on the fine DAC's mid-scale carry, where one code (63 to 64) steps
+the current by 0.70 to 1.66 uA, 7 to 25 LSB, so their dither is 12 to 36
+ps. At ff_cold samples 1 and 2 the path skew grows to -44 and -29 ps.
+ss_hot sample 3 was stopped unfinished, and ss_hot sample 2 used all six
+ring runs.
+
+With ring runs a sample took 7 to 16 CPU minutes, so 30 samples needed
+about 5 CPU hours. The calibration takes 1 to 3 minutes and
+the pinned runs 2 to 3, and the ring runs take the rest, 60 to 100 ns each
+at 1.1 (tt) to 2 (ff_cold) CPU seconds a simulated nanosecond. Each sample
+needs at least two ring runs, and the settling of the judged cycles sets
+their length.
 
 6. Real-number model
 ====================

@@ -405,11 +405,148 @@ def test_edge_run_known_answer(tmp_path, extra):
     assert figures["vctrl"] == pytest.approx(1.1)
 
 
-def test_edge_run_needs_eight_edges(tmp_path):
+@pytest.mark.parametrize("extra", [12e-12, -25e-12])
+def test_edge_run_counts_and_span(tmp_path, extra):
+    rises = ring_rises(cycles=4, extras=extra)
+    path = write_edge(tmp_path / "edge.txt", rises, [5e-12, -8e-12, 3e-12, 20e-12], [0, 1, 0, 1])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert figures["counted"]
+    assert figures["span"] == pytest.approx((rises[16], rises[32]), abs=1e-13)
+
+
+def test_edge_run_without_eight_edges_gives_the_pace(tmp_path):
     rises = ring_rises(cycles=4)
     path = write_edge(tmp_path / "edge.txt", rises, [0, 0, 0, 0], [0, 0, 0, 0], drop=[30])
-    with pytest.raises(ValueError, match="8 edges"):
-        measure.edge_run(path, VDD, T_REF, cycles=2)
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert not figures["counted"] and "errors" not in figures
+    assert figures["fast"] in (0, 1)
+
+
+@pytest.mark.parametrize("scale, fast", [(0.97, 1), (1.03, 0)])
+def test_edge_run_pace_of_a_ring_that_misses_the_count(tmp_path, scale, fast):
+    rises = ring_rises(cycles=4, period=T0 * scale)
+    path = write_edge(tmp_path / "edge.txt", rises, [0, 0, 0, 0], [0, 0, 0, 0], drop=[30])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=2)
+    assert not figures["counted"] and figures["fast"] == fast
+
+
+@pytest.mark.parametrize("periods, fast", [
+    ([0.98 * T0] * 6 + [5 * T0], 1),
+    ([1.02 * T0] * 6 + [0.2 * T0], 0),
+    ([1.02 * T0] * 3 + [0.5 * T0] * 2, 0),
+])
+def test_ring_pace_known_answer(periods, fast):
+    assert measure.ring_pace(np.cumsum([1e-9] + periods), T0) == fast
+
+
+@pytest.mark.parametrize("rises", [[], [1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, 2e-9, float("nan"), 4e-9]])
+def test_ring_pace_bad_input(rises):
+    with pytest.raises(ValueError):
+        measure.ring_pace(rises, T0)
+
+
+def add_currents(path, coarse, fine, pin):
+    """Appends constant DAC and pin current columns to a wrdata file."""
+    lines = path.read_text().splitlines()
+    lines[0] += " i(vcoarse)      i(vfine)        i(vpin)"
+    lines[1:] = [f"{line}  {coarse:.8e}  {fine:.8e}  {pin:.8e}" for line in lines[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pinned_point_known_answer(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [9e-12, -30e-12, 12e-12], [0, 1, 0])
+    add_currents(path, 580e-6, 4.4e-6, -2e-6)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert point["counted"]
+    assert point["skew"] == pytest.approx(12e-12, abs=0.2e-12)
+    assert point["load"] == pytest.approx(586.4e-6)
+    assert point["coarse"] == pytest.approx(580e-6) and point["fine"] == pytest.approx(4.4e-6)
+
+
+def test_pinned_point_pin_sign(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0])
+    add_currents(path, 580e-6, 4.4e-6, 2e-6)
+    assert measure.pinned_point(path, VDD, T_REF)["load"] == pytest.approx(582.4e-6)
+
+
+def test_pinned_point_without_eight_edges(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0], drop=[20])
+    add_currents(path, 580e-6, 4.4e-6, 0.0)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert not point["counted"] and "load" not in point
+
+
+def test_pinned_point_missing_current(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [0, 0, 0], [0, 0, 0])
+    with pytest.raises(ValueError, match="not found"):
+        measure.pinned_point(path, VDD, T_REF)
+
+
+# Two pinned levels 10 mV apart: skew 30 ps a mV, load 0.6 uA a mV, coarse
+# unit 3.5 uA, fine LSB 0.07 uA, balance at 1.080 V where the load is 587 uA.
+UNIT, LSB, STATIC = 3.5e-6, 0.07e-6, 111
+
+
+def pinned_level(vctrl, units=164, fine=64):
+    return {"vctrl": vctrl, "skew": -30e-9 * (vctrl - 1.080), "load": 587e-6 + 0.6e-3 * (vctrl - 1.080),
+            "coarse": units * UNIT, "fine": fine * LSB}
+
+
+def test_balance_codes_known_answer():
+    estimate = measure.balance_codes(pinned_level(1.075), pinned_level(1.085), 0.0, 164, 64, STATIC)
+    assert estimate["vctrl"] == pytest.approx(1.080)
+    assert estimate["load"] == pytest.approx(587e-6)
+    # 587 uA less 64 LSB is 166.43 units, so coarse 55, and the 6 uA left is 85.7 LSB.
+    assert estimate["coarse_code"] == 55
+    assert estimate["fine_code"] == 86
+    assert estimate["lsb"] == pytest.approx(LSB)
+    assert estimate["skew_per_amp"] == pytest.approx(-30e-9 / 0.6e-3)
+    assert estimate["vctrl_per_amp"] == pytest.approx(1 / 0.6e-3)
+
+
+def test_balance_codes_in_both_orders_and_with_the_flip():
+    forward = measure.balance_codes(pinned_level(1.075), pinned_level(1.085), 60e-12, 164, 64, STATIC)
+    backward = measure.balance_codes(pinned_level(1.085), pinned_level(1.075), 60e-12, 164, 64, STATIC)
+    assert forward == pytest.approx(backward)
+    assert forward["vctrl"] == pytest.approx(1.078)
+
+
+def test_balance_codes_scales_by_the_codes_of_the_runs():
+    estimate = measure.balance_codes(pinned_level(1.075, units=82, fine=32), pinned_level(1.085, units=82, fine=32),
+                                     0.0, 82, 32, STATIC)
+    assert estimate["coarse_code"] == 55 and estimate["fine_code"] == 86
+
+
+@pytest.mark.parametrize("change", [
+    {"skew": 300e-12},
+    {"load": 580e-6},
+])
+def test_balance_codes_wrong_sign(change):
+    second = {**pinned_level(1.085), **change}
+    with pytest.raises(ValueError):
+        measure.balance_codes(pinned_level(1.075), second, 0.0, 164, 64, STATIC)
+
+
+@pytest.mark.parametrize("first, second, units", [
+    ({**pinned_level(1.075), "skew": float("nan")}, pinned_level(1.085), 164),
+    (pinned_level(1.075), pinned_level(1.075), 164),
+    (pinned_level(1.075), {k: v for k, v in pinned_level(1.085).items() if k != "load"}, 164),
+    (pinned_level(1.075), pinned_level(1.085), 0),
+])
+def test_balance_codes_bad_input(first, second, units):
+    with pytest.raises((ValueError, KeyError)):
+        measure.balance_codes(first, second, 0.0, units, 64, STATIC)
+
+
+def test_balance_codes_coarse_outside_the_range():
+    weak = [{**pinned_level(level), "coarse": 164 * 2e-6} for level in (1.075, 1.085)]
+    with pytest.raises(ValueError, match="coarse code"):
+        measure.balance_codes(*weak, 0.0, 164, 64, STATIC)
 
 
 def test_edge_run_missing_vector(tmp_path):
@@ -464,3 +601,104 @@ def test_edge_figures_peak_in_both_orders(low, high):
 def test_edge_figures_bad_input(low, high):
     with pytest.raises(ValueError):
         measure.edge_figures(low, high)
+
+
+# pinned balance
+# ------------------------------------------------------------------------------
+
+# Two pinned levels 1 mV apart: skew -40 ps a mV, error 3 ps a mV, load 0.6 uA
+# a mV, flip point 2 ps reached 0.25 of the way from the late level.
+def pinned(vctrl, early):
+    move = vctrl - 1.0800
+    return {"vctrl": vctrl, "early": early, "skew": 12e-12 - 40e-9 * move, "error": -10e-12 + 3e-9 * move,
+            "load": 587e-6 + 0.6e-3 * move}
+
+
+def test_pinned_point_gives_error_and_decision(tmp_path):
+    rises = ring_rises(cycles=3)
+    path = write_edge(tmp_path / "pin.txt", rises, [9e-12, -30e-12, 12e-12], [0, 1, 1])
+    add_currents(path, 580e-6, 4.4e-6, 0.0)
+    point = measure.pinned_point(path, VDD, T_REF)
+    assert point["early"] == 1
+    assert point["error"] == pytest.approx(measure.edge_run(path, VDD, T_REF, cycles=1)["errors"][-1])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
+def test_pinned_bracket_picks_the_decision_change(order):
+    levels = [pinned(1.0780, 0), pinned(1.0800, 0), pinned(1.0810, 1), pinned(1.0850, 1)]
+    late, early = measure.pinned_bracket([levels[index] for index in order])
+    assert late["vctrl"] == 1.0800 and early["vctrl"] == 1.0810
+
+
+def test_pinned_bracket_one_way():
+    assert measure.pinned_bracket([pinned(1.078, 1), pinned(1.080, 1)]) is None
+    assert measure.pinned_bracket([pinned(1.078, 0)]) is None
+
+
+@pytest.mark.parametrize("levels", [
+    [pinned(1.078, 1), pinned(1.080, 0)],
+    [pinned(1.078, 0), pinned(1.079, 1), pinned(1.080, 0)],
+    [pinned(1.078, 0), pinned(1.078, 1)],
+    [{"vctrl": 1.078}, pinned(1.080, 1)],
+    [pinned(1.078, 0), dict(pinned(1.080, 1), early=2)],
+])
+def test_pinned_bracket_bad_input(levels):
+    with pytest.raises(ValueError):
+        measure.pinned_bracket(levels)
+
+
+def test_pinned_balance_known_answer():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    assert balance["share"] == pytest.approx(0.25)
+    assert balance["vctrl"] == pytest.approx(1.08025)
+    assert balance["skew"] == pytest.approx(2e-12)
+    assert balance["error"] == pytest.approx(-10e-12 + 0.75e-12)
+    assert balance["load"] == pytest.approx(587.15e-6)
+    assert balance["error_per_volt"] == pytest.approx(3e-9)
+    assert balance["skew_per_volt"] == pytest.approx(-40e-9)
+    assert balance["conductance"] == pytest.approx(600e-6)
+
+
+@pytest.mark.parametrize("flip, share", [(30e-12, 0.5), (-40e-12, 0.5), (12e-12, 0.0), (-27.9e-12, 0.9975)])
+def test_pinned_balance_stays_inside_the_bracket(flip, share):
+    assert measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), flip)["share"] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("late, early, flip", [
+    (pinned(1.0810, 1), pinned(1.0800, 0), 2e-12),
+    (pinned(1.0800, 0), dict(pinned(1.0810, 1), skew=20e-12), 2e-12),
+    (pinned(1.0800, 0), dict(pinned(1.0810, 1), load=580e-6), 2e-12),
+    (pinned(1.0800, 0), pinned(1.0810, 1), float("nan")),
+    (pinned(1.0800, 0), {"vctrl": 1.081, "skew": 0.0, "load": 588e-6}, 2e-12),
+])
+def test_pinned_balance_bad_input(late, early, flip):
+    with pytest.raises(ValueError):
+        measure.pinned_balance(late, early, flip)
+
+
+def test_code_errors_known_answer():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    # 0.7 uA below and above the load over 600 + 100 uS: 1 mV each way
+    errors = measure.code_errors(balance, {63: 587.15e-6 - 0.7e-6, 64: 587.15e-6 + 0.7e-6}, 100e-6)
+    assert errors[63][0] == pytest.approx(-9.25e-12 - 3e-12)
+    assert errors[64][0] == pytest.approx(-9.25e-12 + 3e-12)
+    assert errors[63][1] == pytest.approx(2e-12 + 40e-12)
+    assert errors[64][1] == pytest.approx(2e-12 - 40e-12)
+    figures = measure.edge_figures(errors[63], errors[64])
+    assert figures["dither_ps"] == pytest.approx(3.0)
+    assert figures["replaced_error_ps"] == pytest.approx(12.25)
+
+
+def test_code_errors_dac_conductance_sign():
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    wide = measure.code_errors(balance, {1: balance["load"] + 0.6e-6}, 0.0)[1][0]
+    narrow = measure.code_errors(balance, {1: balance["load"] + 0.6e-6}, 600e-6)[1][0]
+    assert wide - balance["error"] == pytest.approx(3e-12)
+    assert narrow - balance["error"] == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("currents, conductance", [({}, 0.0), ({1: float("nan")}, 0.0), ({1: 587e-6}, -700e-6)])
+def test_code_errors_bad_input(currents, conductance):
+    balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
+    with pytest.raises(ValueError):
+        measure.code_errors(balance, currents, conductance)
