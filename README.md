@@ -48,13 +48,13 @@ reason.
 | band_low: lowest band, fine code 0 | at most 525 MHz | 246.6 MHz | 414.9 MHz | 116.4 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
 | band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.1 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` and the sign-off run on a clean clone |
-| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.4 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 11.5 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
+| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.9 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 22.8 ps without mismatch; 34.5 to 43.6 ps on samples 1 and 2 (missed) | 35.0 and 44.5 ps on samples 1 and 2 (missed) | 44.4 and 61.2 ps on samples 1 and 2 (missed) | schematic, VCTRL pinned at the balance; the free-VCTRL ring runs give 9.1 ps at tt without mismatch and 3 to 20 ps less on the samples (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples 0` and `--samples 2` |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.962 % | 1.180 % (missed) | 1.039 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
 | fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 0.31 MHz (missed) | 0.37 MHz (missed) | 0.04 MHz (missed) | model | same runs |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.06 ps (missed) | 5.88 ps | 15.35 ps | model (noise budget) | same runs |
-| model_agreement: model against transistors, loop response | at most 20 % | 205.6 % (missed) | 71.9 % (missed) | 100 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER`; tt from the sign-off run on a clean clone |
+| model_agreement: model against transistors, loop response | at most 20 % | 130.8 % (missed) | 66.7 % (missed) | 100 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | `python3 tests/logic/run_logic_bench.py` (the bench `logic` of the sign-off) |
 | power_on, power_off, wake_transistors, logic flow rows | | not built | | | | |
@@ -63,32 +63,30 @@ The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
 reference cycles. The held coarse units and their drivers are merged into
 scaled copies, which is exact for the schematic. The following table gives its figures (schematic,
-runs `signoff sim signoff/mdll.toml loop --corner CORNER`; tt and ss_hot
-before the VBP pull-up of the bias was removed, which the loop deck, with EN
-high, does not use). `locked = 1` is defined in the MDLL bench record,
-section 1.2.
+runs `signoff sim signoff/mdll.toml loop --corner CORNER` with the held bias
+mended). `locked = 1` is defined in the MDLL bench record, section 1.2.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | locked | 1 | 1 | 0 |
-| Settling cycle count | 13 | 24 | 49 |
-| Peak replaced-cycle error, last 16 cycles | 10.2 ps | 8.0 ps | 27.4 ps |
-| Fine-code span, last 16 cycles (median) | 3 (82.5) | 3 (42.5) | 2 (80) |
+| Settling cycle count | 10 | 24 | 49 |
+| Peak replaced-cycle error, last 16 cycles | 11.5 ps | 10.9 ps | 27.9 ps |
+| Fine-code span, last 16 cycles (median) | 2 (80.5) | 2 (42) | 2 (80) |
 | Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 14 |
-| CPU minutes of the bench | 25.5 | 21.5 | 33 |
+| CPU minutes of the bench | 29.1 | 24.2 | 32.1 |
 
 The ff_cold loop sits on the limit. A run of the same deck before the VBP
-pull-up was removed locked there with a peak of 24.5 ps, and the edge bench
-misses 25 ps at ff_cold too. The detector balances within 3 ps there, but the
-ring's own cycles spread over 67 ps in a pattern that repeats every four ring
-cycles, and the last own cycle before the replaced edge is 31 ps short of the
-mean (MDLL bench record, section 5). Its cause is still open. At ss_hot the
-first detector missed lock, because its DOFS trim depended on how long
-PRE_CK had been low. The trim now switches its caps through transmission
-gates on the detector's second stage (MDLL design failures log, section
-1.7). The lock transient at tt is drawn in `doc/img/lock_transient.png`
-(first detector), the coarse bands at tt in `doc/img/tuning_tt.png`, and the
-phase noise by source at tt in `doc/img/phase_noise_tt.png` (estimate).
+pull-up was removed locked there with a peak of 24.5 ps. The detector
+balances within 3 ps there, but the ring's own cycles spread over 67 ps in a
+pattern that repeats every four ring cycles, and the last own cycle before
+the replaced edge is 31 ps short of the mean (MDLL bench record, section 5).
+Its cause is still open. At ss_hot the first detector missed lock, because
+its DOFS trim depended on how long PRE_CK had been low. The trim now switches
+its caps through transmission gates on the detector's second stage (MDLL
+design failures log, section 1.7). The lock transient at tt is drawn in
+`doc/img/lock_transient.png` (first detector), the coarse bands at tt in
+`doc/img/tuning_tt.png`, and the phase noise by source at tt in
+`doc/img/phase_noise_tt.png` (estimate).
 
 The second table gives the loop design figures that the dco bench prints at
 every corner (schematic, the dco runs above).
