@@ -69,7 +69,13 @@ that made it.
      - serious
      - Long-channel hold switch (L = 1 um) on a 4 pF kit MIM, filter frozen
        around START, reclose count restarted at every rising START.
-     - bias hold run at ss, 125 C (recorded) and the wake benches, pending.
+     - bias hold run inside the model bench (``signoff sim
+       signoff/mdll.toml model --corner CORNER``): with VBPC and VBPF held as
+       VBP is, the held DAC share after 11.4 us off is 0.99984, 1.00089 and
+       1.00017 at tt, ss_hot and ff_cold, and held VBP falls 0.077 mV at
+       ss_hot against the 0.07 mV budget (design failures log, section
+       1.11). The logic bench's reclose_window case passes. The wake on
+       transistors is pending.
    * - R7
      - Loss of lock armed before LOCK livelocks the band search.
      - serious
@@ -263,8 +269,10 @@ runs are named in the MDLL bench record.
        the falling REF_SYNC edge, so the first reference edge after it
        releases the ring and the divider. The logic bench's wake case and
        the model bench's wake with START at eight phases of the reference
-       period (signoff sim signoff/mdll.toml model) cover it. The wake on
-       transistors is pending (wake_transistors).
+       period (signoff sim signoff/mdll.toml model) cover it. With the bias
+       mended the logic bench's wake case passes (0.522 %) and the model's
+       wake gives 0.962, 1.180 and 1.039 % at tt, ss_hot and ff_cold against
+       1 %. The wake on transistors is pending (wake_transistors).
    * - R21
      - The raised DACs bring their drain capacitance to VCTRL and slow its
        locked pole.
