@@ -1010,6 +1010,18 @@ def edge_bracket(deck, dofs, flip, vctrl):
     return pair
 
 
+def edge_calibration(deck, dofs=None):
+    """DOFS, its flip point and the flip point the search aims at: calibrated
+    on the sample, or a given code (bring-up) aimed at zero."""
+    if dofs is None:
+        dofs, flip, flips = deck.calibrate()
+    else:
+        flip, flips = float("nan"), {}
+    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
+          file=sys.stderr)
+    return dofs, flip, flip if math.isfinite(flip) else 0.0
+
+
 def edge_pinned(deck, vctrl, dofs=None):
     """Replaced-cycle error at the detector balance from pinned-VCTRL runs.
 
@@ -1022,13 +1034,7 @@ def edge_pinned(deck, vctrl, dofs=None):
     (measure.edge_figures), the dither being half of
 
         (d error / dV) (I_high - I_low) / (g_lock + g_dac)."""
-    if dofs is None:
-        dofs, flip, flips = deck.calibrate()
-    else:
-        flip, flips = float("nan"), {}
-    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
-          file=sys.stderr)
-    aim_flip = flip if math.isfinite(flip) else 0.0
+    dofs, flip, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
     late, early = edge_bracket(deck, dofs, aim_flip, vctrl)
@@ -1135,13 +1141,7 @@ def edge_search(deck, vctrl, dofs=None):
     to it, so the replaced cycle is p - s longer than the ring's own and
     its error against the mean of the eight is 7/8 (p - s). The path skew p
     is taken back from the error at the balance."""
-    if dofs is None:
-        dofs, flip, flips = deck.calibrate()
-    else:
-        flip, flips = float("nan"), {}
-    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
-          file=sys.stderr)
-    aim_flip = flip if math.isfinite(flip) else 0.0
+    dofs, flip, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
     estimate = edge_operating_point(deck, dofs, aim_flip, vctrl)
