@@ -931,6 +931,17 @@ more than 14 ps away from the bench edge, which moves the pinned figure by up
 to 14 ps within its bracket. The row misses with the pinned figure as it did with the
 ring-run one.
 
+In the second sign-off run on a clean clone (``.ci/run``, 30 samples, 8 at a
+time beside the other benches) 24 samples gave a figure: 19.2 to 76.1 ps at
+tt, 37.5 to 79.5 ps at ff_cold and 16.6 to 32.0 ps at ss_hot. Six ss_hot
+samples stopped: three because the VCTRL load fell over a 0.5 mV step between
+two pinned levels, one with contrary decisions at adjacent levels, one with
+three CK rises in a pinned run, and one that decided one way at all five
+pinned levels. A sample took 4.3 to 9.9 CPU minutes there. The figures
+differ from those above for the same sample numbers (tt sample 1 gave
+19.2 ps here and 43.6 ps above), and whether ``signoff sim`` and the
+sign-off run draw the same mismatch for a sample number was not checked.
+
 2. Bench CPU time
 =================
 
