@@ -914,7 +914,7 @@ between the codes. The ring-run search stays as a review option
 (``python3 bench/mdll_bench.py edge --ring-runs``). The pinned bench gave
 22.8 ps at tt without mismatch, against 9.1 ps from the ring runs
 (schematic, ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j
-1``), and on the six samples of ``signoff sim signoff/mdll.toml edge
+1``, before the held bias was mended, and 22.7 ps after it), and on the six samples of ``signoff sim signoff/mdll.toml edge
 --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out build/signoff/edge_cheap``
 35.6 and 42.4 ps at tt, 44.4 and 61.2 ps at ff_cold and 21.2 and 43.2 ps at
 ss_hot. On every sample the pinned peak lies 3.4 to 19.5 ps above the

@@ -50,7 +50,7 @@ reason.
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 11.5 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
 | lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.9 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 22.8 ps without mismatch; 19.2 to 76.1 ps on 10 samples (missed) | 16.6 to 32.0 ps on 4 samples, 6 stopped (missed) | 37.5 to 79.5 ps on 10 samples (missed) | schematic, VCTRL pinned at the balance; the free-VCTRL ring runs give 9.1 ps at tt without mismatch and 3 to 20 ps less on the samples compared (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner tt --samples 0`; samples from the sign-off run on a clean clone |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 22.7 ps without mismatch; 19.2 to 76.1 ps on 10 samples (missed) | 16.6 to 32.0 ps on 4 samples, 6 stopped (missed) | 37.5 to 79.5 ps on 10 samples (missed) | schematic, VCTRL pinned at the balance; the free-VCTRL ring runs give 9.1 ps at tt without mismatch and 3 to 20 ps less on the samples compared (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner tt --samples 0`; samples from the sign-off run on a clean clone |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.962 % | 1.180 % (missed) | 1.039 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
 | fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 0.31 MHz (missed) | 0.37 MHz (missed) | 0.04 MHz (missed) | model | same runs |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.06 ps (missed) | 5.88 ps | 15.35 ps | model (noise budget) | same runs |
