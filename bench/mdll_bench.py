@@ -1010,6 +1010,18 @@ def edge_bracket(deck, dofs, flip, vctrl):
     return pair
 
 
+def fine_pair(current, target, low=0, high=127):
+    """Adjacent fine codes whose DAC currents bracket target, by bisection,
+    with current(low) <= target < current(high) holding at the ends."""
+    while high - low > 1:
+        middle = (low + high) // 2
+        if current(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
 def edge_calibration(deck, dofs=None):
     """DOFS, its flip point and the flip point the search aims at: calibrated
     on the sample, or a given code (bring-up) aimed at zero."""
@@ -1055,13 +1067,7 @@ def edge_pinned(deck, vctrl, dofs=None):
 
     if not current(0) <= balance["load"] < current(127):
         raise SimulationError(f"edge: the balance lies outside the fine range at coarse code {deck.coarse}")
-    low, high = 0, 127
-    while high - low > 1:
-        middle = (low + high) // 2
-        if current(middle) <= balance["load"]:
-            low = middle
-        else:
-            high = middle
+    low, high = fine_pair(current, balance["load"])
     raised = balance["vctrl"] + EDGE_DAC_STEP
     dac_conductance = -0.5 * sum(current(code, raised) - current(code) for code in (low, high)) / EDGE_DAC_STEP
     errors = measure.code_errors(balance, {low: current(low), high: current(high)}, dac_conductance)
@@ -1165,12 +1171,7 @@ def edge_search(deck, vctrl, dofs=None):
             return low
         if current(high) <= target:
             return high
-        while high - low > 1:
-            middle = (low + high) // 2
-            if current(middle) <= target:
-                low = middle
-            else:
-                high = middle
+        low, high = fine_pair(current, target, low, high)
         return low if target - current(low) <= current(high) - target else high
 
     def ring(code):
