@@ -36,7 +36,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -46,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import mdll_bench  # noqa: E402
 import measure  # noqa: E402
-from mdll_bench import SimulationError, need, run_deck  # noqa: E402
+from mdll_bench import SimulationError, in_parallel, need, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
@@ -90,13 +89,6 @@ def job(corner, workdir, name):
                            header=corner.header, netlist=corner.netlist, folder=folder)
 
 
-def in_parallel(*calls):
-    """At most two ngspice runs at a time."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(call) for call in calls]
-        return [future.result() for future in futures]
-
-
 # ------------------------------------------------------------------------------
 # Ring at forced VCTRL: lock point, K_V and G_lock
 # ------------------------------------------------------------------------------
@@ -126,8 +118,8 @@ def lock_point(corner, workdir):
     """Ring runs bracketing 600 MHz, then a closer pair around the first
     estimate of the lock VCTRL, whose secant gives K_V and G_lock."""
     def pair(name, low, high, reach):
-        points = np.array(in_parallel(lambda: ring_point(corner, workdir, f"{name}_low", low),
-                                      lambda: ring_point(corner, workdir, f"{name}_high", high)))
+        points = np.array(in_parallel([lambda: ring_point(corner, workdir, f"{name}_low", low),
+                                       lambda: ring_point(corner, workdir, f"{name}_high", high)]))
         share = (F0 - points[0, 2]) / (points[1, 2] - points[0, 2])
         if not -reach <= share <= 1 + reach:
             raise SimulationError(f"ring runs at {points[0, 2] / 1e6:.1f} and {points[1, 2] / 1e6:.1f} MHz"
@@ -609,10 +601,10 @@ def estimate(workdir, header, netlist, corner, out=None):
              "xdco.r1_p", "xdco.r1_n", "ref_p", "xrefbuf.p_b", "xbbpd.data", "xbbpd.data_n"]
     kick_nodes = {"pre_p": "Ikpre PRE_P", "ph_p": "Ikph PH_P", "refr_p": "Ikrefr REFR_P", "ref_p": "Ikref REF_P"}
     silent = "".join(pwl_kicks(*name.split(), [], 0) for name in kick_nodes.values())
-    plan_path, dac = in_parallel(
+    plan_path, dac = in_parallel([
         lambda: ring_run(run, workdir, "plan", vctrl, KICK_START + 3 * REF_PERIOD, tstep, REF_PERIOD, silent),
         lambda: run_deck(job(run, workdir, "dac_dc"), "dac_dc", "dac_dc.sp",
-                         {"vctrl": f"{vctrl:.5f}", "trim": mdll_bench.TRIM_NOMINAL}))
+                         {"vctrl": f"{vctrl:.5f}", "trim": mdll_bench.TRIM_NOMINAL})])
     plan = measure.read_wrdata(plan_path, names)
     static, unit, lsb = (value * 1e-6 for value in need(dac, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc"))
     coarse = int(np.clip(round((point["i_lock_a"] - static - 64 * lsb) / unit), 0, 127))
@@ -635,13 +627,13 @@ def estimate(workdir, header, netlist, corner, out=None):
     ring_kicks, path_kicks, clean_kicks = kick_sources(Q_KICK, 0), kick_sources(0, Q_KICK), kick_sources(0, 0)
     dac_job = job(run, workdir, "dac_noise")
     deck = dac_deck(dac_job.folder, coarse, fine, vctrl, run.vdd)
-    kicked_path, clean_path = in_parallel(
+    kicked_path, clean_path = in_parallel([
         lambda: ring_run(run, workdir, "kicked", vctrl, tstop, tstep, REF_PERIOD, ring_kicks),
-        lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, clean_kicks))
-    path_path, _ = in_parallel(
+        lambda: ring_run(run, workdir, "clean", vctrl, tstop, tstep, REF_PERIOD, clean_kicks)])
+    path_path, _ = in_parallel([
         lambda: ring_run(run, workdir, "path_kicked", vctrl, KICK_START + PATH_WINDOW + 3e-9, tstep, REF_PERIOD,
                          path_kicks),
-        lambda: run_deck(dac_job, "dac_noise", deck))
+        lambda: run_deck(dac_job, "dac_noise", deck)])
     kicked = measure.read_wrdata(kicked_path, names)
     clean = measure.read_wrdata(clean_path, names)
     path_kicked = measure.read_wrdata(path_path, names)
@@ -657,10 +649,10 @@ def estimate(workdir, header, netlist, corner, out=None):
     points += [("inverter", sample(clean, ["xrefbuf.p_b", "ref_p"], t)) for t in times["ref_p"]]
     held_job, sa_job = job(run, workdir, "held_noise"), job(run, workdir, "sa_noise")
     slope, common = comparator_input(clean, run.vdd)
-    held, sa = in_parallel(
+    held, sa = in_parallel([
         lambda: run_deck(held_job, "held_noise", held_deck(held_job.folder, text, points, vctrl, run.vdd)),
         lambda: run_deck(sa_job, "sa_noise", comparator_deck(sa_job.folder, common, run.vdd),
-                         extra_includes=run.extra))
+                         extra_includes=run.extra)])
     node_noise = []
     for index in range(len(points)):
         low, high = need(held, (f"held{index}_low", f"held{index}_high"), "held_noise")
