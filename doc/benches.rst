@@ -1504,8 +1504,10 @@ and 12.4 ps shows. The error is larger with VCTRL pinned, by 13.7 ps at tt
 without mismatch and by 3.4 to 19.5 ps on the six samples. The ring-run search lets VCTRL
 carry the reference path's charge and the ring's own ripple, which the 1 ohm
 pin removes, so the pinned figure is the error of a ring without that
-ripple. The cause of the difference is not traced further, and the pinned
-figure lies above the ring-run figure on every run compared.
+ripple. The pinned figure lies above the ring-run figure on every run
+compared. In the loop the replaced edge passes the mux up to 27 ps early and
+the ripple lengthens the replaced cycle, which partly cancels it (design
+failures log, section 1.14), the likely reason for the difference.
 
 Five of the six samples used all five levels, and ff_cold sample 2 and
 ss_hot sample 2 ended with a bracket of 36.5 and 42.6 ps, because the line

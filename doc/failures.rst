@@ -942,6 +942,167 @@ differ from those above for the same sample numbers (tt sample 1 gave
 19.2 ps here and 43.6 ps above), and whether ``signoff sim`` and the
 sign-off run draw the same mismatch for a sample number was not checked.
 
+1.14 Replaced edge through the mux and VCTRL ripple
+---------------------------------------------------
+
+The loop at ff_cold misses lock by a few ps, so the replaced cycle of the
+clean-clone sign-off run (schematic, the loop bench of ``signoff sim
+signoff/mdll.toml loop --corner CORNER``) was taken apart edge by edge. For
+each of the last replaced edges, CK less the REFR_CK rise that launched it was
+compared with CK less PRE_CK for the ring's own edges before it. Both paths
+have the same restorers, so the difference is the mux. The replaced edge
+passed the mux 15 ps sooner than the ring's own at tt, 6 ps at ss_hot and
+27 ps at ff_cold, while the detector balanced within -2.5 to -2.8, -8.9 to
+-11.6 and +0.9 to -8.4 ps. That early edge is the path skew of the edge bench
+(section 1.13).
+
+Two causes were found.
+
+1. The mux's disabled half still switches. At the balance the ring's own
+   eighth edge reaches the A inputs together with the reference edge at the
+   B inputs. With the enable devices at the rails, the disabled half's inner
+   nodes were left charged, and its data devices shared that charge with the
+   output in the direction of the replaced edge.
+2. VCTRL carries a sawtooth of 24 to 28 mV peak to peak at twice the
+   reference rate at every corner. The replica chain draws its charge, 182
+   to 186 fC a reference cycle at tt (MDLL bench record, section 3.3), at
+   the two reference edges, and the DACs refill C_D between them. The ring's
+   cycles in one reference period spread over 1626 to 1703 ps, and the two
+   cycles that hold a dip are the long ones. The replaced cycle holds one.
+
+The pinned runs of the edge bench hold VCTRL still, so they carry the first
+cause without the second, which in a free-VCTRL ring run lengthens the
+replaced cycle and partly cancels the early edge. That is the likely reason
+for the 3 to 20 ps by which the pinned figure lies above the ring-run one. It
+has not been shown on the same sample.
+
+The attempts of the following table were run in copies of the design and are
+not in it (schematic, loop bench, ``signoff sim signoff/mdll.toml loop
+--corner CORNER`` in each copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 20 20 20
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1
+     - Enable devices of the mux and input stage next to the output
+     - locked, settle 5, peak 15.8 ps, replaced edge within 2.3 ps of the
+       ring's own (31.5 CPU minutes)
+     - not run
+     - not locked, peak 31.8 ps, error +27 to +32 ps with the ring's
+       cycles 1626 to 1696 ps (36.2 CPU minutes)
+   * - 2
+     - 1, and every replica stage on VREP, VCTRL behind 2 kohm and 10 pF
+     - stopped: a ring-curve run started the 10 pF empty and the ring
+       stopped on its forced current
+     - not run
+     - stopped, as at tt
+   * - 3
+     - 1, and the first four replica stages on VREP, VCTRL behind 10 kohm
+       and 2 pF (20 ns), the last stage on VCTRL
+     - not locked: ripple 9 to 12 mV peak to peak, fine preset 89 against a
+       lock code of 62, so the run ended still settling (peak 27.4 ps)
+     - not locked: preset 71, the code still falling at 35 after 48 cycles
+     - locked, settle 15, peak 10.1 ps, ripple 9 mV (47.2 CPU minutes)
+   * - 4
+     - 3, with the ring curve measured from 45 ns so that VREP has settled
+     - not locked, settle 45, peak 40.1 ps: the error swung from -35 to
+       +40 ps and back over about 24 cycles with the fine code within 62
+       to 66
+     - not locked: preset 50, the code still falling at 14 after 48 cycles
+       (peak 32.5 ps)
+     - the lowest ring-curve run stopped (see below)
+
+At ff_cold the ring at the lowest current of the ring curve (357 uA, VCTRL
+0.64 V) only moves when a reference edge kicks it, in the design as well: in
+the clean-clone sign-off run its last edges came 12.5 to 12.9 ns apart, and
+the next point (407 uA) ran at about 180 MHz. A window that opens at 45 ns
+finds no edge after it closes there. band_low's 116.4 MHz at ff_cold is
+interpolated from that point, so the lowest band there is not a working
+one. It stands in the pending list (ring_low_end).
+
+Neither change is in the design. The first removes the early replaced edge,
+but the ripple then sets the error, so the two must come together. The RC
+filter of attempts 3 and 4 drops about 0.1 V across 10 kohm, puts a 20 ns
+pole behind VCTRL and a start transient into every bench that forces the
+ring current, and at tt gave a slow swing that was not traced. The next
+attempt is a replica supply that follows VCTRL from VDD, so that the replica
+draws nothing from VCTRL. lock_corners stays in the pending list with the
+figures of the clean-clone sign-off run.
+
+1.15 Model against the transistor loop
+--------------------------------------
+
+The model settled at fine codes 78, 55 to 56 and 80 where the transistor loop
+of the clean-clone sign-off run came to 80, 41 to 43 and 79, with VCTRL
+within 1 mV at every corner. The transistor detector decided late from cycle
+4 (tt) and 3 (ff_cold) on, so the filter left its acquisition gain early and
+slewed at 3/16 code a cycle. The model decided early until cycles 13 and 11.
+Edge deck runs with VCTRL pinned and replacement on showed three causes. The
+ring's load with edge replacement rises 10 to 14 % faster with VCTRL than
+the free-running tables give (603 against 530 uS at tt), and the detector
+balances 0.2 to 1.5 mV below the tables' 600 MHz point. At ss_hot the DAC
+table's 0.2 V spacing misses a bend worth 0.39 uA (5 codes). A fine-code step
+kicks the bias: 0 to 87 at tt lifted VBPC by 15.9 mV and left the DAC current
+1.47 uA under its DC value after 10 ns and 0.47 uA over it at 350 to 400 ns.
+
+Four attempts fitted these terms in a copy of the model (ring cycles after a
+replaced edge stretched and the replaced edge's charge, both from two pinned
+levels, a DAC point at the 600 MHz VCTRL, and the kick as two decaying
+terms). The loop bench's fit and comparison were rebuilt on the block runs and
+transistor records of the clean-clone sign-off run. The following table gives
+the model error of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 13 13 14
+
+   * - Attempt
+     - Model
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1
+     - Stretch, replaced-edge charge and the DAC point, no kick
+     - 73.1 %
+     - 4.8 %
+     - 142.9 %
+   * - 2
+     - Kick and the DAC point only
+     - 57.7 %
+     - 28.6 %
+     - 0.0 %
+   * - 3
+     - All three, and a cycle cut short by the reference edge draws the rest
+       of its charge
+     - 30.8 %
+     - 32.1 %
+     - 7.1 %
+   * - 4
+     - All three
+     - 30.8 %
+     - 32.1 %
+     - 14.3 %
+
+The loop bench at tt on the fourth (``signoff sim signoff/mdll.toml loop
+--corner tt`` in that copy, 30.8 CPU minutes) gave 30.77 %, and its model
+bench at tt a wake error of 0.614 % and a fine-loop bandwidth of 0.59 MHz.
+The copy is not in the design, because with its parameter files the logic
+bench printed ``failures = 10`` (``python3 tests/logic/run_logic_bench.py``,
+8.6 CPU minutes). The tt part then locked at fine code 98 with TRIM 0 instead
+of 94 with TRIM 1, so the 20-code step of step_20_codes ran past code 127 and
+started a band search, and the wake cases after it in the same run failed
+from that state. That case had 3 codes of margin before. The third attempt
+also stopped the tt wakes of the logic bench from relocking. The detector's
+flip on the ring's own edges and a slow kick term smaller in the loop than
+with VCTRL pinned are suspected for the rest, and neither is shown.
+model_agreement stays in the pending list after these four attempts.
+
 2. Bench CPU time
 =================
 

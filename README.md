@@ -45,7 +45,7 @@ reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 246.6 MHz | 414.9 MHz | 116.4 MHz | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 246.6 MHz | 414.9 MHz | 116.4 MHz (interpolated from a ring point that the reference edges kick, design failures log 1.14) | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
 | band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 11.5 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
@@ -77,10 +77,15 @@ mended). `locked = 1` is defined in the MDLL bench record, section 1.2.
 
 The ff_cold loop sits on the limit. A run of the same deck before the VBP
 pull-up was removed locked there with a peak of 24.5 ps. The detector
-balances within 3 ps there, but the ring's own cycles spread over 67 ps in a
-pattern that repeats every four ring cycles, and the last own cycle before
-the replaced edge is 31 ps short of the mean (MDLL bench record, section 5).
-Its cause is still open. At ss_hot the first detector missed lock, because
+balances within 3 to 8 ps there, but the replaced edge passes the mux 27 ps
+sooner than the ring's own edges (15 ps at tt, 6 ps at ss_hot), because the
+mux's disabled half shares its inner charge with the output as the ring's own
+eighth edge arrives. The replica chain's charge at each reference edge also
+puts a 24 to 28 mV sawtooth on VCTRL, which spreads the ring's own cycles over
+67 ps in a pattern that repeats every four ring cycles. Fixing the mux alone
+lets the ripple set the error, and a filtered replica supply locked ff_cold
+with a 10.1 ps peak but not tt and ss_hot, so neither is in the design yet
+(MDLL design failures log, section 1.14). At ss_hot the first detector missed lock, because
 its DOFS trim depended on how long PRE_CK had been low. The trim now switches
 its caps through transmission gates on the detector's second stage (MDLL
 design failures log, section 1.7). The lock transient at tt is drawn in
