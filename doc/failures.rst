@@ -1017,6 +1017,23 @@ not in it (schematic, loop bench, ``signoff sim signoff/mdll.toml loop
      - not locked: preset 50, the code still falling at 14 after 48 cycles
        (peak 32.5 ps)
      - the lowest ring-curve run stopped (see below)
+   * - 5
+     - 4, with the ring curve run one reference period longer
+     - not run
+     - not run
+     - not locked, peak 29.6 ps: fine preset 42 at the lock code, but the
+       error swung between +18 and +30 ps with the code within 38 to 43
+   * - 6
+     - 1, and the first four replica stages on VREP made from VDD by a
+       PMOS diode from VCTRL and a matched PMOS follower (40 uA each, a
+       54 uA source into VREP, 4 pF), the last stage on VCTRL
+     - locked, settle 5, peak 10.6 ps, error -4 ps, ripple 9 to 12 mV
+       (37.1 CPU minutes)
+     - not locked: the error stayed within 25 ps from cycle 34 (peak
+       24.0 ps), but the fine preset 46 lay about 36 codes above the lock
+       code and the code was still falling at 10
+     - stopped before the loop: the lowest ring-curve run did not
+       oscillate (see below)
 
 At ff_cold the ring at the lowest current of the ring curve (357 uA, VCTRL
 0.64 V) only moves when a reference edge kicks it, in the design as well: in
@@ -1026,14 +1043,18 @@ finds no edge after it closes there. band_low's 116.4 MHz at ff_cold is
 interpolated from that point, so the lowest band there is not a working
 one. It stands in the pending list (ring_low_end).
 
-Neither change is in the design. The first removes the early replaced edge,
-but the ripple then sets the error, so the two must come together. The RC
-filter of attempts 3 and 4 drops about 0.1 V across 10 kohm, puts a 20 ns
-pole behind VCTRL and a start transient into every bench that forces the
-ring current, and at tt gave a slow swing that was not traced. The next
-attempt is a replica supply that follows VCTRL from VDD, so that the replica
-draws nothing from VCTRL. lock_corners stays in the pending list with the
-figures of the clean-clone sign-off run.
+None of these changes is in the design. The first removes the early
+replaced edge, but the ripple then sets the error, so the two must come
+together. The RC filter of attempts 3 to 5 drops about 0.1 V across 10 kohm,
+puts a 20 ns pole behind VCTRL and a start transient into every bench that
+forces the ring current, and gave slow swings of the error at tt and ff_cold
+that were not traced. The follower of attempt 6 draws nothing from VCTRL in
+steps and held VREP within 5 to 28 mV of VCTRL in a DC run at the three
+corners (replica at rest). At ss_hot the loop's preset, taken from the
+free-running tables, lies 20 to 36 codes above the lock code in every
+version of the design, and the filter then slews at 3/16 code a cycle, so
+the row also needs the preset of section 1.15. lock_corners stays in the
+pending list with the figures of the clean-clone sign-off run.
 
 1.15 Model against the transistor loop
 --------------------------------------

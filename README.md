@@ -83,9 +83,10 @@ mux's disabled half shares its inner charge with the output as the ring's own
 eighth edge arrives. The replica chain's charge at each reference edge also
 puts a 24 to 28 mV sawtooth on VCTRL, which spreads the ring's own cycles over
 67 ps in a pattern that repeats every four ring cycles. Fixing the mux alone
-lets the ripple set the error, and a filtered replica supply locked ff_cold
-with a 10.1 ps peak but not tt and ss_hot, so neither is in the design yet
-(MDLL design failures log, section 1.14). At ss_hot the first detector missed lock, because
+lets the ripple set the error. A filtered replica supply locked ff_cold with
+a 10.1 ps peak but not tt and ss_hot, and a replica supply made from VDD
+locked tt with a 10.6 ps peak, so neither is in the design yet (MDLL design
+failures log, section 1.14). At ss_hot the first detector missed lock, because
 its DOFS trim depended on how long PRE_CK had been low. The trim now switches
 its caps through transmission gates on the detector's second stage (MDLL
 design failures log, section 1.7). The lock transient at tt is drawn in
