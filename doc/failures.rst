@@ -576,7 +576,7 @@ after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
 
 
 1.10 Charge run, full loop and crossings
----------------------------------------
+----------------------------------------
 
 The held-code charge run (MDLL bench record, section 3.6) was built to find
 whether the held DAC bias was still settling at the end of the loop bench's
