@@ -1048,12 +1048,14 @@ replaced edge, but the ripple then sets the error, so the two must come
 together. The RC filter of attempts 3 to 5 drops about 0.1 V across 10 kohm,
 puts a 20 ns pole behind VCTRL and a start transient into every bench that
 forces the ring current, and gave slow swings of the error at tt and ff_cold
-that were not traced. The follower of attempt 6 draws nothing from VCTRL in
-steps and held VREP within 5 to 28 mV of VCTRL in a DC run at the three
-corners (replica at rest). At ss_hot the loop's preset, taken from the
-free-running tables, lies 20 to 36 codes above the lock code in every
-version of the design, and the filter then slews at 3/16 code a cycle, so
-the row also needs the preset of section 1.15. lock_corners stays in the
+that were not traced. The follower of attempt 6 takes a steady 40 uA from
+VCTRL through its diode, held VREP within 5 to 28 mV of VCTRL in a DC run at
+the three corners (replica at rest), and left a ripple of 9 to 12 mV peak to
+peak at tt. At ss_hot the loop's preset, taken from the free-running tables,
+lies 20 to 36 codes above the lock code in every version of the design, and
+the filter then slews at 3/16 code a cycle, so the row also needs a preset
+taken from runs with edge replacement on, such as the pinned runs of section
+1.15. lock_corners stays in the
 pending list with the figures of the clean-clone sign-off run.
 
 1.15 Model against the transistor loop
