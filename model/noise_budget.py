@@ -43,15 +43,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import mdll_bench  # noqa: E402
+import common as bench  # noqa: E402
 import measure  # noqa: E402
-from mdll_bench import SimulationError, in_parallel, need, run_deck  # noqa: E402
+from common import SimulationError, in_parallel, need, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
 # ------------------------------------------------------------------------------
-F_REF     = mdll_bench.F_REF
-N_DIV     = mdll_bench.N_DIV
+F_REF     = bench.F_REF
+N_DIV     = bench.N_DIV
 F0        = F_REF * N_DIV
 T0        = 1 / F0
 KI        = 3 / 16            # fine codes a decision at the trimmed LSB
@@ -106,7 +106,7 @@ def ring_run(corner, workdir, name, vring, tstop, tstep, tref, kicks=""):
 def ring_point(corner, workdir, name, vring):
     """Frequency, VCTRL, supply and R_L current over one 75 MHz reference period."""
     waves = ring_run(corner, workdir, name, vring, 32e-9, T0 / 100, 1 / F_REF)
-    frequency, vctrl, load = mdll_bench.ring_point(waves, corner.vdd, settle=12e-9, periods=1)
+    frequency, vctrl, load = bench.ring_point(waves, corner.vdd, settle=12e-9, periods=1)
     data = measure.read_wrdata(waves, ["ref_ck", "i(vvc)"])
     start, stop = measure.edges(data["time"], data["ref_ck"], corner.vdd / 2)[1:3]
     inside = (data["time"] >= start) & (data["time"] <= stop)
@@ -579,7 +579,7 @@ def estimate(workdir, header, netlist, corner, out=None):
     for path in (header, netlist):
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
-    netlist = mdll_bench.single_definitions(netlist, workdir / "cells_once.spice")
+    netlist = bench.single_definitions(netlist, workdir / "cells_once.spice")
     text = netlist.read_text()
     extra = []
     if not re.search(r"^\.subckt bbpd\s", text, re.M | re.I):
@@ -604,12 +604,12 @@ def estimate(workdir, header, netlist, corner, out=None):
     plan_path, dac = in_parallel([
         lambda: ring_run(run, workdir, "plan", vctrl, KICK_START + 3 * REF_PERIOD, tstep, REF_PERIOD, silent),
         lambda: run_deck(job(run, workdir, "dac_dc"), "dac_dc", "dac_dc.sp",
-                         {"vctrl": f"{vctrl:.5f}", "trim": mdll_bench.TRIM_NOMINAL})])
+                         {"vctrl": f"{vctrl:.5f}", "trim": bench.TRIM_NOMINAL})])
     plan = measure.read_wrdata(plan_path, names)
     static, unit, lsb = (value * 1e-6 for value in need(dac, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc"))
     coarse = int(np.clip(round((point["i_lock_a"] - static - 64 * lsb) / unit), 0, 127))
     fine = int(np.clip(round((point["i_lock_a"] - static - coarse * unit) / lsb), 0, 127))
-    capacitance = dict(zip(mdll_bench.DAC_CAPACITANCE, need(dac, mdll_bench.DAC_CAPACITANCE, "dac_dc")))
+    capacitance = dict(zip(bench.DAC_CAPACITANCE, need(dac, bench.DAC_CAPACITANCE, "dac_dc")))
     g_lock, c_v = locked_conductance(ring, capacitance, coarse, fine)
     k_v = point["k_v_hz_per_v"]
 

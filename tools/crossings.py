@@ -64,7 +64,7 @@ def run_bench(bench, crossing, source, out):
                SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=crossing, SIGNOFF_PROCESS=process,
                SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="1")
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run([sys.executable, str(ROOT / "bench/mdll_bench.py"), bench],
+        result = subprocess.run([sys.executable, str(ROOT / "bench" / f"{bench}.py")],
                                 cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=log, text=True)
     (folder / "figures.txt").write_text(result.stdout)
     figures = {}

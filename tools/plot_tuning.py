@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import mdll_bench  # noqa: E402
+import common  # noqa: E402
 
 
 def parameter(deck, name):
@@ -29,7 +29,7 @@ def parameter(deck, name):
 def figures(log):
     found = {}
     for line in log.read_text(errors="replace").splitlines():
-        match = mdll_bench.FIGURE_LINE.match(line)
+        match = common.FIGURE_LINE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
@@ -55,13 +55,13 @@ def main():
     # ring f(I)
     ring = []
     for deck in sorted(folder.glob("dco_ring_*.sp")):
-        frequency, vctrl, load = mdll_bench.ring_point(deck.with_suffix(".dat"), args.vdd)
+        frequency, vctrl, load = common.ring_point(deck.with_suffix(".dat"), args.vdd)
         ring.append((parameter(deck, "iring"), vctrl, frequency, load))
     ring = np.array(sorted(ring))
 
     codes = np.arange(128)
-    low = [mdll_bench.operating_point(ring, table, code, 0)[0] / 1e6 for code in codes]
-    high = [mdll_bench.operating_point(ring, table, code, 127)[0] / 1e6 for code in codes]
+    low = [common.operating_point(ring, table, code, 0)[0] / 1e6 for code in codes]
+    high = [common.operating_point(ring, table, code, 127)[0] / 1e6 for code in codes]
 
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
     axis.vlines(codes, low, high, color="tab:blue", linewidth=1.2, label="band, fine code 0 to 127")

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import noise_budget as nb  # noqa: E402
-from mdll_bench import SimulationError  # noqa: E402
+from common import SimulationError  # noqa: E402
 
 F_REF = 75e6
 T0    = 1 / 600e6

@@ -3,7 +3,7 @@
 # make_model_params.py    model parameter files for the logic bench
 # ------------------------------------------------------------------------------
 """Writes tests/cases/model_params_{tt,ss_hot,ff_cold}.txt for the logic bench
-in the parameter format of bench/model_bench.py, from the figures that the
+in the parameter format of bench/model.py, from the figures that the
 bench record gives for the model fit and the tuning range, so that the bench
 runs without ngspice. A fitted file is not kept for every corner, so the
 tables are rebuilt from the recorded points: the ring through its lowest

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_model_bench.py    tests of the model fit and the model's figures
+# test_model.py    tests of the model fit and the model's figures
 # ------------------------------------------------------------------------------
 
 import math
@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import mdll_bench  # noqa: E402
-import model_bench  # noqa: E402
+import common  # noqa: E402
+import model  # noqa: E402
 
 VDD   = 1.8
 T0_NS = 1e3 / 600
@@ -48,7 +48,7 @@ def hold_record(share_at, taus, driven=450e-6):
 
 @pytest.mark.parametrize("rate", [+0.002, -0.03])
 def test_hold_figures(rate):
-    figures = model_bench.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6,
+    figures = model.hold_figures(*hold_record(lambda held: 1.001 + rate * held * 1e6,
                                                     (100e-9, 3e-9, 3e-9)), VDD)
     assert figures["hold_points"] == 4
     assert figures["hold_time_us_0"] == 0 and figures["hold_scale_0"] == 1
@@ -63,7 +63,7 @@ def test_hold_figures(rate):
 @pytest.mark.parametrize("taus, expected", [((100e-9, 2e-9, 6e-9), 6.0), ((100e-9, 6e-9, 2e-9), 2.0)],
                          ids=["slower last", "faster last"])
 def test_hold_figures_enable_from_last_restart(taus, expected):
-    figures = model_bench.hold_figures(*hold_record(lambda held: 1.0, taus), VDD)
+    figures = model.hold_figures(*hold_record(lambda held: 1.0, taus), VDD)
     assert figures["dac_enable_ns"] == pytest.approx(expected, rel=0.1)
 
 
@@ -71,27 +71,27 @@ def test_hold_figures_overshoot_counts():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
     spike = (time > 12.95e-6) & (time < 12.95e-6 + 10e-9)
     current[spike] *= 1.5
-    figures = model_bench.hold_figures(time, current, enable, VDD)
+    figures = model.hold_figures(time, current, enable, VDD)
     assert figures["dac_enable_ns"] == pytest.approx(10 / math.log(10), rel=0.05)
 
 
 def test_hold_figures_need_settled_restart():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 1e-6))
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.hold_figures(time, current, enable, VDD)
+    with pytest.raises(common.SimulationError):
+        model.hold_figures(time, current, enable, VDD)
 
 
 def test_hold_figures_need_three_windows():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
     enable[time > 2.7e-6] = VDD
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.hold_figures(time, current, enable, VDD)
+    with pytest.raises(common.SimulationError):
+        model.hold_figures(time, current, enable, VDD)
 
 
 def test_hold_figures_need_current():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.hold_figures(time, 0 * current, enable, VDD)
+    with pytest.raises(common.SimulationError):
+        model.hold_figures(time, 0 * current, enable, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -104,7 +104,7 @@ MIDDLE = {"ifine_lsb_ua": 0.068, "ifine_lsb_ua_trim0": 0.051, "ifine_lsb_ua_trim
 
 
 def test_trim_scales():
-    scales = model_bench.trim_scales(MIDDLE)
+    scales = model.trim_scales(MIDDLE)
     assert scales[4] == pytest.approx(1.0)
     assert scales[0] == pytest.approx(0.051 / 0.068)
     assert scales[7] == pytest.approx(0.081 / 0.068)
@@ -114,8 +114,8 @@ def test_trim_scales():
 
 def test_trim_scales_reject_falling_trim():
     swapped = dict(MIDDLE, ifine_lsb_ua_trim0=0.081, ifine_lsb_ua_trim7=0.051)
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.trim_scales(swapped)
+    with pytest.raises(common.SimulationError):
+        model.trim_scales(swapped)
 
 
 def synthetic_ring(r_load=2170.0, charge=200e-15):
@@ -127,19 +127,19 @@ def synthetic_ring(r_load=2170.0, charge=200e-15):
 
 
 def test_load_resistance():
-    assert model_bench.load_resistance(synthetic_ring(2170.0)) == pytest.approx(2170.0)
-    assert model_bench.load_resistance(synthetic_ring(4340.0)) == pytest.approx(4340.0)
+    assert model.load_resistance(synthetic_ring(2170.0)) == pytest.approx(2170.0)
+    assert model.load_resistance(synthetic_ring(4340.0)) == pytest.approx(4340.0)
 
 
 def test_load_resistance_rejects_reversed_current():
     ring = synthetic_ring()
     ring[:, 3] *= -1
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.load_resistance(ring)
+    with pytest.raises(common.SimulationError):
+        model.load_resistance(ring)
 
 
 def synthetic_table():
-    return np.array([(vctrl, 390e-6, 3.5e-6, 68e-9) for vctrl in mdll_bench.DAC_VCTRL])
+    return np.array([(vctrl, 390e-6, 3.5e-6, 68e-9) for vctrl in common.DAC_VCTRL])
 
 
 DETECTOR = {"flip_ps_dofs0": 67.0, "flip_ps_trimmed": -0.7, "flip_ps_dofs31": -52.5, "dofs_code": 15}
@@ -148,7 +148,7 @@ HOLD = {"hold_points": 2, "hold_time_us_0": 0.0, "hold_scale_0": 1.0, "hold_time
 
 
 def test_fit_parameters():
-    params = model_bench.fit_parameters(synthetic_table(), synthetic_ring(charge=200e-15), MIDDLE,
+    params = model.fit_parameters(synthetic_table(), synthetic_ring(charge=200e-15), MIDDLE,
                                         DETECTOR, HOLD, VDD, 5.0)
     assert params["ring_points"] == 6
     assert params["ring_charge_fc_0"] == pytest.approx(200.0)
@@ -163,54 +163,54 @@ def test_fit_parameters():
 @pytest.mark.parametrize("code", [0, 15, 31])
 def test_detector_table_holds_trim_code(code):
     flips = {0: 67.0, 15: -0.7, 31: -52.5}
-    table = model_bench.detector_table({"flip_ps_dofs0": 67.0, "flip_ps_trimmed": flips[code],
+    table = model.detector_table({"flip_ps_dofs0": 67.0, "flip_ps_trimmed": flips[code],
                                         "flip_ps_dofs31": -52.5, "dofs_code": code})
     assert table["det_points"] == (3 if code == 15 else 2)
     assert table["det_flip_ps_0"] == 67.0
 
 
 def test_detector_table_rejects_rising_flip():
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.detector_table({"flip_ps_dofs0": -52.5, "flip_ps_trimmed": -0.7,
+    with pytest.raises(common.SimulationError):
+        model.detector_table({"flip_ps_dofs0": -52.5, "flip_ps_trimmed": -0.7,
                                     "flip_ps_dofs31": 67.0, "dofs_code": 15})
 
 
 def test_fit_parameters_reject_nan():
     table = synthetic_table()
     table[2, 2] = np.nan
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.fit_parameters(table, synthetic_ring(), MIDDLE, DETECTOR, HOLD, VDD, 5.0)
+    with pytest.raises(common.SimulationError):
+        model.fit_parameters(table, synthetic_ring(), MIDDLE, DETECTOR, HOLD, VDD, 5.0)
 
 
 def test_fit_parameters_need_every_figure():
     with pytest.raises(KeyError):
-        model_bench.fit_parameters(synthetic_table(), synthetic_ring(), MIDDLE,
+        model.fit_parameters(synthetic_table(), synthetic_ring(), MIDDLE,
                                    {"flip_ps_dofs0": 67.0, "dofs_code": 15}, HOLD, VDD, 5.0)
 
 
 def test_extend_table_to_supply():
-    table = model_bench.extend_table(synthetic_table(), VDD, 0.1, (200e-6, 1.5e-6, 30e-9))
+    table = model.extend_table(synthetic_table(), VDD, 0.1, (200e-6, 1.5e-6, 30e-9))
     assert table.shape == (7, 4)
     assert table[-2].tolist() == pytest.approx([1.7, 200e-6, 1.5e-6, 30e-9])
     assert table[-1].tolist() == [VDD, 0.0, 0.0, 0.0]
 
 
 def test_extend_table_needs_room():
-    with pytest.raises(mdll_bench.SimulationError):
-        model_bench.extend_table(synthetic_table(), 1.55, 0.1, (200e-6, 1.5e-6, 30e-9))
+    with pytest.raises(common.SimulationError):
+        model.extend_table(synthetic_table(), 1.55, 0.1, (200e-6, 1.5e-6, 30e-9))
 
 
 def test_parameter_file_round_trip(tmp_path):
     params = {"r_pullup_ohm": 200.0, "ring_points": 3, "c_unit_ff": 5.50622}
-    path = model_bench.write_parameters(params, tmp_path / "p.txt", "test")
-    assert model_bench.read_parameters(path) == params
+    path = model.write_parameters(params, tmp_path / "p.txt", "test")
+    assert model.read_parameters(path) == params
 
 
 def test_parameter_file_rejects_garbled_line(tmp_path):
     path = tmp_path / "p.txt"
     path.write_text("r_load_ohm 2170\nc_unit_ff 5.5 7\n")
     with pytest.raises(ValueError):
-        model_bench.read_parameters(path)
+        model.read_parameters(path)
 
 
 # ------------------------------------------------------------------------------
@@ -235,30 +235,30 @@ def wake_record(errors):
 
 def test_wake_error_known_answer():
     ck, ref, start = wake_record({(12, 3): 0.02})
-    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(2.0, rel=1e-3)
+    assert model.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(2.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(0.005, -0.012), (-0.012, 0.005)])
 def test_wake_error_takes_worst_of_either_order(first, second):
     ck, ref, start = wake_record({(10, 2): first, (40, 5): second})
-    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(1.2, rel=1e-3)
+    assert model.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(1.2, rel=1e-3)
 
 
 def test_wake_error_window():
     # cycle k starts at the k-th REF edge after START (index k - 1 here)
     ck, ref, start = wake_record({(5, 4): 0.05, (70, 1): 0.04, (20, 0): 0.003})
-    assert model_bench.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(0.3, rel=1e-3)
+    assert model.wake_error_pct(ck, ref, start, T0_NS) == pytest.approx(0.3, rel=1e-3)
 
 
 def test_wake_error_needs_64_cycles():
     ck, ref, start = wake_record({})
     with pytest.raises(ValueError):
-        model_bench.wake_error_pct(ck, ref[:60], start, T0_NS)
+        model.wake_error_pct(ck, ref[:60], start, T0_NS)
 
 
 def test_wake_error_of_a_slow_ring():
     ck, ref, start = wake_record({})
-    assert model_bench.wake_error_pct(ck[::2], ref, start, T0_NS) == pytest.approx(100.0, rel=1e-3)
+    assert model.wake_error_pct(ck[::2], ref, start, T0_NS) == pytest.approx(100.0, rel=1e-3)
 
 
 def test_wake_error_of_a_stalled_ring():
@@ -266,13 +266,13 @@ def test_wake_error_of_a_stalled_ring():
     stalled = ck[ck < ref[20]]
     # last edge 0.45 ns + 7 periods into cycle 20, window ends at REF edge 65
     expected = ((ref[64] - stalled[-1]) / T0_NS - 1) * 100
-    assert model_bench.wake_error_pct(stalled, ref, start, T0_NS) == pytest.approx(expected, rel=1e-6)
+    assert model.wake_error_pct(stalled, ref, start, T0_NS) == pytest.approx(expected, rel=1e-6)
 
 
 def test_wake_error_needs_ring_edges():
     ck, ref, start = wake_record({})
     with pytest.raises(ValueError):
-        model_bench.wake_error_pct(ck[:3], ref, 100.0, T0_NS)
+        model.wake_error_pct(ck[:3], ref, 100.0, T0_NS)
 
 
 # ------------------------------------------------------------------------------
@@ -280,7 +280,7 @@ def test_wake_error_needs_ring_edges():
 # ------------------------------------------------------------------------------
 
 def test_loop_response_latency():
-    response = model_bench.loop_response(0.2, 5)
+    response = model.loop_response(0.2, 5)
     assert response[0] == 0
     assert response[1] == pytest.approx(0.2)
     assert response[2] == pytest.approx(0.4)
@@ -290,8 +290,8 @@ def test_loop_response_latency():
 @pytest.mark.parametrize("gain, latency", [(0.04, 2), (0.08, 3), (0.2, 2), (0.2, 3)])
 def test_fit_gain_recovers_gain(gain, latency):
     rng = np.random.default_rng(3)
-    trajectory = 1.3 * model_bench.loop_response(gain, 64, latency) + rng.normal(0, 0.03, 64)
-    fitted, amplitude, found = model_bench.fit_gain(trajectory)
+    trajectory = 1.3 * model.loop_response(gain, 64, latency) + rng.normal(0, 0.03, 64)
+    fitted, amplitude, found = model.fit_gain(trajectory)
     assert fitted == pytest.approx(gain, rel=0.1)
     assert amplitude == pytest.approx(1.3, rel=0.05)
     # a slow loop hardly tells one cycle of latency from two
@@ -301,25 +301,25 @@ def test_fit_gain_recovers_gain(gain, latency):
 
 def test_fit_gain_rejects_short_trajectory():
     with pytest.raises(ValueError):
-        model_bench.fit_gain([0.0, 0.1, 0.2])
+        model.fit_gain([0.0, 0.1, 0.2])
 
 
 def test_sampled_bandwidth_small_gain():
     # a first-order loop of small gain g has its -3 dB point near g f_ref / 2 pi
-    bandwidth = model_bench.sampled_bandwidth(0.02, F_REF)
+    bandwidth = model.sampled_bandwidth(0.02, F_REF)
     assert bandwidth == pytest.approx(0.02 * F_REF / (2 * math.pi), rel=0.05)
-    assert model_bench.sampled_bandwidth(0.04, F_REF) == pytest.approx(2 * bandwidth, rel=0.05)
+    assert model.sampled_bandwidth(0.04, F_REF) == pytest.approx(2 * bandwidth, rel=0.05)
 
 
 def test_sampled_bandwidth_rejects_unstable_gain():
     with pytest.raises(ValueError):
-        model_bench.sampled_bandwidth(1.5)
+        model.sampled_bandwidth(1.5)
 
 
 def test_formula_gain():
     expected = 3 / 16 * math.sqrt(2 / math.pi) / 5.0 * 8 * 0.5
-    assert model_bench.formula_gain(3, 5.0, 0.5) == pytest.approx(expected)
-    assert model_bench.formula_gain(3, 10.0, 0.5) == pytest.approx(expected / 2)
+    assert model.formula_gain(3, 5.0, 0.5) == pytest.approx(expected)
+    assert model.formula_gain(3, 10.0, 0.5) == pytest.approx(expected / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -337,36 +337,36 @@ def settling(start, final, rate, cycles=48, dither=True):
 
 def test_agreement_identical_is_zero():
     codes = settling(87, 80, 0.75)
-    assert model_bench.agreement_pct(codes, codes) == 0.0
+    assert model.agreement_pct(codes, codes) == 0.0
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_agreement_offset_both_orders(order):
     # 1 code apart against a start error of 9.5 codes (90 against 80.5)
     transistor = settling(90, 80, 1.0)
-    model = transistor + (1 if order == 0 else -1)
-    assert model_bench.agreement_pct(model, transistor) == pytest.approx(100 / 9.5)
+    modelled = transistor + (1 if order == 0 else -1)
+    assert model.agreement_pct(modelled, transistor) == pytest.approx(100 / 9.5)
 
 
 def test_agreement_ignores_dither_phase():
     transistor = settling(90, 80, 1.0)
-    model = transistor.copy()
-    model[20:] = np.roll(transistor[20:], 1)
-    model[20] = transistor[20]
-    assert model_bench.agreement_pct(model, transistor) <= 5.0
+    modelled = transistor.copy()
+    modelled[20:] = np.roll(transistor[20:], 1)
+    modelled[20] = transistor[20]
+    assert model.agreement_pct(modelled, transistor) <= 5.0
 
 
 def test_agreement_sees_slow_model():
     transistor = settling(90, 80, 1.0)
-    model = settling(90, 80, 0.5)
-    assert model_bench.agreement_pct(model, transistor) >= 40.0
+    modelled = settling(90, 80, 0.5)
+    assert model.agreement_pct(modelled, transistor) >= 40.0
 
 
 def test_agreement_rejects_short_or_flat_records():
     with pytest.raises(ValueError):
-        model_bench.agreement_pct(np.full(10, 80.0), np.full(10, 80.0))
+        model.agreement_pct(np.full(10, 80.0), np.full(10, 80.0))
     with pytest.raises(ValueError):
-        model_bench.agreement_pct(np.full(30, 80.0), np.full(30, 80.0))
+        model.agreement_pct(np.full(30, 80.0), np.full(30, 80.0))
 
 
 # ------------------------------------------------------------------------------
@@ -376,7 +376,7 @@ def test_agreement_rejects_short_or_flat_records():
 def test_parse_log(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("ck 5.45 1\nref 5.0\ncode 11.767 87 0 1.0073 0.000\nstart_on 100.5\nend 200.0\n")
-    record = model_bench.parse_log(path)
+    record = model.parse_log(path)
     assert record["ck"].tolist() == [5.45] and record["launch"].tolist() == [1]
     assert record["code"].tolist() == [87] and record["start_on"] == 100.5
 
@@ -386,7 +386,7 @@ def test_parse_log_rejects_garbled(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(ValueError):
-        model_bench.parse_log(path)
+        model.parse_log(path)
 
 
 # ------------------------------------------------------------------------------
@@ -396,14 +396,14 @@ def test_parse_log_rejects_garbled(tmp_path, text):
 def model_parameters(sigma_ps=0.0):
     ring = synthetic_ring(charge=180e-15)
     table = synthetic_table()
-    return model_bench.fit_parameters(table, ring, MIDDLE, DETECTOR, HOLD, VDD, sigma_ps)
+    return model.fit_parameters(table, ring, MIDDLE, DETECTOR, HOLD, VDD, sigma_ps)
 
 
 def lock_codes(params):
     """Coarse and fine code whose balance at 600 MHz the synthetic ring meets."""
     ring = synthetic_ring(charge=180e-15)
     table = synthetic_table()
-    return mdll_bench.nearest_codes(table, ring)
+    return common.nearest_codes(table, ring)
 
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
@@ -413,12 +413,12 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.whi
 @needs_icarus
 def test_model_locks_with_eight_edges(tmp_path):
     params = model_parameters()
-    path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    path = model.write_parameters(params, tmp_path / "p.txt", "synthetic")
     presets = lock_codes(params)
-    vvp = model_bench.compile_model(tmp_path, logic=False)
-    record = model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, tref0_ns=5.0,
+    vvp = model.compile_model(tmp_path, logic=False)
+    record = model.run_model(vvp, path, tmp_path / "run.log", seed=1, tref0_ns=5.0,
                                    vctrl0=f"{presets['vctrl']:.4f}", stop_ns=1000.0,
-                                   **model_bench.model_plusargs(presets["coarse"], presets["fine"], 17, 4))
+                                   **model.model_plusargs(presets["coarse"], presets["fine"], 17, 4))
     launches = np.flatnonzero(record["launch"])
     counts = np.diff(launches)[-20:]
     assert np.all(counts == 8)
@@ -430,8 +430,8 @@ def test_model_locks_with_eight_edges(tmp_path):
 def test_model_stops_on_missing_parameter(tmp_path):
     params = model_parameters()
     del params["c_lsb_ff"]
-    path = model_bench.write_parameters(params, tmp_path / "p.txt", "synthetic")
-    vvp = model_bench.compile_model(tmp_path, logic=False)
-    with pytest.raises(mdll_bench.SimulationError, match="c_lsb_ff"):
-        model_bench.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
-                              **model_bench.model_plusargs(40, 64, 17, 4))
+    path = model.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    vvp = model.compile_model(tmp_path, logic=False)
+    with pytest.raises(common.SimulationError, match="c_lsb_ff"):
+        model.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
+                              **model.model_plusargs(40, 64, 17, 4))

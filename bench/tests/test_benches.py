@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_mdll_bench.py    tests of the bench script's measurements
+# test_benches.py    tests of the benches' measurements
 # ------------------------------------------------------------------------------
 
 import sys
@@ -11,7 +11,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import mdll_bench  # noqa: E402
+import common  # noqa: E402
+import dco  # noqa: E402
+import edge  # noqa: E402
+import erl_timing  # noqa: E402
+import loop  # noqa: E402
 from synthetic import RAMP, STEP, VDD, logic  # noqa: E402
 
 T0    = 1 / 600e6
@@ -71,7 +75,7 @@ REF_RISES = regular(2e-9, T_REF, 50e-9)
 def test_ring_frequency(tmp_path, frequency):
     path = write_ring(tmp_path / "ring.dat", regular(0.37e-9, 1 / frequency, 50e-9),
                       REF_RISES, lambda time: np.full_like(time, 0.95))
-    measured, vctrl, load = mdll_bench.ring_point(path, VDD)
+    measured, vctrl, load = common.ring_point(path, VDD)
 
     # one edge more or less in the 16 cycles is 6 %, and counting both edges doubles it
     assert measured == pytest.approx(frequency, rel=1e-4)
@@ -97,7 +101,7 @@ def test_ring_frequency_with_long_cycle(tmp_path, delay):
     assert count == 16
     assert abs(expected / 600e6 - 1) > 5e-3
 
-    measured, _, _ = mdll_bench.ring_point(path, VDD)
+    measured, _, _ = common.ring_point(path, VDD)
     assert measured == pytest.approx(expected, rel=1e-4)
 
 
@@ -107,7 +111,7 @@ def test_ring_vctrl_ramp(tmp_path, sign):
         return 0.6 + 1e7 * time
 
     path = write_ring(tmp_path / "ring.dat", regular(0.37e-9, T0, 50e-9), REF_RISES, ramp, sign=sign)
-    _, vctrl, load = mdll_bench.ring_point(path, VDD)
+    _, vctrl, load = common.ring_point(path, VDD)
 
     # Means over the two reference periods, not the whole record, which
     # would read 37 mV and 15 uA low. The current's sign depends only on the
@@ -137,8 +141,8 @@ def drop_column(path, name):
     ("no vctrl",       ValueError,                 "'vctrl'"),
     ("no R_L current", ValueError,                 r"'i\(vrl\)'"),
     ("garbled number", ValueError,                 "unparsable"),
-    ("short record",   mdll_bench.SimulationError, "fewer than 3 reference edges"),
-    ("ring stops",     mdll_bench.SimulationError, "stopped"),
+    ("short record",   common.SimulationError, "fewer than 3 reference edges"),
+    ("ring stops",     common.SimulationError, "stopped"),
 ])
 def test_ring_point_raises(tmp_path, case, error, message):
     path = tmp_path / "ring.dat"
@@ -156,7 +160,7 @@ def test_ring_point_raises(tmp_path, case, error, message):
         garble(path)
 
     with pytest.raises(error, match=message) as caught:
-        mdll_bench.ring_point(path, VDD)
+        common.ring_point(path, VDD)
     assert caught.type is error
 
 
@@ -180,8 +184,8 @@ def test_dac_current_interpolates():
                       [0.9, 20 * UA, 3 * UA, 0.2 * UA]])
 
     # at 0.8 V: 15 uA static, 2 uA unit, 0.15 uA LSB
-    assert mdll_bench.dac_current(table, 3, 10, 0.8) == pytest.approx(22.5 * UA, rel=1e-12)
-    assert mdll_bench.dac_current(table, 10, 3, 0.8) == pytest.approx(35.45 * UA, rel=1e-12)
+    assert common.dac_current(table, 3, 10, 0.8) == pytest.approx(22.5 * UA, rel=1e-12)
+    assert common.dac_current(table, 10, 3, 0.8) == pytest.approx(35.45 * UA, rel=1e-12)
 
 
 @pytest.mark.parametrize("static, vctrl, frequency", [
@@ -192,7 +196,7 @@ def test_dac_current_interpolates():
 ])
 def test_operating_point(static, vctrl, frequency):
     table = dac_table(static, 2 * UA, 0.1 * UA)
-    point = mdll_bench.operating_point(linear_ring(), table, 50, 64)
+    point = common.operating_point(linear_ring(), table, 50, 64)
     assert point[1] == pytest.approx(vctrl, abs=1e-9)
     assert point[0] == pytest.approx(frequency, rel=1e-9)
 
@@ -201,7 +205,7 @@ def test_operating_point(static, vctrl, frequency):
 def test_operating_point_outside_ring(coarse, fine):
     # the ring covers 40 to 280 uA, the DAC 30 to 296.7 uA
     table = dac_table(lambda v: np.full_like(v, 30 * UA), 2 * UA, 0.1 * UA)
-    assert mdll_bench.operating_point(linear_ring(), table, coarse, fine) is None
+    assert common.operating_point(linear_ring(), table, coarse, fine) is None
 
 
 # ------------------------------------------------------------------------------
@@ -232,7 +236,7 @@ BAND_DAC = np.array([[0.3, 10 * UA, 1 * UA, 1.5 * UA / 127],
     ((6.4, 3.84), 890.72, 100 * 1.92 / 7.04, 120),
 ])
 def test_band_figures(slopes, fmax, overlap, worst):
-    figures = mdll_bench.band_figures(BAND_DAC, kinked_ring(slopes))
+    figures = dco.band_figures(BAND_DAC, kinked_ring(slopes))
     assert figures["fmin_mhz"] == pytest.approx(80, abs=1e-6)
     assert figures["fmax_mhz"] == pytest.approx(fmax, abs=1e-6)
     assert figures["overlap_pct"] == pytest.approx(overlap, abs=1e-6)
@@ -271,7 +275,7 @@ def charge_ring(charge, slope, load, vctrl=RING_VCTRL):
     (70, 45, 3.3125),
 ])
 def test_vctrl_conductance(charge, slope, load, g_free, g_lock, coarse, fine, c_v):
-    figures = mdll_bench.vctrl_conductance(charge_ring(charge, slope, load), CAPACITANCE, coarse, fine)
+    figures = common.vctrl_conductance(charge_ring(charge, slope, load), CAPACITANCE, coarse, fine)
 
     assert figures["vctrl_lock_v"] == pytest.approx(0.8, abs=1e-9)
     assert figures["g_free_us"] == pytest.approx(g_free, rel=1e-9)
@@ -291,8 +295,8 @@ def test_vctrl_conductance_target_outside_ring(low, high, top):
     ring = charge_ring(0.3e-12, 0.2e-12, 20e3, np.linspace(low, high, 7))
     if top:
         ring[-1, 2] = top
-    with pytest.raises(mdll_bench.SimulationError, match="does not contain the target"):
-        mdll_bench.vctrl_conductance(ring, CAPACITANCE, 45, 70)
+    with pytest.raises(common.SimulationError, match="does not contain the target"):
+        common.vctrl_conductance(ring, CAPACITANCE, 45, 70)
 
 
 # ------------------------------------------------------------------------------
@@ -405,10 +409,10 @@ def run_erl(monkeypatch, folder, lateness, target=4):
                   PROBE_PATH if name == "erl_probe" else LATE_PATH, target)
         return {}
 
-    monkeypatch.setattr(mdll_bench, "run_deck", run_deck)
+    monkeypatch.setattr(erl_timing, "run_deck", run_deck)
     corner = SimpleNamespace(folder=folder, vdd=VDD)
     given = SimpleNamespace(param={"lateness": lateness})
-    return mdll_bench.bench_erl_timing(corner, given), runs
+    return erl_timing.bench_erl_timing(corner, given), runs
 
 
 def test_erl_timing(tmp_path, monkeypatch):
@@ -448,7 +452,7 @@ def test_erl_timing(tmp_path, monkeypatch):
 def test_erl_timing_probe_after_replaced_edge(tmp_path, monkeypatch):
     # SEL is set to replace the 7th edge after the enable, at 13.32 ns, after
     # the probe's reference at 13 ns
-    with pytest.raises(mdll_bench.SimulationError, match="probe reference came before"):
+    with pytest.raises(common.SimulationError, match="probe reference came before"):
         run_erl(monkeypatch, tmp_path, "0", target=7)
 
 
@@ -463,7 +467,7 @@ DCO     = ".subckt dco VCTRL OUT VSUP VSS\nXr a b OUT VSUP VSS ring_restore\n.en
 def test_single_definitions_keeps_one_copy(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text("* cells\n" + RESTORE + DCO + RESTORE)
-    text = mdll_bench.single_definitions(source, tmp_path / "once.spice").read_text()
+    text = common.single_definitions(source, tmp_path / "once.spice").read_text()
     assert text == "* cells\n" + RESTORE + DCO
 
 
@@ -471,7 +475,7 @@ def test_single_definitions_rejects_different_bodies(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text(RESTORE + DCO + RESTORE.replace("W=1", "W=2"))
     with pytest.raises(SystemExit, match="ring_restore"):
-        mdll_bench.single_definitions(source, tmp_path / "once.spice")
+        common.single_definitions(source, tmp_path / "once.spice")
 
 
 def test_model_netlist(tmp_path):
@@ -480,7 +484,7 @@ def test_model_netlist(tmp_path):
     netlist.write_text(RESTORE + DCO + replica)
     corner = SimpleNamespace(netlist=netlist, folder=tmp_path)
 
-    path = mdll_bench.model_netlist(corner, ["dco"])
+    path = common.model_netlist(corner, ["dco"])
     text = path.read_text()
     assert path.name == "netlist_model_dco.spice"
     assert "Xr a b OUT" not in text
@@ -528,7 +532,7 @@ def dip(edge, width=2 * NS):
      {"initial": 0, "toggles": np.concatenate([dip(fall, NS) for fall in HELD_FALLS])}),
 ], ids=["rails", "near threshold", "wrong up to first edge", "wrong at falling edges"])
 def test_held_code_agrees(tmp_path, on, off):
-    mdll_bench.held_code_agrees(write_held(tmp_path / "loop.dat", on, off), VDD)
+    common.held_code_agrees(write_held(tmp_path / "loop.dat", on, off), VDD)
 
 
 @pytest.mark.parametrize("on, off", [
@@ -545,8 +549,8 @@ def test_held_code_agrees(tmp_path, on, off):
         "T126 above threshold"])
 def test_held_code_disagrees(tmp_path, on, off):
     path = write_held(tmp_path / "loop.dat", on, off)
-    with pytest.raises(mdll_bench.SimulationError, match="disagrees with the held coarse preset"):
-        mdll_bench.held_code_agrees(path, VDD)
+    with pytest.raises(common.SimulationError, match="disagrees with the held coarse preset"):
+        common.held_code_agrees(path, VDD)
 
 
 def test_held_code_undefined_level(tmp_path):
@@ -554,14 +558,14 @@ def test_held_code_undefined_level(tmp_path):
     # for an unknown RTL output. Neither line is then above or below VDD/2.
     middle = {"initial": 1, "high": VDD / 2, "low": VDD / 2}
     path = write_held(tmp_path / "loop.dat", middle, middle)
-    with pytest.raises(mdll_bench.SimulationError, match="disagrees with the held coarse preset"):
-        mdll_bench.held_code_agrees(path, VDD)
+    with pytest.raises(common.SimulationError, match="disagrees with the held coarse preset"):
+        common.held_code_agrees(path, VDD)
 
 
 def test_held_code_one_reference_edge(tmp_path):
     path = write_held(tmp_path / "loop.dat", rises=HELD_RISES[:1])
-    with pytest.raises(mdll_bench.SimulationError, match="no reference edge"):
-        mdll_bench.held_code_agrees(path, VDD)
+    with pytest.raises(common.SimulationError, match="no reference edge"):
+        common.held_code_agrees(path, VDD)
 
 
 @pytest.mark.parametrize("name", ["ref_ck", "logic_therm_a0", "logic_therm_a126"])
@@ -569,7 +573,7 @@ def test_held_code_missing_column(tmp_path, name):
     path = write_held(tmp_path / "loop.dat")
     drop_column(path, name)
     with pytest.raises(ValueError, match=f"'{name}' not found"):
-        mdll_bench.held_code_agrees(path, VDD)
+        common.held_code_agrees(path, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -586,7 +590,7 @@ def test_supply_current_constant(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     rises = regular(2e-9, T_REF, 2e-9 + 23.5 * T_REF)
     path = write_supply(tmp_path / "loop.dat", rises, lambda time: np.full_like(time, -1e-3))
-    assert mdll_bench.supply_current(path) == pytest.approx(1e-3, rel=1e-9)
+    assert loop.supply_current(path) == pytest.approx(1e-3, rel=1e-9)
 
 
 def test_supply_current_uses_last_sixteen_cycles(tmp_path, monkeypatch):
@@ -601,19 +605,19 @@ def test_supply_current_uses_last_sixteen_cycles(tmp_path, monkeypatch):
                          [-3e-3, -1e-3, -1e-3, -7e-3])
 
     path = write_supply(tmp_path / "loop.dat", rises, current)
-    assert mdll_bench.supply_current(path) == pytest.approx(1e-3, rel=1e-6)
+    assert loop.supply_current(path) == pytest.approx(1e-3, rel=1e-6)
 
 
 def test_supply_current_too_few_cycles(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     rises = regular(2e-9, T_REF, 2e-9 + 15.5 * T_REF)
     path = write_supply(tmp_path / "loop.dat", rises, lambda time: np.full_like(time, -1e-3))
-    with pytest.raises(mdll_bench.SimulationError, match="too few"):
-        mdll_bench.supply_current(path)
+    with pytest.raises(common.SimulationError, match="too few"):
+        loop.supply_current(path)
 
 
 def test_bits_lsb_first():
-    assert mdll_bench.bits("dofs", 0b10110, 5) == {
+    assert common.bits("dofs", 0b10110, 5) == {
         "dofs0": 0, "dofs1": 1, "dofs2": 1, "dofs3": 0, "dofs4": 1}
 
 
@@ -636,14 +640,14 @@ class Detector:
                                            ({14: 6.0 * PS, 15: -1.3 * PS}, 15)])
 def test_nearer_flip_stops_the_other_code_early(flips, chosen):
     detector = Detector(flips)
-    code, flip, _ = mdll_bench.EdgeDeck.nearer_flip(detector, 14, 15)
+    code, flip, _ = edge.EdgeDeck.nearer_flip(detector, 14, 15)
     assert code == chosen
     assert flip == pytest.approx(flips[chosen], abs=0.5 * PS)
-    assert detector.calls < 2 * mdll_bench.CAL_STEPS
+    assert detector.calls < 2 * edge.CAL_STEPS
 
 
 def test_nearer_flip_bisects_both_when_close():
     detector = Detector({14: 3.1 * PS, 15: -2.9 * PS})
-    code, flip, flips = mdll_bench.EdgeDeck.nearer_flip(detector, 14, 15)
+    code, flip, flips = edge.EdgeDeck.nearer_flip(detector, 14, 15)
     assert code == 15 and flip == pytest.approx(-2.9 * PS, abs=0.5 * PS)
-    assert detector.calls == 2 * mdll_bench.CAL_STEPS
+    assert detector.calls == 2 * edge.CAL_STEPS

@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# model_bench.py    model fit at the corner and the model's rows
+# model.py    model fit at the corner and the model's rows
 # ------------------------------------------------------------------------------
-"""Measures the blocks at the corner that signoff gives, fits the parameters
-of the real-number model, runs the model in Icarus around the RTL and prints
-its figures as `name = number`.
-
-    model_bench.py [--sigma-ps S]
-"""
 
 import argparse
 import io
 import math
-import os
 import re
 import subprocess
 import sys
@@ -20,21 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import mdll_bench as bench  # noqa: E402
-import measure  # noqa: E402
+import measure
+from common import (DAC_VCTRL, F_REF, F_TARGET, KI_NOMINAL, N_DIV, ROOT, RTL, TRIM_NOMINAL, SimulationError,
+                    dac_current, dac_currents, detector_trim, in_parallel, main, need, nearest_codes, ring_curve,
+                    run_deck, vctrl_conductance)
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-RTL = ROOT / "rtl"
 
 MODEL_SOURCES = ["model_params.sv", "mdll_model.sv", "model_refbuf.sv", "model_dac.sv", "model_ring.sv",
                  "model_divider.sv", "model_erl.sv", "model_detector.sv", "model_outbuf.sv"]
 
-F_REF        = bench.F_REF
 T_REF_NS     = 1e9 / F_REF
-T0_NS        = T_REF_NS / bench.N_DIV
-KI_NOMINAL   = bench.KI_NOMINAL
+T0_NS        = T_REF_NS / N_DIV
 SIGMA_PS     = 5.0              # fit value of the agreement run, whose detector noise is off
 LOCK_CYCLES  = 80               # reference cycles before the wake or the step
 RING_POINTS  = 8                # ring f(I) transients of the fit, as many as the dco bench
@@ -55,8 +45,6 @@ SMOOTH       = 4                # agreement: cycles in the moving mean
 R_PULLUP_OHM = 200.0
 TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
 
-Error = bench.SimulationError
-
 
 # ------------------------------------------------------------------------------
 # Block runs
@@ -64,7 +52,7 @@ Error = bench.SimulationError
 
 def bias_hold(corner):
     """Held-bias DAC current against the time held, and the restart time."""
-    bench.run_deck(corner, "bias_hold", "bias_hold.sp")
+    run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
     return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
 
@@ -87,15 +75,15 @@ def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ)
     rises = measure.edges(time, enable, vdd / 2)
     falls = measure.edges(time, enable, vdd / 2, rising=False)
     if len(rises) != 3 or len(falls) != 3:
-        raise Error(f"bias_hold: expected three EN windows, found {len(falls)} falls and {len(rises)} rises")
+        raise SimulationError(f"bias_hold: expected three EN windows, found {len(falls)} falls and {len(rises)} rises")
     if not falls[0] < rises[0] < t_hold < falls[1]:
-        raise Error("bias_hold: HOLD does not rise between the first and second EN windows")
+        raise SimulationError("bias_hold: HOLD does not rise between the first and second EN windows")
     driven = float(np.interp(t_hold - 2e-9, time, current))
     if driven <= 0:
-        raise Error("bias_hold: no DAC current before the hold")
+        raise SimulationError("bias_hold: no DAC current before the hold")
     start = (time > rises[0]) & (time < t_hold)
     if not np.any(current[start] >= 0.9 * driven):
-        raise Error("bias_hold: the DAC current did not start before the hold")
+        raise SimulationError("bias_hold: the DAC current did not start before the hold")
     reads = [falls[1] - 2e-9] + [rise + settle for rise in rises[1:]]
     points = [(0.0, 1.0)] + [((read - t_hold) * 1e6, float(np.interp(read, time, current)) / driven)
                              for read in reads]
@@ -103,10 +91,10 @@ def hold_figures(time, current, enable, vdd, t_hold=HOLD_RISE, settle=HOLD_READ)
     final = points[-1][1] * driven
     restart = (time > rises[-1]) & (time <= reads[-1])
     if final <= 0 or not np.any(restart):
-        raise Error("bias_hold: no DAC current after the last EN rise")
+        raise SimulationError("bias_hold: no DAC current after the last EN rise")
     halfway = float(np.interp(reads[-1] - settle / 2, time, current))
     if abs(halfway - final) > 0.01 * final:
-        raise Error("bias_hold: the DAC current has not settled by the read after the last EN rise")
+        raise SimulationError("bias_hold: the DAC current has not settled by the read after the last EN rise")
     outside = np.flatnonzero(np.abs(current[restart] - final) > 0.1 * final)
     t10 = time[restart][outside[-1]] - rises[-1] if len(outside) else 0.0
     figures = {"hold_points": len(points), "dac_enable_ns": max(t10 / math.log(10), 1e-12) * 1e9}
@@ -127,7 +115,7 @@ def trim_scales(middle):
     low = middle["ifine_lsb_ua_trim0"] / nominal
     high = middle["ifine_lsb_ua_trim7"] / nominal
     if not 0 < low < 1 < high:
-        raise Error(f"fine LSB does not rise with TRIM: {low:.3f}, 1, {high:.3f}")
+        raise SimulationError(f"fine LSB does not rise with TRIM: {low:.3f}, 1, {high:.3f}")
     return [low + (1 - low) * code / 4 if code <= 4 else 1 + (high - 1) * (code - 4) / 3
             for code in range(8)]
 
@@ -137,7 +125,7 @@ def load_resistance(ring):
     through the origin."""
     vctrl, load = ring[:, 1], ring[:, 3]
     if np.any(load <= 0):
-        raise Error("R_L current is not positive at every ring point")
+        raise SimulationError("R_L current is not positive at every ring point")
     return float(np.sum(vctrl ** 2) / np.sum(vctrl * load))
 
 
@@ -147,7 +135,7 @@ def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
     current, vctrl, frequency, load = ring.T
     charge = (current - load) / frequency
     if np.any(charge <= 0):
-        raise Error("ring charge a cycle is not positive at every point")
+        raise SimulationError("ring charge a cycle is not positive at every point")
     params = {"vdd_v": vdd, "ring_points": len(ring)}
     for index in range(len(ring)):
         params[f"ring_vctrl_v_{index}"] = vctrl[index]
@@ -170,7 +158,7 @@ def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
     params["det_sigma_ps"] = sigma_ps
     bad = [name for name, value in params.items() if not math.isfinite(value)]
     if bad:
-        raise Error(f"fit gave no finite value for {', '.join(bad)}")
+        raise SimulationError(f"fit gave no finite value for {', '.join(bad)}")
     return params
 
 
@@ -181,7 +169,7 @@ NOTES = {
 
 
 def write_parameters(params, path, title):
-    lines = [f"# {title}", "# generated by bench/model_bench.py"]
+    lines = [f"# {title}", "# generated by bench/model.py"]
     for name, value in params.items():
         note = f"    # {NOTES[name]}" if name in NOTES else ""
         lines.append(f"{name:<24} {value:.9g}{note}")
@@ -209,7 +197,7 @@ def detector_table(detector):
     points = [(0, detector["flip_ps_dofs0"]), (code, detector["flip_ps_trimmed"]), (31, detector["flip_ps_dofs31"])]
     points = sorted(dict(points).items())
     if len(points) < 2 or any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
-        raise Error(f"detector flip point does not fall with DOFS: {points}")
+        raise SimulationError(f"detector flip point does not fall with DOFS: {points}")
     table = {"det_points": len(points)}
     for index, (dofs, flip) in enumerate(points):
         table[f"det_dofs_{index}"] = dofs
@@ -220,7 +208,7 @@ def detector_table(detector):
 def locked_step(table, ring, middle, coarse, fine, trim):
     """Frequency step a fine code in lock (Hz), from K_V, the fine LSB and the
     locked conductance on VCTRL."""
-    conductance = bench.vctrl_conductance(ring, middle, coarse, fine)
+    conductance = vctrl_conductance(ring, middle, coarse, fine)
     vctrl = conductance["vctrl_lock_v"]
     k_v = float(np.interp(vctrl, ring[:, 1], np.gradient(ring[:, 2], ring[:, 1])))
     lsb = float(np.interp(vctrl, table[:, 0], table[:, 3])) * trim_scales(middle)[trim]
@@ -250,7 +238,7 @@ def compile_model(folder, logic=True):
     result = subprocess.run(["iverilog", "-g2012", *defines, "-I", str(MODEL), "-s", "model_tb", "-o", str(target)]
                             + [str(path) for path in sources], capture_output=True, text=True)
     if result.returncode != 0:
-        raise Error("iverilog failed on the model:\n" + result.stdout + result.stderr)
+        raise SimulationError("iverilog failed on the model:\n" + result.stdout + result.stderr)
     return target
 
 
@@ -271,7 +259,7 @@ def run_model(vvp, params, log, allow_assertions=False, **plusargs):
     other = [line for line in re.findall(r"^(?:ERROR|FATAL|Error|Fatal).*$", output, re.M)
              if not ASSERTION.match(line)]
     if result.returncode != 0 or other or (assertions and not allow_assertions):
-        raise Error(f"model run {Path(log).name} failed:\n" + output[-3000:])
+        raise SimulationError(f"model run {Path(log).name} failed:\n" + output[-3000:])
     record = parse_log(log)
     record["assertions"] = assertions
     return record
@@ -419,7 +407,7 @@ def sampled_bandwidth(gain, f_ref=F_REF, latency=LATENCY):
 def formula_gain(ki, sigma_ps, ps_per_code):
     """Linearised loop gain: filter step ki/16 code, detector sqrt(2/pi)/sigma,
     detector input 8 ring periods of ps_per_code each a code."""
-    return ki / 16 * math.sqrt(2 / math.pi) / sigma_ps * bench.N_DIV * ps_per_code
+    return ki / 16 * math.sqrt(2 / math.pi) / sigma_ps * N_DIV * ps_per_code
 
 
 def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
@@ -486,7 +474,7 @@ def model_agreement(waves, vdd, params, start, folder):
                        release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
                        vctrl0=f"{start['vctrl']:.4f}",
                        stop_ns=f"{tref0 + (start['cycles'] + 1.5) * T_REF_NS:.4f}",
-                       **model_plusargs(start["coarse"], start["fine"], start["dofs"], bench.TRIM_NOMINAL,
+                       **model_plusargs(start["coarse"], start["fine"], start["dofs"], TRIM_NOMINAL,
                                         start.get("ki", KI_NOMINAL)))
     return agreement_pct(record["code"], transistor), record
 
@@ -524,38 +512,38 @@ def fit_model(corner, table, ring, middle, detector, sigma_ps, hold=None):
 def supply_end(corner, table, margin=TOP_MARGIN):
     """DAC table carried up to VDD: one more DC run at VDD less margin, and
     zero current at VDD, where the source and cascode have no drop left."""
-    figures = bench.run_deck(corner, "dac_dc_top", "dac_dc.sp",
-                             {"vctrl": f"{corner.vdd - margin:.4f}", "trim": bench.TRIM_NOMINAL})
-    static, unit, lsb = bench.need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
+    figures = run_deck(corner, "dac_dc_top", "dac_dc.sp",
+                             {"vctrl": f"{corner.vdd - margin:.4f}", "trim": TRIM_NOMINAL})
+    static, unit, lsb = need(figures, ("istatic_ua", "icoarse_unit_ua", "ifine_lsb_ua"), "dac_dc")
     return extend_table(table, corner.vdd, margin, (static * 1e-6, unit * 1e-6, lsb * 1e-6))
 
 
 def extend_table(table, vdd, margin, near_top):
     if vdd - margin <= table[-1, 0]:
-        raise Error(f"VDD {vdd} V leaves no room above the DAC table's last point")
+        raise SimulationError(f"VDD {vdd} V leaves no room above the DAC table's last point")
     return np.vstack([table, [vdd - margin, *near_top], [vdd, 0.0, 0.0, 0.0]])
 
 
 def model_tuning(corner):
     """DAC table up to VDD and a ring f(I) sweep over the span of the dco
     bench."""
-    table, middle = bench.dac_currents(corner)
-    lowest = bench.dac_current(table, 0, 0, bench.DAC_VCTRL[-1])
-    highest = bench.dac_current(table, 127, 127, bench.DAC_VCTRL[0])
-    ring = bench.ring_curve(corner, np.geomspace(0.95 * lowest, 1.1 * highest, RING_POINTS))
+    table, middle = dac_currents(corner)
+    lowest = dac_current(table, 0, 0, DAC_VCTRL[-1])
+    highest = dac_current(table, 127, 127, DAC_VCTRL[0])
+    ring = ring_curve(corner, np.geomspace(0.95 * lowest, 1.1 * highest, RING_POINTS))
     return supply_end(corner, table), ring, middle
 
 
 def bench_model(corner, given):
     """Block runs, fit, then one model run closed around mdll_logic: cold
     start and calibration, lock, the wakes and the reference steps."""
-    (table, ring, middle), (dofs, detector), (sigma, budget), hold = bench.in_parallel(
-        [lambda: model_tuning(corner), lambda: bench.detector_trim(corner),
+    (table, ring, middle), (dofs, detector), (sigma, budget), hold = in_parallel(
+        [lambda: model_tuning(corner), lambda: detector_trim(corner),
          lambda: detector_sigma(corner, given), lambda: bias_hold(corner)], workers=3)
     path, params = fit_model(corner, table, ring, middle, detector, sigma, hold)
-    presets = bench.nearest_codes(table, ring)
-    guess, _ = locked_step(table, ring, middle, presets["coarse"], presets["fine"], bench.TRIM_NOMINAL)
-    ppm = guess * STEP_CODES / bench.F_TARGET * 1e6
+    presets = nearest_codes(table, ring)
+    guess, _ = locked_step(table, ring, middle, presets["coarse"], presets["fine"], TRIM_NOMINAL)
+    ppm = guess * STEP_CODES / F_TARGET * 1e6
 
     vvp = compile_model(corner.folder)
     steps = 2 * STEP_PAIRS
@@ -567,9 +555,9 @@ def bench_model(corner, given):
                        steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
     calibration = record["calibration"]
     if calibration is None:
-        raise Error("model run: no lock recorded")
+        raise SimulationError("model run: no lock recorded")
     if record["ki"] != KI_MODEL:
-        raise Error(f"model run: the logic reads back Ki {record['ki']}, not {KI_MODEL}")
+        raise SimulationError(f"model run: the logic reads back Ki {record['ki']}, not {KI_MODEL}")
     per_phase = wake_errors(record)
 
     rows = step_response(record)
@@ -577,7 +565,7 @@ def bench_model(corner, given):
     gain, amplitude, latency = fit_gain(trajectory)
     step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
                                        calibration["trim"])
-    ps_per_code = T0_NS * 1e3 * step_hz / bench.F_TARGET
+    ps_per_code = T0_NS * 1e3 * step_hz / F_TARGET
     formula = formula_gain(KI_MODEL, sigma, ps_per_code)
 
     for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
@@ -617,25 +605,8 @@ def bench_model(corner, given):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
     parser.add_argument("--sigma-ps", type=float, default=None,
                         help="bring-up only: detector timing noise sigma in place of the noise budget")
-    args = parser.parse_args()
-
-    corner = bench.Corner()
-    try:
-        figures = bench_model(corner, args)
-    except (Error, ValueError, IndexError) as problem:
-        print(f"model_bench: {problem}", file=sys.stderr)
-        return 1
-    usage = os.times()
-    figures["cpu_minutes"] = (usage.children_user + usage.children_system + usage.user) / 60
-    print("# source: model (real-number SystemVerilog fitted at this corner, Icarus)", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(bench_model, parser))
