@@ -2,244 +2,30 @@
 MDLL bench record
 =====================
 
-1. Closed loop on transistors
-=============================
+Every bench of the MDLL is run by ``signoff sim`` under its name in the
+sign-off configuration (``signoff sim signoff/mdll.toml NAME --corner
+CORNER``). Each section below gives one bench's method and criterion and one
+table of its current figures, with the run that made them and whether they
+come from the schematic (junction areas and estimated wire loads) or from the
+model. No block is drawn yet, so no figure comes from an extracted layout.
+Earlier results of every bench are kept as attempts in the MDLL design
+failures log.
 
-1.1 Run
--------
-
-The loop bench (``bench/mdll_bench.py loop``) first measures what the lock
-needs from the blocks at the corner. The DAC currents are taken at DC at five
-VCTRL values, the ring's frequency, VCTRL and R_L current at eight supply
-currents with the reference running, and the coarse code nearest 600 MHz at
-fine code 64 is taken where the DAC current meets the loaded ring's own
-current, then the fine code nearest 600 MHz at that coarse code. The DOFS code
-comes from the detector's skew sweep. The whole transistor deck
-(``bench/decks/loop.sp``) then starts from these codes with VCTRL preset and
-runs for 48 reference cycles at a time step of at most 1/50 of a ring period.
-The fine-loop filter runs from its RTL through d_cosim in Icarus, and every
-logic output reaches the analog blocks through a ``sky130_fd_sc_hd__buf_1``.
-REF is driven through 50 ohm with 100 ps edges and OUTCLK drives the 0.3 pF
-lane load.
-
-The coarse code is held for the whole run, so the bench builds a held-code
-copy of the deck (``bench/held_code.py``): the 53 or so coarse units that are
-on are one scaled copy of the unit cell, the units that are off another, and
-likewise their kit-cell drivers. Every element of a copy is multiplied by the
-count, which is exact for the schematic, and the transient is solved with KLU.
-The merged lines take the preset register level through 1 kohm from the
-operating point on, and the RTL's own decode of the held code (its T0 and T126
-outputs) is checked at every reference edge after the first, so a wrong decode
-fails the run. The ring starts with every node at a rail, and erl and
-div_select are held in reset by ERL_EN and RSTB until 6.5 ring periods, so
-the ring's eighth rising edge is the first replaced one and waits for the
-first reference edge, a quarter of a reference period (3.333 ns) late. The
-filter loads its preset code on an RSTN edge at 0.2 ns and leaves reset after
-the first reference edge. After the transistor run the bench fits the
-real-number model at the same corner and runs it from the same start
-(section 6.5).
-
-1.2 Lock criterion
-------------------
-
-The figures are computed by ``bench/measure.py`` from the waveforms of CK
-(the restored ring clock), SEL, REF_CK and the fine-code bits. Edges are the
-crossings of VDD/2, interpolated between time points. The replaced edge of a
-reference cycle is the first rising CK edge after SEL rises, and the replaced
-cycle runs from the rising CK edge before it to the replaced edge. Its error is
-its length less 1/600 MHz. The fine code of a cycle is sampled half a
-reference period after the rising REF_CK edge.
-
-``locked = 1`` when, over the last 16 complete reference cycles, all of the
-following hold:
-
-- every replaced-cycle error is at most 25 ps in magnitude,
-- the mean ring period is within 0.1 % of 1/600 MHz,
-- every reference cycle holds exactly eight rising CK edges, and
-- every fine code lies within 3 codes of the median fine code of the window.
-
-The settling cycle count is the first reference cycle from which every later
-replaced-cycle error stays within 25 ps. The bench also prints the peak
-replaced-cycle error over the window, the mean period error and the fine-code
-span (largest less smallest code).
-
-1.3 Result
-----------
-
-The following table gives the loop bench's figures at the three corners with
-the detector of section 3.1 (schematic, runs ``signoff sim
-signoff/mdll.toml loop --corner CORNER``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - locked
-     - 1
-     - 1
-     - 1
-   * - Settling cycle count
-     - 13
-     - 24
-     - 11
-   * - Peak replaced-cycle error, last 16 cycles
-     - 10.2 ps
-     - 8.0 ps
-     - 24.5 ps
-   * - Mean period error, last 16 cycles
-     - 0.0005 %
-     - -0.00001 %
-     - 0.0006 %
-   * - Fine-code span and median, last 16 cycles
-     - 3, 82.5
-     - 3, 42.5
-     - 2, 80
-   * - Coarse code, fine preset, DOFS code
-     - 53, 87, 15
-     - 29, 63, 17
-     - 71, 87, 14
-   * - Preset VCTRL
-     - 1.077 V
-     - 1.217 V
-     - 0.976 V
-   * - Supply current of the deck, last 16 cycles
-     - 1.58 mA
-     - 1.56 mA
-     - 1.64 mA
-   * - CPU minutes of the bench
-     - 25.5
-     - 21.5
-     - 29.6
-
-After the VBP pull-up of the bias was removed (design failures log, section
-1.11), which the loop deck does not use because EN stays high, the loop was
-run again at ss_hot and ff_cold (the same command, with the model agreement
-of section 6.5 after it). ss_hot repeated its figures (locked 1). At ff_cold
-the loop missed lock: settle 49 cycles, peak 27.4 ps, span 2 at median 80,
-33 CPU minutes. The only change in the deck's circuit was the removal of two
-PMOS devices that are off while EN is high, so the ff_cold loop sits on the
-limit, where the deck's reltol of 1e-3 moves the
-replaced-cycle error by 5 to 10 ps and the edge bench misses 25 ps too
-(section 5), and lock_corners stands in the pending list.
-
-At every corner the ring took its phase from the first reference edge. At
-ss_hot the preset fine code lay about 21 codes from the lock value, and the
-replaced-cycle error stayed within 25 ps from cycle 24 on. The median fine
-codes in lock are 2 (tt) and 8.5 (ss_hot) higher than with the first
-detector, because the detector now balances with the ring nearer its own
-edge.
-
-With the first detector (NMOS trim switches on the first stage) the same runs
-locked at tt (settle 14, peak 15.3 ps, median code 80.5) and ff_cold (settle
-10, peak 21.5 ps, median 80), but not at ss_hot. There the preset lay 29
-codes from the lock value, the filter reached it only at cycle 40, and the
-replaced-cycle error then sat at -23 to -34 ps (settle 50, peak 33.3 ps). A
-second run with the filter gain raised from 3/16 to 5/16 (a scratch copy of
-the project, the same command, 20.3 CPU minutes) reached the lock code at
-cycle 23 and showed the same offset (peak 29.1 ps). The cause was the
-detector's trim, which depended on how long PRE_CK had been low (design
-failures log, section 1.7, attempts 12 and 13). At tt the fine code of the
-first detector's run fell from 86 at cycle 15 to 79 at cycle 49. The held-code
-charge run (section 3.6) shows that the held DAC bias is not still settling
-there, and traces the fall to the bench loading the fine preset at 0.2 ns,
-which lifts VBPC by 8.7 mV.
-
-1.4 Bring-up
-------------
-
-The loop was first closed with every analog block replaced by its behavioural
-stand-in from ``bench/standins/`` and then with eight of the eleven blocks as
-transistors (the two DACs and the bias still behavioural). Both bring-up runs
-were 20 reference cycles long and took their coarse code by hand
-(``bench/mdll_bench.py loop --model ... --coarse ... --cycles 20``), so neither
-was expected to lock. The following table gives what they showed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - What it showed
-     - CPU minutes
-   * - All blocks behavioural, coarse code 38
-     - Eight ring edges in every reference cycle after the first wait for the
-       reference, EARLY and the fine code moving the right way, and a ring
-       about 8 % fast for its hand-picked code (peak replaced-cycle error
-       537 ps), beyond the fine range.
-     - 8.0
-   * - Transistors but for the DACs and bias, coarse code 44
-     - The ring ran at about 555 MHz instead of 600 MHz, because the code had
-       been chosen from a ring f(I) taken with the reference stopped. The ring
-       bench now runs with the reference toggling.
-     - 13.8
-
-1.5 Full transistor loop
-------------------------
-
-The loop_full bench (``make loop-full``, which runs ``signoff sim
-signoff/mdll.toml loop_full --corner tt``, outside CI) is the loop bench with
-every one of the 127 coarse units and its kit-cell driver left in the deck.
-It takes its presets in the same way and solves the 48-cycle transient with
-KLU. The thermometer lines come from the RTL's decode through the
-co-simulation bridges, so they are low at the operating point and the coarse
-units that should be on turn on only once the logic has run. The
-following table gives its figures (schematic, run ``signoff sim
-signoff/mdll.toml loop_full --corner tt``) beside those of the loop bench at
-tt (section 1.3).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - loop_full, tt
-     - loop (held code), tt
-   * - locked
-     - 0
-     - 1
-   * - Settling cycle count
-     - 50 (not settled in 48)
-     - 14
-   * - Peak replaced-cycle error, last 16 cycles
-     - 395.9 ps
-     - 15.3 ps
-   * - Mean period error, last 16 cycles
-     - 0.0127 %
-     - 0.0006 %
-   * - Fine-code span and median, last 16 cycles
-     - 11, 56.5
-     - 3, 80.5
-   * - Supply current of the deck, last 16 cycles
-     - 1.54 mA
-     - 1.54 mA
-   * - CPU minutes of the bench
-     - 49.9
-     - 25.8
-
-Every reference cycle held eight CK edges, but the first replaced cycle was
-4.97 ns longer than 1/600 MHz, the ring's wait for the reference, and the next
-three 3.17, 2.72 and 2.52 ns. The excess then fell by about a twelfth in
-every cycle, to 62 ps at cycle 49, while the mean VCTRL of a cycle fell from
-1.251 V to 1.080 V and the fine code slewed down from 87 to 51 at about 0.75
-codes a cycle. The ring ran fast for the whole run because VCTRL stood high
-after the start and decayed with a time constant of about 160 ns (12
-reference cycles).
-
-2. Tuning range
-===============
+1. Tuning range (dco)
+=====================
 
 The dco bench measures the DAC unit currents at DC at five VCTRL values and
 the ring's frequency, VCTRL and R_L current at eight supply currents, with the
 reference running, SEL low and vctrl_cap in its run state, because R_L and the
-replica path draw part of the VCTRL current in the loop. Every band is then the
+replica path draw part of the VCTRL current in the loop. Every band is the
 frequency where the DAC current of a code meets the loaded ring's own
 I(VCTRL). From the same runs it takes, at the code pair nearest 600 MHz, the
-conductances of section 1.1 of the plan and the locked VCTRL pole, with C_V
-from an AC run at 1 MHz of the DACs, vctrl_cap and the held ring in the DAC
-bench. The locked conductance reads low by the replica path's current times
-its slope of frequency, about 30 uS at tt, so the ratio and the pole read on
-the high side. The following table gives its figures at the three corners
+free-running and locked conductances and the locked VCTRL pole, with C_V from
+an AC run at 1 MHz of the DACs, vctrl_cap and the held ring. The locked
+conductance reads low by the replica path's current times its slope of
+frequency, about 30 uS at tt, so the ratio and the pole read on the high side.
+
+The following table gives the bench's figures at the three corners
 (schematic, runs ``signoff sim signoff/mdll.toml dco --corner CORNER``).
 
 .. list-table::
@@ -311,27 +97,78 @@ the high side. The following table gives its figures at the three corners
      - 7.5
      -
 
-The coarse bands at tt are drawn below (made by
-``make tuning``).
+At ff_cold the lowest point of the ring sweep (357 uA, VCTRL 0.64 V) moves
+only when a reference edge kicks it, so the 116.4 MHz of band_low there is
+interpolated from a point that does not oscillate (MDLL design failures log,
+section 5). The coarse bands at tt are drawn below (made by ``make tuning``).
 
 .. image:: img/tuning_tt.png
 
-3. Review benches
-=================
+2. Closed loop (loop)
+=====================
 
-The short benches below cover findings of the design review. Each was run once
-at the corners named, outside CI.
+2.1 Method
+----------
 
-3.1 Detector offset (R3)
-------------------------
+The loop bench first measures what the lock needs from the blocks at the
+corner. The DAC currents are taken at DC at five VCTRL values, the ring's
+frequency, VCTRL and R_L current at eight supply currents with the reference
+running, and the coarse code nearest 600 MHz at fine code 64 is taken where
+the DAC current meets the loaded ring's own current, then the fine code
+nearest 600 MHz at that coarse code. The DOFS code comes from the detector's
+skew sweep. The whole transistor deck then starts from these codes with
+VCTRL preset and runs for 48 reference cycles at a time step of at most 1/50
+of a ring period, with reltol 1e-3. The fine-loop filter runs from its RTL
+through d_cosim in Icarus, and every logic output reaches the analog blocks
+through a ``sky130_fd_sc_hd__buf_1``. REF is driven through 50 ohm with
+100 ps edges and OUTCLK drives the 0.3 pF lane load.
 
-The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the
-detector and bisects to the skew at which EARLY changes (0.5 ps resolution),
-first at DOFS 0 and then at the DOFS code that brings the flip point nearest
-zero. PRE_CK is a 600 MHz clock with 50 ps edges through 100 ohm. The
-following table gives its figures for the detector with the trim on its
-second stage through transmission gates (schematic, runs ``signoff sim
-signoff/mdll.toml bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
+The coarse code is held for the whole run, so the bench builds a held-code
+copy of the deck. The 53 or so coarse units that are on are one scaled copy
+of the unit cell, the units that are off another, and likewise their kit-cell
+drivers. Every element of a copy is multiplied by the count, which is exact
+for the schematic, and the transient is solved with KLU. The merged lines
+take the preset register level through 1 kohm from the operating point on,
+and the RTL's own decode of the held code (its T0 and T126 outputs) is
+checked at every reference edge after the first, so a wrong decode fails the
+run. The ring starts with every node at a rail, and erl and div_select are
+held in reset by ERL_EN and RSTB until 6.5 ring periods, so the ring's eighth
+rising edge is the first replaced one and waits for the first reference edge,
+a quarter of a reference period (3.333 ns) late. The filter loads its preset
+code on an RSTN edge at 0.2 ns and leaves reset after the first reference
+edge. After the transistor run the bench fits the real-number model at the
+same corner and runs it from the same start (section 4.5).
+
+2.2 Lock criterion
+------------------
+
+The figures are computed from the waveforms of CK (the restored ring clock),
+SEL, REF_CK and the fine-code bits. Edges are the crossings of VDD/2,
+interpolated between time points. The replaced edge of a reference cycle is
+the first rising CK edge after SEL rises, and the replaced cycle runs from
+the rising CK edge before it to the replaced edge. Its error is its length
+less 1/600 MHz. The fine code of a cycle is sampled half a reference period
+after the rising REF_CK edge.
+
+``locked = 1`` when, over the last 16 complete reference cycles, all of the
+following hold:
+
+- every replaced-cycle error is at most 25 ps in magnitude,
+- the mean ring period is within 0.1 % of 1/600 MHz,
+- every reference cycle holds exactly eight rising CK edges, and
+- every fine code lies within 3 codes of the median fine code of the window.
+
+The settling cycle count is the first reference cycle from which every later
+replaced-cycle error stays within 25 ps. The bench also prints the peak
+replaced-cycle error over the window, the mean period error and the fine-code
+span (largest less smallest code).
+
+2.3 Result
+----------
+
+The following table gives the loop bench's figures with the held bias as
+built, VBP, VBPC and VBPF each held behind its own switch (schematic, runs
+``signoff sim signoff/mdll.toml loop --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -340,657 +177,556 @@ signoff/mdll.toml bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
      - tt
      - ss_hot
      - ff_cold
-   * - Flip point at DOFS 0
-     - 92.5 ps
-     - 127.2 ps
-     - 66.7 ps
-   * - Flip point at DOFS 31
-     - -98.4 ps
-     - -105.2 ps
-     - -81.8 ps
-   * - Trimmed code
-     - 15
-     - 17
-     - 14
-   * - Flip point at the trimmed code
-     - 0.73 ps
-     - -2.69 ps
-     - 0.73 ps
-   * - Mean DOFS step
-     - 6.16 ps
-     - 7.50 ps
-     - 4.79 ps
-
-The first detector, with NMOS switches on the first stage, gave code 15 at
-tt (flip point -0.73 ps, step 3.86 ps), 19 at ss, 125 C, 1.71 V and 13 at
-ff, -40 C, 1.89 V. Its trim depended on how long PRE_CK had been low, which
-is why it was changed (design failures log, section 1.7, attempt 12). The
-larger step of the present detector leaves at most 3.8 ps at the nearest
-code, inside the 4 ps that the plan gives the detector offset after
-compensation.
-
-3.2 SEL timing on the real ring (R4, R16, R22)
------------------------------------------------
-
-The erl_timing bench runs the real dco, the three restorers, div_select, erl
-and bbpd (DOFS 16) from a bench current into VCTRL with a 20 pF bench
-capacitor, and REF through 50 ohm and refbuf. Two runs with VCTRL forced give
-the ring's f(V) and I(V), and the current is then set so that the ring runs
-2 % fast, so that every cycle after the first is a locked one. The lateness is
-the ring's own PRE_P rise, taken from a probe run with the reference far away,
-less the REFR_P rise at the mux input, both at half VCTRL. The first reference
-edge sets it, and each run's measured lateness corrects the next. The runs were
-``signoff sim`` of this bench at each corner, through a copy of the
-configuration whose erl_timing cell list had the ring blocks that the
-project's configuration now lists, 2.7 to 3.8 CPU minutes each. In every run
-the reference period after the replaced edge held exactly eight CK rising
-edges, every later period was right, and CK left the 20 % to 80 % band and
-came back to the same side nowhere. The following table gives the figures
-(schematic). The setup and clear are measured at the restorer outputs, and a
-dash means that the reference beat every SEL pulse of the run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Lateness (ps)
-     - Reference first
-     - SEL held
-     - Reference to edge (ps)
-     - Least CK high (ps)
-     - Least CK low (ps)
-     - Setup (ps)
-     - Clear (ps)
-   * - ss_hot
-     - -43
-     - 0
-     - 0
-     - 425
-     - 1027
-     - 575
-     - 183
-     - 644
-   * - ss_hot
-     - 108, 204
-     - 1
-     - 0
-     - 483, 556
-     - 1026
-     - 501 to 523
-     - 186
-     - 649 to 654
-   * - ss_hot
-     - 303 to 798
+   * - locked
      - 1
      - 1
-     - 410 to 412
-     - 960
-     - 503 to 512
-     - -
-     - -
-   * - ff_cold
-     - -69 to 205
      - 0
-     - 0
-     - 402 to 405
-     - 914
-     - 465 to 685
-     - 413 to 422
-     - 486 to 694
-   * - ff_cold
-     - 306, 402
-     - 1
-     - 0
-     - 429, 499
-     - 890 to 903
-     - 385 to 399
-     - 420 to 421
-     - 702 to 703
-   * - ff_cold
-     - 499 to 800
-     - 1
-     - 1
-     - 379 to 380
-     - 832
-     - 368 to 379
-     - -
-     - -
-   * - tt
-     - -58, 107
-     - 0
-     - 0
-     - 418
-     - 959
-     - 531 to 642
-     - 327 to 328
-     - 570 to 673
-   * - tt
-     - 206, 304
-     - 1
-     - 0
-     - 445, 515
-     - 952 to 961
-     - 439 to 460
-     - 329 to 331
-     - 684 to 685
-   * - tt
-     - 402 to 796
-     - 1
-     - 1
-     - 400 to 402
-     - 885 to 887
-     - 434 to 447
-     - -
-     - -
+   * - Settling cycle count
+     - 10
+     - 24
+     - 49
+   * - Peak replaced-cycle error, last 16 cycles
+     - 11.5 ps
+     - 10.9 ps
+     - 27.9 ps
+   * - Fine-code span and median, last 16 cycles
+     - 2, 80.5
+     - 2, 42
+     - 2, 80
+   * - Coarse code, fine preset, DOFS code
+     - 53, 87, 15
+     - 29, 63, 17
+     - 71, 87, 14
+   * - CPU minutes of the bench
+     - 29.1
+     - 24.2
+     - 32.1
 
-After the detector change of section 3.1 the bench was run again at each
-corner (``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 2.6
-and 2.9 CPU minutes at tt and ff_cold, 0.8 at ss_hot until it stopped). At tt the figures repeat those above to within 2 ps for
-the SEL setup. At ff_cold every lateness from 0 to 0.8 ns gave eight CK
-edges in every later period and no partial pulse. At ss_hot the bench first
-stopped at the first lateness with too few reference or SEL edges, on the
-first detector as well, because its runs ended before the last SEL pulse had
-a PRE_CK rise after it. With the runs ending a path delay later (section 3.4)
-it ran through at ss_hot (``signoff sim signoff/mdll.toml erl_timing --corner
-ss_hot``): every lateness from 0 to 0.8 ns gave eight CK edges in the next
-period and no partial pulse, SEL held the ring from 0.3 ns of lateness on,
-and the SEL setup at lateness 0 was 183 ps.
+The loop misses lock at ff_cold by a few ps. There the replaced edge passes
+the mux 27 ps sooner than the ring's own edges, and the replica path's charge
+puts a sawtooth of 24 to 28 mV on VCTRL. At reltol 1e-3 the replaced-cycle
+error also moves by 5 to 10 ps from cycle to cycle at a fixed code (section
+3.1). The attempts on this row are given in the MDLL design failures log,
+section 5. At ss_hot the preset fine code lies about 21 codes from the lock
+code, so the filter slews for most of the run before the error settles. The
+lock transient at tt is drawn in ``doc/img/lock_transient.png`` (``make
+plot``), taken with the first detector (MDLL design failures log,
+section 4).
 
-Where the reference edge reaches the mux shortly before SEL rises (reference
-first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
-than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
-and the pulse widths stay right there. At ss_hot SEL leads the ring's edge at
-the mux by only about 27 ps. Both are listed in the design failures log
-(section 1.8). Before the change, at tt with the ring 0.44 ns late, SEL fell
-one ring period after it rose and every replaced edge came from SEL about
-660 ps after REFR_CK.
+3. Replaced edge (edge)
+=======================
 
-3.3 Replica against ring edges (R13, R17)
------------------------------------------
+3.1 Method
+----------
 
-The dco_skew bench runs the ring from a 100 uA bench current and moves the
-reference edge in three passes until REFR_CK rises with a PRE_CK edge, as the
-detector holds them in lock (to within 0.11 ps). Edge times are taken at half
-the instantaneous VCTRL, and a pair's crossing is where its two nodes are
-equal. A last run raises SEL 0.4 ns ahead of the edge and compares the mux
-output launched by the reference with the ring's own. The following table
-gives its figures before and after the input stage was driven through two ring
-inverters (schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner
-CORNER``, about 1 CPU minute each). A positive skew means the replica path is
-later.
+The edge bench holds refbuf, the dco with its three restorers, div_select,
+erl, bbpd, outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the
+real fine DAC and by one copy of the coarse unit cell at the held code, both
+on the bias block, which is exact for the schematic. The held code is taken
+rather than a bench current so that VCTRL carries the DAC drains, C_D and R_L
+of the loop, which shape the ring's own cycles around the replaced edge. Two
+0 V sources in the DAC outputs read the coarse and fine currents.
+
+Every run of a sample goes through one ngspice process fed through its pipe,
+so every step sees the same mismatch draw. A change of the coarse code is an
+``alterparam`` of the held cell's unit count and a ``reset``, which keeps the
+draw and drops every earlier ``alter``. Every run uses reltol 1e-4, because
+at 1e-3 the error wandered by 5 to 10 ps from cycle to cycle at a fixed code.
+A sample runs in three steps, as the part's calibration would:
+
+1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
+   inputs from rest, with the 1 ohm links from the restorers opened. A
+   bisection of the code finds the change of EARLY. The flip points of the
+   two codes around it are then bisected in turn from 16 ps, each step
+   halving one bound, only until their bounds show which code flips nearer
+   zero. That code is bisected on to 0.5 ps and kept. This takes 15 to 19
+   runs.
+2. Pinned runs. VCTRL is held through the 1 ohm pin for the whole run, with
+   edge replacement on, at the corner's start code. Each level gives the
+   detector skew, the EARLY decision, the replaced-cycle error and the VCTRL
+   load (the DAC current less the current taken by the pin) of one reference
+   cycle. The first level is the corner's VCTRL at 600 MHz and is judged on
+   the third reference edge. Each later level moves the pin in the running
+   transient and is judged on the second edge after the move. Until the
+   decisions differ, the next level aims 10 ps past the flip point along
+   -30 ps/mV, or along the line through the two levels nearest it (steps of
+   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the next
+   level aims 10 ps past the flip along the line through the two levels
+   nearest it, held between 10 and 90 % of the bracket. The runs end when the
+   bracket spans 20 ps of skew or less, after five levels at most.
+3. Balance and codes. Skew, error and load are taken as linear in VCTRL
+   between the two levels of the bracket. The balance lies where the skew
+   meets the calibrated flip point, or in the middle of the bracket when the
+   ring's own edges put the flip outside it. The coarse unit current there
+   sets the coarse code that leaves the fine code nearest mid-scale. DAC
+   operating points at the balance VCTRL (``op``, about 1 s each) find by
+   bisection the two adjacent fine codes whose currents lie on either side of
+   the load, and two more, 5 mV higher, give the DAC's output conductance
+   g_dac.
+
+The error of the loop held at a fine code follows from the balance. A code
+whose DAC current at the balance VCTRL is I settles where that current meets
+the load, at dV = (I - I_load) / (g_lock + g_dac) from the balance, where
+g_lock is the load's slope in the two pinned levels (the locked conductance
+of the sample). Its error is then the error at the balance plus the error's
+slope against VCTRL times dV, and its skew follows in the same way. The
+dither is half the difference of the two codes' errors, so a large step of
+the fine DAC at a carry shows in it in full.
+
+The limits are counts: 19 calibration runs, 5 pinned levels and 13 operating
+points. A sample whose levels all decide one way, whose balance needs a
+coarse or fine code outside 0 to 127, or whose skew does not fall or load
+does not rise with VCTRL, stops with its reason and prints no figure.
+
+The replaced cycle and its error are those of the loop bench (section 2.2),
+so the figure compares with the lock criterion. The error is 7/8 of the path
+skew less the detector offset when the ring's own cycles are equal. They are
+not, because the reference path draws its charge from VCTRL on both REF
+edges, four ring cycles apart, so the path skew printed holds that share too.
+
+The ring-run search stays reachable as the bench's ``--ring-runs`` option,
+for a comparison without mismatch. After the same calibration and pinned
+runs it sets the codes from the pinned estimate and runs the ring with VCTRL
+free from the first replaced edge on, up to six runs of 60 to 100 ns, each
+judged on its third and fourth reference edges, until two adjacent fine codes
+decide opposite ways. A code is never changed in a running ring, because the
+ring then settles slowly, and the pin is released 3 ns after the first
+replaced edge, because a later release put the first free edge 90 ps off.
+
+3.2 Printed figures
+-------------------
+
+The bench prints the following figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt before
+     - Meaning
+   * - ``replaced_error_ps``
+     - larger magnitude of the replaced-cycle error at the two codes, the
+       row's figure
+   * - ``error_at_balance_ps``
+     - mean error of the two codes
+   * - ``balance_error_ps``
+     - error at the balance, interpolated between the two pinned levels
+   * - ``bracket_ps``
+     - skew span of the two pinned levels around the decision change
+   * - ``detector_offset_ps``
+     - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
+       positive for a ring late
+   * - ``path_skew_ps``
+     - skew that the path adds to the replaced edge, detector offset plus
+       8/7 of the error at the balance
+   * - ``dither_ps``
+     - half the error step between the two codes
+   * - ``dofs_code``, ``flip_ps_trimmed``
+     - the calibrated code and its flip point with the bench edge
+   * - ``coarse_code``, ``fine_code_low``
+     - the coarse code from the pinned runs and the lower of the two fine
+       codes
+   * - ``error_code_low_ps``, ``error_code_high_ps``
+     - error of each of the two codes
+   * - ``fine_step_ua``
+     - DAC current step between the two codes
+   * - ``error_per_mv_ps``, ``g_lock_us``, ``g_dac_us``
+     - slope of the error against VCTRL, locked conductance and DAC output
+       conductance used for the codes' errors
+   * - ``cal_runs``, ``pinned_runs``, ``dac_points``
+     - counts of the runs of each step
+   * - ``cpu_minutes``
+     - CPU time of the sample, ngspice included
+
+3.3 Result
+----------
+
+The following table gives the bench with the rule for the pinned levels of
+section 3.1 (schematic, mismatch samples at fixed seeds). The sign-off run on
+a clean clone ran 30 samples, 8 at a time beside the other benches, and its
+rows give the range over the samples that finished.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 10 10 36
+
+   * - Sample
+     - replaced_error_ps
+     - Bracket
+     - Pinned levels
+     - CPU minutes
+     - Run
+   * - tt, no mismatch
+     - 22.7 ps
+     - 6.1 ps
+     - 2
+     - 3.5
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1``
+   * - tt, sample 1
+     - 43.6 ps
+     - 20.9 ps
+     - 5
+     - 5.1
+     - ``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2
+       -j 3 --out build/signoff/edge_cheap3``
+   * - tt, sample 2
+     - 34.5 ps
+     -
+     - 4
+     - 4.2
+     - same run
+   * - ss_hot, sample 1
+     - 44.5 ps
+     - 25.7 ps
+     - 5
+     - 4.2
+     - same run
+   * - ss_hot, sample 2
+     - 35.0 ps
+     - 26.3 ps
+     -
+     - 4.3
+     - same run
+   * - tt, 10 samples
+     - 19.2 to 76.1 ps
+     -
+     -
+     - 4.3 to 9.9
+     - sign-off run on a clean clone (``.ci/run``)
+   * - ff_cold, 10 samples
+     - 37.5 to 79.5 ps
+     -
+     -
+     - 4.3 to 9.9
+     - same run
+   * - ss_hot, 4 of 10 samples
+     - 16.6 to 32.0 ps
+     -
+     -
+     - 4.3 to 9.9
+     - same run
+
+The bracket, level count and CPU time of the sample without mismatch come
+from the same command before the held bias was mended, which gave 22.8 ps with the
+codes 16, 53 and 82/83 (DOFS, coarse, fine), -22.6 ps at the balance, a path
+skew of -30.1 ps and a dither of 0.9 ps. The row misses at every corner.
+Six ss_hot samples of the sign-off run stopped: three because the VCTRL load
+fell over a 0.5 mV step between two pinned levels, one with contrary
+decisions at adjacent levels, one with three CK rises in a pinned run, and
+one that decided one way at all five pinned levels. The same sample numbers
+gave different figures in the two runs (tt sample 1 gave 19.2 ps in the
+sign-off run and 43.6 ps above), and whether the two draw the same mismatch
+for a sample number was not checked. On ss_hot sample 2 the ring's edges
+decided early at a skew 14 ps past the calibrated flip, so the balance was
+taken in the middle of its bracket, and the figure moves by up to 14 ps with
+the place of the ring's own flip inside a bracket of 20 to 26 ps.
+
+The pinned figure lies 3.4 to 19.5 ps above the ring-run figure of the same
+samples, and the ring-run search gives 9.1 ps at tt without mismatch. The
+attempts and their causes are given in the MDLL design failures log,
+section 6.
+
+4. Real-number model (model)
+============================
+
+4.1 Blocks
+----------
+
+The model of the analog side is SystemVerilog with real-valued state, one
+block a file under ``model/``, run in Icarus. Its top ``mdll_model`` has the
+pins of the analog blocks as the logic sees them, so ``mdll_logic`` connects
+to it pin by pin. The following table gives the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``model_ring.sv``
+     - VCTRL as the state of C_V dV/dt = I_DAC - f(V) Q(V) - V/R_L while the
+       ring runs. The ring term drops out while its own edge waits at the mux
+       for the reference, so a reference period draws N Q(V) + V T_ref/R_L
+       and the charge left while the ring waits stays on VCTRL. f(V) and Q(V)
+       are tables. RUN low takes R_L out and pulls VCTRL to VDD. The mux
+       passes a reference edge that finds SEL high and launches the next
+       cycle from it. No step aims VCTRL above VDD.
+   * - ``model_dac.sv``
+     - Static, coarse-unit and fine-LSB currents against VCTRL, TRIM scaling
+       the fine LSB, EN with the measured restart time constant. While HOLD
+       is high the static and coarse units carry the measured share of their
+       driven current against the time held, and its last value past the
+       last time measured. It also gives C_V for the codes.
+   * - ``model_detector.sv``
+     - Flip point against DOFS through the measured codes, Gaussian timing
+       noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
+       DCAL puts one reference edge on both inputs.
+   * - ``model_divider.sv``, ``model_erl.sv``
+     - Divide by 8 or 16, the static reset one state short of COUNT, a
+       restart on every edge launched by the reference. SEL is set on the
+       falling PRE_CK edge that finds COUNT high and cleared at the later of
+       the next REFR_CK and PRE_CK rises.
+   * - ``model_refbuf.sv``, ``model_outbuf.sv``
+     - REF_CK and the reference path gated by OFF, REF_SYNC ungated, OUT_EN
+       retimed on the falling CK edge.
+   * - ``model_params.sv``
+     - Parameter lookup from ``+params=FILE``. A missing name stops the run.
+
+The model asserts that a reference period after a locked one holds exactly N
+ring edges, that CK has no phase shorter than 0.4 ns, that VCTRL stays
+between 0 and VDD, that OFF changes only while REF is low and that the
+coarse code is a thermometer code. COUNT is high for one CK period in eight,
+as div_select makes it. The replica path's charge is held in the ring's
+charge table, which is measured with the reference running, so the separate
+Q_rep term is zero.
+
+4.2 Fit
+-------
+
+The model bench simulates the blocks at the corner through the corner's
+header and netlist and fits the parameters in the same run. The DAC currents
+come from the dco bench's DC runs at five VCTRL values, with the fine LSB at
+TRIM 0, 4 and 7, and C_V from its AC run. One more DC run at VDD less 0.1 V,
+and zero current at VDD, where the source and cascode have no drop left,
+carry the table up to the supply, so VCTRL pulled up in the off-state starts
+the wake with the DAC current it really has. The ring's frequency, VCTRL and
+R_L current come from eight transients with the reference running, R_L from
+the R_L currents and Q(V) as (I - I_RL)/f. The detector's flip point at
+DOFS 0, at the trimmed code and at 31 comes from the bbpd_skew search.
+
+A transient of the bias with the whole coarse DAC (the bias_hold deck, at
+reltol 1e-5 and chgtol 1e-18) gives the held current just before the first
+EN fall after HOLD rises and 60 ns after EN rises again from 1 and 10 us
+off, 0.05, 1.11 and 11.41 us after HOLD rises. VCTRL is at VDD while EN is
+low, as in the off-state. The restart time constant is taken from the last
+EN rise, with HOLD high, as the time to stay within 10 % of the read current
+over ln 10. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
+because the model only needs VCTRL at VDD after the off-state. The
+parameters are written to ``model_params.txt`` in the run folder.
+
+The following table gives the main parameters (schematic, runs ``signoff
+sim signoff/mdll.toml model --corner CORNER``). The held current and restart
+rows come from the runs with the held bias as built, and the other rows from
+earlier runs of the same command on the same ring, DAC and detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
      - tt
-     - ss_hot before
      - ss_hot
-     - ff_cold before
      - ff_cold
-   * - REF_RP rise less REF_RN fall
-     - 43.5 ps
-     - 32.8 ps
-     - 42.7 ps
-     - 22.0 ps
-     - 40.5 ps
-     - 35.1 ps
-   * - Ring's own PRE_P rise less PRE_N fall
-     - 33.8 ps
-     - 33.8 ps
-     - 22.9 ps
-     - 22.6 ps
-     - 36.6 ps
-     - 36.6 ps
-   * - Rising skew, replica against ring
-     - +5.8 ps
-     - -0.1 ps
-     - +10.5 ps
-     - -0.0 ps
-     - +2.7 ps
-     - -0.3 ps
-   * - Falling skew, replica against ring
-     - -4.0 ps
-     - +1.0 ps
-     - -9.3 ps
-     - +0.6 ps
-     - -1.2 ps
-     - +1.2 ps
-   * - Replaced edge against the ring's own
-     - -5.4 ps
-     - -4.3 ps
-     - -7.1 ps
-     - -3.9 ps
-     - -3.8 ps
-     - -3.4 ps
-   * - Ring at 100 uA, reference running
-     - 555.4 MHz
-     - 553.7 MHz
-     - 500.9 MHz
-     - 496.1 MHz
-     - 598.3 MHz
-     - 595.6 MHz
+   * - R_L
+     - 2271 ohm
+     - 2745 ohm
+     - 1871 ohm
+   * - C_V without the coarse and fine units
+     - 3.22 pF
+     - 3.56 pF
+     - 2.96 pF
+   * - Coarse unit, fine LSB at VCTRL 1.1 V, TRIM 4
+     - 3.544 uA, 68.9 nA
+     - 4.093 uA, 79.8 nA
+     - 3.389 uA, 65.7 nA
+   * - Fine LSB at TRIM 0 and 7, against TRIM 4
+     - 0.752, 1.186
+     - 0.755, 1.185
+     - 0.751, 1.186
+   * - Ring table, lowest and highest point
+     - 206 MHz at 0.777 V, 1096 MHz at 1.481 V
+     - 364 MHz at 0.977 V, 1111 MHz at 1.879 V
+     - 78 MHz at 0.643 V, 1063 MHz at 1.252 V
+   * - Charge a ring cycle, same points
+     - 149 fC, 261 fC
+     - 185 fC, 359 fC
+     - 173 fC, 215 fC
+   * - Detector flip point at DOFS 0, trimmed code, 31
+     - 67.1, -0.7 (15), -52.5 ps
+     - 89.1, 2.2 (17), -36.4 ps
+     - 50.0, -0.7 (15), -46.1 ps
+   * - Held DAC current at 0.05, 1.11, 11.41 us, share of driven
+     - 0.99982, 0.99982, 0.99984
+     - 0.99968, 0.99980, 1.00089
+     - 1.00014, 1.00014, 1.00017
+   * - DAC restart time constant after EN, HOLD high
+     - 2.14 ns
+     - 0.81 ns
+     - 1.68 ns
 
-The replica now follows the ring's own edges within 1.2 ps at every corner.
-The plan's balance of the REF_RP rise against the REF_RN fall within 10 ps is
-not met, because the ring's own pair is 23 to 37 ps apart and a replica
-balanced to 10 ps would sit 13 to 27 ps off the ring. It stands in the pending
-list (replica_balance). The remaining -3 to -4 ps of the replaced edge comes
-from the mux's own select switch, and moves with how far ahead SEL rises
-(-5.1 ps at 0.3 ns to -2.1 ps at 0.6 ns at tt). The reference path draws 182
-to 186 fC a reference cycle from VCTRL at tt (13.7 uA), 11 to 14 fC more than
-before. The earlier figures of this bench (-36 and +70 ps at tt) timed the
-replica from a node that the input stage itself skews and took the ring edge
-at an unrelated phase.
+4.3 Model run
+-------------
 
-3.4 Corner crossings (R1, R2)
------------------------------
+The model then runs once in Icarus, closed around ``mdll_logic`` from the
+RTL, with VCTRL at VDD and the ring stopped. The bench writes Ki = 8 (half a
+code a decision) through the register port and reads it back. The logic
+calibrates from reset (offset search with DCAL, gain trim, band search),
+closes the fine loop and raises LOCK. 80 reference cycles later come eight
+wakes, each after 10 us off at constant temperature with the codes held, with
+START rising at 0.5/8 to 7.5/8 of the reference period. The wake error is
+the worst CK period error from the 8th to the 64th reference cycle after
+START, a ring that has stopped counting with the time since its last edge.
 
-The short benches of every block were run once outside CI at four crossings
-that the sign-off corners do not cover. Each crossing's header is the header
-that ``signoff sim`` left in the bench's own tt run folder, with the FET
-parameter and corner files set to the crossing's process, the res and cap
-parameter and rescap files set to its res/cap corner, ``.temp`` set to its
-temperature and ``.param vdd`` to its supply
-(``tools/crossings.py``, which fails unless it finds each of these items
-exactly once). The bench script then runs with the environment that
-``signoff sim`` gives it and the tt run folder's netlist. ``make crossings``
-runs the four benches at tt through ``signoff sim`` and then every crossing.
-The following table gives the crossings.
+After the wakes the reference frequency steps up and down by half a fine
+code 64 times, 48 cycles apart, and the fine code's response is averaged
+over the 64 steps (one fixed seed, 1). The loop gain and latency of the
+sampled first-order loop whose step response fits the average best give the
+fine-loop bandwidth as the -3 dB frequency of g z^-L / (1 - z^-1 + g z^-L).
+The detector's timing noise and the random jitter estimate come from the
+noise budget (section 5), which the bench runs on its own netlist. Beside the
+fit the bench prints the bandwidth of the same loop with L = 2 and g from the
+detector gain sqrt(2/pi)/sigma, the filter step Ki/16 and the locked fine
+step.
 
-.. list-table::
-   :header-rows: 1
+4.4 Result
+----------
 
-   * - Crossing
-     - Process
-     - Temperature
-     - Supply
-     - Res and cap
-   * - ss_cold
-     - ss
-     - -40 C
-     - 1.71 V
-     - high, as ss_hot
-   * - ff_hot
-     - ff
-     - 125 C
-     - 1.71 V
-     - low, as ff_cold
-   * - ss_rc_low
-     - ss
-     - 125 C
-     - 1.71 V
-     - low, opposite to ss_hot
-   * - ff_rc_high
-     - ff
-     - -40 C
-     - 1.89 V
-     - high, opposite to ff_cold
-
-The following table gives the figures of every run (schematic, ``make
-crossings``, 42 CPU minutes for the four tt runs and the sixteen crossing
-runs). A bench passes where it runs to its end and its figures meet the rows
-or budgets of sections 2 and 3. The detector and replica figures have no
-budget at a crossing, so they pass when the bench runs and are given for
-comparison with tt.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 56 20
-
-   * - Crossing
-     - Bench
-     - Figures
-     - Pass or miss
-   * - tt
-     - dco
-     - fmin 246.6 MHz, fmax 987.8 MHz, overlap 56.7 %, g ratio 1.46, pole
-       6.6 ns
-     - pass
-   * - ss_cold
-     - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current. The same functions with the ring sweep started at 1.4 times
-       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
-       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
-     - miss (band_high)
-   * - ff_hot
-     - dco
-     - fmin 629.3 MHz, fmax 1355.9 MHz, overlap 55.8 %, VCTRL at 600 MHz
-       0.997 V, g ratio 1.46, pole 5.5 ns
-     - miss (band_low)
-   * - ss_rc_low
-     - dco
-     - fmin 576.3 MHz, fmax 1201.8 MHz, overlap 49.4 %, VCTRL at 600 MHz
-       1.217 V, g ratio 1.37, pole 5.9 ns
-     - miss (band_low)
-   * - ff_rc_high
-     - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current
-     - miss (lowest bands dead)
-   * - tt
-     - bbpd_skew
-     - flip point 67.1 ps at DOFS 0, code 15, -0.73 ps trimmed, step 3.86 ps
-     - pass
-   * - ss_cold
-     - bbpd_skew
-     - 77.9 ps, code 10, 0.73 ps, step 5.26 ps
-     - pass
-   * - ff_hot
-     - bbpd_skew
-     - 67.1 ps, code 22, -0.73 ps, step 2.80 ps
-     - pass
-   * - ss_rc_low
-     - bbpd_skew
-     - 89.1 ps, code 20, -0.24 ps, step 3.81 ps
-     - pass
-   * - ff_rc_high
-     - bbpd_skew
-     - 50.0 ps, code 12, -0.73 ps, step 3.54 ps
-     - pass
-   * - ss_cold
-     - erl_timing
-     - right from -79 to 108 ps (reference not held). With SEL held, at
-       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
-       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
-       112 and 137 ps
-     - miss (edge count)
-   * - ff_hot
-     - erl_timing
-     - eight CK edges in every next period and no partial pulse at every
-       lateness from -74 to 796 ps, least CK high 879 ps and low 413 ps,
-       setup 294 to 361 ps
-     - pass
-   * - ss_rc_low
-     - erl_timing
-     - the same from -65 to 796 ps, least CK high 960 ps and low 502 ps,
-       setup 109 to 189 ps
-     - pass
-   * - ff_rc_high
-     - erl_timing
-     - the same from -90 to 802 ps, least CK high 834 ps and low 366 ps,
-       setup 339 to 422 ps
-     - pass
-   * - tt
-     - dco_skew
-     - replica against ring -0.07 ps rising and 0.96 ps falling, replaced
-       edge -4.3 ps, ring pair 33.8 ps apart
-     - pass
-   * - ss_cold
-     - dco_skew
-     - -0.48 and 1.27 ps, -9.7 ps, 50.5 ps
-     - pass
-   * - ff_hot
-     - dco_skew
-     - 0.26 and -0.30 ps, 5.0 ps, -4.0 ps
-     - pass
-   * - ss_rc_low
-     - dco_skew
-     - -0.03 and 0.57 ps, -3.8 ps, 22.6 ps
-     - pass
-   * - ff_rc_high
-     - dco_skew
-     - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
-     - pass
-
-The detector and the replica path hold at every crossing. At ss_cold the
-held period of a ring late by 0.2 to 0.5 ns is followed by a period of nine
-CK edges. The likely cause, not yet shown, is the restart timer of
-div_select, an RC on xhigh-poly that clears the count when CK stays high for
-2.2 to 3.5 ns at the sign-off corners and is slowest at this crossing (cold,
-res high). The first runs of erl_timing at ss_cold
-stopped on two faults of the bench, given in the design failures log,
-section 1.10. The DACs do not hold either. At the hot crossings the lowest band lies above 525 MHz, and at
-ff_hot above 600 MHz, so the loop cannot reach its target there at all. At the
-cold crossings the DAC current is too low for the ring: at ss_cold the top
-band misses 675 MHz and at both the lowest codes leave the ring stopped. The
-DAC current follows the bias core's constant-gm current, which rises steeply
-with temperature because the core resistor is xhigh-poly (temperature
-coefficient about -2.5e-3 /K in the kit's model) and the mobility falls,
-while R_L, which takes most of the ring's current, is high-poly with a
-coefficient of about +0.5e-3 /K. The mend attempted is recorded in the
-design failures log, section 1.10, and the crossings stay in the pending list.
-
-3.5 Correction sign (R14)
--------------------------
-
-The loop_direction bench starts the closed transistor loop 10 fine codes fast
-and then 10 codes slow of the loop's own lock code at the corner, with no
-phase error, and checks that the fine code moves the right way over its first
-four decisions. The lock code is the median fine code of the last 8 of 24
-reference cycles of a settling run from the presets with no phase error, and
-each start presets VCTRL at the operating point of its own code from the dco
-bench's functions. The following table gives its figures (schematic, run
-``signoff sim signoff/mdll.toml loop_direction --corner tt``, 21.3 CPU
-minutes).
+The following table gives the model's figures with the held bias as built
+(model, runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Fast half
-     - Slow half
-   * - Lock code of the settling run (preset 87, span 1 over its last 8 cycles)
-     - 85
-     - 85
-   * - Start code and VCTRL preset
-     - 95, 1.078 V
-     - 75, 1.076 V
-   * - Fine codes of the first nine decisions
-     - 95, 94, 94, 93, 92, 92, 92, 93, 93
-     - 75, 74, 74, 73, 73, 73, 73, 74, 74
-   * - Right way over the first four decisions
-     - 1
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Wake error, worst of 8 phases (wake_error)
+     - 0.962 %
+     - 1.180 %
+     - 1.039 %
+     - at most 1 %
+   * - Fine-loop bandwidth from the step response (fine_bandwidth)
+     - 0.31 MHz
+     - 0.37 MHz
+     - 0.04 MHz
+     - 2 to 4 MHz
+   * - Random jitter estimate (random_jitter, tt only)
+     - 11.06 ps
+     - 5.88 ps
+     - 15.35 ps
+     - at most 8 ps
+   * - Detector input rms from the noise budget
+     - 25.1 ps
+     - 13.2 ps
+     - 34.9 ps
+     -
+   * - Held DAC current after 11.41 us, share of driven
+     - 0.99984
+     - 1.00089
+     - 1.00017
+     -
+   * - DAC restart time constant, HOLD high
+     - 2.14 ns
+     - 0.81 ns
+     - 1.68 ns
+     -
+   * - Assertions that fired
      - 0
+     - 0
+     - 0
+     -
+   * - CPU minutes of the bench
+     - 17.2
+     - 19.1
+     - 24.4
+     -
 
-The settling run held its code within 85 and 86 from its fourth cycle on,
-and its first four decisions also went down (87, 86, 86, 85), so the slow
-half's wrong first moves are not an offset from the lock code. Both halves
-moved down for four or five decisions and then up by one code, whichever side
-of the lock code they started on. The start of every loop run makes the ring
-early for its first cycles (the charge run of section 3.6 waits 0.23, 0.10
-and 0.02 ns at its first three replaced edges when aimed at no wait). A
-10-code offset moves the ring's edge by an estimated 30 ps a reference cycle
-(about 3 ps a code from the fine range and the conductance ratio), less than
-that start, and the filter slews at most about 0.75 codes a decision. The check in its present form therefore
-cannot tell the correction sign, and it stays in the pending list
-(loop_direction_slow). A start whose phase transient has died out, or runs
-long enough to judge decisions after it, is needed. The earlier run of this
-bench (presets of the tt loop run, offsets from the preset 87) moved 97 to 95
-fast and 77 to 75 slow.
+The worst period error of a wake falls either in the 8th cycle, where VCTRL
+is still settling from VDD, or within ten cycles after the hold switches
+close in the 32nd cycle, where the fine loop takes out the step between the
+held and the driven current. The worst wakes are at ss_hot in the 37th cycle
+and at ff_cold in the 32nd. With a detector input of 13 to 35 ps rms the
+averaged response to 64 half-code steps is mostly noise, so the fitted
+bandwidth is not a meaningful figure and fine_bandwidth misses at every
+corner. The attempts on these rows are given in the MDLL design failures log,
+sections 9 and 10.
 
-3.6 Held-code charge run (R19)
-------------------------------
+4.5 Agreement with the transistor loop
+--------------------------------------
 
-The charge bench holds the coarse and fine codes that the dco bench's
-functions give for 600 MHz (the loop bench's presets) and runs the DACs,
-bias, vctrl_cap, ring, mux, replica path, restorers, div_select, erl, bbpd
-and outbuf of the loop deck (``bench/decks/charge.sp``). The logic is replaced
-by held levels, each through a ``sky130_fd_sc_hd__buf_1`` as the register
-would drive it, and the coarse units and their drivers are merged as in the
-loop bench. The detector only loads its clocks here, with DOFS held at 16.
-Ammeters sit in both DAC outputs, in the ring's VCTRL supply and in the
-return of vctrl_cap. A probe run with the first reference edge 3 ns
-after the ring's eighth edge gives the reference phase, and four runs of 16
-reference cycles then make the ring wait 0, 1, 2 and 4 ns at its first
-replaced edge, each run's measured wait correcting the phase of the next.
+The loop bench fits the model at its corner, from the same block runs, and
+runs it from the transistor run's own start: the same coarse code, fine
+preset, DOFS code, Ki, VCTRL preset, the ring free from time zero with erl and
+div_select released at 6.5 ring periods, the first reference edge a quarter
+of a reference period late, and the detector noise off as in the transistor
+deck. The logic is the fine filter alone, as in the transistor deck. The
+model error (``loop.model_error_pct``) is the largest difference of the two
+fine-code trajectories, each a moving mean over 4 cycles, in % of the
+transistor loop's initial code error (its first code against the median of
+its last 16 codes). A bang-bang loop in lock dithers by one or two codes with
+a period of a few cycles, and the phase of that dither follows differences of
+a picosecond, so comparing raw codes would count a shifted dither as a model
+error as large as the whole settling. The 4-cycle mean removes the dither and
+keeps the slew and the settled code, which are what the model must predict.
 
-Every reference cycle, from one rising REF_CK edge to the next, is printed
-with the wait at its replaced edge (the replaced cycle less the median of the
-seven ring periods before it), the coarse and fine DAC currents, VBP, VBPC,
-VBPF, the mean and peak VCTRL, the CK edges counted, the DAC charge, the
-ring's own charge and the charge of vctrl_cap, and the same table is left in
-the run folder as ``charge_waitNNNN.csv``. The ring's charge is compared
-with the sum over its cycles of Q(V) at the cycle's mean VCTRL, where Q(V) is
-(I - I_RL)/f from the ring runs of the same bench. That Q carries the replica
-path's charge as I_rep/f, so N Q(V) stands for N Q(V) + Q_rep at 600 MHz.
-
-The DAC current of a cycle is the channel current: the charge through the
-ammeters plus the DAC output capacitance (from the AC run of the DAC bench in
-the same run) times the VCTRL change over the cycle. The port current alone
-also carries the charge that the drains give back as VCTRL falls after a
-wait, which is not a change of the DAC current. dac_current_move_pct is the
-largest less the smallest channel current over the 16 cycles, as a share of
-their mean, at the worst wait (budget 0.5 %).
-
-The following table gives the bench's figures at tt (schematic, run
-``signoff sim signoff/mdll.toml charge --corner tt``, 17.1 CPU minutes, coarse
-code 53 and fine code 87, VCTRL preset 1.077 V, DAC output capacitance
-1.35 pF). The waits are those of the first two replaced edges, and the bias
-moves are the largest less the smallest cycle mean over the 16 cycles.
+The following table gives the model error (model against schematic, runs
+``signoff sim signoff/mdll.toml loop --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - wait 0 ns
-     - wait 1 ns
-     - wait 2 ns
-     - wait 4 ns
-   * - Waits at the first two replaced edges
-     - 0.23, 0.10 ns
-     - 0.97, 0.32 ns
-     - 1.93, 0.62 ns
-     - 3.90, 1.02 ns
-   * - Peak VCTRL
-     - 1.093 V
-     - 1.097 V
-     - 1.125 V
-     - 1.174 V
-   * - DAC channel current, mean
-     - 587.24 uA
-     - 587.23 uA
-     - 587.19 uA
-     - 587.15 uA
-   * - Channel current move (dac_move_pct)
-     - 0.049 %
-     - 0.053 %
-     - 0.161 %
-     - 0.254 %
-   * - Port current move, without the capacitance term
-     - 0.088 %
-     - 0.075 %
-     - 0.470 %
-     - 1.187 %
-   * - VBP, VBPC and VBPF move
-     - 0.002, 0.04, 0.007 mV
-     - 0.001, 0.09, 0.010 mV
-     - 0.004, 0.16, 0.017 mV
-     - 0.004, 0.30, 0.033 mV
-   * - Eight CK edges in every cycle
-     - yes
-     - yes
-     - yes
-     - yes
-   * - Ring charge against N Q(V), 16 cycles
-     - +0.33 %
-     - +0.05 %
-     - +0.05 %
-     - +0.08 %
-   * - Ring charge against N Q(V), worst cycle
-     - +0.43 %
-     - -3.81 %
-     - -2.00 %
-     - -3.89 %
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Model error (model_agreement)
+     - 130.8 %
+     - 66.7 %
+     - 100 %
+     - at most 20 %
 
-dac_current_move_pct is 0.254 % at tt, within the 0.5 % of the plan. In every
-run the channel current is 587.26 uA from the fourth cycle on and the
-smallest value is that of the first cycle (585.79 uA at the 4 ns wait, while
-the mean VCTRL of that cycle is 36 mV above its settled value). VBP moves by
-at most 0.004 mV and VBPC by 0.30 mV, and the DAC's DC output conductance is
-about 1 uS (0.21 uA from 0.9 to 1.1 V in the same run), so neither the held
-bias nor the output conductance accounts for the 1.5 uA. The port current
-moves by 1.19 % at the 4 ns wait because the DAC drains give back 113 fC as
-VCTRL falls by 83 mV in the first cycle. With the held codes the ring
-settles to a wait of -0.007 ns, that is with the reference edge 7 ps ahead of
-the ring's own edge, so a loop that nulled the wait would settle a few codes
-above the preset of 87, where the held-code loop bench came to about 80. The ring's charge over the 16 cycles agrees
-with N Q(V) within 0.33 %. Single cycles after a wait are off by up to 3.9 %,
-because the ring cycle that holds the wait straddles the reference edge that
-bounds the window, so part of its charge is counted in the cycle before.
+In the tt run (48 cycles, 20.1 CPU minutes with the model) the transistor
+loop turned at code 84 after five cycles and then slewed down by one code
+every five cycles to 79 at the end of its run, while the model slewed
+straight down at the acquisition gain and dithered between 77 and 79 from
+cycle 14 on. The attempts on this row are given in the MDLL design failures
+log, section 11.
 
-The same bench at ss_hot (run ``signoff sim signoff/mdll.toml charge
---corner ss_hot``, 13.6 CPU minutes, codes 29 and 63, VCTRL preset 1.217 V,
-DAC output capacitance 1.33 pF) gives the figures of the following table.
+4.6 Circuit faults on a model row
+---------------------------------
+
+Two circuit faults are planted for the model's rows, each a patch applied to
+a copy of the project, with an entry in the sign-off configuration that
+expects fine_bandwidth to fail. ``fault_circuit_model_row.patch`` draws the
+fixed sink of the fine DAC's reference in the bias with 24 units instead of
+12, so the fine LSB is 1.6 to 2 times its design value over the TRIM codes.
+``fault_circuit_model_row_cd.patch`` draws C_D with w=310 instead of 31,
+about 20 pF instead of 2 pF. The following table gives the model's figures
+of each patched copy against the clean design (model, runs ``signoff sim
+signoff/mdll.toml model --corner tt`` in the patched copy, held bias as
+built).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, ss_hot
-     - wait 0 ns
-     - wait 1 ns
-     - wait 2 ns
-     - wait 4 ns
-   * - Waits at the first two replaced edges
-     - 0.14, 0.18 ns
-     - 0.98, 0.39 ns
-     - 1.96, 0.64 ns
-     - 3.94, 1.00 ns
-   * - Peak VCTRL
-     - 1.237 V
-     - 1.243 V
-     - 1.266 V
-     - 1.304 V
-   * - Channel current move (dac_move_pct)
-     - 0.120 %
-     - 0.087 %
-     - 0.272 %
-     - 1.078 %
-   * - Port current move
-     - 0.282 %
-     - 0.203 %
-     - 0.779 %
-     - 2.124 %
-   * - VBP and VBPC move
-     - 0.002, 0.18 mV
-     - 0.020, 0.36 mV
-     - 0.046, 0.63 mV
-     - 0.099, 1.27 mV
-   * - Ring charge against N Q(V), 16 cycles
-     - +0.17 %
-     - -0.15 %
-     - -0.15 %
-     - -0.13 %
+   * - Figure
+     - Clean
+     - Fine reference sink doubled
+     - C_D ten times
+   * - Fine-loop bandwidth (fine_bandwidth)
+     - 0.31 MHz
+     - 0.75 MHz
+     - 0.04 MHz
+   * - Wake error (wake_error)
+     - 0.962 %
+     - 1.079 %
+     - 735.6 %
 
-dac_current_move_pct is 1.078 % at ss_hot, beyond the 0.5 % budget, at the
-4 ns wait only. The channel current of the first cycle is 584.0 uA against
-577.8 uA from the third cycle on, while VCTRL peaks at 1.304 V. That is where
-the coarse cascodes leave saturation at ss_hot (design failures log, section
-1.3). The likely cause, not yet shown, is that the DAC's inner nodes then
-follow VCTRL and give back more charge than the 1.33 pF taken at 1 MHz and
-1.1 V accounts for. Every cycle kept eight CK edges, and the current is back within 0.01 % by the third cycle. With the held
-codes the ring settles 53 ps early at ss_hot, on the same side as the loop's
-lock code at ss_hot, 29 codes below the preset (section 1.3).
+Neither fault can be caught while the clean design misses fine_bandwidth at
+every corner (MDLL design failures log, section 14).
 
-At ff_cold (run ``signoff sim signoff/mdll.toml charge --corner ff_cold``,
-18.5 CPU minutes, codes 71 and 87, VCTRL preset 0.976 V, DAC output
-capacitance 1.49 pF) dac_current_move_pct is 0.470 %, within the budget. The
-channel current moves by 0.046, 0.050, 0.205 and 0.470 % at the waits of
-0.25, 0.95, 1.92 and 3.90 ns (port current 0.044, 0.043, 0.346 and 0.945 %),
-VCTRL peaks at 1.063 V, VBP moves by at most 0.004 mV and VBPC by 0.26 mV,
-every cycle keeps eight CK edges, and the ring's charge over the 16 cycles
-agrees with N Q(V) within 0.25 %.
-
-At tt the held DAC current therefore settles within three reference cycles
-of a 4 ns wait, and the slow fall of the loop's fine code at tt (section 1.3)
-is not the held bias settling from a held start. A scratch copy of the deck
-that loads the fine code at 0.2 ns, as the loop deck's RSTN edge does, shows
-the cause (design failures log, section 1.10). The full-deck loop of section
-1.5, whose coarse lines come up late, settles far more slowly.
-
-4. Noise budget
+5. Noise budget
 ===============
 
 The random jitter rows of the specification are judged on an estimate from
-device noise and simulated sensitivities, made by ``model/noise_budget.py``.
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so no run shows random jitter by itself. Every figure of this
-section is an estimate from the model, built on the schematic netlists with
-junction areas and estimated wire loads.
+device noise and simulated sensitivities, made by the noise budget
+(``model/noise_budget.py``). ngspice has no periodic noise analysis and its
+devices are silent in transient, so no run shows random jitter by itself.
+Every figure of this section is an estimate from the model, built on the
+schematic netlists with junction areas and estimated wire loads.
 
-4.1 Method
+5.1 Method
 ----------
 
 The budget first finds the lock point. Two pairs of ring transients with
@@ -1018,10 +754,8 @@ A second kicked run places kicks on REFR_P and REF_P at offsets across their
 own transitions, on alternate reference edges of a 333 MHz reference used in
 these runs only, and the REFR_CK edge gives the sensitivity. The path kicks
 need a run of their own, because a kick on REFR_P also couples into the ring
-through the disabled half of the mux. In a development run of the budget
-with both kinds in one transient the ring period jitter read 1.11 ps at tt
-instead of 0.88 ps. The replica stage is held
-as a dco_stage and the REF_P node as its refbuf output inverter. Each path is
+through the disabled half of the mux. The replica stage is held as a
+dco_stage and the REF_P node as its refbuf output inverter. Each path is
 counted as four node pairs equal to the one kicked. The detector's timing
 noise comes from .noise of the sense amplifier held at its balance point with
 the clock high, input-referred and integrated to 10 GHz, over the slope of
@@ -1067,22 +801,22 @@ the slow frequency noise drawn as its mean over each period. The band rms of
 xbar from that run is printed as rj_time_domain_ps, and again with the fine
 code cut to whole codes (rj_time_domain_quantised_ps).
 
-The budget took 3.1 to 4.2 CPU minutes a corner on a shared machine, and
-2.0 to 2.8 minutes of wall time, with at most two ngspice runs at a time. A
-check at tt with kicks of 0.25 fC (the budget run once with only that charge
-changed, 3.7 CPU minutes) gave a ring period jitter of 0.910 ps against
-0.879 ps, a replica edge of 0.583 ps against 0.577 ps and a total of
-11.17 ps against 11.16 ps, so the kicks of 0.5 fC are small enough.
+A check at tt with kicks of 0.25 fC (the budget run once with only that
+charge changed, 3.7 CPU minutes) gave a ring period jitter of 0.910 ps
+against 0.879 ps, a replica edge of 0.583 ps against 0.577 ps and a total of
+11.17 ps against 11.16 ps, so the kicks of 0.5 fC are small enough. The
+budget took 3.1 to 4.2 CPU minutes a corner on a shared machine, and 2.0 to
+2.8 minutes of wall time, with at most two ngspice runs at a time.
 
-4.2 Result
+5.2 Result
 ----------
 
-The following table gives the estimate at the three corners, in ps rms from
-10 kHz to 37.5 MHz, with the detector and loop figures that it used. Each
-figure comes from the model (``model/noise_budget.py WORKDIR`` with
-SIGNOFF_HEADER and SIGNOFF_NETLIST from the run folder of ``signoff sim
-signoff/mdll.toml dco --corner CORNER``). That netlist holds no bbpd, so the
-detector was taken from ``circuits/bbpd.spice``.
+The following table gives the estimate by source at the three corners, in ps
+rms from 10 kHz to 37.5 MHz, with the detector and loop figures that it used
+(model, ``model/noise_budget.py WORKDIR`` with SIGNOFF_HEADER and
+SIGNOFF_NETLIST from the run folder of ``signoff sim signoff/mdll.toml dco
+--corner CORNER``, before the held bias of section 4.4). That netlist holds
+no bbpd, so the detector was taken from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1196,8 +930,9 @@ detector was taken from ``circuits/bbpd.spice``.
      - 4.2
      - 4.1
 
-The following table sets the estimate against the two random jitter rows of
-the specification, which apply at the typical corner.
+The following table sets the estimate of the model bench's own run with the
+held bias as built (section 4.4) against the two random jitter rows of the
+specification, which apply at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -1208,37 +943,35 @@ the specification, which apply at the typical corner.
      - Status
    * - random_jitter
      - at most 8 ps rms, 10 kHz to 37.5 MHz
-     - 11.16 ps rms
+     - 11.06 ps rms
      - missed
    * - random_jitter_stretch
      - at most 6 ps rms, same terms
-     - 11.16 ps rms
+     - 11.06 ps rms
      - missed
 
-The bias core sets the estimate at every corner. Its noise (mostly the
-diode xmn1, about 0.23 nA/rtHz at 1 MHz in the VCTRL current at tt) is
-multiplied by the mirror ratio of every DAC and passes the VBP hold switch
-and its capacitor, a pole near 1.4 MHz by hand (2.5 kohm against about
-44 pF). That wander of the ring frequency dominates the detector input
-(25 ps rms at tt), so the bang-bang gain falls and the fine loop tracks only
-to about 0.3 MHz, under the 2 to 4 MHz of the specification's fine_bandwidth
-row. With the detector gain set by the white sources alone (sigma 2.65 ps at
-tt, 4.0 MHz) the same sources would give 6.48 ps at tt, 4.09 ps at ss_hot
-and 9.31 ps at ff_cold (rj_white_sigma_ps of the same runs). The time-domain
-run with the sign detector agrees with the linearised loop within 3 % on the
-total and on the detector input at every corner, so the wide detector input
-and the low bandwidth are not an artefact of the linearisation. The C_V of
-this budget is taken at the lock VCTRL, so at ss_hot it reads 4.71 pF
-against the dco bench's 3.74 pF at 1.1 V, and the pole 10.2 ns against the
-plan's 10 ns.
+The bias core sets the estimate at every corner. Its noise (mostly the diode
+xmn1, about 0.23 nA/rtHz at 1 MHz in the VCTRL current at tt) is multiplied
+by the mirror ratio of every DAC and passes the VBP hold switch and its
+capacitor, a pole near 1.4 MHz (2.5 kohm against about 44 pF). That wander of
+the ring frequency dominates the detector input, so the bang-bang gain falls
+and the fine loop tracks only to about 0.3 MHz. With the detector gain set by
+the white sources alone (sigma 2.65 ps at tt, 4.0 MHz) the same sources
+would give 6.48 ps at tt, 4.09 ps at ss_hot and 9.31 ps at ff_cold
+(rj_white_sigma_ps of the same runs). The time-domain run with the sign
+detector agrees with the linearised loop within 3 % on the total and on the
+detector input at every corner, so the wide detector input and the low
+bandwidth are not an artefact of the linearisation. The C_V of this budget is taken at the lock
+VCTRL, so at ss_hot it reads 4.71 pF against the dco bench's 3.74 pF at
+1.1 V, and the pole 10.2 ns against the 10 ns budget.
 
 The phase noise of the output by source at tt is drawn in
-``doc/img/phase_noise_tt.png``, which ``tools/plot_noise.py`` generates from
-the ``noise_budget.json`` that the tt run leaves in its work folder
-(``python3 tools/plot_noise.py WORKDIR/noise_budget.json
-doc/img/phase_noise_tt.png --title TITLE``, the title naming the run).
+``doc/img/phase_noise_tt.png`` (``python3 tools/plot_noise.py
+WORKDIR/noise_budget.json doc/img/phase_noise_tt.png --title TITLE`` on the
+``noise_budget.json`` that the tt run leaves in its work folder, the title
+naming the run).
 
-4.3 Limits of the estimate
+5.3 Limits of the estimate
 --------------------------
 
 The estimate rests on these simplifications, each a possible error of its
@@ -1261,907 +994,24 @@ result:
   by up to about 0.5 ps over a few cycles (a check run at tt with three kicks
   15 cycles apart), against 1 to 6 ps of shift a kick, so each sensitivity
   carries that error. The replica figure moved by about 20 % between
-  development runs with different kick offsets.
+  development runs with different kick offsets, and the ring period jitter
+  read 1.11 ps at tt instead of 0.88 ps in a development run with the ring
+  and path kicks in one transient.
 
-5. Replaced edge
-================
+6. Logic bench (logic)
+======================
 
-5.1 Run
--------
-
-The edge bench (``bench/mdll_bench.py edge``, deck ``bench/decks/edge.sp``)
-holds refbuf, the dco with its three restorers, div_select, erl, bbpd,
-outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the real fine
-DAC and by one copy of the coarse unit cell at the held code, both on the
-bias block, which is exact for the schematic. The held code is taken rather
-than a bench current so that VCTRL carries the DAC drains, C_D and R_L of the
-loop, which shape the ring's own cycles around the replaced edge (section
-4.2). Two 0 V sources in the DAC outputs read the coarse and fine currents.
-
-Every run of a sample goes through one ngspice process fed through its
-pipe, so every step sees the same mismatch draw. A change of the coarse code
-is an ``alterparam`` of the held cell's unit count and a ``reset``, which
-keeps the draw and drops every earlier ``alter``. A sample runs in three
-steps, as the part's calibration would:
-
-1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
-   inputs from rest, with the 1 ohm links from the restorers opened. A
-   bisection of the code finds the change of EARLY. The flip points of the
-   two codes around it are then bisected in turn from 16 ps, each step
-   halving one bound, only until their bounds show which code flips nearer
-   zero. That code is bisected on to 0.5 ps and kept. This takes 15 to 19
-   runs instead of 19.
-2. Pinned runs. VCTRL is held through the 1 ohm pin for the whole run, with
-   edge replacement on, at the corner's start code. Each level gives the
-   detector skew, the EARLY decision, the replaced-cycle error and the VCTRL
-   load (the DAC current less the current taken by the pin) of one reference
-   cycle. The first level is the corner's VCTRL at 600 MHz and is judged on
-   the third reference edge. Each later level moves the pin in the running
-   transient and is judged on the second edge after the move. Until the
-   decisions differ, the next level aims 10 ps past the flip point along
-   -30 ps/mV, or along the line through the two levels nearest it (steps of
-   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the same
-   aim is kept between 10 and 90 % of the bracket. The runs end when the
-   bracket spans 20 ps of skew or less, after five levels at most.
-3. Balance and codes. Skew, error and load are taken as linear in VCTRL
-   between the two levels of the bracket. The balance lies where the skew
-   meets the calibrated flip point, or in the middle of the bracket when
-   the ring's own edges put the flip outside it. The coarse unit current
-   there sets the coarse code that leaves the fine code nearest mid-scale.
-   DAC operating points at the balance VCTRL (``op``, about 1 s each) find
-   by bisection the two adjacent fine codes whose currents lie on either
-   side of the load, and two more, 5 mV higher, give the DAC's output
-   conductance g_dac.
-
-The error of the loop held at a fine code follows from the balance. A code
-whose DAC current at the balance VCTRL is I settles where that current
-meets the load, at dV = (I - I_load) / (g_lock + g_dac) from the balance,
-where g_lock is the load's slope in the two pinned levels (the locked
-conductance of the sample). Its error is then the error at the balance plus
-the error's slope against VCTRL times dV, and its skew follows in the same
-way. The dither is half the difference of the two codes' errors, so a large
-step of the fine DAC at a carry shows in it in full.
-
-The limits are counts: 19 calibration runs, 5 pinned levels and 13 operating
-points. A sample whose levels all decide one way, whose balance needs a coarse
-or fine code outside 0 to 127, or whose skew does not fall or load does not
-rise with VCTRL, stops with its reason and prints no figure.
-
-The ring-run search of the earlier bench stays reachable as a review option
-(``python3 bench/mdll_bench.py edge --ring-runs``), for a comparison at tt
-without mismatch. After the same calibration and pinned runs it sets the
-codes from the pinned estimate and runs the ring with VCTRL free from the
-first replaced edge on, up to six runs of 60 to 100 ns, each judged on its
-third and fourth reference edges, until two adjacent fine codes decide
-opposite ways. The ring's detector flip point is moved 8 ps past any ring
-run that decided against the calibrated one.
-
-In the ring runs a code is never changed in a running ring, because the
-ring then settles slowly, likely while the node above the source device of a
-fine bit switched on charges from the LSB current. In scratch runs on the tt
-schematic without mismatch that changed the code in the running ring, the
-judged error moved by less than 1.5 ps a cycle and was still 5 ps from the
-value that a fresh run at the same code reaches after ten reference cycles.
-Releasing VCTRL one reference cycle later, after the disturbed second edge,
-put the first free edge 90 ps off, so a ring run releases the pin 3 ns after
-the first replaced edge.
-
-A run uses reltol 1e-4, because at 1e-3 the error wandered by 5 to 10 ps
-from cycle to cycle at a fixed code.
-
-The bench prints the following figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ``replaced_error_ps``
-     - larger magnitude of the replaced-cycle error at the two codes, the
-       row's figure
-   * - ``error_at_balance_ps``
-     - mean error of the two codes
-   * - ``balance_error_ps``
-     - error at the balance, interpolated between the two pinned levels
-   * - ``bracket_ps``
-     - skew span of the two pinned levels around the decision change
-   * - ``detector_offset_ps``
-     - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
-       positive for a ring late
-   * - ``path_skew_ps``
-     - skew that the path adds to the replaced edge, detector offset plus
-       8/7 of the error at the balance
-   * - ``dither_ps``
-     - half the error step between the two codes
-   * - ``dofs_code``, ``flip_ps_trimmed``
-     - the calibrated code and its flip point with the bench edge
-   * - ``coarse_code``, ``fine_code_low``
-     - the coarse code from the pinned runs and the lower of the two fine
-       codes
-   * - ``error_code_low_ps``, ``error_code_high_ps``
-     - error of each of the two codes
-   * - ``fine_step_ua``
-     - DAC current step between the two codes
-   * - ``error_per_mv_ps``, ``g_lock_us``, ``g_dac_us``
-     - slope of the error against VCTRL, locked conductance and DAC output
-       conductance used for the codes' errors
-   * - ``cal_runs``, ``pinned_runs``, ``dac_points``
-     - counts of the runs of each step
-   * - ``cpu_minutes``
-     - CPU time of the sample, ngspice included
-
-The replaced cycle and its error are those of the loop bench (section 1.2),
-the interval from the CK rise before the replaced edge to it, less the mean
-period of 1/600 MHz, so the figure compares with the lock criterion. The
-error is 7/8 of the path skew less the detector offset when the ring's own
-cycles are equal. They are not, because the reference path draws its charge
-from VCTRL on both REF edges, four ring cycles apart. At ss_hot the ring's
-own cycles spread from 1649 to 1685 ps over a reference cycle, with the
-shortest just before the replaced edge, so the path skew printed holds that
-share too.
-
-5.2 Result
+6.1 Method
 ----------
 
-The following table gives the pinned-run bench at tt without mismatch
-(schematic, run ``signoff sim signoff/mdll.toml edge --corner tt --samples 0
--j 1``) and on six mismatch samples (schematic, run ``signoff sim
-signoff/mdll.toml edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
-build/signoff/edge_cheap``, fixed seeds 1 and 2). The codes are DOFS,
-coarse and the two fine codes, the runs are calibration runs, pinned levels
-and operating points. The last column gives the peak of the ring-run search
-for the same sample from the tables further below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Peak
-     - Error at the balance
-     - Path skew
-     - Dither
-     - Bracket
-     - Codes
-     - Runs
-     - CPU minutes
-     - Ring-run peak
-   * - tt nominal
-     - 22.8 ps
-     - -22.6 ps
-     - -30.1 ps
-     - 0.9 ps
-     - 6.1 ps
-     - 16, 53, 82/83
-     - 16, 2, 11
-     - 3.5
-     - 9.1 ps
-   * - tt sample 1
-     - 42.4 ps
-     - -34.8 ps
-     - -46.3 ps
-     - 12.9 ps
-     - 18.0 ps
-     - 14, 60, 63/64
-     - 17, 5, 11
-     - 5.2
-     - 31.5 ps
-   * - tt sample 2
-     - 35.6 ps
-     - -34.5 ps
-     - -33.8 ps
-     - 1.6 ps
-     - 3.3 ps
-     - 14, 25, 88/89
-     - 19, 5, 11
-     - 5.0
-     - 21.7 ps
-   * - ff_cold sample 1
-     - 61.2 ps
-     - -60.5 ps
-     - -67.8 ps
-     - 2.7 ps
-     - 13.1 ps
-     - 14, 78, 82/83
-     - 18, 4, 11
-     - 7.4
-     - 41.7 ps
-   * - ff_cold sample 2
-     - 44.4 ps
-     - -44.3 ps
-     - -52.4 ps
-     - 1.2 ps
-     - 36.5 ps
-     - 15, 34, 57/58
-     - 18, 5, 11
-     - 7.8
-     - 28.3 ps
-   * - ss_hot sample 1
-     - 43.2 ps
-     - -27.3 ps
-     - -29.3 ps
-     - 12.4 ps
-     - 23.2 ps
-     - 17, 34, 63/64
-     - 15, 5, 11
-     - 4.0
-     - 35.6 ps
-   * - ss_hot sample 2
-     - 21.2 ps
-     - -17.8 ps
-     - -16.9 ps
-     - 1.9 ps
-     - 42.6 ps
-     - 14, 10, 54/55
-     - 17, 5, 11
-     - 4.6
-     - 17.8 ps
-
-The pinned runs find the same DOFS and coarse codes as the ring-run search on
-every sample and the fine codes within two codes of it, and tt sample 1 and
-ss_hot sample 1 land on the same mid-scale carry (63/64, a step of 0.700 and
-0.705 uA against 0.062 to 0.098 uA elsewhere), which their dither of 12.9
-and 12.4 ps shows. The error is larger with VCTRL pinned, by 13.7 ps at tt
-without mismatch and by 3.4 to 19.5 ps on the six samples. The ring-run search lets VCTRL
-carry the reference path's charge and the ring's own ripple, which the 1 ohm
-pin removes, so the pinned figure is the error of a ring without that
-ripple. The pinned figure lies above the ring-run figure on every run
-compared. In the loop the replaced edge passes the mux up to 27 ps early and
-the ripple lengthens the replaced cycle, which partly cancels it (design
-failures log, section 1.14), the likely reason for the difference.
-
-Five of the six samples used all five levels, and ff_cold sample 2 and
-ss_hot sample 2 ended with a bracket of 36.5 and 42.6 ps, because the line
-through the bracket kept landing on one side of it where the ring's edges
-flip the detector a few ps away from the bench edge. The six samples above
-aimed inside the bracket along the line through its two ends.
-
-A second rule, a step to the middle of the bracket in VCTRL after a step
-that left more than half of it, was tried in ``signoff sim signoff/mdll.toml
-edge --corner ff_cold,ss_hot,tt --samples 2 -j 3 --out
-build/signoff/edge_cheap2``, stopped after three samples. It closed ff_cold
-sample 2 in four levels (bracket 13.7 ps, peak 44.5 ps, 7.1 CPU minutes), but
-left ss_hot sample 1 with a bracket of 124.1 ps (peak 34.4 ps), because the
-first level lay 309 ps from the flip and the skew is far from linear over
-that span. The bench now keeps aiming 10 ps past the flip along the line
-through the two levels nearest it, held inside the bracket.
-
-With that rule (``signoff sim signoff/mdll.toml edge --corner ss_hot,tt
---samples 2 -j 3 --out build/signoff/edge_cheap3``) ss_hot sample 1 closed
-in five levels with a bracket of 25.7 ps and a peak of 44.5 ps (4.2 CPU
-minutes), tt sample 1 gave 43.6 ps (5.1 CPU minutes, bracket 20.9 ps after
-five levels), tt sample 2 gave 34.5 ps (4.2 CPU minutes, four levels) and
-ss_hot sample 2 gave 35.0 ps (4.3 CPU minutes). On ss_hot
-sample 2 the ring's edges still decided early at a skew of 16.7 ps, 14 ps
-past the calibrated flip of 2.75 ps, so the balance was taken in the middle
-of a 26.3 ps bracket, where the first rule had interpolated at the
-calibrated flip, which the decisions contradict, and gave 21.2 ps. The
-figure thus moves by up to 14 ps with the place of the ring's own flip
-point inside a bracket of 20 to 26 ps.
-
-A sample took 3.5 (tt) to 7.8 (ff_cold) CPU minutes, 5.7 on average over the
-six samples, of which the calibration took 1.0 to 2.8, the pinned levels 2.2
-to 4.7 and the operating points 0.1 to 1.4. The tt samples (5.0 and 5.2) and ff_cold (7.4 and 7.8)
-miss the 5 minutes aimed at. Each later level needs two reference cycles
-(27 ns), and ff_cold runs at about 2 CPU seconds a simulated nanosecond
-against 1.1 at tt.
-
-The tables below come from the ring-run search, which the bench now runs
-only with ``--ring-runs``.
-
-The following table gives the bench's figures without mismatch (schematic,
-runs ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``).
-The first column is the first detector, the others the detector of section
-3.1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_hot, first detector
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Replaced-cycle error, peak of the two codes
-     - 34.6 ps
-     - 17.2 ps
-     - 9.0 ps
-     - 27.2 ps
-   * - Error at the balance
-     - -33.3 ps
-     - -15.5 ps
-     - -7.5 ps
-     - -25.9 ps
-   * - Detector offset after trim
-     - 41.3 ps
-     - 4.4 ps
-     - 0.5 ps
-     - 2.7 ps
-   * - Path skew
-     - 3.2 ps
-     - -13.4 ps
-     - -8.1 ps
-     - -26.9 ps
-   * - Dither
-     - 1.3 ps
-     - 1.7 ps
-     - 1.4 ps
-     - 1.3 ps
-   * - DOFS code, flip point with the bench edge
-     - 11, 2.75 ps
-     - 14, 2.75 ps
-     - 17, -0.25 ps
-     - 14, 0.75 ps
-   * - Fine codes around the balance
-     - 30, 31
-     - 81, 82
-     - 40, 41
-     - 74, 75
-   * - CPU minutes
-     - 7.2
-     - 9.6
-     - 9.3
-     - 13.9
-
-The changed detector balances within 4.4 ps of the ring's edge at every
-corner, and its calibration now gives the code of bbpd_skew or the one below
-it. The error that is left is the path term. It misses 25 ps at ff_cold,
-where the ring's own cycles in the judged reference cycle of code 75 ran from
-1636 to 1703 ps, with the last before the replaced edge 31 ps short of the
-mean and the replaced cycle 6 ps longer than that last one. With C_D doubled
-in a scratch copy the error grew by 12 ps at the same code (design failures
-log, section 1.7, attempt 14), so the cause is not the amplitude of the
-VCTRL ripple. The row stays in the pending list with these figures.
-
-The table above comes from the search that kept the nominal codes. The
-present bench at tt without mismatch (schematic, run ``signoff sim
-signoff/mdll.toml edge --corner tt --samples 0 -j 1``) trims the detector to
-DOFS 16 (flip point 0.25 ps with the bench edge, against 14 and 2.75 ps in
-the table), keeps coarse code 53 and finds the balance between fine codes 83
-and 84. Its peak is 9.1 ps, the error at the balance -7.6 ps, the detector
-offset -4.6 ps, the path skew -13.3 ps (-13.4 ps in the table) and the
-dither 1.5 ps. The path skew is unchanged, and the balance sits two fine
-codes higher with the other DOFS code, about 3 ps of error a code. The
-circuits changed after the table's runs (the VBP pull-up of the design
-failures log, section 1.11, is gone) and the earlier search was not rerun on
-them, so the change of the DOFS code is not traced to one cause. The ss_hot
-and ff_cold columns were not rerun.
-
-The following table gives the samples with mismatch (schematic, runs
-``signoff sim signoff/mdll.toml edge --corner tt --samples 3 -j 1 --out
-build/signoff/edge_samples_tt`` and ``signoff sim signoff/mdll.toml edge
---corner ff_cold,ss_hot --samples 3 -j 2 --out
-build/signoff/edge_samples_ff_ss``, fixed seeds 1 to 3). The codes are DOFS, coarse and the two fine
-codes, the runs are pinned levels and ring runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Peak
-     - Error at the balance
-     - Path skew
-     - Dither
-     - Codes
-     - Runs
-     - CPU minutes
-   * - tt nominal
-     - 9.1 ps
-     - -7.6 ps
-     - -13.3 ps
-     - 1.5 ps
-     - 16, 53, 83/84
-     - 2, 5
-     - 12.9
-   * - tt sample 1
-     - 31.5 ps
-     - -16.8 ps
-     - -30.3 ps
-     - 14.7 ps
-     - 14, 60, 63/64
-     - 3, 2
-     - 7.2
-   * - tt sample 2
-     - 21.7 ps
-     - -20.6 ps
-     - -14.7 ps
-     - 1.2 ps
-     - 14, 25, 88/89
-     - 2, 5
-     - 14.4
-   * - tt sample 3
-     - 43.5 ps
-     - 7.7 ps
-     - -1.2 ps
-     - 35.8 ps
-     - 16, 21, 63/64
-     - 3, 2
-     - 6.7
-   * - ff_cold sample 1
-     - 41.7 ps
-     - -39.8 ps
-     - -43.9 ps
-     - 1.9 ps
-     - 14, 78, 83/84
-     - 3, 3
-     - 15.8
-   * - ff_cold sample 2
-     - 28.3 ps
-     - -26.7 ps
-     - -29.4 ps
-     - 1.6 ps
-     - 15, 34, 57/58
-     - 3, 3
-     - 15.8
-   * - ff_cold sample 3
-     - 10.7 ps
-     - -9.4 ps
-     - -13.6 ps
-     - 1.3 ps
-     - 16, 28, 85/86
-     - 2, 4
-     - 14.0
-   * - ss_hot sample 1
-     - 35.6 ps
-     - -23.9 ps
-     - -13.6 ps
-     - 11.8 ps
-     - 17, 34, 63/64
-     - 3, 2
-     - 6.9
-   * - ss_hot sample 2
-     - 17.8 ps
-     - -16.1 ps
-     - -2.5 ps
-     - 1.7 ps
-     - 14, 10, 52/53
-     - 3, 6
-     - 12.5
-   * - ss_hot sample 3
-     - stopped unfinished
-     -
-     -
-     -
-     -
-     -
-     -
-
-With mismatch the coarse code moves far from the nominal one (21 to 60
-against 53 at tt, 28 to 78 against 71 at ff_cold), because the bias core's
-mismatch moved the DAC current at the same code by up to 20 % at tt, while the
-VCTRL load at the balance, which is the ring's own figure, stays within
-about 1 % from sample to sample. Three samples (tt 1 and 3, ss_hot 1)
-balance on the fine DAC's mid-scale carry, where one code (63 to 64) steps
-the current by 0.70 to 1.66 uA, 7 to 25 LSB, so their dither is 12 to 36
-ps. At ff_cold samples 1 and 2 the path skew grows to -44 and -29 ps.
-ss_hot sample 3 was stopped unfinished, and ss_hot sample 2 used all six
-ring runs.
-
-With ring runs a sample took 7 to 16 CPU minutes, so 30 samples needed
-about 5 CPU hours. The calibration takes 1 to 3 minutes and
-the pinned runs 2 to 3, and the ring runs take the rest, 60 to 100 ns each
-at 1.1 (tt) to 2 (ff_cold) CPU seconds a simulated nanosecond. Each sample
-needs at least two ring runs, and the settling of the judged cycles sets
-their length.
-
-6. Real-number model
-====================
-
-6.1 Blocks
-----------
-
-The model of the analog side is SystemVerilog with real-valued state, one
-block a file under ``model/``, run in Icarus. Its top ``mdll_model`` has the
-pins of the analog blocks as the logic sees them, so ``mdll_logic`` connects
-to it pin by pin. The following table gives the blocks.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - File
-     - Contents
-   * - ``model_ring.sv``
-     - VCTRL as the state of C_V dV/dt = I_DAC - f(V) Q(V) - V/R_L while the
-       ring runs. The ring term drops out while its own edge waits at the mux
-       for the reference, so a reference period draws N Q(V) + V T_ref/R_L
-       and the charge left while the ring waits stays on VCTRL. f(V) and Q(V)
-       are tables. RUN low takes R_L out and pulls VCTRL to VDD. The mux
-       passes a reference edge that finds SEL high and launches the next
-       cycle from it.
-   * - ``model_dac.sv``
-     - Static, coarse-unit and fine-LSB currents against VCTRL, TRIM scaling
-       the fine LSB, EN with the measured restart time constant. While HOLD
-       is high the static and coarse units carry the measured share of their
-       driven current against the time held, and its last value past the
-       last time measured. It also gives C_V for the codes.
-   * - ``model_detector.sv``
-     - Flip point against DOFS through the measured codes, Gaussian timing
-       noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
-       DCAL puts one reference edge on both inputs.
-   * - ``model_divider.sv``, ``model_erl.sv``
-     - Divide by 8 or 16, the static reset one state short of COUNT, a
-       restart on every edge launched by the reference. SEL is set on the
-       falling PRE_CK edge that finds COUNT high and cleared at the later of
-       the next REFR_CK and PRE_CK rises.
-   * - ``model_refbuf.sv``, ``model_outbuf.sv``
-     - REF_CK and the reference path gated by OFF, REF_SYNC ungated, OUT_EN
-       retimed on the falling CK edge.
-   * - ``model_params.sv``
-     - Parameter lookup from ``+params=FILE``. A missing name stops the run.
-
-The model asserts that a reference period after a locked one holds exactly N
-ring edges, that CK has no phase shorter than 0.4 ns, that VCTRL stays
-between 0 and VDD, that OFF changes only while REF is low and that the
-coarse code is a thermometer code. COUNT is high for one CK period in eight,
-as div_select makes it. The replica path's charge is held in the ring's
-charge table, which is measured with the reference running, so the separate
-Q_rep term is zero.
-
-6.2 Fit
--------
-
-The model bench (``bench/model_bench.py``, run as ``mdll_bench.py model``)
-simulates the blocks at the corner through the corner's header and netlist
-and fits the parameters in the same run. The DAC currents come from the dco
-bench's DC runs at five VCTRL values, with the fine LSB at TRIM 0, 4 and 7,
-and C_V from its AC run. One more DC run at VDD less 0.1 V, and zero current
-at VDD, where the source and cascode have no drop left, carry the table up
-to the supply, so VCTRL pulled up in the off-state starts the wake with the
-DAC current it really has. The ring's frequency, VCTRL and R_L current come
-from eight transients with the reference running, R_L from the R_L currents
-and Q(V) as (I - I_RL)/f. The detector's flip point at DOFS 0, at the
-trimmed code and at 31 comes from the bbpd_skew search. A transient of the
-bias with the whole coarse DAC (``bench/decks/bias_hold.sp``) gives the held
-current just before the first EN fall after HOLD rises and 60 ns after EN
-rises again from 1 and 10 us off, 0.05, 1.11 and 11.41 us after HOLD rises.
-VCTRL is at VDD while EN is low, as in the off-state. The restart time
-constant is taken from the last EN rise, with HOLD high, as the time to stay
-within 10 % of the read current over ln 10. The pull-up of VCTRL while RUN is low is not measured (200 ohm),
-because the model only needs VCTRL at VDD after the off-state. The
-parameters are written to ``model_params.txt`` in the run folder. The
-following table gives the main ones (schematic, runs ``signoff sim
-signoff/mdll.toml model --corner CORNER``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - ss_hot
-     - ff_cold
-   * - R_L
-     - 2271 ohm
-     - 2745 ohm
-     - 1871 ohm
-   * - C_V without the coarse and fine units
-     - 3.22 pF
-     - 3.56 pF
-     - 2.96 pF
-   * - Coarse unit, fine LSB at VCTRL 1.1 V, TRIM 4
-     - 3.544 uA, 68.9 nA
-     - 4.093 uA, 79.8 nA
-     - 3.389 uA, 65.7 nA
-   * - Fine LSB at TRIM 0 and 7, against TRIM 4
-     - 0.752, 1.186
-     - 0.755, 1.185
-     - 0.751, 1.186
-   * - Ring table, lowest and highest point
-     - 206 MHz at 0.777 V, 1096 MHz at 1.481 V
-     - 364 MHz at 0.977 V, 1111 MHz at 1.879 V
-     - 78 MHz at 0.643 V, 1063 MHz at 1.252 V
-   * - Charge a ring cycle, same points
-     - 149 fC, 261 fC
-     - 185 fC, 359 fC
-     - 173 fC, 215 fC
-   * - Detector flip point at DOFS 0, trimmed code, 31
-     - 67.1, -0.7 (15), -52.5 ps
-     - 89.1, 2.2 (17), -36.4 ps
-     - 50.0, -0.7 (15), -46.1 ps
-   * - Held DAC current at 0.05, 1.11, 11.41 us, share of driven
-     - 0.99982, 0.99982, 0.99984
-     - 0.99968, 0.99980, 1.00089
-     - 1.00014, 1.00014, 1.00017
-   * - DAC restart time constant after EN, HOLD high
-     - 2.14 ns
-     - 0.81 ns
-     - 1.68 ns
-
-The held current and restart rows come from the runs after the held-bias
-change of the design failures log, section 1.11 (the same command), and the
-other rows from the earlier runs.
-
-6.3 Model run
--------------
-
-The model then runs once in Icarus, closed around ``mdll_logic`` from the
-RTL, with VCTRL at VDD and the ring stopped. The bench writes Ki = 8 (half a
-code a decision) through the register port and reads it back. The logic
-calibrates from reset (offset search with DCAL, gain trim, band search),
-closes the fine loop and raises LOCK. 80 reference cycles later come eight
-wakes, each after 10 us off at constant temperature with the codes held, with
-START rising at 0.5/8 to 7.5/8 of the reference period. The wake error is
-the worst CK period error from the 8th to the 64th reference cycle after
-START, a ring that has stopped counting with the time since its last edge.
-After the wakes the reference frequency steps up and down by half a fine
-code 64 times, 48 cycles apart, and the fine code's response is averaged
-over the 64 steps (one fixed seed, 1). The loop gain and latency of the
-sampled first-order loop whose step response fits the average best give the
-fine-loop bandwidth as the -3 dB frequency of g z^-L / (1 - z^-1 + g z^-L).
-Beside it the bench prints the bandwidth of the same loop with L = 2 and g
-from the plan's detector gain sqrt(2/pi)/sigma, the filter step Ki/16 and the
-locked fine step, with the detector sigma at 5 ps until the noise budget
-gives it.
-
-6.4 Results
------------
-
-The following table gives the model's figures (model, runs ``signoff sim
-signoff/mdll.toml model --corner CORNER``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - Wake error, worst of 8 phases (wake_error)
-     - 26038 %
-     - 26100 %
-     - 25980 %
-     - at most 1 %
-   * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 2.85 MHz
-     - 2.94 MHz
-     - 2.13 MHz
-     - 2 to 4 MHz
-   * - Sampled-loop formula, L = 2
-     - 4.55 MHz
-     - 4.67 MHz
-     - 4.85 MHz
-     -
-   * - Fitted loop gain and latency
-     - 0.139, 3 cycles
-     - 0.142, 3 cycles
-     - 0.117, 3 cycles
-     -
-   * - Calibrated coarse, fine, TRIM and DOFS codes
-     - 54, 35, 0, 14
-     - 29, 66, 1, 17
-     - 71, 106, 0, 14
-     -
-   * - Locked fine step
-     - 127 kHz
-     - 129 kHz
-     - 132 kHz
-     -
-   * - Lock after reset
-     - 158 us
-     - 155 us
-     - 155 us
-     -
-   * - Assertions that fired
-     - 43
-     - 60
-     - 40
-     -
-   * - CPU minutes of the bench
-     - 8.1
-     - 8.8
-     - 10.5
-     -
-
-These runs took the detector sigma at 5 ps. The wake failed at every corner
-because the held bias did not hold. While EN was low, a pull-up of VBP in the
-bias drained the charge that the hold switch keeps on VBP, so the coarse and
-static units gave 0.2 % of their current after 1 us in the off-state, and the
-ring stalled for hundreds of nanoseconds after START. The assertions that
-fired are runts on CK in that stall, where the slow ring's SEL window and the
-reference edge overlap.
-
-With 5 ps the fine-loop bandwidth from the model lay 1.6 to 2.3 times below the
-formula's at every corner. The fit finds three cycles of latency, not two,
-because the VCTRL pole (about 7 ns) delays the ring's answer to a code
-change, and with Ki = 8 the loop's own dither at the detector is larger than
-the 5 ps of timing noise, so the dither, not the noise, sets the detector's
-gain. The model needs about 0.4 CPU seconds a microsecond of simulated time,
-most of it in calibration (about 155 us). The bench took 8.1 to 10.5 CPU
-minutes a corner.
-
-The bench now runs the noise budget (section 4) on its own netlist and takes
-the detector sigma and rj_ps from it, and the VBP pull-up is gone (design
-failures log, section 1.11). The following table gives the same bench after
-both changes (model, runs ``signoff sim signoff/mdll.toml model --corner
-CORNER``, 15.6, 15.6 and 20.0 CPU minutes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - Wake error (wake_error)
-     - 26036 %
-     - 26099 %
-     - 25980 %
-     - at most 1 %
-   * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 11.6 MHz
-     - 0.66 MHz
-     - 0.83 MHz
-     - 2 to 4 MHz
-   * - Sampled-loop formula
-     - 0.57 MHz
-     - 1.18 MHz
-     - 0.42 MHz
-     -
-   * - Detector sigma from the noise budget
-     - 25.3 ps
-     - 13.4 ps
-     - 35.0 ps
-     -
-   * - Random jitter estimate (random_jitter, tt only)
-     - 11.16 ps
-     - 6.00 ps
-     - 15.41 ps
-     - at most 8 ps
-   * - Held DAC current after 2.86 us, share
-     - 0.0012
-     - 0.011
-     - 0.00005
-     -
-
-With a sigma of 13 to 35 ps the averaged response to 64 half-code steps is
-mostly noise, so the fitted bandwidth at tt (a gain of 0.50 with three cycles
-of latency against a step amplitude of -0.22 code) is not a meaningful
-figure, and the rows stay missed at every corner. VBP now holds its level,
-but the DAC current still does not return while HOLD is high (section 1.11
-of the failures log), so the wake is unchanged.
-
-VBPC and VBPF are now held as VBP is, and the DACs keep their cascode gates on
-VBPC in the off-state (design failures log, section 1.11). The following
-table gives the bench after that change (model, runs ``signoff sim
-signoff/mdll.toml model --corner CORNER``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - Wake error (wake_error)
-     - 0.962 %
-     - 1.18 %
-     - 1.04 %
-     - at most 1 %
-   * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 0.31 MHz
-     - 0.37 MHz
-     - 0.04 MHz
-     - 2 to 4 MHz
-   * - Held DAC current after 11.41 us, share
-     - 0.99984
-     - 1.00089
-     - 1.00017
-     -
-   * - DAC restart time constant, HOLD high
-     - 2.14 ns
-     - 0.81 ns
-     - 1.68 ns
-     -
-   * - Assertions that fired
-     - 0
-     - 0
-     - 0
-     -
-   * - CPU minutes of the bench
-     - 17.2
-     - 19.1
-     - 24.4
-     -
-
-The ring no longer stalls after START. The worst period error of a wake
-falls either in the 8th cycle, where VCTRL is still settling from VDD, or
-within ten cycles after the hold switches close in the 32nd cycle, where the
-fine loop takes out the step between the held and the driven current. The
-worst wakes are at ss_hot in the 37th cycle (1.18 %) and at ff_cold in the
-32nd (1.04 %). fine_bandwidth is still buried in the detector noise, as
-above.
-
-6.5 Agreement with the transistor loop
---------------------------------------
-
-The loop bench fits the model at its corner, from the same block runs, and
-runs it from the transistor run's own start: the same coarse code, fine
-preset, DOFS code, Ki, VCTRL preset, the ring free from time zero with erl and
-div_select released at 6.5 ring periods, the first reference edge a quarter
-of a reference period late, and the detector noise off as in the transistor
-deck. The logic is the fine filter alone, as in the transistor deck. The
-model error (loop.model_error_pct) is the largest difference of the two
-fine-code trajectories, each a moving mean over 4 cycles, in % of the
-transistor loop's initial code error (its first code against the median of
-its last 16 codes). A bang-bang loop in lock dithers by one or two codes with
-a period of a few cycles, and the phase of that dither follows differences of
-a picosecond, so comparing raw codes would count a shifted dither as a model
-error as large as the whole settling. The 4-cycle mean removes the dither and
-keeps the slew and the settled code, which are what the model must predict.
-
-The loop bench at tt (schematic against model, run ``signoff sim
-signoff/mdll.toml loop --corner tt``, 48 cycles, 20.1 CPU minutes with the
-model) gave a model error of 130.8 % against the 20 % limit. The transistor
-loop turned at code 84 after five cycles and then slewed down by one code
-every five cycles to 79 at the end of its run, while the model slewed
-straight down at the acquisition gain and dithered between 77 and 79 from
-cycle 14 on.
-
-6.6 Circuit faults on a model row
----------------------------------
-
-Two circuit faults are planted for the model's rows, each a patch applied to
-a copy of the project, with an entry in ``signoff/mdll.toml`` that expects
-fine_bandwidth to fail. Neither is caught yet, and both stay in as listed
-misses. ``tests/faults/fault_circuit_model_row.patch`` draws the fixed sink
-of the fine DAC's reference in the bias with 24 units instead of 12, so the
-fine LSB is 1.6 to 2 times its design value over the TRIM codes.
-``tests/faults/fault_circuit_model_row_cd.patch`` draws C_D with w=310
-instead of 31, about 20 pF instead of 2 pF. The following table gives the
-model's figures of each patched copy against the clean design (model, runs
-``signoff sim signoff/mdll.toml model --corner tt`` in the patched copy).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Clean
-     - Fine reference sink doubled
-     - C_D ten times
-   * - Fine-loop bandwidth (fine_bandwidth)
-     - 2.85 MHz
-     - 2.94 MHz
-     - 2.23 MHz
-   * - Sampled-loop formula
-     - 4.55 MHz
-     - 13.66 MHz
-     - 2.24 MHz
-   * - Locked fine step
-     - 127 kHz
-     - 255 kHz
-     - 80 kHz
-   * - C_V at the calibrated codes
-     - 3.52 pF
-     - 3.52 pF
-     - 20.96 pF
-   * - Wake error (wake_error)
-     - 26038 %
-     - 26034 %
-     - 27945 %
-
-The sink fault doubles the locked fine step, and the formula's bandwidth
-with it, yet the model's bandwidth moves by 3 %, because the loop's own
-dither sets the detector's gain and scales with the fine step. The C_D fault
-slows the loop by 22 % and stays inside the row. wake_error, the model's
-other row, already fails on the clean design.
-
-7. Logic bench
-==============
-
-7.1 Run
--------
-
-The logic bench (``tests/logic/run_logic_bench.py``, bench ``logic``) runs the
-whole logic (``mdll_logic``) in Icarus, connected pin by pin to the
-real-number model of the analog side (``mdll_model``), and checks its
-sequences. The driver compiles the model's parameter package
-(``model_params.sv``) ahead of the blocks that import it. The model takes the
-parameter file of a corner from ``tests/cases``, in the format that the model
-bench writes (section 6.2). A fitted file is kept only in the run folder of
-the model bench, and not for every corner, so these files are rebuilt by
-``tests/cases/make_model_params.py`` from the figures that sections 2 and 6.2
+The logic bench runs the whole logic (``mdll_logic``) in Icarus, connected
+pin by pin to the real-number model of the analog side (``mdll_model``), and
+checks its sequences. The model's parameter package (``model_params.sv``) is
+compiled ahead of the blocks that import it. The model takes the parameter
+file of a corner from ``tests/cases``, in the format that the model bench
+writes (section 4.2). A fitted file is kept only in the run folder of the
+model bench, and not for every corner, so these files are rebuilt by
+``tests/cases/make_model_params.py`` from the figures that sections 1 and 4.2
 record (schematic). The following table gives how each part of the file is
 made.
 
@@ -2173,59 +1023,54 @@ made.
      - Source
    * - Ring table
      - Five points: the lowest and highest points of the fitted table, and
-       600 MHz at the VCTRL of section 2 with a point 0.1 V either side on
+       600 MHz at the VCTRL of section 1 with a point 0.1 V either side on
        the slopes that g_free and g_lock give (dQ/dV from g_lock less 1/R_L
        at 600 MHz, Q df/dV from g_free less g_lock). The charge at 600 MHz
-       is the DAC current at the codes that the model run calibrated
-       (section 6.4) less the R_L current.
+       is the DAC current at the codes that the model run calibrated less
+       the R_L current.
    * - R_L, coarse unit, fine LSB, TRIM scales
-     - Section 6.2, the TRIM scales linear between the codes 0, 4 and 7
+     - Section 4.2, the TRIM scales linear between the codes 0, 4 and 7
    * - Static DAC current
-     - The loaded ring's current at the lowest band of section 2
+     - The loaded ring's current at the lowest band of section 1
    * - DAC table against VCTRL
      - Flat from 0.5 V to VDD less 0.1 V, zero at VDD
    * - C_V
-     - C_V at the preset codes of section 2 for every code
+     - C_V at the preset codes of section 1 for every code
    * - Held DAC current, restart time constant, detector flip points
-     - Section 6.2
+     - Section 4.2, with the held bias as built
    * - Detector noise
-     - 5 ps rms, the plan's estimate of the detector's timing noise (the model bench takes its sigma from the noise budget at its corner), seeded with seed 1
+     - 5 ps rms, the plan's estimate of the detector's timing noise, seeded
+       with seed 1
 
-The rebuilt files come close to the fitted ones. At tt the ring table passes
-within 3 MHz and 1 fC of the table that ``signoff sim signoff/mdll.toml loop
---corner tt`` fits, at 0.977 and 1.177 V, and the static current is 393.4 uA
-against 393.7 uA. The calibrated codes (coarse,
-fine, TRIM) of the power-up cases are 53, 94, 1 at tt, 29, 66, 1 at ss_hot
-and 71, 97, 1 at ff_cold, against 54, 35, 0, then 29, 66, 1 and 71, 106, 0
-in the model runs of section 6.4. At tt band 53 at fine code 94 lies within
-a few fine codes of band 54 at fine code 35, so the two parts differ in
-TRIM, which the gain trim sets from a count near its threshold. One more file,
-``model_params_tt_weak_fine.txt``, is a test part: the tt file with the fine
-LSB at a sixteenth of its value and the static current moved so that the
-target lies 0.3 of a coarse unit above band 54 at mid-scale fine code.
+At tt the rebuilt ring table passes within 3 MHz and 1 fC of the table that
+the loop bench fits, at 0.977 and 1.177 V, and the static current is
+393.4 uA against 393.7 uA. One more file, ``model_params_tt_weak_fine.txt``,
+is a test part: the tt file with the fine LSB at a sixteenth of its value and
+the static current moved so that the target lies 0.3 of a coarse unit above
+band 54 at mid-scale fine code.
 
 Every run ends by a count of reference cycles, and a run that ends before its
-last case stops the bench. Every check prints one line with
-its case, and every place in the model whose assertion fires counts as one
-failed check, however often it fires. The same
-bench runs the reset test (``tests/logic/tb_reset.sv``), which holds RSTN low
-while REF, COUNT and START toggle, releases it, and counts the output bits
-that are unknown at any of four samples, every register address read at
-each. It prints ``logic.failures`` and ``logic.unknown_outputs``.
+last case stops the bench. Every check prints one line with its case, and
+every place in the model whose assertion fires counts as one failed check,
+however often it fires. The same bench runs the reset test
+(``tests/logic/tb_reset.sv``), which holds RSTN low while REF, COUNT and
+START toggle, releases it, and counts the output bits that are unknown at
+any of four samples, every register address read at each. It prints
+``logic.failures`` and ``logic.unknown_outputs``.
 
 Frequency steps are steps of the reference, which the bench owns. A step of
 the ring by x MHz is a step of the reference by x / 600 of 75 MHz, and a code
 is taken as the target step of 140 kHz.
 
-7.2 Cases
+6.2 Cases
 ---------
 
-The following table gives the cases and their result (model, run
-``signoff sim signoff/mdll.toml logic --corner tt``). The cases from the
-20-code step to the 5 MHz step follow each other in the run of the typical
-part, after its power-up. The results of wake_10_us and start_in_calibration
-come from the later run ``python3 tests/logic/run_logic_bench.py`` with the
-mended bias (section 7.3).
+The following table gives the cases and their result (model, run ``signoff
+sim signoff/mdll.toml logic --corner tt``). The cases from the 20-code step
+to the 5 MHz step follow each other in the run of the typical part, after its
+power-up. The results of wake_10_us and start_in_calibration come from the
+later run ``python3 tests/logic/run_logic_bench.py`` with the held bias as
+built.
 
 .. list-table::
    :header-rows: 1
@@ -2246,8 +1091,7 @@ mended bias (section 7.3).
        replaced cycle 5.3, 4.0 and 4.1 ps. The DOFS codes lie within one code
        below the codes where the model's flip point crosses zero (14.9, 17.8
        and 14.8), found through the model's DCAL path, which the circuits do
-       not have yet. The run of the typical part fails one more check, for
-       the runts on CK after its wake (see wake_10_us).
+       not have yet.
    * - residual_25_codes
      - At the end of the calibration the reference is moved so that the
        target lies 25 codes (3.5 MHz) above the free-running frequency of
@@ -2271,9 +1115,7 @@ mended bias (section 7.3).
        after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
        with no band search.
      - passed, worst period error 0.522 % and replaced cycle 9.9 ps from
-       cycle 8 to 64, with the held-bias figures of the mended bias (model
-       parameter files of section 7.1). Before the bias was mended the ring
-       stalled after START (602000 %) and CK had 7 runts.
+       cycle 8 to 64
    * - reclose_window
      - START falls 10 cycles after a wake, inside the reclose window: the
        hold switch closes before OFF rises and opens again while off. A low
@@ -2282,8 +1124,8 @@ mended bias (section 7.3).
        after it.
      - passed, closed 34 cycles after the later rise
    * - step_5_mhz
-     - A step of 5 MHz after LOCK, from fine code 79 (after the 20-code
-       step). Exactly one band search, LOCK again, the band moved up.
+     - A step of 5 MHz after LOCK, from the fine code left by the 20-code
+       step. Exactly one band search, LOCK again, the band moved up.
      - passed, band 53 to 55, from fine code 122
    * - fine_range_spread
      - Four parts whose target lies 0, 1/4, 1/2 and 3/4 of a 7 MHz band
@@ -2300,12 +1142,10 @@ mended bias (section 7.3).
    * - start_in_calibration
      - START falls during the first band search. OUT_EN low within 0.5 ns,
        OFF only after the calibration has finished and the sequencer is in
-       its closed-loop state, then 10 us off, OUT_EN
-       high within 0.5 ns of START, LOCK after the wake with no new
-       calibration or search.
+       its closed-loop state, then 10 us off, OUT_EN high within 0.5 ns of
+       START, LOCK after the wake with no new calibration or search.
      - passed, OFF 11513 cycles after START fell, once the calibration had
-       finished, and LOCK 66 cycles after the wake. Before the bias was
-       mended CK had 7 runts in the stall after the wake.
+       finished, and LOCK 66 cycles after the wake
    * - lock_timeout
      - KI written to 0 at the end of the calibration and a step of 10 codes,
        so the fine code cannot move and LOCK cannot rise. A band search
@@ -2318,7 +1158,7 @@ mended bias (section 7.3).
        54, and the failure came after the third search, 19894 cycles after
        the loop closed.
    * - lock_timeout_fine_range
-     - The test part of section 7.1, at 75 MHz. Its fine DAC gives a
+     - The test part of section 6.1, at 75 MHz. Its fine DAC gives a
        sixteenth of the LSB, so its fine code reaches 0.11 of a coarse unit
        either side at TRIM 7, and its static current places the target 0.3
        of a unit above band 54. The same checks as lock_timeout, with KI at
@@ -2333,9 +1173,9 @@ mended bias (section 7.3).
      - passed
    * - count_sign
      - The frequency counter alone, with COUNT at -1.2, -0.5, +0.5 and
-       +1.2 % of the target and its phase swept over 8 steps of a period. Every
-       count has the right sign and lies within one count of 256 times the
-       ratio.
+       +1.2 % of the target and its phase swept over 8 steps of a period.
+       Every count has the right sign and lies within one count of 256 times
+       the ratio.
      - passed, counts 252 to 253, 254 to 255, 257 to 258 and 259
    * - every run
      - OFF changes only while REF is low.
@@ -2344,59 +1184,725 @@ mended bias (section 7.3).
      - Unknown output bits after reset.
      - 0 of 160 bits
 
-The 5 MHz step is taken from the fine code left by the 20-code step (122),
-so the step takes the fine code to its end and a search follows.
+6.3 Result
+----------
 
-7.3 CPU time
-------------
-
-The run ``signoff sim signoff/mdll.toml logic --corner tt`` printed
-``failures = 3`` and ``unknown_outputs = 0`` and took 3.31 CPU minutes
-(``cpu_minutes``), in 1.5 minutes of wall time with three runs at a time on
-a machine loaded by about six other processes. The three failed checks are
-the wake's period and the runts in power_up_tt and start_in_calibration
-(wake_10_us). Before the changes in the following table the same bench took
-13.3 CPU minutes. Each change was checked by a whole run of the driver
-against the one before it, and none moved a printed figure.
+The following table gives the bench's printed figures with the held bias as
+built (model and RTL).
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 55
 
-   * - Change in the model
-     - Effect
-   * - The ring's step ends on a numbered delayed write instead of a
-       disabled fork.
-     - The fork leaked about 3 kB a step in Icarus, 90 kB a reference cycle,
-       and lock_timeout grew to 2.2 GB. A run now stays below 10 MB.
-   * - The ring keeps its last lookups of f(V) and Q(V), and the DAC finds
-       its table segment once for its three tables.
-     - 5.92 CPU minutes with the first change. Every log the same, down to
-       the time of each model assertion.
-   * - With ``+settled_step_ns=10``, which only the logic bench passes, a
-       ring step after one with no input change and a VCTRL move below
-       1 pV may last up to 10 ns, still ending at the ring's own edge.
-     - 3.66 CPU minutes. Steps stay at 0.5 ns while the loop is closed,
-       because every replaced edge is an input change.
-   * - The DAC keeps its current while only VCTRL moves inside a segment
-       where its three tables are flat, with the enable ramp at exactly 1.0
-       and HOLD low.
-     - 3.24 CPU minutes. Every log the same, with and without settled steps.
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - ``logic.failures``
+     - 0
+     - 0
+     - ``python3 tests/logic/run_logic_bench.py``, 2.03 CPU minutes
+   * - ``logic.unknown_outputs``
+     - 0
+     - 0
+     - same run
+   * - ``logic.failures`` with ``fault_logic.patch`` (band search's
+       comparison swapped)
+     - 54
+     - at least 1
+     - the same command on a patched copy
 
-With the bias mended (held VBPC and VBPF), its held-bias figures in the
-parameter files and the model ring's bound at VDD (design failures log,
-section 1.9), the run ``python3 tests/logic/run_logic_bench.py`` printed
-``failures = 0`` and ``unknown_outputs = 0`` in 2.03 CPU minutes.
+The model bench does not pass ``+settled_step_ns``, which only this bench
+passes, so its runs keep the 0.5 ns ring step throughout. Run one by one with
+settled steps, the runs took 2.95 CPU minutes in all: lock_timeout 43.6 s,
+most of it in the two 4096-cycle waits in band 54, where the ring runs
+1.6 MHz fast with its fine code held and waits for the reference in every
+cycle, power_up_tt 20.8 s, lock_timeout_fine_range 17.7 s, and each other run
+that calibrates 4 to 12 s. The changes that brought the bench's CPU time down
+are given in the MDLL design failures log, section 13.
 
-The model bench does not pass ``+settled_step_ns``, so its runs keep the
-0.5 ns step throughout. Most of the remaining time is spent with the loop
-closed. Run one by one with settled steps, the runs took 2.95 CPU minutes in
-all: lock_timeout 43.6 s, most of it in the two 4096-cycle waits in band 54,
-where the ring runs 1.6 MHz fast with its fine code held and waits for the
-reference in every cycle, power_up_tt 20.8 s, lock_timeout_fine_range 17.7 s,
-and each other run that calibrates 4 to 12 s.
+7. Review benches
+=================
 
-With the planted fault of ``tests/faults/fault_logic.patch`` (the band
-search's comparison swapped) applied to a copy, the driver printed
-``failures = 56`` in 8.17 CPU minutes. The typical part then calibrated to
-band 127 and ran with its fine code at 127.
+The short benches below cover findings of the design review. Each was run
+once at the corners named, outside CI (schematic).
+
+7.1 Detector offset (bbpd_skew)
+-------------------------------
+
+The bbpd_skew bench sweeps the skew of PRE_CK against REFR_CK at the detector
+and bisects to the skew at which EARLY changes (0.5 ps resolution), first at
+DOFS 0 and then at the DOFS code that brings the flip point nearest zero.
+PRE_CK is a 600 MHz clock with 50 ps edges through 100 ohm. The following
+table gives its figures for the detector with the trim on its second stage
+through transmission gates (schematic, runs ``signoff sim signoff/mdll.toml
+bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Flip point at DOFS 0
+     - 92.5 ps
+     - 127.2 ps
+     - 66.7 ps
+   * - Flip point at DOFS 31
+     - -98.4 ps
+     - -105.2 ps
+     - -81.8 ps
+   * - Trimmed code
+     - 15
+     - 17
+     - 14
+   * - Flip point at the trimmed code
+     - 0.73 ps
+     - -2.69 ps
+     - 0.73 ps
+   * - Mean DOFS step
+     - 6.16 ps
+     - 7.50 ps
+     - 4.79 ps
+
+The step leaves at most 3.8 ps at the nearest code, inside the 4 ps that the
+plan gives the detector offset after compensation.
+
+7.2 SEL timing on the real ring (erl_timing)
+--------------------------------------------
+
+The erl_timing bench runs the real dco, the three restorers, div_select, erl
+and bbpd (DOFS 16) from a bench current into VCTRL with a 20 pF bench
+capacitor, and REF through 50 ohm and refbuf. Two runs with VCTRL forced give
+the ring's f(V) and I(V), and the current is then set so that the ring runs
+2 % fast, so that every cycle after the first is a locked one. The lateness
+is the ring's own PRE_P rise, taken from a probe run with the reference far
+away, less the REFR_P rise at the mux input, both at half VCTRL. The first
+reference edge sets it, and each run's measured lateness corrects the next.
+Each run ends the probe's measured path delay plus 1.5 ns after the third
+reference edge, and a SEL pulse whose PRE_CK rise falls after the end is not
+timed. The bench passes where the reference period after the replaced edge
+holds exactly eight CK rising edges, every later period is right, and CK
+leaves the 20 % to 80 % band and comes back to the same side nowhere.
+
+The following table gives the figures, taken with the first detector through
+a copy of the configuration whose erl_timing cell list had the ring blocks
+that the configuration now lists (schematic, 2.7 to 3.8 CPU minutes a run).
+The setup and clear are measured at the restorer outputs, and a dash means
+that the reference beat every SEL pulse of the run. Every lateness passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lateness (ps)
+     - Reference first
+     - SEL held
+     - Reference to edge (ps)
+     - Least CK high (ps)
+     - Least CK low (ps)
+     - Setup (ps)
+     - Clear (ps)
+   * - ss_hot
+     - -43
+     - 0
+     - 0
+     - 425
+     - 1027
+     - 575
+     - 183
+     - 644
+   * - ss_hot
+     - 108, 204
+     - 1
+     - 0
+     - 483, 556
+     - 1026
+     - 501 to 523
+     - 186
+     - 649 to 654
+   * - ss_hot
+     - 303 to 798
+     - 1
+     - 1
+     - 410 to 412
+     - 960
+     - 503 to 512
+     - -
+     - -
+   * - ff_cold
+     - -69 to 205
+     - 0
+     - 0
+     - 402 to 405
+     - 914
+     - 465 to 685
+     - 413 to 422
+     - 486 to 694
+   * - ff_cold
+     - 306, 402
+     - 1
+     - 0
+     - 429, 499
+     - 890 to 903
+     - 385 to 399
+     - 420 to 421
+     - 702 to 703
+   * - ff_cold
+     - 499 to 800
+     - 1
+     - 1
+     - 379 to 380
+     - 832
+     - 368 to 379
+     - -
+     - -
+   * - tt
+     - -58, 107
+     - 0
+     - 0
+     - 418
+     - 959
+     - 531 to 642
+     - 327 to 328
+     - 570 to 673
+   * - tt
+     - 206, 304
+     - 1
+     - 0
+     - 445, 515
+     - 952 to 961
+     - 439 to 460
+     - 329 to 331
+     - 684 to 685
+   * - tt
+     - 402 to 796
+     - 1
+     - 1
+     - 400 to 402
+     - 885 to 887
+     - 434 to 447
+     - -
+     - -
+
+With the present detector the bench was run again at each corner
+(``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 2.6 and 2.9
+CPU minutes at tt and ff_cold). At tt the figures repeat those above to
+within 2 ps for the SEL setup. At ff_cold and at ss_hot every lateness from
+0 to 0.8 ns gave eight CK edges in the next period and no partial pulse. At
+ss_hot SEL held the ring from 0.3 ns of lateness on, and the SEL setup at
+lateness 0 was 183 ps.
+
+Where the reference edge reaches the mux shortly before SEL rises (reference
+first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
+than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
+and the pulse widths stay right there. At ss_hot SEL leads the ring's edge at
+the mux by only about 27 ps. Both stay open (MDLL design failures log,
+section 1.6).
+
+7.3 Replica against ring edges (dco_skew)
+-----------------------------------------
+
+The dco_skew bench runs the ring from a 100 uA bench current and moves the
+reference edge in three passes until REFR_CK rises with a PRE_CK edge, as the
+detector holds them in lock (to within 0.11 ps). Edge times are taken at half
+the instantaneous VCTRL, and a pair's crossing is where its two nodes are
+equal. A last run raises SEL 0.4 ns ahead of the edge and compares the mux
+output launched by the reference with the ring's own. The following table
+gives its figures with the input stage driven through two ring inverters
+(schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``,
+about 1 CPU minute each). A positive skew means the replica path is later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - REF_RP rise less REF_RN fall
+     - 32.8 ps
+     - 22.0 ps
+     - 35.1 ps
+   * - Ring's own PRE_P rise less PRE_N fall
+     - 33.8 ps
+     - 22.6 ps
+     - 36.6 ps
+   * - Rising skew, replica against ring
+     - -0.1 ps
+     - -0.0 ps
+     - -0.3 ps
+   * - Falling skew, replica against ring
+     - +1.0 ps
+     - +0.6 ps
+     - +1.2 ps
+   * - Replaced edge against the ring's own
+     - -4.3 ps
+     - -3.9 ps
+     - -3.4 ps
+   * - Ring at 100 uA, reference running
+     - 553.7 MHz
+     - 496.1 MHz
+     - 595.6 MHz
+
+The replica follows the ring's own edges within 1.2 ps at every corner. The
+balance of the REF_RP rise against the REF_RN fall within 10 ps is not met,
+because the ring's own pair is 23 to 37 ps apart and a replica balanced to
+10 ps would sit 13 to 27 ps off the ring (MDLL design failures log,
+section 17). The remaining -3 to -4 ps of the replaced edge comes from the
+mux's own select switch, and moves with how far ahead SEL rises (-5.1 ps at
+0.3 ns to -2.1 ps at 0.6 ns at tt). The reference path draws 182 to 186 fC a
+reference cycle from VCTRL at tt (13.7 uA).
+
+7.4 Corner crossings (crossings)
+--------------------------------
+
+The short benches of every block are run outside CI at four crossings that
+the sign-off corners do not cover. Each crossing's header is the header that
+``signoff sim`` left in the bench's own tt run folder, with the FET parameter
+and corner files set to the crossing's process, the res and cap parameter and
+rescap files set to its res/cap corner, ``.temp`` set to its temperature and
+``.param vdd`` to its supply (``tools/crossings.py``, which fails unless it
+finds each of these items exactly once). The bench then runs with the
+environment that ``signoff sim`` gives it and the tt run folder's netlist.
+``make crossings`` runs the four benches at tt through ``signoff sim`` and
+then every crossing. The following table gives the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Supply
+     - Res and cap
+   * - ss_cold
+     - ss
+     - -40 C
+     - 1.71 V
+     - high, as ss_hot
+   * - ff_hot
+     - ff
+     - 125 C
+     - 1.71 V
+     - low, as ff_cold
+   * - ss_rc_low
+     - ss
+     - 125 C
+     - 1.71 V
+     - low, opposite to ss_hot
+   * - ff_rc_high
+     - ff
+     - -40 C
+     - 1.89 V
+     - high, opposite to ff_cold
+
+A bench passes where it runs to its end and its figures meet the rows or
+budgets of sections 1 and 7. The detector and replica figures have no budget
+at a crossing, so they pass when the bench runs and are given for comparison
+with tt. The following table gives the figures of every run (schematic,
+``make crossings``, 42 CPU minutes for the four tt runs and the sixteen
+crossing runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 56 20
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Pass or miss
+   * - tt
+     - dco
+     - fmin 246.6 MHz, fmax 987.8 MHz, overlap 56.7 %, g ratio 1.46, pole
+       6.6 ns
+     - pass
+   * - ss_cold
+     - dco
+     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
+       current. The same functions with the ring sweep started at 1.4 times
+       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
+       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
+     - miss (band_high)
+   * - ff_hot
+     - dco
+     - fmin 629.3 MHz, fmax 1355.9 MHz, overlap 55.8 %, VCTRL at 600 MHz
+       0.997 V, g ratio 1.46, pole 5.5 ns
+     - miss (band_low)
+   * - ss_rc_low
+     - dco
+     - fmin 576.3 MHz, fmax 1201.8 MHz, overlap 49.4 %, VCTRL at 600 MHz
+       1.217 V, g ratio 1.37, pole 5.9 ns
+     - miss (band_low)
+   * - ff_rc_high
+     - dco
+     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
+       current
+     - miss (lowest bands dead)
+   * - tt
+     - bbpd_skew
+     - flip point 67.1 ps at DOFS 0, code 15, -0.73 ps trimmed, step 3.86 ps
+     - pass
+   * - ss_cold
+     - bbpd_skew
+     - 77.9 ps, code 10, 0.73 ps, step 5.26 ps
+     - pass
+   * - ff_hot
+     - bbpd_skew
+     - 67.1 ps, code 22, -0.73 ps, step 2.80 ps
+     - pass
+   * - ss_rc_low
+     - bbpd_skew
+     - 89.1 ps, code 20, -0.24 ps, step 3.81 ps
+     - pass
+   * - ff_rc_high
+     - bbpd_skew
+     - 50.0 ps, code 12, -0.73 ps, step 3.54 ps
+     - pass
+   * - ss_cold
+     - erl_timing
+     - right from -79 to 108 ps (reference not held). With SEL held, at
+       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
+       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
+       112 and 137 ps
+     - miss (edge count)
+   * - ff_hot
+     - erl_timing
+     - eight CK edges in every next period and no partial pulse at every
+       lateness from -74 to 796 ps, least CK high 879 ps and low 413 ps,
+       setup 294 to 361 ps
+     - pass
+   * - ss_rc_low
+     - erl_timing
+     - the same from -65 to 796 ps, least CK high 960 ps and low 502 ps,
+       setup 109 to 189 ps
+     - pass
+   * - ff_rc_high
+     - erl_timing
+     - the same from -90 to 802 ps, least CK high 834 ps and low 366 ps,
+       setup 339 to 422 ps
+     - pass
+   * - tt
+     - dco_skew
+     - replica against ring -0.07 ps rising and 0.96 ps falling, replaced
+       edge -4.3 ps, ring pair 33.8 ps apart
+     - pass
+   * - ss_cold
+     - dco_skew
+     - -0.48 and 1.27 ps, -9.7 ps, 50.5 ps
+     - pass
+   * - ff_hot
+     - dco_skew
+     - 0.26 and -0.30 ps, 5.0 ps, -4.0 ps
+     - pass
+   * - ss_rc_low
+     - dco_skew
+     - -0.03 and 0.57 ps, -3.8 ps, 22.6 ps
+     - pass
+   * - ff_rc_high
+     - dco_skew
+     - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
+     - pass
+
+The tt bbpd_skew run of this table was taken with the first detector. The
+detector and the replica path hold at every crossing. The DACs do not: at
+the hot crossings the lowest band lies above 525 MHz, and at ff_hot above
+600 MHz, and at the cold crossings the lowest codes leave the ring stopped
+and at ss_cold the top band misses 675 MHz (MDLL design failures log,
+section 7). At ss_cold the held period of a ring late by 0.2 to 0.5 ns is
+followed by a period of nine CK edges (MDLL design failures log, section 8).
+
+7.5 Correction sign (loop_direction)
+------------------------------------
+
+The loop_direction bench starts the closed transistor loop 10 fine codes fast
+and then 10 codes slow of the loop's own lock code at the corner, with no
+phase error, and checks that the fine code moves the right way over its first
+four decisions. The lock code is the median fine code of the last 8 of 24
+reference cycles of a settling run from the presets with no phase error, and
+each start presets VCTRL at the operating point of its own code from the dco
+bench's functions. The following table gives its figures (schematic, run
+``signoff sim signoff/mdll.toml loop_direction --corner tt``, 21.3 CPU
+minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast half
+     - Slow half
+   * - Lock code of the settling run (preset 87, span 1 over its last 8 cycles)
+     - 85
+     - 85
+   * - Start code and VCTRL preset
+     - 95, 1.078 V
+     - 75, 1.076 V
+   * - Fine codes of the first nine decisions
+     - 95, 94, 94, 93, 92, 92, 92, 93, 93
+     - 75, 74, 74, 73, 73, 73, 73, 74, 74
+   * - Right way over the first four decisions
+     - 1
+     - 0
+
+The slow half misses, and the check in its present form cannot tell the
+correction sign (MDLL design failures log, section 15).
+
+7.6 Held-code charge run (charge)
+---------------------------------
+
+The charge bench holds the coarse and fine codes that the dco bench's
+functions give for 600 MHz (the loop bench's presets) and runs the DACs,
+bias, vctrl_cap, ring, mux, replica path, restorers, div_select, erl, bbpd
+and outbuf of the loop deck. The logic is replaced by held levels, each
+through a ``sky130_fd_sc_hd__buf_1`` as the register would drive it, and the
+coarse units and their drivers are merged as in the loop bench. The detector
+only loads its clocks here, with DOFS held at 16. Ammeters sit in both DAC
+outputs, in the ring's VCTRL supply and in the return of vctrl_cap. A probe
+run with the first reference edge 3 ns after the ring's eighth edge gives the
+reference phase, and four runs of 16 reference cycles then make the ring wait
+0, 1, 2 and 4 ns at its first replaced edge, each run's measured wait
+correcting the phase of the next.
+
+Every reference cycle, from one rising REF_CK edge to the next, is printed
+with the wait at its replaced edge (the replaced cycle less the median of the
+seven ring periods before it), the coarse and fine DAC currents, VBP, VBPC,
+VBPF, the mean and peak VCTRL, the CK edges counted, the DAC charge, the
+ring's own charge and the charge of vctrl_cap, and the same table is left in
+the run folder as ``charge_waitNNNN.csv``. The ring's charge is compared
+with the sum over its cycles of Q(V) at the cycle's mean VCTRL, where Q(V) is
+(I - I_RL)/f from the ring runs of the same bench. That Q carries the replica
+path's charge as I_rep/f, so N Q(V) stands for N Q(V) + Q_rep at 600 MHz.
+
+The DAC current of a cycle is the channel current: the charge through the
+ammeters plus the DAC output capacitance (from the AC run of the DAC bench in
+the same run) times the VCTRL change over the cycle. The port current alone
+also carries the charge that the drains give back as VCTRL falls after a
+wait, which is not a change of the DAC current. dac_current_move_pct is the
+largest less the smallest channel current over the 16 cycles, as a share of
+their mean, at the worst wait (budget 0.5 %).
+
+The following table gives the bench's figures at tt (schematic, run
+``signoff sim signoff/mdll.toml charge --corner tt``, 17.1 CPU minutes, coarse
+code 53 and fine code 87, VCTRL preset 1.077 V, DAC output capacitance
+1.35 pF) and the main figures at ss_hot (run ``signoff sim signoff/mdll.toml
+charge --corner ss_hot``, 13.6 CPU minutes, codes 29 and 63, VCTRL preset
+1.217 V, 1.33 pF). The waits are those of the first two replaced edges, and
+the bias moves are the largest less the smallest cycle mean over the 16
+cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - wait 0 ns
+     - wait 1 ns
+     - wait 2 ns
+     - wait 4 ns
+   * - Waits at the first two replaced edges, tt
+     - 0.23, 0.10 ns
+     - 0.97, 0.32 ns
+     - 1.93, 0.62 ns
+     - 3.90, 1.02 ns
+   * - Peak VCTRL, tt
+     - 1.093 V
+     - 1.097 V
+     - 1.125 V
+     - 1.174 V
+   * - DAC channel current, mean, tt
+     - 587.24 uA
+     - 587.23 uA
+     - 587.19 uA
+     - 587.15 uA
+   * - Channel current move (dac_move_pct), tt
+     - 0.049 %
+     - 0.053 %
+     - 0.161 %
+     - 0.254 %
+   * - Port current move, without the capacitance term, tt
+     - 0.088 %
+     - 0.075 %
+     - 0.470 %
+     - 1.187 %
+   * - VBP, VBPC and VBPF move, tt
+     - 0.002, 0.04, 0.007 mV
+     - 0.001, 0.09, 0.010 mV
+     - 0.004, 0.16, 0.017 mV
+     - 0.004, 0.30, 0.033 mV
+   * - Eight CK edges in every cycle, tt
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Ring charge against N Q(V), 16 cycles, tt
+     - +0.33 %
+     - +0.05 %
+     - +0.05 %
+     - +0.08 %
+   * - Ring charge against N Q(V), worst cycle, tt
+     - +0.43 %
+     - -3.81 %
+     - -2.00 %
+     - -3.89 %
+   * - Waits at the first two replaced edges, ss_hot
+     - 0.14, 0.18 ns
+     - 0.98, 0.39 ns
+     - 1.96, 0.64 ns
+     - 3.94, 1.00 ns
+   * - Peak VCTRL, ss_hot
+     - 1.237 V
+     - 1.243 V
+     - 1.266 V
+     - 1.304 V
+   * - Channel current move (dac_move_pct), ss_hot
+     - 0.120 %
+     - 0.087 %
+     - 0.272 %
+     - 1.078 %
+   * - Port current move, ss_hot
+     - 0.282 %
+     - 0.203 %
+     - 0.779 %
+     - 2.124 %
+   * - VBP and VBPC move, ss_hot
+     - 0.002, 0.18 mV
+     - 0.020, 0.36 mV
+     - 0.046, 0.63 mV
+     - 0.099, 1.27 mV
+   * - Ring charge against N Q(V), 16 cycles, ss_hot
+     - +0.17 %
+     - -0.15 %
+     - -0.15 %
+     - -0.13 %
+
+dac_current_move_pct is 0.254 % at tt, within the 0.5 % budget. In every tt
+run the channel current is 587.26 uA from the fourth cycle on and the
+smallest value is that of the first cycle (585.79 uA at the 4 ns wait, while
+the mean VCTRL of that cycle is 36 mV above its settled value). VBP moves by
+at most 0.004 mV and VBPC by 0.30 mV, and the DAC's DC output conductance is
+about 1 uS (0.21 uA from 0.9 to 1.1 V in the same run), so neither the held
+bias nor the output conductance accounts for the 1.5 uA. The port current
+moves by 1.19 % at the 4 ns wait because the DAC drains give back 113 fC as
+VCTRL falls by 83 mV in the first cycle. With the held codes the ring settles
+to a wait of -0.007 ns, with the reference edge 7 ps ahead of the ring's own
+edge. The ring's charge over the 16 cycles agrees with N Q(V) within 0.33 %.
+Single cycles after a wait are off by up to 3.9 %, because the ring cycle
+that holds the wait straddles the reference edge that bounds the window, so
+part of its charge is counted in the cycle before.
+
+dac_current_move_pct is 1.078 % at ss_hot, beyond the budget, at the 4 ns
+wait only (MDLL design failures log, section 16). Every cycle kept eight CK
+edges, and the current is back within 0.01 % by the third cycle. With the
+held codes the ring settles 53 ps early at ss_hot.
+
+At ff_cold (run ``signoff sim signoff/mdll.toml charge --corner ff_cold``,
+18.5 CPU minutes, codes 71 and 87, VCTRL preset 0.976 V, DAC output
+capacitance 1.49 pF) dac_current_move_pct is 0.470 %, within the budget. The
+channel current moves by 0.046, 0.050, 0.205 and 0.470 % at the waits of
+0.25, 0.95, 1.92 and 3.90 ns (port current 0.044, 0.043, 0.346 and 0.945 %),
+VCTRL peaks at 1.063 V, VBP moves by at most 0.004 mV and VBPC by 0.26 mV,
+every cycle keeps eight CK edges, and the ring's charge over the 16 cycles
+agrees with N Q(V) within 0.25 %.
+
+7.7 Full transistor loop (loop_full)
+------------------------------------
+
+The loop_full bench (``make loop-full``, outside CI) is the loop bench with
+every one of the 127 coarse units and its kit-cell driver left in the deck.
+It takes its presets in the same way and solves the 48-cycle transient with
+KLU. The thermometer lines come from the RTL's decode through the
+co-simulation bridges, so they are low at the operating point and the coarse
+units that should be on turn on only once the logic has run. The following
+table gives its figures (schematic, run ``signoff sim signoff/mdll.toml
+loop_full --corner tt``, taken with the first detector).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - locked
+     - 0
+   * - Settling cycle count
+     - 50 (not settled in 48)
+   * - Peak replaced-cycle error, last 16 cycles
+     - 395.9 ps
+   * - Mean period error, last 16 cycles
+     - 0.0127 %
+   * - Fine-code span and median, last 16 cycles
+     - 11, 56.5
+   * - Supply current of the deck, last 16 cycles
+     - 1.54 mA
+   * - CPU minutes of the bench
+     - 49.9
+
+Every reference cycle held eight CK edges, but the first replaced cycle was
+4.97 ns longer than 1/600 MHz, the ring's wait for the reference, and the
+next three 3.17, 2.72 and 2.52 ns. The excess then fell by about a twelfth in
+every cycle, to 62 ps at cycle 49, while the mean VCTRL of a cycle fell from
+1.251 V to 1.080 V and the fine code slewed down from 87 to 51 at about 0.75
+codes a cycle (MDLL design failures log, section 3).
+
+8. CPU time
+===========
+
+The CPU time of every bench on one core is given in the following table. The
+figures were read from the runs named in the sections above, with other
+simulations sharing the machine, so they vary by up to about 40 % from run to
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes
+     - Run
+   * - dco
+     - 4.5 (tt), 5.2 (ss_hot), 7.5 (ff_cold)
+     - ``signoff sim signoff/mdll.toml dco --corner CORNER``
+   * - loop
+     - 29.1 (tt), 24.2 (ss_hot), 32.1 (ff_cold)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+   * - edge
+     - 3.5 (tt without mismatch), 4.2 to 5.1 a sample (tt and ss_hot), 4.3
+       to 9.9 a sample in the sign-off run
+     - section 3.3
+   * - model
+     - 17.2 (tt), 19.1 (ss_hot), 24.4 (ff_cold), the noise budget included
+     - ``signoff sim signoff/mdll.toml model --corner CORNER``
+   * - logic
+     - 2.03
+     - ``python3 tests/logic/run_logic_bench.py``
+   * - bbpd_skew
+     - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold)
+     - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
+   * - dco_skew
+     - 1.0 (tt), 1.0 (ss_hot), 0.9 (ff_cold)
+     - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
+   * - erl_timing
+     - 2.6 (tt), 2.9 (ff_cold), 2.7 to 3.8 with the first detector
+     - ``signoff sim signoff/mdll.toml erl_timing --corner CORNER``
+   * - loop_direction
+     - 21.3 (tt), with its 24-cycle settling run
+     - ``signoff sim signoff/mdll.toml loop_direction --corner tt``
+   * - loop_full
+     - 49.9 (tt)
+     - ``signoff sim signoff/mdll.toml loop_full --corner tt``
+   * - charge
+     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold)
+     - ``signoff sim signoff/mdll.toml charge --corner CORNER``
+   * - crossings
+     - 42 for the four tt runs and sixteen crossing runs
+     - ``make crossings``
+
+The model and loop benches run their DAC, ring, detector, held-bias and noise
+decks at once, each ngspice run on one thread in a folder of its own. The
+model bench at tt then took 6.4 minutes of wall time for 15.9 CPU minutes
+(``signoff sim signoff/mdll.toml model --corner tt -j 1``), with figures equal
+to those of the same bench run one deck after another (17.4 CPU minutes).
+
+The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
+that find its presets and the rest on the 48-cycle transient, which runs at
+about 1.8 CPU seconds a simulated nanosecond at tt. The whole bench took 24.2
+to 32.1 CPU minutes a corner in the runs of section 2.3, so it sits at the 30 minutes a corner after which
+the specification allows the two-run scheme, which is not built yet (MDLL
+design failures log, section 18).
