@@ -416,7 +416,8 @@ one that decided one way at all five pinned levels. The same sample numbers
 gave different figures in the two runs (tt sample 1 gave 19.2 ps in the
 sign-off run and 43.6 ps above), and whether the two draw the same mismatch
 for a sample number was not checked. On ss_hot sample 2 the ring's edges
-decided early at a skew 14 ps past the calibrated flip, so the balance was
+decided early at a skew of 16.7 ps, 14 ps past the calibrated flip of
+2.75 ps, so the balance was
 taken in the middle of its bracket, and the figure moves by up to 14 ps with
 the place of the ring's own flip inside a bracket of 20 to 26 ps.
 

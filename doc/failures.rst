@@ -2,12 +2,21 @@
 MDLL design failures log
 ========================
 
-1. Failures met in the first loop
-=================================
+Every design failure met while the MDLL was built is given below, one
+numbered section a failure. A section gives the attempts made on the failure
+in one table, with the change, the figure it gave, the run that made the
+figure and whether the change was kept, and then the cause and the fix, or
+that the failure is still open. Figures come from the schematic (junction
+areas and estimated wire loads) unless the run is a model run. A run in a
+copy or a scratch copy means that the change was tried outside the design.
+The current figure of every bench is given in the MDLL bench record.
 
-Every design failure met while the blocks and the first closed loop were
-brought up is listed below with its cause and its fix. Failures that are still
-open say so.
+1. Block bring-up
+=================
+
+The failures below were met on the short block benches while each block was
+brought up. Their runs were not recorded by command, so each is given with
+its cause and fix only.
 
 1.1 Ring and restorers
 ----------------------
@@ -43,8 +52,8 @@ The following table lists the failures of the dco and ring_restore blocks.
      - The input stage and replicas draw their charge from VCTRL.
      - The ring bench runs with the reference toggling, so its f(I) carries
        the load that the loop sees (554 MHz at 100 uA against 605 MHz with
-       the reference stopped, tt). A separate supply copy for the replica
-       path is the fix for a later revision.
+       the reference stopped, tt). A replica supply of its own is tried in
+       section 5.
 
 1.2 Detector, divider and select logic
 --------------------------------------
@@ -78,18 +87,13 @@ The following table lists the failures of bbpd, div_select and erl.
    * - A false SEL pulse when ERL_EN rose.
      - The master latch was reset into the state for d = 1.
      - Master cleared through a NAND to d = 0.
-   * - The detector balanced 41 ps off the ring's edge in the edge bench at
-       ss_hot, and the offset calibration chose a code 6 below the one of
-       bbpd_skew at tt and ss_hot.
-     - The NMOS trim switches charged their caps in the subthreshold tail,
-       so the step depended on how long PRE_CK had been low (section 1.7,
-       attempt 12).
-     - Transmission-gate switches, and the trim on the second stage behind
-       equally loaded first stages.
    * - EARLY failed at ff and the DOFS curve was not monotonic.
      - A latch node named ``early`` was the port EARLY, because SPICE names
        ignore case, and the output inverter fought the latch.
      - Latch nodes renamed, every earlier result discarded and rerun.
+
+The detector trim that depended on how long PRE_CK had been low is given in
+section 4.
 
 1.3 DACs and bias
 -----------------
@@ -121,7 +125,8 @@ vctrl_cap.
      - Every bias NMOS built from one w = 0.5 um, l = 2 um unit.
    * - Held VBP rose 0.63 mV in 10 us at ss, 125 C.
      - Subthreshold leakage of the EN pull-up on VBP.
-     - A stack of two long pull-ups, 0.0024 mV in 10 us.
+     - A stack of two long pull-ups, 0.0024 mV in 10 us. The pull-up was
+       later removed (section 9).
    * - DAC unit currents were four times the ring's need (5.1 uA a unit,
        152 uA static).
      - The DACs were sized from an early estimate of the ring current before
@@ -194,223 +199,21 @@ loop bench itself.
        like ports.
      - B-sources hang on an inner supply node and digital nodes carry a
        ``d_`` prefix.
-   * - The first transistor loop ran at 555 MHz from a coarse code chosen for
-       600 MHz.
-     - The coarse code came from a ring f(I) taken with the reference
-       stopped, and the reference path draws VCTRL current in the loop.
-     - The ring bench runs with the reference toggling.
+   * - In ngspice 45 an ``m`` on a subcircuit instance is not a multiplier.
+     - It is ignored on a subcircuit without parameters (the kit buffer) and
+       replaces every device's own ``m`` on one with parameters, for every
+       instance of that subcircuit.
+     - The merged cells of the held-code deck are copies with a ``copies``
+       parameter that scales every element.
+   * - KLU refused an ``.ic`` on a bridge output.
+     - KLU refuses an ``.ic`` on a node that has no diagonal matrix entry.
+     - A limit of the solver, kept in mind for every deck run with KLU.
 
-1.6 Closed loop
----------------
+1.6 Edge replacement
+--------------------
 
-The first closed transistor loop did not hold lock. Its three attempts are
-listed below, and the cause found from them is given after the table. The
-second build, which locks at tt, is described in section 1.7.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Attempt
-     - What was run
-     - What it showed
-   * - 1
-     - Loop bench at tt with every block on transistors, fine code preset to
-       64, nominal filter gain only.
-     - The transient had not ended when the bench's limit of 60 minutes ran
-       out, so no waveform was written and no figure exists. The limit was
-       raised to 100 minutes.
-   * - 2
-     - Loop started 10 fine codes fast (loop_direction bench, first half),
-       every block on transistors, coarse code 45, fine code 73, 8 reference
-       cycles.
-     - The fine code moved the right way (73 to 71) and EARLY was high, but
-       the ring sped up in every cycle. Its period fell from 1.69 ns to
-       1.16 ns while it waited up to 4.4 ns for each reference edge, and VCTRL
-       rose from 1.07 V to 1.31 V.
-   * - 3
-     - The loop deck at tt for 20 reference cycles with a 2.5 kohm resistor
-       from VCTRL to VSS, outside the IP, and behavioural DACs and bias raised
-       to match (532 uA static, 170 nA a fine code), to test the cure below.
-     - VCTRL stayed between 1.076 V and 1.083 V for the whole run, so the
-       load stops the runaway. The loop still did not lock (peak
-       replaced-cycle error 282 ps, mean period 2.0 % long), because the ring
-       started late: the reference edge came before SEL rose, erl dropped SEL
-       again one ring period later, no edge was replaced, the phase slipped,
-       and the detector compared the reference with the wrong ring edge.
-
-The cause is the charge balance on VCTRL. While the ring waits for a late
-reference edge it stops switching and draws almost no current, but the DACs
-go on charging C_D. The ring cannot spend that charge, because it makes
-exactly eight cycles in every reference cycle and its charge per cycle hardly
-grows with VCTRL (about 183 fC at 1.08 V and 200 fC at 1.27 V at tt). VCTRL
-therefore rises, the ring runs faster, waits longer and charges VCTRL further.
-Linearised at tt, the charge that the wait adds is about 240 uS times the VCTRL
-error, while the extra charge that the faster ring spends is about 50 uS times
-the error, so an early ring runs away. A late ring is pulled in by the
-reference instead and recovers. The fine DAC (34 nA a code) cannot oppose
-this. The cure must make VCTRL draw current while the ring waits, either a
-load of well above 200 uS on VCTRL (which raises the DAC currents several
-times) or a VCTRL set by a voltage rather than by a current.
-
-Attempt 3 showed a second fault. erl sets SEL from a flop that samples COUNT
-on every falling PRE_CK edge, so when the reference edge has come before SEL
-rises (a late ring), SEL falls again after one ring period and the reference
-edge is never waited for. SEL must hold until the rising REFR_CK edge clears
-it, so that a late ring also waits for the next reference edge and acquires
-its phase. Both faults are mended in the second build (sections 1.7 and 1.8).
-
-1.7 Second loop build
----------------------
-
-The second build added the load R_L to VCTRL and rescaled both DACs to the
-loaded ring (review findings R15 and R21), held SEL for a late ring (R16,
-R22) and drove the replica input at ring swing (R17). Attempts 4 to 9 ran
-the loop deck at tt from coarse code 53 with every block on transistors, as a
-scratch run of the bench script with the presets given on its command line.
-Attempts 10 and later name their runs.
-The following table lists what each attempt showed and what was changed
-after it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 46 46
-
-   * - Attempt
-     - What it showed
-     - Change made after it
-   * - 4
-     - R_L of 2.17 kohm, C_D 1 pF, VBPC decoupled by 8 pF, full deck, 16
-       cycles. VCTRL no longer ran away (1.16 to 1.29 V), but the ring ran at
-       770 MHz and waited 4.1 ns for every reference edge (locked 0, peak
-       replaced-cycle error 3247 ps). A copy of the deck with ammeters in the
-       DAC outputs read 655 to 670 uA from the coarse DAC against 581 uA at
-       DC. VBP sat 8 mV low behind the hold switch and VBPC 70 mV high. The
-       thermometer lines came up 1 to 5 ns after the start, and the first
-       wait took VCTRL to 1.46 V, where the cascodes leave saturation.
-     - VBP hold switch widened from w = 1 to 10 um, so that VBP settles in
-       about 100 ns; VBPC decoupled by 16 pF; C_D raised to 2 pF.
-   * - 5
-     - The same copy with the changes: still 652 to 672 uA, and the diode
-       node behind the switch now moved with VBP.
-     - Thermometer lines set at the operating point in a copy of the deck.
-   * - 6
-     - With the lines right from the operating point the coarse DAC gave 578
-       to 588 uA and VBP stayed within 0.2 mV, so the disturbance came from
-       the start of the run, not from the loop.
-     - Held-code deck (merged units and drivers, KLU) for the bench.
-   * - 7
-     - 24 cycles. The new erl came out of the operating point with SEL high,
-       so the ring waited from t = 0 to the first reference edge at 17 ns and
-       VCTRL rose to 1.44 V. VCTRL then took more than 24 cycles to come back
-       (locked 0, peak 1737 ps).
-     - erl and div_select held in reset by ERL_EN and RSTB until 6.5 ring
-       periods, so the eighth edge is the first replaced one.
-   * - 8
-     - The ring ran from the start, but VCTRL fell to 0.89 V in the first
-       4 ns and then settled 0.11 V high, with VBP 7 mV low. The merged
-       drivers' bridges gave 0 at the operating point, so the 53 on units
-       started off and turned on 0.2 ns later. Starting the ring nodes at the
-       rails changed nothing.
-     - The merged drivers take the preset level through 1 kohm from the
-       operating point on, and the RTL's own T0 and T126 are checked against
-       it at every reference edge. The filter's preset is loaded by an RSTN
-       edge at 0.2 ns instead of staying unknown until the first reference
-       edge.
-   * - 9
-     - 24 cycles. VCTRL 1.061 to 1.087 V, eight edges in every cycle, mean
-       period error -0.0006 %, fine code within 85 to 87. The replaced-cycle
-       error fell from -74 ps at cycle 5 to -16 ps at cycle 24, with a time
-       constant of about 8 reference cycles (VBP settling behind the hold
-       switch), so the 16-cycle window of a 24-cycle run still held errors
-       above 25 ps (locked 0, peak 57 ps).
-     - None. The bench runs 48 cycles.
-   * - 10
-     - The loop bench, 48 cycles, at all three corners (``signoff sim
-       signoff/mdll.toml loop --corner CORNER``). Locked at tt (settle 14,
-       peak 15.3 ps) and at ff_cold (settle 10, peak 21.5 ps). At ss_hot the
-       preset fine code 63 lay 29 codes from the lock value 34, the filter
-       slewed at 0.75 codes a cycle until its first sign change at cycle 40,
-       and the replaced-cycle error then sat at -23 to -34 ps (settle 50,
-       peak 33.3 ps).
-     - Filter gain raised from 3/16 to 5/16 in a scratch copy, at ss_hot
-       only.
-   * - 11
-     - ss_hot with the filter gain at 5/16: the lock code was reached at
-       cycle 23, and the replaced-cycle error stayed at -18 to -34 ps from
-       cycle 24 on (locked 0, peak 29.1 ps). The miss at ss_hot is a static
-       offset of the replaced edge against the ring's own cycle, which the
-       detector does not see, not the settling.
-     - None. The gain stays at 3/16, and lock_corners stands in the pending
-       list with these two attempts.
-   * - 12
-     - The edge bench (MDLL bench record, section 4) at ss_hot without
-       mismatch, first detector (``signoff sim signoff/mdll.toml edge
-       --corner ss_hot --samples 0``, 7.2 CPU minutes). The offset
-       calibration with one edge on both detector inputs gave DOFS 11,
-       where bbpd_skew gives 17 to 19. At that code the detector balanced
-       with the ring 41.3 ps late and the replaced-cycle error was -33.3 ps
-       at the balance (peak 34.6 ps), the loop's offset. Scratch copies of
-       the bbpd_skew deck with PRE_CK held low for a shorter time moved the
-       flip point at code 17 from 2.2 ps (0.83 ns low) to 9.5 ps (0.68 ns)
-       and 29.1 ps (0.55 ns) at ss_hot, and at code 15 from -0.7 ps to
-       1.7 ps and 5.6 ps at tt. In the edge bench the restorer holds PRE_CK
-       low for 643 ps before the compared edge at ss_hot and 670 to 700 ps
-       at tt. The trim's NMOS switches charge their caps only towards
-       VDD - Vth, in the subthreshold tail, so the step depends on how long
-       PRE_CK was low: longest from rest in the calibration, 0.83 ns in
-       bbpd_skew and shortest in lock.
-     - The caps are switched by transmission gates (PMOS as wide as the
-       NMOS, a minimum inverter per bit), so they follow the node to both
-       rails in every half period. The trim moved to the second stage
-       (doubled to wn = 1.3, wp = 2.6 in both paths), behind a first
-       inverter loaded exactly as its twin, so that the slope of PRE_CK and
-       REFR_CK no longer reaches the trimmed stage.
-   * - 13
-     - The same runs on the changed detector (``signoff sim
-       signoff/mdll.toml edge --corner CORNER --samples 0``, 9.6, 9.3 and
-       13.9 CPU minutes at tt, ss_hot and ff_cold). The calibration now gives
-       the code of bbpd_skew or the one below it (14, 17 and 14, against 15,
-       17 and 14), and the detector balances within 4.4 ps of the ring's
-       edge. The replaced-cycle error at the balance is -15.5 ps at tt,
-       -7.5 ps at ss_hot and -25.9 ps at ff_cold (peaks 17.2, 9.0 and
-       27.2 ps with the dither). The loop bench (``signoff sim
-       signoff/mdll.toml loop --corner CORNER``) locked at every corner,
-       settling in 13, 24 and 11 cycles with peaks of 10.2, 8.0 and 24.5 ps
-       (25.5, 21.5 and 29.6 CPU minutes).
-     - None in the circuit. At ff_cold the ring's own cycles in the judged
-       reference cycle ran from 1636 to 1703 ps, the last before the
-       replaced edge 31 ps short of the mean, so the error left there lies
-       in the path, not in the detector. C_D doubled in a scratch copy, to
-       test whether the VCTRL ripple sets it.
-   * - 14
-     - The edge bench at ff_cold in a scratch copy of the project with C_D
-       at 4 pF (``signoff sim signoff/mdll.toml edge --corner ff_cold
-       --samples 0`` in that copy, stopped after three ring runs). At code
-       76 the detector skew was -3.6 ps and the error -32.6 ps, against
-       -3.9 ps and -20.8 ps with C_D at 2 pF, and at code 72 -44.5 ps
-       against -33.1 ps. A larger C_D makes the error larger, so the
-       ripple's amplitude is not its cause.
-     - None. C_D stays at 2 pF. replaced_error stays in the pending list
-       with the figures of attempt 13, after three attempts.
-
-Two faults of the bench itself were found on the way. The thermometer bridges
-of the co-simulation and the logic's fine-code output are unknown until the
-logic's first event, and an unknown or late coarse line at the start pulls the
-held DAC bias for hundreds of nanoseconds. The held coarse code is therefore
-taken from the preset register level, and the RTL's decode of it is checked
-in every run. In ngspice 45 an ``m`` on a subcircuit instance is not a
-multiplier: it is ignored on a subcircuit without parameters (the kit buffer)
-and replaces every device's own ``m`` on one with parameters, for every
-instance of that subcircuit. The merged cells are therefore copies with a
-``copies`` parameter that scales every element. KLU refuses an ``.ic`` on a
-node that has no diagonal matrix entry, such as a bridge output.
-
-1.8 Edge replacement and replica path
--------------------------------------
-
-The following table lists the failures of erl, div_select and the replica
-path found while the second build was made.
+The following table lists the failures of erl and div_select found while the
+second loop build was made.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +235,7 @@ path found while the second build was made.
        (the slowest band keeps CK high for 1.64 ns at most).
    * - Still open: a reference edge that reaches the mux about one restorer
        delay before SEL rises is not held, and SEL launches the replaced
-       edge up to 131 ps late (ss_hot).
+       edge up to 131 ps late (ss_hot, 97 ps at tt and ff_cold).
      - erl sees the reference through REFR_CK, one restorer delay after the
        mux.
      - None yet. The count and the pulse widths stay correct there.
@@ -441,26 +244,1005 @@ path found while the second build was made.
      - The erl delay and the ring speed spread differently over corners. An
        SR-latch erl gave 355 ps but a partial CK pulse at ff_cold.
      - None yet.
-   * - The replica edges at the mux were 22 to 64 ps off the ring's own
-       (R13, R17).
-     - The input stage was driven by the 1.8 V REF_P/REF_N from refbuf.
-     - Two ring inverters on VCTRL drive the input stage. The replica now
-       follows the ring's edges within 1.2 ps at every corner.
-   * - The dco_skew bench had reported -36 and +70 ps at tt.
-     - It timed the replica from a node that the input stage itself skews,
-       and took the ring edge at an unrelated phase.
-     - The bench aligns REFR_CK with PRE_CK as the detector holds them and
-       takes every edge at half the instantaneous VCTRL.
 
-1.9 Logic around the model
---------------------------
+2. Runaway of the first closed loop
+===================================
+
+The first closed transistor loop did not hold lock. The following table gives
+its bring-up runs and attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - B1
+     - Every analog block behavioural, coarse code 38
+     - Eight ring edges in every reference cycle after the first wait, EARLY
+       and the fine code moving the right way, the ring about 8 % fast for
+       its code (peak replaced-cycle error 537 ps), beyond the fine range
+     - loop bench with the stand-ins, 20 cycles, coarse code given on the
+       command line, 8.0 CPU minutes
+     - bring-up only
+   * - B2
+     - Transistors but for the DACs and bias, coarse code 44
+     - The ring ran at about 555 MHz instead of 600 MHz, because the code had
+       come from a ring f(I) taken with the reference stopped
+     - the same, 13.8 CPU minutes
+     - the ring bench now runs with the reference toggling
+   * - 1
+     - Every block on transistors, fine code preset to 64, nominal filter
+       gain
+     - No figure: the transient had not ended when the bench's limit of 60
+       minutes ran out, so no waveform was written
+     - loop bench at tt
+     - limit raised to 100 minutes
+   * - 2
+     - Loop started 10 fine codes fast, coarse code 45, fine code 73,
+       8 cycles
+     - The fine code moved the right way (73 to 71) and EARLY was high, but
+       the ring period fell from 1.69 ns to 1.16 ns while it waited up to
+       4.4 ns for each reference edge, and VCTRL rose from 1.07 V to 1.31 V
+     - loop_direction bench at tt, first half
+     - no
+   * - 3
+     - A 2.5 kohm resistor from VCTRL to VSS outside the IP, behavioural
+       DACs and bias raised to match (532 uA static, 170 nA a fine code)
+     - VCTRL stayed between 1.076 V and 1.083 V. Not locked: peak
+       replaced-cycle error 282 ps, mean period 2.0 % long
+     - loop deck at tt, 20 cycles
+     - the load, as R_L (section 3)
+
+The cause is the charge balance on VCTRL. While the ring waits for a late
+reference edge it stops switching and draws almost no current, but the DACs
+go on charging C_D. The ring cannot spend that charge, because it makes
+exactly eight cycles in every reference cycle and its charge per cycle hardly
+grows with VCTRL (about 183 fC at 1.08 V and 200 fC at 1.27 V at tt). VCTRL
+therefore rises, the ring runs faster, waits longer and charges VCTRL further.
+Linearised at tt, the charge that the wait adds is about 240 uS times the VCTRL
+error, while the extra charge that the faster ring spends is about 50 uS times
+the error, so an early ring runs away. A late ring is pulled in by the
+reference instead and recovers. The fine DAC (34 nA a code) cannot oppose
+this.
+
+Attempt 3 showed a second fault. The ring started late, the reference edge
+came before SEL rose, and erl, which sampled COUNT on every falling PRE_CK
+edge, dropped SEL again one ring period later. No edge was replaced, the phase
+slipped and the detector compared the reference with the wrong ring edge.
+
+Both faults are mended. The switched load R_L on VCTRL (2.17 kohm) with both
+DACs rescaled to the loaded ring stops the runaway (review findings R15 and
+R21), and SEL is held for a late ring until the clear (R16 and R22,
+section 1.6).
+
+3. Start transient of the loop deck
+===================================
+
+The second build added R_L, rescaled the DACs, held SEL for a late ring and
+drove the replica input at ring swing. Its loop deck was disturbed by its own
+start. Attempts 4 to 9 ran the loop deck at tt from coarse code 53 with every
+block on transistors, as a scratch run of the loop bench with the presets
+given on its command line. The following table gives them and the later runs
+that showed the same kind of fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 4
+     - R_L of 2.17 kohm, C_D 1 pF, VBPC decoupled by 8 pF, full deck
+     - VCTRL no longer ran away (1.16 to 1.29 V), but the ring ran at 770 MHz
+       and waited 4.1 ns for every reference edge (locked 0, peak 3247 ps).
+       The coarse DAC gave 655 to 670 uA against 581 uA at DC, VBP sat 8 mV
+       low and VBPC 70 mV high, the thermometer lines came up 1 to 5 ns
+       after the start, and the first wait took VCTRL to 1.46 V
+     - loop deck at tt, 16 cycles, and a copy with ammeters in the DAC
+       outputs
+     - yes (R_L)
+   * - 5
+     - VBP hold switch widened from w = 1 to 10 um, VBPC decoupled by 16 pF,
+       C_D 2 pF
+     - Still 652 to 672 uA, and the diode node behind the switch now moved
+       with VBP
+     - the copy with ammeters
+     - yes
+   * - 6
+     - Thermometer lines set at the operating point
+     - The coarse DAC gave 578 to 588 uA and VBP stayed within 0.2 mV, so the
+       disturbance came from the start, not from the loop
+     - a copy of the deck
+     - yes, as the held-code deck (merged units and drivers, KLU)
+   * - 7
+     - Held-code deck
+     - erl came out of the operating point with SEL high, so the ring waited
+       from t = 0 to the first reference edge at 17 ns and VCTRL rose to
+       1.44 V and took more than 24 cycles to come back (locked 0, peak
+       1737 ps)
+     - loop deck at tt, 24 cycles
+     - yes
+   * - 8
+     - erl and div_select held in reset by ERL_EN and RSTB until 6.5 ring
+       periods
+     - VCTRL fell to 0.89 V in the first 4 ns and settled 0.11 V high, with
+       VBP 7 mV low, because the merged drivers' bridges gave 0 at the
+       operating point and the 53 on units turned on 0.2 ns late. Starting
+       the ring nodes at the rails changed nothing
+     - loop deck at tt
+     - yes
+   * - 9
+     - Merged drivers take the preset level through 1 kohm from the
+       operating point on, with the RTL's T0 and T126 checked against it;
+       filter preset loaded by an RSTN edge at 0.2 ns
+     - VCTRL 1.061 to 1.087 V, eight edges in every cycle, mean period error
+       -0.0006 %, fine code 85 to 87. The error fell from -74 ps at cycle 5
+       to -16 ps at cycle 24 with a time constant of about 8 cycles (locked
+       0, peak 57 ps)
+     - loop deck at tt, 24 cycles
+     - yes, and the bench runs 48 cycles
+   * - 10
+     - None (the loop bench with the first detector)
+     - The fine code fell from 86 at cycle 15 to 79 at cycle 49
+     - ``signoff sim signoff/mdll.toml loop --corner tt``
+     - not a change
+   * - 11
+     - Fine lines low at the operating point and code 87 loaded at 0.2 ns,
+       as the loop deck's RSTN edge does, first wait 3.3 ns
+     - VBPC rose by at least 8.7 mV and fell back by only 0.2 to 0.9 mV a
+       cycle. From the 4th to the 24th cycle the DAC channel current rose
+       from 585.7 to 587.0 uA (0.22 %) and the held ring's wait went from
+       -80 ps to -22 ps
+     - scratch copy of the charge deck at tt, 24 cycles, 3.1 CPU minutes
+     - a trial, not a change
+   * - 12
+     - Every coarse unit and driver left in the deck, lines from the RTL
+       through the bridges (loop_full)
+     - locked 0, settle 50, peak 395.9 ps, fine code 87 to 51 (bench record,
+       section 7.7)
+     - ``signoff sim signoff/mdll.toml loop_full --corner tt``, 49.9 CPU
+       minutes
+     - the bench stays as it is
+
+An unknown or late coarse line at the start pulls the held DAC bias for
+hundreds of nanoseconds, so the held coarse code is taken from the preset
+register level and the RTL's decode of it is checked in every run. The thermometer
+bridges and the logic's fine-code output are unknown until the logic's first
+event.
+
+The held-code charge run (bench record, section 7.6) showed that the held DAC
+current comes back within three reference cycles of a 4 ns wait, so the slow
+fall of the fine code in run 10 is not the held bias settling. Run 11 shows
+its cause: switching 87 codes of fine cascode gates from VDD to VBPC at once
+lifts VBPC, and a loop must follow the current's rise with its fine code,
+about 30 nA (half a code) a cycle near the end, the order of the fall seen.
+With the codes held the ring of the charge run settles 7 ps early at tt, so a
+loop that nulled the wait would settle a few codes above the preset of 87,
+where the loop came to about 80. The fix belongs to the bench, whose fine
+preset must be valid from the operating point as the coarse lines are. The
+same kick follows every large fine-code step in the chip, so the sequencer
+would have to let VBPC settle before the fine loop is judged (see also
+section 11).
+
+In run 12 the coarse lines are low at the operating point, which is the start
+disturbance of attempts 4 to 8. The ring waited 4.97 ns at the first replaced
+edge, and the wait and VCTRL then decayed with a time constant of about
+160 ns (12 reference cycles). That is of the order of VBP settling behind its
+hold switch with the coarse DAC's gate capacitance on it, but the bench did
+not record VBP, so it is not shown. A start of the full deck with the coarse
+and fine codes valid from the operating point, as the sequencer must provide
+before RUN, is still open.
+
+4. Detector trim set by PRE_CK's low time
+=========================================
+
+With the first detector the loop missed lock at ss_hot. The following table
+gives the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - First detector, NMOS trim switches on the first stage
+     - Locked at tt (settle 14, peak 15.3 ps, median code 80.5, span 3, mean
+       period error 0.0006 %, 1.54 mA, 25.8 CPU minutes) and at ff_cold
+       (settle 10, peak 21.5 ps, median 80). At ss_hot the preset 63 lay 29
+       codes from the lock code 34, the filter slewed at 0.75 codes a cycle
+       until its first sign change at cycle 40, and the error then sat at
+       -23 to -34 ps (settle 50, peak 33.3 ps)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - no
+   * - 2
+     - Filter gain raised from 3/16 to 5/16, ss_hot only
+     - Lock code reached at cycle 23, error -18 to -34 ps from cycle 24 on
+       (locked 0, peak 29.1 ps), so the miss is a static offset, not the
+       settling
+     - the same command in a scratch copy, 20.3 CPU minutes
+     - no, Ki stays 3/16
+   * - 3
+     - None, the first detector's offset sweep
+     - Trimmed code 15 at tt (flip point -0.73 ps, step 3.86 ps, 67.1 ps at
+       DOFS 0), 19 at ss_hot and 13 at ff_cold
+     - bbpd_skew bench at the three corners
+     - no
+   * - 4
+     - None, the first detector on the edge bench (ring-run search)
+     - DOFS 11 from the calibration, where bbpd_skew gives 17 to 19. The
+       detector balanced with the ring 41.3 ps late, error -33.3 ps at the
+       balance (peak 34.6 ps), path skew 3.2 ps, dither 1.3 ps, flip point
+       2.75 ps, fine codes 30 and 31
+     - ``signoff sim signoff/mdll.toml edge --corner ss_hot --samples 0``,
+       7.2 CPU minutes
+     - no
+   * - 5
+     - PRE_CK held low for a shorter time
+     - Flip point at code 17 moved from 2.2 ps (0.83 ns low) to 9.5 ps
+       (0.68 ns) and 29.1 ps (0.55 ns) at ss_hot, and at code 15 from
+       -0.7 ps to 1.7 ps and 5.6 ps at tt
+     - scratch copies of the bbpd_skew deck
+     - a trial
+   * - 6
+     - Trim caps switched by transmission gates (PMOS as wide as the NMOS, a
+       minimum inverter per bit), trim moved to the second stage (wn = 1.3,
+       wp = 2.6 in both paths) behind a first inverter loaded exactly as its
+       twin
+     - Calibration gives the code of bbpd_skew or the one below it (14, 17
+       and 14, against 15, 17 and 14), and the detector balances within
+       4.4 ps of the ring's edge. Edge bench error at the balance -15.5,
+       -7.5 and -25.9 ps at tt, ss_hot and ff_cold (section 6, attempt 2).
+       Loop locked at every corner: settle 13, 24 and 11, peak 10.2, 8.0 and
+       24.5 ps, span and median 3 and 82.5, 3 and 42.5, 2 and 80, mean period
+       error 0.0005, -0.00001 and 0.0006 %, 1.58, 1.56 and 1.64 mA, VCTRL
+       preset 1.077, 1.217 and 0.976 V, 25.5, 21.5 and 29.6 CPU minutes
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``
+       (9.6, 9.3 and 13.9 CPU minutes) and ``signoff sim signoff/mdll.toml
+       loop --corner CORNER``
+     - yes
+
+In the edge bench the restorer holds PRE_CK low for 643 ps before the
+compared edge at ss_hot and 670 to 700 ps at tt. The first detector's NMOS
+switches charged their trim caps only towards VDD - Vth, in the subthreshold
+tail, so the step depended on how long PRE_CK was low: longest from rest in
+the calibration, 0.83 ns in bbpd_skew and shortest in lock. The transmission
+gates let the caps follow the node to both rails in every half period, and
+the twin first stages keep the slope of PRE_CK and REFR_CK from the trimmed
+stage. The median fine codes in lock with attempt 6 are 2 (tt) and 8.5
+(ss_hot) higher than with the first detector, because the detector now
+balances with the ring nearer its own edge. At every corner the ring took its
+phase from the first reference edge. The fix is in the design, and the
+present detector's figures are given in the bench record, section 7.1.
+
+5. Lock at ff_cold
+==================
+
+The loop at ff_cold misses lock by a few ps (lock_corners). The following
+table gives the attempts. Attempts 4 to 9 were run in copies of the design
+and are not in it (loop bench, ``signoff sim signoff/mdll.toml loop --corner
+CORNER`` in each copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Present detector (section 4, attempt 6)
+     - ff_cold locked, settle 11, peak 24.5 ps
+     - ``signoff sim signoff/mdll.toml loop --corner ff_cold``, 29.6 CPU
+       minutes
+     - yes
+   * - 2
+     - The VBP pull-up of the bias removed (section 9), two PMOS devices that
+       are off while EN is high
+     - ff_cold not locked, settle 49, peak 27.4 ps, span 2 at median 80.
+       ss_hot repeated its figures (locked 1)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``, 33 CPU minutes
+       at ff_cold
+     - yes
+   * - 3
+     - VBPC and VBPF held as VBP is (section 9, attempt 6)
+     - ff_cold not locked, settle 49, peak 27.9 ps (bench record, section
+       2.3)
+     - the same, 32.1 CPU minutes at ff_cold
+     - yes
+   * - 4
+     - Enable devices of the mux and input stage next to the output
+     - tt locked, settle 5, peak 15.8 ps, replaced edge within 2.3 ps of the
+       ring's own (31.5 CPU minutes). ff_cold not locked, peak 31.8 ps,
+       error +27 to +32 ps with the ring's cycles 1626 to 1696 ps (36.2 CPU
+       minutes). ss_hot not run
+     - loop bench in a copy
+     - no
+   * - 5
+     - 4, and every replica stage on VREP, VCTRL behind 2 kohm and 10 pF
+     - Stopped at tt and ff_cold: a ring-curve run started the 10 pF empty
+       and the ring stopped on its forced current
+     - loop bench in a copy
+     - no
+   * - 6
+     - 4, and the first four replica stages on VREP, VCTRL behind 10 kohm
+       and 2 pF (20 ns), the last stage on VCTRL
+     - ff_cold locked, settle 15, peak 10.1 ps, ripple 9 mV (47.2 CPU
+       minutes). tt not locked: ripple 9 to 12 mV, preset 89 against a lock
+       code of 62, still settling (peak 27.4 ps). ss_hot not locked: preset
+       71, code still falling at 35 after 48 cycles
+     - loop bench in a copy
+     - no
+   * - 7
+     - 6, with the ring curve measured from 45 ns so that VREP has settled
+     - tt not locked, settle 45, peak 40.1 ps, the error swinging from -35
+       to +40 ps and back over about 24 cycles with the fine code within 62
+       to 66. ss_hot not locked: preset 50, code still falling at 14 (peak
+       32.5 ps). ff_cold: the lowest ring-curve run stopped
+     - loop bench in a copy
+     - no
+   * - 8
+     - 7, with the ring curve run one reference period longer
+     - ff_cold not locked, peak 29.6 ps: preset 42 at the lock code, but the
+       error swung between +18 and +30 ps with the code within 38 to 43. tt
+       and ss_hot not run
+     - loop bench in a copy
+     - no
+   * - 9
+     - 4, and the first four replica stages on VREP made from VDD by a PMOS
+       diode from VCTRL and a matched PMOS follower (40 uA each, a 54 uA
+       source into VREP, 4 pF), the last stage on VCTRL
+     - tt locked, settle 5, peak 10.6 ps, error -4 ps, ripple 9 to 12 mV
+       (37.1 CPU minutes). ss_hot not locked: error within 25 ps from cycle
+       34 (peak 24.0 ps), but the preset 46 lay about 36 codes above the lock
+       code and the code was still falling at 10. ff_cold stopped before the
+       loop, the lowest ring-curve run did not oscillate
+     - loop bench in a copy
+     - no
+   * - 10
+     - Tri-state clocked inverters, the five replica stages on an ideal
+       follower of VCTRL behind a 100 ns filter
+     - The ring's own periods spread 9 ps peak to peak at ff_cold and 17 ps
+       at tt (70 and 54 ps before), the VCTRL step at a reference edge fell
+       to 5 to 7 mV. Neither loop locked in 48 cycles, because the presets
+       put the changed ring 1 to 2 % fast
+     - loop bench in a copy (MDLL design review findings, section 4)
+     - no, an experiment
+   * - 11
+     - 10, with the presets moved
+     - tt locked, settle 9, peak 10.96 ps, own periods within 20 ps peak to
+       peak. ff_cold held +10 to +25 ps for 40 cycles until the fine code
+       crossed its mid-scale carry (64 to 63 at 617.2 ns, back at 630.5 ns).
+       VCTRL then fell from 1.0288 to 1.0231 V and stayed, the own periods
+       grew from 1666 to 1690 ps and the replaced cycle came out 65 to 162 ps
+       short
+     - loop bench in a copy (MDLL design review findings, section 6)
+     - no, an experiment
+
+The replaced cycle of the clean-clone sign-off run was taken apart edge by
+edge. For each of the last replaced edges, CK less the REFR_CK rise that
+launched it was compared with CK less PRE_CK for the ring's own edges before
+it. Both paths have the same restorers, so the difference is the mux. The
+replaced edge passed the mux 15 ps sooner than the ring's own at tt, 6 ps at
+ss_hot and 27 ps at ff_cold, while the detector balanced within -2.5 to
+-2.8, -8.9 to -11.6 and +0.9 to -8.4 ps. Two causes were found:
+
+1. The mux's disabled half still switches. At the balance the ring's own
+   eighth edge reaches the A inputs together with the reference edge at the
+   B inputs. With the enable devices at the rails, the disabled half's inner
+   nodes were left charged, and its data devices shared that charge with the
+   output in the direction of the replaced edge.
+2. VCTRL carries a sawtooth of 24 to 28 mV peak to peak at twice the
+   reference rate at every corner. The replica chain draws its charge, 182
+   to 186 fC a reference cycle at tt, at the two reference edges, and the
+   DACs refill C_D between them. The ring's cycles in one reference period
+   spread over 1626 to 1703 ps, and the two cycles that hold a dip are the
+   long ones. The replaced cycle holds one.
+
+Attempt 4 removes the early replaced edge, but the ripple then sets the
+error, so the two fixes must come together. The RC filter of attempts 6 to 8
+drops about 0.1 V across 10 kohm, puts a 20 ns pole behind VCTRL and a start
+transient into every bench that forces the ring current, and gave slow swings
+of the error at tt and ff_cold that were not traced. The follower of attempt
+9 takes a steady 40 uA from VCTRL through its diode, held VREP within 5 to
+28 mV of VCTRL in a DC run at the three corners (replica at rest), and left a
+ripple of 9 to 12 mV at tt. At ss_hot the loop's preset, taken from the
+free-running tables, lies 20 to 36 codes above the lock code in every version
+of the design, and the filter then slews at 3/16 code a cycle, so the row
+also needs a preset taken from runs with edge replacement on. Attempt 11
+shows a further fault, the fine-code carry kicking the bias of every DAC unit
+(review finding R41).
+
+At ff_cold the ring at the lowest current of the ring curve (357 uA, VCTRL
+0.64 V) only moves when a reference edge kicks it, in the design as well: in
+the clean-clone sign-off run its last edges came 12.5 to 12.9 ns apart, and
+the next point (407 uA) ran at about 180 MHz. A window that opens at 45 ns
+finds no edge after it closes there. band_low's 116.4 MHz at ff_cold is
+interpolated from that point, so the lowest band there is not a working one.
+
+The failure is open. None of attempts 4 to 11 is in the design.
+
+6. Replaced-cycle error on the edge bench
+=========================================
+
+The edge bench misses replaced_error at every corner. The following table
+gives the attempts on the bench and the design. Its figures are peaks of the
+replaced-cycle error at the two fine codes around the balance unless said
+otherwise. The codes are DOFS, coarse and the two fine codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Ring-run search with the nominal codes, first detector
+     - ss_hot 34.6 ps (section 4, attempt 4)
+     - ``signoff sim signoff/mdll.toml edge --corner ss_hot --samples 0``
+     - no
+   * - 2
+     - Ring-run search with the nominal codes, present detector
+     - tt 17.2 ps (balance -15.5 ps, detector offset 4.4 ps, path skew
+       -13.4 ps, dither 1.7 ps, DOFS 14 at 2.75 ps, fine 81/82, 9.6 CPU
+       minutes). ss_hot 9.0 ps (-7.5, 0.5, -8.1, 1.4 ps, DOFS 17 at
+       -0.25 ps, fine 40/41, 9.3 minutes). ff_cold 27.2 ps (-25.9, 2.7,
+       -26.9, 1.3 ps, DOFS 14 at 0.75 ps, fine 74/75, 13.9 minutes)
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 0``
+     - no
+   * - 3
+     - C_D doubled to 4 pF, ff_cold
+     - Code 76: skew -3.6 ps, error -32.6 ps, against -3.9 and -20.8 ps at
+       2 pF. Code 72: -44.5 ps against -33.1 ps. A larger C_D makes the
+       error larger
+     - the same command at ff_cold in a scratch copy, stopped after three
+       ring runs
+     - no
+   * - 4
+     - Ring-run search keeping the nominal coarse code, with mismatch
+     - All 30 samples stopped: 15 with a ring run whose last two cycles did
+       not hold eight CK edges each, 11 with no balance within 10 ring runs,
+       4 at ss_hot with the balance outside the fine range
+     - first sign-off run on a clean clone
+     - no
+   * - 5
+     - Each sample given its own operating point by pinned runs before the
+       ring runs, ring runs judged once their error moves by 2 ps or less
+       between two cycles
+     - tt without mismatch 9.1 ps (balance -7.6 ps, offset -4.6 ps, path
+       skew -13.3 ps, dither 1.5 ps, codes 16, 53, 83/84, 2 pinned levels
+       and 5 ring runs, 12.9 CPU minutes)
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1``
+     - kept as the ``--ring-runs`` option
+   * - 5
+     - the same, tt samples 1 to 3
+     - Sample 1 31.5 ps (-16.8, -30.3, 14.7 ps, codes 14, 60, 63/64, 3 and
+       2 runs, 7.2 minutes). Sample 2 21.7 ps (-20.6, -14.7, 1.2 ps, codes
+       14, 25, 88/89, 2 and 5 runs, 14.4 minutes). Sample 3 43.5 ps (7.7,
+       -1.2, 35.8 ps, codes 16, 21, 63/64, 3 and 2 runs, 6.7 minutes)
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 3 -j 1
+       --out build/signoff/edge_samples_tt``
+     - as above
+   * - 5
+     - the same, ff_cold and ss_hot samples 1 to 3
+     - ff_cold sample 1 41.7 ps (-39.8, -43.9, 1.9 ps, codes 14, 78, 83/84,
+       3 and 3 runs, 15.8 minutes), sample 2 28.3 ps (-26.7, -29.4, 1.6 ps,
+       codes 15, 34, 57/58, 3 and 3 runs, 15.8 minutes), sample 3 10.7 ps
+       (-9.4, -13.6, 1.3 ps, codes 16, 28, 85/86, 2 and 4 runs, 14.0
+       minutes). ss_hot sample 1 35.6 ps (-23.9, -13.6, 11.8 ps, codes 17,
+       34, 63/64, 3 and 2 runs, 6.9 minutes), sample 2 17.8 ps (-16.1, -2.5,
+       1.7 ps, codes 14, 10, 52/53, 3 and 6 runs, 12.5 minutes), sample 3
+       stopped unfinished
+     - ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot
+       --samples 3 -j 2 --out build/signoff/edge_samples_ff_ss``
+     - as above
+   * - 6
+     - Balance and error from pinned runs only, next level aimed along the
+       line through the bracket's two ends
+     - tt without mismatch 22.8 ps (balance -22.6, path skew -30.1, dither
+       0.9 ps, bracket 6.1 ps, codes 16, 53, 82/83, 16 calibration runs, 2
+       levels, 11 operating points, 3.5 CPU minutes)
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1``
+     - yes
+   * - 6
+     - the same, samples 1 and 2 at every corner
+     - tt sample 1 42.4 ps (-34.8, -46.3, 12.9 ps, bracket 18.0 ps, codes
+       14, 60, 63/64, runs 17, 5, 11, 5.2 minutes), sample 2 35.6 ps (-34.5,
+       -33.8, 1.6, 3.3 ps, codes 14, 25, 88/89, runs 19, 5, 11, 5.0
+       minutes). ff_cold sample 1 61.2 ps (-60.5, -67.8, 2.7, 13.1 ps, codes
+       14, 78, 82/83, runs 18, 4, 11, 7.4 minutes), sample 2 44.4 ps (-44.3,
+       -52.4, 1.2, 36.5 ps, codes 15, 34, 57/58, runs 18, 5, 11, 7.8
+       minutes). ss_hot sample 1 43.2 ps (-27.3, -29.3, 12.4, 23.2 ps,
+       codes 17, 34, 63/64, runs 15, 5, 11, 4.0 minutes), sample 2 21.2 ps
+       (-17.8, -16.9, 1.9, 42.6 ps, codes 14, 10, 54/55, runs 17, 5, 11, 4.6
+       minutes)
+     - ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot,tt
+       --samples 2 -j 3 --out build/signoff/edge_cheap``
+     - the rule, no
+   * - 7
+     - A step to the middle of the bracket in VCTRL after a step that left
+       more than half of it
+     - ff_cold sample 2 closed in four levels (bracket 13.7 ps, peak 44.5 ps,
+       7.1 CPU minutes), but ss_hot sample 1 was left with a bracket of
+       124.1 ps (peak 34.4 ps), because its first level lay 309 ps from the
+       flip
+     - ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot,tt
+       --samples 2 -j 3 --out build/signoff/edge_cheap2``, stopped after
+       three samples
+     - no
+   * - 8
+     - Aim 10 ps past the flip along the line through the two levels
+       nearest it, held inside the bracket
+     - tt samples 1 and 2 43.6 and 34.5 ps, ss_hot samples 1 and 2 44.5 and
+       35.0 ps (bench record, section 3.3)
+     - ``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2
+       -j 3 --out build/signoff/edge_cheap3``
+     - yes
+   * - 9
+     - Held bias mended (section 9)
+     - tt without mismatch 22.7 ps
+     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1``
+     - yes
+   * - 10
+     - None, 30 samples, 8 at a time beside the other benches
+     - 24 samples gave a figure: 19.2 to 76.1 ps at tt, 37.5 to 79.5 ps at
+       ff_cold, 16.6 to 32.0 ps at ss_hot, six ss_hot samples stopped, 4.3
+       to 9.9 CPU minutes a sample
+     - second sign-off run on a clean clone (``.ci/run``)
+     - not a change
+
+The error left once the detector balances within a few ps is the path term,
+the replaced edge passing the mux early and the VCTRL ripple (section 5). In
+attempt 2 at ff_cold the ring's own cycles in the judged reference cycle of
+code 75 ran from 1636 to 1703 ps, with the last before the replaced edge
+31 ps short of the mean and the replaced cycle 6 ps longer than that last
+one, and at ss_hot they spread from 1649 to 1685 ps with the shortest just
+before the replaced edge. Attempt 3 shows that the ripple's amplitude alone
+does not set it.
+
+Attempt 4 failed because the search kept the nominal coarse code, while the
+mismatch of the bias core and the DACs moved the DAC current at that code far
+outside the fine range (about 1.5 % of the current). With the ring held by
+edge replacement, the excess current raised VCTRL (1.21 V at ff_cold against
+0.976 V nominal) until the ring waited 1 to 4.4 ns for every reference edge,
+and ten steps of four fine codes moved the error by less than 2 %. With its
+own operating point (attempt 5) the coarse current at the start code and
+1.077 V was 565.5 to 721.9 uA at tt against 581.3 uA without mismatch, and
+the coarse code moved to 21 to 60 from 53 (28 to 78 against 71 at ff_cold),
+while the VCTRL load at the balance, the ring's own figure, stayed within
+about 1 % from sample to sample. A pinned level could repeat the VCTRL of an
+earlier one (ff_cold sample 2, ss_hot sample 1), because the step of at
+least 3 mV is taken from the level nearest the flip point and not checked
+against the others, which costs one level of about 27 ns and changes no
+figure. In attempt 6 five of the six samples used all five levels, and
+ff_cold sample 2 and ss_hot sample 2 ended with a bracket of 36.5 and
+42.6 ps, because the line through the bracket kept landing on one side of it
+where the ring's edges flip the detector a few ps away from the bench edge.
+
+Three samples of attempt 5 (tt 1 and 3, ss_hot 1) and two of attempt 6
+balance on the fine DAC's mid-scale carry, where one code (63 to 64) steps
+the current by 0.70 to 1.66 uA, 7 to 25 LSB (0.700 and 0.705 uA on tt
+sample 1 and ss_hot sample 1 of attempt 6, against 0.062 to 0.098 uA
+elsewhere), so their dither is 12 to 36 ps. The coarse code is chosen for a
+fine code near mid-scale, as the band search does, which puts the balance
+near that carry on many samples.
+
+The ring runs were too slow for the sign-off's 30 samples within its 120
+minutes on 8 cores. With ring runs a sample took 7 to 16 CPU minutes against
+the 4 minutes aimed at, about 5 CPU hours for 30 samples: the calibration 1 to 3 minutes, the pinned runs 2
+to 3, and the ring runs of 60 to 100 ns the rest, at 1.1 (tt) to 2 (ff_cold)
+CPU seconds a simulated nanosecond. With pinned runs only (attempt 6) a
+sample took 3.5 to 7.8 CPU minutes, 5.7 on average, of which the calibration
+took 1.0 to 2.8, the pinned levels 2.2 to 4.7 and the operating points 0.1
+to 1.4. The tt samples (5.0 and 5.2) and the ff_cold samples (7.4 and 7.8)
+still missed the 5 minutes then aimed at, because each later level needs two
+reference cycles (27 ns), and ff_cold runs at about 2 CPU seconds a simulated
+nanosecond against 1.1 at tt. The pinned runs find the same DOFS and coarse codes as the ring runs
+on every sample and fine codes within two, but their error lies 3.4 to 19.5 ps
+above the ring-run figure (13.7 ps at tt without mismatch). The pinned
+figure is that of a ring without the VCTRL ripple, which in a free ring
+lengthens the replaced cycle and partly cancels the early edge. That is the
+likely reason, not shown on the same sample. In scratch runs on the tt
+schematic without mismatch that changed the code in a running ring, the
+judged error moved by less than 1.5 ps a cycle and was still 5 ps from the
+value that a fresh run at the same code reaches after ten reference cycles,
+which is why a ring run never changes its code.
+
+The failure is open. The fixes of section 5 and a calibration that observes
+the replaced cycle itself are planned (review findings R28 to R31), and are
+not built yet.
+
+7. Band range at the corner crossings
+=====================================
+
+The DAC range does not follow the ring over temperature, so the band rows
+miss at the crossings (bench record, section 7.4). The following table gives
+the attempt, run in a scratch copy of the tt netlist with the dco bench's
+functions and headers made as for the crossings (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - None, the design
+     - fmin, fmax, overlap: tt 246.6, 987.8 MHz, 56.7 %; ss_hot 414.9,
+       1022.2 MHz, 55.4 %; ff_cold 116.4, 932.9 MHz, 57.6 %. fmin 629.3 MHz
+       at ff_hot and 576.3 MHz at ss_rc_low, fmax 532.4 MHz at ss_cold,
+       lowest codes of ff_rc_high with the ring stopped
+     - ``make crossings`` and the dco runs
+     - not a change
+   * - 2
+     - Bias core resistor xrc from xhigh-poly (w = 1.41 um, l = 4.8 um,
+       about -2.5e-3 /K) to high-poly, the material of R_L (w = 1.41 um,
+       l = 29.75 um, about +0.5e-3 /K), static current at tt 393.8 uA
+       against 393.4 uA at 1.1 V
+     - tt 247.8, 988.6 MHz, 56.8 %; ss_hot 377.0, 980.2 MHz, 56.0 %;
+       ff_cold 139.0, 971.4 MHz, 58.0 %. ff_hot fmin 547.7 MHz (fmax
+       1263.3 MHz, overlap 55.6 %), ss_rc_low fmin 509.6 MHz (fmax
+       1144.7 MHz, overlap 55.3 %), ss_cold fmax 600.7 MHz (DAC at 127/127
+       and 1.3 V 576.4 against 541.7 uA), ff_rc_high ring still stopped.
+       Ratio 1.46, 1.45, 1.45 and pole 6.8, 8.1, 5.8 ns at tt, ss_hot,
+       ff_cold
+     - dco bench functions in a scratch copy of the tt netlist
+     - no
+
+The DAC current follows the bias core's constant-gm current, which rises
+steeply with temperature because the core resistor is xhigh-poly and the
+mobility falls, while R_L, which takes most of the ring's current, is
+high-poly. The high-poly core brings ss_rc_low within band_low and ff_hot and
+ss_cold about half way, but leaves the lowest codes of ff_rc_high with the
+ring stopped. The rest of the spread is the mobility term of the constant-gm
+current, which a resistor of stronger positive coefficient or a bias current
+referred to R_L itself would have to remove. The change was not put into the
+bias, because the loop, the charge run and the correction-sign run were all
+made with the present one. The failure is open, and a band select chosen by
+the band search (review finding R33) is not built yet.
+
+8. Edge count after a held period at ss_cold
+============================================
+
+The erl_timing bench found one design fault at the crossings and two faults
+of its own. The following table gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Present detector, runs ending 1.5 ns after the third reference edge
+     - Stopped at the first lateness with too few reference or SEL edges,
+       on the first detector as well, because the runs ended before the last
+       SEL pulse had a PRE_CK rise after it
+     - ``signoff sim signoff/mdll.toml erl_timing --corner ss_hot``, 0.8 CPU
+       minutes until it stopped
+     - no
+   * - 2
+     - None, at ss_cold
+     - Stopped, because the reference path there takes about 1 ns to reach
+       REFR_CK, so the last REFR_CK edge fell outside the run
+     - ``tools/crossings.py --crossings ss_cold --benches erl_timing``
+     - no
+   * - 3
+     - Each run ends the probe's measured path delay plus 1.5 ns after the
+       third reference edge
+     - Stopped on a SEL pulse near the end of a run whose PRE_CK rise fell
+       after the stop
+     - the same
+     - yes
+   * - 4
+     - Such a SEL pulse is no longer timed
+     - Nine CK edges in the period after a held one for a ring late by 0.2
+       to 0.5 ns, one partial pulse at 598 ps
+     - the same, 2.4 CPU minutes
+     - yes
+   * - 5
+     - None, at ss_hot with the bench of attempt 4
+     - Every lateness from 0 to 0.8 ns gave eight CK edges in the next
+       period and no partial pulse, SEL setup 183 ps at lateness 0
+     - ``signoff sim signoff/mdll.toml erl_timing --corner ss_hot``
+     - not a change
+
+The likely cause, not yet shown, is the restart timer of div_select, an RC on
+xhigh-poly that clears the count when CK stays high for 2.2 to 3.5 ns at the
+sign-off corners and is slowest at this crossing (cold, res high). The
+failure is open.
+
+9. Held bias in the off-state
+=============================
+
+The model's wake missed by far at every corner, because the held bias did not
+hold. The following table gives the attempts. Attempts 3 to 6 were run on a
+scratch copy of the bias_hold deck at tt (schematic, 1.2 to 2.3 CPU minutes a
+run) with EN windows of 1 and 10 us after HOLD rose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - VBP pulled to VDD while EN was low, detector sigma 5 ps
+     - wake_error 26038, 26100 and 25980 % at tt, ss_hot and ff_cold. Held
+       current 0.2 % of driven after 1 us off, the ring stalled about 430 ns
+       after START. fine_bandwidth 2.85, 2.94 and 2.13 MHz, formula with
+       L = 2 4.55, 4.67 and 4.85 MHz, fitted gain 0.139, 0.142 and 0.117
+       with 3 cycles, codes (coarse, fine, TRIM, DOFS) 54, 35, 0, 14; 29,
+       66, 1, 17; 71, 106, 0, 14, fine step 127, 129 and 132 kHz, lock after
+       158, 155 and 155 us, 43, 60 and 40 assertions, 8.1, 8.8 and 10.5 CPU
+       minutes
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
+     - no
+   * - 2
+     - The two PMOS devices that pulled VBP up removed, sigma from the noise
+       budget
+     - VBP held at 0.8134 V from 1.7 to 4.6 us at tt, but EN's fall lifted
+       it 40 mV, and with HOLD high the current did not come back (2.0 uA of
+       849 uA 60 ns after the second EN rise). wake_error 26036, 26099 and
+       25980 %, fine_bandwidth 11.6, 0.66 and 0.83 MHz, formula 0.57, 1.18
+       and 0.42 MHz, sigma 25.3, 13.4 and 35.0 ps, rj 11.16, 6.00 and
+       15.41 ps, held share after 2.86 us 0.0012, 0.011 and 0.00005, 15.6,
+       15.6 and 20.0 CPU minutes. The fit at tt (a gain of 0.50 with three
+       cycles of latency against a step amplitude of -0.22 code) is noise
+     - the same (model)
+     - yes
+   * - 3
+     - VBPC and VBPF held behind switches of their own, 4 pF MIM on VBPF,
+       the bias's PMOS pull-ups removed, VCTRL fixed at 1.1 V
+     - VBPC rose from 0.574 to 0.672 V at the first EN rise with HOLD high,
+       the current reached 97 % 45 ns after EN rose and settled 2.1 % low.
+       The next window lifted VBPC to 0.765 V, 10 % low after 140 ns
+     - bias_hold copy at tt
+     - partly
+   * - 4
+     - As 3, and the DACs no longer use EN: cascode gates stay on VBPC, the
+       static unit always selected, VCTRL at VDD while EN is low, Gear
+       integration
+     - Current within 1 % 12 ns after EN rose, after 1 and 10 us off, VBP
+       back within 0.05 mV, but opening the VBP hold switch lowered VBP by
+       1.14 mV, so the held current was 1.9 % high
+     - bias_hold copy at tt
+     - yes
+   * - 5
+     - As 4, with a dummy of half the VBP switch (w = 5 um, l = 2 um), gate
+       HOLD delayed by two inverters (w = 6.5 um overcompensated by
+       0.30 mV)
+     - Step of VBP at HOLD's rise 0.034 mV, current within 1 % 7.4 ns and
+       within 0.1 % 9.9 ns after EN rose (reltol 1e-5). Model bench at tt:
+       held share 1.00055, 1.00054 and 1.00037, wake_error 1.54 % (0.86 %
+       with every held share set to 1), 16.5 CPU minutes
+     - bias_hold copy at tt and ``signoff sim signoff/mdll.toml model
+       --corner tt``
+     - partly
+   * - 6
+     - As 5, with the dummy at w = 5.2 um (best 5.15, 5.06 and 5.23 um at
+       tt, ss_hot and ff_cold) and the PMOS that lifts an unselected unit's
+       cascode gate lengthened from 0.15 to 1 um
+     - bias_hold copy: held share after 1 and 10 us off 0.9998 and 0.9999
+       at tt, 0.9998 and 1.0009 at ss_hot, 1.0002 and 1.0002 at ff_cold,
+       VBPC within 0.5 mV at ss_hot, current within 1 % 7.7, 13.6 and
+       5.5 ns after EN rose. Model bench: held share at 11.41 us 0.99984,
+       1.00089 and 1.00017, current within 1 % 7.8, 13.7 and 5.3 ns, restart
+       2.14, 0.81 and 1.68 ns, wake_error 0.962, 1.18 and 1.04 % (bench
+       record, section 4.4)
+     - bias_hold copy at the three corners and ``signoff sim
+       signoff/mdll.toml model --corner CORNER`` (model)
+     - yes
+   * - 7
+     - Model keeps the last measured share past the last held time
+     - The first model run of attempt 6 fired 650 assertions at tt, where
+       HOLD is high from time zero and the share was extended linearly to
+       1 s; none after, every wake error unchanged
+     - ``signoff sim signoff/mdll.toml model --corner tt`` (model)
+     - yes
+
+Two PMOS devices in the bias pulled VBP to VDD while EN was low and drained
+the charge that the open hold switch keeps on VBP. Once they were gone, a
+scratch copy of the deck that also wrote VBPC, VBPF, n1, the DACs' cascode
+gate bus and the supply currents showed two more causes. EN low lifted VBPC
+(16 pF of MIM) and VBPF to VDD through two more PMOS devices, and when EN
+rose only the 20 uA branch of the core pulled VBPC down again, after the
+core's own start-up of about 50 ns, so VBPC was still at 1.79 V 100 ns after
+EN rose and every cascode stayed off. The 40 mV
+rise of VBP came from the DACs, each of which lifted its own cascode gate bus
+to VDD while EN was low. At ss_hot in attempt 5 the held VBPC rose 22 mV in
+10 us, because the PMOS devices that lift an unselected unit's cascode gate
+leak from VDD into VBPC (about 30 nA at 125 C) in every selected unit, and the
+current came back 0.52 % low, which attempt 6 mends.
+
+Attempt 6 brought the wake error from about 26000 % to about 1 % and is the
+design. EN stops the bias core and nothing else. VBP, VBPC
+and VBPF each sit on their own MIM behind a switch that HOLD opens, so the
+DAC units have their bias the moment EN rises. In the off-state RUN pulls
+VCTRL to VDD, so every DAC unit has no drain voltage and carries no current.
+The DACs draw 0.16, 1.3 and 0.20 nA and the bias 0.72, 4.6 and 0.63 nA from
+VDD in the off-state at tt, ss_hot and ff_cold (scratch runs of attempt 6).
+At the deck's default reltol of 1e-3 every EN window moved VBP by 0.05 mV and
+the current 10 ns after EN rose read 1.5 % high, and neither is in the
+circuit, so the deck runs at reltol 1e-5 and chgtol 1e-18.
+
+With the held bias as built the logic bench's parts calibrate to 53, 94, 1
+at tt, 29, 66, 1 at ss_hot and 71, 97, 1 at ff_cold (coarse, fine, TRIM),
+against the codes of attempt 1's model runs above. At tt band 53 at fine code
+94 lies within a few fine codes of band 54 at fine code 35, so the two differ
+in TRIM, which the gain trim sets from a count near its threshold.
+
+The failure is open at ss_hot and ff_cold. At ss_hot VBP falls 0.077 mV in
+10 us at 125 C, over the 0.07 mV budget, mostly through the junction under
+the dummy's channel, and the held current is 0.09 % high. A model run with
+every held share set to 1 gives 0.58 % there. At ff_cold the same run gives
+1.10 %, so the miss there comes from the loop's dither with a detector sigma
+of 35 ps, not from the held bias. A narrower hold switch and dummy for a
+40 uV budget (review finding R38) is not built yet.
+
+10. Bias noise
+==============
+
+The noise budget puts 78 to 90 % of the random jitter estimate into the bias
+core, whose noise every DAC unit multiplies behind the VBP hold switch alone
+(a pole near 1.4 MHz). This noise also widens the detector input, so
+fine_bandwidth misses with random_jitter. The following table gives the
+attempts at a filter, each made in a copy of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1, 2
+     - Two earlier VBP filters
+     - figures not recorded
+     - a copy of the design
+     - no
+   * - 3
+     - 1.8 Mohm of xhigh poly between the VBP diode and the hold switch (a
+       pole near 2 kHz), a timed bypass for 9 to 19 us after EN rises
+     - rj 2.13, 2.18 and 2.33 ps at tt, ss_hot and ff_cold, bands, ratio and
+       pole still met, detector input 4.3 to 4.8 ps, 1.74 to 1.96 MHz by the
+       budget's formula. Loop at tt with the first detector not locked in 48
+       cycles: settle 41, peak 32.9 ps, median code 90 against 80.5
+     - noise budget and loop bench at tt in a copy
+     - no
+   * - 4
+     - 3, and VBPC filtered too
+     - rj 2.05 to 2.16 ps, 1.94 to 2.08 MHz
+     - noise budget in a copy
+     - no
+   * - 5
+     - 72 kohm between the VBP diode and the hold switch, no bypass
+     - Model bench at tt: rj 2.28 ps (11.06 ps before), detector input
+       4.69 ps (25.1 ps), fine_bandwidth 2.94 MHz (0.31 MHz) at Ki 8/16,
+       wake_error 10.9 % (0.96 %), held share 1.0061 against 0.9998. Loop
+       at tt locked, settle 33, peak 21.7 ps, fine code about 10 codes higher
+     - model and loop benches at tt in a copy (MDLL design review findings,
+       section 4)
+     - no
+
+With 1.8 Mohm, VBP no longer recovers within the loop bench's run from
+VCTRL's start transient. Attempt 4 gives up the low-impedance drive of VBPC
+that the charge balance needs (review finding R19). In attempt 5 the
+bias-hold run reads the driven current 1.6 us after the bias starts, before
+VBP has settled through the filter, and VCTRL's 26 mV sawtooth rectifies onto
+the high-impedance VBP, which moves the loop's fine code. The filter needs its
+bypass, bench timelines that cover its settling, and a quiet VCTRL (review
+findings R24 and R29). The failure is open, and none of the filters is in the
+design.
+
+11. Model against the transistor loop
+=====================================
+
+The model misses model_agreement at every corner (bench record, section
+4.5). In the clean-clone sign-off run the model settled at fine codes 78, 55
+to 56 and 80 where the transistor loop came to 80, 41 to 43 and 79, with
+VCTRL within 1 mV at every corner. The transistor detector decided late from
+cycle 4 (tt) and 3 (ff_cold) on, so the filter left its acquisition gain early
+and slewed at 3/16 code a cycle, while the model decided early until cycles 13
+and 11. Edge deck runs with VCTRL pinned and replacement on showed three
+causes. The ring's load with edge replacement rises 10 to 14 % faster with
+VCTRL than the free-running tables give (603 against 530 uS at tt), and the
+detector balances 0.2 to 1.5 mV below the tables' 600 MHz point. At ss_hot
+the DAC table's 0.2 V spacing misses a bend worth 0.39 uA (5 codes). A
+fine-code step kicks the bias: 0 to 87 at tt lifted VBPC by 15.9 mV and left
+the DAC current 1.47 uA under its DC value after 10 ns and 0.47 uA over it at
+350 to 400 ns.
+
+The following table gives the attempts, each fitted in a copy of the model on
+the block runs and transistor records of the clean-clone sign-off run (model
+against schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 0
+     - None, the model as built
+     - 130.8 % at tt, 66.7 % at ss_hot, 100 % at ff_cold (bench record,
+       section 4.5)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - not a change
+   * - 1
+     - Ring cycles after a replaced edge stretched and the replaced edge's
+       charge from two pinned levels, a DAC point at the 600 MHz VCTRL, no
+       kick
+     - 73.1 %, 4.8 %, 142.9 %
+     - loop bench's fit and comparison in a copy
+     - no
+   * - 2
+     - The kick as two decaying terms and the DAC point only
+     - 57.7 %, 28.6 %, 0.0 %
+     - the same
+     - no
+   * - 3
+     - All three, and a cycle cut short by the reference edge draws the rest
+       of its charge
+     - 30.8 %, 32.1 %, 7.1 %. The tt wakes of the logic bench no longer
+       relocked
+     - the same
+     - no
+   * - 4
+     - All three
+     - 30.8 %, 32.1 %, 14.3 %. Loop bench at tt 30.77 % (30.8 CPU minutes),
+       model bench at tt wake_error 0.614 % and fine_bandwidth 0.59 MHz.
+       Logic bench ``failures = 10`` (8.6 CPU minutes): the tt part locked at
+       fine code 98 with TRIM 0 instead of 94 with TRIM 1, so step_20_codes
+       ran past code 127 and started a band search, and the wake cases after
+       it failed from that state
+     - ``signoff sim signoff/mdll.toml loop --corner tt`` and the model bench
+       in that copy, ``python3 tests/logic/run_logic_bench.py``
+     - no
+
+The detector's flip on the ring's own edges and a slow kick term smaller in
+the loop than with VCTRL pinned are suspected for the rest, and neither is
+shown. The failure is open.
+
+12. Logic around the model
+==========================
 
 The following table lists the failures that the logic bench found in the
-logic (model, bench ``logic``, with the parameter files of ``tests/cases``).
-The fourth to eighth rows come from the run ``signoff sim signoff/mdll.toml
-logic --corner tt``, which printed ``failures = 6`` and ``unknown_outputs =
-0`` before the residual and time-out cases were mended, and ``failures = 3``
-after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
+logic and its stimulus (model, bench ``logic``, with the parameter files of
+``tests/cases``). The fourth to eighth rows come from the run ``signoff sim
+signoff/mdll.toml logic --corner tt``, which printed ``failures = 6`` and
+``unknown_outputs = 0`` before the residual and time-out cases were mended,
+and ``failures = 3`` after. The last row comes from ``python3
+tests/logic/run_logic_bench.py``. Every row is mended.
 
 .. list-table::
    :header-rows: 1
@@ -497,12 +1279,12 @@ after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
        with stopped clocks still see as an edge.
    * - The bench stopped at compile, with a syntax error at line 18 of
        model_dac.sv and the same in model_detector.sv and model_ring.sv.
-     - The model's blocks now import a parameter package, which the driver
+     - The model's blocks now import a parameter package, which the bench
        did not compile, and the parameter files of ``tests/cases`` were in
        the model's earlier format.
-     - The driver compiles ``model_params.sv`` first, and the files are
-       rebuilt in the present format from the recorded fit (benches, section
-       7.1).
+     - ``model_params.sv`` is compiled first, and the files are rebuilt in
+       the present format from the recorded fit (bench record, section
+       6.1).
    * - In lock_timeout LOCK rose with KI at 0 and the reference 10 codes up
        (STATUS 0x21), so neither the lock time-out nor the same-band rule
        was reached.
@@ -520,12 +1302,12 @@ after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
        a fine range that cannot reach its target.
    * - After a wake of 10 us the ring stalls (period error 602000 % from
        cycle 8 to 64 in wake_10_us) and CK has runts of 0.12 to 0.39 ns in
-       the runs of power_up_tt and start_in_calibration.
-     - The held bias drains in the off-state (benches, section 6.4), a fault
-       of the circuits that the model carries.
-     - The bias now holds VBPC and VBPF as it holds VBP (section 1.11), and
-       the parameter files carry the held DAC share and restart time of that
-       design. The three checks pass.
+       the runs of power_up_tt and start_in_calibration (7 runts).
+     - The held bias drains in the off-state (section 9), a fault of the
+       circuits that the model carries.
+     - The bias holds VBPC and VBPF as it holds VBP, and the parameter files
+       carry the held DAC share and restart time of that design. The three
+       checks pass.
    * - With the mended bias, power_up_ss_hot stopped on the model ring's
        assertion that VCTRL stays within 0 V and VDD (1.7703 V against
        1.71 V).
@@ -574,620 +1356,275 @@ after. The last row comes from ``python3 tests/logic/run_logic_bench.py``.
        and lock_timeout_fine_range with two (bands 54, 54, 54, after 13262
        cycles).
 
+13. Logic bench CPU time
+========================
 
-1.10 Charge run, full loop and crossings
-----------------------------------------
-
-The held-code charge run (MDLL bench record, section 3.6) was built to find
-whether the held DAC bias was still settling at the end of the loop bench's
-48 cycles at tt, where the fine code fell by about one code every five
-reference cycles. It was not. With the codes held, the DAC channel current
-came back to 587.26 uA within three reference cycles of a 4 ns wait and moved
-by 0.254 % at most (budget 0.5 %), VBP by 0.004 mV and VBPC by 0.30 mV, so no
-change was made to the bias or the DACs. ff_cold gave 0.470 %. ss_hot gave
-1.078 % at the 4 ns wait only, with VCTRL at 1.304 V, where the coarse
-cascodes leave saturation (section 1.3), and that miss stays open. The first reading of the bench,
-which took the current at the DAC ports, gave 1.22 % at the 4 ns wait. That
-was the charge of the DAC drains (1.35 pF) coming back as VCTRL fell after
-the wait, and the bench now adds it back.
-
-The slow fall of the loop's fine code comes from the start of the loop deck
-instead. A scratch copy of the charge deck at tt with the fine lines low
-at the operating point and loaded with code 87 at 0.2 ns, as the loop deck's
-RSTN edge loads the filter preset, and a first wait of 3.3 ns as in the loop
-bench, ran 24 reference cycles (3.1 CPU minutes). Switching 87 codes of
-fine cascode gates from VDD to VBPC at once lifted VBPC by at least 8.7 mV,
-which then fell back by only 0.2 to 0.9 mV a reference cycle. From the
-fourth to the 24th cycle the DAC channel current rose from 585.7 to 587.0 uA
-(0.22 %), and the wait of the held ring went from -80 ps to -22 ps. A loop
-must follow that rise with its fine code, about 30 nA (half a code) a cycle
-near the end, the order of the fall seen (one code every five cycles).
-The fix belongs to the bench: the fine preset must be valid from the
-operating point, as the coarse lines are. The same kick follows every large
-fine-code step in the chip, so the sequencer would have to let VBPC settle
-before the fine loop is judged.
-
-The full transistor loop (bench record, section 1.5) did not lock in 48
-cycles at tt. Its coarse lines are driven by the RTL through the
-co-simulation bridges and are low at the operating point, which is the start
-disturbance that the held-code deck was made to avoid (section 1.7, attempts
-4 to 8). The ring waited 4.97 ns at the first replaced edge, and the wait and
-VCTRL then decayed with a time constant of about 160 ns while the fine code
-slewed from 87 to 51. About 160 ns is of the order of VBP settling behind its
-hold switch with the coarse DAC's gate capacitance on it, but the bench did
-not record VBP, so this stays to be shown. A start of the full deck with the
-coarse code valid from the operating point, as the sequencer must provide
-before RUN, is the next step.
-
-The crossings (bench record, section 3.4) found two faults of the
-erl_timing bench and two of the design. The bench stopped at ss, -40 C,
-1.71 V, because its runs ended 1.5 ns after the third reference edge while
-the reference path there takes about 1 ns to reach REFR_CK, so the last
-REFR_CK edge fell outside the run. Each run now ends the probe's measured
-path delay plus 1.5 ns after that edge. The second run then stopped on a SEL
-pulse near the end of a run whose PRE_CK rise fell after the stop, and such a
-pulse is no longer timed. The third run completed (2.4 CPU minutes,
-``tools/crossings.py --crossings ss_cold --benches erl_timing``) and showed
-the first design fault, nine CK edges in the period after a held one for a
-ring late by 0.2 to 0.5 ns, which is not mended. The second design fault is
-that the DAC range does not follow the ring over temperature, and one
-attempt was made to mend it.
-
-The attempt changed the bias core resistor xrc from xhigh-poly (w = 1.41 um,
-l = 4.8 um, temperature coefficient about -2.5e-3 /K) to high-poly, the
-material of R_L (w = 1.41 um, l = 29.75 um, about +0.5e-3 /K), with the length
-chosen so that the static DAC current at tt stays at 393.8 uA against
-393.4 uA at VCTRL 1.1 V. It was run in a scratch copy of the tt netlist with
-the dco bench's functions, the bench script with headers made as for the
-crossings, and is not in ``circuits/bias.spice``. The following table gives
-the figures before and after (schematic).
+The logic bench took 13.3 CPU minutes before the changes below. Each change
+was checked by a whole run of the bench against the one before it, and none
+moved a printed figure. The following table gives them (model and RTL).
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 24 36 22 12
 
-   * - Corner or crossing
-     - Before
-     - Attempt 1 (core resistor in high-poly)
-     - Limit or budget
-   * - tt: fmin, fmax, overlap
-     - 246.6, 987.8 MHz, 56.7 %
-     - 247.8, 988.6 MHz, 56.8 %
-     - at most 525 MHz, at least 675 MHz, at least 33.34 %
-   * - ss_hot: fmin, fmax, overlap
-     - 414.9, 1022.2 MHz, 55.4 %
-     - 377.0, 980.2 MHz, 56.0 %
-     - the same
-   * - ff_cold: fmin, fmax, overlap
-     - 116.4, 932.9 MHz, 57.6 %
-     - 139.0, 971.4 MHz, 58.0 %
-     - the same
-   * - ff_hot: fmin
-     - 629.3 MHz
-     - 547.7 MHz (fmax 1263.3 MHz, overlap 55.6 %)
-     - at most 525 MHz
-   * - ss_rc_low: fmin
-     - 576.3 MHz
-     - 509.6 MHz (fmax 1144.7 MHz, overlap 55.3 %)
-     - at most 525 MHz
-   * - ss_cold: fmax, ring sweep from 1.4 times the lowest current
-     - 532.4 MHz
-     - 600.7 MHz (DAC at 127/127 and 1.3 V: 576.4 against 541.7 uA)
-     - at least 675 MHz, budget 750 MHz
-   * - ff_rc_high: lowest codes
-     - ring stopped
-     - ring stopped
-     - a running ring
-
-The high-poly core takes away the resistor's share of the bias current's
-rise with temperature. It brings ss_rc_low within band_low, and ff_hot and
-ss_cold about half way, but leaves the lowest codes of ff_rc_high with the
-ring stopped, while tt, ss_hot and ff_cold keep their rows, the
-locked conductance ratio (1.46 at tt, 1.45 at ss_hot and ff_cold) and the
-pole (6.8, 8.1 and 5.8 ns). The rest of the spread is the mobility term of the constant-gm
-current, which a resistor of stronger positive coefficient or a bias current
-referred to R_L itself would have to remove. Only this attempt was made, so
-the crossings stay pending, and the change was not put into the bias because
-the loop, the charge run and the correction-sign run were all made with the
-present one.
-
-1.11 Held bias in the off-state
--------------------------------
-
-The real-number model's wake missed by far at every corner (bench record,
-section 6.4): after 1 us in the off-state the held coarse and static DAC
-current was 0.2 % of its driven value at tt, and the ring stalled for about
-430 ns after START. The model took that droop from a transient of the bias
-block with HOLD high and EN low (``bench/decks/bias_hold.sp``), so the fault
-was in the circuit. Two series PMOS devices in the bias pulled VBP to VDD
-while EN was low, to lift every DAC gate in the off-state, and so drained the
-charge that the open hold switch was to keep on VBP. They were removed. With
-them removed, the same deck at tt (``signoff sim signoff/mdll.toml model
---corner tt``) showed VBP held at 0.8134 V from 1.7 to 4.6 us, but EN's fall
-lifted VBP by 40 mV, and with HOLD high the DAC current did not come back
-when EN rose (2.0 uA of 849 uA 60 ns after the second EN rise, 1.0 uA after
-the third). The model's wake still missed by far (wake_error 26036 % at tt).
-
-A scratch copy of the deck at tt that also wrote VBPC, VBPF, n1, the DACs'
-cascode gate bus and the supply currents showed two causes. EN low lifted
-VBPC (16 pF of MIM) and VBPF to VDD through two more PMOS devices in the
-bias. When EN rose, only the 20 uA branch of the core pulled VBPC down again,
-and only after the core's own start-up of about 50 ns, so VBPC was still at
-1.79 V 100 ns after EN rose and every cascode stayed off. The 40 mV rise of
-VBP came from the DACs instead. Each DAC lifted its own cascode gate bus to
-VDD while EN was low, the drains of its source devices rose to VDD, and their
-gate charge moved the held VBP. That rise is undone when the units conduct
-again, as long as nothing else has changed on VBP.
-
-The following table gives the attempts. Each was run on a scratch copy of the
-bias_hold deck at tt (schematic, 1.2 to 2.3 CPU minutes a run) with EN
-windows of 1 and 10 us after HOLD rose.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 46 46
-
-   * - Attempt
+   * - No.
      - Change
-     - Result
-   * - 1
-     - VBPC and VBPF held behind hold switches of their own, with a 4 pF MIM
-       on VBPF, and the bias's PMOS pull-ups removed. VCTRL fixed at 1.1 V.
-     - VBPC rose from 0.574 to 0.672 V at the first EN rise with HOLD high,
-       because the DACs' cascode buses, lifted to VDD while EN was low, put
-       their gate charge onto it. The current reached 97 % of its final
-       value 45 ns after EN rose and settled 2.1 % below the driven current.
-       The next window lifted VBPC to 0.765 V, and 140 ns after EN rose the
-       current was 10 % low. The static unit was slowest, because its
-       cascode gate (1.6 pF) is switched by a minimum device.
-   * - 2
-     - As 1, and the DACs no longer use EN. Their cascode gates stay on VBPC
-       and the static unit is always selected. VCTRL goes to VDD while EN is
-       low, as RUN sets it, and the deck runs with Gear, because trap rang
-       on the DAC drains after each VCTRL step.
-     - The current was within 1 % of its value before EN fell 12 ns after
-       EN rose, after 1 and 10 us off, and VBP came back within 0.05 mV.
-       Opening the VBP hold switch, however, lowered VBP by 1.14 mV, so the
-       held current was 1.9 % above the driven one.
-   * - 3
-     - As 2, with a dummy of half the VBP switch (w = 5 um, l = 2 um) on VBP,
-       its gate HOLD delayed by two inverters. A dummy of w = 6.5 um
-       overcompensated by 0.30 mV.
-     - The step of VBP at HOLD's rise fell to 0.034 mV. With reltol 1e-5 in
-       the deck, the current was within 1 % of its final value 7.4 ns and
-       within 0.1 % 9.9 ns after EN rose. The model bench at tt (``signoff
-       sim signoff/mdll.toml model --corner tt``, 16.5 CPU minutes) took a
-       held share of 1.00055, 1.00054 and 1.00037 at 0.05, 1.11 and 11.41 us
-       and gave wake_error 1.54 %. The same model run with every held share
-       set to 1 gave 0.86 %, so 0.05 % of DAC current costs about 0.7 % of
-       period error at wake.
-   * - 4
-     - As 3, with the dummy at w = 5.2 um, and the PMOS that lifts the
-       cascode gate of an unselected DAC unit lengthened from 0.15 to 1 um.
-       The dummy's best width was 5.15, 5.06 and 5.23 um at tt, ss_hot and
-       ff_cold. At ss_hot the held VBPC had risen 22 mV in 10 us, because
-       those PMOS devices of every selected unit leak from VDD into VBPC
-       (about 30 nA at 125 C), and the current came back 0.52 % low.
-     - Held share after 1 and 10 us off 0.9998 and 0.9999 at tt, 0.9998
-       and 1.0009 at ss_hot, 1.0002 and 1.0002 at ff_cold. VBPC held within
-       0.5 mV at ss_hot. The current was within 1 % 7.7, 13.6 and 5.5 ns
-       after EN rose at tt, ss_hot and ff_cold.
-
-The fourth attempt is the design. EN stops the bias core and nothing else.
-VBP, VBPC and VBPF each sit on their own MIM behind a switch that HOLD opens,
-so the DAC units have their bias the moment EN rises, while the core is still
-starting. In the off-state RUN pulls VCTRL to VDD (``vctrl_cap``), so every
-DAC unit has no drain voltage and carries no current. In the off-state the
-DACs draw 0.16, 1.3 and 0.20 nA and the bias 0.72, 4.6 and 0.63 nA from VDD
-at tt, ss_hot and ff_cold (scratch runs of attempt 4), far below the 50 uW of
-the power_off row.
-With the deck's default tolerances (reltol 1e-3) every EN window moved VBP by
-0.05 mV and the current 10 ns after EN rose read 1.5 % high. Neither is in
-the circuit, as a run with reltol 1e-5 and chgtol 1e-18 shows, so the deck
-now runs with those tolerances.
-
-The model bench with the fourth attempt (``signoff sim signoff/mdll.toml
-model --corner CORNER``) gave the following figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Held share at 0.05, 1.11 and 11.41 us
-     - 0.99982, 0.99982, 0.99984
-     - 0.99968, 0.99980, 1.00089
-     - 1.00014, 1.00014, 1.00017
-   * - Restart time constant with HOLD high (dac_enable_ns)
-     - 2.14 ns
-     - 0.81 ns
-     - 1.68 ns
-   * - Current within 1 % after EN rose (10 us off)
-     - 7.8 ns
-     - 13.7 ns
-     - 5.3 ns
-   * - Wake error (wake_error)
-     - 0.962 %
-     - 1.18 %
-     - 1.04 %
-   * - CPU minutes of the bench
-     - 17.2
-     - 19.1
-     - 24.4
-
-The current now comes back, and the wake error fell from about 26000 % to
-about 1 %. tt meets the row, and two corners still miss. At ss_hot VBP falls by 0.077 mV in 10 us
-at 125 C, just over the plan's 0.07 mV, mostly through the junction under
-the dummy's channel, and the held current is 0.09 % high. A model run with
-every held share set to 1 gives 0.58 % there. At ff_cold the same model run
-gives 1.10 %, so the miss there does not come from the held bias but from
-the loop's dither with a detector sigma of 35 ps. At
-tt the first model run of the fourth attempt fired 650 assertions at the
-start of the run, where HOLD has been high since time zero and the model
-extended the held share linearly to 1 s. The model now keeps the last
-measured share past the last held time, which removes them and leaves every
-wake error unchanged. wake_error stays in the pending list.
-
-1.12 Bias noise
----------------
-
-The noise budget (bench record, section 4) puts 78 to 90 % of the random
-jitter estimate into the bias core, whose noise every DAC unit multiplies
-behind the VBP hold switch alone (a pole near 1.4 MHz). Four attempts at a
-filter were made in a copy of the design and are not in it. The third, 1.8
-Mohm of xhigh poly between the VBP diode and the hold switch (a pole near
-2 kHz) with a timed bypass for the first 9 to 19 us after EN rises, brought
-the estimate to 2.13 ps rms at tt, 2.18 ps at ss_hot and 2.33 ps at ff_cold
-with the bands, ratio and pole still met, and the detector input to 4.3 to
-4.8 ps rms, for a fine-loop bandwidth of 1.74 to 1.96 MHz by the budget's
-formula. The loop bench at tt on that copy (with the first detector) did not
-lock in its 48 cycles (settle 41, peak 32.9 ps, fine code median 90 against
-80.5), because VBP behind 1.8 Mohm no longer recovers within the run from
-VCTRL's start transient. The fourth attempt also filtered VBPC and gave 2.05
-to 2.16 ps and 1.94 to 2.08 MHz, but gives up the low-impedance drive of
-VBPC that the charge balance needs (review finding R19). The filter waits for
-a loop bench that starts with VBP settled, and random_jitter stays in the
-pending list with the present design's estimate.
-
-1.13 Edge bench with mismatch
------------------------------
-
-The edge bench was written and checked without mismatch. In the first
-sign-off run on a clean clone, with the kit's mismatch at fixed seeds, all
-30 samples stopped: in 15 of them a ring run's last two reference cycles did
-not hold eight CK edges each, in 11 the search found no balance within 10
-ring runs, and in 4 at ss_hot the balance lay outside the fine range. Their
-logs show the cause. The search kept the nominal coarse code, while the
-mismatch of the bias core and the DACs moved the DAC current at that code
-far outside the fine range (about 1.5 % of the current). With the ring held
-by edge replacement, the excess current raised VCTRL (1.21 V at ff_cold
-against 0.976 V nominal) until the ring waited 1 to 4.4 ns for every
-reference edge, and ten steps of four fine codes moved the error by less
-than 2 %.
-
-The bench now gives each sample its own operating point before the fine
-search (MDLL bench record, section 5.1). Pinned runs with edge replacement
-on give the detector skew and the VCTRL load at two or three VCTRL levels,
-and from them the VCTRL and the load at the balance, the coarse code, and
-through DAC operating points the fine code. Ring runs then start afresh at
-each code, are judged once their error moves by 2 ps or less between two
-reference cycles, and are led by the DAC current rather than by the code. A
-run whose edges do not count tells the search the way to go from its median
-CK period. Every limit is a count. The MDLL bench record, section 5.2,
-gives the figures of every run (schematic, ``signoff sim signoff/mdll.toml
-edge --corner tt --samples 0 -j 1`` and ``signoff sim signoff/mdll.toml edge
---corner tt --samples 3 -j 1 --out build/signoff/edge_samples_tt`` and
-``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot --samples 3 -j
-2 --out build/signoff/edge_samples_ff_ss``).
-
-Without mismatch the bench gives 9.1 ps at tt. Each of the eight mismatch
-samples that finished found its balance, with two to six ring runs, and
-ss_hot sample 3 was stopped unfinished. The coarse current at the start code
-and 1.077 V was 565.5 to 721.9 uA at tt against 581.3 uA without mismatch,
-and the coarse code moved to 21 to 60 from 53. The VCTRL load at the
-balance, the ring's own figure, stayed within about 1 % from sample to
-sample. The row misses with mismatch: the peak is 21.7 to 43.5 ps at tt,
-10.7 to 41.7 ps at ff_cold and 17.8 and 35.6 ps at ss_hot. At tt samples 1
-and 3 and ss_hot sample 1 the balance fell on the fine DAC's mid-scale
-carry, where one code (63 to 64) stepped the DAC current by 0.70 to 1.66 uA,
-7 to 25 LSB, so the two codes around the balance lie 24 to 72 ps of error
-apart. The coarse code is chosen for a fine code near mid-scale, as the band
-search does, which puts the balance near that carry on many samples.
-
-The bench is still too slow. A sample took 7 to 16 CPU minutes against the 4
-minutes aimed at, most of it in ring runs of 60 to 100 ns at 1.1 (tt) to 2
-(ff_cold) CPU seconds a simulated nanosecond. A pinned level can also repeat
-the VCTRL of an earlier one (ff_cold sample 2, ss_hot sample 1), because the
-step of at least 3 mV is taken from the level nearest the flip point and not
-checked against the others. That costs one level of about 27 ns and changes
-no figure.
-
-The sign-off run needs 30 samples within the CI run, which has 120 minutes
-on 8 cores for every bench, and with ring runs they took about 5 CPU hours.
-The bench now takes the balance and the error from pinned runs only (MDLL
-bench record, section 5.1). The pinned levels bracket the detector's own
-decision change, so the flip point of the ring's edges needs no correction,
-and the error of the two fine codes follows from the pinned error slope,
-the locked conductance of the pinned levels and the DAC current step
-between the codes. The ring-run search stays as a review option
-(``python3 bench/mdll_bench.py edge --ring-runs``). The pinned bench gave
-22.8 ps at tt without mismatch, against 9.1 ps from the ring runs
-(schematic, ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j
-1``, before the held bias was mended, and 22.7 ps after it), and on the six samples of ``signoff sim signoff/mdll.toml edge
---corner ff_cold,ss_hot,tt --samples 2 -j 3 --out build/signoff/edge_cheap``
-35.6 and 42.4 ps at tt, 44.4 and 61.2 ps at ff_cold and 21.2 and 43.2 ps at
-ss_hot. On every sample the pinned peak lies 3.4 to 19.5 ps above the
-ring-run peak, with the same DOFS and coarse codes
-and fine codes within two. A sample took 3.5 to 7.8 CPU minutes against 7
-to 16 with ring runs. The tt samples at 5.0 and 5.2 CPU minutes and the
-ff_cold samples at 7.4 and 7.8 still miss the 5 minutes aimed at, most of it
-in five pinned levels. With the final rule for the pinned levels
-(``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2 -j 3
---out build/signoff/edge_cheap3``) ss_hot samples 1 and 2 gave 44.5 and
-35.0 ps and tt samples 1 and 2 gave 43.6 and 34.5 ps, at 4.2 to 5.1 CPU
-minutes a sample. On ss_hot sample 2 the ring's edges flipped the detector
-more than 14 ps away from the bench edge, which moves the pinned figure by up
-to 14 ps within its bracket. The row misses with the pinned figure as it did with the
-ring-run one.
-
-In the second sign-off run on a clean clone (``.ci/run``, 30 samples, 8 at a
-time beside the other benches) 24 samples gave a figure: 19.2 to 76.1 ps at
-tt, 37.5 to 79.5 ps at ff_cold and 16.6 to 32.0 ps at ss_hot. Six ss_hot
-samples stopped: three because the VCTRL load fell over a 0.5 mV step between
-two pinned levels, one with contrary decisions at adjacent levels, one with
-three CK rises in a pinned run, and one that decided one way at all five
-pinned levels. A sample took 4.3 to 9.9 CPU minutes there. The figures
-differ from those above for the same sample numbers (tt sample 1 gave
-19.2 ps here and 43.6 ps above), and whether ``signoff sim`` and the
-sign-off run draw the same mismatch for a sample number was not checked.
-
-1.14 Replaced edge through the mux and VCTRL ripple
----------------------------------------------------
-
-The loop at ff_cold misses lock by a few ps, so the replaced cycle of the
-clean-clone sign-off run (schematic, the loop bench of ``signoff sim
-signoff/mdll.toml loop --corner CORNER``) was taken apart edge by edge. For
-each of the last replaced edges, CK less the REFR_CK rise that launched it was
-compared with CK less PRE_CK for the ring's own edges before it. Both paths
-have the same restorers, so the difference is the mux. The replaced edge
-passed the mux 15 ps sooner than the ring's own at tt, 6 ps at ss_hot and
-27 ps at ff_cold, while the detector balanced within -2.5 to -2.8, -8.9 to
--11.6 and +0.9 to -8.4 ps. That early edge is the path skew of the edge bench
-(section 1.13).
-
-Two causes were found.
-
-1. The mux's disabled half still switches. At the balance the ring's own
-   eighth edge reaches the A inputs together with the reference edge at the
-   B inputs. With the enable devices at the rails, the disabled half's inner
-   nodes were left charged, and its data devices shared that charge with the
-   output in the direction of the replaced edge.
-2. VCTRL carries a sawtooth of 24 to 28 mV peak to peak at twice the
-   reference rate at every corner. The replica chain draws its charge, 182
-   to 186 fC a reference cycle at tt (MDLL bench record, section 3.3), at
-   the two reference edges, and the DACs refill C_D between them. The ring's
-   cycles in one reference period spread over 1626 to 1703 ps, and the two
-   cycles that hold a dip are the long ones. The replaced cycle holds one.
-
-The pinned runs of the edge bench hold VCTRL still, so they carry the first
-cause without the second, which in a free-VCTRL ring run lengthens the
-replaced cycle and partly cancels the early edge. That is the likely reason
-for the 3 to 20 ps by which the pinned figure lies above the ring-run one. It
-has not been shown on the same sample.
-
-The attempts of the following table were run in copies of the design and are
-not in it (schematic, loop bench, ``signoff sim signoff/mdll.toml loop
---corner CORNER`` in each copy).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 20 20 20
-
-   * - Attempt
-     - Change
-     - tt
-     - ss_hot
-     - ff_cold
-   * - 1
-     - Enable devices of the mux and input stage next to the output
-     - locked, settle 5, peak 15.8 ps, replaced edge within 2.3 ps of the
-       ring's own (31.5 CPU minutes)
-     - not run
-     - not locked, peak 31.8 ps, error +27 to +32 ps with the ring's
-       cycles 1626 to 1696 ps (36.2 CPU minutes)
-   * - 2
-     - 1, and every replica stage on VREP, VCTRL behind 2 kohm and 10 pF
-     - stopped: a ring-curve run started the 10 pF empty and the ring
-       stopped on its forced current
-     - not run
-     - stopped, as at tt
-   * - 3
-     - 1, and the first four replica stages on VREP, VCTRL behind 10 kohm
-       and 2 pF (20 ns), the last stage on VCTRL
-     - not locked: ripple 9 to 12 mV peak to peak, fine preset 89 against a
-       lock code of 62, so the run ended still settling (peak 27.4 ps)
-     - not locked: preset 71, the code still falling at 35 after 48 cycles
-     - locked, settle 15, peak 10.1 ps, ripple 9 mV (47.2 CPU minutes)
-   * - 4
-     - 3, with the ring curve measured from 45 ns so that VREP has settled
-     - not locked, settle 45, peak 40.1 ps: the error swung from -35 to
-       +40 ps and back over about 24 cycles with the fine code within 62
-       to 66
-     - not locked: preset 50, the code still falling at 14 after 48 cycles
-       (peak 32.5 ps)
-     - the lowest ring-curve run stopped (see below)
-   * - 5
-     - 4, with the ring curve run one reference period longer
-     - not run
-     - not run
-     - not locked, peak 29.6 ps: fine preset 42 at the lock code, but the
-       error swung between +18 and +30 ps with the code within 38 to 43
-   * - 6
-     - 1, and the first four replica stages on VREP made from VDD by a
-       PMOS diode from VCTRL and a matched PMOS follower (40 uA each, a
-       54 uA source into VREP, 4 pF), the last stage on VCTRL
-     - locked, settle 5, peak 10.6 ps, error -4 ps, ripple 9 to 12 mV
-       (37.1 CPU minutes)
-     - not locked: the error stayed within 25 ps from cycle 34 (peak
-       24.0 ps), but the fine preset 46 lay about 36 codes above the lock
-       code and the code was still falling at 10
-     - stopped before the loop: the lowest ring-curve run did not
-       oscillate (see below)
-
-At ff_cold the ring at the lowest current of the ring curve (357 uA, VCTRL
-0.64 V) only moves when a reference edge kicks it, in the design as well: in
-the clean-clone sign-off run its last edges came 12.5 to 12.9 ns apart, and
-the next point (407 uA) ran at about 180 MHz. A window that opens at 45 ns
-finds no edge after it closes there. band_low's 116.4 MHz at ff_cold is
-interpolated from that point, so the lowest band there is not a working
-one. It stands in the pending list (ring_low_end).
-
-None of these changes is in the design. The first removes the early
-replaced edge, but the ripple then sets the error, so the two must come
-together. The RC filter of attempts 3 to 5 drops about 0.1 V across 10 kohm,
-puts a 20 ns pole behind VCTRL and a start transient into every bench that
-forces the ring current, and gave slow swings of the error at tt and ff_cold
-that were not traced. The follower of attempt 6 takes a steady 40 uA from
-VCTRL through its diode, held VREP within 5 to 28 mV of VCTRL in a DC run at
-the three corners (replica at rest), and left a ripple of 9 to 12 mV peak to
-peak at tt. At ss_hot the loop's preset, taken from the free-running tables,
-lies 20 to 36 codes above the lock code in every version of the design, and
-the filter then slews at 3/16 code a cycle, so the row also needs a preset
-taken from runs with edge replacement on, such as the pinned runs of section
-1.15. lock_corners stays in the
-pending list with the figures of the clean-clone sign-off run.
-
-1.15 Model against the transistor loop
---------------------------------------
-
-The model settled at fine codes 78, 55 to 56 and 80 where the transistor loop
-of the clean-clone sign-off run came to 80, 41 to 43 and 79, with VCTRL
-within 1 mV at every corner. The transistor detector decided late from cycle
-4 (tt) and 3 (ff_cold) on, so the filter left its acquisition gain early and
-slewed at 3/16 code a cycle. The model decided early until cycles 13 and 11.
-Edge deck runs with VCTRL pinned and replacement on showed three causes. The
-ring's load with edge replacement rises 10 to 14 % faster with VCTRL than
-the free-running tables give (603 against 530 uS at tt), and the detector
-balances 0.2 to 1.5 mV below the tables' 600 MHz point. At ss_hot the DAC
-table's 0.2 V spacing misses a bend worth 0.39 uA (5 codes). A fine-code step
-kicks the bias: 0 to 87 at tt lifted VBPC by 15.9 mV and left the DAC current
-1.47 uA under its DC value after 10 ns and 0.47 uA over it at 350 to 400 ns.
-
-Four attempts fitted these terms in a copy of the model (ring cycles after a
-replaced edge stretched and the replaced edge's charge, both from two pinned
-levels, a DAC point at the 600 MHz VCTRL, and the kick as two decaying
-terms). The loop bench's fit and comparison were rebuilt on the block runs and
-transistor records of the clean-clone sign-off run. The following table gives
-the model error of each.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 52 13 13 14
-
-   * - Attempt
-     - Model
-     - tt
-     - ss_hot
-     - ff_cold
-   * - 1
-     - Stretch, replaced-edge charge and the DAC point, no kick
-     - 73.1 %
-     - 4.8 %
-     - 142.9 %
-   * - 2
-     - Kick and the DAC point only
-     - 57.7 %
-     - 28.6 %
-     - 0.0 %
-   * - 3
-     - All three, and a cycle cut short by the reference edge draws the rest
-       of its charge
-     - 30.8 %
-     - 32.1 %
-     - 7.1 %
-   * - 4
-     - All three
-     - 30.8 %
-     - 32.1 %
-     - 14.3 %
-
-The loop bench at tt on the fourth (``signoff sim signoff/mdll.toml loop
---corner tt`` in that copy, 30.8 CPU minutes) gave 30.77 %, and its model
-bench at tt a wake error of 0.614 % and a fine-loop bandwidth of 0.59 MHz.
-The copy is not in the design, because with its parameter files the logic
-bench printed ``failures = 10`` (``python3 tests/logic/run_logic_bench.py``,
-8.6 CPU minutes). The tt part then locked at fine code 98 with TRIM 0 instead
-of 94 with TRIM 1, so the 20-code step of step_20_codes ran past code 127 and
-started a band search, and the wake cases after it in the same run failed
-from that state. That case had 3 codes of margin before. The third attempt
-also stopped the tt wakes of the logic bench from relocking. The detector's
-flip on the ring's own edges and a slow kick term smaller in the loop than
-with VCTRL pinned are suspected for the rest, and neither is shown.
-model_agreement stays in the pending list after these four attempts.
-
-2. Bench CPU time
-=================
-
-The CPU time of every bench on one core is given in the following table
-(review findings R11, R18 and R23). The figures were read from the runs named,
-with other simulations sharing the machine, so they vary by up to about 40 %
-from run to run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU minutes
+     - Figure
      - Run
-   * - dco
-     - 4.5 (tt), 5.2 (ss_hot), 7.5 (ff_cold)
-     - ``signoff sim signoff/mdll.toml dco --corner CORNER``
-   * - loop
-     - 25.5 (tt), 21.5 (ss_hot), 29.6 (ff_cold)
-     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
-   * - edge
-     - 3.5 (tt), 5.0 to 5.2 (tt samples), 4.0 and 4.6 (ss_hot), 7.4 and 7.8
-       (ff_cold), a sample
-     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1`` and
-       ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot,tt
-       --samples 2 -j 3 --out build/signoff/edge_cheap``
-   * - bbpd_skew
-     - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold)
-     - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
-   * - dco_skew
-     - 1.0 (tt), 1.0 (ss_hot), 0.9 (ff_cold)
-     - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
-   * - erl_timing
-     - 2.8 (tt), 2.7 (ss_hot), 3.8 (ff_cold)
-     - the erl_timing bench through a copy of the configuration, MDLL bench
-       record section 3.2
-   * - loop_direction
-     - 21.3 (tt)
-     - ``signoff sim signoff/mdll.toml loop_direction --corner tt``, with its
-       24-cycle settling run
-   * - loop_full
-     - 49.9 (tt)
-     - ``signoff sim signoff/mdll.toml loop_full --corner tt``
-   * - charge
-     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold)
+     - Kept
+   * - 1
+     - The ring's step ends on a numbered delayed write instead of a
+       disabled fork
+     - The fork leaked about 3 kB a step in Icarus, 90 kB a reference cycle,
+       and lock_timeout grew to 2.2 GB. A run now stays below 10 MB
+     - ``python3 tests/logic/run_logic_bench.py``
+     - yes
+   * - 2
+     - The ring keeps its last lookups of f(V) and Q(V), and the DAC finds
+       its table segment once for its three tables
+     - 5.92 CPU minutes with change 1, every log the same down to the time
+       of each model assertion
+     - the same
+     - yes
+   * - 3
+     - With ``+settled_step_ns=10``, passed by the logic bench only, a ring
+       step after one with no input change and a VCTRL move below 1 pV may
+       last up to 10 ns, still ending at the ring's own edge
+     - 3.66 CPU minutes. Steps stay at 0.5 ns while the loop is closed,
+       because every replaced edge is an input change
+     - the same
+     - yes
+   * - 4
+     - The DAC keeps its current while only VCTRL moves inside a segment
+       where its three tables are flat, with the enable ramp at exactly 1.0
+       and HOLD low
+     - 3.24 CPU minutes, every log the same with and without settled steps
+     - the same
+     - yes
+   * - 5
+     - None
+     - ``failures = 3``, ``unknown_outputs = 0``, 3.31 CPU minutes in 1.5
+       minutes of wall time, three runs at a time on a machine loaded by
+       about six other processes. With ``fault_logic.patch`` (the band
+       search's comparison swapped) ``failures = 56`` in 8.17 CPU minutes,
+       the typical part calibrated to band 127 with its fine code at 127
+     - ``signoff sim signoff/mdll.toml logic --corner tt`` and the bench on
+       a patched copy
+     - not a change
+   * - 6
+     - The held bias mended, with its figures in the parameter files, and
+       the model ring's bound at VDD (section 12)
+     - ``failures = 0``, ``unknown_outputs = 0``, 2.03 CPU minutes
+     - ``python3 tests/logic/run_logic_bench.py``
+     - yes
+
+What is left is mostly the closed loop at the model's 0.5 ns ring step
+(lock_timeout and power_up_tt), which the settled steps cannot lengthen. The
+bench's CPU time stays in the pending list.
+
+14. Circuit faults that are not caught
+======================================
+
+Both circuit faults aim at fine_bandwidth, which the clean design misses, so
+neither can turn a passing row into a failing one. The following table gives
+their runs (model, ``signoff sim signoff/mdll.toml model --corner tt`` in a
+patched copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Both faults on the model bench with the VBP pull-up and a detector
+       sigma of 5 ps
+     - fine_bandwidth 2.85 MHz clean, 2.94 MHz with the fine reference sink
+       doubled, 2.23 MHz with C_D ten times. Formula 4.55, 13.66 and
+       2.24 MHz, locked fine step 127, 255 and 80 kHz, C_V 3.52, 3.52 and
+       20.96 pF, wake_error 26038, 26034 and 27945 %
+     - model bench in each patched copy
+     - both planted
+   * - 2
+     - Both faults with the held bias as built
+     - fine_bandwidth 0.31 MHz clean, 0.75 and 0.04 MHz, wake_error 0.962,
+       1.079 and 735.6 % (bench record, section 4.6)
+     - the same
+     - both planted
+
+In attempt 1 the sink fault doubled the locked fine step, and the formula's
+bandwidth with it, yet the model's bandwidth moved by 3 %, because the loop's
+own dither set the detector's gain and scales with the fine step. The C_D
+fault slowed the loop by 22 % and stayed inside the row. The failure is open.
+Faults aimed at rows that the clean design meets (review finding R32) are not
+planted yet.
+
+15. Correction sign check
+=========================
+
+The loop_direction bench starts the loop 10 fine codes fast and 10 slow and
+checks the first four decisions. The following table gives its runs at tt
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Offsets from the preset 87 of the tt loop run
+     - Fast half 97 to 95, slow half 77 to 75
+     - ``signoff sim signoff/mdll.toml loop_direction --corner tt``
+     - no
+   * - 2
+     - Offsets from the loop's own lock code (85, from a 24-cycle settling
+       run), VCTRL preset at each start code's operating point
+     - Fast half right way (95 to 92), slow half not (75 to 73), bench
+       record, section 7.5
+     - the same, 21.3 CPU minutes
+     - yes
+
+The settling run held its code within 85 and 86 from its fourth cycle on, and
+its first four decisions also went down (87, 86, 86, 85), so the slow half's
+wrong first moves are not an offset from the lock code. Both halves moved
+down for four or five decisions and then up by one code, whichever side of
+the lock code they started on. The start of every loop run makes the ring
+early for its first cycles (the charge run waits 0.23, 0.10 and 0.02 ns at
+its first three replaced edges when aimed at no wait). A 10-code offset moves
+the ring's edge by an estimated 30 ps a reference cycle (about 3 ps a code
+from the fine range and the conductance ratio), less than that start, and the
+filter slews at most about 0.75 codes a decision. The check in its present
+form therefore cannot tell the correction sign. A start whose phase transient
+has died out, or a run long enough to judge decisions after it, is needed.
+The failure is open.
+
+16. Held DAC current at ss_hot
+==============================
+
+The charge bench holds the DAC current within 0.5 % at tt and ff_cold but not
+at ss_hot. The following table gives its runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Current taken at the DAC ports
+     - 1.22 % at the 4 ns wait at tt, the charge of the DAC drains (1.35 pF)
+       coming back as VCTRL fell after the wait
+     - ``signoff sim signoff/mdll.toml charge --corner tt``
+     - no
+   * - 2
+     - Channel current, the drain charge added back
+     - 0.254 % at tt, 1.078 % at ss_hot, 0.470 % at ff_cold (bench record,
+       section 7.6)
      - ``signoff sim signoff/mdll.toml charge --corner CORNER``
-   * - crossings
-     - 42 for the four tt runs and sixteen crossing runs
-     - ``make crossings``
+     - yes
 
-The model and loop benches run their DAC, ring, detector, held-bias and noise
-decks at once, each ngspice run on one thread in a folder of its own. The
-model bench at tt then took 6.4 minutes of wall time for 15.9 CPU minutes
-(``signoff sim signoff/mdll.toml model --corner tt -j 1``), with figures equal
-to those of the same bench run one deck after another (17.4 CPU minutes).
+At ss_hot the miss is at the 4 ns wait only, with VCTRL at 1.304 V, where the
+coarse cascodes leave saturation (section 1.3). The channel current of the
+first cycle is 584.0 uA against 577.8 uA from the third cycle on. The likely cause, not yet
+shown, is that the DAC's inner nodes then follow VCTRL and give back more
+charge than the 1.33 pF taken at 1 MHz and 1.1 V accounts for. With the held
+codes the ring settles 53 ps early at ss_hot, on the same side as the loop's
+lock code there, 29 codes below the preset. The failure is open.
 
-The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
-that find its presets and the rest on the 48-cycle transient. The held-code
-deck with KLU ran at about 1.8 CPU seconds a simulated nanosecond at tt in a
-timing of 2 and 6 reference cycles, against 2.3 with the sparse solver and
-7.8 for the full deck, which took 88.5 CPU minutes for the same 48 cycles in
-the first build. With KLU the full deck now takes 49.9 CPU minutes for the
-whole loop_full bench. The whole bench takes 22 to 31 CPU minutes a corner, so it
-sits at the 30 minutes a corner after which the specification allows the
-two-run scheme, which is not built yet (two_run_scheme in the pending list).
+17. Replica edges at the mux
+============================
+
+The reference edge reached the mux skewed against the ring's own edges
+(review findings R13 and R17). The following table gives the runs of the
+dco_skew bench (schematic, ``signoff sim signoff/mdll.toml dco_skew --corner
+CORNER``, about 1 CPU minute each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Input stage driven by the 1.8 V REF_P/REF_N from refbuf, first bench
+     - Replica edges 22 to 64 ps off the ring's own. -36 ps rising and
+       +70 ps falling at tt, where the bench timed the replica
+       from a node that the input stage itself skews and took the ring edge
+       at an unrelated phase
+     - the dco_skew bench at tt
+     - no (bench corrected)
+   * - 2
+     - The same circuit, bench aligning REFR_CK with PRE_CK as the detector
+       holds them, edges at half the instantaneous VCTRL
+     - REF_RP rise less REF_RN fall 43.5, 42.7 and 40.5 ps at tt, ss_hot and
+       ff_cold (ring pair 33.8, 22.9 and 36.6 ps). Replica against ring
+       +5.8, +10.5 and +2.7 ps rising, -4.0, -9.3 and -1.2 ps falling.
+       Replaced edge -5.4, -7.1 and -3.8 ps. Ring at 100 uA 555.4, 500.9
+       and 598.3 MHz
+     - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
+     - no
+   * - 3
+     - Two ring inverters on VCTRL drive the input stage
+     - The replica follows the ring within 1.2 ps at every corner, REF_RP
+       rise less REF_RN fall 22.0 to 35.1 ps (bench record, section 7.3).
+       The path draws 11 to 14 fC a reference cycle more than in run 2
+     - the same
+     - yes
+
+The replica now follows the ring's own edges. The balance of the REF_RP rise
+against the REF_RN fall within 10 ps is not met, because the ring's own pair
+is 23 to 37 ps apart and a replica balanced to 10 ps would sit 13 to 27 ps off
+the ring. That part stays open.
+
+18. Loop bench CPU time
+=======================
+
+The whole transistor loop was far over its CPU time (review findings R11,
+R18 and R23). The following table gives the timings at tt (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Full deck, sparse solver, first build
+     - 88.5 CPU minutes for 48 cycles, 7.8 CPU seconds a simulated ns
+     - loop bench at tt
+     - no
+   * - 2
+     - Held-code deck, sparse solver
+     - 2.3 CPU seconds a simulated ns
+     - timing runs of 2 and 6 reference cycles
+     - no
+   * - 3
+     - Held-code deck, KLU
+     - 1.8 CPU seconds a simulated ns, 24.2 to 32.1 CPU minutes a corner for
+       the whole bench (bench record, section 8)
+     - the same, and ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - yes
+   * - 4
+     - Full deck, KLU
+     - 49.9 CPU minutes for the whole loop_full bench
+     - ``signoff sim signoff/mdll.toml loop_full --corner tt``
+     - yes, outside CI
+
+The loop bench sits at the 30 minutes a corner after which the specification
+allows the two-run scheme, which is not built yet. The failure is open.
