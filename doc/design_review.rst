@@ -8,7 +8,7 @@ MDLL design review findings
 The plan of the MDLL was reviewed before any block was designed. Each finding
 below names the case that fails, its severity, the fix taken into the design
 and the bench or run that covers it. Where that bench belongs to later work it
-is said plainly, and the item stands in ``signoff/pending``. Results of the
+is said plainly, and the item stands in the pending list. Results of the
 runs named here are in the MDLL bench record, each with the run
 that made it.
 
@@ -30,24 +30,26 @@ that made it.
        (pfet_01v8_lvt at 0.35 um, because the kit has no shorter LVT PMOS),
        three stages counting the mux, low-overdrive cascodes in the DACs.
      - dco bench (rows band_low, band_high, band_overlap) at three corners in
-       CI, and one run outside CI at ss, -40 C, 1.71 V printing fmax, the
-       VCTRL for 750 MHz and the least Vds - Vdsat of a DAC unit.
+       CI. The crossing run at ss, -40 C, 1.71 V (ss_cold) outside CI gives
+       fmax 532.4 MHz and misses (MDLL bench record, section 7.4, and R33).
    * - R2
      - The coarse range and step do not close over corners and crossings when
        the bias current spreads with the poly resistor.
      - serious
      - 127-unit thermometer coarse DAC on a static unit, step below 1/1.5 of the
        smallest fine range.
-     - dco bench at three corners prints fmin, fmax and the least overlap. The
-       crossings run is pending (crossings).
+     - dco bench at three corners prints fmin, fmax and the least overlap.
+       ``make crossings`` runs the four crossings, where the bands miss
+       (MDLL bench record, section 7.4). The crossings stay pending.
    * - R3
      - A StrongARM flop clocked by the reference decides late, so the loop
        locks with the ring edge late and the replaced cycle short.
      - serious
      - 5-bit DOFS delay trim in the PRE path (about 3.9 ps a step at tt),
        equal loads on both restorer outputs.
-     - bbpd_skew bench, flip point at DOFS 0 and at the trimmed code. The edge
-       bench with 10 mismatch samples is pending (replaced_error).
+     - bbpd_skew bench, flip point at DOFS 0 and at the trimmed code (MDLL
+       bench record, section 7.1). The edge bench with mismatch samples
+       misses replaced_error at every corner (section 3.3 there).
    * - R4
      - SEL cleared from the logic clock falls before the reference edge has
        passed the mux, so no edge is replaced.
@@ -62,7 +64,9 @@ that made it.
      - serious
      - Ki set from the sampled loop with the RTL's latency of one reference
        cycle. A trim on the measured loop gain is the fallback.
-     - model bench (fine_bandwidth), pending with the model.
+     - model bench (fine_bandwidth) at every corner, missed with 0.31, 0.37
+       and 0.04 MHz, because the bias noise buries the step response (MDLL
+       bench record, section 4.4).
    * - R6
      - The held bias droops at 125 C and the filter integrates stale
        decisions around START.
@@ -73,22 +77,25 @@ that made it.
        signoff/mdll.toml model --corner CORNER``): with VBPC and VBPF held as
        VBP is, the held DAC share after 11.4 us off is 0.99984, 1.00089 and
        1.00017 at tt, ss_hot and ff_cold, and held VBP falls 0.077 mV at
-       ss_hot against the 0.07 mV budget (design failures log, section
-       1.11). The logic bench's reclose_window case passes. The wake on
+       ss_hot against the 0.07 mV budget (MDLL design failures log, section
+       9). The logic bench's reclose_window case passes. The wake on
        transistors is pending.
    * - R7
      - Loss of lock armed before LOCK livelocks the band search.
      - serious
      - Loss of lock armed only after LOCK, calibration failure after three
        equal searches.
-     - logic bench around the model, pending with the logic.
+     - logic bench around the model (``signoff sim signoff/mdll.toml
+       logic``): residual_25_codes, trim_shift, step_20_codes, step_5_mhz
+       and lock_timeout pass (MDLL bench record, section 6.2).
    * - R8
      - COUNT sampled by the reference clock aliases, so the band search loses
        its sign.
      - serious
      - The search counter is clocked by COUNT itself over a synchronised
        window.
-     - logic bench with COUNT as an asynchronous clock, pending with the logic.
+     - logic bench with COUNT as an asynchronous clock: count_sign passes at
+       -1.2, -0.5, +0.5 and +1.2 % (MDLL bench record, section 6.2).
    * - R9
      - A stopped TSPC divider loses its dynamic nodes and draws crowbar
        current in the off-state.
@@ -107,20 +114,22 @@ that made it.
      - serious
      - Short benches, 50 steps a ring cycle, the two-run scheme for slow
        corners, and ``minutes`` set on every bench.
-     - CPU minutes of every bench at tt are recorded in the MDLL design
-       failures log, section 2.
+     - CPU minutes of every bench are recorded in the MDLL bench record,
+       section 8.
    * - R12
      - Count windows and trim order leave calibrations outside the fine range.
      - moderate
      - Windows of 256 and 1024 cycles, bracketing search.
-     - logic bench, pending with the logic.
+     - logic bench: fine_range_spread passes with four parts over one band
+       (MDLL bench record, section 6.2).
    * - R13
      - The first replica sees a 1.8 V edge while the ring stages see
        VCTRL-swing edges, so the reference edge reaches the mux skewed.
      - serious
      - A VCTRL-powered input stage, built as a copy of the mux, ahead of two
        replica stages. The mux inputs are clocked inverters.
-     - dco_skew bench at tt (recorded).
+     - dco_skew bench at tt, ss_hot and ff_cold (MDLL bench record, section
+       7.3).
    * - R14
      - EARLY timing and the sign of the correction are undefined.
      - minor
@@ -128,8 +137,9 @@ that made it.
        decision, and EARLY high lowers the fine code.
      - loop_direction bench, started 10 codes fast and 10 codes slow. On
        the second build the fast half moved the right way and the slow half
-       did not, because the preset lies above the lock code (MDLL bench
-       record, section 3.5, pending as loop_direction_slow).
+       did not, so the check cannot tell the sign yet (MDLL bench record,
+       section 7.5, and design failures log, section 15, pending as
+       loop_direction_slow).
 
 2. Second reading of the plan
 =============================
@@ -225,8 +235,10 @@ runs are named in the MDLL bench record.
      - The select flop's master gate holds its state while SEL is high, so
        SEL stays high until the clear of R22.
      - erl_timing bench on the real ring, lateness 0.1 to 0.8 ns at tt,
-       ss_hot and ff_cold, and every loop run (locked at tt, ss_hot and
-       ff_cold on the schematic, signoff sim signoff/mdll.toml loop).
+       ss_hot and ff_cold, and every loop run (locked at tt and ss_hot on
+       the schematic and missed at ff_cold by the replaced edge's path skew,
+       ``signoff sim signoff/mdll.toml loop``, MDLL bench record, section
+       2.3).
    * - R17
      - The replica path reaches the mux with a P/N imbalance that the ring
        does not have.
@@ -242,11 +254,11 @@ runs are named in the MDLL bench record.
      - The 48-cycle transistor loop takes 88 CPU minutes a corner.
      - moderate
      - Held-code loop deck (merged coarse units and drivers, KLU).
-     - CPU minutes of the loop bench in the MDLL design failures log,
-       section 2: 21 to 30 CPU minutes a corner for the whole held-code
-       loop, which runs in CI at every corner. The whole unmerged loop is
-       ``make loop-full`` at tt (49.9 CPU minutes, bench record section
-       1.5). The two-run scheme is pending (two_run_scheme).
+     - CPU minutes of the loop bench in the MDLL bench record, section 8:
+       24.2 to 32.1 CPU minutes a corner for the whole held-code loop,
+       which runs in CI at every corner. The whole unmerged loop is ``make
+       loop-full`` at tt (49.9 CPU minutes, bench record section 7.7). The
+       two-run scheme is pending (two_run_scheme).
    * - R19
      - VCTRL couples into VBP and VBPC, so the DAC current with held codes
        rises with VCTRL's swing.
@@ -256,7 +268,7 @@ runs are named in the MDLL bench record.
        about 100 ns, and the loop bench's held coarse code valid from its
        operating point.
      - Held-code charge run with the ring waiting 0, 1, 2 and 4 ns (signoff
-       sim signoff/mdll.toml charge, bench record section 3.6): the DAC
+       sim signoff/mdll.toml charge, bench record section 7.6): the DAC
        current moves by 0.254 % at tt and 0.470 % at ff_cold, within 0.5 %,
        and by 1.078 % at ss_hot at the 4 ns wait, which stands in the
        pending list (charge_run).
@@ -294,4 +306,309 @@ runs are named in the MDLL bench record.
      - moderate
      - Coarse units and their drivers merged into scaled copies for a held
        code (exact for the schematic), KLU for the loop transient.
-     - CPU minutes of every bench in the MDLL design failures log, section 2.
+     - CPU minutes of every bench in the MDLL bench record, section 8.
+
+4. Review of the locked loop
+============================
+
+With the loop locked at tt and ss_hot on transistors and the logic, the
+model, the noise budget and the edge bench built, the netlists, benches and
+records were reviewed again on three subjects: the fine loop's gain and
+noise, the replaced edge and lock at ff_cold, and whether every figure is
+honestly obtained. The review worked by reading, hand calculation and the
+noise budget's own equations, with one short ngspice run, and took the range
+at the crossings (R33) from the crossing runs. The following table gives its
+twelve findings. None of them eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The bias core's flicker noise reaches every DAC unit behind the hold
+       switch's 1.4 MHz pole alone. It puts 25 ps rms on the detector input
+       at tt (35 ps at ff_cold) and 11.1 ps of random jitter at tt. A
+       1.8 Mohm VBP filter cut the jitter to 2.1 ps but stopped the loop
+       from locking in 48 cycles.
+     - serious
+     - A VBP filter of about 72 kohm of xhigh poly ahead of the hold switch
+       (a 50 kHz pole with the DAC gates and MIM), bypassed by a small NMOS
+       with a dummy while calibration runs and for 64 cycles after the loop
+       closes, open through wakes. Loop benches start VBP at its DC point.
+       Not built yet.
+     - Noise budget at every corner printing each source, sigma and random
+       jitter, tt loop from DC VBP, model bench. Not built yet. A copy with
+       the 72 kohm filter alone gave 2.28 ps at tt and a wake error of
+       10.9 % (MDLL design failures log, section 10, attempt 5).
+   * - R25
+     - Three different fine loops. The RTL resets Ki to 3/16, the noise
+       budget takes 3/16 with one cycle of latency, and the model bench
+       runs 8/16 with two, so the sigma and random jitter judged belong to
+       a loop that no bench runs. With R24's sigma Ki = 3/16 gives 1.42 MHz.
+     - serious
+     - One set of loop constants (Ki, latency) taken from the RTL's reset
+       values by the noise budget and the model bench, and Ki's reset value
+       set for about 3 MHz at tt. Not built yet.
+     - Model bench and noise budget printing Ki and latency beside
+       fine_bw_mhz and rj_ps at every corner. Not built yet.
+   * - R26
+     - The gain trim sits on its floor (TRIM 0, 1 and 0 at tt, ss_hot and
+       ff_cold), because the nominal fine step is about 20 % above the
+       140 kHz aim, so a part whose step is high cannot be trimmed down.
+     - moderate
+     - The fixed VBPF sink cut from 12 to 10 units, so that TRIM 0 to 7
+       spans 0.63 to 1.06 of the present step. The noise budget takes the
+       LSB at the TRIM that calibration picks. Not built yet.
+     - Model bench printing TRIM at every corner, within 2 codes of
+       mid-range. Not built yet.
+   * - R27
+     - On the mismatch samples the fine DAC's 63-to-64 step is 0.70 to
+       1.66 uA (7 to 25 LSB). A balance on the carry makes the loop toggle
+       across it, 10 to 32 ps peak to peak on the replaced edge, and the band
+       search aims at code 64.
+     - moderate
+     - The top three bits as seven unary cells of 16 LSB, with longer
+       devices (l = 2) in the DAC and the VBPF diode, judged again after
+       R39. Not built yet.
+     - DAC DC run at mid-scale on 10 mismatch samples printing the largest
+       step, edge bench samples. Not built yet.
+   * - R28
+     - The mux's clocked inverters have their enable devices at the rails,
+       so the selected half's inner nodes dump charge onto the output as
+       the ring's own eighth edge arrives, and the disabled half hangs a
+       state-dependent junction on each output (about -53 ps at ff_cold).
+     - serious
+     - Tri-state clocked inverters with the enable devices next to the
+       output, in the mux and the reference input stage, band table retaken.
+       Not built yet. Alone in a copy it locked tt with a peak of 15.8 ps
+       and missed ff_cold with 31.8 ps (MDLL design failures log, section 5,
+       attempt 4).
+     - dco_skew and edge benches, loop at every corner. Not built yet.
+   * - R29
+     - The replica's charge (91 to 93 fC a reference edge into 3.5 pF) puts
+       a 26 mV sawtooth on VCTRL, so the ring's own cycles spread by about
+       70 ps in a four-cycle pattern and the replaced cycle is 27 to 32 ps
+       long. C_D alone would need about 37 pF, a 100 ns pole.
+     - serious
+     - All five replica stages on their own supply VREP from a PMOS follower
+       of VCTRL with about 10 pF of MIM, made together with R28. VREP's DC
+       offset is a static skew for the trim. Not built yet.
+     - Loop at ff_cold at reltol 1e-4 printing for every replaced cycle the
+       detector skew, the mux delay difference and the eighth own cycle less
+       the mean. Not built yet.
+   * - R30
+     - The DOFS search puts one edge on both detector ports, so it cancels
+       the comparator's offset but not the restorer pair, the mux or the
+       ripple, and the circuits have no DCAL path. The path skews of -17 to
+       -68 ps need flip points down to about -80 ps, and DOFS reaches
+       -81.8 ps at ff_cold.
+     - serious
+     - The DCAL path in the circuits. After R28 and R29, a calibration that
+       observes the replaced cycle itself, unless ten samples a corner meet
+       the row with the detector trim alone, and a sixth DOFS bit if the
+       range is short. Not built yet.
+     - Edge bench samples with the DCAL path on transistors, logic bench
+       DOFS search. Not built yet.
+   * - R31
+     - The edge bench judges replaced_error with VCTRL pinned, which
+       removes R29's term and keeps R28's (22.8 ps against 9.1 ps free at
+       tt), on a 20 ps bracket, and one sample read 19.2 ps in one run and
+       43.6 ps in another. The band rows interpolate DAC tables on an ideal
+       VCTRL against ring points on an ideal current, and band_low at
+       ff_cold comes from a ring point that does not oscillate.
+     - serious
+     - Pinned runs only to find the codes, the bracket closed to 5 ps and
+       the row judged on free-VCTRL runs. Band figures confirmed by the DACs
+       driving the ring at the codes that set fmin, fmax and the least
+       overlap. Not built yet.
+     - Edge and dco benches. Not built yet.
+   * - R32
+     - Both circuit faults aim at fine_bandwidth, which misses on the clean
+       design, so neither can be caught, and the C_D patch's comment says
+       2.0 pF for about 20 pF.
+     - moderate
+     - Each circuit fault aimed at a row that the clean design meets, with
+       true comments. Not built yet.
+     - ``signoff faults``. Not built yet (MDLL design failures log,
+       section 14).
+   * - R33
+     - The range does not hold at the crossings: band_low is 629 MHz at
+       ff_hot and 576 MHz at ss_rc_low, the ring stops at the lowest codes
+       at ss_cold and ff_rc_high, and the top band reaches 532 MHz at
+       ss_cold.
+     - serious
+     - A band select chosen by the band search (a switched share of the
+       static unit or a switched load on the ring stages), so that every
+       crossing has a band that covers 525 to 675 MHz with a third of
+       overlap. A ring-side switch goes in before the dco is drawn. Not
+       built yet.
+     - ``make crossings`` at the four crossings, rows kept. The present
+       design misses there (MDLL bench record, section 7.4).
+   * - R34
+     - The step response's sign removal before the bandwidth fit, the locked
+       step that sets ps per code, and the noise budget's lock point and
+       kick plan have no known-answer test, so a swapped sign or a factor
+       of 2 would pass.
+     - moderate
+     - Known-answer tests, one with the step sign reversed. Not built yet.
+     - Bench tests in CI. Not built yet.
+   * - R35
+     - The README's figures do not all trace to the record (11.06 ps of
+       random jitter against 11.16 ps in the record's latest table, a loop
+       table found in no record, 27.9 ps against 25 ps called on the
+       limit), and the bench record kept superseded tables in 2402 lines.
+     - moderate
+     - One current table a bench with its run and source, earlier results
+       in the failures log as one table of attempts a failure, README
+       figures cited to the record. The bench record and the failures log
+       are in this form. The README is not yet cited to them.
+     - Reading the README against the record, not made yet.
+
+The filter of R24 was tried alone on a copy of the design, with 72 kohm
+between the VBP diode and the hold switch and no bypass. The model bench at
+tt gave a random jitter estimate of 2.28 ps (11.06 ps before), a detector
+input of 4.69 ps rms (25.1 ps) and a fine-loop bandwidth of 2.94 MHz
+(0.31 MHz) at Ki 8/16, but a wake error of 10.9 % (0.96 %), because the
+bias-hold run reads the driven current before VBP has settled through the
+filter. The tt loop still locked (settle 33, peak 21.7 ps), with its fine
+code about 10 codes higher, because VCTRL's sawtooth rectifies onto the
+high-impedance VBP. The sawtooth of R29 was read off the CI's own loop
+waveforms: VCTRL steps 26.3 mV at every reference edge at tt (26.2 mV at
+ff_cold), and the ring's own periods spread from 1642 to 1696 ps (1632 to
+1703 ps at ff_cold). R28 and R29 together were tried on a copy with the
+tri-state inverters and the five replica stages on an ideal follower of
+VCTRL behind a 100 ns filter, an experiment rather than a design. The ring's
+own periods then spread 9 ps peak to peak at ff_cold and 17 ps at tt, and the
+VCTRL step at a reference edge fell to 5 to 7 mV, but neither loop locked in
+48 cycles, because the presets put the changed ring 1 to 2 % fast. These runs
+are given as attempts in the MDLL design failures log, sections 5 and 10.
+
+5. Review of the changed plan
+=============================
+
+The plan changed by R24 to R35 was reviewed once more on ordinary operation,
+on limits, errors and mode changes, and on the budgets, by reading and hand
+calculation. The kit's mismatch cards were read to confirm R39. The
+following table gives the five findings. None of them eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Ki = 5/16 misses the bandwidth row. At sigma 4.5 ps the formula gives
+       g = 0.155, 1.85 MHz, and the 2.94 MHz of R24's copy at Ki 8/16 scales
+       to 1.84 MHz at 5/16. The closed form with two or three cycles of
+       latency reads up to 1.9 times the model's step response.
+     - serious
+     - One definition of the bandwidth, the model's step response, with the
+       closed form fitted to it at the RTL's latency, and Ki's reset value
+       set from the model (about 8/16 at sigma 4.3 to 4.8 ps gives 2.8 to
+       3.1 MHz). Not built yet.
+     - Model bench at every corner printing Ki, latency and both figures,
+       and a short test of the closed form against the simulated loop at
+       sigma 3 and 6 ps (R5). Not built yet.
+   * - R37
+     - A plain PMOS source follower puts VREP about 0.45 V above VCTRL. At
+       ss_hot (VCTRL 1.30 V, VDD 1.71 V) it cuts off and VREP follows VDD,
+       so the replica drives the mux at a swing other than the ring's, and
+       the error changes over corners where the detector trim cannot absorb
+       it.
+     - serious
+     - VREP tracks VCTRL with its offset cancelled (a level shift and
+       matched follower, or a unity-gain regulator with a PMOS pass device
+       and the 10 pF as its dominant pole). The offset is budgeted from a
+       dco_skew sweep and printed at every corner and crossing, headroom is
+       checked at ss, -40 C, 1.71 V with VCTRL at 1.30 V, and VREP's
+       settling from VDD enters the wake timeline. Not built yet.
+     - dco_skew at every corner and crossing, wake benches. Not built yet.
+       The matched follower tried in a copy held VREP within 5 to 28 mV of
+       VCTRL at rest (MDLL design failures log, section 5, attempt 9).
+   * - R38
+     - The held VBP is over its budget at 125 C: 0.34 nA on 44 pF for 10 us
+       is 77 uV against 70 uV, about 0.6 % of the 1 % wake row at ss_hot,
+       and the 0.05 % frequency line allows about 45 uV. The VBP filter sits
+       on the core side of the hold switch, so the off-state droop is
+       unchanged.
+     - serious
+     - Held-bias budget 40 uV, the hold switch and its dummy (w = 10 and
+       5.2 um) narrowed about three times, or the hold MIM doubled. Not
+       built yet.
+     - bias_hold at ss_hot printing the droop over 10 us. The present design
+       droops 0.077 mV (MDLL design failures log, section 9).
+   * - R39
+     - The kit's cards draw one Vth offset an instance, scaled by
+       1/sqrt(l w mult), and the netlists set m but not mult, so the fine
+       DAC's 64-LSB bit (m = 128) moves as one device. That gives a sigma of
+       14 to 21 % of the bit, which reproduces R27's 7 to 25 LSB, against
+       about 1.2 to 1.8 LSB for independent devices. The same holds for the
+       static unit and any band-select share.
+     - moderate
+     - mult set equal to m on every multi-device instance (or unit
+       instances), then R27 judged again before the unary cells are built.
+       Not built yet.
+     - DAC DC run at mid-scale on 10 mismatch samples with mult set, edge
+       bench samples. Not built yet.
+   * - R40
+     - CI time is about twice the aim. At the measured rates the model
+       bench takes 16 to 20 minutes a corner, the edge bench 4.3 to 9.9
+       minutes a sample for 30 samples, the loop 21 to 33 minutes a corner
+       and a 64-cycle wake about 117 minutes, 416 to 650 core-minutes or 52
+       to 81 minutes on eight cores (a clean-clone run took 70).
+     - moderate
+     - DAC units merged with mult set, edge and wake at 50 steps a cycle
+       with KLU, the two-run loop where a corner passes 30 minutes, and the
+       bench table filled from ``signoff sim`` at ss_hot with any overrun
+       stated. Not built yet.
+     - CPU minutes of every bench in the MDLL bench record, section 8, which
+       gives the present benches' minutes, not yet at ss_hot for each.
+
+6. Fine-code carry
+==================
+
+One more fault was found in the waveforms of the R28 and R29 trial with its
+presets moved (MDLL design failures log, section 5, attempt 11). At tt that
+loop locked (settle 9, peak 10.96 ps). At ff_cold the replaced cycle held +10
+to +25 ps for 40 cycles, until the fine code crossed its mid-scale carry.
+VCTRL then fell from 1.0288 to 1.0231 V and stayed there, and the replaced
+cycle came out 65 to 162 ps short. The following table gives the finding,
+which eased no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The fine DAC switches each bit's cascode gates between VBPC and VDD,
+       and VBPC is shared with the 127 coarse units and the static unit. At
+       the 63-to-64 carry, bit 6's 128 cascode gates and the 126 of bits 0
+       to 5 swing in opposite directions at slightly different times, so
+       VBPC takes a kick that moves every source device's drain. In the
+       trial at ff_cold VCTRL fell 5.7 mV (about 3.6 uA, some 50 fine LSB)
+       and did not recover, and the loop lost lock. The lock code at
+       ff_cold sits near mid-scale, so the case is the common one there.
+     - serious
+     - The fine DAC must not disturb the coarse DAC's bias: each fine cell's
+       current is steered between VCTRL and a dump node at a matched
+       voltage, so its cascode gate never leaves its bias, or the fine DAC
+       gets its own cascode bias and decoupling. Unary top bits (R27) reduce
+       the carry further. Not built yet.
+     - Loop at ff_cold with the lock code on the carry, and a DAC transient
+       stepping the fine code 63 to 64 and back with the coarse code held,
+       printing the coarse DAC current for 1 us after each step (budget 1
+       fine LSB within 20 ns). Not built yet.
