@@ -423,8 +423,9 @@ fall of the fine code in run 10 is not the held bias settling. Run 11 shows
 its cause: switching 87 codes of fine cascode gates from VDD to VBPC at once
 lifts VBPC, and a loop must follow the current's rise with its fine code,
 about 30 nA (half a code) a cycle near the end, the order of the fall seen.
-With the codes held the ring of the charge run settles 7 ps early at tt, so a
-loop that nulled the wait would settle a few codes above the preset of 87,
+With the codes held the ring of the charge run settles with the reference
+edge 7 ps ahead of its own edge at tt, so a loop that nulled the wait would
+settle a few codes above the preset of 87,
 where the loop came to about 80. The fix belongs to the bench, whose fine
 preset must be valid from the operating point as the coarse lines are. The
 same kick follows every large fine-code step in the chip, so the sequencer
@@ -710,8 +711,8 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
      - Code 76: skew -3.6 ps, error -32.6 ps, against -3.9 and -20.8 ps at
        2 pF. Code 72: -44.5 ps against -33.1 ps. A larger C_D makes the
        error larger
-     - the same command at ff_cold in a scratch copy, stopped after three
-       ring runs
+     - ``signoff sim signoff/mdll.toml edge --corner ff_cold --samples 0``
+       in a scratch copy, stopped after three ring runs
      - no
    * - 4
      - Ring-run search keeping the nominal coarse code, with mismatch
@@ -773,7 +774,7 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
        minutes)
      - ``signoff sim signoff/mdll.toml edge --corner ff_cold,ss_hot,tt
        --samples 2 -j 3 --out build/signoff/edge_cheap``
-     - the rule, no
+     - pinned runs yes, the rule no
    * - 7
      - A step to the middle of the bracket in VCTRL after a step that left
        more than half of it
@@ -978,8 +979,9 @@ failure is open.
 
 The model's wake missed by far at every corner, because the held bias did not
 hold. The following table gives the attempts. Attempts 3 to 6 were run on a
-scratch copy of the bias_hold deck at tt (schematic, 1.2 to 2.3 CPU minutes a
-run) with EN windows of 1 and 10 us after HOLD rose.
+scratch copy of the bias_hold deck, at tt unless the row says otherwise
+(schematic, 1.2 to 2.3 CPU minutes a run), with EN windows of 1 and 10 us
+after HOLD rose.
 
 .. list-table::
    :header-rows: 1
@@ -1605,9 +1607,10 @@ R18 and R23). The following table gives the timings at tt (schematic).
      - Run
      - Kept
    * - 1
-     - Full deck, sparse solver, first build
-     - 88.5 CPU minutes for 48 cycles, 7.8 CPU seconds a simulated ns
-     - loop bench at tt
+     - Full deck, first build
+     - 88.5 CPU minutes for 48 cycles. 7.8 CPU seconds a simulated ns for
+       the full deck in the timing runs of rows 2 and 3
+     - loop bench at tt, and timing runs of 2 and 6 reference cycles
      - no
    * - 2
      - Held-code deck, sparse solver
