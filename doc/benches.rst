@@ -507,7 +507,7 @@ parameters are written to ``model_params.txt`` in the run folder.
 The following table gives the main parameters (schematic, runs ``signoff
 sim signoff/mdll.toml model --corner CORNER``). The held current and restart
 rows come from the runs with the held bias as built, and the other rows from
-earlier runs of the same command on the same ring, DAC and detector.
+earlier runs of the same command.
 
 .. list-table::
    :header-rows: 1
@@ -1605,8 +1605,9 @@ crossing runs).
      - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
      - pass
 
-The tt bbpd_skew run of this table was taken with the first detector. The
-detector and the replica path hold at every crossing. The DACs do not: at
+The tt bbpd_skew figures of this table equal those of the first detector
+(MDLL design failures log, section 4, attempt 3), so these runs predate the
+present detector. The detector and the replica path hold at every crossing. The DACs do not: at
 the hot crossings the lowest band lies above 525 MHz, and at ff_hot above
 600 MHz, and at the cold crossings the lowest codes leave the ring stopped
 and at ss_cold the top band misses 675 MHz (MDLL design failures log,
@@ -1814,7 +1815,7 @@ KLU. The thermometer lines come from the RTL's decode through the
 co-simulation bridges, so they are low at the operating point and the coarse
 units that should be on turn on only once the logic has run. The following
 table gives its figures (schematic, run ``signoff sim signoff/mdll.toml
-loop_full --corner tt``, taken with the first detector).
+loop_full --corner tt``).
 
 .. list-table::
    :header-rows: 1
