@@ -7,7 +7,15 @@ import sys
 
 import numpy as np
 
-from common import SimulationError, main, nearest_codes, operating_point, tuning, vctrl_conductance
+import held_code
+from common import (T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
+                    operating_point, ring_point, run_deck, tuning, vctrl_conductance)
+
+DRIVEN_STEPS  = 50                  # time steps a ring cycle
+DRIVEN_EDGES  = 2e-9 + 3 * T_REF    # reference edge that ends the window after 15 ns
+DRIVEN_LATE   = 28e-9               # last reference period alone, for the settling check
+DRIVEN_SETTLE = 1e-3                # most VCTRL change from the first period to the last, V
+TABLE_NAMES   = {"fmin_mhz": "fmin_table_mhz", "fmax_mhz": "fmax_table_mhz", "overlap_pct": "overlap_table_pct"}
 
 
 def band_figures(table, ring):
@@ -26,9 +34,60 @@ def band_figures(table, ring):
             "fine_range_min_mhz": min(h - l for h, l in zip(high, low)) / 1e6}
 
 
+# ------------------------------------------------------------------------------
+# Bands with the DACs driving the ring
+# ------------------------------------------------------------------------------
+
+def driven_point(corner, table, ring, coarse, fine):
+    """Ring frequency over two reference periods with the bias and both DACs
+    driving a free VCTRL at a held code, from the table's operating point,
+    and the change of the mean VCTRL from the first period to the last.
+
+    The settling is judged on VCTRL, because the ring's frequency over one
+    reference period moves by about 1 % with the phase of its edges against
+    the reference edges, even with a fixed supply current."""
+    point = operating_point(ring, table, coarse, fine)
+    if point is None:
+        raise SimulationError(f"code {coarse}/{fine} lies outside the ring's measured range")
+    name = f"dco_driven_{coarse}_{fine}"
+    run = apart(corner, name)
+    held = int(np.clip(coarse, 1, held_code.LINES - 1))
+    netlist = held_code.held_netlist(corner.netlist, (run.folder / "cells_held.spice").resolve(), held)
+    params = {"vctrl0": f"{point[1]:.4f}", "tstep": f"{1 / (point[0] * DRIVEN_STEPS):.4e}",
+              "tstop": f"{DRIVEN_EDGES + 2 / point[0]:.4e}", "tfirst": int(coarse > 0), "tlast": int(coarse == 127)}
+    params.update(bits("fbit", fine, 7))
+    params.update(bits("trim", TRIM_NOMINAL, 3))
+    run_deck(run, name, "dco_driven.sp", params, netlist=netlist)
+    lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log"),
+                       ("dco_driven.dat", f"{name}.dat")])
+    waves = corner.folder / f"{name}.dat"
+    frequency, vctrl, _ = ring_point(waves, corner.vdd)
+    _, early, _ = ring_point(waves, corner.vdd, periods=1)
+    _, late, _ = ring_point(waves, corner.vdd, settle=DRIVEN_LATE, periods=1)
+    print(f"# driven {coarse:3d}/{fine:3d}  {frequency / 1e6:8.2f} MHz, table {point[0] / 1e6:8.2f} MHz"
+          f"  VCTRL {vctrl:6.4f} V, table {point[1]:6.4f} V", file=sys.stderr)
+    return frequency, abs(late - early)
+
+
+def driven_bands(corner, table, ring, worst):
+    """fmin, fmax and the overlap at the table's least-overlap code from
+    driven runs."""
+    codes = sorted({(0, 0), (127, 127), (worst, 0), (worst, 127), (worst + 1, 0)})
+    found = dict(zip(codes, in_parallel([lambda code=code: driven_point(corner, table, ring, *code)
+                                         for code in codes])))
+    frequency = {code: value[0] for code, value in found.items()}
+    settle = max(value[1] for value in found.values())
+    if settle > DRIVEN_SETTLE:
+        raise SimulationError(f"dco_driven: VCTRL still moved by {settle * 1e3:.2f} mV into the last period")
+    overlap = (frequency[worst, 127] - frequency[worst + 1, 0]) / (frequency[worst, 127] - frequency[worst, 0]) * 100
+    return {"fmin_mhz": frequency[0, 0] / 1e6, "fmax_mhz": frequency[127, 127] / 1e6, "overlap_pct": overlap,
+            "driven_settle_mv": settle * 1e3}
+
+
 def bench_dco(corner, given):
     table, ring, capacitance = tuning(corner)
-    figures = band_figures(table, ring)
+    figures = {TABLE_NAMES.get(name, name): value for name, value in band_figures(table, ring).items()}
+    figures.update(driven_bands(corner, table, ring, figures["overlap_worst_code"]))
     presets = nearest_codes(table, ring)
     figures.update(vctrl_conductance(ring, capacitance, presets["coarse"], presets["fine"]))
     for current, vctrl, frequency, load in ring:

@@ -243,6 +243,44 @@ def test_band_figures(slopes, fmax, overlap, worst):
     assert figures["overlap_worst_code"] == worst
 
 
+def driven_runs(monkeypatch, frequencies, settle=0.2e-3):
+    """dco.driven_point replaced by a table of frequencies in MHz, each code's
+    VCTRL change being settle, with the codes asked for recorded."""
+    asked = []
+
+    def driven_point(corner, table, ring, coarse, fine):
+        asked.append((coarse, fine))
+        return frequencies[coarse, fine] * MHZ, settle
+
+    monkeypatch.setattr(dco, "driven_point", driven_point)
+    return asked
+
+
+def test_driven_bands(monkeypatch):
+    # band 40 spans 660 to 680 MHz and band 41 starts at 671 MHz: 9 of 20 MHz overlap
+    asked = driven_runs(monkeypatch, {(0, 0): 250, (127, 127): 990, (40, 0): 660, (40, 127): 680,
+                                      (41, 0): 671, (41, 127): 695, (39, 127): 668})
+    figures = dco.driven_bands(None, None, None, 40)
+    assert sorted(asked) == [(0, 0), (40, 0), (40, 127), (41, 0), (127, 127)]
+    assert figures["fmin_mhz"] == pytest.approx(250)
+    assert figures["fmax_mhz"] == pytest.approx(990)
+    assert figures["overlap_pct"] == pytest.approx(45)
+    assert figures["driven_settle_mv"] == pytest.approx(0.2)
+
+
+def test_driven_bands_lowest_band_shares_fmin(monkeypatch):
+    asked = driven_runs(monkeypatch, {(0, 0): 250, (127, 127): 990, (0, 127): 262, (1, 0): 258})
+    assert dco.driven_bands(None, None, None, 0)["overlap_pct"] == pytest.approx(100 * 4 / 12)
+    assert sorted(asked) == [(0, 0), (0, 127), (1, 0), (127, 127)]
+
+
+def test_driven_bands_unsettled_vctrl_fails(monkeypatch):
+    driven_runs(monkeypatch, {(0, 0): 250, (127, 127): 990, (40, 0): 660, (40, 127): 680, (41, 0): 671},
+                settle=1.5e-3)
+    with pytest.raises(common.SimulationError, match="VCTRL still moved by 1.50 mV"):
+        dco.driven_bands(None, None, None, 40)
+
+
 # ------------------------------------------------------------------------------
 # VCTRL conductance and pole
 # ------------------------------------------------------------------------------
