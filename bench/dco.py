@@ -8,13 +8,14 @@ import sys
 import numpy as np
 
 import held_code
+import measure
 from common import (T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
                     operating_point, ring_point, run_deck, tuning, vctrl_conductance)
 
 DRIVEN_STEPS  = 50                  # time steps a ring cycle
-DRIVEN_EDGES  = 2e-9 + 3 * T_REF    # reference edge that ends the window after 15 ns
-DRIVEN_LATE   = 28e-9               # last reference period alone, for the settling check
-DRIVEN_SETTLE = 1e-3                # most VCTRL change from the first period to the last, V
+DRIVEN_FROM   = 15e-9               # start of the two measured reference periods
+DRIVEN_EDGES  = 2e-9 + 3 * T_REF    # reference edge that ends them
+DRIVEN_SETTLE = 1e-3                # most VCTRL change from the first period to the second, V
 TABLE_NAMES   = {"fmin_mhz": "fmin_table_mhz", "fmax_mhz": "fmax_table_mhz", "overlap_pct": "overlap_table_pct"}
 
 
@@ -41,7 +42,7 @@ def band_figures(table, ring):
 def driven_point(corner, table, ring, coarse, fine):
     """Ring frequency over two reference periods with the bias and both DACs
     driving a free VCTRL at a held code, from the table's operating point,
-    and the change of the mean VCTRL from the first period to the last.
+    and the change of the mean VCTRL from the first period to the second.
 
     The settling is judged on VCTRL, because the ring's frequency over one
     reference period moves by about 1 % with the phase of its edges against
@@ -61,9 +62,10 @@ def driven_point(corner, table, ring, coarse, fine):
     lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log"),
                        ("dco_driven.dat", f"{name}.dat")])
     waves = corner.folder / f"{name}.dat"
-    frequency, vctrl, _ = ring_point(waves, corner.vdd)
-    _, early, _ = ring_point(waves, corner.vdd, periods=1)
-    _, late, _ = ring_point(waves, corner.vdd, settle=DRIVEN_LATE, periods=1)
+    frequency, vctrl, _ = ring_point(waves, corner.vdd, settle=DRIVEN_FROM)
+    data = measure.read_wrdata(waves, ["ref_ck", "vctrl"])
+    starts = measure.edges(data["time"], data["ref_ck"], corner.vdd / 2)
+    early, late = measure.window_means(data["time"], data["vctrl"], starts[starts > DRIVEN_FROM][:3])
     print(f"# driven {coarse:3d}/{fine:3d}  {frequency / 1e6:8.2f} MHz, table {point[0] / 1e6:8.2f} MHz"
           f"  VCTRL {vctrl:6.4f} V, table {point[1]:6.4f} V", file=sys.stderr)
     return frequency, abs(late - early)
@@ -78,7 +80,7 @@ def driven_bands(corner, table, ring, worst):
     frequency = {code: value[0] for code, value in found.items()}
     settle = max(value[1] for value in found.values())
     if settle > DRIVEN_SETTLE:
-        raise SimulationError(f"dco_driven: VCTRL still moved by {settle * 1e3:.2f} mV into the last period")
+        raise SimulationError(f"dco_driven: VCTRL still moved by {settle * 1e3:.2f} mV into the second period")
     overlap = (frequency[worst, 127] - frequency[worst + 1, 0]) / (frequency[worst, 127] - frequency[worst, 0]) * 100
     return {"fmin_mhz": frequency[0, 0] / 1e6, "fmax_mhz": frequency[127, 127] / 1e6, "overlap_pct": overlap,
             "driven_settle_mv": settle * 1e3}
