@@ -11,7 +11,7 @@
 .param bias_rcore_l = 4.8
 .param bias_rcasc_l = 18
 
-.subckt bias EN HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDD VSS
+.subckt bias EN HOLD FAST TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Control inverters

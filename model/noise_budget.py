@@ -344,12 +344,12 @@ def dac_deck(folder, coarse, fine, vctrl, vdd):
     lines = ["* DAC noise at the lock codes",
              f"Vdd  dn_vdd 0 {vdd}",
              f"Vvc  dn_vc_h 0 dc {vctrl:.5f} ac 1", "Vsns dn_vc_h dn_vctrl 0", "Hsns dn_sense 0 Vsns 1",
-             "Ven  dn_en 0 {vdd}", "Vhld dn_hold 0 0", "Vrun dn_run 0 {vdd}",
+             "Ven  dn_en 0 {vdd}", "Vhld dn_hold 0 0", "Vfst dn_fast 0 0", "Vrun dn_run 0 {vdd}",
              "Vtr0 dn_tr0 0 0", "Vtr1 dn_tr1 0 0", "Vtr2 dn_tr2 0 {vdd}",
              "Von  dn_on 0 {vdd}", "Voff dn_off 0 0"]
     lines += [f"Rt{bit} c_t{bit} {'dn_on' if bit < coarse else 'dn_off'} 100" for bit in range(127)]
     lines += [f"Rf{bit} c_f{bit} {'dn_on' if (fine >> bit) & 1 else 'dn_off'} 100" for bit in range(7)]
-    lines += ["xbias dn_en dn_hold dn_tr0 dn_tr1 dn_tr2 dn_vbp dn_vbpc dn_vbpf dn_vdd 0 bias",
+    lines += ["xbias dn_en dn_hold dn_fast dn_tr0 dn_tr1 dn_tr2 dn_vbp dn_vbpc dn_vbpf dn_vdd 0 bias",
               f"xcoarse {thermometer} dn_en dn_vbp dn_vbpc dn_vctrl dn_vdd 0 idac_coarse",
               "xfine " + " ".join(f"c_f{bit}" for bit in range(7)) + " dn_en dn_vbpf dn_vbpc dn_vctrl dn_vdd 0 idac_fine",
               "xcd dn_vctrl dn_run dn_vdd 0 vctrl_cap",

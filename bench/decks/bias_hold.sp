@@ -6,6 +6,7 @@
 .param trim   = 4
 .param t_off0 = 20n
 .param t_on0  = 60n
+.param t_fast = 1.2u
 .param t_hold = 1.6u
 .param t_off1 = 1.65u
 .param t_on1  = 2.65u
@@ -37,6 +38,8 @@ ven   ens   0 PWL(0 {vdd} {t_off0} {vdd} {t_off0+100p} 0 {t_on0} 0 {t_on0+100p} 
 ren   ens   en 100
 vhold holds 0 PWL(0 0 {t_hold} 0 {t_hold+100p} {vdd})
 rhold holds hold 100
+vfast fasts 0 PWL(0 {vdd} {t_fast} {vdd} {t_fast+100p} 0)
+rfast fasts fast 100
 
 vtr0  tr0s  0 {vdd*(trim-2*floor(trim/2))}
 vtr1  tr1s  0 {vdd*(floor(trim/2)-2*floor(trim/4))}
@@ -189,7 +192,7 @@ rf6   fbus f6 100
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
-xbias   en hold tr0 tr1 tr2 vbp vbpc vbpf vdd_bias 0 bias
+xbias   en hold fast tr0 tr1 tr2 vbp vbpc vbpf vdd_bias 0 bias
 xcoarse
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31

@@ -19,6 +19,8 @@ ven   ens   0 {vdd}
 ren   ens   en 100
 vhold holds 0 0
 rhold holds hold 100
+vfast fasts 0 {vdd}
+rfast fasts fast 100
 
 vtr0  tr0s  0 {vdd*(trim-2*floor(trim/2))}
 vtr1  tr1s  0 {vdd*(floor(trim/2)-2*floor(trim/4))}
@@ -173,7 +175,7 @@ rf6   fbus f6 100
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
-xbias   en hold tr0 tr1 tr2 vbp vbpc vbpf vdd_bias 0 bias
+xbias   en hold fast tr0 tr1 tr2 vbp vbpc vbpf vdd_bias 0 bias
 xcoarse
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31

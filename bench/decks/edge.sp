@@ -50,7 +50,7 @@ Cen      ERL_EN   0        5f
 * The held coarse code is one copy of the coarse unit, which is exact for the
 * schematic, and the fine DAC is the real one. Vcoarse and Vfine read the DAC
 * currents for the operating-point runs.
-Xbias    VDDA HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA 0 bias
+Xbias    VDDA HOLD VDDA TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA 0 bias
 Xcoarse  VDDA VBP VBPC coarse_out VDDA 0 idac_coarse_unit units={units}
 Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC fine_out VDDA 0 idac_fine
 Vcoarse  coarse_out VCTRL  0

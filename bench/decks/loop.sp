@@ -18,6 +18,7 @@ Xbuf        IN VSS VSS VDDA VDDA OUT sky130_fd_sc_hd__buf_1
 
 Ven         en_l     0        {vdd}
 Vhold       hold_l   0        0
+Vfast       fast_l   0        {vdd}
 Vrun        run_l    0        {vdd}
 Verl        erl_l    0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
 Voe         oe_l     0        {vdd}
@@ -26,6 +27,7 @@ Vdiv16      div16_l  0        0
 Vrstb       rstb_l   0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
 Xen         en_l     EN       VDDA VSS preset_bit
 Xhold       hold_l   HOLD     VDDA VSS preset_bit
+Xfast       fast_l   FAST     VDDA VSS preset_bit
 Xrun        run_l    RUN      VDDA VSS preset_bit
 Xerl        erl_l    ERL_EN   VDDA VSS preset_bit
 Xoe         oe_l     OUT_EN   VDDA VSS preset_bit
@@ -95,7 +97,7 @@ Xcdac
 + T117 T118 T119 T120 T121 T122 T123 T124 T125 T126
 + EN VBP VBPC VCTRL VDDA VSS idac_coarse
 Xfdac       F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDDA VSS idac_fine
-Xbias       EN HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA VSS bias
+Xbias       EN HOLD FAST TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA VSS bias
 Xcd         VCTRL RUN VDDA VSS vctrl_cap
 
 Xout        CK OUT_EN OUTCLK VDDA VSS outbuf
