@@ -17,6 +17,8 @@ Ven     en_l     0  {vdd}
 Ren     en_l     EN       100
 Vhold   hold_l   0  0
 Rhold   hold_l   HOLD     100
+Vfast   fast_l   0  {vdd}
+Rfast   fast_l   FAST     100
 Vrun    run_l    0  {vdd}
 Rrun    run_l    RUN      100
 
@@ -64,7 +66,7 @@ Csync   REF_SYNC 0  10f
 * ------------------------------------------------------------------------------
 * Bias, DACs and VCTRL load
 * ------------------------------------------------------------------------------
-Xbias   EN HOLD TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA VSS bias
+Xbias   EN HOLD FAST TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA VSS bias
 Xcdac
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25
 + T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49
