@@ -416,6 +416,8 @@ def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
     `before` cycles ahead of it."""
     rows = []
     for time, sign in zip(record["step_time"], record["step_sign"]):
+        if sign not in (-1, 1):
+            raise ValueError(f"step at {time:.1f} ns has sign {sign}, not +1 or -1")
         index = int(np.searchsorted(record["code_time"], time))
         if index < before or index + cycles > len(record["code"]):
             raise ValueError(f"step at {time:.1f} ns lacks {before} code samples before it "
