@@ -25,8 +25,8 @@ EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
 EDGE_PIN_NEAR = 30e-12
 EDGE_PIN_RUNS = 3
-EDGE_BALANCE_RUNS = 5
-EDGE_BRACKET = 20e-12
+EDGE_BALANCE_RUNS = 6
+EDGE_BRACKET = 5e-12
 EDGE_PAST = 10e-12
 EDGE_PIN_FINE = 0.05e-3
 EDGE_DAC_STEP = 0.005
@@ -37,6 +37,9 @@ EDGE_FLIP_MARGIN = 8e-12
 EDGE_SETTLE = 2e-12
 EDGE_FAR_STEP = 16
 EDGE_LENGTH = 60
+FREE_JUDGED = 3
+FREE_EXTEND = 2
+FREE_RUNS = 4
 CAL_SKEW = 16e-12
 CAL_STEPS = 5
 PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
@@ -241,12 +244,12 @@ class EdgeDeck:
             raise SimulationError(f"edge: DAC current {total} in {name}")
         return total
 
-    def ring(self, code, dofs, vctrl):
-        """Figures of the last EDGE_JUDGED reference cycles of a ring run at
+    def ring(self, code, dofs, vctrl, judged=EDGE_JUDGED, extend=EDGE_EXTEND):
+        """Figures of the last `judged` reference cycles of a ring run at
         one fine code, from the operating point with VCTRL pinned at vctrl
         until the first replaced edge and free after it. A run whose judged
         errors still move by more than EDGE_SETTLE goes on by one reference
-        cycle, EDGE_EXTEND times at most.
+        cycle, `extend` times at most.
 
         Every run starts afresh. A code change in a running ring looked
         settled cycles before it was, likely while the node above the source
@@ -259,12 +262,12 @@ class EdgeDeck:
                  + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "destroy all", "delete all",
                     f"stop when time > {release:.6e}",
                     f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}", "alter rpin 1e12"])
-        commands = self.advance("ring", start, EDGE_JUDGED + 1.45, self.tref0)
-        for extension in range(EDGE_EXTEND + 1):
+        commands = self.advance("ring", start, judged + 1.45, self.tref0)
+        for extension in range(extend + 1):
             self.pipe.send(commands + ["wrdata ring.dat ck pre_ck refr_ck sel early vctrl"])
-            figures = measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=EDGE_JUDGED)
+            figures = measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=judged)
             figures["extended"] = extension
-            if not figures["counted"] or settle_step(figures) <= EDGE_SETTLE or extension == EDGE_EXTEND:
+            if not figures["counted"] or settle_step(figures) <= EDGE_SETTLE or extension == extend:
                 return figures
             commands = self.advance("ring", [], 1, self.clock)
 
@@ -285,7 +288,7 @@ def bench_edge(corner, given):
     try:
         if given.ring_runs:
             return edge_search(deck, vctrl, given.dofs)
-        return edge_pinned(deck, vctrl, given.dofs)
+        return edge_judged(deck, vctrl, given.dofs)
     finally:
         deck.pipe.close()
 
@@ -356,6 +359,106 @@ def edge_calibration(deck, dofs=None):
     return dofs, flip, flip if math.isfinite(flip) else 0.0
 
 
+def edge_judged(deck, vctrl, dofs=None):
+    """Codes and pinned figure from pinned runs, then the row's figure from
+    free-VCTRL runs at the fine codes around the balance."""
+    pinned, state = edge_pinned(deck, vctrl, dofs)
+    figures = {PINNED_NAMES.get(name, name): value for name, value in pinned.items()}
+    figures.update(edge_free(deck, state))
+    return figures
+
+
+PINNED_NAMES = {name: name.replace("_ps", "_pinned_ps") if name.endswith("_ps") else f"{name}_pinned"
+                for name in ("replaced_error_ps", "error_at_balance_ps", "detector_offset_ps", "path_skew_ps",
+                             "dither_ps", "error_code_low_ps", "error_code_high_ps", "fine_code_low")}
+
+
+def edge_free(deck, state):
+    """Replaced-cycle error with VCTRL free, driven by the DACs and bias
+    through vctrl_cap as in the loop.
+
+    Each run holds one fine code and starts with VCTRL pinned at the level
+    that the pinned balance gives for that code, released 3 ns after the
+    first replaced edge. The figure is the largest error magnitude over the
+    last FREE_JUDGED reference cycles of the two adjacent codes whose
+    detector decisions differ. When the two codes from the pinned runs
+    decide one way, the next run aims at the calibrated flip along the skew
+    slope of the free runs, FREE_RUNS runs at most."""
+    balance, current, lsb = state["balance"], state["current"], state["lsb"]
+    total = balance["conductance"] + state["dac_conductance"]
+    spent = deck.pipe.cpu_seconds()
+    runs = {}
+
+    def run(code):
+        if code in runs:
+            return
+        if len(runs) >= FREE_RUNS:
+            raise SimulationError(f"edge: no free-run balance after {FREE_RUNS} runs")
+        if not 0 <= code <= 127:
+            raise SimulationError(f"edge: the free-run balance lies outside the fine range at coarse code {deck.coarse}")
+        level = balance["vctrl"] + (current(code) - balance["load"]) / total
+        figures = deck.ring(code, state["dofs"], level, FREE_JUDGED, FREE_EXTEND)
+        if not figures["counted"]:
+            raise SimulationError(f"edge: free run at fine code {code} does not count eight edges a reference "
+                                  f"cycle, ring {'fast' if figures['fast'] else 'slow'}")
+        runs[code] = figures
+        print(f"# edge free {code:3d}  pin {level:.5f} V  early {figures['early'].tolist()}  skew "
+              f"{np.round(figures['skews'] * 1e12, 2).tolist()} ps  error "
+              f"{np.round(figures['errors'] * 1e12, 2).tolist()} ps  VCTRL {figures['vctrl']:.5f} V"
+              f"  cycles added {figures['extended']}", file=sys.stderr)
+
+    def decided(code):
+        return int(runs[code]["early"][-1])
+
+    def skew(code):
+        return float(runs[code]["skews"][-1])
+
+    run(state["low"])
+    run(state["high"])
+    while (pair := measure.balance({code: decided(code) for code in runs})) is None or pair[1] - pair[0] > 1:
+        if pair is not None:
+            low, high = pair
+            share = 0.5
+            if skew(high) < skew(low):
+                share = (state["flip"] - skew(low)) / (skew(high) - skew(low))
+            run(int(np.clip(low + round(share * (high - low)), low + 1, high - 1)))
+            continue
+        early = decided(min(runs))
+        edge = min(runs) if early else max(runs)
+        counted = sorted((current(code), skew(code)) for code in runs)
+        span = counted[-1][0] - counted[0][0]
+        slope = (counted[-1][1] - counted[0][1]) / span if span > 0 else 0.0
+        step = 1
+        if slope < 0:
+            # Half an LSB past the flip, so that the run lands on its far side.
+            target = current(edge) + (state["flip"] - skew(edge)) / slope + (-0.5 if early else 0.5) * lsb
+            step = int(np.clip(round(abs(target - current(edge)) / lsb), 1, EDGE_FAR_STEP))
+        run(edge - step if early else edge + step)
+
+    low, high = pair
+    for code in (low, high):
+        if settle_step(runs[code]) > EDGE_SETTLE:
+            raise SimulationError(f"edge: the free-run error at fine code {code} still moved by "
+                                  f"{settle_step(runs[code]) * 1e12:.2f} ps")
+    spent = deck.pipe.cpu_seconds() - spent
+    print(f"# edge CPU minutes: free runs {spent / 60:.2f}", file=sys.stderr)
+
+    mean = {code: (float(np.mean(runs[code]["errors"])), float(np.mean(runs[code]["skews"]))) for code in (low, high)}
+    figures = measure.edge_figures(mean[low], mean[high])
+    figures["replaced_error_ps"] = max(float(np.max(np.abs(runs[code]["errors"]))) for code in (low, high)) * 1e12
+    figures.update({
+        "fine_code_low": low,
+        "error_code_low_ps": mean[low][0] * 1e12,
+        "error_code_high_ps": mean[high][0] * 1e12,
+        "vctrl_code_low": runs[low]["vctrl"],
+        "vctrl_code_high": runs[high]["vctrl"],
+        "settle_step_ps": max(settle_step(runs[code]) for code in (low, high)) * 1e12,
+        "free_runs": len(runs),
+        "cpu_minutes_free": spent / 60,
+    })
+    return figures
+
+
 def edge_pinned(deck, vctrl, dofs=None):
     """Replaced-cycle error at the detector balance from pinned-VCTRL runs.
 
@@ -417,8 +520,12 @@ def edge_pinned(deck, vctrl, dofs=None):
         "pinned_runs": deck.pins,
         "dac_points": deck.points,
         "cal_runs": deck.runs,
+        "cpu_minutes_calibration": spent[0] / 60,
+        "cpu_minutes_pinned": (spent[2] - spent[0]) / 60,
     })
-    return {name: value for name, value in figures.items() if math.isfinite(value)}
+    state = {"balance": balance, "current": current, "lsb": current(high) - current(low),
+             "dac_conductance": dac_conductance, "low": low, "high": high, "dofs": dofs, "flip": aim_flip}
+    return {name: value for name, value in figures.items() if math.isfinite(value)}, state
 
 
 def edge_operating_point(deck, dofs, flip, vctrl):

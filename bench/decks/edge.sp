@@ -7,6 +7,7 @@
 * With the default reltol of 1e-3 the replaced-cycle error wandered by 5 to
 * 10 ps from one reference cycle to the next at a fixed code.
 .option method=trap reltol=1e-4
+.options klu
 .param tref    = {1/75e6}
 .param units   = 164
 .param vctrl0  = 1.08

@@ -689,3 +689,57 @@ def test_nearer_flip_bisects_both_when_close():
     code, flip, flips = edge.EdgeDeck.nearer_flip(detector, 14, 15)
     assert code == 15 and flip == pytest.approx(-2.9 * PS, abs=0.5 * PS)
     assert detector.calls == 2 * edge.CAL_STEPS
+
+
+# ------------------------------------------------------------------------------
+# free-VCTRL runs around the balance
+# ------------------------------------------------------------------------------
+
+class FreeRing:
+    """Free runs of a ring whose skew falls 2 ps a fine code, with given
+    errors of the judged cycles at each code. The detector decides early
+    below zero skew."""
+
+    def __init__(self, errors, flip_code=41.5, counted=True):
+        self.errors, self.flip_code, self.counted = errors, flip_code, counted
+        self.coarse, self.codes = 53, []
+        self.pipe = SimpleNamespace(cpu_seconds=lambda: 0.0)
+
+    def ring(self, code, dofs, vctrl, judged, extend):
+        self.codes.append(code)
+        skew = 2 * PS * (self.flip_code - code)
+        errors = np.array(self.errors.get(code, [-10 * PS] * judged))
+        return {"counted": self.counted, "fast": False, "errors": errors, "skews": np.full(judged, skew),
+                "early": (np.full(judged, skew) < 0).astype(int), "vctrl": 1.08, "extended": 0}
+
+
+def free_state(low, high):
+    return {"balance": {"vctrl": 1.08, "load": 41.5 * 0.1 * UA, "conductance": 300 * UA},
+            "current": lambda code: code * 0.1 * UA, "lsb": 0.1 * UA, "dac_conductance": 20 * UA,
+            "low": low, "high": high, "dofs": 16, "flip": 0.0}
+
+
+@pytest.mark.parametrize("errors, peak", [
+    ({41: [-10 * PS, -12 * PS, -11 * PS], 42: [-8 * PS, -9 * PS, -8.5 * PS]}, 12),
+    ({41: [-8 * PS, -9 * PS, -8.5 * PS], 42: [10 * PS, 12 * PS, 11 * PS]}, 12),
+], ids=["worst at the lower code", "worst at the higher code"])
+def test_free_peak_over_cycles_and_codes(errors, peak):
+    figures = edge.edge_free(FreeRing(errors), free_state(41, 42))
+    assert figures["replaced_error_ps"] == pytest.approx(peak)
+    assert figures["fine_code_low"] == 41 and figures["free_runs"] == 2
+
+
+def test_free_moves_to_the_balance_when_both_codes_decide_late():
+    ring = FreeRing({}, flip_code=44.5)
+    figures = edge.edge_free(ring, free_state(41, 42))
+    assert figures["fine_code_low"] == 44
+    assert ring.codes[:2] == [41, 42] and len(ring.codes) <= edge.FREE_RUNS
+
+
+@pytest.mark.parametrize("ring, message", [
+    (FreeRing({}, counted=False), "does not count eight edges"),
+    (FreeRing({}, flip_code=90.5), "no free-run balance"),
+], ids=["edges do not count", "balance out of reach"])
+def test_free_run_that_cannot_be_judged_fails(ring, message):
+    with pytest.raises(common.SimulationError, match=message):
+        edge.edge_free(ring, free_state(41, 42))
