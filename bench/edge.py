@@ -298,10 +298,10 @@ def edge_bracket(deck, dofs, flip, vctrl):
     EDGE_BALANCE_RUNS levels from vctrl. Until the decisions change, each
     level aims EDGE_PAST beyond the flip point along the line through the
     two levels nearest to it (EDGE_PIN_SLOPE with one level). Once they
-    change, the same aim is kept between 10 and 90 % of the bracket, until
-    the bracket spans at most EDGE_BRACKET of skew. The line through the
-    bracket's ends is not used, because the skew bends over a wide bracket
-    and that line kept landing on one side of it."""
+    change, each level aims at the flip point, held between 25 and 75 % of
+    the bracket in VCTRL, or at the bracket's middle when its decisions put
+    the flip outside it, until the bracket spans at most EDGE_BRACKET of
+    skew."""
     points, level, pair = [], vctrl, None
     for _ in range(EDGE_BALANCE_RUNS):
         point = deck.pinned(dofs, level)
@@ -327,9 +327,14 @@ def edge_bracket(deck, dofs, flip, vctrl):
         step = (aim - first["skew"]) / slope
         level = first["vctrl"] + math.copysign(float(np.clip(abs(step), EDGE_PIN_FINE, EDGE_PIN_STEP)), step)
         if pair:
+            # Inside the bracket the aim is the flip itself, held to its middle half. A flip that
+            # the levels' own decisions put outside the bracket gives way to the middle.
             late, early = pair
             span = early["vctrl"] - late["vctrl"]
-            level = float(np.clip(level, late["vctrl"] + 0.1 * span, early["vctrl"] - 0.1 * span))
+            share = 0.5
+            if late["skew"] > flip > early["skew"]:
+                share = float(np.clip((late["skew"] - flip) / (late["skew"] - early["skew"]), 0.25, 0.75))
+            level = late["vctrl"] + share * span
     if pair is None:
         raise SimulationError(f"edge: the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
     return pair
