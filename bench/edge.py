@@ -254,7 +254,11 @@ class EdgeDeck:
         Every run starts afresh. A code change in a running ring looked
         settled cycles before it was, likely while the node above the source
         device of a fine bit switched on charged from the LSB current."""
-        self.links(False)
+        # With KLU a ring run started after a stopped one began from another state, and SEL then
+        # rose again right after every replaced edge. The reset parses the deck again and keeps
+        # the mismatch draw.
+        self.pipe.send(["reset"])
+        self.calibrating = False
         self.rings += 1
         self.running = None
         release = self.tref0 + 3e-9
