@@ -37,7 +37,8 @@ EDGE_FLIP_MARGIN = 8e-12
 EDGE_SETTLE = 2e-12
 EDGE_FAR_STEP = 16
 EDGE_LENGTH = 60
-FREE_JUDGED = 3
+FREE_JUDGED = 2
+FREE_LEAD = 1
 FREE_EXTEND = 2
 FREE_RUNS = 4
 CAL_SKEW = 16e-12
@@ -244,12 +245,13 @@ class EdgeDeck:
             raise SimulationError(f"edge: DAC current {total} in {name}")
         return total
 
-    def ring(self, code, dofs, vctrl, judged=EDGE_JUDGED, extend=EDGE_EXTEND):
+    def ring(self, code, dofs, vctrl, judged=EDGE_JUDGED, extend=EDGE_EXTEND, lead=0):
         """Figures of the last `judged` reference cycles of a ring run at
         one fine code, from the operating point with VCTRL pinned at vctrl
-        until the first replaced edge and free after it. A run whose judged
-        errors still move by more than EDGE_SETTLE goes on by one reference
-        cycle, `extend` times at most.
+        until the first replaced edge and free after it, `lead` more cycles
+        being left unjudged. A run whose judged errors still move by more
+        than EDGE_SETTLE goes on by one reference cycle, `extend` times at
+        most.
 
         Every run starts afresh. A code change in a running ring looked
         settled cycles before it was, likely while the node above the source
@@ -266,7 +268,7 @@ class EdgeDeck:
                  + [f"alter vpin dc = {vctrl:.5f}", "alter rpin 1", "destroy all", "delete all",
                     f"stop when time > {release:.6e}",
                     f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}", "alter rpin 1e12"])
-        commands = self.advance("ring", start, judged + 1.45, self.tref0)
+        commands = self.advance("ring", start, lead + judged + 1.45, self.tref0)
         for extension in range(extend + 1):
             self.pipe.send(commands + ["wrdata ring.dat ck pre_ck refr_ck sel early vctrl"])
             figures = measure.edge_run(self.corner.folder / "ring.dat", self.vdd, T_REF, cycles=judged)
@@ -388,8 +390,10 @@ def edge_free(deck, state):
 
     Each run holds one fine code and starts with VCTRL pinned at the level
     that the pinned balance gives for that code, released 3 ns after the
-    first replaced edge. The figure is the largest error magnitude over the
-    last FREE_JUDGED reference cycles of the two adjacent codes whose
+    first replaced edge. The first FREE_LEAD reference cycles after the
+    release are left for VCTRL and the bias to settle, about 8 ps of the
+    error at tt. The figure is the largest error magnitude over the next
+    FREE_JUDGED reference cycles of the two adjacent codes whose
     detector decisions differ. When the two codes from the pinned runs
     decide one way, the next run aims at the calibrated flip along the skew
     slope of the free runs, FREE_RUNS runs at most."""
@@ -406,7 +410,7 @@ def edge_free(deck, state):
         if not 0 <= code <= 127:
             raise SimulationError(f"edge: the free-run balance lies outside the fine range at coarse code {deck.coarse}")
         level = balance["vctrl"] + (current(code) - balance["load"]) / total
-        figures = deck.ring(code, state["dofs"], level, FREE_JUDGED, FREE_EXTEND)
+        figures = deck.ring(code, state["dofs"], level, FREE_JUDGED, FREE_EXTEND, FREE_LEAD)
         if not figures["counted"]:
             raise SimulationError(f"edge: free run at fine code {code} does not count eight edges a reference "
                                   f"cycle, ring {'fast' if figures['fast'] else 'slow'}")

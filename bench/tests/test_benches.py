@@ -705,7 +705,7 @@ class FreeRing:
         self.coarse, self.codes = 53, []
         self.pipe = SimpleNamespace(cpu_seconds=lambda: 0.0)
 
-    def ring(self, code, dofs, vctrl, judged, extend):
+    def ring(self, code, dofs, vctrl, judged, extend, lead=0):
         self.codes.append(code)
         skew = 2 * PS * (self.flip_code - code)
         errors = np.array(self.errors.get(code, [-10 * PS] * judged))
@@ -720,8 +720,8 @@ def free_state(low, high):
 
 
 @pytest.mark.parametrize("errors, peak", [
-    ({41: [-10 * PS, -12 * PS, -11 * PS], 42: [-8 * PS, -9 * PS, -8.5 * PS]}, 12),
-    ({41: [-8 * PS, -9 * PS, -8.5 * PS], 42: [10 * PS, 12 * PS, 11 * PS]}, 12),
+    ({41: [-12 * PS, -11 * PS], 42: [-8 * PS, -8.5 * PS]}, 12),
+    ({41: [-8 * PS, -8.5 * PS], 42: [10 * PS, 12 * PS]}, 12),
 ], ids=["worst at the lower code", "worst at the higher code"])
 def test_free_peak_over_cycles_and_codes(errors, peak):
     figures = edge.edge_free(FreeRing(errors), free_state(41, 42))
