@@ -721,7 +721,7 @@ def free_state(low, high):
 
 @pytest.mark.parametrize("errors, peak", [
     ({41: [-12 * PS, -11 * PS], 42: [-8 * PS, -8.5 * PS]}, 12),
-    ({41: [-8 * PS, -8.5 * PS], 42: [10 * PS, 12 * PS]}, 12),
+    ({41: [-8 * PS, -8.5 * PS], 42: [11 * PS, 12 * PS]}, 12),
 ], ids=["worst at the lower code", "worst at the higher code"])
 def test_free_peak_over_cycles_and_codes(errors, peak):
     figures = edge.edge_free(FreeRing(errors), free_state(41, 42))
