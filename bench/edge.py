@@ -285,8 +285,8 @@ def settle_step(figures):
 def bench_edge(corner, given):
     """Replaced-cycle error at the detector balance, with the detector
     trimmed on the sample, the coarse and fine codes set from pinned runs on
-    the sample, and the dither between the two fine codes around the
-    balance."""
+    the sample, and the error judged on free-VCTRL runs of the two fine
+    codes around the balance, so the dither between them is in it."""
     if corner.name not in EDGE_START:
         raise SimulationError(f"edge: no start point for corner {corner.name}")
     coarse, vctrl = EDGE_START[corner.name]
