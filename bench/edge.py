@@ -320,7 +320,7 @@ def edge_bracket(deck, dofs, flip, vctrl):
                   file=sys.stderr)
         pair = measure.pinned_bracket(points) if points else None
         if pair and pair[0]["skew"] - pair[1]["skew"] <= EDGE_BRACKET:
-            return pair
+            return (*pair, points)
         if not points:
             level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
             continue
@@ -343,7 +343,7 @@ def edge_bracket(deck, dofs, flip, vctrl):
             level = late["vctrl"] + share * span
     if pair is None:
         raise SimulationError(f"edge: the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
-    return pair
+    return (*pair, points)
 
 
 def fine_pair(current, target, low=0, high=127):
@@ -487,9 +487,9 @@ def edge_pinned(deck, vctrl, dofs=None):
     dofs, flip, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
-    late, early = edge_bracket(deck, dofs, aim_flip, vctrl)
+    late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl)
     spent.append(deck.pipe.cpu_seconds())
-    balance = measure.pinned_balance(late, early, aim_flip)
+    balance = measure.pinned_balance(late, early, aim_flip, levels)
     estimate = measure.balance_codes(late, early, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
     print(f"# edge balance: VCTRL {balance['vctrl']:.5f} V, error {balance['error'] * 1e12:.2f} ps, load "
           f"{balance['load'] * 1e6:.3f} uA, {balance['error_per_volt'] * 1e9:.2f} ps a mV, g_lock "

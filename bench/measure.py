@@ -386,7 +386,7 @@ def pinned_bracket(points):
     return points[index[pair[0]]], points[index[pair[1]]]
 
 
-def pinned_balance(late, early, flip):
+def pinned_balance(late, early, flip, levels=()):
     """Balance between two pinned levels that bracket the decision change.
 
     late and early are pinned_point results (vctrl, skew, error, load) of
@@ -397,7 +397,10 @@ def pinned_balance(late, early, flip):
     VCTRL between the levels. Returns the share of the way from late to
     early, VCTRL, skew, error and load at the balance, and the slopes of
     skew, error and load against VCTRL, the last being the locked
-    conductance of the sample.
+    conductance of the sample. With two or more levels given (pinned_point
+    results, the bracket's own among them), the load and its slope come
+    from the least-squares line through them instead, because over a
+    bracket of a few ps the load's noise exceeds its rise.
     Raises ValueError on a value that is not finite, levels in the wrong
     order, or a skew that does not fall or a load that does not rise with
     VCTRL.
@@ -415,16 +418,27 @@ def pinned_balance(late, early, flip):
     if s2 >= s1:
         raise ValueError(f"the detector skew does not fall with VCTRL: {s1 * 1e12:.2f} ps at {v1:.4f} V, "
                          f"{s2 * 1e12:.2f} ps at {v2:.4f} V")
-    if i2 <= i1:
-        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
-                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V")
     share = (flip - s1) / (s2 - s1)
     share = float(share) if 0.0 <= share <= 1.0 else 0.5
     span = v2 - v1
-    return {"share": share, "vctrl": v1 + share * span, "skew": s1 + share * (s2 - s1),
-            "error": e1 + share * (e2 - e1), "load": i1 + share * (i2 - i1),
+    vctrl = v1 + share * span
+    load, conductance = i1 + share * (i2 - i1), (i2 - i1) / span
+    if len(levels) >= 2:
+        try:
+            line = np.array([[point["vctrl"], point["load"]] for point in levels], dtype=float)
+        except (KeyError, TypeError) as missing:
+            raise ValueError(f"pinned levels need vctrl and load: {missing}") from None
+        if not np.all(np.isfinite(line)) or np.ptp(line[:, 0]) <= 0:
+            raise ValueError(f"the load line needs finite values at two VCTRL levels, got {line.tolist()}")
+        conductance, intercept = np.polyfit(line[:, 0], line[:, 1], 1)
+        conductance, load = float(conductance), float(intercept + conductance * vctrl)
+    if conductance <= 0:
+        raise ValueError(f"the VCTRL load does not rise with VCTRL: {i1 * 1e6:.3f} uA at {v1:.4f} V, "
+                         f"{i2 * 1e6:.3f} uA at {v2:.4f} V, {conductance * 1e6:.1f} uS")
+    return {"share": share, "vctrl": vctrl, "skew": s1 + share * (s2 - s1),
+            "error": e1 + share * (e2 - e1), "load": load,
             "skew_per_volt": (s2 - s1) / span, "error_per_volt": (e2 - e1) / span,
-            "conductance": (i2 - i1) / span}
+            "conductance": conductance}
 
 
 def code_errors(balance, currents, dac_conductance):

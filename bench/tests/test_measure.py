@@ -676,6 +676,21 @@ def test_pinned_balance_bad_input(late, early, flip):
         measure.pinned_balance(late, early, flip)
 
 
+def test_pinned_balance_load_from_the_line_through_every_level():
+    # a bracket of 0.1 mV whose loads fell by noise, on a 500 uS line from levels 3 and 5 mV away
+    late, early = dict(pinned(1.0800, 0), load=587.20e-6), dict(pinned(1.0801, 1), load=587.10e-6)
+    far = [dict(pinned(1.0770, 0), load=587.15e-6 - 1.5e-6), dict(pinned(1.0850, 1), load=587.15e-6 + 2.5e-6)]
+    balance = measure.pinned_balance(late, early, 2e-12, [late, early, *far])
+    assert balance["conductance"] == pytest.approx(500e-6, rel=0.02)
+    assert balance["load"] == pytest.approx(587.15e-6 + 500e-6 * (balance["vctrl"] - 1.0800), abs=0.03e-6)
+    with pytest.raises(ValueError):
+        measure.pinned_balance(late, early, 2e-12)
+    with pytest.raises(ValueError):
+        measure.pinned_balance(late, early, 2e-12, [late, dict(early, vctrl=1.0800)])
+    with pytest.raises(ValueError):
+        measure.pinned_balance(late, early, 2e-12, [far[1], dict(far[0], load=600e-6)])
+
+
 def test_code_errors_known_answer():
     balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
     # 0.7 uA below and above the load over 600 + 100 uS: 1 mV each way
