@@ -306,8 +306,9 @@ def edge_bracket(deck, dofs, flip, vctrl):
     two levels nearest to it (EDGE_PIN_SLOPE with one level). Once they
     change, each level aims at the flip point, held between 25 and 75 % of
     the bracket in VCTRL, or at the bracket's middle when its decisions put
-    the flip outside it, until the bracket spans at most EDGE_BRACKET of
-    skew."""
+    the flip outside it or the last two levels decided alike, until the
+    bracket spans at most EDGE_BRACKET of skew. A bracket still wider after
+    EDGE_BALANCE_RUNS levels is kept and printed."""
     points, level, pair = [], vctrl, None
     for _ in range(EDGE_BALANCE_RUNS):
         point = deck.pinned(dofs, level)
@@ -334,11 +335,12 @@ def edge_bracket(deck, dofs, flip, vctrl):
         level = first["vctrl"] + math.copysign(float(np.clip(abs(step), EDGE_PIN_FINE, EDGE_PIN_STEP)), step)
         if pair:
             # Inside the bracket the aim is the flip itself, held to its middle half. A flip that
-            # the levels' own decisions put outside the bracket gives way to the middle.
+            # the levels' own decisions put outside the bracket, or a level that decided as the one
+            # before it, gives way to the middle.
             late, early = pair
             span = early["vctrl"] - late["vctrl"]
             share = 0.5
-            if late["skew"] > flip > early["skew"]:
+            if late["skew"] > flip > early["skew"] and point["counted"] and point["early"] != points[-2]["early"]:
                 share = float(np.clip((late["skew"] - flip) / (late["skew"] - early["skew"]), 0.25, 0.75))
             level = late["vctrl"] + share * span
     if pair is None:
