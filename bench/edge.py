@@ -40,7 +40,7 @@ EDGE_LENGTH = 60
 FREE_JUDGED = 2
 FREE_LEAD = 1
 FREE_EXTEND = 2
-FREE_RUNS = 4
+FREE_RUNS = 6
 CAL_SKEW = 16e-12
 CAL_STEPS = 5
 PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
@@ -397,8 +397,9 @@ def edge_free(deck, state):
     error at tt. The figure is the largest error magnitude over the next
     FREE_JUDGED reference cycles of the two adjacent codes whose
     detector decisions differ. When the two codes from the pinned runs
-    decide one way, the next run aims at the calibrated flip along the skew
-    slope of the free runs, FREE_RUNS runs at most."""
+    decide one way, the next run aims at the calibrated flip, moved past the
+    skews that decided the other way, along the skew slope of the free
+    runs, FREE_RUNS runs at most."""
     balance, current, lsb = state["balance"], state["current"], state["lsb"]
     total = balance["conductance"] + state["dac_conductance"]
     spent = deck.pipe.cpu_seconds()
@@ -428,6 +429,19 @@ def edge_free(deck, state):
     def skew(code):
         return float(runs[code]["skews"][-1])
 
+    def flip_point():
+        """The calibrated flip, moved EDGE_FLIP_MARGIN past the skew of every
+        run that decided the other way, because the restorers' edges need not
+        flip the detector where the bench edge did."""
+        early = [skew(code) for code in runs if decided(code)]
+        late = [skew(code) for code in runs if not decided(code)]
+        point = state["flip"]
+        if early and point <= max(early):
+            point = max(early) + EDGE_FLIP_MARGIN
+        if late and point >= min(late):
+            point = min(late) - EDGE_FLIP_MARGIN
+        return point
+
     run(state["low"])
     run(state["high"])
     while (pair := measure.balance({code: decided(code) for code in runs})) is None or pair[1] - pair[0] > 1:
@@ -435,7 +449,7 @@ def edge_free(deck, state):
             low, high = pair
             share = 0.5
             if skew(high) < skew(low):
-                share = (state["flip"] - skew(low)) / (skew(high) - skew(low))
+                share = (float(np.clip(state["flip"], skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
             run(int(np.clip(low + round(share * (high - low)), low + 1, high - 1)))
             continue
         early = decided(min(runs))
@@ -446,7 +460,7 @@ def edge_free(deck, state):
         step = 1
         if slope < 0:
             # Half an LSB past the flip, so that the run lands on its far side.
-            target = current(edge) + (state["flip"] - skew(edge)) / slope + (-0.5 if early else 0.5) * lsb
+            target = current(edge) + (flip_point() - skew(edge)) / slope + (-0.5 if early else 0.5) * lsb
             step = int(np.clip(round(abs(target - current(edge)) / lsb), 1, EDGE_FAR_STEP))
         run(edge - step if early else edge + step)
 
@@ -492,7 +506,9 @@ def edge_pinned(deck, vctrl, dofs=None):
     late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl)
     spent.append(deck.pipe.cpu_seconds())
     balance = measure.pinned_balance(late, early, aim_flip, levels)
-    estimate = measure.balance_codes(late, early, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
+    on_line = [dict(point, load=balance["load"] + balance["conductance"] * (point["vctrl"] - balance["vctrl"]))
+               for point in (late, early)]
+    estimate = measure.balance_codes(*on_line, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
     print(f"# edge balance: VCTRL {balance['vctrl']:.5f} V, error {balance['error'] * 1e12:.2f} ps, load "
           f"{balance['load'] * 1e6:.3f} uA, {balance['error_per_volt'] * 1e9:.2f} ps a mV, g_lock "
           f"{balance['conductance'] * 1e6:.1f} uS, coarse {estimate['coarse_code']}", file=sys.stderr)

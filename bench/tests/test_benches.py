@@ -738,7 +738,7 @@ def test_free_moves_to_the_balance_when_both_codes_decide_late():
 
 @pytest.mark.parametrize("ring, message", [
     (FreeRing({}, counted=False), "does not count eight edges"),
-    (FreeRing({}, flip_code=90.5), "no free-run balance"),
+    (FreeRing({}, flip_code=120.5), "no free-run balance"),
 ], ids=["edges do not count", "balance out of reach"])
 def test_free_run_that_cannot_be_judged_fails(ring, message):
     with pytest.raises(common.SimulationError, match=message):
