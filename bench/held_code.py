@@ -30,6 +30,7 @@ SCALABLE  = "xmcrld"                # element letters that take m in ngspice
 THERM     = re.compile(r"^t(\d+)$", re.I)
 CHECKED   = ("logic_therm_a0", "logic_therm_a126")   # RTL outputs of the two merged lines
 MULTIPLY  = re.compile(r"(?<=\s)m\s*=\s*(\{[^}]*\}|\S+)", re.I)
+MISMATCH  = re.compile(r"(?<=\s)mult\s*=\s*(\{[^}]*\}|\S+)", re.I)
 
 
 class HeldCodeError(ValueError):
@@ -101,7 +102,10 @@ def definition(block):
 # ------------------------------------------------------------------------------
 
 def scaled_copy(block, name):
-    """Copy of a subckt under `name`, every element's m multiplied by `copies`."""
+    """Copy of a subckt under `name`, every element's m multiplied by `copies`.
+
+    A kit device's mult, which scales its mismatch draw, is multiplied too, so
+    a merged device varies as the mean of the copies it stands for."""
     header, body = definition(block)
     fields = header.split()
     lines = [" ".join([fields[0], name, *fields[2:], f"{SCALE}=1"])]
@@ -120,6 +124,12 @@ def scaled_copy(block, name):
                 line = line[:found[0].start()] + f"m={{({value})*{SCALE}}}" + line[found[0].end():]
             else:
                 line += f" m={{{SCALE}}}"
+            mismatch = list(MISMATCH.finditer(line))
+            if len(mismatch) > 1:
+                raise HeldCodeError(f"two mismatch multipliers on {line!r}")
+            if mismatch:
+                value = mismatch[0].group(1).strip("{}")
+                line = line[:mismatch[0].start()] + f"mult={{({value})*{SCALE}}}" + line[mismatch[0].end():]
             lines.append(line)
         else:
             raise HeldCodeError(f"element {line.split()[0]} of {name} cannot be multiplied")

@@ -27,11 +27,11 @@ xpass cg  T    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xoff  cg  T    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=1 keeps its leakage off the held VBPC at 125 C
 
 * current source
-xsrc  x   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w={40*idac_coarse_scale} l=1 m={units}
+xsrc  x   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w={40*idac_coarse_scale} l=1 m={units} mult={units}
 + ad={11.6*idac_coarse_scale} as={11.6*idac_coarse_scale} pd={80*idac_coarse_scale+0.58} ps={80*idac_coarse_scale+0.58} $ low density, Vdsat near 70 mV
 * The cascode is kept small (two fingers around one drain) because its drain
 * capacitance sits on VCTRL 157 times over.
-xcas  VCTRL cg x   VDD sky130_fd_pr__pfet_01v8 w={10*idac_coarse_scale} l=0.25 nf=2 m={units}
+xcas  VCTRL cg x   VDD sky130_fd_pr__pfet_01v8 w={10*idac_coarse_scale} l=0.25 nf=2 m={units} mult={units}
 + ad={1.45*idac_coarse_scale} as={2.9*idac_coarse_scale} pd={10*idac_coarse_scale+0.58} ps={20*idac_coarse_scale+1.16}
 
 Cw_cg cg  VSS 2f $ wire load estimate

@@ -82,9 +82,9 @@ XMg_pb  gate_n en_q   VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   
 XMd1_n  drv_1  gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMd1_p  drv_1  gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 XMd2_n  drv_2  drv_1  VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMd2_p  drv_2  drv_1  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMd3_n  OUTCLK drv_2  VSS VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 m=5  ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.3 pF lane, about 100 ps edge at tt
-XMd3_p  OUTCLK drv_2  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the NMOS for a matching rise
+XMd2_p  drv_2  drv_1  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMd3_n  OUTCLK drv_2  VSS VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.3 pF lane, about 100 ps edge at tt
+XMd3_p  OUTCLK drv_2  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=15 mult=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the NMOS for a matching rise
 
 * ------------------------------------------------------------------------------
 * wire load estimates

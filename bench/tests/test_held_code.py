@@ -24,8 +24,8 @@ UNIT = """\
 .subckt idac_coarse_unit T VBP VBPC VCTRL VDD VSS units=1
 xpass cg T VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xoff cg T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xsrc x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m={units}
-xcas VCTRL cg x VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 nf=2 m={units}
+xsrc x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m={units} mult={units}
+xcas VCTRL cg x VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 nf=2 m={units} mult={units}
 Cw_cg cg  VSS 2f
 Cw_x  x   VSS 3f
 .ends idac_coarse_unit
@@ -88,8 +88,8 @@ def test_held_unit_scales_every_element():
     assert held[1:-1] == [
         "xpass cg T VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies}",
         "xoff cg T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={copies}",
-        "xsrc x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m={(units)*copies}",
-        "xcas VCTRL cg x VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 nf=2 m={(units)*copies}",
+        "xsrc x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m={(units)*copies} mult={(units)*copies}",
+        "xcas VCTRL cg x VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 nf=2 m={(units)*copies} mult={(units)*copies}",
         "Cw_cg cg  VSS 2f m={copies}",
         "Cw_x  x   VSS 3f m={copies}"]
 
@@ -102,6 +102,10 @@ def test_merge_of_the_circuit_file():
     assert dac[0].split()[2:] == PORTS.split()
     assert [line.split()[-1] for line in unit_lines(dac)] == [
         "units={idac_coarse_static_units}", "copies=45", "copies=82"]
+    held = subckt(held_code.merge_coarse_dac(text, 45), "idac_coarse_unit_held")
+    sources = [line for line in held if line.startswith(("xsrc", "xcas"))]
+    assert len(sources) == 2
+    assert all("m={(units)*copies}" in line and "mult={(units)*copies}" in line for line in sources)
 
 
 # ------------------------------------------------------------------------------
@@ -117,6 +121,8 @@ def test_merge_of_the_circuit_file():
     (netlist() + netlist().split("\n\n", 1)[1],      "defined 2 times"),
     (netlist().replace("xu7 T7 VBP", "xu7 T7 VBPF"), "differ in more than their line"),
     (netlist().replace("Cw_x  x", "Vprobe x"),       "cannot be multiplied"),
+    (netlist().replace("l=1 m={units} mult={units}", "l=1 m={units} mult={units} mult=2"),
+     "two mismatch multipliers"),
 ])
 def test_merge_refuses_garbled_netlist(text, message):
     with pytest.raises(held_code.HeldCodeError, match=message):
