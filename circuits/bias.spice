@@ -22,6 +22,8 @@ xhdp  holdb HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xhdn  holdb HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 xhtp  holdd holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 xhtn  holdd holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xfsp  fastb FAST  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
+xfsn  fastb FAST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 
 * ------------------------------------------------------------------------------
 * Constant-gm core
@@ -29,10 +31,10 @@ xhtn  holdd holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * The core is left uncascoded so that it has one start-up problem only. Every
 * output branch below mirrors n1 and is cascoded. Every NMOS in the mirrors is
 * the same w=0.5 l=2 unit, so the ratios hold across corners.
-xmpa  n1    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ long l against Vds mismatch
-xmpb  pc    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xmpa
-xmn1  n1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate inversion, 10 uA
-xmn2  pc    n1    nr  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ K = 4
+xmpa  n1    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ long l against Vds mismatch
+xmpb  pc    pc    VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xmpa
+xmn1  n1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate inversion, 10 uA
+xmn2  pc    n1    nr  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ K = 4
 xrc   nr    VSS   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={bias_rcore_l} $ sets gm and I0
 
 Cw_n1 n1 VSS 20f $ wire load estimate
@@ -56,9 +58,9 @@ Cw_su su VSS 2f $ wire load estimate
 * Four coarse DAC source and cascode devices carry 2 x I0, so one DAC unit gets
 * I0/2 at the same density and the same source Vds. The diode is taken at the
 * cascode drain.
-xmnp  vbpi  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
-xmpp  cp    vbpi  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 m=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 DAC units
-xmppc vbpi  vbpci cp  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 4 DAC cascodes
+xmnp  vbpi  n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
+xmpp  cp    vbpi  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 m=4 mult=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 DAC units
+xmppc vbpi  vbpci cp  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 mult=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 4 DAC cascodes
 Cw_cp   cp   VSS 10f $ wire load estimate
 Cw_vbpi vbpi VSS 10f $ wire load estimate
 
@@ -72,8 +74,8 @@ Cw_vbpi vbpi VSS 10f $ wire load estimate
 * VCTRL couples into VBPC through every cascode's gate-drain overlap, so the
 * branch runs at 2 x I0 for a low source impedance and VBPC is decoupled to VDD,
 * the rail that the cascode gates are referred to.
-xmnc  vbpci n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
-xmpr  vbpci vbpci ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ four DAC cascode replicas
+xmnc  vbpci n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 x I0
+xmpr  vbpci vbpci ct  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 m=4 mult=4 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ four DAC cascode replicas
 xrt1  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l} $ about 55 kohm each
 xrt2  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
 xrt3  VDD   ct    VSS sky130_fd_pr__res_xhigh_po w=0.69 l={bias_rcasc_l}
@@ -85,19 +87,20 @@ Cw_vbpc VBPC VSS 50f $ wire load estimate, runs along both DACs
 * ------------------------------------------------------------------------------
 * Fine DAC reference VBPF with TRIM
 * ------------------------------------------------------------------------------
-* Sink units are I0/16 each, 12 fixed plus TRIM weighted 1, 2, 4. Code 4 gives
-* 16 units (nominal), code 0 gives 0.75 and code 7 gives 1.19 of nominal.
+* Sink units are I0/16 each, 10 fixed plus TRIM weighted 1, 2, 4, so codes 0
+* to 7 give 10 to 17 units. The untrimmed fine step is about 20 % above its aim
+* with 16 units, so calibration lands near code 3, the middle of the range.
 * The diode is 300 fine LSB devices, so LSB = Iref/300.
-xmpf  cf    vbpfi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 LSB devices, 34 nA LSB for 140 kHz a code
-xmpfc vbpfi vbpci cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine DAC cascode
+xmpf  cf    vbpfi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=300 mult=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 LSB devices
+xmpfc vbpfi vbpci cf  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=300 mult=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine DAC cascode
 
-xmtf  vbpfi n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 12 units
+xmtf  vbpfi n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 10 units
 xst0  t0    TRIM0 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 0.6 uA
 xmt0  t0    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 sink unit
 xst1  t1    TRIM1 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 1.3 uA
-xmt1  t1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 sink units
+xmt1  t1    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 sink units
 xst2  t2    TRIM2 vbpfi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop negligible at 2.5 uA
-xmt2  t2    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 sink units
+xmt2  t2    n1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 sink units
 Cw_cf cf VSS 5f $ wire load estimate
 Cw_t0 t0 VSS 2f $ wire load estimate
 Cw_t1 t1 VSS 2f $ wire load estimate
@@ -105,19 +108,32 @@ Cw_t2 t2 VSS 2f $ wire load estimate
 Cw_vbpf VBPF VSS 30f $ wire load estimate
 
 * ------------------------------------------------------------------------------
+* VBP noise filter
+* ------------------------------------------------------------------------------
+* The core's flicker reaches every DAC unit as the same fraction of its current,
+* so VBP passes a 72 kohm poly filter into the DAC gate and hold MIM, a pole
+* near 50 kHz. FAST high bypasses it while calibration moves the coarse code.
+* The bypass dummy sits on the filtered side, because vbpi is driven and
+* whatever charge is left on vbpr decays only through the filter.
+xrf   vbpi  vbpr  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=22.8 $ 72 kohm into 44 pF
+xbyp  vbpi  FAST  vbpr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 3 kohm over the corners
+xbypd vbpr  fastb vbpr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half of xbyp
+Cw_vbpr vbpr VSS 5f $ wire load estimate
+
+* ------------------------------------------------------------------------------
 * Hold switches and storage
 * ------------------------------------------------------------------------------
 * NMOS pass device because VBP sits near 0.6 to 0.9 V, below a PMOS threshold
-* from ground. The long channel keeps off-state leakage and charge injection low.
-* VBP carries about 40 pF of DAC gate, so the switch is wide enough that a
-* disturbance from a VCTRL excursion settles in about 100 ns rather than 1 us.
-* The same gate capacitance holds VBP in the off-state, so the wider switch's
-* leakage still droops it by under 0.07 mV in 10 us.
-* Opening the switch leaves about 1.1 mV of channel charge on VBP, 2 % of DAC
-* current. The dummy takes it back. Its gate is HOLD delayed by two inverters,
-* so the dummy turns on only after xhold is off.
-xhold vbpi  holdb VBP VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 2.5 kohm
-xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.51 as=1.51 pd=11 ps=11 $ dummy, about half of xhold, width trimmed at three corners
+* from ground. Junction leakage of the switch and its dummy droops the held VBP
+* at 125 C, so the switch is narrow. It and the bypass are LVT devices, because
+* a standard device has little overdrive at VBP at ss and 125 C, and their
+* series resistance sets how fast VBP settles with FAST high.
+* Opening the switch leaves its channel charge on VBP, more than half of it
+* because the filtered side is a small node. The dummy takes it back. Its gate
+* is HOLD delayed by two inverters, so the dummy turns on only after xhold is
+* off.
+xhold vbpr  holdb VBP VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ narrow against junction leakage
+xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ dummy, 0.65 of xhold
 xchold VBP  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, referred to VDD like the DAC gates
 Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 
