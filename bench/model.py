@@ -50,14 +50,20 @@ TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
 # Block runs
 # ------------------------------------------------------------------------------
 
+BIAS_FIGURES = ("bias_fast_settle_ns", "bias_filter_drop_uv", "bias_hold_droop_uv")
+
+
 def bias_hold(corner):
-    """Held-bias DAC current against the time held, and the restart time."""
-    run_deck(corner, "bias_hold", "bias_hold.sp")
+    """Held-bias DAC current against the time held, the restart time, and the
+    deck's own figures of the VBP filter and the held droop."""
+    printed = run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
-    return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+    figures = hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+    figures.update(zip(BIAS_FIGURES, need(printed, BIAS_FIGURES, "bias_hold")))
+    return figures
 
 
-HOLD_RISE = 1.6e-6              # HOLD rises in bias_hold.sp
+HOLD_RISE = 14e-6               # HOLD rises in bias_hold.sp, after 10 us of the VBP filter's settling
 HOLD_READ = 60e-9               # held current read this long after each EN rise
 
 
@@ -151,7 +157,7 @@ def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
         params[f"dac_lsb_ua_{index}"] = lsb * 1e6
     for code, scale in enumerate(trim_scales(middle)):
         params[f"trim_scale_{code}"] = scale
-    params.update(hold)
+    params.update({name: value for name, value in hold.items() if name not in BIAS_FIGURES})
     params.update({"c_fixed_pf": middle["c_dac_low_pf"] + middle["c_vctrl_cap_pf"] + middle["c_ring_pf"],
                    "c_unit_ff": middle["c_coarse_unit_ff"], "c_lsb_ff": middle["c_fine_lsb_ff"]})
     params.update(detector_table(detector))
@@ -600,6 +606,7 @@ def bench_model(corner, given):
         "hold_time_last_us": params[f"hold_time_us_{int(params['hold_points']) - 1}"],
         "dac_enable_ns": params["dac_enable_ns"],
     }
+    figures.update({name: hold[name] for name in BIAS_FIGURES})
     if budget is not None:
         figures["rj_ps"] = budget["rj_ps"]
     return figures

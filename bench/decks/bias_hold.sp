@@ -6,12 +6,18 @@
 .param trim   = 4
 .param t_off0 = 20n
 .param t_on0  = 60n
-.param t_fast = 1.2u
-.param t_hold = 1.6u
-.param t_off1 = 1.65u
-.param t_on1  = 2.65u
-.param t_off2 = 2.95u
-.param t_on2  = 12.95u
+.param t_fast = 4u
+.param t_hold = 14u
+.param t_off1 = {t_hold+50n}
+.param t_on1  = {t_off1+1u}
+.param t_off2 = {t_on1+300n}
+.param t_on2  = {t_off2+10u}
+.param t_stop = {t_on2+150n}
+.csparam settle_from = {t_on0}
+.csparam settle_to   = {t_fast}
+.csparam droop_from  = {t_off2+50n}
+.csparam droop_to    = {t_on2}
+.csparam stop_time   = {t_stop}
 
 * ------------------------------------------------------------------------------
 * Supplies and control
@@ -28,17 +34,20 @@ vvc   vctrl_bus 0 PWL(0 {vctrl} {t_off0} {vctrl} {t_off0+1n} {vdd} {t_on0} {vdd}
 +                {t_off2} {vctrl} {t_off2+1n} {vdd} {t_on2} {vdd} {t_on2+1n} {vctrl})
 
 * A first EN window with the hold switches closed gives the start of the
-* driven bias, which takes about a microsecond because the core stops and its
-* outputs drift while EN is low. HOLD then rises and stays high, and two more
-* EN windows, 1 and 10 us long, give the restart from the held bias and the
-* DAC current against the time held.
+* driven bias. The core stops and its outputs drift while EN is low, so VBP
+* settles again with FAST high, as in calibration. FAST then falls and the
+* filter settles for 10 us, about three time constants, before HOLD rises and
+* stays high. Two more EN windows, 1 and 10 us long, give the restart from the
+* held bias and the DAC current against the time held.
 ven   ens   0 PWL(0 {vdd} {t_off0} {vdd} {t_off0+100p} 0 {t_on0} 0 {t_on0+100p} {vdd}
 +                {t_off1} {vdd} {t_off1+100p} 0 {t_on1} 0 {t_on1+100p} {vdd}
 +                {t_off2} {vdd} {t_off2+100p} 0 {t_on2} 0 {t_on2+100p} {vdd})
 ren   ens   en 100
 vhold holds 0 PWL(0 0 {t_hold} 0 {t_hold+100p} {vdd})
 rhold holds hold 100
-vfast fasts 0 PWL(0 {vdd} {t_fast} {vdd} {t_fast+100p} 0)
+* FAST starts low, so the operating point at time zero carries the leakage
+* drop across the filter.
+vfast fasts 0 PWL(0 0 1n 0 {1n+100p} {vdd} {t_fast} {vdd} {t_fast+100p} 0)
 rfast fasts fast 100
 
 vtr0  tr0s  0 {vdd*(trim-2*floor(trim/2))}
@@ -216,8 +225,30 @@ xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 0.5n 13.1u 0 2n
+tran 0.5n $&stop_time 0 2n
+
+* bypass settling after the first EN window, to within 0.1 mV of VBP at FAST fall
+meas tran vbp_fast find v(vbp) at=$&settle_to
+let outside = (time gt settle_from) and (time lt settle_to) and (abs(v(vbp) - vbp_fast) gt 1e-4)
+let bias_fast_settle_ns = (vecmax(time*outside) - settle_from)*1e9
+echo "bias_fast_settle_ns = $&bias_fast_settle_ns"
+
+* leakage drop across the filter, from the operating point with FAST low
+let filter_drop = v(xbias.vbpi)[0] - v(xbias.vbpr)[0]
+let bias_filter_drop_uv = filter_drop*1e6
+echo "bias_filter_drop_uv = $&bias_filter_drop_uv"
+
+* held droop over the 10 us off window, scaled from the 9.95 us after the
+* VCTRL pull-up has settled
+meas tran vbp_off_start find v(vbp) at=$&droop_from
+meas tran vbp_off_end   find v(vbp) at=$&droop_to
+let bias_hold_droop_uv = (vbp_off_end - vbp_off_start)*1e6*10e-6/(droop_to - droop_from)
+echo "bias_hold_droop_uv = $&bias_hold_droop_uv"
+
+* Twelve digits, because the default eight print two time points at a PWL
+* corner as equal times.
+set numdgt = 12
 set wr_singlescale
 set wr_vecnames
-wrdata bias_hold.dat i(vvc) v(vbp) v(en) v(vbpc) v(vbpf)
+wrdata bias_hold.dat i(vvc) v(vbp) v(en) v(vbpc) v(vbpf) v(xbias.vbpi) v(xbias.vbpr) v(fast)
 .endc

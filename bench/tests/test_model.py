@@ -23,20 +23,21 @@ F_REF = 75e6
 # Held bias
 # ------------------------------------------------------------------------------
 
-WINDOWS = [(20e-9, 60e-9), (1.65e-6, 2.65e-6), (2.95e-6, 12.95e-6)]
+HOLD_RISE = model.HOLD_RISE
+WINDOWS = [(20e-9, 60e-9), (HOLD_RISE + 50e-9, HOLD_RISE + 1.05e-6), (HOLD_RISE + 1.35e-6, HOLD_RISE + 11.35e-6)]
 
 
 def hold_record(share_at, taus, driven=450e-6):
-    """DAC current of the bias_hold deck: EN low from 20 to 60 ns, HOLD at
-    1.6 us, EN low from 1.65 to 2.65 us and from 2.95 to 12.95 us. The held
-    current is driven * share_at(time held), and the restart after each
-    window is first order with its time constant in taus."""
-    time = np.arange(0, 13.1e-6, 0.2e-9)
+    """DAC current of the bias_hold deck: EN low from 20 to 60 ns, HOLD
+    rising, EN low from 50 ns to 1.05 us and from 1.35 to 11.35 us after it.
+    The held current is driven * share_at(time held), and the restart after
+    each window is first order with its time constant in taus."""
+    time = np.arange(0, WINDOWS[-1][1] + 150e-9, 0.2e-9)
     enable = np.full_like(time, VDD)
     for low, high in WINDOWS:
         enable[(time > low) & (time < high)] = 0.0
-    held = np.array([share_at(max(moment - 1.6e-6, 0.0)) for moment in time])
-    level = driven * np.where(time < 1.6e-6, 1.0, held)
+    held = np.array([share_at(max(moment - HOLD_RISE, 0.0)) for moment in time])
+    level = driven * np.where(time < HOLD_RISE, 1.0, held)
     current = level.copy()
     for low, high in WINDOWS:
         current[(time > low) & (time <= high)] = 0.0
@@ -69,7 +70,7 @@ def test_hold_figures_enable_from_last_restart(taus, expected):
 
 def test_hold_figures_overshoot_counts():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
-    spike = (time > 12.95e-6) & (time < 12.95e-6 + 10e-9)
+    spike = (time > WINDOWS[-1][1]) & (time < WINDOWS[-1][1] + 10e-9)
     current[spike] *= 1.5
     figures = model.hold_figures(time, current, enable, VDD)
     assert figures["dac_enable_ns"] == pytest.approx(10 / math.log(10), rel=0.05)
@@ -83,7 +84,7 @@ def test_hold_figures_need_settled_restart():
 
 def test_hold_figures_need_three_windows():
     time, current, enable = hold_record(lambda held: 1.0, (100e-9, 3e-9, 3e-9))
-    enable[time > 2.7e-6] = VDD
+    enable[time > WINDOWS[1][1] + 50e-9] = VDD
     with pytest.raises(common.SimulationError):
         model.hold_figures(time, current, enable, VDD)
 
