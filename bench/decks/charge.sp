@@ -129,6 +129,8 @@ Clane       OUTCLK   0        0.3p
 .ic v(xdco.d1_p)=0 v(xdco.d1_n)={vctrl0} v(PRE_P)={vctrl0} v(PRE_N)=0
 .option method=trap
 .options klu
+* The run starts from the operating point, not uic, so VBP begins at its DC
+* level instead of settling through the VBP filter.
 .tran {tstep} {tstop}
 
 .control

@@ -117,6 +117,8 @@ Clane       OUTCLK   0        0.3p
 .ic v(VCTRL)={vctrl0} v(PH_P)=0 v(PH_N)={vctrl0}
 .ic v(xdco.d1_p)=0 v(xdco.d1_n)={vctrl0} v(PRE_P)={vctrl0} v(PRE_N)=0
 .option method=trap
+* The run starts from the operating point, not uic, so VBP begins at its DC
+* level instead of settling through the VBP filter.
 .tran {tstep} {tstop}
 
 .control
