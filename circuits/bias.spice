@@ -112,10 +112,10 @@ Cw_vbpf VBPF VSS 30f $ wire load estimate
 * ------------------------------------------------------------------------------
 * The core's flicker reaches every DAC unit as the same fraction of its current,
 * so VBP passes a 72 kohm poly filter into the DAC gate and hold MIM, a pole
-* near 50 kHz. FAST high bypasses it while calibration moves the coarse code.
+* near 60 kHz. FAST high bypasses it while calibration moves the coarse code.
 * The bypass dummy sits on the filtered side, because vbpi is driven and
 * whatever charge is left on vbpr decays only through the filter.
-xrf   vbpi  vbpr  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=22.8 $ 72 kohm into 44 pF
+xrf   vbpi  vbpr  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=22.8 $ 72 kohm, pole 61 kHz at tt with 36 pF
 xbyp  vbpi  FAST  vbpr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 3 kohm over the corners
 xbypd vbpr  fastb vbpr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half of xbyp
 Cw_vbpr vbpr VSS 5f $ wire load estimate
@@ -133,7 +133,7 @@ Cw_vbpr vbpr VSS 5f $ wire load estimate
 * is HOLD delayed by two inverters, so the dummy turns on only after xhold is
 * off.
 xhold vbpr  holdb VBP VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ narrow against junction leakage
-xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ dummy, 0.65 of xhold
+xholdd VBP  holdd VBP VSS sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.653 as=0.653 pd=5.08 ps=5.08 $ dummy, 0.66 of xhold, width centred between ss_hot and ff_cold
 xchold VBP  VDD   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, referred to VDD like the DAC gates
 Cw_vbp VBP VSS 50f $ wire load estimate, runs along the coarse DAC
 
