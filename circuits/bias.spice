@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* bias.spice    constant-gm bias with held DAC node
+* bias.spice    constant-gm bias with filtered, held DAC node
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
