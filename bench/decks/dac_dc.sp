@@ -30,8 +30,8 @@ rtr2  tr2s  tr2 100
 * ------------------------------------------------------------------------------
 * Code inputs
 * ------------------------------------------------------------------------------
-* One source drives every T input through its own resistor and another every
-* F input, so each code is either all-zero or all-one.
+* One source drives every T input through its own resistor, another F0 to F5
+* and a third F6, so the fine code can also sit either side of its carry.
 vtbus tbus 0 0
 rt0   tbus t0   100
 rt1   tbus t1   100
@@ -168,7 +168,8 @@ rf2   fbus f2 100
 rf3   fbus f3 100
 rf4   fbus f4 100
 rf5   fbus f5 100
-rf6   fbus f6 100
+vfbus6 fbus6 0 0
+rf6   fbus6 f6 100
 
 * ------------------------------------------------------------------------------
 * Devices under test
@@ -249,6 +250,7 @@ set c_dac_coarse = "$&cap"
 * every fine bit on, nominal TRIM
 alter vtbus dc = 0
 alter vfbus dc = $vsup
+alter vfbus6 dc = $vsup
 op
 let current = i(vvc)
 set i_fine_all = "$&current"
@@ -260,6 +262,18 @@ ac lin 1 1meg 1meg
 let cap = abs(imag(i(vvc)))/(2*pi*1e6)
 set c_dac_fine = "$&cap"
 
+* fine code 63 and 64, nominal TRIM
+alter vfbus6 dc = 0
+op
+let current = i(vvc)
+set i_fine_63 = "$&current"
+alter vfbus dc = 0
+alter vfbus6 dc = $vsup
+op
+let current = i(vvc)
+set i_fine_64 = "$&current"
+alter vfbus dc = $vsup
+
 * TRIM = 0
 alter vtr0 dc = 0
 alter vtr1 dc = 0
@@ -268,6 +282,7 @@ op
 let current = i(vvc)
 set i_trim0_high = "$&current"
 alter vfbus dc = 0
+alter vfbus6 dc = 0
 op
 let current = i(vvc)
 set i_trim0_low = "$&current"
@@ -280,6 +295,7 @@ op
 let current = i(vvc)
 set i_trim7_low = "$&current"
 alter vfbus dc = $vsup
+alter vfbus6 dc = $vsup
 op
 let current = i(vvc)
 set i_trim7_high = "$&current"
@@ -304,6 +320,7 @@ let vds_minus_vdsat_v        = min($margin_coarse, $margin_fine)
 let vds_minus_vdsat_coarse_v = $margin_coarse
 let vds_minus_vdsat_fine_v   = $margin_fine
 let ien_off_ua               = $i_disabled*1e6
+let fine_carry_lsb           = ($i_fine_64 - $i_fine_63)/($i_fine_all - $i_static)*127
 let pbias_uw                 = $p_bias*1e6
 echo "istatic_ua = $&istatic_ua"
 echo "icoarse_unit_ua = $&icoarse_unit_ua"
@@ -314,6 +331,7 @@ echo "ifine_lsb_ua_trim7 = $&ifine_lsb_ua_trim7"
 echo "vds_minus_vdsat_v = $&vds_minus_vdsat_v"
 echo "vds_minus_vdsat_coarse_v = $&vds_minus_vdsat_coarse_v"
 echo "vds_minus_vdsat_fine_v = $&vds_minus_vdsat_fine_v"
+echo "fine_carry_lsb = $&fine_carry_lsb"
 echo "ien_off_ua = $&ien_off_ua"
 echo "pbias_uw = $&pbias_uw"
 let c_dac_low_pf    = $c_dac_low*1e12
