@@ -24,8 +24,8 @@ xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=1 keeps its leakage off the held VBPC at 125 C
 
 * current source
-xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
-xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 splits the headroom evenly at ss -40 C
+xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} mult={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
+xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={weight*idac_fine_scale} mult={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 splits the headroom evenly at ss -40 C
 
 Cw_cg cg  VSS 1f $ wire load estimate
 Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
