@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* idac_fine.spice    7-bit binary PMOS current DAC, fine tuning
+* idac_fine.spice    7-bit binary PMOS current-steering DAC, fine tuning
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -16,19 +16,29 @@
 * Bit cell
 * ------------------------------------------------------------------------------
 * Source and cascode are LSB devices in parallel (m = weight), matching the
-* VBPF diode in the bias. F switches the cascode gate between VBPC and VDD.
-.subckt idac_fine_bit F VBPF VBPC VCTRL VDD VSS weight=1
+* VBPF diode in the bias. Both gates stay on their bias at every code, and F
+* steers the cascode's current either into VCTRL or into DUMP. Switching the
+* cascode gates instead kicked VBPC, which every coarse unit shares.
+.subckt idac_fine_bit F DUMP VBPF VBPC VCTRL VDD VSS weight=1
 
-* cascode gate switch
-xpass cg  F    VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
-xoff  cg  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=1 keeps its leakage off the held VBPC at 125 C
+* steering switches
+* The DUMP switch takes F straight from the driver and the VCTRL switch its
+* local inverse, so both are briefly on at a falling F and the cascode drain is
+* never left open.
+xinvp fb  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
+xinvn fb  F    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
+xon   VCTRL fb y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 40 mV at the 64-LSB current at ss_hot
+xoff  DUMP  F  y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xon
 
 * current source
-xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} mult={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
-xcas  VCTRL cg x  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={weight*idac_fine_scale} mult={weight*idac_fine_scale} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 splits the headroom evenly at ss -40 C
+xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} mult={weight*idac_fine_scale}
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as coarse
+xcas  y   VBPC x   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={weight*idac_fine_scale} mult={weight*idac_fine_scale}
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 splits the headroom evenly at ss -40 C
 
-Cw_cg cg  VSS 1f $ wire load estimate
+Cw_fb fb  VSS 1f $ wire load estimate
 Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
+Cw_y  y   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 
 .ends idac_fine_bit
 
@@ -37,19 +47,29 @@ Cw_x  x   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 * ------------------------------------------------------------------------------
 .subckt idac_fine F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDD VSS
 
-* off-state
-* EN is not used here, as in the coarse DAC. VCTRL at VDD turns every bit off.
+* dump load
+* The unused share of the 127 LSB returns to VSS through a long LVT diode. At
+* the mid-scale current (4.3 uA) it sits 60 to 70 mV below the lock VCTRL at
+* every corner, because a long device in strong inversion rises with
+* temperature as the lock VCTRL does. A carry then barely moves the steered
+* cascode drains. EN low opens the path, so with VCTRL
+* pulled to VDD in the off-state no cell has a drain to feed and the DAC draws
+* nothing.
+xdd   DUMP  DUMP ds  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3 for 1.0 V at 4.3 uA at tt
+xden  ds    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV at 8.6 uA
 
 * binary bits
-xb0   F0  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
-xb1   F1  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=2
-xb2   F2  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=4
-xb3   F3  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=8
-xb4   F4  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=16
-xb5   F5  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=32
-xb6   F6  VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=64
+xb0   F0  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
+xb1   F1  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=2
+xb2   F2  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=4
+xb3   F3  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=8
+xb4   F4  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=16
+xb5   F5  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=32
+xb6   F6  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=64
 
 * bus wiring
+Cw_dump  DUMP    VSS 10f $ wire load estimate
+Cw_ds    ds      VSS 2f  $ wire load estimate
 Cw_vbpf  VBPF    VSS 20f $ wire load estimate
 Cw_vbpc  VBPC    VSS 10f $ wire load estimate
 Cw_vctrl VCTRL   VSS 20f $ wire load estimate
