@@ -49,13 +49,12 @@ Cw_y  y   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 
 * dump load
 * The unused share of the 127 LSB returns to VSS through a long LVT diode. At
-* the mid-scale current (4.3 uA) it sits 60 to 70 mV below the lock VCTRL at
-* every corner, because a long device in strong inversion rises with
+* the mid-scale current (4.2 to 5.1 uA) it sits within 60 mV of the lock VCTRL
+* at every corner, because a long device in strong inversion rises with
 * temperature as the lock VCTRL does. A carry then barely moves the steered
-* cascode drains. EN low opens the path, so with VCTRL
-* pulled to VDD in the off-state no cell has a drain to feed and the DAC draws
-* nothing.
-xdd   DUMP  DUMP ds  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3 for 1.0 V at 4.3 uA at tt
+* cascode drains. EN low opens the path, so with VCTRL pulled to VDD in the
+* off-state no cell has a drain to feed and the DAC draws nothing.
+xdd   DUMP  DUMP ds  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3.5 for 1.06 V at 4.4 uA at tt
 xden  ds    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV at 8.6 uA
 
 * binary bits
