@@ -6,19 +6,21 @@
 .param trim        = 4
 .param tcarry      = 200n
 .param tback       = {tcarry+1u}
-.param tsettle     = 20n
 .param tend        = {tback+1u}
 
 * ------------------------------------------------------------------------------
 * Supplies and static controls
 * ------------------------------------------------------------------------------
 * The supply net is VDDA because ngspice 45 rewrites a net named like the
-* parameter vdd on the coarse DAC's instance line.
+* parameter vdd on the coarse DAC's instance line. FAST is low as in lock, so
+* VBP sits behind its noise filter.
 vdd   VDDA  0 {vdd}
 ven   ens   0 {vdd}
 ren   ens   en 100
 vhold holds 0 0
 rhold holds hold 100
+vfast fasts 0 0
+rfast fasts fast 100
 vrun  runs  0 {vdd}
 rrun  runs  run 100
 
@@ -181,7 +183,7 @@ xbf6   ftop  0 0 VDDA VDDA f6 sky130_fd_sc_hd__buf_1
 * Devices under test
 * ------------------------------------------------------------------------------
 * Vcoarse and Vfine are the ammeters in the DAC outputs.
-xbias   en hold tr0 tr1 tr2 vbp vbpc vbpf VDDA 0 bias
+xbias   en hold fast tr0 tr1 tr2 vbp vbpc vbpf VDDA 0 bias
 xcoarse
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
