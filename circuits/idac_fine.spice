@@ -24,11 +24,12 @@
 * steering switches
 * The DUMP switch takes F straight from the driver and the VCTRL switch its
 * local inverse, so both are briefly on at a falling F and the cascode drain is
-* never left open.
+* never left open. The top bits get parallel switches, so every bit drops the
+* same few mV and the carry keeps its weight near the headroom limit.
 xinvp fb  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
 xinvn fb  F    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
-xon   VCTRL fb y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 40 mV at the 64-LSB current at ss_hot
-xoff  DUMP  F  y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xon
+xon   VCTRL fb y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={max(1,weight/16)} mult={max(1,weight/16)} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at most 16 LSB a device, about 13 mV at ss_hot
+xoff  DUMP  F  y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={max(1,weight/16)} mult={max(1,weight/16)} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xon
 
 * current source
 xsrc  x   VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m={weight*idac_fine_scale} mult={weight*idac_fine_scale}

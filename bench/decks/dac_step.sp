@@ -12,8 +12,7 @@
 * Supplies and static controls
 * ------------------------------------------------------------------------------
 * The supply net is VDDA because ngspice 45 rewrites a net named like the
-* parameter vdd on the coarse DAC's instance line. FAST is low as in lock, so
-* VBP sits behind its noise filter.
+* parameter vdd on the coarse DAC's instance line. FAST is low, as in lock.
 vdd   VDDA  0 {vdd}
 ven   ens   0 {vdd}
 ren   ens   en 100
