@@ -24,11 +24,11 @@
 * steering switches
 * The DUMP switch takes F straight from the driver and the VCTRL switch its
 * local inverse, so both are briefly on at a falling F and the cascode drain is
-* never left open. The top bits get parallel switches, so every bit drops the
-* same few mV and the carry keeps its weight near the headroom limit.
+* never left open. The top bits get parallel switches, so no switch carries
+* more than 16 LSB and the carry keeps its weight near the headroom limit.
 xinvp fb  F    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
 xinvn fb  F    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 cuts its leakage at 125 C to a tenth
-xon   VCTRL fb y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={max(1,weight/16)} mult={max(1,weight/16)} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at most 16 LSB a device, about 13 mV at ss_hot
+xon   VCTRL fb y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={max(1,weight/16)} mult={max(1,weight/16)} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 mV at 16 LSB at ss_hot, 45 mV at ff_cold
 xoff  DUMP  F  y    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={max(1,weight/16)} mult={max(1,weight/16)} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xon
 
 * current source
@@ -56,7 +56,7 @@ Cw_y  y   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 * cascode drains. EN low opens the path, so with VCTRL pulled to VDD in the
 * off-state no cell has a drain to feed and the DAC draws nothing.
 xdd   DUMP  DUMP ds  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3.5 for 1.06 V at 4.4 uA at tt
-xden  ds    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV at 8.6 uA
+xden  ds    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 12 mV at 8.6 uA
 
 * binary bits
 xb0   F0  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
