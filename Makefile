@@ -66,7 +66,7 @@ crossings: all
 	$(PYTHON) tools/crossings.py
 
 review: all
-	for bench in bbpd_skew erl_timing dco_skew loop_direction; do \
+	for bench in bbpd_skew erl_timing dco_skew dac_dc dac_step loop_direction; do \
 	  $(SIGNOFF) sim signoff/mdll.toml $$bench --corner tt || exit 1; \
 	done
 
