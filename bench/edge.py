@@ -256,9 +256,8 @@ class EdgeDeck:
         Every run starts afresh. A code change in a running ring looked
         settled cycles before it was, likely while the node above the source
         device of a fine bit switched on charged from the LSB current."""
-        # With KLU a ring run started after a stopped one began from another state, and SEL then
-        # rose again right after every replaced edge. The reset parses the deck again and keeps
-        # the mismatch draw.
+        # The reset parses the deck again, so a ring run does not depend on the runs before it.
+        # It keeps the mismatch draw.
         self.pipe.send(["reset"])
         self.calibrating = False
         self.rings += 1
