@@ -23,13 +23,14 @@ XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  
 * ------------------------------------------------------------------------------
 * clocked inverter
 * ------------------------------------------------------------------------------
-* Enable devices sit at the rails, so a disabled input only couples through its
-* own data device.
+* Enable devices sit next to the output, so the output sees the same two enable
+* drains whether the half is on or off, and the data devices' inner nodes stay
+* behind the enables when the half is off.
 .subckt dco_cinv IN OUT EN ENB VCTRL VSS
-XMPE    PM     ENB    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
-XMPD    OUT    IN     PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
-XMND    OUT    IN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-XMNE    NM     EN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+XMPD    PM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
+XMPE    OUT    ENB    PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
+XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 Cw_pm PM VSS 0.3f $ wire load estimate
 Cw_nm NM VSS 0.3f $ wire load estimate
 .ends dco_cinv
@@ -76,6 +77,42 @@ Cw_n OUTN VSS 3f $ wire load estimate
 .ends dco_input
 
 * ------------------------------------------------------------------------------
+* replica supply
+* ------------------------------------------------------------------------------
+* A unity-gain regulator holds VREP at VCTRL. The pass device's gate is the
+* second stage of a Miller amplifier, so Cc sets the bandwidth near 3 MHz and
+* keeps the 10 pF from ringing. VCTRL only sees a gate.
+.subckt dco_vrep VCTRL VREP VDD VSS
+
+* bias
+XMPR    PB     PB     VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    m=2 mult=2
+XRB     PB     VSS    VSS    sky130_fd_pr__res_xhigh_po w=0.69 l=45 $ about 130 kohm, 5 uA at tt
+XMPN    NB     PB     VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMNR    NB     NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* error amplifier
+XMNT    TAIL   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    m=8 mult=8 $ 20 uA
+XMN1    DA     VREP   TAIL   VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ area for offset, tail kept above 0.3 V
+XMN2    G      VCTRL  TAIL   VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMPL1   DA     DA     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMPL2   G      DA     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58
+
+* pass device and bleed
+XMPP    VREP   G      VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58    m=10 mult=10 $ ten loads, bleed and replica current with the amplifier balanced
+XMNB    VREP   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    m=34 mult=34 $ 85 uA, gm of the pass device sets the second pole
+
+* compensation and reservoir
+XCC     G      VREP   sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2.0 pF
+XCR     VREP   VSS    sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=5 mult=5 $ 10 pF, holds the dip of a reference edge near 9 mV
+
+Cw_pb   PB     VSS 2f $ wire load estimate
+Cw_nb   NB     VSS 2f $ wire load estimate
+Cw_tail TAIL   VSS 1f $ wire load estimate
+Cw_da   DA     VSS 1f $ wire load estimate
+Cw_g    G      VSS 2f $ wire load estimate
+.ends dco_vrep
+
+* ------------------------------------------------------------------------------
 * dco
 * ------------------------------------------------------------------------------
 .subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD VSS
@@ -87,19 +124,23 @@ Xd1   PH_P PH_N D1_P D1_N VCTRL VSS dco_stage
 Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
 
 * replica chain
-* Two ring inverters bring the reference pair to VCTRL swing ahead of the input
+* Two inverters bring the reference pair to the ring's swing ahead of the input
 * stage, so that it is driven as the mux is. Driven at 1.8 V, its pull-downs are
 * overdriven and its pull-ups turn on late, which skews the pair at the mux.
-Xvp   REF_N REFV_P VCTRL VSS dco_inv $ ring inverter, same gate area as an input stage data pair
-Xvn   REF_P REFV_N VCTRL VSS dco_inv
-Xin   REFV_P REFV_N RIN_P RIN_N VCTRL VDD VSS dco_input
-Xr1   RIN_P RIN_N R1_P R1_N VCTRL VSS dco_stage
-Xr2   R1_P R1_N REFR_P REFR_N VCTRL VSS dco_stage
+* The whole chain runs on VREP, so its charge at each reference edge is not
+* taken from VCTRL.
+Xvrep VCTRL VREP VDD VSS dco_vrep
+Cw_vrep VREP VSS 10f $ wire load estimate, supply run along the replica chain
+Xvp   REF_N REFV_P VREP VSS dco_inv $ ring inverter, same gate area as an input stage data pair
+Xvn   REF_P REFV_N VREP VSS dco_inv
+Xin   REFV_P REFV_N RIN_P RIN_N VREP VDD VSS dco_input
+Xr1   RIN_P RIN_N R1_P R1_N VREP VSS dco_stage
+Xr2   R1_P R1_N REFR_P REFR_N VREP VSS dco_stage
 
 * tap loads
 * Stage outputs without an outside restorer get a real one here, so every stage
 * sees exactly one restorer input. The dummy outputs carry the same wire load.
-* REFV_P/REFV_N get none, because a dummy there costs VCTRL charge and does not
+* REFV_P/REFV_N get none, because a dummy there costs VREP charge and does not
 * improve the match at the mux.
 Xtd1  D1_P D1_N DUM_D1 VDD VSS ring_restore
 Xtin  RIN_P RIN_N DUM_IN VDD VSS ring_restore

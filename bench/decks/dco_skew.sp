@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .param iring=100u
+.param vstart=1.0
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -20,8 +21,9 @@ Cd     VCTRL  0      1p
 * ------------------------------------------------------------------------------
 * reference, 75 MHz through 50 ohm
 * ------------------------------------------------------------------------------
-* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in,
-* and is then moved by the control section.
+* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in.
+* The judged edge is the ninth, so that VREP and its dips have settled, and it
+* is moved by the control section.
 Vrefp  REFS_P  0  pulse(0 {vdd} 18n 100p 100p 6.567n 13.333n)
 Vrefn  REFS_N  0  pulse({vdd} 0 18n 100p 100p 6.567n 13.333n)
 Rrefp  REFS_P  REF_P  50
@@ -40,7 +42,11 @@ Cck    CK       0  20f
 Cpre   PRE_CK   0  20f
 Crefr  REFR_CK  0  20f
 
-.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)=1.0
+* VREP and the pass device's gate start where the regulator holds them, since
+* from 0 V the amplifier alone takes about 100 ns to bring them back. vstart is
+* VCTRL settled on the stand-in current, taken from a first short run.
+.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vstart}
+.ic v(xdco.xvrep.g)={vdd-0.58} v(xdco.xvrep.da)={vdd-0.58} v(xdco.xvrep.tail)={vstart-0.76}
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -77,9 +83,23 @@ Crefr  REFR_CK  0  20f
 *   freq_mhz          ring over two reference periods with the reference
 *                     running, counted as in the dco bench
 *   vctrl_v           mean VCTRL over the same two reference periods
+*   vrep_v            mean VREP over the same two reference periods
+*   vrep_offset_mv    vrep_v less vctrl_v
+*   vctrl_step_mv     mean VCTRL over one ring cycle after the REFR crossing
+*                     less that over one ring cycle before the REF_P rise
+*   vrep_dip_mv       lowest VREP within 1 ns of the REFR crossing less VREP
+*                     at the REF_P rise
 .control
 set num_threads=1
-set tedge = 18e-9
+set tedge = 124.664e-9
+set tlead = 106.664e-9
+
+* VCTRL on the stand-in current
+tran 5p 14n uic
+meas tran vsettled avg v(vctrl) from=10n to=14n
+alterparam vstart = $&vsettled
+reset
+setplot const
 set error = 0
 set move = 0
 
@@ -89,10 +109,12 @@ set move = 0
 let pass = 0
 while pass < 3
   let pass = pass + 1
-  tran 5p 25n uic
+  let tpass = $tedge + 7n
+  tran 5p $&tpass uic
   let vd = v(vdd)[0]
   let vd50 = vd * 0.5
   let tfrom = $tedge - 0.5n
+  let tscan = $tedge - 12n
   meas tran t_rck when v(refr_ck)=vd50 rise=1 td=$&tfrom
   let k = 0
   let t_before = 0
@@ -103,7 +125,7 @@ while pass < 3
       break
     end
     let t_before = t_after
-    meas tran t_pck when v(pre_ck)=vd50 rise=$&k td=14n
+    meas tran t_pck when v(pre_ck)=vd50 rise=$&k td=$&tscan
     let t_after = t_pck
   end
   let error = t_rck - t_after
@@ -137,12 +159,14 @@ while pass < 3
     set mux_delay_ps = $&mux_delay_ps
   end
 
-  alter @vrefp[pulse] = [ 0 $&vd $&tedge 100p 100p 6.567n 13.333n ]
-  alter @vrefn[pulse] = [ $&vd 0 $&tedge 100p 100p 6.567n 13.333n ]
+  let tfirst = tedge - $tlead
+  alter @vrefp[pulse] = [ 0 $&vd $&tfirst 100p 100p 6.567n 13.333n ]
+  alter @vrefn[pulse] = [ $&vd 0 $&tfirst 100p 100p 6.567n 13.333n ]
 end
 
 * measured run
-tran 5p 50n uic
+let tmeasured = $tedge + 32n
+tran 5p $&tmeasured uic
 let tedge = $tedge
 let vd50 = v(vdd)[0] * 0.5
 let vc50 = v(vctrl) * 0.5
@@ -205,6 +229,17 @@ while t_last < tend
 end
 meas tran vctrl_avg avg v(vctrl) from=$&t_ref_r to=$&tend
 
+* replica supply at the reference edge
+let tcycle = (t_last - t_first) / (k - 1)
+let tbefore = t_ref_r - tcycle
+let tafter = t_refx + tcycle
+let tdip = t_refx + 1n
+meas tran vctrl_before avg v(vctrl) from=$&tbefore to=$&t_ref_r
+meas tran vctrl_after  avg v(vctrl) from=$&t_refx to=$&tafter
+meas tran vrep_avg     avg v(xdco.vrep) from=$&t_ref_r to=$&tend
+meas tran vrep_edge    find v(xdco.vrep) at=$&t_ref_r
+meas tran vrep_low     min v(xdco.vrep) from=$&t_ref_r to=$&tdip
+
 * figures
 let pn_refr_ps = (t_refr_r - t_refr_f) * 1e12
 let pn_pre_ps  = (t_pre_r - t_pre_f) * 1e12
@@ -225,6 +260,10 @@ let tf_pre_ps  = (t_pre_f20 - t_pre_f80) * 1e12
 let freq_free_mhz = $freq_free_mhz
 let freq_mhz = (k - 1) / (t_last - t_first) / 1e6
 let vctrl_v = vctrl_avg
+let vrep_v = vrep_avg
+let vrep_offset_mv = (vrep_avg - vctrl_avg) * 1e3
+let vctrl_step_mv = (vctrl_after - vctrl_before) * 1e3
+let vrep_dip_mv = (vrep_low - vrep_edge) * 1e3
 echo "pn_refr_ps = $&pn_refr_ps"
 echo "pn_pre_ps = $&pn_pre_ps"
 echo "skew_rise_ps = $&skew_rise_ps"
@@ -244,6 +283,10 @@ echo "tf_pre_ps = $&tf_pre_ps"
 echo "freq_free_mhz = $&freq_free_mhz"
 echo "freq_mhz = $&freq_mhz"
 echo "vctrl_v = $&vctrl_v"
+echo "vrep_v = $&vrep_v"
+echo "vrep_offset_mv = $&vrep_offset_mv"
+echo "vctrl_step_mv = $&vctrl_step_mv"
+echo "vrep_dip_mv = $&vrep_dip_mv"
 
 * replaced edge
 * SEL rises 0.4 ns ahead of the edge at the mux input, inside the setup that
