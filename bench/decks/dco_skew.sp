@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 
 .param iring=100u
-.param vstart=1.0
+.param tfirst=4n
+.param vstart=1.0 vrstart=1.0 gstart={vdd-0.58} dastart={vdd-0.58} tailstart=0.3
+.param pbstart={vdd-1.15} nbstart=0.72
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -21,11 +23,11 @@ Cd     VCTRL  0      1p
 * ------------------------------------------------------------------------------
 * reference, 75 MHz through 50 ohm
 * ------------------------------------------------------------------------------
-* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in.
-* The judged edge is the ninth, so that VREP and its dips have settled, and it
-* is moved by the control section.
-Vrefp  REFS_P  0  pulse(0 {vdd} 18n 100p 100p 6.567n 13.333n)
-Vrefn  REFS_N  0  pulse({vdd} 0 18n 100p 100p 6.567n 13.333n)
+* The reference runs from 4 ns, so that VREP carries the replica's load from
+* the start. The judged edge is the ninth, once VCTRL has settled on the 1 pF
+* stand-in, and it is moved by the control section.
+Vrefp  REFS_P  0  pulse(0 {vdd} {tfirst} 100p 100p 6.567n 13.333n)
+Vrefn  REFS_N  0  pulse({vdd} 0 {tfirst} 100p 100p 6.567n 13.333n)
 Rrefp  REFS_P  REF_P  50
 Rrefn  REFS_N  REF_N  50
 
@@ -42,11 +44,11 @@ Cck    CK       0  20f
 Cpre   PRE_CK   0  20f
 Crefr  REFR_CK  0  20f
 
-* VREP and the pass device's gate start where the regulator holds them, since
-* from 0 V the amplifier alone takes about 100 ns to bring them back. vstart is
-* VCTRL settled on the stand-in current, taken from a first short run.
-.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vstart}
-.ic v(xdco.xvrep.g)={vdd-0.58} v(xdco.xvrep.da)={vdd-0.58} v(xdco.xvrep.tail)={vstart-0.76}
+* VREP and the regulator's amplifier start where the first run left them,
+* since from 0 V the amplifier alone takes about 100 ns to bring them back.
+.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vrstart}
+.ic v(xdco.xvrep.g)={gstart} v(xdco.xvrep.da)={dastart} v(xdco.xvrep.tail)={tailstart}
+.ic v(xdco.xvrep.pb)={pbstart} v(xdco.xvrep.nb)={nbstart}
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -77,9 +79,9 @@ Crefr  REFR_CK  0  20f
 *   path_delay_ps     REF_P rise (VDD/2) to the REFR crossing
 *   ring_stage_delay_ps     (PH crossing to PRE crossing) / 2
 *   replica_stage_delay_ps  (RIN crossing to REFR crossing) / 2
-*   mux_delay_ps      PRE crossing to PH crossing, before the reference edge
+*   mux_delay_ps      PRE crossing to PH crossing of the free ring
 *   tr_*, tf_*        REFR_P and PRE_P rise, REFR_N and PRE_N fall
-*   freq_free_mhz     ring over two periods before the first reference edge
+*   freq_free_mhz     ring over two periods from 14 ns, SEL low
 *   freq_mhz          ring over two reference periods with the reference
 *                     running, counted as in the dco bench
 *   vctrl_v           mean VCTRL over the same two reference periods
@@ -91,13 +93,28 @@ Crefr  REFR_CK  0  20f
 *                     at the REF_P rise
 .control
 set num_threads=1
-set tedge = 124.664e-9
+set tedge = 110.664e-9
 set tlead = 106.664e-9
 
-* VCTRL on the stand-in current
-tran 5p 14n uic
-meas tran vsettled avg v(vctrl) from=10n to=14n
+* regulator state with the reference running
+* A first run of 300 ns with the reference running gives VCTRL, VREP and the
+* amplifier's nodes at their mean. From 0 V the regulator takes 150 to 250 ns
+* to settle, and the runs that place the edge start from this state instead.
+tran 5p 300n uic
+meas tran vsettled avg v(vctrl) from=273.33n to=300n
+meas tran vrsettled avg v(xdco.vrep) from=273.33n to=300n
+meas tran gsettled avg v(xdco.xvrep.g) from=273.33n to=300n
+meas tran dasettled avg v(xdco.xvrep.da) from=273.33n to=300n
+meas tran tailsettled avg v(xdco.xvrep.tail) from=273.33n to=300n
+meas tran pbsettled avg v(xdco.xvrep.pb) from=273.33n to=300n
+meas tran nbsettled avg v(xdco.xvrep.nb) from=273.33n to=300n
 alterparam vstart = $&vsettled
+alterparam vrstart = $&vrsettled
+alterparam gstart = $&gsettled
+alterparam dastart = $&dasettled
+alterparam tailstart = $&tailsettled
+alterparam pbstart = $&pbsettled
+alterparam nbstart = $&nbsettled
 reset
 setplot const
 set error = 0
@@ -147,7 +164,7 @@ while pass < 3
   set move = $&move
   set tedge = $&tedge
 
-  * free ring before the reference edge
+  * free ring, SEL low
   if pass < 2
     meas tran t_prex_free when v(pre_p)=v(pre_n) rise=1 td=14n
     meas tran t_phx_free  when v(ph_n)=v(ph_p) fall=1 td=$&t_prex_free
