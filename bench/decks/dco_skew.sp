@@ -45,7 +45,7 @@ Cpre   PRE_CK   0  20f
 Crefr  REFR_CK  0  20f
 
 * VREP and the regulator's amplifier start where the first run left them,
-* since from 0 V the amplifier alone takes about 100 ns to bring them back.
+* since from 0 V the regulator takes 150 to 250 ns to settle.
 .ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vrstart}
 .ic v(xdco.xvrep.g)={gstart} v(xdco.xvrep.da)={dastart} v(xdco.xvrep.tail)={tailstart}
 .ic v(xdco.xvrep.pb)={pbstart} v(xdco.xvrep.nb)={nbstart}
@@ -54,8 +54,8 @@ Crefr  REFR_CK  0  20f
 * measurements
 * ------------------------------------------------------------------------------
 * The reference edge is moved until REFR_CK rises with a PRE_CK edge, as the
-* detector holds them in lock, because the VCTRL dip of the reference path
-* shapes both edges and the ring's own edge couples into the disabled mux half.
+* detector holds them in lock, because VREP's dip shapes the replica's edge and
+* the ring's own edge couples into the disabled mux half.
 * A last run raises SEL around that edge, so that the reference edge replaces
 * the ring's, and compares the two mux outputs.
 *
@@ -98,8 +98,8 @@ set tlead = 106.664e-9
 
 * regulator state with the reference running
 * A first run of 300 ns with the reference running gives VCTRL, VREP and the
-* amplifier's nodes at their mean. From 0 V the regulator takes 150 to 250 ns
-* to settle, and the runs that place the edge start from this state instead.
+* amplifier's nodes at their mean, and the runs that place the edge start from
+* there.
 tran 5p 300n uic
 meas tran vsettled avg v(vctrl) from=273.33n to=300n
 meas tran vrsettled avg v(xdco.vrep) from=273.33n to=300n
