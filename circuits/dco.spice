@@ -79,9 +79,10 @@ Cw_n OUTN VSS 3f $ wire load estimate
 * ------------------------------------------------------------------------------
 * replica supply
 * ------------------------------------------------------------------------------
-* A unity-gain regulator holds VREP at VCTRL. The pass device's gate is the
-* second stage of a Miller amplifier, so Cc sets the bandwidth near 3 MHz and
-* keeps the 10 pF from ringing. VCTRL only sees a gate.
+* A unity-gain regulator holds VREP at VCTRL, and VCTRL only sees a gate. The
+* pass device is the second stage of a Miller amplifier. Cc keeps the 10 pF
+* from ringing and sets a settling time constant of 30 to 50 ns, so VREP
+* follows VCTRL's mean and not the ring's ripple.
 .subckt dco_vrep VCTRL VREP VDD VSS
 
 * bias
