@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------------------
 
 .param iring=100u
+.param tfirst=4n
+.param vstart=1.0 vrstart=1.0 gstart={vdd-0.58} dastart={vdd-0.58} tailstart=0.3
+.param pbstart={vdd-1.15} nbstart=0.72
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -20,10 +23,11 @@ Cd     VCTRL  0      1p
 * ------------------------------------------------------------------------------
 * reference, 75 MHz through 50 ohm
 * ------------------------------------------------------------------------------
-* The first edge comes at 18 ns, once VCTRL has settled on the 1 pF stand-in,
-* and is then moved by the control section.
-Vrefp  REFS_P  0  pulse(0 {vdd} 18n 100p 100p 6.567n 13.333n)
-Vrefn  REFS_N  0  pulse({vdd} 0 18n 100p 100p 6.567n 13.333n)
+* The reference runs from 4 ns, so that VREP carries the replica's load from
+* the start. The judged edge is the ninth, once VCTRL has settled on the 1 pF
+* stand-in, and it is moved by the control section.
+Vrefp  REFS_P  0  pulse(0 {vdd} {tfirst} 100p 100p 6.567n 13.333n)
+Vrefn  REFS_N  0  pulse({vdd} 0 {tfirst} 100p 100p 6.567n 13.333n)
 Rrefp  REFS_P  REF_P  50
 Rrefn  REFS_N  REF_N  50
 
@@ -40,14 +44,18 @@ Cck    CK       0  20f
 Cpre   PRE_CK   0  20f
 Crefr  REFR_CK  0  20f
 
-.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)=1.0
+* VREP and the regulator's amplifier start where the first run left them,
+* since from 0 V the regulator takes 150 to 250 ns to settle.
+.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vrstart}
+.ic v(xdco.xvrep.g)={gstart} v(xdco.xvrep.da)={dastart} v(xdco.xvrep.tail)={tailstart}
+.ic v(xdco.xvrep.pb)={pbstart} v(xdco.xvrep.nb)={nbstart}
 
 * ------------------------------------------------------------------------------
 * measurements
 * ------------------------------------------------------------------------------
 * The reference edge is moved until REFR_CK rises with a PRE_CK edge, as the
-* detector holds them in lock, because the VCTRL dip of the reference path
-* shapes both edges and the ring's own edge couples into the disabled mux half.
+* detector holds them in lock, because VREP's dip shapes the replica's edge and
+* the ring's own edge couples into the disabled mux half.
 * A last run raises SEL around that edge, so that the reference edge replaces
 * the ring's, and compares the two mux outputs.
 *
@@ -71,15 +79,44 @@ Crefr  REFR_CK  0  20f
 *   path_delay_ps     REF_P rise (VDD/2) to the REFR crossing
 *   ring_stage_delay_ps     (PH crossing to PRE crossing) / 2
 *   replica_stage_delay_ps  (RIN crossing to REFR crossing) / 2
-*   mux_delay_ps      PRE crossing to PH crossing, before the reference edge
+*   mux_delay_ps      PRE crossing to PH crossing of the free ring
 *   tr_*, tf_*        REFR_P and PRE_P rise, REFR_N and PRE_N fall
-*   freq_free_mhz     ring over two periods before the first reference edge
+*   freq_free_mhz     ring over two periods from 14 ns, SEL low
 *   freq_mhz          ring over two reference periods with the reference
 *                     running, counted as in the dco bench
 *   vctrl_v           mean VCTRL over the same two reference periods
+*   vrep_v            mean VREP over the same two reference periods
+*   vrep_offset_mv    vrep_v less vctrl_v
+*   vctrl_step_mv     mean VCTRL over one ring cycle after the REFR crossing
+*                     less that over one ring cycle before the REF_P rise
+*   vrep_dip_mv       lowest VREP within 1 ns of the REFR crossing less VREP
+*                     at the REF_P rise
 .control
 set num_threads=1
-set tedge = 18e-9
+set tedge = 110.664e-9
+set tlead = 106.664e-9
+
+* regulator state with the reference running
+* A first run of 300 ns with the reference running gives VCTRL, VREP and the
+* amplifier's nodes at their mean, and the runs that place the edge start from
+* there.
+tran 5p 300n uic
+meas tran vsettled avg v(vctrl) from=273.33n to=300n
+meas tran vrsettled avg v(xdco.vrep) from=273.33n to=300n
+meas tran gsettled avg v(xdco.xvrep.g) from=273.33n to=300n
+meas tran dasettled avg v(xdco.xvrep.da) from=273.33n to=300n
+meas tran tailsettled avg v(xdco.xvrep.tail) from=273.33n to=300n
+meas tran pbsettled avg v(xdco.xvrep.pb) from=273.33n to=300n
+meas tran nbsettled avg v(xdco.xvrep.nb) from=273.33n to=300n
+alterparam vstart = $&vsettled
+alterparam vrstart = $&vrsettled
+alterparam gstart = $&gsettled
+alterparam dastart = $&dasettled
+alterparam tailstart = $&tailsettled
+alterparam pbstart = $&pbsettled
+alterparam nbstart = $&nbsettled
+reset
+setplot const
 set error = 0
 set move = 0
 
@@ -89,10 +126,12 @@ set move = 0
 let pass = 0
 while pass < 3
   let pass = pass + 1
-  tran 5p 25n uic
+  let tpass = $tedge + 7n
+  tran 5p $&tpass uic
   let vd = v(vdd)[0]
   let vd50 = vd * 0.5
   let tfrom = $tedge - 0.5n
+  let tscan = $tedge - 12n
   meas tran t_rck when v(refr_ck)=vd50 rise=1 td=$&tfrom
   let k = 0
   let t_before = 0
@@ -103,7 +142,7 @@ while pass < 3
       break
     end
     let t_before = t_after
-    meas tran t_pck when v(pre_ck)=vd50 rise=$&k td=14n
+    meas tran t_pck when v(pre_ck)=vd50 rise=$&k td=$&tscan
     let t_after = t_pck
   end
   let error = t_rck - t_after
@@ -125,7 +164,7 @@ while pass < 3
   set move = $&move
   set tedge = $&tedge
 
-  * free ring before the reference edge
+  * free ring, SEL low
   if pass < 2
     meas tran t_prex_free when v(pre_p)=v(pre_n) rise=1 td=14n
     meas tran t_phx_free  when v(ph_n)=v(ph_p) fall=1 td=$&t_prex_free
@@ -137,12 +176,14 @@ while pass < 3
     set mux_delay_ps = $&mux_delay_ps
   end
 
-  alter @vrefp[pulse] = [ 0 $&vd $&tedge 100p 100p 6.567n 13.333n ]
-  alter @vrefn[pulse] = [ $&vd 0 $&tedge 100p 100p 6.567n 13.333n ]
+  let tfirst = tedge - $tlead
+  alter @vrefp[pulse] = [ 0 $&vd $&tfirst 100p 100p 6.567n 13.333n ]
+  alter @vrefn[pulse] = [ $&vd 0 $&tfirst 100p 100p 6.567n 13.333n ]
 end
 
 * measured run
-tran 5p 50n uic
+let tmeasured = $tedge + 32n
+tran 5p $&tmeasured uic
 let tedge = $tedge
 let vd50 = v(vdd)[0] * 0.5
 let vc50 = v(vctrl) * 0.5
@@ -205,6 +246,17 @@ while t_last < tend
 end
 meas tran vctrl_avg avg v(vctrl) from=$&t_ref_r to=$&tend
 
+* replica supply at the reference edge
+let tcycle = (t_last - t_first) / (k - 1)
+let tbefore = t_ref_r - tcycle
+let tafter = t_refx + tcycle
+let tdip = t_refx + 1n
+meas tran vctrl_before avg v(vctrl) from=$&tbefore to=$&t_ref_r
+meas tran vctrl_after  avg v(vctrl) from=$&t_refx to=$&tafter
+meas tran vrep_avg     avg v(xdco.vrep) from=$&t_ref_r to=$&tend
+meas tran vrep_edge    find v(xdco.vrep) at=$&t_ref_r
+meas tran vrep_low     min v(xdco.vrep) from=$&t_ref_r to=$&tdip
+
 * figures
 let pn_refr_ps = (t_refr_r - t_refr_f) * 1e12
 let pn_pre_ps  = (t_pre_r - t_pre_f) * 1e12
@@ -225,6 +277,10 @@ let tf_pre_ps  = (t_pre_f20 - t_pre_f80) * 1e12
 let freq_free_mhz = $freq_free_mhz
 let freq_mhz = (k - 1) / (t_last - t_first) / 1e6
 let vctrl_v = vctrl_avg
+let vrep_v = vrep_avg
+let vrep_offset_mv = (vrep_avg - vctrl_avg) * 1e3
+let vctrl_step_mv = (vctrl_after - vctrl_before) * 1e3
+let vrep_dip_mv = (vrep_low - vrep_edge) * 1e3
 echo "pn_refr_ps = $&pn_refr_ps"
 echo "pn_pre_ps = $&pn_pre_ps"
 echo "skew_rise_ps = $&skew_rise_ps"
@@ -244,6 +300,10 @@ echo "tf_pre_ps = $&tf_pre_ps"
 echo "freq_free_mhz = $&freq_free_mhz"
 echo "freq_mhz = $&freq_mhz"
 echo "vctrl_v = $&vctrl_v"
+echo "vrep_v = $&vrep_v"
+echo "vrep_offset_mv = $&vrep_offset_mv"
+echo "vctrl_step_mv = $&vctrl_step_mv"
+echo "vrep_dip_mv = $&vrep_dip_mv"
 
 * replaced edge
 * SEL rises 0.4 ns ahead of the edge at the mux input, inside the setup that
