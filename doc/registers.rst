@@ -98,6 +98,13 @@ The fine filter is then loaded with code 64 and the loop is closed: ERL_EN
 rises once start_sync is high, and the filter stays frozen for 4 cycles after
 it. OUT_EN follows. Lock detect counts only while the filter runs.
 
+FAST bypasses the bias's VBP noise filter. It is high from reset, through
+every calibration and band search, and for 64 REF_CK cycles after ERL_EN is
+requested on closing the loop from a calibration. It falls at every off-state
+entry and stays low through a wake, because the held VBP needs no settling,
+so a calibration interrupted by START is followed by a closed loop with FAST
+low.
+
 LOCK rises after 16 cycles in which the fine code stays within 3 codes of the
 code that opened the window, lies between 4 and 123, and both decision signs
 occur. Once LOCK is high, a fine code of 0 or 127, or 256 decisions of one sign
@@ -147,8 +154,8 @@ on a write of 1 and reads 0.
        from the closed loop or the failure state while START is high.
    * - 0x1
      - STATUS
-     - [0] lock, [1] calibration failure, [6:4] state
-     - 0x00
+     - [0] lock, [1] calibration failure, [2] FAST, [6:4] state
+     - 0x04
      - RO
      - State 0 is power-up, 1 calibration, 2 closed loop, 3 calibration
        failure.
@@ -191,7 +198,7 @@ on a write of 1 and reads 0.
    * - 0x8
      - KI
      - [3:0]
-     - 3
+     - 8
      - RW
      - fine filter gain in sixteenths of a code a decision (4 times this
        until the first reversal)

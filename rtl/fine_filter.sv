@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module fine_filter #(
-  parameter int FRAC = 4
+  parameter int FRAC    = 4,
+  parameter int LATENCY = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,6 +25,7 @@ module fine_filter #(
   localparam logic [FRAC-1:0] HALF = 1 << (FRAC - 1);
 
   logic [WIDTH-1:0] accumulator;
+  logic             decision;
   logic             acquiring;
   logic             previous;
   logic             decided;
@@ -34,19 +36,36 @@ module fine_filter #(
   logic [WIDTH-1:0] lowered;
   logic [WIDTH-1:0] next;
 
+  // Decision pipeline
+  // LATENCY counts the rising REF_CK edges from the one that the replaced
+  // edge's decision follows to the one that moves the accumulator. The noise
+  // budget and the model bench read it from here.
+  if (LATENCY == 1) begin : direct
+    assign decision = early;
+  end else begin : delayed
+    logic [LATENCY-2:0] stages;
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)
+        stages <= '0;
+      else
+        stages <= (LATENCY - 1)'({stages, early});
+    end
+    assign decision = stages[LATENCY-2];
+  end
+
   // Acquisition gain
   // After reset the step is 4 x ki until the first decision that reverses the
   // one before it. That reversal and every later decision use ki. The first
   // decision after reset has nothing to reverse, so decided blocks it whichever
   // way it points.
-  assign reversal = decided && (early != previous);
+  assign reversal = decided && (decision != previous);
   assign step     = (acquiring && !reversal) ? {ki, 2'b00} : {2'b00, ki};
 
   // Saturating step
   assign sum     = {1'b0, accumulator} + (WIDTH+1)'(step);
   assign raised  = sum[WIDTH] ? FULL : sum[WIDTH-1:0];
   assign lowered = (accumulator < WIDTH'(step)) ? '0 : accumulator - WIDTH'(step);
-  assign next    = early ? lowered : raised;
+  assign next    = decision ? lowered : raised;
 
   // Accumulator
   // The decision on a replaced edge settles about 1.5 ns after that REF_CK
@@ -68,7 +87,7 @@ module fine_filter #(
       decided   <= 1'b0;
     end else if (!freeze) begin
       acquiring <= acquiring && !reversal;
-      previous  <= early;
+      previous  <= decision;
       decided   <= 1'b1;
     end
   end

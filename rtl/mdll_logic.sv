@@ -15,6 +15,7 @@ module mdll_logic (
   output logic         EN,
   output logic         RUN,
   output logic         HOLD,
+  output logic         FAST,
   output logic [2:0]   TRIM,
   output logic [126:0] T,
   output logic [6:0]   F,
@@ -52,6 +53,7 @@ module mdll_logic (
   logic [4:0]  calibration_dofs;
 
   logic        hold;
+  logic        fast;
   logic        erl_en;
   logic        freeze;
   logic        filter_load;
@@ -122,6 +124,7 @@ module mdll_logic (
     .off_ready          (off_ready),
     .restart            (restart),
     .hold               (hold),
+    .fast               (fast),
     .erl_en             (erl_en),
     .freeze             (freeze),
     .filter_load        (filter_load),
@@ -210,6 +213,7 @@ module mdll_logic (
     .read_data          (REG_RDATA),
     .lock               (LOCK),
     .calibration_failed (calibration_failed),
+    .fast               (fast),
     .state              (state_code),
     .coarse             (coarse),
     .fine               (F),
@@ -250,6 +254,7 @@ module mdll_logic (
   assign EN     = RSTN && (START || !OFF);
   assign RUN    = EN;
   assign HOLD   = hold;
+  assign FAST   = fast;
   assign ERL_EN = erl_en;
   assign RSTB   = !OFF;
   assign OUT_EN = START && out_enable;

@@ -15,6 +15,7 @@ module register_block (
   // Status and codes in use
   input  logic       lock,
   input  logic       calibration_failed,
+  input  logic       fast,
   input  logic [2:0] state,
   input  logic [6:0] coarse,
   input  logic [6:0] fine,
@@ -59,6 +60,10 @@ module register_block (
   localparam logic [7:0] TARGET_RESET = 8'd30;
   localparam logic [7:0] RATIO_RESET  = 8'd23;
 
+  // Fine filter gain in sixteenths of a code a decision. The noise budget and
+  // the model bench read this value, so the loop that they judge is this one.
+  localparam logic [3:0] KI_RESET     = 4'd8;
+
   // ---------------------------------------------------------------------------
   // Writes
   // ---------------------------------------------------------------------------
@@ -75,7 +80,7 @@ module register_block (
       fine_value   <= 7'd64;
       trim_value   <= 3'd4;
       dofs_value   <= 5'd16;
-      ki           <= 4'd3;
+      ki           <= KI_RESET;
       gain_target  <= TARGET_RESET;
       gain_ratio   <= RATIO_RESET;
     end else begin
@@ -109,7 +114,7 @@ module register_block (
   always_comb begin
     case (address)
       CONTROL:      read_data = {3'b000, force_dofs, force_trim, force_fine, force_coarse, div16};
-      STATUS:       read_data = {1'b0, state, 2'b00, calibration_failed, lock};
+      STATUS:       read_data = {1'b0, state, 1'b0, fast, calibration_failed, lock};
       COARSE:       read_data = {1'b0, coarse};
       FINE:         read_data = {1'b0, fine};
       TRIMS:        read_data = {trim, dofs};

@@ -17,6 +17,7 @@ module sequencer (
   output logic       off_ready,
   output logic       restart,
   output logic       hold,
+  output logic       fast,
   output logic       erl_en,
   output logic       freeze,
   output logic       filter_load,
@@ -31,6 +32,7 @@ module sequencer (
   localparam logic [2:0] REFRESH     = 3'd4;
   localparam logic [3:0] WAKE_FREEZE = 4'd4;
   localparam logic [3:0] CLOSE_FREEZE = 4'd8;
+  localparam logic [6:0] FAST_CYCLES  = 7'd64;
 
   typedef enum logic [1:0] {COLD, CALIBRATE, TRACK, FAIL} state_t;
 
@@ -45,6 +47,7 @@ module sequencer (
   logic       start_low;
   logic       go_off;
   logic       erl_request;
+  logic [6:0] fast_count;
 
   assign start_rise = start_sync && !start_seen;
   assign refreshed  = !hold && (closed == REFRESH);
@@ -130,6 +133,8 @@ module sequencer (
       out_enable   <= 1'b0;
       start_full   <= 1'b0;
       start_search <= 1'b0;
+      fast         <= 1'b1;
+      fast_count   <= '0;
     end else begin
       off_ready    <= go_off;
       restart      <= 1'b0;
@@ -145,11 +150,25 @@ module sequencer (
         settle_end  <= WAKE_FREEZE;
       end
 
+      // Filter bypass
+      // FAST falls FAST_CYCLES after ERL_EN is first requested once a
+      // calibration has closed the loop, and at every off-state entry. A wake
+      // leaves it low, because the held VBP needs no settling.
+      if (go_off) begin
+        fast <= 1'b0;
+      end else if (fast && state == TRACK && erl_request) begin
+        fast_count <= fast_count + 7'd1;
+        if (fast_count == FAST_CYCLES - 7'd1)
+          fast <= 1'b0;
+      end
+
       case (state)
         COLD:
           if (start_sync && refreshed) begin
             state      <= CALIBRATE;
             start_full <= 1'b1;
+            fast       <= 1'b1;
+            fast_count <= '0;
           end
 
         // The loop is closed from a ring started again by the reference, as
@@ -178,11 +197,15 @@ module sequencer (
             start_full  <= 1'b1;
             erl_request <= 1'b0;
             out_enable  <= 1'b0;
+            fast        <= 1'b1;
+            fast_count  <= '0;
           end else if (lost) begin
             state        <= CALIBRATE;
             start_search <= 1'b1;
             erl_request  <= 1'b0;
             out_enable   <= 1'b0;
+            fast         <= 1'b1;
+            fast_count   <= '0;
           end else if (start_sync && !erl_request && !go_off) begin
             erl_request <= 1'b1;
             settle      <= '0;
@@ -192,6 +215,8 @@ module sequencer (
           if (recalibrate && start_sync) begin
             state      <= CALIBRATE;
             start_full <= 1'b1;
+            fast       <= 1'b1;
+            fast_count <= '0;
           end
 
         default:

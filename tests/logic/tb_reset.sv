@@ -24,6 +24,7 @@ module tb_reset;
   logic         EN;
   logic         RUN;
   logic         HOLD;
+  logic         FAST;
   logic [2:0]   TRIM;
   logic [126:0] T;
   logic [6:0]   F;
@@ -47,16 +48,16 @@ module tb_reset;
   mdll_logic dut (.*);
 
   // Unknown bits, each counted once over every sample
-  logic [159:0] unknown = '0;
+  logic [160:0] unknown = '0;
 
   task automatic sample();
-    logic [159:0] bits;
+    logic [160:0] bits;
     for (int address = 0; address < 16; address++) begin
       REG_ADDR = 4'(address);
       #0.1;
-      bits = {OFF, EN, RUN, HOLD, TRIM, F, DOFS, DCAL, ERL_EN, RSTB, DIV16, OUT_EN, LOCK,
+      bits = {OFF, EN, RUN, HOLD, FAST, TRIM, F, DOFS, DCAL, ERL_EN, RSTB, DIV16, OUT_EN, LOCK,
               REG_RDATA, T};
-      for (int k = 0; k < 160; k++)
+      for (int k = 0; k < 161; k++)
         if (bits[k] === 1'bx || bits[k] === 1'bz)
           unknown[k] = 1'b1;
     end
