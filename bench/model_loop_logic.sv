@@ -15,6 +15,7 @@ module model_loop_logic (
   output logic         EN,
   output logic         RUN,
   output logic         HOLD,
+  output logic         FAST,
   output logic [2:0]   TRIM,
   output logic [126:0] T,
   output logic [6:0]   F,
@@ -96,6 +97,7 @@ module model_loop_logic (
   assign EN     = free_start ? 1'b1 : START;
   assign RUN    = free_start ? 1'b1 : START;
   assign HOLD   = free_start ? 1'b0 : (!START || hold_count != 32);
+  assign FAST   = 1'b0;
   assign ERL_EN = free_start ? released : (start_sync[1] && !sequenced_off);
   assign RSTB   = free_start ? released : sequenced_rstb;
   assign OUT_EN = ERL_EN;

@@ -11,7 +11,7 @@ module model_tb;
   // ---------------------------------------------------------------------------
   logic         REF = 1'b0, START, RSTN;
   logic         REF_SYNC, REF_CK, EARLY, COUNT, OUTCLK, LOCK;
-  logic         OFF, EN, RUN, HOLD, DCAL, ERL_EN, RSTB, DIV16, OUT_EN;
+  logic         OFF, EN, RUN, HOLD, FAST, DCAL, ERL_EN, RSTB, DIV16, OUT_EN;
   logic [2:0]   TRIM;
   logic [126:0] T;
   logic [6:0]   F;

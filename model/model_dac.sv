@@ -9,6 +9,7 @@ module model_dac (
   input  logic [6:0]   f,
   input  logic         en,
   input  logic         hold,
+  input  logic         fast,
   input  logic [2:0]   trim,
   input  real          vctrl,
   output real          i_dac,      // A into VCTRL
@@ -24,6 +25,7 @@ module model_dac (
   real trim_scale[8];
   real hold_time[], hold_scale[];
   real enable_ns;
+  real filter_ns, bypass_ns, relax_ns;
   real c_fixed, c_unit, c_lsb;
   bit  loaded = 1'b0;
 
@@ -43,6 +45,8 @@ module model_dac (
     for (int k = 0; k < 8; k++)
       trim_scale[k] = param($sformatf("trim_scale_%0d", k));
     points     = int'(param("hold_points"));
+    if (points < 2)
+      $fatal(1, "model_dac: the held share needs at least two points");
     hold_time  = new[points];
     hold_scale = new[points];
     for (int k = 0; k < points; k++) begin
@@ -50,6 +54,9 @@ module model_dac (
       hold_scale[k] = param($sformatf("hold_scale_%0d", k));
     end
     enable_ns  = param("dac_enable_ns");
+    filter_ns  = param("vbp_filter_ns");
+    bypass_ns  = param("vbp_bypass_ns");
+    relax_ns   = (fast === 1'b1) ? bypass_ns : filter_ns;
     c_fixed    = param("c_fixed_pf") * 1.0e-12;
     c_unit     = param("c_unit_ff") * 1.0e-15;
     c_lsb      = param("c_lsb_ff") * 1.0e-15;
@@ -57,27 +64,67 @@ module model_dac (
   end
 
   // ---------------------------------------------------------------------------
-  // Held bias and enable
+  // Held and filtered bias
   // ---------------------------------------------------------------------------
   // VBP sits on its MIM while HOLD is high, so the coarse and static units
   // follow the measured share of their driven current against the time held.
-  // VBPF comes from the core and follows TRIM at once.
+  // With HOLD low the held node relaxes towards the core's VBP through the
+  // noise filter, with filter_ns while FAST is low and bypass_ns while it is
+  // high. VBPF comes from the core and follows TRIM at once.
   // An input already high when the run starts counts as high long before,
   // as the transistor decks start from their operating point.
-  realtime t_hold = -1.0e9, t_enable = -1.0e9;
+  localparam real SETTLED_SHARE = 1.0e-9;
 
-  always @(posedge hold) if ($realtime > 0.0) t_hold   = $realtime;
-  always @(posedge en)   if ($realtime > 0.0) t_enable = $realtime;
+  realtime t_hold = -1.0e9, t_mark = -1.0e9, t_enable = -1.0e9;
+  real     share_mark = 1.0;
+  bit      kept = 1'b0;
 
-  // Past the last measured time the share stays at its last value. A linear
-  // extension would run away for an input high since the start of the run.
-  function automatic real held_scale();
+  // Past the last measured time the held share stays at its last value. A
+  // linear extension would run away for an input high since the run began.
+  function automatic real held_share(input realtime now);
     real held, share;
-    if (!hold) return 1.0;
-    held  = $realtime - t_hold;
+    held  = now - t_hold;
     share = table_lookup((held < hold_time[$]) ? held : hold_time[$], hold_time, hold_scale);
-    return (share < 0.0) ? 0.0 : share;
+    return (share < 0.0) ? 0.0 : share_mark * share;
   endfunction
+
+  // The share is snapped to 1.0 once within SETTLED_SHARE, so that the
+  // current can be kept below while only VCTRL moves.
+  function automatic real relaxed_share(input realtime now);
+    real share;
+    share = 1.0 + (share_mark - 1.0) * $exp(-(now - t_mark) / relax_ns);
+    return (share - 1.0 < SETTLED_SHARE && 1.0 - share < SETTLED_SHARE) ? 1.0 : share;
+  endfunction
+
+  function automatic real bias_share();
+    return hold ? held_share($realtime) : relaxed_share($realtime);
+  endfunction
+
+  always @(posedge hold) if ($realtime > 0.0) begin
+    share_mark = relaxed_share($realtime);
+    t_hold     = $realtime;
+    kept       = 1'b0;
+  end
+
+  // Closing the switch takes back the channel charge that opening it left on
+  // VBP, so the step of the first held point is undone at once and only the
+  // droop after it relaxes through the filter.
+  always @(negedge hold) if ($realtime > 0.0) begin
+    share_mark = held_share($realtime) / hold_scale[1];
+    t_mark     = $realtime;
+    kept       = 1'b0;
+  end
+
+  always @(fast) if (loaded) begin
+    if (!hold) begin
+      share_mark = relaxed_share($realtime);
+      t_mark     = $realtime;
+    end
+    relax_ns = fast ? bypass_ns : filter_ns;
+    kept     = 1'b0;
+  end
+
+  always @(posedge en) if ($realtime > 0.0) t_enable = $realtime;
 
   function automatic real enable_ramp();
     return 1.0 - $exp(-($realtime - t_enable) / enable_ns);
@@ -88,7 +135,7 @@ module model_dac (
   // ---------------------------------------------------------------------------
   int  units;
   int  k;
-  real static_i, unit_i, lsb_i;
+  real static_i, unit_i, lsb_i, share;
 
   // The three tables share their VCTRL points, so the segment is found once
   // and each is interpolated as table_lookup does. This block runs at every
@@ -111,7 +158,6 @@ module model_dac (
   // i_dac to the last bit, so the block keeps it. The ring moves VCTRL at
   // every step, and this block was then most of the bench's run time. The
   // test and the record are functions, so that @* gains no inputs.
-  bit         kept = 1'b0;
   real        kept_low, kept_high;
   int         kept_units;
   logic [6:0] kept_f;
@@ -131,7 +177,7 @@ module model_dac (
     kept_f      = f;
     kept_trim   = trim;
     kept_enable = t_enable;
-    return ramp == 1.0 && !hold && table_static[k] == table_static[k + 1]
+    return ramp == 1.0 && !hold && share == 1.0 && table_static[k] == table_static[k + 1]
            && table_unit[k] == table_unit[k + 1] && table_lsb[k] == table_lsb[k + 1];
   endfunction
 
@@ -147,7 +193,8 @@ module model_dac (
       unit_i   = between(table_unit[k], table_unit[k + 1], vctrl);
       lsb_i    = between(table_lsb[k], table_lsb[k + 1], vctrl);
       ramp     = enable_ramp();
-      i_dac    = ramp * ((static_i + units * unit_i) * held_scale() + f * lsb_i * trim_scale[trim]);
+      share    = bias_share();
+      i_dac    = ramp * ((static_i + units * unit_i) * share + f * lsb_i * trim_scale[trim]);
       kept     = keep();
     end
     c_v = loaded ? c_fixed + units * c_unit + f * c_lsb : 1.0e-12;

@@ -18,6 +18,7 @@ module tb_mdll;
   localparam int  RELOCK        = 600;
   localparam int  SETTLED       = 1000;
   localparam int  OFF_CYCLES    = 750;
+  localparam int  FAST_CYCLES   = 64;
 
   localparam logic [3:0] STATUS = 4'h1;
   localparam logic [3:0] CONTROL = 4'h0;
@@ -57,6 +58,7 @@ module tb_mdll;
   logic         EN;
   logic         RUN;
   logic         HOLD;
+  logic         FAST;
   logic [2:0]   TRIM;
   logic [126:0] T;
   logic [6:0]   F;
@@ -127,6 +129,22 @@ module tb_mdll;
 
   always @(OFF) if (REF !== 1'b0 && $realtime > 0) off_while_high++;
   always @(posedge LOCK) lock_seen = 1'b1;
+
+  // FAST against the calibration and the closing of the loop
+  int   fast_low_calibrating = 0;
+  int   fast_high_seen = 0;
+  int   close_cycle = -1;
+  int   fast_delays[$];
+
+  always @(posedge REF_CK)
+    if (logic_top.calibration_busy && FAST !== 1'b1) fast_low_calibrating++;
+  always @(posedge REF) if (FAST !== 1'b0) fast_high_seen++;
+  always @(posedge ERL_EN) if (FAST === 1'b1) close_cycle = cycles;
+  always @(negedge FAST)
+    if (close_cycle >= 0) begin
+      fast_delays.push_back(cycles - close_cycle);
+      close_cycle = -1;
+    end
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -201,6 +219,16 @@ module tb_mdll;
     end
   endtask
 
+  // The latest close from a calibration must have lowered FAST FAST_CYCLES
+  // (one either side) after ERL_EN rose
+  task automatic check_fast_fall(input string when);
+    int delay;
+    delay = fast_delays.size() ? fast_delays[$] : -1;
+    check($sformatf("FAST low %0d cycles after ERL_EN rises, %s", FAST_CYCLES, when),
+          FAST === 1'b0 && delay >= FAST_CYCLES - 1 && delay <= FAST_CYCLES + 1,
+          $sformatf("FAST %b, %0d cycles", FAST, delay));
+  endtask
+
   task automatic power_up_and_lock();
     int taken;
     power_up(REF_MHZ);
@@ -255,6 +283,7 @@ module tb_mdll;
     lock_quality(64, worst_pct, worst_ps);
     check("ring period within 0.5 % and replaced cycle within 25 ps over 64 cycles after LOCK",
           worst_pct <= 0.5 && worst_ps <= 25.0, $sformatf("%.3f %%, %.1f ps", worst_pct, worst_ps));
+    check_fast_fall("after the calibration");
     run(SETTLED);
     check("LOCK held and no band search for 1000 cycles", LOCK === 1'b1 && searches == 0,
           $sformatf("LOCK %b, %0d searches", LOCK, searches));
@@ -348,6 +377,7 @@ module tb_mdll;
           $sformatf("%0d, fine code %0d before the step", searches, start_code));
     check("LOCK after the search", LOCK === 1'b1);
     check("band moved up", $countones(T) > band, $sformatf("%0d to %0d", band, $countones(T)));
+    check_fast_fall("after the band search");
   endtask
 
   // One part of a spread over the fine range, as a reference offset of a
@@ -373,6 +403,7 @@ module tb_mdll;
     bit   refreshed;
 
     // off, then back on
+    fast_high_seen = 0;
     START = 1'b0;
     taken = 0;
     while (OFF !== 1'b1 && taken < 100) begin
@@ -420,6 +451,8 @@ module tb_mdll;
     wait_for_lock(RELOCK, taken);
     check("LOCK after the wake, no band search", LOCK === 1'b1 && searches == 0,
           $sformatf("%0d cycles, %0d searches", taken, searches));
+    check("FAST low through the off-states and wakes", fast_high_seen == 0,
+          $sformatf("high on %0d reference edges", fast_high_seen));
   endtask
 
   // Wake after 10 us off
@@ -432,6 +465,7 @@ module tb_mdll;
     bit   lock_before_off;
     logic [6:0] code;
     searches = 0;
+    fast_high_seen = 0;
 
     START = 1'b0;
     lock_before_off = 1'b0;
@@ -485,6 +519,9 @@ module tb_mdll;
     wait_for_lock(RELOCK, taken);
     check("LOCK again after the wake, no band search", LOCK === 1'b1 && searches == 0,
           $sformatf("%0d more cycles, %0d searches", taken, searches));
+    run(2 * FAST_CYCLES);
+    check("FAST low from START falling to 128 cycles after LOCK", fast_high_seen == 0,
+          $sformatf("high on %0d reference edges", fast_high_seen));
   endtask
 
   // START falling during the calibration
@@ -510,6 +547,8 @@ module tb_mdll;
     end
     check("OFF only after the calibration has finished", OFF === 1'b1 && !early_off
           && logic_top.state_code == TRACK_STATE, $sformatf("%0d cycles", taken));
+    check("FAST low in the off-state", FAST === 1'b0);
+    fast_high_seen = 0;
     run(OFF_CYCLES);
     #(5.3);
     START = 1'b1;
@@ -519,6 +558,9 @@ module tb_mdll;
     wait_for_lock(RELOCK, taken);
     check("LOCK after the wake with no new calibration", LOCK === 1'b1 && searches == 0 && calibrations == 1,
           $sformatf("%0d cycles, %0d searches, %0d calibrations", taken, searches, calibrations));
+    run(2 * FAST_CYCLES);
+    check("FAST low through the wake that closes the calibrated loop", fast_high_seen == 0,
+          $sformatf("high on %0d reference edges", fast_high_seen));
   endtask
 
   // Calibration failure by the same-band rule
@@ -625,7 +667,10 @@ module tb_mdll;
     power_up(REF_MHZ);
     run(8);
     register_read(KI, data);
-    check("KI resets to 3", data === 8'd3, $sformatf("%02h", data));
+    check("KI resets to 8", data === 8'd8, $sformatf("%02h", data));
+    register_read(STATUS, data);
+    check("STATUS reads FAST high before the calibration", data[2] === 1'b1 && FAST === 1'b1,
+          $sformatf("%02h", data));
     register_read(GAIN_TARGET, data);
     check("GAIN_TARGET resets to 30", data === 8'd30, $sformatf("%02h", data));
     register_read(GAIN_RATIO, data);
@@ -750,6 +795,8 @@ module tb_mdll;
 
     case_name = run_name;
     check("OFF changed only while REF was low", off_while_high == 0, $sformatf("%0d changes", off_while_high));
+    check("FAST high while the calibration runs", fast_low_calibrating == 0,
+          $sformatf("low on %0d REF_CK edges", fast_low_calibrating));
     $display("case %s done, %0d checks", run_name, checks);
     $display("logic.failures = %0d", failures);
     $finish(0);
