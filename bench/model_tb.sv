@@ -105,15 +105,14 @@ module model_tb;
     if (wakes == 0 && steps == 0) disable run_sequence;
 
     // The register block leaves reset a few REF_CK edges after RSTN, and
-    // REF_CK only runs once OFF has fallen.
-    if (ki >= 0) begin
-      repeat (8) @(posedge REF_CK);
-      write_register(4'h8, 8'(ki));
-      REG_ADDR = 4'h8;
-      @(negedge REF_CK);
-      $fdisplay(log_fd, "ki %0d", REG_RDATA);
-    end
+    // REF_CK only runs once OFF has fallen. Ki is read back whether or not
+    // the run sets it, so the bench sees the gain that the loop runs at.
 `ifdef MDLL_LOGIC
+    repeat (8) @(posedge REF_CK);
+    if (ki >= 0) write_register(4'h8, 8'(ki));
+    REG_ADDR = 4'h8;
+    @(negedge REF_CK);
+    $fdisplay(log_fd, "ki %0d", REG_RDATA);
     wait (LOCK);
 `endif
     $fdisplay(log_fd, "lock %.6f %0d %0d %0d %0d", $realtime, $countones(T), F, TRIM, DOFS);
