@@ -30,7 +30,6 @@ F_TARGET = F_REF * N_DIV
 T0 = 1.0 / F_TARGET
 T_REF = 1.0 / F_REF
 FINE_MID = 64
-KI_NOMINAL = 3
 TRIM_NOMINAL = 4
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -41,6 +40,40 @@ SPICE_FAILURES = ("simulation interrupted", "timestep too small", "singular matr
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Fine-loop constants of the RTL
+# ------------------------------------------------------------------------------
+
+def rtl_loop_constants(rtl=RTL):
+    """Ki as the KI register's reset value with the fine filter's fraction
+    bits, and the filter's latency in reference cycles, read from the RTL, so
+    that every figure belongs to the loop that the logic runs."""
+    def read(name):
+        path = Path(rtl) / name
+        if not path.is_file():
+            raise SimulationError(f"{path} not found")
+        return re.sub(r"//.*", "", path.read_text())
+
+    registers, top, filter_ = read("register_block.sv"), read("mdll_logic.sv"), read("fine_filter.sv")
+    reset = re.search(r"\bKI_RESET\s*=\s*(?:\d+\s*'\s*[dD]\s*)?(\d+)\s*;", registers)
+    if not reset or not re.search(r"\bki\s*<=\s*KI_RESET\s*;", registers):
+        raise SimulationError("register_block.sv: no reset of ki to KI_RESET")
+    instance = re.search(r"\bfine_filter\s*#\s*\((.*?)\)\s*filter\s*\(", top, re.S)
+    if not instance:
+        raise SimulationError("mdll_logic.sv: no fine_filter instance named filter")
+    values = {}
+    for name in ("FRAC", "LATENCY"):
+        given = re.search(rf"\.{name}\s*\(\s*(\d+)\s*\)", instance.group(1))
+        default = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", filter_)
+        if not given and not default:
+            raise SimulationError(f"fine_filter.sv: no value of {name}")
+        values[name] = int((given or default).group(1))
+    return int(reset.group(1)), values["FRAC"], values["LATENCY"]
+
+
+KI_NOMINAL, KI_FRACTION, LATENCY = rtl_loop_constants()
 
 
 # ------------------------------------------------------------------------------

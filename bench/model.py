@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from common import (DAC_VCTRL, F_REF, F_TARGET, KI_NOMINAL, N_DIV, ROOT, RTL, TRIM_NOMINAL, SimulationError,
+from common import (DAC_VCTRL, F_REF, F_TARGET, KI_NOMINAL, LATENCY, N_DIV, ROOT, RTL, TRIM_NOMINAL, SimulationError,
                     dac_current, dac_currents, detector_trim, in_parallel, main, need, nearest_codes, ring_curve,
                     run_deck, vctrl_conductance)
 
@@ -37,9 +37,8 @@ STEP_CYCLES  = 48               # reference cycles from one step to the next
 STEP_BEFORE  = 16               # cycles before a step that set its base line
 STEP_PAIRS   = 32               # up and down steps after the wakes
 SEED         = 1                # detector noise seed of the model run
-KI_MODEL     = 8                # filter gain 8/16 a decision, the top of the planned range
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
-LATENCY      = 2                # decision to ring period, reference cycles
+LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
 SMOOTH       = 4                # agreement: cycles in the moving mean
 
 R_PULLUP_OHM = 200.0
@@ -51,10 +50,17 @@ TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
 # ------------------------------------------------------------------------------
 
 def bias_hold(corner):
-    """Held-bias DAC current against the time held, and the restart time."""
+    """Held-bias DAC current against the time held, the restart time, and the
+    time constant of the held VBP through its filter with FAST low and high."""
     run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
-    return hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+    figures = hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+    filter_ = run_deck(corner, "vbp_filter", "vbp_filter.sp")
+    figures.update(zip(FILTER_FIGURES, need(filter_, FILTER_FIGURES, "vbp_filter")))
+    return figures
+
+
+FILTER_FIGURES = ("vbp_filter_ns", "vbp_bypass_ns")
 
 
 HOLD_RISE = 1.6e-6              # HOLD rises in bias_hold.sp
@@ -363,7 +369,7 @@ def wake_errors(record, phases=WAKE_PHASES):
 # Fine-loop bandwidth
 # ------------------------------------------------------------------------------
 
-def loop_response(gain, cycles, latency=LATENCY):
+def loop_response(gain, cycles, latency=LOOP_DELAY):
     """Unit step response of the sampled first-order loop
     c[k+1] = c[k] + gain * (1 - c[k+1-latency])."""
     response = np.zeros(cycles + latency)
@@ -372,11 +378,11 @@ def loop_response(gain, cycles, latency=LATENCY):
     return response[latency - 1:latency - 1 + cycles]
 
 
-def fit_gain(trajectory, latencies=(LATENCY, LATENCY + 1)):
+def fit_gain(trajectory, latencies=(LOOP_DELAY,)):
     """Loop gain, amplitude and latency whose step response best fits the
     averaged trajectory (least squares over a gain grid for each latency,
-    amplitude solved per gain). The second latency takes in the VCTRL pole,
-    which delays the ring's answer to a code change by part of a cycle."""
+    amplitude solved per gain). The bench fits at the RTL's latency alone, so
+    that the closed form and the step response describe one loop."""
     trajectory = np.asarray(trajectory, float)
     if len(trajectory) < 8 or not np.all(np.isfinite(trajectory)):
         raise ValueError("step trajectory too short or not finite")
@@ -391,7 +397,7 @@ def fit_gain(trajectory, latencies=(LATENCY, LATENCY + 1)):
     return best[1], best[2], best[3]
 
 
-def sampled_bandwidth(gain, f_ref=F_REF, latency=LATENCY):
+def sampled_bandwidth(gain, f_ref=F_REF, latency=LOOP_DELAY):
     """-3 dB frequency of H(z) = g z^-L / (1 - z^-1 + g z^-L)."""
     if not 0 < gain < 1:
         raise ValueError(f"loop gain {gain} outside (0, 1)")
@@ -549,24 +555,24 @@ def bench_model(corner, given):
     steps = 2 * STEP_PAIRS
     cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
         + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
-    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED, set_ki=KI_MODEL,
+    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED,
                        vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
                        wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
                        steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
     calibration = record["calibration"]
     if calibration is None:
         raise SimulationError("model run: no lock recorded")
-    if record["ki"] != KI_MODEL:
-        raise SimulationError(f"model run: the logic reads back Ki {record['ki']}, not {KI_MODEL}")
+    if record["ki"] != KI_NOMINAL:
+        raise SimulationError(f"model run: the logic reads back Ki {record['ki']}, not its reset value {KI_NOMINAL}")
     per_phase = wake_errors(record)
 
     rows = step_response(record)
     trajectory = np.mean(rows, axis=0) / STEP_CODES
-    gain, amplitude, latency = fit_gain(trajectory)
+    gain, amplitude, _ = fit_gain(trajectory)
     step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
                                        calibration["trim"])
     ps_per_code = T0_NS * 1e3 * step_hz / F_TARGET
-    formula = formula_gain(KI_MODEL, sigma, ps_per_code)
+    formula = formula_gain(KI_NOMINAL, sigma, ps_per_code)
 
     for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
         print(f"# source: model, assertion: {message}", file=sys.stderr)
@@ -578,15 +584,15 @@ def bench_model(corner, given):
     figures = {
         "wake_error_pct": max(per_phase),
         "assertions": len(record["assertions"]),
-        "fine_bw_mhz": sampled_bandwidth(gain, latency=latency) / 1e6,
+        "fine_bw_mhz": sampled_bandwidth(gain) / 1e6,
         "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
         "loop_gain_fitted": gain,
-        "loop_latency_fitted": latency,
         "loop_gain_formula": formula,
         "step_amplitude": amplitude,
         "step_count": len(rows),
         "detector_sigma_ps": sigma,
-        "ki": KI_MODEL,
+        "ki": KI_NOMINAL,
+        "latency": LATENCY,
         "lock_us": record["lock"] / 1e3,
         "coarse_code": calibration["coarse"],
         "fine_code_at_lock": calibration["fine"],
@@ -599,6 +605,8 @@ def bench_model(corner, given):
         "hold_share_last": params[f"hold_scale_{int(params['hold_points']) - 1}"],
         "hold_time_last_us": params[f"hold_time_us_{int(params['hold_points']) - 1}"],
         "dac_enable_ns": params["dac_enable_ns"],
+        "vbp_filter_ns": params["vbp_filter_ns"],
+        "vbp_bypass_ns": params["vbp_bypass_ns"],
     }
     if budget is not None:
         figures["rj_ps"] = budget["rj_ps"]

@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import common as bench  # noqa: E402
 import measure  # noqa: E402
-from common import SimulationError, in_parallel, need, run_deck  # noqa: E402
+from common import KI_FRACTION, KI_NOMINAL, LATENCY, SimulationError, in_parallel, need, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
@@ -55,38 +55,7 @@ N_DIV     = bench.N_DIV
 F0        = F_REF * N_DIV
 T0        = 1 / F0
 BAND      = (10e3, 37.5e6)
-RTL       = ROOT / "rtl"
-
-
-def rtl_loop_constants(rtl=RTL):
-    """Ki as the KI register's reset value with the fine filter's fraction
-    bits, and the filter's latency in reference cycles, read from the RTL, so
-    that every figure belongs to the loop that the logic runs."""
-    def read(name):
-        path = Path(rtl) / name
-        if not path.is_file():
-            raise SimulationError(f"{path} not found")
-        return re.sub(r"//.*", "", path.read_text())
-
-    registers, top, filter_ = read("register_block.sv"), read("mdll_logic.sv"), read("fine_filter.sv")
-    reset = re.search(r"\bKI_RESET\s*=\s*(?:\d+\s*'\s*[dD]\s*)?(\d+)\s*;", registers)
-    if not reset or not re.search(r"\bki\s*<=\s*KI_RESET\s*;", registers):
-        raise SimulationError("register_block.sv: no reset of ki to KI_RESET")
-    instance = re.search(r"\bfine_filter\s*#\s*\((.*?)\)\s*filter\s*\(", top, re.S)
-    if not instance:
-        raise SimulationError("mdll_logic.sv: no fine_filter instance named filter")
-    values = {}
-    for name in ("FRAC", "LATENCY"):
-        given = re.search(rf"\.{name}\s*\(\s*(\d+)\s*\)", instance.group(1))
-        default = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", filter_)
-        if not given and not default:
-            raise SimulationError(f"fine_filter.sv: no value of {name}")
-        values[name] = int((given or default).group(1))
-    return int(reset.group(1)), values["FRAC"], values["LATENCY"]
-
-
-KI_CODE, KI_FRACTION, LATENCY = rtl_loop_constants()
-KI = KI_CODE / 2 ** KI_FRACTION   # fine codes a decision at the trimmed LSB
+KI        = KI_NOMINAL / 2 ** KI_FRACTION    # fine codes a decision at the trimmed LSB
 
 # ------------------------------------------------------------------------------
 # Kick transient and node counts
@@ -821,7 +790,7 @@ def budget(sources, f_ref=F_REF, n=N_DIV):
         "replica_edge_sigma_fs": math.sqrt(sources["replica_white"]) * 1e15,
         "refbuf_edge_sigma_fs": math.sqrt(sources["refbuf_white"]) * 1e15,
         "fine_bandwidth_mhz": loop_bandwidth(loop) / 1e6,
-        "ki": loop["ki"] * 2 ** KI_FRACTION, "latency": loop["latency"],
+        "ki": KI_NOMINAL, "latency": loop["latency"],
         "rj_time_domain_ps": checked[0] * 1e12,
         "detector_sigma_time_domain_ps": checked[1] * 1e12,
         "rj_time_domain_quantised_ps": time_domain(sources, loop, quantised=True)[0] * 1e12,

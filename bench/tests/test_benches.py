@@ -651,3 +651,40 @@ def test_nearer_flip_bisects_both_when_close():
     code, flip, flips = edge.EdgeDeck.nearer_flip(detector, 14, 15)
     assert code == 15 and flip == pytest.approx(-2.9 * PS, abs=0.5 * PS)
     assert detector.calls == 2 * edge.CAL_STEPS
+
+
+# ------------------------------------------------------------------------------
+# Loop constants from the RTL
+# ------------------------------------------------------------------------------
+
+def write_rtl(folder, reset="localparam logic [3:0] KI_RESET     = 4'd5;", load="ki <= KI_RESET;",
+              instance="fine_filter #(.FRAC(4)) filter (", latency="parameter int LATENCY = 2"):
+    folder.mkdir(exist_ok=True)
+    (folder / "register_block.sv").write_text(f"  {reset}\n  always_ff begin\n    {load}\n  end\n")
+    (folder / "mdll_logic.sv").write_text(f"  {instance}\n    .clk (REF_CK)\n  );\n")
+    (folder / "fine_filter.sv").write_text(f"module fine_filter #(\n  parameter int FRAC = 3,\n  {latency}\n) ();\n")
+    return folder
+
+
+def test_loop_constants_read_reset_instance_and_default(tmp_path):
+    assert common.rtl_loop_constants(write_rtl(tmp_path / "a")) == (5, 4, 2)
+    given = write_rtl(tmp_path / "b", instance="fine_filter #(.FRAC(5), .LATENCY(3)) filter (")
+    assert common.rtl_loop_constants(given) == (5, 5, 3)
+    commented = write_rtl(tmp_path / "c", reset="localparam logic [3:0] KI_RESET = 4'd9; // was 4'd3")
+    assert common.rtl_loop_constants(commented) == (9, 4, 2)
+
+
+@pytest.mark.parametrize("change", [{"reset": "localparam logic [3:0] KI_LIMIT = 4'd5;"},
+                                    {"load": "ki <= 4'd3;"},
+                                    {"instance": "fine_filter filter ("},
+                                    {"latency": "parameter int DELAY = 2"}])
+def test_loop_constants_missing_fail(tmp_path, change):
+    with pytest.raises(common.SimulationError):
+        common.rtl_loop_constants(write_rtl(tmp_path / "rtl", **change))
+
+
+def test_loop_constants_missing_file_fails(tmp_path):
+    folder = write_rtl(tmp_path / "rtl")
+    (folder / "fine_filter.sv").unlink()
+    with pytest.raises(common.SimulationError):
+        common.rtl_loop_constants(folder)

@@ -144,7 +144,7 @@ def synthetic_table():
 
 DETECTOR = {"flip_ps_dofs0": 67.0, "flip_ps_trimmed": -0.7, "flip_ps_dofs31": -52.5, "dofs_code": 15}
 HOLD = {"hold_points": 2, "hold_time_us_0": 0.0, "hold_scale_0": 1.0, "hold_time_us_1": 10.0,
-        "hold_scale_1": 0.999, "dac_enable_ns": 2.0}
+        "hold_scale_1": 0.999, "dac_enable_ns": 2.0, "vbp_filter_ns": 3300.0, "vbp_bypass_ns": 200.0}
 
 
 def test_fit_parameters():
@@ -158,6 +158,7 @@ def test_fit_parameters():
     assert params["dac_unit_ua_2"] == pytest.approx(3.5)
     assert params["det_points"] == 3 and params["det_dofs_1"] == 15
     assert params["det_flip_ps_1"] == -0.7 and params["det_sigma_ps"] == 5.0
+    assert params["vbp_filter_ns"] == 3300.0 and params["vbp_bypass_ns"] == 200.0
 
 
 @pytest.mark.parametrize("code", [0, 15, 31])
@@ -291,12 +292,21 @@ def test_loop_response_latency():
 def test_fit_gain_recovers_gain(gain, latency):
     rng = np.random.default_rng(3)
     trajectory = 1.3 * model.loop_response(gain, 64, latency) + rng.normal(0, 0.03, 64)
-    fitted, amplitude, found = model.fit_gain(trajectory)
+    fitted, amplitude, found = model.fit_gain(trajectory, latencies=(2, 3))
     assert fitted == pytest.approx(gain, rel=0.1)
     assert amplitude == pytest.approx(1.3, rel=0.05)
     # a slow loop hardly tells one cycle of latency from two
     if gain >= 0.08:
         assert found == latency
+
+
+def test_fit_gain_keeps_the_rtl_latency():
+    # the RTL's one cycle from decision to code is two from a period's error
+    assert model.LOOP_DELAY == common.LATENCY + 1
+    trajectory = model.loop_response(0.1, 64, model.LOOP_DELAY + 1)
+    fitted, _, found = model.fit_gain(trajectory)
+    assert found == model.LOOP_DELAY
+    assert fitted == pytest.approx(0.1, rel=0.15)
 
 
 def test_fit_gain_rejects_short_trajectory():

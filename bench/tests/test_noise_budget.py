@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import noise_budget as nb  # noqa: E402
+import common  # noqa: E402
 from common import SimulationError  # noqa: E402
 
 F_REF = 75e6
@@ -298,44 +299,7 @@ def test_time_domain_sign_detector_agrees_with_the_linear_loop():
     assert figures["detector_sigma_ps"] > 5
 
 
-# ------------------------------------------------------------------------------
-# Loop constants from the RTL
-# ------------------------------------------------------------------------------
-
-def write_rtl(folder, reset="localparam logic [3:0] KI_RESET     = 4'd5;", load="ki <= KI_RESET;",
-              instance="fine_filter #(.FRAC(4)) filter (", latency="parameter int LATENCY = 2"):
-    folder.mkdir(exist_ok=True)
-    (folder / "register_block.sv").write_text(f"  {reset}\n  always_ff begin\n    {load}\n  end\n")
-    (folder / "mdll_logic.sv").write_text(f"  {instance}\n    .clk (REF_CK)\n  );\n")
-    (folder / "fine_filter.sv").write_text(f"module fine_filter #(\n  parameter int FRAC = 3,\n  {latency}\n) ();\n")
-    return folder
-
-
-def test_loop_constants_of_the_design():
-    # Ki 8/16 at one cycle of latency, as the register block and the filter reset
-    assert (nb.KI_CODE, nb.KI_FRACTION, nb.LATENCY) == nb.rtl_loop_constants()
-    assert nb.KI == nb.KI_CODE / 2 ** nb.KI_FRACTION
-
-
-def test_loop_constants_read_reset_instance_and_default(tmp_path):
-    assert nb.rtl_loop_constants(write_rtl(tmp_path / "a")) == (5, 4, 2)
-    given = write_rtl(tmp_path / "b", instance="fine_filter #(.FRAC(5), .LATENCY(3)) filter (")
-    assert nb.rtl_loop_constants(given) == (5, 5, 3)
-    commented = write_rtl(tmp_path / "c", reset="localparam logic [3:0] KI_RESET = 4'd9; // was 4'd3")
-    assert nb.rtl_loop_constants(commented) == (9, 4, 2)
-
-
-@pytest.mark.parametrize("change", [{"reset": "localparam logic [3:0] KI_LIMIT = 4'd5;"},
-                                    {"load": "ki <= 4'd3;"},
-                                    {"instance": "fine_filter filter ("},
-                                    {"latency": "parameter int DELAY = 2"}])
-def test_loop_constants_missing_fail(tmp_path, change):
-    with pytest.raises(SimulationError):
-        nb.rtl_loop_constants(write_rtl(tmp_path / "rtl", **change))
-
-
-def test_loop_constants_missing_file_fails(tmp_path):
-    folder = write_rtl(tmp_path / "rtl")
-    (folder / "fine_filter.sv").unlink()
-    with pytest.raises(SimulationError):
-        nb.rtl_loop_constants(folder)
+def test_budget_runs_and_prints_the_rtl_loop():
+    figures, _, _ = nb.budget(synthetic_sources())
+    assert nb.KI == common.KI_NOMINAL / 2 ** common.KI_FRACTION
+    assert (figures["ki"], figures["latency"]) == (common.KI_NOMINAL, common.LATENCY)
