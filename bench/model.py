@@ -49,12 +49,17 @@ TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
 # Block runs
 # ------------------------------------------------------------------------------
 
+BIAS_FIGURES = ("bias_fast_settle_ns", "bias_filter_drop_uv", "bias_hold_droop_uv")
+
+
 def bias_hold(corner):
-    """Held-bias DAC current against the time held, the restart time, and the
-    time constant of the held VBP through its filter with FAST low and high."""
-    run_deck(corner, "bias_hold", "bias_hold.sp")
+    """Held-bias DAC current against the time held, the restart time, the
+    deck's own figures of the VBP filter and the held droop, and the held
+    VBP's time constant through its filter with FAST low and high."""
+    printed = run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
     figures = hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
+    figures.update(zip(BIAS_FIGURES, need(printed, BIAS_FIGURES, "bias_hold")))
     filter_ = run_deck(corner, "vbp_filter", "vbp_filter.sp")
     figures.update(zip(FILTER_FIGURES, need(filter_, FILTER_FIGURES, "vbp_filter")))
     return figures
@@ -63,7 +68,7 @@ def bias_hold(corner):
 FILTER_FIGURES = ("vbp_filter_ns", "vbp_bypass_ns")
 
 
-HOLD_RISE = 1.6e-6              # HOLD rises in bias_hold.sp
+HOLD_RISE = 14e-6               # HOLD rises in bias_hold.sp, after 10 us of the VBP filter's settling
 HOLD_READ = 60e-9               # held current read this long after each EN rise
 
 
@@ -157,7 +162,7 @@ def fit_parameters(table, ring, middle, detector, hold, vdd, sigma_ps):
         params[f"dac_lsb_ua_{index}"] = lsb * 1e6
     for code, scale in enumerate(trim_scales(middle)):
         params[f"trim_scale_{code}"] = scale
-    params.update(hold)
+    params.update({name: value for name, value in hold.items() if name not in BIAS_FIGURES})
     params.update({"c_fixed_pf": middle["c_dac_low_pf"] + middle["c_vctrl_cap_pf"] + middle["c_ring_pf"],
                    "c_unit_ff": middle["c_coarse_unit_ff"], "c_lsb_ff": middle["c_fine_lsb_ff"]})
     params.update(detector_table(detector))
@@ -422,6 +427,8 @@ def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
     `before` cycles ahead of it."""
     rows = []
     for time, sign in zip(record["step_time"], record["step_sign"]):
+        if sign not in (-1, 1):
+            raise ValueError(f"step at {time:.1f} ns has sign {sign}, not +1 or -1")
         index = int(np.searchsorted(record["code_time"], time))
         if index < before or index + cycles > len(record["code"]):
             raise ValueError(f"step at {time:.1f} ns lacks {before} code samples before it "
@@ -608,6 +615,7 @@ def bench_model(corner, given):
         "vbp_filter_ns": params["vbp_filter_ns"],
         "vbp_bypass_ns": params["vbp_bypass_ns"],
     }
+    figures.update({name: hold[name] for name in BIAS_FIGURES})
     if budget is not None:
         figures["rj_ps"] = budget["rj_ps"]
     return figures
