@@ -56,11 +56,10 @@ SLOPE_SPAN_V = 0.1        # ring table points either side of 600 MHz
 
 HOLD_TIMES_US = (0.05, 1.11, 11.41)
 
-# Held VBP node against the core's VBP with HOLD low: the 72 kohm noise filter
-# and the 2.5 kohm hold switch into 44 pF of DAC gate and hold MIM, and the
-# same with the filter bypassed by its 2 kohm switch (FAST high). These are
-# the sizes of the plan, not recorded figures.
-FILTER_OHM, BYPASS_OHM, SWITCH_OHM, HELD_F = 72e3, 2e3, 2.5e3, 44e-12
+# Time constant of the held VBP through its noise filter with FAST low and
+# high, in ns (schematic, signoff sim signoff/mdll.toml model --corner CORNER,
+# figures vbp_filter_ns and vbp_bypass_ns of the bias with its filter).
+FILTER = {"tt": (2595.3, 231.27), "ss_hot": (2971.1, 387.43), "ff_cold": (2292.9, 164.33)}
 TOP_MARGIN_V  = 0.1
 SIGMA_PS      = 5.0       # detector timing noise of the bench's parts, the plan's estimate
 
@@ -78,8 +77,6 @@ NOTES = {
     "ring_charge_fc_2": "from the DAC current at the calibrated codes",
     "dac_static_ua_0": "the loaded ring's current at the lowest band",
     "c_unit_ff": "C_V taken at the preset codes for every code",
-    "vbp_filter_ns": "filter and hold switch sizes into 44 pF, not measured",
-    "vbp_bypass_ns": "bypassed filter and hold switch sizes into 44 pF, not measured",
 }
 
 
@@ -147,9 +144,7 @@ def parameters(corner):
 
     params["hold_points"] = len(HOLD_TIMES_US) + 1
     params["dac_enable_ns"] = fit["enable_ns"]
-    bypassed = 1 / (1 / FILTER_OHM + 1 / BYPASS_OHM)
-    params["vbp_filter_ns"] = (FILTER_OHM + SWITCH_OHM) * HELD_F * 1e9
-    params["vbp_bypass_ns"] = (bypassed + SWITCH_OHM) * HELD_F * 1e9
+    params["vbp_filter_ns"], params["vbp_bypass_ns"] = FILTER[corner]
     for index, (time, share) in enumerate(zip((0.0,) + HOLD_TIMES_US, (1.0,) + fit["hold"])):
         params[f"hold_time_us_{index}"] = time
         params[f"hold_scale_{index}"] = share
