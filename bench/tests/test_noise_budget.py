@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import noise_budget as nb  # noqa: E402
+import common  # noqa: E402
 from common import SimulationError  # noqa: E402
 
 F_REF = 75e6
@@ -296,3 +297,9 @@ def test_time_domain_sign_detector_agrees_with_the_linear_loop():
     assert figures["rj_time_domain_ps"] == pytest.approx(figures["rj_ps"], rel=0.1)
     assert figures["detector_sigma_time_domain_ps"] == pytest.approx(figures["detector_sigma_ps"], rel=0.1)
     assert figures["detector_sigma_ps"] > 5
+
+
+def test_budget_runs_and_prints_the_rtl_loop():
+    figures, _, _ = nb.budget(synthetic_sources())
+    assert nb.KI == common.KI_NOMINAL / 2 ** common.KI_FRACTION
+    assert (figures["ki"], figures["latency"]) == (common.KI_NOMINAL, common.LATENCY)
