@@ -324,7 +324,10 @@ def edge_run(path, vdd, t_ref, cycles=2):
     t = data["time"]
     level = vdd / 2
     ck_rise = edges(t, data["CK"], level)
-    fast = ring_pace(ck_rise[ck_rise > t[-1] - cycles * t_ref], t_ref / RATIO)
+    # A slow ring held for a whole reference cycle leaves too few rises in
+    # the window, so its pace is then taken from the last RATIO rises.
+    window = ck_rise[ck_rise > t[-1] - cycles * t_ref]
+    fast = ring_pace(window if len(window) >= 4 else ck_rise[-RATIO:], t_ref / RATIO)
     times, errors, _, counts = replaced_cycles(ck_rise, edges(t, data["SEL"], level), t_ref / RATIO)
     if len(times) < cycles + 1 or np.any(counts[-cycles:] != RATIO):
         return {"counted": False, "fast": fast}

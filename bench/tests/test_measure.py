@@ -430,6 +430,14 @@ def test_edge_run_pace_of_a_ring_that_misses_the_count(tmp_path, scale, fast):
     assert not figures["counted"] and figures["fast"] == fast
 
 
+def test_edge_run_pace_of_a_slow_ring_held_for_a_whole_cycle(tmp_path):
+    # a ring 15 % slow, held for 11.8 ns before its last three rises
+    rises = np.concatenate([2e-9 + 1.15 * T0 * np.arange(20), 2e-9 + 1.15 * T0 * 19 + 11.8e-9 + 1.15 * T0 * np.arange(3)])
+    path = write_edge(tmp_path / "edge.txt", rises, [0], [0])
+    figures = measure.edge_run(path, VDD, T_REF, cycles=1)
+    assert not figures["counted"] and figures["fast"] == 0
+
+
 @pytest.mark.parametrize("periods, fast", [
     ([0.98 * T0] * 6 + [5 * T0], 1),
     ([1.02 * T0] * 6 + [0.2 * T0], 0),
