@@ -18,11 +18,11 @@ import measure
 from common import DECKS, FINE_MID, SPICE_FAILURES, T0, T_REF, SimulationError, kit_cell_file, main
 
 # Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
-# sample start there. The VCTRL levels are scaled from the ring with the
-# tri-state mux and VREP, which ran 1.92 and 1.91 ns periods at the levels of
-# the earlier ring (1.077 V at tt, 0.976 V at ff_cold), taking the frequency
-# as proportional to VCTRL less 0.45 V.
-EDGE_START = {"tt": (53, 1.172), "ss_hot": (29, 1.332), "ff_cold": (71, 1.051)}
+# sample start there. The tt and ff_cold levels are the balances of this bench
+# without mismatch and on its first ff_cold sample. ss_hot has not been run
+# with the tri-state mux and VREP, so its level is the earlier ring's moved as
+# much as those two moved (about 70 mV).
+EDGE_START = {"tt": (53, 1.147), "ss_hot": (29, 1.287), "ff_cold": (71, 1.027)}
 EDGE_PIN_SLOPE = -30e-12 / 1e-3
 EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
