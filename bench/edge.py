@@ -20,8 +20,8 @@ from common import DECKS, FINE_MID, SPICE_FAILURES, T0, T_REF, SimulationError, 
 # Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
 # sample start there. The tt and ff_cold levels are the balances of this bench
 # without mismatch and on its first ff_cold sample. ss_hot has not been run
-# with the tri-state mux and VREP, so its level is the earlier ring's moved as
-# much as those two moved (about 70 mV).
+# with the tri-state mux and VREP, so its level is the earlier ring's raised
+# by the 70 mV that tt moved (51 mV at ff_cold).
 EDGE_START = {"tt": (53, 1.147), "ss_hot": (29, 1.287), "ff_cold": (71, 1.027)}
 EDGE_PIN_SLOPE = -30e-12 / 1e-3
 EDGE_PIN_STEP = 0.03
