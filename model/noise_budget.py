@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import common as bench  # noqa: E402
 import measure  # noqa: E402
-from common import SimulationError, in_parallel, need, run_deck  # noqa: E402
+from common import KI_FRACTION, KI_NOMINAL, LATENCY, SimulationError, in_parallel, need, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
@@ -54,9 +54,8 @@ F_REF     = bench.F_REF
 N_DIV     = bench.N_DIV
 F0        = F_REF * N_DIV
 T0        = 1 / F0
-KI        = 3 / 16            # fine codes a decision at the trimmed LSB
-LATENCY   = 1                 # reference cycles from decision to code
 BAND      = (10e3, 37.5e6)
+KI        = KI_NOMINAL / 2 ** KI_FRACTION    # fine codes a decision at the trimmed LSB
 
 # ------------------------------------------------------------------------------
 # Kick transient and node counts
@@ -791,6 +790,7 @@ def budget(sources, f_ref=F_REF, n=N_DIV):
         "replica_edge_sigma_fs": math.sqrt(sources["replica_white"]) * 1e15,
         "refbuf_edge_sigma_fs": math.sqrt(sources["refbuf_white"]) * 1e15,
         "fine_bandwidth_mhz": loop_bandwidth(loop) / 1e6,
+        "ki": KI_NOMINAL, "latency": loop["latency"],
         "rj_time_domain_ps": checked[0] * 1e12,
         "detector_sigma_time_domain_ps": checked[1] * 1e12,
         "rj_time_domain_quantised_ps": time_domain(sources, loop, quantised=True)[0] * 1e12,

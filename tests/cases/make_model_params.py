@@ -55,6 +55,11 @@ TUNING = {
 SLOPE_SPAN_V = 0.1        # ring table points either side of 600 MHz
 
 HOLD_TIMES_US = (0.05, 1.11, 11.41)
+
+# Time constant of the held VBP through its noise filter with FAST low and
+# high, in ns (schematic, signoff sim signoff/mdll.toml model --corner CORNER,
+# figures vbp_filter_ns and vbp_bypass_ns of the bias with its filter).
+FILTER = {"tt": (2595.3, 231.27), "ss_hot": (2971.1, 387.43), "ff_cold": (2292.9, 164.33)}
 TOP_MARGIN_V  = 0.1
 SIGMA_PS      = 5.0       # detector timing noise of the bench's parts, the plan's estimate
 
@@ -139,6 +144,7 @@ def parameters(corner):
 
     params["hold_points"] = len(HOLD_TIMES_US) + 1
     params["dac_enable_ns"] = fit["enable_ns"]
+    params["vbp_filter_ns"], params["vbp_bypass_ns"] = FILTER[corner]
     for index, (time, share) in enumerate(zip((0.0,) + HOLD_TIMES_US, (1.0,) + fit["hold"])):
         params[f"hold_time_us_{index}"] = time
         params[f"hold_scale_{index}"] = share
