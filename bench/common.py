@@ -29,6 +29,11 @@ N_DIV = 8
 F_TARGET = F_REF * N_DIV
 T0 = 1.0 / F_TARGET
 T_REF = 1.0 / F_REF
+
+# A ring point counts only above this frequency. At ff_cold the lowest
+# ring-curve current leaves a ring that moves only when a reference edge kicks
+# it, one edge a reference period, which must not enter the presets.
+RUNNING_MIN = 1.5 * F_REF
 FINE_MID = 64
 TRIM_NOMINAL = 4
 
@@ -280,18 +285,31 @@ def ring_point(path, vdd, settle=15e-9, periods=2):
 
 
 def ring_curve(corner, currents):
-    """Ring frequency and VCTRL at each supply current, from transients."""
+    """Ring frequency and VCTRL at each supply current, with the points at the
+    low end that do not run on their own left out."""
     def point(index, current):
         name = f"dco_ring_{index}"
         run = apart(corner, name)
         run_deck(run, name, "dco_ring.sp", {"iring": f"{current:.6e}"})
         lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log"),
                            ("dco_ring.dat", f"{name}.dat")])
-        frequency, vctrl, load = ring_point(corner.folder / f"{name}.dat", corner.vdd)
+        try:
+            frequency, vctrl, load = ring_point(corner.folder / f"{name}.dat", corner.vdd)
+        except SimulationError as problem:
+            print(f"# ring {current * 1e6:8.1f} uA  left out: {problem}", file=sys.stderr)
+            return None
+        if frequency < RUNNING_MIN:
+            print(f"# ring {current * 1e6:8.1f} uA  left out: {frequency / 1e6:.1f} MHz, kicked by the reference",
+                  file=sys.stderr)
+            return None
         return current, vctrl, frequency, load
 
-    points = np.array(sorted(in_parallel([lambda index=index, current=current: point(index, current)
-                                          for index, current in enumerate(currents)])))
+    found = in_parallel([lambda index=index, current=current: point(index, current)
+                         for index, current in enumerate(currents)])
+    running = [index for index, value in enumerate(found) if value is not None]
+    if len(running) < 4 or running != list(range(running[0], len(found))):
+        raise SimulationError(f"dco_ring: points {running} of {len(found)} run, not a contiguous top end of 4 or more")
+    points = np.array([found[index] for index in running])
     if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
     return points

@@ -92,6 +92,11 @@ def job(corner, workdir, name):
 # Ring at forced VCTRL: lock point, K_V and G_lock
 # ------------------------------------------------------------------------------
 
+# Lock VCTRL of the loop bench's presets at each corner. The first pair of
+# ring runs brackets 600 MHz 0.2 V either side of it.
+VCTRL_GUESS = {"tt": 1.15, "ss_hot": 1.31, "ff_cold": 1.03}
+
+
 def ring_run(corner, workdir, name, vring, tstop, tstep, tref, kicks=""):
     run = job(corner, workdir, name)
     include = run.folder / "kicks.sp"
@@ -587,7 +592,7 @@ def estimate(workdir, header, netlist, corner, out=None):
     high_voltage = re.findall(r"g5v0d10v5", text)
     run = SimpleNamespace(name=corner.name, vdd=float(corner.vdd), temp=float(corner.temp),
                           header=header, netlist=netlist, extra=extra,
-                          v_guess=getattr(corner, "v_guess", 1.1))
+                          v_guess=getattr(corner, "v_guess", VCTRL_GUESS.get(corner.name, 1.1)))
 
     # lock point
     ring, point = lock_point(run, workdir)
