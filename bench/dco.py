@@ -20,19 +20,30 @@ TABLE_NAMES   = {"fmin_mhz": "fmin_table_mhz", "fmax_mhz": "fmax_table_mhz", "ov
 
 
 def band_figures(table, ring):
+    """Band figures of the table over the codes whose operating points lie
+    inside the ring's measured range. At ff_cold the lowest bands sit below
+    the lowest ring point that runs on its own, so they are counted apart
+    and fmin is then left to the driven run."""
     def frequency(coarse, fine):
         point = operating_point(ring, table, coarse, fine)
-        if point is None:
-            raise SimulationError(f"code {coarse}/{fine} lies outside the ring's measured range")
-        return point[0]
+        return None if point is None else point[0]
 
     low = [frequency(code, 0) for code in range(128)]
     high = [frequency(code, 127) for code in range(128)]
-    overlaps = [(high[code] - low[code + 1]) / (high[code] - low[code]) * 100 for code in range(127)]
-    return {"fmin_mhz": low[0] / 1e6, "fmax_mhz": high[127] / 1e6,
-            "overlap_pct": min(overlaps), "overlap_worst_code": int(np.argmin(overlaps)),
-            "coarse_step_max_mhz": max(np.diff(low)) / 1e6,
-            "fine_range_min_mhz": min(h - l for h, l in zip(high, low)) / 1e6}
+    if high[127] is None:
+        raise SimulationError("code 127/127 lies outside the ring's measured range")
+    inside = [code for code in range(127) if None not in (low[code], high[code], low[code + 1])]
+    if not inside:
+        raise SimulationError("no coarse band lies inside the ring's measured range")
+    overlaps = {code: (high[code] - low[code + 1]) / (high[code] - low[code]) * 100 for code in inside}
+    figures = {"fmax_mhz": high[127] / 1e6, "overlap_pct": min(overlaps.values()),
+               "overlap_worst_code": min(overlaps, key=overlaps.get),
+               "coarse_step_max_mhz": max(low[code + 1] - low[code] for code in inside) / 1e6,
+               "fine_range_min_mhz": min(high[code] - low[code] for code in inside) / 1e6,
+               "bands_below_ring": sum(value is None for value in low)}
+    if low[0] is not None:
+        figures["fmin_mhz"] = low[0] / 1e6
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -47,7 +58,10 @@ def driven_point(corner, table, ring, coarse, fine):
     The settling is judged on VCTRL, because the ring's frequency over one
     reference period moves by about 1 % with the phase of its edges against
     the reference edges, even with a fixed supply current."""
+    # A code below the ring's measured range starts from its lowest point
     point = operating_point(ring, table, coarse, fine)
+    if point is None and (coarse, fine) == (0, 0):
+        point = (ring[0][2], ring[0][1])
     if point is None:
         raise SimulationError(f"code {coarse}/{fine} lies outside the ring's measured range")
     name = f"dco_driven_{coarse}_{fine}"
