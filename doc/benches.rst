@@ -17,16 +17,28 @@ failures log.
 The dco bench measures the DAC unit currents at DC at five VCTRL values and
 the ring's frequency, VCTRL and R_L current at eight supply currents, with the
 reference running, SEL low and vctrl_cap in its run state, because R_L and the
-replica path draw part of the VCTRL current in the loop. Every band is the
-frequency where the DAC current of a code meets the loaded ring's own
-I(VCTRL). From the same runs it takes, at the code pair nearest 600 MHz, the
-free-running and locked conductances and the locked VCTRL pole, with C_V from
-an AC run at 1 MHz of the DACs, vctrl_cap and the held ring. The locked
-conductance reads low by the replica path's current times its slope of
-frequency, about 30 uS at tt, so the ratio and the pole read on the high side.
+replica path draw part of the VCTRL current in the loop. Ring-curve points
+that do not run on their own (stopped, or below 1.5 times the reference
+frequency) are left out at the low end, and at least four contiguous top
+points must remain. The same ring curve serves the dco, model and loop
+benches. Every band of the table is the frequency where the DAC current of a
+code meets the loaded ring's own I(VCTRL). A band below the lowest running
+ring point is counted apart, and the table's fmin is then not defined.
+
+The band rows are judged on five short driven transients, in which the bias,
+both DACs and vctrl_cap drive a free VCTRL into the ring (50 steps a ring
+cycle, KLU). They are run at the codes 0/0 and 127/127 and, at the table's
+least-overlap band w, at w/0, w/127 and w+1/0. Code 0/0 starts from the
+lowest running ring point. VCTRL must settle within 1 mV between the two
+measured reference periods (driven_settle_mv). The table's figures are
+printed beside them (fmin_table_mhz and the like). From the same runs the
+bench takes, at the code pair nearest 600 MHz, the free-running and locked
+conductances and the locked VCTRL pole, with C_V from an AC run at 1 MHz of
+the DACs, vctrl_cap and the held ring.
 
 The following table gives the bench's figures at the three corners
-(schematic, runs ``signoff sim signoff/mdll.toml dco --corner CORNER``).
+(schematic, runs ``signoff sim signoff/mdll.toml dco --corner CORNER`` on the
+merged design).
 
 .. list-table::
    :header-rows: 1
@@ -36,71 +48,90 @@ The following table gives the bench's figures at the three corners
      - ss_hot
      - ff_cold
      - Limit or budget
-   * - Lowest band at fine code 0 (fmin)
-     - 246.6 MHz
-     - 414.9 MHz
-     - 116.4 MHz
+   * - Lowest band at fine code 0 (band_low, driven 0/0)
+     - 227.76 MHz
+     - 378.17 MHz
+     - 110.30 MHz
      - at most 525 MHz
-   * - Highest band at fine code 127 (fmax)
-     - 987.8 MHz
-     - 1022.2 MHz
-     - 932.9 MHz
+   * - Highest band at fine code 127 (band_high, driven 127/127)
+     - 883.03 MHz
+     - 841.76 MHz
+     - 835.17 MHz
      - at least 675 MHz
    * - Least overlap of adjacent bands, share of the fine range
-     - 56.7 %
-     - 55.4 %
-     - 57.6 %
+       (band_overlap, driven at band w)
+     - 53.15 %
+     - 49.88 %
+     - 53.43 %
      - at least 33.34 %
-   * - Largest coarse step
-     - 6.95 MHz
-     - 6.71 MHz
-     - 7.07 MHz
+   * - fmin, fmax and overlap from the table
+     - 227.42 MHz, 881.67 MHz, 50.83 %
+     - 377.75 MHz, 904.03 MHz, 49.65 %
+     - not defined, 834.81 MHz, 51.99 %
      -
-   * - Smallest fine range
-     - 10.8 MHz
-     - 7.5 MHz
-     - 13.2 MHz
+   * - Least-overlap band w
+     - 120
+     - 124
+     - 120
      -
-   * - VCTRL at 600 MHz
-     - 1.077 V
-     - 1.217 V
-     - 0.976 V
+   * - Largest coarse step (coarse_step_max_mhz)
+     - 6.17 MHz
+     - 5.81 MHz
+     - 6.17 MHz
+     -
+   * - Smallest fine range (fine_range_min_mhz)
+     - 8.33 MHz
+     - 5.25 MHz
+     - 10.30 MHz
+     -
+   * - VCTRL settling between the measured periods (driven_settle_mv)
+     - 0.046 mV
+     - 0.645 mV
+     - 0.120 mV
+     - within 1 mV
+   * - VCTRL at 600 MHz (vctrl_lock_v)
+     - 1.147 V
+     - 1.314 V
+     - 1.028 V
      -
    * - Free-running conductance g_free
-     - 783 uS
-     - 678 uS
-     - 911 uS
+     - 801.8 uS
+     - 688.9 uS
+     - 932.4 uS
      -
    * - Locked conductance g_lock
-     - 535 uS
-     - 470 uS
-     - 628 uS
+     - 566.6 uS
+     - 494.0 uS
+     - 661.0 uS
      -
    * - Ratio g_free / g_lock
-     - 1.46
-     - 1.44
-     - 1.45
+     - 1.415
+     - 1.394
+     - 1.411
      - at most 1.5
    * - C_V at the preset codes
-     - 3.52 pF
-     - 3.74 pF
-     - 3.44 pF
+     - 3.461 pF
+     - 3.602 pF
+     - 3.427 pF
      -
    * - Locked VCTRL pole C_V / g_lock
-     - 6.6 ns
-     - 8.0 ns
-     - 5.5 ns
+     - 6.11 ns
+     - 7.29 ns
+     - 5.18 ns
      - at most 10 ns
    * - CPU minutes
-     - 4.5
-     - 5.2
-     - 7.5
+     - 3.78
+     - 3.70
+     - 3.66
      -
 
-At ff_cold the lowest point of the ring sweep (357 uA, VCTRL 0.64 V) moves
-only when a reference edge kicks it, so the 116.4 MHz of band_low there is
-interpolated from a point that does not oscillate (MDLL design failures log,
-section 5). The coarse bands at tt are drawn below (made by ``make tuning``).
+At ff_cold the lowest ring-curve point (357 uA) stops and is left out, and
+bands 0 to 9 lie below the lowest running ring point, so the table's fmin is
+not defined there. band_low comes from the driven run at code 0/0, which runs
+at 110.3 MHz with VCTRL at 0.684 V. The driven figures at ss_hot sit 62 MHz
+under the table's fmax because the DAC table stops at 1.5 V. The earlier
+figures of this bench are given in the MDLL design failures log, section 22.
+The coarse bands at tt are drawn below (made by ``make tuning``).
 
 .. image:: img/tuning_tt.png
 
@@ -116,8 +147,11 @@ frequency, VCTRL and R_L current at eight supply currents with the reference
 running, and the coarse code nearest 600 MHz at fine code 64 is taken where
 the DAC current meets the loaded ring's own current, then the fine code
 nearest 600 MHz at that coarse code. The DOFS code comes from the detector's
-skew sweep. The whole transistor deck then starts from these codes with
-VCTRL preset and runs for 48 reference cycles at a time step of at most 1/50
+skew sweep. The ring curve leaves out its low-end points that do not run,
+as in the dco bench (section 1). Ki and the filter latency are read from the
+RTL's reset values (8/16 and one cycle). FAST is driven high through a kit
+buffer, and VBP starts from the operating point. The whole transistor deck
+then starts from these codes with VCTRL preset and runs for 48 reference cycles at a time step of at most 1/50
 of a ring period, with reltol 1e-3. The fine-loop filter runs from its RTL
 through d_cosim in Icarus, and every logic output reaches the analog blocks
 through a ``sky130_fd_sc_hd__buf_1``. REF is driven through 50 ohm with
@@ -166,9 +200,9 @@ span (largest less smallest code).
 2.3 Result
 ----------
 
-The following table gives the loop bench's figures with the held bias as
-built, VBP, VBPC and VBPF each held behind its own switch (schematic, runs
-``signoff sim signoff/mdll.toml loop --corner CORNER``).
+The following table gives the loop bench's figures on the merged design,
+with Ki 8/16 read from the RTL (schematic, runs ``signoff sim
+signoff/mdll.toml loop --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -179,39 +213,45 @@ built, VBP, VBPC and VBPF each held behind its own switch (schematic, runs
      - ff_cold
    * - locked
      - 1
-     - 1
      - 0
+     - 1
    * - Settling cycle count
-     - 10
-     - 24
-     - 49
+     - 4
+     - 50
+     - 5
    * - Peak replaced-cycle error, last 16 cycles
-     - 11.5 ps
-     - 10.9 ps
-     - 27.9 ps
+     - 10.03 ps
+     - 33.18 ps
+     - 15.39 ps
    * - Fine-code span and median, last 16 cycles
-     - 2, 80.5
-     - 2, 42
-     - 2, 80
+     - 2, 90
+     - 4, 10
+     - 3, 91
    * - Coarse code, fine preset, DOFS code
-     - 53, 87, 15
-     - 29, 63, 17
-     - 71, 87, 14
+     - 65, 88, 15
+     - 42, 42, 17
+     - 82, 93, 14
+   * - VCTRL preset
+     - 1.147 V
+     - 1.314 V
+     - 1.028 V
+   * - Supply current
+     - 1.743 mA
+     - 1.731 mA
+     - 1.815 mA
    * - CPU minutes of the bench
-     - 29.1
-     - 24.2
-     - 32.1
+     - 13.3
+     - 12.5
+     - 15.8
 
-The loop misses lock at ff_cold by a few ps. There the replaced edge passes
-the mux 27 ps sooner than the ring's own edges, and the replica path's charge
-puts a sawtooth of 24 to 28 mV on VCTRL. At reltol 1e-3 the replaced-cycle
-error also moves by 5 to 10 ps from cycle to cycle at a fixed code (section
-3.1). The attempts on this row are given in the MDLL design failures log,
-section 5. At ss_hot the preset fine code lies about 21 codes from the lock
-code, so the filter slews for most of the run before the error settles. The
-lock transient at tt is drawn in ``doc/img/lock_transient.png`` (``make
-plot``), taken with the first detector (MDLL design failures log,
-section 4).
+The loop locks at tt and ff_cold. At ss_hot the fine code ran from its preset
+of 42 down to about 10 and the error peaked at 33 ps, because the preset
+taken from the free-running tables lies about 30 codes above the lock code,
+as in every earlier version. The fine code stayed below 64 there, so the run
+did not cross the mid-scale carry. The attempts on lock are given in the MDLL
+design failures log, section 5. The lock transient in
+``doc/img/lock_transient.png`` (``make plot``) was taken with the first
+detector (MDLL design failures log, section 4).
 
 3. Replaced edge (edge)
 =======================
@@ -222,208 +262,85 @@ section 4).
 The edge bench holds refbuf, the dco with its three restorers, div_select,
 erl, bbpd, outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the
 real fine DAC and by one copy of the coarse unit cell at the held code, both
-on the bias block, which is exact for the schematic. The held code is taken
-rather than a bench current so that VCTRL carries the DAC drains, C_D and R_L
-of the loop, which shape the ring's own cycles around the replaced edge. Two
-0 V sources in the DAC outputs read the coarse and fine currents.
+on the bias block, which is exact for the schematic. Two 0 V sources in the
+DAC outputs read the coarse and fine currents. Every run of a sample goes
+through one ngspice process fed through its pipe, so every step sees the same
+mismatch draw. Runs use KLU at 50 steps a ring cycle, and a reset deck runs
+before every free run. A sample runs in three steps:
 
-Every run of a sample goes through one ngspice process fed through its pipe,
-so every step sees the same mismatch draw. A change of the coarse code is an
-``alterparam`` of the held cell's unit count and a ``reset``, which keeps the
-draw and drops every earlier ``alter``. Every run uses reltol 1e-4, because
-at 1e-3 the error wandered by 5 to 10 ps from cycle to cycle at a fixed code.
-A sample runs in three steps, as the part's calibration would:
+1. DOFS calibration. One ideal bench edge (50 ps, 100 ohm) drives both
+   detector inputs from rest, because the bbpd has no DCAL path, and a
+   bisection finds the code whose flip point lies nearest zero.
+2. Pinned runs. VCTRL is held through a 1 ohm pin with edge replacement on.
+   The levels find the coarse code, the pair of adjacent fine codes whose
+   decisions differ and the balance VCTRL, with a bracket aimed at 5 ps and
+   up to 6 levels. The load and g_lock come from a least-squares line
+   through every pinned level.
+3. Free runs. Each of the two fine codes gets a fresh run, pinned only until
+   3 ns after the first replaced edge, after which the DACs and bias drive
+   VCTRL through vctrl_cap. The first reference cycle after the release is
+   not judged. The next two are judged, with up to four more while the error
+   still moves by more than 2 ps. If the two codes decide the same way, the
+   search aims past the flip, up to 6 free runs.
 
-1. DOFS calibration. One bench edge (50 ps, 100 ohm) drives both detector
-   inputs from rest, with the 1 ohm links from the restorers opened. A
-   bisection of the code finds the change of EARLY. The flip points of the
-   two codes around it are then bisected in turn from 16 ps, each step
-   halving one bound, only until their bounds show which code flips nearer
-   zero. That code is bisected on to 0.5 ps and kept. This takes 15 to 19
-   runs.
-2. Pinned runs. VCTRL is held through the 1 ohm pin for the whole run, with
-   edge replacement on, at the corner's start code. Each level gives the
-   detector skew, the EARLY decision, the replaced-cycle error and the VCTRL
-   load (the DAC current less the current taken by the pin) of one reference
-   cycle. The first level is the corner's VCTRL at 600 MHz and is judged on
-   the third reference edge. Each later level moves the pin in the running
-   transient and is judged on the second edge after the move. Until the
-   decisions differ, the next level aims 10 ps past the flip point along
-   -30 ps/mV, or along the line through the two levels nearest it (steps of
-   0.05 to 30 mV). Once two adjacent levels decide opposite ways, the next
-   level aims 10 ps past the flip along the line through the two levels
-   nearest it, held between 10 and 90 % of the bracket. The runs end when the
-   bracket spans 20 ps of skew or less, after five levels at most.
-3. Balance and codes. Skew, error and load are taken as linear in VCTRL
-   between the two levels of the bracket. The balance lies where the skew
-   meets the calibrated flip point, or in the middle of the bracket when the
-   ring's own edges put the flip outside it. The coarse unit current there
-   sets the coarse code that leaves the fine code nearest mid-scale. DAC
-   operating points at the balance VCTRL (``op``, about 1 s each) find by
-   bisection the two adjacent fine codes whose currents lie on either side of
-   the load, and two more, 5 mV higher, give the DAC's output conductance
-   g_dac.
+replaced_error_ps is the largest error magnitude over the judged cycles of
+the adjacent pair whose decisions differ, dither included. The figure of the
+pinned runs is printed beside it as replaced_error_pinned_ps, for comparison
+only. A sample without eight CK edges in a cycle, without a balance within 6
+runs, or with an error that has not settled exits non-zero. The replaced
+cycle and its error are those of the loop bench (section 2.2).
 
-The error of the loop held at a fine code follows from the balance. A code
-whose DAC current at the balance VCTRL is I settles where that current meets
-the load, at dV = (I - I_load) / (g_lock + g_dac) from the balance, where
-g_lock is the load's slope in the two pinned levels (the locked conductance
-of the sample). Its error is then the error at the balance plus the error's
-slope against VCTRL times dV, and its skew follows in the same way. The
-dither is half the difference of the two codes' errors, so a large step of
-the fine DAC at a carry shows in it in full.
-
-The limits are counts: 19 calibration runs, 5 pinned levels and 13 operating
-points. A sample whose levels all decide one way, whose balance needs a
-coarse or fine code outside 0 to 127, or whose skew does not fall or load
-does not rise with VCTRL, stops with its reason and prints no figure.
-
-The replaced cycle and its error are those of the loop bench (section 2.2),
-so the figure compares with the lock criterion. The error is 7/8 of the path
-skew less the detector offset when the ring's own cycles are equal. They are
-not, because the reference path draws its charge from VCTRL on both REF
-edges, four ring cycles apart, so the path skew printed holds that share too.
-
-The ring-run search stays reachable as the bench's ``--ring-runs`` option,
-for a comparison without mismatch. After the same calibration and pinned
-runs it sets the codes from the pinned estimate and runs the ring with VCTRL
-free from the first replaced edge on, up to six runs of 60 to 100 ns, each
-judged on its third and fourth reference edges, until two adjacent fine codes
-decide opposite ways. A code is never changed in a running ring, because the
-ring then settles slowly, and the pin is released 3 ns after the first
-replaced edge, because a later release put the first free edge 90 ps off.
-
-3.2 Printed figures
--------------------
-
-The bench prints the following figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ``replaced_error_ps``
-     - larger magnitude of the replaced-cycle error at the two codes, the
-       row's figure
-   * - ``error_at_balance_ps``
-     - mean error of the two codes
-   * - ``balance_error_ps``
-     - error at the balance, interpolated between the two pinned levels
-   * - ``bracket_ps``
-     - skew span of the two pinned levels around the decision change
-   * - ``detector_offset_ps``
-     - mean skew of PRE_CK against REFR_CK at the detector of the two codes,
-       positive for a ring late
-   * - ``path_skew_ps``
-     - skew that the path adds to the replaced edge, detector offset plus
-       8/7 of the error at the balance
-   * - ``dither_ps``
-     - half the error step between the two codes
-   * - ``dofs_code``, ``flip_ps_trimmed``
-     - the calibrated code and its flip point with the bench edge
-   * - ``coarse_code``, ``fine_code_low``
-     - the coarse code from the pinned runs and the lower of the two fine
-       codes
-   * - ``error_code_low_ps``, ``error_code_high_ps``
-     - error of each of the two codes
-   * - ``fine_step_ua``
-     - DAC current step between the two codes
-   * - ``error_per_mv_ps``, ``g_lock_us``, ``g_dac_us``
-     - slope of the error against VCTRL, locked conductance and DAC output
-       conductance used for the codes' errors
-   * - ``cal_runs``, ``pinned_runs``, ``dac_points``
-     - counts of the runs of each step
-   * - ``cpu_minutes``
-     - CPU time of the sample, ngspice included
-
-3.3 Result
+3.2 Result
 ----------
 
-The following table gives the bench with the rule for the pinned levels of
-section 3.1 (schematic, mismatch samples at fixed seeds). The sign-off run on
-a clean clone ran 30 samples, 8 at a time beside the other benches, and its
-rows give the range over the samples that finished.
+The following table gives the bench's figures (schematic, runs ``signoff sim
+signoff/mdll.toml edge --corner CORNER --samples N -j 1``). These are samples
+run while the design was made. A sample number names different parts on
+different designs. The samples of the sign-off run on the present design are
+not yet in, so replaced_error is not judged on them here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 12 10 10 36
 
-   * - Sample
-     - replaced_error_ps
-     - Bracket
-     - Pinned levels
+   * - Design and corner
+     - Sample
+     - replaced_error_ps (free)
+     - replaced_error_pinned_ps
      - CPU minutes
-     - Run
-   * - tt, no mismatch
-     - 22.7 ps
-     - 6.1 ps
+   * - Merged design, tt
+     - no mismatch
+     - 9.96
+     - 8.08
+     - 3.63
+   * - Merged design, tt
+     - 1
+     - 22.08
+     - 48.80 (not meaningful)
+     - 5.02
+   * - Merged design, tt
      - 2
-     - 3.5
-     - ``signoff sim signoff/mdll.toml edge --corner tt --samples 0 -j 1``
-   * - tt, sample 1
-     - 43.6 ps
-     - 20.9 ps
-     - 5
-     - 5.1
-     - ``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2
-       -j 3 --out build/signoff/edge_cheap3``
-   * - tt, sample 2
-     - 34.5 ps
-     -
-     - 4
-     - 4.2
-     - same run
-   * - ss_hot, sample 1
-     - 44.5 ps
-     - 25.7 ps
-     - 5
-     - 4.2
-     - same run
-   * - ss_hot, sample 2
-     - 35.0 ps
-     - 26.3 ps
-     -
-     - 4.3
-     - same run
-   * - tt, 10 samples
-     - 19.2 to 76.1 ps
-     -
-     -
-     - 4.3 to 9.9
-     - sign-off run on a clean clone (``.ci/run``)
-   * - ff_cold, 10 samples
-     - 37.5 to 79.5 ps
-     -
-     -
-     - 4.3 to 9.9
-     - same run
-   * - ss_hot, 4 of 10 samples
-     - 16.6 to 32.0 ps
-     -
-     -
-     - 4.3 to 9.9
-     - same run
+     - 18.90
+     - 18.82
+     - 3.93
+   * - Merged design, ff_cold
+     - 1
+     - 14.63
+     - 16.15
+     - 4.57
+   * - Merged design, ff_cold
+     - 2
+     - 16.37
+     - 12744 (not meaningful)
+     - 6.14
 
-The bracket, level count and CPU time of the sample without mismatch come
-from the same command before the held bias was mended, which gave 22.8 ps with the
-codes 16, 53 and 82/83 (DOFS, coarse, fine), -22.6 ps at the balance, a path
-skew of -30.1 ps and a dither of 0.9 ps. The row misses at every corner.
-Six ss_hot samples of the sign-off run stopped: three because the VCTRL load
-fell over a 0.5 mV step between two pinned levels, one with contrary
-decisions at adjacent levels, one with three CK rises in a pinned run, and
-one that decided one way at all five pinned levels. The same sample numbers
-gave different figures in the two runs (tt sample 1 gave 19.2 ps in the
-sign-off run and 43.6 ps above), and whether the two draw the same mismatch
-for a sample number was not checked. On ss_hot sample 2 the ring's edges
-decided early at a skew of 16.7 ps, 14 ps past the calibrated flip of
-2.75 ps, so the balance was
-taken in the middle of its bracket, and the figure moves by up to 14 ps with
-the place of the ring's own flip inside a bracket of 20 to 26 ps.
-
-The pinned figure lies 3.4 to 19.5 ps above the ring-run figure of the same
-samples, and the ring-run search gives 9.1 ps at tt without mismatch. The
-attempts and their causes are given in the MDLL design failures log,
+The free figure is within 25 ps on every sample run. ss_hot was not run,
+because its start level (1.287 V) is a guess. The CPU aim of 4 minutes a
+sample is not met (3.6 to 6.1). The pinned figure takes its error slope from
+two bracket levels only, and is not meaningful where their VCTRLs lie
+0.03 mV apart. Some fresh ring runs start 60 to 90 ps slow over their first
+8 cycles, after which SEL rises right after every replaced edge. That fault
+was seen on the design before the merges and is not fixed. The earlier runs
+and the faults of the bench are given in the MDLL design failures log,
 section 6.
 
 4. Real-number model (model)
@@ -580,8 +497,8 @@ step.
 4.4 Result
 ----------
 
-The following table gives the model's figures with the held bias as built
-(model, runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
+The following table gives the model's figures on the merged design (model,
+runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -592,55 +509,77 @@ The following table gives the model's figures with the held bias as built
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 0.962 %
-     - 1.180 %
-     - 1.039 %
+     - 2.996 %
+     - 0.606 %
+     - 0.967 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 0.31 MHz
-     - 0.37 MHz
-     - 0.04 MHz
+     - 2.61 MHz
+     - 2.44 MHz
+     - 1.80 MHz
      - 2 to 4 MHz
+   * - Bandwidth from the closed form (fine_bw_formula_mhz)
+     - 6.99 MHz
+     - 10.86 MHz
+     - 5.84 MHz
+     -
+   * - Loop gain, fitted and from the closed form
+     - 0.159, 0.284
+     - 0.152, 0.369
+     - 0.121, 0.258
+     -
    * - Random jitter estimate (random_jitter, tt only)
-     - 11.06 ps
-     - 5.88 ps
-     - 15.35 ps
-     - at most 8 ps
-   * - Detector input rms from the noise budget
-     - 25.1 ps
-     - 13.2 ps
-     - 34.9 ps
+     - 1.815 ps
+     - 1.51 ps
+     - 2.12 ps
+     - at most 8 ps (stretch 6 ps)
+   * - Detector input rms from the noise budget (detector_sigma_ps)
+     - 3.79 ps
+     - 3.05 ps
+     - 4.45 ps
      -
-   * - Held DAC current after 11.41 us, share of driven
-     - 0.99984
-     - 1.00089
-     - 1.00017
+   * - Ki and latency, read from the RTL
+     - 8, 1
+     - 8, 1
+     - 8, 1
      -
-   * - DAC restart time constant, HOLD high
-     - 2.14 ns
-     - 0.81 ns
-     - 1.68 ns
+   * - TRIM code
+     - 4
+     - 6
+     - 4
      -
-   * - Assertions that fired
-     - 0
-     - 0
-     - 0
+   * - Fine and coarse code at lock
+     - 84, 65
+     - 83, 41
+     - 82, 82
+     -
+   * - Locked fine step (fine_step_locked_khz)
+     - 121.5 kHz
+     - 127.0 kHz
+     - 129.8 kHz
+     -
+   * - Held VBP time constant through the filter, FAST low and high
+     - 2595 ns, 231 ns
+     - 2971 ns, 387 ns
+     - 2293 ns, 164 ns
+     -
+   * - Held droop in 10 us, leakage drop across the filter
+     - -1.11 uV, 0.39 uV
+     - -23.1 uV, 18.97 uV
+     - -1.41 uV, 0.33 uV
      -
    * - CPU minutes of the bench
-     - 17.2
-     - 19.1
-     - 24.4
+     - 9.1
+     - 8.9
+     - 10.8
      -
 
-The worst period error of a wake falls either in the 8th cycle, where VCTRL
-is still settling from VDD, or within ten cycles after the hold switches
-close in the 32nd cycle, where the fine loop takes out the step between the
-held and the driven current. The worst wakes are at ss_hot in the 37th cycle
-and at ff_cold in the 32nd. With a detector input of 13 to 35 ps rms the
-averaged response to 64 half-code steps is mostly noise, so the fitted
-bandwidth is not a meaningful figure and fine_bandwidth misses at every
-corner. The attempts on these rows are given in the MDLL design failures log,
-sections 9 and 10.
+wake_error misses at tt at one START phase. It is 3.00 % with START at
+3.5/8 of the reference period and 0.30 to 0.47 % at the other seven phases.
+The cause is not traced. fine_bandwidth misses at ff_cold by 0.2 MHz. The
+model holds the VBP filter as a time constant measured by the ``vbp_filter``
+deck, for FAST low and high. The attempts on these rows are given in the MDLL
+design failures log, sections 9, 10 and 21.
 
 4.5 Agreement with the transistor loop
 --------------------------------------
@@ -660,8 +599,9 @@ a picosecond, so comparing raw codes would count a shifted dither as a model
 error as large as the whole settling. The 4-cycle mean removes the dither and
 keeps the slew and the settled code, which are what the model must predict.
 
-The following table gives the model error (model against schematic, runs
-``signoff sim signoff/mdll.toml loop --corner CORNER``).
+The following table gives the model error on the merged design (model
+against schematic, runs ``signoff sim signoff/mdll.toml loop --corner
+CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -672,50 +612,48 @@ The following table gives the model error (model against schematic, runs
      - ff_cold
      - Limit
    * - Model error (model_agreement)
-     - 130.8 %
-     - 66.7 %
-     - 100 %
+     - 300 %
+     - 117.2 %
+     - 550 %
      - at most 20 %
 
-In the tt run (48 cycles, 20.1 CPU minutes with the model) the transistor
-loop turned at code 84 after five cycles and then slewed down by one code
-every five cycles to 79 at the end of its run, while the model slewed
-straight down at the acquisition gain and dithered between 77 and 79 from
-cycle 14 on. The attempts on this row are given in the MDLL design failures
+The model has not been fitted again since the dco, bias and fine DAC
+changed. The attempts on this row are given in the MDLL design failures
 log, section 11.
 
-4.6 Circuit faults on a model row
----------------------------------
+4.6 Circuit faults
+------------------
 
-Two circuit faults are planted for the model's rows, each a patch applied to
-a copy of the project, with an entry in the sign-off configuration that
-expects fine_bandwidth to fail. ``fault_circuit_model_row.patch`` draws the
-fixed sink of the fine DAC's reference in the bias with 24 units instead of
-12, so the fine LSB is 1.6 to 2 times its design value over the TRIM codes.
-``fault_circuit_model_row_cd.patch`` draws C_D with w=310 instead of 31,
-about 20 pF instead of 2 pF. The following table gives the model's figures
-of each patched copy against the clean design (model, runs ``signoff sim
-signoff/mdll.toml model --corner tt`` in the patched copy, held bias as
-built).
+Two circuit faults are aimed at rows that the clean design meets, each a
+patch applied to a copy of the project. The fine-scale fault leaves
+idac_fine_scale at 1. The filter fault swaps the w and l of the VBP filter
+resistor, which leaves about 66 ohm. The following table gives the figures
+of each patched copy against the clean design at tt (schematic for the dco
+bench, model for the model bench, runs ``signoff sim signoff/mdll.toml dco
+--corner tt`` and ``signoff sim signoff/mdll.toml model --corner tt`` in the
+patched copy).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Fault
+     - Figure
      - Clean
-     - Fine reference sink doubled
-     - C_D ten times
-   * - Fine-loop bandwidth (fine_bandwidth)
-     - 0.31 MHz
-     - 0.75 MHz
-     - 0.04 MHz
-   * - Wake error (wake_error)
-     - 0.962 %
-     - 1.079 %
-     - 735.6 %
+     - Patched
+     - Caught by
+   * - Fine scale left at 1
+     - band_overlap, fine_range_min_mhz
+     - 53.15 %, 8.33 MHz
+     - 6.63 %, 4.73 MHz
+     - band_overlap
+   * - VBP filter resistor w and l swapped
+     - random_jitter, detector sigma, fine_bandwidth, wake_error
+     - 1.815 ps, 3.79 ps, 2.61 MHz, 2.996 %
+     - 7.99 ps, 17.98 ps, 0.037 MHz, 1.64 %
+     - random_jitter_stretch (6 ps), not random_jitter (8 ps)
 
-Neither fault can be caught while the clean design misses fine_bandwidth at
-every corner (MDLL design failures log, section 14).
+The two earlier circuit faults aimed at fine_bandwidth, which is missed at
+ff_cold, and were removed (MDLL design failures log, section 14).
 
 5. Noise budget
 ===============
@@ -783,7 +721,8 @@ The first holds because the replaced edge starts every period at the
 reference edge r(n), so the ring's accumulated error is reset each reference
 period. The second is the detector, which compares the ring's own eighth edge
 with the next replaced edge and adds its own noise e(n). The third is the
-first-order filter with Ki = 3/16 a decision, one reference cycle late, with
+first-order filter with Ki and its latency read from the RTL's reset values
+(8/16 a decision, one reference cycle late), with
 the bang-bang detector linearised for a Gaussian input of rms sigma. The
 fourth sets each cycle from the fine code (kappa seconds a code, the fine
 step over f0 squared), the fractional frequency noise y of the ring and
@@ -931,8 +870,11 @@ no bbpd, so the detector was taken from its schematic.
      - 4.2
      - 4.1
 
-The following table sets the estimate of the model bench's own run with the
-held bias as built (section 4.4) against the two random jitter rows of the
+The by-source table above predates the VBP filter, the regulator and the
+steering fine DAC, and was taken with Ki 3/16. It is kept to show where the
+noise came from. The following table sets the estimate of the model bench's
+run on the merged design (section 4.4), in which the noise budget brackets
+600 MHz around each corner's lock VCTRL, against the two random jitter rows of the
 specification, which apply at the typical corner.
 
 .. list-table::
@@ -944,14 +886,14 @@ specification, which apply at the typical corner.
      - Status
    * - random_jitter
      - at most 8 ps rms, 10 kHz to 37.5 MHz
-     - 11.06 ps rms
-     - missed
+     - 1.815 ps rms
+     - met
    * - random_jitter_stretch
      - at most 6 ps rms, same terms
-     - 11.06 ps rms
-     - missed
+     - 1.815 ps rms
+     - met
 
-The bias core sets the estimate at every corner. Its noise (mostly the diode
+In the table above the bias core set the estimate at every corner. Its noise (mostly the diode
 xmn1, about 0.23 nA/rtHz at 1 MHz in the VCTRL current at tt) is multiplied
 by the mirror ratio of every DAC and passes the VBP hold switch and its
 capacitor, a pole near 1.4 MHz (2.5 kohm against about 44 pF). That wander of
@@ -1188,8 +1130,14 @@ built.
 6.3 Result
 ----------
 
-The following table gives the bench's printed figures with the held bias as
-built (model and RTL).
+The RTL now has a FAST output, high from reset through every calibration
+and band search and falling 64 REF_CK cycles after ERL_EN on a close from
+calibration, low at every off-state entry and through wakes. STATUS bit 2
+shows it (STATUS resets to 0x04), Ki resets to 8 and the fine filter has a
+LATENCY parameter of 1. The case results of section 6.2 come from the
+runs named there, before these changes. The following table gives the
+bench's printed figures on the merged logic (model and RTL). ``make lint``
+is clean and ``tb_fine_filter`` passes 67 of 67 checks.
 
 .. list-table::
    :header-rows: 1
@@ -1201,16 +1149,16 @@ built (model and RTL).
    * - ``logic.failures``
      - 0
      - 0
-     - ``python3 tests/logic/run_logic_bench.py``, 2.03 CPU minutes
+     - logic bench, 1.82 CPU minutes
    * - ``logic.unknown_outputs``
      - 0
      - 0
      - same run
    * - ``logic.failures`` with ``fault_logic.patch`` (band search's
        comparison swapped)
-     - 54
+     - 57
      - at least 1
-     - the same command on a patched copy
+     - the same bench on a patched copy
 
 The model bench does not pass ``+settled_step_ns``, which only this bench
 passes, so its runs keep the 0.5 ns ring step throughout. Run one by one with
@@ -1404,15 +1352,17 @@ section 1.6).
 7.3 Replica against ring edges (dco_skew)
 -----------------------------------------
 
-The dco_skew bench runs the ring from a 100 uA bench current and moves the
-reference edge in three passes until REFR_CK rises with a PRE_CK edge, as the
-detector holds them in lock (to within 0.11 ps). Edge times are taken at half
-the instantaneous VCTRL, and a pair's crossing is where its two nodes are
-equal. A last run raises SEL 0.4 ns ahead of the edge and compares the mux
+The mux and the reference input stage are tri-state clocked inverters with
+their enable devices next to the output. The two ring inverters that drive
+the input stage, the input stage and both replica stages run on VREP, which
+a unity-gain regulator inside the dco (dco_vrep) makes from VCTRL, so VCTRL
+sees one gate. The dco_skew bench first runs the regulator for 300 ns to
+settle, and then moves the reference edge from that state by ``alterparam``
+and ``reset`` until REFR_CK rises with a PRE_CK edge, as the detector holds
+them in lock. A last run raises SEL ahead of the edge and compares the mux
 output launched by the reference with the ring's own. The following table
-gives its figures with the input stage driven through two ring inverters
-(schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``,
-about 1 CPU minute each). A positive skew means the replica path is later.
+gives its figures (schematic, runs ``signoff sim signoff/mdll.toml dco_skew
+--corner CORNER``, 4.2 to 4.4 CPU minutes each).
 
 .. list-table::
    :header-rows: 1
@@ -1421,39 +1371,45 @@ about 1 CPU minute each). A positive skew means the replica path is later.
      - tt
      - ss_hot
      - ff_cold
-   * - REF_RP rise less REF_RN fall
-     - 32.8 ps
-     - 22.0 ps
-     - 35.1 ps
-   * - Ring's own PRE_P rise less PRE_N fall
-     - 33.8 ps
-     - 22.6 ps
-     - 36.6 ps
-   * - Rising skew, replica against ring
-     - -0.1 ps
-     - -0.0 ps
-     - -0.3 ps
-   * - Falling skew, replica against ring
-     - +1.0 ps
-     - +0.6 ps
-     - +1.2 ps
-   * - Replaced edge against the ring's own
-     - -4.3 ps
-     - -3.9 ps
-     - -3.4 ps
-   * - Ring at 100 uA, reference running
-     - 553.7 MHz
-     - 496.1 MHz
-     - 595.6 MHz
+     - Budget
+   * - Replaced edge against the ring's own through the mux
+     - -4.8 ps
+     - -5.3 ps
+     - -5.0 ps
+     - within 5 ps
+   * - VCTRL step at a reference edge
+     - -0.068 mV
+     - -0.079 mV
+     - -0.066 mV
+     - under 3 mV
+   * - VREP less VCTRL
+     - -0.55 mV
+     - -4.9 mV
+     - +0.36 mV
+     - printed
+   * - VREP dip at an edge
+     - -8.6 mV
+     - -8.2 mV
+     - -9.2 mV
+     -
 
-The replica follows the ring's own edges within 1.2 ps at every corner. The
-balance of the REF_RP rise against the REF_RN fall within 10 ps is not met,
-because the ring's own pair is 23 to 37 ps apart and a replica balanced to
-10 ps would sit 13 to 27 ps off the ring (MDLL design failures log,
-section 17). The remaining -3 to -4 ps of the replaced edge comes from the
-mux's own select switch, and moves with how far ahead SEL rises (-5.1 ps at
-0.3 ns to -2.1 ps at 0.6 ns at tt). The reference path draws 182 to 186 fC a
-reference cycle from VCTRL at tt (13.7 uA).
+The replaced edge meets its budget at tt and ff_cold and misses it by 0.3 ps
+at ss_hot. The VCTRL step at a reference edge fell from about 26 mV to under
+0.1 mV. A headroom run at ss, -40 C, 1.71 V, res and cap high, with VCTRL at
+1.323 V (a scratch copy of the crossing runner with a ring current of
+150 uA, 3.7 CPU minutes) gave a VREP offset of -2.7 mV, a replaced edge of
+-4.7 ps and a VCTRL step of -0.07 mV. With VCTRL pinned the regulator's DC
+offset is 0.3 to 1 mV at every corner and -0.7 mV at ss, -40 C, 1.30 V
+(scratch runs). The ring now needs VCTRL 1.147 V for 600 MHz at tt, 1.315 V
+at ss_hot and 1.028 V at ff_cold.
+
+The regulator draws about 150, 132 and 206 uA from VDD at tt, ss_hot and
+ff_cold in the on-state, and about 137 uA in the off-state with VCTRL at VDD,
+because it has no enable. power_off (50 uW) cannot be met until it gets one,
+which is a port change of the dco (RUN or EN). The balance of the REF_RP rise
+against the REF_RN fall was not printed on this design. The earlier figures
+and the regulator attempts are given in the MDLL design failures log,
+sections 17 and 19.
 
 7.4 Corner crossings (crossings)
 --------------------------------
@@ -1498,7 +1454,8 @@ then every crossing. The following table gives the crossings.
      - 1.89 V
      - high, opposite to ff_cold
 
-A bench passes where it runs to its end and its figures meet the rows or
+These runs predate the tri-state mux, the regulator, the VBP filter and the
+steering fine DAC. A bench passes where it runs to its end and its figures meet the rows or
 budgets of sections 1 and 7. The detector and replica figures have no budget
 at a crossing, so they pass when the bench runs and are given for comparison
 with tt. The following table gives the figures of every run (schematic,
@@ -1844,13 +1801,160 @@ every cycle, to 62 ps at cycle 49, while the mean VCTRL of a cycle fell from
 1.251 V to 1.080 V and the fine code slewed down from 87 to 51 at about 0.75
 codes a cycle (MDLL design failures log, section 3).
 
+7.8 Held bias (bias_hold)
+-------------------------
+
+The bias has a VBP filter of xhigh poly (w = 0.69 um, l = 22.8 um, 71.9 kohm
+at tt) between the VBP diode and the hold switch. An LVT NMOS bypass
+(w = 4 um, l = 0.5 um, 1 to 3 kohm over the corners), gated by FAST, shorts
+it, with a dummy of w = 2 um on the filtered side. The hold switch is an LVT
+device of w = 3.4 um and l = 1 um with a 2.25 um dummy, and the fixed VBPF
+sink is 10 units. The bias_hold deck holds FAST high from 1 ns to 4 us, low
+for 10 us of filter settling, and raises HOLD at 14 us. The following table
+gives its figures (schematic, the bias_hold deck run by hand with the
+sign-off's header, and the dco rows from ``signoff sim signoff/mdll.toml dco
+--corner CORNER`` on the bias design before the dco change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - Held droop in 10 us
+     - -0.5 uV
+     - -22.9 uV
+     - -0.6 uV
+     - 40 uV
+   * - Leakage drop across the filter
+     - 0.39 uV
+     - 19.0 uV
+     - 0.33 uV
+     - under 30 uV
+   * - Settling time constant, FAST high
+     - 159 ns
+     - 308 ns
+     - 106 ns
+     - about 200 ns
+   * - Filter pole, AC, every unit on
+     - 61.3 kHz
+     - 53.6 kHz
+     - not run
+     - near 50 kHz
+   * - Fine LSB at TRIM 4
+     - 60.3 nA
+     - 69.9 nA
+     - 57.6 nA
+     -
+   * - Bias power
+     - 126.1 uW
+     - 137.6 uW
+     - 127.6 uW
+     -
+   * - band_overlap at TRIM 4
+     - 50.58 %
+     - 49.91 %
+     - 52.01 %
+     - at least 33.34 %
+
+The droop meets the 40 uV budget at every corner. The settling time constant
+misses about 200 ns at ss_hot (308 ns). The filter pole was taken with a
+load of 36 pF, not 44 pF. The re-closing of the hold switch at a wake was not
+run. A logic bench power-up in a scratch parameter copy with the new scales
+chose TRIM 3, 3 and 2 at tt, ss_hot and ff_cold, and a hand emulation of the
+RTL's trim rule gives 3, 4 and 2. The model bench on the merged design chose
+4, 6 and 4 (section 4.4).
+
+7.9 Fine-code carry (dac_step)
+------------------------------
+
+Each fine DAC bit is a source on VBPF and a cascode on VBPC that is never
+switched, followed by two steering PMOS devices to VCTRL and to DUMP. Bits 5
+and 6 have 2 and 4 switches in parallel. DUMP returns to VSS through one long
+LVT NMOS diode (w = 0.42 um, l = 3.5 um) in series with an EN switch. The
+dac_step bench holds the bias, the coarse code 21, the fine DAC and vctrl_cap
+with R_L, drives the F lines through kit ``buf_1`` cells, and reads both DAC
+outputs through ammeters, with Gear integration because trapezoidal
+integration rang by 1.5 LSB on the ammeter. It steps the fine code 63 to 64
+to 63 and prints coarse_settle_ns, the time until the coarse current is back
+within 1 fine LSB. The following table gives its figures (schematic, runs
+``signoff sim`` of a copy of the configuration, ``dac_step --corner
+CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - VCTRL of the run
+     - 1.072 V
+     - 1.260 V (code 0)
+     - 0.845 V
+     -
+   * - Coarse current back within 1 fine LSB (coarse_settle_ns)
+     - 2.68 ns
+     - 18.07 ns
+     - 6.51 ns
+     - 20 ns
+   * - VBPC kick within 1 us, two steps
+     - 7 uV, 8 uV
+     - 161 uV, 89 uV
+     - 15 uV, 9 uV
+     -
+   * - VCTRL glitch
+     - 0.8 mV
+     - 1.6 mV
+     - 1.3 mV
+     -
+
+The steering switch takes 14 mV of the headroom at ss_hot (0.073 V against
+0.087 V, both under the 0.1 V budget). DUMP sits at 1.059, 1.277 and
+0.940 V at mid-scale at tt, ss_hot and ff_cold, against lock VCTRLs of
+1.078, 1.217 and 0.975 V. Below code 40 at ss_hot DUMP rises to 1.36 to
+1.56 V, which no bench covers. The off-state supply leakage is 19 pA at tt
+and 140 pA at ss_hot, and VBPF steps by +8.0 mV at fine code 0 when EN falls.
+
+7.10 Mid-scale step (dac_dc)
+----------------------------
+
+The dac_dc bench steps the fine code 63 to 64 at VCTRL 1.1 V on 10 mismatch
+samples with fixed seeds 1 to 10, run two at a time with the sign-off's
+sample header, and prints fine_carry_lsb. Every multi-device instance of the
+bias, idac_coarse, idac_fine and outbuf sets mult equal to m, so each device
+draws its own mismatch. The following table gives its figures (schematic,
+runs of ``dac_dc`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - Step 63 to 64 over 10 samples (fine_carry_lsb)
+     - -0.12 to 2.06 LSB
+     - 0.03 to 1.89 LSB
+     - -0.38 to 2.32 LSB
+     - within 4 LSB
+
+The step meets its budget at every corner, so the unary top bits were not
+built. The fine LSB and band_overlap did not move with the steering DAC
+(68.9 nA and 56.681 % at tt, before the bias change). The attempts are given
+in the MDLL design failures log, section 20.
+
 8. CPU time
 ===========
 
 The CPU time of every bench on one core is given in the following table. The
 figures were read from the runs named in the sections above, with other
 simulations sharing the machine, so they vary by up to about 40 % from run to
-run.
+run. A bench whose run predates the merged design is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -1859,52 +1963,47 @@ run.
      - CPU minutes
      - Run
    * - dco
-     - 4.5 (tt), 5.2 (ss_hot), 7.5 (ff_cold)
+     - 3.78 (tt), 3.70 (ss_hot), 3.66 (ff_cold)
      - ``signoff sim signoff/mdll.toml dco --corner CORNER``
    * - loop
-     - 29.1 (tt), 24.2 (ss_hot), 32.1 (ff_cold)
+     - 13.3 (tt), 12.5 (ss_hot), 15.8 (ff_cold)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
    * - edge
-     - 3.5 (tt without mismatch), 4.2 to 5.1 a sample (tt and ss_hot), 4.3
-       to 9.9 a sample in the sign-off run
-     - section 3.3
+     - 3.63 to 6.14 a sample (tt and ff_cold), against an aim of 4
+     - section 3.2
    * - model
-     - 17.2 (tt), 19.1 (ss_hot), 24.4 (ff_cold), the noise budget included
+     - 9.1 (tt), 8.9 (ss_hot), 10.8 (ff_cold), the noise budget included
      - ``signoff sim signoff/mdll.toml model --corner CORNER``
    * - logic
-     - 2.03
-     - ``python3 tests/logic/run_logic_bench.py``
-   * - bbpd_skew
-     - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold)
-     - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
+     - 1.82
+     - logic bench on the merged logic
    * - dco_skew
-     - 1.0 (tt), 1.0 (ss_hot), 0.9 (ff_cold)
+     - 4.2 to 4.4 a corner, the 300 ns regulator run included
      - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
+   * - bbpd_skew
+     - 2.8 (tt), 2.7 (ss_hot), 2.8 (ff_cold), before the merged design
+     - ``signoff sim signoff/mdll.toml bbpd_skew --corner CORNER``
    * - erl_timing
-     - 2.6 (tt), 2.9 (ff_cold), 2.7 to 3.8 with the first detector
+     - 2.6 (tt), 2.9 (ff_cold), before the merged design
      - ``signoff sim signoff/mdll.toml erl_timing --corner CORNER``
    * - loop_direction
-     - 21.3 (tt), with its 24-cycle settling run
+     - 21.3 (tt), before the merged design
      - ``signoff sim signoff/mdll.toml loop_direction --corner tt``
    * - loop_full
-     - 49.9 (tt)
+     - 49.9 (tt), before the merged design
      - ``signoff sim signoff/mdll.toml loop_full --corner tt``
    * - charge
-     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold)
+     - 17.1 (tt), 13.6 (ss_hot), 18.5 (ff_cold), before the merged design
      - ``signoff sim signoff/mdll.toml charge --corner CORNER``
+   * - dac_step, dac_dc
+     - not recorded
+     - sections 7.9 and 7.10
    * - crossings
-     - 42 for the four tt runs and sixteen crossing runs
+     - 42 for the four tt runs and sixteen crossing runs, before the merged
+       design
      - ``make crossings``
 
-The model and loop benches run their DAC, ring, detector, held-bias and noise
-decks at once, each ngspice run on one thread in a folder of its own. The
-model bench at tt then took 6.4 minutes of wall time for 15.9 CPU minutes
-(``signoff sim signoff/mdll.toml model --corner tt -j 1``), with figures equal
-to those of the same bench run one deck after another (17.4 CPU minutes).
-
-The loop bench spends about 7 CPU minutes on the DAC, ring and detector runs
-that find its presets and the rest on the 48-cycle transient, which runs at
-about 1.8 CPU seconds a simulated nanosecond at tt. The whole bench took 24.2
-to 32.1 CPU minutes a corner in the runs of section 2.3, so it sits at the 30 minutes a corner after which
-the specification allows the two-run scheme, which is not built yet (MDLL
-design failures log, section 18).
+The loop bench now runs within 13 to 16 CPU minutes a corner, under the
+30 minutes a corner after which the specification allows the two-run
+scheme. The two-run scheme is not built. The edge bench misses its aim of
+4 CPU minutes a sample (MDLL design failures log, section 6).
