@@ -52,8 +52,9 @@ The following table lists the failures of the dco and ring_restore blocks.
      - The input stage and replicas draw their charge from VCTRL.
      - The ring bench runs with the reference toggling, so its f(I) carries
        the load that the loop sees (554 MHz at 100 uA against 605 MHz with
-       the reference stopped, tt). A replica supply of its own is tried in
-       section 5.
+       the reference stopped, tt). The replica path now runs on VREP from a
+       regulator (section 19), and the ring's own periods at tt span 1661 to
+       1676 ps (1626 to 1703 ps before).
 
 1.2 Detector, divider and select logic
 --------------------------------------
@@ -526,13 +527,13 @@ balances with the ring nearer its own edge. At every corner the ring took its
 phase from the first reference edge. The fix is in the design, and the
 present detector's figures are given in the bench record, section 7.1.
 
-5. Lock at ff_cold
-==================
+5. Lock at ff_cold and ss_hot
+=============================
 
-The loop at ff_cold misses lock by a few ps (lock_corners). The following
-table gives the attempts. Attempts 4 to 9 were run in copies of the design
-and are not in it (loop bench, ``signoff sim signoff/mdll.toml loop --corner
-CORNER`` in each copy).
+The loop missed lock at ff_cold by a few ps, and on the merged design it
+misses at ss_hot (lock_corners). The following table gives the attempts.
+Attempts 4 to 11 were run in copies of the design (loop bench, ``signoff sim
+signoff/mdll.toml loop --corner CORNER`` in each copy).
 
 .. list-table::
    :header-rows: 1
@@ -559,9 +560,12 @@ CORNER`` in each copy).
      - yes
    * - 3
      - VBPC and VBPF held as VBP is (section 9, attempt 6)
-     - ff_cold not locked, settle 49, peak 27.9 ps (bench record, section
-       2.3)
-     - the same, 32.1 CPU minutes at ff_cold
+     - ff_cold not locked, settle 49, peak 27.9 ps, span 2 at median 80.
+       tt locked, settle 10, peak 11.5 ps, span 2 at median 80.5. ss_hot
+       locked, settle 24, peak 10.9 ps, span 2 at median 42. Codes 53, 87,
+       15 at tt, 29, 63, 17 at ss_hot and 71, 87, 14 at ff_cold (coarse,
+       fine preset, DOFS)
+     - the same, 29.1, 24.2 and 32.1 CPU minutes
      - yes
    * - 4
      - Enable devices of the mux and input stage next to the output
@@ -631,6 +635,29 @@ CORNER`` in each copy).
        short
      - loop bench in a copy (MDLL design review findings, section 6)
      - no, an experiment
+   * - 12
+     - Tri-state mux and input stage with the enables next to the output,
+       replica path on VREP from the regulator of section 19, ring curve
+       without its low-end points that do not run, Ki 3/16, before the fine
+       DAC and bias changes
+     - tt locked, settle 11, peak 9.59 ps, span 2, median 74, codes 65/77,
+       VCTRL preset 1.147 V, own periods 1661 to 1676 ps, VCTRL ripple
+       7.6 mV peak to peak. ss_hot not locked, settle 49, peak 81.4 ps,
+       median 61, codes 41/88: the preset lay 27 codes above where the code
+       ended, and the error jumped to 81 ps as the code crossed the 63/64
+       carry (R41). ff_cold not locked, settle 48, peak 31.0 ps, median 77,
+       codes 82/81. 13.6, 15.7 and 19.8 CPU minutes
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER`` on the dco
+       design
+     - yes
+   * - 13
+     - 12, with the steering fine DAC (section 20), the VBP filter with its
+       FAST bypass (section 10) and Ki 8/16 from the RTL
+     - tt locked, settle 4, peak 10.03 ps. ff_cold locked, settle 5, peak
+       15.39 ps. ss_hot not locked, settle 50, peak 33.18 ps, the fine code
+       from its preset 42 down to about 10 (bench record, section 2.3)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - yes
 
 The replaced cycle of the clean-clone sign-off run was taken apart edge by
 edge. For each of the last replaced edges, CK less the REFR_CK rise that
@@ -667,18 +694,26 @@ shows a further fault, the fine-code carry kicking the bias of every DAC unit
 (review finding R41).
 
 At ff_cold the ring at the lowest current of the ring curve (357 uA, VCTRL
-0.64 V) only moves when a reference edge kicks it, in the design as well: in
-the clean-clone sign-off run its last edges came 12.5 to 12.9 ns apart, and
-the next point (407 uA) ran at about 180 MHz. A window that opens at 45 ns
-finds no edge after it closes there. band_low's 116.4 MHz at ff_cold is
-interpolated from that point, so the lowest band there is not a working one.
+0.64 V) only moves when a reference edge kicks it: in the clean-clone
+sign-off run its last edges came 12.5 to 12.9 ns apart, and the next point
+(407 uA) ran at about 180 MHz. The first ff_cold loop on the regulator
+design stopped on that point, so every bench now leaves out the low-end
+ring-curve points that do not run (section 22).
 
-The failure is open. None of attempts 4 to 11 is in the design.
+Attempt 13 is the design. Lock at ff_cold is mended: the tri-state mux
+removes the early replaced edge, and the regulator takes the ripple from
+VCTRL (section 17). Lock at ss_hot is open. Its preset, taken from the
+free-running tables, lies about 30 codes above the lock code, as in every
+earlier version, and the filter cannot slew that far within 48 cycles. A
+preset taken from runs with edge replacement on is not built. The ff_cold
+loop at reltol 1e-4 with the three per-cycle terms of R29 was not run.
 
 6. Replaced-cycle error on the edge bench
 =========================================
 
-The edge bench misses replaced_error at every corner. The following table
+The edge bench missed replaced_error at every corner with VCTRL pinned. On
+the merged design the free-VCTRL figure lies within 25 ps on every sample
+run, but the samples of the sign-off run are not yet in. The following table
 gives the attempts on the bench and the design. Its figures are peaks of the
 replaced-cycle error at the two fine codes around the balance unless said
 otherwise. The codes are DOFS, coarse and the two fine codes.
@@ -790,7 +825,7 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
      - Aim 10 ps past the flip along the line through the two levels
        nearest it, held inside the bracket
      - tt samples 1 and 2 43.6 and 34.5 ps, ss_hot samples 1 and 2 44.5 and
-       35.0 ps (bench record, section 3.3)
+       35.0 ps
      - ``signoff sim signoff/mdll.toml edge --corner ss_hot,tt --samples 2
        -j 3 --out build/signoff/edge_cheap3``
      - yes
@@ -806,6 +841,36 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
        to 9.9 CPU minutes a sample
      - second sign-off run on a clean clone (``.ci/run``)
      - not a change
+   * - 11
+     - Pinned runs find DOFS, the codes and the balance (bracket aim 5 ps,
+       6 levels), each fine code of the pair judged on a fresh free-VCTRL
+       run, pinned figure printed beside it, before the merges
+     - tt without mismatch 8.66 ps free, 21.87 ps pinned, 3.22 CPU
+       minutes. tt sample 2 20.81 and 39.08 ps, 6.10 minutes. ff_cold
+       samples 1 and 2 15.40 and 34.04 ps free, 33.02 and 53.85 ps pinned,
+       6.04 and 5.97 minutes
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples N
+       -j 1``
+     - yes
+   * - 12
+     - 11, with the fine DAC and the bias merged
+     - tt without mismatch 7.85 and 24.50 ps, 4.04 minutes. tt sample 1
+       24.43 and 43.54 ps, 4.26 minutes. ff_cold sample 2 48.23 and
+       63.83 ps, 5.22 minutes
+     - the same
+     - yes
+   * - 13
+     - 12, with the whole design merged
+     - tt without mismatch 9.96 and 8.08 ps, samples 1 and 2 22.08 and
+       18.90 ps free. ff_cold samples 1 and 2 14.63 and 16.37 ps free. 3.63
+       to 6.14 minutes a sample (bench record, section 3.2). ss_hot not run
+     - the same
+     - yes
+   * - 14
+     - Free runs extended by at most 2 reference cycles, ff_cold
+     - The error did not settle, because VREP settles over 30 to 50 ns
+     - the same
+     - no, the limit is 4
 
 The error left once the detector balances within a few ps is the path term,
 the replaced edge passing the mux early and the VCTRL ripple (section 5). In
@@ -864,9 +929,30 @@ judged error moved by less than 1.5 ps a cycle and was still 5 ps from the
 value that a fresh run at the same code reaches after ten reference cycles,
 which is why a ring run never changes its code.
 
-The failure is open. The fixes of section 5 and a calibration that observes
-the replaced cycle itself are planned (review findings R28 to R31), and are
-not built yet.
+Attempts 11 to 13 judge the row on free-VCTRL runs (R31). With the tri-state
+mux and the regulator (section 5, attempt 13) the free figure came to 9.96 ps
+at tt without mismatch and 14.63 to 22.08 ps on the four samples run. The
+bench has these faults, found in those runs:
+
+1. Some fresh ring runs start 60 to 90 ps slow over their first 8 cycles,
+   and SEL then rises right after every replaced edge, with two CK edges a
+   reference cycle and VCTRL up to 1.25 V. It was seen at tt at code 82 and
+   on tt sample 1 at code 48 before the merges. A race between erl and
+   div_select after a long first hold is suspected and not shown. The fault
+   is not fixed.
+2. The pinned figure takes its error slope from two bracket levels only and
+   is meaningless where their VCTRLs lie 0.03 mV apart (48.80 and
+   12744 ps). It is printed for comparison only.
+3. On some samples the bracket ended at 10 to 14.6 ps after 6 levels,
+   because the skew moves by 1 to 2 ps between levels.
+4. At ff_cold a limit of 2 extension cycles left the error unsettled
+   (attempt 14), so the limit is 4.
+
+The failure is open. The samples of the sign-off run on the merged design
+are not yet in, ss_hot was not run because its start level (1.287 V) is a
+guess, and the bench takes 3.6 to 6.1 CPU minutes a sample against an aim of
+4. The DOFS calibration still uses an ideal bench edge, because the circuits
+have no DCAL path (R30), and the slow-start fault is open.
 
 7. Band range at the corner crossings
 =====================================
@@ -1054,8 +1140,8 @@ after HOLD rose.
        VBPC within 0.5 mV at ss_hot, current within 1 % 7.7, 13.6 and
        5.5 ns after EN rose. Model bench: held share at 11.41 us 0.99984,
        1.00089 and 1.00017, current within 1 % 7.8, 13.7 and 5.3 ns, restart
-       2.14, 0.81 and 1.68 ns, wake_error 0.962, 1.18 and 1.04 % (bench
-       record, section 4.4)
+       2.14, 0.81 and 1.68 ns, wake_error 0.962, 1.180 and 1.039 %, no
+       assertion fired, 17.2, 19.1 and 24.4 CPU minutes
      - bias_hold copy at the three corners and ``signoff sim
        signoff/mdll.toml model --corner CORNER`` (model)
      - yes
@@ -1065,6 +1151,56 @@ after HOLD rose.
        HOLD is high from time zero and the share was extended linearly to
        1 s; none after, every wake error unchanged
      - ``signoff sim signoff/mdll.toml model --corner tt`` (model)
+     - yes
+   * - 8
+     - None, the design of attempt 6 at ss_hot on the bias_hold bench
+     - Held droop -36.2 uV in 10 us
+     - bias_hold deck by hand with the sign-off's header
+     - not a change
+   * - 9
+     - VBP filter with a bypass of w = 3 um, standard hold switch
+       w = 3.4 um, l = 1 um, dummy 1.7 um
+     - Filter drop 17.1 uV, droop -19.7 uV, settling 530 ns (too slow)
+     - the same, ss_hot
+     - no
+   * - 10
+     - Bypass w = 8 um, hold switch w = 3.4 um
+     - Filter drop 26.3 uV
+     - the same
+     - no
+   * - 11
+     - Bypass w = 8 um, hold switch w = 6.8 um
+     - Droop -39.3 uV
+     - the same
+     - no
+   * - 12
+     - Hold switch w = 5 um, l = 1 um
+     - Droop -29 uV, settling 446 ns
+     - the same
+     - no
+   * - 13
+     - LVT hold switch w = 3.4 um, l = 1 um, LVT dummy 2.2 um
+     - Hold step -0.028 % at ss_hot, +0.056 % at ff_cold
+     - the same
+     - no
+   * - 14
+     - The same with the dummy at 2.3 um
+     - Hold step -0.045 % and +0.024 %
+     - the same
+     - no
+   * - 15
+     - LVT dummy 2.25 um, LVT bypass w = 4 um, l = 0.5 um, fixed VBPF sink
+       10 units
+     - Droop -0.5, -22.9 and -0.6 uV, filter drop 0.39, 19.0 and 0.33 uV,
+       settling 159, 308 and 106 ns with FAST high (bench record, section
+       7.8)
+     - the same, at the three corners
+     - yes
+   * - 16
+     - 15 merged with the dco and fine DAC changes
+     - wake_error 2.996, 0.606 and 0.967 %, droop -1.11, -23.1 and -1.41 uV
+       (bench record, section 4.4)
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
      - yes
 
 Two PMOS devices in the bias pulled VBP to VDD while EN was low and drained
@@ -1098,13 +1234,15 @@ against the codes of attempt 1's model runs above. At tt band 53 at fine code
 94 lies within a few fine codes of band 54 at fine code 35, so the two differ
 in TRIM, which the gain trim sets from a count near its threshold.
 
-The failure is open at ss_hot and ff_cold. At ss_hot VBP falls 0.077 mV in
-10 us at 125 C, over the 0.07 mV budget, mostly through the junction under
-the dummy's channel, and the held current is 0.09 % high. A model run with
-every held share set to 1 gives 0.58 % there. At ff_cold the same run gives
-1.10 %, so the miss there comes from the loop's dither with a detector sigma
-of 35 ps, not from the held bias. A narrower hold switch and dummy for a
-40 uV budget (review finding R38) is not built yet.
+With attempt 6 the failure stayed open at ss_hot and ff_cold. At ss_hot VBP
+fell 0.077 mV in 10 us at 125 C, mostly through the junction under the
+dummy's channel. Attempt 15 (R38) brings the droop to -22.9 uV at ss_hot,
+within the 40 uV budget, and wake_error then meets its row at ss_hot
+(0.606 %) and ff_cold (0.967 %), so the droop is mended. Two parts are open.
+At tt the wake error is 3.00 % with START at 3.5/8 of the reference period
+and 0.30 to 0.47 % at the other seven phases, and the cause is not traced.
+The bypass settles with a time constant of 308 ns at ss_hot against about
+200 ns. The re-closing of the hold switch at a wake was not run.
 
 10. Bias noise
 ==============
@@ -1152,16 +1290,45 @@ attempts at a filter, each made in a copy of the design.
      - model and loop benches at tt in a copy (MDLL design review findings,
        section 4)
      - no
+   * - 5a
+     - None, the held bias as built (section 9, attempt 6), no filter
+     - rj 11.06, 5.88 and 15.35 ps, detector input 25.1, 13.2 and 34.9 ps
+       rms, fine_bandwidth 0.31, 0.37 and 0.04 MHz at tt, ss_hot and
+       ff_cold, random_jitter and its stretch missed
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
+     - not a change
+   * - 6
+     - 72 kohm filter with an LVT bypass gated by FAST, FAST from the
+       sequencer, Ki 8/16 from the RTL, the model's held VBP relaxing
+       through the filter, on the old dco and fine DAC
+     - wake_error 0.458, 0.513 and 1.157 %, fine_bandwidth 3.23, 1.26 and
+       1.74 MHz (formula 5.41, 6.04 and 4.03), sigma 4.54, 4.66 and
+       5.11 ps, rj 2.22, 2.27 and 2.48 ps at tt, ss_hot and ff_cold. The
+       step response at Ki 8/16 shows a period-2 ripple of about 1 code.
+       8.85, 11.6 and 13.4 CPU minutes
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` on the logic
+       design (model)
+     - yes
+   * - 7
+     - 6 merged with the regulator and the steering fine DAC
+     - rj 1.815, 1.51 and 2.12 ps, sigma 3.79, 3.05 and 4.45 ps,
+       fine_bandwidth 2.61, 2.44 and 1.80 MHz (bench record, section 4.4)
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
+     - yes
 
 With 1.8 Mohm, VBP no longer recovers within the loop bench's run from
 VCTRL's start transient. Attempt 4 gives up the low-impedance drive of VBPC
 that the charge balance needs (review finding R19). In attempt 5 the
 bias-hold run reads the driven current 1.6 us after the bias starts, before
 VBP has settled through the filter, and VCTRL's 26 mV sawtooth rectifies onto
-the high-impedance VBP, which moves the loop's fine code. The filter needs its
+the high-impedance VBP, which moves the loop's fine code. The filter needed its
 bypass, bench timelines that cover its settling, and a quiet VCTRL (review
-findings R24 and R29). The failure is open, and none of the filters is in the
-design.
+findings R24 and R29). Attempts 6 and 7 give the filter its bypass, which
+FAST closes through every calibration and band search and for 64 cycles
+after the loop closes, and the regulator quiets VCTRL. random_jitter is
+mended (1.815 ps at tt, within the 6 ps stretch as well). fine_bandwidth
+is open at ff_cold (1.80 MHz against 2 MHz), where attempt 6 gave 1.74 MHz
+as well.
 
 11. Model against the transistor loop
 =====================================
@@ -1196,8 +1363,10 @@ against schematic).
      - Kept
    * - 0
      - None, the model as built
-     - 130.8 % at tt, 66.7 % at ss_hot, 100 % at ff_cold (bench record,
-       section 4.5)
+     - 130.8 % at tt, 66.7 % at ss_hot, 100 % at ff_cold. At tt the
+       transistor loop turned at code 84 after five cycles and slewed down
+       one code every five cycles to 79, while the model slewed straight
+       down and dithered between 77 and 79 from cycle 14 on
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - not a change
    * - 1
@@ -1230,10 +1399,23 @@ against schematic).
      - ``signoff sim signoff/mdll.toml loop --corner tt`` and the model bench
        in that copy, ``python3 tests/logic/run_logic_bench.py``
      - no
+   * - 5
+     - None, Ki 8/16 and the VBP filter on the old dco
+     - tt locked, settle 18, peak 16.4 ps, model error 833 %
+     - ``signoff sim signoff/mdll.toml loop --corner tt``
+     - not a change
+   * - 6
+     - None, the merged design
+     - 300 %, 117.2 %, 550 % (bench record, section 4.5)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - not a change
 
 The detector's flip on the ring's own edges and a slow kick term smaller in
-the loop than with VCTRL pinned are suspected for the rest, and neither is
-shown. The failure is open.
+the loop than with VCTRL pinned were suspected for the rest of attempt 4,
+and neither is shown. The model has not been fitted again to the merged
+design (the regulator, the steering fine DAC, the filtered bias and Ki 8/16),
+and the error now reads 117 to 550 %. The failure is open, and a refit of the
+model against the transistor loop is not built.
 
 12. Logic around the model
 ==========================
@@ -1453,16 +1635,52 @@ patched copy).
    * - 2
      - Both faults with the held bias as built
      - fine_bandwidth 0.31 MHz clean, 0.75 and 0.04 MHz, wake_error 0.962,
-       1.079 and 735.6 % (bench record, section 4.6)
+       1.079 and 735.6 %
      - the same
      - both planted
+   * - 3
+     - idac_fine_scale left at 1, aimed at band_overlap
+     - overlap_pct 6.63 % against 53.15 % clean, fine_range_min 4.73 MHz,
+       caught by band_overlap
+     - ``signoff sim signoff/mdll.toml dco --corner tt`` in a patched copy
+       (schematic)
+     - yes
+   * - 4
+     - VBP filter resistor w and l swapped (about 66 ohm), aimed at the
+       random jitter rows
+     - rj 7.99 ps against 1.815 ps clean, sigma 17.98 ps, fine_bandwidth
+       0.037 MHz, wake_error 1.64 %, caught by random_jitter_stretch (6 ps)
+       and not by random_jitter (8 ps). A run of the same patch before the
+       noise budget bracketed 600 MHz around each corner's lock VCTRL gave
+       8.008 ps
+     - ``signoff sim signoff/mdll.toml model --corner tt`` in a patched copy
+       (model)
+     - yes
+   * - 5
+     - Static-unit count 211 instead of 111, as a second dco-bench fault
+     - The dco bench stopped (target outside the ring's measured range)
+       instead of giving a failing figure
+     - dco bench in a patched copy
+     - no
+   * - 6
+     - R_L drawn as two strips (m = 2)
+     - The dco bench stopped (ring stopped) instead of giving a failing
+       figure
+     - the same
+     - no
+   * - 7
+     - The two faults of attempts 1 and 2
+     - They aim at fine_bandwidth, which is missed at ff_cold
+     - none
+     - removed
 
 In attempt 1 the sink fault doubled the locked fine step, and the formula's
 bandwidth with it, yet the model's bandwidth moved by 3 %, because the loop's
 own dither set the detector's gain and scales with the fine step. The C_D
-fault slowed the loop by 22 % and stayed inside the row. The failure is open.
-Faults aimed at rows that the clean design meets (review finding R32) are not
-planted yet.
+fault slowed the loop by 22 % and stayed inside the row. Attempts 3 and 4
+aim at rows that the clean design meets (review finding R32) and are caught,
+so the failure is mended. The filter fault is caught only by the stretch
+row, which gates nothing.
 
 15. Correction sign check
 =========================
@@ -1580,16 +1798,31 @@ CORNER``, about 1 CPU minute each).
      - no
    * - 3
      - Two ring inverters on VCTRL drive the input stage
-     - The replica follows the ring within 1.2 ps at every corner, REF_RP
-       rise less REF_RN fall 22.0 to 35.1 ps (bench record, section 7.3).
-       The path draws 11 to 14 fC a reference cycle more than in run 2
+     - The replica follows the ring within 1.2 ps at every corner (-0.1,
+       -0.0 and -0.3 ps rising, +1.0, +0.6 and +1.2 ps falling), REF_RP
+       rise less REF_RN fall 32.8, 22.0 and 35.1 ps against the ring pair's
+       33.8, 22.6 and 36.6 ps, replaced edge -4.3, -3.9 and -3.4 ps, ring at
+       100 uA 553.7, 496.1 and 595.6 MHz. The path draws 11 to 14 fC a
+       reference cycle more than in run 2, 182 to 186 fC at tt
+     - the same
+     - yes
+   * - 4
+     - Tri-state mux and input stage with the enables next to the output,
+       every replica stage on VREP from the regulator of section 19, bench
+       run from the regulator's settled state
+     - Replaced edge -4.8, -5.3 and -5.0 ps, VCTRL step at a reference edge
+       -0.068, -0.079 and -0.066 mV, VREP less VCTRL -0.55, -4.9 and
+       +0.36 mV, 4.2 to 4.4 CPU minutes (bench record, section 7.3)
      - the same
      - yes
 
-The replica now follows the ring's own edges. The balance of the REF_RP rise
-against the REF_RN fall within 10 ps is not met, because the ring's own pair
-is 23 to 37 ps apart and a replica balanced to 10 ps would sit 13 to 27 ps off
-the ring. That part stays open.
+Attempt 4 mends the early replaced edge and the VCTRL ripple. The replaced
+edge lies within 5 ps of the ring's own at tt and ff_cold and 5.3 ps at
+ss_hot, and the VCTRL step at a reference edge fell from about 26 mV to under
+0.1 mV. The balance of the REF_RP rise against the REF_RN fall within 10 ps
+was not met in attempt 3, because the ring's own pair is 23 to 37 ps apart
+and a replica balanced to 10 ps would sit 13 to 27 ps off the ring. It was
+not printed in attempt 4 and stays open.
 
 18. Loop bench CPU time
 =======================
@@ -1620,7 +1853,7 @@ R18 and R23). The following table gives the timings at tt (schematic).
    * - 3
      - Held-code deck, KLU
      - 1.8 CPU seconds a simulated ns, 24.2 to 32.1 CPU minutes a corner for
-       the whole bench (bench record, section 8)
+       the whole bench
      - the same, and ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - yes
    * - 4
@@ -1628,6 +1861,267 @@ R18 and R23). The following table gives the timings at tt (schematic).
      - 49.9 CPU minutes for the whole loop_full bench
      - ``signoff sim signoff/mdll.toml loop_full --corner tt``
      - yes, outside CI
+   * - 5
+     - None, the merged design (regulator, steering fine DAC, filtered bias)
+     - 13.3, 12.5 and 15.8 CPU minutes at tt, ss_hot and ff_cold for the
+       whole bench (bench record, section 8)
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - not a change
 
-The loop bench sits at the 30 minutes a corner after which the specification
-allows the two-run scheme, which is not built yet. The failure is open.
+The loop bench sat at the 30 minutes a corner after which the specification
+allows the two-run scheme. On the merged design it runs well under them, so
+the whole held-code loop serves at every corner and the failure is mended.
+The two-run scheme is not built.
+
+19. Replica supply regulator
+============================
+
+The replica path needs a supply that follows VCTRL without drawing its
+charge from it (review findings R29 and R37). The following table gives the
+attempts. Attempts 1 to 6 were scratch runs of the dco_skew bench or of the
+regulator alone, and the figures of dco_skew are the replaced edge against
+the ring's own at tt, ss_hot and ff_cold (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Level shift and matched follower (32 uA PMOS diode from VCTRL, 48 uA
+       source)
+     - DC offset +17 to +37 mV with VCTRL pinned, -22 to -86 mV with the
+       replica running. dco_skew 7.2, 28.4 and -25.5 ps
+     - scratch runs
+     - no
+   * - 2
+     - Unity-gain regulator, 2.5 uA tail, Cc 2 pF
+     - Slew-limited, -53 mV at 100 ns
+     - scratch run
+     - no
+   * - 3
+     - Tail 5 uA, Cc 0.5 pF
+     - -4.5 mV at 100 ns
+     - scratch run
+     - no
+   * - 4
+     - 80 uA bleed, Cc 0.25 pF
+     - Rang with a period of about 90 ns
+     - scratch run
+     - no
+   * - 5
+     - Shorter loads, 10 uA tail
+     - The tail sink sat in triode at 0.14 to 0.17 V, and after a start
+       with initial conditions VREP swung -121 mV over 200 ns. dco_skew
+       3.5, 10.9 and -6.5 ps
+     - scratch runs
+     - no
+   * - 6
+     - Deck without its ``.ic`` lines
+     - VREP started at VDD and tt gave -99 ps. Without ``.ic`` on PB and NB
+       the offsets were -21 and -35 mV and the edge +6.7 and +6.0 ps
+     - scratch runs
+     - no
+   * - 7
+     - Regulator of the design, first ff_cold loop
+     - The loop stopped on the 357 uA ring-curve point, which does not run
+     - ``signoff sim signoff/mdll.toml loop --corner ff_cold`` on the dco
+       design
+     - no, the ring curve now leaves such points out (section 22)
+   * - 8
+     - Resistor bias from VDD (about 130 kohm), NMOS LVT input pair with a
+       20 uA tail, PMOS mirror loads, PMOS LVT pass device, 85 uA bleed,
+       Cc 2 pF from the pass gate to VREP, 10 pF of MIM on VREP
+     - Replaced edge -4.8, -5.3 and -5.0 ps, VREP less VCTRL -0.55, -4.9
+       and +0.36 mV, DC offset 0.3 to 1 mV pinned (bench record, section
+       7.3)
+     - ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``
+     - yes
+
+Attempt 8 is the design, and the regulator settles over 30 to 50 ns, so the
+dco_skew bench first runs it for 300 ns and the edge bench extends its free
+runs by up to four reference cycles. The regulator has no enable and draws
+about 137 uA from VDD in the off-state with VCTRL at VDD, which alone is far
+beyond the 50 uW of power_off. An enable needs a port change of the dco (RUN
+or EN) and is not built. That part of the failure is open.
+
+20. Fine-code carry and mid-scale step
+======================================
+
+The fine DAC switched each bit's cascode gates between VBPC and VDD, so the
+63-to-64 carry kicked the bias of every DAC unit (review finding R41), and
+the netlists set m without mult, so each multi-device bit drew one mismatch
+offset (R27, R39). The following table gives the attempts, on the dac_step
+bench at ss_hot unless the row says otherwise, and on the dac_dc bench on 10
+fixed-seed samples for the step (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - None, cascode gates switched, netlists without mult
+     - Coarse current back within 1 fine LSB after 550.6, 327.7 and
+       703.1 ns at tt, ss_hot and ff_cold, VBPC kick 11.3 and 12.3 mV at
+       tt, VCTRL glitch 5 to 11 mV. Step 63 to 64 -13.7 to +14.9 LSB at tt
+     - dac_step at the three corners, dac_dc at tt
+     - no
+   * - 2
+     - Binary DAC with mult set equal to m
+     - Step -0.30 to 2.50 LSB at tt
+     - dac_dc at tt
+     - yes
+   * - 3
+     - Current steered to a dump made by a PMOS and NMOS diode stack
+     - 5.2 ns at tt and 12.6 ns at ff_cold, the dump falling with
+       temperature
+     - dac_step
+     - no
+   * - 4
+     - Dump on a single LVT NMOS diode, l = 3 um
+     - 28.6 ns at ss_hot, over the 20 ns budget
+     - dac_step
+     - no
+   * - 5
+     - 4, with the switch inverters at l = 0.15 um
+     - 27.9 ns, and an off-state leakage of 1.45 nA at ss_hot
+     - dac_step
+     - no
+   * - 6
+     - Dump diode l = 3.5 um
+     - 19.5 ns
+     - dac_step
+     - yes
+   * - 7
+     - 6, with 2 and 4 parallel switches on bits 5 and 6, inverters at
+       l = 0.5 um
+     - 16.6 ns
+     - dac_step
+     - yes
+   * - 8
+     - The design, DUMP through an EN switch
+     - 2.68, 18.07 and 6.51 ns, step -0.12 to 2.06, 0.03 to 1.89 and -0.38
+       to 2.32 LSB at tt, ss_hot and ff_cold, off-state leakage 140 pA at
+       ss_hot (bench record, sections 7.9 and 7.10)
+     - dac_step through a copy of the configuration, dac_dc at the three
+       corners
+     - yes
+
+The fine-code carry kick of R41 and the mid-scale step of R27 and R39 are
+mended. The coarse current settles within the 20 ns budget at every corner,
+and the step stays within 4 LSB, so the unary top bits were not built. Below
+code 40 at ss_hot DUMP rises to 1.36 to 1.56 V, which no bench covers.
+
+21. Loop constants and the filtered bias in the model
+=====================================================
+
+The RTL, the noise budget and the model bench ran three different fine
+loops (review findings R25 and R36), and the model had no term for the VBP
+filter. Ki now resets to 8 in the RTL, and the noise budget, the model bench
+and the loop bench read Ki and the filter latency from it. The following
+table gives the attempts (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - FAST port in the model, no filter term
+     - wake_error 0.894 %, fine_bandwidth 0.196 MHz, sigma 19.2 ps, rj
+       8.57 ps at tt
+     - smoke run of the model bench
+     - no
+   * - 2
+     - Ki 8 with a first filter model, in which the hold switch's opening
+       step lingered
+     - The tt wake and reclose relock checks failed
+     - model and logic benches
+     - no
+   * - 3
+     - Closing the hold switch takes back its opening charge at once, the
+       held VBP share relaxing with the measured time constant for FAST low
+       or high
+     - Logic bench ``failures = 0``, ``unknown_outputs = 0``, 1.82 CPU
+       minutes, ``failures = 57`` with the logic fault
+     - logic bench, and the same on a patched copy
+     - yes
+   * - 4
+     - Filter time constants set to 1 ns, ff_cold
+     - wake_error 1.143 % against 1.157 %, so the filter does not cause the
+       miss there
+     - model bench at ff_cold on the logic design
+     - a trial
+
+On the merged design fine_bandwidth meets its row at tt and ss_hot (2.61 and
+2.44 MHz) and misses at ff_cold (1.80 MHz), and the closed form reads well
+above the step response at every corner (bench record, section 4.4). The
+failure is open at ff_cold.
+
+22. Band figures from tables
+============================
+
+The band rows were taken from DAC tables on an ideal VCTRL against ring
+points on an ideal current, and band_low at ff_cold came from a ring point
+that does not run (review finding R31). The following table gives the runs
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Bands from the tables alone
+     - fmin 246.6, 414.9 and 116.4 MHz, fmax 987.8, 1022.2 and 932.9 MHz,
+       overlap 56.7, 55.4 and 57.6 % at tt, ss_hot and ff_cold. Largest
+       coarse step 6.95, 6.71 and 7.07 MHz, smallest fine range 10.8, 7.5
+       and 13.2 MHz, VCTRL at 600 MHz 1.077, 1.217 and 0.976 V, g_free 783,
+       678 and 911 uS, g_lock 535, 470 and 628 uS, ratio 1.46, 1.44 and
+       1.45, C_V 3.52, 3.74 and 3.44 pF, pole 6.6, 8.0 and 5.5 ns, 4.5, 5.2
+       and 7.5 CPU minutes. At ff_cold fmin came from the 357 uA point,
+       which only moves when a reference edge kicks it
+     - ``signoff sim signoff/mdll.toml dco --corner CORNER``
+     - no
+   * - 2
+     - Driven transients at the codes that set fmin, fmax and the least
+       overlap, before the bias and dco changes
+     - Driven fmin, fmax and overlap 248.25 MHz, 988.89 MHz and 59.74 % at
+       tt (table 246.60, 987.76 MHz, 56.68 %), 417.19 MHz, 964.22 MHz and
+       52.70 % at ss_hot (table 414.94, 1022.2 MHz, 55.39 %, where the DAC
+       table stops at 1.5 V), 114.86 MHz, 932.44 MHz and 59.17 % at ff_cold
+       (table 116.38, 932.88 MHz, 57.55 %). 0.54 to 0.83 CPU minutes for the
+       driven decks. Other bands at ss_hot gave 55.2 % (100), 64.0 % (112),
+       62.2 % (118) and 58.6 % (126). KLU gave identical figures, faster
+     - the same
+     - yes
+   * - 3
+     - Low-end ring points that do not run left out, bands below the
+       running range counted apart, code 0/0 driven from the lowest running
+       point, merged design
+     - band_low 227.76, 378.17 and 110.30 MHz, the table's fmin not defined
+       at ff_cold, where bands 0 to 9 lie below the running range (bench
+       record, section 1)
+     - the same
+     - yes
+
+The band rows are now judged on driven runs, and band_low at ff_cold comes
+from a ring that runs (110.3 MHz at VCTRL 0.684 V), so the failure is
+mended. The table's figures are printed beside the driven ones.
