@@ -48,8 +48,8 @@ that made it.
      - 5-bit DOFS delay trim in the PRE path (about 3.9 ps a step at tt),
        equal loads on both restorer outputs.
      - bbpd_skew bench, flip point at DOFS 0 and at the trimmed code (MDLL
-       bench record, section 7.1). The edge bench with mismatch samples
-       misses replaced_error at every corner (section 3.3 there).
+       bench record, section 7.1). The edge bench samples of the sign-off
+       run on the present design are not yet in (section 3.2 there).
    * - R4
      - SEL cleared from the logic clock falls before the reference edge has
        passed the mux, so no edge is replaced.
@@ -64,9 +64,9 @@ that made it.
      - serious
      - Ki set from the sampled loop with the RTL's latency of one reference
        cycle. A trim on the measured loop gain is the fallback.
-     - model bench (fine_bandwidth) at every corner, missed with 0.31, 0.37
-       and 0.04 MHz, because the bias noise buries the step response (MDLL
-       bench record, section 4.4).
+     - model bench (fine_bandwidth) at every corner: 2.61 and 2.44 MHz at
+       tt and ss_hot, missed with 1.80 MHz at ff_cold (MDLL bench record,
+       section 4.4).
    * - R6
      - The held bias droops at 125 C and the filter integrates stale
        decisions around START.
@@ -74,12 +74,11 @@ that made it.
      - Long-channel hold switch (L = 1 um) on a 4 pF kit MIM, filter frozen
        around START, reclose count restarted at every rising START.
      - bias hold run inside the model bench (``signoff sim
-       signoff/mdll.toml model --corner CORNER``): with VBPC and VBPF held as
-       VBP is, the held DAC share after 11.4 us off is 0.99984, 1.00089 and
-       1.00017 at tt, ss_hot and ff_cold, and held VBP falls 0.077 mV at
-       ss_hot against the 0.07 mV budget (MDLL design failures log, section
-       9). The logic bench's reclose_window case passes. The wake on
-       transistors is pending.
+       signoff/mdll.toml model --corner CORNER``): held VBP droops -1.11,
+       -23.1 and -1.41 uV in 10 us at tt, ss_hot and ff_cold against the
+       40 uV budget of R38 (MDLL bench record, section 4.4). The logic
+       bench's reclose_window case passes. The wake on transistors is
+       pending.
    * - R7
      - Loss of lock armed before LOCK livelocks the band search.
      - serious
@@ -235,27 +234,29 @@ runs are named in the MDLL bench record.
      - The select flop's master gate holds its state while SEL is high, so
        SEL stays high until the clear of R22.
      - erl_timing bench on the real ring, lateness 0.1 to 0.8 ns at tt,
-       ss_hot and ff_cold, and every loop run (locked at tt and ss_hot on
-       the schematic and missed at ff_cold by the replaced edge's path skew,
-       ``signoff sim signoff/mdll.toml loop``, MDLL bench record, section
-       2.3).
+       ss_hot and ff_cold, and every loop run (locked at tt and ff_cold on
+       the schematic and missed at ss_hot, where the preset lies about 30
+       codes above the lock code, ``signoff sim signoff/mdll.toml loop``,
+       MDLL bench record, section 2.3).
    * - R17
      - The replica path reaches the mux with a P/N imbalance that the ring
        does not have.
      - serious
      - Two copies of the ring's delay inverter on VCTRL drive the input
        stage, so it sees ring-swing edges.
-     - dco_skew bench at tt, ss_hot and ff_cold. The replica follows the
-       ring's own edges within 1.2 ps. The REF_RP rise and REF_RN fall stay
-       22 to 35 ps apart, because the ring's own pair is 23 to 37 ps apart,
-       so the plan's 10 ps balance is not met and stands in the pending list
-       (replica_balance).
+     - dco_skew bench at tt, ss_hot and ff_cold. Before the regulator the
+       replica followed the ring's own edges within 1.2 ps, and the REF_RP
+       rise and REF_RN fall stayed 22 to 35 ps apart because the ring's own
+       pair is 23 to 37 ps apart, so the plan's 10 ps balance is not met and
+       stands in the pending list (replica_balance). The balance was not
+       printed on the regulator design (MDLL design failures log, section
+       17).
    * - R18
      - The 48-cycle transistor loop takes 88 CPU minutes a corner.
      - moderate
      - Held-code loop deck (merged coarse units and drivers, KLU).
      - CPU minutes of the loop bench in the MDLL bench record, section 8:
-       24.2 to 32.1 CPU minutes a corner for the whole held-code loop,
+       12.5 to 15.8 CPU minutes a corner for the whole held-code loop,
        which runs in CI at every corner. The whole unmerged loop is ``make
        loop-full`` at tt (49.9 CPU minutes, bench record section 7.7). The
        two-run scheme is pending (two_run_scheme).
@@ -281,10 +282,10 @@ runs are named in the MDLL bench record.
        the falling REF_SYNC edge, so the first reference edge after it
        releases the ring and the divider. The logic bench's wake case and
        the model bench's wake with START at eight phases of the reference
-       period (signoff sim signoff/mdll.toml model) cover it. With the bias
-       mended the logic bench's wake case passes (0.522 %) and the model's
-       wake gives 0.962, 1.180 and 1.039 % at tt, ss_hot and ff_cold against
-       1 %. The wake on transistors is pending (wake_transistors).
+       period (signoff sim signoff/mdll.toml model) cover it. The model's
+       wake gives 2.996, 0.606 and 0.967 % at tt, ss_hot and ff_cold against
+       1 %, missed at tt at one START phase (MDLL bench record, section
+       4.4). The wake on transistors is pending (wake_transistors).
    * - R21
      - The raised DACs bring their drain capacitance to VCTRL and slow its
        locked pole.
@@ -332,142 +333,155 @@ twelve findings. None of them eased a limit.
    * - R24
      - The bias core's flicker noise reaches every DAC unit behind the hold
        switch's 1.4 MHz pole alone. It puts 25 ps rms on the detector input
-       at tt (35 ps at ff_cold) and 11.1 ps of random jitter at tt. A
-       1.8 Mohm VBP filter cut the jitter to 2.1 ps but stopped the loop
-       from locking in 48 cycles.
+       at tt (35 ps at ff_cold) and 11.1 ps of random jitter at tt. A 1.8
+       Mohm VBP filter cut the jitter to 2.1 ps but stopped the loop from
+       locking in 48 cycles.
      - serious
-     - A VBP filter of about 72 kohm of xhigh poly ahead of the hold switch
-       (a 50 kHz pole with the DAC gates and MIM), bypassed by a small NMOS
-       with a dummy while calibration runs and for 64 cycles after the loop
-       closes, open through wakes. Loop benches start VBP at its DC point.
-       Not built yet.
-     - Noise budget at every corner printing each source, sigma and random
-       jitter, tt loop from DC VBP, model bench. Not built yet. A copy with
-       the 72 kohm filter alone gave 2.28 ps at tt and a wake error of
-       10.9 % (MDLL design failures log, section 10, attempt 5).
+     - A VBP filter of xhigh poly (71.9 kohm at tt) ahead of the hold switch,
+       bypassed by an LVT NMOS gated by FAST with a dummy on the filtered
+       side. FAST is high through every calibration and band search and for
+       64 cycles after the loop closes, and low through wakes. Loop decks
+       start VBP from the operating point. Built.
+     - Model bench with the noise budget (``signoff sim signoff/mdll.toml
+       model --corner CORNER``): random jitter 1.815, 1.51 and 2.12 ps and
+       detector sigma 3.79, 3.05 and 4.45 ps at tt, ss_hot and ff_cold (MDLL
+       bench record, section 4.4). bias_hold gives the filter's settling and
+       droop (section 7.8 there), and the tt loop locks (section 2.3 there).
+       The noise budget's table by source was not run again on this design.
    * - R25
      - Three different fine loops. The RTL resets Ki to 3/16, the noise
-       budget takes 3/16 with one cycle of latency, and the model bench
-       runs 8/16 with two, so the sigma and random jitter judged belong to
-       a loop that no bench runs. With R24's sigma Ki = 3/16 gives 1.42 MHz.
+       budget takes 3/16 with one cycle of latency, and the model bench runs
+       8/16 with two, so the sigma and random jitter judged belong to a loop
+       that no bench runs. With R24's sigma Ki = 3/16 gives 1.42 MHz.
      - serious
-     - One set of loop constants (Ki, latency) taken from the RTL's reset
-       values by the noise budget and the model bench, and Ki's reset value
-       set for about 3 MHz at tt. Not built yet.
-     - Model bench and noise budget printing Ki and latency beside
-       fine_bw_mhz and rj_ps at every corner. Not built yet.
+     - Ki resets to 8 (8/16) and the fine filter has a LATENCY parameter of 1
+       in the RTL. The noise budget, the model bench and the loop bench read
+       both from the RTL. Built.
+     - Model bench printing ki 8 and latency 1 beside fine_bw_mhz and rj_ps
+       at every corner (MDLL bench record, section 4.4).
    * - R26
      - The gain trim sits on its floor (TRIM 0, 1 and 0 at tt, ss_hot and
-       ff_cold), because the nominal fine step is about 20 % above the
-       140 kHz aim, so a part whose step is high cannot be trimmed down.
+       ff_cold), because the nominal fine step is about 20 % above the 140
+       kHz aim, so a part whose step is high cannot be trimmed down.
      - moderate
-     - The fixed VBPF sink cut from 12 to 10 units, so that TRIM 0 to 7
-       spans 0.63 to 1.06 of the present step. The noise budget takes the
-       LSB at the TRIM that calibration picks. Not built yet.
-     - Model bench printing TRIM at every corner, within 2 codes of
-       mid-range. Not built yet.
+     - The fixed VBPF sink cut from 12 to 10 units. Built.
+     - Model bench printing the TRIM code at every corner: 4, 6 and 4 at tt,
+       ss_hot and ff_cold (MDLL bench record, section 4.4). bias_hold gives
+       the fine LSB at TRIM 4 (section 7.8 there).
    * - R27
-     - On the mismatch samples the fine DAC's 63-to-64 step is 0.70 to
-       1.66 uA (7 to 25 LSB). A balance on the carry makes the loop toggle
-       across it, 10 to 32 ps peak to peak on the replaced edge, and the band
-       search aims at code 64.
+     - On the mismatch samples the fine DAC's 63-to-64 step is 0.70 to 1.66
+       uA (7 to 25 LSB). A balance on the carry makes the loop toggle across
+       it, 10 to 32 ps peak to peak on the replaced edge, and the band search
+       aims at code 64.
      - moderate
-     - The top three bits as seven unary cells of 16 LSB, with longer
-       devices (l = 2) in the DAC and the VBPF diode, judged again after
-       R39. Not built yet.
-     - DAC DC run at mid-scale on 10 mismatch samples printing the largest
-       step, edge bench samples. Not built yet.
+     - mult set equal to m (R39), then the step judged again. The step stays
+       within the 4 LSB budget, so the unary top bits were not built.
+     - dac_dc on 10 fixed-seed samples: -0.12 to 2.06, 0.03 to 1.89 and -0.38
+       to 2.32 LSB at tt, ss_hot and ff_cold (MDLL bench record, section
+       7.10). The edge bench samples of the sign-off run on this design are
+       not yet in.
    * - R28
-     - The mux's clocked inverters have their enable devices at the rails,
-       so the selected half's inner nodes dump charge onto the output as
-       the ring's own eighth edge arrives, and the disabled half hangs a
-       state-dependent junction on each output (about -53 ps at ff_cold).
+     - The mux's clocked inverters have their enable devices at the rails, so
+       the selected half's inner nodes dump charge onto the output as the
+       ring's own eighth edge arrives, and the disabled half hangs a state-
+       dependent junction on each output (about -53 ps at ff_cold).
      - serious
      - Tri-state clocked inverters with the enable devices next to the
        output, in the mux and the reference input stage, band table retaken.
-       Not built yet. Alone in a copy it locked tt with a peak of 15.8 ps
-       and missed ff_cold with 31.8 ps (MDLL design failures log, section 5,
-       attempt 4).
-     - dco_skew and edge benches, loop at every corner. Not built yet.
+       Built.
+     - dco_skew: replaced edge -4.8, -5.3 and -5.0 ps at tt, ss_hot and
+       ff_cold against 5 ps (MDLL bench record, section 7.3). Loop locked at
+       tt and ff_cold and not at ss_hot (section 2.3 there). Edge bench free
+       figures on samples run while designing (section 3.2 there).
    * - R29
-     - The replica's charge (91 to 93 fC a reference edge into 3.5 pF) puts
-       a 26 mV sawtooth on VCTRL, so the ring's own cycles spread by about
-       70 ps in a four-cycle pattern and the replaced cycle is 27 to 32 ps
-       long. C_D alone would need about 37 pF, a 100 ns pole.
+     - The replica's charge (91 to 93 fC a reference edge into 3.5 pF) puts a
+       26 mV sawtooth on VCTRL, so the ring's own cycles spread by about 70
+       ps in a four-cycle pattern and the replaced cycle is 27 to 32 ps long.
+       C_D alone would need about 37 pF, a 100 ns pole.
      - serious
-     - All five replica stages on their own supply VREP from a PMOS follower
-       of VCTRL with about 10 pF of MIM, made together with R28. VREP's DC
-       offset is a static skew for the trim. Not built yet.
-     - Loop at ff_cold at reltol 1e-4 printing for every replaced cycle the
-       detector skew, the mux delay difference and the eighth own cycle less
-       the mean. Not built yet.
+     - The two ring inverters ahead of the input stage, the input stage and
+       both replica stages on VREP from a unity-gain regulator inside the dco
+       (R37) with 10 pF of MIM. Built.
+     - dco_skew: the VCTRL step at a reference edge is -0.068, -0.079 and
+       -0.066 mV against 3 mV (MDLL bench record, section 7.3). The loop at
+       ff_cold at reltol 1e-4 printing the per-cycle terms was not run.
    * - R30
      - The DOFS search puts one edge on both detector ports, so it cancels
        the comparator's offset but not the restorer pair, the mux or the
        ripple, and the circuits have no DCAL path. The path skews of -17 to
-       -68 ps need flip points down to about -80 ps, and DOFS reaches
-       -81.8 ps at ff_cold.
+       -68 ps need flip points down to about -80 ps, and DOFS reaches -81.8
+       ps at ff_cold.
      - serious
-     - The DCAL path in the circuits. After R28 and R29, a calibration that
-       observes the replaced cycle itself, unless ten samples a corner meet
-       the row with the detector trim alone, and a sixth DOFS bit if the
-       range is short. Not built yet.
-     - Edge bench samples with the DCAL path on transistors, logic bench
-       DOFS search. Not built yet.
+     - The DCAL path in the circuits, then a calibration that observes the
+       replaced cycle if the samples need it, and a sixth DOFS bit if the
+       range is short. Not built. The edge bench's DOFS calibration still
+       uses an ideal bench edge.
+     - Edge bench samples with the DCAL path on transistors, logic bench DOFS
+       search. Not built.
    * - R31
-     - The edge bench judges replaced_error with VCTRL pinned, which
-       removes R29's term and keeps R28's (22.8 ps against 9.1 ps free at
-       tt), on a 20 ps bracket, and one sample read 19.2 ps in one run and
-       43.6 ps in another. The band rows interpolate DAC tables on an ideal
-       VCTRL against ring points on an ideal current, and band_low at
-       ff_cold comes from a ring point that does not oscillate.
+     - The edge bench judges replaced_error with VCTRL pinned, which removes
+       R29's term and keeps R28's (22.8 ps against 9.1 ps free at tt), on a
+       20 ps bracket, and one sample read 19.2 ps in one run and 43.6 ps in
+       another. The band rows interpolate DAC tables on an ideal VCTRL
+       against ring points on an ideal current, and band_low at ff_cold comes
+       from a ring point that does not oscillate.
      - serious
-     - Pinned runs only to find the codes, the bracket closed to 5 ps and
-       the row judged on free-VCTRL runs. Band figures confirmed by the DACs
-       driving the ring at the codes that set fmin, fmax and the least
-       overlap. Not built yet.
-     - Edge and dco benches. Not built yet.
+     - Pinned runs only to find the codes and the balance, bracket aimed at 5
+       ps, the row judged on free-VCTRL runs with the pinned figure printed
+       beside. Band rows judged on driven runs at the codes that set fmin,
+       fmax and the least overlap, and low-end ring points that do not run
+       left out. Built.
+     - dco bench (MDLL bench record, section 1) and edge bench (section 3.2
+       there): 9.96 ps free at tt without mismatch and 14.63 to 22.08 ps on
+       four samples. The samples of the sign-off run are not yet in, and
+       ss_hot was not run.
    * - R32
      - Both circuit faults aim at fine_bandwidth, which misses on the clean
-       design, so neither can be caught, and the C_D patch's comment says
-       2.0 pF for about 20 pF.
+       design, so neither can be caught, and the C_D patch's comment says 2.0
+       pF for about 20 pF.
      - moderate
-     - Each circuit fault aimed at a row that the clean design meets, with
-       true comments. Not built yet.
-     - ``signoff faults``. Not built yet (MDLL design failures log,
-       section 14).
+     - Two circuit faults aimed at met rows: idac_fine_scale left at 1
+       (band_overlap) and the VBP filter resistor's w and l swapped (random
+       jitter). The two faults aimed at fine_bandwidth were removed. Built.
+     - dco and model benches at tt on patched copies: overlap 6.63 % caught
+       by band_overlap, random jitter 7.99 ps caught by the 6 ps stretch row
+       and not by the 8 ps row (MDLL bench record, section 4.6).
    * - R33
      - The range does not hold at the crossings: band_low is 629 MHz at
-       ff_hot and 576 MHz at ss_rc_low, the ring stops at the lowest codes
-       at ss_cold and ff_rc_high, and the top band reaches 532 MHz at
-       ss_cold.
+       ff_hot and 576 MHz at ss_rc_low, the ring stops at the lowest codes at
+       ss_cold and ff_rc_high, and the top band reaches 532 MHz at ss_cold.
      - serious
      - A band select chosen by the band search (a switched share of the
        static unit or a switched load on the ring stages), so that every
        crossing has a band that covers 525 to 675 MHz with a third of
        overlap. A ring-side switch goes in before the dco is drawn. Not
-       built yet.
-     - ``make crossings`` at the four crossings, rows kept. The present
-       design misses there (MDLL bench record, section 7.4).
+       built.
+     - ``make crossings`` at the four crossings, rows kept. The band select
+       is not built, and the crossing runs predate the present dco and bias
+       (MDLL bench record, section 7.4).
    * - R34
      - The step response's sign removal before the bandwidth fit, the locked
-       step that sets ps per code, and the noise budget's lock point and
-       kick plan have no known-answer test, so a swapped sign or a factor
-       of 2 would pass.
+       step that sets ps per code, and the noise budget's lock point and kick
+       plan have no known-answer test, so a swapped sign or a factor of 2
+       would pass.
      - moderate
-     - Known-answer tests, one with the step sign reversed. Not built yet.
-     - Bench tests in CI. Not built yet.
+     - Known-answer tests (23) of the step response in both signs and orders,
+       a garbled sign, the locked step (0.3443 ps a code), the noise budget's
+       lock point and the kick plan. Built.
+     - ``bench/tests`` in CI (``make test``). 15 deliberate faults in a
+       scratch copy were all caught.
    * - R35
      - The README's figures do not all trace to the record (11.06 ps of
        random jitter against 11.16 ps in the record's latest table, a loop
-       table found in no record, 27.9 ps against 25 ps called on the
-       limit), and the bench record kept superseded tables in 2402 lines.
+       table found in no record, 27.9 ps against 25 ps called on the limit),
+       and the bench record kept superseded tables in 2402 lines.
      - moderate
-     - One current table a bench with its run and source, earlier results
-       in the failures log as one table of attempts a failure, README
-       figures cited to the record. The bench record and the failures log
-       are in this form. The README is not yet cited to them.
-     - Reading the README against the record, not made yet.
+     - One current table a bench with its run and source, earlier results in
+       the failures log as one table of attempts a failure, README figures
+       cited to the record's sections. Built in the bench record, the
+       failures log and the README.
+     - Reading the README against the record. No separate reading was
+       recorded.
 
 The filter of R24 was tried alone on a copy of the design, with 72 kohm
 between the VBP diode and the hold switch and no bypass. The model bench at
@@ -511,67 +525,64 @@ following table gives the five findings. None of them eased a limit.
        to 1.84 MHz at 5/16. The closed form with two or three cycles of
        latency reads up to 1.9 times the model's step response.
      - serious
-     - One definition of the bandwidth, the model's step response, with the
-       closed form fitted to it at the RTL's latency, and Ki's reset value
-       set from the model (about 8/16 at sigma 4.3 to 4.8 ps gives 2.8 to
-       3.1 MHz). Not built yet.
-     - Model bench at every corner printing Ki, latency and both figures,
-       and a short test of the closed form against the simulated loop at
-       sigma 3 and 6 ps (R5). Not built yet.
+     - One definition of the bandwidth, the model's step response, Ki's reset
+       value set to 8/16. Built. The closed form is printed beside the fitted
+       figure.
+     - Model bench printing Ki, latency and both figures at every corner:
+       2.61, 2.44 and 1.80 MHz, missed at ff_cold (MDLL bench record, section
+       4.4). The short test of the closed form against the simulated loop at
+       sigma 3 and 6 ps is not built.
    * - R37
      - A plain PMOS source follower puts VREP about 0.45 V above VCTRL. At
-       ss_hot (VCTRL 1.30 V, VDD 1.71 V) it cuts off and VREP follows VDD,
-       so the replica drives the mux at a swing other than the ring's, and
-       the error changes over corners where the detector trim cannot absorb
-       it.
+       ss_hot (VCTRL 1.30 V, VDD 1.71 V) it cuts off and VREP follows VDD, so
+       the replica drives the mux at a swing other than the ring's, and the
+       error changes over corners where the detector trim cannot absorb it.
      - serious
-     - VREP tracks VCTRL with its offset cancelled (a level shift and
-       matched follower, or a unity-gain regulator with a PMOS pass device
-       and the 10 pF as its dominant pole). The offset is budgeted from a
-       dco_skew sweep and printed at every corner and crossing, headroom is
-       checked at ss, -40 C, 1.71 V with VCTRL at 1.30 V, and VREP's
-       settling from VDD enters the wake timeline. Not built yet.
-     - dco_skew at every corner and crossing, wake benches. Not built yet.
-       The matched follower tried in a copy held VREP within 5 to 28 mV of
-       VCTRL at rest (MDLL design failures log, section 5, attempt 9).
+     - A unity-gain regulator with an NMOS LVT input pair, a PMOS LVT pass
+       device and 10 pF of MIM on VREP. Built, with no enable.
+     - dco_skew printing VREP less VCTRL at every corner: -0.55, -4.9 and
+       +0.36 mV (MDLL bench record, section 7.3). Headroom at ss, -40 C, 1.71
+       V with VCTRL 1.323 V in a scratch copy of the crossing runner: -2.7
+       mV. The other crossings and the wake benches are not run. The
+       regulator draws about 137 uA in the off-state, and its enable, a port
+       change of the dco, is not built (power_off).
    * - R38
      - The held VBP is over its budget at 125 C: 0.34 nA on 44 pF for 10 us
-       is 77 uV against 70 uV, about 0.6 % of the 1 % wake row at ss_hot,
-       and the 0.05 % frequency line allows about 45 uV. The VBP filter sits
-       on the core side of the hold switch, so the off-state droop is
-       unchanged.
+       is 77 uV against 70 uV, about 0.6 % of the 1 % wake row at ss_hot, and
+       the 0.05 % frequency line allows about 45 uV. The VBP filter sits on
+       the core side of the hold switch, so the off-state droop is unchanged.
      - serious
-     - Held-bias budget 40 uV, the hold switch and its dummy (w = 10 and
-       5.2 um) narrowed about three times, or the hold MIM doubled. Not
-       built yet.
-     - bias_hold at ss_hot printing the droop over 10 us. The present design
-       droops 0.077 mV (MDLL design failures log, section 9).
+     - LVT hold switch w = 3.4 um, l = 1 um with a 2.25 um dummy, held-bias
+       budget 40 uV. Built.
+     - bias_hold at ss_hot: droop -22.9 uV in 10 us, -23.1 uV in the model
+       bench's run (MDLL bench record, sections 7.8 and 4.4). The bypass
+       settles in 308 ns at ss_hot against about 200 ns.
    * - R39
-     - The kit's cards draw one Vth offset an instance, scaled by
-       1/sqrt(l w mult), and the netlists set m but not mult, so the fine
-       DAC's 64-LSB bit (m = 128) moves as one device. That gives a sigma of
-       14 to 21 % of the bit, which reproduces R27's 7 to 25 LSB, against
-       about 1.2 to 1.8 LSB for independent devices. The same holds for the
-       static unit and any band-select share.
+     - The kit's cards draw one Vth offset an instance, scaled by 1/sqrt(l w
+       mult), and the netlists set m but not mult, so the fine DAC's 64-LSB
+       bit (m = 128) moves as one device. That gives a sigma of 14 to 21 % of
+       the bit, which reproduces R27's 7 to 25 LSB, against about 1.2 to 1.8
+       LSB for independent devices. The same holds for the static unit and
+       any band-select share.
      - moderate
-     - mult set equal to m on every multi-device instance (or unit
-       instances), then R27 judged again before the unary cells are built.
-       Not built yet.
-     - DAC DC run at mid-scale on 10 mismatch samples with mult set, edge
-       bench samples. Not built yet.
+     - mult set equal to m on every multi-device instance of bias,
+       idac_coarse, idac_fine and outbuf, and held_code.py scales mult too.
+       Built.
+     - dac_dc on 10 fixed-seed samples at every corner, within 4 LSB (MDLL
+       bench record, section 7.10). Edge bench samples of the sign-off run
+       are not yet in.
    * - R40
-     - CI time is about twice the aim. At the measured rates the model
-       bench takes 16 to 20 minutes a corner, the edge bench 4.3 to 9.9
-       minutes a sample for 30 samples, the loop 21 to 33 minutes a corner
-       and a 64-cycle wake about 117 minutes, 416 to 650 core-minutes or 52
-       to 81 minutes on eight cores (a clean-clone run took 70).
+     - CI time is about twice the aim. At the measured rates the model bench
+       takes 16 to 20 minutes a corner, the edge bench 4.3 to 9.9 minutes a
+       sample for 30 samples, the loop 21 to 33 minutes a corner and a
+       64-cycle wake about 117 minutes, 416 to 650 core-minutes or 52 to 81
+       minutes on eight cores (a clean-clone run took 70).
      - moderate
-     - DAC units merged with mult set, edge and wake at 50 steps a cycle
-       with KLU, the two-run loop where a corner passes 30 minutes, and the
-       bench table filled from ``signoff sim`` at ss_hot with any overrun
-       stated. Not built yet.
-     - CPU minutes of every bench in the MDLL bench record, section 8, which
-       gives the present benches' minutes, not yet at ss_hot for each.
+     - Edge runs at 50 steps a cycle with KLU, DAC units merged with mult
+       set. The two-run loop and the wake bench are not built.
+     - CPU minutes in the MDLL bench record, section 8: loop 12.5 to 15.8 and
+       model 8.9 to 10.8 a corner, at ss_hot too, edge 3.6 to 6.1 a sample
+       against 4. A whole sign-off run on this design is not recorded.
 
 6. Fine-code carry
 ==================
@@ -596,19 +607,18 @@ which eased no limit.
    * - R41
      - The fine DAC switches each bit's cascode gates between VBPC and VDD,
        and VBPC is shared with the 127 coarse units and the static unit. At
-       the 63-to-64 carry, bit 6's 128 cascode gates and the 126 of bits 0
-       to 5 swing in opposite directions at slightly different times, so
-       VBPC takes a kick that moves every source device's drain. In the
-       trial at ff_cold VCTRL fell 5.7 mV (about 3.6 uA, some 50 fine LSB)
-       and did not recover, and the loop lost lock. The lock code at
-       ff_cold sits near mid-scale, so the case is the common one there.
+       the 63-to-64 carry, bit 6's 128 cascode gates and the 126 of bits 0 to
+       5 swing in opposite directions at slightly different times, so VBPC
+       takes a kick that moves every source device's drain. In the trial at
+       ff_cold VCTRL fell 5.7 mV (about 3.6 uA, some 50 fine LSB) and did not
+       recover, and the loop lost lock. The lock code at ff_cold sits near
+       mid-scale, so the case is the common one there.
      - serious
-     - The fine DAC must not disturb the coarse DAC's bias: each fine cell's
-       current is steered between VCTRL and a dump node at a matched
-       voltage, so its cascode gate never leaves its bias, or the fine DAC
-       gets its own cascode bias and decoupling. Unary top bits (R27) reduce
-       the carry further. Not built yet.
-     - Loop at ff_cold with the lock code on the carry, and a DAC transient
-       stepping the fine code 63 to 64 and back with the coarse code held,
-       printing the coarse DAC current for 1 us after each step (budget 1
-       fine LSB within 20 ns). Not built yet.
+     - Each fine cell's current steered between VCTRL and a dump node behind
+       a cascode that is never switched, DUMP on a long LVT NMOS diode.
+       Built. The unary top bits were not needed (R27).
+     - dac_step: coarse current back within 1 fine LSB after 2.68, 18.07 and
+       6.51 ns at tt, ss_hot and ff_cold against 20 ns (MDLL bench record,
+       section 7.9). The ff_cold loop locks with its code at 91 (section 2.3
+       there). A loop with the lock code on the carry was not run on this
+       design.
