@@ -17,15 +17,16 @@ devices, and the run-time logic is synthesisable SystemVerilog.
 
 ```
  REF ─► refbuf ─► 2 ring inverters ─► input stage ─► replica ─► replica ─REFR─► MUX ─PH─► stage ─► stage ─PRE─┐
-          │      (all on VCTRL, like the ring)                                      ▲  ▲                        │
-          │                                                                       SEL  └────────────────────────┘
+          │      (all on VREP, which dco_vrep makes from VCTRL)               (tri-state)▲  ▲                  │
+          │                                                                         SEL  └─────────────────────┘
           │  ring_restore ×3: PH ─► CK, PRE ─► PRE_CK, REFR ─► REFR_CK
           │  CK ─► div_select (TSPC ÷8, restart after a held period) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
           │  PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
           │  CK ─► outbuf ─► OUTCLK (0.3 pF lane)
           └─► REF_CK, REF_SYNC ─► logic (mdll_logic: START control, sequencer, calibration, band search, fine filter,
-                                  lock detect, registers) ─► T[126:0], F[6:0], TRIM, DOFS, EN, RUN, HOLD, OFF, RSTB, ERL_EN
- bias (constant-gm, MIM hold, VBPC decoupled) ─► idac_coarse + idac_fine ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
+                                  lock detect, registers) ─► T[126:0], F[6:0], TRIM, DOFS, EN, RUN, HOLD, FAST, OFF, RSTB, ERL_EN
+ bias (constant-gm, 72 kohm VBP filter with FAST bypass, MIM hold, VBPC decoupled)
+   ─► idac_coarse + idac_fine (each fine bit steered to VCTRL or DUMP) ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
 ```
 
 The ring runs on VCTRL, which the two DACs feed and the switched poly load
@@ -34,100 +35,105 @@ every reference cycle, so without R_L a ring that waits for the reference
 would keep charging VCTRL and run away. With R_L the DACs see a locked
 conductance of about two thirds of the free-running one.
 
+The replica path (two ring inverters, the input stage and two replica
+stages) runs on VREP, which a unity-gain regulator inside the dco makes from
+VCTRL with 10 pF of MIM, so VCTRL sees one gate and no longer carries the
+replica's charge. The mux and the input stage are tri-state clocked
+inverters with their enable devices next to the output. Each fine DAC bit
+steers its current to VCTRL or to a dump node behind a cascode that is never
+switched, so a fine-code carry does not disturb the coarse DAC's bias. The
+bias filters VBP through 72 kohm of poly ahead of the hold switch, and the
+sequencer's FAST output bypasses the filter through every calibration and
+band search and for 64 cycles after the loop closes.
+
 ## 2. Results
 
 The first table gives every row of the specification at the three corners
-of the sign-off. Each figure names the run that made it and says whether it
+of the sign-off. Each figure names the run that made it, says whether it
 comes from the schematic (with junction areas and estimated wire loads) or
-from the model. No block has been drawn yet, so no figure comes from an
-extracted layout. A row that is missed stands in `signoff/pending` with its
-reason.
+from the model, and cites the section of the MDLL bench record that holds
+it. No block has been drawn yet, so no figure comes from an extracted
+layout. A row that is missed stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 246.6 MHz | 414.9 MHz | 116.4 MHz (interpolated from a ring point that the reference edges kick, design failures log 1.14) | schematic | `signoff sim signoff/mdll.toml dco --corner CORNER` |
-| band_high: highest band, fine code 127 | at least 675 MHz | 987.8 MHz | 1022.2 MHz | 932.9 MHz | schematic | same runs |
-| band_overlap: least overlap, share of fine range | at least 33.34 % | 56.7 % | 55.4 % | 57.6 % | schematic | same runs |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 11.5 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` |
-| lock_corners: the same at every corner | locked = 1 | 1 | 1 | 0 (missed, peak 27.9 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 22.7 ps without mismatch; 19.2 to 76.1 ps on 10 samples (missed) | 16.6 to 32.0 ps on 4 samples, 6 stopped (missed) | 37.5 to 79.5 ps on 10 samples (missed) | schematic, VCTRL pinned at the balance; the free-VCTRL ring runs give 9.1 ps at tt without mismatch and 3 to 20 ps less on the samples compared (design failures log 1.13) | `signoff sim signoff/mdll.toml edge --corner tt --samples 0`; samples from the sign-off run on a clean clone |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.962 % | 1.180 % (missed) | 1.039 % (missed) | model | `signoff sim signoff/mdll.toml model --corner CORNER` |
-| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 0.31 MHz (missed) | 0.37 MHz (missed) | 0.04 MHz (missed) | model | same runs |
-| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms (stretch 6) | 11.06 ps (missed) | 5.88 ps | 15.35 ps | model (noise budget) | same runs |
-| model_agreement: model against transistors, loop response | at most 20 % | 130.8 % (missed) | 66.7 % (missed) | 100 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` |
-| logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | `signoff sim signoff/mdll.toml logic --corner tt` |
-| logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | `python3 tests/logic/run_logic_bench.py` (the bench `logic` of the sign-off) |
-| power_on, power_off, wake_transistors, logic flow rows | | not built | | | | |
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run | Record |
+|---|---|---|---|---|---|---|---|
+| band_low: lowest band, fine code 0 | at most 525 MHz | 227.76 MHz | 378.17 MHz | 110.30 MHz | schematic, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
+| band_high: highest band, fine code 127 | at least 675 MHz | 883.03 MHz | 841.76 MHz | 835.17 MHz | schematic, driven run at code 127/127 | same runs | 1 |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 53.15 % | 49.88 % | 53.43 % | schematic, driven runs at the least-overlap band | same runs | 1 |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.03 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 1 | 0 (missed, peak 33.18 ps) | 1 (peak 15.39 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| replaced_error: peak replaced-cycle error after trim, mismatch samples | at most 25 ps | 9.96 ps without mismatch, 22.08 and 18.90 ps on samples 1 and 2 | not run | 14.63 and 16.37 ps on samples 1 and 2 | schematic, free VCTRL, samples run while the design was made (the samples of the sign-off run are not yet in, so the row is not met) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples N -j 1` | 3.2 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 2.996 % (missed, at one START phase of eight) | 0.606 % | 0.967 % | model | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 2.61 MHz | 2.44 MHz | 1.80 MHz (missed) | model | same runs | 4.4 |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.815 ps | 1.51 ps | 2.12 ps | model (noise budget) | same runs | 4.4, 5.2 |
+| random_jitter_stretch: the same terms | at most 6 ps rms | 1.815 ps | | | model (noise budget) | same runs | 5.2 |
+| model_agreement: model against transistors, loop response | at most 20 % | 300 % (missed) | 117.2 % (missed) | 550 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
+| power_on, power_off, wake_transistors | | not built | | | | | |
+| logic_setup_slack, logic_hold_slack, logic_route | | not built | | | | | |
+
+The band rows, lock_typical, random_jitter and its stretch, logic_bench and
+logic_reset are met. lock_corners misses at ss_hot, where the preset taken
+from the free-running tables lies about 30 codes above the lock code.
+replaced_error is not met until the edge samples of the sign-off run are in.
+wake_error misses at tt at one START phase (3.5/8 of the reference period),
+fine_bandwidth misses at ff_cold, and the model has not been fitted again to
+the present design, so model_agreement misses at every corner. power_off
+also needs an enable on the replica regulator, which draws about 137 uA in
+the off-state (MDLL bench record, section 7.3). The attempts on every missed
+row are given in the MDLL design failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
-reference cycles. The held coarse units and their drivers are merged into
-scaled copies, which is exact for the schematic. The following table gives its figures (schematic,
-runs `signoff sim signoff/mdll.toml loop --corner CORNER` with the held bias
-mended). `locked = 1` is defined in the MDLL bench record, section 1.2.
+reference cycles, with Ki 8/16 read from the RTL. The held coarse units and
+their drivers are merged into scaled copies, which is exact for the
+schematic. The following table gives its figures (schematic, runs `signoff
+sim signoff/mdll.toml loop --corner CORNER`, MDLL bench record, section 2.3,
+where `locked = 1` is defined in section 2.2).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 1 | 0 |
-| Settling cycle count | 10 | 24 | 49 |
-| Peak replaced-cycle error, last 16 cycles | 11.5 ps | 10.9 ps | 27.9 ps |
-| Fine-code span, last 16 cycles (median) | 2 (80.5) | 2 (42) | 2 (80) |
-| Coarse code, fine preset, DOFS code | 53, 87, 15 | 29, 63, 17 | 71, 87, 14 |
-| CPU minutes of the bench | 29.1 | 24.2 | 32.1 |
+| locked | 1 | 0 | 1 |
+| Settling cycle count | 4 | 50 | 5 |
+| Peak replaced-cycle error, last 16 cycles | 10.03 ps | 33.18 ps | 15.39 ps |
+| Fine-code span, last 16 cycles (median) | 2 (90) | 4 (10) | 3 (91) |
+| Coarse code, fine preset, DOFS code | 65, 88, 15 | 42, 42, 17 | 82, 93, 14 |
+| VCTRL preset | 1.147 V | 1.314 V | 1.028 V |
+| Supply current | 1.743 mA | 1.731 mA | 1.815 mA |
+| CPU minutes of the bench | 13.3 | 12.5 | 15.8 |
 
-The ff_cold loop sits on the limit. A run of the same deck before the VBP
-pull-up was removed locked there with a peak of 24.5 ps. The detector
-balances within 3 to 8 ps there, but the replaced edge passes the mux 27 ps
-sooner than the ring's own edges (15 ps at tt, 6 ps at ss_hot), because the
-mux's disabled half shares its inner charge with the output as the ring's own
-eighth edge arrives. The replica chain's charge at each reference edge also
-puts a 24 to 28 mV sawtooth on VCTRL, which spreads the ring's own cycles over
-67 ps in a pattern that repeats every four ring cycles. Fixing the mux alone
-lets the ripple set the error. A filtered replica supply locked ff_cold with
-a 10.1 ps peak but not tt and ss_hot, and a replica supply made from VDD
-locked tt with a 10.6 ps peak, so neither is in the design yet (MDLL design
-failures log, section 1.14). At ss_hot the first detector missed lock, because
-its DOFS trim depended on how long PRE_CK had been low. The trim now switches
-its caps through transmission gates on the detector's second stage (MDLL
-design failures log, section 1.7). The lock transient at tt is drawn in
-`doc/img/lock_transient.png` (first detector), the coarse bands at tt in
-`doc/img/tuning_tt.png`, and the phase noise by source at tt in
-`doc/img/phase_noise_tt.png` (estimate).
+The lock transient in `doc/img/lock_transient.png` was taken with the first
+detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
+the phase noise by source at tt in `doc/img/phase_noise_tt.png` (estimate).
 
 The second table gives the loop design figures that the dco bench prints at
-every corner (schematic, the dco runs above).
+every corner (schematic, the dco runs above, MDLL bench record, section 1).
 
 | Figure | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Free-running conductance on VCTRL | | 783 uS | 678 uS | 911 uS |
-| Locked conductance on VCTRL | | 535 uS | 470 uS | 628 uS |
-| Ratio of the two | at most 1.5 | 1.46 | 1.44 | 1.45 |
-| C_V, all capacitance on VCTRL | | 3.52 pF | 3.74 pF | 3.44 pF |
-| Locked VCTRL pole | at most 10 ns | 6.6 ns | 8.0 ns | 5.5 ns |
-
-The model rows miss for reasons found in the circuits. The noise budget puts
-most of the random jitter into the bias core's noise, which every DAC unit
-multiplies, and the same noise widens the detector input to 13 to 35 ps rms,
-so the bang-bang gain and with it the fine-loop bandwidth fall. A 1.8 Mohm
-filter on VBP brought the estimate to 2.1 to 2.3 ps rms but stopped the tt
-loop from locking within its 48 cycles, and is not in the design (MDLL design
-failures log, section 1.12). The bias now holds VBPC and VBPF as it holds VBP,
-and the DACs keep their cascode gates on VBPC in the off-state, so the DAC
-current returns within 1 % 5 to 14 ns after EN rises with the bias held. The
-model's wake then meets its row at tt and misses by 0.18 and 0.04 points at
-ss_hot and ff_cold (section 1.11 there).
+| Free-running conductance on VCTRL | | 801.8 uS | 688.9 uS | 932.4 uS |
+| Locked conductance on VCTRL | | 566.6 uS | 494.0 uS | 661.0 uS |
+| Ratio of the two | at most 1.5 | 1.415 | 1.394 | 1.411 |
+| C_V, all capacitance on VCTRL | | 3.461 pF | 3.602 pF | 3.427 pF |
+| Locked VCTRL pole | at most 10 ns | 6.11 ns | 7.29 ns | 5.18 ns |
 
 The third table gives figures of the review benches, each run once at the
-corners named, outside CI (schematic).
+corners named, outside CI (schematic). The rows marked so were run before
+the present dco, bias and fine DAC.
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| Held-code DAC current move over the loop's VCTRL waveform, ring waiting 0 to 4 ns | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` |
-| Detector flip point after the DOFS trim | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` |
-| SEL held for a late ring, lateness 0.1 to 0.8 ns | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` |
-| Replica against ring edge at the mux, rising and falling | within 1.2 ps | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` |
-| Whole unmerged transistor loop, 48 cycles | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` |
-| Crossings (ss -40 C 1.71 V, ff 125 C 1.71 V, passives against process) | bands miss at all four, detector and replica hold | crossings | `make crossings`, MDLL bench record 3.4 |
+| Figure | Value | Corner | Run | Record |
+|---|---|---|---|---|
+| Replaced edge against the ring's own through the mux | -4.8, -5.3, -5.0 ps (budget 5 ps) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
+| VCTRL step at a reference edge, VREP less VCTRL | -0.068, -0.079, -0.066 mV (budget 3 mV) and -0.55, -4.9, +0.36 mV | tt, ss_hot, ff_cold | same runs | 7.3 |
+| Held VBP droop in 10 us, filter settling with FAST high | -0.5, -22.9, -0.6 uV (budget 40 uV) and 159, 308 (missed), 106 ns (about 200 ns) | tt, ss_hot, ff_cold | bias_hold deck with the sign-off's header | 7.8 |
+| Coarse current back within 1 fine LSB after the 63/64 carry | 2.68, 18.07, 6.51 ns (budget 20 ns) | tt, ss_hot, ff_cold | `dac_step` through a copy of the configuration | 7.9 |
+| Fine step 63 to 64 on 10 fixed-seed samples | -0.12 to 2.06, 0.03 to 1.89, -0.38 to 2.32 LSB (budget 4 LSB) | tt, ss_hot, ff_cold | `dac_dc` with the sign-off's sample header | 7.10 |
+| Held-code DAC current move, ring waiting 0 to 4 ns (before) | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` | 7.6 |
+| Detector flip point after the DOFS trim (before) | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` | 7.1 |
+| SEL held for a late ring, lateness 0.1 to 0.8 ns (before) | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
+| Whole unmerged transistor loop, 48 cycles (before) | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` | 7.7 |
+| Crossings (before) | bands miss at all four, detector and replica hold | crossings | `make crossings` | 7.4 |
 
 ## 3. Tools
 
@@ -161,15 +167,27 @@ short block benches at the corner crossings (the last two outside CI).
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit file per analog block |
-| rtl/ | the logic (top `mdll_logic`: START control, sequencer, calibration, frequency counter, fine filter, lock detect, registers) and the co-simulation top of the loop deck |
-| model/ | the real-number SystemVerilog model of the analog side (ring with VCTRL as its state, DACs, detector, divider, erl, buffers) and the noise budget (`noise_budget.py`) |
-| bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
-| bench/mdll_bench.py | the bench script that signoff runs (dco, loop, edge, model and the review benches) |
-| bench/model_bench.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, and the model's agreement with the transistor loop |
+| circuits/ | one SPICE subcircuit file per analog block, the replica regulator dco_vrep inside the dco |
+| rtl/ | the logic (top `mdll_logic`: START control, sequencer with FAST, calibration, frequency counter, fine filter, lock detect, registers) and the co-simulation top of the loop deck |
+| model/ | the real-number SystemVerilog model of the analog side (ring with VCTRL as its state, DACs with the filtered VBP, detector, divider, erl, buffers) and the noise budget (`noise_budget.py`) |
+| bench/common.py | corner, deck runner, ring curve and the loop constants read from the RTL, shared by the benches |
+| bench/dco.py | the dco bench: tables and driven band runs, conductances, C_V and pole |
+| bench/model.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, the noise budget |
+| bench/loop.py | the loop bench with the model agreement (`--full` for loop_full) |
+| bench/loop_direction.py | the correction-sign bench |
+| bench/edge.py | the edge bench: calibration, pinned runs and free-VCTRL runs on mismatch samples |
+| bench/charge.py | the held-code charge run |
+| bench/erl_timing.py | SEL timing on the real ring |
+| bench/bbpd_skew.py | the detector's flip point against DOFS |
+| bench/dco_skew.py | replica and replaced edges at the mux, VCTRL step and VREP offset |
+| bench/dac_step.py | coarse DAC current across a fine-code carry |
+| bench/dac_dc.py | DAC currents, fine carry and headroom at one VCTRL |
+| bench/model_tb.sv, bench/model_loop_logic.sv | model testbench tops for the wake, step and agreement runs |
 | bench/decks/ | ngspice deck bodies of the benches |
 | bench/measure.py | edge, period and lock measurements of the loop and edge benches |
 | bench/held_code.py | held-code copy of the loop deck: coarse units and drivers merged for a fixed code |
+| bench/tests/ | tests of the measurement code, with the known-answer tests |
+| bench/standins/ | behavioural stand-ins of the analog blocks, for bring-up and the two-run scheme, never in the IP's netlist |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | logic testbenches, the logic bench around the model with its parameter files, and the planted faults |
 | tools/ | plots of the tuning curves, lock transient and phase noise, and the crossing runner |
