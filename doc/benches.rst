@@ -424,7 +424,8 @@ parameters are written to ``model_params.txt`` in the run folder.
 The following table gives the main parameters (schematic, runs ``signoff
 sim signoff/mdll.toml model --corner CORNER``). The held current and restart
 rows come from the runs with the held bias as built, and the other rows from
-earlier runs of the same command.
+earlier runs of the same command. The table was not taken again on the merged
+design.
 
 .. list-table::
    :header-rows: 1
@@ -1173,7 +1174,10 @@ are given in the MDLL design failures log, section 13.
 =================
 
 The short benches below cover findings of the design review. Each was run
-once at the corners named, outside CI (schematic).
+once at the corners named, outside CI (schematic). The figures of sections 7.1,
+7.2 and 7.4 to 7.7 were taken before the tri-state mux, the regulator, the
+VBP filter and the steering fine DAC, and no run of those benches on the
+merged design is recorded here.
 
 7.1 Detector offset (bbpd_skew)
 -------------------------------

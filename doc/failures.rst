@@ -1290,14 +1290,14 @@ attempts at a filter, each made in a copy of the design.
      - model and loop benches at tt in a copy (MDLL design review findings,
        section 4)
      - no
-   * - 5a
+   * - 6
      - None, the held bias as built (section 9, attempt 6), no filter
      - rj 11.06, 5.88 and 15.35 ps, detector input 25.1, 13.2 and 34.9 ps
        rms, fine_bandwidth 0.31, 0.37 and 0.04 MHz at tt, ss_hot and
        ff_cold, random_jitter and its stretch missed
      - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
      - not a change
-   * - 6
+   * - 7
      - 72 kohm filter with an LVT bypass gated by FAST, FAST from the
        sequencer, Ki 8/16 from the RTL, the model's held VBP relaxing
        through the filter, on the old dco and fine DAC
@@ -1309,8 +1309,8 @@ attempts at a filter, each made in a copy of the design.
      - ``signoff sim signoff/mdll.toml model --corner CORNER`` on the logic
        design (model)
      - yes
-   * - 7
-     - 6 merged with the regulator and the steering fine DAC
+   * - 8
+     - 7 merged with the regulator and the steering fine DAC
      - rj 1.815, 1.51 and 2.12 ps, sigma 3.79, 3.05 and 4.45 ps,
        fine_bandwidth 2.61, 2.44 and 1.80 MHz (bench record, section 4.4)
      - ``signoff sim signoff/mdll.toml model --corner CORNER`` (model)
@@ -1323,11 +1323,11 @@ bias-hold run reads the driven current 1.6 us after the bias starts, before
 VBP has settled through the filter, and VCTRL's 26 mV sawtooth rectifies onto
 the high-impedance VBP, which moves the loop's fine code. The filter needed its
 bypass, bench timelines that cover its settling, and a quiet VCTRL (review
-findings R24 and R29). Attempts 6 and 7 give the filter its bypass, which
+findings R24 and R29). Attempts 7 and 8 give the filter its bypass, which
 FAST closes through every calibration and band search and for 64 cycles
 after the loop closes, and the regulator quiets VCTRL. random_jitter is
 mended (1.815 ps at tt, within the 6 ps stretch as well). fine_bandwidth
-is open at ff_cold (1.80 MHz against 2 MHz), where attempt 6 gave 1.74 MHz
+is open at ff_cold (1.80 MHz against 2 MHz), where attempt 7 gave 1.74 MHz
 as well.
 
 11. Model against the transistor loop
@@ -1601,10 +1601,17 @@ moved a printed figure. The following table gives them (model and RTL).
      - ``failures = 0``, ``unknown_outputs = 0``, 2.03 CPU minutes
      - ``python3 tests/logic/run_logic_bench.py``
      - yes
+   * - 7
+     - The merged logic, with FAST, Ki reset to 8 and the model's filtered
+       VBP (section 21)
+     - ``failures = 0``, ``unknown_outputs = 0``, 1.82 CPU minutes
+     - logic bench
+     - not a change
 
 What is left is mostly the closed loop at the model's 0.5 ns ring step
 (lock_timeout and power_up_tt), which the settled steps cannot lengthen. The
-bench's CPU time stays in the pending list.
+bench still takes more than the plan's 1 CPU minute, and the failure is
+open.
 
 14. Circuit faults that are not caught
 ======================================
