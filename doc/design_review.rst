@@ -622,3 +622,23 @@ which eased no limit.
        section 7.9). The ff_cold loop locks with its code at 91 (section 2.3
        there). A loop with the lock code on the carry was not run on this
        design.
+
+7. Fixes not yet built
+======================
+
+The fixes of findings R24 to R41 are built, except the ones in the following
+list, each of which is open:
+
+- The DCAL path in the circuits (R30). The edge bench calibrates DOFS with
+  an ideal bench edge meanwhile.
+- The band select chosen by the band search (R33). The crossings miss their
+  band rows.
+- The two-run scheme (R11, R18 and R40). The whole held-code loop runs in
+  12.5 to 15.8 CPU minutes a corner and serves in its place.
+- A refit of the model against the transistor loop of the present design.
+  model_agreement reads 300, 117.2 and 550 % at tt, ss_hot and ff_cold
+  (MDLL bench record, section 4.5).
+- An enable for the replica regulator (R37), a port change of the dco,
+  without which power_off cannot be met.
+- A loop preset taken from runs with edge replacement on, which lock at
+  ss_hot needs (MDLL design failures log, section 5).
