@@ -626,8 +626,8 @@ which eased no limit.
 7. Fixes not yet built
 ======================
 
-The fixes of findings R24 to R41 are built, except the ones in the following
-list, each of which is open:
+The fixes and covers that are not built on the present design are given in
+the following list. Each of them is open.
 
 - The DCAL path in the circuits (R30). The edge bench calibrates DOFS with
   an ideal bench edge meanwhile.
