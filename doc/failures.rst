@@ -1613,8 +1613,8 @@ What is left is mostly the closed loop at the model's 0.5 ns ring step
 bench still takes more than the plan's 1 CPU minute, and the failure is
 open.
 
-14. Circuit faults that are not caught
-======================================
+14. Circuit faults on missed rows
+=================================
 
 Both circuit faults aim at fine_bandwidth, which the clean design misses, so
 neither can turn a passing row into a failing one. The following table gives
