@@ -2078,6 +2078,69 @@ On the merged design fine_bandwidth meets its row at tt and ss_hot (2.61 and
 above the step response at every corner (bench record, section 4.4). The
 failure is open at ff_cold.
 
+The gap between the fitted gain and the closed form was split into its terms
+from the model runs of the merged design at tt and ss_hot and of the logic
+design at ff_cold (``signoff sim signoff/mdll.toml model --corner CORNER``,
+noise seed 1, 64 averaged steps). The locked step per fine code that the
+bench's locked-step calculation gives is 1.6 to 1.7 times the step that the
+model's own loop makes, and that accounts for about 0.6 of the gap at every
+corner. The code's own dither adds to the detector input, most at ss_hot,
+where sigma is smallest. The averaged response carries a period-2 ripple of
+about a quarter code, because Ki = 8/16 is exactly half a code and the steps,
+48 cycles apart, all land on the same parity. The 0.5-code step lies below
+the one-code dither. With 64 steps the figure moved from 1.54 to 3.00 MHz at
+tt and from 1.28 to 4.49 MHz at ss_hot over noise seeds 1 to 6, and with 256
+steps over seeds 1 to 4 from 2.26 to 2.41 and 2.35 to 2.69 MHz. The row's
+figure from one seed at 64 steps is therefore uncertain by about 1 MHz. The
+following table gives the attempts on that figure (model; runs marked
+"rerun" reuse the model bench's compile, run and fit functions on each
+sign-off run's parameter file with the RTL reset values changed in a copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 5
+     - Gain-trim target raised from 30 to 40 counts (185 kHz a code)
+     - fine_bandwidth 3.05 MHz at tt (TRIM 7, wake_error 0.423 %) and
+       2.17 MHz at ss_hot (TRIM 7, wake_error 0.698 %); at ff_cold on the
+       logic design 3.70 MHz (rerun, 2.61 MHz at 256 steps) with wake_error
+       1.30 %
+     - ``signoff sim signoff/mdll.toml model --corner CORNER`` at tt and
+       ss_hot; rerun at ff_cold
+     - no, because TRIM then sits at the top of its range at every corner,
+       which leaves the trim no margin against the mid-range aim
+   * - 6
+     - Target 32 to 36 counts
+     - TRIM 6 and 3.18 MHz at tt with 32; TRIM 7 at ss_hot; TRIM 4 to 5 and
+       1.74 to 1.99 MHz at ff_cold on the logic design
+     - rerun
+     - no
+   * - 7
+     - Ki 9 or 10 instead of 8
+     - at 64 steps 4.65 and 4.00 MHz at tt (missed), 3.64 and 2.92 MHz at
+       ss_hot, 2.23 and 3.28 MHz at ff_cold on the logic design; Ki 6 and 12
+       at tt, 256 steps: 1.60 and 3.59 MHz
+     - rerun
+     - no
+   * - 8
+     - 256 averaged steps instead of 64
+     - the scatter above; a known-answer test on a synthetic bang-bang loop
+       still gave outliers up to 7.4 MHz against a known 3.1 MHz at 256
+       steps, so it cannot yet show that the change is right
+     - scratch known-answer script
+     - no
+
+The next step is a larger fine LSB, so that the raised target puts TRIM near
+mid-range again, together with a bandwidth measurement whose scatter a
+known-answer test bounds. The wake error of 2.996 % at tt belongs to noise
+seed 1 at the START phase 3.5/8; seeds 2 to 6 gave 0.43 to 0.46 % there.
+
 22. Band figures from tables
 ============================
 
