@@ -87,17 +87,36 @@ def driven_point(corner, table, ring, coarse, fine):
 
 def driven_bands(corner, table, ring, worst):
     """fmin, fmax and the overlap at the table's least-overlap code from
-    driven runs."""
+    driven runs. A code whose ring stops gives no figure, so the row that
+    needs it is left unmeasured and fails, while the others are still
+    printed."""
+    def driven(code):
+        try:
+            return driven_point(corner, table, ring, *code)
+        except SimulationError as problem:
+            if "the ring stopped" not in str(problem):
+                raise
+            print(f"# driven {code[0]:3d}/{code[1]:3d}  the ring stopped", file=sys.stderr)
+            return None
+
     codes = sorted({(0, 0), (127, 127), (worst, 0), (worst, 127), (worst + 1, 0)})
-    found = dict(zip(codes, in_parallel([lambda code=code: driven_point(corner, table, ring, *code)
-                                         for code in codes])))
-    frequency = {code: value[0] for code, value in found.items()}
-    settle = max(value[1] for value in found.values())
+    found = dict(zip(codes, in_parallel([lambda code=code: driven(code) for code in codes])))
+    running = {code: value for code, value in found.items() if value is not None}
+    if not running:
+        raise SimulationError("dco_driven: the ring stopped at every driven code")
+    frequency = {code: value[0] for code, value in running.items()}
+    settle = max(value[1] for value in running.values())
     if settle > DRIVEN_SETTLE:
         raise SimulationError(f"dco_driven: VCTRL still moved by {settle * 1e3:.2f} mV into the second period")
-    overlap = (frequency[worst, 127] - frequency[worst + 1, 0]) / (frequency[worst, 127] - frequency[worst, 0]) * 100
-    return {"fmin_mhz": frequency[0, 0] / 1e6, "fmax_mhz": frequency[127, 127] / 1e6, "overlap_pct": overlap,
-            "driven_settle_mv": settle * 1e3}
+    figures = {"driven_settle_mv": settle * 1e3}
+    if (0, 0) in frequency:
+        figures["fmin_mhz"] = frequency[0, 0] / 1e6
+    if (127, 127) in frequency:
+        figures["fmax_mhz"] = frequency[127, 127] / 1e6
+    if all(code in frequency for code in ((worst, 0), (worst, 127), (worst + 1, 0))):
+        figures["overlap_pct"] = ((frequency[worst, 127] - frequency[worst + 1, 0])
+                                  / (frequency[worst, 127] - frequency[worst, 0]) * 100)
+    return figures
 
 
 def bench_dco(corner, given):

@@ -30,8 +30,11 @@ both DACs and vctrl_cap drive a free VCTRL into the ring (50 steps a ring
 cycle, KLU). They are run at the codes 0/0 and 127/127 and, at the table's
 least-overlap band w, at w/0, w/127 and w+1/0. Code 0/0 starts from the
 lowest running ring point. VCTRL must settle within 1 mV between the two
-measured reference periods (driven_settle_mv). The table's figures are
-printed beside them (fmin_table_mhz and the like). From the same runs the
+measured reference periods (driven_settle_mv). A driven code whose ring
+stops prints no figure, so the row that needs it is left unmeasured and
+fails, while the other driven figures are still printed. Any other
+simulation failure stops the bench. The table's figures are printed beside
+them (fmin_table_mhz and the like). From the same runs the
 bench takes, at the code pair nearest 600 MHz, the free-running and locked
 conductances and the locked VCTRL pole, with C_V from an AC run at 1 MHz of
 the DACs, vctrl_cap and the held ring.
@@ -293,55 +296,154 @@ cycle and its error are those of the loop bench (section 2.2).
 3.2 Result
 ----------
 
-The following table gives the bench's figures (schematic, runs ``signoff sim
-signoff/mdll.toml edge --corner CORNER --samples N -j 1``). These are samples
-run while the design was made. A sample number names different parts on
-different designs. The samples of the sign-off run on the present design are
-not yet in, so replaced_error is not judged on them here.
+The following table gives the figure of every sample of the clean-clone
+sign-off run of the present design (schematic, the bench ``edge`` of
+``signoff run signoff/mdll.toml``, 10 fixed-seed samples a corner). A
+sample that stopped gives no figure, which the sign-off counts as a miss.
 
 .. list-table::
    :header-rows: 1
 
-   * - Design and corner
+   * - Corner
      - Sample
      - replaced_error_ps (free)
-     - replaced_error_pinned_ps
      - CPU minutes
-   * - Merged design, tt
-     - no mismatch
-     - 9.96
-     - 8.08
-     - 3.63
-   * - Merged design, tt
+   * - tt
      - 1
-     - 22.08
-     - 48.80 (not meaningful)
-     - 5.02
-   * - Merged design, tt
+     - 20.76
+     - 4.69
+   * - tt
      - 2
      - 18.90
-     - 18.82
-     - 3.93
-   * - Merged design, ff_cold
+     - 4.03
+   * - tt
+     - 3
+     - no figure: no free-run balance within 6 runs
+     - not printed
+   * - tt
+     - 4
+     - 10.84
+     - 3.68
+   * - tt
+     - 5
+     - 28.55 (missed)
+     - 2.54
+   * - tt
+     - 6
+     - 12.45
+     - 4.38
+   * - tt
+     - 7
+     - 13.71
+     - 3.94
+   * - tt
+     - 8
+     - 3.12
+     - 5.23
+   * - tt
+     - 9
+     - no figure: no free-run balance within 6 runs
+     - not printed
+   * - tt
+     - 10
+     - 21.22
+     - 3.98
+   * - ss_hot
+     - 1
+     - no figure: no free-run balance within 6 runs
+     - not printed
+   * - ss_hot
+     - 2
+     - no figure: ngspice time step too small
+     - not printed
+   * - ss_hot
+     - 3
+     - no figure: ngspice time step too small
+     - not printed
+   * - ss_hot
+     - 4
+     - no figure: free-run error at fine code 45 still moved by 2.61 ps
+     - not printed
+   * - ss_hot
+     - 5
+     - 44.54 (missed)
+     - 4.52
+   * - ss_hot
+     - 6
+     - 23.50
+     - 4.30
+   * - ss_hot
+     - 7
+     - no figure: no free-run balance within 6 runs
+     - not printed
+   * - ss_hot
+     - 8
+     - 35.63 (missed)
+     - 4.68
+   * - ss_hot
+     - 9
+     - no figure: the detector decided one way at all 6 pinned levels
+     - not printed
+   * - ss_hot
+     - 10
+     - no figure: no free-run balance within 6 runs
+     - not printed
+   * - ff_cold
      - 1
      - 14.63
-     - 16.15
-     - 4.57
-   * - Merged design, ff_cold
+     - 4.90
+   * - ff_cold
      - 2
      - 16.37
-     - 12744 (not meaningful)
-     - 6.14
+     - 5.80
+   * - ff_cold
+     - 3
+     - no figure: pinned decisions do not rise once over the fine weights
+     - not printed
+   * - ff_cold
+     - 4
+     - 17.06
+     - 4.58
+   * - ff_cold
+     - 5
+     - 12.92
+     - 7.15
+   * - ff_cold
+     - 6
+     - no figure: free-run error at fine code 67 still moved by 2.70 ps
+     - not printed
+   * - ff_cold
+     - 7
+     - 28.88 (missed)
+     - 7.81
+   * - ff_cold
+     - 8
+     - 36.19 (missed)
+     - 6.67
+   * - ff_cold
+     - 9
+     - no figure: pinned decisions do not rise once over the fine weights
+     - not printed
+   * - ff_cold
+     - 10
+     - 9.68
+     - 4.43
 
-The free figure is within 25 ps on every sample run. ss_hot was not run,
-because its start level (1.287 V) is a guess. The CPU aim of 4 minutes a
-sample is not met (3.6 to 6.1). The pinned figure takes its error slope from
-two bracket levels only, and is not meaningful where their VCTRLs lie
-0.03 mV apart. Some fresh ring runs start 60 to 90 ps slow over their first
-8 cycles, after which SEL rises right after every replaced edge. That fault
-was seen on the design before the merges and is not fixed. The earlier runs
-and the faults of the bench are given in the MDLL design failures log,
-section 6.
+Eighteen of the thirty samples gave a figure, and five of those miss 25 ps
+(28.5 ps at tt, 35.6 and 44.5 ps at ss_hot, 28.9 and 36.2 ps at ff_cold).
+Twelve stopped, five of them because no free-run balance was found within
+six runs and two at ss_hot on a time step too small. A measured sample took
+2.5 to 7.8 CPU minutes against the aim of 4.
+
+While the design was made, the merged design gave 9.96 ps at tt without
+mismatch (pinned figure 8.08 ps, 3.63 CPU minutes) (``signoff sim
+signoff/mdll.toml edge --corner tt --samples 0 -j 1``). The pinned figure
+takes its error slope from two bracket levels only, and is not meaningful
+where their VCTRLs lie 0.03 mV apart. Some fresh ring runs start 60 to 90 ps
+slow over their first 8 cycles, after which SEL rises right after every
+replaced edge. That fault was seen on the design before the merges and is
+not fixed. The earlier runs and the faults of the bench are given in the
+MDLL design failures log, section 6.
 
 4. Real-number model (model)
 ============================
@@ -627,12 +729,11 @@ log, section 11.
 
 Two circuit faults are aimed at rows that the clean design meets, each a
 patch applied to a copy of the project. The fine-scale fault leaves
-idac_fine_scale at 1. The filter fault swaps the w and l of the VBP filter
-resistor, which leaves about 66 ohm. The following table gives the figures
-of each patched copy against the clean design at tt (schematic for the dco
-bench, model for the model bench, runs ``signoff sim signoff/mdll.toml dco
---corner tt`` and ``signoff sim signoff/mdll.toml model --corner tt`` in the
-patched copy).
+idac_fine_scale at 1. The R_L fault draws the VCTRL load as two parallel
+strips. The following table gives the figures of each patched copy against
+the clean design (schematic for the dco bench, model for the model bench,
+runs ``signoff sim signoff/mdll.toml dco --corner CORNER`` and ``signoff sim
+signoff/mdll.toml model --corner tt`` in the patched copy).
 
 .. list-table::
    :header-rows: 1
@@ -643,18 +744,26 @@ patched copy).
      - Patched
      - Caught by
    * - Fine scale left at 1
-     - band_overlap, fine_range_min_mhz
+     - band_overlap and fine_range_min_mhz at tt
      - 53.15 %, 8.33 MHz
      - 6.63 %, 4.73 MHz
      - band_overlap
-   * - VBP filter resistor w and l swapped
-     - random_jitter, detector sigma, fine_bandwidth, wake_error
-     - 1.815 ps, 3.79 ps, 2.61 MHz, 2.996 %
-     - 7.99 ps, 17.98 ps, 0.037 MHz, 1.64 %
-     - random_jitter_stretch (6 ps), not random_jitter (8 ps)
+   * - Fine scale left at 1
+     - fine_bandwidth, TRIM and locked fine step at tt (model)
+     - 2.61 MHz, 4, 121.5 kHz
+     - 1.64 MHz, 7, 73.7 kHz
+     - a model row it moves
+   * - R_L as two strips
+     - band_high at ss_hot, and band_low
+     - 841.8 MHz, 378.2 MHz
+     - 533.9 MHz, not measured (the ring stops at code 0/0)
+     - band_high
 
-The two earlier circuit faults aimed at fine_bandwidth, which is missed at
-ff_cold, and were removed (MDLL design failures log, section 14).
+A third circuit fault, the VBP filter resistor with its w and l swapped,
+raised the noise budget's random jitter at tt from 1.815 to 7.99 ps, under
+the 8 ps row, and was removed. The two earlier circuit faults aimed at
+fine_bandwidth, which is missed at ff_cold, and were removed (MDLL design
+failures log, section 14).
 
 5. Noise budget
 ===============

@@ -1656,13 +1656,14 @@ patched copy).
      - VBP filter resistor w and l swapped (about 66 ohm), aimed at the
        random jitter rows
      - rj 7.99 ps against 1.815 ps clean, sigma 17.98 ps, fine_bandwidth
-       0.037 MHz, wake_error 1.64 %, caught by random_jitter_stretch (6 ps)
-       and not by random_jitter (8 ps). A run of the same patch before the
-       noise budget bracketed 600 MHz around each corner's lock VCTRL gave
-       8.008 ps
+       0.037 MHz, wake_error 1.64 %. Not caught: random_jitter (8 ps) is not
+       crossed, and the stretch row is printed as a note, which no fault can
+       turn to a failure (clean-clone sign-off run). A run of the same patch
+       before the noise budget bracketed 600 MHz around each corner's lock
+       VCTRL gave 8.008 ps
      - ``signoff sim signoff/mdll.toml model --corner tt`` in a patched copy
-       (model)
-     - yes
+       (model), and the faults check of the sign-off run
+     - no, removed
    * - 5
      - Static-unit count 211 instead of 111, as a second dco-bench fault
      - The dco bench stopped (target outside the ring's measured range)
@@ -1671,10 +1672,18 @@ patched copy).
      - no
    * - 6
      - R_L drawn as two strips (m = 2)
-     - The dco bench stopped (ring stopped) instead of giving a failing
-       figure
-     - the same
+     - The dco bench stopped (ring stopped at code 0/0) instead of giving a
+       failing figure, although its driven run at 127/127 read 354 MHz at tt
+     - dco bench in a patched copy
      - no
+   * - 6a
+     - The same fault, after the dco bench prints the driven figures of the
+       codes whose ring runs and leaves the stopped code's row unmeasured
+     - band_high 533.9 MHz at ss_hot (841.8 MHz clean), band_low not
+       measured; caught by band_high
+     - ``signoff sim signoff/mdll.toml dco --corner ss_hot`` in a patched
+       copy (schematic)
+     - yes
    * - 7
      - The two faults of attempts 1 and 2
      - They aim at fine_bandwidth, which is missed at ff_cold
@@ -1685,9 +1694,11 @@ In attempt 1 the sink fault doubled the locked fine step, and the formula's
 bandwidth with it, yet the model's bandwidth moved by 3 %, because the loop's
 own dither set the detector's gain and scales with the fine step. The C_D
 fault slowed the loop by 22 % and stayed inside the row. Attempts 3 and 4
-aim at rows that the clean design meets (review finding R32) and are caught,
-so the failure is mended. The filter fault is caught only by the stretch
-row, which gates nothing.
+and 6a aim at rows that the clean design meets (review finding R32). The
+fine-scale fault is caught by band_overlap and moves the model's
+fine_bandwidth at tt from 2.61 to 1.64 MHz (``signoff sim signoff/mdll.toml
+model --corner tt`` in a patched copy), and the R_L fault is caught by
+band_high, so the failure is mended.
 
 15. Correction sign check
 =========================

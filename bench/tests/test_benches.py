@@ -780,3 +780,52 @@ def test_loop_constants_missing_file_fails(tmp_path):
     (folder / "fine_filter.sv").unlink()
     with pytest.raises(common.SimulationError):
         common.rtl_loop_constants(folder)
+
+
+# ------------------------------------------------------------------------------
+# Driven bands
+# ------------------------------------------------------------------------------
+
+def driven_stub(monkeypatch, frequencies, stopped=(), failing=()):
+    """dco.driven_point replaced by a table of frequencies (Hz) by code, with
+    the codes in stopped raising the ring-stopped error and those in failing
+    another simulation error."""
+    def driven_point(corner, table, ring, coarse, fine):
+        if (coarse, fine) in stopped:
+            raise dco.SimulationError("dco_driven_0_0.dat: the ring stopped")
+        if (coarse, fine) in failing:
+            raise dco.SimulationError("ngspice failed (timestep too small)")
+        return frequencies[coarse, fine], 0.1e-3
+
+    monkeypatch.setattr(dco, "driven_point", driven_point)
+    monkeypatch.setattr(dco, "in_parallel", lambda calls: [call() for call in calls])
+
+
+BANDS = {(0, 0): 200e6, (127, 127): 900e6, (60, 0): 600e6, (60, 127): 610e6, (61, 0): 604e6}
+
+
+def test_driven_bands_known_answer(monkeypatch):
+    driven_stub(monkeypatch, BANDS)
+    figures = dco.driven_bands(None, None, None, 60)
+    assert figures["fmin_mhz"] == pytest.approx(200.0)
+    assert figures["fmax_mhz"] == pytest.approx(900.0)
+    # (610 - 604) / (610 - 600): 60 %, not 40 % with the band edges swapped
+    assert figures["overlap_pct"] == pytest.approx(60.0)
+
+
+def test_driven_bands_stopped_ring_leaves_its_row_unmeasured(monkeypatch):
+    driven_stub(monkeypatch, BANDS, stopped={(0, 0)})
+    figures = dco.driven_bands(None, None, None, 60)
+    assert "fmin_mhz" not in figures
+    assert figures["fmax_mhz"] == pytest.approx(900.0)
+    driven_stub(monkeypatch, BANDS, stopped={(61, 0)})
+    assert "overlap_pct" not in dco.driven_bands(None, None, None, 60)
+
+
+def test_driven_bands_other_failures_stop_the_bench(monkeypatch):
+    driven_stub(monkeypatch, BANDS, failing={(127, 127)})
+    with pytest.raises(dco.SimulationError, match="timestep"):
+        dco.driven_bands(None, None, None, 60)
+    driven_stub(monkeypatch, BANDS, stopped=set(BANDS))
+    with pytest.raises(dco.SimulationError, match="every driven code"):
+        dco.driven_bands(None, None, None, 60)

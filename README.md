@@ -62,7 +62,7 @@ layout. A row that is missed stands in `signoff/pending` with its reason.
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 53.15 % | 49.88 % | 53.43 % | schematic, driven runs at the least-overlap band | same runs | 1 |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.03 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
 | lock_corners: the same at every corner | locked = 1 | 1 | 0 (missed, peak 33.18 ps) | 1 (peak 15.39 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
-| replaced_error: peak replaced-cycle error after trim, mismatch samples | at most 25 ps | 9.96 ps without mismatch, 22.08 and 18.90 ps on samples 1 and 2 | not run | 14.63 and 16.37 ps on samples 1 and 2 | schematic, free VCTRL, samples run while the design was made (the samples of the sign-off run are not yet in, so the row is not met) | `signoff sim signoff/mdll.toml edge --corner CORNER --samples N -j 1` | 3.2 |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 3.1 to 28.5 ps on 8 samples, 2 stopped (missed) | 23.5 to 44.5 ps on 3 samples, 7 stopped (missed) | 9.7 to 36.2 ps on 7 samples, 3 stopped (missed) | schematic, free VCTRL | the bench `edge` of the clean-clone sign-off run | 3.2 |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 2.996 % (missed, at one START phase of eight) | 0.606 % | 0.967 % | model | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
 | fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 2.61 MHz | 2.44 MHz | 1.80 MHz (missed) | model | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.815 ps | 1.51 ps | 2.12 ps | model (noise budget) | same runs | 4.4, 5.2 |
@@ -76,7 +76,7 @@ layout. A row that is missed stands in `signoff/pending` with its reason.
 The band rows, lock_typical, random_jitter and its stretch, logic_bench and
 logic_reset are met. lock_corners misses at ss_hot, where the preset taken
 from the free-running tables lies about 30 codes above the lock code.
-replaced_error is not met until the edge samples of the sign-off run are in.
+replaced_error misses on five of the eighteen samples that gave a figure, and twelve samples stopped before the free-run balance was found.
 wake_error misses at tt at one START phase (3.5/8 of the reference period),
 fine_bandwidth misses at ff_cold, and the model has not been fitted again to
 the present design, so model_agreement misses at every corner. power_off
