@@ -441,11 +441,13 @@ twelve findings. None of them eased a limit.
        pF for about 20 pF.
      - moderate
      - Two circuit faults aimed at met rows: idac_fine_scale left at 1
-       (band_overlap) and the VBP filter resistor's w and l swapped (random
-       jitter). The two faults aimed at fine_bandwidth were removed. Built.
-     - dco and model benches at tt on patched copies: overlap 6.63 % caught
-       by band_overlap, random jitter 7.99 ps caught by the 6 ps stretch row
-       and not by the 8 ps row (MDLL bench record, section 4.6).
+       (band_overlap, and it moves the model's fine_bandwidth) and R_L drawn
+       as two strips (band_high). The two faults aimed at fine_bandwidth were
+       removed. Built.
+     - dco bench on patched copies: overlap 6.63 % at tt caught by
+       band_overlap, band_high 533.9 MHz at ss_hot caught by band_high; model
+       bench at tt on the fine-scale copy: fine_bandwidth 1.64 MHz; the faults
+       check of the sign-off run (MDLL bench record, section 4.6).
    * - R33
      - The range does not hold at the crossings: band_low is 629 MHz at
        ff_hot and 576 MHz at ss_rc_low, the ring stops at the lowest codes at
