@@ -9,7 +9,7 @@ import numpy as np
 
 import held_code
 import measure
-from common import (T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
+from common import (F_TARGET, T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
                     operating_point, ring_point, run_deck, tuning, vctrl_conductance)
 
 DRIVEN_STEPS  = 50                  # time steps a ring cycle
@@ -123,8 +123,13 @@ def bench_dco(corner, given):
     table, ring, capacitance = tuning(corner)
     figures = {TABLE_NAMES.get(name, name): value for name, value in band_figures(table, ring).items()}
     figures.update(driven_bands(corner, table, ring, figures["overlap_worst_code"]))
-    presets = nearest_codes(table, ring)
-    figures.update(vctrl_conductance(ring, capacitance, presets["coarse"], presets["fine"]))
+    # A ring that cannot reach the target still has its bands judged
+    if ring[0, 2] < F_TARGET < ring[-1, 2]:
+        presets = nearest_codes(table, ring)
+        figures.update(vctrl_conductance(ring, capacitance, presets["coarse"], presets["fine"]))
+    else:
+        print("# the ring's measured range does not contain 600 MHz, so the loop design figures are left out",
+              file=sys.stderr)
     for current, vctrl, frequency, load in ring:
         print(f"# ring {current * 1e6:8.1f} uA  {vctrl:6.3f} V  {frequency / 1e6:8.1f} MHz"
               f"  R_L {load * 1e6:6.1f} uA", file=sys.stderr)

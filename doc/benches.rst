@@ -728,7 +728,8 @@ log, section 11.
 ------------------
 
 Two circuit faults are aimed at rows that the clean design meets, each a
-patch applied to a copy of the project. The fine-scale fault leaves
+patch applied to a copy of the project. The first is caught and the second
+is not yet. The fine-scale fault leaves
 idac_fine_scale at 1. The R_L fault draws the VCTRL load as two parallel
 strips. The following table gives the figures of each patched copy against
 the clean design (schematic for the dco bench, model for the model bench,
@@ -754,10 +755,11 @@ signoff/mdll.toml model --corner tt`` in the patched copy).
      - 1.64 MHz, 7, 73.7 kHz
      - a model row it moves
    * - R_L as two strips
-     - band_high at ss_hot, and band_low
-     - 841.8 MHz, 378.2 MHz
-     - 533.9 MHz, not measured (the ring stops at code 0/0)
-     - band_high
+     - band_high at tt and ss_hot, and band_low
+     - 883.0 and 841.8 MHz, 227.8 and 378.2 MHz
+     - 354.0 and 533.9 MHz, not measured (the ring stops at code 0/0); at
+       ff_cold the bench stops, because only two ring-curve points run
+     - not caught: band_high is unmeasured at ff_cold
 
 A third circuit fault, the VBP filter resistor with its w and l swapped,
 raised the noise budget's random jitter at tt from 1.815 to 7.99 ps, under

@@ -442,10 +442,11 @@ twelve findings. None of them eased a limit.
      - moderate
      - Two circuit faults aimed at met rows: idac_fine_scale left at 1
        (band_overlap, and it moves the model's fine_bandwidth) and R_L drawn
-       as two strips (band_high). The two faults aimed at fine_bandwidth were
-       removed. Built.
+       as two strips (band_high, not yet caught). The two faults aimed at
+       fine_bandwidth were removed. Partly built.
      - dco bench on patched copies: overlap 6.63 % at tt caught by
-       band_overlap, band_high 533.9 MHz at ss_hot caught by band_high; model
+       band_overlap; band_high 354.0 and 533.9 MHz at tt and ss_hot, but the
+       bench stops at ff_cold, so the R_L fault is not yet caught; model
        bench at tt on the fine-scale copy: fine_bandwidth 1.64 MHz; the faults
        check of the sign-off run (MDLL bench record, section 4.6).
    * - R33

@@ -1679,11 +1679,13 @@ patched copy).
    * - 6a
      - The same fault, after the dco bench prints the driven figures of the
        codes whose ring runs and leaves the stopped code's row unmeasured
-     - band_high 533.9 MHz at ss_hot (841.8 MHz clean), band_low not
-       measured; caught by band_high
-     - ``signoff sim signoff/mdll.toml dco --corner ss_hot`` in a patched
-       copy (schematic)
-     - yes
+     - band_high 354.0 MHz at tt and 533.9 MHz at ss_hot (883.0 and
+       841.8 MHz clean), band_low not measured; at ff_cold only two of the
+       eight ring-curve points run and the bench stops, so the faults check
+       of the sign-off run counts band_high as unmeasured, not caught
+     - ``signoff sim signoff/mdll.toml dco --corner CORNER`` in a patched
+       copy (schematic), and the faults check of the sign-off run
+     - kept as a planted fault, listed as not caught
    * - 7
      - The two faults of attempts 1 and 2
      - They aim at fine_bandwidth, which is missed at ff_cold
@@ -1697,8 +1699,9 @@ fault slowed the loop by 22 % and stayed inside the row. Attempts 3 and 4
 and 6a aim at rows that the clean design meets (review finding R32). The
 fine-scale fault is caught by band_overlap and moves the model's
 fine_bandwidth at tt from 2.61 to 1.64 MHz (``signoff sim signoff/mdll.toml
-model --corner tt`` in a patched copy), and the R_L fault is caught by
-band_high, so the failure is mended.
+model --corner tt`` in a patched copy). The R_L fault fails band_high at tt
+and ss_hot but stops the bench at ff_cold, so it is not yet caught, and the
+failure stays open for the second circuit fault.
 
 15. Correction sign check
 =========================
