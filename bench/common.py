@@ -344,6 +344,11 @@ def tuning(corner):
     return table, ring, capacitance
 
 
+def reaches_target(ring):
+    """Whether the ring curve spans the target frequency."""
+    return bool(ring[0, 2] < F_TARGET < ring[-1, 2])
+
+
 def vctrl_conductance(ring, capacitance, coarse, fine):
     """Conductances that the DACs see on VCTRL at the target frequency, and the
     locked VCTRL pole (architecture section 1.1).
@@ -354,9 +359,9 @@ def vctrl_conductance(ring, capacitance, coarse, fine):
     path's current as I_rep/f. That is exact for the balance at f = N f_ref,
     but it lowers g_lock by I_rep (df/dV)/f, about 30 uS at tt for the
     replica path's 14 uA, so the ratio and the pole read on the high side."""
-    current, vctrl, frequency, load = ring.T
-    if not frequency[0] < F_TARGET < frequency[-1]:
+    if not reaches_target(ring):
         raise SimulationError("the ring's measured range does not contain the target frequency")
+    current, vctrl, frequency, load = ring.T
     at = float(np.interp(F_TARGET, frequency, vctrl))
     charge = (current - load) / frequency
 

@@ -9,8 +9,8 @@ import numpy as np
 
 import held_code
 import measure
-from common import (F_TARGET, T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
-                    operating_point, ring_point, run_deck, tuning, vctrl_conductance)
+from common import (T_REF, TRIM_NOMINAL, SimulationError, apart, bits, in_parallel, lift, main, nearest_codes,
+                    operating_point, reaches_target, ring_point, run_deck, tuning, vctrl_conductance)
 
 DRIVEN_STEPS  = 50                  # time steps a ring cycle
 DRIVEN_FROM   = 15e-9               # start of the two measured reference periods
@@ -124,7 +124,7 @@ def bench_dco(corner, given):
     figures = {TABLE_NAMES.get(name, name): value for name, value in band_figures(table, ring).items()}
     figures.update(driven_bands(corner, table, ring, figures["overlap_worst_code"]))
     # A ring that cannot reach the target still has its bands judged
-    if ring[0, 2] < F_TARGET < ring[-1, 2]:
+    if reaches_target(ring):
         presets = nearest_codes(table, ring)
         figures.update(vctrl_conductance(ring, capacitance, presets["coarse"], presets["fine"]))
     else:

@@ -101,6 +101,18 @@ def definition(block):
 # Coarse DAC
 # ------------------------------------------------------------------------------
 
+def scaled_key(line, pattern, key, what, missing=""):
+    """The line with its one `key` value multiplied by the copy count, or with
+    `missing` added where it has none."""
+    found = list(pattern.finditer(line))
+    if len(found) > 1:
+        raise HeldCodeError(f"two {what} on {line!r}")
+    if not found:
+        return line + missing
+    value = found[0].group(1).strip("{}")
+    return line[:found[0].start()] + f"{key}={{({value})*{SCALE}}}" + line[found[0].end():]
+
+
 def scaled_copy(block, name):
     """Copy of a subckt under `name`, every element's m multiplied by `copies`.
 
@@ -116,21 +128,8 @@ def scaled_copy(block, name):
                 raise HeldCodeError(f"{name} would hold {line.split()[0]}, which cannot be merged")
             lines.append(line)
         elif letter in SCALABLE:
-            found = list(MULTIPLY.finditer(line))
-            if len(found) > 1:
-                raise HeldCodeError(f"two multipliers on {line!r}")
-            if found:
-                value = found[0].group(1).strip("{}")
-                line = line[:found[0].start()] + f"m={{({value})*{SCALE}}}" + line[found[0].end():]
-            else:
-                line += f" m={{{SCALE}}}"
-            mismatch = list(MISMATCH.finditer(line))
-            if len(mismatch) > 1:
-                raise HeldCodeError(f"two mismatch multipliers on {line!r}")
-            if mismatch:
-                value = mismatch[0].group(1).strip("{}")
-                line = line[:mismatch[0].start()] + f"mult={{({value})*{SCALE}}}" + line[mismatch[0].end():]
-            lines.append(line)
+            line = scaled_key(line, MULTIPLY, "m", "multipliers", missing=f" m={{{SCALE}}}")
+            lines.append(scaled_key(line, MISMATCH, "mult", "mismatch multipliers"))
         else:
             raise HeldCodeError(f"element {line.split()[0]} of {name} cannot be multiplied")
     lines.append(f".ends {name}")

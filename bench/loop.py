@@ -11,20 +11,8 @@ import numpy as np
 
 import measure
 import model
-from common import (DAC_VCTRL, F_REF, KI_NOMINAL, T_REF, SimulationError, dac_current, dac_currents, detector_trim,
-                    in_parallel, main, nearest_codes, preset_options, ring_curve, run_loop)
-
-# ------------------------------------------------------------------------------
-# Presets
-# ------------------------------------------------------------------------------
-
-def loop_tuning(corner):
-    table, capacitance = dac_currents(corner)
-    lowest = dac_current(table, 0, 0, DAC_VCTRL[-1])
-    highest = dac_current(table, 127, 127, DAC_VCTRL[0])
-    currents = np.geomspace(0.95 * lowest, 1.1 * highest, 8)
-    return table, ring_curve(corner, currents), capacitance
-
+from common import (KI_NOMINAL, T_REF, SimulationError, detector_trim, in_parallel, main, nearest_codes, preset_options,
+                    run_loop, tuning)
 
 # ------------------------------------------------------------------------------
 # Closed loop
@@ -35,7 +23,7 @@ def bench_loop(corner, given, merged=True):
     """Closed transistor loop from the presets, then the model fitted at the
     same corner run from the same start and compared with it."""
     (table, ring, middle), (dofs, detector), hold = in_parallel(
-        [lambda: loop_tuning(corner), lambda: detector_trim(corner), lambda: model.bias_hold(corner)], workers=3)
+        [lambda: tuning(corner), lambda: detector_trim(corner), lambda: model.bias_hold(corner)], workers=3)
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
     if given.dofs is not None:
