@@ -17,6 +17,17 @@ xna y a s   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnb s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends bbpd_nand2
 
+* Each input drives one upper and one lower device of the two pull-down stacks,
+* so both inputs see the same load and give the same delay.
+.subckt bbpd_nand2s a b y vdd vss wn=0.84 wp=0.84
+xpa  y  a  vdd vdd sky130_fd_pr__pfet_01v8 w={wp}   l=0.15 ad={wp*0.29}   as={wp*0.29}   pd={2*(wp+0.29)}   ps={2*(wp+0.29)}
+xpb  y  b  vdd vdd sky130_fd_pr__pfet_01v8 w={wp}   l=0.15 ad={wp*0.29}   as={wp*0.29}   pd={2*(wp+0.29)}   ps={2*(wp+0.29)}
+xna1 y  a  s1  vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145}  as={wn*0.145}  pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)} $ half width, two stacks in parallel
+xnb1 s1 b  vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145}  as={wn*0.145}  pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
+xnb2 y  b  s2  vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145}  as={wn*0.145}  pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
+xna2 s2 a  vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145}  as={wn*0.145}  pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
+.ends bbpd_nand2s
+
 * ------------------------------------------------------------------------------
 * binary switched load, bit k adds 2^k unit MIM caps of 1 um x 1 um
 * ------------------------------------------------------------------------------
@@ -81,14 +92,28 @@ cw_on outn vss 1f
 * buffer stage and the comparator aperture put the zero-skew code near the
 * middle of the range at tt. EARLY is held by the NAND latch while the
 * comparator is in reset.
-.subckt bbpd PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDD VSS
+.subckt bbpd PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 DCAL EARLY VDD VSS
+
+* input selectors
+* DCAL high puts REFR_CK on both paths for the offset search. The clock path
+* has the same two NAND stages with its enable tied high, and its spare NAND
+* takes PRE_CK with its enable tied low, so PRE_CK and REFR_CK each see two
+* equal NAND inputs and each path passes one first-stage NAND and one
+* symmetric NAND in both modes.
+xdcal   DCAL       dcal_b                  VDD VSS bbpd_inv                    $ minimum size, static select
+xsd_pre PRE_CK     dcal_b      data_pre_b  VDD VSS bbpd_nand2                  $ default size, light load on the restorer
+xsd_cal REFR_CK    DCAL        data_cal_b  VDD VSS bbpd_nand2
+xsd_out data_pre_b data_cal_b  data_in     VDD VSS bbpd_nand2s wn=1.3 wp=1.3   $ drives xd1 and its wire
+xsc_ref REFR_CK    VDD         clk_refr_b  VDD VSS bbpd_nand2
+xsc_spr PRE_CK     VSS         clk_spare_b VDD VSS bbpd_nand2                  $ spare, gives PRE_CK the load of xsd_cal
+xsc_out clk_refr_b clk_spare_b clk_in      VDD VSS bbpd_nand2s wn=1.3 wp=1.3   $ as xsd_out
 
 * data path with trim
 * The trim sits on the second stage, behind a first inverter that is loaded
 * exactly as its twin in the reference path. Both then hand the same edge to
 * the trimmed stage whatever the slope of PRE_CK and REFR_CK, so the trim is
 * a pure delay.
-xd1   PRE_CK data_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
+xd1   data_in data_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
 xd2   data_b data_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ twice xd1, holds the full-swing step to 5 to 7.5 ps
 xdl   data_a DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VDD VSS bbpd_load
 xd3   data_a data_n  VDD VSS bbpd_inv wn=1.0  wp=2.0
@@ -99,7 +124,7 @@ xtgn  data VDD data_a VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 xtgp  data VSS data_a VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference path
-xr1   REFR_CK clk_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
+xr1   clk_in  clk_b  VDD VSS bbpd_inv wn=0.65 wp=1.3
 xr2   clk_b   clk_a  VDD VSS bbpd_inv wn=1.3  wp=2.6 $ as xd2
 xrl   clk_a VSS VSS VSS VSS VSS VDD VSS bbpd_load
 xr3   clk_a   clk_c  VDD VSS bbpd_inv wn=1.0  wp=2.0
@@ -114,14 +139,21 @@ xlat_l outn  hold_e hold_l VDD VSS bbpd_nand2
 xout   hold_l EARLY  VDD VSS bbpd_inv wn=0.84 wp=1.68
 
 * wire
-cw_db  data_b VSS 2f
-cw_da  data_a VSS 1f
-cw_d   data   VSS 1f
-cw_dn  data_n VSS 1f
-cw_cb  clk_b  VSS 2f
-cw_ca  clk_a  VSS 1f
-cw_cc  clk_c  VSS 1f
-cw_c   clk    VSS 2f
-cw_e   hold_e VSS 0.5f
-cw_l   hold_l VSS 0.5f
+cw_dpb data_pre_b  VSS 0.5f
+cw_dcb data_cal_b  VSS 0.5f
+cw_di  data_in     VSS 1f
+cw_crb clk_refr_b  VSS 0.5f
+cw_csb clk_spare_b VSS 0.5f
+cw_ci  clk_in      VSS 1f
+cw_dca dcal_b      VSS 0.5f
+cw_db  data_b      VSS 2f
+cw_da  data_a      VSS 1f
+cw_d   data        VSS 1f
+cw_dn  data_n      VSS 1f
+cw_cb  clk_b       VSS 2f
+cw_ca  clk_a       VSS 1f
+cw_cc  clk_c       VSS 1f
+cw_c   clk         VSS 2f
+cw_e   hold_e      VSS 0.5f
+cw_l   hold_l      VSS 0.5f
 .ends bbpd

@@ -38,7 +38,7 @@ vdofs4 dofs4 0 {b4*vdd}
 * ------------------------------------------------------------------------------
 * device under test
 * ------------------------------------------------------------------------------
-xdut pre_ck refr_ck dofs0 dofs1 dofs2 dofs3 dofs4 early vdd 0 bbpd
+xdut pre_ck refr_ck dofs0 dofs1 dofs2 dofs3 dofs4 0 early vdd 0 bbpd
 cl_early early 0 5f
 
 * ------------------------------------------------------------------------------

@@ -100,7 +100,7 @@ Xrref       REFR_P REFR_N REFR_CK VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
 Xerl        COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA VSS erl
-Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA VSS bbpd
+Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS EARLY VDDA VSS bbpd
 Cearly      EARLY    0        5f
 
 Vcoarse     VCTRL_C  VCTRL    0

@@ -85,7 +85,7 @@ Xrref    REFR_P REFR_N REFR_CK VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
 Xerl     COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA 0 erl
-Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA 0 bbpd
+Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 0 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 Xout     CK VDDA OUTCLK VDDA 0 outbuf
 Clane    OUTCLK   0        0.3p

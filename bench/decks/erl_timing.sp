@@ -63,7 +63,7 @@ Xrref    REFR_P REFR_N REFR_CK VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDD_DIV 0 div_select
 Xerl     COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDD_ERL 0 erl
-Xbbpd    PRE_CK REFR_CK 0 0 0 0 dofs_hi EARLY VDDA 0 bbpd
+Xbbpd    PRE_CK REFR_CK 0 0 0 0 dofs_hi 0 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 
 * outbuf input and the CK run

@@ -86,7 +86,7 @@ Xrref       REFR_P REFR_N REFR_CK VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
 Xerl        COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA VSS erl
-Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA VSS bbpd
+Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS EARLY VDDA VSS bbpd
 
 Xcdac
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25

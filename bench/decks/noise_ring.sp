@@ -45,7 +45,7 @@ Vd1    DOFS1  0  {vdd}
 Vd2    DOFS2  0  {vdd}
 Vd3    DOFS3  0  {vdd}
 Vd4    DOFS4  0  0
-Xbbpd  PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDD 0 bbpd
+Xbbpd  PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 0 EARLY VDD 0 bbpd
 Cearly EARLY  0  8f
 
 .ic v(PH_P)=0 v(PH_N)=0.3

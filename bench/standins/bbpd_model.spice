@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * bbpd_model.spice    behavioural stand-in for the bang-bang detector
 * ------------------------------------------------------------------------------
-* An ideal flop: no offset, no metastability, DOFS ignored.
-.subckt bbpd_model PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VSUP VSS
+* An ideal flop: no offset, no metastability, DOFS and DCAL ignored.
+.subckt bbpd_model PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 DCAL EARLY VSUP VSS
 Rsupply VSUP   supply 1
 Ain     [PRE_CK REFR_CK] [d_pre d_refr] bbpd_model_adc
 Aff     d_pre d_refr NULL NULL d_early d_earlyb bbpd_model_dff
