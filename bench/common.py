@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,6 +42,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*
 SPICE_FAILURES = ("simulation interrupted", "timestep too small", "singular matrix",
                   "could not find", "unknown subckt", "error on line", "fatal error",
                   "doanalyses", "no such vector", "unknown model", "redefinition of .subckt")
+
+
+PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
 
 
 class SimulationError(RuntimeError):
@@ -182,6 +186,64 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+class Pipe:
+    """One ngspice process fed through its pipe, so that every run of a
+    sample shares one netlist and one mismatch draw and a transient can be
+    stopped, altered and resumed."""
+
+    def __init__(self, corner, name, deck, params, extra_includes):
+        self.corner, self.count = corner, 0
+        lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+        lines += [f".include {path}" for path in extra_includes]
+        lines += [f".include {DECKS / deck}"]
+        lines += [f".param {key}={value}" for key, value in params.items()]
+        (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
+        self.log = corner.folder / f"{name}.log"
+        self.out = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=self.out, stderr=subprocess.STDOUT)
+        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        """Sends the commands and waits for ngspice to finish them."""
+        self.count += 1
+        flag = self.corner.folder / f"pipe_{self.count:03d}.done"
+        self.process.stdin.write("\n".join(commands + [f"shell touch {flag.name}", ""]))
+        self.process.stdin.flush()
+        while not flag.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"ngspice stopped (exit {self.process.returncode}), see {self.log}")
+            time.sleep(0.05)
+        flag.unlink()
+        lowered = self.log.read_text(errors="replace").lower()
+        failure = next((word for word in PIPE_FAILURES if word in lowered), None)
+        if failure:
+            raise SimulationError(f"ngspice failed ({failure}), see {self.log}")
+
+    def cpu_seconds(self):
+        """CPU time of the ngspice process so far, from /proc."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.out.close()
+
+
+def alter_bits(prefix, code, width, vdd):
+    return [f"alter {prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
+
+
+def static_units(netlist):
+    match = re.search(r"^\.param\s+idac_coarse_static_units\s*=\s*(\d+)\s*$", netlist.read_text(), re.M | re.I)
+    if not match:
+        raise SimulationError(f"{netlist}: no idac_coarse_static_units")
+    return int(match.group(1))
 
 
 def apart(corner, name):
@@ -401,6 +463,87 @@ def detector_trim(corner):
     figures = run_deck(corner, "bbpd_skew", "bbpd_skew.sp")
     flip0, code, flip = need(figures, ("flip_ps_dofs0", "dofs_code", "flip_ps_trimmed"), "bbpd_skew")
     return int(round(code)), figures
+
+
+# ------------------------------------------------------------------------------
+# Detector offset search through DCAL
+# ------------------------------------------------------------------------------
+
+DCAL_CODE   = 64                 # coarse and fine codes at the start of calibration
+DCAL_FIRST  = 16                 # first DOFS trial, the sequencer's mid-scale
+DCAL_BITS   = 5
+DCAL_SETTLE = 2                  # reference edges before the first decision
+DCAL_VOTES  = 4                  # decisions for each trial code
+DCAL_VCTRL  = 1.1                # VCTRL at the start of the run, before the DACs take it
+DCAL_TREF0  = 8 * T0 + 3e-9      # first reference edge, as in the edge bench
+
+
+def dofs_search(pipe, vdd, static, tref0):
+    """DOFS as the sequencer searches it, on the edge deck held in `pipe`.
+
+    DCAL puts REFR_CK on both detector inputs, so one reference edge from
+    refbuf, the replica path and its restorer reaches both paths. ERL_EN is
+    held low and the DACs drive VCTRL at coarse and fine code 64, as the
+    logic leaves them during the search. The ring then runs free, because no
+    pin of the blocks stops it while the replica path passes the reference.
+    Bit 4 is tried first, and a trial code is kept when more than half of its
+    DCAL_VOTES decisions are EARLY. The transient runs without a break, and
+    DOFS changes halfway between two reference edges. Returns the code and
+    the EARLY count of each trial."""
+    def read_time(edge):
+        return tref0 + (edge + 0.5) * T_REF
+
+    stops = [read_time(DCAL_SETTLE + (trial + 1) * DCAL_VOTES - 1) + T0 / 10 for trial in range(DCAL_BITS)]
+    end = stops[-1] + T0
+    code, trial, votes = 0, DCAL_FIRST, {}
+    commands = ([f"alterparam units={static + DCAL_CODE}", "reset"]
+                + alter_bits("vdofs", trial, DCAL_BITS, vdd) + alter_bits("vf", DCAL_CODE, 7, vdd)
+                + [f"alter vdcal dc = {vdd}", "alter @verl[pulse] = [ 0 0 1 100p 100p 1 2 ]",
+                   "destroy all", "delete all", f"stop when time > {stops[0]:.6e}", f"tran {T0 / 50:.4e} {end:.6e}"])
+    folder = pipe.corner.folder
+    for index, stop in enumerate(stops):
+        if index:
+            commands = (alter_bits("vdofs", trial, DCAL_BITS, vdd)
+                        + ["delete all", f"stop when time > {stop:.6e}", "resume"])
+        pipe.send(commands + ["wrdata dcal.dat early ref_ck refr_ck ck"])
+        data = measure.read_wrdata(folder / "dcal.dat", ["early", "ref_ck", "refr_ck", "ck"])
+        first = DCAL_SETTLE + index * DCAL_VOTES
+        edges = np.arange(first, first + DCAL_VOTES)
+        arrivals = measure.edges(data["time"], data["refr_ck"], vdd / 2)
+        for edge in edges:
+            inside = np.count_nonzero((arrivals > tref0 + edge * T_REF) & (arrivals < read_time(edge)))
+            if inside != 1:
+                raise SimulationError(f"dcal: {inside} REFR_CK edges before the decision on reference edge {edge}")
+        early = measure.decisions(data["time"], data["early"], read_time(edges), vdd / 2)
+        votes[trial] = int(early.sum())
+        bit = 1 << (DCAL_BITS - 1 - index)
+        if 2 * votes[trial] > DCAL_VOTES:
+            code = trial
+        else:
+            code = trial & ~bit
+        trial = code | (bit >> 1)
+
+    ring = measure.edges(data["time"], data["ck"], vdd / 2)
+    ring = ring[ring > read_time(DCAL_SETTLE - 1)]
+    frequency = (len(ring) - 1) / (ring[-1] - ring[0]) if len(ring) > 1 else 0.0
+    print("# dcal EARLY of " + str(DCAL_VOTES) + " at DOFS " + ", ".join(f"{trial}: {count}" for trial, count in votes.items())
+          + f", ring {frequency / 1e6:.1f} MHz", file=sys.stderr)
+    if code in (0, (1 << DCAL_BITS) - 1):
+        raise SimulationError(f"dcal: the search ended at DOFS {code}, so the trim range may not span the offset")
+    return code, {"dofs_code": code, "dcal_ring_mhz": frequency / 1e6, "dcal_decisions": DCAL_BITS * DCAL_VOTES}
+
+
+def detector_dcal(corner):
+    """DOFS from the DCAL search on a copy of the edge deck of its own."""
+    run = apart(corner, "dcal")
+    cells = kit_cell_file(run, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
+    static = static_units(run.netlist)
+    pipe = Pipe(run, "dcal", "edge.sp", {"units": static + DCAL_CODE, "vctrl0": f"{DCAL_VCTRL:.4f}",
+                                         "tref0": f"{DCAL_TREF0:.4e}"}, [cells])
+    try:
+        return dofs_search(pipe, corner.vdd, static, DCAL_TREF0)
+    finally:
+        pipe.close()
 
 
 # ------------------------------------------------------------------------------

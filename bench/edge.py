@@ -5,17 +5,14 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-import time
-from pathlib import Path
 
 import numpy as np
 
 import measure
-from common import DECKS, FINE_MID, SPICE_FAILURES, T0, T_REF, SimulationError, kit_cell_file, main
+from common import (FINE_MID, T0, T_REF, Pipe, SimulationError, alter_bits, dofs_search, kit_cell_file, main,
+                    static_units)
 
 # Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
 # sample start there. The tt and ff_cold levels are the balances of this bench
@@ -44,67 +41,6 @@ FREE_JUDGED = 2
 FREE_LEAD = 1
 FREE_EXTEND = 4
 FREE_RUNS = 6
-CAL_SKEW = 16e-12
-CAL_STEPS = 5
-PIPE_FAILURES = tuple(word for word in SPICE_FAILURES if word not in ("simulation interrupted", "doanalyses"))
-
-
-class Pipe:
-    """One ngspice process fed through its pipe, so that every run of a
-    sample shares one netlist and one mismatch draw and the ring run can be
-    stopped, altered and resumed."""
-
-    def __init__(self, corner, name, deck, params, extra_includes):
-        self.corner, self.count = corner, 0
-        lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
-        lines += [f".include {path}" for path in extra_includes]
-        lines += [f".include {DECKS / deck}"]
-        lines += [f".param {key}={value}" for key, value in params.items()]
-        (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
-        self.log = corner.folder / f"{name}.log"
-        self.out = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=self.out, stderr=subprocess.STDOUT)
-        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
-
-    def send(self, commands):
-        """Sends the commands and waits for ngspice to finish them."""
-        self.count += 1
-        flag = self.corner.folder / f"pipe_{self.count:03d}.done"
-        self.process.stdin.write("\n".join(commands + [f"shell touch {flag.name}", ""]))
-        self.process.stdin.flush()
-        while not flag.exists():
-            if self.process.poll() is not None:
-                raise SimulationError(f"ngspice stopped (exit {self.process.returncode}), see {self.log}")
-            time.sleep(0.05)
-        flag.unlink()
-        lowered = self.log.read_text(errors="replace").lower()
-        failure = next((word for word in PIPE_FAILURES if word in lowered), None)
-        if failure:
-            raise SimulationError(f"ngspice failed ({failure}), see {self.log}")
-
-    def cpu_seconds(self):
-        """CPU time of the ngspice process so far, from /proc."""
-        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.out.close()
-
-
-def alter_bits(prefix, code, width, vdd):
-    return [f"alter {prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
-
-
-def static_units(netlist):
-    match = re.search(r"^\.param\s+idac_coarse_static_units\s*=\s*(\d+)\s*$", netlist.read_text(), re.M | re.I)
-    if not match:
-        raise SimulationError(f"{netlist}: no idac_coarse_static_units")
-    return int(match.group(1))
 
 
 class EdgeDeck:
@@ -118,83 +54,25 @@ class EdgeDeck:
                                                      "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
                          [cells])
         self.coarse = coarse
-        self.calibrating = False
         self.running = None
         self.clock = 0.0
-        self.runs = self.rings = self.pins = self.points = 0
-
-    def links(self, calibrate):
-        if calibrate != self.calibrating:
-            cut, drive = ("1e9", "100") if calibrate else ("1", "1e9")
-            self.pipe.send([f"alter rpre_d {cut}", f"alter rrefr_d {cut}",
-                            f"alter rcalp {drive}", f"alter rcalr {drive}"])
-            self.calibrating = calibrate
+        self.rings = self.pins = self.points = 0
 
     def set_coarse(self, coarse):
         """Coarse code of the held cell. ngspice parses the deck again, which
         keeps the mismatch draw and drops every alter."""
         if coarse != self.coarse:
             self.pipe.send([f"alterparam units={self.static + coarse}", "reset"])
-            self.coarse, self.calibrating, self.running = coarse, False, None
-
-    def decision(self, code, skew):
-        """EARLY for one bench edge on both detector inputs, PRE_CK later by skew."""
-        self.links(True)
-        self.running = None
-        self.runs += 1
-        name = f"cal_{self.runs:02d}.dat"
-        self.pipe.send(alter_bits("vdofs", code, 5, self.vdd)
-                       + [f"alter @vcalp[pulse] = [ 0 {self.vdd} {1e-9 + skew - 25e-12:.5e} 50p 50p 5n 10n ]",
-                          "tran 10p 1.8n", f"wrdata {name} early pre_d refr_d", "destroy all"])
-        data = measure.read_wrdata(self.corner.folder / name, ["EARLY", "PRE_D", "REFR_D"])
-        level = self.vdd / 2
-        applied = measure.detector_skews(measure.edges(data["time"], data["PRE_D"], level),
-                                         measure.edges(data["time"], data["REFR_D"], level))
-        if abs(applied[0] - skew) > 1e-12:
-            raise SimulationError(f"edge: calibration skew {applied[0] * 1e12:.2f} ps, {skew * 1e12:.2f} ps set")
-        return int(measure.decisions(data["time"], data["EARLY"], [1.75e-9], level)[0])
+            self.coarse, self.running = coarse, None
 
     def calibrate(self):
-        """DOFS for equal decisions with one edge on both detector inputs, and
-        of the two codes around the change the one whose flip lies nearer zero."""
-        low, high = 0, 31
-        if self.decision(low, 0.0) != 1 or self.decision(high, 0.0) != 0:
-            raise SimulationError("edge: the DOFS range does not span the detector offset")
-        while high - low > 1:
-            middle = (low + high) // 2
-            if self.decision(middle, 0.0):
-                low = middle
-            else:
-                high = middle
-        if self.decision(low, CAL_SKEW) != 0 or self.decision(high, -CAL_SKEW) != 1:
-            raise SimulationError(f"edge: a DOFS step exceeds {CAL_SKEW * 1e12:.0f} ps")
-        return self.nearer_flip(low, high)
-
-    def nearer_flip(self, low, high):
-        """Of two adjacent DOFS codes, the one whose flip lies nearer zero, and
-        its flip to CAL_STEPS bisections. The two flips are bisected in turn
-        only until their bounds settle the choice."""
-        bounds = {low: [0.0, CAL_SKEW], high: [-CAL_SKEW, 0.0]}
-        steps = {low: 0, high: 0}
-
-        def distance(code):
-            first, last = bounds[code]
-            return (0.0 if first <= 0 <= last else min(abs(first), abs(last))), max(abs(first), abs(last))
-
-        while True:
-            settled = next((code for code, other in ((low, high), (high, low))
-                            if distance(code)[1] < distance(other)[0]), None)
-            if settled is not None and steps[settled] >= CAL_STEPS:
-                break
-            if settled is None and min(steps.values()) >= CAL_STEPS:
-                break
-            code = settled if settled is not None else min(steps, key=lambda key: (steps[key], key))
-            middle = 0.5 * sum(bounds[code])
-            bounds[code][0 if self.decision(code, middle) else 1] = middle
-            steps[code] += 1
-        flips = {code: 0.5 * sum(bounds[code]) for code in (low, high)}
-        code = settled if settled is not None else min(flips, key=lambda key: abs(flips[key]))
-        return code, flips[code], flips
+        """DOFS from the DCAL search on this sample, then the deck parsed
+        again at the held coarse code without the search's alters."""
+        self.running = None
+        try:
+            return dofs_search(self.pipe, self.vdd, self.static, self.tref0)
+        finally:
+            self.pipe.send([f"alterparam units={self.static + self.coarse}", "reset"])
 
     def advance(self, kind, start, cycles, stop):
         """Runs on to `cycles` reference cycles after `stop`, the time the
@@ -216,7 +94,6 @@ class EdgeDeck:
         """Figures of the last reference cycle with VCTRL pinned at level and
         edge replacement on. The first call starts the run, the later ones
         move the pin and judge the second reference cycle after the move."""
-        self.links(False)
         self.pins += 1
         if self.running == "pinned":
             commands = [f"alter vpin dc = {level:.5f}"] + self.advance("pinned", [], 2, self.clock)
@@ -262,7 +139,6 @@ class EdgeDeck:
         # The reset parses the deck again, so a ring run does not depend on the runs before it.
         # It keeps the mismatch draw.
         self.pipe.send(["reset"])
-        self.calibrating = False
         self.rings += 1
         self.running = None
         release = self.tref0 + 3e-9
@@ -363,15 +239,12 @@ def fine_pair(current, target, low=0, high=127):
 
 
 def edge_calibration(deck, dofs=None):
-    """DOFS, its flip point and the flip point the search aims at: calibrated
-    on the sample, or a given code (bring-up) aimed at zero."""
-    if dofs is None:
-        dofs, flip, flips = deck.calibrate()
-    else:
-        flip, flips = float("nan"), {}
-    print("# edge DOFS flips " + ", ".join(f"{code}: {value * 1e12:.2f} ps" for code, value in flips.items()),
-          file=sys.stderr)
-    return dofs, flip, flip if math.isfinite(flip) else 0.0
+    """DOFS from the DCAL search on the sample, or a given code (bring-up),
+    the search's figures, and the flip point that the balance search aims
+    at. The search trims the detector to flip at zero skew."""
+    if dofs is not None:
+        return dofs, {"dofs_code": dofs}, 0.0
+    return (*deck.calibrate(), 0.0)
 
 
 def edge_judged(deck, vctrl, dofs=None):
@@ -399,7 +272,7 @@ def edge_free(deck, state):
     error at tt. The figure is the largest error magnitude over the next
     FREE_JUDGED reference cycles of the two adjacent codes whose
     detector decisions differ. When the two codes from the pinned runs
-    decide one way, the next run aims at the calibrated flip, moved past the
+    decide one way, the next run aims at zero skew, moved past the
     skews that decided the other way, along the skew slope of the free
     runs, FREE_RUNS runs at most."""
     balance, current, lsb = state["balance"], state["current"], state["lsb"]
@@ -432,9 +305,9 @@ def edge_free(deck, state):
         return float(runs[code]["skews"][-1])
 
     def flip_point():
-        """The calibrated flip, moved EDGE_FLIP_MARGIN past the skew of every
-        run that decided the other way, because the restorers' edges need not
-        flip the detector where the bench edge did."""
+        """Zero skew, moved EDGE_FLIP_MARGIN past the skew of every run that
+        decided the other way, because the restorers' edges need not flip the
+        detector where the DCAL search trimmed it."""
         early = [skew(code) for code in runs if decided(code)]
         late = [skew(code) for code in runs if not decided(code)]
         point = state["flip"]
@@ -502,7 +375,7 @@ def edge_pinned(deck, vctrl, dofs=None):
     (measure.edge_figures), the dither being half of
 
         (d error / dV) (I_high - I_low) / (g_lock + g_dac)."""
-    dofs, flip, aim_flip = edge_calibration(deck, dofs)
+    dofs, calibration, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
     late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl)
@@ -540,8 +413,7 @@ def edge_pinned(deck, vctrl, dofs=None):
     figures.update({
         "balance_error_ps": balance["error"] * 1e12,
         "bracket_ps": (late["skew"] - early["skew"]) * 1e12,
-        "dofs_code": dofs,
-        "flip_ps_trimmed": flip * 1e12,
+        **calibration,
         "coarse_code": deck.coarse,
         "fine_code_low": low,
         "error_code_low_ps": errors[low][0] * 1e12,
@@ -552,7 +424,6 @@ def edge_pinned(deck, vctrl, dofs=None):
         "g_dac_us": dac_conductance * 1e6,
         "pinned_runs": deck.pins,
         "dac_points": deck.points,
-        "cal_runs": deck.runs,
         "cpu_minutes_calibration": spent[0] / 60,
         "cpu_minutes_pinned": (spent[2] - spent[0]) / 60,
     })
@@ -609,7 +480,7 @@ def edge_search(deck, vctrl, dofs=None):
     to it, so the replaced cycle is p - s longer than the ring's own and
     its error against the mean of the eight is 7/8 (p - s). The path skew p
     is taken back from the error at the balance."""
-    dofs, flip, aim_flip = edge_calibration(deck, dofs)
+    dofs, calibration, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
     estimate = edge_operating_point(deck, dofs, aim_flip, vctrl)
@@ -658,9 +529,9 @@ def edge_search(deck, vctrl, dofs=None):
         return float(runs[code]["skews"][-1])
 
     def flip_point():
-        """The calibrated flip point, moved past the skew of every counted run
-        that decided the other way, because the restorers' edges need not
-        flip the detector where the bench edge did."""
+        """Zero skew, moved past the skew of every counted run that decided
+        the other way, because the restorers' edges need not flip the
+        detector where the DCAL search trimmed it."""
         counted = [code for code in runs if runs[code]["counted"]]
         early = [skew(code) for code in counted if decided(code)]
         late = [skew(code) for code in counted if not decided(code)]
@@ -718,8 +589,7 @@ def edge_search(deck, vctrl, dofs=None):
     settle = max(settle_step(runs[code]) for code in (low, high))
     figures = measure.edge_figures((error[low], skew(low)), (error[high], skew(high)))
     figures.update({
-        "dofs_code": dofs,
-        "flip_ps_trimmed": flip * 1e12,
+        **calibration,
         "coarse_code": deck.coarse,
         "fine_code_low": low,
         "error_code_low_ps": error[low] * 1e12,
@@ -730,7 +600,6 @@ def edge_search(deck, vctrl, dofs=None):
         "ring_runs": deck.rings,
         "pinned_runs": deck.pins,
         "dac_points": deck.points,
-        "cal_runs": deck.runs,
     })
     return {name: value for name, value in figures.items() if math.isfinite(value)}
 

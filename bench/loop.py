@@ -11,8 +11,8 @@ import numpy as np
 
 import measure
 import model
-from common import (KI_NOMINAL, T_REF, SimulationError, detector_trim, in_parallel, main, nearest_codes, preset_options,
-                    run_loop, tuning)
+from common import (KI_NOMINAL, T_REF, SimulationError, detector_dcal, detector_trim, in_parallel, main, nearest_codes,
+                    preset_options, run_loop, tuning)
 
 # ------------------------------------------------------------------------------
 # Closed loop
@@ -22,12 +22,14 @@ from common import (KI_NOMINAL, T_REF, SimulationError, detector_trim, in_parall
 def bench_loop(corner, given, merged=True):
     """Closed transistor loop from the presets, then the model fitted at the
     same corner run from the same start and compared with it."""
+    def detector_codes():
+        dofs = given.dofs if given.dofs is not None else detector_dcal(corner)[0]
+        return dofs, detector_trim(corner)[1]
+
     (table, ring, middle), (dofs, detector), hold = in_parallel(
-        [lambda: tuning(corner), lambda: detector_trim(corner), lambda: model.bias_hold(corner)], workers=3)
+        [lambda: tuning(corner), detector_codes, lambda: model.bias_hold(corner)], workers=3)
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
-    if given.dofs is not None:
-        dofs = given.dofs
     waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop",
                           given.models, merged)
     figures = measure.loop_figures(waves, corner.vdd)

@@ -2,7 +2,7 @@
 * edge.sp    replaced edge against the ring at the detector balance
 * ------------------------------------------------------------------------------
 * The bench script drives this deck through ngspice's pipe and sets the fine
-* code, DOFS and the detector links with alter between runs.
+* code, DOFS, DCAL and ERL_EN with alter between runs.
 
 * With the default reltol of 1e-3 the replaced-cycle error wandered by 5 to
 * 10 ps from one reference cycle to the next at a fixed code.
@@ -12,7 +12,6 @@
 .param units   = 164
 .param vctrl0  = 1.08
 .param tref0   = {8/600e6}
-.param tcal    = 1n
 .param trelease = {6.5/600e6}
 
 * ------------------------------------------------------------------------------
@@ -30,6 +29,7 @@ Vdofs1   DOFS1    0        0
 Vdofs2   DOFS2    0        0
 Vdofs3   DOFS3    0        0
 Vdofs4   DOFS4    0        0
+Vdcal    DCAL     0        0
 Vf0      F0       0        0
 Vf1      F1       0        0
 Vf2      F2       0        0
@@ -39,9 +39,10 @@ Vf5      F5       0        0
 Vf6      F6       0        0
 
 * erl and div_select leave reset half a ring period before the seventh edge
-Ven      en_s     0        PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
-Rrstb    en_s     RSTB     1k
-Ren      en_s     ERL_EN   1k
+Vrstb    rstb_s   0        PULSE(0 {vdd} {trelease} 100p 100p 1 2)
+Verl     erl_s    0        PULSE(0 {vdd} {trelease} 100p 100p 1 2)
+Rrstb    rstb_s   RSTB     1k
+Ren      erl_s    ERL_EN   1k
 Crstb    RSTB     0        5f
 Cen      ERL_EN   0        5f
 
@@ -85,23 +86,10 @@ Xrref    REFR_P REFR_N REFR_CK VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
 Xerl     COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA 0 erl
-Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 0 EARLY VDDA 0 bbpd
+Xbbpd    PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 DCAL EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 Xout     CK VDDA OUTCLK VDDA 0 outbuf
 Clane    OUTCLK   0        0.3p
-
-* ------------------------------------------------------------------------------
-* detector inputs
-* ------------------------------------------------------------------------------
-* The 1 ohm links stand for wire. For the offset calibration the script opens
-* them and the bench edge drives both inputs through equal 100 ohm, as in
-* bbpd_skew, with Vcalp's delay setting the skew.
-Rpre_d   PRE_CK   PRE_D    1
-Rrefr_d  REFR_CK  REFR_D   1
-Vcalp    calp_s   0        PULSE(0 {vdd} {tcal-25p} 50p 50p 5n 10n)
-Vcalr    calr_s   0        PULSE(0 {vdd} {tcal-25p} 50p 50p 5n 10n)
-Rcalp    calp_s   PRE_D    1e9
-Rcalr    calr_s   REFR_D   1e9
 
 * ------------------------------------------------------------------------------
 * run

@@ -660,35 +660,105 @@ def test_bits_lsb_first():
 
 
 # ------------------------------------------------------------------------------
-# DOFS choice
+# DOFS search through DCAL
 # ------------------------------------------------------------------------------
 
-class Detector:
-    """EARLY of a detector whose DOFS codes flip at the given skews."""
-
-    def __init__(self, flips):
-        self.flips, self.calls = flips, 0
-
-    def decision(self, code, skew):
-        self.calls += 1
-        return int(skew < self.flips[code])
+DCAL_TREF0 = 16e-9
+DCAL_ARRIVAL = 1.5e-9
 
 
-@pytest.mark.parametrize("flips, chosen", [({14: 2.75 * PS, 15: -4.25 * PS}, 14),
-                                           ({14: 6.0 * PS, 15: -1.3 * PS}, 15)])
-def test_nearer_flip_stops_the_other_code_early(flips, chosen):
-    detector = Detector(flips)
-    code, flip, _ = edge.EdgeDeck.nearer_flip(detector, 14, 15)
-    assert code == chosen
-    assert flip == pytest.approx(flips[chosen], abs=0.5 * PS)
-    assert detector.calls < 2 * edge.CAL_STEPS
+class DcalPipe:
+    """Edge deck in DCAL: each reference edge reaches the detector
+    DCAL_ARRIVAL later, and EARLY takes the decision of the DOFS code set at
+    that moment. `early(code, edge)` gives the decision."""
+
+    def __init__(self, folder, early, missing=()):
+        self.corner = SimpleNamespace(folder=folder)
+        self.early, self.missing = early, set(missing)
+        self.codes, self.code, self.time, self.trials = [], 0, 0.0, []
+
+    def send(self, commands):
+        for command in commands:
+            if command.startswith("alter vdofs"):
+                bit, level = int(command.split()[1][5:]), float(command.split("=")[1])
+                self.code = self.code | (1 << bit) if level > 0 else self.code & ~(1 << bit)
+            elif command.startswith("stop when time >"):
+                stop = float(command.split(">")[1])
+            elif command.startswith(("tran", "resume")):
+                self.codes.append((self.time, self.code))
+                self.trials.append(self.code)
+                self.time = stop
+            elif command.startswith("wrdata"):
+                self.write()
+
+    def code_at(self, time):
+        return [code for start, code in self.codes if start <= time][-1]
+
+    def write(self):
+        grid = np.arange(0.0, self.time + STEP, STEP)
+        reference = regular(DCAL_TREF0, T_REF, self.time)
+        arrivals = [time + DCAL_ARRIVAL for edge, time in enumerate(reference) if edge not in self.missing]
+        arrivals = [time for time in arrivals if time < self.time]
+        toggles, level = [], 0
+        for edge, time in enumerate(reference):
+            if time + DCAL_ARRIVAL >= self.time:
+                break
+            decision = self.early(self.code_at(time), edge)
+            if decision != level:
+                toggles.append(time + DCAL_ARRIVAL + 0.3e-9)
+                level = decision
+        columns = [grid, logic(grid, toggles), clock(grid, list(reference) + [self.time + T_REF]),
+                   clock(grid, arrivals + [self.time + T_REF]), clock(grid, regular(0.5e-9, 2 * T0, self.time + T0))]
+        write_wrdata(self.corner.folder / "dcal.dat", ["time", "early", "ref_ck", "refr_ck", "ck"], columns)
 
 
-def test_nearer_flip_bisects_both_when_close():
-    detector = Detector({14: 3.1 * PS, 15: -2.9 * PS})
-    code, flip, flips = edge.EdgeDeck.nearer_flip(detector, 14, 15)
-    assert code == 15 and flip == pytest.approx(-2.9 * PS, abs=0.5 * PS)
-    assert detector.calls == 2 * edge.CAL_STEPS
+def test_dcal_search_keeps_the_last_early_code(tmp_path):
+    pipe = DcalPipe(tmp_path, lambda code, edge: int(code < 13))
+    code, figures = common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+    assert code == 12 and figures["dofs_code"] == 12
+    assert pipe.trials == [16, 8, 12, 14, 13]
+    assert figures["dcal_decisions"] == common.DCAL_BITS * common.DCAL_VOTES
+    assert figures["dcal_ring_mhz"] == pytest.approx(300, rel=0.02)
+
+
+def test_dcal_search_needs_a_majority_of_early(tmp_path):
+    votes = common.DCAL_VOTES
+    first = common.DCAL_SETTLE
+    # Code 8 decides EARLY on exactly half of its edges, which clears the bit.
+    pipe = DcalPipe(tmp_path, lambda code, edge: int(code < 8 or (code == 8 and (edge - first) % votes < votes // 2)))
+    code, _ = common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+    assert pipe.trials == [16, 8, 4, 6, 7] and code == 7
+
+
+def test_dcal_search_ignores_the_settling_edges(tmp_path):
+    pipe = DcalPipe(tmp_path, lambda code, edge: int(edge < common.DCAL_SETTLE or code < 20))
+    code, _ = common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+    assert code == 19
+
+
+@pytest.mark.parametrize("early", [1, 0])
+def test_dcal_search_fails_at_the_end_of_the_range(tmp_path, early):
+    pipe = DcalPipe(tmp_path, lambda code, edge: early)
+    with pytest.raises(common.SimulationError, match="trim range"):
+        common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+
+
+def test_dcal_search_fails_without_a_reference_edge(tmp_path):
+    pipe = DcalPipe(tmp_path, lambda code, edge: int(code < 13), missing={common.DCAL_SETTLE + 1})
+    with pytest.raises(common.SimulationError, match="0 REFR_CK edges"):
+        common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+
+
+def test_dcal_search_sets_dcal_and_holds_erl_en_low(tmp_path):
+    pipe = DcalPipe(tmp_path, lambda code, edge: int(code < 13))
+    sent = []
+    send = pipe.send
+    pipe.send = lambda commands: (sent.extend(commands), send(commands))
+    common.dofs_search(pipe, VDD, 111, DCAL_TREF0)
+    assert f"alterparam units={111 + common.DCAL_CODE}" in sent
+    assert f"alter vdcal dc = {VDD}" in sent
+    assert any(command.startswith("alter @verl[pulse] = [ 0 0 ") for command in sent)
+    assert not any(command.startswith(("alter rpin", "alter vpin")) for command in sent)
 
 
 # ------------------------------------------------------------------------------
