@@ -7,13 +7,16 @@
 * PRE_CK - REFR_CK at which EARLY changes from 1 to 0, found by bisection
 * over +-250 ps with 10 runs (0.5 ps). Codes 0 and 31 give the average step,
 * then the code is bisected, and of the two codes around the zero crossing the
-* nearer one is reported.
+* nearer one is reported. For comparison, DCAL then puts the REFR_CK edge on
+* both paths and DOFS is searched as the sequencer does it, bit 4 first, one
+* decision a trial, keeping a trial that decides EARLY.
 
 .option method=trap
 .param skew   = 0
 .param t_ref  = 4n
 .param tck    = 1.6667n
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0
+.param dcal   = 0
 
 * ------------------------------------------------------------------------------
 * supply and drive
@@ -34,11 +37,12 @@ vdofs1 dofs1 0 {b1*vdd}
 vdofs2 dofs2 0 {b2*vdd}
 vdofs3 dofs3 0 {b3*vdd}
 vdofs4 dofs4 0 {b4*vdd}
+vdcal  dcal  0 {dcal*vdd}
 
 * ------------------------------------------------------------------------------
 * device under test
 * ------------------------------------------------------------------------------
-xdut pre_ck refr_ck dofs0 dofs1 dofs2 dofs3 dofs4 0 early vdd 0 bbpd
+xdut pre_ck refr_ck dofs0 dofs1 dofs2 dofs3 dofs4 dcal early vdd 0 bbpd
 cl_early early 0 5f
 
 * ------------------------------------------------------------------------------
@@ -60,6 +64,8 @@ let low_code = 0
 let high_code = 31
 let best = 0
 let runs = 0
+let code_dcal = 0
+let weight = 16
 
 * passes 0 and 1 take codes 0 and 31, later passes bisect the code
 while pass < 8
@@ -124,6 +130,35 @@ while pass < 8
   let pass = pass + 1
 end
 
+* search through DCAL
+alterparam dcal = 1
+while weight > 0.5
+  let rest = code_dcal + weight
+  let bit = rest - 2*floor(rest/2)
+  alterparam b0 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b1 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b2 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b3 = $&bit
+  let rest = floor(rest/2)
+  let bit = rest - 2*floor(rest/2)
+  alterparam b4 = $&bit
+  reset
+  tran 2p 5n
+  let runs = runs + 1
+  meas tran early_v find v(early) at=4.9n
+  meas tran supply_v find v(vdd) at=4.9n
+  if early_v > supply_v/2
+    let code_dcal = code_dcal + weight
+  end
+  let weight = floor(weight/2)
+end
+
 * nearer of the two codes around the zero crossing
 let best = low_code
 if abs(flips[high_code]) < abs(flips[low_code])
@@ -136,9 +171,11 @@ let dofs_code       = best
 let flip_ps_trimmed = flips[best]*1e12
 let dofs_step_ps    = step*1e12
 let flip_ps_dofs31  = flips[31]*1e12
+
 echo "flip_ps_dofs0 = $&flip_ps_dofs0"
 echo "flip_ps_dofs31 = $&flip_ps_dofs31"
 echo "dofs_code = $&dofs_code"
+echo "dofs_code_dcal = $&code_dcal"
 echo "flip_ps_trimmed = $&flip_ps_trimmed"
 echo "dofs_step_ps = $&dofs_step_ps"
 echo "bbpd_runs = $&runs"
