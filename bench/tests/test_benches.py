@@ -761,6 +761,28 @@ def test_dcal_search_sets_dcal_and_holds_erl_en_low(tmp_path):
     assert not any(command.startswith(("alter rpin", "alter vpin")) for command in sent)
 
 
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [port.upper() for port in fields[2:] if "=" not in port]
+    raise AssertionError(f"no subckt {name} in {path}")
+
+
+def test_bbpd_instances_match_its_ports():
+    ports = subckt_ports(common.ROOT / "circuits" / "bbpd.spice", "bbpd")
+    assert "DCAL" in ports
+    assert subckt_ports(common.STANDINS / "bbpd_model.spice", "bbpd_model")[:-2] == ports[:-2]
+    instances = 0
+    for deck in sorted(common.DECKS.glob("*.sp")):
+        for line in deck.read_text().splitlines():
+            fields = line.split("$")[0].split()
+            if fields and fields[0][0].lower() == "x" and fields[-1].lower() == "bbpd":
+                instances += 1
+                assert len(fields) - 2 == len(ports), f"{deck.name}: {line}"
+    assert instances >= 6
+
+
 # ------------------------------------------------------------------------------
 # free-VCTRL runs around the balance
 # ------------------------------------------------------------------------------
