@@ -40,7 +40,9 @@ module model_detector (
   // ---------------------------------------------------------------------------
   // Edge times
   // ---------------------------------------------------------------------------
-  // A ring edge that came before REFR_CK leaves PRE_CK high at the sample.
+  // A ring edge that came before REFR_CK leaves PRE_CK high at the sample. A
+  // ring edge in the same instant as REFR_CK counts as zero skew, whichever
+  // of the two blocks runs first.
   realtime t_pre, t_refr;
   bit      pre_first;
 
@@ -65,7 +67,7 @@ module model_detector (
     #(DECIDE_NS);
     if (dcal)
       skew_ps = 0.0;
-    else if (pre_first || t_pre > t_refr)
+    else if (pre_first || t_pre >= t_refr)
       skew_ps = (t_pre - t_refr) * 1.0e3;
     else
       skew_ps = LATE_PS;

@@ -205,6 +205,14 @@ module model_ring (
   // comes before the ring's own edge, that edge still reaches PRE_CK.
   always @(posedge refr_ck) begin
     advance();
+
+    // An own edge already due is taken as reached first. A step whose VCTRL
+    // rises ends a few fs after its edge, and a reference edge inside those
+    // fs would otherwise give the pending edge a negative delay, which Icarus
+    // drops, so SEL would stay high for one more ring cycle.
+    if (!waiting && started && (1.0 - phase) / frequency(v) * 1.0e9 < EDGE_NS)
+      own_edge();
+
     if (q_rep > 0.0 && started) v -= q_rep / c_v;
     if (waiting || (sel && started)) begin
       if (waiting)
