@@ -4,6 +4,7 @@
 
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -446,3 +447,30 @@ def test_model_stops_on_missing_parameter(tmp_path):
     with pytest.raises(common.SimulationError, match="c_lsb_ff"):
         model.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
                               **model.model_plusargs(40, 64, 17, 4))
+
+
+TIE_SOURCES = ["model_params.sv", "model_ring.sv", "model_divider.sv", "model_erl.sv", "model_detector.sv"]
+
+
+@needs_icarus
+def test_model_reference_edge_on_a_due_ring_edge(tmp_path):
+    """A reference edge that comes once the ring's own edge is due, before the
+    ring has taken it, must still let that edge reach PRE_CK and clear SEL,
+    so the next ring period is the free one and not 50 ps longer."""
+    params = model_parameters()
+    path = model.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    ring = synthetic_ring(charge=180e-15)
+    vctrl = float(np.interp(600e6, ring[:, 2], ring[:, 1]))
+    current = float(np.interp(vctrl, ring[:, 1], ring[:, 0]))
+    root = Path(__file__).resolve().parents[2]
+    target = tmp_path / "tb_ring_tie.vvp"
+    sources = [root / "model" / name for name in TIE_SOURCES] + [root / "tests" / "logic" / "tb_ring_tie.sv"]
+    subprocess.run(["iverilog", "-g2012", "-I", str(root / "model"), "-s", "tb_ring_tie", "-o", str(target)]
+                   + [str(source) for source in sources], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(target), f"+params={path}", "+free_start", "+seed=1",
+                             f"+i_dac_ua={current * 1e6:.4f}", f"+vctrl0={vctrl:.4f}"],
+                            capture_output=True, text=True, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output and "FAIL" not in output, output
+    assert output.count("PASS") == 4, output
