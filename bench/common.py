@@ -489,11 +489,11 @@ def dofs_search(pipe, vdd, static, tref0):
     Bit 4 is tried first, and a trial code is kept when more than half of its
     DCAL_VOTES decisions are EARLY. The transient runs without a break, and
     DOFS changes halfway between two reference edges. Returns the code and
-    the EARLY count of each trial."""
+    the search's figures, and prints the EARLY count of each trial."""
     def read_time(edge):
         return tref0 + (edge + 0.5) * T_REF
 
-    stops = [read_time(DCAL_SETTLE + (trial + 1) * DCAL_VOTES - 1) + T0 / 10 for trial in range(DCAL_BITS)]
+    stops = [read_time(DCAL_SETTLE + (index + 1) * DCAL_VOTES - 1) + T0 / 10 for index in range(DCAL_BITS)]
     end = stops[-1] + T0
     code, trial, votes = 0, DCAL_FIRST, {}
     commands = ([f"alterparam units={static + DCAL_CODE}", "reset"]
@@ -517,17 +517,14 @@ def dofs_search(pipe, vdd, static, tref0):
         early = measure.decisions(data["time"], data["early"], read_time(edges), vdd / 2)
         votes[trial] = int(early.sum())
         bit = 1 << (DCAL_BITS - 1 - index)
-        if 2 * votes[trial] > DCAL_VOTES:
-            code = trial
-        else:
-            code = trial & ~bit
+        code = trial if 2 * votes[trial] > DCAL_VOTES else trial & ~bit
         trial = code | (bit >> 1)
 
     ring = measure.edges(data["time"], data["ck"], vdd / 2)
     ring = ring[ring > read_time(DCAL_SETTLE - 1)]
     frequency = (len(ring) - 1) / (ring[-1] - ring[0]) if len(ring) > 1 else 0.0
-    print("# dcal EARLY of " + str(DCAL_VOTES) + " at DOFS " + ", ".join(f"{trial}: {count}" for trial, count in votes.items())
-          + f", ring {frequency / 1e6:.1f} MHz", file=sys.stderr)
+    counts = ", ".join(f"{trial}: {count}" for trial, count in votes.items())
+    print(f"# dcal EARLY of {DCAL_VOTES} at DOFS {counts}, ring {frequency / 1e6:.1f} MHz", file=sys.stderr)
     if code in (0, (1 << DCAL_BITS) - 1):
         raise SimulationError(f"dcal: the search ended at DOFS {code}, so the trim range may not span the offset")
     return code, {"dofs_code": code, "dcal_ring_mhz": frequency / 1e6, "dcal_decisions": DCAL_BITS * DCAL_VOTES}
