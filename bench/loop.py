@@ -31,6 +31,13 @@ def bench_loop(corner, given, merged=True):
     waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop",
                           given.models, merged)
     figures = measure.loop_figures(waves, corner.vdd)
+    terms, edges = measure.loop_terms(waves, corner.vdd)
+    figures.update(terms)
+    for index, time in enumerate(edges["time"]):
+        print(f"# replaced edge {index + 1:2d} at {time * 1e9:7.2f} ns: error {edges['error'][index] * 1e12:6.1f} ps,"
+              f" detector skew {edges['detector_skew'][index] * 1e12:6.1f}, mux difference"
+              f" {edges['mux_difference'][index] * 1e12:6.1f}, eighth cycle {edges['eighth_cycle'][index] * 1e12:6.1f},"
+              f" own mean {edges['own_mean'][index] * 1e12:6.1f}", file=sys.stderr)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(waves) * 1e3})

@@ -264,6 +264,68 @@ def loop_figures(path, vdd, t0=T0):
     return lock_verdict(errors[:-1], mean_periods, counts, codes, t0)
 
 
+def replaced_terms(ck_rise, sel_rise, pre_rise, refr_rise, own=4):
+    """The replaced cycle's error split into its measured terms.
+
+    For each replaced edge, launched by the last REFR_CK rise before it:
+      detector_skew   PRE_CK rise nearest that REFR_CK rise, less the REFR_CK
+                      rise (the detector's balance at that reference edge)
+      mux_difference  replaced CK edge less that REFR_CK rise, less the mean
+                      of CK less the PRE_CK rise before it over the `own` ring
+                      edges ahead of the replaced one
+      eighth_cycle    the ring's own eighth cycle, which ends at that
+                      nearest PRE_CK rise and is not passed by the mux, less
+                      the mean of the 7 own CK cycles before the replaced edge
+      own_mean        mean of those 7 own cycles less T0
+    The replaced cycle's error against T0 is then own_mean + eighth_cycle
+    - detector_skew + mux_difference, to within the spread of the own
+    CK delays. Returns a dict of arrays, one entry per replaced edge that has
+    7 own cycles and `own` own edges before it."""
+    ck_rise, sel_rise, pre_rise, refr_rise = (np.asarray(values, dtype=float)
+                                              for values in (ck_rise, sel_rise, pre_rise, refr_rise))
+    after = np.searchsorted(ck_rise, sel_rise, side="right")
+    after = after[(after >= RATIO) & (after < len(ck_rise))]
+    names = ("time", "error", "detector_skew", "mux_difference", "eighth_cycle", "own_mean")
+    terms = {name: [] for name in names}
+    for index in after:
+        replaced = ck_rise[index]
+        launch = np.searchsorted(refr_rise, replaced) - 1
+        if launch < 0:
+            continue
+        reference = refr_rise[launch]
+        skew = detector_skews(pre_rise, [reference])[0]
+        eighth = np.searchsorted(pre_rise, reference + skew)
+        if eighth < 1:
+            continue
+        owns = ck_rise[index - own:index]
+        before = np.searchsorted(pre_rise, owns) - 1
+        if before.min() < 0:
+            continue
+        own_delay = float(np.mean(owns - pre_rise[before]))
+        periods = np.diff(ck_rise[index - RATIO:index])
+        terms["time"].append(replaced)
+        terms["error"].append(replaced - ck_rise[index - 1] - T0)
+        terms["detector_skew"].append(skew)
+        terms["mux_difference"].append(replaced - reference - own_delay)
+        terms["eighth_cycle"].append(pre_rise[eighth] - pre_rise[eighth - 1] - np.mean(periods))
+        terms["own_mean"].append(np.mean(periods) - T0)
+    return {name: np.asarray(values) for name, values in terms.items()}
+
+
+def loop_terms(path, vdd, window=WINDOW):
+    """Means of the replaced-cycle terms over the last `window` replaced edges
+    of a loop bench wrdata file, in ps, with the per-edge arrays."""
+    data = read_wrdata(path, ["CK", "SEL", "PRE_CK", "REFR_CK"])
+    t, level = data["time"], vdd / 2
+    terms = replaced_terms(*(edges(t, data[name], level) for name in ("CK", "SEL", "PRE_CK", "REFR_CK")))
+    if len(terms["time"]) < window:
+        raise ValueError(f"{path}: {len(terms['time'])} replaced edges with their terms, at least {window} needed")
+    last = slice(-window, None)
+    means = {f"term_{name}_ps": float(np.mean(terms[name][last])) * 1e12
+             for name in ("detector_skew", "mux_difference", "eighth_cycle", "own_mean")}
+    return means, terms
+
+
 # ------------------------------------------------------------------------------
 # edge bench figures
 # ------------------------------------------------------------------------------

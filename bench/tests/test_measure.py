@@ -725,3 +725,50 @@ def test_code_errors_bad_input(currents, conductance):
     balance = measure.pinned_balance(pinned(1.0800, 0), pinned(1.0810, 1), 2e-12)
     with pytest.raises(ValueError):
         measure.code_errors(balance, currents, conductance)
+
+
+# ------------------------------------------------------------------------------
+# replaced-cycle terms
+# ------------------------------------------------------------------------------
+
+def term_edges(skew, mux, eighth, own_delay=150 * PS, references=6):
+    """CK, SEL, PRE_CK and REFR_CK rises of a ring whose replaced edges follow
+    REFR_CK by own_delay + mux, with the detector seeing the ring's unpassed
+    eighth PRE_CK edge `skew` after REFR_CK and that eighth cycle `eighth`
+    longer than the own cycles."""
+    ck, pre, refr, sel = [], [], [], []
+    replaced = 2e-9
+    for _ in range(references):
+        ck.append(replaced)
+        own = [replaced + k * T0 for k in range(1, 8)]
+        ck += own
+        pre += [edge - own_delay for edge in own]
+        pre_eighth = own[-1] - own_delay + T0 + eighth
+        pre.append(pre_eighth)
+        reference = pre_eighth - skew
+        refr.append(reference)
+        sel.append(own[-1] + T0 / 2)
+        replaced = reference + own_delay + mux
+    ck.append(replaced)
+    return ck, sel, pre, refr
+
+
+@pytest.mark.parametrize("skew, mux, eighth", [(0, 0, 0), (3 * PS, -20 * PS, 0), (-4 * PS, 5 * PS, 12 * PS)])
+def test_replaced_terms_add_up_to_the_error(skew, mux, eighth):
+    terms = measure.replaced_terms(*term_edges(skew, mux, eighth))
+
+    assert len(terms["time"]) == 6
+    assert terms["detector_skew"] == pytest.approx(skew, abs=0.01 * PS)
+    assert terms["mux_difference"] == pytest.approx(mux, abs=0.01 * PS)
+    assert terms["eighth_cycle"] == pytest.approx(eighth, abs=0.01 * PS)
+    assert terms["own_mean"] == pytest.approx(0, abs=0.01 * PS)
+    total = terms["own_mean"] + terms["eighth_cycle"] - terms["detector_skew"] + terms["mux_difference"]
+    assert terms["error"] == pytest.approx(total, abs=0.01 * PS)
+
+
+def test_replaced_terms_sign_of_a_late_ring():
+    # a ring edge later than the reference at the detector is a positive skew
+    # and shortens the replaced cycle
+    terms = measure.replaced_terms(*term_edges(10 * PS, 0, 0))
+    assert np.all(terms["detector_skew"] > 0)
+    assert np.all(terms["error"] < 0)
