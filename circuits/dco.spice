@@ -143,9 +143,9 @@ Xr2   R1_P R1_N REFR_P REFR_N VREP VSS dco_stage
 * sees exactly one restorer input. The dummy outputs carry the same wire load.
 * REFV_P/REFV_N get none, because a dummy there costs VREP charge and does not
 * improve the match at the mux.
-Xtd1  D1_P D1_N DUM_D1 VDD VSS ring_restore
-Xtin  RIN_P RIN_N DUM_IN VDD VSS ring_restore
-Xtr1  R1_P R1_N DUM_R1 VDD VSS ring_restore
+Xtd1  D1_P  D1_N  DUM_D1 DUM_D1B VDD VSS ring_restore
+Xtin  RIN_P RIN_N DUM_IN DUM_INB VDD VSS ring_restore
+Xtr1  R1_P  R1_N  DUM_R1 DUM_R1B VDD VSS ring_restore
 Cw_dd1 DUM_D1 VSS 20f $ wire load estimate, as an outside clock net
 Cw_din DUM_IN VSS 20f $ wire load estimate, as an outside clock net
 Cw_dr1 DUM_R1 VSS 20f $ wire load estimate, as an outside clock net

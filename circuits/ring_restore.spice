@@ -2,7 +2,7 @@
 * ring_restore.spice VCTRL-swing clock to 1.8 V CMOS
 * ------------------------------------------------------------------------------
 
-.subckt ring_restore INP INN OUT VDD VSS
+.subckt ring_restore INP INN OUT OUTB VDD VSS
 
 * level shifter
 * Each pull-up has a series PMOS on the input of its own side. At a 0.8 V input
@@ -18,12 +18,14 @@ Cw_b B VSS 1f $ wire load estimate
 Cw_xa XA VSS 0.3f $ wire load estimate
 Cw_xb XB VSS 0.3f $ wire load estimate
 
-* output buffer
+* output buffers
 * A falls on a rising INP, so one inverter gives the required sense. B carries an
-* equal dummy inverter to keep both input gates loaded the same.
+* equal inverter, which keeps both input gates loaded the same and gives OUTB.
+* Each side's pull-down is fast and its pull-up slow, so OUT rises fast on a
+* rising INP and OUTB rises fast on a falling one.
 XMPO    OUT    A      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ drives a few tens of fF
 XMNO    OUT    A      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMPD    BD     B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ dummy, balances A and B
-XMND    BD     B      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-Cw_bd BD VSS 1f $ wire load estimate
+XMPD    OUTB   B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as the OUT driver, balances A and B
+XMND    OUTB   B      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+Cw_outb OUTB VSS 1f $ wire load estimate
 .ends ring_restore

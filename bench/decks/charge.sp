@@ -94,12 +94,12 @@ Cref_ck     REF_CK   0        50f
 
 Vring       VCTRL    VCTRL_R  0
 Xdco        VCTRL_R SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA VSS dco
-Xrck        PH_P PH_N CK VDDA VSS ring_restore
-Xrpre       PRE_P PRE_N PRE_CK VDDA VSS ring_restore
-Xrref       REFR_P REFR_N REFR_CK VDDA VSS ring_restore
+Xrck        PH_P   PH_N   CK      CKB      VDDA VSS ring_restore
+Xrpre       PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
+Xrref       REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
-Xerl        COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA VSS erl
+Xerl        COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA VSS erl
 Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA VSS bbpd
 Cearly      EARLY    0        5f
 

@@ -201,9 +201,9 @@ vrefp   ref_p_low      0 0
 vrefn   ref_n_high     0 {vdd}
 xdco    vctrl_ring_bus sel_on selb_off ref_p_low ref_n_high ph_p ph_n pre_p pre_n
 + refr_p refr_n vdd_dac 0 dco
-xck     ph_p   ph_n   ck_out   vdd_dac 0 ring_restore
-xpre    pre_p  pre_n  pre_out  vdd_dac 0 ring_restore
-xrefr   refr_p refr_n refr_out vdd_dac 0 ring_restore
+xck     ph_p   ph_n   ck_out   ck_outb   vdd_dac 0 ring_restore
+xpre    pre_p  pre_n  pre_out  pre_outb  vdd_dac 0 ring_restore
+xrefr   refr_p refr_n refr_out refr_outb vdd_dac 0 ring_restore
 
 .option method=trap
 

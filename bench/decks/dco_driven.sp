@@ -85,9 +85,9 @@ Xcd     VCTRL RUN VDDA RL_RET vctrl_cap
 * Ring and restorers
 * ------------------------------------------------------------------------------
 Xdco    VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA VSS dco
-Xck     PH_P   PH_N   CK      VDDA VSS ring_restore
-Xpre    PRE_P  PRE_N  PRE_CK  VDDA VSS ring_restore
-Xrefr   REFR_P REFR_N REFR_CK VDDA VSS ring_restore
+Xck     PH_P   PH_N   CK      CKB      VDDA VSS ring_restore
+Xpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
+Xrefr   REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
 
 Cck     CK       0  20f
 Cpre    PRE_CK   0  20f

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .param iring=100u
+.param sel_lead=0.4n
 .param tfirst=4n
 .param vstart=1.0 vrstart=1.0 gstart={vdd-0.58} dastart={vdd-0.58} tailstart=0.3
 .param pbstart={vdd-1.15} nbstart=0.72
@@ -12,7 +13,9 @@
 * supplies and select
 * ------------------------------------------------------------------------------
 * SEL is low until the last run, which moves its pulse to the replaced edge.
+* Vlead only carries the lead of SEL into the control section.
 Vdd    VDD    0  {vdd}
+Vlead  LEAD   0  {sel_lead}
 Vsel   SEL    0  pulse(0 {vdd} 1 100p 100p 1n 2)
 Vselb  SELB   0  pulse({vdd} 0 1 100p 100p 1n 2)
 
@@ -35,9 +38,9 @@ Rrefn  REFS_N  REF_N  50
 * ring and restorers
 * ------------------------------------------------------------------------------
 Xdco   VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD 0 dco
-Xck    PH_P   PH_N   CK      VDD 0 ring_restore
-Xpre   PRE_P  PRE_N  PRE_CK  VDD 0 ring_restore
-Xrefr  REFR_P REFR_N REFR_CK VDD 0 ring_restore
+Xck    PH_P   PH_N   CK      CKB      VDD 0 ring_restore
+Xpre   PRE_P  PRE_N  PRE_CK  PRE_CKB  VDD 0 ring_restore
+Xrefr  REFR_P REFR_N REFR_CK REFR_CKB VDD 0 ring_restore
 
 * clock net loads
 Cck    CK       0  20f
@@ -63,6 +66,7 @@ Crefr  REFR_CK  0  20f
 * at half the instantaneous VCTRL, transitions from 20 % to 80 % of it, and
 * restored edges at VDD/2.
 *
+*   sel_lead_ps       SEL rise ahead of the replaced edge at the mux input
 *   replaced_skew_ps  mux output edge from the reference less that from the
 *                     ring, less align_ps (the path skew of the replaced
 *                     cycle, with the select switch's own share)
@@ -306,12 +310,12 @@ echo "vctrl_step_mv = $&vctrl_step_mv"
 echo "vrep_dip_mv = $&vrep_dip_mv"
 
 * replaced edge
-* SEL rises 0.4 ns ahead of the edge at the mux input, inside the setup that
-* erl gives, and falls once both edges have passed the mux. The switch itself
-* moves the replaced edge early, by about 0.9 ps less for every extra 0.1 ns of
-* lead at tt, so the figure holds for this lead only.
+* SEL rises sel_lead ahead of the edge at the mux input and falls once both
+* edges have passed the mux. The switch itself moves the replaced edge early,
+* the more the later it comes, so the figure holds for this lead only.
 let vd = v(vdd)[0]
-let tsel = t_prex - 0.4n
+let sel_lead_ps = v(lead)[0] * 1e12
+let tsel = t_prex - v(lead)[0]
 let tstop = t_prex + 1.5n
 let tring = t_prex - 0.3n
 set t_ph_ring = $&t_ph_ring
@@ -324,4 +328,5 @@ tran 5p $tstop uic
 meas tran t_ph_rep when v(ph_n)=v(ph_p) fall=1 td=$tring
 let replaced_skew_ps = (t_ph_rep - $t_ph_ring) * 1e12 - $align_ps
 echo "replaced_skew_ps = $&replaced_skew_ps"
+echo "sel_lead_ps = $&sel_lead_ps"
 .endc

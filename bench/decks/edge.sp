@@ -79,12 +79,12 @@ Csync    REF_SYNC 0        10f
 Cref_ck  REF_CK   0        50f
 
 Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA 0 dco
-Xrck     PH_P PH_N CK VDDA 0 ring_restore
-Xrpre    PRE_P PRE_N PRE_CK VDDA 0 ring_restore
-Xrref    REFR_P REFR_N REFR_CK VDDA 0 ring_restore
+Xrck     PH_P   PH_N   CK      CKB      VDDA 0 ring_restore
+Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
+Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
-Xerl     COUNT CK PRE_CK REFR_CK ERL_EN SEL SELB VDDA 0 erl
+Xerl     COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA 0 erl
 Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 Xout     CK VDDA OUTCLK VDDA 0 outbuf
