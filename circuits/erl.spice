@@ -80,7 +80,7 @@ cw_qb qb vss 0.3f
 * ------------------------------------------------------------------------------
 * edge replacement logic
 * ------------------------------------------------------------------------------
-* SEL is set by the falling PRE_P edge that finds COUNT high, which is the
+* SEL is set by the falling PRE_CK edge that finds COUNT high, which is the
 * ring's falling edge just ahead of the replaced rising edge, and then holds
 * whatever PRE_CK does. It is cleared once REFR_CK has risen after SEL rose
 * (arm latch) and PRE_CK is high, so at the later of the two rising edges.

@@ -83,10 +83,7 @@ Xrck     PH_P   PH_N   CK      CKB      VDDA 0 ring_restore
 Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore
 
-* The counter shares the select flop's clock, so COUNT has a whole ring
-* cycle of setup. REFR_CKB carries a counter held in reset as an equal load.
-Xdiv     PRE_CKB RSTB DIV16 COUNT VDDA 0 div_select
-Xdiv_load REFR_CKB 0 DIV16 COUNT_LOAD VDDA 0 div_select
+Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
 Xerl     COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA 0 erl
 Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
