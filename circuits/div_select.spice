@@ -51,9 +51,11 @@ cw_b3 b3 vss 0.3f
 * divider
 * ------------------------------------------------------------------------------
 * Four-stage Johnson counter (states q0..q3 = 0000, 1000, 1100, ... 0001).
-* The loop holds seven inversions. COUNT is the decode of state 1000, so it is
+* The loop holds seven inversions. COUNT is the decode of state 0000, so it is
 * high for exactly one CK period in eight and changes one TSPC plus two gate
-* delays after the rising CK edge.
+* delays after the rising CK edge. erl retimes it on the falling CK edge, one
+* half period later, so the select flop sees it one CK period ahead of the
+* state 1000 that precedes a replaced edge.
 *
 * DIV16 is not implemented in this cut. It enters the COUNT decode, so tying
 * it high blocks COUNT and leaves the ring free-running.
@@ -68,19 +70,19 @@ xff2 q1 CK RSTB restart o2 VDD VSS div_select_tspc
 xff3 q2 CK RSTB restart o3 VDD VSS div_select_tspc
 
 * stage outputs
+* The decode takes buffered outputs only, because the raw TSPC output can dip
+* for a few ps after a rising CK edge.
 xbuf0 o0 q0 VDD VSS div_select_inv wn=0.5 wp=1.0 $ drives next d, decode, wire
 xbuf1 o1 q1 VDD VSS div_select_inv wn=0.5 wp=1.0
 xbuf2 o2 q2 VDD VSS div_select_inv wn=0.5 wp=1.0
+xbuf3 o3 q3 VDD VSS div_select_inv wn=0.5 wp=1.0 $ decode only, loads o3 as the others
 
-* state 1000 decode
-* The decode takes q0 through a second inverter instead of the raw o0, because
-* the raw TSPC output can dip for a few ps after a rising CK edge.
-xbuf0b q0 q0b VDD VSS div_select_inv wn=0.42 wp=0.84
-xnp1 c1    q0b   VDD VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ three in series, sized for 30 fF
-xnp2 c2    q1    c1  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* state 0000 decode
+xnp1 c1    q0    VDD VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ three in series, sized for 30 fF
+xnp2 c2    q3    c1  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xnp3 COUNT DIV16 c2  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xnn1 COUNT q0b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
-xnn2 COUNT q1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xnn1 COUNT q0    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xnn2 COUNT q3    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 xnn3 COUNT DIV16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
@@ -107,10 +109,10 @@ cw_o0 o0    VSS 1f
 cw_o1 o1    VSS 1f
 cw_o2 o2    VSS 1f
 cw_o3 o3    VSS 2f $ feedback run back to the first stage
-cw_q0 q0    VSS 1f
-cw_q1 q1    VSS 1.5f
+cw_q0 q0    VSS 1.5f
+cw_q1 q1    VSS 1f
 cw_q2 q2    VSS 1f
-cw_qb q0b   VSS 0.5f
+cw_q3 q3    VSS 0.5f
 cw_c1 c1    VSS 0.3f
 cw_c2 c2    VSS 0.3f
 cw_ct COUNT VSS 3f

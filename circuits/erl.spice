@@ -87,8 +87,8 @@ cw_qb qb vss 0.3f
 * When REFR_CK is already high as SEL rises, the arm waits for the next
 * reference edge, and the ring is held over one reference period.
 *
-* CK is not used. The set edge is taken from the PRE restorer, whose inputs
-* are the mux ring input, so the SEL window does not depend on the mux delay.
+* The set edge is taken from the PRE restorer, whose inputs are the mux ring
+* input, so the SEL window does not depend on the mux delay.
 *
 * The flop is clocked by the rise of PRE_CKB, the restorer's complement, and
 * not by the fall of PRE_CK. The restorer's falling output is about 200 ps
@@ -96,7 +96,7 @@ cw_qb qb vss 0.3f
 * ahead of the replaced edge there. Enabled later, the selected half's inner
 * nodes are still sharing charge with the output as the reference edge
 * arrives, and the replaced edge comes early (about 36 ps at 0.1 ns).
-.subckt erl COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDD VSS
+.subckt erl COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDD VSS
 
 * input buffers
 * PRE_CK and REFR_CK see one identical inverter each, and PRE_CKB and
@@ -108,10 +108,18 @@ xbuf_pre  PRE_CKB  pre_i    VDD VSS erl_inv wn=0.5  wp=1.0 $ second flop clock p
 xbuf_refr REFR_CKB refr_i   VDD VSS erl_inv wn=0.5  wp=1.0
 xflop_refr VSS REFR_CKB refr_i VSS VDD VSS load_q load_qb VDD VSS erl_flop
 
+* COUNT retimed on falling CK
+* COUNT follows the rising CK edge by one TSPC and two gates, which at ss_hot
+* is about the time of the set edge. Taken on the falling CK edge, through
+* CK's fast complement, it changes half a ring period away from the set edge
+* at every corner. div_select decodes the state ahead to pay for the delay.
+xbuf_ck   CKB      ck_i     VDD VSS erl_inv wn=0.5  wp=1.0
+xretime COUNT CKB ck_i VSS VDD VSS count_r count_rb VDD VSS erl_flop
+
 * select flop, clocked on falling PRE_P
 * SEL feeds the hold input, which keeps the extra gate load off q on the set
 * path. SEL falls two stages after q, before rst releases the flop.
-xflop COUNT PRE_CKB pre_i rst rst_b SEL q qb VDD VSS erl_flop
+xflop count_r PRE_CKB pre_i rst rst_b SEL q qb VDD VSS erl_flop
 
 * arm latch, set while q is high and REFR_CK is low, reset by q low
 xarm_set q       refr_b set_b VDD VSS erl_nand2 wn=0.5 wp=0.5 $ off the timing path, light load on q
@@ -136,6 +144,8 @@ xdrv_slb q_d   SELB  VDD VSS erl_inv wn=2.0  wp=4.0
 cw_pl  pre_load VSS 0.3f
 cw_pi  pre_i  VSS 2f
 cw_ri  refr_i VSS 2f
+cw_ci  ck_i   VSS 1f
+cw_cr  count_r VSS 1f
 cw_rb  refr_b VSS 1f
 cw_q   q      VSS 1.5f
 cw_qb  qb     VSS 1f

@@ -99,7 +99,7 @@ Xrpre       PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
 Xrref       REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
-Xerl        COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA VSS erl
+Xerl        COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA VSS erl
 Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA VSS bbpd
 Cearly      EARLY    0        5f
 

@@ -84,7 +84,7 @@ Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
-Xerl     COUNT CK PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA 0 erl
+Xerl     COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA 0 erl
 Xbbpd    PRE_D REFR_D DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 Xout     CK VDDA OUTCLK VDDA 0 outbuf

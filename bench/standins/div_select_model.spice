@@ -2,7 +2,7 @@
 * div_select_model.spice    behavioural stand-in for the divide-by-8 counter
 * ------------------------------------------------------------------------------
 * Johnson counter of four flops; COUNT is high for the one state of eight in
-* which q2 is low and q3 high.
+* which q1 is low and q2 high.
 .subckt div_select_model CK RSTB DIV16 COUNT VSUP VSS
 Rsupply VSUP   supply 1
 Ain     [CK RSTB] [d_ck d_rstb] div_select_model_adc
@@ -11,7 +11,7 @@ A0      d_q3b d_ck NULL d_rst d_q0 d_q0b div_select_model_dff
 A1      d_q0  d_ck NULL d_rst d_q1 d_q1b div_select_model_dff
 A2      d_q1  d_ck NULL d_rst d_q2 d_q2b div_select_model_dff
 A3      d_q2  d_ck NULL d_rst d_q3 d_q3b div_select_model_dff
-Acount  [d_q2b d_q3] d_count div_select_model_and
+Acount  [d_q1b d_q2] d_count div_select_model_and
 Aout    [d_count] [COUNT] div_select_model_dac
 Cin     CK VSS 3f
 .model div_select_model_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
