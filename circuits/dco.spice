@@ -25,12 +25,18 @@ XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  
 * ------------------------------------------------------------------------------
 * Enable devices sit next to the output, so the output sees the same two enable
 * drains whether the half is on or off, and the data devices' inner nodes stay
-* behind the enables when the half is off.
+* behind the enables when the half is off. Each inner node is also driven to
+* the output level that IN calls for, so a half that is enabled shares no
+* charge with the output. Left floating at the other rail, they pulled the
+* output towards the next edge for about 0.5 ns after SEL switched, and the
+* replaced edge came 36 ps early at ss_hot with SEL 0.1 ns ahead.
 .subckt dco_cinv IN OUT EN ENB VCTRL VSS
 XMPD    PM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
 XMPE    OUT    ENB    PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
 XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
 XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMPS    NM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets NM high while IN is low, a few fF in well under 1 ns
+XMNS    PM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets PM low while IN is high
 Cw_pm PM VSS 0.3f $ wire load estimate
 Cw_nm NM VSS 0.3f $ wire load estimate
 .ends dco_cinv
