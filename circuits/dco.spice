@@ -122,7 +122,7 @@ Cw_g    G      VSS 2f $ wire load estimate
 * ------------------------------------------------------------------------------
 * dco
 * ------------------------------------------------------------------------------
-.subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD VSS
+.subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDD VSS
 
 * ring
 Xmux  PRE_P PRE_N REFR_P REFR_N SEL SELB PH_P PH_N VCTRL VSS dco_mux
@@ -135,7 +135,7 @@ Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
 * stage, so that it is driven as the mux is. Driven at 1.8 V, its pull-downs are
 * overdriven and its pull-ups turn on late, which skews the pair at the mux.
 * The whole chain runs on VREP, so its charge at each reference edge is not
-* taken from VCTRL.
+* taken from VCTRL. VREP is also the fine DAC's dump.
 Xvrep VCTRL VREP VDD VSS dco_vrep
 Cw_vrep VREP VSS 10f $ wire load estimate, supply run along the replica chain
 Xvp   REF_N REFV_P VREP VSS dco_inv $ ring inverter, same gate area as an input stage data pair

@@ -46,17 +46,15 @@ Cw_y  y   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 * ------------------------------------------------------------------------------
 * DAC
 * ------------------------------------------------------------------------------
-.subckt idac_fine F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDD VSS
+.subckt idac_fine F0 F1 F2 F3 F4 F5 F6 DUMP VBPF VBPC VCTRL VDD VSS
 
-* dump load
-* The unused share of the 127 LSB returns to VSS through a long LVT diode. At
-* the mid-scale current (4.2 to 5.1 uA) it sits within 60 mV of the lock VCTRL
-* at every corner, because a long device in strong inversion rises with
-* temperature as the lock VCTRL does. A carry then barely moves the steered
-* cascode drains. EN low opens the path, so with VCTRL pulled to VDD in the
-* off-state no cell has a drain to feed and the DAC draws nothing.
-xdd   DUMP  DUMP ds  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3.5 for 1.06 V at 4.4 uA at tt
-xden  ds    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 12 mV at 8.6 uA
+* dump
+* The unused share of the 127 LSB goes to DUMP, which the dco's replica supply
+* VREP holds within a few mV of VCTRL. A carry then moves no steered cascode
+* drain, and no charge from the cells' drains reaches VCTRL. With a diode
+* dump, 60 to 100 mV from VCTRL, the 31/32 carry kicked VCTRL by 4.5 mV at
+* ss_hot. In the off-state VCTRL and VREP sit near VDD, so no cell has a drain
+* to feed.
 
 * binary bits
 xb0   F0  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
@@ -68,8 +66,7 @@ xb5   F5  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=32
 xb6   F6  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=64
 
 * bus wiring
-Cw_dump  DUMP    VSS 10f $ wire load estimate
-Cw_ds    ds      VSS 2f  $ wire load estimate
+Cw_dump  DUMP    VSS 10f $ wire load estimate, run to the dco
 Cw_vbpf  VBPF    VSS 20f $ wire load estimate
 Cw_vbpc  VBPC    VSS 10f $ wire load estimate
 Cw_vctrl VCTRL   VSS 20f $ wire load estimate

@@ -343,7 +343,8 @@ BIAS_GROUPS = {
 
 
 def dac_deck(folder, coarse, fine, vctrl, vdd):
-    """Bias, both DACs at the lock codes and vctrl_cap on a held VCTRL."""
+    """Bias, both DACs at the lock codes, vctrl_cap and the fine DAC's dump
+    supply on a held VCTRL."""
     thermometer = " ".join(f"c_t{bit}" for bit in range(127))
     lines = ["* DAC noise at the lock codes",
              f"Vdd  dn_vdd 0 {vdd}",
@@ -355,7 +356,8 @@ def dac_deck(folder, coarse, fine, vctrl, vdd):
     lines += [f"Rf{bit} c_f{bit} {'dn_on' if (fine >> bit) & 1 else 'dn_off'} 100" for bit in range(7)]
     lines += ["xbias dn_en dn_hold dn_fast dn_tr0 dn_tr1 dn_tr2 dn_vbp dn_vbpc dn_vbpf dn_vdd 0 bias",
               f"xcoarse {thermometer} dn_en dn_vbp dn_vbpc dn_vctrl dn_vdd 0 idac_coarse",
-              "xfine " + " ".join(f"c_f{bit}" for bit in range(7)) + " dn_en dn_vbpf dn_vbpc dn_vctrl dn_vdd 0 idac_fine",
+              "xfine " + " ".join(f"c_f{bit}" for bit in range(7)) + " dn_vrep dn_vbpf dn_vbpc dn_vctrl dn_vdd 0 idac_fine",
+              "xvrep dn_vctrl dn_vrep dn_vdd 0 dco_vrep",
               "xcd dn_vctrl dn_run dn_vdd 0 vctrl_cap",
               ".control", "set num_threads=1", "op",
               "let i_net = -i(vsns)", 'echo "i_vctrl_net_a = $&i_net"',

@@ -212,7 +212,10 @@ xcoarse
 + t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + en vbp vbpc vctrl_bus vdd_dac 0 idac_coarse
-xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
+xfine   f0 f1 f2 f3 f4 f5 f6 vrep vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
+* replica supply, the fine DAC's dump
+vrg   vdd_rep   0 {vdd}
+xvrep vctrl_bus vrep vdd_rep 0 dco_vrep
 
 * Gear, because trap rings without damping on the DAC's drain nodes after a
 * VCTRL step, by 10 % of the current from one time point to the next. The

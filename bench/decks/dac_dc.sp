@@ -187,7 +187,7 @@ xcoarse
 + t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + en vbp vbpc vctrl_bus vdd_dac 0 idac_coarse
-xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
+xfine   f0 f1 f2 f3 f4 f5 f6 vrep vbpf vbpc vctrl_bus vdd_dac 0 idac_fine
 
 * The rest of C_V, each on its own VCTRL source: vctrl_cap in the run state
 * and the dco held by SEL with the reference stopped.
@@ -200,7 +200,7 @@ vselb   selb_off       0 0
 vrefp   ref_p_low      0 0
 vrefn   ref_n_high     0 {vdd}
 xdco    vctrl_ring_bus sel_on selb_off ref_p_low ref_n_high ph_p ph_n pre_p pre_n
-+ refr_p refr_n vdd_dac 0 dco
++ refr_p refr_n vrep vdd_dac 0 dco
 xck     ph_p   ph_n   ck_out   ck_outb   vdd_dac 0 ring_restore
 xpre    pre_p  pre_n  pre_out  pre_outb  vdd_dac 0 ring_restore
 xrefr   refr_p refr_n refr_out refr_outb vdd_dac 0 ring_restore

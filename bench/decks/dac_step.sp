@@ -193,7 +193,9 @@ xcoarse
 + t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
 + t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + en vbp vbpc coarse_out VDDA 0 idac_coarse
-xfine   f0 f1 f2 f3 f4 f5 f6 en vbpf vbpc fine_out VDDA 0 idac_fine
+xfine   f0 f1 f2 f3 f4 f5 f6 vrep vbpf vbpc fine_out VDDA 0 idac_fine
+* replica supply, the fine DAC's dump
+xvrep vctrl vrep VDDA 0 dco_vrep
 vcoarse coarse_out vctrl 0
 vfine   fine_out   vctrl 0
 xcd     vctrl run VDDA 0 vctrl_cap

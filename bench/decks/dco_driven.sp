@@ -75,7 +75,7 @@ Xcdac
 + T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116
 + T117 T118 T119 T120 T121 T122 T123 T124 T125 T126
 + EN VBP VBPC VCTRL VDDA VSS idac_coarse
-Xfdac   F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDDA VSS idac_fine
+Xfdac   F0 F1 F2 F3 F4 F5 F6 VREP VBPF VBPC VCTRL VDDA VSS idac_fine
 
 * vctrl_cap returns to its own 0 V source, so the bench reads the R_L current.
 Vrl     RL_RET   0  0
@@ -84,7 +84,7 @@ Xcd     VCTRL RUN VDDA RL_RET vctrl_cap
 * ------------------------------------------------------------------------------
 * Ring and restorers
 * ------------------------------------------------------------------------------
-Xdco    VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA VSS dco
+Xdco    VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDDA VSS dco
 Xck     PH_P   PH_N   CK      CKB      VDDA VSS ring_restore
 Xpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
 Xrefr   REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore

@@ -37,7 +37,7 @@ Rrefn  REFS_N  REF_N  50
 * ------------------------------------------------------------------------------
 * ring and restorers
 * ------------------------------------------------------------------------------
-Xdco   VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD 0 dco
+Xdco   VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDD 0 dco
 Xck    PH_P   PH_N   CK      CKB      VDD 0 ring_restore
 Xpre   PRE_P  PRE_N  PRE_CK  PRE_CKB  VDD 0 ring_restore
 Xrefr  REFR_P REFR_N REFR_CK REFR_CKB VDD 0 ring_restore

@@ -53,7 +53,7 @@ Cen      ERL_EN   0        5f
 * currents for the operating-point runs.
 Xbias    VDDA HOLD VDDA TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA 0 bias
 Xcoarse  VDDA VBP VBPC coarse_out VDDA 0 idac_coarse_unit units={units}
-Xfine    F0 F1 F2 F3 F4 F5 F6 VDDA VBPF VBPC fine_out VDDA 0 idac_fine
+Xfine    F0 F1 F2 F3 F4 F5 F6 VREP VBPF VBPC fine_out VDDA 0 idac_fine
 Vcoarse  coarse_out VCTRL  0
 Vfine    fine_out   VCTRL  0
 Xcd      VCTRL VDDA VDDA 0 vctrl_cap
@@ -78,7 +78,7 @@ Xrefbuf  REF OFF REF_CK REF_P REF_N REF_SYNC VDDA 0 refbuf
 Csync    REF_SYNC 0        10f
 Cref_ck  REF_CK   0        50f
 
-Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA 0 dco
+Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDDA 0 dco
 Xrck     PH_P   PH_N   CK      CKB      VDDA 0 ring_restore
 Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore

@@ -56,7 +56,7 @@ Xrefbuf  REF OFF REF_CK REF_P REF_N REF_SYNC VDDA 0 refbuf
 Csync    REF_SYNC 0        10f
 Cref_ck  REF_CK   0        50f
 
-Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA 0 dco
+Xdco     VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDDA 0 dco
 Xrck     PH_P   PH_N   CK      CKB      VDDA 0 ring_restore
 Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore

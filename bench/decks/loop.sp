@@ -79,7 +79,7 @@ Xrefbuf     REF OFF REF_CK REF_P REF_N REF_SYNC VDDA VSS refbuf
 Csync       REF_SYNC 0        10f
 Cref_ck     REF_CK   0        50f
 
-Xdco        VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDDA VSS dco
+Xdco        VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDDA VSS dco
 Xrck        PH_P   PH_N   CK      CKB      VDDA VSS ring_restore
 Xrpre       PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
 Xrref       REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
@@ -96,7 +96,7 @@ Xcdac
 + T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116
 + T117 T118 T119 T120 T121 T122 T123 T124 T125 T126
 + EN VBP VBPC VCTRL VDDA VSS idac_coarse
-Xfdac       F0 F1 F2 F3 F4 F5 F6 EN VBPF VBPC VCTRL VDDA VSS idac_fine
+Xfdac       F0 F1 F2 F3 F4 F5 F6 VREP VBPF VBPC VCTRL VDDA VSS idac_fine
 Xbias       EN HOLD FAST TRIM0 TRIM1 TRIM2 VBP VBPC VBPF VDDA VSS bias
 Xcd         VCTRL RUN VDDA VSS vctrl_cap
 
