@@ -658,6 +658,43 @@ signoff/mdll.toml loop --corner CORNER`` in each copy).
        from its preset 42 down to about 10 (bench record, section 2.3)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - yes
+   * - 14
+     - 13, with the select flop of erl clocked by the fast rise of the PRE
+       restorer's complement, COUNT decoded one state ahead and retimed on
+       the falling CK edge (section 23)
+     - The mux term fell to -1.1 ps at tt and +3.3 ps at ss_hot, but the
+       ring's own eighth cycle came out 35 to 37 ps long, because SEL now
+       switched the mux inside the falling transition ahead of it. tt not
+       locked (peak 18.3 ps, span 8), ss_hot not locked (peak 39.3 ps)
+     - loop bench in the erl branch, tt and ss_hot, 11.1 and 10.1 CPU
+       minutes
+     - yes
+   * - 15
+     - 14, with each clocked inverter's inner nodes driven to the output
+       level that its input calls for (section 23)
+     - tt locked (settle 8, peak 21.1 ps), ff_cold locked (settle 7, peak
+       15.7 ps). ss_hot not locked: the code settled near 31 and each 31/32
+       carry kicked VCTRL by 4.5 mV within 1 ns, so the error jumped to
+       +82 ps and decayed over six cycles
+     - the same, tt, ss_hot and ff_cold, 12.4, 9.2 and 15.0 CPU minutes
+     - yes
+   * - 16
+     - 15, with half-width charge dummies beside the fine DAC's switches
+     - No change of the carry kick on the DAC step bench (peak coarse
+       excursion 868 against 905 LSB, settling 73.7 against 73.1 ns at
+       ss_hot)
+     - ``signoff sim signoff/mdll.toml dac_step --corner ss_hot`` in a copy
+     - no
+   * - 17
+     - 15, with the fine DAC dumping into VREP instead of a diode
+     - Locked at every corner: settle 7, 15 and 7, peak 21.15, 11.85 and
+       15.79 ps at tt, ss_hot and ff_cold. The DAC step's VCTRL kick fell
+       from -15 mV to -0.48 mV and the coarse settling from 73 to 2.2 ns at
+       ss_hot
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER`` and
+       ``dac_step --corner ss_hot`` on the erl branch, 12.9, 11.2 and 14.6
+       CPU minutes for the loop
+     - yes
 
 The replaced cycle of the clean-clone sign-off run was taken apart edge by
 edge. For each of the last replaced edges, CK less the REFR_CK rise that
@@ -700,13 +737,17 @@ sign-off run its last edges came 12.5 to 12.9 ns apart, and the next point
 design stopped on that point, so every bench now leaves out the low-end
 ring-curve points that do not run (section 22).
 
-Attempt 13 is the design. Lock at ff_cold is mended: the tri-state mux
-removes the early replaced edge, and the regulator takes the ripple from
-VCTRL (section 17). Lock at ss_hot is open. Its preset, taken from the
-free-running tables, lies about 30 codes above the lock code, as in every
-earlier version, and the filter cannot slew that far within 48 cycles. A
-preset taken from runs with edge replacement on is not built. The ff_cold
-loop at reltol 1e-4 with the three per-cycle terms of R29 was not run.
+Attempt 17 is the design, and the loop locks at every corner. The loop
+bench now splits each replaced cycle's error into four measured terms (bench
+record, section 2.2): the detector skew, the mux difference (the replaced
+edge's REFR_CK-to-CK delay less that of the ring's own edges from PRE_CK),
+the ring's own eighth cycle less the mean of its other own cycles, and the
+mean own cycle less 1/600 MHz. Taken apart, the sign-off run of attempt 13
+gave a mux difference of -27.6 ps at ss_hot against -10.0 ps at tt and
+-4.5 ps at ff_cold, with the other terms within 6 ps. The preset was not the
+cause: the replaced cycle was 30 ps short, so the ring's own cycles had to run
+slow by 0.2 %, which is the 30 codes. Section 23 gives the cause and the fix.
+The ff_cold loop at reltol 1e-4 was not run.
 
 6. Replaced-cycle error on the edge bench
 =========================================
@@ -2209,3 +2250,150 @@ that does not run (review finding R31). The following table gives the runs
 The band rows are now judged on driven runs, and band_low at ff_cold comes
 from a ring that runs (110.3 MHz at VCTRL 0.684 V), so the failure is
 mended. The table's figures are printed beside the driven ones.
+
+23. Replaced edge early at ss_hot
+=================================
+
+The mux difference of the replaced cycle came out -27.6 ps at ss_hot, and
+the edge replaced by SEL at the mux depended on how long before the edge SEL
+had switched. The dco_skew bench with SEL placed by hand ahead of the edge at
+the mux input gave the following replaced-edge skews at ss_hot (schematic,
+``signoff sim signoff/mdll.toml dco_skew --corner ss_hot`` with the lead set
+in copies, 4 CPU minutes each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - SEL lead
+     - Before the fix
+     - Inner nodes preset
+   * - 0.03 ns
+     - -35.8 ps
+     - not run
+   * - 0.1 ns
+     - -35.7 ps
+     - -10.4 ps
+   * - 0.2 ns
+     - -23.4 ps
+     - not run
+   * - 0.4 ns
+     - -5.3 ps
+     - -2.1 ps
+   * - 0.6 ns
+     - -1.4 ps
+     - not run
+
+In the loop SEL rose only about 0.2 ns ahead of the edge at ss_hot. Its set
+edge came from the fall of PRE_CK, and the restorer's falling output is about
+200 ps slower than its rising one. The waveforms at 0.1 ns showed the cause.
+The half that SEL enables had its data devices' inner nodes at the other rail
+(NM of the B half at 0 V, PM at VCTRL), so on enabling they shared charge with
+the output and still sat 0.25 to 0.3 V from it when the reference edge came.
+The output then left early.
+
+The following attempts were made on the erl branch. Each was checked with
+``signoff sim signoff/mdll.toml erl_timing --corner CORNER`` at ss_hot and
+ff_cold (1.1 to 1.8 CPU minutes), which moves the ring's lateness from 0 to
+0.8 ns and passes where every reference period after the replaced edge holds
+eight CK edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Select flop clocked by the rise of PRE_CKB, the PRE restorer's
+       complement (ring_restore gains OUTB)
+     - SEL setup 486 ps at lateness 0 (183 ps before), but COUNT, which
+       follows the rising CK edge by one TSPC and two gates, now changed
+       with the set edge, and SEL came one cycle late through a race. A ring
+       late by 0.3 ns or more was held with one CK edge in the next period
+     - erl_timing at ss_hot and ff_cold
+     - yes, with 3
+   * - 2
+     - 1, with div_select clocked by PRE_CKB as well
+     - SEL setup 393 ps. A ring late by 0.3 ns gave a PRE pulse too short
+       for the restorer's slow fall, the counter lost a count, and from
+       0.4 ns on the ring was held in every period
+     - erl_timing at ss_hot
+     - no
+   * - 3
+     - 1, with div_select decoding state 0000 and erl retiming COUNT on the
+       rise of CKB (the falling CK edge) ahead of the select flop
+     - Every lateness from 0 to 0.8 ns gave eight CK edges in each later
+       period at ss_hot and ff_cold. SEL setup 539 and 657 ps at lateness 0.
+       One partial CK pulse at ss_hot with the ring 0.3 ns late
+     - erl_timing at ss_hot and ff_cold
+     - yes
+   * - 4
+     - 3, with a PMOS from NM to the inverter's supply and an NMOS from PM
+       to VSS in every clocked inverter, both on the inverter's input
+     - The loop's mux difference fell to -0.3 ps at ss_hot, and the replaced
+       edge on dco_skew to -2.1, -4.1 and -4.5 ps at ss_hot, tt and ff_cold
+       (0.4 ns lead). The VCTRL step at a reference edge on the dco_skew
+       bench's 1 pF stand-in rose to 3.1 to 3.6 mV, because the B half's
+       inner nodes now charge from VCTRL at each reference edge
+     - loop and dco_skew at the three corners
+     - yes
+   * - 5
+     - 4, with the fine DAC's dump on VREP (attempt 17 of section 5)
+     - Lock at every corner
+     - loop at the three corners
+     - yes
+
+Attempt 3 alone moved the disturbance from the replaced edge to the falling
+transition ahead of it, since SEL then switched the mux while that transition
+was still on its way. With the inner nodes preset, the enabled half finds its
+inner nodes at the level the output is going to, and the switch-over costs
+neither edge more than a few ps. The mux difference is now -0.1 ps at ss_hot
+but +9.4 ps at tt and -13.4 ps at ff_cold in the loop, against -2.1 to
+-4.5 ps on dco_skew with an ideal SEL, so part of it depends on the real SEL
+timing at each corner and has not been traced. The partial CK pulse at ss_hot
+for a ring 0.3 ns late and the VCTRL step against its 3 mV budget are open.
+
+24. Fine-code carry kick on VCTRL
+=================================
+
+With the design of section 23, attempt 4, the ss_hot loop settled near fine
+code 31, and every 31/32 carry raised VCTRL by 4.5 mV within 1 ns (from
+1.2513 to 1.2557 V at 510.75 ns), which put +82 ps on the replaced cycle. On
+the DAC step bench at ss_hot the 63/64 carry drew 91 uA out of VCTRL for
+about 1 ns, VCTRL fell 15 mV, and the coarse current took 73 ns to settle. The
+cause is the dump. The steered cells' drains sat at the dump diode's voltage,
+which follows the dumped current and the temperature but not VCTRL, and a
+carry moved 31 or 63 LSB of cells' drains from one node to the other. The
+dump voltage itself was not printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - A half-width dummy with its drain and source on the outer node beside
+       every switch, gate on the opposite phase
+     - Peak coarse excursion 868 against 905 LSB, settling 73.7 ns
+     - ``signoff sim signoff/mdll.toml dac_step --corner ss_hot`` in a copy
+     - no
+   * - 2
+     - The dump moved to VREP, which the dco's regulator holds within 0.5 to
+       4.9 mV of VCTRL. idac_fine gains the port DUMP in place of EN, and
+       the dco gives VREP
+     - VCTRL kick -0.48 mV, coarse settling 2.2 ns, peak 304 LSB at ss_hot.
+       The loop locks at every corner
+     - the same, and the loop bench at the three corners
+     - yes
+
+The regulator absorbs the dumped current, at most 8.7 uA against its 85 uA
+bleed. The decks that hold the fine DAC without a dco (bias_hold, vbp_filter,
+dac_step and the noise budget's DAC deck) instantiate the dco's regulator
+dco_vrep for the dump.

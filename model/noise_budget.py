@@ -405,7 +405,8 @@ def dac_groups(vectors):
             group = next((key for key, members in BIAS_GROUPS.items() if path[1] in members), "bias_core")
         elif block == "xcoarse":
             group = "dac_static" if path[1] == "xstatic" else "dac_coarse"
-        elif block == "xfine":
+        elif block in ("xfine", "xvrep"):
+            # the dump supply reaches VCTRL only through the fine cells
             group = "dac_fine"
         elif block == "xcd":
             group = "r_l"

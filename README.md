@@ -19,14 +19,14 @@ devices, and the run-time logic is synthesisable SystemVerilog.
  REF ─► refbuf ─► 2 ring inverters ─► input stage ─► replica ─► replica ─REFR─► MUX ─PH─► stage ─► stage ─PRE─┐
           │      (all on VREP, which dco_vrep makes from VCTRL)               (tri-state)▲  ▲                  │
           │                                                                         SEL  └─────────────────────┘
-          │  ring_restore ×3: PH ─► CK, PRE ─► PRE_CK, REFR ─► REFR_CK
-          │  CK ─► div_select (TSPC ÷8, restart after a held period) ─► COUNT ─► erl (with PRE_CK, REFR_CK) ─► SEL/SELB
+          │  ring_restore ×3: PH ─► CK/CKB, PRE ─► PRE_CK/PRE_CKB, REFR ─► REFR_CK/REFR_CKB
+          │  CK ─► div_select (TSPC ÷8, restart after a held period) ─► COUNT ─► erl (retimed on CKB, set on PRE_CKB) ─► SEL/SELB
           │  PRE_CK, REFR_CK ─► bbpd (StrongARM, DOFS trim) ─► EARLY
           │  CK ─► outbuf ─► OUTCLK (0.3 pF lane)
           └─► REF_CK, REF_SYNC ─► logic (mdll_logic: START control, sequencer, calibration, band search, fine filter,
                                   lock detect, registers) ─► T[126:0], F[6:0], TRIM, DOFS, EN, RUN, HOLD, FAST, OFF, RSTB, ERL_EN
  bias (constant-gm, 72 kohm VBP filter with FAST bypass, MIM hold, VBPC decoupled)
-   ─► idac_coarse + idac_fine (each fine bit steered to VCTRL or DUMP) ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
+   ─► idac_coarse + idac_fine (each fine bit steered to VCTRL or to VREP) ─► VCTRL ◄─ vctrl_cap (C_D, R_L with RUN switch, pull-up)
 ```
 
 The ring runs on VCTRL, which the two DACs feed and the switched poly load
@@ -39,9 +39,14 @@ The replica path (two ring inverters, the input stage and two replica
 stages) runs on VREP, which a unity-gain regulator inside the dco makes from
 VCTRL with 10 pF of MIM, so VCTRL sees one gate and no longer carries the
 replica's charge. The mux and the input stage are tri-state clocked
-inverters with their enable devices next to the output. Each fine DAC bit
-steers its current to VCTRL or to a dump node behind a cascode that is never
-switched, so a fine-code carry does not disturb the coarse DAC's bias. The
+inverters with their enable devices next to the output, and each clocked
+inverter's inner nodes are held at the level its input calls for, so the
+half that SEL enables shares no charge with the output. erl sets SEL from the
+fast edge of the PRE restorer's complement, about half a ring period ahead
+of the replaced edge, with COUNT retimed on the falling CK edge. Each fine
+DAC bit steers its current to VCTRL or to VREP behind a cascode that is never
+switched, so a fine-code carry disturbs neither the coarse DAC's bias nor
+VCTRL. The
 bias filters VBP through 72 kohm of poly ahead of the hold switch, and the
 sequencer's FAST output bypasses the filter through every calibration and
 band search and for 64 cycles after the loop closes.
