@@ -25,12 +25,18 @@ XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  
 * ------------------------------------------------------------------------------
 * Enable devices sit next to the output, so the output sees the same two enable
 * drains whether the half is on or off, and the data devices' inner nodes stay
-* behind the enables when the half is off.
+* behind the enables when the half is off. Each inner node is also driven to
+* the output level that IN calls for, so a half that is enabled shares no
+* charge with the output. Left floating at the other rail, they pulled the
+* output towards the next edge for about 0.5 ns after SEL switched, and the
+* replaced edge came 36 ps early at ss_hot with SEL 0.1 ns ahead.
 .subckt dco_cinv IN OUT EN ENB VCTRL VSS
 XMPD    PM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
 XMPE    OUT    ENB    PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
 XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
 XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMPS    NM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets NM high while IN is low, a few fF in well under 1 ns
+XMNS    PM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets PM low while IN is high
 Cw_pm PM VSS 0.3f $ wire load estimate
 Cw_nm NM VSS 0.3f $ wire load estimate
 .ends dco_cinv
@@ -116,7 +122,7 @@ Cw_g    G      VSS 2f $ wire load estimate
 * ------------------------------------------------------------------------------
 * dco
 * ------------------------------------------------------------------------------
-.subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VDD VSS
+.subckt dco VCTRL SEL SELB REF_P REF_N PH_P PH_N PRE_P PRE_N REFR_P REFR_N VREP VDD VSS
 
 * ring
 Xmux  PRE_P PRE_N REFR_P REFR_N SEL SELB PH_P PH_N VCTRL VSS dco_mux
@@ -129,7 +135,7 @@ Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
 * stage, so that it is driven as the mux is. Driven at 1.8 V, its pull-downs are
 * overdriven and its pull-ups turn on late, which skews the pair at the mux.
 * The whole chain runs on VREP, so its charge at each reference edge is not
-* taken from VCTRL.
+* taken from VCTRL. VREP is also the fine DAC's dump.
 Xvrep VCTRL VREP VDD VSS dco_vrep
 Cw_vrep VREP VSS 10f $ wire load estimate, supply run along the replica chain
 Xvp   REF_N REFV_P VREP VSS dco_inv $ ring inverter, same gate area as an input stage data pair
@@ -143,9 +149,9 @@ Xr2   R1_P R1_N REFR_P REFR_N VREP VSS dco_stage
 * sees exactly one restorer input. The dummy outputs carry the same wire load.
 * REFV_P/REFV_N get none, because a dummy there costs VREP charge and does not
 * improve the match at the mux.
-Xtd1  D1_P D1_N DUM_D1 VDD VSS ring_restore
-Xtin  RIN_P RIN_N DUM_IN VDD VSS ring_restore
-Xtr1  R1_P R1_N DUM_R1 VDD VSS ring_restore
+Xtd1  D1_P  D1_N  DUM_D1 DUM_D1B VDD VSS ring_restore
+Xtin  RIN_P RIN_N DUM_IN DUM_INB VDD VSS ring_restore
+Xtr1  R1_P  R1_N  DUM_R1 DUM_R1B VDD VSS ring_restore
 Cw_dd1 DUM_D1 VSS 20f $ wire load estimate, as an outside clock net
 Cw_din DUM_IN VSS 20f $ wire load estimate, as an outside clock net
 Cw_dr1 DUM_R1 VSS 20f $ wire load estimate, as an outside clock net
