@@ -284,9 +284,9 @@ def ring_point(path, vdd, settle=15e-9, periods=2):
     return count / (last[0] - first[0]), mean(data["vctrl"]), abs(mean(data["i(vrl)"]))
 
 
-def ring_curve(corner, currents):
-    """Ring frequency and VCTRL at each supply current, with the points at the
-    low end that do not run on their own left out."""
+def ring_runs(corner, currents):
+    """Ring frequency, VCTRL and R_L current at each supply current, with None
+    for a point at the low end that does not run on its own."""
     def point(index, current):
         name = f"dco_ring_{index}"
         run = apart(corner, name)
@@ -304,15 +304,30 @@ def ring_curve(corner, currents):
             return None
         return current, vctrl, frequency, load
 
-    found = in_parallel([lambda index=index, current=current: point(index, current)
-                         for index, current in enumerate(currents)])
-    running = [index for index, value in enumerate(found) if value is not None]
-    if len(running) < 4 or running != list(range(running[0], len(found))):
-        raise SimulationError(f"dco_ring: points {running} of {len(found)} run, not a contiguous top end of 4 or more")
-    points = np.array([found[index] for index in running])
+    return in_parallel([lambda index=index, current=current: point(index, current)
+                        for index, current in enumerate(currents)])
+
+
+def monotonic(points):
+    points = np.array(points)
     if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise SimulationError(f"dco_ring: f(I) or VCTRL(I) is not monotonic: {points.tolist()}")
     return points
+
+
+def ring_top(found):
+    """The ring curve from the points of ring_runs, which must run as a
+    contiguous top end of 4 or more."""
+    running = [index for index, value in enumerate(found) if value is not None]
+    if len(running) < 4 or running != list(range(running[0], len(found))):
+        raise SimulationError(f"dco_ring: points {running} of {len(found)} run, not a contiguous top end of 4 or more")
+    return monotonic([found[index] for index in running])
+
+
+def ring_curve(corner, currents):
+    """Ring frequency and VCTRL at each supply current, with the points at the
+    low end that do not run on their own left out."""
+    return ring_top(ring_runs(corner, currents))
 
 
 def operating_point(ring, table, coarse, fine):
@@ -335,12 +350,17 @@ def operating_point(ring, table, coarse, fine):
     return float(np.interp(vctrl, ring[:, 1], ring[:, 2])), vctrl
 
 
-def tuning(corner):
-    table, capacitance = dac_currents(corner)
+def ring_currents(table):
+    """Supply currents of the ring curve, from just below the DACs' least
+    current to above their most."""
     lowest = dac_current(table, 0, 0, DAC_VCTRL[-1])
     highest = dac_current(table, 127, 127, DAC_VCTRL[0])
-    currents = np.geomspace(0.95 * lowest, 1.1 * highest, 8)
-    ring = ring_curve(corner, currents)
+    return np.geomspace(0.95 * lowest, 1.1 * highest, 8)
+
+
+def tuning(corner):
+    table, capacitance = dac_currents(corner)
+    ring = ring_curve(corner, ring_currents(table))
     return table, ring, capacitance
 
 

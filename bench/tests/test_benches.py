@@ -277,7 +277,7 @@ def test_driven_bands_lowest_band_shares_fmin(monkeypatch):
 def test_driven_bands_unsettled_vctrl_fails(monkeypatch):
     driven_runs(monkeypatch, {(0, 0): 250, (127, 127): 990, (40, 0): 660, (40, 127): 680, (41, 0): 671},
                 settle=1.5e-3)
-    with pytest.raises(common.SimulationError, match="VCTRL still moved by 1.50 mV"):
+    with pytest.raises(common.SimulationError, match="no driven code ran and settled"):
         dco.driven_bands(None, None, None, 40)
 
 
@@ -786,16 +786,16 @@ def test_loop_constants_missing_file_fails(tmp_path):
 # Driven bands
 # ------------------------------------------------------------------------------
 
-def driven_stub(monkeypatch, frequencies, stopped=(), failing=()):
+def driven_stub(monkeypatch, frequencies, stopped=(), failing=(), unsettled=()):
     """dco.driven_point replaced by a table of frequencies (Hz) by code, with
-    the codes in stopped raising the ring-stopped error and those in failing
-    another simulation error."""
+    the codes in stopped raising the ring-stopped error, those in failing
+    another simulation error and those in unsettled moving VCTRL by 2 mV."""
     def driven_point(corner, table, ring, coarse, fine):
         if (coarse, fine) in stopped:
             raise dco.SimulationError("dco_driven_0_0.dat: the ring stopped")
         if (coarse, fine) in failing:
             raise dco.SimulationError("ngspice failed (timestep too small)")
-        return frequencies[coarse, fine], 0.1e-3
+        return frequencies[coarse, fine], 2e-3 if (coarse, fine) in unsettled else 0.1e-3
 
     monkeypatch.setattr(dco, "driven_point", driven_point)
     monkeypatch.setattr(dco, "in_parallel", lambda calls: [call() for call in calls])
@@ -827,5 +827,136 @@ def test_driven_bands_other_failures_stop_the_bench(monkeypatch):
     with pytest.raises(dco.SimulationError, match="timestep"):
         dco.driven_bands(None, None, None, 60)
     driven_stub(monkeypatch, BANDS, stopped=set(BANDS))
-    with pytest.raises(dco.SimulationError, match="every driven code"):
+    with pytest.raises(dco.SimulationError, match="no driven code"):
         dco.driven_bands(None, None, None, 60)
+
+
+def test_driven_bands_unsettled_code_leaves_its_row_unmeasured(monkeypatch):
+    driven_stub(monkeypatch, BANDS, unsettled={(127, 127)})
+    figures = dco.driven_bands(None, None, None, 60)
+    assert "fmax_mhz" not in figures
+    assert figures["fmin_mhz"] == pytest.approx(200.0)
+    assert figures["overlap_pct"] == pytest.approx(60.0)
+    assert figures["driven_settle_mv"] == pytest.approx(0.1)
+
+
+def test_driven_bands_without_worst_code(monkeypatch):
+    driven_stub(monkeypatch, BANDS)
+    figures = dco.driven_bands(None, None, None, None)
+    assert set(figures) == {"fmin_mhz", "fmax_mhz", "driven_settle_mv"}
+
+
+# ------------------------------------------------------------------------------
+# Driven start points and reruns
+# ------------------------------------------------------------------------------
+
+START_TABLE = dac_table(lambda v: np.full_like(v, 30 * UA), 2 * UA, 0.1 * UA)
+
+
+def test_start_point_inside_is_the_operating_point():
+    ring = linear_ring()
+    assert dco.start_point(ring, START_TABLE, 50, 64) == common.operating_point(ring, START_TABLE, 50, 64)
+
+
+@pytest.mark.parametrize("points, code, end", [
+    # 30 uA at code 0/0 lies below the ring's 40 uA, 296.7 uA at 127/127 above its 280 uA
+    (slice(None), (0, 0), 0),
+    (slice(None), (127, 127), -1),
+    # the top two points alone, 240 to 280 uA
+    (slice(5, None), (0, 0), 5),
+    (slice(5, None), (127, 127), -1),
+    # one point
+    (slice(6, None), (0, 0), -1),
+    (slice(6, None), (60, 64), -1),
+])
+def test_start_point_outside_takes_the_nearer_end(points, code, end):
+    ring = linear_ring()
+    assert dco.start_point(ring[points], START_TABLE, *code) == (ring[end, 2], ring[end, 1])
+
+
+def test_start_point_between_two_points():
+    # 30 + 2 * 110 + 0.1 * 20 = 252 uA between the points at 240 and 280 uA
+    frequency, vctrl = dco.start_point(linear_ring()[5:], START_TABLE, 110, 20)
+    assert vctrl == pytest.approx(0.4 + 252 / 400, abs=1e-9)
+    assert frequency == pytest.approx(1.5e9 * 252 / 400, rel=1e-9)
+
+
+def rerun_stub(monkeypatch, settles):
+    """dco.driven_run replaced by runs whose VCTRL changes are settles in
+    turn, each ending 10 mV above its start at 1 MHz less; the starts asked
+    for are recorded."""
+    asked = []
+
+    def driven_run(corner, coarse, fine, start, name):
+        asked.append((name, start))
+        return start[0] - 1e6, start[1] + 0.01, settles[len(asked) - 1]
+
+    monkeypatch.setattr(dco, "driven_run", driven_run)
+    return asked
+
+
+def test_driven_point_reruns_from_the_last_end(monkeypatch):
+    asked = rerun_stub(monkeypatch, [5e-3, 2e-3, 0.5e-3])
+    frequency, settle = dco.driven_point(None, START_TABLE, linear_ring(), 50, 64)
+    start = common.operating_point(linear_ring(), START_TABLE, 50, 64)
+    assert [name for name, _ in asked] == ["dco_driven_50_64", "dco_driven_50_64_rerun1", "dco_driven_50_64_rerun2"]
+    assert asked[2][1] == pytest.approx((start[0] - 2e6, start[1] + 0.02))
+    assert (frequency, settle) == pytest.approx((start[0] - 3e6, 0.5e-3))
+
+
+def test_driven_point_runs_are_bounded(monkeypatch):
+    asked = rerun_stub(monkeypatch, [5e-3] * 10)
+    _, settle = dco.driven_point(None, START_TABLE, linear_ring(), 50, 64)
+    assert len(asked) == dco.DRIVEN_RUNS
+    assert settle == pytest.approx(5e-3)
+
+
+def test_driven_point_settled_runs_once(monkeypatch):
+    asked = rerun_stub(monkeypatch, [0.2e-3, 5e-3])
+    dco.driven_point(None, START_TABLE, linear_ring(), 50, 64)
+    assert len(asked) == 1
+
+
+# ------------------------------------------------------------------------------
+# dco bench with a short ring curve
+# ------------------------------------------------------------------------------
+
+def short_ring_bench(monkeypatch, found):
+    """bench_dco with the DAC table, the ring points and the driven runs
+    stubbed; returns its figures and the driven codes asked for."""
+    asked = []
+
+    def driven_point(corner, table, ring, coarse, fine):
+        asked.append((coarse, fine))
+        return {(0, 0): 200e6, (127, 127): 350e6}.get((coarse, fine), 300e6 + coarse * 1e6 + fine * 0.1e6), 0.1e-3
+
+    capacitance = dict.fromkeys(common.DAC_CAPACITANCE + common.DAC_TRIM, 1.0)
+    monkeypatch.setattr(dco, "dac_currents", lambda corner: (START_TABLE, capacitance))
+    monkeypatch.setattr(dco, "ring_runs", lambda corner, currents: found)
+    monkeypatch.setattr(dco, "driven_point", driven_point)
+    monkeypatch.setattr(dco, "in_parallel", lambda calls: [call() for call in calls])
+    return dco.bench_dco(None, None), asked
+
+
+def ring_found(running):
+    ring = linear_ring(np.linspace(0.45, 1.2, 8))
+    return [tuple(ring[index]) + (0.0,) if index in running else None for index in range(8)]
+
+
+@pytest.mark.parametrize("running", [{6, 7}, {7}, {2, 3, 4, 5, 6, 7} - {4}])
+def test_short_ring_curve_keeps_the_driven_band_rows(monkeypatch, running):
+    figures, asked = short_ring_bench(monkeypatch, ring_found(running))
+    assert sorted(asked) == [(0, 0), (127, 127)]
+    assert figures == pytest.approx({"fmin_mhz": 200.0, "fmax_mhz": 350.0, "driven_settle_mv": 0.1})
+
+
+def test_full_ring_curve_adds_the_table_and_overlap(monkeypatch):
+    figures, asked = short_ring_bench(monkeypatch, ring_found(set(range(8))))
+    assert {"fmin_table_mhz", "fmax_table_mhz", "overlap_table_pct", "overlap_pct", "g_ratio"} <= set(figures)
+    assert figures["overlap_pct"] == pytest.approx(100 * 11.7 / 12.7)
+    assert len(asked) == 5
+
+
+def test_no_running_ring_point_stops_the_bench(monkeypatch):
+    with pytest.raises(common.SimulationError, match="contiguous top end"):
+        short_ring_bench(monkeypatch, [None] * 8)
