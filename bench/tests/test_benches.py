@@ -918,6 +918,37 @@ def test_driven_point_settled_runs_once(monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# Ring curve from the ring points
+# ------------------------------------------------------------------------------
+
+def ring_found(running):
+    """Eight ring points of the linear ring from 20 to 320 uA, None where
+    the point is not in running."""
+    ring = linear_ring(np.linspace(0.45, 1.2, 8))
+    return [tuple(ring[index]) + (0.0,) if index in running else None for index in range(8)]
+
+
+def test_ring_top_keeps_the_running_top_end():
+    found = ring_found({3, 4, 5, 6, 7})
+    ring = common.ring_top(found)
+    assert ring.shape == (5, 4)
+    assert ring[0].tolist() == list(found[3])
+
+
+@pytest.mark.parametrize("running", [{5, 6, 7}, {2, 3, 4, 5, 7}, {2, 3, 4, 5, 6}, set()])
+def test_ring_top_needs_a_contiguous_top_end_of_four(running):
+    with pytest.raises(common.SimulationError, match="contiguous top end"):
+        common.ring_top(ring_found(running))
+
+
+def test_ring_top_needs_a_monotonic_curve():
+    found = ring_found(set(range(8)))
+    found[5] = (found[5][0], found[5][1], found[3][2], 0.0)
+    with pytest.raises(common.SimulationError, match="not monotonic"):
+        common.ring_top(found)
+
+
+# ------------------------------------------------------------------------------
 # dco bench with a short ring curve
 # ------------------------------------------------------------------------------
 
@@ -938,12 +969,7 @@ def short_ring_bench(monkeypatch, found):
     return dco.bench_dco(None, None), asked
 
 
-def ring_found(running):
-    ring = linear_ring(np.linspace(0.45, 1.2, 8))
-    return [tuple(ring[index]) + (0.0,) if index in running else None for index in range(8)]
-
-
-@pytest.mark.parametrize("running", [{6, 7}, {7}, {2, 3, 4, 5, 6, 7} - {4}])
+@pytest.mark.parametrize("running", [{6, 7}, {7}, {2, 3, 5, 6, 7}])
 def test_short_ring_curve_keeps_the_driven_band_rows(monkeypatch, running):
     figures, asked = short_ring_bench(monkeypatch, ring_found(running))
     assert sorted(asked) == [(0, 0), (127, 127)]
