@@ -49,7 +49,7 @@ Crefr  REFR_CK  0  20f
 
 * VREP and the regulator's amplifier start where the first run left them,
 * since from 0 V the regulator takes 150 to 250 ns to settle.
-.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(xdco.vrep)={vrstart}
+.ic v(PH_P)=0 v(PH_N)=0.3 v(VCTRL)={vstart} v(vrep)={vrstart}
 .ic v(xdco.xvrep.g)={gstart} v(xdco.xvrep.da)={dastart} v(xdco.xvrep.tail)={tailstart}
 .ic v(xdco.xvrep.pb)={pbstart} v(xdco.xvrep.nb)={nbstart}
 
@@ -106,7 +106,7 @@ set tlead = 106.664e-9
 * there.
 tran 5p 300n uic
 meas tran vsettled avg v(vctrl) from=273.33n to=300n
-meas tran vrsettled avg v(xdco.vrep) from=273.33n to=300n
+meas tran vrsettled avg v(vrep) from=273.33n to=300n
 meas tran gsettled avg v(xdco.xvrep.g) from=273.33n to=300n
 meas tran dasettled avg v(xdco.xvrep.da) from=273.33n to=300n
 meas tran tailsettled avg v(xdco.xvrep.tail) from=273.33n to=300n
@@ -257,9 +257,9 @@ let tafter = t_refx + tcycle
 let tdip = t_refx + 1n
 meas tran vctrl_before avg v(vctrl) from=$&tbefore to=$&t_ref_r
 meas tran vctrl_after  avg v(vctrl) from=$&t_refx to=$&tafter
-meas tran vrep_avg     avg v(xdco.vrep) from=$&t_ref_r to=$&tend
-meas tran vrep_edge    find v(xdco.vrep) at=$&t_ref_r
-meas tran vrep_low     min v(xdco.vrep) from=$&t_ref_r to=$&tdip
+meas tran vrep_avg     avg v(vrep) from=$&t_ref_r to=$&tend
+meas tran vrep_edge    find v(vrep) at=$&t_ref_r
+meas tran vrep_low     min v(vrep) from=$&t_ref_r to=$&tdip
 
 * figures
 let pn_refr_ps = (t_refr_r - t_refr_f) * 1e12
