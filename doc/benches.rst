@@ -1349,6 +1349,47 @@ timed. The bench passes where the reference period after the replaced edge
 holds exactly eight CK rising edges, every later period is right, and CK
 leaves the 20 % to 80 % band and comes back to the same side nowhere.
 
+SEL is set by the rise of PRE_CKB, the fast edge of the PRE restorer's
+complement, and COUNT reaches the select flop retimed on the falling CK edge
+(MDLL design failures log, section 23). The following table gives the
+figures of the present design (schematic, runs ``signoff sim
+signoff/mdll.toml erl_timing --corner CORNER``, 1.2 to 1.6 CPU minutes). The
+SEL setup is SEL's rise ahead of the ring's PRE_CK rise at lateness 0, at the
+restorer outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - SEL setup at lateness 0
+     - 582 ps
+     - 508 ps
+     - 631 ps
+   * - Lateness with eight CK edges in every later period
+     - 0 to 0.8 ns
+     - 0 to 0.8 ns
+     - 0 to 0.8 ns
+   * - Ring held over a reference period from
+     - 0.3 ns
+     - 0.4 ns
+     - 0.3 ns
+   * - Reference first from
+     - 0.5 ns
+     - 0.4 ns
+     - 0.5 ns
+   * - Partial CK pulses
+     - none
+     - one each at 0.3 and 0.4 ns
+     - none
+
+Every lateness passes at the three corners. At ss_hot a ring 0.3 or 0.4 ns
+late leaves one partial CK pulse, which the first design did not. The
+figures below were taken with the first design of erl and the first
+detector.
+
 The following table gives the figures, taken with the first detector through
 a copy of the configuration whose erl_timing cell list had the ring blocks
 that the configuration now lists (schematic, 2.7 to 3.8 CPU minutes a run).
@@ -1457,27 +1498,29 @@ within 2 ps for the SEL setup. At ff_cold and at ss_hot every lateness from
 ss_hot SEL held the ring from 0.3 ns of lateness on, and the SEL setup at
 lateness 0 was 183 ps.
 
-Where the reference edge reaches the mux shortly before SEL rises (reference
-first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
-than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
-and the pulse widths stay right there. At ss_hot SEL leads the ring's edge at
-the mux by only about 27 ps. Both stay open (MDLL design failures log,
-section 1.6).
+With the first design, where the reference edge reached the mux shortly
+before SEL rose (reference first, SEL not held), SEL itself launched the
+replaced edge, up to 131 ps later than a reference-launched one at ss_hot and
+97 ps at tt and ff_cold, and at ss_hot SEL led the ring's edge at the mux by
+only about 27 ps (MDLL design failures log, section 1.6). The present design
+was not run for the late launch.
 
 7.3 Replica against ring edges (dco_skew)
 -----------------------------------------
 
 The mux and the reference input stage are tri-state clocked inverters with
-their enable devices next to the output. The two ring inverters that drive
-the input stage, the input stage and both replica stages run on VREP, which
-a unity-gain regulator inside the dco (dco_vrep) makes from VCTRL, so VCTRL
-sees one gate. The dco_skew bench first runs the regulator for 300 ns to
-settle, and then moves the reference edge from that state by ``alterparam``
-and ``reset`` until REFR_CK rises with a PRE_CK edge, as the detector holds
-them in lock. A last run raises SEL ahead of the edge and compares the mux
-output launched by the reference with the ring's own. The following table
-gives its figures (schematic, runs ``signoff sim signoff/mdll.toml dco_skew
---corner CORNER``, 4.2 to 4.4 CPU minutes each).
+their enable devices next to the output, and each clocked inverter's inner
+nodes are driven to the output level that its input calls for. The two ring
+inverters that drive the input stage, the input stage and both replica
+stages run on VREP, which a unity-gain regulator inside the dco (dco_vrep)
+makes from VCTRL, so VCTRL sees one gate. The dco_skew bench first runs the
+regulator for 300 ns to settle, and then moves the reference edge from that
+state by ``alterparam`` and ``reset`` until REFR_CK rises with a PRE_CK edge,
+as the detector holds them in lock. A last run raises SEL 0.4 ns ahead of the
+edge (the deck parameter sel_lead) and compares the mux output launched by
+the reference with the ring's own. The following table gives its figures
+(schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``,
+2.9 to 3.3 CPU minutes each).
 
 .. list-table::
    :header-rows: 1
@@ -1488,43 +1531,53 @@ gives its figures (schematic, runs ``signoff sim signoff/mdll.toml dco_skew
      - ff_cold
      - Budget
    * - Replaced edge against the ring's own through the mux
-     - -4.8 ps
-     - -5.3 ps
-     - -5.0 ps
+     - -4.1 ps
+     - -2.1 ps
+     - -4.5 ps
      - within 5 ps
    * - VCTRL step at a reference edge
-     - -0.068 mV
-     - -0.079 mV
-     - -0.066 mV
+     - -3.42 mV
+     - -3.62 mV
+     - -3.11 mV
      - under 3 mV
    * - VREP less VCTRL
-     - -0.55 mV
-     - -4.9 mV
-     - +0.36 mV
+     - -0.49 mV
+     - -5.01 mV
+     - +0.41 mV
      - printed
    * - VREP dip at an edge
-     - -8.6 mV
-     - -8.2 mV
-     - -9.2 mV
+     - -8.5 mV
+     - -8.0 mV
+     - -9.1 mV
+     -
+   * - REFR_P rise less REFR_N fall
+     - 38.5 ps
+     - 28.0 ps
+     - 41.2 ps
+     -
+   * - PRE_P rise less PRE_N fall
+     - 37.8 ps
+     - 26.5 ps
+     - 40.8 ps
      -
 
-The replaced edge meets its budget at tt and ff_cold and misses it by 0.3 ps
-at ss_hot. The VCTRL step at a reference edge fell from about 26 mV to under
-0.1 mV. A headroom run at ss, -40 C, 1.71 V, res and cap high, with VCTRL at
-1.323 V (a scratch copy of the crossing runner with a ring current of
-150 uA, 3.7 CPU minutes) gave a VREP offset of -2.7 mV, a replaced edge of
--4.7 ps and a VCTRL step of -0.07 mV. With VCTRL pinned the regulator's DC
-offset is 0.3 to 1 mV at every corner and -0.7 mV at ss, -40 C, 1.30 V
-(scratch runs). The ring now needs VCTRL 1.147 V for 600 MHz at tt, 1.315 V
-at ss_hot and 1.028 V at ff_cold.
+The replaced edge meets its budget at every corner. The VCTRL step misses
+its budget at every corner, on this bench's 1 pF stand-in for VCTRL. Before
+the inner nodes were preset it was under 0.1 mV. The B half of the mux now
+discharges its inner node PM at each rising reference edge and recharges it
+from VCTRL at each falling one, which the earlier design did not. A copy with
+the B half on VREP gave a step of -0.05 mV and a replaced edge of +2.8 ps at
+tt, but its tt loop missed lock (peak 25.20 ps against 25 ps, the eighth
+cycle 9.6 ps long), so it is not in the design (MDLL
+design failures log, section 23). With SEL 0.1 ns ahead the replaced edge is
+-10.4 ps at ss_hot, against -35.7 ps before the inner nodes were preset.
 
 The regulator draws about 150, 132 and 206 uA from VDD at tt, ss_hot and
-ff_cold in the on-state, and about 137 uA in the off-state with VCTRL at VDD,
-because it has no enable. power_off (50 uW) cannot be met until it gets one,
-which is a port change of the dco (RUN or EN). The balance of the REF_RP rise
-against the REF_RN fall was not printed on this design. The earlier figures
-and the regulator attempts are given in the MDLL design failures log,
-sections 17 and 19.
+ff_cold in the on-state (first build of the regulator). With EN low its bias,
+tail, bleed and pass device stop and VREP keeps its level on the 10 pF. Its
+off-state current has not been measured, since the power bench is not built. The fine DAC dumps its unused current
+into VREP (section 7.9). The earlier figures and the regulator attempts are
+given in the MDLL design failures log, sections 17 and 19.
 
 7.4 Corner crossings (crossings)
 --------------------------------
@@ -1987,16 +2040,18 @@ RTL's trim rule gives 3, 4 and 2. The model bench on the merged design chose
 
 Each fine DAC bit is a source on VBPF and a cascode on VBPC that is never
 switched, followed by two steering PMOS devices to VCTRL and to DUMP. Bits 5
-and 6 have 2 and 4 switches in parallel. DUMP returns to VSS through one long
-LVT NMOS diode (w = 0.42 um, l = 3.5 um) in series with an EN switch. The
-dac_step bench holds the bias, the coarse code 21, the fine DAC and vctrl_cap
-with R_L, drives the F lines through kit ``buf_1`` cells, and reads both DAC
-outputs through ammeters, with Gear integration because trapezoidal
-integration rang by 1.5 LSB on the ammeter. It steps the fine code 63 to 64
-to 63 and prints coarse_settle_ns, the time until the coarse current is back
-within 1 fine LSB. The following table gives its figures (schematic, runs
-``signoff sim`` of a copy of the configuration, ``dac_step --corner
-CORNER``).
+and 6 have 2 and 4 switches in parallel. DUMP is the dco's replica supply
+VREP, which the dco's regulator holds at VCTRL, so a steered cell's drain
+stays at the same level on either side. The dac_step bench holds the bias,
+the coarse code 21, the fine DAC, vctrl_cap with R_L and the dco's regulator
+dco_vrep for the dump, drives the F lines through kit ``buf_1`` cells, and
+reads both DAC outputs through ammeters, with Gear integration because
+trapezoidal integration rang by 1.5 LSB on the ammeter. It steps the fine
+code 63 to 64 to 63 and prints coarse_settle_ns, the time until the coarse
+current is back within 1 fine LSB. The following table gives its figures
+(schematic, runs ``signoff sim signoff/mdll.toml dac_step --corner CORNER``,
+0.3 to 0.4 CPU minutes). The VCTRL kick is the largest excursion of VCTRL
+within 200 ns of either step, read from the run's waveform record.
 
 .. list-table::
    :header-rows: 1
@@ -2007,32 +2062,37 @@ CORNER``).
      - ff_cold
      - Budget
    * - VCTRL of the run
-     - 1.072 V
-     - 1.260 V (code 0)
-     - 0.845 V
+     - 1.071 V
+     - 1.474 V
+     - 0.844 V
+     -
+   * - Fine LSB
+     - 60.3 nA
+     - 68.8 nA
+     - 57.6 nA
      -
    * - Coarse current back within 1 fine LSB (coarse_settle_ns)
-     - 2.68 ns
-     - 18.07 ns
-     - 6.51 ns
+     - 1.08 ns
+     - 2.16 ns
+     - 4.20 ns
      - 20 ns
-   * - VBPC kick within 1 us, two steps
-     - 7 uV, 8 uV
-     - 161 uV, 89 uV
-     - 15 uV, 9 uV
+   * - Largest coarse excursion after the carry
+     - 236 LSB
+     - 304 LSB
+     - 269 LSB
      -
-   * - VCTRL glitch
-     - 0.8 mV
-     - 1.6 mV
-     - 1.3 mV
+   * - VCTRL kick
+     - not read
+     - +0.18 mV, -0.48 mV
+     - +0.79 mV, -0.20 mV
      -
 
-The steering switch takes 14 mV of the headroom at ss_hot (0.073 V against
-0.087 V, both under the 0.1 V budget). DUMP sits at 1.059, 1.277 and
-0.940 V at mid-scale at tt, ss_hot and ff_cold, against lock VCTRLs of
-1.078, 1.217 and 0.975 V. Below code 40 at ss_hot DUMP rises to 1.36 to
-1.56 V, which no bench covers. The off-state supply leakage is 19 pA at tt
-and 140 pA at ss_hot, and VBPF steps by +8.0 mV at fine code 0 when EN falls.
+With a diode dump the same bench at ss_hot drew 91 uA out of VCTRL at the
+carry, VCTRL fell 15 mV, and the coarse current took 73 ns to settle. The
+diode's voltage follows the dumped current and not VCTRL (the bench record
+of the diode dump found DUMP at 1.36 to 1.56 V below code 40 at ss_hot), and
+in the ss_hot loop each 31/32 carry kicked VCTRL by 4.5 mV (MDLL design
+failures log, section 24).
 
 7.10 Mid-scale step (dac_dc)
 ----------------------------
