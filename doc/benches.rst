@@ -1285,10 +1285,11 @@ are given in the MDLL design failures log, section 13.
 =================
 
 The short benches below cover findings of the design review. Each was run
-once at the corners named, outside CI (schematic). The figures of sections 7.1,
-7.2 and 7.4 to 7.7 were taken before the tri-state mux, the regulator, the
-VBP filter and the steering fine DAC, and no run of those benches on the
-merged design is recorded here.
+once at the corners named, outside CI (schematic). Sections 7.2 to 7.4 and
+7.9 give runs of the present design. The figures of sections 7.1 and 7.5 to
+7.7 were taken before the tri-state mux, the regulator, the VBP filter and
+the steering fine DAC, and no run of those benches on the present design is
+recorded here.
 
 7.1 Detector offset (bbpd_skew)
 -------------------------------
@@ -1622,13 +1623,16 @@ then every crossing. The following table gives the crossings.
      - 1.89 V
      - high, opposite to ff_cold
 
-These runs predate the tri-state mux, the regulator, the VBP filter and the
-steering fine DAC. A bench passes where it runs to its end and its figures meet the rows or
+A bench passes where it runs to its end and its figures meet the rows or
 budgets of sections 1 and 7. The detector and replica figures have no budget
 at a crossing, so they pass when the bench runs and are given for comparison
-with tt. The following table gives the figures of every run (schematic,
-``make crossings``, 42 CPU minutes for the four tt runs and the sixteen
-crossing runs).
+with tt. The following table gives the figures of the design with the new
+erl, the preset inner nodes of the clocked inverters and the fine DAC
+dumping into VREP (schematic, each bench's ``signoff sim signoff/mdll.toml
+BENCH --corner tt`` followed by ``python3 tools/crossings.py --benches
+BENCH``, 13.5, 5.2, 5.6 and 11.1 CPU minutes for the crossing runs of dco,
+bbpd_skew, erl_timing and dco_skew). The dco figures are the driven ones,
+and the table's fmin and fmax follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -1640,104 +1644,96 @@ crossing runs).
      - Pass or miss
    * - tt
      - dco
-     - fmin 246.6 MHz, fmax 987.8 MHz, overlap 56.7 %, g ratio 1.46, pole
-       6.6 ns
+     - band_low 243.13 MHz, band_high 938.00 MHz, overlap 54.03 %
      - pass
    * - ss_cold
      - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current. The same functions with the ring sweep started at 1.4 times
-       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
-       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
-     - miss (band_high)
+     - the ring stops at code 0/0, band_high 494.7 MHz (494.3), overlap
+       53.74 %, the ring curve tops out at 593 MHz
+     - miss (band_low unmeasured, band_high, 600 MHz not reached)
    * - ff_hot
      - dco
-     - fmin 629.3 MHz, fmax 1355.9 MHz, overlap 55.8 %, VCTRL at 600 MHz
-       0.997 V, g ratio 1.46, pole 5.5 ns
-     - miss (band_low)
+     - band_low 618.9 MHz (620.7), band_high 1247.3 MHz (1298.3), overlap
+       52.68 %
+     - miss (band_low, 600 MHz below the lowest band)
    * - ss_rc_low
      - dco
-     - fmin 576.3 MHz, fmax 1201.8 MHz, overlap 49.4 %, VCTRL at 600 MHz
-       1.217 V, g ratio 1.37, pole 5.9 ns
+     - band_low 549.1 MHz (547.6), band_high 937.2 MHz (1113.8), overlap
+       46.88 %
      - miss (band_low)
    * - ff_rc_high
      - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current
-     - miss (lowest bands dead)
+     - the ring stops at code 0/0, band_high 695.3 MHz (695.2), overlap
+       53.30 %
+     - miss (band_low unmeasured)
    * - tt
      - bbpd_skew
-     - flip point 67.1 ps at DOFS 0, code 15, -0.73 ps trimmed, step 3.86 ps
+     - flip point 92.5 ps at DOFS 0, code 15, 0.73 ps trimmed, step 6.16 ps
      - pass
    * - ss_cold
      - bbpd_skew
-     - 77.9 ps, code 10, 0.73 ps, step 5.26 ps
+     - 106.2 ps, code 12, -3.66 ps, step 9.23 ps
      - pass
    * - ff_hot
      - bbpd_skew
-     - 67.1 ps, code 22, -0.73 ps, step 2.80 ps
+     - 87.2 ps, code 16, -1.22 ps, step 5.78 ps
      - pass
    * - ss_rc_low
      - bbpd_skew
-     - 89.1 ps, code 20, -0.24 ps, step 3.81 ps
+     - 127.2 ps, code 20, 0.24 ps, step 6.27 ps
      - pass
    * - ff_rc_high
      - bbpd_skew
-     - 50.0 ps, code 12, -0.73 ps, step 3.54 ps
+     - 66.7 ps, code 11, -1.22 ps, step 6.17 ps
      - pass
    * - ss_cold
      - erl_timing
-     - right from -79 to 108 ps (reference not held). With SEL held, at
-       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
-       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
-       112 and 137 ps
-     - miss (edge count)
+     - eight CK edges in every later period at every lateness, one partial
+       CK pulse at 0.3 ns (CK low 143 ps)
+     - miss (partial pulse)
    * - ff_hot
      - erl_timing
-     - eight CK edges in every next period and no partial pulse at every
-       lateness from -74 to 796 ps, least CK high 879 ps and low 413 ps,
-       setup 294 to 361 ps
-     - pass
+     - eight CK edges at every lateness, one partial pulse at 0.4 ns
+     - miss (partial pulse)
    * - ss_rc_low
      - erl_timing
-     - the same from -65 to 796 ps, least CK high 960 ps and low 502 ps,
-       setup 109 to 189 ps
-     - pass
+     - eight CK edges at every lateness, partial pulses at 0.3 ns (CK low
+       207 ps) and 0.4 ns
+     - miss (partial pulse)
    * - ff_rc_high
      - erl_timing
-     - the same from -90 to 802 ps, least CK high 834 ps and low 366 ps,
-       setup 339 to 422 ps
+     - eight CK edges at every lateness and no partial pulse
      - pass
    * - tt
      - dco_skew
-     - replica against ring -0.07 ps rising and 0.96 ps falling, replaced
-       edge -4.3 ps, ring pair 33.8 ps apart
-     - pass
+     - replaced edge -4.1 ps, VCTRL step -3.42 mV, VREP less VCTRL -0.49 mV
+     - miss (VCTRL step)
    * - ss_cold
      - dco_skew
-     - -0.48 and 1.27 ps, -9.7 ps, 50.5 ps
-     - pass
+     - -3.2 ps, -3.73 mV, -2.28 mV
+     - miss (VCTRL step)
    * - ff_hot
      - dco_skew
-     - 0.26 and -0.30 ps, 5.0 ps, -4.0 ps
-     - pass
+     - -4.7 ps, -3.14 mV, -1.71 mV
+     - miss (VCTRL step)
    * - ss_rc_low
      - dco_skew
-     - -0.03 and 0.57 ps, -3.8 ps, 22.6 ps
-     - pass
+     - -3.8 ps, -3.64 mV, -1.50 mV
+     - miss (VCTRL step)
    * - ff_rc_high
      - dco_skew
-     - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
-     - pass
+     - -5.0 ps, -3.09 mV, +0.30 mV
+     - miss (VCTRL step), replaced edge at its 5 ps budget
 
-The tt bbpd_skew figures of this table equal those of the first detector
-(MDLL design failures log, section 4, attempt 3), so these runs predate the
-present detector. The detector and the replica path hold at every crossing. The DACs do not: at
-the hot crossings the lowest band lies above 525 MHz, and at ff_hot above
-600 MHz, and at the cold crossings the lowest codes leave the ring stopped
-and at ss_cold the top band misses 675 MHz (MDLL design failures log,
-section 7). At ss_cold the held period of a ring late by 0.2 to 0.5 ns is
-followed by a period of nine CK edges (MDLL design failures log, section 8).
+The detector holds at every crossing. The DACs do not: at the hot crossings
+the lowest band lies above 525 MHz, at ff_hot above 600 MHz, at the cold
+crossings the lowest codes leave the ring stopped, and at ss_cold the top
+band misses 675 MHz and 600 MHz (MDLL design failures log, section 7). The
+band select chosen by the band search is not built. The partial CK pulses
+come with a ring late by 0.3 or 0.4 ns, which erl now takes as a replaced
+edge because SEL rises earlier. Before the erl change the ss_cold and
+ff_hot runs stopped and ff_rc_high had partial pulses at 0.5 to 0.8 ns.
+Every case that misses is listed in the pending list under crossings.
 
 7.5 Correction sign (loop_direction)
 ------------------------------------
