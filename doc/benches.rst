@@ -1285,10 +1285,11 @@ are given in the MDLL design failures log, section 13.
 =================
 
 The short benches below cover findings of the design review. Each was run
-once at the corners named, outside CI (schematic). The figures of sections 7.1,
-7.2 and 7.4 to 7.7 were taken before the tri-state mux, the regulator, the
-VBP filter and the steering fine DAC, and no run of those benches on the
-merged design is recorded here.
+once at the corners named, outside CI (schematic). Sections 7.2 to 7.4 and
+7.9 give runs of the present design. The figures of sections 7.1 and 7.5 to
+7.7 were taken before the tri-state mux, the regulator, the VBP filter and
+the steering fine DAC, and no run of those benches on the present design is
+recorded here.
 
 7.1 Detector offset (bbpd_skew)
 -------------------------------
@@ -1348,6 +1349,47 @@ reference edge, and a SEL pulse whose PRE_CK rise falls after the end is not
 timed. The bench passes where the reference period after the replaced edge
 holds exactly eight CK rising edges, every later period is right, and CK
 leaves the 20 % to 80 % band and comes back to the same side nowhere.
+
+SEL is set by the rise of PRE_CKB, the fast edge of the PRE restorer's
+complement, and COUNT reaches the select flop retimed on the falling CK edge
+(MDLL design failures log, section 23). The following table gives the
+figures of the present design (schematic, runs ``signoff sim
+signoff/mdll.toml erl_timing --corner CORNER``, 1.2 to 1.6 CPU minutes). The
+SEL setup is SEL's rise ahead of the ring's PRE_CK rise at lateness 0, at the
+restorer outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - SEL setup at lateness 0
+     - 582 ps
+     - 508 ps
+     - 631 ps
+   * - Lateness with eight CK edges in every later period
+     - 0 to 0.8 ns
+     - 0 to 0.8 ns
+     - 0 to 0.8 ns
+   * - Ring held over a reference period from
+     - 0.3 ns
+     - 0.4 ns
+     - 0.3 ns
+   * - Reference first from
+     - 0.5 ns
+     - 0.4 ns
+     - 0.5 ns
+   * - Partial CK pulses
+     - none
+     - one each at 0.3 and 0.4 ns
+     - none
+
+Every lateness passes at the three corners. At ss_hot a ring 0.3 or 0.4 ns
+late leaves one partial CK pulse, which the first design did not. The
+figures below were taken with the first design of erl and the first
+detector.
 
 The following table gives the figures, taken with the first detector through
 a copy of the configuration whose erl_timing cell list had the ring blocks
@@ -1457,27 +1499,29 @@ within 2 ps for the SEL setup. At ff_cold and at ss_hot every lateness from
 ss_hot SEL held the ring from 0.3 ns of lateness on, and the SEL setup at
 lateness 0 was 183 ps.
 
-Where the reference edge reaches the mux shortly before SEL rises (reference
-first, SEL not held) SEL itself launches the replaced edge, up to 131 ps later
-than a reference-launched one at ss_hot and 97 ps at tt and ff_cold. The count
-and the pulse widths stay right there. At ss_hot SEL leads the ring's edge at
-the mux by only about 27 ps. Both stay open (MDLL design failures log,
-section 1.6).
+With the first design, where the reference edge reached the mux shortly
+before SEL rose (reference first, SEL not held), SEL itself launched the
+replaced edge, up to 131 ps later than a reference-launched one at ss_hot and
+97 ps at tt and ff_cold, and at ss_hot SEL led the ring's edge at the mux by
+only about 27 ps (MDLL design failures log, section 1.6). The present design
+was not run for the late launch.
 
 7.3 Replica against ring edges (dco_skew)
 -----------------------------------------
 
 The mux and the reference input stage are tri-state clocked inverters with
-their enable devices next to the output. The two ring inverters that drive
-the input stage, the input stage and both replica stages run on VREP, which
-a unity-gain regulator inside the dco (dco_vrep) makes from VCTRL, so VCTRL
-sees one gate. The dco_skew bench first runs the regulator for 300 ns to
-settle, and then moves the reference edge from that state by ``alterparam``
-and ``reset`` until REFR_CK rises with a PRE_CK edge, as the detector holds
-them in lock. A last run raises SEL ahead of the edge and compares the mux
-output launched by the reference with the ring's own. The following table
-gives its figures (schematic, runs ``signoff sim signoff/mdll.toml dco_skew
---corner CORNER``, 4.2 to 4.4 CPU minutes each).
+their enable devices next to the output, and each clocked inverter's inner
+nodes are driven to the output level that its input calls for. The two ring
+inverters that drive the input stage, the input stage and both replica
+stages run on VREP, which a unity-gain regulator inside the dco (dco_vrep)
+makes from VCTRL, so VCTRL sees one gate. The dco_skew bench first runs the
+regulator for 300 ns to settle, and then moves the reference edge from that
+state by ``alterparam`` and ``reset`` until REFR_CK rises with a PRE_CK edge,
+as the detector holds them in lock. A last run raises SEL 0.4 ns ahead of the
+edge (the deck parameter sel_lead) and compares the mux output launched by
+the reference with the ring's own. The following table gives its figures
+(schematic, runs ``signoff sim signoff/mdll.toml dco_skew --corner CORNER``,
+2.9 to 3.3 CPU minutes each).
 
 .. list-table::
    :header-rows: 1
@@ -1488,43 +1532,53 @@ gives its figures (schematic, runs ``signoff sim signoff/mdll.toml dco_skew
      - ff_cold
      - Budget
    * - Replaced edge against the ring's own through the mux
-     - -4.8 ps
-     - -5.3 ps
-     - -5.0 ps
+     - -4.1 ps
+     - -2.1 ps
+     - -4.5 ps
      - within 5 ps
    * - VCTRL step at a reference edge
-     - -0.068 mV
-     - -0.079 mV
-     - -0.066 mV
+     - -3.42 mV
+     - -3.62 mV
+     - -3.11 mV
      - under 3 mV
    * - VREP less VCTRL
-     - -0.55 mV
-     - -4.9 mV
-     - +0.36 mV
+     - -0.49 mV
+     - -5.01 mV
+     - +0.41 mV
      - printed
    * - VREP dip at an edge
-     - -8.6 mV
-     - -8.2 mV
-     - -9.2 mV
+     - -8.5 mV
+     - -8.0 mV
+     - -9.1 mV
+     -
+   * - REFR_P rise less REFR_N fall
+     - 38.5 ps
+     - 28.0 ps
+     - 41.2 ps
+     -
+   * - PRE_P rise less PRE_N fall
+     - 37.8 ps
+     - 26.5 ps
+     - 40.8 ps
      -
 
-The replaced edge meets its budget at tt and ff_cold and misses it by 0.3 ps
-at ss_hot. The VCTRL step at a reference edge fell from about 26 mV to under
-0.1 mV. A headroom run at ss, -40 C, 1.71 V, res and cap high, with VCTRL at
-1.323 V (a scratch copy of the crossing runner with a ring current of
-150 uA, 3.7 CPU minutes) gave a VREP offset of -2.7 mV, a replaced edge of
--4.7 ps and a VCTRL step of -0.07 mV. With VCTRL pinned the regulator's DC
-offset is 0.3 to 1 mV at every corner and -0.7 mV at ss, -40 C, 1.30 V
-(scratch runs). The ring now needs VCTRL 1.147 V for 600 MHz at tt, 1.315 V
-at ss_hot and 1.028 V at ff_cold.
+The replaced edge meets its budget at every corner. The VCTRL step misses
+its budget at every corner, on this bench's 1 pF stand-in for VCTRL. Before
+the inner nodes were preset it was under 0.1 mV. The B half of the mux now
+discharges its inner node PM at each rising reference edge and recharges it
+from VCTRL at each falling one, which the earlier design did not. A copy with
+the B half on VREP gave a step of -0.05 mV and a replaced edge of +2.8 ps at
+tt, but its tt loop missed lock (peak 25.20 ps against 25 ps, the eighth
+cycle 9.6 ps long), so it is not in the design (MDLL
+design failures log, section 23). With SEL 0.1 ns ahead the replaced edge is
+-10.4 ps at ss_hot, against -35.7 ps before the inner nodes were preset.
 
 The regulator draws about 150, 132 and 206 uA from VDD at tt, ss_hot and
-ff_cold in the on-state, and about 137 uA in the off-state with VCTRL at VDD,
-because it has no enable. power_off (50 uW) cannot be met until it gets one,
-which is a port change of the dco (RUN or EN). The balance of the REF_RP rise
-against the REF_RN fall was not printed on this design. The earlier figures
-and the regulator attempts are given in the MDLL design failures log,
-sections 17 and 19.
+ff_cold in the on-state (first build of the regulator). With EN low its bias,
+tail, bleed and pass device stop and VREP keeps its level on the 10 pF. Its
+off-state current has not been measured, since the power bench is not built. The fine DAC dumps its unused current
+into VREP (section 7.9). The earlier figures and the regulator attempts are
+given in the MDLL design failures log, sections 17 and 19.
 
 7.4 Corner crossings (crossings)
 --------------------------------
@@ -1569,13 +1623,16 @@ then every crossing. The following table gives the crossings.
      - 1.89 V
      - high, opposite to ff_cold
 
-These runs predate the tri-state mux, the regulator, the VBP filter and the
-steering fine DAC. A bench passes where it runs to its end and its figures meet the rows or
+A bench passes where it runs to its end and its figures meet the rows or
 budgets of sections 1 and 7. The detector and replica figures have no budget
 at a crossing, so they pass when the bench runs and are given for comparison
-with tt. The following table gives the figures of every run (schematic,
-``make crossings``, 42 CPU minutes for the four tt runs and the sixteen
-crossing runs).
+with tt. The following table gives the figures of the design with the new
+erl, the preset inner nodes of the clocked inverters and the fine DAC
+dumping into VREP (schematic, each bench's ``signoff sim signoff/mdll.toml
+BENCH --corner tt`` followed by ``python3 tools/crossings.py --benches
+BENCH``, 13.5, 5.2, 5.6 and 11.1 CPU minutes for the crossing runs of dco,
+bbpd_skew, erl_timing and dco_skew). The dco figures are the driven ones,
+and the table's fmin and fmax follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -1587,104 +1644,96 @@ crossing runs).
      - Pass or miss
    * - tt
      - dco
-     - fmin 246.6 MHz, fmax 987.8 MHz, overlap 56.7 %, g ratio 1.46, pole
-       6.6 ns
+     - band_low 243.13 MHz, band_high 938.00 MHz, overlap 54.03 %
      - pass
    * - ss_cold
      - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current. The same functions with the ring sweep started at 1.4 times
-       that current (a scratch script, 5.1 CPU minutes): fmax 532.4 MHz at
-       VCTRL 1.123 V, DAC current at codes 127/127 and 1.3 V 541.7 uA
-     - miss (band_high)
+     - the ring stops at code 0/0, band_high 494.7 MHz (494.3), overlap
+       53.74 %, the ring curve tops out at 593 MHz
+     - miss (band_low unmeasured, band_high, 600 MHz not reached)
    * - ff_hot
      - dco
-     - fmin 629.3 MHz, fmax 1355.9 MHz, overlap 55.8 %, VCTRL at 600 MHz
-       0.997 V, g ratio 1.46, pole 5.5 ns
-     - miss (band_low)
+     - band_low 618.9 MHz (620.7), band_high 1247.3 MHz (1298.3), overlap
+       52.68 %
+     - miss (band_low, 600 MHz below the lowest band)
    * - ss_rc_low
      - dco
-     - fmin 576.3 MHz, fmax 1201.8 MHz, overlap 49.4 %, VCTRL at 600 MHz
-       1.217 V, g ratio 1.37, pole 5.9 ns
+     - band_low 549.1 MHz (547.6), band_high 937.2 MHz (1113.8), overlap
+       46.88 %
      - miss (band_low)
    * - ff_rc_high
      - dco
-     - stopped: the ring does not oscillate at 0.95 times the lowest DAC
-       current
-     - miss (lowest bands dead)
+     - the ring stops at code 0/0, band_high 695.3 MHz (695.2), overlap
+       53.30 %
+     - miss (band_low unmeasured)
    * - tt
      - bbpd_skew
-     - flip point 67.1 ps at DOFS 0, code 15, -0.73 ps trimmed, step 3.86 ps
+     - flip point 92.5 ps at DOFS 0, code 15, 0.73 ps trimmed, step 6.16 ps
      - pass
    * - ss_cold
      - bbpd_skew
-     - 77.9 ps, code 10, 0.73 ps, step 5.26 ps
+     - 106.2 ps, code 12, -3.66 ps, step 9.23 ps
      - pass
    * - ff_hot
      - bbpd_skew
-     - 67.1 ps, code 22, -0.73 ps, step 2.80 ps
+     - 87.2 ps, code 16, -1.22 ps, step 5.78 ps
      - pass
    * - ss_rc_low
      - bbpd_skew
-     - 89.1 ps, code 20, -0.24 ps, step 3.81 ps
+     - 127.2 ps, code 20, 0.24 ps, step 6.27 ps
      - pass
    * - ff_rc_high
      - bbpd_skew
-     - 50.0 ps, code 12, -0.73 ps, step 3.54 ps
+     - 66.7 ps, code 11, -1.22 ps, step 6.17 ps
      - pass
    * - ss_cold
      - erl_timing
-     - right from -79 to 108 ps (reference not held). With SEL held, at
-       205 to 497 ps, the next period held nine CK edges, and at 598 ps CK
-       made one partial pulse. Least CK high 926 ps and low 504 ps, setup
-       112 and 137 ps
-     - miss (edge count)
+     - eight CK edges in every later period at every lateness, one partial
+       CK pulse at 0.3 ns (CK low 143 ps)
+     - miss (partial pulse)
    * - ff_hot
      - erl_timing
-     - eight CK edges in every next period and no partial pulse at every
-       lateness from -74 to 796 ps, least CK high 879 ps and low 413 ps,
-       setup 294 to 361 ps
-     - pass
+     - eight CK edges at every lateness, one partial pulse at 0.4 ns
+     - miss (partial pulse)
    * - ss_rc_low
      - erl_timing
-     - the same from -65 to 796 ps, least CK high 960 ps and low 502 ps,
-       setup 109 to 189 ps
-     - pass
+     - eight CK edges at every lateness, partial pulses at 0.3 ns (CK low
+       207 ps) and 0.4 ns
+     - miss (partial pulse)
    * - ff_rc_high
      - erl_timing
-     - the same from -90 to 802 ps, least CK high 834 ps and low 366 ps,
-       setup 339 to 422 ps
+     - eight CK edges at every lateness and no partial pulse
      - pass
    * - tt
      - dco_skew
-     - replica against ring -0.07 ps rising and 0.96 ps falling, replaced
-       edge -4.3 ps, ring pair 33.8 ps apart
-     - pass
+     - replaced edge -4.1 ps, VCTRL step -3.42 mV, VREP less VCTRL -0.49 mV
+     - miss (VCTRL step)
    * - ss_cold
      - dco_skew
-     - -0.48 and 1.27 ps, -9.7 ps, 50.5 ps
-     - pass
+     - -3.2 ps, -3.73 mV, -2.28 mV
+     - miss (VCTRL step)
    * - ff_hot
      - dco_skew
-     - 0.26 and -0.30 ps, 5.0 ps, -4.0 ps
-     - pass
+     - -4.7 ps, -3.14 mV, -1.71 mV
+     - miss (VCTRL step)
    * - ss_rc_low
      - dco_skew
-     - -0.03 and 0.57 ps, -3.8 ps, 22.6 ps
-     - pass
+     - -3.8 ps, -3.64 mV, -1.50 mV
+     - miss (VCTRL step)
    * - ff_rc_high
      - dco_skew
-     - -0.29 and 1.16 ps, -3.3 ps, 36.6 ps
-     - pass
+     - -5.0 ps, -3.09 mV, +0.30 mV
+     - miss (VCTRL step), replaced edge at its 5 ps budget
 
-The tt bbpd_skew figures of this table equal those of the first detector
-(MDLL design failures log, section 4, attempt 3), so these runs predate the
-present detector. The detector and the replica path hold at every crossing. The DACs do not: at
-the hot crossings the lowest band lies above 525 MHz, and at ff_hot above
-600 MHz, and at the cold crossings the lowest codes leave the ring stopped
-and at ss_cold the top band misses 675 MHz (MDLL design failures log,
-section 7). At ss_cold the held period of a ring late by 0.2 to 0.5 ns is
-followed by a period of nine CK edges (MDLL design failures log, section 8).
+The detector holds at every crossing. The DACs do not: at the hot crossings
+the lowest band lies above 525 MHz, at ff_hot above 600 MHz, at the cold
+crossings the lowest codes leave the ring stopped, and at ss_cold the top
+band misses 675 MHz and 600 MHz (MDLL design failures log, section 7). The
+band select chosen by the band search is not built. The partial CK pulses
+come with a ring late by 0.3 or 0.4 ns, which erl now takes as a replaced
+edge because SEL rises earlier. Before the erl change the ss_cold and
+ff_hot runs stopped and ff_rc_high had partial pulses at 0.5 to 0.8 ns.
+Every case that misses is listed in the pending list under crossings.
 
 7.5 Correction sign (loop_direction)
 ------------------------------------
@@ -1987,16 +2036,18 @@ RTL's trim rule gives 3, 4 and 2. The model bench on the merged design chose
 
 Each fine DAC bit is a source on VBPF and a cascode on VBPC that is never
 switched, followed by two steering PMOS devices to VCTRL and to DUMP. Bits 5
-and 6 have 2 and 4 switches in parallel. DUMP returns to VSS through one long
-LVT NMOS diode (w = 0.42 um, l = 3.5 um) in series with an EN switch. The
-dac_step bench holds the bias, the coarse code 21, the fine DAC and vctrl_cap
-with R_L, drives the F lines through kit ``buf_1`` cells, and reads both DAC
-outputs through ammeters, with Gear integration because trapezoidal
-integration rang by 1.5 LSB on the ammeter. It steps the fine code 63 to 64
-to 63 and prints coarse_settle_ns, the time until the coarse current is back
-within 1 fine LSB. The following table gives its figures (schematic, runs
-``signoff sim`` of a copy of the configuration, ``dac_step --corner
-CORNER``).
+and 6 have 2 and 4 switches in parallel. DUMP is the dco's replica supply
+VREP, which the dco's regulator holds at VCTRL, so a steered cell's drain
+stays at the same level on either side. The dac_step bench holds the bias,
+the coarse code 21, the fine DAC, vctrl_cap with R_L and the dco's regulator
+dco_vrep for the dump, drives the F lines through kit ``buf_1`` cells, and
+reads both DAC outputs through ammeters, with Gear integration because
+trapezoidal integration rang by 1.5 LSB on the ammeter. It steps the fine
+code 63 to 64 to 63 and prints coarse_settle_ns, the time until the coarse
+current is back within 1 fine LSB. The following table gives its figures
+(schematic, runs ``signoff sim signoff/mdll.toml dac_step --corner CORNER``,
+0.3 to 0.4 CPU minutes). The VCTRL kick is the largest excursion of VCTRL
+within 200 ns of either step, read from the run's waveform record.
 
 .. list-table::
    :header-rows: 1
@@ -2007,32 +2058,37 @@ CORNER``).
      - ff_cold
      - Budget
    * - VCTRL of the run
-     - 1.072 V
-     - 1.260 V (code 0)
-     - 0.845 V
+     - 1.071 V
+     - 1.474 V
+     - 0.844 V
+     -
+   * - Fine LSB
+     - 60.3 nA
+     - 68.8 nA
+     - 57.6 nA
      -
    * - Coarse current back within 1 fine LSB (coarse_settle_ns)
-     - 2.68 ns
-     - 18.07 ns
-     - 6.51 ns
+     - 1.08 ns
+     - 2.16 ns
+     - 4.20 ns
      - 20 ns
-   * - VBPC kick within 1 us, two steps
-     - 7 uV, 8 uV
-     - 161 uV, 89 uV
-     - 15 uV, 9 uV
+   * - Largest coarse excursion after the carry
+     - 236 LSB
+     - 304 LSB
+     - 269 LSB
      -
-   * - VCTRL glitch
-     - 0.8 mV
-     - 1.6 mV
-     - 1.3 mV
+   * - VCTRL kick
+     - not read
+     - +0.18 mV, -0.48 mV
+     - +0.79 mV, -0.20 mV
      -
 
-The steering switch takes 14 mV of the headroom at ss_hot (0.073 V against
-0.087 V, both under the 0.1 V budget). DUMP sits at 1.059, 1.277 and
-0.940 V at mid-scale at tt, ss_hot and ff_cold, against lock VCTRLs of
-1.078, 1.217 and 0.975 V. Below code 40 at ss_hot DUMP rises to 1.36 to
-1.56 V, which no bench covers. The off-state supply leakage is 19 pA at tt
-and 140 pA at ss_hot, and VBPF steps by +8.0 mV at fine code 0 when EN falls.
+With a diode dump the same bench at ss_hot drew 91 uA out of VCTRL at the
+carry, VCTRL fell 15 mV, and the coarse current took 73 ns to settle. The
+diode's voltage follows the dumped current and not VCTRL (the bench record
+of the diode dump found DUMP at 1.36 to 1.56 V below code 40 at ss_hot), and
+in the ss_hot loop each 31/32 carry kicked VCTRL by 4.5 mV (MDLL design
+failures log, section 24).
 
 7.10 Mid-scale step (dac_dc)
 ----------------------------
