@@ -388,11 +388,16 @@ twelve findings. None of them eased a limit.
      - serious
      - Tri-state clocked inverters with the enable devices next to the
        output, in the mux and the reference input stage, band table retaken.
-       Built.
-     - dco_skew: replaced edge -4.8, -5.3 and -5.0 ps at tt, ss_hot and
-       ff_cold against 5 ps (MDLL bench record, section 7.3). Loop locked at
-       tt and ff_cold and not at ss_hot (section 2.3 there). Edge bench free
-       figures on samples run while designing (section 3.2 there).
+       Each clocked inverter's inner nodes are also driven to the output
+       level its input calls for, and erl sets SEL about half a ring period
+       ahead of the replaced edge, because a half enabled late shared charge
+       with the output and sent the replaced edge 28 ps early at ss_hot
+       (MDLL design failures log, section 23). Built.
+     - dco_skew: replaced edge -4.1, -2.1 and -4.5 ps at tt, ss_hot and
+       ff_cold against 5 ps (MDLL bench record, section 7.3). erl_timing:
+       eight CK edges at every lateness at the three corners (section 7.2
+       there). The loop locks at every corner (section 2.3 there). The edge
+       bench samples are in section 3.2 there.
    * - R29
      - The replica's charge (91 to 93 fC a reference edge into 3.5 pF) puts a
        26 mV sawtooth on VCTRL, so the ring's own cycles spread by about 70
@@ -402,9 +407,12 @@ twelve findings. None of them eased a limit.
      - The two ring inverters ahead of the input stage, the input stage and
        both replica stages on VREP from a unity-gain regulator inside the dco
        (R37) with 10 pF of MIM. Built.
-     - dco_skew: the VCTRL step at a reference edge is -0.068, -0.079 and
-       -0.066 mV against 3 mV (MDLL bench record, section 7.3). The loop at
-       ff_cold at reltol 1e-4 printing the per-cycle terms was not run.
+     - dco_skew: the VCTRL step at a reference edge is -3.42, -3.62 and
+       -3.11 mV against 3 mV since the inner nodes of R28 are preset (it was
+       under 0.1 mV before), missed (MDLL bench record, section 7.3). The
+       loop bench prints the per-cycle terms of the replaced cycle, and the
+       ff_cold loop at reltol 1e-4 repeats the 1e-3 terms within 2 ps
+       (section 2.3 there).
    * - R30
      - The DOFS search puts one edge on both detector ports, so it cancels
        the comparator's offset but not the restorer pair, the mux or the
@@ -442,13 +450,15 @@ twelve findings. None of them eased a limit.
      - moderate
      - Two circuit faults aimed at met rows: idac_fine_scale left at 1
        (band_overlap, and it moves the model's fine_bandwidth) and R_L drawn
-       as two strips (band_high, not yet caught). The two faults aimed at
-       fine_bandwidth were removed. Partly built.
+       as two strips (band_high). The two faults aimed at fine_bandwidth
+       were removed. The dco bench now gives the driven band rows from the
+       ring points that run when the ring curve is too short. Built.
      - dco bench on patched copies: overlap 6.63 % at tt caught by
-       band_overlap; band_high 354.0 and 533.9 MHz at tt and ss_hot, but the
-       bench stops at ff_cold, so the R_L fault is not yet caught; model
-       bench at tt on the fine-scale copy: fine_bandwidth 1.64 MHz; the faults
-       check of the sign-off run (MDLL bench record, section 4.6).
+       band_overlap (before the present dco); band_high 381.7, 569.6 and
+       226.0 MHz at tt, ss_hot and ff_cold on the R_L copy of the present
+       design; model bench at tt on the fine-scale copy: fine_bandwidth
+       1.64 MHz; the faults check of the sign-off run (MDLL bench record,
+       section 4.6).
    * - R33
      - The range does not hold at the crossings: band_low is 629 MHz at
        ff_hot and 576 MHz at ss_rc_low, the ring stops at the lowest codes at
@@ -542,9 +552,13 @@ following table gives the five findings. None of them eased a limit.
        error changes over corners where the detector trim cannot absorb it.
      - serious
      - A unity-gain regulator with an NMOS LVT input pair, a PMOS LVT pass
-       device and 10 pF of MIM on VREP. Built, with no enable.
-     - dco_skew printing VREP less VCTRL at every corner: -0.55, -4.9 and
-       +0.36 mV (MDLL bench record, section 7.3). Headroom at ss, -40 C, 1.71
+       device and 10 pF of MIM on VREP. VREP is also the fine DAC's dump.
+       Built, with no enable: an enable that held VREP through the
+       off-state raised the model's wake error (MDLL design failures log,
+       section 25).
+     - dco_skew printing VREP less VCTRL at every corner: -0.49, -5.01 and
+       +0.41 mV (MDLL bench record, section 7.3), and -2.28 to +0.30 mV at
+       the crossings (section 7.4 there). Headroom at ss, -40 C, 1.71
        V with VCTRL 1.323 V in a scratch copy of the crossing runner: -2.7
        mV. The other crossings and the wake benches are not run. The
        regulator draws about 137 uA in the off-state, and its enable, a port
@@ -618,13 +632,15 @@ which eased no limit.
        mid-scale, so the case is the common one there.
      - serious
      - Each fine cell's current steered between VCTRL and a dump node behind
-       a cascode that is never switched, DUMP on a long LVT NMOS diode.
-       Built. The unary top bits were not needed (R27).
-     - dac_step: coarse current back within 1 fine LSB after 2.68, 18.07 and
-       6.51 ns at tt, ss_hot and ff_cold against 20 ns (MDLL bench record,
-       section 7.9). The ff_cold loop locks with its code at 91 (section 2.3
-       there). A loop with the lock code on the carry was not run on this
-       design.
+       a cascode that is never switched, DUMP on VREP, which the dco's
+       regulator holds at VCTRL. A diode dump left the drains 60 mV or more
+       from VCTRL, and each 31/32 carry kicked VCTRL by 4.5 mV in the ss_hot
+       loop (MDLL design failures log, section 24). Built. The unary top
+       bits were not needed (R27).
+     - dac_step: coarse current back within 1 fine LSB after 1.08, 2.16 and
+       4.20 ns at tt, ss_hot and ff_cold against 20 ns, VCTRL kick under
+       0.8 mV (MDLL bench record, section 7.9). The loops at tt and ss_hot
+       lock with their codes near 31 to 38 (section 2.3 there).
 
 7. Fixes not yet built
 ======================
@@ -632,8 +648,6 @@ which eased no limit.
 The fixes and covers that are not built on the present design are given in
 the following list. Each of them is open.
 
-- The DCAL path in the circuits (R30). The edge bench calibrates DOFS with
-  an ideal bench edge meanwhile.
 - The band select chosen by the band search (R33). The crossings miss their
   band rows.
 - The two-run scheme (R11, R18 and R40). The whole held-code loop runs in
@@ -643,5 +657,6 @@ the following list. Each of them is open.
   (MDLL bench record, section 4.5).
 - An enable for the replica regulator (R37), a port change of the dco,
   without which power_off cannot be met.
-- A loop preset taken from runs with edge replacement on, which lock at
-  ss_hot needs (MDLL design failures log, section 5).
+- A VREP that returns to VCTRL within a few ns of a wake. With VREP on the
+  fine DAC's dump, the model's wake error misses at tt and ss_hot (MDLL
+  design failures log, section 25).

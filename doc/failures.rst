@@ -2397,3 +2397,70 @@ The regulator absorbs the dumped current, at most 8.7 uA against its 85 uA
 bleed. The decks that hold the fine DAC without a dco (bias_hold, vbp_filter,
 dac_step and the noise budget's DAC deck) instantiate the dco's regulator
 dco_vrep for the dump.
+
+25. Wake error after the dump moved to VREP
+===========================================
+
+The model's wake error at tt came from one START phase and one noise seed
+(2.996 % at 3.5/8, seed 1). Read cycle by cycle, the reference edge arrived
+2.3 fs after the ring's own edge was due but before the ring model's time
+step had taken it, so the pending edge got a delay of -2.34 fs, which Icarus
+drops. PRE_CK then never rose, erl held SEL for one more ring cycle and the
+period came out 50 ps long. The circuit has no such case, since PRE_CK sits
+ahead of the mux. The ring model now takes an own edge that is due within
+10 fs before a reference edge, and the detector model counts a tie as zero
+skew (tests/logic/tb_ring_tie.sv).
+
+With the fine DAC dumping into VREP (section 24), every START phase at tt
+came out near 1.4 %. The bias_hold deck reads the held DAC current 60 ns
+after EN rises. With a diode dump that read was 0.99979 of the driven
+current at tt, and with VREP 0.99865: the share is 0.99417 at 10 ns and
+0.99987 at 100 ns after EN, and VBPC returns to its level about 30 ns later
+than before. VREP follows VCTRL up to VDD through the off-state, and the
+regulator's 85 uA bleed takes about 100 ns to bring its 10 pF back down, while
+the dumped cells' drains follow it. The following table gives the attempts
+(model, runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - The ring model's tie of a due own edge with a reference edge, before
+       the changes of sections 23 and 24
+     - wake_error 0.465, 0.606 and 0.967 % at tt, ss_hot and ff_cold
+     - the model bench on the wake branch
+     - yes
+   * - 2
+     - 1, with the present erl, the preset inner nodes and the dump on VREP
+     - 1.579, 2.212 and 0.809 % (hold share 0.99865, 0.99794 and 1.0003);
+       fine_bandwidth 2.54, 3.82 and 2.48 MHz
+     - the model bench on main
+     - yes
+   * - 3
+     - 2, with an enable on the regulator that stops its bias, tail, bleed
+       and pass device while EN is low, so VREP keeps its level on the 10 pF
+     - 2.335 % at tt (hold share 0.99787) and 2.646 % at ss_hot (0.99741),
+       fine_bandwidth 3.18 and 5.34 MHz
+     - the model bench in a branch
+     - no
+   * - 4
+     - 3, with a transmission gate on EN between the fine cells' dump node
+       and VREP, because the held bias keeps the dumped cells on through the
+       off-state and they charged VREP
+     - 2.652 % at tt (hold share 0.99742, VBPF held near its off-state level
+       for 30 ns after EN) and 2.933 % at ss_hot (0.99697)
+     - the same
+     - no
+
+Attempt 2 is the design, and wake_error misses at tt and ss_hot. Attempts
+3 and 4 restart the regulator's bias at EN, and VREP's own restart then
+disturbed the held bias longer than its slow return did. VREP was not
+printed in these runs. The fix still to find returns VREP to VCTRL within a
+few ns of a wake without a restart of the regulator, and it also needs the
+regulator's enable for power_off.
