@@ -200,6 +200,19 @@ replaced-cycle error stays within 25 ps. The bench also prints the peak
 replaced-cycle error over the window, the mean period error and the fine-code
 span (largest less smallest code).
 
+The bench splits each replaced cycle's error into four measured terms and
+prints them for every replaced edge and as means over the window. The
+detector skew is the PRE_CK rise nearest the REFR_CK rise that launched the
+replaced edge, less that REFR_CK rise. The mux difference is the replaced
+edge less that REFR_CK rise, less the mean of CK less the PRE_CK rise before
+it over the four own edges ahead of the replaced one. The eighth cycle is the
+ring's own eighth cycle, which ends at that nearest PRE_CK rise and is not
+passed by the mux, less the mean of the seven own CK cycles before the
+replaced edge, and the own mean is that mean less 1/600 MHz. The error is
+then the own mean plus the eighth cycle plus the mux difference less the
+detector skew, to within the spread of the own CK delays (known-answer tests
+in bench/tests/test_measure.py).
+
 2.3 Result
 ----------
 
