@@ -109,7 +109,7 @@ XMPL2   G      DA     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   
 
 * pass device and bleed
 XMPP    VREP   G      VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58    m=10 mult=10 $ ten loads, bleed and replica current with the amplifier balanced
-XMNB    VREP   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    m=102 mult=102 $ 255 uA, gm of the pass device sets the second pole, and pulls VREP back to VCTRL within about 30 ns of a wake
+XMNB    VREP   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    m=102 mult=102 $ 255 uA, gm of the pass device sets the second pole
 
 * compensation and reservoir
 XCC     G      VREP   sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2.0 pF
