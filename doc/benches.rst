@@ -149,8 +149,8 @@ corner. The DAC currents are taken at DC at five VCTRL values, the ring's
 frequency, VCTRL and R_L current at eight supply currents with the reference
 running, and the coarse code nearest 600 MHz at fine code 64 is taken where
 the DAC current meets the loaded ring's own current, then the fine code
-nearest 600 MHz at that coarse code. The DOFS code comes from the detector's
-skew sweep. The ring curve leaves out its low-end points that do not run,
+nearest 600 MHz at that coarse code. The DOFS code comes from the DCAL
+search of the edge bench (section 3.1) on the same corner's netlist. The ring curve leaves out its low-end points that do not run,
 as in the dco bench (section 1). Ki and the filter latency are read from the
 RTL's reset values (8/16 and one cycle). FAST is driven high through a kit
 buffer, and VBP starts from the operating point. The whole transistor deck
@@ -284,9 +284,12 @@ through one ngspice process fed through its pipe, so every step sees the same
 mismatch draw. Runs use KLU at 50 steps a ring cycle, and a reset deck runs
 before every free run. A sample runs in three steps:
 
-1. DOFS calibration. One ideal bench edge (50 ps, 100 ohm) drives both
-   detector inputs from rest, because the bbpd has no DCAL path, and a
-   bisection finds the code whose flip point lies nearest zero.
+1. DOFS calibration. With DCAL high, ERL_EN low and the codes at 64, REF
+   passes refbuf, the replica path and its restorer, and the bbpd's DCAL
+   selectors put REFR_CK on both comparator inputs. A binary search from
+   code 16, bit 4 first, keeps a bit where more than 2 of 4 decisions are
+   EARLY, as the sequencer does. The ring runs free, because no pin of the
+   blocks stops it while the reference passes the replica path.
 2. Pinned runs. VCTRL is held through a 1 ohm pin with edge replacement on.
    The levels find the coarse code, the pair of adjacent fine codes whose
    decisions differ and the balance VCTRL, with a bracket aimed at 5 ps and

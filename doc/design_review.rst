@@ -420,12 +420,19 @@ twelve findings. None of them eased a limit.
        -68 ps need flip points down to about -80 ps, and DOFS reaches -81.8
        ps at ff_cold.
      - serious
-     - The DCAL path in the circuits, then a calibration that observes the
-       replaced cycle if the samples need it, and a sixth DOFS bit if the
-       range is short. Not built. The edge bench's DOFS calibration still
-       uses an ideal bench edge.
-     - Edge bench samples with the DCAL path on transistors, logic bench DOFS
-       search. Not built.
+     - The DCAL path in the circuits: a NAND-NAND selector on each
+       comparator input, so that DCAL puts REFR_CK on both, with equal gate
+       loads on PRE_CK and REFR_CK. The edge and loop benches take DOFS from
+       the sequencer's binary search through DCAL on transistors, with the
+       ring free, since no pin of the blocks stops it while the reference
+       passes the replica path. Built. The calibration that observes the
+       replaced cycle and a sixth DOFS bit are not built; the search keeps
+       the last code that decides EARLY, which leaves the flip 0 to 1 step
+       (3 to 7.5 ps) on the early side.
+     - Edge bench samples with the DCAL search on transistors (MDLL bench
+       record, section 3.2), DOFS 14, 15 and 14 at tt, ss_hot and ff_cold
+       against 14, 17 and 15 from the ideal two-edge sweep. The logic bench
+       DOFS search runs in the model.
    * - R31
      - The edge bench judges replaced_error with VCTRL pinned, which removes
        R29's term and keeps R28's (22.8 ps against 9.1 ps free at tt), on a
@@ -552,10 +559,10 @@ following table gives the five findings. None of them eased a limit.
        error changes over corners where the detector trim cannot absorb it.
      - serious
      - A unity-gain regulator with an NMOS LVT input pair, a PMOS LVT pass
-       device and 10 pF of MIM on VREP. VREP is also the fine DAC's dump.
-       Built, with no enable: an enable that held VREP through the
-       off-state raised the model's wake error (MDLL design failures log,
-       section 25).
+       device and 10 pF of MIM on VREP. VREP is also the fine DAC's dump,
+       and a 255 uA bleed brings it back to VCTRL after a wake. Built, with
+       no enable: an enable that held VREP through the off-state raised the
+       model's wake error (MDLL design failures log, section 25).
      - dco_skew printing VREP less VCTRL at every corner: -0.49, -5.01 and
        +0.41 mV (MDLL bench record, section 7.3), and -2.28 to +0.30 mV at
        the crossings (section 7.4 there). Headroom at ss, -40 C, 1.71
@@ -657,6 +664,5 @@ the following list. Each of them is open.
   (MDLL bench record, section 4.5).
 - An enable for the replica regulator (R37), a port change of the dco,
   without which power_off cannot be met.
-- A VREP that returns to VCTRL within a few ns of a wake. With VREP on the
-  fine DAC's dump, the model's wake error misses at tt and ss_hot (MDLL
-  design failures log, section 25).
+- A way to stop the ring during the DOFS search in the circuits (R30). The
+  search runs with the ring free, while the plan and the model stop it.

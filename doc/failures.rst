@@ -2458,9 +2458,22 @@ the dumped cells' drains follow it. The following table gives the attempts
      - the same
      - no
 
-Attempt 2 is the design, and wake_error misses at tt and ss_hot. Attempts
-3 and 4 restart the regulator's bias at EN, and VREP's own restart then
-disturbed the held bias longer than its slow return did. VREP was not
-printed in these runs. The fix still to find returns VREP to VCTRL within a
-few ns of a wake without a restart of the regulator, and it also needs the
-regulator's enable for power_off.
+   * - 5
+     - 2, with the regulator's bleed doubled to 170 uA
+     - 0.369 % at tt (hold share 0.99995), 1.245 % at ss_hot (0.99909);
+       the tt loop locks (settle 7, peak 20.53 ps)
+     - the model bench at tt and ss_hot and the loop bench at tt in a
+       branch
+     - no
+   * - 6
+     - 2, with the bleed tripled to 255 uA
+     - 0.825 % at ss_hot, fine_bandwidth 2.20 MHz
+     - the model bench at ss_hot in a branch
+     - yes
+
+Attempts 3 and 4 restart the regulator's bias at EN, and VREP's own restart
+then disturbed the held bias longer than its slow return did. A larger bleed
+brings VREP down faster after a wake and also raises the pass device's gm.
+VREP itself was not printed in these runs. Attempt 6 is the design. The
+bleed costs about 0.3 mW more in the on-state than attempt 2, and the
+regulator still has no enable for power_off.
