@@ -62,51 +62,52 @@ layout. A row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run | Record |
 |---|---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 227.76 MHz | 378.17 MHz | 110.30 MHz | schematic, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
-| band_high: highest band, fine code 127 | at least 675 MHz | 883.03 MHz | 841.76 MHz | 835.17 MHz | schematic, driven run at code 127/127 | same runs | 1 |
-| band_overlap: least overlap, share of fine range | at least 33.34 % | 53.15 % | 49.88 % | 53.43 % | schematic, driven runs at the least-overlap band | same runs | 1 |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 10.03 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
-| lock_corners: the same at every corner | locked = 1 | 1 | 0 (missed, peak 33.18 ps) | 1 (peak 15.39 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 3.1 to 28.5 ps on 8 samples, 2 stopped (missed) | 23.5 to 44.5 ps on 3 samples, 7 stopped (missed) | 9.7 to 36.2 ps on 7 samples, 3 stopped (missed) | schematic, free VCTRL | the bench `edge` of the clean-clone sign-off run | 3.2 |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 2.996 % (missed, at one START phase of eight) | 0.606 % | 0.967 % | model | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
-| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 2.61 MHz | 2.44 MHz | 1.80 MHz (missed) | model | same runs | 4.4 |
-| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.815 ps | 1.51 ps | 2.12 ps | model (noise budget) | same runs | 4.4, 5.2 |
-| random_jitter_stretch: the same terms | at most 6 ps rms | 1.815 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, loop response | at most 20 % | 300 % (missed) | 117.2 % (missed) | 550 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 243.13 MHz | 399.33 MHz | 118.96 MHz | schematic, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
+| band_high: highest band, fine code 127 | at least 675 MHz | 938.00 MHz | 911.42 MHz | 890.89 MHz | schematic, driven run at code 127/127 | same runs | 1 |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 54.03 % | 53.65 % | 53.64 % | schematic, driven runs at the least-overlap band | same runs | 1 |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 18.61 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 1 | 1 (peak 5.12 ps) | 1 (peak 15.09 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | missed | missed | missed | schematic, free VCTRL | the bench `edge` of the sign-off run | 3.2 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.424 % | 0.541 % | 0.768 % | model | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 1.94 MHz (missed) | 3.48 MHz | 1.87 MHz (missed) | model | same runs | 4.4 |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.924 ps | 1.687 ps | 2.205 ps | model (noise budget) | same runs | 4.4, 5.2 |
+| random_jitter_stretch: the same terms | at most 6 ps rms | 1.924 ps | | | model (noise budget) | same runs | 5.2 |
+| model_agreement: model against transistors, loop response | at most 20 % | 56.3 % (missed) | 81.7 % (missed) | 33.3 % (missed) | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | power_on, power_off, wake_transistors | | not built | | | | | |
 | logic_setup_slack, logic_hold_slack, logic_route | | not built | | | | | |
 
-The band rows, lock_typical, random_jitter and its stretch, logic_bench and
-logic_reset are met. lock_corners misses at ss_hot, where the preset taken
-from the free-running tables lies about 30 codes above the lock code.
-replaced_error misses on five of the eighteen samples that gave a figure, and twelve samples stopped before the free-run balance was found.
-wake_error misses at tt at one START phase (3.5/8 of the reference period),
-fine_bandwidth misses at ff_cold, and the model has not been fitted again to
-the present design, so model_agreement misses at every corner. power_off
-also needs an enable on the replica regulator, which draws about 137 uA in
-the off-state (MDLL bench record, section 7.3). The attempts on every missed
-row are given in the MDLL design failures log.
+The band rows, lock_typical, lock_corners, wake_error, random_jitter and its
+stretch, logic_bench and logic_reset are met. replaced_error misses on the
+mismatch samples (the figure of every sample is in the bench record, section
+3.2), fine_bandwidth misses at tt and ff_cold, where the model's averaged step
+response moves by about 1 MHz with every change of the lock point, and
+model_agreement misses at every corner, because the model's ring is not yet
+fitted to transistor runs with edge replacement on. power_off also needs an
+enable on the replica regulator. The attempts on every missed row are given
+in the MDLL design failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
-reference cycles, with Ki 8/16 read from the RTL. The held coarse units and
-their drivers are merged into scaled copies, which is exact for the
-schematic. The following table gives its figures (schematic, runs `signoff
-sim signoff/mdll.toml loop --corner CORNER`, MDLL bench record, section 2.3,
-where `locked = 1` is defined in section 2.2).
+reference cycles, with Ki 8/16 read from the RTL and DOFS from the DCAL
+search on transistors. The held coarse units and their drivers are merged
+into scaled copies, which is exact for the schematic. The following table
+gives its figures (schematic, runs `signoff sim signoff/mdll.toml loop
+--corner CORNER`, MDLL bench record, section 2.3, where `locked = 1` and the
+terms of the replaced cycle are defined in section 2.2).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| Settling cycle count | 4 | 50 | 5 |
-| Peak replaced-cycle error, last 16 cycles | 10.03 ps | 33.18 ps | 15.39 ps |
-| Fine-code span, last 16 cycles (median) | 2 (90) | 4 (10) | 3 (91) |
-| Coarse code, fine preset, DOFS code | 65, 88, 15 | 42, 42, 17 | 82, 93, 14 |
-| VCTRL preset | 1.147 V | 1.314 V | 1.028 V |
-| Supply current | 1.743 mA | 1.731 mA | 1.815 mA |
-| CPU minutes of the bench | 13.3 | 12.5 | 15.8 |
+| locked | 1 | 1 | 1 |
+| Settling cycle count | 7 | 13 | 6 |
+| Peak replaced-cycle error, last 16 cycles | 18.61 ps | 5.12 ps | 15.09 ps |
+| Fine-code span, last 16 cycles (median) | 3 (31) | 4 (36) | 3 (59) |
+| Detector skew, mux difference, eighth cycle, own mean | -0.10, +10.72, +4.35, -2.09 ps | +0.05, +0.21, +2.03, -0.27 ps | +1.34, -10.63, -1.84, +1.63 ps |
+| Coarse code, fine preset, DOFS code | 59, 39, 14 | 35, 66, 16 | 75, 74, 14 |
+| VCTRL preset | 1.101 V | 1.252 V | 0.990 V |
+| Supply current | 1.905 mA | 1.875 mA | 2.007 mA |
+| CPU minutes of the bench | 16.9 | 15.2 | 18.7 |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
@@ -117,11 +118,11 @@ every corner (schematic, the dco runs above, MDLL bench record, section 1).
 
 | Figure | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Free-running conductance on VCTRL | | 801.8 uS | 688.9 uS | 932.4 uS |
-| Locked conductance on VCTRL | | 566.6 uS | 494.0 uS | 661.0 uS |
-| Ratio of the two | at most 1.5 | 1.415 | 1.394 | 1.411 |
-| C_V, all capacitance on VCTRL | | 3.461 pF | 3.602 pF | 3.427 pF |
-| Locked VCTRL pole | at most 10 ns | 6.11 ns | 7.29 ns | 5.18 ns |
+| Free-running conductance on VCTRL | | 819.5 uS | 715.6 uS | 949.4 uS |
+| Locked conductance on VCTRL | | 568.3 uS | 501.9 uS | 663.8 uS |
+| Ratio of the two | at most 1.5 | 1.442 | 1.426 | 1.430 |
+| C_V, all capacitance on VCTRL | | 3.381 pF | 3.652 pF | 3.387 pF |
+| Locked VCTRL pole | at most 10 ns | 5.95 ns | 7.28 ns | 5.10 ns |
 
 The third table gives figures of the review benches, each run once at the
 corners named, outside CI (schematic). The rows marked so were run before
@@ -129,16 +130,16 @@ the present dco, bias and fine DAC.
 
 | Figure | Value | Corner | Run | Record |
 |---|---|---|---|---|
-| Replaced edge against the ring's own through the mux | -4.8, -5.3, -5.0 ps (budget 5 ps) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
-| VCTRL step at a reference edge, VREP less VCTRL | -0.068, -0.079, -0.066 mV (budget 3 mV) and -0.55, -4.9, +0.36 mV | tt, ss_hot, ff_cold | same runs | 7.3 |
+| Replaced edge against the ring's own through the mux, SEL 0.4 ns ahead | -4.1, -2.1, -4.5 ps (budget 5 ps) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
+| VCTRL step at a reference edge, VREP less VCTRL | -3.42, -3.62, -3.11 mV (budget 3 mV, missed) and -0.49, -5.01, +0.41 mV | tt, ss_hot, ff_cold | same runs | 7.3 |
 | Held VBP droop in 10 us, filter settling with FAST high | -0.5, -22.9, -0.6 uV (budget 40 uV) and 159, 308 (missed), 106 ns (about 200 ns) | tt, ss_hot, ff_cold | bias_hold deck with the sign-off's header | 7.8 |
-| Coarse current back within 1 fine LSB after the 63/64 carry | 2.68, 18.07, 6.51 ns (budget 20 ns) | tt, ss_hot, ff_cold | `dac_step` through a copy of the configuration | 7.9 |
+| Coarse current back within 1 fine LSB after the 63/64 carry | 1.08, 2.16, 4.20 ns (budget 20 ns) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dac_step --corner CORNER` | 7.9 |
 | Fine step 63 to 64 on 10 fixed-seed samples | -0.12 to 2.06, 0.03 to 1.89, -0.38 to 2.32 LSB (budget 4 LSB) | tt, ss_hot, ff_cold | `dac_dc` with the sign-off's sample header | 7.10 |
 | Held-code DAC current move, ring waiting 0 to 4 ns (before) | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` | 7.6 |
 | Detector flip point after the DOFS trim (before) | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` | 7.1 |
-| SEL held for a late ring, lateness 0.1 to 0.8 ns (before) | 8 CK edges in every next period, no runt | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
+| SEL setup at lateness 0, and a ring late by 0 to 0.8 ns | 582, 508, 631 ps; 8 CK edges in every later period, partial pulses at ss_hot for 0.3 and 0.4 ns | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
 | Whole unmerged transistor loop, 48 cycles (before) | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` | 7.7 |
-| Crossings (before) | bands miss at all four, detector and replica hold | crossings | `make crossings` | 7.4 |
+| Crossings | bands miss at all four, detector holds, partial CK pulses at three, VCTRL step over budget at all four | crossings | each bench's tt run and `tools/crossings.py --benches BENCH` | 7.4 |
 
 ## 3. Tools
 
