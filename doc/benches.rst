@@ -216,9 +216,11 @@ in bench/tests/test_measure.py).
 2.3 Result
 ----------
 
-The following table gives the loop bench's figures on the merged design,
-with Ki 8/16 read from the RTL (schematic, runs ``signoff sim
-signoff/mdll.toml loop --corner CORNER``).
+The following table gives the loop bench's figures on the present design,
+with Ki 8/16 read from the RTL and DOFS from the DCAL search (schematic,
+runs ``signoff sim signoff/mdll.toml loop --corner CORNER`` before the
+sign-off run). The four terms are means over the last 16 cycles (section
+2.2).
 
 .. list-table::
    :header-rows: 1
@@ -229,45 +231,97 @@ signoff/mdll.toml loop --corner CORNER``).
      - ff_cold
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - Settling cycle count
-     - 4
-     - 50
-     - 5
+     - 7
+     - 13
+     - 6
    * - Peak replaced-cycle error, last 16 cycles
-     - 10.03 ps
-     - 33.18 ps
-     - 15.39 ps
+     - 18.61 ps
+     - 5.12 ps
+     - 15.09 ps
    * - Fine-code span and median, last 16 cycles
-     - 2, 90
-     - 4, 10
-     - 3, 91
+     - 3, 31
+     - 4, 36
+     - 3, 59
+   * - Detector skew
+     - -0.10 ps
+     - +0.05 ps
+     - +1.34 ps
+   * - Mux difference
+     - +10.72 ps
+     - +0.21 ps
+     - -10.63 ps
+   * - Eighth cycle less the own mean
+     - +4.35 ps
+     - +2.03 ps
+     - -1.84 ps
+   * - Own mean less 1/600 MHz
+     - -2.09 ps
+     - -0.27 ps
+     - +1.63 ps
    * - Coarse code, fine preset, DOFS code
-     - 65, 88, 15
-     - 42, 42, 17
-     - 82, 93, 14
+     - 59, 39, 14
+     - 35, 66, 16
+     - 75, 74, 14
    * - VCTRL preset
-     - 1.147 V
-     - 1.314 V
-     - 1.028 V
+     - 1.101 V
+     - 1.252 V
+     - 0.990 V
    * - Supply current
-     - 1.743 mA
-     - 1.731 mA
-     - 1.815 mA
+     - 1.905 mA
+     - 1.875 mA
+     - 2.007 mA
    * - CPU minutes of the bench
-     - 13.3
-     - 12.5
-     - 15.8
+     - 16.9
+     - 15.2
+     - 18.7
 
-The loop locks at tt and ff_cold. At ss_hot the fine code ran from its preset
-of 42 down to about 10 and the error peaked at 33 ps, because the preset
-taken from the free-running tables lies about 30 codes above the lock code,
-as in every earlier version. The fine code stayed below 64 there, so the run
-did not cross the mid-scale carry. The attempts on lock are given in the MDLL
-design failures log, section 5. The lock transient in
-``doc/img/lock_transient.png`` (``make plot``) was taken with the first
-detector (MDLL design failures log, section 4).
+The loop locks at every corner. The mux difference is the largest term at tt
+and ff_cold, of opposite sign, against -4.1 and -4.5 ps on the dco_skew bench
+with an ideal SEL (section 7.3), and the part that comes from the real SEL
+timing has not been traced. The CPU time includes the DCAL search, about
+2 minutes. The attempts on lock are given in the MDLL design failures log,
+sections 5, 23 and 24. The lock transient in ``doc/img/lock_transient.png``
+(``make plot``) was taken with the first detector (MDLL design failures log,
+section 4).
+
+The ff_cold loop was also run once at reltol 1e-4 on the design before the
+DCAL search and the tripled bleed, beside the same design at reltol 1e-3. The
+following table gives both (schematic, the loop bench with the deck's option
+line changed in a copy, and ``signoff sim signoff/mdll.toml loop --corner
+ff_cold``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-3
+     - reltol 1e-4
+   * - locked, settling cycles
+     - 1, 7
+     - 1, 7
+   * - Peak replaced-cycle error
+     - 15.79 ps
+     - 17.58 ps
+   * - Detector skew
+     - +1.35 ps
+     - +0.68 ps
+   * - Mux difference
+     - -13.40 ps
+     - -13.57 ps
+   * - Eighth cycle less the own mean
+     - -1.71 ps
+     - -3.39 ps
+   * - Own mean less 1/600 MHz
+     - +1.76 ps
+     - +2.06 ps
+   * - CPU minutes
+     - 14.6
+     - 22.6
+
+The terms agree within 2 ps, so the loop deck stays at reltol 1e-3.
 
 3. Replaced edge (edge)
 =======================
