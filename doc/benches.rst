@@ -670,8 +670,9 @@ step.
 4.4 Result
 ----------
 
-The following table gives the model's figures on the merged design (model,
-runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
+The following table gives the model's figures on the present design (model,
+runs ``signoff sim signoff/mdll.toml model --corner CORNER`` before the
+sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -682,34 +683,34 @@ runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 2.996 %
-     - 0.606 %
-     - 0.967 %
+     - 0.424 %
+     - 0.541 %
+     - 0.768 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 2.61 MHz
-     - 2.44 MHz
-     - 1.80 MHz
+     - 1.94 MHz
+     - 3.48 MHz
+     - 1.87 MHz
      - 2 to 4 MHz
    * - Bandwidth from the closed form (fine_bw_formula_mhz)
-     - 6.99 MHz
-     - 10.86 MHz
-     - 5.84 MHz
+     - 7.52 MHz
+     - 9.62 MHz
+     - 4.74 MHz
      -
    * - Loop gain, fitted and from the closed form
-     - 0.159, 0.284
-     - 0.152, 0.369
-     - 0.121, 0.258
+     - 0.128, 0.295
+     - 0.192, 0.340
+     - 0.124, 0.231
      -
    * - Random jitter estimate (random_jitter, tt only)
-     - 1.815 ps
-     - 1.51 ps
-     - 2.12 ps
+     - 1.924 ps
+     - 1.687 ps
+     - 2.205 ps
      - at most 8 ps (stretch 6 ps)
    * - Detector input rms from the noise budget (detector_sigma_ps)
-     - 3.79 ps
-     - 3.05 ps
-     - 4.45 ps
+     - 4.01 ps
+     - 3.44 ps
+     - 4.65 ps
      -
    * - Ki and latency, read from the RTL
      - 8, 1
@@ -718,41 +719,40 @@ runs ``signoff sim signoff/mdll.toml model --corner CORNER``).
      -
    * - TRIM code
      - 4
-     - 6
-     - 4
+     - 5
+     - 2
      -
    * - Fine and coarse code at lock
-     - 84, 65
-     - 83, 41
-     - 82, 82
+     - 87, 58
+     - 56, 35
+     - 71, 75
      -
    * - Locked fine step (fine_step_locked_khz)
-     - 121.5 kHz
-     - 127.0 kHz
-     - 129.8 kHz
+     - 133.7 kHz
+     - 131.9 kHz
+     - 121.1 kHz
      -
-   * - Held VBP time constant through the filter, FAST low and high
-     - 2595 ns, 231 ns
-     - 2971 ns, 387 ns
-     - 2293 ns, 164 ns
-     -
-   * - Held droop in 10 us, leakage drop across the filter
-     - -1.11 uV, 0.39 uV
-     - -23.1 uV, 18.97 uV
-     - -1.41 uV, 0.33 uV
+   * - Held DAC current 60 ns after a wake, share of the driven one
+     - 0.99987
+     - 0.99959
+     - 1.0002
      -
    * - CPU minutes of the bench
-     - 9.1
-     - 8.9
-     - 10.8
+     - 10.4
+     - 9.7
+     - 11.2
      -
 
-wake_error misses at tt at one START phase. It is 3.00 % with START at
-3.5/8 of the reference period and 0.30 to 0.47 % at the other seven phases.
-The cause is not traced. fine_bandwidth misses at ff_cold by 0.2 MHz. The
-model holds the VBP filter as a time constant measured by the ``vbp_filter``
-deck, for FAST low and high. The attempts on these rows are given in the MDLL
-design failures log, sections 9, 10 and 21.
+wake_error is met at every corner with the tripled VREP bleed. With the
+fine DAC dumping into VREP and the first bleed it read 1.58 and 2.21 % at tt
+and ss_hot, because VREP's slow return after the off-state held the DAC
+current about 0.14 % low at the read (MDLL design failures log, section 25).
+fine_bandwidth misses at tt and ff_cold. The figure has moved by about 1 MHz
+with every change of the lock point in this work (2.54, 3.82 and 2.48 MHz
+before the DCAL search, 3.05 MHz at tt with the bleed doubled). The model
+holds the VBP filter as a time constant measured by the ``vbp_filter`` deck,
+for FAST low and high. The attempts on these rows are given in the MDLL
+design failures log, sections 9, 10, 21 and 25.
 
 4.5 Agreement with the transistor loop
 --------------------------------------
