@@ -1401,7 +1401,16 @@ bbpd_skew --corner CORNER``, 2.7 to 2.8 CPU minutes each).
      - 4.79 ps
 
 The step leaves at most 3.8 ps at the nearest code, inside the 4 ps that the
-plan gives the detector offset after compensation.
+plan gives the detector offset after compensation. These figures predate the
+DCAL selectors.
+
+With the DCAL selectors on both comparator inputs the flip points at DOFS 0
+and 31 and the mean step are 88.6, -104.7 and 6.24 ps at tt, 130.1, -102.8
+and 7.51 ps at ss_hot and 68.6, -82.3 and 4.87 ps at ff_cold, and the sweep
+gives codes 14, 17 and 15 (schematic, the same runs on the dcal branch). The
+bench also runs the sequencer's DCAL search on its ideal reference edge,
+which gives 14, 16 and 14. On transistors the search of the edge bench gives
+14, 15 and 14 on the nominal sample.
 
 7.2 SEL timing on the real ring (erl_timing)
 --------------------------------------------
