@@ -9,10 +9,15 @@ import sys
 
 import numpy as np
 
+import held_code
 import measure
 import model
-from common import (KI_NOMINAL, T_REF, SimulationError, detector_trim, in_parallel, main, nearest_codes, preset_options,
-                    run_loop, tuning)
+from common import (F_TARGET, FINE_MID, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError, compile_logic,
+                    detector_trim, held_code_agrees, in_parallel, kit_cell_file, loop_params, main, model_netlist,
+                    nearest_codes, preset_options, run_deck, tuning)
+
+STEP_CODES  = 12                # lock code move that the reference step aims at
+STEP_CYCLES = 40                # reference cycles run after the step
 
 # ------------------------------------------------------------------------------
 # Closed loop
@@ -20,28 +25,81 @@ from common import (KI_NOMINAL, T_REF, SimulationError, detector_trim, in_parall
 
 
 def bench_loop(corner, given, merged=True):
-    """Closed transistor loop from the presets, then the model fitted at the
-    same corner run from the same start and compared with it."""
-    (table, ring, middle), (dofs, detector), hold = in_parallel(
-        [lambda: tuning(corner), lambda: detector_trim(corner), lambda: model.bias_hold(corner)], workers=3)
+    """Closed transistor loop from the presets, a reference step once the lock
+    run is over, then the model fitted to the lock run and run from the same
+    start through the same step."""
+    table, ring, middle = tuning(corner)
+    (dofs, detector), hold = in_parallel([lambda: detector_trim(corner), lambda: model.bias_hold(corner)])
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
     if given.dofs is not None:
         dofs = given.dofs
-    waves, run = run_loop(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles, "loop",
-                          given.models, merged)
-    figures = measure.loop_figures(waves, corner.vdd)
+    step = reference_step(table, ring, middle, presets, given.cycles)
+    waves = run_step_loop(corner, presets, dofs, T_REF / 4, given.cycles, step, given.models, merged)
+
+    lock_end = float(loop_params(corner, presets, dofs, presets["fine"], T_REF / 4, given.cycles)["tstop"])
+    lock_waves = measure_part(waves, lock_end, corner.folder / "loop_lock.dat")
+    figures = measure.loop_figures(lock_waves, corner.vdd)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
-                    "supply_ma": supply_current(waves) * 1e3})
+                    "supply_ma": supply_current(lock_waves) * 1e3, "step_ppm": step["ppm"]})
 
-    params, _ = model.fit_model(corner, table, ring, middle, detector, model.SIGMA_PS, hold)
+    _, params = model.fit_model(corner, table, ring, middle, detector, model.SIGMA_PS, hold)
     start = {"coarse": presets["coarse"], "fine": presets["fine"], "dofs": dofs, "ki": KI_NOMINAL,
-             "vctrl": presets["vctrl"], "phase_error": T_REF / 4, "cycles": given.cycles}
-    figures["model_error_pct"], _ = model.model_agreement(waves, corner.vdd, params, start, corner.folder)
-    print("# model_error_pct: model (fitted at this corner) against this run's transistor loop",
+             "vctrl": presets["vctrl"], "phase_error": T_REF / 4, "cycles": given.cycles + STEP_CYCLES,
+             "step_edge": step["edge"], "step_ppm": step["ppm"], "step_codes": step["codes"]}
+    figures.update(model.model_agreement(waves, lock_waves, corner.vdd, params, start, corner.folder))
+    print("# model_error_pct: model fitted to this run's lock, against its response to the reference step",
           file=sys.stderr)
     return figures
+
+
+def reference_step(table, ring, middle, presets, cycles, codes=STEP_CODES):
+    """Reference step that moves the lock code by `codes` towards mid-scale,
+    by the tables at the presets. In lock the ring runs at N f_ref, so a
+    relative step d of the reference moves VCTRL by N f_ref d / K_V and the
+    DAC current by N f_ref d (Q + g_lock / K_V). The step takes effect on the
+    reference period that ends one cycle after the lock run's last edge."""
+    hertz, conductance = model.locked_step(table, ring, middle, presets["coarse"], presets["fine"], TRIM_NOMINAL)
+    vctrl = conductance["vctrl_lock_v"]
+    current, level, frequency, load = ring.T
+    charge = float(np.interp(vctrl, level, (current - load) / frequency))
+    lsb = float(np.interp(vctrl, table[:, 0], table[:, 3])) * model.trim_scales(middle)[TRIM_NOMINAL]
+    unit = F_TARGET * (charge / lsb + 1 / hertz)
+    sign = 1 if presets["fine"] < FINE_MID else -1
+    ppm = sign * codes / unit * 1e6
+    return {"edge": cycles + 1, "ppm": ppm, "codes": codes, "period": T_REF / (1 + ppm * 1e-6)}
+
+
+def run_step_loop(corner, presets, dofs, phase_error, cycles, step, models=(), merged=True):
+    """The closed loop of common.run_loop, run on for STEP_CYCLES after the
+    lock run with the reference period stepped."""
+    compile_logic(corner)
+    netlist = model_netlist(corner, models) if models else corner.netlist
+    cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
+    deck = "loop.sp"
+    if merged:
+        netlist, deck = held_code.held_loop(corner.folder, netlist, cells, presets["coarse"])
+    start = corner.folder / "loop_start.sp"
+    start.write_text(".options klu\n")
+    params = loop_params(corner, presets, dofs, presets["fine"], phase_error, cycles + STEP_CYCLES)
+    params.update({"step_edge": step["edge"], "step_period": f"{step['period']:.9e}"})
+    run_deck(corner, "loop", deck, params, extra_includes=[cells, start], netlist=netlist)
+    waves = corner.folder / "loop.dat"
+    if merged:
+        held_code_agrees(waves, corner.vdd)
+    return waves
+
+
+def measure_part(waves, stop, target):
+    """Copy of a wrdata file up to time `stop`, so that the lock figures are
+    taken on the lock run alone."""
+    lines = waves.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if line.split() and float(line.split()[0]) <= stop]
+    if len(kept) < 3:
+        raise SimulationError(f"{waves}: no record before {stop:.3e} s")
+    target.write_text("\n".join(kept) + "\n")
+    return target
 
 
 def supply_current(waves, window=16):
@@ -58,7 +116,7 @@ def supply_current(waves, window=16):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     preset_options(parser)
-    parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the loop run")
+    parser.add_argument("--cycles", type=int, default=48, help="reference cycles of the lock run")
     parser.add_argument("--full", action="store_true",
                         help="every coarse unit and kit driver in the deck instead of the merged held code")
     sys.exit(main(lambda corner, given: bench_loop(corner, given, merged=not given.full), parser))

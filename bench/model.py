@@ -40,6 +40,7 @@ SEED         = 1                # detector noise seed of the model run
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
 SMOOTH       = 4                # agreement: cycles in the moving mean
+SETTLED      = 8                # agreement: last cycles of a step response taken as settled
 
 R_PULLUP_OHM = 200.0
 TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
@@ -451,45 +452,162 @@ def moving_mean(values, width=SMOOTH):
     return np.convolve(values, np.ones(width) / width, mode="valid")
 
 
-def agreement_pct(model_codes, transistor_codes, window=measure.WINDOW):
-    """Largest difference of the two fine-code trajectories, each a moving
-    mean over SMOOTH cycles, in % of the transistor loop's initial code
-    error (its first code against the median of its last `window` codes)."""
+def around_step(times, codes, step_time, before=measure.WINDOW):
+    """Fine codes from `before` samples ahead of the first sample after
+    step_time to the end of the record."""
+    times, codes = np.asarray(times, float), np.asarray(codes, float)
+    first = int(np.searchsorted(times, step_time, side="right"))
+    if first < before:
+        raise ValueError(f"{first} code samples before the step, {before} needed")
+    return codes[first - before:]
+
+
+def step_error_pct(model_codes, transistor_codes, step_codes, before=measure.WINDOW):
+    """Model error on the fine loop's response to a reference step, in %.
+
+    Both records start `before` samples ahead of the step. The response of
+    each is its codes from the step on, less the mean of its `before` codes
+    ahead of the step. The error is the largest difference of the two
+    responses, each a moving mean over SMOOTH cycles, in % of the step's
+    size in fine codes, which the bench fixes before the run."""
+    if not step_codes > 0:
+        raise ValueError(f"step size {step_codes} codes is not positive")
     model_codes = np.asarray(model_codes, float)
     transistor_codes = np.asarray(transistor_codes, float)
     cycles = min(len(model_codes), len(transistor_codes))
-    if cycles < window + SMOOTH:
-        raise ValueError(f"{cycles} common cycles, at least {window + SMOOTH} needed")
-    initial = abs(transistor_codes[0] - np.median(transistor_codes[cycles - window:cycles]))
-    if initial < 1:
-        raise ValueError("the transistor loop started within one code of its lock code")
-    difference = moving_mean(model_codes[:cycles]) - moving_mean(transistor_codes[:cycles])
-    return float(np.max(np.abs(difference)) / initial * 100)
+    if cycles < before + 4 * SMOOTH:
+        raise ValueError(f"{cycles} common cycles, at least {before + 4 * SMOOTH} needed")
+
+    def response(codes):
+        return codes[before:cycles] - np.mean(codes[:before])
+
+    difference = moving_mean(response(model_codes)) - moving_mean(response(transistor_codes))
+    return float(np.max(np.abs(difference)) / step_codes * 100)
 
 
-def model_agreement(waves, vdd, params, start, folder):
-    """Model error on the transistor loop's response, in %.
+def settled_move(codes, before=measure.WINDOW, window=SETTLED):
+    """Mean of the last `window` codes less the mean of the `before` codes
+    ahead of the step."""
+    codes = np.asarray(codes, float)
+    return float(np.mean(codes[-window:]) - np.mean(codes[:before]))
 
-    The model runs from the transistor run's start: its coarse code, fine
-    preset, DOFS, Ki and VCTRL preset, the ring free from time zero, erl and
-    the divider released at 6.5 ring periods and the first reference edge
-    late by the same phase error, with the detector noise off as in the
-    transistor deck. Both fine-code records are sampled like measure.py does."""
+
+# ------------------------------------------------------------------------------
+# Fit to the transistor lock run
+# ------------------------------------------------------------------------------
+
+def transistor_lock(waves, vdd, window=measure.WINDOW):
+    """Lock point of a transistor lock run: mean fine code and mean VCTRL
+    over its last `window` reference cycles."""
+    data = measure.read_wrdata(waves, ["REF_CK", "VCTRL"] + measure.CODE_NAMES)
+    _, codes = measure.fine_codes(data, vdd / 2)
+    starts = measure.edges(data["time"], data["REF_CK"], vdd / 2)
+    if len(codes) < window or len(starts) < window + 1:
+        raise ValueError(f"{waves}: fewer than {window} reference cycles in the lock run")
+    levels = measure.window_means(data["time"], data["VCTRL"], starts[-window - 1:])
+    return {"fine": float(np.mean(codes[-window:])), "vctrl": float(np.mean(levels))}
+
+
+def table_lookup(x, xs, ys):
+    """Piecewise-linear lookup extrapolated from the end segments, as the
+    model's own."""
+    k = segment(x, xs)
+    return float(ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k]))
+
+
+def table_slope(x, xs, ys):
+    k = segment(x, xs)
+    return float((ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]))
+
+
+def segment(x, xs):
+    return int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+
+
+def columns(params, count, *names):
+    return [np.array([params[f"{name}_{index}"] for index in range(int(params[count]))]) for name in names]
+
+
+def fit_ring_to_lock(params, lock, coarse, dofs, trim=TRIM_NOMINAL):
+    """Model parameters whose ring locks where the transistor loop did, with
+    the scales of the fit and the locked conductance g_lock before and after.
+
+    Edge replacement holds the ring at N cycles a reference period, so the
+    lock VCTRL is where the model's detector balances, 8 / f(V) = T_ref +
+    flip(DOFS), and the lock code is where the DAC current at that VCTRL
+    meets N f_ref Q(V) + V / R_L. The frequency table is scaled so that the
+    first holds at the transistor run's mean VCTRL, and the charge table so
+    that the second holds at its mean fine code, which scales dQ/dV and so
+    g_lock = N f_ref dQ/dV + 1 / R_L - dI_DAC/dV with it."""
+    vctrl, fine = lock["vctrl"], lock["fine"]
+    ring_v, ring_f, ring_q = columns(params, "ring_points", "ring_vctrl_v", "ring_freq_mhz", "ring_charge_fc")
+    ring_f, ring_q = ring_f * 1e6, ring_q * 1e-15
+    dac_v, static, unit, lsb = columns(params, "dac_points", "dac_vctrl_v", "dac_static_ua", "dac_unit_ua",
+                                       "dac_lsb_ua")
+    det_dofs, det_flip = columns(params, "det_points", "det_dofs", "det_flip_ps")
+    r_load, scale = params["r_load_ohm"], params[f"trim_scale_{trim}"]
+
+    def dac(lookup):
+        return (lookup(vctrl, dac_v, static) + coarse * lookup(vctrl, dac_v, unit)
+                + fine * scale * lookup(vctrl, dac_v, lsb)) * 1e-6
+
+    def conductance(charge_scale):
+        return N_DIV * F_REF * charge_scale * table_slope(vctrl, ring_v, ring_q) + 1 / r_load - dac(table_slope)
+
+    frequency = N_DIV / (1 / F_REF + table_lookup(dofs, det_dofs, det_flip) * 1e-12)
+    charge = (dac(table_lookup) - vctrl / r_load) / (N_DIV * F_REF) - params["q_rep_fc"] * 1e-15 / N_DIV
+    if charge <= 0:
+        raise SimulationError(f"the lock point leaves no ring charge: {dac(table_lookup) * 1e6:.2f} uA "
+                              f"at {vctrl:.4f} V")
+    scales = {"frequency": frequency / table_lookup(vctrl, ring_v, ring_f),
+              "charge": charge / table_lookup(vctrl, ring_v, ring_q)}
+    fitted = dict(params)
+    for index in range(len(ring_v)):
+        fitted[f"ring_freq_mhz_{index}"] = ring_f[index] * scales["frequency"] / 1e6
+        fitted[f"ring_charge_fc_{index}"] = ring_q[index] * scales["charge"] * 1e15
+    return fitted, {**scales, "charge_fc": charge * 1e15, "g_table_us": conductance(1.0) * 1e6,
+                    "g_lock_us": conductance(scales["charge"]) * 1e6}
+
+
+def model_agreement(waves, lock_waves, vdd, params, start, folder):
+    """Model error on the transistor loop's response to the reference step,
+    in %, with the figures of the fit and of both responses.
+
+    The model's ring is first fitted to the transistor lock run. The model
+    then runs from the transistor run's start: its coarse code, fine preset,
+    DOFS, Ki and VCTRL preset, the ring free from time zero, erl and the
+    divider released at 6.5 ring periods, the first reference edge late by
+    the same phase error, and the same reference step after the same edge,
+    with the detector noise off as in the transistor deck. Both fine-code
+    records are sampled like measure.py does."""
     folder = Path(folder)
-    transistor = measure.decision_codes(waves, vdd)
-    quiet = read_parameters(params)
-    quiet["det_sigma_ps"] = 0.0
-    quiet_path = write_parameters(quiet, folder / "model_params_quiet.txt",
-                                  "model parameters with the detector noise off")
+    lock = transistor_lock(lock_waves, vdd)
+    fitted, fit = fit_ring_to_lock(params, lock, start["coarse"], start["dofs"])
+    fitted["det_sigma_ps"] = 0.0
+    path = write_parameters(fitted, folder / "model_params_fitted.txt",
+                            "model parameters fitted to the transistor lock run, detector noise off")
     vvp = compile_model(folder, logic=False)
     tref0 = 8 * T0_NS + start["phase_error"] * 1e9
-    record = run_model(vvp, quiet_path, folder / "model_agreement.log", seed=1, free_start=True,
+    record = run_model(vvp, path, folder / "model_agreement.log", seed=1, free_start=True,
                        release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
-                       vctrl0=f"{start['vctrl']:.4f}",
+                       vctrl0=f"{start['vctrl']:.4f}", step_cycle=start["step_edge"],
+                       step_ppm=f"{start['step_ppm']:.6f}",
                        stop_ns=f"{tref0 + (start['cycles'] + 1.5) * T_REF_NS:.4f}",
                        **model_plusargs(start["coarse"], start["fine"], start["dofs"], TRIM_NOMINAL,
                                         start.get("ki", KI_NOMINAL)))
-    return agreement_pct(record["code"], transistor), record
+
+    data = measure.read_wrdata(waves, ["REF_CK"] + measure.CODE_NAMES)
+    times, codes = measure.fine_codes(data, vdd / 2)
+    step_ns = tref0 + start["step_edge"] * T_REF_NS
+    transistor = around_step(times * 1e9, codes, step_ns)
+    modelled = around_step(record["code_time"], record["code"], step_ns)
+    for name, values in (("transistor", transistor), ("model", modelled)):
+        print(f"# step response, {name}: " + " ".join(f"{value:g}" for value in values), file=sys.stderr)
+    return {"model_error_pct": step_error_pct(modelled, transistor, start["step_codes"]),
+            "step_move_transistor": settled_move(transistor), "step_move_model": settled_move(modelled),
+            "lock_fine_mean": lock["fine"], "lock_vctrl_v": lock["vctrl"], "lock_charge_fc": fit["charge_fc"],
+            "g_lock_fit_us": fit["g_lock_us"], "g_lock_table_us": fit["g_table_us"],
+            "fit_frequency_scale": fit["frequency"], "fit_charge_scale": fit["charge"]}
 
 
 # ------------------------------------------------------------------------------

@@ -68,7 +68,10 @@ Crstn       RSTN     0        5f
 * ------------------------------------------------------------------------------
 * Reference through 50 ohm, 100 ps edges
 * ------------------------------------------------------------------------------
-Vref        ref_s    0        PULSE(0 {vdd} {tref0} 100p 100p {tref/2-100p} {tref})
+* A frequency step changes the period after reference edge step_edge. The two
+* sources are in series, and each rests at zero while the other runs.
+Vref        ref_s    ref_t    PULSE(0 {vdd} {tref0} 100p 100p {tref/2-100p} {tref} {step_edge+1})
+Vref_step   ref_t    0        PULSE(0 {vdd} {tref0+step_edge*tref+step_period} 100p 100p {step_period/2-100p} {step_period})
 Rref        ref_s    REF      50
 Cpad        REF      0        50f
 
@@ -112,6 +115,7 @@ Clane       OUTCLK   0        0.3p
 * Start and run
 * ------------------------------------------------------------------------------
 .param tref={1/75e6}
+.param step_edge=1e9 step_period={tref}
 * Every ring node starts at a rail, one stage out of step, so the ring starts
 * at once from a defined state rather than from the mid-rail operating point.
 .ic v(VCTRL)={vctrl0} v(PH_P)=0 v(PH_N)={vctrl0}

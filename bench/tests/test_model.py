@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import common  # noqa: E402
+import loop  # noqa: E402
 import model  # noqa: E402
 
 VDD   = 1.8
@@ -337,47 +338,154 @@ def test_formula_gain():
 # Agreement with the transistor loop
 # ------------------------------------------------------------------------------
 
-def settling(start, final, rate, cycles=48, dither=True):
+BEFORE = 16
+STEP   = 8
+
+
+def step_record(move=-STEP, lock=90, rate=1, delay=2, after=36, dither=True):
+    """Fine codes of a loop locked at `lock` for BEFORE cycles, then slewing
+    `rate` codes a cycle towards lock + move from `delay` cycles after the
+    step, with a two-cycle dither of one code throughout."""
     codes = []
-    code = start
-    for cycle in range(cycles):
-        codes.append(round(code) + (cycle % 2 if dither and code == final else 0))
-        code = max(final, code - rate) if start > final else min(final, code + rate)
+    for cycle in range(BEFORE + after):
+        moved = min(abs(move), rate * max(cycle - BEFORE - delay + 1, 0))
+        codes.append(lock + math.copysign(moved, move) + (cycle % 2 if dither else 0))
     return np.array(codes, float)
 
 
-def test_agreement_identical_is_zero():
-    codes = settling(87, 80, 0.75)
-    assert model.agreement_pct(codes, codes) == 0.0
+def test_step_error_identical_is_zero():
+    codes = step_record()
+    assert model.step_error_pct(codes, codes, STEP) == 0.0
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_agreement_offset_both_orders(order):
-    # 1 code apart against a start error of 9.5 codes (90 against 80.5)
-    transistor = settling(90, 80, 1.0)
-    modelled = transistor + (1 if order == 0 else -1)
-    assert model.agreement_pct(modelled, transistor) == pytest.approx(100 / 9.5)
+def test_step_error_sign_reversed():
+    # an answer of +8 codes against -8 is twice the step
+    transistor = step_record(move=-STEP, dither=False)
+    modelled = step_record(move=STEP, dither=False)
+    assert model.step_error_pct(modelled, transistor, STEP) == pytest.approx(200.0)
 
 
-def test_agreement_ignores_dither_phase():
-    transistor = settling(90, 80, 1.0)
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_step_error_known_offset(offset):
+    # settling 2 codes away from the transistor loop is a quarter of the step
+    transistor = step_record()
     modelled = transistor.copy()
-    modelled[20:] = np.roll(transistor[20:], 1)
-    modelled[20] = transistor[20]
-    assert model.agreement_pct(modelled, transistor) <= 5.0
+    modelled[BEFORE:] += offset
+    assert model.step_error_pct(modelled, transistor, STEP) == pytest.approx(25.0)
 
 
-def test_agreement_sees_slow_model():
-    transistor = settling(90, 80, 1.0)
-    modelled = settling(90, 80, 0.5)
-    assert model.agreement_pct(modelled, transistor) >= 40.0
+def test_step_error_ignores_lock_code_offset():
+    transistor = step_record()
+    assert model.step_error_pct(transistor + 5, transistor, STEP) == pytest.approx(0.0)
 
 
-def test_agreement_rejects_short_or_flat_records():
+def test_step_error_scales_with_step_size():
+    transistor = step_record()
+    modelled = transistor.copy()
+    modelled[BEFORE:] += 1
+    assert model.step_error_pct(modelled, transistor, 4) == pytest.approx(25.0)
+
+
+def test_step_error_ignores_dither_phase():
+    transistor = step_record()
+    modelled = transistor.copy()
+    modelled[BEFORE + 20:] = np.roll(transistor[BEFORE + 20:], 1)
+    modelled[BEFORE + 20] = transistor[BEFORE + 20]
+    assert model.step_error_pct(modelled, transistor, STEP) <= 7.0
+
+
+def test_step_error_sees_late_model():
+    transistor = step_record(delay=2)
+    modelled = step_record(delay=5)
+    assert model.step_error_pct(modelled, transistor, STEP) == pytest.approx(3 / STEP * 100)
+
+
+def test_step_error_rejects_short_records_and_no_step():
+    codes = step_record()
     with pytest.raises(ValueError):
-        model.agreement_pct(np.full(10, 80.0), np.full(10, 80.0))
+        model.step_error_pct(codes[:BEFORE + 10], codes[:BEFORE + 10], STEP)
     with pytest.raises(ValueError):
-        model.agreement_pct(np.full(30, 80.0), np.full(30, 80.0))
+        model.step_error_pct(codes, codes, 0)
+
+
+def test_around_step_keeps_the_cycles_ahead():
+    times = 13.333 * np.arange(60) + 6.8
+    codes = np.arange(60)
+    kept = model.around_step(times, codes, step_time=13.333 * 30)
+    assert kept[0] == 30 - BEFORE and kept[BEFORE] == 30 and kept[-1] == 59
+    with pytest.raises(ValueError):
+        model.around_step(times, codes, step_time=13.333 * 10)
+
+
+def test_settled_move():
+    assert model.settled_move(step_record(dither=False)) == pytest.approx(-STEP)
+
+
+def lock_run(path, code=90, vctrl=1.15, cycles=40):
+    """wrdata file of REF_CK, a VCTRL sawtooth about `vctrl` and a fine code
+    that alternates between code and code + 1."""
+    grid = np.arange(0, cycles * 13.333e-9, 20e-12)
+    phase = (grid / 13.333e-9) % 1
+    ref_ck = np.where(phase < 0.5, VDD, 0.0)
+    sawtooth = vctrl + 0.02 * (phase - 0.5)
+    level = code + (np.floor(grid / 13.333e-9) % 2)
+    bits = [VDD * ((level.astype(int) >> bit) & 1) for bit in range(7)]
+    names = ["time", "ref_ck", "vctrl"] + [f"f{bit}" for bit in range(7)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([grid, ref_ck, sawtooth, *bits]), fmt="%.10e")
+    return path
+
+
+def test_transistor_lock(tmp_path):
+    lock = model.transistor_lock(lock_run(tmp_path / "lock.dat"), VDD)
+    assert lock["fine"] == pytest.approx(90.5)
+    assert lock["vctrl"] == pytest.approx(1.15, abs=1e-4)
+
+
+def test_transistor_lock_needs_a_window(tmp_path):
+    with pytest.raises(ValueError):
+        model.transistor_lock(lock_run(tmp_path / "lock.dat", cycles=10), VDD)
+
+
+def balance(params, coarse, fine, vctrl, trim=4):
+    """DAC current at the lock point, and the ring's N Q(V) f_ref + V / R_L
+    and N / f(V) from the parameter tables."""
+    ring_v, ring_f, ring_q = model.columns(params, "ring_points", "ring_vctrl_v", "ring_freq_mhz",
+                                           "ring_charge_fc")
+    dac_v, static, unit, lsb = model.columns(params, "dac_points", "dac_vctrl_v", "dac_static_ua",
+                                             "dac_unit_ua", "dac_lsb_ua")
+    current = (model.table_lookup(vctrl, dac_v, static) + coarse * model.table_lookup(vctrl, dac_v, unit)
+               + fine * params[f"trim_scale_{trim}"] * model.table_lookup(vctrl, dac_v, lsb)) * 1e-6
+    drawn = 8 * F_REF * model.table_lookup(vctrl, ring_v, ring_q) * 1e-15 + vctrl / params["r_load_ohm"]
+    return current, drawn, 8 / (model.table_lookup(vctrl, ring_v, ring_f) * 1e6)
+
+
+def test_fit_ring_to_lock_meets_the_lock_point():
+    params = model_parameters()
+    fitted, fit = model.fit_ring_to_lock(params, {"fine": 70.25, "vctrl": 1.1}, coarse=40, dofs=15)
+    current, drawn, cycles = balance(fitted, 40, 70.25, 1.1)
+    assert drawn == pytest.approx(current, rel=1e-12)
+    assert cycles == pytest.approx(1 / F_REF - 0.7e-12, rel=1e-12)
+    assert fitted["ring_charge_fc_3"] == pytest.approx(params["ring_charge_fc_3"] * fit["charge"])
+    assert fitted["ring_freq_mhz_3"] == pytest.approx(params["ring_freq_mhz_3"] * fit["frequency"])
+    assert fit["charge_fc"] == pytest.approx(fitted["ring_charge_fc_3"])
+    assert params["ring_freq_mhz_3"] == model_parameters()["ring_freq_mhz_3"]
+
+
+def test_fit_ring_to_lock_conductance():
+    # the synthetic ring draws a constant 180 fC a cycle, so g_lock is 1 / R_L
+    # less the DAC tables' slope, which is flat
+    params = model_parameters()
+    _, fit = model.fit_ring_to_lock(params, {"fine": 70.25, "vctrl": 1.1}, coarse=40, dofs=15)
+    assert fit["g_table_us"] == pytest.approx(1e6 / 2170.0)
+    assert fit["g_lock_us"] == pytest.approx(1e6 / 2170.0)
+
+
+def test_fit_ring_to_lock_rejects_a_current_below_the_load():
+    params = model_parameters()
+    with pytest.raises(common.SimulationError):
+        model.fit_ring_to_lock(params, {"fine": 0, "vctrl": 1.5}, coarse=0, dofs=15)
 
 
 # ------------------------------------------------------------------------------
@@ -446,3 +554,23 @@ def test_model_stops_on_missing_parameter(tmp_path):
     with pytest.raises(common.SimulationError, match="c_lsb_ff"):
         model.run_model(vvp, path, tmp_path / "run.log", seed=1, stop_ns=100.0,
                               **model.model_plusargs(40, 64, 17, 4))
+
+
+@needs_icarus
+def test_reference_step_moves_the_model_lock_code(tmp_path):
+    # free start as in the agreement run; the synthetic ring's balance is
+    # the tables' own, so the lock code moves by the step's codes
+    ring, table = synthetic_ring(charge=180e-15), synthetic_table()
+    path = model.write_parameters(model_parameters(), tmp_path / "p.txt", "synthetic")
+    presets = common.nearest_codes(table, ring)
+    step = loop.reference_step(table, ring, MIDDLE, presets, cycles=48)
+    vvp = model.compile_model(tmp_path, logic=False)
+    tref0 = 8 * T0_NS + 1e3 / F_REF * 1e6 / 4
+    record = model.run_model(vvp, path, tmp_path / "run.log", seed=1, free_start=True,
+                             release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
+                             vctrl0=f"{presets['vctrl']:.4f}", step_cycle=step["edge"],
+                             step_ppm=f"{step['ppm']:.6f}", stop_ns=f"{tref0 + 90 * 1e9 / F_REF:.4f}",
+                             **model.model_plusargs(presets["coarse"], presets["fine"], 15, 4))
+    codes = model.around_step(record["code_time"], record["code"], tref0 + step["edge"] * 1e9 / F_REF)
+    assert math.copysign(1, step["ppm"]) == (1 if presets["fine"] < common.FINE_MID else -1)
+    assert model.settled_move(codes) == pytest.approx(math.copysign(loop.STEP_CODES, step["ppm"]), abs=1.0)
