@@ -115,6 +115,7 @@ Clane       OUTCLK   0        0.3p
 * Start and run
 * ------------------------------------------------------------------------------
 .param tref={1/75e6}
+* no reference step unless the bench sets one
 .param step_edge=1e9 step_period={tref}
 * Every ring node starts at a rail, one stage out of step, so the ring starts
 * at once from a defined state rather than from the mid-rail operating point.

@@ -654,6 +654,23 @@ def test_supply_current_too_few_cycles(tmp_path, monkeypatch):
         loop.supply_current(path)
 
 
+def test_measure_part_ends_at_the_lock_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    rises = regular(2e-9, T_REF, 2e-9 + 40.5 * T_REF)
+    path = write_supply(tmp_path / "loop.dat", rises, lambda time: np.where(time < 20 * T_REF, -1e-3, -5e-3))
+    part = loop.measure_part(path, 20 * T_REF, tmp_path / "loop_lock.dat")
+    data = common.measure.read_wrdata(part, ["ref_ck", "i(vdd)"])
+    assert data["time"][-1] <= 20 * T_REF < data["time"][-1] + 2 * STEP
+    assert loop.supply_current(part) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_measure_part_needs_a_record(tmp_path):
+    rises = regular(2e-9, T_REF, 2e-9 + 4.5 * T_REF)
+    path = write_supply(tmp_path / "loop.dat", rises, lambda time: np.full_like(time, -1e-3))
+    with pytest.raises(common.SimulationError):
+        loop.measure_part(path, -1.0, tmp_path / "loop_lock.dat")
+
+
 def test_bits_lsb_first():
     assert common.bits("dofs", 0b10110, 5) == {
         "dofs0": 0, "dofs1": 1, "dofs2": 1, "dofs3": 0, "dofs4": 1}
