@@ -13,8 +13,8 @@ import held_code
 import measure
 import model
 from common import (F_TARGET, FINE_MID, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError, compile_logic,
-                    detector_trim, held_code_agrees, in_parallel, kit_cell_file, loop_params, main, model_netlist,
-                    nearest_codes, preset_options, run_deck, tuning)
+                    detector_dcal, detector_trim, held_code_agrees, in_parallel, kit_cell_file, loop_params, main,
+                    model_netlist, nearest_codes, preset_options, run_deck, tuning)
 
 STEP_CODES  = 12                # lock code move that the reference step aims at
 STEP_CYCLES = 40                # reference cycles run after the step
@@ -28,12 +28,14 @@ def bench_loop(corner, given, merged=True):
     """Closed transistor loop from the presets, a reference step once the lock
     run is over, then the model fitted to the lock run and run from the same
     start through the same step."""
+    def detector_codes():
+        dofs = given.dofs if given.dofs is not None else detector_dcal(corner)[0]
+        return dofs, detector_trim(corner)[1]
+
     table, ring, middle = tuning(corner)
-    (dofs, detector), hold = in_parallel([lambda: detector_trim(corner), lambda: model.bias_hold(corner)])
+    (dofs, detector), hold = in_parallel([detector_codes, lambda: model.bias_hold(corner)])
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
-    if given.dofs is not None:
-        dofs = given.dofs
     step = reference_step(table, ring, middle, presets, given.cycles)
     waves = run_step_loop(corner, presets, dofs, T_REF / 4, given.cycles, step, given.models, merged)
 
