@@ -757,24 +757,29 @@ design failures log, sections 9, 10, 21 and 25.
 4.5 Agreement with the transistor loop
 --------------------------------------
 
-The loop bench fits the model at its corner, from the same block runs, and
-runs it from the transistor run's own start: the same coarse code, fine
-preset, DOFS code, Ki, VCTRL preset, the ring free from time zero with erl and
-div_select released at 6.5 ring periods, the first reference edge a quarter
-of a reference period late, and the detector noise off as in the transistor
-deck. The logic is the fine filter alone, as in the transistor deck. The
-model error (``loop.model_error_pct``) is the largest difference of the two
-fine-code trajectories, each a moving mean over 4 cycles, in % of the
-transistor loop's initial code error (its first code against the median of
-its last 16 codes). A bang-bang loop in lock dithers by one or two codes with
-a period of a few cycles, and the phase of that dither follows differences of
-a picosecond, so comparing raw codes would count a shifted dither as a model
-error as large as the whole settling. The 4-cycle mean removes the dither and
-keeps the slew and the settled code, which are what the model must predict.
+After its 48-cycle lock run the loop bench steps the reference period so
+that the lock code should move by 12 codes towards mid-scale, sized from the
+lock balance at the presets, and runs 40 more reference cycles at 50 steps a
+ring cycle. A fine loop cannot be stepped through its own code without a
+change of the RTL, and a step of the coarse code would break the merged
+held-code deck, so the step is one of the reference period. The lock
+figures and the replaced-cycle terms are taken from the record cut at the
+end of the lock run. The model is fitted at the corner from the same block
+runs, and its ring is then fitted to the transistor run's lock point: the
+frequency table is scaled so that the model's detector balances at the lock
+run's mean VCTRL, and the charge table so that the DAC current at the lock
+code meets the ring's charge per cycle and R_L. The model then runs the same
+lock and the same step. The model error (``loop.model_error_pct``) is the
+largest difference of the two fine-code responses after the step, each taken
+from the mean of its own 16 codes before the step and smoothed with a 4-cycle
+moving mean, in % of the step's size of 12 codes. The mean removes the
+bang-bang dither, whose phase follows differences of a picosecond, and the
+reference to each loop's own lock mean removes a lock-code offset, which the
+fit already puts on the transistor's.
 
-The following table gives the model error on the merged design (model
-against schematic, runs ``signoff sim signoff/mdll.toml loop --corner
-CORNER``).
+The following table gives the figures (model against schematic, runs
+``signoff sim signoff/mdll.toml loop --corner CORNER`` on the agree branch
+with the present design merged).
 
 .. list-table::
    :header-rows: 1
@@ -785,14 +790,39 @@ CORNER``).
      - ff_cold
      - Limit
    * - Model error (model_agreement)
-     - 300 %
-     - 117.2 %
-     - 550 %
+     - 14.06 %
+     - 6.25 %
+     - 12.5 %
      - at most 20 %
+   * - Step of the reference frequency
+     - +1854 ppm
+     - -1730 ppm
+     - -1974 ppm
+     -
+   * - Settled move of the code, transistor and model
+     - +10.94, +12.0
+     - -12.25, -12.0
+     - -11.5, -12.0
+     -
+   * - Lock VCTRL and charge per cycle of the fit
+     - 1.1006 V, 199.6 fC
+     - 1.2517 V, 238.1 fC
+     - 0.9894 V, 175.4 fC
+     -
+   * - g_lock after the fit and from the tables
+     - 570.0, 569.9 uS
+     - 502.8, 503.9 uS
+     - 664.4, 664.4 uS
+     -
 
-The model has not been fitted again since the dco, bias and fine DAC
-changed. The attempts on this row are given in the MDLL design failures
-log, section 11.
+The two loops slew alike at every corner. What remains is the phase of the
+transistor's dither when the step comes, which can delay its slew by two
+cycles, and its larger swing as it settles (about 1.5 codes against the
+model's 0.5 to 1). g_lock could not be taken from the lock run: the slope of
+the ring's own frequency against the code on the lock run's ramp gave
+830.7 uS at tt, because that ramp runs out of lock, and the model keeps the
+tables' slope scaled with the fitted charge. The attempts are given in the
+MDLL design failures log, section 11.
 
 4.6 Circuit faults
 ------------------

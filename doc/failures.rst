@@ -1458,6 +1458,42 @@ design (the regulator, the steering fine DAC, the filtered bias and Ki 8/16),
 and the error now reads 117 to 550 %. The failure is open, and a refit of the
 model against the transistor loop is not built.
 
+The row was then judged on a step run started in lock instead of the lock
+transient (bench record, section 4.5). The following table gives the
+attempts on that bench (model against schematic, ``signoff sim
+signoff/mdll.toml loop --corner CORNER`` on the agree branch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Reference step sized by the locked step per code for 8 codes, 36
+       cycles, the model fitted to the lock point, normalised by 8 codes
+     - 21.09 % at tt, 18.75 % at ff_cold. Both loops moved about 11.3
+       codes, because the locked step leaves out the ring's charge term of
+       the balance
+     - on the design before the erl change
+     - no
+   * - 2
+     - g_lock taken from the lock run's ramp of own frequency against code
+     - 830.7 uS against the tables' 568 uS at tt, and no charge table could
+       meet it, because the ramp runs out of lock
+     - the same records
+     - no
+   * - 3
+     - Step sized by the lock balance to 12 codes, 40 cycles, normalised by
+       12 codes
+     - 14.06, 6.25 and 12.5 % at tt, ss_hot and ff_cold on the present
+       design (11.46, 18.75 and 15.63 % on the design before the DCAL search)
+     - the loop bench at the three corners
+     - yes
+
 12. Logic around the model
 ==========================
 
