@@ -358,7 +358,10 @@ twelve findings. None of them eased a limit.
        in the RTL. The noise budget, the model bench and the loop bench read
        both from the RTL. Built.
      - Model bench printing ki 8 and latency 1 beside fine_bw_mhz and rj_ps
-       at every corner (MDLL bench record, section 4.4).
+       at every corner (MDLL bench record, section 4.4). model_agreement on a
+       reference step started in lock, with the model's ring fitted to the
+       transistor lock point: 14.06, 6.25 and 12.5 % at tt, ss_hot and
+       ff_cold (section 4.5 there).
    * - R26
      - The gain trim sits on its floor (TRIM 0, 1 and 0 at tt, ss_hot and
        ff_cold), because the nominal fine step is about 20 % above the 140
@@ -659,9 +662,11 @@ the following list. Each of them is open.
   band rows.
 - The two-run scheme (R11, R18 and R40). The whole held-code loop runs in
   12.5 to 15.8 CPU minutes a corner and serves in its place.
-- A refit of the model against the transistor loop of the present design.
-  model_agreement reads 300, 117.2 and 550 % at tt, ss_hot and ff_cold
-  (MDLL bench record, section 4.5).
+- g_lock of the model's ring taken from transistor runs with edge
+  replacement on. The model's ring is fitted to the transistor lock point
+  (frequency and charge per cycle), and model_agreement is met on a
+  reference step (MDLL bench record, section 4.5), but the slope keeps the
+  free-running tables' value.
 - An enable for the replica regulator (R37), a port change of the dco,
   without which power_off cannot be met.
 - A way to stop the ring during the DOFS search in the circuits (R30). The
