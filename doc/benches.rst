@@ -366,10 +366,11 @@ cycle and its error are those of the loop bench (section 2.2).
 3.2 Result
 ----------
 
-The following table gives the figure of every sample of the clean-clone
-sign-off run of the present design (schematic, the bench ``edge`` of
-``signoff run signoff/mdll.toml``, 10 fixed-seed samples a corner). A
-sample that stopped gives no figure, which the sign-off counts as a miss.
+The following table gives the figure of every sample of a clean-clone
+sign-off run of the present design, with DOFS from the DCAL search
+(schematic, the bench ``edge`` of ``signoff run signoff/mdll.toml`` in
+``.ci/run``, 10 fixed-seed samples a corner). A sample that stopped gives no
+figure, which the sign-off counts as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -380,48 +381,48 @@ sample that stopped gives no figure, which the sign-off counts as a miss.
      - CPU minutes
    * - tt
      - 1
-     - 20.76
-     - 4.69
+     - 18.68
+     - 7.55
    * - tt
      - 2
-     - 18.90
-     - 4.03
+     - 18.71
+     - 8.74
    * - tt
      - 3
-     - no figure: no free-run balance within 6 runs
-     - not printed
+     - 24.25
+     - 8.62
    * - tt
      - 4
-     - 10.84
-     - 3.68
+     - 16.79
+     - 9.42
    * - tt
      - 5
-     - 28.55 (missed)
-     - 2.54
+     - 30.21 (missed)
+     - 9.79
    * - tt
      - 6
-     - 12.45
-     - 4.38
+     - 5.79
+     - 10.04
    * - tt
      - 7
-     - 13.71
-     - 3.94
+     - no figure: no free-run balance within 6 runs
+     - not printed
    * - tt
      - 8
-     - 3.12
-     - 5.23
+     - 26.89 (missed)
+     - 8.93
    * - tt
      - 9
-     - no figure: no free-run balance within 6 runs
-     - not printed
+     - 24.96
+     - 9.34
    * - tt
      - 10
-     - 21.22
-     - 3.98
+     - 2.19
+     - 8.56
    * - ss_hot
      - 1
-     - no figure: no free-run balance within 6 runs
-     - not printed
+     - 9.44
+     - 7.24
    * - ss_hot
      - 2
      - no figure: ngspice time step too small
@@ -432,88 +433,87 @@ sample that stopped gives no figure, which the sign-off counts as a miss.
      - not printed
    * - ss_hot
      - 4
-     - no figure: free-run error at fine code 45 still moved by 2.61 ps
+     - no figure: ngspice time step too small
      - not printed
    * - ss_hot
      - 5
-     - 44.54 (missed)
-     - 4.52
+     - 16.39
+     - 7.38
    * - ss_hot
      - 6
-     - 23.50
-     - 4.30
+     - 27.15 (missed)
+     - 7.75
    * - ss_hot
      - 7
      - no figure: no free-run balance within 6 runs
      - not printed
    * - ss_hot
      - 8
-     - 35.63 (missed)
-     - 4.68
-   * - ss_hot
-     - 9
-     - no figure: the detector decided one way at all 6 pinned levels
+     - no figure: no free-run balance within 6 runs
      - not printed
    * - ss_hot
+     - 9
+     - 10.70
+     - 7.64
+   * - ss_hot
      - 10
-     - no figure: no free-run balance within 6 runs
+     - no figure: ngspice time step too small
      - not printed
    * - ff_cold
      - 1
-     - 14.63
-     - 4.90
+     - 9.85
+     - 9.08
    * - ff_cold
      - 2
-     - 16.37
-     - 5.80
+     - 8.26
+     - 8.54
    * - ff_cold
      - 3
-     - no figure: pinned decisions do not rise once over the fine weights
-     - not printed
+     - 7.82
+     - 8.66
    * - ff_cold
      - 4
-     - 17.06
-     - 4.58
+     - 6.28
+     - 8.91
    * - ff_cold
      - 5
-     - 12.92
-     - 7.15
+     - 8.68
+     - 9.37
    * - ff_cold
      - 6
-     - no figure: free-run error at fine code 67 still moved by 2.70 ps
-     - not printed
+     - 21.53
+     - 6.94
    * - ff_cold
      - 7
-     - 28.88 (missed)
-     - 7.81
+     - 8.11
+     - 6.88
    * - ff_cold
      - 8
-     - 36.19 (missed)
-     - 6.67
+     - 1.93
+     - 8.79
    * - ff_cold
      - 9
-     - no figure: pinned decisions do not rise once over the fine weights
-     - not printed
+     - 6.47
+     - 6.74
    * - ff_cold
      - 10
-     - 9.68
-     - 4.43
+     - 21.27
+     - 7.34
 
-Eighteen of the thirty samples gave a figure, and five of those miss 25 ps
-(28.5 ps at tt, 35.6 and 44.5 ps at ss_hot, 28.9 and 36.2 ps at ff_cold).
-Twelve stopped, five of them because no free-run balance was found within
-six runs and two at ss_hot on a time step too small. A measured sample took
-2.5 to 7.8 CPU minutes against the aim of 4.
+Twenty-three of the thirty samples gave a figure, and three of those miss
+25 ps (30.2 and 26.9 ps at tt, 27.2 ps at ss_hot). Every ff_cold sample
+meets the row (1.9 to 21.5 ps). Seven stopped: four at ss_hot on a time step
+too small and three (tt 7, ss_hot 7 and 8) because no free-run balance was
+found within six runs. A measured sample took 6.7 to 10.0 CPU minutes against
+the aim of 4, of which the DCAL search takes about 2. On the earlier design,
+before the erl change, the DCAL search and the preset inner nodes, eighteen
+samples gave a figure and five of them missed (up to 44.5 ps).
 
-While the design was made, the merged design gave 9.96 ps at tt without
-mismatch (pinned figure 8.08 ps, 3.63 CPU minutes) (``signoff sim
-signoff/mdll.toml edge --corner tt --samples 0 -j 1``). The pinned figure
-takes its error slope from two bracket levels only, and is not meaningful
-where their VCTRLs lie 0.03 mV apart. Some fresh ring runs start 60 to 90 ps
-slow over their first 8 cycles, after which SEL rises right after every
-replaced edge. That fault was seen on the design before the merges and is
-not fixed. The earlier runs and the faults of the bench are given in the
-MDLL design failures log, section 6.
+The nominal sample gave 10.92 ps at tt and 13.74 ps at ff_cold with DOFS from
+the DCAL search, and no balance at ss_hot, on the design before the tripled
+VREP bleed (``signoff sim signoff/mdll.toml edge --corner CORNER --samples
+0`` on the dcal branch). The earlier runs and the faults of the bench are
+given in the MDLL design failures log, section 6.
 
 4. Real-number model (model)
 ============================
