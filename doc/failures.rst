@@ -989,11 +989,18 @@ bench has these faults, found in those runs:
 4. At ff_cold a limit of 2 extension cycles left the error unsettled
    (attempt 14), so the limit is 4.
 
-The failure is open. The samples of the sign-off run on the merged design
-are not yet in, ss_hot was not run because its start level (1.287 V) is a
-guess, and the bench takes 3.6 to 6.1 CPU minutes a sample against an aim of
-4. The DOFS calibration still uses an ideal bench edge, because the circuits
-have no DCAL path (R30), and the slow-start fault is open.
+The failure is open. On the first sign-off run of the merged design 18 of
+30 samples gave a figure and 5 missed (up to 44.5 ps). With the present erl,
+the preset inner nodes, the dump on VREP and DOFS from the DCAL search on
+transistors, 23 of 30 samples gave a figure and 3 missed (30.2 and 26.9 ps at
+tt, 27.2 ps at ss_hot), and every ff_cold sample met the row (bench record,
+section 3.2). Split into its terms in the loop, the replaced cycle's largest
+term is the mux difference, +10.7 ps at tt and -10.6 ps at ff_cold against
+about -4 ps on dco_skew with an ideal SEL (section 23). Four ss_hot samples
+stop on a time step too small and three samples find no free-run balance, a
+sample takes 6.7 to 10.0 CPU minutes against an aim of 4, the DCAL search
+keeps the flip up to one DOFS step on the early side, and the slow-start
+fault is open.
 
 7. Band range at the corner crossings
 =====================================
