@@ -828,13 +828,15 @@ MDLL design failures log, section 11.
 ------------------
 
 Two circuit faults are aimed at rows that the clean design meets, each a
-patch applied to a copy of the project. The first is caught and the second
-is not yet. The fine-scale fault leaves
+patch applied to a copy of the project. Both are caught at every corner, as
+is the logic fault, in the faults check of the clean-clone sign-off run of
+the present design (3 of 3). The fine-scale fault leaves
 idac_fine_scale at 1. The R_L fault draws the VCTRL load as two parallel
 strips. The following table gives the figures of each patched copy against
 the clean design (schematic for the dco bench, model for the model bench,
 runs ``signoff sim signoff/mdll.toml dco --corner CORNER`` and ``signoff sim
-signoff/mdll.toml model --corner tt`` in the patched copy).
+signoff/mdll.toml model --corner tt`` in the patched copy). The fine-scale
+rows were taken on the design before the erl change.
 
 .. list-table::
    :header-rows: 1
@@ -855,11 +857,13 @@ signoff/mdll.toml model --corner tt`` in the patched copy).
      - 1.64 MHz, 7, 73.7 kHz
      - a model row it moves
    * - R_L as two strips
-     - band_high at tt and ss_hot, and band_low
-     - 883.0 and 841.8 MHz, 227.8 and 378.2 MHz
-     - 354.0 and 533.9 MHz, not measured (the ring stops at code 0/0); at
-       ff_cold the bench stops, because only two ring-curve points run
-     - not caught: band_high is unmeasured at ff_cold
+     - band_high at tt, ss_hot and ff_cold, on the design with the present
+       erl and the dump on VREP
+     - 938.0, 911.4 and 890.9 MHz
+     - 381.7, 569.6 and 226.0 MHz; band_low not measured (the ring stops at
+       code 0/0). At ff_cold only two ring-curve points run, and the driven
+       runs start from them
+     - band_high
 
 A third circuit fault, the VBP filter resistor with its w and l swapped,
 raised the noise budget's random jitter at tt from 1.815 to 7.99 ps, under
