@@ -589,11 +589,12 @@ def compile_logic(corner):
         raise SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
 
 
-def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=(), merged=True):
+def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=(), merged=True, extra=None):
     """Closed loop from the presets. The coarse code is held for the whole run,
     so the deck merges its on and off units and their drivers (exact for the
     schematic) and solves with KLU, which is never used for a noise run. With
-    merged=False every coarse unit and kit driver stays in the deck."""
+    merged=False every coarse unit and kit driver stays in the deck. `extra`
+    adds deck parameters, such as a reference step."""
     compile_logic(corner)
     netlist = model_netlist(corner, models) if models else corner.netlist
     cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
@@ -603,6 +604,7 @@ def run_loop(corner, presets, dofs, fine, phase_error, cycles, name, models=(), 
     start = corner.folder / "loop_start.sp"
     start.write_text(".options klu\n")
     params = loop_params(corner, presets, dofs, fine, phase_error, cycles)
+    params.update(extra or {})
     figures = run_deck(corner, name, deck, params, extra_includes=[cells, start], netlist=netlist)
     waves = corner.folder / f"{name}.dat"
     (corner.folder / "loop.dat").replace(waves)

@@ -9,12 +9,10 @@ import sys
 
 import numpy as np
 
-import held_code
 import measure
 import model
-from common import (F_TARGET, FINE_MID, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError, compile_logic,
-                    detector_dcal, detector_trim, held_code_agrees, in_parallel, kit_cell_file, loop_params, main,
-                    model_netlist, nearest_codes, preset_options, run_deck, tuning)
+from common import (F_TARGET, FINE_MID, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError, detector_dcal,
+                    detector_trim, in_parallel, loop_params, main, nearest_codes, preset_options, run_loop, tuning)
 
 STEP_CODES  = 12                # lock code move that the reference step aims at
 STEP_CYCLES = 40                # reference cycles run after the step
@@ -83,20 +81,8 @@ def reference_step(table, ring, middle, presets, cycles, codes=STEP_CODES):
 def run_step_loop(corner, presets, dofs, phase_error, cycles, step, models=(), merged=True):
     """The closed loop of common.run_loop, run on for STEP_CYCLES after the
     lock run with the reference period stepped."""
-    compile_logic(corner)
-    netlist = model_netlist(corner, models) if models else corner.netlist
-    cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1"])
-    deck = "loop.sp"
-    if merged:
-        netlist, deck = held_code.held_loop(corner.folder, netlist, cells, presets["coarse"])
-    start = corner.folder / "loop_start.sp"
-    start.write_text(".options klu\n")
-    params = loop_params(corner, presets, dofs, presets["fine"], phase_error, cycles + STEP_CYCLES)
-    params.update({"step_edge": step["edge"], "step_period": f"{step['period']:.9e}"})
-    run_deck(corner, "loop", deck, params, extra_includes=[cells, start], netlist=netlist)
-    waves = corner.folder / "loop.dat"
-    if merged:
-        held_code_agrees(waves, corner.vdd)
+    waves, _ = run_loop(corner, presets, dofs, presets["fine"], phase_error, cycles + STEP_CYCLES, "loop", models,
+                        merged, extra={"step_edge": step["edge"], "step_period": f"{step['period']:.9e}"})
     return waves
 
 
