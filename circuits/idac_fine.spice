@@ -52,9 +52,9 @@ Cw_y  y   VSS {1e-15+0.2e-15*weight} $ wire load estimate
 * The unused share of the 127 LSB goes to DUMP, which the dco's replica supply
 * VREP holds within a few mV of VCTRL. A carry then moves no steered cascode
 * drain, and no charge from the cells' drains reaches VCTRL. With a diode
-* dump, 60 to 100 mV from VCTRL, the 31/32 carry kicked VCTRL by 4.5 mV at
-* ss_hot. In the off-state VCTRL and VREP sit near VDD, so no cell has a drain
-* to feed.
+* dump, whose voltage follows the dumped current and not VCTRL, the 31/32
+* carry kicked VCTRL by 4.5 mV at ss_hot. In the off-state VREP follows VCTRL
+* up towards VDD; the off-state current has not been measured.
 
 * binary bits
 xb0   F0  DUMP VBPF VBPC VCTRL VDD VSS idac_fine_bit weight=1
