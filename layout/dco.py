@@ -253,13 +253,222 @@ def draw_inv(layout):
 
 
 # ------------------------------------------------------------------------------
+# Keeper latch
+# ------------------------------------------------------------------------------
+
+def draw_latch(layout):
+    """dco_latch: A on track p1, B on track n2; both drains cross the channel."""
+    cell = layout.create_cell("dco_latch")
+    width = cell_width(3)
+    row_body(cell, width)
+    fet(cell, "p", 0, 2, 0.84, 0.35)
+    fet(cell, "n", 0, 2, 0.42, 0.15)
+    to_rail(cell, sd(1), "n")
+    to_rail(cell, sd(1), "p")
+    across(cell, sd(0))
+    across(cell, sd(2))
+
+    # gate B down to n2, gate A up to p1
+    gate_contact(cell, gate(0))
+    gate_contact(cell, gate(1))
+    strip(cell, gate(0), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(1), GATE_Y, TRACK["p1"] + 0.13)
+    track(cell, "n2", gate(0), sd(2), contacts=(gate(0), sd(2)))
+    track(cell, "p1", sd(0), gate(1), contacts=(sd(0), gate(1)))
+
+    pin(cell, MET1, "A", sd(0), TRACK["p1"])
+    pin(cell, MET1, "B", sd(2), TRACK["n2"])
+    pin(cell, MET1, "VCTRL", width / 2, ROW_H)
+    pin(cell, MET1, "VSS", width / 2, 0)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Clocked inverter
+# ------------------------------------------------------------------------------
+# Strips 0 to 10. p: NM | IN | VCTRL, gap, VCTRL | IN | PM | ENB x4 | PM | IN | VCTRL.
+# n: NM | IN | VSS, gap, VSS | IN | PM, and NM | EN | OUT | EN | NM from strip 8.
+# Tracks: p1 PM, p2 OUT, n1 NM, n2 IN; EN and ENB contacts in the channel.
+
+CINV_STRIPS = 11
+CINV_EN     = gate(8)
+CINV_ENB    = gate(5)
+
+
+def draw_cinv(layout):
+    cell = layout.create_cell("dco_cinv")
+    width = cell_width(CINV_STRIPS)
+    row_body(cell, width)
+
+    # devices
+    fet(cell, "p", 0, 1, 0.42, 0.35)  # XMPS
+    fet(cell, "p", 2, 1, 0.84, 0.35)  # XMPD, first finger
+    fet(cell, "p", 3, 4, 0.84, 0.35)  # XMPE
+    fet(cell, "p", 7, 1, 0.84, 0.35)  # XMPD, second finger
+    fet(cell, "n", 0, 1, 0.84, 0.15)  # XMND
+    fet(cell, "n", 2, 1, 0.42, 0.15)  # XMNS
+    fet(cell, "n", 8, 2, 0.84, 0.15)  # XMNE
+
+    # sources and crossings
+    for i in (1, 2):
+        to_rail(cell, sd(i), "n")
+        to_rail(cell, sd(i), "p")
+    to_rail(cell, sd(8), "p")
+    across(cell, sd(0))
+    across(cell, sd(3))
+    strip(cell, sd(9), N_TOP - 0.3, TRACK["p2"] + 0.13)
+
+    # gates
+    poly_bar(cell, gate(0), gate(2))
+    poly_bar(cell, gate(3), gate(6))
+    poly_bar(cell, gate(8), gate(9))
+    for x in (gate(1), gate(7), CINV_ENB, CINV_EN):
+        gate_contact(cell, x)
+    strip(cell, gate(1), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(7), TRACK["n2"] - 0.13, GATE_Y)
+    mcon(cell, CINV_ENB, GATE_Y)
+    mcon(cell, CINV_EN, GATE_Y)
+
+    # tracks
+    track(cell, "p1", sd(3), sd(7), contacts=(sd(3), sd(5), sd(7)))
+    track(cell, "p2", sd(4), sd(9), contacts=(sd(4), sd(6), sd(9)))
+    track(cell, "n1", sd(0), sd(10), contacts=(sd(0), sd(8), sd(10)))
+    track(cell, "n2", gate(1), gate(7), contacts=(gate(1), gate(7)))
+
+    pin(cell, MET1, "IN", gate(4), TRACK["n2"])
+    pin(cell, MET1, "OUT", sd(5), TRACK["p2"])
+    pin(cell, MET1, "EN", CINV_EN, GATE_Y)
+    pin(cell, MET1, "ENB", CINV_ENB, GATE_Y)
+    pin(cell, MET1, "VCTRL", width / 2, ROW_H)
+    pin(cell, MET1, "VSS", width / 2, 0)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Delay stage
+# ------------------------------------------------------------------------------
+# Xip | Xkeep | Xin. OUTN runs on n2 from Xip's drain to the latch's B, OUTP on
+# p1 from the latch's A to Xin's drain.
+
+INV_W   = cell_width(3)
+STAGE_W = 3 * INV_W
+STAGE_PINS = {"INP": (gate(0), GATE_Y), "INN": (2 * INV_W + gate(0), GATE_Y),
+              "OUTP": (2 * INV_W + sd(1), TRACK["p1"]), "OUTN": (sd(1), TRACK["n2"])}
+
+
+def place(parent, child, x, y):
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(grid(x), grid(y))))
+
+
+def draw_stage(layout, inv, latch):
+    cell = layout.create_cell("dco_stage")
+    place(cell, inv, 0, 0)
+    place(cell, latch, INV_W, 0)
+    place(cell, inv, 2 * INV_W, 0)
+    track(cell, "n2", sd(1), INV_W + sd(2), contacts=(sd(1),))
+    track(cell, "p1", INV_W + sd(0), 2 * INV_W + sd(1), contacts=(2 * INV_W + sd(1),))
+
+    for name, (x, y) in STAGE_PINS.items():
+        pin(cell, MET1, name, x, y)
+    pin(cell, MET1, "VCTRL", STAGE_W / 2, ROW_H)
+    pin(cell, MET1, "VSS", STAGE_W / 2, 0)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Edge mux and input stage
+# ------------------------------------------------------------------------------
+# Xap | Xbp | Xkeep | Xbn | Xan. OUTN runs on p2 from Xap to the latch's B
+# strip; OUTP leaves the latch's p1 on met2 for p2 of Xbn and Xan. The input
+# stage is the same drawing with its enables and the off half's inputs tied.
+
+CINV_W = cell_width(CINV_STRIPS)
+MUX_W  = 4 * CINV_W + INV_W
+MUX_X  = {"a_p": 0, "b_p": CINV_W, "keep": 2 * CINV_W, "b_n": 2 * CINV_W + INV_W, "a_n": 3 * CINV_W + INV_W}
+SEL_Y  = GATE_Y
+SELB_Y = 0.86
+MUX_PINS = {"AP": (MUX_X["a_p"] + gate(4), TRACK["n2"]), "BP": (MUX_X["b_p"] + gate(4), TRACK["n2"]),
+            "BN": (MUX_X["b_n"] + gate(4), TRACK["n2"]), "AN": (MUX_X["a_n"] + gate(4), TRACK["n2"]),
+            "OUTN": (MUX_X["a_p"] + sd(4), TRACK["p2"]), "OUTP": (MUX_X["a_n"] + sd(9), TRACK["p2"])}
+
+
+def draw_mux_body(cell, cinv, latch):
+    for name in ("a_p", "b_p", "b_n", "a_n"):
+        place(cell, cinv, MUX_X[name], 0)
+    place(cell, latch, MUX_X["keep"], 0)
+    keep = MUX_X["keep"]
+    track(cell, "p2", MUX_X["a_p"] + sd(4), keep + sd(2), contacts=(keep + sd(2),))
+    track(cell, "p2", MUX_X["b_n"] + sd(4), MUX_X["a_n"] + sd(9))
+    via1(cell, keep + gate(1), TRACK["p1"])
+    via1(cell, MUX_X["b_n"] + sd(4), TRACK["p2"])
+    wire(cell, MET2, [(keep + gate(1), TRACK["p1"]), (MUX_X["b_n"] + sd(4), TRACK["p1"]),
+                      (MUX_X["b_n"] + sd(4), TRACK["p2"])], 0.26)
+
+
+def enables(cell, high, low):
+    """Enable contacts up to the two met3 lines: high passes the B half."""
+    for name in ("a_p", "b_p", "b_n", "a_n"):
+        x0 = MUX_X[name]
+        on_high = {"EN": name.startswith("b"), "ENB": name.startswith("a")}
+        for port, x in (("EN", x0 + CINV_EN), ("ENB", x0 + CINV_ENB)):
+            via1(cell, x, GATE_Y)
+            if on_high[port]:
+                via2(cell, x, SEL_Y)
+            else:
+                wire(cell, MET2, [(x, GATE_Y), (x, SELB_Y)], 0.26)
+                via2(cell, x, SELB_Y)
+    box(cell, MET3, 0, SEL_Y - 0.2, MUX_W, SEL_Y + 0.2)
+    box(cell, MET3, 0, SELB_Y - 0.2, MUX_W, SELB_Y + 0.2)
+    pin(cell, MET3, high, 0.3, SEL_Y)
+    pin(cell, MET3, low, 0.3, SELB_Y)
+
+
+def draw_mux(layout, cinv, latch):
+    cell = layout.create_cell("dco_mux")
+    draw_mux_body(cell, cinv, latch)
+    enables(cell, "SEL", "SELB")
+    for name, (x, y) in MUX_PINS.items():
+        pin(cell, MET1, name, x, y)
+    pin(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
+    pin(cell, MET1, "VSS", MUX_W / 2, 0)
+    return cell
+
+
+def draw_input(layout, cinv, latch):
+    """dco_input: A half always on, B half off with its inputs at VSS."""
+    cell = layout.create_cell("dco_input")
+    draw_mux_body(cell, cinv, latch)
+    enables(cell, "VSS", "VDD")
+    for name in ("b_p", "b_n"):
+        x = MUX_X[name] + gate(4)
+        via1(cell, x, TRACK["n2"])
+        via1(cell, x, 0)
+        wire(cell, MET2, [(x, TRACK["n2"]), (x, 0)], 0.26)
+    via1(cell, 0.6, 0)
+    wire(cell, MET2, [(0.6, 0), (0.6, SEL_Y)], 0.26)
+    via2(cell, 0.6, SEL_Y)
+
+    pins = {"INP": MUX_PINS["AP"], "INN": MUX_PINS["AN"], "OUTP": MUX_PINS["OUTP"], "OUTN": MUX_PINS["OUTN"]}
+    for name, (x, y) in pins.items():
+        pin(cell, MET1, name, x, y)
+    pin(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
+    pin(cell, MET1, "VSS", MUX_W / 2, 0)
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    draw_inv(layout)
+    inv = draw_inv(layout)
+    latch = draw_latch(layout)
+    cinv = draw_cinv(layout)
+    draw_stage(layout, inv, latch)
+    draw_mux(layout, cinv, latch)
+    draw_input(layout, cinv, latch)
     layout.write(path)
 
 
