@@ -457,6 +457,86 @@ def draw_input(layout, cinv, latch):
 
 
 # ------------------------------------------------------------------------------
+# Tap restorer
+# ------------------------------------------------------------------------------
+# Strips 0 to 18 on VDD. n: XMNO | XMNA x4 | XMNB x4 | XMND, p: XMPO x4 | the
+# level shifter's four devices in one diffusion | XMPD x4. A and B each join
+# their n drains (n1), their p side and their output gates over a met2 riser
+# at strips 8 and 10. Only the input pair is LVT.
+
+RESTORE_STRIPS = 19
+RESTORE_W      = cell_width(RESTORE_STRIPS)
+RESTORE_PINS   = {"INP": (gate(5), TRACK["n2"]), "INN": (gate(12), TRACK["n2"]),
+                  "OUT": (sd(2), TRACK["p2"]), "OUTB": (sd(16), TRACK["p2"])}
+
+
+def draw_restore(layout):
+    cell = layout.create_cell("ring_restore")
+    width = RESTORE_W
+    row_body(cell, width, lvt=False)
+    for first in (4, 10):
+        box(cell, LVTN, sd(first) - 0.35, N_TOP - 0.68, sd(first + 4) + 0.35, N_TOP + 0.18)
+
+    # devices
+    fet(cell, "n", 0, 2, 0.5, 0.15)    # XMNO
+    fet(cell, "n", 4, 4, 0.5, 0.15)    # XMNA
+    fet(cell, "n", 10, 4, 0.5, 0.15)   # XMNB
+    fet(cell, "n", 16, 2, 0.5, 0.15)   # XMND
+    fet(cell, "p", 0, 4, 0.5, 0.15)    # XMPO
+    fet(cell, "p", 7, 4, 0.84, 0.15)   # XMPIA, XMPA, XMPB, XMPIB
+    fet(cell, "p", 14, 4, 0.5, 0.15)   # XMPD
+
+    # sources, outputs and drains
+    for i in (1, 5, 7, 11, 13, 17):
+        to_rail(cell, sd(i), "n")
+    for i in (1, 3, 9, 15, 17):
+        to_rail(cell, sd(i), "p")
+    for i in (0, 2, 16, 18):
+        across(cell, sd(i))
+    for i in (0, 2, 4, 14, 16, 18):
+        strip(cell, sd(i), P_BOTTOM, TRACK["p2"] + 0.13)
+    for i in (4, 6, 8, 10, 12, 14):
+        strip(cell, sd(i), TRACK["n1"] - 0.13, N_TOP)
+
+    # gates
+    poly_bar(cell, gate(0), gate(3))
+    poly_bar(cell, gate(4), gate(7))
+    poly_bar(cell, gate(10), gate(13))
+    poly_bar(cell, gate(14), gate(17))
+    for i in (1, 5, 8, 9, 12, 15):
+        gate_contact(cell, gate(i))
+    strip(cell, gate(5), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(12), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(8), GATE_Y, TRACK["p2"] + 0.13)
+    strip(cell, gate(9), GATE_Y, TRACK["p1"] + 0.13)
+    mcon(cell, gate(5), TRACK["n2"])
+    mcon(cell, gate(12), TRACK["n2"])
+
+    # outputs
+    track(cell, "p2", sd(0), sd(4), contacts=(sd(0), sd(2), sd(4)))
+    track(cell, "p2", sd(14), sd(18), contacts=(sd(14), sd(16), sd(18)))
+
+    # A and B
+    track(cell, "n1", sd(4), sd(8), contacts=(sd(4), sd(6), sd(8)), vias=(sd(8),))
+    track(cell, "p1", sd(7), gate(9), contacts=(sd(7), gate(9)), vias=(sd(8),))
+    track(cell, "n1", sd(10), sd(14), contacts=(sd(10), sd(12), sd(14)), vias=(sd(10),))
+    track(cell, "p2", gate(8), sd(11), contacts=(gate(8), sd(11)), vias=(sd(10),))
+    for x in (gate(1), gate(15)):
+        mcon(cell, x, GATE_Y)
+        via1(cell, x, GATE_Y)
+    wire(cell, MET2, [(sd(8), TRACK["n1"]), (sd(8), TRACK["p1"])], 0.26)
+    wire(cell, MET2, [(sd(10), TRACK["n1"]), (sd(10), TRACK["p2"])], 0.26)
+    wire(cell, MET2, [(gate(1), GATE_Y), (sd(8), GATE_Y)], 0.26)
+    wire(cell, MET2, [(sd(10), GATE_Y), (gate(15), GATE_Y)], 0.26)
+
+    for name, (x, y) in RESTORE_PINS.items():
+        pin(cell, MET1, name, x, y)
+    pin(cell, MET1, "VDD", width / 2, ROW_H)
+    pin(cell, MET1, "VSS", width / 2, 0)
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -469,6 +549,7 @@ def main(path):
     draw_stage(layout, inv, latch)
     draw_mux(layout, cinv, latch)
     draw_input(layout, cinv, latch)
+    draw_restore(layout)
     layout.write(path)
 
 
