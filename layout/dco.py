@@ -122,6 +122,7 @@ def stack(cell, x, y, top):
         via2(cell, x, y)
     if top >= 4:
         via3(cell, x, y)
+        square(cell, MET3, x, y, 0.25)
 
 
 def track(cell, name, x1, x2, contacts=(), vias=()):
@@ -378,36 +379,36 @@ def draw_stage(layout, inv, latch):
 # ------------------------------------------------------------------------------
 # Edge mux and input stage
 # ------------------------------------------------------------------------------
-# Xap | Xbp | Xkeep | Xbn | Xan. OUTN runs on p2 from Xap to the latch's B
-# strip; OUTP leaves the latch's p1 on met2 for p2 of Xbn and Xan. The input
+# Xap | Xbp | Xkeep | Xan | Xbn. OUTN runs on p2 from Xap to the latch's B
+# strip; OUTP leaves the latch's p1 on met2 for p2 of Xan and Xbn. The input
 # stage is the same drawing with its enables and the off half's inputs tied.
 
 CINV_W = cell_width(CINV_STRIPS)
 MUX_W  = 4 * CINV_W + INV_W
-MUX_X  = {"a_p": 0, "b_p": CINV_W, "keep": 2 * CINV_W, "b_n": 2 * CINV_W + INV_W, "a_n": 3 * CINV_W + INV_W}
+MUX_X  = {"a_p": 0, "b_p": CINV_W, "keep": 2 * CINV_W, "a_n": 2 * CINV_W + INV_W, "b_n": 3 * CINV_W + INV_W}
 SEL_Y  = GATE_Y
 SELB_Y = 0.86
 MUX_PINS = {"AP": (MUX_X["a_p"] + gate(4), TRACK["n2"]), "BP": (MUX_X["b_p"] + gate(4), TRACK["n2"]),
-            "BN": (MUX_X["b_n"] + gate(4), TRACK["n2"]), "AN": (MUX_X["a_n"] + gate(4), TRACK["n2"]),
-            "OUTN": (MUX_X["a_p"] + sd(4), TRACK["p2"]), "OUTP": (MUX_X["a_n"] + sd(9), TRACK["p2"])}
+            "AN": (MUX_X["a_n"] + gate(4), TRACK["n2"]), "BN": (MUX_X["b_n"] + gate(4), TRACK["n2"]),
+            "OUTN": (MUX_X["a_p"] + sd(4), TRACK["p2"]), "OUTP": (MUX_X["b_n"] + sd(9), TRACK["p2"])}
 
 
 def draw_mux_body(cell, cinv, latch):
-    for name in ("a_p", "b_p", "b_n", "a_n"):
+    for name in ("a_p", "b_p", "a_n", "b_n"):
         place(cell, cinv, MUX_X[name], 0)
     place(cell, latch, MUX_X["keep"], 0)
-    keep = MUX_X["keep"]
+    keep, right = MUX_X["keep"], MUX_X["a_n"]
     track(cell, "p2", MUX_X["a_p"] + sd(4), keep + sd(2), contacts=(keep + sd(2),))
-    track(cell, "p2", MUX_X["b_n"] + sd(4), MUX_X["a_n"] + sd(9))
+    track(cell, "p2", right + sd(4), MUX_X["b_n"] + sd(9))
     via1(cell, keep + gate(1), TRACK["p1"])
-    via1(cell, MUX_X["b_n"] + sd(4), TRACK["p2"])
-    wire(cell, MET2, [(keep + gate(1), TRACK["p1"]), (MUX_X["b_n"] + sd(4), TRACK["p1"]),
-                      (MUX_X["b_n"] + sd(4), TRACK["p2"])], 0.26)
+    via1(cell, right + sd(4), TRACK["p2"])
+    wire(cell, MET2, [(keep + gate(1), TRACK["p1"]), (right + sd(4), TRACK["p1"]),
+                      (right + sd(4), TRACK["p2"])], 0.26)
 
 
 def enables(cell, high, low):
     """Enable contacts up to the two met3 lines: high passes the B half."""
-    for name in ("a_p", "b_p", "b_n", "a_n"):
+    for name in ("a_p", "b_p", "a_n", "b_n"):
         x0 = MUX_X[name]
         on_high = {"EN": name.startswith("b"), "ENB": name.startswith("a")}
         for port, x in (("EN", x0 + CINV_EN), ("ENB", x0 + CINV_ENB)):
@@ -537,6 +538,259 @@ def draw_restore(layout):
 
 
 # ------------------------------------------------------------------------------
+# Replica supply regulator
+# ------------------------------------------------------------------------------
+# The regulator's area below the replica row. Its four pins are met3 and met4
+# stubs on its top edge, which the supply columns and the VREP drop reach.
+
+VREP_W, VREP_H = 110.0, 80.0
+
+
+def draw_vrep(layout, stubs):
+    cell = layout.create_cell("dco_vrep")
+    for name, (layer, x) in stubs.items():
+        box(cell, layer, x - 0.4, VREP_H - 1.0, x + 0.4, VREP_H)
+        label(cell, layer, name, x, VREP_H - 0.5)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+# Four rows above the regulator: the replica path on VREP, its restorer row on
+# VDD, the ring on VCTRL and the ring's restorer row. The ring row is the
+# replica row moved up by ROW_STEP, and each restorer row lies ROW_STEP / 2
+# above its path, so stage outputs, taps and restorers repeat exactly.
+
+X_REF     = 3.0
+X_MUX     = X_REF + 2 * INV_W
+X_STAGE1  = X_MUX + MUX_W
+X_STAGE2  = X_STAGE1 + STAGE_W
+X_END     = X_STAGE2 + STAGE_W
+ROW_STEP  = 12.0
+Y_REP     = VREP_H + 4.0
+Y_REP_TAP = Y_REP + ROW_STEP / 2
+Y_RING    = Y_REP + ROW_STEP
+Y_RING_TAP = Y_RING + ROW_STEP / 2
+BLOCK_W   = VREP_W
+BLOCK_H   = Y_RING_TAP + 4.5
+
+# Feedback legs: both pairs leave stage 2 at the same two columns right of the
+# row, and each lane is placed so that the ring's A run and the replica's B run
+# have equal length (see ring_lanes).
+LEG_P, LEG_N = X_END + 0.3, X_END + 0.9
+LANE_PH_N    = -0.6
+LANE_PRE_N   = -1.25
+LANE_PRE_P   = -1.9
+LANE_REFR_N  = -2.55
+LANE_REFR_P  = -3.2
+STAGE_OUT_P  = (STAGE_W / 2 + 1.0, TRACK["p1"])
+STAGE_OUT_N  = (1.6, TRACK["n2"])
+TAP_RESTORE  = 11.435
+
+# Supply columns right of the rows
+COL_VSS, COL_VDD, COL_VCTRL = X_END + 2.0, X_END + 3.2, X_END + 4.4
+DROP_VREP = 48.0
+STRAP_W   = 2.0
+
+
+def mux_inputs():
+    """Pick the mux's input columns so the A and B runs of each pair match.
+
+    A run: down from stage 2 to its lane, along, and up to the A input. B run:
+    up by ROW_STEP from the replica stage 2 and along to the B input. Equal
+    length needs x_B - x_A = 2 (lane - y_out + ROW_STEP / 2).
+    """
+    x_ap = MUX_X["a_p"] + 5.0
+    x_an = MUX_X["a_n"] + 2.96
+    x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P[1] + ROW_STEP / 2)
+    x_bn = x_an + 2 * (LANE_PRE_N - STAGE_OUT_N[1] + ROW_STEP / 2)
+    return x_ap, x_an, x_bp, x_bn
+
+
+# ------------------------------------------------------------------------------
+# Ring and replica paths
+# ------------------------------------------------------------------------------
+
+def restorer(top, cell, right, y):
+    """A restorer turned over about x, so INN lies left of INP."""
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90, grid(right), grid(y))))
+
+
+def path_rows(top, x0, y0, head, stage, crossed):
+    """One path from its mux (or input stage) to stage 2, with its local wires.
+
+    Stage 2 of the ring takes stage 1's outputs crossed, the replica's straight.
+    """
+    s1, s2 = x0 + MUX_W, x0 + MUX_W + STAGE_W
+    place(top, head, x0, y0)
+    place(top, stage, s1, y0)
+    place(top, stage, s2, y0)
+
+    # head OUTP to stage 1 INP
+    stack(top, x0 + 30.4, y0 + TRACK["p2"], 3)
+    wire(top, MET3, [(x0 + 30.4, y0 + TRACK["p2"]), (s1 + gate(0), y0 + TRACK["p2"])], 0.3)
+    via2(top, s1 + gate(0), y0 + TRACK["p2"])
+    wire(top, MET2, [(s1 + gate(0), y0 + TRACK["p2"]), (s1 + gate(0), y0 + GATE_Y)], 0.26)
+    via1(top, s1 + gate(0), y0 + GATE_Y)
+
+    # head OUTN to stage 1 INN
+    via1(top, x0 + 15.5, y0 + TRACK["p2"])
+    wire(top, MET2, [(x0 + 15.5, y0 + TRACK["p2"]), (x0 + 15.5, y0 + LANE_PH_N)], 0.26)
+    via2(top, x0 + 15.5, y0 + LANE_PH_N)
+    wire(top, MET3, [(x0 + 15.5, y0 + LANE_PH_N), (s1 + 4.655, y0 + LANE_PH_N)], 0.3)
+    via2(top, s1 + 4.655, y0 + LANE_PH_N)
+    wire(top, MET2, [(s1 + 4.655, y0 + LANE_PH_N), (s1 + 4.655, y0 + GATE_Y)], 0.26)
+    via1(top, s1 + 4.655, y0 + GATE_Y)
+
+    # stage 1 to stage 2 and to the tap restorer above
+    to_n, to_p = (s2 + gate(0), s2 + 4.655) if crossed else (s2 + 4.655, s2 + gate(0))
+    tap_n, tap_p = s1 + 2.5, s1 + 7.33
+    via1(top, tap_n, y0 + TRACK["n2"])
+    wire(top, MET2, [(tap_n, y0 + 0.3), (tap_n, y0 + ROW_STEP / 2 + TRACK["n2"])], 0.26)
+    via2(top, tap_n, y0 + 0.3)
+    wire(top, MET3, [(tap_n, y0 + 0.3), (to_n, y0 + 0.3)], 0.3)
+    via2(top, to_n, y0 + 0.3)
+    wire(top, MET2, [(to_n, y0 + 0.3), (to_n, y0 + GATE_Y)], 0.26)
+    via1(top, to_n, y0 + GATE_Y)
+
+    via1(top, s1 + 4.5, y0 + TRACK["p1"])
+    wire(top, MET2, [(s1 + 4.5, y0 + TRACK["p1"]), (s1 + 4.5, y0 + 3.25)], 0.26)
+    via2(top, s1 + 4.5, y0 + 3.25)
+    wire(top, MET3, [(s1 + 4.5, y0 + 3.25), (max(to_p, tap_p), y0 + 3.25)], 0.3)
+    via2(top, to_p, y0 + 3.25)
+    wire(top, MET2, [(to_p, y0 + 3.25), (to_p, y0 + GATE_Y)], 0.26)
+    via1(top, to_p, y0 + GATE_Y)
+    via2(top, tap_p, y0 + 3.25)
+    wire(top, MET2, [(tap_p, y0 + 3.25), (tap_p, y0 + ROW_STEP / 2 + TRACK["n2"])], 0.26)
+    via1(top, tap_p, y0 + ROW_STEP / 2 + TRACK["n2"])
+    via1(top, tap_n, y0 + ROW_STEP / 2 + TRACK["n2"])
+
+    # stage 2 outputs out to the feedback legs
+    for (x, y), leg in ((STAGE_OUT_P, LEG_P), (STAGE_OUT_N, LEG_N)):
+        stack(top, s2 + x, y0 + y, 3)
+        wire(top, MET3, [(s2 + x, y0 + y), (leg, y0 + y)], 0.3)
+        via2(top, leg, y0 + y)
+
+    # supply strap contacts
+    for x in (x0 + 1.0, x0 + 4.0, x0 + 7.0, x0 + 10.0, x0 + 13.0, x0 + 18.5, x0 + 23.0,
+              x0 + 26.0, x0 + 29.0, x0 + 31.8, s1 + 1.2, s1 + 3.5, s2 + 5.5):
+        stack(top, x, y0 + ROW_H, 4)
+
+
+def feedback(top, name, leg, y_from, lane, x_to):
+    """A feedback run: leg, lane and riser to a mux input on track n2."""
+    wire(top, MET2, [(leg, y_from), (leg, lane)], 0.26)
+    via2(top, leg, lane)
+    wire(top, MET3, [(leg, lane), (x_to, lane)], 0.3)
+    via2(top, x_to, lane)
+    wire(top, MET2, [(x_to, lane), (x_to, Y_RING + TRACK["n2"])], 0.26)
+    via1(top, x_to, Y_RING + TRACK["n2"])
+    label(top, MET3, name, (leg + x_to) / 2, lane)
+    return abs(y_from - lane) + abs(leg - x_to) + abs(Y_RING + TRACK["n2"] - lane)
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+def draw_top(layout, cells):
+    top = layout.create_cell("dco")
+    stubs = {"VSS": (MET3, COL_VSS), "VDD": (MET3, COL_VDD), "VCTRL": (MET3, COL_VCTRL), "VREP": (MET4, DROP_VREP)}
+    place(top, draw_vrep(layout, stubs), 0, 0)
+
+    # rows
+    path_rows(top, X_MUX, Y_RING, cells["mux"], cells["stage"], crossed=True)
+    path_rows(top, X_MUX, Y_REP, cells["input"], cells["stage"], crossed=False)
+    place(top, cells["inv"], X_REF, Y_REP)             # Xvn
+    place(top, cells["inv"], X_REF + INV_W, Y_REP)     # Xvp
+    restorer(top, cells["restore"], X_STAGE1 + TAP_RESTORE, Y_RING_TAP)   # Xtd1
+    restorer(top, cells["restore"], X_STAGE1 + TAP_RESTORE, Y_REP_TAP)    # Xtr1
+    restorer(top, cells["restore"], X_MUX + 24.935, Y_REP_TAP)            # Xtin
+
+    # input stage taps
+    for x in (X_MUX + 16.0, X_MUX + 20.83):
+        via1(top, x, Y_REP + TRACK["p2"])
+        wire(top, MET2, [(x, Y_REP + TRACK["p2"]), (x, Y_REP_TAP + TRACK["n2"])], 0.26)
+        via1(top, x, Y_REP_TAP + TRACK["n2"])
+
+    # ================================================================ feedback
+    x_ap, x_an, x_bp, x_bn = mux_inputs()
+    lengths = {
+        "PRE_P": feedback(top, "PRE_P", LEG_P, Y_RING + STAGE_OUT_P[1], Y_RING + LANE_PRE_P, X_MUX + x_ap),
+        "PRE_N": feedback(top, "PRE_N", LEG_N, Y_RING + STAGE_OUT_N[1], Y_RING + LANE_PRE_N, X_MUX + x_an),
+        "REFR_P": feedback(top, "REFR_P", LEG_P, Y_REP + STAGE_OUT_P[1], Y_RING + LANE_REFR_P, X_MUX + x_bp),
+        "REFR_N": feedback(top, "REFR_N", LEG_N, Y_REP + STAGE_OUT_N[1], Y_RING + LANE_REFR_N, X_MUX + x_bn)}
+
+    # ================================================================ reference drivers
+    xvn, xvp = X_REF, X_REF + INV_W
+    stack(top, xvn + gate(0), Y_REP + GATE_Y, 3)
+    wire(top, MET3, [(xvn + gate(0), Y_REP + GATE_Y), (0, Y_REP + GATE_Y)], 0.3)
+    label(top, MET3, "REF_P", 0.2, Y_REP + GATE_Y)
+    via1(top, xvp + gate(0), Y_REP + GATE_Y)
+    wire(top, MET2, [(xvp + gate(0), Y_REP + GATE_Y), (xvp + gate(0), Y_REP - 0.45)], 0.26)
+    via2(top, xvp + gate(0), Y_REP - 0.45)
+    wire(top, MET3, [(xvp + gate(0), Y_REP - 0.45), (0, Y_REP - 0.45)], 0.3)
+    label(top, MET3, "REF_N", 0.2, Y_REP - 0.45)
+
+    stack(top, xvp + sd(1), Y_REP + TRACK["p2"], 3)
+    wire(top, MET3, [(xvp + sd(1), Y_REP + TRACK["p2"]), (X_MUX + 1.5, Y_REP + TRACK["p2"])], 0.3)
+    via2(top, X_MUX + 1.5, Y_REP + TRACK["p2"])
+    wire(top, MET2, [(X_MUX + 1.5, Y_REP + TRACK["p2"]), (X_MUX + 1.5, Y_REP + TRACK["n2"])], 0.26)
+    via1(top, X_MUX + 1.5, Y_REP + TRACK["n2"])
+
+    stack(top, xvn + sd(1), Y_REP + TRACK["p2"], 3)
+    wire(top, MET3, [(xvn + sd(1), Y_REP + TRACK["p2"]), (xvn + sd(1), Y_REP + 4.2),
+                     (X_MUX + 21.6, Y_REP + 4.2)], 0.3)
+    via2(top, X_MUX + 21.6, Y_REP + 4.2)
+    wire(top, MET2, [(X_MUX + 21.6, Y_REP + 4.2), (X_MUX + 21.6, Y_REP + TRACK["n2"])], 0.26)
+    via1(top, X_MUX + 21.6, Y_REP + TRACK["n2"])
+    stack(top, X_REF + INV_W, Y_REP + ROW_H, 4)
+
+    # input stage enables: the B half's high line is VDD from the replica restorer row
+    via2(top, X_MUX + 0.15, Y_REP + SELB_Y)
+    wire(top, MET2, [(X_MUX + 0.15, Y_REP + SELB_Y), (X_MUX + 0.15, Y_REP_TAP + ROW_H)], 0.26)
+    via1(top, X_MUX + 0.15, Y_REP_TAP + ROW_H)
+
+    # ================================================================ supplies
+    # VCTRL strap over the ring's supply rail. The coarse and fine DACs connect
+    # at its left end, on the block edge.
+    box(top, MET4, 0, Y_RING + ROW_H - STRAP_W / 2, COL_VCTRL + 0.5, Y_RING + ROW_H + STRAP_W / 2)
+    via3(top, COL_VCTRL, Y_RING + ROW_H)
+    label(top, MET4, "VCTRL", 0.5, Y_RING + ROW_H)
+
+    # VREP strap over the replica row, down to the regulator. The fine DAC's
+    # dump joins it at its left end.
+    box(top, MET4, X_REF - 1.0, Y_REP + ROW_H - STRAP_W / 2, X_END, Y_REP + ROW_H + STRAP_W / 2)
+    box(top, MET4, DROP_VREP - 1.0, VREP_H - 1.0, DROP_VREP + 1.0, Y_REP + ROW_H)
+    label(top, MET4, "VREP", X_REF - 0.5, Y_REP + ROW_H)
+
+    # rails out to the columns
+    for y in (Y_REP, Y_RING):
+        box(top, MET1, X_END, y - RAIL_HALF, COL_VSS + 0.5, y + RAIL_HALF)
+    for y in (Y_REP_TAP, Y_RING_TAP):
+        box(top, MET1, X_MUX - 0.2 if y == Y_REP_TAP else X_STAGE1 - 2.0, y - RAIL_HALF, COL_VSS + 0.5, y + RAIL_HALF)
+        box(top, MET1, X_MUX - 0.2 if y == Y_REP_TAP else X_STAGE1 - 2.0, y + ROW_H - RAIL_HALF,
+            COL_VDD + 0.5, y + ROW_H + RAIL_HALF)
+    for y in (Y_REP, Y_REP_TAP, Y_RING, Y_RING_TAP):
+        stack(top, COL_VSS, y, 3)
+    for y in (Y_REP_TAP, Y_RING_TAP):
+        stack(top, COL_VDD, y + ROW_H, 3)
+    box(top, MET3, COL_VSS - 0.4, VREP_H - 1.0, COL_VSS + 0.4, Y_RING_TAP + 0.3)
+    box(top, MET3, COL_VDD - 0.4, VREP_H - 1.0, COL_VDD + 0.4, Y_RING_TAP + ROW_H + 0.3)
+    box(top, MET3, COL_VCTRL - 0.4, VREP_H - 1.0, COL_VCTRL + 0.4, Y_RING + ROW_H + 0.3)
+    label(top, MET3, "VSS", COL_VSS, Y_RING)
+    label(top, MET3, "VDD", COL_VDD, Y_RING_TAP + ROW_H)
+
+    # ================================================================ ports
+    label(top, MET3, "SEL", X_MUX + 0.3, Y_RING + SEL_Y)
+    label(top, MET3, "SELB", X_MUX + 0.3, Y_RING + SELB_Y)
+    label(top, MET3, "PH_P", X_STAGE1 - 1.0, Y_RING + TRACK["p2"])
+    label(top, MET3, "PH_N", X_STAGE1 - 1.0, Y_RING + LANE_PH_N)
+    return top, lengths
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -546,11 +800,12 @@ def main(path):
     inv = draw_inv(layout)
     latch = draw_latch(layout)
     cinv = draw_cinv(layout)
-    draw_stage(layout, inv, latch)
-    draw_mux(layout, cinv, latch)
-    draw_input(layout, cinv, latch)
-    draw_restore(layout)
+    cells = {"inv": inv, "stage": draw_stage(layout, inv, latch), "mux": draw_mux(layout, cinv, latch),
+             "input": draw_input(layout, cinv, latch), "restore": draw_restore(layout)}
+    _, lengths = draw_top(layout, cells)
     layout.write(path)
+    for name, length in lengths.items():
+        print(f"{name:7s} feedback run {length:7.2f} um")
 
 
 if __name__ == "__main__":
