@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 BUILD   := build
 RTL     := rtl/reset_sync.sv rtl/sync2.sv rtl/start_control.sv rtl/sequencer.sv \
@@ -14,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl lint models loop loop-full model crossings review plot tuning test test-unit test-logic logic-bench signoff clean
+.PHONY: all setup rtl lint models layout layout-plot loop loop-full model crossings review plot tuning test test-unit test-logic logic-bench signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -43,6 +44,19 @@ models: bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.sp
 
 bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice: bench/standins/make_idac_model.py
 	$(PYTHON) bench/standins/make_idac_model.py
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(BUILD)/gds/dco.gds
+
+$(BUILD)/gds/dco.gds: layout/dco.py
+	@mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/dco.py $@
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/gds/dco.gds doc/img/dco_layout.png
 
 # ------------------------------------------------------------------------------
 # Main job and review benches
@@ -105,7 +119,7 @@ test-logic:
 logic-bench:
 	$(PYTHON) tests/logic/run_logic_bench.py --folder $(BUILD)/tests/logic
 
-signoff:
+signoff: layout
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 

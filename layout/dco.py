@@ -28,6 +28,7 @@ MET4  = (71, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 LVTN  = (125, 44)
+BOUNDARY = (235, 4)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ------------------------------------------------------------------------------
@@ -548,6 +549,7 @@ VREP_W, VREP_H = 110.0, 80.0
 
 def draw_vrep(layout, stubs):
     cell = layout.create_cell("dco_vrep")
+    box(cell, BOUNDARY, 0, 0, VREP_W, VREP_H)
     for name, (layer, x) in stubs.items():
         box(cell, layer, x - 0.4, VREP_H - 1.0, x + 0.4, VREP_H)
         label(cell, layer, name, x, VREP_H - 0.5)
@@ -576,14 +578,15 @@ BLOCK_W   = VREP_W
 BLOCK_H   = Y_RING_TAP + 4.5
 
 # Feedback legs: both pairs leave stage 2 at the same two columns right of the
-# row, and each lane is placed so that the ring's A run and the replica's B run
-# have equal length (see ring_lanes).
+# row, and the mux input columns are chosen so that the ring's A run and the
+# replica's B run have equal length (see mux_inputs). The lanes are 1.1 um or
+# more apart to keep the pair's coupling down.
 LEG_P, LEG_N = X_END + 0.3, X_END + 0.9
 LANE_PH_N    = -0.6
-LANE_PRE_N   = -1.25
 LANE_PRE_P   = -1.9
-LANE_REFR_N  = -2.55
-LANE_REFR_P  = -3.2
+LANE_PRE_N   = -3.0
+LANE_REFR_P  = -4.2
+LANE_REFR_N  = -5.4
 STAGE_OUT_P  = (STAGE_W / 2 + 1.0, TRACK["p1"])
 STAGE_OUT_N  = (1.6, TRACK["n2"])
 TAP_RESTORE  = 11.435
@@ -602,7 +605,7 @@ def mux_inputs():
     length needs x_B - x_A = 2 (lane - y_out + ROW_STEP / 2).
     """
     x_ap = MUX_X["a_p"] + 5.0
-    x_an = MUX_X["a_n"] + 2.96
+    x_an = MUX_X["a_n"] + 4.8
     x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P[1] + ROW_STEP / 2)
     x_bn = x_an + 2 * (LANE_PRE_N - STAGE_OUT_N[1] + ROW_STEP / 2)
     return x_ap, x_an, x_bp, x_bn
@@ -696,6 +699,7 @@ def feedback(top, name, leg, y_from, lane, x_to):
 
 def draw_top(layout, cells):
     top = layout.create_cell("dco")
+    box(top, BOUNDARY, 0, 0, BLOCK_W, BLOCK_H)
     stubs = {"VSS": (MET3, COL_VSS), "VDD": (MET3, COL_VDD), "VCTRL": (MET3, COL_VCTRL), "VREP": (MET4, DROP_VREP)}
     place(top, draw_vrep(layout, stubs), 0, 0)
 
