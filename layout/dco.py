@@ -223,10 +223,6 @@ def across(cell, x):
     strip(cell, x, N_TOP - 0.3, P_BOTTOM + 0.3)
 
 
-def pin(cell, layer, text, x, y):
-    label(cell, layer, text, x, y)
-
-
 # ------------------------------------------------------------------------------
 # Delay inverter
 # ------------------------------------------------------------------------------
@@ -247,10 +243,10 @@ def draw_inv(layout):
     mcon(cell, gate(0), GATE_Y)
     mcon(cell, sd(1), TRACK["p2"])
 
-    pin(cell, MET1, "IN", gate(0), GATE_Y)
-    pin(cell, MET1, "OUT", sd(1), TRACK["p2"])
-    pin(cell, MET1, "VCTRL", width / 2, ROW_H)
-    pin(cell, MET1, "VSS", width / 2, 0)
+    label(cell, MET1, "IN", gate(0), GATE_Y)
+    label(cell, MET1, "OUT", sd(1), TRACK["p2"])
+    label(cell, MET1, "VCTRL", width / 2, ROW_H)
+    label(cell, MET1, "VSS", width / 2, 0)
     return cell
 
 
@@ -278,10 +274,10 @@ def draw_latch(layout):
     track(cell, "n2", gate(0), sd(2), contacts=(gate(0), sd(2)))
     track(cell, "p1", sd(0), gate(1), contacts=(sd(0), gate(1)))
 
-    pin(cell, MET1, "A", sd(0), TRACK["p1"])
-    pin(cell, MET1, "B", sd(2), TRACK["n2"])
-    pin(cell, MET1, "VCTRL", width / 2, ROW_H)
-    pin(cell, MET1, "VSS", width / 2, 0)
+    label(cell, MET1, "A", sd(0), TRACK["p1"])
+    label(cell, MET1, "B", sd(2), TRACK["n2"])
+    label(cell, MET1, "VCTRL", width / 2, ROW_H)
+    label(cell, MET1, "VSS", width / 2, 0)
     return cell
 
 
@@ -337,12 +333,12 @@ def draw_cinv(layout):
     track(cell, "n1", sd(0), sd(10), contacts=(sd(0), sd(8), sd(10)))
     track(cell, "n2", gate(1), gate(7), contacts=(gate(1), gate(7)))
 
-    pin(cell, MET1, "IN", gate(4), TRACK["n2"])
-    pin(cell, MET1, "OUT", sd(5), TRACK["p2"])
-    pin(cell, MET1, "EN", CINV_EN, GATE_Y)
-    pin(cell, MET1, "ENB", CINV_ENB, GATE_Y)
-    pin(cell, MET1, "VCTRL", width / 2, ROW_H)
-    pin(cell, MET1, "VSS", width / 2, 0)
+    label(cell, MET1, "IN", gate(4), TRACK["n2"])
+    label(cell, MET1, "OUT", sd(5), TRACK["p2"])
+    label(cell, MET1, "EN", CINV_EN, GATE_Y)
+    label(cell, MET1, "ENB", CINV_ENB, GATE_Y)
+    label(cell, MET1, "VCTRL", width / 2, ROW_H)
+    label(cell, MET1, "VSS", width / 2, 0)
     return cell
 
 
@@ -371,9 +367,9 @@ def draw_stage(layout, inv, latch):
     track(cell, "p1", INV_W + sd(0), 2 * INV_W + sd(1), contacts=(2 * INV_W + sd(1),))
 
     for name, (x, y) in STAGE_PINS.items():
-        pin(cell, MET1, name, x, y)
-    pin(cell, MET1, "VCTRL", STAGE_W / 2, ROW_H)
-    pin(cell, MET1, "VSS", STAGE_W / 2, 0)
+        label(cell, MET1, name, x, y)
+    label(cell, MET1, "VCTRL", STAGE_W / 2, ROW_H)
+    label(cell, MET1, "VSS", STAGE_W / 2, 0)
     return cell
 
 
@@ -421,8 +417,8 @@ def enables(cell, high, low):
                 via2(cell, x, SELB_Y)
     box(cell, MET3, 0, SEL_Y - 0.2, MUX_W, SEL_Y + 0.2)
     box(cell, MET3, 0, SELB_Y - 0.2, MUX_W, SELB_Y + 0.2)
-    pin(cell, MET3, high, 0.3, SEL_Y)
-    pin(cell, MET3, low, 0.3, SELB_Y)
+    label(cell, MET3, high, 0.3, SEL_Y)
+    label(cell, MET3, low, 0.3, SELB_Y)
 
 
 def draw_mux(layout, cinv, latch):
@@ -430,9 +426,9 @@ def draw_mux(layout, cinv, latch):
     draw_mux_body(cell, cinv, latch)
     enables(cell, "SEL", "SELB")
     for name, (x, y) in MUX_PINS.items():
-        pin(cell, MET1, name, x, y)
-    pin(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
-    pin(cell, MET1, "VSS", MUX_W / 2, 0)
+        label(cell, MET1, name, x, y)
+    label(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
+    label(cell, MET1, "VSS", MUX_W / 2, 0)
     return cell
 
 
@@ -452,9 +448,9 @@ def draw_input(layout, cinv, latch):
 
     pins = {"INP": MUX_PINS["AP"], "INN": MUX_PINS["AN"], "OUTP": MUX_PINS["OUTP"], "OUTN": MUX_PINS["OUTN"]}
     for name, (x, y) in pins.items():
-        pin(cell, MET1, name, x, y)
-    pin(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
-    pin(cell, MET1, "VSS", MUX_W / 2, 0)
+        label(cell, MET1, name, x, y)
+    label(cell, MET1, "VCTRL", MUX_W / 2, ROW_H)
+    label(cell, MET1, "VSS", MUX_W / 2, 0)
     return cell
 
 
@@ -532,9 +528,9 @@ def draw_restore(layout):
     wire(cell, MET2, [(sd(10), GATE_Y), (gate(15), GATE_Y)], 0.26)
 
     for name, (x, y) in RESTORE_PINS.items():
-        pin(cell, MET1, name, x, y)
-    pin(cell, MET1, "VDD", width / 2, ROW_H)
-    pin(cell, MET1, "VSS", width / 2, 0)
+        label(cell, MET1, name, x, y)
+    label(cell, MET1, "VDD", width / 2, ROW_H)
+    label(cell, MET1, "VSS", width / 2, 0)
     return cell
 
 
