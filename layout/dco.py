@@ -573,19 +573,25 @@ Y_RING_TAP = Y_RING + ROW_STEP / 2
 BLOCK_W   = VREP_W
 BLOCK_H   = Y_RING_TAP + 4.5
 
-# Feedback legs: both pairs leave stage 2 at the same two columns right of the
-# row, and the mux input columns are chosen so that the ring's A run and the
-# replica's B run have equal length (see mux_inputs). The lanes are 1.1 um or
-# more apart to keep the pair's coupling down.
-LEG_P, LEG_N = X_END + 0.3, X_END + 0.9
+# Feedback legs: both pairs drop from stage 2 at the same two columns, and
+# the mux input columns are chosen so that the ring's A run and the replica's
+# B run have equal length (see mux_inputs). The lanes are 1.1 um or more
+# apart to keep the pair's coupling down.
+LEG_P, LEG_N = X_STAGE2 + 3.0, X_STAGE2 + 2.2
 LANE_PH_N    = -0.6
 LANE_PRE_P   = -1.9
 LANE_PRE_N   = -3.0
 LANE_REFR_P  = -4.2
 LANE_REFR_N  = -5.4
-STAGE_OUT_P  = (STAGE_W / 2 + 1.0, TRACK["p1"])
-STAGE_OUT_N  = (1.6, TRACK["n2"])
-TAP_RESTORE  = 11.435
+STAGE_OUT_P  = TRACK["p1"]
+STAGE_OUT_N  = TRACK["n2"]
+LANE_STAGE_N = 0.3
+LANE_STAGE_P = 3.35
+
+# Stage 1's restorer overhangs the mux and abuts the input stage's restorer,
+# which leaves the space above stage 2 free for the replica's legs.
+X_TAP_IN  = X_MUX + 24.935
+X_TAP_S1  = X_TAP_IN
 
 # Supply columns right of the rows
 COL_VSS, COL_VDD, COL_VCTRL = X_END + 2.0, X_END + 3.2, X_END + 4.4
@@ -602,8 +608,8 @@ def mux_inputs():
     """
     x_ap = MUX_X["a_p"] + 5.0
     x_an = MUX_X["a_n"] + 4.8
-    x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P[1] + ROW_STEP / 2)
-    x_bn = x_an + 2 * (LANE_PRE_N - STAGE_OUT_N[1] + ROW_STEP / 2)
+    x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P + ROW_STEP / 2)
+    x_bn = x_an + 2 * (LANE_PRE_N - STAGE_OUT_N + ROW_STEP / 2)
     return x_ap, x_an, x_bp, x_bn
 
 
@@ -614,6 +620,10 @@ def mux_inputs():
 def restorer(top, cell, right, y):
     """A restorer turned over about x, so INN lies left of INP."""
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90, grid(right), grid(y))))
+
+
+def restorer_pins(left):
+    return left + RESTORE_PINS["INP"][0], left + RESTORE_PINS["INN"][0]
 
 
 def path_rows(top, x0, y0, head, stage, crossed):
@@ -644,41 +654,36 @@ def path_rows(top, x0, y0, head, stage, crossed):
 
     # stage 1 to stage 2 and to the tap restorer above
     to_n, to_p = (s2 + gate(0), s2 + 4.655) if crossed else (s2 + 4.655, s2 + gate(0))
-    tap_n, tap_p = s1 + 2.5, s1 + 7.33
+    tap_p, tap_n = restorer_pins(x0 + X_TAP_S1 - X_MUX)
+    tap_y = y0 + ROW_STEP / 2 + TRACK["n2"]
     via1(top, tap_n, y0 + TRACK["n2"])
-    wire(top, MET2, [(tap_n, y0 + 0.3), (tap_n, y0 + ROW_STEP / 2 + TRACK["n2"])], 0.26)
-    via2(top, tap_n, y0 + 0.3)
-    wire(top, MET3, [(tap_n, y0 + 0.3), (to_n, y0 + 0.3)], 0.3)
-    via2(top, to_n, y0 + 0.3)
-    wire(top, MET2, [(to_n, y0 + 0.3), (to_n, y0 + GATE_Y)], 0.26)
+    wire(top, MET2, [(tap_n, y0 + LANE_STAGE_N), (tap_n, tap_y)], 0.26)
+    via1(top, tap_n, tap_y)
+    via2(top, tap_n, y0 + LANE_STAGE_N)
+    wire(top, MET3, [(tap_n, y0 + LANE_STAGE_N), (to_n, y0 + LANE_STAGE_N)], 0.3)
+    via2(top, to_n, y0 + LANE_STAGE_N)
+    wire(top, MET2, [(to_n, y0 + LANE_STAGE_N), (to_n, y0 + GATE_Y)], 0.26)
     via1(top, to_n, y0 + GATE_Y)
 
     via1(top, s1 + 4.5, y0 + TRACK["p1"])
-    wire(top, MET2, [(s1 + 4.5, y0 + TRACK["p1"]), (s1 + 4.5, y0 + 3.25)], 0.26)
-    via2(top, s1 + 4.5, y0 + 3.25)
-    wire(top, MET3, [(s1 + 4.5, y0 + 3.25), (max(to_p, tap_p), y0 + 3.25)], 0.3)
-    via2(top, to_p, y0 + 3.25)
-    wire(top, MET2, [(to_p, y0 + 3.25), (to_p, y0 + GATE_Y)], 0.26)
+    wire(top, MET2, [(s1 + 4.5, y0 + TRACK["p1"]), (s1 + 4.5, y0 + LANE_STAGE_P)], 0.26)
+    via2(top, s1 + 4.5, y0 + LANE_STAGE_P)
+    wire(top, MET3, [(tap_p, y0 + LANE_STAGE_P), (to_p, y0 + LANE_STAGE_P)], 0.3)
+    via2(top, to_p, y0 + LANE_STAGE_P)
+    wire(top, MET2, [(to_p, y0 + LANE_STAGE_P), (to_p, y0 + GATE_Y)], 0.26)
     via1(top, to_p, y0 + GATE_Y)
-    via2(top, tap_p, y0 + 3.25)
-    wire(top, MET2, [(tap_p, y0 + 3.25), (tap_p, y0 + ROW_STEP / 2 + TRACK["n2"])], 0.26)
-    via1(top, tap_p, y0 + ROW_STEP / 2 + TRACK["n2"])
-    via1(top, tap_n, y0 + ROW_STEP / 2 + TRACK["n2"])
+    via2(top, tap_p, y0 + LANE_STAGE_P)
+    wire(top, MET2, [(tap_p, y0 + LANE_STAGE_P), (tap_p, tap_y)], 0.26)
+    via1(top, tap_p, tap_y)
 
-    # stage 2 outputs out to the feedback legs
-    for (x, y), leg in ((STAGE_OUT_P, LEG_P), (STAGE_OUT_N, LEG_N)):
-        stack(top, s2 + x, y0 + y, 3)
-        wire(top, MET3, [(s2 + x, y0 + y), (leg, y0 + y)], 0.3)
-        via2(top, leg, y0 + y)
-
-    # supply strap contacts
-    for x in (x0 + 1.0, x0 + 4.0, x0 + 7.0, x0 + 10.0, x0 + 13.0, x0 + 18.5, x0 + 23.0,
-              x0 + 26.0, x0 + 29.0, x0 + 31.8, s1 + 1.2, s1 + 3.5, s2 + 5.5):
+    # supply strap contacts, clear of the stage 1 lanes
+    for x in (x0 + 1.0, x0 + 4.0, x0 + 7.0, x0 + 10.0, x0 + 13.0, x0 + 18.5, x0 + 23.0, x0 + 26.0, s2 + 5.5):
         stack(top, x, y0 + ROW_H, 4)
 
 
 def feedback(top, name, leg, y_from, lane, x_to):
-    """A feedback run: leg, lane and riser to a mux input on track n2."""
+    """A feedback run: leg from a stage 2 output, lane and riser to a mux input."""
+    via1(top, leg, y_from)
     wire(top, MET2, [(leg, y_from), (leg, lane)], 0.26)
     via2(top, leg, lane)
     wire(top, MET3, [(leg, lane), (x_to, lane)], 0.3)
@@ -704,9 +709,9 @@ def draw_top(layout, cells):
     path_rows(top, X_MUX, Y_REP, cells["input"], cells["stage"], crossed=False)
     place(top, cells["inv"], X_REF, Y_REP)             # Xvn
     place(top, cells["inv"], X_REF + INV_W, Y_REP)     # Xvp
-    restorer(top, cells["restore"], X_STAGE1 + TAP_RESTORE, Y_RING_TAP)   # Xtd1
-    restorer(top, cells["restore"], X_STAGE1 + TAP_RESTORE, Y_REP_TAP)    # Xtr1
-    restorer(top, cells["restore"], X_MUX + 24.935, Y_REP_TAP)            # Xtin
+    place(top, cells["restore"], X_TAP_S1, Y_RING_TAP)      # Xtd1
+    place(top, cells["restore"], X_TAP_S1, Y_REP_TAP)       # Xtr1
+    restorer(top, cells["restore"], X_TAP_IN, Y_REP_TAP)    # Xtin
 
     # input stage taps
     for x in (X_MUX + 16.0, X_MUX + 20.83):
@@ -717,10 +722,10 @@ def draw_top(layout, cells):
     # ================================================================ feedback
     x_ap, x_an, x_bp, x_bn = mux_inputs()
     lengths = {
-        "PRE_P": feedback(top, "PRE_P", LEG_P, Y_RING + STAGE_OUT_P[1], Y_RING + LANE_PRE_P, X_MUX + x_ap),
-        "PRE_N": feedback(top, "PRE_N", LEG_N, Y_RING + STAGE_OUT_N[1], Y_RING + LANE_PRE_N, X_MUX + x_an),
-        "REFR_P": feedback(top, "REFR_P", LEG_P, Y_REP + STAGE_OUT_P[1], Y_RING + LANE_REFR_P, X_MUX + x_bp),
-        "REFR_N": feedback(top, "REFR_N", LEG_N, Y_REP + STAGE_OUT_N[1], Y_RING + LANE_REFR_N, X_MUX + x_bn)}
+        "PRE_P": feedback(top, "PRE_P", LEG_P, Y_RING + STAGE_OUT_P, Y_RING + LANE_PRE_P, X_MUX + x_ap),
+        "PRE_N": feedback(top, "PRE_N", LEG_N, Y_RING + STAGE_OUT_N, Y_RING + LANE_PRE_N, X_MUX + x_an),
+        "REFR_P": feedback(top, "REFR_P", LEG_P, Y_REP + STAGE_OUT_P, Y_RING + LANE_REFR_P, X_MUX + x_bp),
+        "REFR_N": feedback(top, "REFR_N", LEG_N, Y_REP + STAGE_OUT_N, Y_RING + LANE_REFR_N, X_MUX + x_bn)}
 
     # ================================================================ reference drivers
     xvn, xvp = X_REF, X_REF + INV_W
@@ -769,9 +774,9 @@ def draw_top(layout, cells):
     for y in (Y_REP, Y_RING):
         box(top, MET1, X_END, y - RAIL_HALF, COL_VSS + 0.5, y + RAIL_HALF)
     for y in (Y_REP_TAP, Y_RING_TAP):
-        box(top, MET1, X_MUX - 0.2 if y == Y_REP_TAP else X_STAGE1 - 2.0, y - RAIL_HALF, COL_VSS + 0.5, y + RAIL_HALF)
-        box(top, MET1, X_MUX - 0.2 if y == Y_REP_TAP else X_STAGE1 - 2.0, y + ROW_H - RAIL_HALF,
-            COL_VDD + 0.5, y + ROW_H + RAIL_HALF)
+        start = X_MUX - 0.2 if y == Y_REP_TAP else X_TAP_S1
+        box(top, MET1, start, y - RAIL_HALF, COL_VSS + 0.5, y + RAIL_HALF)
+        box(top, MET1, start, y + ROW_H - RAIL_HALF, COL_VDD + 0.5, y + ROW_H + RAIL_HALF)
     for y in (Y_REP, Y_REP_TAP, Y_RING, Y_RING_TAP):
         stack(top, COL_VSS, y, 3)
     for y in (Y_REP_TAP, Y_RING_TAP):
