@@ -596,7 +596,7 @@ X_TAP_S1  = X_TAP_IN
 # Supply columns right of the rows
 COL_VSS, COL_VDD, COL_VCTRL = X_END + 2.0, X_END + 3.2, X_END + 4.4
 DROP_VREP = 48.0
-STRAP_W   = 2.0
+STRAP_Y   = (3.9, 5.9)
 
 
 def mux_inputs():
@@ -678,7 +678,13 @@ def path_rows(top, x0, y0, head, stage, crossed):
 
     # supply strap contacts, clear of the stage 1 lanes
     for x in (x0 + 1.0, x0 + 4.0, x0 + 7.0, x0 + 10.0, x0 + 13.0, x0 + 18.5, x0 + 23.0, x0 + 26.0, s2 + 5.5):
-        stack(top, x, y0 + ROW_H, 4)
+        strap_tap(top, x, y0)
+
+
+def strap_tap(top, x, y0):
+    """Vias from a supply rail up to its strap, which lies just above the row."""
+    stack(top, x, y0 + ROW_H, 4)
+    box(top, MET4, x - 0.3, y0 + ROW_H - 0.165, x + 0.3, y0 + STRAP_Y[0] + 0.3)
 
 
 def feedback(top, name, leg, y_from, lane, x_to):
@@ -750,7 +756,7 @@ def draw_top(layout, cells):
     via2(top, X_MUX + 21.6, Y_REP + 4.2)
     wire(top, MET2, [(X_MUX + 21.6, Y_REP + 4.2), (X_MUX + 21.6, Y_REP + TRACK["n2"])], 0.26)
     via1(top, X_MUX + 21.6, Y_REP + TRACK["n2"])
-    stack(top, X_REF + INV_W, Y_REP + ROW_H, 4)
+    strap_tap(top, X_REF + INV_W, Y_REP)
 
     # input stage enables: the B half's high line is VDD from the replica restorer row
     via2(top, X_MUX + 0.15, Y_REP + SELB_Y)
@@ -758,17 +764,21 @@ def draw_top(layout, cells):
     via1(top, X_MUX + 0.15, Y_REP_TAP + ROW_H)
 
     # ================================================================ supplies
-    # VCTRL strap over the ring's supply rail. The coarse and fine DACs connect
-    # at its left end, on the block edge.
-    box(top, MET4, 0, Y_RING + ROW_H - STRAP_W / 2, COL_VCTRL + 0.5, Y_RING + ROW_H + STRAP_W / 2)
-    via3(top, COL_VCTRL, Y_RING + ROW_H)
-    label(top, MET4, "VCTRL", 0.5, Y_RING + ROW_H)
+    # The straps run just above their rows rather than over the rails, so they
+    # stay off the lanes at the top of the row (about 2 fF on PH_P and D1_P).
+    # VCTRL strap along the ring. The coarse and fine DACs connect at its left
+    # end, on the block edge.
+    strap = (Y_RING + STRAP_Y[0], Y_RING + STRAP_Y[1])
+    box(top, MET4, 0, strap[0], COL_VCTRL + 0.5, strap[1])
+    via3(top, COL_VCTRL, sum(strap) / 2)
+    label(top, MET4, "VCTRL", 0.5, sum(strap) / 2)
 
-    # VREP strap over the replica row, down to the regulator. The fine DAC's
+    # VREP strap along the replica path, down to the regulator. The fine DAC's
     # dump joins it at its left end.
-    box(top, MET4, X_REF - 1.0, Y_REP + ROW_H - STRAP_W / 2, X_END, Y_REP + ROW_H + STRAP_W / 2)
-    box(top, MET4, DROP_VREP - 1.0, VREP_H - 1.0, DROP_VREP + 1.0, Y_REP + ROW_H)
-    label(top, MET4, "VREP", X_REF - 0.5, Y_REP + ROW_H)
+    strap = (Y_REP + STRAP_Y[0], Y_REP + STRAP_Y[1])
+    box(top, MET4, X_REF - 1.0, strap[0], X_END, strap[1])
+    box(top, MET4, DROP_VREP - 1.0, VREP_H - 1.0, DROP_VREP + 1.0, strap[0])
+    label(top, MET4, "VREP", X_REF - 0.5, sum(strap) / 2)
 
     # rails out to the columns
     for y in (Y_REP, Y_RING):
@@ -783,7 +793,7 @@ def draw_top(layout, cells):
         stack(top, COL_VDD, y + ROW_H, 3)
     box(top, MET3, COL_VSS - 0.4, VREP_H - 1.0, COL_VSS + 0.4, Y_RING_TAP + 0.3)
     box(top, MET3, COL_VDD - 0.4, VREP_H - 1.0, COL_VDD + 0.4, Y_RING_TAP + ROW_H + 0.3)
-    box(top, MET3, COL_VCTRL - 0.4, VREP_H - 1.0, COL_VCTRL + 0.4, Y_RING + ROW_H + 0.3)
+    box(top, MET3, COL_VCTRL - 0.4, VREP_H - 1.0, COL_VCTRL + 0.4, Y_RING + STRAP_Y[1] - 0.5)
     label(top, MET3, "VSS", COL_VSS, Y_RING)
     label(top, MET3, "VDD", COL_VDD, Y_RING_TAP + ROW_H)
 
