@@ -90,12 +90,9 @@ def square(cell, layer, x, y, half):
     box(cell, layer, x - half, y - half, x + half, y + half)
 
 
-def mcon(cell, x, y, horizontal=True):
+def mcon(cell, x, y):
     square(cell, MCON, x, y, 0.085)
-    if horizontal:
-        box(cell, MET1, x - 0.17, y - 0.13, x + 0.17, y + 0.13)
-    else:
-        box(cell, MET1, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    box(cell, MET1, x - 0.17, y - 0.13, x + 0.17, y + 0.13)
 
 
 def via1(cell, x, y):
@@ -128,7 +125,7 @@ def stack(cell, x, y, top):
 
 def track(cell, name, x1, x2, contacts=(), vias=()):
     """Met1 along a row track, with mcons down to li and via1s up to met2."""
-    y = TRACK[name] if isinstance(name, str) else name
+    y = TRACK[name]
     box(cell, MET1, min(x1, x2) - 0.145, y - 0.13, max(x1, x2) + 0.145, y + 0.13)
     for x in contacts:
         square(cell, MCON, x, y, 0.085)
@@ -187,7 +184,7 @@ def gate_contact(cell, x):
     box(cell, LI, x - 0.085, GATE_Y - 0.165, x + 0.085, GATE_Y + 0.165)
 
 
-def row_body(cell, width, supply_tap=True, lvt=True):
+def row_body(cell, width, lvt=True):
     """Taps, rails, wells, implants and the channel's npc for a leaf cell."""
     box(cell, TAP, 0, -TAP_HALF, width, TAP_HALF)
     box(cell, PSDM, -0.13, -0.375, width + 0.13, 0.375)
@@ -195,12 +192,11 @@ def row_body(cell, width, supply_tap=True, lvt=True):
     box(cell, PSDM, -0.13, P_BOTTOM - 0.125, width + 0.13, P_TOP + 0.125)
     box(cell, NWELL, -0.2, NWELL_BOTTOM, width + 0.2, NWELL_TOP)
     box(cell, NPC, 0, GATE_Y - 0.185, width, GATE_Y + 0.185)
-    if supply_tap:
-        box(cell, TAP, 0, ROW_H - TAP_HALF, width, ROW_H + TAP_HALF)
-        box(cell, NSDM, -0.13, P_TOP + 0.125, width + 0.13, ROW_H + 0.375)
+    box(cell, TAP, 0, ROW_H - TAP_HALF, width, ROW_H + TAP_HALF)
+    box(cell, NSDM, -0.13, P_TOP + 0.125, width + 0.13, ROW_H + 0.375)
     if lvt:
         box(cell, LVTN, 0, N_BOTTOM - 0.18, width, P_TOP + 0.18)
-    for y in (0, ROW_H) if supply_tap else (0,):
+    for y in (0, ROW_H):
         box(cell, LI, 0, y - 0.165, width, y + 0.165)
         box(cell, MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
         x = 0.345
@@ -573,16 +569,17 @@ Y_RING_TAP = Y_RING + ROW_STEP / 2
 BLOCK_W   = VREP_W
 BLOCK_H   = Y_RING_TAP + 4.5
 
-# Feedback legs: both pairs drop from stage 2 at the same two columns, and
-# the mux input columns are chosen so that the ring's A run and the replica's
-# B run have equal length (see mux_inputs). The lanes are 1.1 um or more
-# apart to keep the pair's coupling down.
+# Feedback legs: the pairs drop from stage 2 at the same columns, but for
+# REFR_N, whose lane lies above the restorers of the replica row so that its
+# riser can pass them. The mux input columns are chosen so that the ring's A
+# run and the replica's B run have equal length (see mux_inputs).
 LEG_P, LEG_N = X_STAGE2 + 3.0, X_STAGE2 + 2.2
+LEG_REFR_N   = X_STAGE2 + 1.4
 LANE_PH_N    = -0.6
+LANE_REFR_N  = -1.25
 LANE_PRE_P   = -1.9
-LANE_PRE_N   = -3.0
+LANE_PRE_N   = -2.63
 LANE_REFR_P  = -4.2
-LANE_REFR_N  = -5.4
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
 LANE_STAGE_N = 0.3
@@ -604,12 +601,12 @@ def mux_inputs():
 
     A run: down from stage 2 to its lane, along, and up to the A input. B run:
     up by ROW_STEP from the replica stage 2 and along to the B input. Equal
-    length needs x_B - x_A = 2 (lane - y_out + ROW_STEP / 2).
+    length needs x_B - x_A = (leg_B - leg_A) + 2 (lane_A - y_out + ROW_STEP / 2).
     """
-    x_ap = MUX_X["a_p"] + 5.0
-    x_an = MUX_X["a_n"] + 4.8
+    x_ap = MUX_X["a_p"] + 5.45
+    x_an = MUX_X["a_n"] + 5.26
     x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P + ROW_STEP / 2)
-    x_bn = x_an + 2 * (LANE_PRE_N - STAGE_OUT_N + ROW_STEP / 2)
+    x_bn = x_an + (LEG_REFR_N - LEG_N) + 2 * (LANE_PRE_N - STAGE_OUT_N + ROW_STEP / 2)
     return x_ap, x_an, x_bp, x_bn
 
 
@@ -731,7 +728,7 @@ def draw_top(layout, cells):
         "PRE_P": feedback(top, "PRE_P", LEG_P, Y_RING + STAGE_OUT_P, Y_RING + LANE_PRE_P, X_MUX + x_ap),
         "PRE_N": feedback(top, "PRE_N", LEG_N, Y_RING + STAGE_OUT_N, Y_RING + LANE_PRE_N, X_MUX + x_an),
         "REFR_P": feedback(top, "REFR_P", LEG_P, Y_REP + STAGE_OUT_P, Y_RING + LANE_REFR_P, X_MUX + x_bp),
-        "REFR_N": feedback(top, "REFR_N", LEG_N, Y_REP + STAGE_OUT_N, Y_RING + LANE_REFR_N, X_MUX + x_bn)}
+        "REFR_N": feedback(top, "REFR_N", LEG_REFR_N, Y_REP + STAGE_OUT_N, Y_RING + LANE_REFR_N, X_MUX + x_bn)}
 
     # ================================================================ reference drivers
     xvn, xvp = X_REF, X_REF + INV_W
