@@ -733,12 +733,12 @@ def draw_top(layout, cells):
     # ================================================================ reference drivers
     xvn, xvp = X_REF, X_REF + INV_W
     stack(top, xvn + gate(0), Y_REP + GATE_Y, 3)
-    wire(top, MET3, [(xvn + gate(0), Y_REP + GATE_Y), (0, Y_REP + GATE_Y)], 0.3)
+    wire(top, MET3, [(xvn + gate(0), Y_REP + GATE_Y), (0.15, Y_REP + GATE_Y)], 0.3)
     label(top, MET3, "REF_P", 0.2, Y_REP + GATE_Y)
     via1(top, xvp + gate(0), Y_REP + GATE_Y)
     wire(top, MET2, [(xvp + gate(0), Y_REP + GATE_Y), (xvp + gate(0), Y_REP - 0.45)], 0.26)
     via2(top, xvp + gate(0), Y_REP - 0.45)
-    wire(top, MET3, [(xvp + gate(0), Y_REP - 0.45), (0, Y_REP - 0.45)], 0.3)
+    wire(top, MET3, [(xvp + gate(0), Y_REP - 0.45), (0.15, Y_REP - 0.45)], 0.3)
     label(top, MET3, "REF_N", 0.2, Y_REP - 0.45)
 
     stack(top, xvp + sd(1), Y_REP + TRACK["p2"], 3)
