@@ -280,13 +280,16 @@ def draw_latch(layout):
 # ------------------------------------------------------------------------------
 # Clocked inverter
 # ------------------------------------------------------------------------------
-# Strips 0 to 10. p: NM | IN | VCTRL, gap, VCTRL | IN | PM | ENB x4 | PM | IN | VCTRL.
-# n: NM | IN | VSS, gap, VSS | IN | PM, and NM | EN | OUT | EN | NM from strip 8.
-# Tracks: p1 PM, p2 OUT, n1 NM, n2 IN; EN and ENB contacts in the channel.
+# Strips 0 to 10. n: NM | EN | OUT | EN | NM | IN | VSS, gap, VSS | IN | PM.
+# p from strip 2: NM | IN | VCTRL, gap, VCTRL | IN | PM | ENB x4 | PM | IN | VCTRL.
+# The enable pair sits beside its data device, so NM spans two strips and PM
+# three. Tracks: n1 NM, n2 IN, p1 PM, p2 OUT; EN and ENB in the channel.
 
 CINV_STRIPS = 11
-CINV_EN     = gate(8)
-CINV_ENB    = gate(5)
+CINV_EN     = gate(0)
+CINV_ENB    = gate(7)
+CINV_OUT    = (sd(1), sd(8))
+CINV_IN     = (gate(3), gate(9))
 
 
 def draw_cinv(layout):
@@ -295,42 +298,42 @@ def draw_cinv(layout):
     row_body(cell, width)
 
     # devices
-    fet(cell, "p", 0, 1, 0.42, 0.35)  # XMPS
-    fet(cell, "p", 2, 1, 0.84, 0.35)  # XMPD, first finger
-    fet(cell, "p", 3, 4, 0.84, 0.35)  # XMPE
-    fet(cell, "p", 7, 1, 0.84, 0.35)  # XMPD, second finger
-    fet(cell, "n", 0, 1, 0.84, 0.15)  # XMND
-    fet(cell, "n", 2, 1, 0.42, 0.15)  # XMNS
-    fet(cell, "n", 8, 2, 0.84, 0.15)  # XMNE
+    fet(cell, "n", 0, 2, 0.84, 0.15)  # XMNE
+    fet(cell, "n", 2, 1, 0.84, 0.15)  # XMND
+    fet(cell, "n", 4, 1, 0.42, 0.15)  # XMNS
+    fet(cell, "p", 2, 1, 0.42, 0.35)  # XMPS
+    fet(cell, "p", 4, 1, 0.84, 0.35)  # XMPD, first finger
+    fet(cell, "p", 5, 4, 0.84, 0.35)  # XMPE
+    fet(cell, "p", 9, 1, 0.84, 0.35)  # XMPD, second finger
 
     # sources and crossings
-    for i in (1, 2):
+    for i in (3, 4):
         to_rail(cell, sd(i), "n")
         to_rail(cell, sd(i), "p")
-    to_rail(cell, sd(8), "p")
-    across(cell, sd(0))
-    across(cell, sd(3))
-    strip(cell, sd(9), N_TOP - 0.3, TRACK["p2"] + 0.13)
+    to_rail(cell, sd(10), "p")
+    across(cell, sd(2))
+    across(cell, sd(5))
+    strip(cell, sd(1), N_TOP - 0.3, TRACK["p2"] + 0.13)
 
     # gates
-    poly_bar(cell, gate(0), gate(2))
-    poly_bar(cell, gate(3), gate(6))
-    poly_bar(cell, gate(8), gate(9))
-    for x in (gate(1), gate(7), CINV_ENB, CINV_EN):
+    poly_bar(cell, gate(0), gate(1))
+    poly_bar(cell, gate(2), gate(4))
+    poly_bar(cell, gate(5), gate(8))
+    for x in (gate(3), gate(9), CINV_ENB, CINV_EN):
         gate_contact(cell, x)
-    strip(cell, gate(1), TRACK["n2"] - 0.13, GATE_Y)
-    strip(cell, gate(7), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(3), TRACK["n2"] - 0.13, GATE_Y)
+    strip(cell, gate(9), TRACK["n2"] - 0.13, GATE_Y)
     mcon(cell, CINV_ENB, GATE_Y)
     mcon(cell, CINV_EN, GATE_Y)
 
     # tracks
-    track(cell, "p1", sd(3), sd(7), contacts=(sd(3), sd(5), sd(7)))
-    track(cell, "p2", sd(4), sd(9), contacts=(sd(4), sd(6), sd(9)))
-    track(cell, "n1", sd(0), sd(10), contacts=(sd(0), sd(8), sd(10)))
-    track(cell, "n2", gate(1), gate(7), contacts=(gate(1), gate(7)))
+    track(cell, "n1", sd(0), sd(2), contacts=(sd(0), sd(2)))
+    track(cell, "n2", *CINV_IN, contacts=CINV_IN)
+    track(cell, "p1", sd(5), sd(9), contacts=(sd(5), sd(7), sd(9)))
+    track(cell, "p2", *CINV_OUT, contacts=(sd(1), sd(6), sd(8)))
 
-    label(cell, MET1, "IN", gate(4), TRACK["n2"])
-    label(cell, MET1, "OUT", sd(5), TRACK["p2"])
+    label(cell, MET1, "IN", gate(6), TRACK["n2"])
+    label(cell, MET1, "OUT", sd(6), TRACK["p2"])
     label(cell, MET1, "EN", CINV_EN, GATE_Y)
     label(cell, MET1, "ENB", CINV_ENB, GATE_Y)
     label(cell, MET1, "VCTRL", width / 2, ROW_H)
@@ -381,9 +384,9 @@ MUX_W  = 4 * CINV_W + INV_W
 MUX_X  = {"a_p": 0, "b_p": CINV_W, "keep": 2 * CINV_W, "a_n": 2 * CINV_W + INV_W, "b_n": 3 * CINV_W + INV_W}
 SEL_Y  = GATE_Y
 SELB_Y = 0.86
-MUX_PINS = {"AP": (MUX_X["a_p"] + gate(4), TRACK["n2"]), "BP": (MUX_X["b_p"] + gate(4), TRACK["n2"]),
-            "AN": (MUX_X["a_n"] + gate(4), TRACK["n2"]), "BN": (MUX_X["b_n"] + gate(4), TRACK["n2"]),
-            "OUTN": (MUX_X["a_p"] + sd(4), TRACK["p2"]), "OUTP": (MUX_X["b_n"] + sd(9), TRACK["p2"])}
+MUX_PINS = {"AP": (MUX_X["a_p"] + gate(6), TRACK["n2"]), "BP": (MUX_X["b_p"] + gate(6), TRACK["n2"]),
+            "AN": (MUX_X["a_n"] + gate(6), TRACK["n2"]), "BN": (MUX_X["b_n"] + gate(6), TRACK["n2"]),
+            "OUTN": (MUX_X["a_p"] + sd(6), TRACK["p2"]), "OUTP": (MUX_X["b_n"] + sd(6), TRACK["p2"])}
 
 
 def draw_mux_body(cell, cinv, latch):
@@ -391,12 +394,12 @@ def draw_mux_body(cell, cinv, latch):
         place(cell, cinv, MUX_X[name], 0)
     place(cell, latch, MUX_X["keep"], 0)
     keep, right = MUX_X["keep"], MUX_X["a_n"]
-    track(cell, "p2", MUX_X["a_p"] + sd(4), keep + sd(2), contacts=(keep + sd(2),))
-    track(cell, "p2", right + sd(4), MUX_X["b_n"] + sd(9))
+    track(cell, "p2", MUX_X["a_p"] + CINV_OUT[0], keep + sd(2), contacts=(keep + sd(2),))
+    track(cell, "p2", right + CINV_OUT[0], MUX_X["b_n"] + CINV_OUT[1])
     via1(cell, keep + gate(1), TRACK["p1"])
-    via1(cell, right + sd(4), TRACK["p2"])
-    wire(cell, MET2, [(keep + gate(1), TRACK["p1"]), (right + sd(4), TRACK["p1"]),
-                      (right + sd(4), TRACK["p2"])], 0.26)
+    via1(cell, right + CINV_OUT[0], TRACK["p2"])
+    wire(cell, MET2, [(keep + gate(1), TRACK["p1"]), (right + CINV_OUT[0], TRACK["p1"]),
+                      (right + CINV_OUT[0], TRACK["p2"])], 0.26)
 
 
 def enables(cell, high, low):
@@ -438,9 +441,9 @@ def draw_input(layout, cinv, latch):
         via1(cell, x, TRACK["n2"])
         via1(cell, x, 0)
         wire(cell, MET2, [(x, TRACK["n2"]), (x, 0)], 0.26)
-    via1(cell, 0.6, 0)
-    wire(cell, MET2, [(0.6, 0), (0.6, SEL_Y)], 0.26)
-    via2(cell, 0.6, SEL_Y)
+    via1(cell, 1.4, 0)
+    wire(cell, MET2, [(1.4, 0), (1.4, SEL_Y)], 0.26)
+    via2(cell, 1.4, SEL_Y)
 
     pins = {"INP": MUX_PINS["AP"], "INN": MUX_PINS["AN"], "OUTP": MUX_PINS["OUTP"], "OUTN": MUX_PINS["OUTN"]}
     for name, (x, y) in pins.items():
@@ -603,8 +606,8 @@ def mux_inputs():
     up by ROW_STEP from the replica stage 2 and along to the B input. Equal
     length needs x_B - x_A = (leg_B - leg_A) + 2 (lane_A - y_out + ROW_STEP / 2).
     """
-    x_ap = MUX_X["a_p"] + 5.45
-    x_an = MUX_X["a_n"] + 5.26
+    x_ap = MUX_X["a_p"] + 6.8
+    x_an = MUX_X["a_n"] + 6.56
     x_bp = x_ap + 2 * (LANE_PRE_P - STAGE_OUT_P + ROW_STEP / 2)
     x_bn = x_an + (LEG_REFR_N - LEG_N) + 2 * (LANE_PRE_N - STAGE_OUT_N + ROW_STEP / 2)
     return x_ap, x_an, x_bp, x_bn
@@ -742,10 +745,10 @@ def draw_top(layout, cells):
     label(top, MET3, "REF_N", 0.2, Y_REP - 0.45)
 
     stack(top, xvp + sd(1), Y_REP + TRACK["p2"], 3)
-    wire(top, MET3, [(xvp + sd(1), Y_REP + TRACK["p2"]), (X_MUX + 1.5, Y_REP + TRACK["p2"])], 0.3)
-    via2(top, X_MUX + 1.5, Y_REP + TRACK["p2"])
-    wire(top, MET2, [(X_MUX + 1.5, Y_REP + TRACK["p2"]), (X_MUX + 1.5, Y_REP + TRACK["n2"])], 0.26)
-    via1(top, X_MUX + 1.5, Y_REP + TRACK["n2"])
+    wire(top, MET3, [(xvp + sd(1), Y_REP + TRACK["p2"]), (X_MUX + 3.0, Y_REP + TRACK["p2"])], 0.3)
+    via2(top, X_MUX + 3.0, Y_REP + TRACK["p2"])
+    wire(top, MET2, [(X_MUX + 3.0, Y_REP + TRACK["p2"]), (X_MUX + 3.0, Y_REP + TRACK["n2"])], 0.26)
+    via1(top, X_MUX + 3.0, Y_REP + TRACK["n2"])
 
     stack(top, xvn + sd(1), Y_REP + TRACK["p2"], 3)
     wire(top, MET3, [(xvn + sd(1), Y_REP + TRACK["p2"]), (xvn + sd(1), Y_REP + 4.2),
