@@ -559,18 +559,18 @@ def draw_vrep(layout, stubs):
 # replica row moved up by ROW_STEP, and each restorer row lies ROW_STEP / 2
 # above its path, so stage outputs, taps and restorers repeat exactly.
 
-X_REF     = 3.0
-X_MUX     = X_REF + 2 * INV_W
-X_STAGE1  = X_MUX + MUX_W
-X_STAGE2  = X_STAGE1 + STAGE_W
-X_END     = X_STAGE2 + STAGE_W
-ROW_STEP  = 12.0
-Y_REP     = VREP_H + 4.0
-Y_REP_TAP = Y_REP + ROW_STEP / 2
-Y_RING    = Y_REP + ROW_STEP
+X_REF      = 3.0
+X_MUX      = X_REF + 2 * INV_W
+X_STAGE1   = X_MUX + MUX_W
+X_STAGE2   = X_STAGE1 + STAGE_W
+X_END      = X_STAGE2 + STAGE_W
+ROW_STEP   = 12.0
+Y_REP      = VREP_H + 4.0
+Y_REP_TAP  = Y_REP + ROW_STEP / 2
+Y_RING     = Y_REP + ROW_STEP
 Y_RING_TAP = Y_RING + ROW_STEP / 2
-BLOCK_W   = VREP_W
-BLOCK_H   = Y_RING_TAP + 4.5
+BLOCK_W    = VREP_W
+BLOCK_H    = Y_RING_TAP + 4.5
 
 # Feedback legs: the pairs drop from stage 2 at the same columns, but for
 # REFR_N, whose lane lies above the restorers of the replica row so that its
