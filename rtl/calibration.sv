@@ -104,15 +104,39 @@ module calibration #(
   // Step gain against its target
   // The free-running step is scaled by the register ratio, in sixteenths, to
   // the locked step, and a trial whose locked step is not above the target
-  // is kept.
-  logic [WIDTH-1:0] difference;
-  logic [WIDTH+7:0] locked_gain;
-  logic [WIDTH+7:0] gain_limit;
+  // is kept. The test (count - count_fine_low) x ratio <= target x 16 is made
+  // as count x ratio <= target x 16 + count_fine_low x ratio, which gives the
+  // same decision for every count. The products and the comparison get
+  // register stages of their own, because one REF_CK period does not hold
+  // them at the slow corner, so a trim step is taken GAIN_STAGES cycles after
+  // its count ends.
+  localparam int GAIN_STAGES = 2;
 
-  assign difference  = (counter_value > count_fine_low) ? counter_value - count_fine_low : '0;
-  assign locked_gain = (WIDTH+8)'(difference) * (WIDTH+8)'(gain_ratio);
-  assign gain_limit  = (WIDTH+8)'(gain_target) << 4;
-  assign trim_kept   = (locked_gain <= gain_limit) ? trim_trial : trim_trial & ~trim_bit;
+  logic [WIDTH+8:0]       gain_product;
+  logic [WIDTH+8:0]       gain_limit;
+  logic [WIDTH+8:0]       gain_scaled;
+  logic                   gain_low;
+  logic [GAIN_STAGES-1:0] gain_wait;
+  logic                   gain_ready;
+
+  assign gain_ready = gain_wait[GAIN_STAGES-1];
+  assign trim_kept  = gain_low ? trim_trial : trim_trial & ~trim_bit;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_product <= '0;
+      gain_limit   <= '0;
+      gain_scaled  <= '0;
+      gain_low     <= 1'b0;
+      gain_wait    <= '0;
+    end else begin
+      gain_product <= (WIDTH+9)'(count_fine_low) * (WIDTH+9)'(gain_ratio);
+      gain_limit   <= ((WIDTH+9)'(gain_target) << 4) + gain_product;
+      gain_scaled  <= (WIDTH+9)'(counter_value) * (WIDTH+9)'(gain_ratio);
+      gain_low     <= (gain_scaled <= gain_limit);
+      gain_wait    <= GAIN_STAGES'({gain_wait, measured && state == TRIM_HIGH});
+    end
+  end
 
   // Bracketing pair
   // count_low is the band's own re-count and counter_value the band above.
@@ -319,8 +343,9 @@ module calibration #(
           end
 
         TRIM_HIGH:
-          if (measured) begin
-            fine <= 7'd0;
+          if (gain_ready) begin
+            fine   <= 7'd0;
+            settle <= '0;
             if (position == 3'd0) begin
               trim       <= trim_kept;
               trim_trial <= trim_kept;
