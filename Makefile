@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOPDIR ?= $(BUILD)/signoff/mdll.sim.loop/spec/loop/tt
 DCODIR  ?= $(BUILD)/signoff/mdll.sim.dco/spec/dco/tt
 
-.PHONY: all setup rtl lint models loop loop-full model crossings review plot tuning test test-unit test-logic logic-bench signoff clean
+.PHONY: all setup rtl lint flow models loop loop-full model crossings review plot tuning test test-unit test-logic logic-bench signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -38,6 +38,10 @@ $(BUILD)/rtl/mdll_logic.vvp: $(RTL)
 lint:
 	verilator --lint-only -Wall --top-module mdll_logic $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top mdll_logic; check -assert"
+
+# Stock OpenROAD flow of the logic on sky130hd, then its slow and fast timing
+flow:
+	$(PYTHON) tools/flow.py --folder $(BUILD)/flow
 
 models: bench/standins/idac_coarse_model.spice bench/standins/idac_fine_model.spice
 
