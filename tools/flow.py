@@ -181,9 +181,13 @@ def read(path):
 
 def main():
     parser = argparse.ArgumentParser(description="stock OpenROAD flow and corner timing of the logic")
-    parser.add_argument("--folder", type=Path,
-                        default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"))
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "flow")
     arguments = parser.parse_args()
+
+    # signoff keeps its own log in its run folder, so the flow gets a folder
+    # of its own inside it.
+    if os.environ.get("SIGNOFF_DIR"):
+        arguments.folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
 
     folder = arguments.folder.resolve()
     if folder.exists():
@@ -223,20 +227,20 @@ def main():
     drc = max(route["drc"], listed)
     open_nets = unrouted["slow"]
     for corner, values in slack.items():
-        print(f"flow.setup_slack_{corner}_ns = {values['setup']:.4f}")
-        print(f"flow.hold_slack_{corner}_ns = {values['hold']:.4f}")
-    print(f"flow.drc_violations = {drc}")
-    print(f"flow.unrouted_nets = {open_nets}")
-    print(f"flow.antenna_nets = {route['antenna_nets']}")
-    print(f"flow.antenna_pins = {route['antenna_pins']}")
-    print(f"flow.cells = {cells['cells']}")
-    print(f"flow.area_um2 = {cells['area_um2']:.1f}")
-    print(f"flow.utilisation_pct = {cells['utilisation_pct']:.1f}")
-    print(f"flow.cpu_s = {flow_cpu:.1f}")
-    print(f"flow.wall_s = {flow_wall:.1f}")
-    print(f"flow.setup_slack_ns = {min(values['setup'] for values in slack.values()):.4f}")
-    print(f"flow.hold_slack_ns = {min(values['hold'] for values in slack.values()):.4f}")
-    print(f"flow.violations = {drc + open_nets + route['antenna_nets'] + route['antenna_pins']}")
+        print(f"setup_slack_{corner}_ns = {values['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {values['hold']:.4f}")
+    print(f"drc_violations = {drc}")
+    print(f"unrouted_nets = {open_nets}")
+    print(f"antenna_nets = {route['antenna_nets']}")
+    print(f"antenna_pins = {route['antenna_pins']}")
+    print(f"cells = {cells['cells']}")
+    print(f"area_um2 = {cells['area_um2']:.1f}")
+    print(f"utilisation_pct = {cells['utilisation_pct']:.1f}")
+    print(f"cpu_s = {flow_cpu:.1f}")
+    print(f"wall_s = {flow_wall:.1f}")
+    print(f"setup_slack_ns = {min(values['setup'] for values in slack.values()):.4f}")
+    print(f"hold_slack_ns = {min(values['hold'] for values in slack.values()):.4f}")
+    print(f"violations = {drc + open_nets + route['antenna_nets'] + route['antenna_pins']}")
 
 
 if __name__ == "__main__":
