@@ -115,11 +115,6 @@ XMNB    VREP   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0
 XCC     G      VREP   sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2.0 pF
 XCR     VREP   VSS    sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=5 mult=5 $ 10 pF, holds the dip of a reference edge near 9 mV
 
-Cw_pb   PB     VSS 2f $ wire load estimate
-Cw_nb   NB     VSS 2f $ wire load estimate
-Cw_tail TAIL   VSS 1f $ wire load estimate
-Cw_da   DA     VSS 1f $ wire load estimate
-Cw_g    G      VSS 2f $ wire load estimate
 .ends dco_vrep
 
 * ------------------------------------------------------------------------------
