@@ -270,7 +270,12 @@ BAR_H     = 0.35
 BAR_GAP   = 0.25
 MIM_SIDE  = 31.0
 MIM_PITCH = 0.8
+MIM_GAP   = 3.0
 RES_HEAD  = 2.08
+
+
+def span(fingers, length):
+    return fingers * length + (fingers + 1) * SD_SPACE
 
 
 def mos(cell, kind, x, y, width, length, fingers, bar_above=True):
@@ -278,9 +283,9 @@ def mos(cell, kind, x, y, width, length, fingers, bar_above=True):
 
     Returns the source/drain strip centres and the gate bar's centre line.
     """
-    span = fingers * length + (fingers + 1) * SD_SPACE
-    box(cell, DIFF, x, y, x + span, y + width)
-    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
+    end = x + span(fingers, length)
+    box(cell, DIFF, x, y, end, y + width)
+    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, end + 0.125, y + width + 0.125)
     strips = [x + SD_SPACE / 2 + i * (length + SD_SPACE) for i in range(fingers + 1)]
     if bar_above:
         bar = y + width + BAR_GAP + BAR_H / 2
@@ -390,22 +395,25 @@ def draw_vrep(layout):
     """dco_vrep: the regulator that holds VREP at VCTRL for the replica path."""
     cell = layout.create_cell("dco_vrep")
     rail = 0.5
+    diff = rail + 0.5
 
     # p devices
-    well = (3.6, rail - 0.4, 22.4, rail + 5.4)
-    box(cell, NWELL, *well)
-    tap_rail(cell, "n", 4.0, 22.0, rail)
-    diff = rail + 0.5
-    mirror, mirror_bar = mos(cell, "p", 4.0, diff, 2.0, 1.0, 3)
-    passing, pass_bar = mos(cell, "p", 9.66, diff, 4.0, 0.5, 10)
-    load1, load_bar = mos(cell, "p", 18.85, diff, 4.0, 0.5, 1)
-    load2, _ = mos(cell, "p", 20.93, diff, 4.0, 0.5, 1)
-    box(cell, LVTN, 9.48, diff - 0.18, 22.19, diff + 4.18)
+    x_mirror = 4.0
+    x_pass = x_mirror + span(3, 1.0) + 1.5
+    x_load1 = x_pass + span(10, 0.5) + 1.0
+    x_load2 = x_load1 + span(1, 0.5) + 1.0
+    well_right = x_load2 + span(1, 0.5) + 2.0
+    box(cell, NWELL, x_mirror - 0.4, rail - 0.4, well_right, rail + 5.4)
+    tap_rail(cell, "n", x_mirror, well_right - 0.4, rail)
+    mirror, mirror_bar = mos(cell, "p", x_mirror, diff, 2.0, 1.0, 3)
+    passing, pass_bar = mos(cell, "p", x_pass, diff, 4.0, 0.5, 10)
+    load1, load_bar = mos(cell, "p", x_load1, diff, 4.0, 0.5, 1)
+    load2, _ = mos(cell, "p", x_load2, diff, 4.0, 0.5, 1)
+    box(cell, LVTN, x_pass - 0.18, diff - 0.18, load2[1] + 0.325, diff + 4.18)
     gate_bar(cell, mirror[0] + 0.145, mirror[-1] - 0.145, mirror_bar)
     gate_bar(cell, passing[0] + 0.145, passing[-1] - 0.145, pass_bar)
-    gate_bar(cell, load1[0] + 0.145, load2[0] + 0.145 + 0.5, load_bar)
-    for x in mirror[0::2] + passing[0::2] + [load1[0], load2[0]]:
-        width = 2.0 if x < 9 else 4.0
+    gate_bar(cell, load1[0] + 0.145, load2[1] - 0.145, load_bar)
+    for x, width in [(x, 2.0) for x in mirror[0::2]] + [(x, 4.0) for x in passing[0::2] + [load1[0], load2[0]]]:
         column(cell, x, diff, diff + width)
         box(cell, MET1, x - 0.13, rail, x + 0.13, diff + width / 2)
     column(cell, mirror[1], diff, diff + 2.0)
@@ -422,9 +430,11 @@ def draw_vrep(layout):
     via1(cell, load2[1], diff + 2.0)
 
     # input pair
-    pair1, pair_bar = mos(cell, "n", 24.5, diff, 2.0, 2.0, 1)
-    pair2, _ = mos(cell, "n", 28.08, diff, 2.0, 2.0, 1)
-    box(cell, LVTN, 24.3, diff - 0.18, 30.86, diff + 2.18)
+    x_pair1 = well_right + 1.1
+    x_pair2 = x_pair1 + span(1, 2.0) + 1.0
+    pair1, pair_bar = mos(cell, "n", x_pair1, diff, 2.0, 2.0, 1)
+    pair2, _ = mos(cell, "n", x_pair2, diff, 2.0, 2.0, 1)
+    box(cell, LVTN, x_pair1 - 0.2, diff - 0.18, pair2[1] + 0.345, diff + 2.18)
     gate_bar(cell, pair1[0] + 0.145, pair1[1] - 0.145, pair_bar)
     gate_bar(cell, pair2[0] + 0.145, pair2[1] - 0.145, pair_bar)
     for x in pair1 + pair2:
@@ -435,14 +445,19 @@ def draw_vrep(layout):
     via1(cell, pair2[1], diff + 1.1)
 
     # NB mirror, tail and bleed
-    row1, nb_bar = mos(cell, "n", 32.5, diff, 1.0, 1.0, 55)
-    row2, _ = mos(cell, "n", 32.5, nb_bar + BAR_H / 2 + BAR_GAP, 1.0, 1.0, 56, bar_above=False)
+    # Row 1 strips: 0 NB, odd VSS, 2 to 8 TAIL, 10 to 54 VREP. Row 2 strips:
+    # even VSS, odd VREP. The gate bar between the rows is NB.
+    x_rows = pair2[1] + 1.985
+    row1, nb_bar = mos(cell, "n", x_rows, diff, 1.0, 1.0, 55)
     upper = nb_bar + BAR_H / 2 + BAR_GAP
+    row2, _ = mos(cell, "n", x_rows, upper, 1.0, 1.0, 56, bar_above=False)
     top_rail = upper + 1.5
-    tap_rail(cell, "p", 24.0, row2[-1] + 0.3, rail)
-    tap_rail(cell, "p", 32.5, row2[-1] + 0.3, top_rail)
+    right = row2[-1] + 0.45
+    tap_rail(cell, "p", x_pair1 - 0.5, row2[-1] + 0.3, rail)
+    tap_rail(cell, "p", x_rows, row2[-1] + 0.3, top_rail)
     gate_bar(cell, row1[0] - 0.13, row2[-1] - 0.145, nb_bar)
-    box(cell, MET1, 31.7, nb_bar - 0.145, row1[0], nb_bar + 0.145)
+    nb_via = x_rows - 0.6
+    box(cell, MET1, nb_via - 0.2, nb_bar - 0.145, row1[0], nb_bar + 0.145)
     for i, x in enumerate(row1):
         column(cell, x, diff, diff + 1.0)
         if i == 0:
@@ -460,7 +475,7 @@ def draw_vrep(layout):
     box(cell, MET2, pair1[0] - 0.13, diff + 0.34, row1[8] + 0.13, diff + 0.66)
     box(cell, MET2, row1[10] - 0.13, diff + 0.34, row1[54] + 0.13, diff + 0.66)
     box(cell, MET2, row2[1] - 0.13, upper + 0.34, row2[55] + 0.13, upper + 0.66)
-    box(cell, MET1, row2[-1] + 0.3, rail - RAIL_HALF, row2[-1] + 0.6, top_rail + RAIL_HALF)
+    box(cell, MET1, right - 0.15, rail - RAIL_HALF, right + 0.15, top_rail + RAIL_HALF)
 
     # resistor, foot on the PB bar
     heads = xhigh_res(cell, 1.0, rail + 1.5, 45.0)
@@ -469,47 +484,54 @@ def draw_vrep(layout):
     # routing channel
     channel = {"G": rail + 6.0, "DA": rail + 6.6, "NB": rail + 7.2}
     plate_bottom = rail + 7.6
-    g_stack = 24.0
-    track(cell, channel["G"], passing[0] + 0.5, pair2[1], vias=(passing[0] + 0.5, load2[1], g_stack, pair2[1]))
-    track(cell, channel["DA"], 20.5, pair1[1], vias=(20.5, pair1[1]))
-    track(cell, channel["NB"], mirror[3], 31.9, vias=(mirror[3], 31.9))
-    via1(cell, passing[0] + 0.5, pass_bar)
-    via1(cell, 20.5, load_bar)
-    via1(cell, 31.9, nb_bar)
-    via1(cell, 25.5, pair_bar)
-    via1(cell, 29.0, pair_bar)
-    for x, y1, y2 in ((passing[0] + 0.5, pass_bar, channel["G"]), (load2[1], diff + 2.0, channel["G"]),
-                      (pair2[1], diff + 1.1, channel["G"]), (20.5, load_bar, channel["DA"]),
+    g_drop = passing[0] + 0.5
+    da_drop = (load1[1] + load2[0]) / 2
+    g_stack = x_pair1 - 0.5
+    vrep_gate = pair1[0] + 0.855
+    vctrl_gate = pair2[0] + 0.775
+    vrep_row2 = row2[1]
+    vrep_row1 = row1[10] + 0.4
+    track(cell, channel["G"], g_drop, pair2[1], vias=(g_drop, load2[1], g_stack, pair2[1]))
+    track(cell, channel["DA"], da_drop, pair1[1], vias=(da_drop, pair1[1]))
+    track(cell, channel["NB"], mirror[3], nb_via, vias=(mirror[3], nb_via))
+    for x, y in ((g_drop, pass_bar), (da_drop, load_bar), (nb_via, nb_bar), (vrep_gate, pair_bar), (vctrl_gate, pair_bar)):
+        via1(cell, x, y)
+    for x, y1, y2 in ((g_drop, pass_bar, channel["G"]), (load2[1], diff + 2.0, channel["G"]),
+                      (pair2[1], diff + 1.1, channel["G"]), (da_drop, load_bar, channel["DA"]),
                       (pair1[1], diff + 1.1, channel["DA"]), (mirror[3], diff + 1.0, channel["NB"]),
-                      (31.9, nb_bar, channel["NB"]), (passing[-2], diff + 2.0, plate_bottom + 0.5),
-                      (25.5, pair_bar, plate_bottom + 0.5)):
+                      (nb_via, nb_bar, channel["NB"]), (passing[-2], diff + 2.0, plate_bottom + 0.5),
+                      (vrep_gate, pair_bar, plate_bottom + 0.5)):
         box(cell, MET2, x - 0.13, y1, x + 0.13, y2)
-    for x in (passing[-2], 25.5):
+    for x in (passing[-2], vrep_gate):
         via2(cell, x, plate_bottom + 0.5)
-    via2_pad(cell, 29.0, pair_bar)
-    box(cell, MET3, 28.8, 0.0, 29.2, pair_bar)
-    via2_pad(cell, 34.5, upper + 0.5)
-    box(cell, MET3, 34.3, 0.0, 34.7, plate_bottom + 1.0)
-    via2_pad(cell, row1[10] + 0.4, diff + 0.5)
-    box(cell, MET3, row1[10] + 0.2, diff + 0.5, row1[10] + 0.6, plate_bottom + 1.0)
+    via2_pad(cell, vctrl_gate, pair_bar)
+    box(cell, MET3, vctrl_gate - 0.2, 0.0, vctrl_gate + 0.2, pair_bar)
+    via2_pad(cell, vrep_row2, upper + 0.5)
+    box(cell, MET3, vrep_row2 - 0.2, 0.0, vrep_row2 + 0.2, plate_bottom + 1.0)
+    via2_pad(cell, vrep_row1, diff + 0.5)
+    box(cell, MET3, vrep_row1 - 0.2, diff + 0.5, vrep_row1 + 0.2, plate_bottom + 1.0)
     via1(cell, g_stack, channel["G"])
     via2_pad(cell, g_stack, channel["G"])
     via3(cell, g_stack, channel["G"])
 
     # MIMs
+    # The Miller MIM's plate is VREP and the reservoir plate VSS, so the two
+    # stand MIM_GAP apart: 1.2 um between bottom plates in the KLayout deck and
+    # 1.34 um from a capm to unrelated met3 in Magic's.
     low = rail + 10.0
-    high = low + MIM_SIDE + 3.0
-    columns = (3.5, 37.5, 69.5)
+    high = low + MIM_SIDE + MIM_GAP
+    columns = (3.5, 3.5 + MIM_SIDE + MIM_GAP, 3.5 + 2 * MIM_SIDE + MIM_GAP + 1.0)
     miller = mim(cell, columns[0], low)
     box(cell, MET3, columns[0] - 0.14, plate_bottom, columns[0] + MIM_SIDE + 1.2, low + MIM_SIDE + 0.14)
-    box(cell, MET3, columns[0], plate_bottom, row1[10] + 0.6, plate_bottom + 1.0)
+    box(cell, MET3, columns[0], plate_bottom, vrep_row1 + 0.2, plate_bottom + 1.0)
     box(cell, MET4, g_stack - 0.5, channel["G"] - 0.5, g_stack + 0.5, miller[1] + 1.0)
     tops = [mim(cell, columns[1], low), mim(cell, columns[2], low)]
     tops += [mim(cell, x, high) for x in columns]
     box(cell, MET3, columns[1] - 0.14, low - 0.14, columns[2] + MIM_SIDE + 0.14, high + MIM_SIDE + 0.14)
     box(cell, MET3, columns[0] - 0.14, high - 0.14, columns[1], high + MIM_SIDE + 0.14)
 
-    # reservoir top plates, and their tie to the Miller plate
+    # reservoir top plates
+    # They reach VREP through a via3 column on the Miller plate's margin.
     edge = columns[0] + MIM_SIDE + 0.6
     y = low + 0.5
     while y < low + MIM_SIDE - 0.5:
@@ -521,23 +543,22 @@ def draw_vrep(layout):
     box(cell, MET4, tops[3][2] - 1.0, high + 5.0, tops[4][0] + 1.0, high + 26.0)
     box(cell, MET4, columns[1] + 5.0, tops[0][3] - 1.0, columns[1] + 26.0, tops[3][1] + 1.0)
 
-    # VSS to the reservoir plate, at the right end and at the resistor's head
-    right = row2[-1] + 0.45
+    # VSS to the reservoir plate
     box(cell, MET3, columns[2] + MIM_SIDE, top_rail - 0.25, right + 0.25, low + 10.0)
     for x in (right - 2.0, right - 1.0, right):
         via1(cell, x, top_rail)
         via2(cell, x, top_rail)
-    hx = (heads[1][0] + heads[1][2]) / 2
+    head = (heads[1][0] + heads[1][2]) / 2
     for k in range(3):
-        via1(cell, hx, heads[1][1] + 0.4 + k * 0.6)
-        via2(cell, hx, heads[1][1] + 0.4 + k * 0.6)
-    box(cell, MET3, hx - 0.25, heads[1][1] + 0.15, columns[0], heads[1][1] + 1.85)
+        via1(cell, head, heads[1][1] + 0.4 + k * 0.6)
+        via2(cell, head, heads[1][1] + 0.4 + k * 0.6)
+    box(cell, MET3, head - 0.25, heads[1][1] + 0.15, columns[0], heads[1][1] + 1.85)
 
     # ports
-    pin(cell, MET1, "VDD", 13.0, rail)
-    pin(cell, MET1, "VSS", 60.0, rail)
-    pin(cell, MET3, "VCTRL", 29.0, 0.2)
-    pin(cell, MET3, "VREP", 34.5, 0.2)
+    pin(cell, MET1, "VDD", (x_mirror + well_right) / 2, rail)
+    pin(cell, MET1, "VSS", (x_rows + right) / 2, rail)
+    pin(cell, MET3, "VCTRL", vctrl_gate, 0.2)
+    pin(cell, MET3, "VREP", vrep_row2, 0.2)
     return cell
 
 
