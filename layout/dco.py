@@ -397,7 +397,9 @@ def draw_vrep(layout):
     rail = 0.5
     diff = rail + 0.5
 
-    # p devices
+    # bias mirror, pass device and loads
+    # The loads, like the input pair below, are single fingers side by side in
+    # one orientation.
     x_mirror = 4.0
     x_pass = x_mirror + span(3, 1.0) + 1.5
     x_load1 = x_pass + span(10, 0.5) + 1.0
@@ -413,7 +415,9 @@ def draw_vrep(layout):
     gate_bar(cell, mirror[0] + 0.145, mirror[-1] - 0.145, mirror_bar)
     gate_bar(cell, passing[0] + 0.145, passing[-1] - 0.145, pass_bar)
     gate_bar(cell, load1[0] + 0.145, load2[1] - 0.145, load_bar)
-    for x, width in [(x, 2.0) for x in mirror[0::2]] + [(x, 4.0) for x in passing[0::2] + [load1[0], load2[0]]]:
+    sources = [(x, 2.0) for x in mirror[0::2]]
+    sources += [(x, 4.0) for x in passing[0::2] + [load1[0], load2[0]]]
+    for x, width in sources:
         column(cell, x, diff, diff + width)
         box(cell, MET1, x - 0.13, rail, x + 0.13, diff + width / 2)
     column(cell, mirror[1], diff, diff + 2.0)
