@@ -451,7 +451,7 @@ def draw_vrep(layout):
     # NB mirror, tail and bleed
     # Row 1 strips: 0 NB, odd VSS, 2 to 8 TAIL, 10 to 54 VREP. Row 2 strips:
     # even VSS, odd VREP. The gate bar between the rows is NB.
-    x_rows = pair2[1] + 1.985
+    x_rows = x_pair2 + span(1, 2.0) + 1.85
     row1, nb_bar = mos(cell, "n", x_rows, diff, 1.0, 1.0, 55)
     upper = nb_bar + BAR_H / 2 + BAR_GAP
     row2, _ = mos(cell, "n", x_rows, upper, 1.0, 1.0, 56, bar_above=False)
