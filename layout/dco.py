@@ -254,320 +254,6 @@ def draw_inv(layout):
 
 
 # ------------------------------------------------------------------------------
-# Replica-supply regulator
-# ------------------------------------------------------------------------------
-# The devices sit in one band along the bottom: the resistor's foot and the p
-# devices in their well at the left, the amplifier's input pair, then the two
-# rows of the NB mirror with the tail and bleed. A routing channel runs above
-# the band, and the six MIMs fill the rest: the Miller MIM over the amplifier,
-# and the five reservoir MIMs on one met3 plate tied to VSS.
-
-CAPM    = (89, 44)
-POLYRES = (66, 13)
-URPM    = (79, 20)
-
-SD_SPACE  = 0.29
-BAR_H     = 0.35
-BAR_GAP   = 0.25
-MIM_SIDE  = 31.0
-MIM_PITCH = 0.8
-MIM_GAP   = 3.0
-RES_HEAD  = 2.08
-
-
-def span(fingers, length):
-    return fingers * length + (fingers + 1) * SD_SPACE
-
-
-def mos(cell, kind, x, y, width, length, fingers, bar_above=True):
-    """Diffusion, implant, gates and contacted strips of a multi-finger device.
-
-    Returns the source/drain strip centres and the gate bar's centre line.
-    """
-    end = x + span(fingers, length)
-    box(cell, DIFF, x, y, end, y + width)
-    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, end + 0.125, y + width + 0.125)
-    strips = [x + SD_SPACE / 2 + i * (length + SD_SPACE) for i in range(fingers + 1)]
-    if bar_above:
-        bar = y + width + BAR_GAP + BAR_H / 2
-        for s in strips[:-1]:
-            box(cell, POLY, s + SD_SPACE / 2, y - 0.13, s + SD_SPACE / 2 + length, bar)
-    else:
-        bar = y - BAR_GAP - BAR_H / 2
-        for s in strips[:-1]:
-            box(cell, POLY, s + SD_SPACE / 2, bar, s + SD_SPACE / 2 + length, y + width + 0.13)
-    for s in strips:
-        licons(cell, s, y, y + width)
-    return strips, bar
-
-
-def gate_bar(cell, x1, x2, y):
-    """Contacted poly bar from x1 to x2 centred on y, with met1 over it."""
-    box(cell, POLY, x1, y - BAR_H / 2, x2, y + BAR_H / 2)
-    box(cell, NPC, x1 - 0.1, y - 0.185, x2 + 0.1, y + 0.185)
-    count = max(1, int((x2 - x1 - 0.1 - 0.17) / 0.34) + 1)
-    start = round(((x1 + x2) / 2 - (count - 1) * 0.17) * 200) / 200
-    for k in range(count):
-        square(cell, LICON, start + k * 0.34, y, 0.085)
-    box(cell, LI, x1, y - 0.165, x2, y + 0.165)
-    count = max(1, int((x2 - x1 - 0.12 - 0.17) / 0.36) + 1)
-    start = round(((x1 + x2) / 2 - (count - 1) * 0.18) * 200) / 200
-    for k in range(count):
-        square(cell, MCON, start + k * 0.36, y, 0.085)
-    box(cell, MET1, x1, y - 0.145, x2, y + 0.145)
-
-
-def column(cell, x, y1, y2):
-    """Li, mcons and met1 up a source/drain strip from y1 to y2."""
-    strip(cell, x, y1, y2)
-    count = max(1, int((y2 - y1 - 0.17) / 0.36) + 1)
-    start = round(((y1 + y2) / 2 - (count - 1) * 0.18) * 200) / 200
-    for k in range(count):
-        square(cell, MCON, x, start + k * 0.36, 0.085)
-    box(cell, MET1, x - 0.13, start - 0.145, x + 0.13, start + (count - 1) * 0.36 + 0.145)
-
-
-def tap_rail(cell, kind, x1, x2, y):
-    """Substrate or well tap along y with its met1 rail."""
-    box(cell, TAP, x1, y - TAP_HALF, x2, y + TAP_HALF)
-    box(cell, PSDM if kind == "p" else NSDM, x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375)
-    box(cell, LI, x1, y - 0.165, x2, y + 0.165)
-    box(cell, MET1, x1, y - RAIL_HALF, x2, y + RAIL_HALF)
-    x = x1 + 0.2
-    while x <= x2 - 0.2:
-        square(cell, LICON, x, y, 0.085)
-        square(cell, MCON, x, y, 0.085)
-        x += 0.69
-
-
-def via2_pad(cell, x, y):
-    """Via2 with a met3 pad large enough to stand alone."""
-    via2(cell, x, y)
-    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def mim(cell, x, y):
-    """Capm square from x, y with its met3 plate margin and the met4 top plate.
-
-    The met3 plate is left to the caller, which joins plates that share a net.
-    """
-    box(cell, CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
-    count = int((MIM_SIDE - 2 * 0.14 - 0.2) / MIM_PITCH) + 1
-    used = (count - 1) * MIM_PITCH + 0.2
-    start = (MIM_SIDE - used) / 2
-    for i in range(count):
-        for j in range(count):
-            vx = x + start + i * MIM_PITCH
-            vy = y + start + j * MIM_PITCH
-            box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
-    top = (x + start - 0.1, y + start - 0.1, x + start + used + 0.1, y + start + used + 0.1)
-    box(cell, MET4, *top)
-    return top
-
-
-def xhigh_res(cell, x, y, length):
-    """Upright res_xhigh_po of w = 0.69 with its body from y + RES_HEAD.
-
-    Returns the met1 boxes of the lower and upper heads.
-    """
-    width = 0.69
-    top = y + 2 * RES_HEAD + length
-    box(cell, POLY, x, y, x + width, top)
-    box(cell, POLYRES, x, y + RES_HEAD, x + width, y + RES_HEAD + length)
-    box(cell, PSDM, x - 0.11, y - 0.11, x + width + 0.11, top + 0.11)
-    box(cell, NPC, x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
-    box(cell, URPM, x + width / 2 - 0.635, y - 0.2, x + width / 2 + 0.635, top + 0.2)
-    heads = []
-    for end, sign in ((y, 1), (top, -1)):
-        centre = x + width / 2
-        box(cell, LICON, centre - 0.095, end + sign * 0.08, centre + 0.095, end + sign * 2.08)
-        box(cell, LI, x, end, x + width, end + sign * 2.16)
-        for k in range(6):
-            cy = end + sign * (0.175 + k * 0.36)
-            square(cell, MCON, x + 0.165, cy, 0.085)
-            square(cell, MCON, x + width - 0.165, cy, 0.085)
-        head = (x + 0.05, min(end + sign * 0.03, end + sign * 2.135), x + width - 0.05, max(end + sign * 0.03, end + sign * 2.135))
-        box(cell, MET1, *head)
-        heads.append(head)
-    return heads
-
-
-def draw_vrep(layout):
-    """dco_vrep: the regulator that holds VREP at VCTRL for the replica path."""
-    cell = layout.create_cell("dco_vrep")
-    rail = 0.5
-    diff = rail + 0.5
-
-    # bias mirror, pass device and loads
-    # The loads, like the input pair below, are single fingers side by side in
-    # one orientation.
-    x_mirror = 4.0
-    x_pass = x_mirror + span(3, 1.0) + 1.5
-    x_load1 = x_pass + span(10, 0.5) + 1.0
-    x_load2 = x_load1 + span(1, 0.5) + 1.0
-    well_right = x_load2 + span(1, 0.5) + 2.0
-    box(cell, NWELL, x_mirror - 0.4, rail - 0.4, well_right, rail + 5.4)
-    tap_rail(cell, "n", x_mirror, well_right - 0.4, rail)
-    mirror, mirror_bar = mos(cell, "p", x_mirror, diff, 2.0, 1.0, 3)
-    passing, pass_bar = mos(cell, "p", x_pass, diff, 4.0, 0.5, 10)
-    load1, load_bar = mos(cell, "p", x_load1, diff, 4.0, 0.5, 1)
-    load2, _ = mos(cell, "p", x_load2, diff, 4.0, 0.5, 1)
-    box(cell, LVTN, x_pass - 0.18, diff - 0.18, load2[1] + 0.325, diff + 4.18)
-    gate_bar(cell, mirror[0] + 0.145, mirror[-1] - 0.145, mirror_bar)
-    gate_bar(cell, passing[0] + 0.145, passing[-1] - 0.145, pass_bar)
-    gate_bar(cell, load1[0] + 0.145, load2[1] - 0.145, load_bar)
-    sources = [(x, 2.0) for x in mirror[0::2]]
-    sources += [(x, 4.0) for x in passing[0::2] + [load1[0], load2[0]]]
-    for x, width in sources:
-        column(cell, x, diff, diff + width)
-        box(cell, MET1, x - 0.13, rail, x + 0.13, diff + width / 2)
-    column(cell, mirror[1], diff, diff + 2.0)
-    box(cell, MET1, mirror[1] - 0.13, diff + 1.0, mirror[1] + 0.13, mirror_bar)
-    column(cell, mirror[3], diff, diff + 2.0)
-    via1(cell, mirror[3], diff + 1.0)
-    for x in passing[1::2]:
-        column(cell, x, diff, diff + 4.0)
-        via1(cell, x, diff + 2.0)
-    box(cell, MET2, passing[1] - 0.13, diff + 1.84, passing[-2] + 0.13, diff + 2.16)
-    column(cell, load1[1], diff, diff + 4.0)
-    box(cell, MET1, load1[1] - 0.13, diff + 2.0, load1[1] + 0.13, load_bar)
-    column(cell, load2[1], diff, diff + 4.0)
-    via1(cell, load2[1], diff + 2.0)
-
-    # input pair
-    x_pair1 = well_right + 1.1
-    x_pair2 = x_pair1 + span(1, 2.0) + 1.0
-    pair1, pair_bar = mos(cell, "n", x_pair1, diff, 2.0, 2.0, 1)
-    pair2, _ = mos(cell, "n", x_pair2, diff, 2.0, 2.0, 1)
-    box(cell, LVTN, x_pair1 - 0.2, diff - 0.18, pair2[1] + 0.345, diff + 2.18)
-    gate_bar(cell, pair1[0] + 0.145, pair1[1] - 0.145, pair_bar)
-    gate_bar(cell, pair2[0] + 0.145, pair2[1] - 0.145, pair_bar)
-    for x in pair1 + pair2:
-        column(cell, x, diff, diff + 2.0)
-    via1(cell, pair1[0], diff + 0.5)
-    via1(cell, pair2[0], diff + 0.5)
-    via1(cell, pair1[1], diff + 1.1)
-    via1(cell, pair2[1], diff + 1.1)
-
-    # NB mirror, tail and bleed
-    # Row 1 strips: 0 NB, odd VSS, 2 to 8 TAIL, 10 to 54 VREP. Row 2 strips:
-    # even VSS, odd VREP. The gate bar between the rows is NB.
-    x_rows = x_pair2 + span(1, 2.0) + 1.85
-    row1, nb_bar = mos(cell, "n", x_rows, diff, 1.0, 1.0, 55)
-    upper = nb_bar + BAR_H / 2 + BAR_GAP
-    row2, _ = mos(cell, "n", x_rows, upper, 1.0, 1.0, 56, bar_above=False)
-    top_rail = upper + 1.5
-    right = row2[-1] + 0.45
-    tap_rail(cell, "p", x_pair1 - 0.5, row2[-1] + 0.3, rail)
-    tap_rail(cell, "p", x_rows, row2[-1] + 0.3, top_rail)
-    gate_bar(cell, row1[0] - 0.13, row2[-1] - 0.145, nb_bar)
-    nb_via = x_rows - 0.6
-    box(cell, MET1, nb_via - 0.2, nb_bar - 0.145, row1[0], nb_bar + 0.145)
-    for i, x in enumerate(row1):
-        column(cell, x, diff, diff + 1.0)
-        if i == 0:
-            box(cell, MET1, x - 0.13, diff + 0.5, x + 0.13, nb_bar)
-        elif i % 2:
-            box(cell, MET1, x - 0.13, rail, x + 0.13, diff + 0.5)
-        else:
-            via1(cell, x, diff + 0.5)
-    for i, x in enumerate(row2):
-        column(cell, x, upper, upper + 1.0)
-        if i % 2:
-            via1(cell, x, upper + 0.5)
-        else:
-            box(cell, MET1, x - 0.13, upper + 0.5, x + 0.13, top_rail)
-    box(cell, MET2, pair1[0] - 0.13, diff + 0.34, row1[8] + 0.13, diff + 0.66)
-    box(cell, MET2, row1[10] - 0.13, diff + 0.34, row1[54] + 0.13, diff + 0.66)
-    box(cell, MET2, row2[1] - 0.13, upper + 0.34, row2[55] + 0.13, upper + 0.66)
-    box(cell, MET1, right - 0.15, rail - RAIL_HALF, right + 0.15, top_rail + RAIL_HALF)
-
-    # resistor, foot on the PB bar
-    heads = xhigh_res(cell, 1.0, rail + 1.5, 45.0)
-    box(cell, MET1, heads[0][0], mirror_bar - 0.145, mirror[0] + 0.2, mirror_bar + 0.145)
-
-    # routing channel
-    channel = {"G": rail + 6.0, "DA": rail + 6.6, "NB": rail + 7.2}
-    plate_bottom = rail + 7.6
-    g_drop = passing[0] + 0.5
-    da_drop = (load1[1] + load2[0]) / 2
-    g_stack = x_pair1 - 0.5
-    vrep_gate = pair1[0] + 0.855
-    vctrl_gate = pair2[0] + 0.775
-    vrep_row2 = row2[1]
-    vrep_row1 = row1[10] + 0.4
-    track(cell, channel["G"], g_drop, pair2[1], vias=(g_drop, load2[1], g_stack, pair2[1]))
-    track(cell, channel["DA"], da_drop, pair1[1], vias=(da_drop, pair1[1]))
-    track(cell, channel["NB"], mirror[3], nb_via, vias=(mirror[3], nb_via))
-    for x, y in ((g_drop, pass_bar), (da_drop, load_bar), (nb_via, nb_bar), (vrep_gate, pair_bar), (vctrl_gate, pair_bar)):
-        via1(cell, x, y)
-    for x, y1, y2 in ((g_drop, pass_bar, channel["G"]), (load2[1], diff + 2.0, channel["G"]),
-                      (pair2[1], diff + 1.1, channel["G"]), (da_drop, load_bar, channel["DA"]),
-                      (pair1[1], diff + 1.1, channel["DA"]), (mirror[3], diff + 1.0, channel["NB"]),
-                      (nb_via, nb_bar, channel["NB"]), (passing[-2], diff + 2.0, plate_bottom + 0.5),
-                      (vrep_gate, pair_bar, plate_bottom + 0.5)):
-        box(cell, MET2, x - 0.13, y1, x + 0.13, y2)
-    for x in (passing[-2], vrep_gate):
-        via2(cell, x, plate_bottom + 0.5)
-    via2_pad(cell, vctrl_gate, pair_bar)
-    box(cell, MET3, vctrl_gate - 0.2, 0.0, vctrl_gate + 0.2, pair_bar)
-    via2_pad(cell, vrep_row2, upper + 0.5)
-    box(cell, MET3, vrep_row2 - 0.2, 0.0, vrep_row2 + 0.2, plate_bottom + 1.0)
-    via2_pad(cell, vrep_row1, diff + 0.5)
-    box(cell, MET3, vrep_row1 - 0.2, diff + 0.5, vrep_row1 + 0.2, plate_bottom + 1.0)
-    via1(cell, g_stack, channel["G"])
-    via2_pad(cell, g_stack, channel["G"])
-    via3(cell, g_stack, channel["G"])
-
-    # MIMs
-    # The Miller MIM's plate is VREP and the reservoir plate VSS, so the two
-    # stand MIM_GAP apart: 1.2 um between bottom plates in the KLayout deck and
-    # 1.34 um from a capm to unrelated met3 in Magic's.
-    low = rail + 10.0
-    high = low + MIM_SIDE + MIM_GAP
-    columns = (3.5, 3.5 + MIM_SIDE + MIM_GAP, 3.5 + 2 * MIM_SIDE + MIM_GAP + 1.0)
-    miller = mim(cell, columns[0], low)
-    box(cell, MET3, columns[0] - 0.14, plate_bottom, columns[0] + MIM_SIDE + 1.2, low + MIM_SIDE + 0.14)
-    box(cell, MET3, columns[0], plate_bottom, vrep_row1 + 0.2, plate_bottom + 1.0)
-    box(cell, MET4, g_stack - 0.5, channel["G"] - 0.5, g_stack + 0.5, miller[1] + 1.0)
-    tops = [mim(cell, columns[1], low), mim(cell, columns[2], low)]
-    tops += [mim(cell, x, high) for x in columns]
-    box(cell, MET3, columns[1] - 0.14, low - 0.14, columns[2] + MIM_SIDE + 0.14, high + MIM_SIDE + 0.14)
-    box(cell, MET3, columns[0] - 0.14, high - 0.14, columns[1], high + MIM_SIDE + 0.14)
-
-    # reservoir top plates
-    # They reach VREP through a via3 column on the Miller plate's margin.
-    edge = columns[0] + MIM_SIDE + 0.6
-    y = low + 0.5
-    while y < low + MIM_SIDE - 0.5:
-        box(cell, VIA3, edge, y, edge + 0.2, y + 0.2)
-        y += MIM_PITCH
-    box(cell, MET4, edge - 0.1, low + 0.3, tops[0][0] + 1.0, low + MIM_SIDE - 0.3)
-    box(cell, MET4, tops[0][2] - 1.0, low + 5.0, tops[1][0] + 1.0, low + 26.0)
-    box(cell, MET4, tops[2][2] - 1.0, high + 5.0, tops[3][0] + 1.0, high + 26.0)
-    box(cell, MET4, tops[3][2] - 1.0, high + 5.0, tops[4][0] + 1.0, high + 26.0)
-    box(cell, MET4, columns[1] + 5.0, tops[0][3] - 1.0, columns[1] + 26.0, tops[3][1] + 1.0)
-
-    # VSS to the reservoir plate
-    box(cell, MET3, columns[2] + MIM_SIDE, top_rail - 0.25, right + 0.25, low + 10.0)
-    for x in (right - 2.0, right - 1.0, right):
-        via1(cell, x, top_rail)
-        via2(cell, x, top_rail)
-    head = (heads[1][0] + heads[1][2]) / 2
-    for k in range(3):
-        via1(cell, head, heads[1][1] + 0.4 + k * 0.6)
-        via2(cell, head, heads[1][1] + 0.4 + k * 0.6)
-    box(cell, MET3, head - 0.25, heads[1][1] + 0.15, columns[0], heads[1][1] + 1.85)
-
-    # ports
-    pin(cell, MET1, "VDD", (x_mirror + well_right) / 2, rail)
-    pin(cell, MET1, "VSS", (x_rows + right) / 2, rail)
-    pin(cell, MET3, "VCTRL", vctrl_gate, 0.2)
-    pin(cell, MET3, "VREP", vrep_row2, 0.2)
-    return cell
-
-
-# ------------------------------------------------------------------------------
 # Keeper latch
 # ------------------------------------------------------------------------------
 
@@ -856,15 +542,333 @@ def draw_restore(layout):
 # ------------------------------------------------------------------------------
 # The regulator's area below the replica row. Its four pins are met3 and met4
 # stubs on its top edge, which the supply columns and the VREP drop reach.
+#
+# The devices sit in one band along the top edge: the resistor's foot and the
+# p devices in their well at the left, the amplifier's input pair, then the
+# two rows of the NB mirror with the tail and bleed. A routing channel runs
+# below the band, and the six MIMs fill the rest: the Miller MIM under the
+# amplifier, and the five reservoir MIMs on one met3 plate tied to VSS.
 
 VREP_W, VREP_H = 110.0, 80.0
 
+CAPM    = (89, 44)
+POLYRES = (66, 13)
+URPM    = (79, 20)
+
+SD_SPACE  = 0.29
+BAR_H     = 0.35
+BAR_GAP   = 0.25
+MIM_SIDE  = 31.0
+MIM_PITCH = 0.8
+MIM_GAP   = 3.0
+RES_HEAD  = 2.08
+
+
+def span(fingers, length):
+    return fingers * length + (fingers + 1) * SD_SPACE
+
+
+def mos(cell, kind, x, y, width, length, fingers, bar_above=True):
+    """Diffusion, implant, gates and contacted strips of a multi-finger device.
+
+    Returns the source/drain strip centres and the gate bar's centre line.
+    """
+    end = x + span(fingers, length)
+    box(cell, DIFF, x, y, end, y + width)
+    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, end + 0.125, y + width + 0.125)
+    strips = [x + SD_SPACE / 2 + i * (length + SD_SPACE) for i in range(fingers + 1)]
+    if bar_above:
+        bar = y + width + BAR_GAP + BAR_H / 2
+        for s in strips[:-1]:
+            box(cell, POLY, s + SD_SPACE / 2, y - 0.13, s + SD_SPACE / 2 + length, bar)
+    else:
+        bar = y - BAR_GAP - BAR_H / 2
+        for s in strips[:-1]:
+            box(cell, POLY, s + SD_SPACE / 2, bar, s + SD_SPACE / 2 + length, y + width + 0.13)
+    for s in strips:
+        licons(cell, s, y, y + width)
+    return strips, bar
+
+
+def gate_bar(cell, x1, x2, y):
+    """Contacted poly bar from x1 to x2 centred on y, with met1 over it."""
+    box(cell, POLY, x1, y - BAR_H / 2, x2, y + BAR_H / 2)
+    box(cell, NPC, x1 - 0.1, y - 0.185, x2 + 0.1, y + 0.185)
+    count = max(1, int((x2 - x1 - 0.1 - 0.17) / 0.34) + 1)
+    start = round(((x1 + x2) / 2 - (count - 1) * 0.17) * 200) / 200
+    for k in range(count):
+        square(cell, LICON, start + k * 0.34, y, 0.085)
+    box(cell, LI, x1, y - 0.165, x2, y + 0.165)
+    count = max(1, int((x2 - x1 - 0.12 - 0.17) / 0.36) + 1)
+    start = round(((x1 + x2) / 2 - (count - 1) * 0.18) * 200) / 200
+    for k in range(count):
+        square(cell, MCON, start + k * 0.36, y, 0.085)
+    box(cell, MET1, x1, y - 0.145, x2, y + 0.145)
+
+
+def column(cell, x, y1, y2):
+    """Li, mcons and met1 up a source/drain strip from y1 to y2."""
+    strip(cell, x, y1, y2)
+    count = max(1, int((y2 - y1 - 0.17) / 0.36) + 1)
+    start = round(((y1 + y2) / 2 - (count - 1) * 0.18) * 200) / 200
+    for k in range(count):
+        square(cell, MCON, x, start + k * 0.36, 0.085)
+    box(cell, MET1, x - 0.13, start - 0.145, x + 0.13, start + (count - 1) * 0.36 + 0.145)
+
+
+def tap_rail(cell, kind, x1, x2, y):
+    """Substrate or well tap along y with its met1 rail."""
+    box(cell, TAP, x1, y - TAP_HALF, x2, y + TAP_HALF)
+    box(cell, PSDM if kind == "p" else NSDM, x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375)
+    box(cell, LI, x1, y - 0.165, x2, y + 0.165)
+    box(cell, MET1, x1, y - RAIL_HALF, x2, y + RAIL_HALF)
+    x = x1 + 0.2
+    while x <= x2 - 0.2:
+        square(cell, LICON, x, y, 0.085)
+        square(cell, MCON, x, y, 0.085)
+        x += 0.69
+
+
+def via2_pad(cell, x, y):
+    """Via2 with a met3 pad large enough to stand alone."""
+    via2(cell, x, y)
+    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def mim(cell, x, y):
+    """Capm square from x, y with its met3 plate margin and the met4 top plate.
+
+    The met3 plate is left to the caller, which joins plates that share a net.
+    """
+    box(cell, CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
+    count = int((MIM_SIDE - 2 * 0.14 - 0.2) / MIM_PITCH) + 1
+    used = (count - 1) * MIM_PITCH + 0.2
+    start = (MIM_SIDE - used) / 2
+    for i in range(count):
+        for j in range(count):
+            vx = x + start + i * MIM_PITCH
+            vy = y + start + j * MIM_PITCH
+            box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
+    top = (x + start - 0.1, y + start - 0.1, x + start + used + 0.1, y + start + used + 0.1)
+    box(cell, MET4, *top)
+    return top
+
+
+def xhigh_res(cell, x, y, length):
+    """Upright res_xhigh_po of w = 0.69 with its body from y + RES_HEAD.
+
+    Returns the met1 boxes of the lower and upper heads.
+    """
+    width = 0.69
+    top = y + 2 * RES_HEAD + length
+    box(cell, POLY, x, y, x + width, top)
+    box(cell, POLYRES, x, y + RES_HEAD, x + width, y + RES_HEAD + length)
+    box(cell, PSDM, x - 0.11, y - 0.11, x + width + 0.11, top + 0.11)
+    box(cell, NPC, x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
+    box(cell, URPM, x + width / 2 - 0.635, y - 0.2, x + width / 2 + 0.635, top + 0.2)
+    heads = []
+    for end, sign in ((y, 1), (top, -1)):
+        centre = x + width / 2
+        box(cell, LICON, centre - 0.095, end + sign * 0.08, centre + 0.095, end + sign * 2.08)
+        box(cell, LI, x, end, x + width, end + sign * 2.16)
+        for k in range(6):
+            cy = end + sign * (0.175 + k * 0.36)
+            square(cell, MCON, x + 0.165, cy, 0.085)
+            square(cell, MCON, x + width - 0.165, cy, 0.085)
+        head = (x + 0.05, min(end + sign * 0.03, end + sign * 2.135), x + width - 0.05, max(end + sign * 0.03, end + sign * 2.135))
+        box(cell, MET1, *head)
+        heads.append(head)
+    return heads
+
 
 def draw_vrep(layout, stubs):
+    """dco_vrep: the regulator that holds VREP at VCTRL for the replica path.
+
+    It is drawn with the band on y = 0 and the pins on that edge, and turned
+    over onto VREP_H at the end.
+    """
     cell = layout.create_cell("dco_vrep")
+    rail = 0.5
+    diff = rail + 0.5
+
+    # bias mirror, pass device and loads
+    # The loads, like the input pair below, are single fingers side by side in
+    # one orientation.
+    x_mirror = 4.0
+    x_pass = x_mirror + span(3, 1.0) + 1.5
+    x_load1 = x_pass + span(10, 0.5) + 1.0
+    x_load2 = x_load1 + span(1, 0.5) + 1.0
+    well_right = x_load2 + span(1, 0.5) + 2.0
+    box(cell, NWELL, x_mirror - 0.4, rail - 0.4, well_right, rail + 5.4)
+    tap_rail(cell, "n", x_mirror, well_right - 0.4, rail)
+    mirror, mirror_bar = mos(cell, "p", x_mirror, diff, 2.0, 1.0, 3)
+    passing, pass_bar = mos(cell, "p", x_pass, diff, 4.0, 0.5, 10)
+    load1, load_bar = mos(cell, "p", x_load1, diff, 4.0, 0.5, 1)
+    load2, _ = mos(cell, "p", x_load2, diff, 4.0, 0.5, 1)
+    box(cell, LVTN, x_pass - 0.18, diff - 0.18, load2[1] + 0.325, diff + 4.18)
+    gate_bar(cell, mirror[0] + 0.145, mirror[-1] - 0.145, mirror_bar)
+    gate_bar(cell, passing[0] + 0.145, passing[-1] - 0.145, pass_bar)
+    gate_bar(cell, load1[0] + 0.145, load2[1] - 0.145, load_bar)
+    sources = [(x, 2.0) for x in mirror[0::2]]
+    sources += [(x, 4.0) for x in passing[0::2] + [load1[0], load2[0]]]
+    for x, width in sources:
+        column(cell, x, diff, diff + width)
+        box(cell, MET1, x - 0.13, rail, x + 0.13, diff + width / 2)
+    column(cell, mirror[1], diff, diff + 2.0)
+    box(cell, MET1, mirror[1] - 0.13, diff + 1.0, mirror[1] + 0.13, mirror_bar)
+    column(cell, mirror[3], diff, diff + 2.0)
+    via1(cell, mirror[3], diff + 1.0)
+    for x in passing[1::2]:
+        column(cell, x, diff, diff + 4.0)
+        via1(cell, x, diff + 2.0)
+    box(cell, MET2, passing[1] - 0.13, diff + 1.84, passing[-2] + 0.13, diff + 2.16)
+    column(cell, load1[1], diff, diff + 4.0)
+    box(cell, MET1, load1[1] - 0.13, diff + 2.0, load1[1] + 0.13, load_bar)
+    column(cell, load2[1], diff, diff + 4.0)
+    via1(cell, load2[1], diff + 2.0)
+
+    # input pair
+    x_pair1 = well_right + 1.1
+    x_pair2 = x_pair1 + span(1, 2.0) + 1.0
+    pair1, pair_bar = mos(cell, "n", x_pair1, diff, 2.0, 2.0, 1)
+    pair2, _ = mos(cell, "n", x_pair2, diff, 2.0, 2.0, 1)
+    box(cell, LVTN, x_pair1 - 0.2, diff - 0.18, pair2[1] + 0.345, diff + 2.18)
+    gate_bar(cell, pair1[0] + 0.145, pair1[1] - 0.145, pair_bar)
+    gate_bar(cell, pair2[0] + 0.145, pair2[1] - 0.145, pair_bar)
+    for x in pair1 + pair2:
+        column(cell, x, diff, diff + 2.0)
+    via1(cell, pair1[0], diff + 0.5)
+    via1(cell, pair2[0], diff + 0.5)
+    via1(cell, pair1[1], diff + 1.1)
+    via1(cell, pair2[1], diff + 1.1)
+
+    # NB mirror, tail and bleed
+    # Row 1 strips: 0 NB, odd VSS, 2 to 8 TAIL, 10 to 54 VREP. Row 2 strips:
+    # even VSS, odd VREP. The gate bar between the rows is NB.
+    x_rows = x_pair2 + span(1, 2.0) + 1.85
+    row1, nb_bar = mos(cell, "n", x_rows, diff, 1.0, 1.0, 55)
+    upper = nb_bar + BAR_H / 2 + BAR_GAP
+    row2, _ = mos(cell, "n", x_rows, upper, 1.0, 1.0, 56, bar_above=False)
+    top_rail = upper + 1.5
+    right = row2[-1] + 0.45
+    tap_rail(cell, "p", x_pair1 - 0.5, row2[-1] + 0.3, rail)
+    tap_rail(cell, "p", x_rows, row2[-1] + 0.3, top_rail)
+    gate_bar(cell, row1[0] - 0.13, row2[-1] - 0.145, nb_bar)
+    nb_via = x_rows - 0.6
+    box(cell, MET1, nb_via - 0.2, nb_bar - 0.145, row1[0], nb_bar + 0.145)
+    for i, x in enumerate(row1):
+        column(cell, x, diff, diff + 1.0)
+        if i == 0:
+            box(cell, MET1, x - 0.13, diff + 0.5, x + 0.13, nb_bar)
+        elif i % 2:
+            box(cell, MET1, x - 0.13, rail, x + 0.13, diff + 0.5)
+        else:
+            via1(cell, x, diff + 0.5)
+    for i, x in enumerate(row2):
+        column(cell, x, upper, upper + 1.0)
+        if i % 2:
+            via1(cell, x, upper + 0.5)
+        else:
+            box(cell, MET1, x - 0.13, upper + 0.5, x + 0.13, top_rail)
+    box(cell, MET2, pair1[0] - 0.13, diff + 0.34, row1[8] + 0.13, diff + 0.66)
+    box(cell, MET2, row1[10] - 0.13, diff + 0.34, row1[54] + 0.13, diff + 0.66)
+    box(cell, MET2, row2[1] - 0.13, upper + 0.34, row2[55] + 0.13, upper + 0.66)
+    box(cell, MET2, row1[54] - 0.13, diff + 0.5, row1[54] + 0.13, upper + 0.5)
+    box(cell, MET1, right - 0.15, rail - RAIL_HALF, right + 0.15, top_rail + RAIL_HALF)
+
+    # resistor, foot on the PB bar
+    heads = xhigh_res(cell, 1.0, rail + 1.5, 45.0)
+    box(cell, MET1, heads[0][0], mirror_bar - 0.145, mirror[0] + 0.2, mirror_bar + 0.145)
+
+    # routing channel
+    channel = {"G": rail + 6.0, "DA": rail + 6.6, "NB": rail + 7.2}
+    plate_bottom = rail + 7.6
+    g_drop = passing[0] + 0.5
+    da_drop = (load1[1] + load2[0]) / 2
+    g_stack = x_pair1 - 0.5
+    vrep_gate = pair1[0] + 0.855
+    vctrl_gate = pair2[0] + 0.775
+    vrep_row2 = row2[1]
+    track(cell, channel["G"], g_drop, pair2[1], vias=(g_drop, load2[1], g_stack, pair2[1]))
+    track(cell, channel["DA"], da_drop, pair1[1], vias=(da_drop, pair1[1]))
+    track(cell, channel["NB"], mirror[3], nb_via, vias=(mirror[3], nb_via))
+    for x, y in ((g_drop, pass_bar), (da_drop, load_bar), (nb_via, nb_bar), (vrep_gate, pair_bar), (vctrl_gate, pair_bar)):
+        via1(cell, x, y)
+    for x, y1, y2 in ((g_drop, pass_bar, channel["G"]), (load2[1], diff + 2.0, channel["G"]),
+                      (pair2[1], diff + 1.1, channel["G"]), (da_drop, load_bar, channel["DA"]),
+                      (pair1[1], diff + 1.1, channel["DA"]), (mirror[3], diff + 1.0, channel["NB"]),
+                      (nb_via, nb_bar, channel["NB"]), (passing[-2], diff + 2.0, plate_bottom + 0.5),
+                      (vrep_gate, pair_bar, plate_bottom + 0.5)):
+        box(cell, MET2, x - 0.13, y1, x + 0.13, y2)
+    for x in (passing[-2], vrep_gate):
+        via2(cell, x, plate_bottom + 0.5)
+    via2_pad(cell, vctrl_gate, pair_bar)
+    via2_pad(cell, vrep_row2, upper + 0.5)
+    box(cell, MET3, vrep_row2 - 0.2, upper + 0.5, vrep_row2 + 0.2, plate_bottom + 1.0)
+    via1(cell, g_stack, channel["G"])
+    via2_pad(cell, g_stack, channel["G"])
+    via3(cell, g_stack, channel["G"])
+
+    # MIMs
+    # The Miller MIM's plate is VREP and the reservoir plate VSS, so the two
+    # stand MIM_GAP apart: 1.2 um between bottom plates in the KLayout deck and
+    # 1.34 um from a capm to unrelated met3 in Magic's.
+    low = rail + 10.0
+    high = low + MIM_SIDE + MIM_GAP
+    columns = (3.5, 3.5 + MIM_SIDE + MIM_GAP, 3.5 + 2 * MIM_SIDE + MIM_GAP + 1.0)
+    miller = mim(cell, columns[0], low)
+    box(cell, MET3, columns[0] - 0.14, plate_bottom, columns[0] + MIM_SIDE + 1.2, low + MIM_SIDE + 0.14)
+    box(cell, MET4, g_stack - 0.5, channel["G"] - 0.5, g_stack + 0.5, miller[1] + 1.0)
+    tops = [mim(cell, columns[1], low), mim(cell, columns[2], low)]
+    tops += [mim(cell, x, high) for x in columns]
+    box(cell, MET3, columns[1] - 0.14, low - 0.14, columns[2] + MIM_SIDE + 0.14, high + MIM_SIDE + 0.14)
+    box(cell, MET3, columns[0] - 0.14, high - 0.14, columns[1], high + MIM_SIDE + 0.14)
+
+    # reservoir top plates
+    # They reach VREP through a via3 column on the Miller plate's margin.
+    edge = columns[0] + MIM_SIDE + 0.6
+    y = low + 0.5
+    while y < low + MIM_SIDE - 0.5:
+        box(cell, VIA3, edge, y, edge + 0.2, y + 0.2)
+        y += MIM_PITCH
+    box(cell, MET4, edge - 0.1, low + 0.3, tops[0][0] + 1.0, low + MIM_SIDE - 0.3)
+    box(cell, MET4, tops[0][2] - 1.0, low + 5.0, tops[1][0] + 1.0, low + 26.0)
+    box(cell, MET4, tops[2][2] - 1.0, high + 5.0, tops[3][0] + 1.0, high + 26.0)
+    box(cell, MET4, tops[3][2] - 1.0, high + 5.0, tops[4][0] + 1.0, high + 26.0)
+    box(cell, MET4, columns[1] + 5.0, tops[0][3] - 1.0, columns[1] + 26.0, tops[3][1] + 1.0)
+
+    # VSS to the reservoir plate
+    box(cell, MET3, columns[2] + MIM_SIDE, top_rail - 0.25, right + 0.25, low + 10.0)
+    for x in (right - 2.0, right - 1.0, right):
+        via1(cell, x, top_rail)
+        via2(cell, x, top_rail)
+    head = (heads[1][0] + heads[1][2]) / 2
+    for k in range(3):
+        via1(cell, head, heads[1][1] + 0.4 + k * 0.6)
+        via2(cell, head, heads[1][1] + 0.4 + k * 0.6)
+    box(cell, MET3, head - 0.25, heads[1][1] + 0.15, columns[0], heads[1][1] + 1.85)
+
+    # pins
+    # VDD and VCTRL cross over the mirror rows to their stubs, VDD nearer the
+    # edge, so neither crosses the other or the VSS stub.
+    vss, vdd, vctrl, vrep = (stubs[name][1] for name in ("VSS", "VDD", "VCTRL", "VREP"))
+    via1(cell, vss, rail)
+    via2(cell, vss, rail)
+    box(cell, MET3, vss - 0.4, 0.0, vss + 0.4, 0.9)
+    vdd_drop = well_right - 1.0
+    via1(cell, vdd_drop, rail)
+    via2_pad(cell, vdd_drop, rail)
+    box(cell, MET3, vdd_drop - 0.2, rail, vdd_drop + 0.2, 1.75)
+    box(cell, MET3, vdd_drop - 0.2, 1.35, vdd + 0.4, 1.75)
+    box(cell, MET3, vdd - 0.4, 0.0, vdd + 0.4, 1.75)
+    box(cell, MET3, vctrl_gate - 0.2, 2.15, vctrl + 0.4, 2.55)
+    box(cell, MET3, vctrl_gate - 0.2, 2.15, vctrl_gate + 0.2, pair_bar)
+    box(cell, MET3, vctrl - 0.4, 0.0, vctrl + 0.4, 2.15)
+    box(cell, MET4, vrep - 1.0, 0.0, vrep + 1.0, tops[0][1] + 1.0)
     for name, (layer, x) in stubs.items():
-        box(cell, layer, x - 0.4, VREP_H - 1.0, x + 0.4, VREP_H)
-        label(cell, layer, name, x, VREP_H - 0.5)
+        label(cell, layer, name, x, 0.5)
+
+    cell.transform(db.Trans(0, True, 0, grid(VREP_H)))
     return cell
 
 
