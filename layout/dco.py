@@ -636,9 +636,9 @@ def via2_pad(cell, x, y):
 
 
 def mim(cell, x, y):
-    """Capm square from x, y with its met3 plate margin and the met4 top plate.
+    """Capm square from x, y with its via3 array and met4 top plate.
 
-    The met3 plate is left to the caller, which joins plates that share a net.
+    The caller draws the met3 bottom plates and joins those that share a net.
     """
     box(cell, CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
     count = int((MIM_SIDE - 2 * 0.14 - 0.2) / MIM_PITCH) + 1
