@@ -16,6 +16,7 @@ import dco  # noqa: E402
 import edge  # noqa: E402
 import erl_timing  # noqa: E402
 import loop  # noqa: E402
+import ring_top  # noqa: E402
 from synthetic import RAMP, STEP, VDD, logic  # noqa: E402
 
 T0    = 1 / 600e6
@@ -1095,3 +1096,35 @@ def test_full_ring_curve_adds_the_table_and_overlap(monkeypatch):
 def test_no_running_ring_point_stops_the_bench(monkeypatch):
     with pytest.raises(common.SimulationError, match="contiguous top end"):
         short_ring_bench(monkeypatch, [None] * 8)
+
+
+# ------------------------------------------------------------------------------
+# ring top
+# ------------------------------------------------------------------------------
+
+def ring_behind_source(monkeypatch, threshold, conductance):
+    """A ring that draws conductance * (VCTRL - threshold) behind R_L."""
+    runs = []
+
+    def ring_run(corner, index, vsource):
+        vctrl = (vsource + ring_top.R_SOURCE * conductance * threshold) / (1 + ring_top.R_SOURCE * conductance)
+        runs.append(vsource)
+        return 1e9 * vctrl, vctrl, conductance * (vctrl - threshold)
+
+    monkeypatch.setattr(ring_top, "ring_run", ring_run)
+    return runs
+
+
+@pytest.mark.parametrize("threshold, conductance", [(0.45, 0.25e-3), (0.7, 0.1e-3), (0.3, 1e-3)])
+def test_ring_top_lands_on_the_headroom_limit(monkeypatch, threshold, conductance):
+    runs = ring_behind_source(monkeypatch, threshold, conductance)
+    figures = ring_top.bench_ring_top(None, None)
+    assert abs(figures["vctrl_v"] - ring_top.VCTRL_TOP) <= ring_top.TOLERANCE
+    assert figures["ftop_mhz"] == pytest.approx(1e3 * figures["vctrl_v"])
+    assert figures["runs"] == len(runs) <= ring_top.RUNS
+
+
+def test_ring_top_stops_when_vctrl_does_not_move(monkeypatch):
+    monkeypatch.setattr(ring_top, "ring_run", lambda corner, index, vsource: (800e6, 1.2, 0.2e-3))
+    with pytest.raises(common.SimulationError, match="did not reach"):
+        ring_top.bench_ring_top(None, None)
