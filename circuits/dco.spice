@@ -6,18 +6,18 @@
 * delay inverter
 * ------------------------------------------------------------------------------
 .subckt dco_inv IN OUT VCTRL VSS
-XMP     OUT    IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ LVT at its minimum length, twice the n width
-XMN     OUT    IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets the 600 MHz point against the tap load
+XMP     OUT    IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ LVT at its minimum length, twice the n width
+XMN     OUT    IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ twice the first cut, so the drawn ring clears 675 MHz at ss_hot
 .ends dco_inv
 
 * ------------------------------------------------------------------------------
 * keeper latch
 * ------------------------------------------------------------------------------
 .subckt dco_latch A B VCTRL VSS
-XMPA    A      B      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ half the delay inverter, keeps the rails apart
-XMNA    A      B      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XMPB    B      A      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMPA    A      B      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ half the delay inverter, keeps the rails apart
+XMNA    A      B      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+XMPB    B      A      VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 .ends dco_latch
 
 * ------------------------------------------------------------------------------
@@ -31,12 +31,12 @@ XMNB    B      A      VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  
 * output towards the next edge for about 0.5 ns after SEL switched, and the
 * replaced edge came 36 ps early at ss_hot with SEL 0.1 ns ahead.
 .subckt dco_cinv IN OUT EN ENB VCTRL VSS
-XMPD    PM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ same as the delay inverter, equal input load
-XMPE    OUT    ENB    PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ twice the data device to offset the stack
-XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
-XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-XMPS    NM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets NM high while IN is low, a few fF in well under 1 ns
-XMNS    PM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ sets PM low while IN is high
+XMPD    PM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=3.36  l=0.35  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ same as the delay inverter, equal input load
+XMPE    OUT    ENB    PM     VCTRL  sky130_fd_pr__pfet_01v8_lvt w=6.72  l=0.35  ad=1.9488  as=1.9488  pd=14.02   ps=14.02   $ twice the data device to offset the stack
+XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3     ps=7.3
+XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+XMPS    NM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets NM high while IN is low, a few fF in well under 1 ns
+XMNS    PM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets PM low while IN is high
 Cw_pm PM VSS 0.3f $ wire load estimate
 Cw_nm NM VSS 0.3f $ wire load estimate
 .ends dco_cinv
@@ -108,7 +108,7 @@ XMPL1   DA     DA     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   
 XMPL2   G      DA     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58
 
 * pass device and bleed
-XMPP    VREP   G      VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58    m=10 mult=10 $ ten loads, bleed and replica current with the amplifier balanced
+XMPP    VREP   G      VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58    m=20 mult=20 $ twenty loads, so the replica's current moves G less and VREP sits nearer VCTRL
 XMNB    VREP   NB     VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    m=102 mult=102 $ 255 uA, gm of the pass device sets the second pole
 
 * compensation and reservoir
