@@ -37,8 +37,6 @@ XMNE    OUT    EN     NM     VSS    sky130_fd_pr__nfet_01v8_lvt w=3.36  l=0.15  
 XMND    NM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94
 XMPS    NM     IN     VCTRL  VCTRL  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets NM high while IN is low, a few fF in well under 1 ns
 XMNS    PM     IN     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ sets PM low while IN is high
-Cw_pm PM VSS 0.3f $ wire load estimate
-Cw_nm NM VSS 0.3f $ wire load estimate
 .ends dco_cinv
 
 * ------------------------------------------------------------------------------
@@ -48,8 +46,6 @@ Cw_nm NM VSS 0.3f $ wire load estimate
 Xip INP OUTN VCTRL VSS dco_inv
 Xin INN OUTP VCTRL VSS dco_inv
 Xkeep OUTP OUTN VCTRL VSS dco_latch
-Cw_p OUTP VSS 3f $ wire load estimate
-Cw_n OUTN VSS 3f $ wire load estimate
 .ends dco_stage
 
 * ------------------------------------------------------------------------------
@@ -63,8 +59,6 @@ Xan AN OUTP SELB SEL VCTRL VSS dco_cinv
 Xbp BP OUTN SEL SELB VCTRL VSS dco_cinv
 Xbn BN OUTP SEL SELB VCTRL VSS dco_cinv
 Xkeep OUTP OUTN VCTRL VSS dco_latch
-Cw_p OUTP VSS 3f $ wire load estimate
-Cw_n OUTN VSS 3f $ wire load estimate
 .ends dco_mux
 
 * ------------------------------------------------------------------------------
@@ -78,8 +72,6 @@ Xonn INN OUTP VDD VSS VCTRL VSS dco_cinv
 Xoffp VSS OUTN VSS VDD VCTRL VSS dco_cinv
 Xoffn VSS OUTP VSS VDD VCTRL VSS dco_cinv
 Xkeep OUTP OUTN VCTRL VSS dco_latch
-Cw_p OUTP VSS 3f $ wire load estimate
-Cw_n OUTN VSS 3f $ wire load estimate
 .ends dco_input
 
 * ------------------------------------------------------------------------------
@@ -135,7 +127,6 @@ Xd2   D1_N D1_P PRE_P PRE_N VCTRL VSS dco_stage
 * The whole chain runs on VREP, so its charge at each reference edge is not
 * taken from VCTRL. VREP is also the fine DAC's dump.
 Xvrep VCTRL VREP VDD VSS dco_vrep
-Cw_vrep VREP VSS 10f $ wire load estimate, supply run along the replica chain
 Xvp   REF_N REFV_P VREP VSS dco_inv $ ring inverter, same gate area as an input stage data pair
 Xvn   REF_P REFV_N VREP VSS dco_inv
 Xin   REFV_P REFV_N RIN_P RIN_N VREP VDD VSS dco_input
@@ -144,32 +135,10 @@ Xr2   R1_P R1_N REFR_P REFR_N VREP VSS dco_stage
 
 * tap loads
 * Stage outputs without an outside restorer get a real one here, so every stage
-* sees exactly one restorer input. The dummy outputs carry the same wire load.
+* sees exactly one restorer input.
 * REFV_P/REFV_N get none, because a dummy there costs VREP charge and does not
 * improve the match at the mux.
 Xtd1  D1_P  D1_N  DUM_D1 DUM_D1B VDD VSS ring_restore
 Xtin  RIN_P RIN_N DUM_IN DUM_INB VDD VSS ring_restore
 Xtr1  R1_P  R1_N  DUM_R1 DUM_R1B VDD VSS ring_restore
-Cw_dd1 DUM_D1 VSS 20f $ wire load estimate, as an outside clock net
-Cw_din DUM_IN VSS 20f $ wire load estimate, as an outside clock net
-Cw_dr1 DUM_R1 VSS 20f $ wire load estimate, as an outside clock net
-
-* tap wires
-* Runs from the ring to the outside restorers.
-Cw_ph_p    PH_P    VSS 2f $ wire load estimate
-Cw_ph_n    PH_N    VSS 2f $ wire load estimate
-Cw_pre_p   PRE_P   VSS 2f $ wire load estimate
-Cw_pre_n   PRE_N   VSS 2f $ wire load estimate
-Cw_refr_p  REFR_P  VSS 2f $ wire load estimate
-Cw_refr_n  REFR_N  VSS 2f $ wire load estimate
-* Same run to the inside dummy restorers.
-Cw_d1_p    D1_P    VSS 2f $ wire load estimate
-Cw_d1_n    D1_N    VSS 2f $ wire load estimate
-Cw_rin_p   RIN_P   VSS 2f $ wire load estimate
-Cw_rin_n   RIN_N   VSS 2f $ wire load estimate
-Cw_r1_p    R1_P    VSS 2f $ wire load estimate
-Cw_r1_n    R1_N    VSS 2f $ wire load estimate
-* Local run from the inverters to the input stage.
-Cw_refv_p  REFV_P  VSS 1f $ wire load estimate
-Cw_refv_n  REFV_N  VSS 1f $ wire load estimate
 .ends dco

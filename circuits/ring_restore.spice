@@ -13,10 +13,6 @@ XMPA    XA     B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0
 XMPB    XB     A      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 XMPIA   A      INP    XA     VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ eases the fight while INP is high
 XMPIB   B      INN    XB     VDD    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-Cw_a A VSS 1f $ wire load estimate
-Cw_b B VSS 1f $ wire load estimate
-Cw_xa XA VSS 0.3f $ wire load estimate
-Cw_xb XB VSS 0.3f $ wire load estimate
 
 * output buffers
 * A falls on a rising INP, so one inverter gives the required sense. B carries an
@@ -27,5 +23,4 @@ XMPO    OUT    A      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0
 XMNO    OUT    A      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMPD    OUTB   B      VDD    VDD    sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as the OUT driver, balances A and B
 XMND    OUTB   B      VSS    VSS    sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-Cw_outb OUTB VSS 1f $ wire load estimate
 .ends ring_restore
