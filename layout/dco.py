@@ -125,7 +125,7 @@ def stack(cell, x, y, top):
 
 def track(cell, name, x1, x2, contacts=(), vias=()):
     """Met1 along a row track, with mcons down to li and via1s up to met2."""
-    y = TRACK[name]
+    y = TRACK[name] if isinstance(name, str) else name
     box(cell, MET1, min(x1, x2) - 0.145, y - 0.13, max(x1, x2) + 0.145, y + 0.13)
     for x in contacts:
         square(cell, MCON, x, y, 0.085)
