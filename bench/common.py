@@ -157,6 +157,23 @@ def model_netlist(corner, blocks):
 # Deck runner
 # ------------------------------------------------------------------------------
 
+DCO_PROBE = re.compile(r"\b(xdco)((?:\.\w+){2,})", re.I)
+
+
+def deck_body(corner, body, netlist=None):
+    """The body deck to include. Once the dco is drawn its netlist is flat,
+    and a probe of a net inside one of its instances, v(xdco.xvrep.g), names
+    the flat net, v(xdco.xvrep_g), as the extraction writes it."""
+    path = DECKS / body
+    text = (netlist or corner.netlist).read_text()
+    if re.search(r"^\.subckt\s+dco_vrep\b", text, re.M | re.I) or not re.search(r"^\.subckt\s+dco\b", text, re.M | re.I):
+        return path
+    flat = DCO_PROBE.sub(lambda match: match.group(1) + "." + match.group(2)[1:].replace(".", "_"), path.read_text())
+    target = corner.folder / f"flat_{path.name}"
+    target.write_text(flat)
+    return target
+
+
 def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
     """Writes the top deck around a body deck, runs ngspice and returns its figures."""
     params = params or {}
@@ -164,7 +181,7 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
              f".include {corner.header}",
              f".include {netlist or corner.netlist}"]
     lines += [f".include {path}" for path in extra_includes]
-    lines += [f".include {DECKS / body}"]
+    lines += [f".include {deck_body(corner, body, netlist)}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += [".end", ""]
     deck = corner.folder / f"{name}.sp"
@@ -197,7 +214,7 @@ class Pipe:
         self.corner, self.count = corner, 0
         lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
         lines += [f".include {path}" for path in extra_includes]
-        lines += [f".include {DECKS / deck}"]
+        lines += [f".include {deck_body(corner, deck)}"]
         lines += [f".param {key}={value}" for key, value in params.items()]
         (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
         self.log = corner.folder / f"{name}.log"

@@ -1128,3 +1128,20 @@ def test_ring_top_stops_when_vctrl_does_not_move(monkeypatch):
     monkeypatch.setattr(ring_top, "ring_run", lambda corner, index, vsource: (800e6, 1.2, 0.2e-3))
     with pytest.raises(common.SimulationError, match="did not reach"):
         ring_top.bench_ring_top(None, None)
+
+
+# ------------------------------------------------------------------------------
+# probes inside the drawn dco
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cells, expected", [
+    (".subckt dco A B\n.ends\n.subckt dco_vrep A\n.ends\n", "v(xdco.xvrep.g) v(xdco.rin_p) v(xdco.xin.xonp.pm)"),
+    (".subckt dco A B\nX0 A B n\n.ends\n", "v(xdco.xvrep_g) v(xdco.rin_p) v(xdco.xin_xonp_pm)"),
+])
+def test_deck_probes_follow_the_flat_dco(tmp_path, monkeypatch, cells, expected):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    monkeypatch.setattr(common, "DECKS", tmp_path)
+    (tmp_path / "probe.sp").write_text("v(xdco.xvrep.g) v(xdco.rin_p) v(xdco.xin.xonp.pm)")
+    corner = SimpleNamespace(netlist=netlist, folder=tmp_path)
+    assert common.deck_body(corner, "probe.sp").read_text() == expected
