@@ -158,6 +158,11 @@ def model_netlist(corner, blocks):
 # ------------------------------------------------------------------------------
 
 DCO_PROBE = re.compile(r"\b(xdco)((?:\.\w+){2,})", re.I)
+SCHEMATIC_PARTS = {"dco_vrep": "dco.spice", "ring_restore": "ring_restore.spice"}
+
+
+def defines(text, name):
+    return re.search(rf"^\.subckt\s+{name}\b", text, re.M | re.I) is not None
 
 
 def deck_body(corner, body, netlist=None):
@@ -166,12 +171,33 @@ def deck_body(corner, body, netlist=None):
     the flat net, v(xdco.xvrep_g), as the extraction writes it."""
     path = DECKS / body
     text = (netlist or corner.netlist).read_text()
-    if re.search(r"^\.subckt\s+dco_vrep\b", text, re.M | re.I) or not re.search(r"^\.subckt\s+dco\b", text, re.M | re.I):
+    if defines(text, "dco_vrep") or not defines(text, "dco"):
         return path
     flat = DCO_PROBE.sub(lambda match: match.group(1) + "." + match.group(2)[1:].replace(".", "_"), path.read_text())
     target = corner.folder / f"flat_{path.name}"
     target.write_text(flat)
     return target
+
+
+def schematic_parts(corner, body, netlist=None):
+    """Schematic subcircuits that a body deck instantiates on its own and a
+    drawn block's flat netlist no longer holds: the regulator that decks
+    without a dco use as the fine DAC's dump, and the outside tap restorers."""
+    text = (netlist or corner.netlist).read_text()
+    lines = [line.split("$")[0] for line in (DECKS / body).read_text().splitlines()
+             if line[:1].lower() == "x"]
+    parts = []
+    for name, source in SCHEMATIC_PARTS.items():
+        if defines(text, name) or not any(re.search(rf"\s{name}\s*$", line, re.I) for line in lines):
+            continue
+        match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends[^\n]*\n", (ROOT / "circuits" / source).read_text(),
+                          re.M | re.S | re.I)
+        if not match:
+            raise SimulationError(f"circuits/{source} holds no subcircuit {name}")
+        path = corner.folder / f"schematic_{name}.spice"
+        path.write_text(f"* {name} from circuits/{source}, written at run time\n" + match.group(0))
+        parts.append(path)
+    return parts
 
 
 def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
@@ -180,7 +206,7 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
     lines = [f"* {name} at {corner.name}",
              f".include {corner.header}",
              f".include {netlist or corner.netlist}"]
-    lines += [f".include {path}" for path in extra_includes]
+    lines += [f".include {path}" for path in [*extra_includes, *schematic_parts(corner, body, netlist)]]
     lines += [f".include {deck_body(corner, body, netlist)}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += [".end", ""]
@@ -213,7 +239,7 @@ class Pipe:
     def __init__(self, corner, name, deck, params, extra_includes):
         self.corner, self.count = corner, 0
         lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
-        lines += [f".include {path}" for path in extra_includes]
+        lines += [f".include {path}" for path in [*extra_includes, *schematic_parts(corner, deck)]]
         lines += [f".include {deck_body(corner, deck)}"]
         lines += [f".param {key}={value}" for key, value in params.items()]
         (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))

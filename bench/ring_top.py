@@ -3,10 +3,9 @@
 # ring_top.py    ring frequency at the DAC headroom limit
 # ------------------------------------------------------------------------------
 
-import re
 import sys
 
-from common import ROOT, SimulationError, apart, lift, main, ring_point, run_deck
+from common import SimulationError, apart, lift, main, ring_point, run_deck
 
 VCTRL_TOP  = 1.30        # DAC headroom limit, V
 TOLERANCE  = 2e-3        # VCTRL mean against VCTRL_TOP, V
@@ -17,18 +16,10 @@ R_SOURCE   = 2.17e3      # R_L, the source impedance of the deck
 V_THRESHOLD = 0.45       # first guess of the ring's turn-on, V
 
 
-def restorers(corner):
-    """The outside tap restorers' schematic, where the netlist lacks it: an
-    extracted dco is flat and carries only its own three."""
-    if re.search(r"^\.subckt\s+ring_restore\b", corner.netlist.read_text(), re.M | re.I):
-        return []
-    return [ROOT / "circuits" / "ring_restore.spice"]
-
-
 def ring_run(corner, index, vsource):
     name = f"ring_top_{index}"
     run = apart(corner, name)
-    run_deck(run, name, "ring_top.sp", {"vsource": f"{vsource:.5f}"}, extra_includes=restorers(corner))
+    run_deck(run, name, "ring_top.sp", {"vsource": f"{vsource:.5f}"})
     lift(run, corner, [(f"{name}.sp", f"{name}.sp"), (f"{name}.log", f"{name}.log"),
                        ("ring_top.dat", f"{name}.dat")])
     frequency, vctrl, current = ring_point(corner.folder / f"{name}.dat", corner.vdd,

@@ -1145,3 +1145,19 @@ def test_deck_probes_follow_the_flat_dco(tmp_path, monkeypatch, cells, expected)
     (tmp_path / "probe.sp").write_text("v(xdco.xvrep.g) v(xdco.rin_p) v(xdco.xin.xonp.pm)")
     corner = SimpleNamespace(netlist=netlist, folder=tmp_path)
     assert common.deck_body(corner, "probe.sp").read_text() == expected
+
+
+@pytest.mark.parametrize("cells, included", [
+    (".subckt dco A\n.ends\n.subckt dco_vrep A\n.ends\n", []),
+    (".subckt dco A\n.ends\n", ["dco_vrep"]),
+])
+def test_decks_get_the_schematic_regulator_beside_a_drawn_dco(tmp_path, monkeypatch, cells, included):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    monkeypatch.setattr(common, "DECKS", tmp_path)
+    (tmp_path / "dump.sp").write_text("* a dco_vrep in a comment\nxvrep vctrl vrep vdd 0 dco_vrep $ dump\n")
+    corner = SimpleNamespace(netlist=netlist, folder=tmp_path)
+    parts = common.schematic_parts(corner, "dump.sp")
+    assert [path.stem.removeprefix("schematic_") for path in parts] == included
+    for path in parts:
+        assert ".subckt dco_vrep VCTRL VREP VDD VSS" in path.read_text()
