@@ -158,7 +158,7 @@ def model_netlist(corner, blocks):
 # ------------------------------------------------------------------------------
 
 DCO_PROBE = re.compile(r"\b(xdco)((?:\.\w+){2,})", re.I)
-SCHEMATIC_PARTS = {"dco_vrep": "dco.spice", "ring_restore": "ring_restore.spice"}
+SCHEMATIC_SOURCES = ("dco.spice", "ring_restore.spice")
 
 
 def defines(text, name):
@@ -181,21 +181,23 @@ def deck_body(corner, body, netlist=None):
 
 def schematic_parts(corner, body, netlist=None):
     """Schematic subcircuits that a body deck instantiates on its own and a
-    drawn block's flat netlist no longer holds: the regulator that decks
-    without a dco use as the fine DAC's dump, and the outside tap restorers."""
+    drawn block's flat netlist no longer holds, such as the regulator that
+    decks without a dco use as the fine DAC's dump, the ring stage and mux of
+    the noise budget's held nodes, and the outside tap restorers. Each source
+    file gives every subcircuit that the netlist lacks, so children come too."""
     text = (netlist or corner.netlist).read_text()
-    lines = [line.split("$")[0] for line in (DECKS / body).read_text().splitlines()
-             if line[:1].lower() == "x"]
+    used = {line.split("$")[0].split()[-1].lower() for line in (DECKS / body).read_text().splitlines()
+            if line[:1].lower() == "x" and len(line.split("$")[0].split()) > 1}
     parts = []
-    for name, source in SCHEMATIC_PARTS.items():
-        if defines(text, name) or not any(re.search(rf"\s{name}\s*$", line, re.I) for line in lines):
+    for source in SCHEMATIC_SOURCES:
+        blocks = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", (ROOT / "circuits" / source).read_text(),
+                             re.M | re.S | re.I)
+        missing = {match.group(1).lower(): match.group(0) for match in blocks if not defines(text, match.group(1))}
+        if not set(missing) & used:
             continue
-        match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends[^\n]*\n", (ROOT / "circuits" / source).read_text(),
-                          re.M | re.S | re.I)
-        if not match:
-            raise SimulationError(f"circuits/{source} holds no subcircuit {name}")
-        path = corner.folder / f"schematic_{name}.spice"
-        path.write_text(f"* {name} from circuits/{source}, written at run time\n" + match.group(0))
+        path = corner.folder / f"schematic_{Path(source).stem}.spice"
+        path.write_text(f"* subcircuits of circuits/{source} that the netlist lacks, written at run time\n"
+                        + "\n".join(missing.values()))
         parts.append(path)
     return parts
 

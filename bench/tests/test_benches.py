@@ -1149,7 +1149,7 @@ def test_deck_probes_follow_the_flat_dco(tmp_path, monkeypatch, cells, expected)
 
 @pytest.mark.parametrize("cells, included", [
     (".subckt dco A\n.ends\n.subckt dco_vrep A\n.ends\n", []),
-    (".subckt dco A\n.ends\n", ["dco_vrep"]),
+    (".subckt dco A\n.ends\n", ["dco"]),
 ])
 def test_decks_get_the_schematic_regulator_beside_a_drawn_dco(tmp_path, monkeypatch, cells, included):
     netlist = tmp_path / "cells.spice"
@@ -1160,4 +1160,6 @@ def test_decks_get_the_schematic_regulator_beside_a_drawn_dco(tmp_path, monkeypa
     parts = common.schematic_parts(corner, "dump.sp")
     assert [path.stem.removeprefix("schematic_") for path in parts] == included
     for path in parts:
-        assert ".subckt dco_vrep VCTRL VREP VDD VSS" in path.read_text()
+        text = path.read_text()
+        assert ".subckt dco_vrep VCTRL VREP VDD VSS" in text and ".subckt dco_stage" in text
+        assert ".subckt dco VCTRL" not in text
