@@ -38,22 +38,23 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)
 # channel, p devices in the n-well, and the supply rail on an n-tap at ROW_H.
 # Devices sit in columns at PITCH; sd(i) is a source/drain strip, gate(i) the
 # gate to its right. n and p gates share columns, so an n gate of l = 0.15 has
-# wider source and drain regions than the schematic's 0.29 um.
+# wider source and drain regions than the schematic's 0.29 um. Both device
+# bands are 1.68 um tall, so the widest fingers keep the rows short in x.
 
-ROW_H        = 3.44
+ROW_H        = 5.12
 RAIL_HALF    = 0.24
 TAP_HALF     = 0.205
 N_BOTTOM     = 0.50
-N_TOP        = 1.34
-P_BOTTOM     = 2.10
-P_TOP        = 2.94
-GATE_Y       = 1.72
-NWELL_BOTTOM = 1.92
-NWELL_TOP    = 3.83
+N_TOP        = 2.18
+P_BOTTOM     = 2.94
+P_TOP        = 4.62
+GATE_Y       = 2.56
+NWELL_BOTTOM = 2.76
+NWELL_TOP    = 5.51
 PITCH        = 0.69
 FIRST_SD     = 0.31
 MARGIN       = 0.14
-TRACK        = {"n1": 0.72, "n2": 1.12, "g": GATE_Y, "p1": 2.32, "p2": 2.72}
+TRACK        = {"n1": 1.56, "n2": 1.96, "g": GATE_Y, "p1": 3.16, "p2": 3.56}
 
 
 def sd(i):
@@ -224,12 +225,12 @@ def across(cell, x):
 # ------------------------------------------------------------------------------
 
 def draw_inv(layout):
-    """dco_inv: two p fingers of 0.84 over two n fingers of 0.42, drain between."""
+    """dco_inv: two p fingers of 1.68 over two n fingers of 0.84, drain between."""
     cell = layout.create_cell("dco_inv")
     width = cell_width(3)
     row_body(cell, width)
-    fet(cell, "p", 0, 2, 0.84, 0.35)
-    fet(cell, "n", 0, 2, 0.42, 0.15)
+    fet(cell, "p", 0, 2, 1.68, 0.35)
+    fet(cell, "n", 0, 2, 0.84, 0.15)
     for i in (0, 2):
         to_rail(cell, sd(i), "n")
         to_rail(cell, sd(i), "p")
@@ -255,8 +256,8 @@ def draw_latch(layout):
     cell = layout.create_cell("dco_latch")
     width = cell_width(3)
     row_body(cell, width)
-    fet(cell, "p", 0, 2, 0.84, 0.35)
-    fet(cell, "n", 0, 2, 0.42, 0.15)
+    fet(cell, "p", 0, 2, 1.68, 0.35)
+    fet(cell, "n", 0, 2, 0.84, 0.15)
     to_rail(cell, sd(1), "n")
     to_rail(cell, sd(1), "p")
     across(cell, sd(0))
@@ -298,13 +299,13 @@ def draw_cinv(layout):
     row_body(cell, width)
 
     # devices
-    fet(cell, "n", 0, 2, 0.84, 0.15)  # XMNE
-    fet(cell, "n", 2, 1, 0.84, 0.15)  # XMND
-    fet(cell, "n", 4, 1, 0.42, 0.15)  # XMNS
-    fet(cell, "p", 2, 1, 0.42, 0.35)  # XMPS
-    fet(cell, "p", 4, 1, 0.84, 0.35)  # XMPD, first finger
-    fet(cell, "p", 5, 4, 0.84, 0.35)  # XMPE
-    fet(cell, "p", 9, 1, 0.84, 0.35)  # XMPD, second finger
+    fet(cell, "n", 0, 2, 1.68, 0.15)  # XMNE
+    fet(cell, "n", 2, 1, 1.68, 0.15)  # XMND
+    fet(cell, "n", 4, 1, 0.84, 0.15)  # XMNS
+    fet(cell, "p", 2, 1, 0.84, 0.35)  # XMPS
+    fet(cell, "p", 4, 1, 1.68, 0.35)  # XMPD, first finger
+    fet(cell, "p", 5, 4, 1.68, 0.35)  # XMPE
+    fet(cell, "p", 9, 1, 1.68, 0.35)  # XMPD, second finger
 
     # sources and crossings
     for i in (3, 4):
@@ -383,7 +384,7 @@ CINV_W = cell_width(CINV_STRIPS)
 MUX_W  = 4 * CINV_W + INV_W
 MUX_X  = {"a_p": 0, "b_p": CINV_W, "keep": 2 * CINV_W, "a_n": 2 * CINV_W + INV_W, "b_n": 3 * CINV_W + INV_W}
 SEL_Y  = GATE_Y
-SELB_Y = 0.86
+SELB_Y = 1.70
 MUX_PINS = {"AP": (MUX_X["a_p"] + gate(6), TRACK["n2"]), "BP": (MUX_X["b_p"] + gate(6), TRACK["n2"]),
             "AN": (MUX_X["a_n"] + gate(6), TRACK["n2"]), "BN": (MUX_X["b_n"] + gate(6), TRACK["n2"]),
             "OUTN": (MUX_X["a_p"] + sd(6), TRACK["p2"]), "OUTP": (MUX_X["b_n"] + sd(6), TRACK["p2"])}
@@ -545,7 +546,7 @@ def draw_restore(layout):
 # below the band, and the six MIMs fill the rest: the Miller MIM under the
 # amplifier, and the five reservoir MIMs on one met3 plate tied to VSS.
 
-VREP_W, VREP_H = 110.0, 80.0
+VREP_W, VREP_H = 116.0, 80.0
 
 CAPM    = (89, 44)
 POLYRES = (66, 13)
@@ -692,13 +693,13 @@ def draw_vrep(layout, stubs):
     # one orientation.
     x_mirror = 4.0
     x_pass = x_mirror + span(3, 1.0) + 1.5
-    x_load1 = x_pass + span(10, 0.5) + 1.0
+    x_load1 = x_pass + span(20, 0.5) + 1.0
     x_load2 = x_load1 + span(1, 0.5) + 1.0
     well_right = x_load2 + span(1, 0.5) + 2.0
     box(cell, NWELL, x_mirror - 0.4, rail - 0.4, well_right, rail + 5.4)
     tap_rail(cell, "n", x_mirror, well_right - 0.4, rail)
     mirror, mirror_bar = mos(cell, "p", x_mirror, diff, 2.0, 1.0, 3)
-    passing, pass_bar = mos(cell, "p", x_pass, diff, 4.0, 0.5, 10)
+    passing, pass_bar = mos(cell, "p", x_pass, diff, 4.0, 0.5, 20)
     load1, load_bar = mos(cell, "p", x_load1, diff, 4.0, 0.5, 1)
     load2, _ = mos(cell, "p", x_load2, diff, 4.0, 0.5, 1)
     box(cell, LVTN, x_pass - 0.18, diff - 0.18, load2[1] + 0.325, diff + 4.18)
@@ -814,6 +815,10 @@ def draw_vrep(layout, stubs):
     columns = (3.5, 3.5 + MIM_SIDE + MIM_GAP, 3.5 + 2 * MIM_SIDE + MIM_GAP + 1.0)
     miller = mim(cell, columns[0], low)
     box(cell, MET3, columns[0] - 0.14, plate_bottom, columns[0] + MIM_SIDE + 1.2, low + MIM_SIDE + 0.14)
+
+    # The bleed rows' VREP riser lies right of the Miller plate since the pass
+    # device grew, so a met3 tab below the reservoir plate joins the two.
+    box(cell, MET3, columns[0] + MIM_SIDE, plate_bottom, vrep_row2 + 0.2, plate_bottom + 1.0)
     box(cell, MET4, g_stack - 0.5, channel["G"] - 0.5, g_stack + 0.5, miller[1] + 1.0)
     tops = [mim(cell, columns[1], low), mim(cell, columns[2], low)]
     tops += [mim(cell, x, high) for x in columns]
@@ -882,13 +887,14 @@ X_MUX      = X_REF + 2 * INV_W
 X_STAGE1   = X_MUX + MUX_W
 X_STAGE2   = X_STAGE1 + STAGE_W
 X_END      = X_STAGE2 + STAGE_W
-ROW_STEP   = 12.0
+ROW_GAP    = 2.56
+ROW_STEP   = 2 * (ROW_H + ROW_GAP)
 Y_REP      = VREP_H + 4.0
 Y_REP_TAP  = Y_REP + ROW_STEP / 2
 Y_RING     = Y_REP + ROW_STEP
 Y_RING_TAP = Y_RING + ROW_STEP / 2
 BLOCK_W    = VREP_W
-BLOCK_H    = Y_RING_TAP + 4.5
+BLOCK_H    = Y_RING_TAP + ROW_H + 1.06
 
 # Feedback legs: the pairs drop from stage 2 at the same columns, but for
 # REFR_N, whose lane lies above the restorers of the replica row so that its
@@ -904,7 +910,7 @@ LANE_REFR_P  = -4.2
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
 LANE_STAGE_N = 0.3
-LANE_STAGE_P = 3.35
+LANE_STAGE_P = ROW_H - 0.09
 
 # Stage 1's restorer overhangs the mux and abuts the input stage's restorer,
 # which leaves the space above stage 2 free for the replica's legs.
@@ -914,7 +920,7 @@ X_TAP_S1  = X_TAP_IN
 # Supply columns right of the rows
 COL_VSS, COL_VDD, COL_VCTRL = X_END + 2.0, X_END + 3.2, X_END + 4.4
 DROP_VREP = 48.0
-STRAP_Y   = (3.9, 5.9)
+STRAP_Y   = (ROW_H + 0.46, ROW_H + 2.46)
 
 
 def mux_inputs():
@@ -1069,10 +1075,10 @@ def draw_top(layout, cells):
     via1(top, X_MUX + 3.0, Y_REP + TRACK["n2"])
 
     stack(top, xvn + sd(1), Y_REP + TRACK["p2"], 3)
-    wire(top, MET3, [(xvn + sd(1), Y_REP + TRACK["p2"]), (xvn + sd(1), Y_REP + 4.2),
-                     (X_MUX + 21.6, Y_REP + 4.2)], 0.3)
-    via2(top, X_MUX + 21.6, Y_REP + 4.2)
-    wire(top, MET2, [(X_MUX + 21.6, Y_REP + 4.2), (X_MUX + 21.6, Y_REP + TRACK["n2"])], 0.26)
+    wire(top, MET3, [(xvn + sd(1), Y_REP + TRACK["p2"]), (xvn + sd(1), Y_REP + ROW_H + 0.76),
+                     (X_MUX + 21.6, Y_REP + ROW_H + 0.76)], 0.3)
+    via2(top, X_MUX + 21.6, Y_REP + ROW_H + 0.76)
+    wire(top, MET2, [(X_MUX + 21.6, Y_REP + ROW_H + 0.76), (X_MUX + 21.6, Y_REP + TRACK["n2"])], 0.26)
     via1(top, X_MUX + 21.6, Y_REP + TRACK["n2"])
     strap_tap(top, X_REF + INV_W, Y_REP)
 
