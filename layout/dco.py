@@ -900,12 +900,12 @@ BLOCK_H    = Y_RING_TAP + ROW_H + 1.06
 # REFR_N, whose lane lies above the restorers of the replica row so that its
 # riser can pass them. The mux input columns are chosen so that the ring's A
 # run and the replica's B run have equal length (see mux_inputs).
-LEG_P, LEG_N = X_STAGE2 + 3.0, X_STAGE2 + 2.2
+LEG_P, LEG_N = X_STAGE2 + 4.0, X_STAGE2 + 2.2
 LEG_REFR_N   = X_STAGE2 + 1.4
 LANE_PH_N    = -0.6
 LANE_REFR_N  = -1.25
 LANE_PRE_P   = -1.9
-LANE_PRE_N   = -2.63
+LANE_PRE_N   = -3.0
 LANE_REFR_P  = -4.2
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
@@ -970,9 +970,9 @@ def path_rows(top, x0, y0, head, stage, crossed):
     # head OUTN to stage 1 INN
     via1(top, x0 + 15.5, y0 + TRACK["p2"])
     wire(top, MET2, [(x0 + 15.5, y0 + TRACK["p2"]), (x0 + 15.5, y0 + LANE_PH_N)], 0.26)
-    via2(top, x0 + 15.5, y0 + LANE_PH_N)
-    wire(top, MET3, [(x0 + 15.5, y0 + LANE_PH_N), (s1 + 4.655, y0 + LANE_PH_N)], 0.3)
-    via2(top, s1 + 4.655, y0 + LANE_PH_N)
+    for x in (x0 + 15.5, s1 + 4.655):
+        lane_via(top, x, y0 + LANE_PH_N)
+    wire(top, MET4, [(x0 + 15.5, y0 + LANE_PH_N), (s1 + 4.655, y0 + LANE_PH_N)], 0.3)
     wire(top, MET2, [(s1 + 4.655, y0 + LANE_PH_N), (s1 + 4.655, y0 + GATE_Y)], 0.26)
     via1(top, s1 + 4.655, y0 + GATE_Y)
 
@@ -1003,6 +1003,13 @@ def path_rows(top, x0, y0, head, stage, crossed):
     # supply strap contacts, clear of the stage 1 lanes
     for x in (x0 + 1.0, x0 + 4.0, x0 + 7.0, x0 + 10.0, x0 + 13.0, x0 + 18.5, x0 + 23.0, x0 + 26.0, s2 + 5.5):
         strap_tap(top, x, y0)
+
+
+def lane_via(top, x, y):
+    """Met2 riser up to a met4 lane, its met3 pad kept short in y."""
+    via2(top, x, y)
+    via3(top, x, y)
+    box(top, MET3, x - 0.4, y - 0.19, x + 0.4, y + 0.19)
 
 
 def strap_tap(top, x, y0):
@@ -1125,7 +1132,7 @@ def draw_top(layout, cells):
     label(top, MET3, "SEL", X_MUX + 0.3, Y_RING + SEL_Y)
     label(top, MET3, "SELB", X_MUX + 0.3, Y_RING + SELB_Y)
     label(top, MET3, "PH_P", X_STAGE1 - 1.0, Y_RING + TRACK["p2"])
-    label(top, MET3, "PH_N", X_STAGE1 - 1.0, Y_RING + LANE_PH_N)
+    label(top, MET4, "PH_N", X_STAGE1 - 1.0, Y_RING + LANE_PH_N)
     return top, lengths
 
 
