@@ -909,8 +909,8 @@ LANE_PRE_N   = -3.0
 LANE_REFR_P  = -4.2
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
-LANE_STAGE_N = 0.3
-LANE_STAGE_P = ROW_H - 0.09
+LANE_STAGE_N = 1.2
+LANE_STAGE_P = 4.3
 
 # Stage 1's restorer overhangs the mux and abuts the input stage's restorer,
 # which leaves the space above stage 2 free for the replica's legs.
