@@ -899,7 +899,9 @@ BLOCK_H    = Y_RING_TAP + ROW_H + 1.06
 # Feedback legs: the pairs drop from stage 2 at the same columns, but for
 # REFR_N, whose lane lies above the restorers of the replica row so that its
 # riser can pass them. The mux input columns are chosen so that the ring's A
-# run and the replica's B run have equal length (see mux_inputs).
+# run and the replica's B run have equal length (see mux_inputs). PH_N runs
+# on met4 over the feedback lanes, and the stage 1 outputs cross to stage 2
+# inside the row, clear of both rails.
 LEG_P, LEG_N = X_STAGE2 + 4.0, X_STAGE2 + 2.2
 LEG_REFR_N   = X_STAGE2 + 1.4
 LANE_PH_N    = -0.6
@@ -1095,8 +1097,8 @@ def draw_top(layout, cells):
     via1(top, X_MUX + 0.15, Y_REP_TAP + ROW_H)
 
     # ================================================================ supplies
-    # The straps run just above their rows rather than over the rails, so they
-    # stay off the lanes at the top of the row (about 2 fF on PH_P and D1_P).
+    # The straps run just above their rows rather than over the rails, which
+    # keeps about 2 fF off PH_P and D1_P.
     # VCTRL strap along the ring. The coarse and fine DACs connect at its left
     # end, on the block edge.
     strap = (Y_RING + STRAP_Y[0], Y_RING + STRAP_Y[1])
