@@ -32,6 +32,9 @@ that made it.
      - dco bench (rows band_low, band_high, band_overlap) at three corners in
        CI. The crossing run at ss, -40 C, 1.71 V (ss_cold) outside CI gives
        fmax 532.4 MHz and misses (MDLL bench record, section 7.4, and R33).
+       The drawn ring is held to ring_top, at least 675 MHz with VCTRL at
+       1.30 V, on its extraction at three corners (MDLL bench record,
+       section 9).
    * - R2
      - The coarse range and step do not close over corners and crossings when
        the bias current spreads with the poly resistor.
@@ -94,7 +97,10 @@ that made it.
      - The search counter is clocked by COUNT itself over a synchronised
        window.
      - logic bench with COUNT as an asynchronous clock: count_sign passes at
-       -1.2, -0.5, +0.5 and +1.2 % (MDLL bench record, section 6.2).
+       -1.2, -0.5, +0.5 and +1.2 % (MDLL bench record, section 6.2). In the
+       logic's flow COUNT is a second clock, asynchronous to the reference,
+       and the routed logic meets setup and hold (rows logic_setup_slack and
+       logic_hold_slack, MDLL bench record, section 10).
    * - R9
      - A stopped TSPC divider loses its dynamic nodes and draws crowbar
        current in the off-state.

@@ -2520,3 +2520,138 @@ brings VREP down faster after a wake and also raises the pass device's gm.
 VREP itself was not printed in these runs. Attempt 6 is the design. The
 bleed costs about 0.3 mW more in the on-state than attempt 2, and the
 regulator still has no enable for power_off.
+
+26. Drawn ring short at ss_hot
+==============================
+
+The first drawing of the dco at the schematic's widths ran at 0.80 to 0.83
+of the schematic with its estimated wire loads, and the ring_top row (at
+least 675 MHz with VCTRL at 1.30 V behind R_L) missed at ss_hot. With all
+wiring taken out, the drawn and the schematic ring ran within 0.5 % of each
+other, so the loss was the wiring of the ring nets, 6 to 10 fF each against
+5 fF estimated. The devices were made wider so that the fixed share of
+each node's load (wiring and the restorer's input pair) counts less. The
+following table gives the attempts (ring bench, ``signoff sim
+signoff/dco.toml ring --corner CORNER``, and dco_skew, ``signoff sim
+signoff/mdll.toml dco_skew --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - First drawing at the schematic's widths
+     - ring_top 697.8, 516.5 and 922.8 MHz at tt, ss_hot and ff_cold
+       (extracted), against 847.3, 642.4 and 1107.1 MHz on the schematic
+     - ring bench on the drawing branch
+     - no
+   * - 2
+     - Keeper PMOS at 0.42 um
+     - 661.6 MHz at ss_hot (schematic)
+     - ring bench in a copy
+     - no
+   * - 3
+     - Inverters, clocked inverters and keeper 1.5 times wider
+     - 792.7 MHz at ss_hot (schematic)
+     - the same
+     - no
+   * - 4
+     - Inverters and clocked inverters 1.5 times wider, keeper kept
+     - 1122.1, 857.3 and 1468.7 MHz (schematic); at tt on dco_skew the
+       replaced edge -8.7 ps (was -4.1), the ring's P/N spread 51.8 ps (was
+       37.8) and the VREP offset -10.9 mV (was -0.5)
+     - ring bench and dco_skew in a copy
+     - no
+   * - 5
+     - Inverters and clocked inverters twice as wide, keeper kept
+     - 1293.2 and 986.9 MHz at tt and ss_hot (schematic); at tt the replaced
+       edge -12.4 ps and the P/N spread 89.0 ps
+     - the same
+     - no
+   * - 6
+     - Every ring device twice as wide, keeper and presets included
+     - 904.3 MHz at ss_hot (schematic); at tt the replaced edge -10.2 ps,
+       P/N spread 40.5 ps, VREP offset -11.4 mV; bands met at tt and ss_hot
+     - the same, and the dco bench in a copy
+     - yes
+   * - 7
+     - 6, with the regulator's pass device doubled (m = 20)
+     - VREP offset -6.2 mV at tt and -13.5 mV at ss_hot, replaced edge
+       -10.4 and -9.9 ps; the tt loop locks (settle 9, peak 23.84 ps)
+     - dco_skew and the loop bench on the schematic with wire estimates
+     - yes
+   * - 8
+     - 7 drawn, ring and device bands 1.68 um tall so each cell keeps its
+       finger count and pitch
+     - ring_top 971.6, 740.1 and 1266.4 MHz (extracted)
+     - ring bench on the redrawn block
+     - yes
+
+The keeper sets the coupling of the two halves of the ring. Kept at its
+old width beside wider inverters (attempts 4 and 5), it let the ring's P
+and N edges drift apart, so the keeper was scaled with the rest. The wider
+replica draws twice the charge from VREP at each reference edge, and the
+regulator's offset grew with it; the doubled pass device halves it at tt
+only. The replaced edge on dco_skew stays 10 ps early against its 5 ps
+budget (pending as vctrl_step and replaced_error). The next gain in speed
+lies in the edge mux, which is 32 um wide in one row and makes PH_N and
+PRE_P the longest nets of the ring.
+
+27. Logic flow timing
+=====================
+
+The stock flow of the logic first missed setup at the slow corner by
+4.70 ns. The calibration's gain-trim test subtracted, multiplied by the
+register ratio and compared in one reference period, about 17.7 ns of logic
+at the slow corner. The test is now made as count x ratio at most target x
+16 + count_fine_low x ratio, which decides every count alike, with the
+right side registered while the second count runs, so the trim step comes
+two cycles after its count ends. The logic bench passes with it. The
+following table gives the attempts (``python3 tools/flow.py`` into a folder
+of its own, and the bench ``flow``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - RTL as it was, port budgets 30 % of the period
+     - setup -4.695 ns (slow), hold 0.090 ns (fast), 0 violations
+     - flow script, first run
+     - no
+   * - 2
+     - Hierarchical synthesis with arithmetic swapping
+     - setup -3.02 ns
+     - flow script
+     - no, OpenROAD warns that its hierarchical mode is not for production
+   * - 3
+     - Registered limit only
+     - setup -1.81 ns
+     - flow script
+     - no
+   * - 4
+     - Registered test as above, port budgets 30 %
+     - setup -0.94 ns on OFF to LOCK to REG_RDATA, a falling-edge flop read
+       through the register port in half a period
+     - flow script
+     - no
+   * - 5
+     - 4, with port budgets of 20 % of the period
+     - setup 0.2509 ns (slow), hold 0.0899 ns (fast), 0 violations
+     - ``signoff sim signoff/mdll.toml flow --corner tt``
+     - yes
+
+The plan gives no port timing, so the budget outside the block is an
+assumption. 20 % is the fraction that the flow's own example design uses.
+A register copy of OFF in the status path would meet 30 % as well and is not
+built.
