@@ -7,7 +7,9 @@ sign-off configuration (``signoff sim signoff/mdll.toml NAME --corner
 CORNER``). Each section below gives one bench's method and criterion and one
 table of its current figures, with the run that made them and whether they
 come from the schematic (junction areas and estimated wire loads) or from the
-model. No block is drawn yet, so no figure comes from an extracted layout.
+model. The dco is drawn (MDLL dco layout), and every bench simulates its
+extraction with the other blocks as schematic, unless a table says
+otherwise.
 Earlier results of every bench are kept as attempts in the MDLL design
 failures log.
 
@@ -40,8 +42,8 @@ conductances and the locked VCTRL pole, with C_V from an AC run at 1 MHz of
 the DACs, vctrl_cap and the held ring.
 
 The following table gives the bench's figures at the three corners
-(schematic, runs ``signoff sim signoff/mdll.toml dco --corner CORNER`` on the
-merged design).
+(extracted dco with the other blocks schematic, runs ``signoff sim
+signoff/mdll.toml dco --corner CORNER`` on the drawn design).
 
 .. list-table::
    :header-rows: 1
@@ -52,88 +54,93 @@ merged design).
      - ff_cold
      - Limit or budget
    * - Lowest band at fine code 0 (band_low, driven 0/0)
-     - 227.76 MHz
-     - 378.17 MHz
-     - 110.30 MHz
+     - 231.11 MHz
+     - 364.69 MHz
+     - 121.57 MHz
      - at most 525 MHz
    * - Highest band at fine code 127 (band_high, driven 127/127)
-     - 883.03 MHz
-     - 841.76 MHz
-     - 835.17 MHz
+     - 830.82 MHz
+     - 873.23 MHz
+     - 794.21 MHz
      - at least 675 MHz
    * - Least overlap of adjacent bands, share of the fine range
        (band_overlap, driven at band w)
-     - 53.15 %
-     - 49.88 %
-     - 53.43 %
+     - 55.98 %
+     - 52.19 %
+     - 53.05 %
      - at least 33.34 %
    * - fmin, fmax and overlap from the table
-     - 227.42 MHz, 881.67 MHz, 50.83 %
-     - 377.75 MHz, 904.03 MHz, 49.65 %
-     - not defined, 834.81 MHz, 51.99 %
+     - 230.28 MHz, 830.96 MHz, 51.81 %
+     - 364.52 MHz, 870.60 MHz, 50.65 %
+     - not defined, 794.31 MHz, 51.82 %
      -
    * - Least-overlap band w
-     - 120
-     - 124
-     - 120
+     - 91
+     - 122
+     - 44
      -
    * - Largest coarse step (coarse_step_max_mhz)
-     - 6.17 MHz
-     - 5.81 MHz
-     - 6.17 MHz
+     - 5.87 MHz
+     - 5.31 MHz
+     - 6.12 MHz
      -
    * - Smallest fine range (fine_range_min_mhz)
-     - 8.33 MHz
-     - 5.25 MHz
-     - 10.30 MHz
+     - 8.01 MHz
+     - 5.76 MHz
+     - 9.27 MHz
      -
    * - VCTRL settling between the measured periods (driven_settle_mv)
-     - 0.046 mV
-     - 0.645 mV
-     - 0.120 mV
+     - 0.135 mV
+     - 0.311 mV
+     - 0.122 mV
      - within 1 mV
    * - VCTRL at 600 MHz (vctrl_lock_v)
-     - 1.147 V
-     - 1.314 V
-     - 1.028 V
+     - 1.034 V
+     - 1.161 V
+     - 0.936 V
      -
    * - Free-running conductance g_free
-     - 801.8 uS
-     - 688.9 uS
-     - 932.4 uS
+     - 1136.4 uS
+     - 1007.2 uS
+     - 1289.2 uS
      -
    * - Locked conductance g_lock
-     - 566.6 uS
-     - 494.0 uS
-     - 661.0 uS
+     - 670.9 uS
+     - 601.8 uS
+     - 771.1 uS
      -
    * - Ratio g_free / g_lock
-     - 1.415
-     - 1.394
-     - 1.411
+     - 1.694 (missed)
+     - 1.674 (missed)
+     - 1.672 (missed)
      - at most 1.5
    * - C_V at the preset codes
-     - 3.461 pF
-     - 3.602 pF
-     - 3.427 pF
+     - 3.568 pF
+     - 3.887 pF
+     - 3.527 pF
      -
    * - Locked VCTRL pole C_V / g_lock
-     - 6.11 ns
-     - 7.29 ns
-     - 5.18 ns
+     - 5.32 ns
+     - 6.46 ns
+     - 4.57 ns
      - at most 10 ns
    * - CPU minutes
-     - 3.78
-     - 3.70
-     - 3.66
+     - 8.35
+     - 7.86
+     - 9.05
      -
 
-At ff_cold the lowest ring-curve point (357 uA) stops and is left out, and
-bands 0 to 9 lie below the lowest running ring point, so the table's fmin is
-not defined there. band_low comes from the driven run at code 0/0, which runs
-at 110.3 MHz with VCTRL at 0.684 V. The driven figures at ss_hot sit 62 MHz
-under the table's fmax because the DAC table stops at 1.5 V. The earlier
+At ff_cold the lowest ring-curve point (357 uA) runs at only 85.5 MHz, kicked
+by the reference, and is left out, and bands 0 to 9 lie below the lowest
+running ring point, so the table's fmin is not defined there. band_low comes
+from the driven run at code 0/0. The doubled ring draws a larger share of the
+VCTRL current than R_L, so the ratio of free-running to locked conductance
+rose from 1.39 to 1.42 on the schematic to 1.67 to 1.69, over its budget; R_L
+and the DAC scaling are not yet redone for the drawn ring. The earlier
 figures of this bench are given in the MDLL design failures log, section 22.
+The ratio of the extracted ring's frequency to the bare schematic's (every
+wire load removed) at the same supply current is given in section 9.
+
 The coarse bands at tt are drawn below (made by ``make tuning``).
 
 .. image:: img/tuning_tt.png
@@ -216,11 +223,10 @@ in bench/tests/test_measure.py).
 2.3 Result
 ----------
 
-The following table gives the loop bench's figures on the present design,
-with Ki 8/16 read from the RTL and DOFS from the DCAL search (schematic,
-runs ``signoff sim signoff/mdll.toml loop --corner CORNER`` before the
-sign-off run). The four terms are means over the last 16 cycles (section
-2.2).
+The following table gives the loop bench's figures on the drawn design,
+with Ki 8/16 read from the RTL and DOFS from the DCAL search (extracted dco,
+other blocks schematic, runs ``signoff sim signoff/mdll.toml loop --corner
+CORNER``). The four terms are means over the last 16 cycles (section 2.2).
 
 .. list-table::
    :header-rows: 1
@@ -230,61 +236,69 @@ sign-off run). The four terms are means over the last 16 cycles (section
      - ss_hot
      - ff_cold
    * - locked
+     - 0 (missed)
      - 1
-     - 1
-     - 1
+     - 0 (missed)
    * - Settling cycle count
-     - 7
-     - 13
-     - 6
+     - 50
+     - 17
+     - 50
    * - Peak replaced-cycle error, last 16 cycles
-     - 18.61 ps
-     - 5.12 ps
-     - 15.09 ps
+     - 37.84 ps
+     - 17.52 ps
+     - 28.93 ps
    * - Fine-code span and median, last 16 cycles
-     - 3, 31
-     - 4, 36
-     - 3, 59
+     - 3, 39
+     - 3, 30
+     - 3, 36.5
    * - Detector skew
-     - -0.10 ps
-     - +0.05 ps
-     - +1.34 ps
+     - +1.19 ps
+     - +1.86 ps
+     - +0.92 ps
    * - Mux difference
-     - +10.72 ps
-     - +0.21 ps
-     - -10.63 ps
+     - +12.28 ps
+     - -7.96 ps
+     - +10.31 ps
    * - Eighth cycle less the own mean
-     - +4.35 ps
-     - +2.03 ps
-     - -1.84 ps
+     - +23.65 ps
+     - -8.91 ps
+     - +17.45 ps
    * - Own mean less 1/600 MHz
-     - -2.09 ps
-     - -0.27 ps
-     - +1.63 ps
+     - -4.85 ps
+     - +1.89 ps
+     - -3.87 ps
    * - Coarse code, fine preset, DOFS code
-     - 59, 39, 14
-     - 35, 66, 16
-     - 75, 74, 14
+     - 72, 45, 14
+     - 49, 77, 15
+     - 86, 43, 14
    * - VCTRL preset
-     - 1.101 V
-     - 1.252 V
-     - 0.990 V
+     - 1.034 V
+     - 1.161 V
+     - 0.936 V
    * - Supply current
-     - 1.905 mA
-     - 1.875 mA
-     - 2.007 mA
-   * - CPU minutes of the bench
-     - 16.9
-     - 15.2
-     - 18.7
+     - 1.946 mA
+     - 1.932 mA
+     - 2.034 mA
+   * - Model agreement on the reference step (section 4.5)
+     - 15.63 %
+     - 20.83 % (missed)
+     - 13.54 %
+   * - CPU minutes of the bench, with the step run
+     - 28.9
+     - 25.5
+     - 33.2
 
-The loop locks at every corner. The mux difference is the largest term at tt
-and ff_cold, of opposite sign, against -4.1 and -4.5 ps on the dco_skew bench
-with an ideal SEL (section 7.3), and the part that comes from the real SEL
-timing has not been traced. The CPU time includes the DCAL search, about
-2 minutes. The attempts on lock are given in the MDLL design failures log,
-sections 5, 23 and 24. The lock transient in ``doc/img/lock_transient.png``
-(``make plot``) was taken with the first detector (MDLL design failures log,
+The fine code settles at every corner (a span of 3 codes), but at tt and
+ff_cold the replaced cycle carries a steady error of about 30 and 25 ps, so
+the lock criterion is missed there. The eighth own cycle, during which SEL
+switches, is the largest term. The same widths on the schematic with wire
+estimates locked at tt with an eighth-cycle term of +4.9 ps. The loop on the
+schematic ring before it was doubled locked at every corner (peak 18.61,
+5.12 and 15.09 ps). Both are given with the attempts in the MDLL design
+failures log, sections 5, 23, 24 and 28. The CPU time includes the DCAL
+search, about 2 minutes, and was taken with up to seven runs sharing the
+machine. The lock transient in ``doc/img/lock_transient.png`` (``make
+plot``) was taken with the first detector (MDLL design failures log,
 section 4).
 
 The ff_cold loop was also run once at reltol 1e-4 on the design before the
@@ -670,9 +684,9 @@ step.
 4.4 Result
 ----------
 
-The following table gives the model's figures on the present design (model,
-runs ``signoff sim signoff/mdll.toml model --corner CORNER`` before the
-sign-off run).
+The following table gives the model's figures on the drawn design (model,
+its ring fitted to the extracted dco, runs ``signoff sim signoff/mdll.toml
+model --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -683,34 +697,34 @@ sign-off run).
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 0.424 %
-     - 0.541 %
-     - 0.768 %
+     - 0.912 %
+     - 0.866 %
+     - 0.893 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 1.94 MHz
-     - 3.48 MHz
-     - 1.87 MHz
+     - 2.15 MHz
+     - 3.70 MHz
+     - 1.83 MHz (missed)
      - 2 to 4 MHz
    * - Bandwidth from the closed form (fine_bw_formula_mhz)
-     - 7.52 MHz
-     - 9.62 MHz
-     - 4.74 MHz
+     - 10.06 MHz
+     - 10.55 MHz
+     - 7.59 MHz
      -
    * - Loop gain, fitted and from the closed form
-     - 0.128, 0.295
-     - 0.192, 0.340
-     - 0.124, 0.231
+     - 0.138, 0.350
+     - 0.200, 0.362
+     - 0.122, 0.297
      -
    * - Random jitter estimate (random_jitter, tt only)
-     - 1.924 ps
-     - 1.687 ps
-     - 2.205 ps
+     - 1.876 ps
+     - 1.669 ps
+     - 2.213 ps
      - at most 8 ps (stretch 6 ps)
    * - Detector input rms from the noise budget (detector_sigma_ps)
-     - 4.01 ps
-     - 3.44 ps
-     - 4.65 ps
+     - 3.95 ps
+     - 3.55 ps
+     - 4.67 ps
      -
    * - Ki and latency, read from the RTL
      - 8, 1
@@ -718,38 +732,40 @@ sign-off run).
      - 8, 1
      -
    * - TRIM code
-     - 4
-     - 5
-     - 2
+     - 7
+     - 7
+     - 6
      -
    * - Fine and coarse code at lock
-     - 87, 58
-     - 56, 35
-     - 71, 75
+     - 78, 71
+     - 55, 49
+     - 82, 85
      -
    * - Locked fine step (fine_step_locked_khz)
-     - 133.7 kHz
-     - 131.9 kHz
-     - 121.1 kHz
+     - 155.9 kHz
+     - 144.8 kHz
+     - 156.4 kHz
      -
    * - Held DAC current 60 ns after a wake, share of the driven one
-     - 0.99987
-     - 0.99959
-     - 1.0002
+     - 0.99998
+     - 0.99909
+     - 1.0001
      -
-   * - CPU minutes of the bench
-     - 10.4
-     - 9.7
-     - 11.2
+   * - CPU minutes of the bench, up to seven runs sharing the machine
+     - 17.3
+     - 13.7
+     - 15.3
      -
 
-wake_error is met at every corner with the tripled VREP bleed. With the
+wake_error is met at every corner, but with less margin than on the
+schematic ring before it was doubled (0.424, 0.541 and 0.768 %). With the
 fine DAC dumping into VREP and the first bleed it read 1.58 and 2.21 % at tt
 and ss_hot, because VREP's slow return after the off-state held the DAC
 current about 0.14 % low at the read (MDLL design failures log, section 25).
-fine_bandwidth misses at tt and ff_cold. The figure has moved by about 1 MHz
-with every change of the lock point in this work (2.54, 3.82 and 2.48 MHz
-before the DCAL search, 3.05 MHz at tt with the bleed doubled). The model
+fine_bandwidth misses at ff_cold. The figure has moved by about 1 MHz with
+every change of the lock point in this work (1.94, 3.48 and 1.87 MHz on the
+schematic before the ring was doubled, 2.54, 3.82 and 2.48 MHz before the
+DCAL search, 3.05 MHz at tt with the bleed doubled). The model
 holds the VBP filter as a time constant measured by the ``vbp_filter`` deck,
 for FAST low and high. The attempts on these rows are given in the MDLL
 design failures log, sections 9, 10, 21 and 25.
@@ -777,9 +793,9 @@ bang-bang dither, whose phase follows differences of a picosecond, and the
 reference to each loop's own lock mean removes a lock-code offset, which the
 fit already puts on the transistor's.
 
-The following table gives the figures (model against schematic, runs
-``signoff sim signoff/mdll.toml loop --corner CORNER`` on the agree branch
-with the present design merged).
+The following table gives the figures (model against the extracted dco,
+runs ``signoff sim signoff/mdll.toml loop --corner CORNER`` on the drawn
+design).
 
 .. list-table::
    :header-rows: 1
@@ -790,32 +806,34 @@ with the present design merged).
      - ff_cold
      - Limit
    * - Model error (model_agreement)
-     - 14.06 %
-     - 6.25 %
-     - 12.5 %
+     - 15.63 %
+     - 20.83 % (missed)
+     - 13.54 %
      - at most 20 %
    * - Step of the reference frequency
-     - +1854 ppm
-     - -1730 ppm
-     - -1974 ppm
+     - +1518 ppm
+     - -1428 ppm
+     - +1637 ppm
      -
    * - Settled move of the code, transistor and model
-     - +10.94, +12.0
-     - -12.25, -12.0
-     - -11.5, -12.0
+     - +12.56, +12.06
+     - -10.06, -12.06
+     - +11.38, +12.0
      -
    * - Lock VCTRL and charge per cycle of the fit
-     - 1.1006 V, 199.6 fC
-     - 1.2517 V, 238.1 fC
-     - 0.9894 V, 175.4 fC
+     - 1.0343 V, 326.0 fC
+     - 1.1581 V, 391.1 fC
+     - 0.9361 V, 282.9 fC
      -
    * - g_lock after the fit and from the tables
-     - 570.0, 569.9 uS
-     - 502.8, 503.9 uS
-     - 664.4, 664.4 uS
+     - 668.6, 668.5 uS
+     - 607.0, 608.1 uS
+     - 774.5, 774.6 uS
      -
 
-The two loops slew alike at every corner. What remains is the phase of the
+On the schematic ring before it was doubled the model error was 14.06,
+6.25 and 12.5 %. At ss_hot on the drawn dco the transistor loop settled
+2 codes short of the model's move within the 40 cycles. What remains is the phase of the
 transistor's dither when the step comes, which can delay its slew by two
 cycles, and its larger swing as it settles (about 1.5 codes against the
 model's 0.5 to 1). g_lock could not be taken from the lock run: the slope of
@@ -2291,3 +2309,122 @@ The loop bench now runs within 13 to 16 CPU minutes a corner, under the
 30 minutes a corner after which the specification allows the two-run
 scheme. The two-run scheme is not built. The edge bench misses its aim of
 4 CPU minutes a sample (MDLL design failures log, section 6).
+
+9. Drawn ring (ring)
+====================
+
+The ring bench is the one bench of the dco's own configuration
+(``signoff sim signoff/dco.toml ring --corner CORNER``). It runs the dco
+alone with SEL low and the reference toggling the replica path, every tap
+loaded by a restorer (the three outside ones from their schematic, each with
+a 20 fF clock net), and VCTRL fed from a source behind the kit's R_L
+resistor and 2 pF of MIM, which is the Thevenin form of the DAC current into
+vctrl_cap. The source is moved by a secant search, at most five runs, until
+VCTRL's mean over four reference periods lies within 2 mV of 1.30 V, the
+DAC headroom limit, and the ring frequency over those periods is ring_top.
+The following table gives its figures (extracted dco).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Ring frequency at VCTRL 1.30 V (ring_top)
+     - 971.57 MHz
+     - 740.08 MHz
+     - 1266.4 MHz
+     - at least 675 MHz
+   * - VCTRL mean
+     - 1.2999 V
+     - 1.2999 V
+     - 1.2989 V
+     - 1.30 V within 2 mV
+   * - Current through R_L into the ring
+     - 0.417 mA
+     - 0.333 mA
+     - 0.535 mA
+     -
+   * - CPU minutes
+     - 3.8
+     - not recorded
+     - not recorded
+     -
+
+The first drawing, at the widths the ring had before, gave 697.8, 516.5 and
+922.8 MHz (MDLL design failures log, section 26). The following table gives
+the ratio of the extracted ring's frequency to the bare schematic's, with
+every wire load removed, at the same supply current (ring curves of
+``signoff sim signoff/mdll.toml dco --corner CORNER``, with and without
+``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply current
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lowest point (372.7, 423.4, 357.0 uA)
+     - 0.742
+     - 0.766
+     - 0.729
+   * - middle point (553.3, 633.0, 529.6 uA)
+     - 0.761
+     - 0.778
+     - 0.746
+   * - highest point (936.9, 1081.9, 896.0 uA)
+     - 0.774
+     - 0.786
+     - 0.758
+
+The bare schematic runs faster than the schematic with its former wire
+estimates, so these ratios lie below the 0.80 to 0.83 of the first drawing
+against the estimated schematic. replaced_error has not been measured on the
+drawn dco yet: the edge samples of the sign-off run give it.
+
+10. Logic flow (flow)
+=====================
+
+The flow bench (``signoff sim signoff/mdll.toml flow --corner tt``, or ``make
+flow``) takes the logic of rtl/ through the stock OpenROAD flow for
+sky130hd with two threads, from an empty folder every time, and times the
+routed design itself at the slow (ss, 100 C, 1.60 V) and the fast (ff,
+-40 C, 1.95 V) Liberty, one corner loaded at a time, with the kit's
+extraction rules and a 5 % derate. REF_CK is timed at 75 MHz, and COUNT at
+128 MHz is a second clock, asynchronous to it. EARLY arrives 0.4 to 1.5 ns
+after the rising REF_CK edge, and the other ports get 20 % of the period
+outside the block. violations adds the detailed-route violations, the
+unrouted signal nets and the antenna nets and pins. The following table
+gives its figures (routed logic with extracted wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow corner (logic_setup_slack)
+     - 0.2509 ns
+     - at least 0 ns
+   * - Worst hold slack, fast corner (logic_hold_slack)
+     - 0.0899 ns
+     - at least 0 ns
+   * - Setup slack at the fast corner, hold slack at the slow corner
+     - 2.6436 ns, 0.2719 ns
+     -
+   * - Route violations, unrouted nets, antenna nets (logic_route)
+     - 0
+     - 0
+   * - Cells (without fill and taps), cell area, utilisation
+     - 3059, 31356 um2, 42 %
+     -
+   * - CPU and wall minutes of the flow at two threads
+     - 9.8, 5.9
+     -
+
+The worst setup path runs from OFF through LOCK into REG_RDATA, a flop on
+the falling REF_SYNC edge read through the register port in half a period.
+The attempts are given in the MDLL design failures log, section 27.

@@ -2655,3 +2655,47 @@ The plan gives no port timing, so the budget outside the block is an
 assumption. 20 % is the fraction that the flow's own example design uses.
 A register copy of OFF in the status path would meet 30 % as well and is not
 built.
+
+28. Replaced cycle on the drawn ring
+====================================
+
+With the drawn dco in the loop the fine code settles at every corner, but at
+tt and ff_cold the replaced cycle carries a steady error of about 30 and
+25 ps and the lock criterion misses. The terms of the loop bench put most of
+it in the ring's eighth own cycle, during which SEL switches and the
+replica's edge arrives. The extraction couples the ring's and the replica's
+feedback lanes, which run side by side on met3 between the rows: PRE_P to
+REFR_N 1.19 fF and PRE_N to REFR_P 0.97 fF. At the replaced edge these pairs
+move in opposite directions, so the last ring edge before the reference
+edge sees about twice that coupling, while the other seven edges see it
+once. The following table gives the attempts (loop bench, ``signoff sim
+signoff/mdll.toml loop --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - Schematic ring before it was doubled, with wire estimates
+     - locked at tt, ss_hot and ff_cold, peak 18.61, 5.12 and 15.09 ps;
+       eighth-cycle term +4.35, +2.03 and -1.84 ps
+     - clean-clone sign-off run of the design before the drawing
+     - no, the ring is too slow once drawn (section 26)
+   * - 2
+     - Every ring device twice as wide, schematic with wire estimates
+     - tt locked, settle 9, peak 23.84 ps; eighth cycle +4.94, mux
+       difference +17.21 ps
+     - loop bench at tt in a copy
+     - yes
+   * - 3
+     - 2, drawn and extracted
+     - tt locked 0, peak 37.84 ps (eighth +23.65, mux +12.28 ps); ss_hot
+       locked, peak 17.52 ps (eighth -8.91, mux -7.96 ps); ff_cold locked
+       0, peak 28.93 ps (eighth +17.45, mux +10.31 ps)
+     - loop bench on the drawn design
+     - yes

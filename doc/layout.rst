@@ -40,7 +40,10 @@ row: the xhigh_po bias resistor, the bias mirror, the 20-finger pass
 device, the amplifier's load pair and input pair side by side in one
 orientation, and two NMOS rows that hold the tail and the 102-finger
 bleed. The six MIMs (the Miller capacitor and five of the reservoir) form a
-3 x 2 array below them.
+3 x 2 array below them. The drawing is shown below (made by ``make
+layout-plot``).
+
+.. image:: img/dco_layout.png
 
 2. Checks
 =========

@@ -55,96 +55,109 @@ band search and for 64 cycles after the loop closes.
 
 The first table gives every row of the specification at the three corners
 of the sign-off. Each figure names the run that made it, says whether it
-comes from the schematic (with junction areas and estimated wire loads) or
-from the model, and cites the section of the MDLL bench record that holds
-it. No block has been drawn yet, so no figure comes from an extracted
-layout. A row that is missed stands in `signoff/pending` with its reason.
+comes from the extracted dco with the other blocks as schematic (junction
+areas and estimated wire loads), from the schematic alone, or from the
+model, and cites the section of the MDLL bench record that holds it. The
+dco is the one drawn block (layout/dco.py, MDLL dco layout). A row that is
+missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run | Record |
 |---|---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 243.13 MHz | 399.33 MHz | 118.96 MHz | schematic, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
-| band_high: highest band, fine code 127 | at least 675 MHz | 938.00 MHz | 911.42 MHz | 890.89 MHz | schematic, driven run at code 127/127 | same runs | 1 |
-| band_overlap: least overlap, share of fine range | at least 33.34 % | 54.03 % | 53.65 % | 53.64 % | schematic, driven runs at the least-overlap band | same runs | 1 |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 18.61 ps) | | | schematic | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
-| lock_corners: the same at every corner | locked = 1 | 1 | 1 (peak 5.12 ps) | 1 (peak 15.09 ps) | schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | missed | missed | missed | schematic, free VCTRL | the bench `edge` of the sign-off run | 3.2 |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.424 % | 0.541 % | 0.768 % | model | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
-| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 1.94 MHz (missed) | 3.48 MHz | 1.87 MHz (missed) | model | same runs | 4.4 |
-| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.924 ps | 1.687 ps | 2.205 ps | model (noise budget) | same runs | 4.4, 5.2 |
-| random_jitter_stretch: the same terms | at most 6 ps rms | 1.924 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a reference step | at most 20 % | 14.06 % | 6.25 % | 12.5 % | model and schematic | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 231.11 MHz | 364.69 MHz | 121.57 MHz | extracted dco, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
+| band_high: highest band, fine code 127 | at least 675 MHz | 830.82 MHz | 873.23 MHz | 794.21 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 55.98 % | 52.19 % | 53.05 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 0 (peak 37.84 ps, missed) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 0 (missed) | 1 (peak 17.52 ps) | 0 (peak 28.93 ps, missed) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | missed | missed | missed | schematic before the ring was doubled and drawn, free VCTRL | the bench `edge` of the sign-off run | 3.2 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.912 % | 0.866 % | 0.893 % | model fitted to the extracted dco | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 2.15 MHz | 3.70 MHz | 1.83 MHz (missed) | model fitted to the extracted dco | same runs | 4.4 |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.876 ps | 1.669 ps | 2.213 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
+| random_jitter_stretch: the same terms | at most 6 ps rms | 1.876 ps | | | model (noise budget) | same runs | 5.2 |
+| model_agreement: model against transistors, response to a reference step | at most 20 % | 15.63 % | 20.83 % (missed) | 13.54 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | power_on, power_off, wake_transistors | | not built | | | | | |
-| logic_setup_slack, logic_hold_slack, logic_route | | not built | | | | | |
+| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2509 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
+| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0899 ns | | | the same | same run | 10 |
+| logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
+| ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 971.57 MHz | 740.08 MHz | 1266.4 MHz | extracted dco | `signoff sim signoff/dco.toml ring --corner CORNER` | 9 |
 
-The band rows, lock_typical, lock_corners, wake_error, random_jitter and its
-stretch, model_agreement, logic_bench and logic_reset are met. replaced_error
-misses on the mismatch samples (the figure of every sample is in the bench
-record, section 3.2), and fine_bandwidth misses at tt and ff_cold, where the
-model's averaged step response moves by about 1 MHz with every change of the
-lock point. power_off also needs an enable on the replica regulator. The attempts on every missed row are given
-in the MDLL design failures log.
+On the drawn dco the band rows, wake_error, random_jitter and its stretch,
+logic_bench, logic_reset and the three flow rows are met, and so is
+ring_top of the dco's own configuration, which signs off with SIGNOFF PASS.
+lock_typical and lock_corners miss at tt and ff_cold: the fine code settles,
+but the replaced cycle carries a steady error of 25 to 30 ps, most of it in
+the ring's eighth own cycle. model_agreement misses at ss_hot (20.83 %), and
+fine_bandwidth at ff_cold. replaced_error was missed on the mismatch samples
+of the schematic ring before it was doubled and drawn (the figure of every
+sample is in the bench record, section 3.2). power_off also needs an enable
+on the replica regulator. The attempts on every missed row are given in the
+MDLL design failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
 reference cycles, with Ki 8/16 read from the RTL and DOFS from the DCAL
 search on transistors, then steps the reference period and runs 40 more
-cycles for the model agreement. The held coarse units and their drivers are merged
-into scaled copies, which is exact for the schematic. The following table
-gives its figures (schematic, runs `signoff sim signoff/mdll.toml loop
---corner CORNER`, MDLL bench record, section 2.3, where `locked = 1` and the
-terms of the replaced cycle are defined in section 2.2).
+cycles for the model agreement. The held coarse units and their drivers are
+merged into scaled copies, which is exact for the schematic. The following
+table gives its figures (extracted dco with the other blocks schematic, runs
+`signoff sim signoff/mdll.toml loop --corner CORNER`, MDLL bench record,
+section 2.3, where `locked = 1` and the terms of the replaced cycle are
+defined in section 2.2).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
-| Settling cycle count | 7 | 13 | 6 |
-| Peak replaced-cycle error, last 16 cycles | 18.61 ps | 5.12 ps | 15.09 ps |
-| Fine-code span, last 16 cycles (median) | 3 (31) | 4 (36) | 3 (59) |
-| Detector skew, mux difference, eighth cycle, own mean | -0.10, +10.72, +4.35, -2.09 ps | +0.05, +0.21, +2.03, -0.27 ps | +1.34, -10.63, -1.84, +1.63 ps |
-| Coarse code, fine preset, DOFS code | 59, 39, 14 | 35, 66, 16 | 75, 74, 14 |
-| VCTRL preset | 1.101 V | 1.252 V | 0.990 V |
-| Supply current | 1.905 mA | 1.875 mA | 2.007 mA |
-| CPU minutes of the bench, with the step run | 21.2 | 18.6 | 23.4 |
+| locked | 0 (missed) | 1 | 0 (missed) |
+| Settling cycle count | 50 | 17 | 50 |
+| Peak replaced-cycle error, last 16 cycles | 37.84 ps | 17.52 ps | 28.93 ps |
+| Fine-code span, last 16 cycles (median) | 3 (39) | 3 (30) | 3 (36.5) |
+| Detector skew, mux difference, eighth cycle, own mean | +1.19, +12.28, +23.65, -4.85 ps | +1.86, -7.96, -8.91, +1.89 ps | +0.92, +10.31, +17.45, -3.87 ps |
+| Coarse code, fine preset, DOFS code | 72, 45, 14 | 49, 77, 15 | 86, 43, 14 |
+| VCTRL preset | 1.034 V | 1.161 V | 0.936 V |
+| Supply current | 1.946 mA | 1.932 mA | 2.034 mA |
+| CPU minutes of the bench, with the step run | 28.9 | 25.5 | 33.2 |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
 the phase noise by source at tt in `doc/img/phase_noise_tt.png` (estimate).
 
 The second table gives the loop design figures that the dco bench prints at
-every corner (schematic, the dco runs above, MDLL bench record, section 1).
+every corner (extracted dco, the dco runs above, MDLL bench record,
+section 1).
 
 | Figure | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Free-running conductance on VCTRL | | 819.5 uS | 715.6 uS | 949.4 uS |
-| Locked conductance on VCTRL | | 568.3 uS | 501.9 uS | 663.8 uS |
-| Ratio of the two | at most 1.5 | 1.442 | 1.426 | 1.430 |
-| C_V, all capacitance on VCTRL | | 3.381 pF | 3.652 pF | 3.387 pF |
-| Locked VCTRL pole | at most 10 ns | 5.95 ns | 7.28 ns | 5.10 ns |
+| Free-running conductance on VCTRL | | 1136.4 uS | 1007.2 uS | 1289.2 uS |
+| Locked conductance on VCTRL | | 670.9 uS | 601.8 uS | 771.1 uS |
+| Ratio of the two | at most 1.5 | 1.694 (missed) | 1.674 (missed) | 1.672 (missed) |
+| C_V, all capacitance on VCTRL | | 3.568 pF | 3.887 pF | 3.527 pF |
+| Locked VCTRL pole | at most 10 ns | 5.32 ns | 6.46 ns | 4.57 ns |
 
 The third table gives figures of the review benches, each run once at the
-corners named, outside CI (schematic). The rows marked so were run before
-the present dco, bias and fine DAC.
+corners named, outside CI. The rows marked so were run on the schematic
+before the present dco, bias and fine DAC, and the others on the drawn dco
+unless they say otherwise.
 
 | Figure | Value | Corner | Run | Record |
 |---|---|---|---|---|
-| Replaced edge against the ring's own through the mux, SEL 0.4 ns ahead | -4.1, -2.1, -4.5 ps (budget 5 ps) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
-| VCTRL step at a reference edge, VREP less VCTRL | -3.42, -3.62, -3.11 mV (budget 3 mV, missed) and -0.49, -5.01, +0.41 mV | tt, ss_hot, ff_cold | same runs | 7.3 |
-| Held VBP droop in 10 us, filter settling with FAST high | -0.5, -22.9, -0.6 uV (budget 40 uV) and 159, 308 (missed), 106 ns (about 200 ns) | tt, ss_hot, ff_cold | bias_hold deck with the sign-off's header | 7.8 |
-| Coarse current back within 1 fine LSB after the 63/64 carry | 1.08, 2.16, 4.20 ns (budget 20 ns) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dac_step --corner CORNER` | 7.9 |
-| Fine step 63 to 64 on 10 fixed-seed samples | -0.12 to 2.06, 0.03 to 1.89, -0.38 to 2.32 LSB (budget 4 LSB) | tt, ss_hot, ff_cold | `dac_dc` with the sign-off's sample header | 7.10 |
+| Replaced edge against the ring's own through the mux, SEL 0.4 ns ahead | +1.1, -4.9 ps (budget 5 ps); the tt run stops (time step too small) | ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
+| VCTRL step at a reference edge, VREP less VCTRL | -2.66, -3.31 mV (budget 3 mV, missed at ff_cold) and -14.2, -3.0 mV | ss_hot, ff_cold | same runs | 7.3 |
+| Held VBP droop in 10 us, filter settling with FAST high (schematic dco before it was doubled) | -0.5, -22.9, -0.6 uV (budget 40 uV) and 159, 308 (missed), 106 ns (about 200 ns) | tt, ss_hot, ff_cold | bias_hold deck with the sign-off's header | 7.8 |
+| Coarse current back within 1 fine LSB after the 63/64 carry (schematic dco before it was doubled) | 1.08, 2.16, 4.20 ns (budget 20 ns) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dac_step --corner CORNER` | 7.9 |
+| Fine step 63 to 64 on 10 fixed-seed samples (schematic dco before it was doubled) | -0.12 to 2.06, 0.03 to 1.89, -0.38 to 2.32 LSB (budget 4 LSB) | tt, ss_hot, ff_cold | `dac_dc` with the sign-off's sample header | 7.10 |
 | Held-code DAC current move, ring waiting 0 to 4 ns (before) | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` | 7.6 |
 | Detector flip point after the DOFS trim (before) | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` | 7.1 |
-| SEL setup at lateness 0, and a ring late by 0 to 0.8 ns | 582, 508, 631 ps; 8 CK edges in every later period, partial pulses at ss_hot for 0.3 and 0.4 ns | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
+| SEL setup at lateness 0, and a ring late by 0 to 0.8 ns (schematic dco before it was doubled) | 582, 508, 631 ps; 8 CK edges in every later period, partial pulses at ss_hot for 0.3 and 0.4 ns | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
 | Whole unmerged transistor loop, 48 cycles (before) | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` | 7.7 |
-| Crossings | bands miss at all four, detector holds, partial CK pulses at three, VCTRL step over budget at all four | crossings | each bench's tt run and `tools/crossings.py --benches BENCH` | 7.4 |
+| Crossings (schematic dco before it was doubled) | bands miss at all four, detector holds, partial CK pulses at three, VCTRL step over budget at all four | crossings | each bench's tt run and `tools/crossings.py --benches BENCH` | 7.4 |
 
 ## 3. Tools
 
 The project needs ngspice 45 (with its XSPICE code models and the Icarus
 co-simulation library), Icarus Verilog 13, the SKY130 PDK (sky130A) under
-`$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, GNU make, and
+`$PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and the klayout module,
+Magic and Netgen (for the drawn dco's checks), OpenROAD with its flow scripts
+in `$FLOW_HOME` (for the logic's flow), GNU make, and
 `signoff`, the project's sign-off command. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -160,13 +173,16 @@ and one command sets up and passes the tests, as CI does:
 
     make setup test
 
-`make test` builds everything from source, runs the tests of the measurement
-code and the logic, and then `signoff run` on every configuration in
-`signoff/`. `make review` runs the short review benches at tt, `make plot`
+`make test` builds everything from source, draws the dco (`make layout`,
+build/gds/dco.gds), runs the tests of the measurement code and the logic,
+and then `signoff run` on every configuration in `signoff/`: mdll for the
+whole MDLL and dco for the drawn block. `make review` runs the short review benches at tt, `make plot`
 draws the lock transient from the last loop run, `make model` runs the model
 bench at tt, `make logic-bench` the logic bench around the model, `make
 loop-full` the whole unmerged transistor loop at tt and `make crossings` the
-short block benches at the corner crossings (the last two outside CI).
+short block benches at the corner crossings (the last two outside CI). `make
+flow` runs the logic through the stock OpenROAD flow, and `make layout-plot`
+draws `doc/img/dco_layout.png`.
 
 ## 5. Files
 
@@ -185,6 +201,9 @@ short block benches at the corner crossings (the last two outside CI).
 | bench/erl_timing.py | SEL timing on the real ring |
 | bench/bbpd_skew.py | the detector's flip point against DOFS |
 | bench/dco_skew.py | replica and replaced edges at the mux, VCTRL step and VREP offset |
+| bench/ring_top.py | the drawn dco's ring at VCTRL 1.30 V behind R_L (row ring_top) |
+| layout/dco.py | the klayout.db script that draws the dco |
+| flow/, tools/flow.py | the logic's constraints, flow settings and the flow bench |
 | bench/dac_step.py | coarse DAC current across a fine-code carry |
 | bench/dac_dc.py | DAC currents, fine carry and headroom at one VCTRL |
 | bench/model_tb.sv, bench/model_loop_logic.sv | model testbench tops for the wake, step and agreement runs |
@@ -196,4 +215,4 @@ short block benches at the corner crossings (the last two outside CI).
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | logic testbenches, the logic bench around the model with its parameter files, and the planted faults |
 | tools/ | plots of the tuning curves, lock transient and phase noise, and the crossing runner |
-| doc/ | bench record, review findings, design failures and the logic's register map |
+| doc/ | bench record, dco layout, review findings, design failures and the logic's register map |
