@@ -2699,3 +2699,15 @@ signoff/mdll.toml loop --corner CORNER``).
        0, peak 28.93 ps (eighth +17.45, mux +10.31 ps)
      - loop bench on the drawn design
      - yes
+   * - 4
+     - 3's widths on the bare schematic, every wire load removed (a
+       diagnostic run)
+     - tt locked, settle 8, peak 17.30 ps; eighth cycle +3.90, mux
+       difference +9.57 ps
+     - ``signoff sim signoff/mdll.toml loop --corner tt --schematic``
+     - no, judges nothing
+
+The bare schematic holds the eighth-cycle term near +4 ps, so the +20 ps
+that the drawn ring adds at tt comes from its wiring. Whether the lane
+coupling above is all of it has not been tested yet. Separating or
+shielding the PRE and REFR lanes is the next attempt.
