@@ -12,6 +12,41 @@ import measure
 from common import F_TARGET, N_DIV, T0, T_REF, SimulationError, main, param_option, run_deck
 
 
+def sel_window(rise, fall, mux):
+    """SEL's set and clear edges of one pulse against the mux transitions
+    around the edge that it replaces, in s. The PH_P, PRE_P and REFR_P times
+    are mid-swing crossings at the mux, the others crossings of VDD/2. Each
+    figure is the later edge of its name less the earlier, so a negative one
+    means that the order is the other way."""
+    def last(name, time):
+        times = mux[name][mux[name] <= time]
+        if not len(times):
+            raise SimulationError(f"erl_timing: no {name} edge up to {time * 1e9:.3f} ns")
+        return times[-1]
+
+    def first(name, time):
+        times = mux[name][mux[name] > time]
+        if not len(times):
+            raise SimulationError(f"erl_timing: no {name} edge after {time * 1e9:.3f} ns")
+        return times[0]
+
+    replaced = first("ph_rise", rise)
+    ahead = last("ph_fall", replaced)
+    skew_window = 0.2e-9
+    return {
+        "set_after_pre_fall":    rise - last("pre_fall", ahead),
+        "set_after_ph_fall":     rise - ahead,
+        "set_after_ck_fall":     rise - last("ck_fall", first("ck_rise", rise)),
+        "set_before_refr":       last("refr_rise", replaced) - rise,
+        "selb_set_skew":         first("selb_fall", rise - skew_window) - rise,
+        "clear_after_refr":      fall - last("refr_rise", replaced),
+        "clear_after_ph_rise":   fall - replaced,
+        "clear_after_ck_rise":   fall - first("ck_rise", rise),
+        "clear_before_pre_fall": first("pre_fall", replaced) - fall,
+        "selb_clear_skew":       first("selb_rise", fall - skew_window) - fall,
+    }
+
+
 def bench_erl_timing(corner, given):
     """First reference edge late against the ring's own edge by each value of
     --param lateness (ns, comma separated), on the real ring running about 2 %
@@ -26,10 +61,10 @@ def bench_erl_timing(corner, given):
         run_deck(corner, name, "erl_timing.sp", {**base, **params})
         waves = corner.folder / f"{name}.dat"
         (corner.folder / "erl_timing.dat").replace(waves)
-        data = measure.read_wrdata(waves, ["ck", "pre_ck", "refr_ck", "sel", "pre_p", "refr_p",
+        data = measure.read_wrdata(waves, ["ck", "pre_ck", "refr_ck", "sel", "selb", "pre_p", "refr_p", "ph_p",
                                            "vctrl", "ref_ck", "i(vset)"])
-        data["pre_mid"] = data["pre_p"] - data["vctrl"] / 2
-        data["refr_mid"] = data["refr_p"] - data["vctrl"] / 2
+        for name in ("pre", "refr", "ph"):
+            data[name + "_mid"] = data[name + "_p"] - data["vctrl"] / 2
         return data
 
     def crossings(data, name, rising=True, level=None):
@@ -110,7 +145,11 @@ def bench_erl_timing(corner, given):
         partial = int(np.count_nonzero((np.diff(settled) > 1) & (np.diff(band[settled]) == 0)))
 
         # SEL window of every pulse that the reference did not beat
-        setup, clear = [], []
+        setup, clear, windows = [], [], []
+        mux = {"ph_rise": crossings(data, "ph_mid", level=0), "ph_fall": crossings(data, "ph_mid", False, 0),
+               "pre_fall": crossings(data, "pre_mid", False, 0), "refr_rise": refr_mux,
+               "ck_rise": ck_rise, "ck_fall": ck_fall,
+               "selb_rise": crossings(data, "selb"), "selb_fall": crossings(data, "selb", False)}
         for rise in sel_rise:
             beaten = np.any((refr_mux > rise - T_REF / 2) & (refr_mux < rise))
             falls = sel_fall[sel_fall > rise]
@@ -118,6 +157,17 @@ def bench_erl_timing(corner, given):
                 continue
             setup.append(after(pre_rise, rise) - rise)
             clear.append(after(pre_fall, falls[0]) - falls[0])
+            windows.append(sel_window(rise, falls[0], mux))
+        for window in windows:
+            print(f"# {tag[:-1]} SEL set {window['set_after_pre_fall'] * 1e12:6.1f} ps after PRE_P fell and"
+                  f" {window['set_after_ph_fall'] * 1e12:6.1f} after PH_P fell at the mux,"
+                  f" {window['set_after_ck_fall'] * 1e12:6.1f} after CK fell,"
+                  f" {window['set_before_refr'] * 1e12:6.1f} ahead of REFR_P, SELB {window['selb_set_skew'] * 1e12:5.1f};"
+                  f" cleared {window['clear_after_refr'] * 1e12:6.1f} after REFR_P rose,"
+                  f" {window['clear_after_ph_rise'] * 1e12:6.1f} after the replaced PH_P rise,"
+                  f" {window['clear_after_ck_rise'] * 1e12:6.1f} after its CK rise,"
+                  f" {window['clear_before_pre_fall'] * 1e12:6.1f} ahead of PRE_P's fall,"
+                  f" SELB {window['selb_clear_skew'] * 1e12:5.1f}", file=sys.stderr)
 
         offset += own - refr_mux[0] - late * 1e-9
         figures.update({
@@ -134,6 +184,7 @@ def bench_erl_timing(corner, given):
         if setup:
             figures[tag + "sel_setup_ps"] = min(setup) * 1e12
             figures[tag + "sel_clear_ps"] = min(clear) * 1e12
+            figures.update({f"{tag}sel_{name}_ps": value * 1e12 for name, value in windows[0].items()})
     return figures
 
 

@@ -78,6 +78,44 @@ cw_qb qb vss 0.3f
 .ends erl_flop
 
 * ------------------------------------------------------------------------------
+* select flop, master as erl_flop and a slave for each output phase
+* ------------------------------------------------------------------------------
+* Both slave halves open on the same clock edge from the master's two phases,
+* so qa and qb, and the SELB and SEL drivers behind them, switch together. The
+* halves hold each other while ck is low. rst pulls qa low, rstb pulls qb
+* high and also clears the master.
+.subckt erl_select d ck ckb rst rstb hold qa qb vdd vss
+
+* master, transparent while ck is low
+xtg1 d  m1 ckb ck  vdd vss erl_tg
+xnmd m2 m1   mn  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xnmq m2 hold mn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds m2 low
+xnmr mn rstb vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmd m2 m1   mp  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmq mp hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpmr m2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xim  m2 m3 vdd vss erl_inv wn=1.0 wp=2.0 $ drives slave b as m2 drives slave a
+xtg2 m3 m1 ck  ckb vdd vss erl_tg
+
+* slave halves, transparent while ck is high
+xtga m2 sa ck  ckb vdd vss erl_tg wn=1.0 wp=1.0
+xtgb m3 sb ck  ckb vdd vss erl_tg wn=1.0 wp=1.0
+xqa  sa rst  qa  vdd vss erl_nor2  wn=1.0  wp=4.0 $ series pull-up, drives the SELB driver
+xqb  sb rstb qb  vdd vss erl_nand2 wn=2.0  wp=3.0
+xtha qb sa ckb ck  vdd vss erl_tg
+xthb qa sb ckb ck  vdd vss erl_tg
+
+* wire
+cw_m1 m1 vss 0.5f
+cw_m2 m2 vss 0.5f
+cw_m3 m3 vss 0.5f
+cw_mn mn vss 0.2f
+cw_mp mp vss 0.2f
+cw_sa sa vss 0.5f
+cw_sb sb vss 0.5f
+.ends erl_select
+
+* ------------------------------------------------------------------------------
 * edge replacement logic
 * ------------------------------------------------------------------------------
 * SEL is set by the falling PRE_CK edge that finds COUNT high, which is the
@@ -87,15 +125,15 @@ cw_qb qb vss 0.3f
 * When REFR_CK is already high as SEL rises, the arm waits for the next
 * reference edge, and the ring is held over one reference period.
 *
-* The set edge is taken from the PRE restorer, whose inputs are the mux ring
-* input, so the SEL window does not depend on the mux delay.
+* Both edges fall while the mux output is still moving, but at each of them
+* the two mux halves are driven to the same level, so swapping them costs
+* nothing as long as SEL and SELB switch together. The restored CK edges come
+* 0.3 to 0.5 ns after the mux output, too late for either edge.
 *
 * The flop is clocked by the rise of PRE_CKB, the restorer's complement, and
 * not by the fall of PRE_CK. The restorer's falling output is about 200 ps
 * slower than its rising one at ss_hot, and the mux needs SEL about 0.5 ns
-* ahead of the replaced edge there. Enabled later, the selected half's inner
-* nodes are still sharing charge with the output as the reference edge
-* arrives, and the replaced edge comes early (about 36 ps at 0.1 ns).
+* ahead of the replaced edge there.
 .subckt erl COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDD VSS
 
 * input buffers
@@ -104,9 +142,9 @@ cw_qb qb vss 0.3f
 * the bbpd. PRE_CK's inverter and the REFR_CKB load only balance the pair.
 xin_pre   PRE_CK   pre_load VDD VSS erl_inv wn=0.5  wp=1.0
 xin_refr  REFR_CK  refr_b   VDD VSS erl_inv wn=0.5  wp=1.0
-xbuf_pre  PRE_CKB  pre_i    VDD VSS erl_inv wn=0.5  wp=1.0 $ second flop clock phase
-xbuf_refr REFR_CKB refr_i   VDD VSS erl_inv wn=0.5  wp=1.0
-xflop_refr VSS REFR_CKB refr_i VSS VDD VSS load_q load_qb VDD VSS erl_flop
+xbuf_pre  PRE_CKB  pre_i    VDD VSS erl_inv wn=1.0  wp=2.0 $ second flop clock phase
+xbuf_refr REFR_CKB refr_i   VDD VSS erl_inv wn=1.0  wp=2.0
+xflop_refr VSS REFR_CKB refr_i VSS VDD VSS load_q load_qb VDD VSS erl_select
 
 * COUNT retimed on falling CK
 * COUNT follows the rising CK edge by one TSPC and two gates, which at ss_hot
@@ -117,28 +155,29 @@ xbuf_ck   CKB      ck_i     VDD VSS erl_inv wn=0.5  wp=1.0
 xretime COUNT CKB ck_i VSS VDD VSS count_r count_rb VDD VSS erl_flop
 
 * select flop, clocked on falling PRE_P
-* SEL feeds the hold input, which keeps the extra gate load off q on the set
-* path. SEL falls two stages after q, before rst releases the flop.
-xflop count_r PRE_CKB pre_i rst rst_b SEL q qb VDD VSS erl_flop
+* SEL feeds the hold input, and SELB an equal dummy gate pair.
+xflop count_r PRE_CKB pre_i rst rst_b SEL q qb VDD VSS erl_select
+xhold_b   SELB     hold_b   VDD VSS erl_inv wn=0.42 wp=1.0
 
 * arm latch, set while q is high and REFR_CK is low, reset by q low
 xarm_set q       refr_b set_b VDD VSS erl_nand2 wn=0.5 wp=0.5 $ off the timing path, light load on q
 xarm_a   set_b   arm_b  arm   VDD VSS erl_nand2 wn=0.5 wp=0.5
 xarm_b   arm     q      arm_b VDD VSS erl_nand2 wn=0.5 wp=0.5
+xload_qb qb      qb_load VDD VSS erl_inv wn=0.5 wp=1.0 $ matches the arm load on q
 
 * clear
 * The NAND3 takes PRE_CK and REFR_CK directly to save two stages on the clear
-* path. Both inputs then see the same inverter plus NAND3 gate load.
+* path. Both inputs then see the same inverter plus NAND3 gate load. rst_b is
+* one stage after rst, so the slave's NOR pulls down weakly and its NAND pulls
+* up strongly to bring SEL's fall level with SELB's rise.
 xclr   arm   REFR_CK PRE_CK clr_b VDD VSS erl_nand3
-xrst   clr_b ERL_EN rst   VDD VSS erl_nand2 wn=1.0 wp=1.68 $ slave reset, on the SEL fall path
-xrstb  rst    rst_b  VDD VSS erl_inv wn=0.5 wp=1.0
+xrst   clr_b ERL_EN rst   VDD VSS erl_nand2 wn=1.0 wp=1.68 $ light load on clr_b, the NAND3 pulls down through three
+xrstb  rst    rst_b  VDD VSS erl_inv wn=2.0 wp=4.0 $ slave and master reset
 
 * select drivers
-* SEL and SELB each see about 4 clocked-inverter gates (12 fF) plus wire.
-* SELB is one small inverter later than SEL.
-xdrv_sel qb    SEL   VDD VSS erl_inv wn=2.0  wp=4.0
-xdrv_qd  qb    q_d   VDD VSS erl_inv wn=0.84 wp=1.68
-xdrv_slb q_d   SELB  VDD VSS erl_inv wn=2.0  wp=4.0
+* SEL and SELB each see the enable gates of 4 clocked inverters, about 50 fF.
+xdrv_sel qb    SEL   VDD VSS erl_inv wn=4.0  wp=8.0
+xdrv_slb q     SELB  VDD VSS erl_inv wn=4.0  wp=8.0
 
 * wire
 cw_pl  pre_load VSS 0.3f
@@ -148,12 +187,12 @@ cw_ci  ck_i   VSS 1f
 cw_cr  count_r VSS 1f
 cw_rb  refr_b VSS 1f
 cw_q   q      VSS 1.5f
-cw_qb  qb     VSS 1f
-cw_qd  q_d    VSS 0.5f
+cw_qb  qb     VSS 1.5f
 cw_sb  set_b  VSS 0.3f
 cw_arm arm    VSS 0.5f
 cw_amb arm_b  VSS 0.3f
 cw_clr clr_b  VSS 0.5f
 cw_rst rst    VSS 1.5f
-cw_rsb rst_b  VSS 0.5f
+cw_rsb rst_b  VSS 1.5f
+cw_hb  hold_b VSS 0.3f
 .ends erl

@@ -80,5 +80,5 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata erl_timing.dat ck pre_ck refr_ck sel count pre_p refr_p vctrl ref_ck i(vset) i(vdiv) i(verl)
+wrdata erl_timing.dat ck pre_ck refr_ck sel selb count pre_p refr_p ph_p vctrl ref_ck i(vset) i(vdiv) i(verl)
 .endc

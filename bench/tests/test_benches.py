@@ -430,6 +430,8 @@ def write_erl(path, params, delay, target):
                "pre_ck":  pulses(grid, np.array(ring) + PRE_DELAY, period / 2),
                "refr_ck": pulses(grid, references + REFR_DELAY, T_REF / 2),
                "sel":     logic(grid, [time for time in sel_toggles if time < grid[-1] - RAMP]),
+               "selb":    VDD - logic(grid, [time for time in sel_toggles if time < grid[-1] - RAMP]),
+               "ph_p":    pulses(grid, ck, period / 2) * vctrl / VDD,
                "pre_p":   pulses(grid, ring, period / 2) * vctrl / VDD,
                "refr_p":  pulses(grid, references, T_REF / 2) * vctrl / VDD,
                "vctrl":   np.full_like(grid, vctrl),
@@ -483,9 +485,35 @@ def test_erl_timing(tmp_path, monkeypatch):
     }
     for tag, values in expected.items():
         values.update({"ref_to_edge_ps": (CK_DELAY - REFR_DELAY) / PS, "edges_next": 8, "edges_ok": 1,
-                       "ck_high_min_ps": half, "sel_clear_ps": clear})
+                       "ck_high_min_ps": half, "sel_clear_ps": clear,
+                       "sel_clear_after_ph_rise_ps": ERL_PERIOD / 4 / PS,
+                       "sel_clear_after_refr_ps": ERL_PERIOD / 4 / PS,
+                       "sel_clear_after_ck_rise_ps": (ERL_PERIOD / 4 - CK_DELAY) / PS,
+                       "sel_selb_set_skew_ps": 0, "sel_selb_clear_skew_ps": 0})
         for name, value in values.items():
             assert figures[tag + name] == pytest.approx(value, abs=0.5), tag + name
+
+
+def test_sel_window():
+    ns = 1e-9
+    mux = {name: np.array(times) * ns for name, times in {
+        "ph_rise": [1.0, 2.0], "ph_fall": [0.5, 1.5], "pre_fall": [0.2, 1.2, 2.4], "refr_rise": [1.7],
+        "ck_rise": [1.3, 2.3], "ck_fall": [0.9, 1.9], "selb_rise": [2.12], "selb_fall": [1.61]}.items()}
+    window = erl_timing.sel_window(1.6 * ns, 2.1 * ns, mux)
+    expected = {"set_after_pre_fall": 0.4, "set_after_ph_fall": 0.1, "set_after_ck_fall": -0.3,
+                "set_before_refr": 0.1, "selb_set_skew": 0.01, "clear_after_refr": 0.4,
+                "clear_after_ph_rise": 0.1, "clear_after_ck_rise": -0.2, "clear_before_pre_fall": 0.3,
+                "selb_clear_skew": 0.02}
+    assert window == pytest.approx({name: value * ns for name, value in expected.items()}, abs=1e-15)
+
+
+def test_sel_window_needs_the_next_ring_edge():
+    ns = 1e-9
+    mux = {name: np.array(times) * ns for name, times in {
+        "ph_rise": [2.0], "ph_fall": [1.5], "pre_fall": [1.2], "refr_rise": [1.7], "ck_rise": [2.3],
+        "ck_fall": [1.9], "selb_rise": [2.12], "selb_fall": [1.61]}.items()}
+    with pytest.raises(common.SimulationError, match="no pre_fall edge after"):
+        erl_timing.sel_window(1.6 * ns, 2.1 * ns, mux)
 
 
 def test_erl_timing_probe_after_replaced_edge(tmp_path, monkeypatch):
