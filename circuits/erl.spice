@@ -126,9 +126,9 @@ cw_sb sb vss 0.5f
 * reference edge, and the ring is held over one reference period.
 *
 * Both edges fall while the mux output is still moving, but at each of them
-* the two mux halves are driven to the same level, so swapping them costs
-* nothing as long as SEL and SELB switch together. The restored CK edges come
-* 0.3 to 0.5 ns after the mux output, too late for either edge.
+* the two mux halves are driven to the same level, so SEL and SELB must switch
+* together to swap the halves without a gap. The restored CK edges come 0.27
+* to 0.55 ns after the mux output, too late to time either edge.
 *
 * The flop is clocked by the rise of PRE_CKB, the restorer's complement, and
 * not by the fall of PRE_CK. The restorer's falling output is about 200 ps
