@@ -897,18 +897,27 @@ BLOCK_W    = VREP_W
 BLOCK_H    = Y_RING_TAP + ROW_H + 1.06
 
 # Feedback legs: the pairs drop from stage 2 at the same columns, but for
-# REFR_N, whose lane lies above the restorers of the replica row so that its
-# riser can pass them. The mux input columns are chosen so that the ring's A
-# run and the replica's B run have equal length (see mux_inputs). PH_N runs
-# on met4 over the feedback lanes, and the stage 1 outputs cross to stage 2
-# inside the row, clear of both rails.
+# REFR_N, which leaves its stage nearer the stage's input. The mux input
+# columns are chosen so that the ring's A run and the replica's B run have
+# equal length (see mux_inputs). PH_N runs on met4 over the feedback lanes,
+# and the stage 1 outputs cross to stage 2 inside the row, clear of both
+# rails.
+#
+# The four met3 lanes lie one above the other with a VSS shield on each side,
+# the ring's pair next to the ring row and the replica's pair below it, so no
+# ring lane has a replica lane for a neighbour. The shields run the whole
+# width to the VSS column. REFR_P takes the lowest lane, as its riser is the
+# only mux input column clear of the replica restorers' met2.
 LEG_P, LEG_N = X_STAGE2 + 4.0, X_STAGE2 + 2.2
 LEG_REFR_N   = X_STAGE2 + 1.4
+LANE_PITCH   = 0.65
 LANE_PH_N    = -0.6
-LANE_REFR_N  = -1.25
 LANE_PRE_P   = -1.9
-LANE_PRE_N   = -3.0
-LANE_REFR_P  = -4.2
+LANE_PRE_N   = LANE_PRE_P - 2 * LANE_PITCH
+LANE_REFR_N  = LANE_PRE_N - 2 * LANE_PITCH
+LANE_REFR_P  = LANE_REFR_N - 2 * LANE_PITCH
+LANE_SHIELDS = [LANE_PRE_P + LANE_PITCH - 2 * k * LANE_PITCH for k in range(5)]
+SHIELD_LEFT  = X_MUX + 6.2
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
 LANE_STAGE_N = 1.2
@@ -1065,6 +1074,10 @@ def draw_top(layout, cells):
         "PRE_N": feedback(top, "PRE_N", LEG_N, Y_RING + STAGE_OUT_N, Y_RING + LANE_PRE_N, X_MUX + x_an),
         "REFR_P": feedback(top, "REFR_P", LEG_P, Y_REP + STAGE_OUT_P, Y_RING + LANE_REFR_P, X_MUX + x_bp),
         "REFR_N": feedback(top, "REFR_N", LEG_REFR_N, Y_REP + STAGE_OUT_N, Y_RING + LANE_REFR_N, X_MUX + x_bn)}
+
+    # lane shields
+    for lane in LANE_SHIELDS:
+        box(top, MET3, SHIELD_LEFT, Y_RING + lane - 0.15, COL_VSS + 0.4, Y_RING + lane + 0.15)
 
     # ================================================================ reference drivers
     xvn, xvp = X_REF, X_REF + INV_W
