@@ -907,7 +907,9 @@ BLOCK_H    = Y_RING_TAP + ROW_H + 1.06
 # the ring's pair next to the ring row and the replica's pair below it, so no
 # ring lane has a replica lane for a neighbour. The shields run the whole
 # width to the VSS column. REFR_P takes the lowest lane, as its riser is the
-# only mux input column clear of the replica restorers' met2.
+# only mux input column clear of the replica restorers' met2. Each riser to
+# the mux runs between two met2 guards, tied to the shields and the ring's
+# VSS rail, since the risers of the two paths lie only 4 to 5 um apart.
 LEG_P, LEG_N = X_STAGE2 + 4.0, X_STAGE2 + 2.2
 LEG_REFR_N   = X_STAGE2 + 1.4
 LANE_PITCH   = 0.65
@@ -918,6 +920,7 @@ LANE_REFR_N  = LANE_PRE_N - 2 * LANE_PITCH
 LANE_REFR_P  = LANE_REFR_N - 2 * LANE_PITCH
 LANE_SHIELDS = [LANE_PRE_P + LANE_PITCH - 2 * k * LANE_PITCH for k in range(5)]
 SHIELD_LEFT  = X_MUX + 6.2
+GUARD_OFFSET = 0.6
 STAGE_OUT_P  = TRACK["p1"]
 STAGE_OUT_N  = TRACK["n2"]
 LANE_STAGE_N = 1.2
@@ -1030,7 +1033,7 @@ def strap_tap(top, x, y0):
 
 
 def feedback(top, name, leg, y_from, lane, x_to):
-    """A feedback run: leg from a stage 2 output, lane and riser to a mux input."""
+    """A feedback run: leg from a stage 2 output, lane and guarded riser to a mux input."""
     via1(top, leg, y_from)
     wire(top, MET2, [(leg, y_from), (leg, lane)], 0.26)
     via2(top, leg, lane)
@@ -1038,6 +1041,12 @@ def feedback(top, name, leg, y_from, lane, x_to):
     via2(top, x_to, lane)
     wire(top, MET2, [(x_to, lane), (x_to, Y_RING + TRACK["n2"])], 0.26)
     via1(top, x_to, Y_RING + TRACK["n2"])
+    for x in (x_to - GUARD_OFFSET, x_to + GUARD_OFFSET):
+        wire(top, MET2, [(x, lane - 0.3), (x, Y_RING)], 0.26)
+        via1(top, x, Y_RING)
+        for shield in LANE_SHIELDS:
+            if lane < Y_RING + shield:
+                via2(top, x, Y_RING + shield)
     label(top, MET3, name, (leg + x_to) / 2, lane)
     return abs(y_from - lane) + abs(leg - x_to) + abs(Y_RING + TRACK["n2"] - lane)
 
