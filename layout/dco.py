@@ -1042,7 +1042,7 @@ def feedback(top, name, leg, y_from, lane, x_to):
     wire(top, MET2, [(x_to, lane), (x_to, Y_RING + TRACK["n2"])], 0.26)
     via1(top, x_to, Y_RING + TRACK["n2"])
     for x in (x_to - GUARD_OFFSET, x_to + GUARD_OFFSET):
-        wire(top, MET2, [(x, lane - 0.3), (x, Y_RING)], 0.26)
+        wire(top, MET2, [(x, lane - 0.15), (x, Y_RING)], 0.26)
         via1(top, x, Y_RING)
         for shield in LANE_SHIELDS:
             if lane < Y_RING + shield:
