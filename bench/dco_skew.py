@@ -68,13 +68,15 @@ def ring_replica_couplings(netlist):
 
 
 def report_couplings(netlist):
+    """Prints the largest couplings and their figure ahead of the transient,
+    so that a run whose deck fails still shows them."""
     couplings = ring_replica_couplings(netlist)
     if couplings is None:
         print("# coupling: the dco is simulated as its schematic, which carries no wiring", file=sys.stderr)
-        return {}
+        return
     for value, ring, replica in couplings[:COUPLINGS_SHOWN]:
         print(f"# coupling {ring} {replica} {value:.2f} fF", file=sys.stderr)
-    return {"ring_replica_max_ff": couplings[0][0] if couplings else 0.0}
+    print(f"ring_replica_max_ff = {couplings[0][0] if couplings else 0.0:.4f}", flush=True)
 
 
 # ------------------------------------------------------------------------------
@@ -82,10 +84,9 @@ def report_couplings(netlist):
 # ------------------------------------------------------------------------------
 
 def bench_dco_skew(corner, given):
-    couplings = report_couplings(corner.netlist)
-    figures = run_deck(corner, "dco_skew", "dco_skew.sp", given.param,
-                       extra_includes=[kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])])
-    return {**couplings, **figures}
+    report_couplings(corner.netlist)
+    return run_deck(corner, "dco_skew", "dco_skew.sp", given.param,
+                    extra_includes=[kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])])
 
 
 if __name__ == "__main__":

@@ -53,16 +53,19 @@ def test_couplings_largest_first_with_pairs_summed(tmp_path):
 
 
 def test_report_prints_five_and_the_largest(tmp_path, capsys):
-    figures = dco_skew.report_couplings(write(tmp_path, EXTRACTED))
-    lines = capsys.readouterr().err.splitlines()
+    dco_skew.report_couplings(write(tmp_path, EXTRACTED))
+    printed = capsys.readouterr()
+    lines = printed.err.splitlines()
     assert len(lines) == 5
     assert lines[0] == "# coupling PRE_P REFR_N 1.20 fF"
-    assert figures == {"ring_replica_max_ff": pytest.approx(1.20)}
+    assert printed.out == "ring_replica_max_ff = 1.2000\n"
 
 
 def test_schematic_is_said_and_gives_no_figure(tmp_path, capsys):
-    assert dco_skew.report_couplings(write(tmp_path, SCHEMATIC)) == {}
-    assert "schematic" in capsys.readouterr().err
+    dco_skew.report_couplings(write(tmp_path, SCHEMATIC))
+    printed = capsys.readouterr()
+    assert "schematic" in printed.err
+    assert printed.out == ""
 
 
 def test_extraction_without_capacitors_fails(tmp_path):
