@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 
@@ -11,11 +12,15 @@ import numpy as np
 
 import measure
 import model
-from common import (F_TARGET, FINE_MID, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError, detector_dcal,
-                    detector_trim, in_parallel, loop_params, main, nearest_codes, preset_options, run_loop, tuning)
+from common import (F_TARGET, FINE_MID, KI_FRACTION, KI_NOMINAL, T_REF, TRIM_NOMINAL, SimulationError,
+                    detector_dcal, detector_trim, in_parallel, loop_params, main, nearest_codes, preset_options,
+                    run_loop, tuning)
 
-STEP_CODES  = 12                # lock code move that the reference step aims at
-STEP_CYCLES = 40                # reference cycles run after the step
+STEP_CODES  = 36                # lock code move that the reference step aims at
+STEP_CYCLES = 102               # reference cycles run after the step
+FINE_TOP    = 127
+FINE_MARGIN = 16                # least distance of the aimed lock code from either end
+SLEW_MARGIN = 1.15              # slew time allowed against the filter's own rate
 
 # ------------------------------------------------------------------------------
 # Closed loop
@@ -49,7 +54,8 @@ def bench_loop(corner, given, merged=True):
               f" own mean {edges['own_mean'][index] * 1e12:6.1f}", file=sys.stderr)
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
-                    "supply_ma": supply_current(lock_waves) * 1e3, "step_ppm": step["ppm"]})
+                    "supply_ma": supply_current(lock_waves) * 1e3, "step_ppm": step["ppm"],
+                    "step_codes": step["codes"], "step_target_code": step["target"]})
 
     _, params = model.fit_model(corner, table, ring, middle, detector, model.SIGMA_PS, hold)
     start = {"coarse": presets["coarse"], "fine": presets["fine"], "dofs": dofs, "ki": KI_NOMINAL,
@@ -74,8 +80,24 @@ def reference_step(table, ring, middle, presets, cycles, codes=STEP_CODES):
     lsb = float(np.interp(vctrl, table[:, 0], table[:, 3])) * model.trim_scales(middle)[TRIM_NOMINAL]
     unit = F_TARGET * (charge / lsb + 1 / hertz)
     sign = 1 if presets["fine"] < FINE_MID else -1
+    target = presets["fine"] + sign * codes
+    if not FINE_MARGIN <= target <= FINE_TOP - FINE_MARGIN:
+        raise SimulationError(f"a step of {codes} codes from fine code {presets['fine']} aims at {target}, "
+                              f"within {FINE_MARGIN} codes of the end of the fine range")
+    check_step_length(codes)
     ppm = sign * codes / unit * 1e6
-    return {"edge": cycles + 1, "ppm": ppm, "codes": codes, "period": T_REF / (1 + ppm * 1e-6)}
+    return {"edge": cycles + 1, "ppm": ppm, "codes": codes, "target": target, "period": T_REF / (1 + ppm * 1e-6)}
+
+
+def check_step_length(codes, cycles=STEP_CYCLES, ki=KI_NOMINAL):
+    """The run after the step must hold the filter's slew over `codes`, at ki
+    sixteenths of a code a decision, with SLEW_MARGIN to spare, and the
+    settled window after it."""
+    slew = codes * 2 ** KI_FRACTION / ki
+    needed = math.ceil(SLEW_MARGIN * slew) + model.LOOP_DELAY + model.SETTLED
+    if cycles < needed:
+        raise SimulationError(f"{cycles} cycles after the step, {needed} needed to slew {codes} codes and settle")
+    return needed
 
 
 def run_step_loop(corner, presets, dofs, phase_error, cycles, step, models=(), merged=True):

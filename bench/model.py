@@ -39,8 +39,8 @@ STEP_PAIRS   = 32               # up and down steps after the wakes
 SEED         = 1                # detector noise seed of the model run
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
-SMOOTH       = 4                # agreement: cycles in the moving mean
-SETTLED      = 8                # agreement: last cycles of a step response taken as settled
+BLOCK        = 8                # agreement: cycles in each mean of the settling window
+SETTLED      = 16               # agreement: last cycles of a step response taken as settled
 
 R_PULLUP_OHM = 200.0
 TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
@@ -445,13 +445,6 @@ def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
 # Agreement with the transistor loop
 # ------------------------------------------------------------------------------
 
-def moving_mean(values, width=SMOOTH):
-    values = np.asarray(values, float)
-    if len(values) < width:
-        raise ValueError(f"{len(values)} values, at least {width} needed")
-    return np.convolve(values, np.ones(width) / width, mode="valid")
-
-
 def around_step(times, codes, step_time, before=measure.WINDOW):
     """Fine codes from `before` samples ahead of the first sample after
     step_time to the end of the record."""
@@ -462,26 +455,33 @@ def around_step(times, codes, step_time, before=measure.WINDOW):
     return codes[first - before:]
 
 
-def step_error_pct(model_codes, transistor_codes, step_codes, before=measure.WINDOW):
+def block_means(codes, cycles, before=measure.WINDOW, block=BLOCK):
+    """Response to a step, as means over blocks of `block` cycles from the
+    step on: the codes less the mean of the `before` codes ahead of the step,
+    up to sample `cycles` of the record."""
+    codes = np.asarray(codes, float)
+    blocks = (cycles - before) // block
+    response = codes[before:before + blocks * block] - np.mean(codes[:before])
+    return response.reshape(blocks, block).mean(axis=1)
+
+
+def step_error_pct(model_codes, transistor_codes, step_codes, before=measure.WINDOW, block=BLOCK):
     """Model error on the fine loop's response to a reference step, in %.
 
-    Both records start `before` samples ahead of the step. The response of
-    each is its codes from the step on, less the mean of its `before` codes
-    ahead of the step. The error is the largest difference of the two
-    responses, each a moving mean over SMOOTH cycles, in % of the step's
-    size in fine codes, which the bench fixes before the run."""
+    Both records start `before` samples ahead of the step. The settling
+    window runs from the step to the end of the shorter record and is cut
+    into blocks of `block` cycles from the step on. Each response is taken
+    from the mean of its own codes ahead of the step and averaged over every
+    block, and the error is the largest difference of the two block means, in
+    % of the step's size in fine codes, which the bench fixes before the run.
+    A block holds several periods of the bang-bang dither, so the dither's
+    phase at the step does not count."""
     if not step_codes > 0:
         raise ValueError(f"step size {step_codes} codes is not positive")
-    model_codes = np.asarray(model_codes, float)
-    transistor_codes = np.asarray(transistor_codes, float)
     cycles = min(len(model_codes), len(transistor_codes))
-    if cycles < before + 4 * SMOOTH:
-        raise ValueError(f"{cycles} common cycles, at least {before + 4 * SMOOTH} needed")
-
-    def response(codes):
-        return codes[before:cycles] - np.mean(codes[:before])
-
-    difference = moving_mean(response(model_codes)) - moving_mean(response(transistor_codes))
+    if cycles < before + 4 * block:
+        raise ValueError(f"{cycles} common cycles, at least {before + 4 * block} needed")
+    difference = block_means(model_codes, cycles, before, block) - block_means(transistor_codes, cycles, before, block)
     return float(np.max(np.abs(difference)) / step_codes * 100)
 
 
@@ -490,6 +490,14 @@ def settled_move(codes, before=measure.WINDOW, window=SETTLED):
     ahead of the step."""
     codes = np.asarray(codes, float)
     return float(np.mean(codes[-window:]) - np.mean(codes[:before]))
+
+
+def settled_drift(codes, window=SETTLED):
+    """Mean of the second half of the last `window` codes less that of the
+    first half, which is near zero once the loop has settled."""
+    codes = np.asarray(codes[-window:], float)
+    half = len(codes) // 2
+    return float(np.mean(codes[half:]) - np.mean(codes[:half]))
 
 
 # ------------------------------------------------------------------------------
@@ -601,10 +609,17 @@ def model_agreement(waves, lock_waves, vdd, params, start, folder):
     step_ns = tref0 + start["step_edge"] * T_REF_NS
     transistor = around_step(times * 1e9, codes, step_ns)
     modelled = around_step(record["code_time"], record["code"], step_ns)
+    cycles = min(len(transistor), len(modelled))
+    transistor, modelled = transistor[:cycles], modelled[:cycles]
     for name, values in (("transistor", transistor), ("model", modelled)):
         print(f"# step response, {name}: " + " ".join(f"{value:g}" for value in values), file=sys.stderr)
+        print(f"# step response, {name}, {BLOCK}-cycle means: "
+              + " ".join(f"{value:.2f}" for value in block_means(values, cycles)), file=sys.stderr)
+    after = transistor[measure.WINDOW:]
     return {"model_error_pct": step_error_pct(modelled, transistor, start["step_codes"]),
             "step_move_transistor": settled_move(transistor), "step_move_model": settled_move(modelled),
+            "settled_drift_transistor": settled_drift(transistor), "settled_drift_model": settled_drift(modelled),
+            "step_code_min": float(np.min(after)), "step_code_max": float(np.max(after)),
             "lock_fine_mean": lock["fine"], "lock_vctrl_v": lock["vctrl"], "lock_charge_fc": fit["charge_fc"],
             "g_lock_fit_us": fit["g_lock_us"], "g_lock_table_us": fit["g_table_us"],
             "fit_frequency_scale": fit["frequency"], "fit_charge_scale": fit["charge"]}

@@ -396,9 +396,56 @@ def test_step_error_ignores_dither_phase():
 
 
 def test_step_error_sees_late_model():
+    # first block: the transistor has moved 0 0 1 2 3 4 5 6, the model
+    # 0 0 0 0 0 1 2 3, so the block means differ by 15/8 codes
     transistor = step_record(delay=2)
     modelled = step_record(delay=5)
-    assert model.step_error_pct(modelled, transistor, STEP) == pytest.approx(3 / STEP * 100)
+    assert model.step_error_pct(modelled, transistor, STEP) == pytest.approx(15 / 8 / STEP * 100)
+
+
+LARGE = 36
+
+
+def test_step_error_large_step_known_answer():
+    # a 36-code slew at half a code a cycle; the model settles one code
+    # further from cycle 80 on, a block boundary, and its dither runs in
+    # the other phase throughout
+    transistor = step_record(move=LARGE, rate=0.5, after=102)
+    modelled = step_record(move=LARGE, rate=0.5, after=102, dither=False)
+    modelled += 1 - np.arange(len(modelled)) % 2
+    modelled[BEFORE + 80:] += 1
+    assert model.step_error_pct(modelled, transistor, LARGE) == pytest.approx(100 / LARGE)
+    assert model.settled_move(modelled) - model.settled_move(transistor) == pytest.approx(1.0)
+
+
+def test_block_means_follow_the_slew():
+    codes = step_record(move=LARGE, rate=0.5, after=102, dither=False)
+    means = model.block_means(codes, len(codes))
+    assert len(means) == 102 // model.BLOCK
+    assert means[0] == pytest.approx(np.mean([0, 0, 0.5, 1, 1.5, 2, 2.5, 3]))
+    assert means[-1] == pytest.approx(LARGE)
+
+
+def test_settled_drift():
+    settled = step_record(move=LARGE, rate=0.5, after=102)
+    slewing = step_record(move=LARGE, rate=0.5, after=60)
+    assert model.settled_drift(settled) == pytest.approx(0.0)
+    assert model.settled_drift(slewing) == pytest.approx(4.0)
+
+
+def test_reference_step_keeps_the_aim_inside_the_fine_range():
+    ring, table = synthetic_ring(charge=180e-15), synthetic_table()
+    presets = dict(common.nearest_codes(table, ring), fine=70)
+    step = loop.reference_step(table, ring, MIDDLE, presets, cycles=48)
+    assert step["target"] == 70 - loop.STEP_CODES and step["ppm"] < 0
+    with pytest.raises(common.SimulationError):
+        loop.reference_step(table, ring, MIDDLE, presets, cycles=48, codes=60)
+
+
+def test_step_run_holds_the_slew():
+    assert loop.check_step_length(loop.STEP_CODES) <= loop.STEP_CYCLES
+    with pytest.raises(common.SimulationError):
+        loop.check_step_length(loop.STEP_CODES, cycles=60)
 
 
 def test_step_error_rejects_short_records_and_no_step():
@@ -597,7 +644,8 @@ def test_reference_step_moves_the_model_lock_code(tmp_path):
     record = model.run_model(vvp, path, tmp_path / "run.log", seed=1, free_start=True,
                              release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
                              vctrl0=f"{presets['vctrl']:.4f}", step_cycle=step["edge"],
-                             step_ppm=f"{step['ppm']:.6f}", stop_ns=f"{tref0 + 90 * 1e9 / F_REF:.4f}",
+                             step_ppm=f"{step['ppm']:.6f}",
+                             stop_ns=f"{tref0 + (48 + loop.STEP_CYCLES + 1.5) * 1e9 / F_REF:.4f}",
                              **model.model_plusargs(presets["coarse"], presets["fine"], 15, 4))
     codes = model.around_step(record["code_time"], record["code"], tref0 + step["edge"] * 1e9 / F_REF)
     assert math.copysign(1, step["ppm"]) == (1 if presets["fine"] < common.FINE_MID else -1)
