@@ -32,11 +32,12 @@ OFF_NS       = 10000.0          # off window of the wake run
 WAKE_PHASES  = 8
 WAKE_FIRST   = 8
 WAKE_LAST    = 64
-STEP_CODES   = 0.5              # reference step of the bandwidth run, in fine codes at TRIM 4
+STEP_CODES   = 1.0              # reference step of the bandwidth run, in fine codes at TRIM 4
 STEP_CYCLES  = 48               # reference cycles from one step to the next
 STEP_BEFORE  = 16               # cycles before a step that set its base line
-STEP_PAIRS   = 32               # up and down steps after the wakes
-SEED         = 1                # detector noise seed of the model run
+STEP_PAIRS   = 1024             # up and down steps of each bandwidth run
+SEED         = 1                # detector noise seed of the run with the wakes
+STEP_SEEDS   = (1, 2, 3)        # detector noise seeds of the bandwidth runs
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
 BLOCK        = 8                # agreement: cycles in each mean of the settling window
@@ -680,6 +681,26 @@ def model_tuning(corner):
     return supply_end(corner, table), ring, middle
 
 
+def model_run(corner, vvp, path, ppm, seed):
+    """One model run closed around mdll_logic from reset. The run with seed
+    SEED holds the wakes ahead of its reference steps, and the others only
+    the steps, which they add to the bandwidth's average."""
+    wakes = WAKE_PHASES if seed == SEED else 0
+    steps = 2 * STEP_PAIRS
+    cap = LOCK_CAP_NS + wakes * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
+        + (LOCK_CYCLES + steps * (STEP_CYCLES + 1)) * T_REF_NS
+    record = run_model(vvp, path, corner.folder / f"model_run_seed{seed}.log", allow_assertions=True, seed=seed,
+                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
+                       wakes=wakes, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
+                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    if record["calibration"] is None:
+        raise SimulationError(f"model run with seed {seed}: no lock recorded")
+    if record["ki"] != KI_NOMINAL:
+        raise SimulationError(f"model run with seed {seed}: the logic reads back Ki {record['ki']}, "
+                              f"not its reset value {KI_NOMINAL}")
+    return record
+
+
 def bench_model(corner, given):
     """Block runs, fit, then one model run closed around mdll_logic: cold
     start and calibration, lock, the wakes and the reference steps."""
@@ -692,44 +713,45 @@ def bench_model(corner, given):
     ppm = guess * STEP_CODES / F_TARGET * 1e6
 
     vvp = compile_model(corner.folder)
-    steps = 2 * STEP_PAIRS
-    cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
-        + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
-    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED,
-                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
-                       wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
-                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    runs = in_parallel([lambda seed=seed: model_run(corner, vvp, path, ppm, seed) for seed in STEP_SEEDS],
+                       workers=len(STEP_SEEDS))
+    record = runs[STEP_SEEDS.index(SEED)]
     calibration = record["calibration"]
-    if calibration is None:
-        raise SimulationError("model run: no lock recorded")
-    if record["ki"] != KI_NOMINAL:
-        raise SimulationError(f"model run: the logic reads back Ki {record['ki']}, not its reset value {KI_NOMINAL}")
     per_phase = wake_errors(record)
 
-    rows = step_response(record)
-    trajectory = np.mean(rows, axis=0) / STEP_CODES
+    rows = {seed: step_response(run) for seed, run in zip(STEP_SEEDS, runs)}
+    each = {seed: sampled_bandwidth(fit_gain(np.mean(rows[seed], axis=0) / STEP_CODES)[0]) / 1e6
+            for seed in STEP_SEEDS}
+    pooled = np.vstack(list(rows.values()))
+    trajectory = np.mean(pooled, axis=0) / STEP_CODES
     gain, amplitude, _ = fit_gain(trajectory)
     step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
                                        calibration["trim"])
     ps_per_code = T0_NS * 1e3 * step_hz / F_TARGET
     formula = formula_gain(KI_NOMINAL, sigma, ps_per_code)
+    assertions = [text for run in runs for text in run["assertions"]]
 
-    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
+    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in assertions)):
         print(f"# source: model, assertion: {message}", file=sys.stderr)
     for phase, error in enumerate(per_phase):
         print(f"# source: model, wake with START at {phase + 0.5:.1f}/{WAKE_PHASES} of the reference "
               f"period: {error:.4f} %", file=sys.stderr)
-    print(f"# source: model, fine-code response averaged over {len(rows)} steps (seed {SEED}): "
-          + " ".join(f"{value:.2f}" for value in trajectory[:24]), file=sys.stderr)
+    for seed in STEP_SEEDS:
+        print(f"# source: model, fine_bw_mhz with noise seed {seed} alone, {len(rows[seed])} steps, "
+              f"TRIM {runs[STEP_SEEDS.index(seed)]['calibration']['trim']}: {each[seed]:.3f}", file=sys.stderr)
+    print(f"# source: model, fine-code response averaged over {len(pooled)} steps (seeds "
+          f"{', '.join(map(str, STEP_SEEDS))}): " + " ".join(f"{value:.2f}" for value in trajectory[:24]),
+          file=sys.stderr)
     figures = {
         "wake_error_pct": max(per_phase),
-        "assertions": len(record["assertions"]),
+        "assertions": len(assertions),
         "fine_bw_mhz": sampled_bandwidth(gain) / 1e6,
+        "fine_bw_spread_mhz": max(each.values()) - min(each.values()),
         "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
         "loop_gain_fitted": gain,
         "loop_gain_formula": formula,
         "step_amplitude": amplitude,
-        "step_count": len(rows),
+        "step_count": len(pooled),
         "detector_sigma_ps": sigma,
         "ki": KI_NOMINAL,
         "latency": LATENCY,

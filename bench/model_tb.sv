@@ -36,6 +36,7 @@ module model_tb;
   int  step_cycle, steps, step_cycles, wakes, lock_cycles, wake_cycles, ki, log_fd;
   bit  controls_read = 1'b0;
   bit  sequence_done = 1'b0;
+  bit  log_edges     = 1'b1;
   string log_path;
 
   // Every process starts from the one block that reads the run controls, so
@@ -95,7 +96,9 @@ module model_tb;
   // The loop is locked first: on LOCK from the logic top, or after the
   // lock cycles alone where the top has no lock detector. Then come the wake
   // runs, each START rising at its own phase of the reference period, and the
-  // reference steps, alternately up and down.
+  // reference steps, alternately up and down. A down step lasts one cycle
+  // longer than an up step, so that successive pairs start on opposite
+  // parities of the fine code's two-cycle dither and its ripple averages out.
   initial begin : run_sequence
     real phase_ns;
     START = 1'b1;
@@ -136,11 +139,14 @@ module model_tb;
       reference_edges(16);
     end
 
+    // The steps are judged on the fine code alone, and a record of every ring
+    // edge through them would cost more than the run.
+    log_edges = 1'b0;
     for (int step = 0; step < steps; step++) begin
       @(posedge REF);
       tref_now = (step % 2 == 0) ? tref_ns / (1.0 + step_ppm * 1.0e-6) : tref_ns;
       $fdisplay(log_fd, "step %.6f %0d", $realtime, (step % 2 == 0) ? 1 : -1);
-      reference_edges(step_cycles);
+      reference_edges(step_cycles + step % 2);
     end
     sequence_done = 1'b1;
   end
@@ -149,10 +155,10 @@ module model_tb;
   // Record
   // ---------------------------------------------------------------------------
   always @(posedge analog.ring.ck)
-    $fdisplay(log_fd, "ck %.6f %0d", $realtime, analog.ring.launched_by_ref);
+    if (log_edges) $fdisplay(log_fd, "ck %.6f %0d", $realtime, analog.ring.launched_by_ref);
 
   always @(posedge REF)
-    $fdisplay(log_fd, "ref %.6f", $realtime);
+    if (log_edges) $fdisplay(log_fd, "ref %.6f", $realtime);
 
   always @(posedge REF_CK) begin
     #(6.667);

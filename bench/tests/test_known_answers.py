@@ -30,7 +30,7 @@ GAIN    = 0.15                  # two real poles, settled to 1e-4 within 48 cycl
 LATENCY = 2
 
 
-def step_record(signs, size=0.5, gain=GAIN, latency=LATENCY, lead=20, gap=60):
+def step_record(signs, size=model.STEP_CODES, gain=GAIN, latency=LATENCY, lead=20, gap=60):
     """Model log record with one fine-code sample a reference cycle and a
     reference step every `gap` cycles. After a step of sign s the code moves
     by s * size * loop_response, so every row of the step response is
@@ -51,16 +51,16 @@ def step_record(signs, size=0.5, gain=GAIN, latency=LATENCY, lead=20, gap=60):
 @pytest.mark.parametrize("signs", [[1, -1, 1, -1], [-1, 1, -1, 1]])
 def test_step_rows_are_positive_for_both_directions(signs):
     rows = model.step_response(step_record(signs))
-    expected = 0.5 * model.loop_response(GAIN, model.STEP_CYCLES, LATENCY)
+    expected = model.STEP_CODES * model.loop_response(GAIN, model.STEP_CYCLES, LATENCY)
     assert rows.shape == (4, model.STEP_CYCLES)
     for row in rows:
         np.testing.assert_allclose(row, expected, atol=1e-4)
 
 
 def test_reversed_step_alone():
-    # one step down: the code falls by half a code and the row rises by as much
+    # one step down: the code falls by the step and the row rises by as much
     rows = model.step_response(step_record([-1]))
-    assert rows[0, -1] == pytest.approx(0.5, abs=1e-4)
+    assert rows[0, -1] == pytest.approx(model.STEP_CODES, abs=1e-4)
     assert rows[0, 0] == pytest.approx(0.0, abs=1e-12)
 
 
@@ -72,6 +72,42 @@ def test_bandwidth_fit_after_sign_removal():
     assert amplitude == pytest.approx(1.0, rel=0.01)
     assert model.sampled_bandwidth(gain, latency=latency) == pytest.approx(
         model.sampled_bandwidth(GAIN, latency=LATENCY), rel=0.02)
+
+
+def dithered_steps(pairs, gaps, ripple=0.5):
+    """Record of alternate up and down steps whose lengths cycle through
+    `gaps`, with a two-cycle dither of `ripple` codes peak to peak whose
+    phase follows the parity of the reference cycle and turns over with the
+    direction of the last step, as the model's dither did in the 48-cycle
+    runs."""
+    response = model.loop_response(GAIN, max(gaps) + 1, LATENCY)
+    codes, steps, signs, phases, level = [64.0] * 20, [], [], [1.0] * 20, 64.0
+    for index in range(2 * pairs):
+        sign, gap = (1 if index % 2 == 0 else -1), gaps[index % len(gaps)]
+        steps.append((len(codes) - 0.5) * T_REF_NS)
+        signs.append(sign)
+        codes += list(level + sign * model.STEP_CODES * response[:gap])
+        phases += [sign] * gap
+        level += sign * model.STEP_CODES * response[gap - 1]
+    codes += [level] * 60
+    phases += [phases[-1]] * 60
+    parity = np.arange(len(codes)) % 2 - 0.5
+    codes = np.array(codes) + ripple * parity * np.array(phases)
+    return {"code_time": np.arange(len(codes)) * T_REF_NS, "code": codes,
+            "step_time": np.array(steps), "step_sign": np.array(signs)}
+
+
+def test_odd_pair_length_averages_out_the_dither():
+    # with both steps of a pair 48 cycles long every up step starts on the
+    # same parity, and the dither survives the average as a 0.25-code
+    # ripple; a down step one cycle longer alternates the parity of the pairs
+    expected = model.STEP_CODES * model.loop_response(GAIN, model.STEP_CYCLES, LATENCY)
+    even = np.mean(model.step_response(dithered_steps(8, [48, 48])), axis=0)
+    odd = np.mean(model.step_response(dithered_steps(8, [48, 49])), axis=0)
+    assert np.max(np.abs(even - expected)) == pytest.approx(0.25, abs=1e-3)
+    np.testing.assert_allclose(odd, expected, atol=1e-3)
+    gain, amplitude, _ = model.fit_gain(odd / model.STEP_CODES)
+    assert gain == pytest.approx(GAIN, rel=0.01) and amplitude == pytest.approx(1.0, rel=0.01)
 
 
 def test_step_without_its_base_line_fails():
