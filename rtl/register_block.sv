@@ -54,10 +54,10 @@ module register_block (
   localparam logic [3:0] GAIN_TARGET  = 4'h9;
   localparam logic [3:0] GAIN_RATIO   = 4'hA;
 
-  // Gain target: 140 kHz a code over codes 0 to 127 in 1024 reference
-  // cycles at 75 MHz, counted at f_ring / 8, is 30.3 counts. Gain ratio:
+  // Gain target: 157 kHz a code over codes 0 to 127 in 1024 reference
+  // cycles at 75 MHz, counted at f_ring / 8, is 34 counts. Gain ratio:
   // g_free / g_lock of 1.46 at tt, in sixteenths.
-  localparam logic [7:0] TARGET_RESET = 8'd30;
+  localparam logic [7:0] TARGET_RESET = 8'd34;
   localparam logic [7:0] RATIO_RESET  = 8'd23;
 
   // Fine filter gain in sixteenths of a code a decision. The noise budget and

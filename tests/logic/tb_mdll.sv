@@ -672,7 +672,7 @@ module tb_mdll;
     check("STATUS reads FAST high before the calibration", data[2] === 1'b1 && FAST === 1'b1,
           $sformatf("%02h", data));
     register_read(GAIN_TARGET, data);
-    check("GAIN_TARGET resets to 30", data === 8'd30, $sformatf("%02h", data));
+    check("GAIN_TARGET resets to 34", data === 8'd34, $sformatf("%02h", data));
     register_read(GAIN_RATIO, data);
     check("GAIN_RATIO resets to 23", data === 8'd23, $sformatf("%02h", data));
     register_write(KI, 8'h05);
