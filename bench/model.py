@@ -32,15 +32,16 @@ OFF_NS       = 10000.0          # off window of the wake run
 WAKE_PHASES  = 8
 WAKE_FIRST   = 8
 WAKE_LAST    = 64
-STEP_CODES   = 0.5              # reference step of the bandwidth run, in fine codes at TRIM 4
+STEP_CODES   = 1.0              # reference step of the bandwidth run, in fine codes at TRIM 4
 STEP_CYCLES  = 48               # reference cycles from one step to the next
 STEP_BEFORE  = 16               # cycles before a step that set its base line
-STEP_PAIRS   = 32               # up and down steps after the wakes
-SEED         = 1                # detector noise seed of the model run
+STEP_PAIRS   = 1024             # up and down steps of each bandwidth run
+SEED         = 1                # detector noise seed of the run with the wakes
+STEP_SEEDS   = (1, 2, 3)        # detector noise seeds of the bandwidth runs
 LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
-SMOOTH       = 4                # agreement: cycles in the moving mean
-SETTLED      = 8                # agreement: last cycles of a step response taken as settled
+BLOCK        = 8                # agreement: cycles in each mean of the settling window
+SETTLED      = 16               # agreement: last cycles of a step response taken as settled
 
 R_PULLUP_OHM = 200.0
 TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
@@ -445,13 +446,6 @@ def step_response(record, cycles=STEP_CYCLES, before=STEP_BEFORE):
 # Agreement with the transistor loop
 # ------------------------------------------------------------------------------
 
-def moving_mean(values, width=SMOOTH):
-    values = np.asarray(values, float)
-    if len(values) < width:
-        raise ValueError(f"{len(values)} values, at least {width} needed")
-    return np.convolve(values, np.ones(width) / width, mode="valid")
-
-
 def around_step(times, codes, step_time, before=measure.WINDOW):
     """Fine codes from `before` samples ahead of the first sample after
     step_time to the end of the record."""
@@ -462,26 +456,33 @@ def around_step(times, codes, step_time, before=measure.WINDOW):
     return codes[first - before:]
 
 
-def step_error_pct(model_codes, transistor_codes, step_codes, before=measure.WINDOW):
+def block_means(codes, cycles, before=measure.WINDOW, block=BLOCK):
+    """Response to a step, as means over blocks of `block` cycles from the
+    step on: the codes less the mean of the `before` codes ahead of the step,
+    up to sample `cycles` of the record."""
+    codes = np.asarray(codes, float)
+    blocks = (cycles - before) // block
+    response = codes[before:before + blocks * block] - np.mean(codes[:before])
+    return response.reshape(blocks, block).mean(axis=1)
+
+
+def step_error_pct(model_codes, transistor_codes, step_codes, before=measure.WINDOW, block=BLOCK):
     """Model error on the fine loop's response to a reference step, in %.
 
-    Both records start `before` samples ahead of the step. The response of
-    each is its codes from the step on, less the mean of its `before` codes
-    ahead of the step. The error is the largest difference of the two
-    responses, each a moving mean over SMOOTH cycles, in % of the step's
-    size in fine codes, which the bench fixes before the run."""
+    Both records start `before` samples ahead of the step. The settling
+    window runs from the step to the end of the shorter record and is cut
+    into blocks of `block` cycles from the step on. Each response is taken
+    from the mean of its own codes ahead of the step and averaged over every
+    block, and the error is the largest difference of the two block means, in
+    % of the step's size in fine codes, which the bench fixes before the run.
+    A block holds several periods of the bang-bang dither, so the dither's
+    phase at the step does not count."""
     if not step_codes > 0:
         raise ValueError(f"step size {step_codes} codes is not positive")
-    model_codes = np.asarray(model_codes, float)
-    transistor_codes = np.asarray(transistor_codes, float)
     cycles = min(len(model_codes), len(transistor_codes))
-    if cycles < before + 4 * SMOOTH:
-        raise ValueError(f"{cycles} common cycles, at least {before + 4 * SMOOTH} needed")
-
-    def response(codes):
-        return codes[before:cycles] - np.mean(codes[:before])
-
-    difference = moving_mean(response(model_codes)) - moving_mean(response(transistor_codes))
+    if cycles < before + 4 * block:
+        raise ValueError(f"{cycles} common cycles, at least {before + 4 * block} needed")
+    difference = block_means(model_codes, cycles, before, block) - block_means(transistor_codes, cycles, before, block)
     return float(np.max(np.abs(difference)) / step_codes * 100)
 
 
@@ -490,6 +491,14 @@ def settled_move(codes, before=measure.WINDOW, window=SETTLED):
     ahead of the step."""
     codes = np.asarray(codes, float)
     return float(np.mean(codes[-window:]) - np.mean(codes[:before]))
+
+
+def settled_drift(codes, window=SETTLED):
+    """Mean of the second half of the last `window` codes less that of the
+    first half, which is near zero once the loop has settled."""
+    codes = np.asarray(codes[-window:], float)
+    half = len(codes) // 2
+    return float(np.mean(codes[half:]) - np.mean(codes[:half]))
 
 
 # ------------------------------------------------------------------------------
@@ -601,10 +610,17 @@ def model_agreement(waves, lock_waves, vdd, params, start, folder):
     step_ns = tref0 + start["step_edge"] * T_REF_NS
     transistor = around_step(times * 1e9, codes, step_ns)
     modelled = around_step(record["code_time"], record["code"], step_ns)
+    cycles = min(len(transistor), len(modelled))
+    transistor, modelled = transistor[:cycles], modelled[:cycles]
     for name, values in (("transistor", transistor), ("model", modelled)):
         print(f"# step response, {name}: " + " ".join(f"{value:g}" for value in values), file=sys.stderr)
+        print(f"# step response, {name}, {BLOCK}-cycle means: "
+              + " ".join(f"{value:.2f}" for value in block_means(values, cycles)), file=sys.stderr)
+    after = transistor[measure.WINDOW:]
     return {"model_error_pct": step_error_pct(modelled, transistor, start["step_codes"]),
             "step_move_transistor": settled_move(transistor), "step_move_model": settled_move(modelled),
+            "settled_drift_transistor": settled_drift(transistor), "settled_drift_model": settled_drift(modelled),
+            "step_code_min": float(np.min(after)), "step_code_max": float(np.max(after)),
             "lock_fine_mean": lock["fine"], "lock_vctrl_v": lock["vctrl"], "lock_charge_fc": fit["charge_fc"],
             "g_lock_fit_us": fit["g_lock_us"], "g_lock_table_us": fit["g_table_us"],
             "fit_frequency_scale": fit["frequency"], "fit_charge_scale": fit["charge"]}
@@ -665,6 +681,26 @@ def model_tuning(corner):
     return supply_end(corner, table), ring, middle
 
 
+def model_run(corner, vvp, path, ppm, seed):
+    """One model run closed around mdll_logic from reset. The run with seed
+    SEED holds the wakes ahead of its reference steps, and the others only
+    the steps, which they add to the bandwidth's average."""
+    wakes = WAKE_PHASES if seed == SEED else 0
+    steps = 2 * STEP_PAIRS
+    cap = LOCK_CAP_NS + wakes * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
+        + (LOCK_CYCLES + steps * (STEP_CYCLES + 1)) * T_REF_NS
+    record = run_model(vvp, path, corner.folder / f"model_run_seed{seed}.log", allow_assertions=True, seed=seed,
+                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
+                       wakes=wakes, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
+                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    if record["calibration"] is None:
+        raise SimulationError(f"model run with seed {seed}: no lock recorded")
+    if record["ki"] != KI_NOMINAL:
+        raise SimulationError(f"model run with seed {seed}: the logic reads back Ki {record['ki']}, "
+                              f"not its reset value {KI_NOMINAL}")
+    return record
+
+
 def bench_model(corner, given):
     """Block runs, fit, then one model run closed around mdll_logic: cold
     start and calibration, lock, the wakes and the reference steps."""
@@ -677,44 +713,45 @@ def bench_model(corner, given):
     ppm = guess * STEP_CODES / F_TARGET * 1e6
 
     vvp = compile_model(corner.folder)
-    steps = 2 * STEP_PAIRS
-    cap = LOCK_CAP_NS + WAKE_PHASES * (OFF_NS + (WAKE_LAST + 60) * T_REF_NS) \
-        + (LOCK_CYCLES + steps * STEP_CYCLES) * T_REF_NS
-    record = run_model(vvp, path, corner.folder / "model_run.log", allow_assertions=True, seed=SEED,
-                       vctrl0=f"{corner.vdd:.3f}", lock_cycles=LOCK_CYCLES,
-                       wakes=WAKE_PHASES, off_ns=f"{OFF_NS:.1f}", wake_cycles=WAKE_LAST + 2,
-                       steps=steps, step_cycles=STEP_CYCLES, step_ppm=f"{ppm:.4f}", stop_ns=f"{cap:.1f}")
+    runs = in_parallel([lambda seed=seed: model_run(corner, vvp, path, ppm, seed) for seed in STEP_SEEDS],
+                       workers=len(STEP_SEEDS))
+    record = runs[STEP_SEEDS.index(SEED)]
     calibration = record["calibration"]
-    if calibration is None:
-        raise SimulationError("model run: no lock recorded")
-    if record["ki"] != KI_NOMINAL:
-        raise SimulationError(f"model run: the logic reads back Ki {record['ki']}, not its reset value {KI_NOMINAL}")
     per_phase = wake_errors(record)
 
-    rows = step_response(record)
-    trajectory = np.mean(rows, axis=0) / STEP_CODES
+    rows = {seed: step_response(run) for seed, run in zip(STEP_SEEDS, runs)}
+    each = {seed: sampled_bandwidth(fit_gain(np.mean(rows[seed], axis=0) / STEP_CODES)[0]) / 1e6
+            for seed in STEP_SEEDS}
+    pooled = np.vstack(list(rows.values()))
+    trajectory = np.mean(pooled, axis=0) / STEP_CODES
     gain, amplitude, _ = fit_gain(trajectory)
     step_hz, conductance = locked_step(table, ring, middle, calibration["coarse"], calibration["fine"],
                                        calibration["trim"])
     ps_per_code = T0_NS * 1e3 * step_hz / F_TARGET
     formula = formula_gain(KI_NOMINAL, sigma, ps_per_code)
+    assertions = [text for run in runs for text in run["assertions"]]
 
-    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in record["assertions"])):
+    for message in sorted(set(re.sub(r"[-0-9.]+ ns", "N ns", text) for text in assertions)):
         print(f"# source: model, assertion: {message}", file=sys.stderr)
     for phase, error in enumerate(per_phase):
         print(f"# source: model, wake with START at {phase + 0.5:.1f}/{WAKE_PHASES} of the reference "
               f"period: {error:.4f} %", file=sys.stderr)
-    print(f"# source: model, fine-code response averaged over {len(rows)} steps (seed {SEED}): "
-          + " ".join(f"{value:.2f}" for value in trajectory[:24]), file=sys.stderr)
+    for seed in STEP_SEEDS:
+        print(f"# source: model, fine_bw_mhz with noise seed {seed} alone, {len(rows[seed])} steps, "
+              f"TRIM {runs[STEP_SEEDS.index(seed)]['calibration']['trim']}: {each[seed]:.3f}", file=sys.stderr)
+    print(f"# source: model, fine-code response averaged over {len(pooled)} steps (seeds "
+          f"{', '.join(map(str, STEP_SEEDS))}): " + " ".join(f"{value:.2f}" for value in trajectory[:24]),
+          file=sys.stderr)
     figures = {
         "wake_error_pct": max(per_phase),
-        "assertions": len(record["assertions"]),
+        "assertions": len(assertions),
         "fine_bw_mhz": sampled_bandwidth(gain) / 1e6,
+        "fine_bw_spread_mhz": max(each.values()) - min(each.values()),
         "fine_bw_formula_mhz": sampled_bandwidth(formula) / 1e6,
         "loop_gain_fitted": gain,
         "loop_gain_formula": formula,
         "step_amplitude": amplitude,
-        "step_count": len(rows),
+        "step_count": len(pooled),
         "detector_sigma_ps": sigma,
         "ki": KI_NOMINAL,
         "latency": LATENCY,
