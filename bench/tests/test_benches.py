@@ -855,6 +855,35 @@ def test_free_run_that_cannot_be_judged_fails(ring, message):
         edge.edge_free(ring, free_state(41, 42))
 
 
+class StartRing:
+    """Start runs of a ring at 600 MHz at 1.03 V and 1.4 GHz a volt, or of
+    one that stops below `stops` V."""
+
+    def __init__(self, stops=0.0, gain=1.4e9):
+        self.stops, self.gain, self.starts, self.released = stops, gain, 0, False
+        self.pipe = SimpleNamespace(cpu_seconds=lambda: 0.0)
+
+    def free_frequency(self, level):
+        self.starts += 1
+        return 0.0 if level < self.stops else 600 * MHZ + self.gain * (level - 1.03)
+
+    def release_start(self):
+        self.released = True
+
+
+def test_start_level_from_the_sample_ring():
+    ring, found = StartRing(), {}
+    vctrl, pin_slope = edge.edge_start(ring, found)
+    assert vctrl == pytest.approx(1.03) and ring.released
+    assert pin_slope == pytest.approx(-8 * T0 * 1.4e9 / (600 * MHZ))
+    assert found["start_runs"] == ring.starts <= 4
+
+
+def test_start_level_out_of_reach_gives_no_figure():
+    with pytest.raises(edge.Unmeasured, match="did not reach 600 MHz"):
+        edge.edge_start(StartRing(stops=5.0), {})
+
+
 # ------------------------------------------------------------------------------
 # Loop constants from the RTL
 # ------------------------------------------------------------------------------
