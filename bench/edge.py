@@ -25,7 +25,7 @@ START_VCTRL   = 1.1             # first level of the start runs (V)
 START_STEP    = 0.03            # second level's move towards 600 MHz (V)
 START_MOVE    = 0.15            # largest move of a later level (V)
 START_LEVELS  = 6
-START_CLOSE   = 0.5e6           # frequency error that ends the start runs (Hz)
+START_CLOSE   = 1e6             # frequency error that ends the start runs (Hz)
 START_FIRST   = 7               # ring cycles of the first start level
 START_NEXT    = 5               # ring cycles of each later level
 START_SETTLE  = 2               # ring cycles left out after each level change
@@ -278,7 +278,16 @@ def edge_bracket(deck, dofs, flip, vctrl, pin_slope):
         else:
             print(f"# edge pinned {level:.5f} V  edges do not count, ring {'fast' if point['fast'] else 'slow'}",
                   file=sys.stderr)
-        pair = measure.pinned_bracket(points) if points else None
+        before = pair
+        try:
+            pair = measure.pinned_bracket(points) if points else None
+        except ValueError as problem:
+            if before is None:
+                raise Unmeasured(f"pinned levels: {problem}") from None
+            # A level inside the bracket that decides against its ends shows that the skew's
+            # noise has reached the bracket's span, so the bracket ends there.
+            print(f"# edge pinned bracket ends at the skew's noise: {problem}", file=sys.stderr)
+            return (*before, points)
         if pair and pair[0]["skew"] - pair[1]["skew"] <= EDGE_BRACKET:
             return (*pair, points)
         if not points:
@@ -462,10 +471,13 @@ def edge_pinned(deck, vctrl, pin_slope, dofs=None):
 
     late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl, pin_slope)
     spent.append(deck.pipe.cpu_seconds())
-    balance = measure.pinned_balance(late, early, aim_flip, levels)
-    on_line = [dict(point, load=balance["load"] + balance["conductance"] * (point["vctrl"] - balance["vctrl"]))
-               for point in (late, early)]
-    estimate = measure.balance_codes(*on_line, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
+    try:
+        balance = measure.pinned_balance(late, early, aim_flip, levels)
+        on_line = [dict(point, load=balance["load"] + balance["conductance"] * (point["vctrl"] - balance["vctrl"]))
+                   for point in (late, early)]
+        estimate = measure.balance_codes(*on_line, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
+    except ValueError as problem:
+        raise Unmeasured(f"pinned balance: {problem}") from None
     print(f"# edge balance: VCTRL {balance['vctrl']:.5f} V, error {balance['error'] * 1e12:.2f} ps, load "
           f"{balance['load'] * 1e6:.3f} uA, {balance['error_per_volt'] * 1e9:.2f} ps a mV, g_lock "
           f"{balance['conductance'] * 1e6:.1f} uS, coarse {estimate['coarse_code']}", file=sys.stderr)

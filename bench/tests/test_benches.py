@@ -884,6 +884,36 @@ def test_start_level_out_of_reach_gives_no_figure():
         edge.edge_start(StartRing(stops=5.0), {})
 
 
+class PinnedLevels:
+    """Pinned runs that return the given points in turn."""
+
+    def __init__(self, points):
+        self.points = list(points)
+
+    def pinned(self, dofs, level):
+        return self.points.pop(0)
+
+
+def pinned_level(vctrl, early, skew):
+    return {"counted": True, "fast": False, "vctrl": vctrl, "early": early, "skew": skew * PS,
+            "error": 30 * PS, "load": 650 * UA + 800 * UA * (vctrl - 0.934)}
+
+
+def test_bracket_ends_where_a_level_decides_against_its_ends():
+    # The fourth level lies inside the bracket of the second and third and decides against the
+    # second, as a sample at ff_cold did.
+    deck = PinnedLevels([pinned_level(0.93306, 0, 64.4), pinned_level(0.93451, 0, 2.1),
+                         pinned_level(0.93471, 1, -10.5), pinned_level(0.93447, 1, -3.0)])
+    late, early, points = edge.edge_bracket(deck, 14, 0.0, 0.93306, -50 * PS / 1e-3)
+    assert (late["vctrl"], early["vctrl"]) == (0.93451, 0.93471) and len(points) == 4
+
+
+def test_bracket_with_decisions_against_the_slope_gives_no_figure():
+    deck = PinnedLevels([pinned_level(0.934, 1, 5.0), pinned_level(0.935, 0, -5.0)])
+    with pytest.raises(edge.Unmeasured, match="pinned levels"):
+        edge.edge_bracket(deck, 14, 0.0, 0.934, -50 * PS / 1e-3)
+
+
 # ------------------------------------------------------------------------------
 # Loop constants from the RTL
 # ------------------------------------------------------------------------------
