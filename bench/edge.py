@@ -105,8 +105,8 @@ class EdgeDeck:
         return commands
 
     def free_frequency(self, level):
-        """Frequency of the ring on its own with VCTRL pinned at level, with
-        edge replacement and the reference held off. The first call starts
+        """Frequency of the ring on its own with VCTRL pinned at level, ERL_EN
+        low and the reference held low. The first call starts
         the run, each later one moves the pin and measures after
         START_SETTLE cycles."""
         self.starts += 1
@@ -139,7 +139,8 @@ class EdgeDeck:
             commands = [f"alter vpin dc = {level:.5f}"] + self.advance("pinned", [], 2, self.clock)
         else:
             # The second reference cycle after the start is off by tens of ps even with VCTRL pinned.
-            start = ([f"alterparam vctrl0={level:.5f}", "reset"] + alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", FINE_MID, 7, self.vdd)
+            start = ([f"alterparam vctrl0={level:.5f}", "reset"]
+                     + alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", FINE_MID, 7, self.vdd)
                      + [f"alter vpin dc = {level:.5f}", "alter rpin 1", "destroy all", "delete all",
                         f"stop when time > {self.tref0:.6e}",
                         f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}"])
@@ -230,7 +231,7 @@ def bench_edge(corner, given):
 
 def edge_start(deck, found):
     """VCTRL where the sample's ring runs at 600 MHz on its own, from pinned
-    runs with edge replacement and the reference off, and the detector skew
+    runs with ERL_EN and the reference low, and the detector skew
     slope (s/V) that its frequency slope gives for the pinned runs. The
     levels follow measure.start_secant until one lies within START_CLOSE of
     600 MHz."""
