@@ -407,6 +407,8 @@ def edge_free(deck, state):
             point = max(early) + EDGE_FLIP_MARGIN
         if late and point >= min(late):
             point = min(late) - EDGE_FLIP_MARGIN
+        if early and late and max(early) < min(late) and not max(early) < point < min(late):
+            point = 0.5 * (max(early) + min(late))
         return point
 
     run(state["low"])
@@ -416,7 +418,7 @@ def edge_free(deck, state):
             low, high = pair
             share = 0.5
             if skew(high) < skew(low):
-                share = (float(np.clip(state["flip"], skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
+                share = (float(np.clip(flip_point(), skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
             run(int(np.clip(low + round(share * (high - low)), low + 1, high - 1)))
             continue
         early = decided(min(runs))

@@ -846,6 +846,22 @@ def test_free_moves_to_the_balance_when_both_codes_decide_late():
     assert ring.codes[:2] == [41, 42] and len(ring.codes) <= edge.FREE_RUNS
 
 
+class OffsetRing(FreeRing):
+    """A ring whose detector decides early up to 5 ps of skew, as at ss_hot
+    sample 2, so the free flip lies well above the DCAL trim's zero."""
+
+    def ring(self, code, dofs, vctrl, judged, extend, lead=0):
+        figures = super().ring(code, dofs, vctrl, judged, extend, lead)
+        figures["early"] = (figures["skews"] < 5 * PS).astype(int)
+        return figures
+
+
+def test_free_search_aims_at_the_flip_between_the_decisions():
+    ring = OffsetRing({}, flip_code=46.0)
+    figures = edge.edge_free(ring, free_state(37, 38))
+    assert figures["fine_code_low"] == 43 and len(ring.codes) <= edge.FREE_RUNS
+
+
 @pytest.mark.parametrize("ring, message", [
     (FreeRing({}, counted=False), "does not count eight edges"),
     (FreeRing({}, flip_code=120.5), "no free-run balance"),
