@@ -857,9 +857,9 @@ class OffsetRing(FreeRing):
 
 
 def test_free_search_aims_at_the_flip_between_the_decisions():
-    ring = OffsetRing({}, flip_code=46.0)
+    ring = OffsetRing({}, flip_code=47.0)
     figures = edge.edge_free(ring, free_state(37, 38))
-    assert figures["fine_code_low"] == 43 and len(ring.codes) <= edge.FREE_RUNS
+    assert figures["fine_code_low"] == 44 and len(ring.codes) <= edge.FREE_RUNS
 
 
 @pytest.mark.parametrize("ring, message", [
