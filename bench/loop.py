@@ -47,6 +47,13 @@ def bench_loop(corner, given, merged=True):
               f" detector skew {edges['detector_skew'][index] * 1e12:6.1f}, mux difference"
               f" {edges['mux_difference'][index] * 1e12:6.1f}, eighth cycle {edges['eighth_cycle'][index] * 1e12:6.1f},"
               f" own mean {edges['own_mean'][index] * 1e12:6.1f}", file=sys.stderr)
+    pattern = measure.loop_vctrl_pattern(lock_waves, corner.vdd)
+    print(f"# VCTRL at every rising CK edge, mean of the last {pattern['cycles']} reference cycles, edge 1 the"
+          " replaced edge", file=sys.stderr)
+    for index, (deviation, period) in enumerate(zip(pattern["deviation"], pattern["period"])):
+        print(f"# ring edge {index + 1}: VCTRL {deviation * 1e3:+6.2f} mV from the cycle's mean,"
+              f" cycle to the next edge {period * 1e12:7.1f} ps", file=sys.stderr)
+    figures["vctrl_pattern_mv"] = float(np.ptp(pattern["deviation"])) * 1e3
     figures.update({"coarse_code": presets["coarse"], "fine_preset": presets["fine"], "dofs_code": dofs,
                     "preset_mhz": presets["preset_mhz"], "vctrl_preset_v": presets["vctrl"],
                     "supply_ma": supply_current(lock_waves) * 1e3, "step_ppm": step["ppm"]})

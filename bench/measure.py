@@ -326,6 +326,38 @@ def loop_terms(path, vdd, window=WINDOW):
     return means, terms
 
 
+def vctrl_pattern(t, vctrl, ck_rise, sel_rise, window=WINDOW, ratio=RATIO):
+    """VCTRL at every rising CK edge, by the edge's place in the reference
+    cycle, over the last `window` whole reference cycles.
+
+    Edge 1 is the replaced edge and edges 2 to `ratio` the ring's own ones.
+    Each cycle's samples are taken less their own mean, so the slow moves of
+    the fine code drop out, and then averaged over the cycles. Period k runs
+    from edge k to the next edge, so the last one is the replaced cycle.
+    Returns a dict of the mean deviation (V) and the mean period (s) of each
+    edge, and the count of cycles used. Raises ValueError on fewer than
+    `window` whole cycles."""
+    t, vctrl, ck_rise, sel_rise = (np.asarray(values, dtype=float) for values in (t, vctrl, ck_rise, sel_rise))
+    replaced = np.searchsorted(ck_rise, sel_rise, side="right")
+    replaced = replaced[replaced < len(ck_rise)]
+    whole = [(start, stop) for start, stop in zip(replaced[:-1], replaced[1:]) if stop - start == ratio]
+    if len(whole) < window:
+        raise ValueError(f"{len(whole)} whole reference cycles of {ratio} CK edges, at least {window} needed")
+    deviations, periods = [], []
+    for start, stop in whole[-window:]:
+        samples = np.interp(ck_rise[start:stop], t, vctrl)
+        deviations.append(samples - samples.mean())
+        periods.append(np.diff(ck_rise[start:stop + 1]))
+    return {"deviation": np.mean(deviations, axis=0), "period": np.mean(periods, axis=0), "cycles": window}
+
+
+def loop_vctrl_pattern(path, vdd, window=WINDOW):
+    """vctrl_pattern of a loop bench wrdata file."""
+    data = read_wrdata(path, ["CK", "SEL", "VCTRL"])
+    t, level = data["time"], vdd / 2
+    return vctrl_pattern(t, data["VCTRL"], edges(t, data["CK"], level), edges(t, data["SEL"], level), window)
+
+
 # ------------------------------------------------------------------------------
 # edge bench figures
 # ------------------------------------------------------------------------------

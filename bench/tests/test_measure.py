@@ -772,3 +772,64 @@ def test_replaced_terms_sign_of_a_late_ring():
     terms = measure.replaced_terms(*term_edges(10 * PS, 0, 0))
     assert np.all(terms["detector_skew"] > 0)
     assert np.all(terms["error"] < 0)
+
+
+# ------------------------------------------------------------------------------
+# VCTRL pattern over the reference cycle
+# ------------------------------------------------------------------------------
+
+PATTERN = np.array([0.0, -4.0, -2.5, -1.0, -0.5, -3.0, -1.5, -0.5]) * 1e-3
+
+
+def pattern_wave(extras=0.0, cycles=CYCLES):
+    """VCTRL through every CK rise of ring_rises at PATTERN by the edge's
+    place in the reference cycle, on a level that steps by 3 mV from one
+    reference cycle to the next, and the SEL rises ahead of the replaced
+    edges."""
+    rises = ring_rises(cycles, extras=extras)
+    place = np.arange(len(rises)) % 8
+    level = 1.05 + 3e-3 * ((np.arange(len(rises)) // 8) % 2)
+    t = np.union1d(np.arange(rises[0], rises[-1], STEP), rises)
+    vctrl = np.interp(t, rises, level + PATTERN[place])
+    sel_rise = rises[8::8] - 0.3 * T0
+    return t, vctrl, rises, sel_rise
+
+
+def test_vctrl_pattern_known_answer():
+    t, vctrl, rises, sel_rise = pattern_wave(extras=14 * PS)
+    pattern = measure.vctrl_pattern(t, vctrl, rises, sel_rise)
+
+    assert pattern["cycles"] == 16
+    assert pattern["deviation"] == pytest.approx(PATTERN - PATTERN.mean(), abs=1e-9)
+    assert np.ptp(pattern["deviation"]) == pytest.approx(4e-3)
+    assert pattern["period"][:7] == pytest.approx(np.full(7, T0 - 2 * PS), abs=1e-3 * PS)
+    assert pattern["period"][7] == pytest.approx(T0 + 14 * PS, abs=1e-3 * PS)
+
+
+def test_vctrl_pattern_from_a_loop_file(tmp_path):
+    t, vctrl, rises, sel_rise = pattern_wave()
+    grid = np.arange(0.0, t[-1], STEP)
+    ck = logic(grid, np.sort(np.concatenate([rises, rises[:-1] + T0 / 2])))
+    sel = logic(grid, np.concatenate([sel_rise, sel_rise + 0.6 * T0]))
+    level = np.interp(grid, t, vctrl)
+    path = tmp_path / "loop.dat"
+    with open(path, "w") as handle:
+        handle.write(" time CK SEL VCTRL\n")
+        np.savetxt(handle, np.column_stack([grid, ck, sel, level]), fmt=" %.10e")
+
+    pattern = measure.loop_vctrl_pattern(path, VDD)
+    # each CK crossing sits half a ramp after the place where the wave is set
+    assert pattern["deviation"] == pytest.approx(PATTERN - PATTERN.mean(), abs=0.1e-3)
+
+
+def test_vctrl_pattern_needs_sixteen_whole_cycles():
+    t, vctrl, rises, sel_rise = pattern_wave(cycles=15)
+    with pytest.raises(ValueError, match="whole reference cycles"):
+        measure.vctrl_pattern(t, vctrl, rises, sel_rise)
+
+
+def test_vctrl_pattern_skips_a_cycle_without_eight_edges():
+    t, vctrl, rises, sel_rise = pattern_wave(cycles=18)
+    short = np.delete(rises, 8 * 3 + 4)
+    pattern = measure.vctrl_pattern(t, vctrl, short, sel_rise)
+    assert pattern["deviation"] == pytest.approx(PATTERN - PATTERN.mean(), abs=1e-9)
