@@ -55,13 +55,14 @@ let low10  = vsup * 0.1
 let high90 = vsup * 0.9
 
 * ------------------------------------------------------------------------------
-* refbuf timing, REF rising edge at 15.33 ns and the REF_P pulse it starts
+* refbuf timing, REF rising edge at 15.33 ns and falling edge at 22 ns
 * ------------------------------------------------------------------------------
 meas tran t_ref_r  when v(ref)=$&half   rise=1 td=14n
 meas tran t_p_r    when v(ref_p)=$&half rise=1 td=14n
 meas tran t_n_f    when v(ref_n)=$&half fall=1 td=14n
-meas tran t_p_f    when v(ref_p)=$&half fall=1 td=14n
-meas tran t_n_r    when v(ref_n)=$&half rise=1 td=14n
+meas tran t_ref_f  when v(ref)=$&half   fall=1 td=20n
+meas tran t_p_f    when v(ref_p)=$&half fall=1 td=20n
+meas tran t_n_r    when v(ref_n)=$&half rise=1 td=20n
 meas tran refp_tr  trig v(ref_p) val=$&low10  rise=1 td=14n targ v(ref_p) val=$&high90 rise=1 td=14n
 meas tran refn_tf  trig v(ref_n) val=$&high90 fall=1 td=14n targ v(ref_n) val=$&low10  fall=1 td=14n
 meas tran t_ck_r   when v(ref_ck)=$&half rise=1 td=14n
@@ -69,9 +70,13 @@ meas tran refck_tr trig v(ref_ck) val=$&low10 rise=1 td=14n targ v(ref_ck) val=$
 meas tran t_sync_r when v(ref_sync)=$&half rise=1 td=14n
 
 let refbuf_delay_ps    = (t_p_r - t_ref_r) * 1e12
-let refp_pulse_ps      = (t_p_f - t_p_r) * 1e12
-let refp_refn_skew_ps  = abs(t_p_r - t_n_f) * 1e12
-let pulse_end_skew_ps  = abs(t_p_f - t_n_r) * 1e12
+let refbuf_delay_f_ps  = (t_p_f - t_ref_f) * 1e12
+let skew_r = abs(t_p_r - t_n_f)
+let skew_f = abs(t_p_f - t_n_r)
+let refp_refn_skew_ps  = skew_r * 1e12
+if skew_f gt skew_r
+  let refp_refn_skew_ps = skew_f * 1e12
+end
 let refp_tr_ps         = refp_tr * 1e12
 let refn_tf_ps         = refn_tf * 1e12
 let refck_delay_ps     = (t_ck_r - t_ref_r) * 1e12
@@ -176,9 +181,8 @@ let outclk_width_max_ps = width_max * 1e12
 * figures
 * ------------------------------------------------------------------------------
 print refbuf_delay_ps
-print refp_pulse_ps
+print refbuf_delay_f_ps
 print refp_refn_skew_ps
-print pulse_end_skew_ps
 print refp_tr_ps
 print refn_tf_ps
 print refck_delay_ps
