@@ -4,13 +4,6 @@
 * Only the input inverter, the REF_SYNC driver and one input of the gate
 * toggle while OFF is high. OFF is not synchronised here, so it must change
 * while REF is low to avoid a shortened pulse on REF_CK and REF_P.
-*
-* REF_P and REF_N carry a pulse of about 1.3 ns from each rising REF edge, so
-* the replica's falling edge reaches the mux's disabled half shortly after
-* the replaced edge, once SEL has cleared and between two ring edges. With
-* the whole reference pulse it came half a reference period later and dipped
-* VCTRL in the middle of the ring's own cycles. REF_CK and REF_SYNC keep both
-* REF edges.
 
 .subckt refbuf REF OFF REF_CK REF_P REF_N REF_SYNC VDD VSS
 
@@ -30,8 +23,8 @@ XMsy_p  REF_SYNC ref_b  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * ------------------------------------------------------------------------------
 XMg_na  ref_g   ref_b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down
 XMg_nb  ref_g   OFF     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMg_pb  g_mid   OFF     VDD VDD sky130_fd_pr__pfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 $ series pull-up, 3.3x, pays for the pulse-end stacks on ref_g
-XMg_pa  ref_g   ref_b   g_mid VDD sky130_fd_pr__pfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 $ toggling input next to the output
+XMg_pb  g_mid   OFF     VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pull-up, 3x
+XMg_pa  ref_g   ref_b   g_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ toggling input next to the output
 
 * ------------------------------------------------------------------------------
 * REF_CK driver
@@ -42,25 +35,6 @@ XMc2_n  REF_CK  ck_b    VSS VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  
 XMc2_p  REF_CK  ck_b    VDD VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
-* pulse end
-* ------------------------------------------------------------------------------
-* end_b falls one delay after ref_g rises and ends the pulse at the first
-* stage of each side. Only that edge is slow: e_1 falls through a long
-* n-channel and e_2 rises through a long p-channel, so end_b is back up about
-* 0.5 ns after ref_g falls and a short REF low time still passes every rising
-* edge unchanged. The chain starts from ck_b to keep its load off ref_g. The
-* pulse is 1.30 ns at tt, 1.79 ns at ss_hot and 0.94 ns at ff_cold, so REFR
-* falls after SEL has cleared at every corner.
-XMe0_n  e_0     ck_b    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the REF_CK path
-XMe0_p  e_0     ck_b    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMe1_n  e_1     e_0     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets half the pulse
-XMe1_p  e_1     e_0     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast recovery
-XMe2_n  e_2     e_1     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast recovery
-XMe2_p  e_2     e_1     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.4  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the other half
-XMe3_n  end_b   e_2     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharp end edge into both sides
-XMe3_p  end_b   e_2     VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-* ------------------------------------------------------------------------------
 * REF_P and REF_N split
 * ------------------------------------------------------------------------------
 * The P side has an always-on transmission gate in place of the third
@@ -68,20 +42,16 @@ XMe3_p  end_b   e_2     VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 
 * the two edges together.
 
 * P side
-XMpa_n  p_a     ref_g   pa_s VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 2.4x the N side, it also drives the pass gate and p_b
-XMpk_n  pa_s    end_b   VSS VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 3x, on before every rising edge, so the stack costs ref_g no load
+XMpa_n  p_a     ref_g   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 2.4x the N side, it also drives the pass gate and p_b
 XMpa_p  p_a     ref_g   VDD VDD sky130_fd_pr__pfet_01v8 w=2.3  l=0.15 ad=0.667  as=0.667  pd=5.18 ps=5.18
-XMpk_p  p_a     end_b   VDD VDD sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98 ps=2.98 $ ends the pulse, off the rising path
 XMpt_n  p_a     VDD     p_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate stands in for one inverter delay
 XMpt_p  p_a     VSS     p_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMpo_n  REF_P   p_b     VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 5 fF dco input, edge under 60 ps
 XMpo_p  REF_P   p_b     VDD VDD sky130_fd_pr__pfet_01v8 w=2.3  l=0.15 ad=0.667  as=0.667  pd=5.18 ps=5.18
 
 * N side
-XMna_n  n_a     ref_g   na_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnk_n  na_s    end_b   VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ 3x, as on the P side
+XMna_n  n_a     ref_g   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMna_p  n_a     ref_g   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnk_p  n_a     end_b   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnb_n  n_b     n_a     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnb_p  n_b     n_a     VDD VDD sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78 ps=4.78 $ 5x, balances the rising and falling skew
 XMno_n  REF_N   n_b     VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ same as the REF_P driver
@@ -104,11 +74,5 @@ Cw_pa     p_a     VSS 0.5f
 Cw_pb     p_b     VSS 0.5f
 Cw_na     n_a     VSS 0.5f
 Cw_nb     n_b     VSS 0.5f
-Cw_pas    pa_s    VSS 0.3f
-Cw_nas    na_s    VSS 0.3f
-Cw_e      e_0     VSS 0.5f
-Cw_e1     e_1     VSS 0.5f
-Cw_e2     e_2     VSS 0.5f
-Cw_endb   end_b   VSS 1f
 
 .ends refbuf
