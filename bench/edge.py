@@ -5,31 +5,22 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 
 import numpy as np
 
 import measure
-from common import (DCAL_CODE, F_TARGET, FINE_MID, T0, T_REF, Pipe, SimulationError, alter_bits, dofs_search,
-                    kit_cell_file, main, static_units)
+from common import (FINE_MID, T0, T_REF, Pipe, SimulationError, alter_bits, dofs_search, kit_cell_file, main,
+                    static_units)
 
-# ------------------------------------------------------------------------------
-# Search settings
-# ------------------------------------------------------------------------------
-
-# Every sample finds its own start in its own deck. The DCAL search and the
-# start runs use coarse code 64, and VCTRL starts at the DCAL start level.
-START_VCTRL   = 1.1             # first level of the start runs (V)
-START_STEP    = 0.03            # second level's move towards 600 MHz (V)
-START_MOVE    = 0.15            # largest move of a later level (V)
-START_LEVELS  = 6
-START_CLOSE   = 1e6             # frequency error that ends the start runs (Hz)
-START_FIRST   = 7               # ring cycles of the first start level
-START_NEXT    = 5               # ring cycles of each later level
-START_SETTLE  = 2               # ring cycles left out after each level change
-
+# Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
+# sample start there. The tt and ff_cold levels are the balances of this bench
+# without mismatch and on its first ff_cold sample. ss_hot has not been run
+# with the tri-state mux and VREP, so its level is the earlier ring's raised
+# by the 70 mV that tt moved (51 mV at ff_cold).
+EDGE_START = {"tt": (53, 1.147), "ss_hot": (29, 1.287), "ff_cold": (71, 1.027)}
+EDGE_PIN_SLOPE = -30e-12 / 1e-3
 EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
 EDGE_PIN_NEAR = 30e-12
@@ -52,13 +43,8 @@ FREE_EXTEND = 4
 FREE_RUNS = 6
 
 
-class Unmeasured(SimulationError):
-    """A search of the bench that ended without a figure, though every
-    simulation ran. The sample prints its cause and no replaced_error_ps."""
-
-
 class EdgeDeck:
-    def __init__(self, corner, coarse=DCAL_CODE, vctrl=START_VCTRL):
+    def __init__(self, corner, coarse, vctrl):
         self.corner, self.vdd = corner, corner.vdd
         self.static = static_units(corner.netlist)
         cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
@@ -70,7 +56,7 @@ class EdgeDeck:
         self.coarse = coarse
         self.running = None
         self.clock = 0.0
-        self.rings = self.pins = self.points = self.starts = 0
+        self.rings = self.pins = self.points = 0
 
     def set_coarse(self, coarse):
         """Coarse code of the held cell. ngspice parses the deck again, which
@@ -104,32 +90,6 @@ class EdgeDeck:
         self.clock = target
         return commands
 
-    def free_frequency(self, level):
-        """Frequency of the ring on its own with VCTRL pinned at level, ERL_EN
-        low and the reference held low. The first call starts
-        the run, each later one moves the pin and measures after
-        START_SETTLE cycles."""
-        self.starts += 1
-        if self.running == "start":
-            since = self.clock + START_SETTLE * T0
-            commands = [f"alter vpin dc = {level:.5f}"] + self.advance("start", [], START_NEXT * T0 / T_REF,
-                                                                         self.clock)
-        else:
-            start = ["alter @verl[pulse] = [ 0 0 1 100p 100p 1 2 ]", "alter @vref[pulse] = [ 0 0 1 100p 100p 1 2 ]",
-                     f"alter vpin dc = {level:.5f}", "alter rpin 1", "destroy all", "delete all",
-                     f"stop when time > {T0:.6e}", f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}"]
-            self.running = None
-            commands = self.advance("start", start, START_FIRST * T0 / T_REF, 0.0)
-            since = (START_FIRST - START_NEXT + START_SETTLE) * T0
-        self.pipe.send(commands + ["wrdata start.dat ck vctrl"])
-        data = measure.read_wrdata(self.corner.folder / "start.dat", ["ck", "vctrl"])
-        return measure.ring_frequency(measure.edges(data["time"], data["ck"], self.vdd / 2), since)
-
-    def release_start(self):
-        """Deck parsed again, so the start runs leave no alter behind."""
-        self.running = None
-        self.pipe.send(["reset"])
-
     def pinned(self, dofs, level):
         """Figures of the last reference cycle with VCTRL pinned at level and
         edge replacement on. The first call starts the run, the later ones
@@ -139,8 +99,7 @@ class EdgeDeck:
             commands = [f"alter vpin dc = {level:.5f}"] + self.advance("pinned", [], 2, self.clock)
         else:
             # The second reference cycle after the start is off by tens of ps even with VCTRL pinned.
-            start = ([f"alterparam vctrl0={level:.5f}", "reset"]
-                     + alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", FINE_MID, 7, self.vdd)
+            start = (alter_bits("vdofs", dofs, 5, self.vdd) + alter_bits("vf", FINE_MID, 7, self.vdd)
                      + [f"alter vpin dc = {level:.5f}", "alter rpin 1", "destroy all", "delete all",
                         f"stop when time > {self.tref0:.6e}",
                         f"tran {T0 / 50:.4e} {self.tref0 + EDGE_LENGTH * T_REF:.6e}"])
@@ -178,9 +137,8 @@ class EdgeDeck:
         settled cycles before it was, likely while the node above the source
         device of a fine bit switched on charged from the LSB current."""
         # The reset parses the deck again, so a ring run does not depend on the runs before it.
-        # It keeps the mismatch draw. VREP settles over 30 to 50 ns, so the operating point
-        # starts it at the pinned level.
-        self.pipe.send([f"alterparam vctrl0={vctrl:.5f}", "reset"])
+        # It keeps the mismatch draw.
+        self.pipe.send(["reset"])
         self.rings += 1
         self.running = None
         release = self.tref0 + 3e-9
@@ -203,67 +161,27 @@ def settle_step(figures):
 
 
 def bench_edge(corner, given):
-    """Replaced-cycle error at the detector balance, with the start level,
-    the detector trim and the coarse and fine codes found on the sample in
-    its own deck, and the error judged on free-VCTRL runs of the two fine
-    codes around the balance, so the dither between them is in it. A search
-    that ends without a balance prints its cause and unmeasured = 1 in place
-    of the figure."""
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    sample = f"{corner.name} sample {seed}" if seed else f"{corner.name} without mismatch"
-    deck = EdgeDeck(corner)
-    found = {}
+    """Replaced-cycle error at the detector balance, with the detector
+    trimmed on the sample, the coarse and fine codes set from pinned runs on
+    the sample, and the error judged on free-VCTRL runs of the two fine
+    codes around the balance, so the dither between them is in it."""
+    if corner.name not in EDGE_START:
+        raise SimulationError(f"edge: no start point for corner {corner.name}")
+    coarse, vctrl = EDGE_START[corner.name]
+    deck = EdgeDeck(corner, coarse, vctrl)
     try:
-        vctrl, pin_slope = edge_start(deck, found)
         if given.ring_runs:
-            found.update(edge_search(deck, vctrl, pin_slope, given.dofs))
-        else:
-            edge_judged(deck, vctrl, pin_slope, given.dofs, found)
-        found["unmeasured"] = 0
-    except Unmeasured as problem:
-        print(f"# edge {sample}: no figure, {problem}", file=sys.stderr)
-        found.pop("replaced_error_ps", None)
-        found["unmeasured"] = 1
+            return edge_search(deck, vctrl, given.dofs)
+        return edge_judged(deck, vctrl, given.dofs)
     finally:
         deck.pipe.close()
-    return found
 
 
-def edge_start(deck, found):
-    """VCTRL where the sample's ring runs at 600 MHz on its own, from pinned
-    runs with ERL_EN and the reference low, and the detector skew
-    slope (s/V) that its frequency slope gives for the pinned runs. The
-    levels follow measure.start_secant until one lies within START_CLOSE of
-    600 MHz."""
-    spent = deck.pipe.cpu_seconds()
-    points, level, slope = [], START_VCTRL, None
-    for _ in range(START_LEVELS):
-        frequency = deck.free_frequency(level)
-        points.append((level, frequency))
-        print(f"# edge start {level:.5f} V  {frequency / 1e6:8.3f} MHz", file=sys.stderr)
-        level, found_slope = measure.start_secant(points, F_TARGET, START_STEP, START_MOVE)
-        slope = found_slope or slope
-        if slope is not None and frequency > 0 and abs(frequency - F_TARGET) <= START_CLOSE:
-            break
-    else:
-        raise Unmeasured(f"the ring did not reach 600 MHz within {START_CLOSE / 1e6:.1f} MHz at {START_LEVELS} "
-                         f"pinned start levels ({', '.join(f'{v:.4f} V {f / 1e6:.2f} MHz' for v, f in points)})")
-    deck.release_start()
-    vctrl = level
-    pin_slope = -measure.RATIO * T0 * slope / F_TARGET
-    spent = deck.pipe.cpu_seconds() - spent
-    print(f"# edge start: {vctrl:.5f} V, {slope / 1e9:.3f} GHz a V, skew {pin_slope * 1e9:.2f} ps a mV, "
-          f"CPU minutes {spent / 60:.2f}", file=sys.stderr)
-    found.update({"vctrl_start": vctrl, "start_ghz_per_v": slope / 1e9, "start_runs": deck.starts,
-                  "cpu_minutes_start": spent / 60})
-    return vctrl, pin_slope
-
-
-def edge_bracket(deck, dofs, flip, vctrl, pin_slope):
+def edge_bracket(deck, dofs, flip, vctrl):
     """Two pinned levels around the detector's decision change, at most
     EDGE_BALANCE_RUNS levels from vctrl. Until the decisions change, each
     level aims EDGE_PAST beyond the flip point along the line through the
-    two levels nearest to it (pin_slope with one level). Once they
+    two levels nearest to it (EDGE_PIN_SLOPE with one level). Once they
     change, each level aims at the flip point, held between 25 and 75 % of
     the bracket in VCTRL, or at the bracket's middle when its decisions put
     the flip outside it or the last two levels decided alike, until the
@@ -279,23 +197,14 @@ def edge_bracket(deck, dofs, flip, vctrl, pin_slope):
         else:
             print(f"# edge pinned {level:.5f} V  edges do not count, ring {'fast' if point['fast'] else 'slow'}",
                   file=sys.stderr)
-        before = pair
-        try:
-            pair = measure.pinned_bracket(points) if points else None
-        except ValueError as problem:
-            if before is None:
-                raise Unmeasured(f"pinned levels: {problem}") from None
-            # A level inside the bracket that decides against its ends shows that the skew's
-            # noise has reached the bracket's span, so the bracket ends there.
-            print(f"# edge pinned bracket ends at the skew's noise: {problem}", file=sys.stderr)
-            return (*before, points)
+        pair = measure.pinned_bracket(points) if points else None
         if pair and pair[0]["skew"] - pair[1]["skew"] <= EDGE_BRACKET:
             return (*pair, points)
         if not points:
             level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
             continue
         nearest = sorted(points, key=lambda item: abs(item["skew"] - flip))[:2]
-        first, slope = nearest[0], pin_slope
+        first, slope = nearest[0], EDGE_PIN_SLOPE
         if len(nearest) == 2 and nearest[1]["skew"] != first["skew"]:
             secant = (nearest[1]["skew"] - first["skew"]) / (nearest[1]["vctrl"] - first["vctrl"])
             slope = secant if secant < 0 else slope
@@ -313,7 +222,7 @@ def edge_bracket(deck, dofs, flip, vctrl, pin_slope):
                 share = float(np.clip((late["skew"] - flip) / (late["skew"] - early["skew"]), 0.25, 0.75))
             level = late["vctrl"] + share * span
     if pair is None:
-        raise Unmeasured(f"the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
+        raise SimulationError(f"edge: the detector decided one way at all {EDGE_BALANCE_RUNS} pinned levels")
     return (*pair, points)
 
 
@@ -338,14 +247,13 @@ def edge_calibration(deck, dofs=None):
     return (*deck.calibrate(), 0.0)
 
 
-def edge_judged(deck, vctrl, pin_slope, dofs=None, found=None):
+def edge_judged(deck, vctrl, dofs=None):
     """Codes and pinned figure from pinned runs, then the row's figure from
     free-VCTRL runs at the fine codes around the balance."""
-    found = {} if found is None else found
-    pinned, state = edge_pinned(deck, vctrl, pin_slope, dofs)
-    found.update({PINNED_NAMES.get(name, name): value for name, value in pinned.items()})
-    found.update(edge_free(deck, state))
-    return found
+    pinned, state = edge_pinned(deck, vctrl, dofs)
+    figures = {PINNED_NAMES.get(name, name): value for name, value in pinned.items()}
+    figures.update(edge_free(deck, state))
+    return figures
 
 
 PINNED_NAMES = {name: name.replace("_ps", "_pinned_ps") if name.endswith("_ps") else f"{name}_pinned"
@@ -376,13 +284,13 @@ def edge_free(deck, state):
         if code in runs:
             return
         if len(runs) >= FREE_RUNS:
-            raise Unmeasured(f"no free-run balance after {FREE_RUNS} runs")
+            raise SimulationError(f"edge: no free-run balance after {FREE_RUNS} runs")
         if not 0 <= code <= 127:
-            raise Unmeasured(f"the free-run balance lies outside the fine range at coarse code {deck.coarse}")
+            raise SimulationError(f"edge: the free-run balance lies outside the fine range at coarse code {deck.coarse}")
         level = balance["vctrl"] + (current(code) - balance["load"]) / total
         figures = deck.ring(code, state["dofs"], level, FREE_JUDGED, FREE_EXTEND, FREE_LEAD)
         if not figures["counted"]:
-            raise Unmeasured(f"free run at fine code {code} does not count eight edges a reference "
+            raise SimulationError(f"edge: free run at fine code {code} does not count eight edges a reference "
                                   f"cycle, ring {'fast' if figures['fast'] else 'slow'}")
         runs[code] = figures
         print(f"# edge free {code:3d}  pin {level:.5f} V  early {figures['early'].tolist()}  skew "
@@ -407,8 +315,6 @@ def edge_free(deck, state):
             point = max(early) + EDGE_FLIP_MARGIN
         if late and point >= min(late):
             point = min(late) - EDGE_FLIP_MARGIN
-        if early and late and max(early) < min(late) and not max(early) < point < min(late):
-            point = 0.5 * (max(early) + min(late))
         return point
 
     run(state["low"])
@@ -418,7 +324,7 @@ def edge_free(deck, state):
             low, high = pair
             share = 0.5
             if skew(high) < skew(low):
-                share = (float(np.clip(flip_point(), skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
+                share = (float(np.clip(state["flip"], skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
             run(int(np.clip(low + round(share * (high - low)), low + 1, high - 1)))
             continue
         early = decided(min(runs))
@@ -436,7 +342,7 @@ def edge_free(deck, state):
     low, high = pair
     for code in (low, high):
         if settle_step(runs[code]) > EDGE_SETTLE:
-            raise Unmeasured(f"the free-run error at fine code {code} still moved by "
+            raise SimulationError(f"edge: the free-run error at fine code {code} still moved by "
                                   f"{settle_step(runs[code]) * 1e12:.2f} ps")
     spent = deck.pipe.cpu_seconds() - spent
     print(f"# edge CPU minutes: free runs {spent / 60:.2f}", file=sys.stderr)
@@ -457,7 +363,7 @@ def edge_free(deck, state):
     return figures
 
 
-def edge_pinned(deck, vctrl, pin_slope, dofs=None):
+def edge_pinned(deck, vctrl, dofs=None):
     """Replaced-cycle error at the detector balance from pinned-VCTRL runs.
 
     The balance is interpolated between the two pinned levels that bracket
@@ -472,15 +378,12 @@ def edge_pinned(deck, vctrl, pin_slope, dofs=None):
     dofs, calibration, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
-    late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl, pin_slope)
+    late, early, levels = edge_bracket(deck, dofs, aim_flip, vctrl)
     spent.append(deck.pipe.cpu_seconds())
-    try:
-        balance = measure.pinned_balance(late, early, aim_flip, levels)
-        on_line = [dict(point, load=balance["load"] + balance["conductance"] * (point["vctrl"] - balance["vctrl"]))
-                   for point in (late, early)]
-        estimate = measure.balance_codes(*on_line, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
-    except ValueError as problem:
-        raise Unmeasured(f"pinned balance: {problem}") from None
+    balance = measure.pinned_balance(late, early, aim_flip, levels)
+    on_line = [dict(point, load=balance["load"] + balance["conductance"] * (point["vctrl"] - balance["vctrl"]))
+               for point in (late, early)]
+    estimate = measure.balance_codes(*on_line, aim_flip, deck.static + deck.coarse, FINE_MID, deck.static)
     print(f"# edge balance: VCTRL {balance['vctrl']:.5f} V, error {balance['error'] * 1e12:.2f} ps, load "
           f"{balance['load'] * 1e6:.3f} uA, {balance['error_per_volt'] * 1e9:.2f} ps a mV, g_lock "
           f"{balance['conductance'] * 1e6:.1f} uS, coarse {estimate['coarse_code']}", file=sys.stderr)
@@ -494,7 +397,7 @@ def edge_pinned(deck, vctrl, pin_slope, dofs=None):
         return currents[code, level]
 
     if not current(0) <= balance["load"] < current(127):
-        raise Unmeasured(f"the balance lies outside the fine range at coarse code {deck.coarse}")
+        raise SimulationError(f"edge: the balance lies outside the fine range at coarse code {deck.coarse}")
     low, high = fine_pair(current, balance["load"])
     raised = balance["vctrl"] + EDGE_DAC_STEP
     dac_conductance = -0.5 * sum(current(code, raised) - current(code) for code in (low, high)) / EDGE_DAC_STEP
@@ -529,11 +432,11 @@ def edge_pinned(deck, vctrl, pin_slope, dofs=None):
     return {name: value for name, value in figures.items() if math.isfinite(value)}, state
 
 
-def edge_operating_point(deck, dofs, flip, vctrl, pin_slope):
+def edge_operating_point(deck, dofs, flip, vctrl):
     """Codes of the balance from pinned runs at the start coarse code.
 
     The first level is vctrl. Each later one goes to the balance along
-    pin_slope from one level, or along the line through two, by at
+    EDGE_PIN_SLOPE from one level, or along the line through two, by at
     least EDGE_PIN_MIN from every level and at most EDGE_PIN_STEP, or by
     that step on the side of the ring's pace when no level has counted
     eight edges. The pinned runs end once a level
@@ -557,7 +460,7 @@ def edge_operating_point(deck, dofs, flip, vctrl, pin_slope):
             first, second = points[:2]
             slope = (second["skew"] - first["skew"]) / (second["vctrl"] - first["vctrl"])
         elif points:
-            first, slope = points[0], pin_slope
+            first, slope = points[0], EDGE_PIN_SLOPE
         else:
             level += -EDGE_PIN_STEP if point["fast"] else EDGE_PIN_STEP
             continue
@@ -565,11 +468,11 @@ def edge_operating_point(deck, dofs, flip, vctrl, pin_slope):
         step = math.copysign(float(np.clip(abs(step), EDGE_PIN_MIN, EDGE_PIN_STEP)), step)
         level = first["vctrl"] + step
     if len(points) < 2:
-        raise Unmeasured(f"fewer than two of {EDGE_PIN_RUNS} pinned runs counted eight edges")
+        raise SimulationError(f"edge: fewer than two of {EDGE_PIN_RUNS} pinned runs counted eight edges")
     return measure.balance_codes(points[0], points[1], flip, deck.static + deck.coarse, FINE_MID, deck.static)
 
 
-def edge_search(deck, vctrl, pin_slope, dofs=None):
+def edge_search(deck, vctrl, dofs=None):
     """Balance search at the calibrated DOFS, or at a given one (bring-up).
 
     The replaced edge comes from the reference, which the detector holds the
@@ -580,7 +483,7 @@ def edge_search(deck, vctrl, pin_slope, dofs=None):
     dofs, calibration, aim_flip = edge_calibration(deck, dofs)
     spent = [deck.pipe.cpu_seconds()]
 
-    estimate = edge_operating_point(deck, dofs, aim_flip, vctrl, pin_slope)
+    estimate = edge_operating_point(deck, dofs, aim_flip, vctrl)
     spent.append(deck.pipe.cpu_seconds())
     print(f"# edge balance estimate: coarse {estimate['coarse_code']}, fine {estimate['fine_code']}, "
           f"VCTRL {estimate['vctrl']:.4f} V, {estimate['skew_per_amp'] * 1e6:.2f} ps a uA", file=sys.stderr)
@@ -596,7 +499,7 @@ def edge_search(deck, vctrl, pin_slope, dofs=None):
     def nearest(target, low, high):
         """Code between low and high whose DAC current lies nearest target."""
         if low > high:
-            raise Unmeasured(f"the balance lies outside the fine range at coarse code {deck.coarse}")
+            raise SimulationError(f"edge: the balance lies outside the fine range at coarse code {deck.coarse}")
         if current(low) >= target or low == high:
             return low
         if current(high) <= target:
@@ -606,7 +509,7 @@ def edge_search(deck, vctrl, pin_slope, dofs=None):
 
     def ring(code):
         if len(runs) >= EDGE_RUNS:
-            raise Unmeasured(f"no balance after {EDGE_RUNS} ring runs")
+            raise SimulationError(f"edge: no balance after {EDGE_RUNS} ring runs")
         vctrl = level + (current(code) - estimate["load"]) * estimate["vctrl_per_amp"]
         figures = runs[code] = deck.ring(code, dofs, vctrl)
         if figures["counted"]:
@@ -678,9 +581,9 @@ def edge_search(deck, vctrl, pin_slope, dofs=None):
 
     for code in (low, high):
         if not runs[code]["counted"]:
-            raise Unmeasured(f"fine code {code} next to the balance does not count eight edges")
+            raise SimulationError(f"edge: fine code {code} next to the balance does not count eight edges")
         if settle_step(runs[code]) > EDGE_SETTLE:
-            raise Unmeasured(f"the error at fine code {code} still moved by "
+            raise SimulationError(f"edge: the error at fine code {code} still moved by "
                                   f"{settle_step(runs[code]) * 1e12:.2f} ps")
     error = {code: float(figures["errors"][-1]) for code, figures in runs.items() if figures["counted"]}
     settle = max(settle_step(runs[code]) for code in (low, high))

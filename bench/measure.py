@@ -439,43 +439,6 @@ def edge_run(path, vdd, t_ref, cycles=2):
             "vctrl": vctrl, "span": (float(times[-cycles - 1]), float(times[-1]))}
 
 
-def ring_frequency(ck_rise, since):
-    """Mean frequency (Hz) of the CK rises after `since`, or 0 where fewer
-    than two rises follow it, as for a ring that has stopped."""
-    ck_rise = np.asarray(ck_rise, dtype=float)
-    after = ck_rise[ck_rise > since]
-    if len(after) < 2:
-        return 0.0
-    return float((len(after) - 1) / (after[-1] - after[0]))
-
-
-def start_secant(points, target, step, move):
-    """Next VCTRL level of a search for the level where a ring runs at
-    `target`, from (vctrl, frequency) points of pinned runs, and the
-    frequency slope (Hz/V) that it used, or None without one.
-
-    With one running level the next lies `step` towards the target, with a
-    stopped ring at the last level `step` higher. From two running levels
-    the next follows the line through the two whose frequencies lie nearest
-    the target, moved by `move` at most, or by `step` towards the target
-    when that line does not rise.
-    """
-    running = [(level, frequency) for level, frequency in points if frequency > 0]
-    if not running:
-        return points[-1][0] + step, None
-    nearest = sorted(running, key=lambda point: abs(point[1] - target))
-    first = nearest[0]
-    towards = step if first[1] < target else -step
-    if len(nearest) < 2:
-        return first[0] + towards, None
-    second = nearest[1]
-    slope = (second[1] - first[1]) / (second[0] - first[0])
-    if slope <= 0:
-        return first[0] + towards, None
-    shift = float(np.clip((target - first[1]) / slope, -move, move))
-    return first[0] + shift, slope
-
-
 def pinned_point(path, vdd, t_ref):
     """Last reference cycle of a run with VCTRL pinned: counted and fast as
     edge_run gives them, and for a counted cycle the detector skew (s) and

@@ -874,22 +874,6 @@ def test_free_moves_to_the_balance_when_both_codes_decide_late():
     assert ring.codes[:2] == [41, 42] and len(ring.codes) <= edge.FREE_RUNS
 
 
-class OffsetRing(FreeRing):
-    """A ring whose detector decides early up to 5 ps of skew, as at ss_hot
-    sample 2, so the free flip lies well above the DCAL trim's zero."""
-
-    def ring(self, code, dofs, vctrl, judged, extend, lead=0):
-        figures = super().ring(code, dofs, vctrl, judged, extend, lead)
-        figures["early"] = (figures["skews"] < 5 * PS).astype(int)
-        return figures
-
-
-def test_free_search_aims_at_the_flip_between_the_decisions():
-    ring = OffsetRing({}, flip_code=47.0)
-    figures = edge.edge_free(ring, free_state(37, 38))
-    assert figures["fine_code_low"] == 44 and len(ring.codes) <= edge.FREE_RUNS
-
-
 @pytest.mark.parametrize("ring, message", [
     (FreeRing({}, counted=False), "does not count eight edges"),
     (FreeRing({}, flip_code=120.5), "no free-run balance"),
@@ -897,65 +881,6 @@ def test_free_search_aims_at_the_flip_between_the_decisions():
 def test_free_run_that_cannot_be_judged_fails(ring, message):
     with pytest.raises(common.SimulationError, match=message):
         edge.edge_free(ring, free_state(41, 42))
-
-
-class StartRing:
-    """Start runs of a ring at 600 MHz at 1.03 V and 1.4 GHz a volt, or of
-    one that stops below `stops` V."""
-
-    def __init__(self, stops=0.0, gain=1.4e9):
-        self.stops, self.gain, self.starts, self.released = stops, gain, 0, False
-        self.pipe = SimpleNamespace(cpu_seconds=lambda: 0.0)
-
-    def free_frequency(self, level):
-        self.starts += 1
-        return 0.0 if level < self.stops else 600 * MHZ + self.gain * (level - 1.03)
-
-    def release_start(self):
-        self.released = True
-
-
-def test_start_level_from_the_sample_ring():
-    ring, found = StartRing(), {}
-    vctrl, pin_slope = edge.edge_start(ring, found)
-    assert vctrl == pytest.approx(1.03) and ring.released
-    assert pin_slope == pytest.approx(-8 * T0 * 1.4e9 / (600 * MHZ))
-    assert found["start_runs"] == ring.starts <= 4
-
-
-def test_start_level_out_of_reach_gives_no_figure():
-    with pytest.raises(edge.Unmeasured, match="did not reach 600 MHz"):
-        edge.edge_start(StartRing(stops=5.0), {})
-
-
-class PinnedLevels:
-    """Pinned runs that return the given points in turn."""
-
-    def __init__(self, points):
-        self.points = list(points)
-
-    def pinned(self, dofs, level):
-        return self.points.pop(0)
-
-
-def pinned_level(vctrl, early, skew):
-    return {"counted": True, "fast": False, "vctrl": vctrl, "early": early, "skew": skew * PS,
-            "error": 30 * PS, "load": 650 * UA + 800 * UA * (vctrl - 0.934)}
-
-
-def test_bracket_ends_where_a_level_decides_against_its_ends():
-    # The fourth level lies inside the bracket of the second and third and decides against the
-    # second, as a sample at ff_cold did.
-    deck = PinnedLevels([pinned_level(0.93306, 0, 64.4), pinned_level(0.93451, 0, 2.1),
-                         pinned_level(0.93471, 1, -10.5), pinned_level(0.93447, 1, -3.0)])
-    late, early, points = edge.edge_bracket(deck, 14, 0.0, 0.93306, -50 * PS / 1e-3)
-    assert (late["vctrl"], early["vctrl"]) == (0.93451, 0.93471) and len(points) == 4
-
-
-def test_bracket_with_decisions_against_the_slope_gives_no_figure():
-    deck = PinnedLevels([pinned_level(0.934, 1, 5.0), pinned_level(0.935, 0, -5.0)])
-    with pytest.raises(edge.Unmeasured, match="pinned levels"):
-        edge.edge_bracket(deck, 14, 0.0, 0.934, -50 * PS / 1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -775,38 +775,6 @@ def test_replaced_terms_sign_of_a_late_ring():
 
 
 # ------------------------------------------------------------------------------
-# start level of the edge bench
-# ------------------------------------------------------------------------------
-
-def test_ring_frequency_known_answer():
-    rises = 1e-9 + T0 * np.arange(12)
-    assert measure.ring_frequency(rises, 4.5e-9) == pytest.approx(600e6)
-    assert measure.ring_frequency(rises, rises[-1] - 0.1e-9) == 0.0
-
-
-def linear_ring(level):
-    """600 MHz at 1.03 V, 1.4 GHz a volt."""
-    return 600e6 + 1.4e9 * (level - 1.03)
-
-
-def test_start_secant_reaches_the_target():
-    points = [(1.1, linear_ring(1.1))]
-    level, slope = measure.start_secant(points, 600e6, 0.03, 0.15)
-    assert level == pytest.approx(1.07) and slope is None
-    points.append((level, linear_ring(level)))
-    level, slope = measure.start_secant(points, 600e6, 0.03, 0.15)
-    assert level == pytest.approx(1.03) and slope == pytest.approx(1.4e9)
-
-
-def test_start_secant_stopped_ring_and_limits():
-    assert measure.start_secant([(0.6, 0.0)], 600e6, 0.03, 0.15) == (pytest.approx(0.63), None)
-    level, slope = measure.start_secant([(1.0, 400e6), (1.01, 401e6)], 600e6, 0.03, 0.15)
-    assert level == pytest.approx(1.16) and slope == pytest.approx(1e8)
-    level, slope = measure.start_secant([(1.0, 700e6), (1.03, 650e6)], 600e6, 0.03, 0.15)
-    assert level == pytest.approx(1.0) and slope is None
-
-
-# ------------------------------------------------------------------------------
 # VCTRL pattern over the reference cycle
 # ------------------------------------------------------------------------------
 
