@@ -42,8 +42,8 @@ conductances and the locked VCTRL pole, with C_V from an AC run at 1 MHz of
 the DACs, vctrl_cap and the held ring.
 
 The following table gives the bench's figures at the three corners
-(extracted dco with the other blocks schematic, runs ``signoff sim
-signoff/mdll.toml dco --corner CORNER`` on the drawn design).
+(extracted dco with shielded lanes, the other blocks schematic, the bench
+``dco`` of a clean-clone sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -54,80 +54,80 @@ signoff/mdll.toml dco --corner CORNER`` on the drawn design).
      - ff_cold
      - Limit or budget
    * - Lowest band at fine code 0 (band_low, driven 0/0)
-     - 231.11 MHz
-     - 364.69 MHz
-     - 121.57 MHz
+     - 228.31 MHz
+     - 360.69 MHz
+     - 119.76 MHz
      - at most 525 MHz
    * - Highest band at fine code 127 (band_high, driven 127/127)
-     - 830.82 MHz
-     - 873.23 MHz
-     - 794.21 MHz
+     - 820.33 MHz
+     - 863.68 MHz
+     - 784.93 MHz
      - at least 675 MHz
    * - Least overlap of adjacent bands, share of the fine range
        (band_overlap, driven at band w)
-     - 55.98 %
-     - 52.19 %
-     - 53.05 %
+     - 53.74 %
+     - 53.56 %
+     - 55.85 %
      - at least 33.34 %
    * - fmin, fmax and overlap from the table
-     - 230.28 MHz, 830.96 MHz, 51.81 %
-     - 364.52 MHz, 870.60 MHz, 50.65 %
-     - not defined, 794.31 MHz, 51.82 %
+     - 227.44 MHz, 821.34 MHz, 51.91 %
+     - 360.50 MHz, 860.79 MHz, 50.79 %
+     - not defined, 784.68 MHz, 51.85 %
      -
    * - Least-overlap band w
-     - 91
+     - 44
      - 122
      - 44
      -
    * - Largest coarse step (coarse_step_max_mhz)
-     - 5.87 MHz
-     - 5.31 MHz
-     - 6.12 MHz
+     - 5.78 MHz
+     - 5.26 MHz
+     - 6.04 MHz
      -
    * - Smallest fine range (fine_range_min_mhz)
-     - 8.01 MHz
-     - 5.76 MHz
-     - 9.27 MHz
+     - 7.92 MHz
+     - 5.72 MHz
+     - 9.14 MHz
      -
    * - VCTRL settling between the measured periods (driven_settle_mv)
-     - 0.135 mV
-     - 0.311 mV
-     - 0.122 mV
+     - 0.059 mV
+     - 0.290 mV
+     - 0.129 mV
      - within 1 mV
    * - VCTRL at 600 MHz (vctrl_lock_v)
-     - 1.034 V
-     - 1.161 V
-     - 0.936 V
+     - 1.039 V
+     - 1.168 V
+     - 0.940 V
      -
    * - Free-running conductance g_free
-     - 1136.4 uS
-     - 1007.2 uS
-     - 1289.2 uS
+     - 1141.7 uS
+     - 1011.9 uS
+     - 1294.8 uS
      -
    * - Locked conductance g_lock
-     - 670.9 uS
-     - 601.8 uS
-     - 771.1 uS
+     - 674.3 uS
+     - 604.0 uS
+     - 772.9 uS
      -
    * - Ratio g_free / g_lock
-     - 1.694 (missed)
-     - 1.674 (missed)
-     - 1.672 (missed)
+     - 1.693 (missed)
+     - 1.675 (missed)
+     - 1.675 (missed)
      - at most 1.5
    * - C_V at the preset codes
-     - 3.568 pF
-     - 3.887 pF
-     - 3.527 pF
+     - 3.636 pF
+     - 3.860 pF
+     - 3.581 pF
      -
    * - Locked VCTRL pole C_V / g_lock
-     - 5.32 ns
-     - 6.46 ns
-     - 4.57 ns
+     - 5.39 ns
+     - 6.39 ns
+     - 4.63 ns
      - at most 10 ns
-   * - CPU minutes
-     - 8.35
-     - 7.86
-     - 9.05
+   * - CPU minutes under the sign-off's load
+     - 11.4
+     - 10.8
+     - 13.0
      -
 
 At ff_cold the lowest ring-curve point (357 uA) runs at only 85.5 MHz, kicked
@@ -380,11 +380,21 @@ cycle and its error are those of the loop bench (section 2.2).
 3.2 Result
 ----------
 
-The following table gives the figure of every sample of a clean-clone
-sign-off run of the present design, with DOFS from the DCAL search
-(schematic, the bench ``edge`` of ``signoff run signoff/mdll.toml`` in
-``.ci/run``, 10 fixed-seed samples a corner). A sample that stopped gives no
-figure, which the sign-off counts as a miss.
+The edge bench of the design still starts every sample from the table of
+the schematic ring, which holds VCTRL 1.147 V at tt where the drawn ring
+locks at 1.034 V. On the drawn dco none of the 30 samples of the last
+clean-clone sign-off run gave a figure, because every pinned level decided
+one way.
+
+A start search in each sample's own deck (MDLL design failures log, section
+6, attempts 15 to 17) was merged for one clean-clone sign-off run of the
+present design (extracted dco, other blocks schematic, the bench ``edge`` of
+``signoff run signoff/mdll.toml`` in ``.ci/run``, 10 fixed-seed samples a
+corner). The run was stopped after 58 minutes, with 16 samples finished and
+none of the loop rows started, because 30 samples at 10 to 18 CPU minutes
+each would have put the whole run past 120 minutes. The search was then
+taken out of the design again. The following table gives every finished
+sample (free-VCTRL figure, CPU minutes under the sign-off's load).
 
 .. list-table::
    :header-rows: 1
@@ -395,139 +405,80 @@ figure, which the sign-off counts as a miss.
      - CPU minutes
    * - tt
      - 1
-     - 18.68
-     - 7.55
+     - 6.46
+     - 18.6
    * - tt
      - 2
-     - 18.71
-     - 8.74
+     - 5.32
+     - 15.0
    * - tt
      - 3
-     - 24.25
-     - 8.62
+     - 17.45
+     - 14.9
    * - tt
      - 4
-     - 16.79
-     - 9.42
+     - 17.68
+     - 16.5
    * - tt
      - 5
-     - 30.21 (missed)
-     - 9.79
+     - 27.84 (missed)
+     - 14.5
    * - tt
      - 6
-     - 5.79
-     - 10.04
+     - no figure, free run at fine code 74 without eight edges a cycle (ring fast)
+     - 15.5
    * - tt
      - 7
-     - no figure: no free-run balance within 6 runs
-     - not printed
+     - 22.45
+     - 12.0
    * - tt
      - 8
-     - 26.89 (missed)
-     - 8.93
+     - no figure, the same at code 69
+     - 14.2
    * - tt
      - 9
-     - 24.96
-     - 9.34
+     - 16.92
+     - 17.3
    * - tt
      - 10
+     - no figure, the same at code 38
+     - 11.2
+   * - ss_hot
+     - 1
+     - 4.62
+     - 10.6
+   * - ss_hot
+     - 2
+     - 9.15
+     - 9.9
+   * - ss_hot
+     - 3
      - 2.19
-     - 8.56
-   * - ss_hot
-     - 1
-     - 9.44
-     - 7.24
-   * - ss_hot
-     - 2
-     - no figure: ngspice time step too small
-     - not printed
-   * - ss_hot
-     - 3
-     - no figure: ngspice time step too small
-     - not printed
+     - 10.2
    * - ss_hot
      - 4
-     - no figure: ngspice time step too small
-     - not printed
+     - 3.16
+     - 11.5
    * - ss_hot
      - 5
-     - 16.39
-     - 7.38
+     - 2.11
+     - 10.7
    * - ss_hot
      - 6
-     - 27.15 (missed)
-     - 7.75
-   * - ss_hot
-     - 7
-     - no figure: no free-run balance within 6 runs
-     - not printed
-   * - ss_hot
-     - 8
-     - no figure: no free-run balance within 6 runs
-     - not printed
-   * - ss_hot
-     - 9
-     - 10.70
-     - 7.64
-   * - ss_hot
-     - 10
-     - no figure: ngspice time step too small
-     - not printed
-   * - ff_cold
-     - 1
-     - 9.85
-     - 9.08
-   * - ff_cold
-     - 2
-     - 8.26
-     - 8.54
-   * - ff_cold
-     - 3
-     - 7.82
-     - 8.66
-   * - ff_cold
-     - 4
-     - 6.28
-     - 8.91
-   * - ff_cold
-     - 5
-     - 8.68
-     - 9.37
-   * - ff_cold
-     - 6
-     - 21.53
-     - 6.94
-   * - ff_cold
-     - 7
-     - 8.11
-     - 6.88
-   * - ff_cold
-     - 8
-     - 1.93
-     - 8.79
-   * - ff_cold
-     - 9
-     - 6.47
-     - 6.74
-   * - ff_cold
-     - 10
-     - 21.27
-     - 7.34
+     - 11.57
+     - 9.5
 
-Twenty-three of the thirty samples gave a figure, and three of those miss
-25 ps (30.2 and 26.9 ps at tt, 27.2 ps at ss_hot). Every ff_cold sample
-meets the row (1.9 to 21.5 ps). Seven stopped: four at ss_hot on a time step
-too small and three (tt 7, ss_hot 7 and 8) because no free-run balance was
-found within six runs. A measured sample took 6.7 to 10.0 CPU minutes against
-the aim of 4, of which the DCAL search takes about 2. On the earlier design,
-before the erl change, the DCAL search and the preset inner nodes, eighteen
-samples gave a figure and five of them missed (up to 44.5 ps).
-
-The nominal sample gave 10.92 ps at tt and 13.74 ps at ff_cold with DOFS from
-the DCAL search, and no balance at ss_hot, on the design before the tripled
-VREP bleed (``signoff sim signoff/mdll.toml edge --corner CORNER --samples
-0`` on the dcal branch). The earlier runs and the faults of the bench are
-given in the MDLL design failures log, section 6.
+Thirteen of the sixteen samples gave a figure, and one misses 25 ps (27.84 ps
+at tt). Every ss_hot sample run meets the row with margin (2.1 to 11.6 ps),
+and the tt samples lie at 5.3 to 27.8 ps. Three tt samples end without a
+figure, because a free run away from the balance ran the ring fast, so it
+waited for the reference and did not count eight edges a cycle. ss_hot
+samples 7 to 10 and the ff_cold samples did not finish. On the drawn dco
+before the SEL and lane changes the same search gave 36.6 to 43.9 ps on three
+tt samples, 30.9 and 36.1 ps at ff_cold and 4.4 and 28.0 ps at ss_hot, so the
+changes of sections 2.3 and 7.2 took most of the error away. The samples of
+the schematic ring before it was doubled and drawn are given in the MDLL
+design failures log, section 6.
 
 4. Real-number model (model)
 ============================
@@ -670,9 +621,13 @@ START rising at 0.5/8 to 7.5/8 of the reference period. The wake error is
 the worst CK period error from the 8th to the 64th reference cycle after
 START, a ring that has stopped counting with the time since its last edge.
 
-After the wakes the reference frequency steps up and down by half a fine
-code 64 times, 48 cycles apart, and the fine code's response is averaged
-over the 64 steps (one fixed seed, 1). The loop gain and latency of the
+After the wakes the reference frequency steps up and down by one fine code
+at TRIM 4, 2048 times in each of three fixed noise seeds (1, 2 and 3, run in
+parallel, the wakes with seed 1 only). An up step lasts 48 cycles and a down
+step 49, so the pairs alternate in parity and the period-2 dither of Ki =
+8/16 averages out. The fine code's response is averaged over all 6144
+steps, and the figure of each seed alone is printed beside it, with their
+spread as ``fine_bw_spread_mhz``. The loop gain and latency of the
 sampled first-order loop whose step response fits the average best give the
 fine-loop bandwidth as the -3 dB frequency of g z^-L / (1 - z^-1 + g z^-L).
 The detector's timing noise and the random jitter estimate come from the
@@ -684,9 +639,9 @@ step.
 4.4 Result
 ----------
 
-The following table gives the model's figures on the drawn design (model,
-its ring fitted to the extracted dco, runs ``signoff sim signoff/mdll.toml
-model --corner CORNER``).
+The following table gives the model's figures on the present design (model,
+its ring fitted to the extracted dco, the bench ``model`` of a clean-clone
+sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -697,72 +652,83 @@ model --corner CORNER``).
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 0.912 %
-     - 0.866 %
-     - 0.893 %
+     - 0.812 %
+     - 0.995 %
+     - 0.860 %
      - at most 1 %
-   * - Fine-loop bandwidth from the step response (fine_bandwidth)
-     - 2.15 MHz
-     - 3.70 MHz
-     - 1.83 MHz (missed)
+   * - Fine-loop bandwidth from the step response, three seeds (fine_bandwidth)
+     - 2.259 MHz
+     - 2.649 MHz
+     - 2.092 MHz
      - 2 to 4 MHz
+   * - Spread of the three seeds' figures (fine_bw_spread_mhz)
+     - 0.118 MHz
+     - 0.036 MHz
+     - 0.081 MHz
+     - under 0.2 MHz aimed at
    * - Bandwidth from the closed form (fine_bw_formula_mhz)
-     - 10.06 MHz
-     - 10.55 MHz
-     - 7.59 MHz
+     - 9.89 MHz
+     - 10.72 MHz
+     - 8.56 MHz
      -
    * - Loop gain, fitted and from the closed form
-     - 0.138, 0.350
-     - 0.200, 0.362
-     - 0.122, 0.297
+     - 0.143, 0.347
+     - 0.161, 0.366
+     - 0.135, 0.317
      -
    * - Random jitter estimate (random_jitter, tt only)
-     - 1.876 ps
-     - 1.669 ps
-     - 2.213 ps
+     - 1.863 ps
+     - 1.620 ps
+     - 2.168 ps
      - at most 8 ps (stretch 6 ps)
    * - Detector input rms from the noise budget (detector_sigma_ps)
-     - 3.95 ps
-     - 3.55 ps
-     - 4.67 ps
+     - 3.92 ps
+     - 3.45 ps
+     - 4.58 ps
      -
    * - Ki and latency, read from the RTL
      - 8, 1
      - 8, 1
      - 8, 1
      -
-   * - TRIM code
+   * - TRIM code, gain-trim target 34 counts
      - 7
      - 7
-     - 6
+     - 7
      -
    * - Fine and coarse code at lock
-     - 78, 71
-     - 55, 49
-     - 82, 85
+     - 58, 73
+     - 85, 50
+     - 54, 87
      -
    * - Locked fine step (fine_step_locked_khz)
-     - 155.9 kHz
-     - 144.8 kHz
-     - 156.4 kHz
+     - 153.1 kHz
+     - 142.6 kHz
+     - 164.0 kHz
      -
    * - Held DAC current 60 ns after a wake, share of the driven one
      - 0.99998
      - 0.99909
-     - 1.0001
+     - 1.00014
      -
-   * - CPU minutes of the bench, up to seven runs sharing the machine
-     - 17.3
-     - 13.7
-     - 15.3
+   * - CPU minutes of the bench under the sign-off's load
+     - 34.2
+     - 32.6
+     - 35.6
      -
+
+fine_bandwidth is met at every corner with three seeds of 2048 steps, but
+not near the 3 MHz aimed at, because TRIM is at its top code at every corner
+(MDLL design failures log, section 21, attempts 9 to 14). wake_error at
+ss_hot rose from 0.866 % on the drawing before the SEL and lane changes to
+0.995 %, which leaves 0.005 % of margin. The cause has not been traced.
 
 wake_error is met at every corner, but with less margin than on the
 schematic ring before it was doubled (0.424, 0.541 and 0.768 %). With the
 fine DAC dumping into VREP and the first bleed it read 1.58 and 2.21 % at tt
 and ss_hot, because VREP's slow return after the off-state held the DAC
 current about 0.14 % low at the read (MDLL design failures log, section 25).
-fine_bandwidth misses at ff_cold. The figure has moved by about 1 MHz with
+With one seed of 64 steps fine_bandwidth moved by about 1 MHz with
 every change of the lock point in this work (1.94, 3.48 and 1.87 MHz on the
 schematic before the ring was doubled, 2.54, 3.82 and 2.48 MHz before the
 DCAL search, 3.05 MHz at tt with the bleed doubled). The model
@@ -774,9 +740,11 @@ design failures log, sections 9, 10, 21 and 25.
 --------------------------------------
 
 After its 48-cycle lock run the loop bench steps the reference period so
-that the lock code should move by 12 codes towards mid-scale, sized from the
-lock balance at the presets, and runs 40 more reference cycles at 50 steps a
-ring cycle. A fine loop cannot be stepped through its own code without a
+that the lock code should move by 36 codes towards mid-scale, sized from the
+lock balance at the presets, and runs 102 more reference cycles at 50 steps
+a ring cycle, enough for the filter's slew of Ki/16 code a cycle, its
+latency and a 16-cycle settled window. The aimed code must stay at least 16
+codes inside the fine range, or the bench stops. A fine loop cannot be stepped through its own code without a
 change of the RTL, and a step of the coarse code would break the merged
 held-code deck, so the step is one of the reference period. The lock
 figures and the replaced-cycle terms are taken from the record cut at the
@@ -787,8 +755,10 @@ run's mean VCTRL, and the charge table so that the DAC current at the lock
 code meets the ring's charge per cycle and R_L. The model then runs the same
 lock and the same step. The model error (``loop.model_error_pct``) is the
 largest difference of the two fine-code responses after the step, each taken
-from the mean of its own 16 codes before the step and smoothed with a 4-cycle
-moving mean, in % of the step's size of 12 codes. The mean removes the
+from the mean of its own 16 codes before the step and averaged in blocks of
+8 cycles over the whole window after it, in % of the step's size of 36
+codes. One code is then 2.8 % of the figure, against 8 % with the 12-code
+step used before (MDLL design failures log, section 32). The mean removes the
 bang-bang dither, whose phase follows differences of a picosecond, and the
 reference to each loop's own lock mean removes a lock-code offset, which the
 fit already puts on the transistor's.
@@ -1483,8 +1453,55 @@ leaves the 20 % to 80 % band and comes back to the same side nowhere.
 
 SEL is set by the rise of PRE_CKB, the fast edge of the PRE restorer's
 complement, and COUNT reaches the select flop retimed on the falling CK edge
-(MDLL design failures log, section 23). The following table gives the
-figures of the present design (schematic, runs ``signoff sim
+(MDLL design failures log, section 23). The select flop has one slave for
+each output phase, opened by the same clock edge, and SEL and SELB are
+driven side by side (section 29 there). The bench also records SELB and
+PH_P and prints, for each SEL pulse, its set and clear edges against the
+mux output (PH_P), the restored CK, the PRE_P fall, the REFR_P rise at the
+mux and the next PRE_P fall, and SELB's skew against SEL. The following
+table gives these at lateness 0 on the present drawing (extracted dco,
+``signoff sim signoff/mdll.toml erl_timing --corner CORNER``, 3.7 and 5.7
+CPU minutes). The ss_hot run of the present drawing stops with ngspice's
+time step too small in its second free-ring run, and its column is that of
+the drawing before the lanes were shielded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - SEL set after the PH_P fall
+     - 129.2 ps
+     - 179.8 ps
+     - 83.8 ps
+   * - SEL set ahead of the REFR_P rise at the mux
+     - 442.9 ps
+     - 388.9 ps
+     - 492.0 ps
+   * - SEL clear after the replaced PH_P rise
+     - 164.9 ps
+     - 240.4 ps
+     - 100.8 ps
+   * - SEL clear ahead of the next PRE_P fall
+     - 295.7 ps
+     - 223.8 ps
+     - 371.0 ps
+   * - SELB against SEL, set and clear
+     - -11.8 and -7.5 ps
+     - -18.8 and +5.1 ps
+     - -13.5 and -9.6 ps
+   * - Eight CK edges in every later period, lateness 0 to 0.8 ns
+     - yes, no partial pulse
+     - yes, one partial pulse at 0.3 ns
+     - yes, no partial pulse
+
+SELB followed SEL by 48 and 57 ps at tt and by 58 and 80 ps at ss_hot
+before, and the mux output floated between the two.
+
+The following table gives the figures of the erl before that change, on the
+schematic dco before it was doubled (runs ``signoff sim
 signoff/mdll.toml erl_timing --corner CORNER``, 1.2 to 1.6 CPU minutes). The
 SEL setup is SEL's rise ahead of the ring's PRE_CK rise at lateness 0, at the
 restorer outputs.
@@ -1693,6 +1710,18 @@ the reference with the ring's own. The following table gives its figures
      - 40.8 ps
      -
 
+Before its transient the bench reads the extraction and prints the five
+largest couplings between a ring net (PH, PRE, the stage outputs, SEL, SELB
+and the mux's inner nodes) and a replica net (REFR, the replica stages and
+the input stage), with the largest as ``ring_replica_max_ff``. With the
+schematic dco it says so and prints no figure. On the present drawing the
+five are SELB to REFR_P 0.33 fF, SELB to REFR_N 0.31 fF, the B half's inner
+nodes to REFR_P and REFR_N 0.25 fF each and PH_N to REFR_P 0.17 fF, all
+inside the mux cell, where the SEL and SELB lines cross the input tracks.
+Between the feedback lanes and risers of ring and replica the largest is
+0.060 fF (PRE_N to REFR_N), against 1.19 fF (PRE_P to REFR_N) before each
+lane ran between VSS shields (``signoff extract signoff/dco.toml dco``).
+
 The replaced edge meets its budget at every corner. The VCTRL step misses
 its budget at every corner, on this bench's 1 pF stand-in for VCTRL. Before
 the inner nodes were preset it was under 0.1 mV. The B half of the mux now
@@ -1705,9 +1734,10 @@ design failures log, section 23). With SEL 0.1 ns ahead the replaced edge is
 -10.4 ps at ss_hot, against -35.7 ps before the inner nodes were preset.
 
 The regulator draws about 150, 132 and 206 uA from VDD at tt, ss_hot and
-ff_cold in the on-state (first build of the regulator). With EN low its bias,
-tail, bleed and pass device stop and VREP keeps its level on the 10 pF. Its
-off-state current has not been measured, since the power bench is not built. The fine DAC dumps its unused current
+ff_cold in the on-state (first build of the regulator). It has no enable,
+and with VCTRL at VDD the whole dco draws 281, 258 and 335 uA in the
+off-state (the vrep_wake bench of an enable's branch run on the present
+regulator, MDLL design failures log, section 31). The fine DAC dumps its unused current
 into VREP (section 7.9). The earlier figures and the regulator attempts are
 given in the MDLL design failures log, sections 17 and 19.
 
@@ -2333,28 +2363,31 @@ The following table gives its figures (extracted dco).
      - ff_cold
      - Limit
    * - Ring frequency at VCTRL 1.30 V (ring_top)
-     - 971.57 MHz
-     - 740.08 MHz
-     - 1266.4 MHz
+     - 960.71 MHz
+     - 731.72 MHz
+     - 1250.99 MHz
      - at least 675 MHz
    * - VCTRL mean
-     - 1.2999 V
-     - 1.2999 V
-     - 1.2989 V
+     - 1.3000 V
+     - 1.2998 V
+     - 1.2988 V
      - 1.30 V within 2 mV
    * - Current through R_L into the ring
      - 0.417 mA
-     - 0.333 mA
+     - 0.332 mA
      - 0.535 mA
      -
    * - CPU minutes
-     - 3.8
-     - not recorded
-     - not recorded
+     - 3.7
+     - 3.7
+     - 2.9
      -
 
-The first drawing, at the widths the ring had before, gave 697.8, 516.5 and
-922.8 MHz (MDLL design failures log, section 26). The following table gives
+The table comes from the clean-clone sign-off run of the drawing with
+shielded lanes. Before the shields the ring ran at 971.57, 740.08 and
+1266.4 MHz, so the shields cost about 1.2 % at every corner. The first
+drawing, at the widths the ring had before, gave 697.8, 516.5 and 922.8 MHz
+(MDLL design failures log, section 26). The following table gives
 the ratio of the extracted ring's frequency to the bare schematic's, with
 every wire load removed, at the same supply current (ring curves of
 ``signoff sim signoff/mdll.toml dco --corner CORNER``, with and without
@@ -2382,8 +2415,8 @@ every wire load removed, at the same supply current (ring curves of
 
 The bare schematic runs faster than the schematic with its former wire
 estimates, so these ratios lie below the 0.80 to 0.83 of the first drawing
-against the estimated schematic. replaced_error has not been measured on the
-drawn dco yet: the edge samples of the sign-off run give it.
+against the estimated schematic. The ratios were taken on the drawing before
+the shields. replaced_error on the drawn dco is in section 3.2.
 
 10. Logic flow (flow)
 =====================
@@ -2398,7 +2431,9 @@ extraction rules and a 5 % derate. REF_CK is timed at 75 MHz, and COUNT at
 after the rising REF_CK edge, and the other ports get 20 % of the period
 outside the block. violations adds the detailed-route violations, the
 unrouted signal nets and the antenna nets and pins. The following table
-gives its figures (routed logic with extracted wiring).
+gives its figures (routed logic with extracted wiring, ``signoff sim
+signoff/mdll.toml flow`` on the RTL with the gain-trim target's reset value
+at 34).
 
 .. list-table::
    :header-rows: 1
@@ -2407,22 +2442,22 @@ gives its figures (routed logic with extracted wiring).
      - Value
      - Limit
    * - Worst setup slack, slow corner (logic_setup_slack)
-     - 0.2509 ns
+     - 0.2541 ns
      - at least 0 ns
    * - Worst hold slack, fast corner (logic_hold_slack)
-     - 0.0899 ns
+     - 0.0906 ns
      - at least 0 ns
    * - Setup slack at the fast corner, hold slack at the slow corner
-     - 2.6436 ns, 0.2719 ns
+     - 2.6387 ns, 0.2373 ns
      -
    * - Route violations, unrouted nets, antenna nets (logic_route)
      - 0
      - 0
    * - Cells (without fill and taps), cell area, utilisation
-     - 3059, 31356 um2, 42 %
+     - 3056, 31140 um2, 42 %
      -
    * - CPU and wall minutes of the flow at two threads
-     - 9.8, 5.9
+     - 11.4, 6.9
      -
 
 The worst setup path runs from OFF through LOCK into REG_RDATA, a flop on

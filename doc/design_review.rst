@@ -658,7 +658,130 @@ which eased no limit.
        0.8 mV (MDLL bench record, section 7.9). The loops at tt and ss_hot
        lock with their codes near 31 to 38 (section 2.3 there).
 
-7. Fixes not yet built
+7. Review of the drawn dco in the loop
+======================================
+
+With the dco drawn and every bench on its extraction, the loop that locked
+on the schematic lost lock at tt and ff_cold. The run was read edge by edge,
+the pending list was read against the rows met before, and the drawn dco,
+its extraction and the waveforms were read once more without simulation.
+The following table gives the nine findings. None of them eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - Lock lost on the extracted dco. The replaced cycle is +33 ps at tt,
+       +25 ps at ff_cold and -10 ps at ss_hot, so lock_typical fails at tt
+       (peak 37.8 ps) and lock_corners at ff_cold (28.9 ps). The loop puts
+       +23.6 ps in the eighth own cycle, where the ring's and the replica's
+       feedback lanes run side by side (PRE_P to REFR_N 1.19 fF, PRE_N to
+       REFR_P 0.97 fF), and +12.3 ps in the mux difference.
+     - serious
+     - Each met3 lane between two VSS shields, the ring's pair nearest its
+       row, met2 VSS guards beside every mux riser, lane lengths matched.
+       Built. Couplings between the lanes and risers of ring and replica are
+       0.06 fF at most. The couplings inside the mux cell stay up to
+       0.33 fF, because the SEL and SELB lines cross its input tracks.
+       Most of the eighth-cycle term came from R50, not from the lanes
+       (MDLL design failures log, section 28).
+     - dco_skew printing the five largest ring-to-replica couplings of the
+       extraction; the loop bench at every corner with the replaced-cycle
+       terms (MDLL bench record, sections 2.3 and 7.3).
+   * - R43
+     - VCTRL carries a pattern locked to the reference. The replica passes
+       the reference's falling edge, REFR falls 0.19 ns after ring edge 5
+       and toggles the mux's disabled B half on VCTRL, and the ring's own
+       periods follow the dip.
+     - moderate
+     - A one-shot on the reference rise in refbuf moved the return edge but
+       not its charge, so the pattern grew (4.13 to 4.44 mV at tt), and it
+       broke erl's clear for a late ring at ff_cold. Not kept. Keeping REFR
+       off the B inputs while SEL is low, a change of the drawn mux, is not
+       built (MDLL design failures log, section 30).
+     - The loop bench printing VCTRL at every CK rise by its place in the
+       reference cycle (vctrl_pattern_mv, MDLL bench record, section 2.3).
+   * - R44
+     - The edge bench gives no value, because its start table holds the
+       schematic ring's VCTRL (1.147 V at tt against 1.034 V on the drawn
+       ring).
+     - serious
+     - Each sample finds its start level in its own deck by pinned
+       free-ring runs, and every run starts its operating point at its
+       pinned level. Built and run once in a clean-clone sign-off run, then
+       taken out again, because a sample cost 10 to 18 CPU minutes and the
+       30 samples would have put the sign-off past 120 minutes (MDLL design
+       failures log, section 6, attempts 15 to 18). The design's bench still
+       holds the table.
+     - The edge bench at every corner on the 10 samples: 13 of the 16
+       samples finished in that run gave a figure (MDLL bench record,
+       section 3.2).
+   * - R45
+     - The replica regulator has no enable and draws about 280 uA at tt
+       with the loop off, against the 50 uW off-state row.
+     - serious
+     - An enable that cuts bias, tail and bleed and pulls VREP to VDD met
+       the off current (0.1 uA at tt) in a branch, but VREP took 140 to
+       286 ns to return, more than without the enable, and the model bench
+       was not run on it. Not built (MDLL design failures log, section 31).
+     - A review bench of the off current and the wake (vrep_wake) in that
+       branch; the power and wake benches are not built.
+   * - R46
+     - Two model rows are judged below their resolution. The reference step
+       moves the fine code 10 to 12 codes, so one code is 8 to 10 % of the
+       20 % model_agreement row, and fine_bandwidth moves about 1 MHz with
+       the noise seed.
+     - moderate
+     - A 36-code reference step compared on 8-cycle block means over the
+       window after it. 2048 steps in each of three noise seeds in odd-length
+       pairs, with the spread printed, and the gain-trim target raised from
+       30 to 34 counts. Built. No single target centres the bandwidth near
+       3 MHz, because TRIM is at its top code at tt and ss_hot (MDLL design
+       failures log, sections 21 and 32).
+     - The loop bench's step run and the model bench over three seeds
+       (MDLL bench record, sections 4.4 and 4.5).
+   * - R47
+     - A met row went back into the pending list. lock_typical was met and
+       then failed at tt, and its pending row kept CI green.
+     - serious
+     - A row once met never enters the pending list. The lock rows leave
+       it once they are met again.
+     - The pending list read against the rows met before.
+   * - R48
+     - Neither circuit fault moves a model row.
+     - moderate
+     - A circuit slip that moves wake_error, aimed at the shortest bench
+       that shows it. Not built.
+     - signoff faults.
+   * - R49
+     - Nothing observes the replaced cycle. DOFS cancels the comparator
+       only, the mux difference changes sign across corners and each redraw
+       moves the wiring term.
+     - serious
+     - The cycle comparator of the plan's section 1.3. Not built.
+     - The edge bench after calibration on the 10 samples at every corner.
+   * - R50
+     - SEL switches inside a mux transition. erl sets it about 0.1 ns into
+       the mux edge that PRE launches and clears it 0.24 to 0.39 ns after
+       REFR's rise, and SELB follows SEL by 48 to 80 ps, so the mux output
+       floats between the two.
+     - serious
+     - SEL and SELB from two slaves of one select flop, opened by the same
+       clock edge, within about 20 ps of each other. Built. Timing both
+       edges from the restored CK was tried and failed, because CK comes
+       500 ps after the mux output and no CK edge marks a quiet window
+       (MDLL design failures log, section 29).
+     - erl_timing printing SEL's and SELB's edges against the mux
+       transitions at every corner, and the loop at every corner (MDLL
+       bench record, sections 2.3 and 7.2).
+
+8. Fixes not yet built
 ======================
 
 The fixes and covers that are not built on the present design are given in
@@ -673,7 +796,10 @@ the following list. Each of them is open.
   (frequency and charge per cycle), and model_agreement is met on a
   reference step (MDLL bench record, section 4.5), but the slope keeps the
   free-running tables' value.
-- An enable for the replica regulator (R37), a port change of the dco,
-  without which power_off cannot be met.
+- An enable for the replica regulator (R37 and R45), a port change of the
+  dco, without which power_off cannot be met.
+- REFR kept off the mux's disabled half (R43), the edge bench's start search
+  at a cost the sign-off can carry (R44), the circuit fault that moves
+  wake_error (R48) and the cycle comparator (R49).
 - A way to stop the ring during the DOFS search in the circuits (R30). The
   search runs with the ring free, while the plan and the model stop it.

@@ -912,6 +912,49 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
      - The error did not settle, because VREP settles over 30 to 50 ns
      - the same
      - no, the limit is 4
+   * - 15
+     - Each sample finds its start level in its own deck, from pinned
+       free-ring runs with the reference held, by a secant on the ring
+       frequency to within 1 MHz of 600 MHz, in place of the start table of
+       the schematic ring (R44); every pinned and free run starts its
+       operating point at its own pinned level, so VREP no longer drifts
+       from the old start
+     - drawn dco before the SEL and lane changes: tt without mismatch
+       34.15 ps (start 1.03296 V against 1.034 V in the loop, DOFS 14,
+       coarse 72, fine 40/41, 10.3 CPU minutes). tt samples 1 to 3 43.88,
+       37.40 and 36.62 ps, ff_cold samples 1 and 2 36.09 and 30.86 ps,
+       ss_hot samples 1 and 2 4.38 and 27.98 ps, 9.1 to 14.0 CPU minutes a
+       sample
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 3 -j
+       1`` in a branch, ff_cold 1 and ss_hot 2 rerun by hand on their own
+       sign-off header and netlist
+     - in the branch
+   * - 16
+     - A pinned level inside the bracket that decides against its ends
+       closes the bracket at the skew's noise
+     - ff_cold sample 1 stopped with "decisions do not rise once" before,
+       36.09 ps after
+     - the same
+     - yes
+   * - 17
+     - Between two free runs that decide apart, the next one aims at the
+       flip that their own decisions place rather than at the trimmed zero
+     - ss_hot sample 2 found no free-run balance in 6 runs before (the
+       detector decided early up to +14.8 ps of skew), 27.98 ps after on
+       the sixth run
+     - the same
+     - in the branch
+   * - 18
+     - 15 to 17 on the present design (SEL and SELB from one stage,
+       shielded lanes)
+     - tt samples 1 to 10: 6.46, 5.32, 17.45, 17.68, 27.84, no figure,
+       22.45, no figure, 16.92, no figure (the three without a figure ran
+       fast at a free code away from the balance); ss_hot samples 1 to 6:
+       4.62, 9.15, 2.19, 3.16, 2.11 and 11.57 ps; 9.5 to 18.6 CPU minutes a
+       sample under the sign-off's load
+     - clean-clone sign-off run, stopped after 58 minutes
+     - no, because 30 samples at this cost put the sign-off past 120
+       minutes
 
 The error left once the detector balances within a few ps is the path term,
 the replaced edge passing the mux early and the VCTRL ripple (section 5). In
@@ -1001,6 +1044,20 @@ stop on a time step too small and three samples find no free-run balance, a
 sample takes 6.7 to 10.0 CPU minutes against an aim of 4, the DCAL search
 keeps the flip up to one DOFS step on the early side, and the slow-start
 fault is open.
+
+On the drawn dco the start table of the schematic ring held VCTRL 1.147 V at
+tt, where the drawn ring locks at 1.034 V, so every pinned level decided one
+way and none of the 30 samples gave a figure. With the start found in each
+sample's own deck (attempts 15 to 17) every sample run gave a figure. A
+sample takes 9 to 14 CPU minutes on a lightly loaded machine and 10 to 18
+in the sign-off run, against 5 aimed at: the DCAL search 2.9 to
+4.7, the pinned levels and operating points 2.0 to 3.7, each free run 1.0 to
+1.5 (four on most samples) and the start search 0.4 to 0.8. The free balance
+lies 3 to 9 codes above the pinned pair on every sample, so the first two
+free runs are always spent. Correcting the first free pair for that offset
+is the next step on the bench's time, and the search comes back into the
+design once a sample fits in about 6 CPU minutes. The figures of attempt 18
+are in the bench record, section 3.2.
 
 7. Band range at the corner crossings
 =====================================
@@ -2233,6 +2290,57 @@ sign-off run's parameter file with the RTL reset values changed in a copy).
        steps, so it cannot yet show that the change is right
      - scratch known-answer script
      - no
+   * - 9
+     - Up and down steps of a pair last 48 and 49 cycles, so the pairs
+       alternate in parity and the period-2 dither averages out;
+       half-code step, 64 steps
+     - 2.35, 2.38 and 2.44 MHz at tt over seeds 1 to 3
+     - rerun
+     - yes
+   * - 10
+     - 9 with 512 steps
+     - 3.05, 1.99 and 2.96 MHz at tt over seeds 1 to 3, a bootstrap
+       deviation of about 0.3 MHz
+     - rerun
+     - no
+   * - 11
+     - 9 with a one-code step at TRIM 4, 2048 steps in each of three noise
+       seeds, fitted to all 6144 together
+     - 2.259, 2.649 and 1.940 MHz at tt, ss_hot and ff_cold (ff_cold
+       missed), seed spreads 0.116, 0.143 and 0.169 MHz
+     - the model bench at tt and ss_hot, rerun at ff_cold
+     - yes
+   * - 12
+     - Gain-trim target swept from 14 to 40 counts to map it to TRIM
+     - tt: 22 gives TRIM 3, 26 gives 6, 30 and above 7. ss_hot: 18 gives
+       1, 22 gives 4, 26 and above 7. ff_cold: 22 gives 2, 26 gives 4, 30
+       gives 6, 34 and above 7
+     - rerun, one pair of steps
+     - information only
+   * - 13
+     - 11 with the gain-trim target raised from 30 to 34 counts (a reset
+       value of the register block)
+     - pooled 2.259, 2.649 and 2.092 MHz, wake_error 0.912, 0.866 and
+       0.929 % (seed 1)
+     - the model bench at tt and ss_hot, rerun at ff_cold
+     - yes
+   * - 14
+     - 13 with Ki 10
+     - 2.879, 3.091 and 2.686 MHz (seed 1, 2048 steps), wake_error 0.941,
+       0.849 and 0.768 %
+     - rerun
+     - no, because a Ki change alters the transistor loop and its lock
+       rows, which were not rerun
+
+With attempts 9, 11 and 13 the row's figure is resolved to about 0.15 MHz
+(the spread over three seeds is printed) and lies inside the 2 to 4 MHz
+window at every corner, but not near 3 MHz. No single target centres the
+corners. At a given target ss_hot takes the highest TRIM and ff_cold the
+lowest, while ss_hot already has the widest bandwidth (the smallest detector
+sigma, 3.55 ps) and ff_cold the narrowest (4.67 ps). A lower target widens
+the spread between the corners, and a higher one cannot raise tt or ss_hot
+past TRIM 7. The figures of the sign-off run are in the bench record,
+section 4.4.
 
 The next step is a larger fine LSB, so that the raised target puts TRIM near
 mid-range again, together with a bandwidth measurement whose scatter a
@@ -2707,7 +2815,291 @@ signoff/mdll.toml loop --corner CORNER``).
      - ``signoff sim signoff/mdll.toml loop --corner tt --schematic``
      - no, judges nothing
 
+   * - 5
+     - Four met3 lanes at 0.65 um pitch with a VSS shield on each side of
+       every lane, the ring's pair nearest its row, and met2 VSS guards
+       beside every mux riser (R42); lane lengths still matched
+     - PRE_P to REFR_N 0.029 fF and PRE_N to REFR_P under 0.01 fF; tt
+       locked 0, settle 48, peak 30.59 ps (eighth +18.34, mux +8.89 ps)
+     - ``signoff extract signoff/dco.toml dco`` and the loop bench at tt in
+       a branch
+     - yes
+   * - 6
+     - SEL and SELB from one stage (section 29), on the drawing of 3
+     - tt locked, settle 7, peak 5.89 ps; detector skew +1.12, mux
+       difference -8.41, eighth cycle +3.52, own mean +0.24 ps
+     - the loop bench at tt in a branch
+     - yes
+   * - 7
+     - 5 and 6 together, the present design
+     - @@LOOP7@@
+     - clean-clone sign-off run
+     - yes
+
 The bare schematic holds the eighth-cycle term near +4 ps, so the +20 ps
-that the drawn ring adds at tt comes from its wiring. Whether the lane
-coupling above is all of it has not been tested yet. Separating or
-shielding the PRE and REFR lanes is the next attempt.
+that the drawn ring added at tt came from its wiring. The shielded lanes
+took about 5.5 ps of it. Diagnostic runs on the extracted tt netlist, with
+capacitors moved to VSS in a copy and the loop run for 24 cycles from the
+same presets, showed that the remaining couplings between ring and replica,
+most of them inside the mux cell, carry about 3 ps of the mux difference and
+none of the eighth cycle, and the SEL and SELB wiring about 5 ps of the mux
+difference. The rest of the eighth-cycle term came from SELB switching about
+50 ps after SEL (attempt 6). While neither mux half pulled the output, the
+node floated, which showed as a kink in PH_N during the ring's eighth own
+cycle. The couplings inside the mux cell (SELB to REFR_P 0.33 fF, the B
+half's inner nodes to REFR 0.25 fF) stay above 0.1 fF, because the SEL and
+SELB lines cross the input tracks of the cell. dco_skew prints the five
+largest.
+
+29. SEL edges against the mux transitions
+=========================================
+
+SEL was set on the falling PRE about 0.1 ns into the mux edge that PRE
+launches and cleared 0.24 to 0.39 ns after REFR's rise, and SELB followed SEL
+through one more inverter, 48 and 57 ps later at tt and 58 and 80 ps at
+ss_hot. Timing both edges from the restored CK was tried first, since CK
+follows the mux output. The restored CK falls 500 to 550 ps after PH_P and
+the set path adds 230 to 280 ps, so SEL rose only 66 to 83 ps ahead of REFR_P
+at the mux at tt, and at ss_hot the reference reached the mux first and the
+ring was held for a reference period. Cleared from CK's rise, SEL fell 340 to
+384 ps after CK, when PRE_P was already falling, and the clear launched the
+ring's next edge. The mux output moves for most of each 0.82 ns half period,
+so no CK edge marks a quiet window. At both SEL edges the two halves of the
+mux are driven to the same level, so what the swap needs is that SEL and SELB
+move together. The select flop now has one slave for each output phase, both
+opened by the same clock edge, and drives SEL and SELB side by side. The
+following table gives the attempts (erl_timing copies at lateness 0 on the
+extracted dco, except where a sign-off bench is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - SEL set from the CKB rise (CK's fall), cleared by a NAND3 of arm,
+       REFR_CK and CK, CK added as a port of erl
+     - set 535 ps after the PH_P fall and 66 ps ahead of REFR_P at tt;
+       clear 384 ps after CK rose; at ss_hot the reference came first
+     - erl_timing deck by hand
+     - no
+   * - 2
+     - 1 with larger drivers, CK as the last NAND3 input
+     - 83 ps ahead of REFR at tt, clear 340 ps after CK; ring held at
+       ss_hot
+     - the same
+     - no
+   * - 3
+     - The old set and clear, a flop with two slaves, rst_b passed from
+       clr_b through a transmission gate
+     - SELB against SEL +15 ps at the set and -55 ps at the clear, tt
+     - the same
+     - no
+   * - 4
+     - 3 resized
+     - -26 and +37 ps at tt
+     - the same
+     - no
+   * - 5
+     - 3 resized
+     - -6 and -9 ps at tt, -16 and -13 ps at ss_hot; at ss_hot a ring
+       0.3 ns late gave one CK edge in the next period, because the loaded
+       clr_b outlasted the short PRE_CK pulse and SEL was set again
+     - ``signoff sim signoff/mdll.toml erl_timing --corner ss_hot``
+     - no
+   * - 6
+     - rst_b inverted from rst, so clr_b carries a light load
+     - every lateness passes at ss_hot; skew -47 and +106 ps at ss_hot
+     - the same
+     - no
+   * - 7
+     - 6 resized, SELB loaded by a dummy equal to the hold input on SEL
+     - skew -14.5 and -7.6 ps at tt, -18.8 and +5.1 ps at ss_hot, -15.9
+       and -6.4 ps at ff_cold; eight CK edges in every later period at
+       every lateness from 0 to 0.8 ns at the three corners
+     - ``signoff sim signoff/mdll.toml erl_timing --corner CORNER``
+     - yes
+
+With attempt 7 the tt loop locks with a peak of 5.89 ps (section 28,
+attempt 6). A ring 0.3 ns late still leaves one partial CK pulse at ss_hot,
+as before.
+
+30. VCTRL pattern locked to the reference
+=========================================
+
+VCTRL dips after each replaced edge and again four ring cycles later, and
+the ring's own periods follow it. The second dip comes from the reference's
+falling edge, which the replica passes, so REFR falls 0.19 ns after ring
+edge 5 and toggles the disabled B half of the mux, whose data devices sit on
+VCTRL. The loop bench now prints VCTRL at every CK rise by its place in the
+reference cycle, averaged over the last 16 cycles with each cycle's own mean
+taken off (vctrl_pattern_mv, the peak to peak). The following table gives
+the attempt (loop bench at tt, extracted dco, before the SEL and lane
+changes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - None (the design of section 28, attempt 3)
+     - vctrl_pattern_mv 4.13, VCTRL at edges 1 to 8 -1.27, +0.55, +1.13,
+       +1.51, -2.62, -0.60, +0.39, +0.92 mV; own periods 1656 to 1669 ps
+     - ``signoff sim signoff/mdll.toml loop --corner tt``
+     - the reference
+   * - 2
+     - REF_P and REF_N as a pulse of 1.30, 1.79 and 0.94 ns (tt, ss_hot,
+       ff_cold) from the rising REF edge, made in refbuf by a NAND and a
+       delay chain off the clock branch; the rising edge moved by +1.0,
+       +5.6 and -1.8 ps
+     - vctrl_pattern_mv 4.44, the long periods moved from cycles 4 and 5 to
+       2 and 3; REFR_CK fell 1.2 ns after SEL cleared. erl_timing at
+       ff_cold: a ring 0.3 ns late held SEL for a whole period and gave 7
+       CK edges, because the clear needs REFR_CK still high when PRE_CK
+       rises
+     - the loop bench at tt and erl_timing at tt and ff_cold in a branch
+     - no
+
+Moving the return edge does not remove its charge: the disabled half still
+draws it from VCTRL, and VCTRL takes about four ring cycles to recover, so
+the two dips merged into one. Keeping REFR off the B inputs while SEL is low,
+a change of the drawn mux, is the next attempt. The dip at the replaced edge
+itself stays either way. The figure of the present design is in the bench
+record, section 2.3.
+
+31. Replica regulator enable
+============================
+
+The regulator that holds VREP at VCTRL has no enable and draws about 280 uA
+from VDD at tt with the loop off, against the 50 uW off-state row. An enable
+that cuts its bias, tail and bleed and pulls VREP to VDD (VCTRL is at VDD in
+the off-state, and the fine DAC's dumped cells only stop with their drains
+at VDD) was drawn in a branch. It passed DRC, LVS, pex, ring_top and the
+layout fault. The following table gives the attempts (review bench
+vrep_wake in that branch, with VCTRL stepped from VDD to 1.30 V; schematic
+unless marked extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - A switch at the bias resistor's foot, PB and NB pulled off, the pass
+       gate to VDD, VREP to VCTRL
+     - off current 0.07 to 0.14 uA, VREP within 1 mV after 298 ns, lowest
+       VREP 0.90 V
+     - vrep_wake by hand
+     - no
+   * - 2
+     - 1 with the NB mirror branch eight times wider
+     - 196 and 279 ns at tt and ss_hot, 17.5 uA more in the on-state
+     - the same
+     - no
+   * - 3
+     - 1 with the NB branch four times wider
+     - 207 ns
+     - the same
+     - no
+   * - 4
+     - The pass gate pulled to VSS
+     - 65 uA off
+     - the same
+     - no
+   * - 5
+     - PB pulled up, NB not pulled down
+     - 2.5 to 7 uA off
+     - the same
+     - no
+   * - 6
+     - An ideal 250 fF from RUN to NB (a trial for a kick)
+     - 194 ns
+     - the same
+     - no, judges nothing
+   * - 7
+     - The pass gate tied to TAIL in the off-state
+     - 192 and 272 ns, VREP 63 mV low after the wake
+     - the same
+     - no, needs an inverted RUN
+   * - 8
+     - NB held by a device on TAIL, a RUN to NB kick of w = 10 um
+     - 260, 335 and 205 ns; 328 ns extracted at tt. Without the kick the
+       regulator did not restart
+     - the same, and the extracted dco
+     - no
+   * - 9
+     - NB held by a device on the resistor's foot, kick of 14 um (about
+       0.3 pF)
+     - extracted: off 0.106, 0.871 and 0.026 uA at tt, ss_hot and ff_cold
+       (280, 258 and 335 uA without the enable); VREP within 1 mV after
+       210, 286 and 140 ns (158, 252 and 164 ns today from VCTRL's return);
+       VREP 70, 47 and 88 mV below its level after the wake; band_overlap
+       at tt 52.97 % against 55.98 %
+     - ``signoff sim signoff/mdll.toml vrep_wake --corner CORNER`` and the
+       dco bench at tt, extracted, in a branch
+     - no
+
+Attempt 9 meets the off current but brings VREP back more slowly than the
+regulator without an enable, and it could not be judged on wake_error: the
+noise budget's own regulator instance had not been given the new port, so
+the model bench stopped at every corner. VREP has to come down about 0.5 V
+on the 255 uA bleed, about 20 ns, and the Miller loop then closes with its
+30 to 50 ns time constant from tens of mV, so the first reference cycle of a
+wake is out of reach for this regulator. Holding the pass gate and the
+Miller capacitor at their on-state levels through the off-state, or a faster
+loop, is the next attempt. Earlier enables that held VREP through the
+off-state raised the model's wake error (section 25, attempts 3 and 4).
+
+32. Model agreement below its resolution
+========================================
+
+The reference step of model_agreement moved the fine code by 10 to 12 codes,
+so one code was 8 to 10 % of the 20 % row, and the ss_hot figure of 20.83 %
+was one code in twelve. The step now aims at 36 codes towards mid-scale, the
+aimed code must stay at least 16 codes inside the fine range, the run after
+the step lasts 102 reference cycles (the filter slews at Ki/16 code a cycle),
+and the figure is the largest difference between the model's and the
+transistors' 8-cycle block means over the whole window after the step, each
+taken from its own 16-cycle mean before the step and divided by 36 codes.
+The following table gives the attempts (loop bench, extracted dco).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 32 22 14
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - 12-code step, 4-cycle moving mean (the design of section 28,
+       attempt 3)
+     - 15.63, 20.83 and 13.54 % at tt, ss_hot and ff_cold
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - no
+   * - 2
+     - 36-code step and block means as above
+     - 2.78 % at tt (36.31 codes on transistors, 36.0 in the model), 44.5
+       CPU minutes for the bench against 31
+     - the loop bench at tt in a branch
+     - yes
+   * - 3
+     - 2 on the present design
+     - @@AGREE3@@
+     - clean-clone sign-off run
+     - yes
+

@@ -25,8 +25,15 @@ stage 1 and of the replica's first stage sit at the same place relative to
 their stages, so each tap carries the same restorer load. The feedback legs
 drop from both stage 2 rows at the same columns, and the mux input columns
 are set so that each ring run to an A input equals the replica run to the
-matching B input: PRE_P and REFR_P are 44.20 um, PRE_N and REFR_N 26.60 um.
-PH_N crosses to stage 1 on met4 above the feedback lanes.
+matching B input: PRE_P and REFR_P are 44.20 um, PRE_N and REFR_N 27.00 um.
+The four feedback lanes run on met3 at 0.65 um pitch below the ring row, the
+ring's pair nearest it (PRE_P, PRE_N, REFR_N, REFR_P from the top), with a
+VSS shield on each side of every lane, five in all, tied to the VSS column.
+Every mux input riser, of the ring and of the replica alike, runs on met2
+between two VSS guards 0.6 um either side of it, from its lane to the ring's
+VSS rail. REFR_P takes the lowest lane because its riser is the only mux
+input column clear of the replica restorers' met2. PH_N crosses to stage 1
+on met4 above the feedback lanes.
 
 VCTRL and VREP are 2 um met4 straps above their rows, tapped down to the
 rails. The DACs and vctrl_cap connect at the left end of the VCTRL strap on
@@ -63,7 +70,7 @@ signoff/dco.toml``).
    * - LVS, Magic extraction against circuits/dco.spice
      - match
    * - pex, capacitance only
-     - 901.8 fF of wiring (dco.wiring_fF)
+     - 922.5 fF of wiring (dco.wiring_fF)
    * - fault_layout (REFR_N leg started on the wrong track)
      - caught by LVS
 
@@ -75,7 +82,9 @@ Antenna and density rules are not run.
 Until the block was drawn, the schematic carried an estimated wire load on
 each net, and these were removed once the extraction carried the wiring.
 The following table compares them with the extraction (``signoff extract
-signoff/dco.toml dco``, capacitance to every other net summed).
+signoff/dco.toml dco``, capacitance to every other net summed). The four
+feedback lanes are those of the shielded drawing, the other nets those of
+the drawing before the shields, not read again since.
 
 .. list-table::
    :header-rows: 1
@@ -91,16 +100,16 @@ signoff/dco.toml dco``, capacitance to every other net summed).
      - 9.98 fF
    * - PRE_P
      - 5 fF
-     - 9.98 fF
+     - 13.34 fF
    * - PRE_N
      - 5 fF
-     - 7.91 fF
+     - 9.51 fF
    * - REFR_P
      - 5 fF
-     - 9.43 fF
+     - 13.49 fF
    * - REFR_N
      - 5 fF
-     - 8.05 fF
+     - 9.34 fF
    * - D1_P
      - 5 fF
      - 6.65 fF

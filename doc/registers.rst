@@ -205,10 +205,10 @@ on a write of 1 and reads 0.
    * - 0x9
      - GAIN_TARGET
      - [7:0]
-     - 30
+     - 34
      - RW
      - locked count difference between fine codes 0 and 127 over 1024
-       reference cycles that the gain trim aims at; 30 is 140 kHz a code at
+       reference cycles that the gain trim aims at; 34 is about 159 kHz a code at
        75 MHz and N = 8
    * - 0xA
      - GAIN_RATIO

@@ -43,7 +43,11 @@ inverters with their enable devices next to the output, and each clocked
 inverter's inner nodes are held at the level its input calls for, so the
 half that SEL enables shares no charge with the output. erl sets SEL from the
 fast edge of the PRE restorer's complement, about half a ring period ahead
-of the replaced edge, with COUNT retimed on the falling CK edge. Each fine
+of the replaced edge, with COUNT retimed on the falling CK edge, and drives
+SEL and SELB from two slaves of one select flop, so that they switch within
+about 20 ps of each other and the mux output never floats between them. In
+the drawing each feedback lane of the ring and of the replica runs between
+two VSS shields. Each fine
 DAC bit steers its current to VCTRL or to VREP behind a cascode that is never
 switched, so a fine-code carry disturbs neither the coarse DAC's bias nor
 VCTRL. The
@@ -63,24 +67,24 @@ missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run | Record |
 |---|---|---|---|---|---|---|---|
-| band_low: lowest band, fine code 0 | at most 525 MHz | 231.11 MHz | 364.69 MHz | 121.57 MHz | extracted dco, driven run at code 0/0 | `signoff sim signoff/mdll.toml dco --corner CORNER` | 1 |
-| band_high: highest band, fine code 127 | at least 675 MHz | 830.82 MHz | 873.23 MHz | 794.21 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
-| band_overlap: least overlap, share of fine range | at least 33.34 % | 55.98 % | 52.19 % | 53.05 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
+| band_low: lowest band, fine code 0 | at most 525 MHz | 228.31 MHz | 360.69 MHz | 119.76 MHz | extracted dco, driven run at code 0/0 | the bench `dco` of a clean-clone sign-off run | 1 |
+| band_high: highest band, fine code 127 | at least 675 MHz | 820.33 MHz | 863.68 MHz | 784.93 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
+| band_overlap: least overlap, share of fine range | at least 33.34 % | 53.74 % | 53.56 % | 55.85 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 0 (peak 37.84 ps, missed) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
 | lock_corners: the same at every corner | locked = 1 | 0 (missed) | 1 (peak 17.52 ps) | 0 (peak 28.93 ps, missed) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | missed | missed | missed | schematic before the ring was doubled and drawn, free VCTRL | the bench `edge` of the sign-off run | 3.2 |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.912 % | 0.866 % | 0.893 % | model fitted to the extracted dco | `signoff sim signoff/mdll.toml model --corner CORNER` | 4.4 |
-| fine_bandwidth: fine-loop bandwidth after trim | 2 to 4 MHz | 2.15 MHz | 3.70 MHz | 1.83 MHz (missed) | model fitted to the extracted dco | same runs | 4.4 |
-| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.876 ps | 1.669 ps | 2.213 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
-| random_jitter_stretch: the same terms | at most 6 ps rms | 1.876 ps | | | model (noise budget) | same runs | 5.2 |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | no figure from the design's bench; 5.3 to 27.8 ps on 7 of 10 samples with a start search not in the design | the same, 2.1 to 11.6 ps on samples 1 to 6 | the same, not finished | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run, with and without the start search | 3.2 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.812 % | 0.995 % | 0.860 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.092 MHz | model fitted to the extracted dco | same runs | 4.4 |
+| random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
+| random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
 | model_agreement: model against transistors, response to a reference step | at most 20 % | 15.63 % | 20.83 % (missed) | 13.54 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | power_on, power_off, wake_transistors | | not built | | | | | |
-| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2509 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
-| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0899 ns | | | the same | same run | 10 |
+| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2541 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
+| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0906 ns | | | the same | same run | 10 |
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
-| ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 971.57 MHz | 740.08 MHz | 1266.4 MHz | extracted dco | `signoff sim signoff/dco.toml ring --corner CORNER` | 9 |
+| ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
 On the drawn dco the band rows, wake_error, random_jitter and its stretch,
 logic_bench, logic_reset and the three flow rows are met, and so is
@@ -122,16 +126,16 @@ detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
 the phase noise by source at tt in `doc/img/phase_noise_tt.png` (estimate).
 
 The second table gives the loop design figures that the dco bench prints at
-every corner (extracted dco, the dco runs above, MDLL bench record,
-section 1).
+every corner (extracted dco, the dco runs of the clean-clone sign-off run
+above, MDLL bench record, section 1).
 
 | Figure | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Free-running conductance on VCTRL | | 1136.4 uS | 1007.2 uS | 1289.2 uS |
-| Locked conductance on VCTRL | | 670.9 uS | 601.8 uS | 771.1 uS |
-| Ratio of the two | at most 1.5 | 1.694 (missed) | 1.674 (missed) | 1.672 (missed) |
-| C_V, all capacitance on VCTRL | | 3.568 pF | 3.887 pF | 3.527 pF |
-| Locked VCTRL pole | at most 10 ns | 5.32 ns | 6.46 ns | 4.57 ns |
+| Free-running conductance on VCTRL | | 1141.7 uS | 1011.9 uS | 1294.8 uS |
+| Locked conductance on VCTRL | | 674.3 uS | 604.0 uS | 772.9 uS |
+| Ratio of the two | at most 1.5 | 1.693 (missed) | 1.675 (missed) | 1.675 (missed) |
+| C_V, all capacitance on VCTRL | | 3.636 pF | 3.860 pF | 3.581 pF |
+| Locked VCTRL pole | at most 10 ns | 5.39 ns | 6.39 ns | 4.63 ns |
 
 The third table gives figures of the review benches, each run once at the
 corners named, outside CI. The rows marked so were run on the schematic
@@ -140,14 +144,15 @@ unless they say otherwise.
 
 | Figure | Value | Corner | Run | Record |
 |---|---|---|---|---|
-| Replaced edge against the ring's own through the mux, SEL 0.4 ns ahead | +1.1, -4.9 ps (budget 5 ps); the tt run stops (time step too small) | ss_hot, ff_cold | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
-| VCTRL step at a reference edge, VREP less VCTRL | -2.66, -3.31 mV (budget 3 mV, missed at ff_cold) and -14.2, -3.0 mV | ss_hot, ff_cold | same runs | 7.3 |
+| Largest coupling between a ring net and a replica net, in the extraction | 0.33 fF (SELB to REFR_P, inside the mux cell); 0.060 fF between the lanes and risers | all | `signoff sim signoff/mdll.toml dco_skew --corner CORNER` | 7.3 |
+| Replaced edge against the ring's own through the mux, SEL 0.4 ns ahead | -3.0, -7.9 ps (budget 5 ps, missed at ff_cold); the tt run stops (time step too small) | ss_hot, ff_cold | same runs | 7.3 |
+| VCTRL step at a reference edge, VREP less VCTRL | -2.55, -3.12 mV (budget 3 mV, missed at ff_cold) and -14.6, -3.0 mV | ss_hot, ff_cold | same runs | 7.3 |
 | Held VBP droop in 10 us, filter settling with FAST high (schematic dco before it was doubled) | -0.5, -22.9, -0.6 uV (budget 40 uV) and 159, 308 (missed), 106 ns (about 200 ns) | tt, ss_hot, ff_cold | bias_hold deck with the sign-off's header | 7.8 |
 | Coarse current back within 1 fine LSB after the 63/64 carry (schematic dco before it was doubled) | 1.08, 2.16, 4.20 ns (budget 20 ns) | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml dac_step --corner CORNER` | 7.9 |
 | Fine step 63 to 64 on 10 fixed-seed samples (schematic dco before it was doubled) | -0.12 to 2.06, 0.03 to 1.89, -0.38 to 2.32 LSB (budget 4 LSB) | tt, ss_hot, ff_cold | `dac_dc` with the sign-off's sample header | 7.10 |
 | Held-code DAC current move, ring waiting 0 to 4 ns (before) | 0.254 %, 1.078 % (budget 0.5 %, missed), 0.470 % | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml charge --corner CORNER` | 7.6 |
 | Detector flip point after the DOFS trim (before) | 0.73, -2.69, 0.73 ps at codes 15, 17, 14 | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml bbpd_skew --corner CORNER` | 7.1 |
-| SEL setup at lateness 0, and a ring late by 0 to 0.8 ns (schematic dco before it was doubled) | 582, 508, 631 ps; 8 CK edges in every later period, partial pulses at ss_hot for 0.3 and 0.4 ns | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
+| SELB against SEL at the set and the clear, and a ring late by 0 to 0.8 ns | -11.8 and -7.5 ps at tt, -13.5 and -9.6 ps at ff_cold; 8 CK edges in every later period; the ss_hot run stops (time step too small), and on the drawing before the shields it left a partial pulse at 0.3 ns | tt, ss_hot, ff_cold | `signoff sim signoff/mdll.toml erl_timing --corner CORNER` | 7.2 |
 | Whole unmerged transistor loop, 48 cycles (before) | locked 0, peak 395.9 ps, 49.9 CPU minutes | tt | `make loop-full` | 7.7 |
 | Crossings (schematic dco before it was doubled) | bands miss at all four, detector holds, partial CK pulses at three, VCTRL step over budget at all four | crossings | each bench's tt run and `tools/crossings.py --benches BENCH` | 7.4 |
 
