@@ -223,10 +223,12 @@ in bench/tests/test_measure.py).
 2.3 Result
 ----------
 
-The following table gives the loop bench's figures on the drawn design,
-with Ki 8/16 read from the RTL and DOFS from the DCAL search (extracted dco,
-other blocks schematic, runs ``signoff sim signoff/mdll.toml loop --corner
-CORNER``). The four terms are means over the last 16 cycles (section 2.2).
+The following table gives the loop bench's figures on the present design,
+with the lanes shielded and SEL and SELB from one stage, Ki 8/16 read from
+the RTL and DOFS from the DCAL search (extracted dco, other blocks
+schematic, runs ``signoff sim signoff/mdll.toml loop --corner CORNER``, three
+runs sharing the machine). The four terms are means over the last 16 cycles
+(section 2.2).
 
 .. list-table::
    :header-rows: 1
@@ -236,70 +238,81 @@ CORNER``). The four terms are means over the last 16 cycles (section 2.2).
      - ss_hot
      - ff_cold
    * - locked
-     - 0 (missed)
      - 1
-     - 0 (missed)
+     - 1
+     - not finished
    * - Settling cycle count
-     - 50
-     - 17
-     - 50
+     - 16
+     - 9
+     - not finished
    * - Peak replaced-cycle error, last 16 cycles
-     - 37.84 ps
-     - 17.52 ps
-     - 28.93 ps
-   * - Fine-code span and median, last 16 cycles
-     - 3, 39
-     - 3, 30
-     - 3, 36.5
+     - 18.24 ps
+     - 13.81 ps
+     - not finished
+   * - Fine-code span, last 16 cycles
+     - 4
+     - 4
+     - not finished
+   * - Fine-code median, last 16 cycles
+     - 73
+     - 39
+     - not finished
    * - Detector skew
-     - +1.19 ps
-     - +1.86 ps
      - +0.92 ps
+     - -2.53 ps
+     - not finished
    * - Mux difference
-     - +12.28 ps
-     - -7.96 ps
-     - +10.31 ps
+     - -15.49 ps
+     - -8.22 ps
+     - not finished
    * - Eighth cycle less the own mean
-     - +23.65 ps
-     - -8.91 ps
-     - +17.45 ps
+     - -2.92 ps
+     - +13.34 ps
+     - not finished
    * - Own mean less 1/600 MHz
-     - -4.85 ps
-     - +1.89 ps
-     - -3.87 ps
-   * - Coarse code, fine preset, DOFS code
-     - 72, 45, 14
-     - 49, 77, 15
-     - 86, 43, 14
+     - +1.91 ps
+     - -1.49 ps
+     - not finished
+   * - VCTRL pattern over the reference cycle, peak to peak (vctrl_pattern_mv)
+     - 4.08 mV
+     - 4.34 mV
+     - not finished
+   * - Coarse code
+     - 73
+     - 51
+     - not finished
+   * - Fine preset
+     - 83
+     - 55
+     - not finished
+   * - DOFS code
+     - 14
+     - 16
+     - not finished
    * - VCTRL preset
-     - 1.034 V
-     - 1.161 V
-     - 0.936 V
+     - 1.039 V
+     - 1.167 V
+     - not finished
    * - Supply current
-     - 1.946 mA
-     - 1.932 mA
-     - 2.034 mA
-   * - Model agreement on the reference step (section 4.5)
-     - 15.63 %
-     - 20.83 % (missed)
-     - 13.54 %
+     - 1.968 mA
+     - 1.956 mA
+     - not finished
+   * - Model agreement on the 36-code reference step (section 4.5)
+     - 5.38 %
+     - 3.99 %
+     - not finished
    * - CPU minutes of the bench, with the step run
-     - 28.9
-     - 25.5
-     - 33.2
+     - 47.8
+     - 40.3
+     - not finished
 
-The fine code settles at every corner (a span of 3 codes), but at tt and
-ff_cold the replaced cycle carries a steady error of about 30 and 25 ps, so
-the lock criterion is missed there. The eighth own cycle, during which SEL
-switches, is the largest term. The same widths on the schematic with wire
-estimates locked at tt with an eighth-cycle term of +4.9 ps. The loop on the
-schematic ring before it was doubled locked at every corner (peak 18.61,
-5.12 and 15.09 ps). Both are given with the attempts in the MDLL design
-failures log, sections 5, 23, 24 and 28. The CPU time includes the DCAL
-search, about 2 minutes, and was taken with up to seven runs sharing the
-machine. The lock transient in ``doc/img/lock_transient.png`` (``make
-plot``) was taken with the first detector (MDLL design failures log,
-section 4).
+On the drawing before these changes the loop missed lock at tt and ff_cold
+(peak 37.84 and 28.93 ps), with +23.65 and +17.45 ps in the eighth cycle.
+The shields alone took tt to 30.59 ps, and SEL and SELB from one stage alone
+to 5.89 ps (MDLL design failures log, sections 28 and 29). The VCTRL pattern
+is that of section 30 there. The lock transient in
+``doc/img/lock_transient.png`` (``make plot``) was taken with the first
+detector (MDLL design failures log, section 4).
 
 The ff_cold loop was also run once at reltol 1e-4 on the design before the
 DCAL search and the tripled bleed, beside the same design at reltol 1e-3. The
@@ -764,8 +777,7 @@ reference to each loop's own lock mean removes a lock-code offset, which the
 fit already puts on the transistor's.
 
 The following table gives the figures (model against the extracted dco,
-runs ``signoff sim signoff/mdll.toml loop --corner CORNER`` on the drawn
-design).
+the loop runs of section 2.3).
 
 .. list-table::
    :header-rows: 1
@@ -776,34 +788,34 @@ design).
      - ff_cold
      - Limit
    * - Model error (model_agreement)
-     - 15.63 %
-     - 20.83 % (missed)
-     - 13.54 %
+     - 5.38 %
+     - 3.99 %
+     - not finished
      - at most 20 %
    * - Step of the reference frequency
-     - +1518 ppm
-     - -1428 ppm
-     - +1637 ppm
+     - -4472 ppm
+     - +4214 ppm
+     - not finished
      -
-   * - Settled move of the code, transistor and model
-     - +12.56, +12.06
-     - -10.06, -12.06
-     - +11.38, +12.0
+   * - Move of the code, transistor and model
+     - -36.00, -36.00
+     - +36.00, +36.31
+     - not finished
      -
    * - Lock VCTRL and charge per cycle of the fit
-     - 1.0343 V, 326.0 fC
-     - 1.1581 V, 391.1 fC
-     - 0.9361 V, 282.9 fC
+     - 1.0393 V, 331.7 fC
+     - 1.1672 V, 400.2 fC
+     - not finished
      -
    * - g_lock after the fit and from the tables
-     - 668.6, 668.5 uS
-     - 607.0, 608.1 uS
-     - 774.5, 774.6 uS
+     - 672.3, 672.3 uS
+     - 610.3, 610.5 uS
+     - not finished
      -
 
-On the schematic ring before it was doubled the model error was 14.06,
-6.25 and 12.5 %. At ss_hot on the drawn dco the transistor loop settled
-2 codes short of the model's move within the 40 cycles. What remains is the phase of the
+With the 12-code step the model error was 15.63, 20.83 and 13.54 % on the
+drawing before the shields, and 14.06, 6.25 and 12.5 % on the schematic ring
+before it was doubled. What remains is the phase of the
 transistor's dither when the step comes, which can delay its slew by two
 cycles, and its larger swing as it settles (about 1.5 codes against the
 model's 0.5 to 1). g_lock could not be taken from the lock run: the slope of

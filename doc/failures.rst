@@ -2832,8 +2832,11 @@ signoff/mdll.toml loop --corner CORNER``).
      - yes
    * - 7
      - 5 and 6 together, the present design
-     - @@LOOP7@@
-     - clean-clone sign-off run
+     - tt locked 1, settle 16, peak 18.24 ps (eighth -2.92, mux -15.49
+       ps); ss_hot locked 1, settle 9, peak 13.81 ps (eighth +13.34, mux
+       -8.22 ps); ff_cold not finished in this session
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER`` on the
+       present design
      - yes
 
 The bare schematic holds the eighth-cycle term near +4 ps, so the +20 ps
@@ -3099,7 +3102,9 @@ The following table gives the attempts (loop bench, extracted dco).
      - yes
    * - 3
      - 2 on the present design
-     - @@AGREE3@@
-     - clean-clone sign-off run
+     - 5.38 % at tt (-36.00 codes on transistors, -36.00 in the model),
+       3.99 % at ss_hot (36.00 codes on transistors, 36.31 in the model),
+       ff_cold not finished in this session
+     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - yes
 

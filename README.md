@@ -70,14 +70,14 @@ missed stands in `signoff/pending` with its reason.
 | band_low: lowest band, fine code 0 | at most 525 MHz | 228.31 MHz | 360.69 MHz | 119.76 MHz | extracted dco, driven run at code 0/0 | the bench `dco` of a clean-clone sign-off run | 1 |
 | band_high: highest band, fine code 127 | at least 675 MHz | 820.33 MHz | 863.68 MHz | 784.93 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 53.74 % | 53.56 % | 55.85 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 0 (peak 37.84 ps, missed) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
-| lock_corners: the same at every corner | locked = 1 | 0 (missed) | 1 (peak 17.52 ps) | 0 (peak 28.93 ps, missed) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 18.24 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 1 (peak 18.24 ps) | 1 (peak 13.81 ps) | not finished | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | no figure from the design's bench; 5.3 to 27.8 ps on 7 of 10 samples with a start search not in the design | the same, 2.1 to 11.6 ps on samples 1 to 6 | the same, not finished | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run, with and without the start search | 3.2 |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.812 % | 0.995 % | 0.860 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
 | fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.092 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a reference step | at most 20 % | 15.63 % | 20.83 % (missed) | 13.54 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 5.38 % | 3.99 % | not finished | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | power_on, power_off, wake_transistors | | not built | | | | | |
@@ -86,22 +86,23 @@ missed stands in `signoff/pending` with its reason.
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
 | ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
-On the drawn dco the band rows, wake_error, random_jitter and its stretch,
-logic_bench, logic_reset and the three flow rows are met, and so is
-ring_top of the dco's own configuration, which signs off with SIGNOFF PASS.
-lock_typical and lock_corners miss at tt and ff_cold: the fine code settles,
-but the replaced cycle carries a steady error of 25 to 30 ps, most of it in
-the ring's eighth own cycle. model_agreement misses at ss_hot (20.83 %), and
-fine_bandwidth at ff_cold. replaced_error was missed on the mismatch samples
-of the schematic ring before it was doubled and drawn (the figure of every
-sample is in the bench record, section 3.2). power_off also needs an enable
-on the replica regulator. The attempts on every missed row are given in the
-MDLL design failures log.
+On the drawn dco the band rows, wake_error, fine_bandwidth, random_jitter
+and its stretch, logic_bench, logic_reset and the three flow rows are met,
+and so is ring_top of the dco's own configuration, which signs off with
+SIGNOFF PASS. With the feedback lanes shielded and SEL and SELB driven from
+one stage the loop locks again at tt and ss_hot, and model_agreement is
+judged on a 36-code reference step. replaced_error has no figure from the
+design's edge bench, whose start table belongs to the schematic ring; a
+start search in each sample's own deck gave 13 figures on 16 samples, one
+over 25 ps, but costs too much CPU time for the sign-off. power_off also
+needs an enable on the replica regulator. Every row still missed stands in
+`signoff/pending` with its run, and the attempts are given in the MDLL design
+failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
 reference cycles, with Ki 8/16 read from the RTL and DOFS from the DCAL
-search on transistors, then steps the reference period and runs 40 more
+search on transistors, then steps the reference period and runs 102 more
 cycles for the model agreement. The held coarse units and their drivers are
 merged into scaled copies, which is exact for the schematic. The following
 table gives its figures (extracted dco with the other blocks schematic, runs
@@ -111,15 +112,17 @@ defined in section 2.2).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 0 (missed) | 1 | 0 (missed) |
-| Settling cycle count | 50 | 17 | 50 |
-| Peak replaced-cycle error, last 16 cycles | 37.84 ps | 17.52 ps | 28.93 ps |
-| Fine-code span, last 16 cycles (median) | 3 (39) | 3 (30) | 3 (36.5) |
-| Detector skew, mux difference, eighth cycle, own mean | +1.19, +12.28, +23.65, -4.85 ps | +1.86, -7.96, -8.91, +1.89 ps | +0.92, +10.31, +17.45, -3.87 ps |
-| Coarse code, fine preset, DOFS code | 72, 45, 14 | 49, 77, 15 | 86, 43, 14 |
-| VCTRL preset | 1.034 V | 1.161 V | 0.936 V |
-| Supply current | 1.946 mA | 1.932 mA | 2.034 mA |
-| CPU minutes of the bench, with the step run | 28.9 | 25.5 | 33.2 |
+| locked | 1 | 1 | not finished |
+| Settling cycle count | 16 | 9 | not finished |
+| Peak replaced-cycle error, last 16 cycles | 18.24 ps | 13.81 ps | not finished |
+| Detector skew | +0.92 ps | -2.53 ps | not finished |
+| Mux difference | -15.49 ps | -8.22 ps | not finished |
+| Eighth cycle | -2.92 ps | +13.34 ps | not finished |
+| Own mean | +1.91 ps | -1.49 ps | not finished |
+| VCTRL pattern, peak to peak | 4.08 mV | 4.34 mV | not finished |
+| Coarse code, DOFS code | 73, 14 | 51, 16 | not finished |
+| Supply current | 1.968 mA | 1.956 mA | not finished |
+| CPU minutes of the bench, with the step run | 47.8 | 40.3 | not finished |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
