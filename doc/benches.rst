@@ -240,71 +240,71 @@ runs sharing the machine). The four terms are means over the last 16 cycles
    * - locked
      - 1
      - 1
-     - not finished
+     - 1
    * - Settling cycle count
      - 16
      - 9
-     - not finished
+     - 7
    * - Peak replaced-cycle error, last 16 cycles
      - 18.24 ps
      - 13.81 ps
-     - not finished
+     - 6.35 ps
    * - Fine-code span, last 16 cycles
      - 4
      - 4
-     - not finished
+     - 3
    * - Fine-code median, last 16 cycles
      - 73
      - 39
-     - not finished
+     - 62
    * - Detector skew
      - +0.92 ps
      - -2.53 ps
-     - not finished
+     - +1.63 ps
    * - Mux difference
      - -15.49 ps
      - -8.22 ps
-     - not finished
+     - +5.80 ps
    * - Eighth cycle less the own mean
      - -2.92 ps
      - +13.34 ps
-     - not finished
+     - -12.52 ps
    * - Own mean less 1/600 MHz
      - +1.91 ps
      - -1.49 ps
-     - not finished
+     - +0.47 ps
    * - VCTRL pattern over the reference cycle, peak to peak (vctrl_pattern_mv)
      - 4.08 mV
      - 4.34 mV
-     - not finished
+     - 3.79 mV
    * - Coarse code
      - 73
      - 51
-     - not finished
+     - 87
    * - Fine preset
      - 83
      - 55
-     - not finished
+     - 74
    * - DOFS code
      - 14
      - 16
-     - not finished
+     - 14
    * - VCTRL preset
      - 1.039 V
      - 1.167 V
-     - not finished
+     - 0.940 V
    * - Supply current
      - 1.968 mA
      - 1.956 mA
-     - not finished
+     - 2.057 mA
    * - Model agreement on the 36-code reference step (section 4.5)
      - 5.38 %
      - 3.99 %
-     - not finished
+     - 2.95 %
    * - CPU minutes of the bench, with the step run
      - 47.8
      - 40.3
-     - not finished
+     - 55.7
 
 On the drawing before these changes the loop missed lock at tt and ff_cold
 (peak 37.84 and 28.93 ps), with +23.65 and +17.45 ps in the eighth cycle.
@@ -790,27 +790,27 @@ the loop runs of section 2.3).
    * - Model error (model_agreement)
      - 5.38 %
      - 3.99 %
-     - not finished
+     - 2.95 %
      - at most 20 %
    * - Step of the reference frequency
      - -4472 ppm
      - +4214 ppm
-     - not finished
+     - -4840 ppm
      -
    * - Move of the code, transistor and model
      - -36.00, -36.00
      - +36.00, +36.31
-     - not finished
+     - -35.69, -36.06
      -
    * - Lock VCTRL and charge per cycle of the fit
      - 1.0393 V, 331.7 fC
      - 1.1672 V, 400.2 fC
-     - not finished
+     - 0.9401 V, 287.5 fC
      -
    * - g_lock after the fit and from the tables
      - 672.3, 672.3 uS
      - 610.3, 610.5 uS
-     - not finished
+     - 778.5, 778.7 uS
      -
 
 With the 12-code step the model error was 15.63, 20.83 and 13.54 % on the

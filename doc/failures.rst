@@ -2834,7 +2834,8 @@ signoff/mdll.toml loop --corner CORNER``).
      - 5 and 6 together, the present design
      - tt locked 1, settle 16, peak 18.24 ps (eighth -2.92, mux -15.49
        ps); ss_hot locked 1, settle 9, peak 13.81 ps (eighth +13.34, mux
-       -8.22 ps); ff_cold not finished in this session
+       -8.22 ps); ff_cold locked 1, settle 7, peak 6.35 ps (eighth
+       -12.52, mux +5.80 ps)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER`` on the
        present design
      - yes
@@ -3104,7 +3105,8 @@ The following table gives the attempts (loop bench, extracted dco).
      - 2 on the present design
      - 5.38 % at tt (-36.00 codes on transistors, -36.00 in the model),
        3.99 % at ss_hot (36.00 codes on transistors, 36.31 in the model),
-       ff_cold not finished in this session
+       2.95 % at ff_cold (-35.69 codes on transistors, -36.06 in the
+       model)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - yes
 

@@ -71,13 +71,13 @@ missed stands in `signoff/pending` with its reason.
 | band_high: highest band, fine code 127 | at least 675 MHz | 820.33 MHz | 863.68 MHz | 784.93 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 53.74 % | 53.56 % | 55.85 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 18.24 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
-| lock_corners: the same at every corner | locked = 1 | 1 (peak 18.24 ps) | 1 (peak 13.81 ps) | not finished | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 1 (peak 18.24 ps) | 1 (peak 13.81 ps) | 1 (peak 6.35 ps) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | no figure from the design's bench; 5.3 to 27.8 ps on 7 of 10 samples with a start search not in the design | the same, 2.1 to 11.6 ps on samples 1 to 6 | the same, not finished | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run, with and without the start search | 3.2 |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.812 % | 0.995 % | 0.860 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
 | fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.092 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 5.38 % | 3.99 % | not finished | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 5.38 % | 3.99 % | 2.95 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | power_on, power_off, wake_transistors | | not built | | | | | |
@@ -87,17 +87,17 @@ missed stands in `signoff/pending` with its reason.
 | ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
 On the drawn dco the band rows, wake_error, fine_bandwidth, random_jitter
-and its stretch, logic_bench, logic_reset and the three flow rows are met,
-and so is ring_top of the dco's own configuration, which signs off with
-SIGNOFF PASS. With the feedback lanes shielded and SEL and SELB driven from
-one stage the loop locks again at tt and ss_hot, and model_agreement is
-judged on a 36-code reference step. replaced_error has no figure from the
-design's edge bench, whose start table belongs to the schematic ring; a
-start search in each sample's own deck gave 13 figures on 16 samples, one
-over 25 ps, but costs too much CPU time for the sign-off. power_off also
-needs an enable on the replica regulator. Every row still missed stands in
-`signoff/pending` with its run, and the attempts are given in the MDLL design
-failures log.
+and its stretch, lock_typical, lock_corners, model_agreement, logic_bench,
+logic_reset and the three flow rows are met, and so is ring_top of the dco's
+own configuration, which signs off with SIGNOFF PASS. With the feedback lanes
+shielded and SEL and SELB driven from one stage the loop locks at every
+corner, and model_agreement is judged on a 36-code reference step.
+replaced_error has no figure from the design's edge bench, whose start table
+belongs to the schematic ring; a start search in each sample's own deck gave
+13 figures on 16 samples, one over 25 ps, but costs too much CPU time for the
+sign-off. power_off also needs an enable on the replica regulator. Every row
+still missed stands in `signoff/pending` with its run, and the attempts are
+given in the MDLL design failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
@@ -112,17 +112,17 @@ defined in section 2.2).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 1 | not finished |
-| Settling cycle count | 16 | 9 | not finished |
-| Peak replaced-cycle error, last 16 cycles | 18.24 ps | 13.81 ps | not finished |
-| Detector skew | +0.92 ps | -2.53 ps | not finished |
-| Mux difference | -15.49 ps | -8.22 ps | not finished |
-| Eighth cycle | -2.92 ps | +13.34 ps | not finished |
-| Own mean | +1.91 ps | -1.49 ps | not finished |
-| VCTRL pattern, peak to peak | 4.08 mV | 4.34 mV | not finished |
-| Coarse code, DOFS code | 73, 14 | 51, 16 | not finished |
-| Supply current | 1.968 mA | 1.956 mA | not finished |
-| CPU minutes of the bench, with the step run | 47.8 | 40.3 | not finished |
+| locked | 1 | 1 | 1 |
+| Settling cycle count | 16 | 9 | 7 |
+| Peak replaced-cycle error, last 16 cycles | 18.24 ps | 13.81 ps | 6.35 ps |
+| Detector skew | +0.92 ps | -2.53 ps | +1.63 ps |
+| Mux difference | -15.49 ps | -8.22 ps | +5.80 ps |
+| Eighth cycle | -2.92 ps | +13.34 ps | -12.52 ps |
+| Own mean | +1.91 ps | -1.49 ps | +0.47 ps |
+| VCTRL pattern, peak to peak | 4.08 mV | 4.34 mV | 3.79 mV |
+| Coarse code, DOFS code | 73, 14 | 51, 16 | 87, 14 |
+| Supply current | 1.968 mA | 1.956 mA | 2.057 mA |
+| CPU minutes of the bench, with the step run | 47.8 | 40.3 | 55.7 |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
