@@ -10,8 +10,8 @@ import numpy as np
 
 import held_code
 import measure
-from common import (FINE_MID, N_DIV, T0, T_REF, TRIM_NOMINAL, SimulationError, bits, kit_cell_file, main,
-                    nearest_codes, operating_point, param_option, run_deck, tuning)
+from common import (FINE_MID, FIRST_REPLACED, N_DIV, T0, T_REF, TRIM_NOMINAL, SimulationError, bits, kit_cell_file,
+                    main, nearest_codes, operating_point, param_option, run_deck, tuning)
 
 
 CHARGE_WAITS_NS = (0, 1, 2, 4)
@@ -104,7 +104,7 @@ def bench_charge(corner, given):
         return waves
 
     # The first wait of a probe run sets the reference phase of the others.
-    probe_ref = 8 * T0 + 3e-9
+    probe_ref = FIRST_REPLACED * T0 + 3e-9
     probe = charge_cycles(run("charge_probe", probe_ref, 2), corner.vdd, charge, dac_capacitance)
     figures = {"coarse_code": coarse, "fine_code": fine, "preset_mhz": point[0] / 1e6, "vctrl_preset_v": point[1],
                "dac_capacitance_pf": dac_capacitance * 1e12, "probe_wait_ns": probe["wait_ns"][0]}

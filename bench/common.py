@@ -36,6 +36,10 @@ T_REF = 1.0 / F_REF
 # it, one edge a reference period, which must not enter the presets.
 RUNNING_MIN = 1.5 * F_REF
 FINE_MID = 64
+
+# Ring edge of a free start that is first replaced, with erl and div_select
+# released half a ring period before the seventh edge
+FIRST_REPLACED = 15
 TRIM_NOMINAL = 4
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -617,8 +621,8 @@ def loop_params(corner, presets, dofs, fine, phase_error, cycles):
     a falling reference edge, because a stop on that breakpoint can leave two
     time points that wrdata prints alike."""
     params = {"coarse_code": presets["coarse"], "fine_code": fine, "ki_code": KI_NOMINAL,
-              "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{8 * T0 + phase_error:.6e}",
-              "tstop": f"{(cycles + 1.5) * T_REF + 8 * T0 + phase_error + T0 / 4:.6e}",
+              "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{FIRST_REPLACED * T0 + phase_error:.6e}",
+              "tstop": f"{(cycles + 1.5) * T_REF + FIRST_REPLACED * T0 + phase_error + T0 / 4:.6e}",
               "tstep": f"{T0 / 50:.4e}"}
     params.update(bits("dofs", dofs, 5))
     params.update(bits("trim", TRIM_NOMINAL, 3))

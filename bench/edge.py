@@ -11,8 +11,8 @@ import sys
 import numpy as np
 
 import measure
-from common import (FINE_MID, T0, T_REF, Pipe, SimulationError, alter_bits, dofs_search, kit_cell_file, main,
-                    static_units)
+from common import (FINE_MID, FIRST_REPLACED, T0, T_REF, Pipe, SimulationError, alter_bits, dofs_search,
+                    kit_cell_file, main, static_units)
 
 # Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
 # sample start there. The tt and ff_cold levels are the balances of this bench
@@ -48,8 +48,9 @@ class EdgeDeck:
         self.corner, self.vdd = corner, corner.vdd
         self.static = static_units(corner.netlist)
         cells = kit_cell_file(corner, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
-        # The ring's eighth edge from the rails comes about 3 ns after 8 T0.
-        self.tref0 = 8 * T0 + 3e-9
+        # The ring's first replaced edge from the rails comes about 3 ns after
+        # its time at T0.
+        self.tref0 = FIRST_REPLACED * T0 + 3e-9
         self.pipe = Pipe(corner, "edge", "edge.sp", {"units": self.static + coarse,
                                                      "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
                          [cells])

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 import measure
-from common import F_TARGET, N_DIV, T0, T_REF, SimulationError, main, param_option, run_deck
+from common import F_TARGET, FIRST_REPLACED, N_DIV, T0, T_REF, SimulationError, main, param_option, run_deck
 
 
 def sel_window(rise, fall, mux):
@@ -104,7 +104,7 @@ def bench_erl_timing(corner, given):
 
     # The ring's own edge comes from a run with the reference well after it,
     # because a late ring may lose that edge once SEL passes the reference.
-    probe_ref = t_en + 6 * T0
+    probe_ref = t_en + (FIRST_REPLACED - 2) * T0
     data = run("erl_probe", {**fixed, "tref0": f"{probe_ref:.4e}", "tstop": f"{probe_ref + 2e-9:.4e}"})
     own = own_edge(data, after(crossings(data, "sel"), t_en))
     path = crossings(data, "refr_mid", level=0)[0] - probe_ref

@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from common import (DAC_VCTRL, F_REF, F_TARGET, KI_NOMINAL, LATENCY, N_DIV, ROOT, RTL, TRIM_NOMINAL, SimulationError,
-                    dac_current, dac_currents, detector_trim, in_parallel, main, need, nearest_codes, ring_curve,
+from common import (DAC_VCTRL, F_REF, F_TARGET, FIRST_REPLACED, KI_NOMINAL, LATENCY, N_DIV, ROOT, RTL, TRIM_NOMINAL,
+                    SimulationError, dac_current, dac_currents, detector_trim, in_parallel, main, need, nearest_codes, ring_curve,
                     run_deck, vctrl_conductance)
 
 MODEL = ROOT / "model"
@@ -42,6 +42,7 @@ LOCK_CAP_NS  = 200e3            # cap on the time to lock from reset
 LOOP_DELAY   = LATENCY + 1      # reference cycles from a period's error to the code that answers it
 BLOCK        = 8                # agreement: cycles in each mean of the settling window
 SETTLED      = 16               # agreement: last cycles of a step response taken as settled
+RELEASE      = 6.5              # agreement: ring periods to the release of erl and the divider
 
 R_PULLUP_OHM = 200.0
 TOP_MARGIN   = 0.1              # last measured DAC point below VDD (V)
@@ -585,10 +586,11 @@ def model_agreement(waves, lock_waves, vdd, params, start, folder):
     The model's ring is first fitted to the transistor lock run. The model
     then runs from the transistor run's start: its coarse code, fine preset,
     DOFS, Ki and VCTRL preset, the ring free from time zero, erl and the
-    divider released at 6.5 ring periods, the first reference edge late by
-    the same phase error, and the same reference step after the same edge,
-    with the detector noise off as in the transistor deck. Both fine-code
-    records are sampled like measure.py does."""
+    divider released at 6.5 ring periods, the first reference edge at 15
+    ring periods, where the divider replaces its first edge after the
+    release, late by the same phase error, and the same reference step after
+    the same edge, with the detector noise off as in the transistor deck.
+    Both fine-code records are sampled like measure.py does."""
     folder = Path(folder)
     lock = transistor_lock(lock_waves, vdd)
     fitted, fit = fit_ring_to_lock(params, lock, start["coarse"], start["dofs"])
@@ -596,9 +598,9 @@ def model_agreement(waves, lock_waves, vdd, params, start, folder):
     path = write_parameters(fitted, folder / "model_params_fitted.txt",
                             "model parameters fitted to the transistor lock run, detector noise off")
     vvp = compile_model(folder, logic=False)
-    tref0 = 8 * T0_NS + start["phase_error"] * 1e9
+    tref0 = FIRST_REPLACED * T0_NS + start["phase_error"] * 1e9
     record = run_model(vvp, path, folder / "model_agreement.log", seed=1, free_start=True,
-                       release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
+                       release_ns=f"{RELEASE * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
                        vctrl0=f"{start['vctrl']:.4f}", step_cycle=start["step_edge"],
                        step_ppm=f"{start['step_ppm']:.6f}",
                        stop_ns=f"{tref0 + (start['cycles'] + 1.5) * T_REF_NS:.4f}",

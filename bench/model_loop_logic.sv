@@ -59,13 +59,15 @@ module model_loop_logic (
   // Wake sequence
   // ---------------------------------------------------------------------------
   // EN and RUN follow START at once. OFF falls while REF is low, so the next
-  // reference edge releases the ring. ERL_EN follows the two-flop START
-  // synchroniser, the filter stays frozen for four cycles after it, and the
-  // hold switch closes 32 reference cycles after START rose.
+  // reference edge releases the ring. ERL_EN rises with the two-flop START
+  // synchroniser and stays high through every off-state after it, as the
+  // logic keeps it through an off-state entered from the closed loop. The
+  // filter stays frozen for four cycles after the synchroniser, and the hold
+  // switch closes 32 reference cycles after START rose.
   logic [1:0] start_sync;
   logic [5:0] hold_count;
   logic [2:0] settle_count;
-  logic       sequenced_off, sequenced_rstb;
+  logic       sequenced_off, sequenced_rstb, closed;
 
   always_ff @(posedge REF_SYNC or negedge START or negedge RSTN)
     if (!START || !RSTN) start_sync <= 2'b00;
@@ -77,6 +79,10 @@ module model_loop_logic (
   always_ff @(posedge REF_CK or posedge sequenced_off)
     if (sequenced_off) sequenced_rstb <= 1'b0;
     else               sequenced_rstb <= 1'b1;
+
+  always_ff @(posedge REF_SYNC or negedge RSTN)
+    if (!RSTN)              closed <= 1'b0;
+    else if (start_sync[1]) closed <= 1'b1;
 
   always_ff @(posedge REF_SYNC or negedge START or negedge RSTN)
     if (!START || !RSTN)       hold_count <= '0;
@@ -98,9 +104,9 @@ module model_loop_logic (
   assign RUN    = free_start ? 1'b1 : START;
   assign HOLD   = free_start ? 1'b0 : (!START || hold_count != 32);
   assign FAST   = 1'b0;
-  assign ERL_EN = free_start ? released : (start_sync[1] && !sequenced_off);
+  assign ERL_EN = free_start ? released : (start_sync[1] || closed);
   assign RSTB   = free_start ? released : sequenced_rstb;
-  assign OUT_EN = ERL_EN;
+  assign OUT_EN = START && ERL_EN;
 
   // ---------------------------------------------------------------------------
   // Fine loop and coarse decoder

@@ -176,9 +176,10 @@ take the preset register level through 1 kohm from the operating point on,
 and the RTL's own decode of the held code (its T0 and T126 outputs) is
 checked at every reference edge after the first, so a wrong decode fails the
 run. The ring starts with every node at a rail, and erl and div_select are
-held in reset by ERL_EN and RSTB until 6.5 ring periods, so the ring's eighth
-rising edge is the first replaced one and waits for the first reference edge,
-a quarter of a reference period (3.333 ns) late. The filter loads its preset
+held in reset by ERL_EN and RSTB until 6.5 ring periods. div_select counts the
+seventh rising edge as a replaced one, so the fifteenth is the first replaced
+edge and waits for the first reference edge, a quarter of a reference period
+(3.333 ns) late. The filter loads its preset
 code on an RSTN edge at 0.2 ns and leaves reset after the first reference
 edge. After the transistor run the bench fits the real-number model at the
 same corner and runs it from the same start (section 4.5).
@@ -224,10 +225,11 @@ in bench/tests/test_measure.py).
 ----------
 
 The following table gives the loop bench's figures on the present design,
-with the lanes shielded and SEL and SELB from one stage, Ki 8/16 read from
+with the lanes shielded, SEL and SELB from one stage and erl stopping the ring
+on OFF, Ki 8/16 read from
 the RTL and DOFS from the DCAL search (extracted dco, other blocks
-schematic, runs ``signoff sim signoff/mdll.toml loop --corner CORNER``, three
-runs sharing the machine). The four terms are means over the last 16 cycles
+schematic, the bench ``loop`` of a clean-clone sign-off run of the present
+design, with the whole sign-off sharing the machine). The four terms are means over the last 16 cycles
 (section 2.2).
 
 .. list-table::
@@ -242,40 +244,40 @@ runs sharing the machine). The four terms are means over the last 16 cycles
      - 1
      - 1
    * - Settling cycle count
-     - 16
+     - 17
      - 9
      - 7
    * - Peak replaced-cycle error, last 16 cycles
-     - 18.24 ps
-     - 13.81 ps
-     - 6.35 ps
+     - 15.25 ps
+     - 14.40 ps
+     - 6.75 ps
    * - Fine-code span, last 16 cycles
-     - 4
-     - 4
+     - 3
+     - 3
      - 3
    * - Fine-code median, last 16 cycles
      - 73
-     - 39
+     - 39.5
      - 62
    * - Detector skew
-     - +0.92 ps
-     - -2.53 ps
-     - +1.63 ps
+     - +0.56 ps
+     - -3.44 ps
+     - +1.95 ps
    * - Mux difference
-     - -15.49 ps
-     - -8.22 ps
-     - +5.80 ps
+     - -11.73 ps
+     - -4.60 ps
+     - +9.21 ps
    * - Eighth cycle less the own mean
-     - -2.92 ps
-     - +13.34 ps
-     - -12.52 ps
+     - -2.36 ps
+     - +12.89 ps
+     - -13.18 ps
    * - Own mean less 1/600 MHz
-     - +1.91 ps
-     - -1.49 ps
-     - +0.47 ps
+     - +1.71 ps
+     - -1.57 ps
+     - +0.55 ps
    * - VCTRL pattern over the reference cycle, peak to peak (vctrl_pattern_mv)
      - 4.08 mV
-     - 4.34 mV
+     - 4.35 mV
      - 3.79 mV
    * - Coarse code
      - 73
@@ -294,17 +296,17 @@ runs sharing the machine). The four terms are means over the last 16 cycles
      - 1.167 V
      - 0.940 V
    * - Supply current
-     - 1.968 mA
-     - 1.956 mA
+     - 1.969 mA
+     - 1.957 mA
      - 2.057 mA
    * - Model agreement on the 36-code reference step (section 4.5)
-     - 5.38 %
-     - 3.99 %
-     - 2.95 %
+     - 4.86 %
+     - 2.78 %
+     - 5.21 %
    * - CPU minutes of the bench, with the step run
-     - 47.8
-     - 40.3
-     - 55.7
+     - 64.4
+     - 52.7
+     - 73.5
 
 On the drawing before these changes the loop missed lock at tt and ff_cold
 (peak 37.84 and 28.93 ps), with +23.65 and +17.45 ps in the eighth cycle.
@@ -349,6 +351,94 @@ ff_cold``).
      - 22.6
 
 The terms agree within 2 ps, so the loop deck stays at reltol 1e-3.
+
+2.4 Loop closed by the logic (closing)
+--------------------------------------
+
+The closing bench (``python3 bench/closing.py``, bench ``closing``) runs the
+same transistor deck as the loop bench, but closed by mdll_logic itself
+through d_cosim, with every logic output through a kit buffer on a supply of
+its own, so that the analog supply current is read alone. A bench-only
+wrapper (``bench/closing_logic.sv``) loads the logic's registers as a
+finished calibration leaves them: the sequencer in CALIBRATE with the hold
+switch closed and FAST high, the calibration about to report done at the
+coarse code nearest 600 MHz at fine code 64 (from the dco tables), fine code
+64, TRIM 4 and DOFS from the DCAL search. The ring runs free from that
+operating point, with ERL_EN low. From the first REF_CK edge on, the logic
+acts alone: it reports done, sends its restart (OFF high for one reference
+period), raises ERL_EN, freezes the filter for 8 cycles and tracks.
+
+Each corner has four runs, whose reference starts a quarter ring period
+apart. The first tracks for 80 reference cycles after the closing, takes
+START low for 4 cycles and runs 12 cycles after START rises. The other three
+end 12 cycles after the closing. CK edges are counted in windows that start
+0.75 ns after each reference edge, between the ring's seventh own edge and
+the replaced edge. locked is 1 when the first run has LOCK high at the last
+reference edge before START falls and eight CK edges in each of the 16
+cycles before it, and each other run has eight CK edges in each of its last
+8 cycles. off_ring_mhz is the ring frequency from one reference period after
+OFF rises to OFF's fall, and off_supply_uw the analog supply power over the
+whole reference periods of that window. wake_error_pct is the worst CK
+period error from the 8th to the 12th reference cycle after START rises, with
+the cycles of the model's wake_error.
+
+The following table gives the figures (extracted dco with the other blocks
+schematic, runs ``signoff sim signoff/mdll.toml closing --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - locked, runs with eight CK edges in each judged cycle
+     - 1, 4 of 4
+     - 1, 4 of 4
+     - 1, 4 of 4
+   * - LOCK rises, reference cycles after TRACK
+     - 52
+     - 60
+     - 46
+   * - CK edges in the cycles from the closing, every phase
+     - 8, 4 or 5, 0, then 8
+     - 8, 4 or 5, 0, then 8
+     - 8, 4 or 5, 0, then 8
+   * - Worst period error, 16 cycles before START falls
+     - 0.973 %
+     - 0.819 %
+     - 0.609 %
+   * - Off-state ring frequency (off_ring_mhz)
+     - 0 MHz
+     - 0 MHz
+     - 0 MHz
+   * - Off-state analog supply power (off_supply_uw)
+     - 1515.4 uW
+     - 1199.1 uW
+     - 1885.7 uW
+   * - Wake error, cycles 8 to 12 after START rises (wake_error_pct)
+     - 6.245 %
+     - 5.531 %
+     - 6.800 %
+   * - Coarse code, DOFS code
+     - 73, 14
+     - 51, 16
+     - 87, 14
+   * - CPU minutes of the bench
+     - 52.8
+     - 45.8
+     - 61.1
+
+The ring stops in the restart and waits for the reference, so the four
+phases give the same edge counts and none gives a first replaced edge late
+(the late ring is run by erl_timing, section 7.2). At ss_hot the band
+search's coarse code leaves the fine code 64 far from its lock code, so the
+filter first slews down to about 28 before it settles near 37, and LOCK
+rises 60 cycles after TRACK, against 52 at tt and 46 at ff_cold. The off-state draws 1515.4 uW at tt against the
+50 uW of power_off: the ring is stopped, but the regulator inside the dco
+has no enable and VCTRL and VREP sit at VDD, and the rest of the current has
+not been split by source. The wake misses its 1 % because VREP comes back
+from VDD far more slowly than VCTRL (MDLL design failures log, section 33).
 
 3. Replaced edge (edge)
 =======================
@@ -529,10 +619,12 @@ to it pin by pin. The following table gives the blocks.
        noise from the fixed seed ``+seed=N``, EARLY valid 1.5 ns after REF_CK.
        DCAL puts one reference edge on both inputs.
    * - ``model_divider.sv``, ``model_erl.sv``
-     - Divide by 8 or 16, the static reset one state short of COUNT, a
-       restart on every edge launched by the reference. SEL is set on the
-       falling PRE_CK edge that finds COUNT high and cleared at the later of
-       the next REFR_CK and PRE_CK rises.
+     - Divide by 8 or 16, the static reset on the state ahead of a replaced
+       edge, a restart on every edge launched by the reference. SEL is set on
+       the falling PRE_CK edge that finds COUNT high and cleared at the later
+       of the next REFR_CK and PRE_CK rises. While OFF is high SEL is set in
+       the next low PRE_CK phase and held, so the ring waits for the
+       reference, and with ERL_EN low it is cleared as OFF falls.
    * - ``model_refbuf.sv``, ``model_outbuf.sv``
      - REF_CK and the reference path gated by OFF, REF_SYNC ungated, OUT_EN
        retimed on the falling CK edge.
@@ -665,19 +757,19 @@ sign-off run).
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 0.812 %
-     - 0.995 %
-     - 0.860 %
+     - 0.732 %
+     - 0.820 %
+     - 0.960 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response, three seeds (fine_bandwidth)
      - 2.259 MHz
      - 2.649 MHz
-     - 2.092 MHz
+     - 2.118 MHz
      - 2 to 4 MHz
    * - Spread of the three seeds' figures (fine_bw_spread_mhz)
-     - 0.118 MHz
-     - 0.036 MHz
-     - 0.081 MHz
+     - 0.146 MHz
+     - 0.180 MHz
+     - 0.107 MHz
      - under 0.2 MHz aimed at
    * - Bandwidth from the closed form (fine_bw_formula_mhz)
      - 9.89 MHz
@@ -687,7 +779,7 @@ sign-off run).
    * - Loop gain, fitted and from the closed form
      - 0.143, 0.347
      - 0.161, 0.366
-     - 0.135, 0.317
+     - 0.137, 0.317
      -
    * - Random jitter estimate (random_jitter, tt only)
      - 1.863 ps
@@ -710,8 +802,8 @@ sign-off run).
      - 7
      -
    * - Fine and coarse code at lock
-     - 58, 73
-     - 85, 50
+     - 59, 73
+     - 86, 50
      - 54, 87
      -
    * - Locked fine step (fine_step_locked_khz)
@@ -725,16 +817,19 @@ sign-off run).
      - 1.00014
      -
    * - CPU minutes of the bench under the sign-off's load
-     - 34.2
-     - 32.6
-     - 35.6
+     - 39.8
+     - 38.3
+     - 41.7
      -
 
 fine_bandwidth is met at every corner with three seeds of 2048 steps, but
 not near the 3 MHz aimed at, because TRIM is at its top code at every corner
-(MDLL design failures log, section 21, attempts 9 to 14). wake_error at
-ss_hot rose from 0.866 % on the drawing before the SEL and lane changes to
-0.995 %, which leaves 0.005 % of margin. The cause has not been traced.
+(MDLL design failures log, section 21, attempts 9 to 14). With the ring
+stopped by erl in the off-state and the divider's reset ahead of a replaced
+edge, wake_error at ss_hot fell from 0.995 % to 0.820 %, and at ff_cold it
+rose from 0.860 % to 0.960 %. The model has no VREP node, so it does not show
+the slow return of VREP that misses the closing bench's wake on transistors
+(section 2.4).
 
 wake_error is met at every corner, but with less margin than on the
 schematic ring before it was doubled (0.424, 0.541 and 0.768 %). With the
@@ -1269,11 +1364,11 @@ built.
    * - wake_10_us
      - START low for 750 reference cycles (10 us). LOCK low from the second
        reference edge, OFF within 4 cycles, EN low, HOLD high and RSTB low
-       while off; EN and RUN within 0.5 ns of START, OFF low within two REF
-       edges, ERL_EN within 4 cycles, the fine code frozen on the 4 edges
-       after ERL_EN, the period within 1 % from cycle 8 to 64, LOCK again
-       with no band search.
-     - passed, worst period error 0.522 % and replaced cycle 9.9 ps from
+       while off, ERL_EN high through the off-state; EN and RUN within 0.5 ns
+       of START, OFF low within two REF edges, ERL_EN requested again within
+       4 cycles, the fine code frozen on the 4 edges after the request, the
+       period within 1 % from cycle 8 to 64, LOCK again with no band search.
+     - passed, worst period error 0.429 % and replaced cycle 8.1 ps from
        cycle 8 to 64
    * - reclose_window
      - START falls 10 cycles after a wake, inside the reclose window: the
@@ -2310,14 +2405,20 @@ run. A bench whose run predates the merged design is marked so.
      - 3.78 (tt), 3.70 (ss_hot), 3.66 (ff_cold)
      - ``signoff sim signoff/mdll.toml dco --corner CORNER``
    * - loop
-     - 13.3 (tt), 12.5 (ss_hot), 15.8 (ff_cold)
-     - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - 64.4 (tt), 52.7 (ss_hot), 73.5 (ff_cold), with the 102-cycle step run,
+       in a clean-clone sign-off run
+     - the bench ``loop`` of that run
+   * - closing
+     - 52.8 (tt), 45.8 (ss_hot), 61.1 (ff_cold), four phases and
+       the bench's own tables and DCAL search
+     - ``signoff sim signoff/mdll.toml closing --corner CORNER``
    * - edge
      - 3.63 to 6.14 a sample (tt and ff_cold), against an aim of 4
      - section 3.2
    * - model
-     - 9.1 (tt), 8.9 (ss_hot), 10.8 (ff_cold), the noise budget included
-     - ``signoff sim signoff/mdll.toml model --corner CORNER``
+     - 39.8 (tt), 38.3 (ss_hot), 41.7 (ff_cold), the noise budget included,
+       in a clean-clone sign-off run
+     - the bench ``model`` of that run
    * - logic
      - 1.82
      - logic bench on the merged logic
@@ -2347,9 +2448,12 @@ run. A bench whose run predates the merged design is marked so.
        design
      - ``make crossings``
 
-The loop bench now runs within 13 to 16 CPU minutes a corner, under the
-30 minutes a corner after which the specification allows the two-run
-scheme. The two-run scheme is not built. The edge bench misses its aim of
+The loop bench with its step run takes 53 to 74 CPU minutes a corner under
+the sign-off's load, over the 30 minutes a corner after which the
+specification allows the two-run scheme, which is not built. The whole
+mdll sign-off of the present design took 141 minutes of wall time in a
+clean-clone run on eight cores, with three closing runs of a scratch clone
+sharing the machine for about 45 of them. The edge bench misses its aim of
 4 CPU minutes a sample (MDLL design failures log, section 6).
 
 9. Drawn ring (ring)
@@ -2444,8 +2548,8 @@ after the rising REF_CK edge, and the other ports get 20 % of the period
 outside the block. violations adds the detailed-route violations, the
 unrouted signal nets and the antenna nets and pins. The following table
 gives its figures (routed logic with extracted wiring, ``signoff sim
-signoff/mdll.toml flow`` on the RTL with the gain-trim target's reset value
-at 34).
+signoff/mdll.toml flow`` on the RTL whose ERL_EN stays high through an
+off-state entered from tracking).
 
 .. list-table::
    :header-rows: 1
@@ -2454,22 +2558,22 @@ at 34).
      - Value
      - Limit
    * - Worst setup slack, slow corner (logic_setup_slack)
-     - 0.2541 ns
+     - 0.2211 ns
      - at least 0 ns
    * - Worst hold slack, fast corner (logic_hold_slack)
-     - 0.0906 ns
+     - 0.1228 ns
      - at least 0 ns
    * - Setup slack at the fast corner, hold slack at the slow corner
-     - 2.6387 ns, 0.2373 ns
+     - 2.6333 ns, 0.3402 ns
      -
    * - Route violations, unrouted nets, antenna nets (logic_route)
      - 0
      - 0
    * - Cells (without fill and taps), cell area, utilisation
-     - 3056, 31140 um2, 42 %
+     - 3102, 31732 um2, 42 %
      -
    * - CPU and wall minutes of the flow at two threads
-     - 11.4, 6.9
+     - 23.5, 13 (on a loaded machine)
      -
 
 The worst setup path runs from OFF through LOCK into REG_RDATA, a flop on

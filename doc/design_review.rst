@@ -613,9 +613,11 @@ following table gives the five findings. None of them eased a limit.
      - moderate
      - Edge runs at 50 steps a cycle with KLU, DAC units merged with mult
        set. The two-run loop and the wake bench are not built.
-     - CPU minutes in the MDLL bench record, section 8: loop 12.5 to 15.8 and
-       model 8.9 to 10.8 a corner, at ss_hot too, edge 3.6 to 6.1 a sample
-       against 4. A whole sign-off run on this design is not recorded.
+     - CPU minutes in the MDLL bench record, section 8: loop 52.7 to 73.5
+       with its step run and model 38.3 to 41.7 a corner under the
+       sign-off's load, edge 3.6 to 6.1 a sample against 4. A clean-clone
+       mdll sign-off run took 141 minutes of wall time, over the 120 that CI
+       allows.
 
 6. Fine-code carry
 ==================
@@ -665,7 +667,8 @@ With the dco drawn and every bench on its extraction, the loop that locked
 on the schematic lost lock at tt and ff_cold. The run was read edge by edge,
 the pending list was read against the rows met before, and the drawn dco,
 its extraction and the waveforms were read once more without simulation.
-The following table gives the nine findings. None of them eased a limit.
+R51 came later, from the loop closed by the logic itself. The following
+table gives the ten findings. None of them eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -780,6 +783,13 @@ The following table gives the nine findings. None of them eased a limit.
      - erl_timing printing SEL's and SELB's edges against the mux
        transitions at every corner, and the loop at every corner (MDLL
        bench record, sections 2.3 and 7.2).
+   * - R51
+     - Nothing stops the ring while OFF is high, so the off-state draws
+       milliwatts and the logic's closing fails to lock.
+     - serious
+     - erl holds SEL on STOP, div_select resets ahead of a replaced edge.
+       Built.
+     - The closing bench at every corner.
 
 8. Fixes not yet built
 ======================
@@ -789,8 +799,8 @@ the following list. Each of them is open.
 
 - The band select chosen by the band search (R33). The crossings miss their
   band rows.
-- The two-run scheme (R11, R18 and R40). The whole held-code loop runs in
-  12.5 to 15.8 CPU minutes a corner and serves in its place.
+- The two-run scheme (R11, R18 and R40). The whole held-code loop with its
+  step run takes 52.7 to 73.5 CPU minutes a corner in its place.
 - g_lock of the model's ring taken from transistor runs with edge
   replacement on. The model's ring is fitted to the transistor lock point
   (frequency and charge per cycle), and model_agreement is met on a

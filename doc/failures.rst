@@ -3110,3 +3110,74 @@ The following table gives the attempts (loop bench, extracted dco).
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
      - yes
 
+
+33. Ring never stopped
+======================
+
+No circuit stopped or opened the ring. With OFF high the logic lowered EN,
+RUN, ERL_EN and RSTB, vctrl_cap pulled VCTRL towards VDD, and erl, held in
+reset by ERL_EN, kept SEL low, so the ring ran on its own feedback. The
+restart with which the logic closes the loop after calibration (OFF high for
+one reference period) came while ERL_EN was still low, so it stopped
+nothing, and RSTB released the divider at whatever phase the free ring had.
+The loop bench did not see this, because bench sources release ERL_EN and
+RSTB at a chosen ring edge and the logic's sequence is not in its deck. The
+closing bench closes the loop with mdll_logic itself and runs its off-state
+and a wake. The following table gives the attempts (closing bench,
+extracted dco with the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 20 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - None (the design before the change), four phases of the free ring a
+       quarter ring period apart, 40 cycles tracked, START low for 4 cycles,
+       16 cycles after the wake
+     - Off-state ring 1044.1, 878.3 and 1248.3 MHz and analog supply 3817,
+       3239 and 4508 uW at tt, ss_hot and ff_cold. LOCK rose in none of the
+       12 runs. Wake error 5.623, 5.296 and 7.639 %. All four phases alike
+       within 0.1 %, none with a late first replaced edge.
+     - ``signoff sim signoff/mdll.toml closing --corner CORNER`` in a branch
+     - no
+   * - 2
+     - erl takes OFF as STOP: SEL set in the next low PRE_CK phase and held,
+       ERL_EN's reset masked, the retimed COUNT cleared. div_select decodes
+       COUNT from state 0001, so its reset state 0000 precedes a replaced
+       edge and the restarting reference edge counts as one. The sequencer
+       raises ERL_EN with the restart and holds it through an off-state
+       entered from tracking.
+     - Off-state ring 0 MHz at every corner, analog supply 1515.4, 1199.1
+       and 1885.7 uW at tt, ss_hot and ff_cold. At every corner all four
+       phases give the same CK edge counts: 8, then 4 or 5 as the ring stops
+       in the restart, 0 while it waits, and 8 in every later cycle. With 80
+       cycles tracked LOCK rose 52, 60 and 46 cycles after TRACK at tt, ss_hot and ff_cold, and held to START's fall. Wake error 6.245, 5.531 and
+       6.800 %.
+     - ``signoff sim signoff/mdll.toml closing --corner CORNER``
+     - yes
+
+The ring now stops at its next own rising edge once OFF rises, with SEL high
+and the reference held low by refbuf, and the first reference edge after OFF
+falls clears SEL and starts it, so the phase of the free ring no longer
+enters the closing or the wake. With 56 cycles tracked, in a clean-clone
+sign-off run of the same design, LOCK had not risen at ss_hot when START
+fell, because the band search's coarse code leaves the fine code 64 far above
+its lock code there and the filter first slews down to 28; the bench now
+tracks 80 cycles. None of the four phases now gives a first
+replaced edge late, since the restart lines every phase up on a reference
+edge; erl_timing runs the late ring (0 to 0.8 ns).
+
+The wake still misses its 1 % limit. VREP, which the regulator inside the
+dco makes from VCTRL, follows VCTRL to VDD in the off-state, because the
+regulator has no enable, and after the wake it comes down far more slowly
+than VCTRL. In a scratch run of the closing deck at tt, with the hold switch
+open and FAST low, VCTRL settled within 4 reference cycles of the wake,
+while VREP fell from 1.32 to 1.04 V over about 10 cycles and the worst CK
+period error fell with it, from 7.1 % in the 8th cycle to 0.6 % in the
+15th. An enable that holds VREP through the off-state is the next attempt
+(design review, R45).

@@ -67,13 +67,21 @@ domains.
 1.2 Sequence
 ------------
 
-After reset OFF is high, so the ring, the divider and the DACs are off. A
-rising START raises EN and RUN at once through gates, and the first falling
-REF_SYNC edge after the first START flop has taken it lowers OFF, so the next
-reference edge releases the ring and takes the divider out of reset (RSTB is
-the inverse of OFF). The hold switch closes 32 REF_CK cycles after start_sync
-rises, and that count restarts at every rising start_sync. After the first
-power-up the calibration starts once the switch has been closed for 4 cycles.
+After reset OFF is high, so the ring, the divider and the DACs are off.
+While OFF is high, refbuf holds the reference away from the ring and stops
+REF_CK, erl raises SEL in the next low phase of PRE_CK, whatever ERL_EN and
+COUNT are, so the ring stops at its next own rising edge and waits at the mux,
+and the divider is held in its static reset (RSTB is the inverse of OFF). That
+reset holds the state ahead of a replaced edge with COUNT low, so the first CK
+edge after RSTB rises counts like a replaced edge.
+
+A rising START raises EN and RUN at once through gates, and the first falling
+REF_SYNC edge after the first START flop has taken it lowers OFF while REF is
+low. At power-up ERL_EN is still low then, so erl clears SEL at once and the
+ring starts from its own feedback. The hold switch closes 32 REF_CK cycles
+after start_sync rises, and that count restarts at every rising start_sync.
+After the first power-up the calibration starts once the switch has been
+closed for 4 cycles.
 
 The calibration runs in this order, with ERL_EN low and the ring running free
 except during the first step:
@@ -94,9 +102,16 @@ except during the first step:
    step is not above GAIN_TARGET is kept.
 4. Band search again, as in step 2, at the trimmed TRIM.
 
-The fine filter is then loaded with code 64 and the loop is closed: ERL_EN
-rises once start_sync is high, and the filter stays frozen for 4 cycles after
-it. OUT_EN follows. Lock detect counts only while the filter runs.
+The fine filter is then loaded with code 64 and the loop is closed from a
+ring started again by the reference. With start_sync high the sequencer
+requests ERL_EN and a restart in the same cycle, so ERL_EN rises on the
+falling REF_CK edge on which OFF rises for one reference period. OFF stops the
+ring as above, and ERL_EN is already high when OFF falls, so SEL stays high
+until the next reference edge. That edge launches the ring, and the divider
+replaces the 8th CK edge after it. With start_sync low there is no restart,
+and ERL_EN is requested once start_sync is high. The filter stays frozen for 8
+cycles after the request. OUT_EN follows. Lock detect counts only while the
+filter runs.
 
 FAST bypasses the bias's VBP noise filter. It is high from reset, through
 every calibration and band search, and for 64 REF_CK cycles after ERL_EN is
@@ -120,10 +135,18 @@ A falling START freezes the filter on the next rising REF_CK edge, clears LOCK
 and gates OUT_EN at once. Once start_sync is low, a running calibration is
 finished, and a hold switch that has not closed since the last wake is closed
 for 4 cycles, so the bias kept through the off-state is a fresh one. The
-sequencer then opens the hold switch, lowers ERL_EN and asks for OFF, which
-rises on the next falling REF_SYNC edge. EN and RUN fall with OFF. The codes,
-trims and registers keep their values through the off-state, and a wake goes
-straight back to the closed loop.
+sequencer then opens the hold switch and asks for OFF, which rises on the
+next falling REF_SYNC edge. EN and RUN fall with OFF, and the ring stops as
+after reset. The codes, trims and registers keep their values through the
+off-state, and a wake goes straight back to the closed loop.
+
+An off-state entered from the closed loop keeps ERL_EN high through the
+off-state and the wake. OFF falls while REF is low, SEL stays high until the
+next reference edge, which launches the ring, and the 8th CK edge after it is
+the first replaced one. ERL_EN is requested again once start_sync is high
+after the wake, and the filter stays frozen for 4 cycles after that request.
+An off-state entered from any other state leaves ERL_EN low, so the ring
+starts from its own feedback as OFF falls, in the low phase of the reference.
 
 2. Registers
 ============

@@ -56,14 +56,14 @@ module mdll_model (
     .c_v   (c_v)
   );
 
-  // DCAL stops the ring like the off-state, so only the reference edge
-  // reaches the detector.
+  // DCAL stops the ring at its next own edge, so only the reference edge
+  // reaches the detector. OFF stops it through erl, with SEL high.
   model_ring ring (
     .i_dac             (i_dac),
     .c_v               (c_v),
     .run               (RUN),
     .sel               (sel),
-    .stop              (OFF || DCAL),
+    .stop              (DCAL),
     .refr_ck           (refr_ck && !DCAL),
     .div16             (DIV16),
     .ck                (ck),
@@ -87,6 +87,7 @@ module mdll_model (
     .pre_ck  (pre_ck),
     .refr_ck (refr_ck),
     .erl_en  (ERL_EN),
+    .stop    (OFF),
     .sel     (sel)
   );
 

@@ -14,9 +14,11 @@ module model_divider (
 
   localparam real DELAY_NS = 0.12;   // one TSPC stage and two gates
 
-  // The static reset leaves the counter one state short of the decode, so the
-  // first CK edge after RSTB rises sets COUNT. An edge launched by the
-  // reference starts the count again, which also ends a held period.
+  // The static reset holds the state ahead of a replaced edge with COUNT low,
+  // here -1, so the first CK edge after RSTB rises takes the count to 0 as a
+  // launch by the reference does, and COUNT follows 7 (or 15) edges later.
+  // An edge launched by the reference starts the count again, which also
+  // ends a held period.
   int ratio;
   int state;
 
@@ -24,14 +26,14 @@ module model_divider (
 
   always @(posedge ck or negedge rstb)
     if (!rstb)
-      state <= ratio - 2;
+      state <= -1;
     else if (launched_by_ref)
       state <= 0;
     else
       state <= (state + 1) % ratio;
 
   initial begin
-    state = 6;
+    state = -1;
     count = 1'b0;
   end
 

@@ -9,7 +9,7 @@ module model_ring (
   input  real  c_v,            // all capacitance on VCTRL (F)
   input  logic run,            // R_L switched in; low pulls VCTRL to VDD
   input  logic sel,            // mux passes the reference
-  input  logic stop,           // off-state: the ring stops at its next own edge
+  input  logic stop,           // DCAL: the ring stops at its next own edge
   input  logic refr_ck,        // reference edge at the mux input
   input  logic div16,
   output logic ck,             // restored mux output
@@ -187,7 +187,7 @@ module model_ring (
     end
   endtask
 
-  // The ring's own edge reaches the mux. SEL (or the off-state) blocks it and
+  // The ring's own edge reaches the mux. SEL (or DCAL) blocks it and
   // the ring waits with its supply current near zero.
   // PRE_CK stays high while the edge waits, as the stopped ring holds it.
   task automatic own_edge();

@@ -47,6 +47,7 @@ module sequencer (
   logic       start_low;
   logic       go_off;
   logic       erl_request;
+  logic       erl_keep;
   logic [6:0] fast_count;
 
   assign start_rise = start_sync && !start_seen;
@@ -78,11 +79,14 @@ module sequencer (
   // ERL_EN changes on the falling REF_CK edge, half a period away from the
   // replaced edge, because erl clears SEL at once when ERL_EN falls and a SEL
   // cut short while the ring waits for the reference leaves a runt on CK.
+  // erl_keep holds it high through an off-state entered from the closed loop,
+  // so that the ring, stopped by OFF with SEL high, waits for the reference at
+  // the wake instead of starting from its own feedback as OFF falls.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       erl_en <= 1'b0;
     else
-      erl_en <= erl_request;
+      erl_en <= erl_request || erl_keep;
   end
 
   // ---------------------------------------------------------------------------
@@ -127,6 +131,7 @@ module sequencer (
       off_ready    <= 1'b0;
       restart      <= 1'b0;
       erl_request  <= 1'b0;
+      erl_keep     <= 1'b0;
       settle       <= '0;
       settle_end   <= CLOSE_FREEZE;
       filter_load  <= 1'b0;
@@ -149,6 +154,12 @@ module sequencer (
         erl_request <= 1'b0;
         settle_end  <= WAKE_FREEZE;
       end
+
+      // ERL_EN through an off-state
+      if (go_off)
+        erl_keep <= state == TRACK;
+      else if (erl_request || state != TRACK)
+        erl_keep <= 1'b0;
 
       // Filter bypass
       // FAST falls FAST_CYCLES after ERL_EN is first requested once a
@@ -174,6 +185,9 @@ module sequencer (
         // The loop is closed from a ring started again by the reference, as
         // at a wake, because a free-running ring of unknown phase can put
         // the first replaced edge inside the SEL setup and leave a runt on CK.
+        // ERL_EN is requested with the restart, so it rises on the next
+        // falling edge, as OFF does, and is high when OFF falls a reference
+        // period later. REF_CK is stopped in between.
         CALIBRATE:
           if (calibration_done) begin
             if (calibration_failed) begin
@@ -181,16 +195,18 @@ module sequencer (
             end else begin
               state       <= TRACK;
               restart     <= start_sync;
+              erl_request <= start_sync;
+              settle      <= '0;
               filter_load <= 1'b1;
               out_enable  <= 1'b1;
               settle_end  <= CLOSE_FREEZE;
             end
           end
 
-        // ERL_EN rises once start_sync is high, after a wake too. The filter
-        // waits CLOSE_FREEZE cycles after it when the loop is first closed,
-        // while the ring leaves its free-running state, and WAKE_FREEZE
-        // cycles after a wake.
+        // ERL_EN is requested whenever start_sync is high without it, after
+        // a wake too. The filter waits CLOSE_FREEZE cycles after the request
+        // when the loop is first closed, while the ring leaves its
+        // free-running state, and WAKE_FREEZE cycles after a wake.
         TRACK:
           if (recalibrate && start_sync) begin
             state       <= CALIBRATE;

@@ -42,8 +42,9 @@ module start_control (
   // OFF is clocked on the falling REF_SYNC edge, so it changes only while REF
   // is low and refbuf can gate REF_CK without a runt. It falls on the first
   // falling edge after START is captured, so the next reference edge releases
-  // the ring. It rises only when the REF_CK logic has finished its off-state
-  // entry (off_ready), which that logic clears on its first edge after a wake.
+  // the ring, or the fall itself where ERL_EN is low. It rises only when the
+  // REF_CK logic has finished its off-state entry (off_ready), which that
+  // logic clears on its first edge after a wake.
   // A rising restart, held while REF_CK is stopped, raises OFF for one
   // reference period, so the ring and the divider start again from the next
   // reference edge.

@@ -74,8 +74,8 @@ Vtherm_off  therm_off_l 0     0
 Rtherm_off  therm_off_l therm_off 1k
 Xtherm_off  therm_off VSS VSS VDDA VDDA T126 sky130_fd_sc_hd__buf_1_held copies={127-coarse_code}
 
-* The ring starts as in the loop deck, so its eighth rising edge is the first
-* replaced one and waits for the reference edge at tref0.
+* The ring starts as in the loop deck, so its fifteenth rising edge is the
+* first replaced one and waits for the reference edge at tref0.
 .param trelease={6.5*tref/8}
 
 * ------------------------------------------------------------------------------
@@ -99,7 +99,7 @@ Xrpre       PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
 Xrref       REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
-Xerl        COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA VSS erl
+Xerl        COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN OFF SEL SELB VDDA VSS erl
 Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS EARLY VDDA VSS bbpd
 Cearly      EARLY    0        5f
 

@@ -11,7 +11,7 @@
 .param tref    = {1/75e6}
 .param units   = 164
 .param vctrl0  = 1.08
-.param tref0   = {8/600e6}
+.param tref0   = {15/600e6}
 .param trelease = {6.5/600e6}
 
 * ------------------------------------------------------------------------------
@@ -38,7 +38,8 @@ Vf4      F4       0        0
 Vf5      F5       0        0
 Vf6      F6       0        0
 
-* erl and div_select leave reset half a ring period before the seventh edge
+* erl and div_select leave reset half a ring period before the seventh edge,
+* so the fifteenth edge is the first replaced one
 Vrstb    rstb_s   0        PULSE(0 {vdd} {trelease} 100p 100p 1 2)
 Verl     erl_s    0        PULSE(0 {vdd} {trelease} 100p 100p 1 2)
 Rrstb    rstb_s   RSTB     1k
@@ -85,7 +86,7 @@ Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDDA 0 div_select
-Xerl     COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA 0 erl
+Xerl     COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN OFF SEL SELB VDDA 0 erl
 Xbbpd    PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 DCAL EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 Xout     CK VDDA OUTCLK VDDA 0 outbuf

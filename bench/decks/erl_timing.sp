@@ -62,7 +62,7 @@ Xrpre    PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA 0 ring_restore
 Xrref    REFR_P REFR_N REFR_CK REFR_CKB VDDA 0 ring_restore
 
 Xdiv     CK RSTB DIV16 COUNT VDD_DIV 0 div_select
-Xerl     COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDD_ERL 0 erl
+Xerl     COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN OFF SEL SELB VDD_ERL 0 erl
 Xbbpd    PRE_CK REFR_CK 0 0 0 0 dofs_hi 0 EARLY VDDA 0 bbpd
 Cearly   EARLY    0        5f
 

@@ -54,9 +54,9 @@ Xtrim1      trim1_l  TRIM1    VDDA VSS preset_bit
 Xtrim2      trim2_l  TRIM2    VDDA VSS preset_bit
 
 * The ring runs free from its preset VCTRL with erl and div_select held in
-* reset. Releasing both half a ring period before the ring's seventh rising
-* edge puts the first COUNT there, so the eighth edge is the first replaced one
-* and waits for the reference edge at tref0.
+* reset. Both are released half a ring period before the ring's seventh rising
+* edge, which the divider counts as a replaced edge, so the fifteenth edge is
+* the first replaced one and waits for the reference edge at tref0.
 .param trelease={6.5*tref/8}
 
 * logic reset released after the first reference edge
@@ -88,7 +88,7 @@ Xrpre       PRE_P  PRE_N  PRE_CK  PRE_CKB  VDDA VSS ring_restore
 Xrref       REFR_P REFR_N REFR_CK REFR_CKB VDDA VSS ring_restore
 
 Xdiv        CK RSTB DIV16 COUNT VDDA VSS div_select
-Xerl        COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN SEL SELB VDDA VSS erl
+Xerl        COUNT CKB PRE_CK PRE_CKB REFR_CK REFR_CKB ERL_EN OFF SEL SELB VDDA VSS erl
 Xbbpd       PRE_CK REFR_CK DOFS0 DOFS1 DOFS2 DOFS3 DOFS4 VSS EARLY VDDA VSS bbpd
 
 Xcdac

@@ -517,10 +517,10 @@ def test_sel_window_needs_the_next_ring_edge():
 
 
 def test_erl_timing_probe_after_replaced_edge(tmp_path, monkeypatch):
-    # SEL is set to replace the 7th edge after the enable, at 13.32 ns, after
-    # the probe's reference at 13 ns
+    # SEL is set to replace the 15th edge after the enable, at 26.39 ns, after
+    # the probe's reference at 24.67 ns
     with pytest.raises(common.SimulationError, match="probe reference came before"):
-        run_erl(monkeypatch, tmp_path, "0", target=7)
+        run_erl(monkeypatch, tmp_path, "0", target=15)
 
 
 # ------------------------------------------------------------------------------

@@ -632,6 +632,28 @@ def test_model_reference_edge_on_a_due_ring_edge(tmp_path):
 
 
 @needs_icarus
+def test_model_free_start_replaces_the_fifteenth_edge(tmp_path):
+    # erl and the divider released at 6.5 ring periods from a free ring: the
+    # first CK edge after the release counts like a replaced edge, so the
+    # first edge launched by the reference is the one 15 periods in, held to
+    # a reference edge a quarter of a reference period late
+    params = model_parameters()
+    path = model.write_parameters(params, tmp_path / "p.txt", "synthetic")
+    presets = lock_codes(params)
+    vvp = model.compile_model(tmp_path, logic=False)
+    tref0 = common.FIRST_REPLACED * T0_NS + 1e3 / F_REF * 1e6 / 4
+    record = model.run_model(vvp, path, tmp_path / "run.log", seed=1, free_start=True,
+                             release_ns=f"{model.RELEASE * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}",
+                             rstn_ns=f"{tref0 + 2:.4f}", vctrl0=f"{presets['vctrl']:.4f}",
+                             stop_ns=f"{tref0 + 3e3 / F_REF * 1e6:.4f}",
+                             **model.model_plusargs(presets["coarse"], presets["fine"], 17, 4))
+    launches = np.flatnonzero(record["launch"])
+    assert launches[0] == common.FIRST_REPLACED
+    assert record["ck"][launches[0]] == pytest.approx(tref0 + 0.45, abs=0.05)
+    assert np.all(np.diff(launches[:3]) == 8)
+
+
+@needs_icarus
 def test_reference_step_moves_the_model_lock_code(tmp_path):
     # free start as in the agreement run; the synthetic ring's balance is
     # the tables' own, so the lock code moves by the step's codes
@@ -640,10 +662,10 @@ def test_reference_step_moves_the_model_lock_code(tmp_path):
     presets = common.nearest_codes(table, ring)
     step = loop.reference_step(table, ring, MIDDLE, presets, cycles=48)
     vvp = model.compile_model(tmp_path, logic=False)
-    tref0 = 8 * T0_NS + 1e3 / F_REF * 1e6 / 4
+    tref0 = common.FIRST_REPLACED * T0_NS + 1e3 / F_REF * 1e6 / 4
     record = model.run_model(vvp, path, tmp_path / "run.log", seed=1, free_start=True,
-                             release_ns=f"{6.5 * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}", rstn_ns=f"{tref0 + 2:.4f}",
-                             vctrl0=f"{presets['vctrl']:.4f}", step_cycle=step["edge"],
+                             release_ns=f"{model.RELEASE * T0_NS:.4f}", tref0_ns=f"{tref0:.4f}",
+                             rstn_ns=f"{tref0 + 2:.4f}", vctrl0=f"{presets['vctrl']:.4f}", step_cycle=step["edge"],
                              step_ppm=f"{step['ppm']:.6f}",
                              stop_ns=f"{tref0 + (48 + loop.STEP_CYCLES + 1.5) * 1e9 / F_REF:.4f}",
                              **model.model_plusargs(presets["coarse"], presets["fine"], 15, 4))

@@ -131,20 +131,82 @@ module tb_mdll;
   always @(posedge LOCK) lock_seen = 1'b1;
 
   // FAST against the calibration and the closing of the loop
+  // The delay from ERL_EN to FAST is counted in REF_CK cycles, because
+  // REF_CK is stopped over the restart that ERL_EN rises with.
   int   fast_low_calibrating = 0;
   int   fast_high_seen = 0;
+  int   ref_ck_cycles = 0;
   int   close_cycle = -1;
   int   fast_delays[$];
 
+  always @(posedge REF_CK) ref_ck_cycles++;
   always @(posedge REF_CK)
     if (logic_top.calibration_busy && FAST !== 1'b1) fast_low_calibrating++;
   always @(posedge REF) if (FAST !== 1'b0) fast_high_seen++;
-  always @(posedge ERL_EN) if (FAST === 1'b1) close_cycle = cycles;
+  always @(posedge ERL_EN) if (FAST === 1'b1) close_cycle = ref_ck_cycles;
   always @(negedge FAST)
     if (close_cycle >= 0) begin
-      fast_delays.push_back(cycles - close_cycle);
+      fast_delays.push_back(ref_ck_cycles - close_cycle);
       close_cycle = -1;
     end
+
+  // ERL_EN at each fall of OFF
+  // It must be high at the end of a restart and of an off-state entered from
+  // the closed loop, and low after any other off-state.
+  int   closings = 0;
+  int   closings_erl_low = 0;
+  int   wakes_erl_wrong = 0;
+  int   erl_falls = 0;
+  bit   off_from_track = 1'b0;
+
+  always @(negedge RSTN) off_from_track = 1'b0;
+  always @(posedge REF_CK)
+    if (logic_top.sequencer.go_off === 1'b1) off_from_track = logic_top.state_code == TRACK_STATE;
+  always @(negedge ERL_EN) erl_falls++;
+
+  always @(negedge OFF)
+    if (logic_top.restart === 1'b1) begin
+      closings++;
+      if (ERL_EN !== 1'b1) closings_erl_low++;
+    end else if ($realtime > 0 && ERL_EN !== off_from_track)
+      wakes_erl_wrong++;
+
+  // Ring start after each fall of OFF
+  // With ERL_EN high the first CK edge is launched by the reference, and the
+  // divider replaces the 8th CK edge after it. With ERL_EN low the waiting
+  // ring edge passes at once. A ring that has never run is left out, as the
+  // model starts it from the first reference edge.
+  int   ring_starts_wrong = 0;
+  int   first_replaced_wrong = 0;
+  int   first_replaced[$];
+
+  task automatic watch_ring_start();
+    bit      from_reference;
+    bit      running;
+    realtime fall;
+    int      edges;
+    from_reference = ERL_EN === 1'b1;
+    running        = analog.ring.started;
+    fall           = $realtime;
+    @(posedge analog.ring.ck);
+    if (from_reference ? analog.ring.launched_by_ref !== 1'b1 : running && $realtime - fall > 1.0)
+      ring_starts_wrong++;
+    if (from_reference && analog.ring.launched_by_ref === 1'b1) begin
+      edges = 0;
+      do begin
+        @(posedge analog.ring.ck);
+        edges++;
+      end while (analog.ring.launched_by_ref !== 1'b1 && edges < 40);
+      first_replaced.push_back(edges);
+      if (edges != (DIV16 ? 16 : 8)) first_replaced_wrong++;
+    end
+  endtask
+
+  always @(negedge OFF)
+    if ($realtime > 0)
+      fork
+        watch_ring_start();
+      join_none
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -220,11 +282,11 @@ module tb_mdll;
   endtask
 
   // The latest close from a calibration must have lowered FAST FAST_CYCLES
-  // (one either side) after ERL_EN rose
+  // REF_CK cycles (one either side) after ERL_EN rose
   task automatic check_fast_fall(input string when);
     int delay;
     delay = fast_delays.size() ? fast_delays[$] : -1;
-    check($sformatf("FAST low %0d cycles after ERL_EN rises, %s", FAST_CYCLES, when),
+    check($sformatf("FAST low %0d REF_CK cycles after ERL_EN rises, %s", FAST_CYCLES, when),
           FAST === 1'b0 && delay >= FAST_CYCLES - 1 && delay <= FAST_CYCLES + 1,
           $sformatf("FAST %b, %0d cycles", FAST, delay));
   endtask
@@ -284,6 +346,8 @@ module tb_mdll;
     check("ring period within 0.5 % and replaced cycle within 25 ps over 64 cycles after LOCK",
           worst_pct <= 0.5 && worst_ps <= 25.0, $sformatf("%.3f %%, %.1f ps", worst_pct, worst_ps));
     check_fast_fall("after the calibration");
+    check("ERL_EN high before OFF falls at the closing", closings == 1 && closings_erl_low == 0,
+          $sformatf("%0d closings, %0d with ERL_EN low", closings, closings_erl_low));
     run(SETTLED);
     check("LOCK held and no band search for 1000 cycles", LOCK === 1'b1 && searches == 0,
           $sformatf("LOCK %b, %0d searches", LOCK, searches));
@@ -362,8 +426,10 @@ module tb_mdll;
     int taken;
     int band;
     int start_code;
+    int closed;
     band       = $countones(T);
     start_code = F;
+    closed     = closings;
     searches   = 0;
     ref_mhz    = ring_to_ref(5.0 + (ref_mhz / REF_MHZ - 1.0) * 600.0);
     taken = 0;
@@ -378,6 +444,9 @@ module tb_mdll;
     check("LOCK after the search", LOCK === 1'b1);
     check("band moved up", $countones(T) > band, $sformatf("%0d to %0d", band, $countones(T)));
     check_fast_fall("after the band search");
+    check("ERL_EN high before OFF falls at the closing after the search",
+          closings == closed + 1 && closings_erl_low == 0,
+          $sformatf("%0d closings, %0d with ERL_EN low", closings - closed, closings_erl_low));
   endtask
 
   // One part of a spread over the fine range, as a reference offset of a
@@ -458,6 +527,7 @@ module tb_mdll;
   // Wake after 10 us off
   task automatic case_wake();
     int   taken;
+    int   falls;
     real  start_time;
     real  worst_pct;
     real  worst_ps;
@@ -466,6 +536,7 @@ module tb_mdll;
     logic [6:0] code;
     searches = 0;
     fast_high_seen = 0;
+    falls = erl_falls;
 
     START = 1'b0;
     lock_before_off = 1'b0;
@@ -480,6 +551,8 @@ module tb_mdll;
     check("OFF within 4 cycles of START falling", OFF === 1'b1 && taken <= 4, $sformatf("%0d cycles", taken));
     check("EN low, HOLD high, RSTB low in the off-state", EN === 1'b0 && HOLD === 1'b1 && RSTB === 1'b0);
     run(OFF_CYCLES);
+    check("ERL_EN high through the off-state entered from the closed loop",
+          ERL_EN === 1'b1 && erl_falls == falls, $sformatf("ERL_EN %b, %0d falls", ERL_EN, erl_falls - falls));
 
     #(2.9);
     START      = 1'b1;
@@ -493,15 +566,16 @@ module tb_mdll;
     end
     check("OFF low within two REF edges of START", OFF === 1'b0, $sformatf("%0d edges", taken));
 
-    // ERL_EN after the synchroniser, on a falling REF_CK edge, and the filter
-    // frozen on the 4 rising edges after it
+    // ERL_EN requested again after the synchroniser, and the filter frozen
+    // on the 4 rising edges after the request
     taken = 0;
-    while (ERL_EN !== 1'b1 && taken < 8) begin
-      @(negedge REF_CK);
+    while (logic_top.sequencer.erl_request !== 1'b1 && taken < 8) begin
+      @(posedge REF_CK);
       #(0.5);
       taken++;
     end
-    check("ERL_EN within 4 cycles of OFF falling", ERL_EN === 1'b1 && taken <= 4, $sformatf("%0d cycles", taken));
+    check("ERL_EN requested again within 4 cycles of OFF falling", logic_top.sequencer.erl_request === 1'b1
+          && taken <= 4, $sformatf("%0d cycles", taken));
     code = F;
     held = 1'b1;
     repeat (4) begin
@@ -509,7 +583,9 @@ module tb_mdll;
       #(0.5);
       if (F !== code) held = 1'b0;
     end
-    check("fine code frozen for 4 cycles after ERL_EN", held);
+    check("fine code frozen for 4 cycles after the request", held);
+    check("ERL_EN high from START falling to 4 cycles after the request", ERL_EN === 1'b1 && erl_falls == falls,
+          $sformatf("ERL_EN %b, %0d falls", ERL_EN, erl_falls - falls));
 
     // period error judged from cycle 8 to 64 after START
     while ($realtime < start_time + 7.5 * 1000.0 / ref_mhz) @(posedge REF);
@@ -797,6 +873,14 @@ module tb_mdll;
     check("OFF changed only while REF was low", off_while_high == 0, $sformatf("%0d changes", off_while_high));
     check("FAST high while the calibration runs", fast_low_calibrating == 0,
           $sformatf("low on %0d REF_CK edges", fast_low_calibrating));
+    check("ERL_EN high at the end of every restart", closings_erl_low == 0,
+          $sformatf("low at %0d of %0d", closings_erl_low, closings));
+    check("ERL_EN at every wake high after the closed loop and low after other states", wakes_erl_wrong == 0,
+          $sformatf("%0d wrong", wakes_erl_wrong));
+    check("ring started by the reference with ERL_EN high, at once with it low, after OFF falls",
+          ring_starts_wrong == 0, $sformatf("%0d wrong", ring_starts_wrong));
+    check("first replaced edge the 8th CK edge after the reference edge that starts the ring",
+          first_replaced_wrong == 0, $sformatf("%0d wrong of %0d", first_replaced_wrong, first_replaced.size()));
     $display("case %s done, %0d checks", run_name, checks);
     $display("logic.failures = %0d", failures);
     $finish(0);

@@ -49,6 +49,7 @@ module tb_ring_tie;
     .pre_ck  (pre_ck),
     .refr_ck (refr_ck),
     .erl_en  (erl_en),
+    .stop    (1'b0),
     .sel     (sel)
   );
 

@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# closing.py    loop closed by the logic, off-state and wake
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+import held_code
+import measure
+from common import (FINE_MID, RTL, ROOT, T0, T_REF, TRIM_NOMINAL, SimulationError, apart, detector_dcal,
+                    held_code_agrees, in_parallel, kit_cell_file, main, nearest_codes, operating_point,
+                    preset_options, run_deck, tuning)
+from model import LOGIC_SOURCES, wake_error_pct
+
+PHASES       = 4                # reference starts a quarter ring period apart
+WORKERS      = 4
+CLOSE_EDGE   = 3                # first REF_CK edge after the logic's restart
+TRACK_CYCLES = 80               # reference cycles from the closing to START falling
+OFF_CYCLES   = 4                # reference cycles with START low
+WAKE_CYCLES  = 12               # reference cycles after START rises
+JUDGED       = 16               # reference cycles judged before START falls
+SHORT_CYCLES = 12               # reference cycles after the closing in a run of phases 1 to 3
+SHORT_JUDGED = 8                # last cycles of such a run that must hold eight CK edges each
+WAKE_FIRST   = 8                # first reference cycle of the wake error
+RATIO        = 8                # CK edges in a locked reference cycle
+COUNT_SHIFT  = 0.75e-9          # edge counts start this long after each reference edge
+START_DELAY  = 0.25             # START moves this share of a period after a reference edge
+EDGE_SLACK   = 0.1              # share of a period that OFF's edge delays may take from the off window
+WRAPPER      = ROOT / "bench" / "closing_logic.sv"
+VVP          = "closing_logic.vvp"
+CODES        = "closing_codes.txt"
+WAVES        = "closing.dat"
+TRACK_LINE   = re.compile(r"closing_logic: calibration done, TRACK at ([\d.]+) ns")
+SIGNALS      = ["ck", "ref", "ref_ck", "off", "start", "lock", "i(vdd)"]
+WORST        = ("off_ring_mhz", "off_supply_uw", "wake_error_pct", "closing_error_pct")
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+
+def off_window(off_rise, off_fall, start_fall, t_ref=T_REF):
+    """The off-state window from one reference period after OFF rose, once
+    START had fallen, to OFF's fall. It must hold one reference period or
+    more; the returned end is the start plus its whole periods. OFF rises and
+    falls on falling REF_SYNC edges, but its two edges have their own delays,
+    so a window short of a whole period by EDGE_SLACK of one still counts it."""
+    off_rise, off_fall = np.asarray(off_rise, float), np.asarray(off_fall, float)
+    rises = off_rise[off_rise > start_fall]
+    if not len(rises):
+        raise ValueError("OFF did not rise after START fell")
+    falls = off_fall[off_fall > rises[0]]
+    if not len(falls):
+        raise ValueError("OFF did not fall after the off-state")
+    begin = rises[0] + t_ref
+    periods = math.floor((falls[0] - begin) / t_ref + EDGE_SLACK)
+    if periods < 1:
+        raise ValueError(f"OFF was high for {(falls[0] - rises[0]) / t_ref:.2f} reference periods, two needed")
+    return begin, begin + periods * t_ref, falls[0]
+
+
+def ring_frequency(ck_rise, begin, end):
+    """Ring frequency from the rising CK edges inside [begin, end]: edge
+    count less one over their span, or the count over the window when fewer
+    than two edges fall inside, so that a stopped ring reads zero."""
+    if not end > begin:
+        raise ValueError("the window is empty")
+    ck_rise = np.asarray(ck_rise, float)
+    inside = ck_rise[(ck_rise >= begin) & (ck_rise <= end)]
+    if len(inside) < 2:
+        return len(inside) / (end - begin)
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def mean_power(time, current, vdd, begin, end):
+    """Mean of current times vdd over [begin, end]."""
+    if not vdd > 0:
+        raise ValueError("the supply must be positive")
+    return float(measure.window_means(time, current, [begin, end])[0]) * vdd
+
+
+def lock_verdict(ck_rise, ref_rise, lock_at_edge, start_fall, cycles=JUDGED, ratio=RATIO):
+    """Locked when LOCK is high at the last reference edge before START falls
+    and each of the `cycles` reference cycles before that edge holds `ratio`
+    rising CK edges. Returns the verdict and those counts."""
+    ref_rise = np.asarray(ref_rise, float)
+    before = ref_rise[ref_rise < start_fall]
+    if len(before) < cycles + 1:
+        raise ValueError(f"{len(before)} reference edges before START fell, {cycles + 1} needed")
+    counts = measure.window_counts(ck_rise, before[-cycles - 1:])
+    return bool(lock_at_edge) and bool(np.all(counts == ratio)), counts
+
+
+def closing_error_pct(ck_rise, ref_rise, start_fall, t0=T0, cycles=JUDGED):
+    """Worst CK period error, in % of t0, over the `cycles` reference cycles
+    that end at the last reference edge before START falls, with the cycles
+    of model.wake_error_pct."""
+    ref_rise = np.asarray(ref_rise, float)
+    before = ref_rise[ref_rise < start_fall]
+    if len(before) < cycles + 2:
+        raise ValueError(f"{len(before)} reference edges before START fell, {cycles + 2} needed")
+    anchor = 0.5 * (before[-cycles - 2] + before[-cycles - 1])
+    return wake_error_pct(ck_rise, before, anchor, t0, first=1, last=cycles)
+
+
+def count_windows(ref_rise, shift=COUNT_SHIFT):
+    """Starts of the windows in which CK edges are counted. In lock the
+    replaced edge follows the reference source by the path through refbuf,
+    the replica and the mux, 1.1 to 2 ns, and the ring's seventh own edge
+    comes one ring period before it, within about 0.5 ns of the source edge.
+    A window that starts at the source edge splits the two unevenly, so it
+    starts `shift` later, between them."""
+    return np.asarray(ref_rise, float) + shift
+
+
+def short_verdict(ck_rise, ref_rise, cycles=SHORT_JUDGED, ratio=RATIO):
+    """Whether each of the last `cycles` whole reference cycles holds `ratio`
+    rising CK edges, and those counts."""
+    ref_rise = np.asarray(ref_rise, float)
+    if len(ref_rise) < cycles + 1:
+        raise ValueError(f"{len(ref_rise)} reference edges, {cycles + 1} needed")
+    counts = measure.window_counts(ck_rise, ref_rise[-cycles - 1:])
+    return bool(np.all(counts == ratio)), counts
+
+
+def combine(runs):
+    """The worst of every figure over the runs that have it, and how many
+    runs locked. A short run has only `locked`."""
+    if not runs:
+        raise ValueError("no run to combine")
+    full = [run for run in runs if all(name in run for name in WORST)]
+    if not full:
+        raise ValueError("no run went through the off-state and the wake")
+    figures = {name: max(run[name] for run in full) for name in WORST}
+    figures["locked"] = min(run["locked"] for run in runs)
+    figures["locked_runs"] = sum(run["locked"] for run in runs)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+
+def compile_wrapper(folder):
+    target = folder / VVP
+    result = subprocess.run(["iverilog", "-g2012", "-s", "closing_logic_cosim", "-o", str(target), str(WRAPPER)]
+                            + [str(RTL / name) for name in LOGIC_SOURCES], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed on the closing wrapper:\n" + result.stdout + result.stderr)
+    return target
+
+
+def run_params(presets, dofs, phase, cycles, short=False):
+    """Deck parameters of a run. A short run ends SHORT_CYCLES after the
+    closing, with START high throughout."""
+    tref0 = 8 * T0 + phase * T0 / PHASES
+    if short:
+        stop = tref0 + (CLOSE_EDGE + SHORT_CYCLES + 0.5) * T_REF + T0 / 4
+        start_off, start_on = stop + T_REF, stop + 2 * T_REF
+    else:
+        start_off = tref0 + (CLOSE_EDGE + cycles["track"] + START_DELAY) * T_REF
+        start_on = start_off + cycles["off"] * T_REF
+        first_after = math.ceil(start_on / T_REF - tref0 / T_REF)
+        stop = tref0 + (first_after + cycles["wake"] + 0.5) * T_REF + T0 / 4
+    return {"coarse_code": presets["coarse"], "fine_code": FINE_MID, "trim_code": TRIM_NOMINAL, "dofs_code": dofs,
+            "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{tref0:.6e}",
+            "tstart_off": f"{start_off:.6e}", "tstart_on": f"{start_on:.6e}", "tstop": f"{stop:.6e}",
+            "tstep": f"{T0 / 50:.4e}"}
+
+
+def run_phase(corner, phase, shared, presets, dofs, cycles, short=False):
+    """One closing run with the reference started phase/PHASES of a ring
+    period later, in a folder of its own."""
+    run = apart(corner, f"phase{phase}")
+    shutil.copy(shared["vvp"], run.folder / VVP)
+    (run.folder / CODES).write_text(f"{presets['coarse']} {FINE_MID} {TRIM_NOMINAL} {dofs}\n")
+    run_deck(run, "closing", "closing.sp", run_params(presets, dofs, phase, cycles, short),
+             extra_includes=[shared["cells"], shared["buffer"], shared["start"]], netlist=shared["netlist"])
+
+    log = (run.folder / "closing.log").read_text(errors="replace")
+    errors = re.findall(r"^closing_logic: error: .*$", log, re.M)
+    track = TRACK_LINE.search(log)
+    if errors or not track:
+        raise SimulationError(f"phase {phase}: " + ("; ".join(errors) or "no TRACK after the calibration's end")
+                              + f", see {run.folder / 'closing.log'}")
+    waves = run.folder / WAVES
+    held_code_agrees(waves, corner.vdd)
+    if short:
+        return measure_short(waves, corner.vdd, phase, float(track.group(1)) * 1e-9)
+    return measure_phase(waves, corner.vdd, phase, float(track.group(1)) * 1e-9)
+
+
+def measure_short(waves, vdd, phase, track):
+    data = measure.read_wrdata(waves, SIGNALS)
+    time, level = data["time"], vdd / 2
+    ck = measure.edges(time, data["ck"], level)
+    ref = measure.edges(time, data["ref"], level)
+    lock_rise = measure.edges(time, data["lock"], level)
+    windows = count_windows(ref)
+    eight, _ = short_verdict(ck, windows)
+    counts = measure.window_counts(ck, windows) if len(windows) > 1 else []
+    label = f"# phase {phase} (reference {phase}/{PHASES} T0 later, run ends {SHORT_CYCLES} cycles after the closing)"
+    print(f"{label}: TRACK at {track * 1e9:.2f} ns, OFF rises at"
+          f" {', '.join(f'{t * 1e9:.2f}' for t in measure.edges(time, data['off'], level))} ns, LOCK rises at"
+          f" {', '.join(f'{t * 1e9:.2f}' for t in lock_rise) or 'no time'} ns", file=sys.stderr)
+    print(f"{label}: CK edges in reference cycles 1 to {len(counts)}: {' '.join(str(int(c)) for c in counts)};"
+          f" eight in each of the last {SHORT_JUDGED}: {int(eight)}", file=sys.stderr)
+    return {"locked": int(eight)}
+
+
+def measure_phase(waves, vdd, phase, track):
+    data = measure.read_wrdata(waves, SIGNALS)
+    time, level = data["time"], vdd / 2
+    ck = measure.edges(time, data["ck"], level)
+    ref = measure.edges(time, data["ref"], level)
+    start_fall = measure.edges(time, data["start"], level, rising=False)
+    start_rise = measure.edges(time, data["start"], level)
+    if len(start_fall) != 1 or len(start_rise) != 1:
+        raise SimulationError(f"phase {phase}: START fell {len(start_fall)} and rose {len(start_rise)} times")
+    start_fall, start_rise = start_fall[0], start_rise[0]
+    off_rise, off_fall = measure.edges(time, data["off"], level), measure.edges(time, data["off"], level, False)
+    lock_rise, lock_fall = measure.edges(time, data["lock"], level), measure.edges(time, data["lock"], level, False)
+
+    begin, end, off_end = off_window(off_rise, off_fall, start_fall)
+    last_edge = ref[ref < start_fall][-1]
+    windows = count_windows(ref)
+    locked, _ = lock_verdict(ck, windows, np.interp(last_edge, time, data["lock"]) > level, start_fall)
+    counts = measure.window_counts(ck, windows) if len(windows) > 1 else []
+
+    label = f"# phase {phase} (reference {phase}/{PHASES} T0 later)"
+    print(f"{label}: TRACK at {track * 1e9:.2f} ns, START falls at {start_fall * 1e9:.2f} ns and rises at"
+          f" {start_rise * 1e9:.2f} ns", file=sys.stderr)
+    print(f"{label}: OFF rises at {', '.join(f'{t * 1e9:.2f}' for t in off_rise)} ns and falls at"
+          f" {', '.join(f'{t * 1e9:.2f}' for t in off_fall)} ns; off window {begin * 1e9:.2f} to"
+          f" {end * 1e9:.2f} ns", file=sys.stderr)
+    print(f"{label}: LOCK rises at {', '.join(f'{t * 1e9:.2f}' for t in lock_rise) or 'no time'} ns and falls at"
+          f" {', '.join(f'{t * 1e9:.2f}' for t in lock_fall) or 'no time'} ns", file=sys.stderr)
+    print(f"{label}: CK edges in reference cycles 1 to {len(counts)}: {' '.join(str(int(c)) for c in counts)}",
+          file=sys.stderr)
+
+    figures = {"off_ring_mhz": ring_frequency(ck, begin, off_end) / 1e6,
+               "off_supply_uw": mean_power(time, -data["i(vdd)"], vdd, begin, end) * 1e6,
+               "locked": int(locked),
+               "wake_error_pct": wake_error_pct(ck, ref, start_rise, T0, first=WAKE_FIRST,
+                                                last=len(ref[ref > start_rise]) - 1),
+               "closing_error_pct": closing_error_pct(ck, ref, start_fall)}
+    print(f"{label}: off ring {figures['off_ring_mhz']:.1f} MHz, off supply {figures['off_supply_uw']:.1f} uW,"
+          f" locked {figures['locked']}, closing error {figures['closing_error_pct']:.3f} %, wake error"
+          f" {figures['wake_error_pct']:.3f} %", file=sys.stderr)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+
+def bench_closing(corner, given):
+    def detector():
+        return given.dofs if given.dofs is not None else detector_dcal(corner)[0]
+
+    # The ring starts where fine code 64 meets its own current, as a finished
+    # calibration leaves it, rather than at the loop bench's nearest fine code.
+    if given.coarse is None:
+        (table, ring, _), dofs = in_parallel([lambda: tuning(corner), detector])
+        presets = nearest_codes(table, ring)
+        found = operating_point(ring, table, presets["coarse"], FINE_MID)
+        if found is None:
+            raise SimulationError(f"coarse code {presets['coarse']} at fine code {FINE_MID} misses the ring curve")
+        presets["vctrl"] = found[1]
+    else:
+        presets, dofs = {"coarse": given.coarse, "vctrl": given.vctrl}, detector()
+
+    cells = kit_cell_file(corner, [held_code.BUFFER])
+    buffer = corner.folder / "kit_cells_held.spice"
+    buffer.write_text(held_code.held_buffer(cells.read_text()))
+    start = corner.folder / "closing_start.sp"
+    start.write_text(".options klu\n")
+    shared = {"vvp": compile_wrapper(corner.folder), "cells": cells, "buffer": buffer, "start": start,
+              "netlist": held_code.held_netlist(corner.netlist, corner.folder / f"cells_held_{presets['coarse']}.spice",
+                                                presets["coarse"])}
+    cycles = {"track": given.track, "off": given.off, "wake": given.wake}
+    print(f"# coarse {presets['coarse']}, fine {FINE_MID}, TRIM {TRIM_NOMINAL}, DOFS {dofs}, VCTRL preset"
+          f" {presets['vctrl']:.4f} V; period errors on CK", file=sys.stderr)
+
+    # Phase 0 runs through lock, the off-state and the wake. The restart stops
+    # the ring and the reference edge starts it again, so the other phases run
+    # only to SHORT_CYCLES after the closing.
+    runs = in_parallel([lambda phase=phase: run_phase(corner, phase, shared, presets, dofs, cycles,
+                                                      short=phase != given.phases[0])
+                        for phase in given.phases], workers=WORKERS)
+    figures = combine(runs)
+    figures.update({"coarse_code": presets["coarse"], "dofs_code": dofs, "vctrl_preset_v": presets["vctrl"]})
+    return figures
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    preset_options(parser, models=False)
+    parser.add_argument("--phases", type=lambda text: [int(item) for item in text.split(",")],
+                        default=list(range(PHASES)), help="reference phases to run, in quarters of T0")
+    parser.add_argument("--track", type=int, default=TRACK_CYCLES, help="reference cycles from closing to START low")
+    parser.add_argument("--off", type=int, default=OFF_CYCLES, help="reference cycles with START low")
+    parser.add_argument("--wake", type=int, default=WAKE_CYCLES, help="reference cycles after START rises")
+    sys.exit(main(bench_closing, parser))

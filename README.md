@@ -70,19 +70,22 @@ missed stands in `signoff/pending` with its reason.
 | band_low: lowest band, fine code 0 | at most 525 MHz | 228.31 MHz | 360.69 MHz | 119.76 MHz | extracted dco, driven run at code 0/0 | the bench `dco` of a clean-clone sign-off run | 1 |
 | band_high: highest band, fine code 127 | at least 675 MHz | 820.33 MHz | 863.68 MHz | 784.93 MHz | extracted dco, driven run at code 127/127 | same runs | 1 |
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 53.74 % | 53.56 % | 55.85 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
-| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 18.24 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
-| lock_corners: the same at every corner | locked = 1 | 1 (peak 18.24 ps) | 1 (peak 13.81 ps) | 1 (peak 6.35 ps) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
+| lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 15.25 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
+| lock_corners: the same at every corner | locked = 1 | 1 (peak 15.25 ps) | 1 (peak 14.40 ps) | 1 (peak 6.75 ps) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | no figure from the design's bench; 5.3 to 27.8 ps on 7 of 10 samples with a start search not in the design | the same, 2.1 to 11.6 ps on samples 1 to 6 | the same, not finished | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run, with and without the start search | 3.2 |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.812 % | 0.995 % | 0.860 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
-| fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.092 MHz | model fitted to the extracted dco | same runs | 4.4 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.732 % | 0.820 % | 0.960 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.118 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 5.38 % | 3.99 % | 2.95 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 4.86 % | 2.78 % | 5.21 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
-| power_on, power_off, wake_transistors | | not built | | | | | |
-| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2541 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
-| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0906 ns | | | the same | same run | 10 |
+| closing_lock: loop closed by the logic from the end of calibration, four ring phases | locked = 1 | 1 (LOCK 52 cycles after TRACK) | 1 (60 cycles) | 1 (46 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
+| closing_off_ring: ring frequency in the off-state | at most 1 MHz | 0 MHz | 0 MHz | 0 MHz | extracted dco | same runs | 2.4 |
+| closing_wake: worst period error, cycles 8 to 12 after 4 cycles off | at most 1 % | 6.245 % (missed) | 5.531 % (missed) | 6.800 % (missed) | extracted dco | same runs | 2.4 |
+| power_on, power_off, wake_transistors | | not built; the off-state draws 1515.4 uW at tt in the closing bench | | | | | |
+| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2211 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
+| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.1228 ns | | | the same | same run | 10 |
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
 | ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
@@ -95,7 +98,12 @@ corner, and model_agreement is judged on a 36-code reference step.
 replaced_error has no figure from the design's edge bench, whose start table
 belongs to the schematic ring; a start search in each sample's own deck gave
 13 figures on 16 samples, one over 25 ps, but costs too much CPU time for the
-sign-off. power_off also needs an enable on the replica regulator. Every row
+sign-off. erl takes OFF as STOP, so the ring stops in the off-state and
+waits for the reference, and the loop that the logic closes from the end of
+calibration locks at every corner (closing_lock, closing_off_ring). The wake
+after an off-state misses closing_wake, because VREP returns from VDD far
+more slowly than VCTRL, and power_off also needs an enable on the replica
+regulator. Every row
 still missed stands in `signoff/pending` with its run, and the attempts are
 given in the MDLL design failures log.
 
@@ -113,16 +121,16 @@ defined in section 2.2).
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| Settling cycle count | 16 | 9 | 7 |
-| Peak replaced-cycle error, last 16 cycles | 18.24 ps | 13.81 ps | 6.35 ps |
-| Detector skew | +0.92 ps | -2.53 ps | +1.63 ps |
-| Mux difference | -15.49 ps | -8.22 ps | +5.80 ps |
-| Eighth cycle | -2.92 ps | +13.34 ps | -12.52 ps |
-| Own mean | +1.91 ps | -1.49 ps | +0.47 ps |
-| VCTRL pattern, peak to peak | 4.08 mV | 4.34 mV | 3.79 mV |
+| Settling cycle count | 17 | 9 | 7 |
+| Peak replaced-cycle error, last 16 cycles | 15.25 ps | 14.40 ps | 6.75 ps |
+| Detector skew | +0.56 ps | -3.44 ps | +1.95 ps |
+| Mux difference | -11.73 ps | -4.60 ps | +9.21 ps |
+| Eighth cycle | -2.36 ps | +12.89 ps | -13.18 ps |
+| Own mean | +1.71 ps | -1.57 ps | +0.55 ps |
+| VCTRL pattern, peak to peak | 4.08 mV | 4.35 mV | 3.79 mV |
 | Coarse code, DOFS code | 73, 14 | 51, 16 | 87, 14 |
-| Supply current | 1.968 mA | 1.956 mA | 2.057 mA |
-| CPU minutes of the bench, with the step run | 47.8 | 40.3 | 55.7 |
+| Supply current | 1.969 mA | 1.957 mA | 2.057 mA |
+| CPU minutes of the bench, with the step run | 64.4 | 52.7 | 73.5 |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
@@ -203,6 +211,7 @@ draws `doc/img/dco_layout.png`.
 | bench/dco.py | the dco bench: tables and driven band runs, conductances, C_V and pole |
 | bench/model.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, the noise budget |
 | bench/loop.py | the loop bench with the model agreement (`--full` for loop_full) |
+| bench/closing.py, bench/closing_logic.sv | the closing bench: the loop closed by mdll_logic itself from the end of calibration, its off-state and a wake, with the bench wrapper that loads the calibrated registers |
 | bench/loop_direction.py | the correction-sign bench |
 | bench/edge.py | the edge bench: calibration, pinned runs and free-VCTRL runs on mismatch samples |
 | bench/charge.py | the held-code charge run |
