@@ -17,6 +17,7 @@ import numpy as np
 
 import held_code
 import measure
+from shared_runs import core, shared
 
 PROGRAM = Path(sys.argv[0]).stem
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,7 +221,7 @@ def run_deck(corner, name, body, params=None, extra_includes=(), netlist=None):
     deck.write_text("\n".join(lines))
     log = corner.folder / f"{name}.log"
 
-    with open(log, "w") as out:
+    with open(log, "w") as out, core():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
                                 stdout=out, stderr=subprocess.STDOUT)
 
@@ -251,6 +252,8 @@ class Pipe:
         (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
         self.log = corner.folder / f"{name}.log"
         self.out = open(self.log, "w")
+        self.core = core()
+        self.core.__enter__()
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=self.out, stderr=subprocess.STDOUT)
         self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
@@ -282,6 +285,9 @@ class Pipe:
             self.process.stdin.close()
             self.process.wait()
         self.out.close()
+        if self.core is not None:
+            self.core.__exit__(None, None, None)
+            self.core = None
 
 
 def alter_bits(prefix, code, width, vdd):
@@ -342,7 +348,11 @@ DAC_TRIM = ("ifine_lsb_ua", "ifine_lsb_ua_trim0", "ifine_lsb_ua_trim7")
 def dac_currents(corner):
     """Static, coarse-unit and fine-LSB currents against VCTRL, in amperes,
     and the capacitances on VCTRL and the fine LSB at TRIM 0, 4 and 7 at the
-    middle point of the table."""
+    middle point of the table, run once a sign-off run (shared_runs)."""
+    return shared(corner, "dac_currents", ["dac_dc.sp"], (DAC_VCTRL, TRIM_NOMINAL), lambda: run_dac_currents(corner))
+
+
+def run_dac_currents(corner):
     def point(index, vctrl):
         name = f"dac_dc_{index}"
         run = apart(corner, name)
@@ -397,7 +407,13 @@ def ring_point(path, vdd, settle=15e-9, periods=2):
 
 def ring_runs(corner, currents):
     """Ring frequency, VCTRL and R_L current at each supply current, with None
-    for a point at the low end that does not run on its own."""
+    for a point at the low end that does not run on its own, run once a
+    sign-off run (shared_runs)."""
+    currents = [float(current) for current in currents]
+    return shared(corner, "ring_runs", ["dco_ring.sp"], (currents, RUNNING_MIN), lambda: run_ring_runs(corner, currents))
+
+
+def run_ring_runs(corner, currents):
     def point(index, current):
         name = f"dco_ring_{index}"
         run = apart(corner, name)
@@ -529,6 +545,11 @@ def nearest_codes(table, ring):
 
 
 def detector_trim(corner):
+    """DOFS from the detector's trim sweep, run once a sign-off run (shared_runs)."""
+    return shared(corner, "detector_trim", ["bbpd_skew.sp"], (), lambda: run_detector_trim(corner))
+
+
+def run_detector_trim(corner):
     figures = run_deck(corner, "bbpd_skew", "bbpd_skew.sp")
     flip0, code, flip = need(figures, ("flip_ps_dofs0", "dofs_code", "flip_ps_trimmed"), "bbpd_skew")
     return int(round(code)), figures
@@ -542,7 +563,7 @@ DCAL_CODE   = 64                 # coarse and fine codes at the start of calibra
 DCAL_FIRST  = 16                 # first DOFS trial, the sequencer's mid-scale
 DCAL_BITS   = 5
 DCAL_SETTLE = 2                  # reference edges before the first decision
-DCAL_VOTES  = 4                  # decisions for each trial code
+DCAL_VOTES  = 1                  # decisions for each trial code
 DCAL_VCTRL  = 1.1                # VCTRL at the start of the run, before the DACs take it
 DCAL_TREF0  = 8 * T0 + 3e-9      # first reference edge, as in the edge bench
 
@@ -556,7 +577,10 @@ def dofs_search(pipe, vdd, static, tref0):
     logic leaves them during the search. The ring then runs free, because no
     pin of the blocks stops it while the replica path passes the reference.
     Bit 4 is tried first, and a trial code is kept when more than half of its
-    DCAL_VOTES decisions are EARLY. The transient runs without a break, and
+    DCAL_VOTES decisions are EARLY. The sequencer votes 32 times a trial,
+    but the transient has no noise, and every trial of the four-vote
+    searches on the drawn dco was unanimous at tt, ss_hot and ff_cold, so
+    one decision stands for the vote. The transient runs without a break, and
     DOFS changes halfway between two reference edges. Returns the code and
     the search's figures, and prints the EARLY count of each trial."""
     def read_time(edge):
@@ -564,7 +588,7 @@ def dofs_search(pipe, vdd, static, tref0):
 
     stops = [read_time(DCAL_SETTLE + (index + 1) * DCAL_VOTES - 1) + T0 / 10 for index in range(DCAL_BITS)]
     end = stops[-1] + T0
-    code, trial, votes = 0, DCAL_FIRST, {}
+    code, trial, tally = 0, DCAL_FIRST, {}
     commands = ([f"alterparam units={static + DCAL_CODE}", "reset"]
                 + alter_bits("vdofs", trial, DCAL_BITS, vdd) + alter_bits("vf", DCAL_CODE, 7, vdd)
                 + [f"alter vdcal dc = {vdd}", "alter @verl[pulse] = [ 0 0 1 100p 100p 1 2 ]",
@@ -584,15 +608,15 @@ def dofs_search(pipe, vdd, static, tref0):
             if inside != 1:
                 raise SimulationError(f"dcal: {inside} REFR_CK edges before the decision on reference edge {edge}")
         early = measure.decisions(data["time"], data["early"], read_time(edges), vdd / 2)
-        votes[trial] = int(early.sum())
+        tally[trial] = int(early.sum())
         bit = 1 << (DCAL_BITS - 1 - index)
-        code = trial if 2 * votes[trial] > DCAL_VOTES else trial & ~bit
+        code = trial if 2 * tally[trial] > DCAL_VOTES else trial & ~bit
         trial = code | (bit >> 1)
 
     ring = measure.edges(data["time"], data["ck"], vdd / 2)
     ring = ring[ring > read_time(DCAL_SETTLE - 1)]
     frequency = (len(ring) - 1) / (ring[-1] - ring[0]) if len(ring) > 1 else 0.0
-    counts = ", ".join(f"{trial}: {count}" for trial, count in votes.items())
+    counts = ", ".join(f"{trial}: {count}" for trial, count in tally.items())
     print(f"# dcal EARLY of {DCAL_VOTES} at DOFS {counts}, ring {frequency / 1e6:.1f} MHz", file=sys.stderr)
     if code in (0, (1 << DCAL_BITS) - 1):
         raise SimulationError(f"dcal: the search ended at DOFS {code}, so the trim range may not span the offset")
@@ -600,7 +624,13 @@ def dofs_search(pipe, vdd, static, tref0):
 
 
 def detector_dcal(corner):
-    """DOFS from the DCAL search on a copy of the edge deck of its own."""
+    """DOFS from the DCAL search on a copy of the edge deck of its own, run
+    once a sign-off run (shared_runs)."""
+    return shared(corner, "detector_dcal", ["edge.sp"], (DCAL_CODE, DCAL_VCTRL, DCAL_TREF0),
+                  lambda: run_detector_dcal(corner))
+
+
+def run_detector_dcal(corner):
     run = apart(corner, "dcal")
     cells = kit_cell_file(run, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"])
     static = static_units(run.netlist)

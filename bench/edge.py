@@ -15,11 +15,10 @@ from common import (FINE_MID, FIRST_REPLACED, T0, T_REF, Pipe, SimulationError, 
                     kit_cell_file, main, static_units)
 
 # Coarse code and VCTRL near 600 MHz at each corner. The pinned runs of every
-# sample start there. The tt and ff_cold levels are the balances of this bench
-# without mismatch and on its first ff_cold sample. ss_hot has not been run
-# with the tri-state mux and VREP, so its level is the earlier ring's raised
-# by the 70 mV that tt moved (51 mV at ff_cold).
-EDGE_START = {"tt": (53, 1.147), "ss_hot": (29, 1.287), "ff_cold": (71, 1.027)}
+# sample start there. They are the presets of the loop bench on the drawn dco
+# without mismatch (signoff sim signoff/mdll.toml loop --corner CORNER,
+# coarse_code and vctrl_preset_v).
+EDGE_START = {"tt": (73, 1.039), "ss_hot": (51, 1.167), "ff_cold": (87, 0.940)}
 EDGE_PIN_SLOPE = -30e-12 / 1e-3
 EDGE_PIN_STEP = 0.03
 EDGE_PIN_MIN = 0.003
@@ -41,6 +40,10 @@ FREE_JUDGED = 2
 FREE_LEAD = 1
 FREE_EXTEND = 4
 FREE_RUNS = 6
+# With VCTRL free the balance of every sample run on the drawn dco lay 1.5 to
+# 3.5 fine codes above the lower code of the pinned pair, so the first free
+# run starts two codes above it.
+FREE_OFFSET = 2
 
 
 class EdgeDeck:
@@ -54,6 +57,11 @@ class EdgeDeck:
         self.pipe = Pipe(corner, "edge", "edge.sp", {"units": self.static + coarse,
                                                      "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
                          [cells])
+        # An operating point that no iteration, gmin or source stepping finds
+        # falls back on a transient, 10 us of the running ring by default,
+        # which took over 40 minutes at ff_cold. 20 ns is enough for the DAC
+        # currents that the operating points read, with VCTRL pinned.
+        self.pipe.send(["optran 1 1 1 1n 20n 0"])
         self.coarse = coarse
         self.running = None
         self.clock = 0.0
@@ -272,11 +280,10 @@ def edge_free(deck, state):
     release are left for VCTRL and the bias to settle, about 8 ps of the
     error at tt. The figure is the largest error magnitude over the next
     FREE_JUDGED reference cycles of the two adjacent codes whose
-    detector decisions differ. When the two codes from the pinned runs
-    decide one way, the next run aims at zero skew, moved past the
-    skews that decided the other way, along the skew slope of the free
-    runs, FREE_RUNS runs at most."""
-    balance, current, lsb = state["balance"], state["current"], state["lsb"]
+    detector decisions differ. The first run holds the code FREE_OFFSET
+    above the lower code of the pinned pair, and each later one moves one
+    code towards the flip, FREE_RUNS runs at most."""
+    balance, current = state["balance"], state["current"]
     total = balance["conductance"] + state["dac_conductance"]
     spent = deck.pipe.cpu_seconds()
     runs = {}
@@ -302,43 +309,13 @@ def edge_free(deck, state):
     def decided(code):
         return int(runs[code]["early"][-1])
 
-    def skew(code):
-        return float(runs[code]["skews"][-1])
-
-    def flip_point():
-        """Zero skew, moved EDGE_FLIP_MARGIN past the skew of every run that
-        decided the other way, because the restorers' edges need not flip the
-        detector where the DCAL search trimmed it."""
-        early = [skew(code) for code in runs if decided(code)]
-        late = [skew(code) for code in runs if not decided(code)]
-        point = state["flip"]
-        if early and point <= max(early):
-            point = max(early) + EDGE_FLIP_MARGIN
-        if late and point >= min(late):
-            point = min(late) - EDGE_FLIP_MARGIN
-        return point
-
-    run(state["low"])
-    run(state["high"])
-    while (pair := measure.balance({code: decided(code) for code in runs})) is None or pair[1] - pair[0] > 1:
-        if pair is not None:
-            low, high = pair
-            share = 0.5
-            if skew(high) < skew(low):
-                share = (float(np.clip(state["flip"], skew(high), skew(low))) - skew(low)) / (skew(high) - skew(low))
-            run(int(np.clip(low + round(share * (high - low)), low + 1, high - 1)))
-            continue
-        early = decided(min(runs))
-        edge = min(runs) if early else max(runs)
-        counted = sorted((current(code), skew(code)) for code in runs)
-        span = counted[-1][0] - counted[0][0]
-        slope = (counted[-1][1] - counted[0][1]) / span if span > 0 else 0.0
-        step = 1
-        if slope < 0:
-            # Half an LSB past the flip, so that the run lands on its far side.
-            target = current(edge) + (flip_point() - skew(edge)) / slope + (-0.5 if early else 0.5) * lsb
-            step = int(np.clip(round(abs(target - current(edge)) / lsb), 1, EDGE_FAR_STEP))
-        run(edge - step if early else edge + step)
+    # A late decision means a ring slower than the reference, which a
+    # higher code speeds up.
+    code = state["low"] + FREE_OFFSET
+    run(code)
+    while (pair := measure.balance({code: decided(code) for code in runs})) is None:
+        code = min(runs) - 1 if decided(min(runs)) else max(runs) + 1
+        run(code)
 
     low, high = pair
     for code in (low, high):

@@ -16,8 +16,8 @@ from common import (F_TARGET, FINE_MID, KI_FRACTION, KI_NOMINAL, T_REF, TRIM_NOM
                     detector_dcal, detector_trim, in_parallel, loop_params, main, nearest_codes, preset_options,
                     run_loop, tuning)
 
-STEP_CODES  = 36                # lock code move that the reference step aims at
-STEP_CYCLES = 102               # reference cycles run after the step
+STEP_CODES  = 24                # lock code move that the reference step aims at
+STEP_CYCLES = 74                # reference cycles run after the step
 FINE_TOP    = 127
 FINE_MARGIN = 16                # least distance of the aimed lock code from either end
 SLEW_MARGIN = 1.15              # slew time allowed against the filter's own rate
@@ -35,8 +35,8 @@ def bench_loop(corner, given, merged=True):
         dofs = given.dofs if given.dofs is not None else detector_dcal(corner)[0]
         return dofs, detector_trim(corner)[1]
 
-    table, ring, middle = tuning(corner)
-    (dofs, detector), hold = in_parallel([detector_codes, lambda: model.bias_hold(corner)])
+    (table, ring, middle), (dofs, detector), hold = in_parallel(
+        [lambda: tuning(corner), detector_codes, lambda: model.bias_hold(corner)], workers=3)
     presets = nearest_codes(table, ring) if given.coarse is None else \
         {"coarse": given.coarse, "fine": given.fine, "vctrl": given.vctrl, "preset_mhz": float("nan")}
     step = reference_step(table, ring, middle, presets, given.cycles)

@@ -17,6 +17,7 @@ import measure
 from common import (DAC_VCTRL, F_REF, F_TARGET, FIRST_REPLACED, KI_NOMINAL, LATENCY, N_DIV, ROOT, RTL, TRIM_NOMINAL,
                     SimulationError, dac_current, dac_currents, detector_trim, in_parallel, main, need, nearest_codes, ring_curve,
                     run_deck, vctrl_conductance)
+from shared_runs import core, shared
 
 MODEL = ROOT / "model"
 
@@ -58,7 +59,12 @@ BIAS_FIGURES = ("bias_fast_settle_ns", "bias_filter_drop_uv", "bias_hold_droop_u
 def bias_hold(corner):
     """Held-bias DAC current against the time held, the restart time, the
     deck's own figures of the VBP filter and the held droop, and the held
-    VBP's time constant through its filter with FAST low and high."""
+    VBP's time constant through its filter with FAST low and high. It runs
+    once a sign-off run (shared_runs)."""
+    return shared(corner, "bias_hold", ["bias_hold.sp", "vbp_filter.sp"], (), lambda: run_bias_hold(corner))
+
+
+def run_bias_hold(corner):
     printed = run_deck(corner, "bias_hold", "bias_hold.sp")
     data = measure.read_wrdata(corner.folder / "bias_hold.dat", ["i(vvc)", "v(vbp)", "v(en)"])
     figures = hold_figures(data["time"], data["i(vvc)"], data["v(en)"], corner.vdd)
@@ -266,8 +272,9 @@ def run_model(vvp, params, log, allow_assertions=False, **plusargs):
     arguments = [f"+params={params}", f"+log={log}"]
     for name, value in plusargs.items():
         arguments.append(f"+{name}" if value is True else f"+{name}={value}")
-    result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
-                            cwd=Path(log).parent)
+    with core():
+        result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
+                                cwd=Path(log).parent)
     output = result.stdout + result.stderr
     assertions = ASSERTION.findall(output)
     other = [line for line in re.findall(r"^(?:ERROR|FATAL|Error|Fatal).*$", output, re.M)

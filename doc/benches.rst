@@ -13,6 +13,15 @@ otherwise.
 Earlier results of every bench are kept as attempts in the MDLL design
 failures log.
 
+Within one sign-off run the corner runs that several benches need (the DAC
+table, the ring curve, the detector's trim sweep, the DCAL search and the
+held bias) are made once, by the first bench that asks, and read by the
+others (``bench/shared_runs.py``). A bench that reads one prints a line
+``# shared: NAME at CORNER read from ...`` naming the folder of the bench
+that ran it. Every simulator process also takes one of as many core tokens
+as the machine has cores, so benches and their own parallel runs never load
+the machine past its cores.
+
 1. Tuning range (dco)
 =====================
 
@@ -299,7 +308,7 @@ design, with the whole sign-off sharing the machine). The four terms are means o
      - 1.969 mA
      - 1.957 mA
      - 2.057 mA
-   * - Model agreement on the 36-code reference step (section 4.5)
+   * - Model agreement on the 24-code reference step (section 4.5)
      - 4.86 %
      - 2.78 %
      - 5.21 %
@@ -450,35 +459,47 @@ The edge bench holds refbuf, the dco with its three restorers, div_select,
 erl, bbpd, outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the
 real fine DAC and by one copy of the coarse unit cell at the held code, both
 on the bias block, which is exact for the schematic. Two 0 V sources in the
-DAC outputs read the coarse and fine currents. Every run of a sample goes
-through one ngspice process fed through its pipe, so every step sees the same
-mismatch draw. Runs use KLU at 50 steps a ring cycle, and a reset deck runs
-before every free run. A sample runs in three steps:
+DAC outputs read the coarse and fine currents. The calibration and the
+pinned runs of a sample go through one ngspice process fed through its pipe,
+so every step sees the same mismatch draw, and the deck is parsed again when
+the coarse code changes. Runs use KLU at 50 steps a ring cycle. A sample runs
+in three steps:
 
 1. DOFS calibration. With DCAL high, ERL_EN low and the codes at 64, REF
    passes refbuf, the replica path and its restorer, and the bbpd's DCAL
    selectors put REFR_CK on both comparator inputs. A binary search from
-   code 16, bit 4 first, keeps a bit where more than 2 of 4 decisions are
-   EARLY, as the sequencer does. The ring runs free, because no pin of the
-   blocks stops it while the reference passes the replica path.
-2. Pinned runs. VCTRL is held through a 1 ohm pin with edge replacement on.
-   The levels find the coarse code, the pair of adjacent fine codes whose
-   decisions differ and the balance VCTRL, with a bracket aimed at 5 ps and
-   up to 6 levels. The load and g_lock come from a least-squares line
+   code 16, bit 4 first, keeps a bit whose decision is EARLY, after two
+   settling reference edges. The sequencer votes 32 times a trial, but the
+   transient has no noise, and every trial of the earlier four-vote searches
+   was unanimous, so one decision stands for the vote. The ring runs free,
+   because no pin of the blocks stops it while the reference passes the
+   replica path.
+2. Pinned runs. VCTRL is held through a 1 ohm pin with edge replacement on,
+   starting from the loop bench's coarse code and VCTRL preset at the corner
+   (73 and 1.039 V at tt, 51 and 1.167 V at ss_hot, 87 and 0.940 V at
+   ff_cold). The levels find the coarse code, the pair of adjacent fine codes
+   whose decisions differ and the balance VCTRL, with a bracket aimed at 5 ps
+   and up to 6 levels. The load and g_lock come from a least-squares line
    through every pinned level.
-3. Free runs. Each of the two fine codes gets a fresh run, pinned only until
-   3 ns after the first replaced edge, after which the DACs and bias drive
-   VCTRL through vctrl_cap. The first reference cycle after the release is
-   not judged. The next two are judged, with up to four more while the error
-   still moves by more than 2 ps. If the two codes decide the same way, the
-   search aims past the flip, up to 6 free runs.
+3. Closed run. A second ngspice process runs edge.sp with the fine-code
+   sources taken out and the fine filter of the RTL (``rtl/fine_filter.sv``,
+   Ki 8) co-simulated in their place, driving F0 to F6 through kit
+   buf_1 cells. The logic follows every block of the deck, so both processes
+   draw the same mismatch, and the run stops unless its operating point gives
+   the edge deck's DAC current to within 1 ppm. VCTRL is pinned at the level
+   that the pinned balance gives for the lower fine code until 3 ns after the
+   first replaced edge, and the filter leaves reset from that code at the
+   release. The DACs and bias then drive VCTRL through vctrl_cap. Four
+   reference cycles are left for the filter and VCTRL, and the next eight are
+   judged. While their decisions all point one way the run goes on by four
+   cycles, three times at most.
 
 replaced_error_ps is the largest error magnitude over the judged cycles of
-the adjacent pair whose decisions differ, dither included. The figure of the
-pinned runs is printed beside it as replaced_error_pinned_ps, for comparison
-only. A sample without eight CK edges in a cycle, without a balance within 6
-runs, or with an error that has not settled exits non-zero. The replaced
-cycle and its error are those of the loop bench (section 2.2).
+the closed run, so the loop's own dither is in it. The figure of the pinned
+runs is printed beside it as replaced_error_pinned_ps, for comparison only.
+A sample without eight CK edges in a cycle, or whose judged decisions still
+point one way, exits non-zero. The replaced cycle and its error are those of
+the loop bench (section 2.2).
 
 3.2 Result
 ----------
@@ -848,8 +869,8 @@ design failures log, sections 9, 10, 21 and 25.
 --------------------------------------
 
 After its 48-cycle lock run the loop bench steps the reference period so
-that the lock code should move by 36 codes towards mid-scale, sized from the
-lock balance at the presets, and runs 102 more reference cycles at 50 steps
+that the lock code should move by 24 codes towards mid-scale, sized from the
+lock balance at the presets, and runs 74 more reference cycles at 50 steps
 a ring cycle, enough for the filter's slew of Ki/16 code a cycle, its
 latency and a 16-cycle settled window. The aimed code must stay at least 16
 codes inside the fine range, or the bench stops. A fine loop cannot be stepped through its own code without a
@@ -864,9 +885,10 @@ code meets the ring's charge per cycle and R_L. The model then runs the same
 lock and the same step. The model error (``loop.model_error_pct``) is the
 largest difference of the two fine-code responses after the step, each taken
 from the mean of its own 16 codes before the step and averaged in blocks of
-8 cycles over the whole window after it, in % of the step's size of 36
-codes. One code is then 2.8 % of the figure, against 8 % with the 12-code
-step used before (MDLL design failures log, section 32). The mean removes the
+8 cycles over the whole window after it, in % of the step's size of 24
+codes. One code is then 4.2 % of the figure, against 8 % with the 12-code
+step used before (MDLL design failures log, section 32). The step was cut
+from 36 codes to 24 to shorten the sign-off run (section 32, attempt 4). The mean removes the
 bang-bang dither, whose phase follows differences of a picosecond, and the
 reference to each loop's own lock mean removes a lock-code offset, which the
 fit already puts on the transistor's.

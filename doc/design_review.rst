@@ -741,7 +741,7 @@ table gives the ten findings. None of them eased a limit.
        20 % model_agreement row, and fine_bandwidth moves about 1 MHz with
        the noise seed.
      - moderate
-     - A 36-code reference step compared on 8-cycle block means over the
+     - A 24-code reference step compared on 8-cycle block means over the
        window after it. 2048 steps in each of three noise seeds in odd-length
        pairs, with the spread printed, and the gain-trim target raised from
        30 to 34 counts. Built. No single target centres the bandwidth near

@@ -955,6 +955,36 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
      - clean-clone sign-off run, stopped after 58 minutes
      - no, because 30 samples at this cost put the sign-off past 120
        minutes
+   * - 19
+     - The design's bench (start table of the schematic ring) on the drawn
+       dco with erl taking STOP
+     - No figure in any of the 30 samples: every pinned level decided one
+       way, the first at 1332 ps of skew at tt, because coarse 53 at
+       1.147 V runs the drawn ring far from 600 MHz
+     - clean-clone ``.ci/run``, stopped by the CI limit
+     - no
+   * - 20
+     - Start table from the loop bench's presets (coarse 73, 51 and 87 at
+       1.039, 1.167 and 0.940 V), DCAL search of one decision a trial
+     - tt samples 1 and 2 5.84 and 12.65 ps, ss_hot samples 1 and 2 4.81
+       and 2.79 ps, ff_cold sample 2 3.28 ps, ff_cold sample 1 past the
+       bench's 40 minutes; 4 to 6 free runs a sample, 10.6 to 20.3 CPU
+       minutes a sample with up to 19 simulator runs sharing eight cores.
+       With the four-vote search, DOFS was the same in all six samples
+     - ``signoff sim signoff/mdll.toml edge --corner CORNER --samples 2``
+     - the start table yes
+   * - 21
+     - 20, with the free runs replaced by one run of the loop closed by the
+       RTL fine filter, co-simulated in a second ngspice process on edge.sp
+       with the fine-code sources taken out and the logic after every block
+     - The second process drew another mismatch: at ss_hot sample 1 and the
+       same codes its coarse current was 583.7 uA against 592.7 uA from
+       edge.sp parsed afresh, and the closed loop fell into held periods
+       (7, 1 and 8 CK edges a cycle). The XSPICE devices also cut ngspice's
+       trtol to 1, and a reference cycle took about 0.5 CPU minutes against
+       0.2
+     - the same, ss_hot and tt
+     - no
 
 The error left once the detector balances within a few ps is the path term,
 the replaced edge passing the mux early and the VCTRL ripple (section 5). In
@@ -3055,6 +3085,24 @@ unless marked extracted).
      - ``signoff sim signoff/mdll.toml vrep_wake --corner CORNER`` and the
        dco bench at tt, extracted, in a branch
      - no
+
+   * - 10
+     - OFF as the enable. Source switches on the bias resistor, tail, pass
+       device and bleed, so G and NB keep their charge; the amplifier's
+       drains reach G through one switch; NB held on 2 pF until a delayed
+       TRACK; the amplifier's VCTRL input sampled on 0.3 pF while TRACK is
+       low; a weak-inversion hold loop drives an NMOS shunt that sinks the
+       fine DAC's dump (3.3 to 4.1 uA at code 64) in the off-state
+     - Off current 0.28, 0.34 and 0.24 uA at tt, ss_hot and ff_cold (277.8,
+       253.6 and 331.6 uA without the enable); VREP moved -0.09, +0.14 and
+       -0.22 mV over a 10 us off-state; VREP within 2 mV one reference
+       period after the wake at every corner, within 1 mV then at tt, after
+       117 ns at ss_hot and 21 ns at ff_cold; VREP's response to a VCTRL step
+       28 to 45 ns slower; at code 127 at ss_hot, with nothing dumped, VREP
+       fell 534 mV over the off-state
+     - regulator, replica chain, fine DAC and bias alone on the schematic, VCTRL
+       and the logic levels from stimulus sources, in a scratch copy
+     - not drawn
 
 Attempt 9 meets the off current but brings VREP back more slowly than the
 regulator without an enable, and it could not be judged on wake_error: the

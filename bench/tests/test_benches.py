@@ -862,16 +862,19 @@ def free_state(low, high):
     ({41: [-8 * PS, -8.5 * PS], 42: [11 * PS, 12 * PS]}, 12),
 ], ids=["worst at the lower code", "worst at the higher code"])
 def test_free_peak_over_cycles_and_codes(errors, peak):
-    figures = edge.edge_free(FreeRing(errors), free_state(41, 42))
+    # The first run two codes above 39 decides late, the next one early.
+    figures = edge.edge_free(FreeRing(errors), free_state(39, 40))
     assert figures["replaced_error_ps"] == pytest.approx(peak)
     assert figures["fine_code_low"] == 41 and figures["free_runs"] == 2
 
 
-def test_free_moves_to_the_balance_when_both_codes_decide_late():
-    ring = FreeRing({}, flip_code=44.5)
+@pytest.mark.parametrize("flip, codes", [(44.5, [43, 44, 45]), (40.5, [43, 42, 41, 40])],
+                         ids=["balance above the start", "balance below the start"])
+def test_free_walks_one_code_at_a_time_to_the_balance(flip, codes):
+    ring = FreeRing({}, flip_code=flip)
     figures = edge.edge_free(ring, free_state(41, 42))
-    assert figures["fine_code_low"] == 44
-    assert ring.codes[:2] == [41, 42] and len(ring.codes) <= edge.FREE_RUNS
+    assert figures["fine_code_low"] == int(flip)
+    assert ring.codes == codes and len(ring.codes) <= edge.FREE_RUNS
 
 
 @pytest.mark.parametrize("ring, message", [

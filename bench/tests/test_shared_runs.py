@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_shared_runs.py    tests of the corner runs shared between benches
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import shared_runs  # noqa: E402
+
+CELLS = """* The cells of bench {bench}
+.param idac_coarse_static_units = 111
+.subckt leaf a b
+R1 a b 1k
+.ends
+.subckt dac a b
+Xl a b leaf
+.ends
+{more}"""
+EXTRA = """.subckt erl a b
+R1 a b 2k
+.ends
+"""
+
+
+def corner_in(folder, bench, more=""):
+    run = folder / "out" / "spec" / bench / "tt"
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text("* tt\n.temp 27\n")
+    (run / "cells.spice").write_text(CELLS.format(bench=bench, more=more))
+    return SimpleNamespace(name="tt", folder=run, header=run / "header.spice", netlist=run / "cells.spice")
+
+
+def test_part_holds_only_the_reached_cells(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "d.sp").write_text("Xd n1 0 dac\nR1 n1 0 1k\n")
+    monkeypatch.setattr(shared_runs, "DECKS", decks)
+    small, large = corner_in(tmp_path, "dco"), corner_in(tmp_path, "loop", EXTRA)
+    part = shared_runs.netlist_part(small.netlist, ["d.sp"])
+    assert part == shared_runs.netlist_part(large.netlist, ["d.sp"])
+    assert ".subckt leaf" in part and ".subckt dac" in part and "erl" not in part
+    assert "idac_coarse_static_units" in part
+
+
+def test_second_bench_reads_the_first_result(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "d.sp").write_text("Xd n1 0 dac\n")
+    monkeypatch.setattr(shared_runs, "DECKS", decks)
+    first, second = corner_in(tmp_path, "dco"), corner_in(tmp_path, "loop", EXTRA)
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"value": 1.5}
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(first.folder))
+    assert shared_runs.shared(first, "table", ["d.sp"], (1,), compute) == {"value": 1.5}
+    monkeypatch.setenv("SIGNOFF_DIR", str(second.folder))
+    assert shared_runs.shared(second, "table", ["d.sp"], (1,), compute) == {"value": 1.5}
+    assert len(calls) == 1
+    assert shared_runs.shared(second, "table", ["d.sp"], (2,), compute) == {"value": 1.5}
+    assert len(calls) == 2
+
+
+def test_other_header_or_failure_runs_again(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "d.sp").write_text("Xd n1 0 dac\n")
+    monkeypatch.setattr(shared_runs, "DECKS", decks)
+    corner = corner_in(tmp_path, "dco")
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner.folder))
+    calls = []
+
+    def failing():
+        calls.append(1)
+        raise RuntimeError("ngspice failed")
+
+    for _ in range(2):
+        try:
+            shared_runs.shared(corner, "table", ["d.sp"], (), failing)
+        except RuntimeError:
+            pass
+    assert len(calls) == 2
+    shared_runs.shared(corner, "table", ["d.sp"], (), lambda: calls.append(1) or 3)
+    corner.header.write_text("* tt\n.temp 28\n")
+    shared_runs.shared(corner, "table", ["d.sp"], (), lambda: calls.append(1) or 3)
+    assert len(calls) == 4
+
+
+def test_core_tokens_hold_runs_to_the_pool(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    folder = tmp_path / "out" / "spec" / "dco" / "tt"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(shared_runs, "CORES", 1)
+    monkeypatch.setattr(shared_runs, "WAIT", 0.01)
+    order = []
+
+    def second():
+        with shared_runs.core() as index:
+            order.append(("second", index))
+
+    with shared_runs.core() as index:
+        order.append(("first", index))
+        worker = threading.Thread(target=second)
+        worker.start()
+        time.sleep(0.1)
+        order.append(("first done", index))
+    worker.join()
+    assert order == [("first", 0), ("first done", 0), ("second", 0)]
+    assert (tmp_path / "out" / "shared" / "cores" / "core_0.lock").is_file()
+
+
+def test_core_outside_a_sign_off_run_goes_ahead(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with shared_runs.core() as index:
+        assert index is None
