@@ -985,6 +985,17 @@ otherwise. The codes are DOFS, coarse and the two fine codes.
        0.2
      - the same, ss_hot and tt
      - no
+   * - 22
+     - 20, with the free runs walking one code at a time from two codes
+       above the lower code of the pinned pair, where every free balance of
+       attempt 20 lay 1.5 to 3.5 codes above it, and a failed operating point
+       given a 20 ns transient in place of 10 us of the running ring
+     - Same pairs and figures as attempt 20 in 2 or 3 free runs a sample,
+       6.7 to 10.0 CPU minutes a sample at tt and ss_hot. ff_cold sample 1
+       now stops at once, because its operating point at coarse 77 is not
+       found and the transient's gives a negative conductance
+     - the same
+     - yes
 
 The error left once the detector balances within a few ps is the path term,
 the replaced edge passing the mux early and the VCTRL ripple (section 5). In
@@ -3114,6 +3125,10 @@ wake is out of reach for this regulator. Holding the pass gate and the
 Miller capacitor at their on-state levels through the off-state, or a faster
 loop, is the next attempt. Earlier enables that held VREP through the
 off-state raised the model's wake error (section 25, attempts 3 and 4).
+Attempt 10 holds the regulator's operating point through the off-state and
+brings VREP back within 2 mV in one reference period at every corner on the
+schematic, but it is not drawn, and its slower tracking of VCTRL and its
+weak hold at fine codes that dump nothing have not been run in the loop.
 
 32. Model agreement below its resolution
 ========================================
@@ -3156,6 +3171,14 @@ The following table gives the attempts (loop bench, extracted dco).
        2.95 % at ff_cold (-35.69 codes on transistors, -36.06 in the
        model)
      - ``signoff sim signoff/mdll.toml loop --corner CORNER``
+     - yes
+   * - 4
+     - A 24-code step and 74 cycles after it, to shorten the sign-off run
+       by 28 of the 150 reference cycles of each loop run (section 34)
+     - 5.73, 7.29 and 7.81 % at tt, ss_hot and ff_cold, the lock figures
+       unchanged (peak 15.25, 14.40 and 6.75 ps)
+     - ``signoff sim signoff/mdll.toml loop --corner tt,ss_hot,ff_cold`` in
+       a scratch copy
      - yes
 
 
@@ -3229,3 +3252,44 @@ while VREP fell from 1.32 to 1.04 V over about 10 cycles and the worst CK
 period error fell with it, from 7.1 % in the 8th cycle to 0.6 % in the
 15th. An enable that holds VREP through the off-state is the next attempt
 (design review, R45).
+
+
+34. Sign-off time
+=================
+
+The clean-clone CI run of the design with the closing bench did not finish
+within its 7200 s: the spec check alone took about 130 minutes, and the
+ff_cold loop run and the faults were still running. Four benches each ran
+the DAC table and the ring curve at every corner, and two ran the DCAL
+search, the detector's trim sweep and the held bias again, so the loop spent
+about 20 minutes of each corner before its transient. The benches' own
+parallel runs put 16 to 22 simulator processes on the eight cores, where a
+run took up to 1.8 times its CPU time (the pinned runs of one edge sample
+took 2.00 CPU minutes beside 5 other runs and 3.52 beside 18). Every edge
+sample ran six pinned levels before it stopped without a figure (section 6,
+attempt 19). The following table gives the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 18 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - None (the design with the closing bench)
+     - Past 7200 s, stopped by the CI limit
+     - clean-clone ``.ci/run``
+     - no
+   * - 2
+     - The corner runs that several benches need made once in a sign-off
+       run and read by the others, one core token for every simulator
+       process, the DCAL search of one decision a trial, the edge bench's
+       start table and free-run walk (section 6, attempts 20 and 22), the
+       loop's 24-code step (section 32, attempt 4)
+     - CI_FIGURE
+     - clean-clone ``.ci/run``
+     - yes
+

@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import shared_runs  # noqa: E402
 
@@ -32,11 +34,17 @@ def corner_in(folder, bench, more=""):
     return SimpleNamespace(name="tt", folder=run, header=run / "header.spice", netlist=run / "cells.spice")
 
 
-def test_part_holds_only_the_reached_cells(tmp_path, monkeypatch):
+@pytest.fixture
+def deck(tmp_path, monkeypatch):
+    """A body deck d.sp that instantiates dac."""
     decks = tmp_path / "decks"
     decks.mkdir()
     (decks / "d.sp").write_text("Xd n1 0 dac\nR1 n1 0 1k\n")
     monkeypatch.setattr(shared_runs, "DECKS", decks)
+    return "d.sp"
+
+
+def test_part_holds_only_the_reached_cells(tmp_path, deck):
     small, large = corner_in(tmp_path, "dco"), corner_in(tmp_path, "loop", EXTRA)
     part = shared_runs.netlist_part(small.netlist, ["d.sp"])
     assert part == shared_runs.netlist_part(large.netlist, ["d.sp"])
@@ -44,11 +52,7 @@ def test_part_holds_only_the_reached_cells(tmp_path, monkeypatch):
     assert "idac_coarse_static_units" in part
 
 
-def test_second_bench_reads_the_first_result(tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    decks.mkdir()
-    (decks / "d.sp").write_text("Xd n1 0 dac\n")
-    monkeypatch.setattr(shared_runs, "DECKS", decks)
+def test_second_bench_reads_the_first_result(tmp_path, monkeypatch, deck):
     first, second = corner_in(tmp_path, "dco"), corner_in(tmp_path, "loop", EXTRA)
     calls = []
 
@@ -65,11 +69,7 @@ def test_second_bench_reads_the_first_result(tmp_path, monkeypatch):
     assert len(calls) == 2
 
 
-def test_other_header_or_failure_runs_again(tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    decks.mkdir()
-    (decks / "d.sp").write_text("Xd n1 0 dac\n")
-    monkeypatch.setattr(shared_runs, "DECKS", decks)
+def test_other_header_or_failure_runs_again(tmp_path, monkeypatch, deck):
     corner = corner_in(tmp_path, "dco")
     monkeypatch.setenv("SIGNOFF_DIR", str(corner.folder))
     calls = []

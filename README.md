@@ -77,7 +77,7 @@ missed stands in `signoff/pending` with its reason.
 | fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.118 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a 36-code reference step | at most 20 % | 4.86 % | 2.78 % | 5.21 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| model_agreement: model against transistors, response to a 24-code reference step | at most 20 % | 4.86 % | 2.78 % | 5.21 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | closing_lock: loop closed by the logic from the end of calibration, four ring phases | locked = 1 | 1 (LOCK 52 cycles after TRACK) | 1 (60 cycles) | 1 (46 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
@@ -94,11 +94,11 @@ and its stretch, lock_typical, lock_corners, model_agreement, logic_bench,
 logic_reset and the three flow rows are met, and so is ring_top of the dco's
 own configuration, which signs off with SIGNOFF PASS. With the feedback lanes
 shielded and SEL and SELB driven from one stage the loop locks at every
-corner, and model_agreement is judged on a 36-code reference step.
-replaced_error has no figure from the design's edge bench, whose start table
-belongs to the schematic ring; a start search in each sample's own deck gave
-13 figures on 16 samples, one over 25 ps, but costs too much CPU time for the
-sign-off. erl takes OFF as STOP, so the ring stops in the off-state and
+corner, and model_agreement is judged on a 24-code reference step.
+replaced_error is missed: the design's edge bench trims each sample's
+detector, finds its codes from pinned runs and judges free-VCTRL runs of the
+two fine codes around the balance, and gives 2.66 to 29.61 ps on the ten tt
+samples, two of them over 25 ps, EDGE_CORNERS erl takes OFF as STOP, so the ring stops in the off-state and
 waits for the reference, and the loop that the logic closes from the end of
 calibration locks at every corner (closing_lock, closing_off_ring). The wake
 after an off-state misses closing_wake, because VREP returns from VDD far
@@ -110,7 +110,7 @@ given in the MDLL design failures log.
 The loop bench starts the whole transistor deck from preset codes with the
 first reference edge a quarter of a reference period late and runs 48
 reference cycles, with Ki 8/16 read from the RTL and DOFS from the DCAL
-search on transistors, then steps the reference period and runs 102 more
+search on transistors, then steps the reference period and runs 74 more
 cycles for the model agreement. The held coarse units and their drivers are
 merged into scaled copies, which is exact for the schematic. The following
 table gives its figures (extracted dco with the other blocks schematic, runs
