@@ -123,9 +123,16 @@ test-logic:
 logic-bench:
 	$(PYTHON) tests/logic/run_logic_bench.py --folder $(BUILD)/tests/logic
 
+# signoff starts as many bench runs side by side as -j says, in the order of
+# the rows. The benches' simulators each take one of the machine's core
+# tokens (bench/shared_runs.py), so with every run started at once the loop
+# and closing runs, the longest, share the cores with the edge samples from
+# the start instead of waiting for the last of them.
+SIGNOFF_RUNS ?= 48
+
 signoff: layout
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_RUNS) $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

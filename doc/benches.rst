@@ -20,7 +20,10 @@ others (``bench/shared_runs.py``). A bench that reads one prints a line
 ``# shared: NAME at CORNER read from ...`` naming the folder of the bench
 that ran it. Every simulator process also takes one of as many core tokens
 as the machine has cores, so benches and their own parallel runs never load
-the machine past its cores.
+the machine past its cores. ``make signoff`` starts every bench run of the
+sign-off at once (``signoff run -j 48``), and the tokens share the cores, so
+the loop and closing runs, the longest, need not wait for the last edge
+sample.
 
 1. Tuning range (dco)
 =====================
@@ -459,8 +462,9 @@ The edge bench holds refbuf, the dco with its three restorers, div_select,
 erl, bbpd, outbuf with the 0.3 pF lane and vctrl_cap. The ring is fed by the
 real fine DAC and by one copy of the coarse unit cell at the held code, both
 on the bias block, which is exact for the schematic. Two 0 V sources in the
-DAC outputs read the coarse and fine currents. The calibration and the
-pinned runs of a sample go through one ngspice process fed through its pipe,
+DAC outputs read the coarse and fine currents. The calibration, the
+pinned runs and the free runs of a sample go through one ngspice process fed
+through its pipe,
 so every step sees the same mismatch draw, and the deck is parsed again when
 the coarse code changes. Runs use KLU at 50 steps a ring cycle. A sample runs
 in three steps:
@@ -481,25 +485,26 @@ in three steps:
    whose decisions differ and the balance VCTRL, with a bracket aimed at 5 ps
    and up to 6 levels. The load and g_lock come from a least-squares line
    through every pinned level.
-3. Closed run. A second ngspice process runs edge.sp with the fine-code
-   sources taken out and the fine filter of the RTL (``rtl/fine_filter.sv``,
-   Ki 8) co-simulated in their place, driving F0 to F6 through kit
-   buf_1 cells. The logic follows every block of the deck, so both processes
-   draw the same mismatch, and the run stops unless its operating point gives
-   the edge deck's DAC current to within 1 ppm. VCTRL is pinned at the level
-   that the pinned balance gives for the lower fine code until 3 ns after the
-   first replaced edge, and the filter leaves reset from that code at the
-   release. The DACs and bias then drive VCTRL through vctrl_cap. Four
-   reference cycles are left for the filter and VCTRL, and the next eight are
-   judged. While their decisions all point one way the run goes on by four
-   cycles, three times at most.
+3. Free runs. Each run holds one fine code at the coarse code of the pinned
+   runs, in the same ngspice process, parsed again so that no run depends
+   on the one before it. VCTRL is pinned at the level that the pinned
+   balance gives for that code until 3 ns after the first replaced edge, and
+   the DACs and bias then drive it through vctrl_cap as in the loop. The
+   first reference cycle after the release is left for VCTRL and the bias,
+   and the next two are judged. A run whose judged errors still move by more
+   than 2 ps goes on by one cycle, four times at most. The first run holds
+   the code two above the lower code of the pinned pair, where the free
+   balances lay in the earlier trials, and each later one moves one code
+   towards the flip, until two adjacent codes decide differently, six runs
+   at most.
 
 replaced_error_ps is the largest error magnitude over the judged cycles of
-the closed run, so the loop's own dither is in it. The figure of the pinned
-runs is printed beside it as replaced_error_pinned_ps, for comparison only.
-A sample without eight CK edges in a cycle, or whose judged decisions still
-point one way, exits non-zero. The replaced cycle and its error are those of
-the loop bench (section 2.2).
+the two codes whose decisions differ, so the dither between them is in it.
+The figure of the pinned runs is printed beside it as
+replaced_error_pinned_ps, for comparison only. A sample without eight CK
+edges in a cycle, with no balance after six free runs, or whose judged
+errors still move, exits non-zero. The replaced cycle and its error are
+those of the loop bench (section 2.2).
 
 3.2 Result
 ----------
