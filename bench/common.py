@@ -243,7 +243,7 @@ class Pipe:
     sample shares one netlist and one mismatch draw and a transient can be
     stopped, altered and resumed."""
 
-    def __init__(self, corner, name, deck, params, extra_includes):
+    def __init__(self, corner, name, deck, params, extra_includes, background=False):
         self.corner, self.count = corner, 0
         lines = [f"* {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
         lines += [f".include {path}" for path in [*extra_includes, *schematic_parts(corner, deck)]]
@@ -252,7 +252,7 @@ class Pipe:
         (corner.folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
         self.log = corner.folder / f"{name}.log"
         self.out = open(self.log, "w")
-        self.core = core()
+        self.core = core(background)
         self.core.__enter__()
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=self.out, stderr=subprocess.STDOUT)

@@ -56,7 +56,7 @@ class EdgeDeck:
         self.tref0 = FIRST_REPLACED * T0 + 3e-9
         self.pipe = Pipe(corner, "edge", "edge.sp", {"units": self.static + coarse,
                                                      "vctrl0": f"{vctrl:.4f}", "tref0": f"{self.tref0:.4e}"},
-                         [cells])
+                         [cells], background=True)
         # An operating point that no iteration, gmin or source stepping finds
         # falls back on a transient, 10 us of the running ring by default,
         # which took over 40 minutes at ff_cold. 20 ns is enough for the DAC

@@ -16,11 +16,18 @@
 # and the bench sources and decks. A patched copy of the project therefore
 # shares nothing with the design's own runs.
 #
-# The sign-off runs as many benches at once as the machine has cores, and a
-# bench may start several simulator runs of its own. Every simulator process
+# The sign-off starts every bench run at once (make signoff), and a bench may
+# start several simulator runs of its own. Every simulator process
 # therefore takes one of as many core tokens first, so the machine is never
 # loaded past its cores; under such a load each run took up to 1.8 times its
 # CPU time. The tokens are file locks beside the shared results.
+#
+# An edge sample holds its token for the whole sample, and nothing waits on
+# its result, while the shared runs, the model and the long loop and closing
+# runs are what the sign-off's end waits for. A sample's process therefore
+# waits in the background: it takes a free token only while no other run is
+# waiting for one. A waiting run marks itself with a file named by its process
+# and thread, and a mark whose process has ended is not counted.
 
 import contextlib
 import fcntl
@@ -29,6 +36,7 @@ import os
 import pickle
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -85,29 +93,55 @@ def sign_off_folder(folder):
 
 
 @contextlib.contextmanager
-def core():
-    """One core token for the duration of a simulator process. Outside a
-    sign-off run there is no pool, and the run goes ahead at once."""
+def core(background=False):
+    """One core token for the duration of a simulator process. A background
+    run takes one only while no other run waits. Outside a sign-off run
+    there is no pool, and the run goes ahead at once."""
     if "SIGNOFF_DIR" not in os.environ or sign_off_folder(os.environ["SIGNOFF_DIR"]) is None:
         yield None
         return
     pool = sign_off_folder(os.environ["SIGNOFF_DIR"]) / "shared" / "cores"
-    pool.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(CORES):
-            handle = open(pool / f"core_{index}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(WAIT)
+    waiting = pool / "waiting"
+    waiting.mkdir(parents=True, exist_ok=True)
+    mark = None if background else waiting / f"{os.getpid()}_{threading.get_ident()}"
+    if mark:
+        mark.touch()
+    try:
+        while True:
+            if not background or not others_waiting(waiting):
+                for index in range(CORES):
+                    handle = open(pool / f"core_{index}.lock", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    if mark:
+                        mark.unlink(missing_ok=True)
+                        mark = None
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(WAIT)
+    finally:
+        if mark:
+            mark.unlink(missing_ok=True)
+
+
+def others_waiting(waiting):
+    """Whether a run of a live process waits for a token."""
+    for mark in waiting.iterdir():
+        try:
+            os.kill(int(mark.name.split("_")[0]), 0)
+        except ProcessLookupError:
+            continue
+        except (ValueError, PermissionError):
+            pass
+        return True
+    return False
 
 
 def store(corner):

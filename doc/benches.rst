@@ -23,7 +23,9 @@ as the machine has cores, so benches and their own parallel runs never load
 the machine past its cores. ``make signoff`` starts every bench run of the
 sign-off at once (``signoff run -j 48``), and the tokens share the cores, so
 the loop and closing runs, the longest, need not wait for the last edge
-sample.
+sample. An edge sample holds its token for the whole sample and nothing
+waits on it, so it takes a free token only while no other run waits for
+one.
 
 1. Tuning range (dco)
 =====================

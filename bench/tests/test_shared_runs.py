@@ -116,6 +116,45 @@ def test_core_tokens_hold_runs_to_the_pool(tmp_path, monkeypatch):
     assert (tmp_path / "out" / "shared" / "cores" / "core_0.lock").is_file()
 
 
+def test_background_run_waits_while_another_run_waits(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    folder = tmp_path / "out" / "spec" / "edge" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(shared_runs, "CORES", 1)
+    monkeypatch.setattr(shared_runs, "WAIT", 0.01)
+    order = []
+
+    def run(name, background):
+        with shared_runs.core(background):
+            order.append(name)
+
+    with shared_runs.core():
+        sample = threading.Thread(target=run, args=("sample", True))
+        sample.start()
+        time.sleep(0.05)
+        loop = threading.Thread(target=run, args=("loop", False))
+        loop.start()
+        time.sleep(0.05)
+    sample.join()
+    loop.join()
+    assert order == ["loop", "sample"]
+    assert not list((tmp_path / "out" / "shared" / "cores" / "waiting").iterdir())
+
+
+def test_mark_of_an_ended_process_does_not_hold_a_background_run(tmp_path, monkeypatch):
+    folder = tmp_path / "out" / "spec" / "edge" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    waiting = tmp_path / "out" / "shared" / "cores" / "waiting"
+    waiting.mkdir(parents=True)
+    (waiting / "999999999_1").touch()
+    with shared_runs.core(background=True) as index:
+        assert index == 0
+
+
 def test_core_outside_a_sign_off_run_goes_ahead(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with shared_runs.core() as index:
