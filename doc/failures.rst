@@ -3289,6 +3289,33 @@ attempt 19). The following table gives the attempts.
        process, the DCAL search of one decision a trial, the edge bench's
        start table and free-run walk (section 6, attempts 20 and 22), the
        loop's 24-code step (section 32, attempt 4)
+     - After 27 minutes of the spec check the dco and model benches were
+       done and 15 of the 30 edge samples had started, at about 0.85
+       samples a minute. The loop and closing benches start only once the
+       last sample has, about 45 minutes in, and their longest runs take
+       about 30 (closing) and 45 CPU minutes (loop) after it, about 115
+       minutes in all with the faults. Stopped
+     - clean-clone ``.ci/run``
+     - yes
+   * - 3
+     - 2, with every bench run started at once (``signoff run -j 48``), the
+       core tokens sharing the cores
+     - After 11 minutes six edge samples held tokens, which a sample keeps
+       for its 7 to 10 CPU minutes, while 17 runs of the shared DAC table and
+       ring curve waited for one. Stopped
+     - clean-clone ``.ci/run``
+     - yes
+   * - 4
+     - 3, with an edge sample taking a free token only while no other run
+       waits for one
+     - The three loop runs and the three closing runs held tokens from about
+       20 minutes in, but the edge bench's 40-minute time-out counts a
+       sample's wait, and it stopped the 24 samples that had not started
+       by then. Stopped
+     - clean-clone ``.ci/run``
+     - yes
+   * - 5
+     - 4, with the edge bench's time-out at 110 minutes
      - CI_FIGURE
      - clean-clone ``.ci/run``
      - yes
