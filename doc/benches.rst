@@ -243,7 +243,7 @@ with the lanes shielded, SEL and SELB from one stage and erl stopping the ring
 on OFF, Ki 8/16 read from
 the RTL and DOFS from the DCAL search (extracted dco, other blocks
 schematic, the bench ``loop`` of a clean-clone sign-off run of the present
-design, with the whole sign-off sharing the machine). The four terms are means over the last 16 cycles
+design). The four terms are means over the last 16 cycles
 (section 2.2).
 
 .. list-table::
@@ -314,13 +314,13 @@ design, with the whole sign-off sharing the machine). The four terms are means o
      - 1.957 mA
      - 2.057 mA
    * - Model agreement on the 24-code reference step (section 4.5)
-     - 4.86 %
-     - 2.78 %
-     - 5.21 %
+     - 5.73 %
+     - 7.29 %
+     - 7.81 %
    * - CPU minutes of the bench, with the step run
-     - 64.4
-     - 52.7
-     - 73.5
+     - 36.5
+     - 27.5
+     - 40.5
 
 On the drawing before these changes the loop missed lock at tt and ff_cold
 (peak 37.84 and 28.93 ps), with +23.65 and +17.45 ps in the eighth cycle.
@@ -511,105 +511,213 @@ those of the loop bench (section 2.2).
 3.2 Result
 ----------
 
-The edge bench of the design still starts every sample from the table of
-the schematic ring, which holds VCTRL 1.147 V at tt where the drawn ring
-locks at 1.034 V. On the drawn dco none of the 30 samples of the last
-clean-clone sign-off run gave a figure, because every pinned level decided
-one way.
-
-A start search in each sample's own deck (MDLL design failures log, section
-6, attempts 15 to 17) was merged for one clean-clone sign-off run of the
-present design (extracted dco, other blocks schematic, the bench ``edge`` of
-``signoff run signoff/mdll.toml`` in ``.ci/run``, 10 fixed-seed samples a
-corner). The run was stopped after 58 minutes, with 16 samples finished and
-none of the loop rows started, because 30 samples at 10 to 18 CPU minutes
-each would have put the whole run past 120 minutes. The search was then
-taken out of the design again. The following table gives every finished
-sample (free-VCTRL figure, CPU minutes under the sign-off's load).
+The following table gives every sample of the present design (extracted
+dco, other blocks schematic, the bench ``edge`` of a clean-clone sign-off
+run, 10 fixed-seed samples a corner, CPU minutes of the sample's one ngspice
+process, calibration, pinned runs, operating points and free runs together).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Sample
-     - replaced_error_ps (free)
+     - replaced_error_ps
+     - Coarse, DOFS
+     - Free runs
      - CPU minutes
    * - tt
      - 1
-     - 6.46
-     - 18.6
+     - 5.84
+     - 64, 16
+     - 3
+     - 9.8
    * - tt
      - 2
-     - 5.32
-     - 15.0
+     - 12.65
+     - 75, 14
+     - 2
+     - 7.2
    * - tt
      - 3
-     - 17.45
-     - 14.9
+     - 12.38
+     - 68, 13
+     - 2
+     - 9.7
    * - tt
      - 4
-     - 17.68
-     - 16.5
+     - 22.99
+     - 74, 14
+     - 3
+     - 11.3
    * - tt
      - 5
-     - 27.84 (missed)
-     - 14.5
+     - 27.06 (missed)
+     - 82, 13
+     - 2
+     - 8.8
    * - tt
      - 6
-     - no figure, free run at fine code 74 without eight edges a cycle (ring fast)
-     - 15.5
+     - 2.66
+     - 69, 15
+     - 2
+     - 8.1
    * - tt
      - 7
-     - 22.45
-     - 12.0
+     - 22.13
+     - 72, 16
+     - 2
+     - 8.7
    * - tt
      - 8
-     - no figure, the same at code 69
-     - 14.2
+     - 2.73
+     - 54, 13
+     - 3
+     - 9.3
    * - tt
      - 9
-     - 16.92
-     - 17.3
+     - 22.30
+     - 63, 14
+     - 3
+     - 8.8
    * - tt
      - 10
-     - no figure, the same at code 38
-     - 11.2
+     - 29.61 (missed)
+     - 70, 13
+     - 3
+     - 8.3
    * - ss_hot
      - 1
-     - 4.62
-     - 10.6
+     - 4.81
+     - 42, 17
+     - 2
+     - 5.8
    * - ss_hot
      - 2
-     - 9.15
-     - 9.9
+     - 2.79
+     - 51, 14
+     - 2
+     - 6.3
    * - ss_hot
      - 3
-     - 2.19
-     - 10.2
+     - 3.95
+     - 47, 13
+     - 3
+     - 7.2
    * - ss_hot
      - 4
-     - 3.16
-     - 11.5
+     - 7.52
+     - 52, 15
+     - 4
+     - 8.8
    * - ss_hot
      - 5
-     - 2.11
-     - 10.7
+     - 12.39
+     - 56, 13
+     - 2
+     - 4.9
    * - ss_hot
      - 6
-     - 11.57
-     - 9.5
+     - 15.95
+     - 47, 16
+     - 2
+     - 6.2
+   * - ss_hot
+     - 7
+     - 7.14
+     - 49, 16
+     - 2
+     - 6.6
+   * - ss_hot
+     - 8
+     - 8.76
+     - 36, 13
+     - 3
+     - 6.7
+   * - ss_hot
+     - 9
+     - 6.64
+     - 44, 14
+     - 3
+     - 7.0
+   * - ss_hot
+     - 10
+     - 4.99
+     - 48, 14
+     - 2
+     - 5.1
+   * - ff_cold
+     - 1
+     - no figure: the locked and DAC conductances sum to -64488.8 uS
+     - 
+     - 
+     - 
+   * - ff_cold
+     - 2
+     - 3.28
+     - 89, 14
+     - 3
+     - 13.2
+   * - ff_cold
+     - 3
+     - 6.07
+     - 81, 12
+     - 3
+     - 11.2
+   * - ff_cold
+     - 4
+     - 2.70
+     - 87, 14
+     - 2
+     - 9.9
+   * - ff_cold
+     - 5
+     - 17.14
+     - 100, 12
+     - 2
+     - 11.2
+   * - ff_cold
+     - 6
+     - 8.65
+     - 82, 15
+     - 3
+     - 11.2
+   * - ff_cold
+     - 7
+     - no figure: the balance lies outside the fine range at coarse code 87
+     - 
+     - 
+     - 
+   * - ff_cold
+     - 8
+     - no figure: free run at fine code 90 does not count eight edges a reference cycle, ring fast
+     - 
+     - 
+     - 
+   * - ff_cold
+     - 9
+     - 12.75
+     - 73, 14
+     - 3
+     - 12.3
+   * - ff_cold
+     - 10
+     - 22.92
+     - 83, 12
+     - 2
+     - 10.5
 
-Thirteen of the sixteen samples gave a figure, and one misses 25 ps (27.84 ps
-at tt). Every ss_hot sample run meets the row with margin (2.1 to 11.6 ps),
-and the tt samples lie at 5.3 to 27.8 ps. Three tt samples end without a
-figure, because a free run away from the balance ran the ring fast, so it
-waited for the reference and did not count eight edges a cycle. ss_hot
-samples 7 to 10 and the ff_cold samples did not finish. On the drawn dco
-before the SEL and lane changes the same search gave 36.6 to 43.9 ps on three
-tt samples, 30.9 and 36.1 ps at ff_cold and 4.4 and 28.0 ps at ss_hot, so the
-changes of sections 2.3 and 7.2 took most of the error away. The samples of
-the schematic ring before it was doubled and drawn are given in the MDLL
-design failures log, section 6.
+27 of the 30 samples give a figure. At tt they lie at 2.66 to 29.61 ps, and
+samples 5 (27.06 ps) and 10 (29.61 ps) miss 25 ps; ss_hot gives 2.79 to
+15.95 ps and ff_cold 2.70 to 22.92 ps on seven samples. Three ff_cold
+samples stop without a figure: at sample 1 the operating point at coarse 77
+is not found, and the transient that stands in gives a negative conductance;
+at sample 7 the balance at coarse 87 lies outside the fine range, because the
+coarse estimate of the pinned runs stays at the start code; at sample 8 the
+free run at fine code 90 runs the ring fast, so it waits for the reference
+and does not count eight edges a cycle. The free runs found the balance in 2
+runs on 14 samples, 3 on 12 and 4 on one. A sample took 4.9 to 13.2 CPU
+minutes. The earlier designs' samples are given in the MDLL design failures
+log, section 6.
 
 4. Real-number model (model)
 ============================
@@ -912,24 +1020,24 @@ the loop runs of section 2.3).
      - ff_cold
      - Limit
    * - Model error (model_agreement)
-     - 5.38 %
-     - 3.99 %
-     - 2.95 %
+     - 5.73 %
+     - 7.29 %
+     - 7.81 %
      - at most 20 %
    * - Step of the reference frequency
-     - -4472 ppm
-     - +4214 ppm
-     - -4840 ppm
+     - -2981 ppm
+     - +2810 ppm
+     - -3227 ppm
      -
    * - Move of the code, transistor and model
-     - -36.00, -36.00
-     - +36.00, +36.31
-     - -35.69, -36.06
+     - -24.00, -23.94
+     - +24.56, +24.00
+     - -23.25, -24.00
      -
    * - Lock VCTRL and charge per cycle of the fit
      - 1.0393 V, 331.7 fC
-     - 1.1672 V, 400.2 fC
-     - 0.9401 V, 287.5 fC
+     - 1.1673 V, 400.2 fC
+     - 0.9400 V, 287.5 fC
      -
    * - g_lock after the fit and from the tables
      - 672.3, 672.3 uS
@@ -2420,9 +2528,11 @@ in the MDLL design failures log, section 20.
 ===========
 
 The CPU time of every bench on one core is given in the following table. The
-figures were read from the runs named in the sections above, with other
-simulations sharing the machine, so they vary by up to about 40 % from run to
-run. A bench whose run predates the merged design is marked so.
+figures were read from the runs named in the sections above. Those of the
+sign-off run were taken with every simulator holding a core token, the others
+with other simulations sharing the machine, which varied them by up to about
+40 % from run to run. A bench whose run predates the merged design is marked
+so.
 
 .. list-table::
    :header-rows: 1
@@ -2434,18 +2544,18 @@ run. A bench whose run predates the merged design is marked so.
      - 3.78 (tt), 3.70 (ss_hot), 3.66 (ff_cold)
      - ``signoff sim signoff/mdll.toml dco --corner CORNER``
    * - loop
-     - 64.4 (tt), 52.7 (ss_hot), 73.5 (ff_cold), with the 102-cycle step run,
-       in a clean-clone sign-off run
+     - 36.5 (tt), 27.5 (ss_hot), 40.5 (ff_cold), with the 74-cycle step
+       run, in a clean-clone sign-off run
      - the bench ``loop`` of that run
    * - closing
-     - 52.8 (tt), 45.8 (ss_hot), 61.1 (ff_cold), four phases and
-       the bench's own tables and DCAL search
-     - ``signoff sim signoff/mdll.toml closing --corner CORNER``
+     - 39.4 (tt), 26.5 (ss_hot), 50.4 (ff_cold), four phases, the tables and
+       DCAL search read from the shared runs
+     - the bench ``closing`` of that run
    * - edge
-     - 3.63 to 6.14 a sample (tt and ff_cold), against an aim of 4
+     - 4.9 to 13.2 a sample, against an aim of 4
      - section 3.2
    * - model
-     - 39.8 (tt), 38.3 (ss_hot), 41.7 (ff_cold), the noise budget included,
+     - 18.8 (tt), 17.9 (ss_hot), 18.2 (ff_cold), the noise budget included,
        in a clean-clone sign-off run
      - the bench ``model`` of that run
    * - logic
@@ -2477,13 +2587,14 @@ run. A bench whose run predates the merged design is marked so.
        design
      - ``make crossings``
 
-The loop bench with its step run takes 53 to 74 CPU minutes a corner under
-the sign-off's load, over the 30 minutes a corner after which the
-specification allows the two-run scheme, which is not built. The whole
-mdll sign-off of the present design took 141 minutes of wall time in a
-clean-clone run on eight cores, with three closing runs of a scratch clone
-sharing the machine for about 45 of them. The edge bench misses its aim of
-4 CPU minutes a sample (MDLL design failures log, section 6).
+The loop bench with its step run takes 27.5 to 40.5 CPU minutes a corner,
+around the 30 minutes a corner after which the specification allows the
+two-run scheme, which is not built. The last clean-clone run of the mdll sign-off, with every bench run
+started at once, took 89.7 minutes of wall time on eight cores, 78.0 of them
+in the spec check; its dco bench was stopped at two corners by a 20-minute
+time-out since raised (MDLL design failures log, section 34). The edge bench misses its
+aim of 4 CPU minutes a sample (MDLL design failures log, sections 6 and
+34).
 
 9. Drawn ring (ring)
 ====================

@@ -612,12 +612,14 @@ following table gives the five findings. None of them eased a limit.
        minutes on eight cores (a clean-clone run took 70).
      - moderate
      - Edge runs at 50 steps a cycle with KLU, DAC units merged with mult
-       set. The two-run loop and the wake bench are not built.
-     - CPU minutes in the MDLL bench record, section 8: loop 52.7 to 73.5
-       with its step run and model 38.3 to 41.7 a corner under the
-       sign-off's load, edge 3.6 to 6.1 a sample against 4. A clean-clone
-       mdll sign-off run took 141 minutes of wall time, over the 120 that CI
-       allows.
+       set. Corner runs shared between benches, every bench run started at
+       once, one core token a simulator, edge samples behind the other runs.
+       The two-run loop and the wake bench are not built.
+     - CPU minutes in the MDLL bench record, section 8: loop 27.5 to 40.5
+       with its step run, model 17.9 to 18.8 and closing 26.5 to 50.4 a
+       corner, edge 4.9 to 13.2 a sample against 4. The last clean-clone
+       mdll sign-off run took 89.7 minutes of wall time (MDLL design
+       failures log, section 34).
 
 6. Fine-code carry
 ==================
@@ -715,15 +717,13 @@ table gives the ten findings. None of them eased a limit.
        schematic ring's VCTRL (1.147 V at tt against 1.034 V on the drawn
        ring).
      - serious
-     - Each sample finds its start level in its own deck by pinned
-       free-ring runs, and every run starts its operating point at its
-       pinned level. Built and run once in a clean-clone sign-off run, then
-       taken out again, because a sample cost 10 to 18 CPU minutes and the
-       30 samples would have put the sign-off past 120 minutes (MDLL design
-       failures log, section 6, attempts 15 to 18). The design's bench still
-       holds the table.
-     - The edge bench at every corner on the 10 samples: 13 of the 16
-       samples finished in that run gave a figure (MDLL bench record,
+     - Every sample starts from the loop bench's coarse code and VCTRL
+       preset on the drawn ring, and its free runs walk one fine code at a
+       time from two codes above the pinned pair. A start search in each
+       sample's own deck cost 10 to 18 CPU minutes a sample and was taken
+       out (MDLL design failures log, section 6, attempts 15 to 22). Built.
+     - The edge bench at every corner on the 10 samples: 27 of 30 samples
+       give a figure, two tt samples miss 25 ps (MDLL bench record,
        section 3.2).
    * - R45
      - The replica regulator has no enable and draws about 280 uA at tt
@@ -808,8 +808,7 @@ the following list. Each of them is open.
   free-running tables' value.
 - An enable for the replica regulator (R37 and R45), a port change of the
   dco, without which power_off cannot be met.
-- REFR kept off the mux's disabled half (R43), the edge bench's start search
-  at a cost the sign-off can carry (R44), the circuit fault that moves
+- REFR kept off the mux's disabled half (R43), the circuit fault that moves
   wake_error (R48) and the cycle comparator (R49).
 - A way to stop the ring during the DOFS search in the circuits (R30). The
   search runs with the ring free, while the plan and the model stop it.

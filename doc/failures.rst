@@ -3114,6 +3114,16 @@ unless marked extracted).
      - regulator, replica chain, fine DAC and bias alone on the schematic, VCTRL
        and the logic levels from stimulus sources, in a scratch copy
      - not drawn
+   * - 11
+     - 10 in the whole closing deck, OFF from the logic's own buffered line,
+       every other deck's dco given OFF low
+     - wake_error_pct 0.848 % (closing_wake met), closing error 0.515 %,
+       locked, off ring 0 MHz, off supply 824.2 uW, eight CK edges in every
+       cycle of the wake; coarse 41 and VCTRL preset 0.929 V on the
+       schematic ring
+     - ``signoff sim signoff/mdll.toml closing --corner tt --schematic``,
+       phase 0 only, schematic dco, in a scratch copy
+     - not drawn
 
 Attempt 9 meets the off current but brings VREP back more slowly than the
 regulator without an enable, and it could not be judged on wake_error: the
@@ -3129,6 +3139,9 @@ Attempt 10 holds the regulator's operating point through the off-state and
 brings VREP back within 2 mV in one reference period at every corner on the
 schematic, but it is not drawn, and its slower tracking of VCTRL and its
 weak hold at fine codes that dump nothing have not been run in the loop.
+In the closing deck at tt (attempt 11) it met closing_wake on the schematic
+dco; ss_hot, ff_cold, the other three phases, the loop and edge benches and
+the drawing have not been run with it.
 
 32. Model agreement below its resolution
 ========================================
@@ -3316,7 +3329,18 @@ attempt 19). The following table gives the attempts.
      - yes
    * - 5
      - 4, with the edge bench's time-out at 110 minutes
-     - CI_FIGURE
+     - The dco bench at tt and ff_cold was stopped by its 20-minute
+       time-out while its driven runs waited for tokens behind the shared
+       runs and the loop and closing, so the band rows failed at those
+       corners, and with them the two circuit faults, whose clean runs missed
+       the same rows. The whole run took 89.7 minutes: 78.0 for the spec
+       check and 7.7 for the faults
      - clean-clone ``.ci/run``
+     - yes
+   * - 6
+     - 5, with the dco and model benches' time-outs at 110 minutes
+     - Not run as a whole: the clean-clone run of attempt 5 is the last one
+       on this machine, and the change only moves two time-outs
+     - none
      - yes
 

@@ -72,12 +72,12 @@ missed stands in `signoff/pending` with its reason.
 | band_overlap: least overlap, share of fine range | at least 33.34 % | 53.74 % | 53.56 % | 55.85 % | extracted dco, driven runs at the least-overlap band | same runs | 1 |
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 15.25 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
 | lock_corners: the same at every corner | locked = 1 | 1 (peak 15.25 ps) | 1 (peak 14.40 ps) | 1 (peak 6.75 ps) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
-| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | no figure from the design's bench; 5.3 to 27.8 ps on 7 of 10 samples with a start search not in the design | the same, 2.1 to 11.6 ps on samples 1 to 6 | the same, not finished | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run, with and without the start search | 3.2 |
+| replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 2.66 to 29.61 ps, samples 5 and 10 missed | 2.79 to 15.95 ps | 2.70 to 22.92 ps on 7 samples, 3 without a figure | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run | 3.2 |
 | wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.732 % | 0.820 % | 0.960 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
 | fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.118 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
-| model_agreement: model against transistors, response to a 24-code reference step | at most 20 % | 4.86 % | 2.78 % | 5.21 % | model and extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 4.5 |
+| model_agreement: model against transistors, response to a 24-code reference step | at most 20 % | 5.73 % | 7.29 % | 7.81 % | model and extracted dco | the bench `loop` of a clean-clone sign-off run | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
 | closing_lock: loop closed by the logic from the end of calibration, four ring phases | locked = 1 | 1 (LOCK 52 cycles after TRACK) | 1 (60 cycles) | 1 (46 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
@@ -98,7 +98,9 @@ corner, and model_agreement is judged on a 24-code reference step.
 replaced_error is missed: the design's edge bench trims each sample's
 detector, finds its codes from pinned runs and judges free-VCTRL runs of the
 two fine codes around the balance, and gives 2.66 to 29.61 ps on the ten tt
-samples, two of them over 25 ps, EDGE_CORNERS erl takes OFF as STOP, so the ring stops in the off-state and
+samples, two of them over 25 ps, 2.79 to 15.95 ps at ss_hot and 2.70 to
+22.92 ps on seven ff_cold samples, where three samples end without a
+figure. erl takes OFF as STOP, so the ring stops in the off-state and
 waits for the reference, and the loop that the logic closes from the end of
 calibration locks at every corner (closing_lock, closing_off_ring). The wake
 after an off-state misses closing_wake, because VREP returns from VDD far
@@ -130,7 +132,7 @@ defined in section 2.2).
 | VCTRL pattern, peak to peak | 4.08 mV | 4.35 mV | 3.79 mV |
 | Coarse code, DOFS code | 73, 14 | 51, 16 | 87, 14 |
 | Supply current | 1.969 mA | 1.957 mA | 2.057 mA |
-| CPU minutes of the bench, with the step run | 64.4 | 52.7 | 73.5 |
+| CPU minutes of the bench, with the step run | 36.5 | 27.5 | 40.5 |
 
 The lock transient in `doc/img/lock_transient.png` was taken with the first
 detector, the coarse bands at tt are drawn in `doc/img/tuning_tt.png`, and
