@@ -107,28 +107,30 @@ def core(background=False):
     if mark:
         mark.touch()
     try:
-        while True:
-            if not background or not others_waiting(waiting):
-                for index in range(CORES):
-                    handle = open(pool / f"core_{index}.lock", "w")
-                    try:
-                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    except BlockingIOError:
-                        handle.close()
-                        continue
-                    if mark:
-                        mark.unlink(missing_ok=True)
-                        mark = None
-                    try:
-                        yield index
-                    finally:
-                        fcntl.flock(handle, fcntl.LOCK_UN)
-                        handle.close()
-                    return
+        while not (token := None if background and others_waiting(waiting) else free_token(pool)):
             time.sleep(WAIT)
     finally:
         if mark:
             mark.unlink(missing_ok=True)
+    index, handle = token
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def free_token(pool):
+    """The index and locked file of a free core token, or None."""
+    for index in range(CORES):
+        handle = open(pool / f"core_{index}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
 
 
 def others_waiting(waiting):

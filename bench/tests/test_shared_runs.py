@@ -90,15 +90,22 @@ def test_other_header_or_failure_runs_again(tmp_path, monkeypatch, deck):
     assert len(calls) == 4
 
 
-def test_core_tokens_hold_runs_to_the_pool(tmp_path, monkeypatch):
-    import threading
-    import time
-
-    folder = tmp_path / "out" / "spec" / "dco" / "tt"
+@pytest.fixture
+def one_core(tmp_path, monkeypatch):
+    """A sign-off run's bench folder with a pool of one core token, looked
+    for every 10 ms; returns the pool's folder."""
+    folder = tmp_path / "out" / "spec" / "edge" / "tt_sample_1"
     folder.mkdir(parents=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr(shared_runs, "CORES", 1)
     monkeypatch.setattr(shared_runs, "WAIT", 0.01)
+    return tmp_path / "out" / "shared" / "cores"
+
+
+def test_core_tokens_hold_runs_to_the_pool(one_core):
+    import threading
+    import time
+
     order = []
 
     def second():
@@ -113,18 +120,13 @@ def test_core_tokens_hold_runs_to_the_pool(tmp_path, monkeypatch):
         order.append(("first done", index))
     worker.join()
     assert order == [("first", 0), ("first done", 0), ("second", 0)]
-    assert (tmp_path / "out" / "shared" / "cores" / "core_0.lock").is_file()
+    assert (one_core / "core_0.lock").is_file()
 
 
-def test_background_run_waits_while_another_run_waits(tmp_path, monkeypatch):
+def test_background_run_waits_while_another_run_waits(one_core):
     import threading
     import time
 
-    folder = tmp_path / "out" / "spec" / "edge" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(shared_runs, "CORES", 1)
-    monkeypatch.setattr(shared_runs, "WAIT", 0.01)
     order = []
 
     def run(name, background):
@@ -141,14 +143,11 @@ def test_background_run_waits_while_another_run_waits(tmp_path, monkeypatch):
     sample.join()
     loop.join()
     assert order == ["loop", "sample"]
-    assert not list((tmp_path / "out" / "shared" / "cores" / "waiting").iterdir())
+    assert not list((one_core / "waiting").iterdir())
 
 
-def test_mark_of_an_ended_process_does_not_hold_a_background_run(tmp_path, monkeypatch):
-    folder = tmp_path / "out" / "spec" / "edge" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    waiting = tmp_path / "out" / "shared" / "cores" / "waiting"
+def test_mark_of_an_ended_process_does_not_hold_a_background_run(one_core):
+    waiting = one_core / "waiting"
     waiting.mkdir(parents=True)
     (waiting / "999999999_1").touch()
     with shared_runs.core(background=True) as index:
