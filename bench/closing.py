@@ -149,12 +149,14 @@ def combine(runs):
 # ------------------------------------------------------------------------------
 
 
-def compile_wrapper(folder):
-    target = folder / VVP
-    result = subprocess.run(["iverilog", "-g2012", "-s", "closing_logic_cosim", "-o", str(target), str(WRAPPER)]
+def compile_wrapper(folder, wrapper=WRAPPER, top="closing_logic_cosim", vvp=VVP):
+    """Compiles a bench wrapper of mdll_logic with the RTL for d_cosim into
+    `vvp` in `folder`."""
+    target = folder / vvp
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), str(wrapper)]
                             + [str(RTL / name) for name in LOGIC_SOURCES], capture_output=True, text=True)
     if result.returncode != 0:
-        raise SimulationError("iverilog failed on the closing wrapper:\n" + result.stdout + result.stderr)
+        raise SimulationError(f"iverilog failed on {wrapper.name}:\n" + result.stdout + result.stderr)
     return target
 
 

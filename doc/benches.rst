@@ -454,6 +454,85 @@ has no enable and VCTRL and VREP sit at VDD, and the rest of the current has
 not been split by source. The wake misses its 1 % because VREP comes back
 from VDD far more slowly than VCTRL (MDLL design failures log, section 33).
 
+2.5 Power-up and offset search (powerup)
+---------------------------------------
+
+The powerup bench (``python3 bench/powerup.py``, bench ``powerup``) runs the
+closing bench's transistor blocks from the logic's reset, through d_cosim
+with a bench-only wrapper (``bench/powerup_logic.sv``) that loads nothing:
+mdll_logic starts from its reset levels, START rises a quarter period after
+the fourth reference edge, and the logic raises EN and RUN, lowers OFF,
+closes the hold switch, waits and runs the whole DOFS search on its own
+cycle counts. The held bias nodes VBP, VBPC and VBPF start at VDD, where the
+supply ramp leaves them, and the ring's nodes at the rails while OFF stops
+it. The coarse code stays at its reset value, 64, so the coarse DAC is
+merged as in the loop bench. The run ends six cycles after the last offset
+decision, which the bench takes from the RTL's constants (RECLOSE,
+BIAS_SETTLE, REFRESH, DOFS_WAIT, DOFS_VOTES). The largest time step is T0/20:
+with DCAL high one REFR_CK edge reaches both detector inputs, so no figure
+rests on edge timing.
+
+For each trial code the bench counts the REFR_CK rises in each of the 32
+reference cycles of its vote and the EARLY votes. refr_missing is the
+number of vote cycles, of the 160, without exactly one REFR_CK rise, and
+dofs_error_codes the distance of the DOFS code that the search ends on from
+the code of the shared DCAL search at the same corner, which starts with
+the bias at its operating level and one decision a trial. The rows are held
+at tt and at ss_hot, where the held bias settles slowest; ff_cold is given
+from one run.
+
+The following table gives the figures (extracted dco with the other blocks
+schematic, runs ``signoff sim signoff/mdll.toml powerup --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - DCAL rises, reference cycles after START
+     - 421.8
+     - 421.8
+     - 421.8
+   * - VBP, VCTRL and VREP at the first vote
+     - 0.775, 1.011, 1.013 V
+     - 0.830, 1.221, 1.223 V
+     - 0.762, 0.879, 0.880 V
+   * - Trial codes and EARLY votes of 32
+     - 16: 0, 8: 32, 12: 32, 14: 32, 15: 0
+     - 16: 0, 8: 32, 12: 32, 14: 32, 15: 0
+     - 0.762, 0.879, 0.880 VOTES
+   * - Vote cycles without exactly one REFR_CK rise (refr_missing)
+     - 0 of 160
+     - 0 of 160
+     - 0 of 160
+   * - DOFS at the end of the search, DCAL search's code
+     - 14, 14
+     - 14, 16 (missed)
+     - 14, 14
+   * - Ring frequency during the search
+     - 559.8 MHz
+     - 653.9 MHz
+     - 488.1 MHz
+   * - CPU minutes of the bench, three corners run at once
+     - 52.4
+     - 40.7
+     - 56.1
+
+The DACs and the replica path are biased at every vote: every reference
+cycle of the search brings one REFR_CK edge, and the votes of each trial
+are unanimous. At ss_hot the search ends two codes below the shared DCAL
+search: at trial 16 the power-up's 32 decisions are all late, while the
+DCAL search's one decision there is early. The DCAL search on the same
+netlist gives 16 at a largest time step of T0/50 and of T0/20 alike, so the
+step does not explain it; what separates the two runs at ss_hot (the bias
+reached from VDD against the edge deck's start, the DOFS lines driven by
+kit buffers against sources) has not been found, and powerup_dofs stands in
+the pending list. Before the change (wait 0, tt) the search voted with no
+REFR_CK edge in 85 of its 160 cycles and ended on DOFS 28 (MDLL design
+failures log, section 35).
+
 3. Replaced edge (edge)
 =======================
 
@@ -1617,6 +1696,15 @@ cycle, power_up_tt 20.8 s, lock_timeout_fine_range 17.7 s, and each other run
 that calibrates 4 to 12 s. The changes that brought the bench's CPU time down
 are given in the MDLL design failures log, section 13.
 
+With the power-up wait of 384 cycles the bench passes every check (``signoff
+sim signoff/mdll.toml logic``, 0 failed checks, 0 unknown outputs). The
+power_up cases' check of the ring period within 0.5 % over 64 cycles after
+LOCK depends on the draw of the model's detector noise: over seeds 1 to 40,
+vvp runs of tb_mdll with ``+seed=N``, the three cases gave 4 failed checks
+with the sequence before the wait, and 4, 3, 3 and 1 with waits of 256, 320,
+352 and 384 cycles. The bench runs seed 1 (MDLL design failures log,
+section 35).
+
 7. Review benches
 =================
 
@@ -2551,6 +2639,10 @@ so.
      - 39.4 (tt), 26.5 (ss_hot), 50.4 (ff_cold), four phases, the tables and
        DCAL search read from the shared runs
      - the bench ``closing`` of that run
+   * - powerup
+     - 52.4 (tt), 40.7 (ss_hot), 56.1 (ff_cold), three corners run at
+       once
+     - section 2.5
    * - edge
      - 4.9 to 13.2 a sample, against an aim of 4
      - section 3.2
@@ -2688,8 +2780,8 @@ after the rising REF_CK edge, and the other ports get 20 % of the period
 outside the block. violations adds the detailed-route violations, the
 unrouted signal nets and the antenna nets and pins. The following table
 gives its figures (routed logic with extracted wiring, ``signoff sim
-signoff/mdll.toml flow`` on the RTL whose ERL_EN stays high through an
-off-state entered from tracking).
+signoff/mdll.toml flow`` on the RTL with the power-up wait and the STATUS
+lock bit read from the lock detector's flop).
 
 .. list-table::
    :header-rows: 1
@@ -2698,24 +2790,27 @@ off-state entered from tracking).
      - Value
      - Limit
    * - Worst setup slack, slow corner (logic_setup_slack)
-     - 0.2211 ns
+     - 0.6372 ns
      - at least 0 ns
    * - Worst hold slack, fast corner (logic_hold_slack)
-     - 0.1228 ns
+     - 0.0884 ns
      - at least 0 ns
    * - Setup slack at the fast corner, hold slack at the slow corner
-     - 2.6333 ns, 0.3402 ns
+     - 2.8617 ns, 0.2684 ns
      -
    * - Route violations, unrouted nets, antenna nets (logic_route)
      - 0
      - 0
    * - Cells (without fill and taps), cell area, utilisation
-     - 3102, 31732 um2, 42 %
+     - 3126, 32075 um2, 42 %
      -
    * - CPU and wall minutes of the flow at two threads
-     - 23.5, 13 (on a loaded machine)
+     - 7.3, 4.3
      -
 
-The worst setup path runs from OFF through LOCK into REG_RDATA, a flop on
-the falling REF_SYNC edge read through the register port in half a period.
-The attempts are given in the MDLL design failures log, section 27.
+The worst setup path runs from the GAIN_RATIO register into the gain trim's
+product register, and the worst hold path from the REF_CK reset synchroniser
+into the lock detector. The path from OFF through LOCK into REG_RDATA, a flop
+on the falling REF_SYNC edge read through the register port in half a
+period, is gone, because STATUS reads the lock detector's flop. The attempts
+are given in the MDLL design failures log, section 27.

@@ -669,8 +669,9 @@ With the dco drawn and every bench on its extraction, the loop that locked
 on the schematic lost lock at tt and ff_cold. The run was read edge by edge,
 the pending list was read against the rows met before, and the drawn dco,
 its extraction and the waveforms were read once more without simulation.
-R51 came later, from the loop closed by the logic itself. The following
-table gives the ten findings. None of them eased a limit.
+R51 came later, from the loop closed by the logic itself, and R52 from a
+power-up on transistors. The following table gives the eleven findings. None
+of them eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -790,6 +791,13 @@ table gives the ten findings. None of them eased a limit.
      - erl holds SEL on STOP, div_select resets ahead of a replaced edge.
        Built.
      - The closing bench at every corner.
+   * - R52
+     - At power-up the offset search ran before the held bias slewed down
+       from VDD, with no REFR_CK edge, so DOFS ended 14 codes off at tt.
+     - serious
+     - The first calibration waits 384 cycles after the hold switch closes.
+       Built.
+     - The powerup bench at tt and ss_hot.
 
 8. Fixes not yet built
 ======================

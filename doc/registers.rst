@@ -80,8 +80,18 @@ REF_SYNC edge after the first START flop has taken it lowers OFF while REF is
 low. At power-up ERL_EN is still low then, so erl clears SEL at once and the
 ring starts from its own feedback. The hold switch closes 32 REF_CK cycles
 after start_sync rises, and that count restarts at every rising start_sync.
-After the first power-up the calibration starts once the switch has been
-closed for 4 cycles.
+After reset the first calibration starts once the switch has been closed for
+384 cycles (BIAS_SETTLE, 5.1 us). The supply ramp leaves the held bias nodes
+at VDD, and they slew down through the bias's 2 x I0 branch into the DAC
+gates and their MIMs, so the DAC current comes within 0.2 % of its final
+value 2.9 us after EN rises at tt and 4.2 us at ss, 1.71 V, 125 C, the
+slowest of the sign-off corners and of the crossings run (ss and tt at
+-40 C, ff at 125 C; pinned-VCTRL schematic run of the bias and both DACs,
+MDLL design failures log, section 35). Every offset decision is then taken
+with the DACs biased and the replica path passing the reference. A START
+that falls before then opens the switch again, and the count starts again
+when it closes. Later calibrations start from the running loop and do not
+wait.
 
 The calibration runs in this order, with ERL_EN low and the ring running free
 except during the first step:
@@ -181,7 +191,9 @@ on a write of 1 and reads 0.
      - 0x04
      - RO
      - State 0 is power-up, 1 calibration, 2 closed loop, 3 calibration
-       failure.
+       failure. Bit 0 is the lock detector's own state, which the LOCK pin
+       shows gated by OFF; REF_CK stops while OFF is high, so the bit holds
+       its last value through an off-state.
    * - 0x2
      - COARSE
      - [6:0]

@@ -204,6 +204,10 @@ module mdll_logic (
   // Registers
   // ---------------------------------------------------------------------------
 
+  // STATUS reads the lock detector's own flop, in the REF_CK domain, not the
+  // LOCK pin, which OFF gates from a falling REF_SYNC flop that the register
+  // port could only read in half a reference period. REF_CK stops while OFF
+  // is high, so the bit holds its last value through an off-state.
   register_block registers (
     .clk                (REF_CK),
     .rst_n              (ref_rst_n),
@@ -211,7 +215,7 @@ module mdll_logic (
     .write_data         (REG_WDATA),
     .write_enable       (REG_WE),
     .read_data          (REG_RDATA),
-    .lock               (LOCK),
+    .lock               (lock),
     .calibration_failed (calibration_failed),
     .fast               (fast),
     .state              (state_code),

@@ -33,6 +33,7 @@ module sequencer (
   localparam logic [3:0] WAKE_FREEZE = 4'd4;
   localparam logic [3:0] CLOSE_FREEZE = 4'd8;
   localparam logic [6:0] FAST_CYCLES  = 7'd64;
+  localparam logic [8:0] BIAS_SETTLE  = 9'd384;
 
   typedef enum logic [1:0] {COLD, CALIBRATE, TRACK, FAIL} state_t;
 
@@ -42,6 +43,7 @@ module sequencer (
   logic [5:0] reclose;
   logic [2:0] closed;
   logic       refreshed;
+  logic [8:0] warm;
   logic [3:0] settle;
   logic [3:0] settle_end;
   logic       start_low;
@@ -100,6 +102,7 @@ module sequencer (
       start_seen <= 1'b0;
       reclose    <= '0;
       closed     <= '0;
+      warm       <= '0;
       hold       <= 1'b1;
     end else begin
       start_seen <= start_sync;
@@ -118,6 +121,11 @@ module sequencer (
         closed <= '0;
       else if (closed != REFRESH)
         closed <= closed + 3'd1;
+
+      if (hold || go_off)
+        warm <= '0;
+      else if (warm != BIAS_SETTLE)
+        warm <= warm + 9'd1;
     end
   end
 
@@ -174,8 +182,13 @@ module sequencer (
       end
 
       case (state)
+        // At power-up the held bias nodes start at VDD, where the supply ramp
+        // leaves them, and slew through the 2 x I0 branch of the bias into the
+        // DAC gates and their MIMs once the hold switch closes, so the first
+        // calibration waits BIAS_SETTLE cycles after that, until the DACs are
+        // biased and the replica path passes the reference.
         COLD:
-          if (start_sync && refreshed) begin
+          if (start_sync && refreshed && warm == BIAS_SETTLE) begin
             state      <= CALIBRATE;
             start_full <= 1'b1;
             fast       <= 1'b1;

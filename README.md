@@ -83,9 +83,11 @@ missed stands in `signoff/pending` with its reason.
 | closing_lock: loop closed by the logic from the end of calibration, four ring phases | locked = 1 | 1 (LOCK 52 cycles after TRACK) | 1 (60 cycles) | 1 (46 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
 | closing_off_ring: ring frequency in the off-state | at most 1 MHz | 0 MHz | 0 MHz | 0 MHz | extracted dco | same runs | 2.4 |
 | closing_wake: worst period error, cycles 8 to 12 after 4 cycles off | at most 1 % | 6.245 % (missed) | 5.531 % (missed) | 6.800 % (missed) | extracted dco | same runs | 2.4 |
+| powerup_refr: power-up from reset with the held bias at VDD, offset-search vote cycles without one REFR_CK edge | 0 | 0 of 160 | 0 of 160 | 0 of 160 (one run, not judged) | extracted dco | `signoff sim signoff/mdll.toml powerup --corner CORNER` | 2.5 |
+| powerup_dofs: DOFS of that search against the DCAL search | at most 1 code | 0 (14, 14) | 2 (14, 16, missed) | 14, 14R (one run, not judged) | extracted dco | same runs | 2.5 |
 | power_on, power_off, wake_transistors | | not built; the off-state draws 1515.4 uW at tt in the closing bench | | | | | |
-| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.2211 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
-| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.1228 ns | | | the same | same run | 10 |
+| logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.6372 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
+| logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0884 ns | | | the same | same run | 10 |
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
 | ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
@@ -105,8 +107,12 @@ waits for the reference, and the loop that the logic closes from the end of
 calibration locks at every corner (closing_lock, closing_off_ring). The wake
 after an off-state misses closing_wake, because VREP returns from VDD far
 more slowly than VCTRL, and power_off also needs an enable on the replica
-regulator. Every row
-still missed stands in `signoff/pending` with its run, and the attempts are
+regulator. At power-up the logic waits 384 cycles after the hold switch
+closes, while the held bias slews down from VDD, before the detector offset
+search, so every vote of the search sees an edge through the replica path
+(powerup_refr, met at tt and ss_hot); at ss_hot the search ends two codes
+below the DCAL search started from the operating bias (powerup_dofs). Every
+row still missed stands in `signoff/pending` with its run, and the attempts are
 given in the MDLL design failures log.
 
 The loop bench starts the whole transistor deck from preset codes with the
@@ -214,6 +220,7 @@ draws `doc/img/dco_layout.png`.
 | bench/model.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, the noise budget |
 | bench/loop.py | the loop bench with the model agreement (`--full` for loop_full) |
 | bench/closing.py, bench/closing_logic.sv | the closing bench: the loop closed by mdll_logic itself from the end of calibration, its off-state and a wake, with the bench wrapper that loads the calibrated registers |
+| bench/powerup.py, bench/powerup_logic.sv | the powerup bench: mdll_logic from its reset with the held bias at VDD through the whole detector offset search, with the bench wrapper that starts the logic from reset |
 | bench/loop_direction.py | the correction-sign bench |
 | bench/edge.py | the edge bench: calibration, pinned runs and free-VCTRL runs on mismatch samples |
 | bench/charge.py | the held-code charge run |
