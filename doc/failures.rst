@@ -1104,9 +1104,15 @@ are in the bench record, section 3.2.
 =====================================
 
 The DAC range does not follow the ring over temperature, so the band rows
-miss at the crossings (bench record, section 7.4). The following table gives
-the attempt, run in a scratch copy of the tt netlist with the dco bench's
-functions and headers made as for the crossings (schematic).
+miss at the crossings (bench record, section 7.4). On the present drawn dco,
+with the shipped bias and both DACs, band_high fails at ss, 1.71 V, -40 C,
+where the highest band lies below 600 MHz and the MDLL cannot lock, and at
+tt, 1.8 V, -40 C, and band_low fails at ff, 1.89 V, 125 C, where 600 MHz is
+still covered (driven band runs of the dco bench at those conditions, whose
+figures are not recorded here). The following table gives the attempt on
+the older schematic design, before the ring was doubled and drawn, run in a
+scratch copy of the tt netlist with the dco bench's functions and headers
+made as for the crossings.
 
 .. list-table::
    :header-rows: 1

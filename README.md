@@ -91,8 +91,9 @@ missed stands in `signoff/pending` with its reason.
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
 | ring_top: drawn ring at VCTRL 1.30 V (dco configuration) | at least 675 MHz | 960.71 MHz | 731.72 MHz | 1250.99 MHz | extracted dco | `signoff run signoff/dco.toml` in a clean-clone sign-off run | 9 |
 
-On the drawn dco the band rows, wake_error, fine_bandwidth, random_jitter
-and its stretch, lock_typical, lock_corners, model_agreement, logic_bench,
+On the drawn dco the band rows are met at the three sign-off corners and
+fail at the crossings named in `signoff/pending`. wake_error,
+fine_bandwidth, random_jitter and its stretch, lock_typical, lock_corners, model_agreement, logic_bench,
 logic_reset and the three flow rows are met, and so is ring_top of the dco's
 own configuration, which signs off with SIGNOFF PASS. With the feedback lanes
 shielded and SEL and SELB driven from one stage the loop locks at every
