@@ -14,13 +14,15 @@ import numpy as np
 
 import held_code
 import measure
-from common import (FINE_MID, RTL, ROOT, T0, T_REF, TRIM_NOMINAL, SimulationError, apart, detector_dcal,
-                    held_code_agrees, in_parallel, kit_cell_file, main, nearest_codes, operating_point,
-                    preset_options, run_deck, tuning)
-from model import LOGIC_SOURCES, wake_error_pct
+from common import (FINE_MID, RTL, ROOT, T0, T_REF, SimulationError, apart, detector_dcal, held_code_agrees,
+                    in_parallel, kit_cell_file, main, nearest_codes, operating_point, preset_options, run_deck,
+                    tuning)
+from model import LOGIC_SOURCES, trim_scales, wake_error_pct
 
 PHASES       = 4                # reference starts a quarter ring period apart
-WORKERS      = 4
+WORKERS      = 5
+TRIM         = 7                # the code the gain trim ends on at every corner (model bench)
+FREE_CYCLES  = 28               # REF_CK edges the ring runs free before the free start's closing
 CLOSE_EDGE   = 3                # first REF_CK edge after the logic's restart
 TRACK_CYCLES = 80               # reference cycles from the closing to START falling
 OFF_CYCLES   = 4                # reference cycles with START low
@@ -38,8 +40,11 @@ VVP          = "closing_logic.vvp"
 CODES        = "closing_codes.txt"
 WAVES        = "closing.dat"
 TRACK_LINE   = re.compile(r"closing_logic: calibration done, TRACK at ([\d.]+) ns")
-SIGNALS      = ["ck", "ref", "ref_ck", "off", "start", "lock", "i(vdd)"]
-WORST        = ("off_ring_mhz", "off_supply_uw", "wake_error_pct", "closing_error_pct")
+SIGNALS      = ["ck", "ref", "ref_ck", "off", "start", "lock", "sel", "i(vdd)", "f0", "f1", "f2", "f3", "f4", "f5",
+                "f6"]
+WORST        = ("off_ring_mhz", "off_supply_uw", "wake_error_pct", "closing_error_pct", "replaced_error_ps")
+FREE         = ("locked", "closing_error_pct", "replaced_error_ps", "ring_mhz")
+CODE_DELAY   = 6e-9             # fine code read this long after each reference edge
 
 # ------------------------------------------------------------------------------
 # Measurements
@@ -110,6 +115,29 @@ def closing_error_pct(ck_rise, ref_rise, start_fall, t0=T0, cycles=JUDGED):
     return wake_error_pct(ck_rise, before, anchor, t0, first=1, last=cycles)
 
 
+def replaced_error_ps(ck_rise, sel_rise, ref_rise, start_fall, t0=T0, cycles=JUDGED):
+    """Replaced-cycle errors, in ps, of the replaced edges that the last
+    `cycles` reference edges before the last one ahead of START's fall
+    launch, and the worst of their magnitudes. Each replaced edge is the
+    first CK rise after a SEL rise (measure.replaced_cycles)."""
+    ref_rise = np.asarray(ref_rise, float)
+    before = ref_rise[ref_rise < start_fall]
+    if len(before) < cycles + 1:
+        raise ValueError(f"{len(before)} reference edges before START fell, {cycles + 1} needed")
+    times, errors, _, _ = measure.replaced_cycles(ck_rise, sel_rise, t0)
+    judged = errors[(times > before[-cycles - 1]) & (times < before[-1])] * 1e12
+    if len(judged) != cycles:
+        raise ValueError(f"{len(judged)} replaced edges in the {cycles} judged cycles")
+    return judged, float(np.max(np.abs(judged)))
+
+
+def cycle_codes(data, ref_rise, level, delay=CODE_DELAY):
+    """Fine code read `delay` after each reference edge inside the record."""
+    times = np.asarray(ref_rise, float) + delay
+    times = times[times <= data["time"][-1]]
+    return measure.sample_code(data["time"], [data[f"f{bit}"] for bit in range(7)], times, level)
+
+
 def count_windows(ref_rise, shift=COUNT_SHIFT):
     """Starts of the windows in which CK edges are counted. In lock the
     replaced edge follows the reference source by the path through refbuf,
@@ -130,9 +158,11 @@ def short_verdict(ck_rise, ref_rise, cycles=SHORT_JUDGED, ratio=RATIO):
     return bool(np.all(counts == ratio)), counts
 
 
-def combine(runs):
-    """The worst of every figure over the runs that have it, and how many
-    runs locked. A short run has only `locked`."""
+def combine(runs, free=None):
+    """The worst of every figure over the preset start's runs that have it and
+    how many of them locked, the free start's figures under free_, and the
+    worst period and replaced-cycle errors of either start. A short run has
+    only `locked`, the free start no off-state or wake."""
     if not runs:
         raise ValueError("no run to combine")
     full = [run for run in runs if all(name in run for name in WORST)]
@@ -141,6 +171,11 @@ def combine(runs):
     figures = {name: max(run[name] for run in full) for name in WORST}
     figures["locked"] = min(run["locked"] for run in runs)
     figures["locked_runs"] = sum(run["locked"] for run in runs)
+    starts = [figures] + ([free] if free is not None else [])
+    if free is not None:
+        figures.update({f"free_{name}": free[name] for name in FREE})
+    figures["period_error_pct"] = max(start["closing_error_pct"] for start in starts)
+    figures["replaced_cycle_ps"] = max(start["replaced_error_ps"] for start in starts)
     return figures
 
 
@@ -160,31 +195,37 @@ def compile_wrapper(folder, wrapper=WRAPPER, top="closing_logic_cosim", vvp=VVP)
     return target
 
 
-def run_params(presets, dofs, phase, cycles, short=False):
+def run_params(presets, dofs, phase, cycles, short=False, free=0):
     """Deck parameters of a run. A short run ends SHORT_CYCLES after the
-    closing, with START high throughout."""
+    closing, with START high throughout. A free start lets the ring run free
+    for `free` REF_CK edges before the closing and ends half a reference
+    period after START falls."""
     tref0 = 8 * T0 + phase * T0 / PHASES
     if short:
         stop = tref0 + (CLOSE_EDGE + SHORT_CYCLES + 0.5) * T_REF + T0 / 4
         start_off, start_on = stop + T_REF, stop + 2 * T_REF
+    elif free:
+        start_off = tref0 + (CLOSE_EDGE + free + cycles["track"] + START_DELAY) * T_REF
+        stop = start_off + 0.5 * T_REF
+        start_on = stop + T_REF
     else:
         start_off = tref0 + (CLOSE_EDGE + cycles["track"] + START_DELAY) * T_REF
         start_on = start_off + cycles["off"] * T_REF
         first_after = math.ceil(start_on / T_REF - tref0 / T_REF)
         stop = tref0 + (first_after + cycles["wake"] + 0.5) * T_REF + T0 / 4
-    return {"coarse_code": presets["coarse"], "fine_code": FINE_MID, "trim_code": TRIM_NOMINAL, "dofs_code": dofs,
+    return {"coarse_code": presets["coarse"], "fine_code": FINE_MID, "trim_code": TRIM, "dofs_code": dofs,
             "vctrl0": f"{presets['vctrl']:.4f}", "tref0": f"{tref0:.6e}",
             "tstart_off": f"{start_off:.6e}", "tstart_on": f"{start_on:.6e}", "tstop": f"{stop:.6e}",
             "tstep": f"{T0 / 50:.4e}"}
 
 
-def run_phase(corner, phase, shared, presets, dofs, cycles, short=False):
+def run_phase(corner, phase, shared, presets, dofs, cycles, short=False, free=0):
     """One closing run with the reference started phase/PHASES of a ring
-    period later, in a folder of its own."""
-    run = apart(corner, f"phase{phase}")
+    period later, in a folder of its own; with `free` the free start."""
+    run = apart(corner, "free" if free else f"phase{phase}")
     shutil.copy(shared["vvp"], run.folder / VVP)
-    (run.folder / CODES).write_text(f"{presets['coarse']} {FINE_MID} {TRIM_NOMINAL} {dofs}\n")
-    run_deck(run, "closing", "closing.sp", run_params(presets, dofs, phase, cycles, short),
+    (run.folder / CODES).write_text(f"{presets['coarse']} {FINE_MID} {TRIM} {dofs} {free}\n")
+    run_deck(run, "closing", "closing.sp", run_params(presets, dofs, phase, cycles, short, free),
              extra_includes=[shared["cells"], shared["buffer"], shared["start"]], netlist=shared["netlist"])
 
     log = (run.folder / "closing.log").read_text(errors="replace")
@@ -197,7 +238,7 @@ def run_phase(corner, phase, shared, presets, dofs, cycles, short=False):
     held_code_agrees(waves, corner.vdd)
     if short:
         return measure_short(waves, corner.vdd, phase, float(track.group(1)) * 1e-9)
-    return measure_phase(waves, corner.vdd, phase, float(track.group(1)) * 1e-9)
+    return measure_phase(waves, corner.vdd, phase, float(track.group(1)) * 1e-9, free)
 
 
 def measure_short(waves, vdd, phase, track):
@@ -218,45 +259,57 @@ def measure_short(waves, vdd, phase, track):
     return {"locked": int(eight)}
 
 
-def measure_phase(waves, vdd, phase, track):
+def measure_phase(waves, vdd, phase, track, free=0):
     data = measure.read_wrdata(waves, SIGNALS)
     time, level = data["time"], vdd / 2
     ck = measure.edges(time, data["ck"], level)
     ref = measure.edges(time, data["ref"], level)
+    sel = measure.edges(time, data["sel"], level)
     start_fall = measure.edges(time, data["start"], level, rising=False)
     start_rise = measure.edges(time, data["start"], level)
-    if len(start_fall) != 1 or len(start_rise) != 1:
+    if len(start_fall) != 1 or len(start_rise) != (0 if free else 1):
         raise SimulationError(f"phase {phase}: START fell {len(start_fall)} and rose {len(start_rise)} times")
-    start_fall, start_rise = start_fall[0], start_rise[0]
+    start_fall = start_fall[0]
     off_rise, off_fall = measure.edges(time, data["off"], level), measure.edges(time, data["off"], level, False)
     lock_rise, lock_fall = measure.edges(time, data["lock"], level), measure.edges(time, data["lock"], level, False)
 
-    begin, end, off_end = off_window(off_rise, off_fall, start_fall)
     last_edge = ref[ref < start_fall][-1]
     windows = count_windows(ref)
     locked, _ = lock_verdict(ck, windows, np.interp(last_edge, time, data["lock"]) > level, start_fall)
     counts = measure.window_counts(ck, windows) if len(windows) > 1 else []
+    codes = cycle_codes(data, ref, level)
+    times, errors, _, _ = measure.replaced_cycles(ck, sel)
+    replaced, worst_replaced = replaced_error_ps(ck, sel, ref, start_fall)
 
-    label = f"# phase {phase} (reference {phase}/{PHASES} T0 later)"
-    print(f"{label}: TRACK at {track * 1e9:.2f} ns, START falls at {start_fall * 1e9:.2f} ns and rises at"
-          f" {start_rise * 1e9:.2f} ns", file=sys.stderr)
+    label = (f"# free start ({free} free REF_CK cycles)" if free
+             else f"# phase {phase} (reference {phase}/{PHASES} T0 later)")
+    print(f"{label}: TRACK at {track * 1e9:.2f} ns, START falls at {start_fall * 1e9:.2f} ns"
+          + ("" if free else f" and rises at {start_rise[0] * 1e9:.2f} ns"), file=sys.stderr)
     print(f"{label}: OFF rises at {', '.join(f'{t * 1e9:.2f}' for t in off_rise)} ns and falls at"
-          f" {', '.join(f'{t * 1e9:.2f}' for t in off_fall)} ns; off window {begin * 1e9:.2f} to"
-          f" {end * 1e9:.2f} ns", file=sys.stderr)
+          f" {', '.join(f'{t * 1e9:.2f}' for t in off_fall)} ns", file=sys.stderr)
     print(f"{label}: LOCK rises at {', '.join(f'{t * 1e9:.2f}' for t in lock_rise) or 'no time'} ns and falls at"
           f" {', '.join(f'{t * 1e9:.2f}' for t in lock_fall) or 'no time'} ns", file=sys.stderr)
     print(f"{label}: CK edges in reference cycles 1 to {len(counts)}: {' '.join(str(int(c)) for c in counts)}",
           file=sys.stderr)
+    print(f"{label}: fine code {CODE_DELAY * 1e9:.0f} ns after reference edges 1 to {len(codes)}:"
+          f" {' '.join(str(int(c)) for c in codes)}", file=sys.stderr)
+    print(f"{label}: replaced-cycle error, ps, of replaced edges 1 to {len(errors)}:"
+          f" {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
 
-    figures = {"off_ring_mhz": ring_frequency(ck, begin, off_end) / 1e6,
-               "off_supply_uw": mean_power(time, -data["i(vdd)"], vdd, begin, end) * 1e6,
-               "locked": int(locked),
-               "wake_error_pct": wake_error_pct(ck, ref, start_rise, T0, first=WAKE_FIRST,
-                                                last=len(ref[ref > start_rise]) - 1),
-               "closing_error_pct": closing_error_pct(ck, ref, start_fall)}
-    print(f"{label}: off ring {figures['off_ring_mhz']:.1f} MHz, off supply {figures['off_supply_uw']:.1f} uW,"
-          f" locked {figures['locked']}, closing error {figures['closing_error_pct']:.3f} %, wake error"
-          f" {figures['wake_error_pct']:.3f} %", file=sys.stderr)
+    figures = {"locked": int(locked), "closing_error_pct": closing_error_pct(ck, ref, start_fall),
+               "replaced_error_ps": worst_replaced}
+    if free:
+        figures["ring_mhz"] = ring_frequency(ck, track - JUDGED * T_REF, track) / 1e6
+    else:
+        begin, end, off_end = off_window(off_rise, off_fall, start_fall)
+        print(f"{label}: off window {begin * 1e9:.2f} to {end * 1e9:.2f} ns", file=sys.stderr)
+        figures.update({"off_ring_mhz": ring_frequency(ck, begin, off_end) / 1e6,
+                        "off_supply_uw": mean_power(time, -data["i(vdd)"], vdd, begin, end) * 1e6,
+                        "wake_error_pct": wake_error_pct(ck, ref, start_rise[0], T0, first=WAKE_FIRST,
+                                                         last=len(ref[ref > start_rise[0]]) - 1)})
+    print(f"{label}: " + ", ".join(f"{name} {value:.3f}" for name, value in figures.items())
+          + f"; replaced-cycle errors over the {JUDGED} cycles before START falls"
+          f" {min(replaced):.1f} to {max(replaced):.1f} ps", file=sys.stderr)
     return figures
 
 
@@ -271,8 +324,13 @@ def bench_closing(corner, given):
 
     # The ring starts where fine code 64 meets its own current, as a finished
     # calibration leaves it, rather than at the loop bench's nearest fine code.
+    # The band search's last pass counts at the trimmed fine LSB, so the coarse
+    # code is the one nearest the target at fine code 64 and TRIM, from the dco
+    # tables, which stand in for the search's counts.
     if given.coarse is None:
-        (table, ring, _), dofs = in_parallel([lambda: tuning(corner), detector])
+        (table, ring, middle), dofs = in_parallel([lambda: tuning(corner), detector])
+        table = table.copy()
+        table[:, 3] *= trim_scales(middle)[TRIM]
         presets = nearest_codes(table, ring)
         found = operating_point(ring, table, presets["coarse"], FINE_MID)
         if found is None:
@@ -290,16 +348,22 @@ def bench_closing(corner, given):
               "netlist": held_code.held_netlist(corner.netlist, corner.folder / f"cells_held_{presets['coarse']}.spice",
                                                 presets["coarse"])}
     cycles = {"track": given.track, "off": given.off, "wake": given.wake}
-    print(f"# coarse {presets['coarse']}, fine {FINE_MID}, TRIM {TRIM_NOMINAL}, DOFS {dofs}, VCTRL preset"
+    print(f"# coarse {presets['coarse']}, fine {FINE_MID}, TRIM {TRIM}, DOFS {dofs}, VCTRL preset"
           f" {presets['vctrl']:.4f} V; period errors on CK", file=sys.stderr)
 
     # Phase 0 runs through lock, the off-state and the wake. The restart stops
     # the ring and the reference edge starts it again, so the other phases run
-    # only to SHORT_CYCLES after the closing.
-    runs = in_parallel([lambda phase=phase: run_phase(corner, phase, shared, presets, dofs, cycles,
-                                                      short=phase != given.phases[0])
-                        for phase in given.phases], workers=WORKERS)
-    figures = combine(runs)
+    # only to SHORT_CYCLES after the closing. The free start, at phase 0, lets
+    # the ring run free at the codes until VCTRL and VREP have settled, as
+    # after the band search, and tracks to START's fall.
+    calls = [lambda phase=phase: run_phase(corner, phase, shared, presets, dofs, cycles,
+                                           short=phase != given.phases[0])
+             for phase in given.phases]
+    if given.free:
+        calls.append(lambda: run_phase(corner, 0, shared, presets, dofs, cycles, free=given.free))
+    runs = in_parallel(calls, workers=WORKERS)
+    free = runs.pop() if given.free else None
+    figures = combine(runs, free)
     figures.update({"coarse_code": presets["coarse"], "dofs_code": dofs, "vctrl_preset_v": presets["vctrl"]})
     return figures
 
@@ -309,6 +373,8 @@ if __name__ == "__main__":
     preset_options(parser, models=False)
     parser.add_argument("--phases", type=lambda text: [int(item) for item in text.split(",")],
                         default=list(range(PHASES)), help="reference phases to run, in quarters of T0")
+    parser.add_argument("--free", type=int, default=FREE_CYCLES,
+                        help="REF_CK cycles the free start's ring runs free before the closing, 0 for none")
     parser.add_argument("--track", type=int, default=TRACK_CYCLES, help="reference cycles from closing to START low")
     parser.add_argument("--off", type=int, default=OFF_CYCLES, help="reference cycles with START low")
     parser.add_argument("--wake", type=int, default=WAKE_CYCLES, help="reference cycles after START rises")

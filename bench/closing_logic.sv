@@ -76,6 +76,7 @@ module closing_logic_cosim (
   int           fine;
   int           trim;
   int           dofs;
+  int           free;
 
   assign logic_rstn = RSTN && !loading;
 
@@ -130,7 +131,7 @@ module closing_logic_cosim (
   // reset has reached the flops behind them.
   initial begin
     file = $fopen(CODES, "r");
-    if (file == 0 || $fscanf(file, "%d %d %d %d", coarse, fine, trim, dofs) != 4) begin
+    if (file == 0 || $fscanf(file, "%d %d %d %d %d", coarse, fine, trim, dofs, free) != 5) begin
       $display("closing_logic: error: no codes in %s", CODES);
       $finish;
     end
@@ -202,7 +203,6 @@ module closing_logic_cosim (
     release logic_top.sequencer.closed;
     release logic_top.sequencer.hold;
     release logic_top.sequencer.fast;
-    release logic_top.calibration.state;
     release logic_top.calibration.full;
     release logic_top.calibration.final_pass;
     release logic_top.calibration.settle;
@@ -214,20 +214,37 @@ module closing_logic_cosim (
     release logic_top.calibration.trim_trial;
     release logic_top.calibration.dofs;
     release logic_top.calibration.dofs_trial;
+
+    // Ring running free
+    // With free above zero the calibration stays in CHOSEN without done for
+    // that many REF_CK edges, as after the band search's last count, while
+    // the ring runs free at the loaded codes with SEL low. It is let go
+    // between REF_CK edges, so the next rising edge gives done.
+    if (free > 0) begin
+      force logic_top.calibration.done = 1'b0;
+      repeat (free) @(posedge REF_CK);
+      @(negedge REF_CK);
+      release logic_top.calibration.done;
+    end
+    release logic_top.calibration.state;
   end
 
   // ---------------------------------------------------------------------------
   // Closing check
   // ---------------------------------------------------------------------------
 
-  // The first REF_CK edge must give done and the second TRACK. Both are read
-  // a nanosecond after their edge.
+  // The first REF_CK edge after the free-running ones must give done and the
+  // second TRACK. Both are read a nanosecond after their edge.
   initial begin
     #(RELEASE);
     if (logic_top.sequencer.state != CALIBRATE || logic_top.calibration.state != CHOSEN
         || logic_top.calibration.coarse != 7'(coarse) || logic_top.calibration.dofs != 5'(dofs)
         || levels !== start_levels)
       $display("closing_logic: error: registers not loaded at %0.3f ns", $realtime);
+
+    repeat (free) @(posedge REF_CK);
+    if (logic_top.calibration_done || logic_top.sequencer.state != CALIBRATE)
+      $display("closing_logic: error: calibration left CHOSEN while the ring ran free");
 
     @(posedge REF_CK);
     #1;

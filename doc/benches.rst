@@ -375,26 +375,40 @@ through d_cosim, with every logic output through a kit buffer on a supply of
 its own, so that the analog supply current is read alone. A bench-only
 wrapper (``bench/closing_logic.sv``) loads the logic's registers as a
 finished calibration leaves them: the sequencer in CALIBRATE with the hold
-switch closed and FAST high, the calibration about to report done at the
-coarse code nearest 600 MHz at fine code 64 (from the dco tables), fine code
-64, TRIM 4 and DOFS from the DCAL search. The ring runs free from that
-operating point, with ERL_EN low. From the first REF_CK edge on, the logic
-acts alone: it reports done, sends its restart (OFF high for one reference
-period), raises ERL_EN, freezes the filter for 8 cycles and tracks.
+switch closed and FAST high, the calibration in its last state, fine code 64,
+TRIM 7, the code that the gain trim ends on at every corner in the model
+bench, DOFS from the DCAL search, and the coarse code nearest 600 MHz at fine
+code 64 with TRIM 7's fine LSB, from the dco tables, which stand in for the
+band search's counts. From the REF_CK edge that reports done, the logic acts
+alone: it sends its restart (OFF high for one reference period), raises
+ERL_EN, freezes the filter for 8 cycles and tracks.
 
-Each corner has four runs, whose reference starts a quarter ring period
-apart. The first tracks for 80 reference cycles after the closing, takes
-START low for 4 cycles and runs 12 cycles after START rises. The other three
-end 12 cycles after the closing. CK edges are counted in windows that start
-0.75 ns after each reference edge, between the ring's seventh own edge and
-the replaced edge. locked is 1 when the first run has LOCK high at the last
-reference edge before START falls and eight CK edges in each of the 16
-cycles before it, and each other run has eight CK edges in each of its last
-8 cycles. off_ring_mhz is the ring frequency from one reference period after
-OFF rises to OFF's fall, and off_supply_uw the analog supply power over the
-whole reference periods of that window. wake_error_pct is the worst CK
-period error from the 8th to the 12th reference cycle after START rises, with
-the cycles of the model's wake_error.
+The bench has two starts. In the preset start the ring runs free from its
+operating point at the preset VCTRL, and the first REF_CK edge reports done.
+It has four runs, whose reference starts a quarter ring period apart. The
+first tracks for 80 reference cycles after the closing, takes START low for
+4 cycles and runs 12 cycles after START rises. The other three end 12 cycles
+after the closing. In the free start, at the first phase, the wrapper holds
+the calibration without done for 28 REF_CK edges, so the ring runs free at
+the codes until VCTRL and VREP have settled, as after the band search's last
+count; the logic then closes the loop, and the run tracks for 80 cycles and
+ends after START falls.
+
+CK edges are counted in windows that start 0.75 ns after each reference edge,
+between the ring's seventh own edge and the replaced edge. locked is 1 when
+the first run has LOCK high at the last reference edge before START falls and
+eight CK edges in each of the 16 cycles before it, and each other run has
+eight CK edges in each of its last 8 cycles; free_locked is the first test on
+the free start. period_error_pct is the worst CK period error over the 16
+cycles before START falls, and replaced_cycle_ps the worst replaced-cycle
+error there (the first CK edge after each SEL rise less the CK edge before
+it, less T0), each the worse of the first run and the free start.
+off_ring_mhz is the ring frequency from one reference period after OFF rises
+to OFF's fall, and off_supply_uw the analog supply power over the whole
+reference periods of that window. wake_error_pct is the worst CK period error
+from the 8th to the 12th reference cycle after START rises, with the cycles
+of the model's wake_error. The bench prints the fine code 6 ns after every
+reference edge and the error of every replaced cycle.
 
 The following table gives the figures (extracted dco with the other blocks
 schematic, runs ``signoff sim signoff/mdll.toml closing --corner CORNER``).
@@ -406,53 +420,82 @@ schematic, runs ``signoff sim signoff/mdll.toml closing --corner CORNER``).
      - tt
      - ss_hot
      - ff_cold
-   * - locked, runs with eight CK edges in each judged cycle
+   * - locked, runs with eight CK edges in each judged cycle (closing_lock)
      - 1, 4 of 4
      - 1, 4 of 4
      - 1, 4 of 4
-   * - LOCK rises, reference cycles after TRACK
-     - 52
-     - 60
-     - 46
+   * - free_locked (closing_free_lock)
+     - 1
+     - 1
+     - 1
+   * - LOCK rises, reference cycles after TRACK, preset and free start
+     - 43, 43
+     - 67, 67
+     - 47, 52
+   * - Fine code over the 16 cycles before START falls, preset and free start
+     - 60 to 63, 59 to 63
+     - 29 to 32, 30 to 33
+     - 51 to 56, 52 to 55
+   * - Free ring at fine code 64, 16 cycles before the closing (free_ring_mhz)
+     - 600.8 MHz
+     - 603.1 MHz
+     - 601.6 MHz
    * - CK edges in the cycles from the closing, every phase
      - 8, 4 or 5, 0, then 8
      - 8, 4 or 5, 0, then 8
      - 8, 4 or 5, 0, then 8
-   * - Worst period error, 16 cycles before START falls
-     - 0.973 %
-     - 0.819 %
-     - 0.609 %
+   * - Worst period error, 16 cycles before START falls, preset and free
+       start (closing_period at most 1 %)
+     - 0.886 %, 1.000 %
+     - 0.778 %, 0.922 %
+     - 0.737 %, 0.603 %
+   * - Replaced-cycle error over those cycles, preset and free start
+       (closing_replaced at most 25 ps)
+     - -14.8 to -5.8 ps, -16.7 to -6.3 ps
+     - +6.3 to +13.0 ps, +8.2 to +15.4 ps
+     - -12.3 to +1.1 ps, -8.3 to -1.7 ps
    * - Off-state ring frequency (off_ring_mhz)
      - 0 MHz
      - 0 MHz
      - 0 MHz
    * - Off-state analog supply power (off_supply_uw)
-     - 1515.4 uW
-     - 1199.1 uW
-     - 1885.7 uW
+     - 1516.1 uW
+     - 1199.6 uW
+     - 1883.7 uW
    * - Wake error, cycles 8 to 12 after START rises (wake_error_pct)
-     - 6.245 %
-     - 5.531 %
-     - 6.800 %
+     - 6.417 %
+     - 5.432 %
+     - 6.838 %
    * - Coarse code, DOFS code
      - 73, 14
      - 51, 16
      - 87, 14
-   * - CPU minutes of the bench
-     - 52.8
-     - 45.8
-     - 61.1
+   * - CPU minutes of the bench, the three corners run at once
+     - 43.9
+     - 35.0
+     - 51.5
 
-The ring stops in the restart and waits for the reference, so the four
-phases give the same edge counts and none gives a first replaced edge late
-(the late ring is run by erl_timing, section 7.2). At ss_hot the band
-search's coarse code leaves the fine code 64 far from its lock code, so the
-filter first slews down to about 28 before it settles near 37, and LOCK
-rises 60 cycles after TRACK, against 52 at tt and 46 at ff_cold. The off-state draws 1515.4 uW at tt against the
-50 uW of power_off: the ring is stopped, but the regulator inside the dco
-has no enable and VCTRL and VREP sit at VDD, and the rest of the current has
-not been split by source. The wake misses its 1 % because VREP comes back
-from VDD far more slowly than VCTRL (MDLL design failures log, section 33).
+From the settled free ring the loop locks as from the preset, with the same
+fine codes from the closing on at tt and ss_hot, because the restart stops
+the ring and the reference starts it again in both. The ring stops in the
+restart and waits for the reference, so the four phases give the same edge
+counts and none gives a first replaced edge late (the late ring is run by
+erl_timing, section 7.2). The fine code first slews down at the filter's
+acquisition step of 2 codes a cycle, past its lock code by about 7 codes at
+ss_hot, where the lock code lies 33 codes below 64, and then climbs at the
+nominal step, so LOCK rises 67 cycles after TRACK there. The period error
+over the 16 cycles before START falls is the replaced cycle's: its offset
+(about -11 ps at tt) and the filter's limit cycle, at about 3.4 ps a code at
+TRIM 7 (the model's locked fine step of 153 kHz at tt, section 4.4), give
+1.000 % at tt in the free start, at closing_period's limit; the replaced
+cycle's offset is that of replaced_error (section 3.2). Started from VCTRL at
+1.6 V instead, the loop does not lock in 80 cycles, because VCTRL's fall
+displaces VBP (MDLL design failures log, section 36). The off-state draws
+1516.1 uW at tt against the 50 uW of power_off: the ring is stopped, but the
+regulator inside the dco has no enable and VCTRL and VREP sit at VDD, and the
+rest of the current has not been split by source. The wake misses its 1 %
+because VREP comes back from VDD far more slowly than VCTRL (MDLL design
+failures log, section 33).
 
 2.5 Power-up and offset search (powerup)
 ---------------------------------------
@@ -972,19 +1015,19 @@ sign-off run).
      - ff_cold
      - Limit
    * - Wake error, worst of 8 phases (wake_error)
-     - 0.732 %
-     - 0.820 %
-     - 0.960 %
+     - 0.846 %
+     - 0.878 %
+     - 0.951 %
      - at most 1 %
    * - Fine-loop bandwidth from the step response, three seeds (fine_bandwidth)
      - 2.259 MHz
-     - 2.649 MHz
+     - 2.544 MHz
      - 2.118 MHz
      - 2 to 4 MHz
    * - Spread of the three seeds' figures (fine_bw_spread_mhz)
-     - 0.146 MHz
-     - 0.180 MHz
-     - 0.107 MHz
+     - 0.088 MHz
+     - 0.368 MHz
+     - 0.081 MHz
      - under 0.2 MHz aimed at
    * - Bandwidth from the closed form (fine_bw_formula_mhz)
      - 9.89 MHz
@@ -993,7 +1036,7 @@ sign-off run).
      -
    * - Loop gain, fitted and from the closed form
      - 0.143, 0.347
-     - 0.161, 0.366
+     - 0.156, 0.366
      - 0.137, 0.317
      -
    * - Random jitter estimate (random_jitter, tt only)
@@ -1042,7 +1085,8 @@ not near the 3 MHz aimed at, because TRIM is at its top code at every corner
 (MDLL design failures log, section 21, attempts 9 to 14). With the ring
 stopped by erl in the off-state and the divider's reset ahead of a replaced
 edge, wake_error at ss_hot fell from 0.995 % to 0.820 %, and at ff_cold it
-rose from 0.860 % to 0.960 %. The model has no VREP node, so it does not show
+rose from 0.860 % to 0.960 %; the power-up wait then moved the model's noise
+draws, and with them the figures to those of the table. The model has no VREP node, so it does not show
 the slow return of VREP that misses the closing bench's wake on transistors
 (section 2.4).
 
@@ -2636,9 +2680,9 @@ so.
        run, in a clean-clone sign-off run
      - the bench ``loop`` of that run
    * - closing
-     - 39.4 (tt), 26.5 (ss_hot), 50.4 (ff_cold), four phases, the tables and
-       DCAL search read from the shared runs
-     - the bench ``closing`` of that run
+     - 43.9 (tt), 35.0 (ss_hot), 51.5 (ff_cold), four phases and the free
+       start, the tables and DCAL search run by the bench
+     - section 2.4
    * - powerup
      - 52.4 (tt), 40.7 (ss_hot), 56.1 (ff_cold), three corners run at
        once

@@ -669,8 +669,9 @@ With the dco drawn and every bench on its extraction, the loop that locked
 on the schematic lost lock at tt and ff_cold. The run was read edge by edge,
 the pending list was read against the rows met before, and the drawn dco,
 its extraction and the waveforms were read once more without simulation.
-R51 came later, from the loop closed by the logic itself, and R52 from a
-power-up on transistors. The following table gives the eleven findings. None
+R51 came later, from the loop closed by the logic itself, R52 from a
+power-up on transistors, and R53 from a closing after the ring ran free. The
+following table gives the twelve findings. None
 of them eased a limit.
 
 .. list-table::
@@ -798,6 +799,13 @@ of them eased a limit.
      - The first calibration waits 384 cycles after the hold switch closes.
        Built.
      - The powerup bench at tt and ss_hot.
+   * - R53
+     - The closing was judged only from a preset VCTRL at TRIM 4, without
+       the replaced cycle; from a VBP displaced by VCTRL's fall it does not
+       lock in 80 cycles.
+     - minor
+     - A free start at TRIM 7, period and replaced cycle judged. Built.
+     - The closing bench at every corner.
 
 8. Fixes not yet built
 ======================

@@ -3461,3 +3461,98 @@ waits of 256, 320, 352 and 384 cycles (vvp runs of tb_mdll with
 between them. The chosen wait rests on the bias's settling, but the choice
 among waits that settle it was made by these runs, and the check's spread
 over seeds stands in the pending list (logic_detector_calibration).
+
+36. Closing after a VCTRL fall
+==============================
+
+Closing-deck runs made by hand outside the project (their deck is not kept)
+let the ring run free for 28 reference cycles after OFF first fell, and then
+let the logic close the loop at coarse 73, TRIM 7 and DOFS 14 at tt. The free
+ring made 9 CK edges a reference cycle at fine code 64, the filter took the
+fine code from 64 to 5, and 80 cycles after the closing LOCK was low and the
+replaced cycle 80 to 88 ps short; at ss_hot the fine code ran to 0. The
+closing bench had only started the ring at its preset VCTRL and closed the
+loop at the first reference edge, at TRIM 4, and it judged LOCK and the CK
+edge counts but not the replaced cycle.
+
+The closing bench now runs at TRIM 7 and has a free start as well (MDLL bench
+record, section 2.4): the calibration stays in its last state without done
+for 28 REF_CK edges while the ring runs free at the calibrated codes. From the
+operating point the free ring runs at 600.8, 603.1 and 601.6 MHz at fine code
+64 at tt, ss_hot and ff_cold, and the loop locks at every corner from either
+start (attempt 1). The fault comes back when the ring starts from VCTRL at
+1.6 V, as after OFF (attempt 2). VCTRL falls to 1.07 V in the first 10 ns,
+and through the DAC devices' gate overlap that fall pulls VBP down by 2.0 mV
+and VBPC by 21 mV. The coarse DAC current rises by about 3 %, and the free
+ring runs at 636 MHz at fine code 64. After the closing the filter follows
+the fast ring down to code 24 at its acquisition step of 2 codes a cycle.
+VBP then returns through the narrow hold switch in series with the bypass
+(time constant 159 ns at tt and 308 ns at ss_hot, pending list,
+bias_bypass_settle), so the lock code climbs faster than the filter's
+0.5 code a cycle after its first reversal, and the code is still rising at 47
+when START falls. With VBP pinned at its settled level the same start locks,
+and with VBPC pinned it does not (attempt 3, pinned runs for the cause only).
+A finished calibration does not leave VBP displaced: its last VCTRL move of
+more than one coarse step lies at least one 256-cycle count (3.4 us) before
+its end, over ten of VBP's time constants at ss_hot. The free start therefore
+runs from the operating point, and no circuit or logic was changed.
+
+The first runs by hand (attempts 2 and 3 in the default mode, and a free
+start) were made with ``python3 bench/closing.py --phases 0`` and the corner
+files of a clean-clone sign-off run, but without the sign-off's simulator
+settings (ngbehavior hsa). In that mode the lock codes lay above 64 at tt and
+ss_hot, and the first decisions after the 8-cycle freeze read the ring early
+while VREP, lifted by the restart, fell back. A 15-cycle freeze then locked
+13 cycles sooner at tt. In the sign-off's mode the lock codes lie at 60, 31
+and 53, below 64, the early decisions are the ring's own, and the longer
+freeze only delays the slew (attempt 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 38 18 12
+
+   * - No.
+     - Change
+     - Figure
+     - Run
+     - Kept
+   * - 1
+     - The closing bench at TRIM 7, preset start and free start (28 free
+       cycles from the operating point), filter frozen 8 cycles after the
+       closing
+     - Free ring 600.8, 603.1 and 601.6 MHz at fine code 64; LOCK 43 and
+       43, 67 and 67, 47 and 52 cycles after TRACK (preset, free) at tt,
+       ss_hot and ff_cold; period error over the 16 cycles before START
+       falls 0.886 and 1.000 %, 0.778 and 0.922 %, 0.737 and 0.603 %
+     - ``signoff sim signoff/mdll.toml closing --corner CORNER``
+     - yes, in the bench
+   * - 2
+     - Preset start from VCTRL 1.6 V at tt (``--coarse 73 --vctrl 1.6
+       --dofs 14``)
+     - VBP 2.0 mV and VBPC 21 mV low after 10 ns; free ring 635.5 MHz;
+       fine code 64 to 24, then up one code every two cycles to 47 when
+       START falls; replaced cycle -59.8 to -49.6 ps; LOCK low. In the
+       default mode, and with the hold switch open over 28 free cycles in a
+       copy of the wrapper, the same: code 64 to 20, LOCK low
+     - closing bench, phase 0, by hand in the sign-off's mode (filter
+       frozen 15 cycles, attempt 4) and in the default mode
+     - no
+   * - 3
+     - As 2, VBP pinned at 0.7748 V by a source; in the default mode also
+       VBPC pinned at 0.5695 V instead
+     - VBP pinned: free ring 609.5 MHz, fine code 64 to 50, then 58 to 61,
+       LOCK 52 cycles after TRACK, replaced cycle -17.5 to -8.2 ps. VBPC
+       pinned: free ring 636.2 MHz, fine code 64 to 18, then 28, LOCK low
+     - copies of the deck with the source, by hand
+     - no, cause only
+   * - 4
+     - The filter waits 15 cycles after the closing's request
+       (CLOSE_FREEZE 15)
+     - LOCK 50, 69 and 54 cycles after TRACK, 7, 2 and 7 later than with
+       8; period error 0.982 and 1.065 % at tt (missed), 0.917 and 0.850 %
+       at ss_hot, 0.600 and 0.603 % at ff_cold. Logic bench 0 failures,
+       model rows met (wake_error 0.762, 0.898 and 0.961 %), flow setup
+       0.4955 ns and hold 0.1335 ns
+     - ``signoff sim signoff/mdll.toml closing --corner CORNER``; logic,
+       model and flow benches
+     - no

@@ -212,5 +212,5 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata closing.dat ck ref ref_ck off start en erl_en rstb sel early lock outclk vctrl f0 f1 f2 f3 f4 f5 f6 i(vdd) logic_therm_a0 logic_therm_a126
+wrdata closing.dat ck ref ref_ck off start en erl_en rstb sel early lock outclk vctrl vrep vbp vbpc f0 f1 f2 f3 f4 f5 f6 i(vdd) logic_therm_a0 logic_therm_a126
 .endc

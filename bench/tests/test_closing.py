@@ -174,25 +174,36 @@ def test_closing_error_needs_enough_cycles():
 # combined figures
 # ------------------------------------------------------------------------------
 
-def run(ring, power, wake, closing_error, locked):
+def run(ring, power, wake, closing_error, locked, replaced=10.0):
     return {"off_ring_mhz": ring, "off_supply_uw": power, "wake_error_pct": wake,
-            "closing_error_pct": closing_error, "locked": locked}
+            "closing_error_pct": closing_error, "replaced_error_ps": replaced, "locked": locked}
 
 
 def test_combine_takes_the_worst_in_either_order():
-    first, second = run(1400.0, 900.0, 0.5, 2.0, 1), run(1300.0, 950.0, 3.0, 1.0, 0)
+    first, second = run(1400.0, 900.0, 0.5, 2.0, 1, 12.0), run(1300.0, 950.0, 3.0, 1.0, 0, 20.0)
     for runs in ([first, second], [second, first]):
         figures = closing.combine(runs)
         assert figures == {"off_ring_mhz": 1400.0, "off_supply_uw": 950.0, "wake_error_pct": 3.0,
-                           "closing_error_pct": 2.0, "locked": 0, "locked_runs": 1}
+                           "closing_error_pct": 2.0, "replaced_error_ps": 20.0, "locked": 0, "locked_runs": 1,
+                           "period_error_pct": 2.0, "replaced_cycle_ps": 20.0}
 
 
 def test_combine_counts_short_runs_in_locked_only():
     full, short = run(0.0, 500.0, 4.0, 0.5, 1), {"locked": 0}
     for runs in ([full, short], [short, full]):
         figures = closing.combine(runs)
-        assert figures == {"off_ring_mhz": 0.0, "off_supply_uw": 500.0, "wake_error_pct": 4.0,
-                           "closing_error_pct": 0.5, "locked": 0, "locked_runs": 1}
+        assert figures["locked"] == 0 and figures["locked_runs"] == 1
+        assert figures["closing_error_pct"] == 0.5
+
+
+def test_combine_takes_the_worse_start():
+    preset = run(0.0, 500.0, 4.0, 0.9, 1, 14.0)
+    free = {"locked": 0, "closing_error_pct": 1.5, "replaced_error_ps": 8.0, "ring_mhz": 600.0}
+    figures = closing.combine([preset], free)
+    assert figures["locked"] == 1 and figures["free_locked"] == 0
+    assert figures["free_closing_error_pct"] == 1.5 and figures["free_replaced_error_ps"] == 8.0
+    assert figures["free_ring_mhz"] == 600.0
+    assert figures["period_error_pct"] == 1.5 and figures["replaced_cycle_ps"] == 14.0
 
 
 def test_combine_needs_runs():
@@ -200,6 +211,59 @@ def test_combine_needs_runs():
         closing.combine([])
     with pytest.raises(ValueError, match="off-state"):
         closing.combine([{"locked": 1}])
+
+
+# ------------------------------------------------------------------------------
+# replaced cycles and fine codes
+# ------------------------------------------------------------------------------
+
+def replaced_ring(ref, errors, delay=1.6 * NS):
+    """Eight CK edges in every reference cycle, the replaced one `delay` after
+    its reference edge, the seven own cycles equal, and the replaced cycle of
+    cycle k longer than T0 by errors[k]; SEL rises 1 ns before each replaced
+    edge."""
+    ck, sel = [], []
+    for index, edge in enumerate(ref[:-1]):
+        replaced = edge + delay
+        own = (T_REF - T0 - errors[index + 1]) / 7 if index + 1 < len(errors) else T0
+        ck += list(replaced + own * np.arange(8))
+        sel.append(replaced - NS)
+    return np.array(ck), np.array(sel)
+
+
+def test_replaced_error_reads_the_judged_cycles():
+    ref = reference(30)
+    errors = np.zeros(30)
+    errors[9:25] = np.linspace(-5, 10, 16) * 1e-12
+    errors[5], errors[25] = 200e-12, 300e-12
+    ck, sel = replaced_ring(ref, errors)
+    start_fall = ref[25] + 3 * NS
+    judged, worst = closing.replaced_error_ps(ck, sel, ref, start_fall, T0)
+    assert len(judged) == 16
+    assert worst == pytest.approx(10, abs=0.01)
+    assert judged[0] == pytest.approx(-5, abs=0.01) and judged[-1] == pytest.approx(10, abs=0.01)
+
+
+def test_replaced_error_needs_enough_cycles():
+    ref = reference(30)
+    ck, sel = replaced_ring(ref, np.zeros(30))
+    with pytest.raises(ValueError):
+        closing.replaced_error_ps(ck, sel, ref, ref[10] + 3 * NS, T0)
+    with pytest.raises(ValueError, match="replaced edges"):
+        closing.replaced_error_ps(ck, sel[:5], ref, ref[25] + 3 * NS, T0)
+
+
+def test_cycle_codes_read_each_bit():
+    time = np.linspace(0, 100 * NS, 1001)
+    codes = [5, 64, 127]
+    edges = np.array([10, 40, 70]) * NS
+    data = {"time": time}
+    for bit in range(7):
+        level = np.zeros_like(time)
+        for edge, code in zip(edges, codes):
+            level[time >= edge] = 1.8 * ((code >> bit) & 1)
+        data[f"f{bit}"] = level
+    assert list(closing.cycle_codes(data, edges - 5 * NS, 0.9)) == codes
 
 
 # ------------------------------------------------------------------------------

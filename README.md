@@ -73,19 +73,22 @@ missed stands in `signoff/pending` with its reason.
 | lock_typical: closed transistor loop holds lock at tt | locked = 1 | 1 (peak 15.25 ps) | | | extracted dco | `signoff sim signoff/mdll.toml loop --corner tt` | 2.3 |
 | lock_corners: the same at every corner | locked = 1 | 1 (peak 15.25 ps) | 1 (peak 14.40 ps) | 1 (peak 6.75 ps) | extracted dco | `signoff sim signoff/mdll.toml loop --corner CORNER` | 2.3 |
 | replaced_error: peak replaced-cycle error after trim, 10 mismatch samples | at most 25 ps | 2.66 to 29.61 ps, samples 5 and 10 missed | 2.79 to 15.95 ps | 2.70 to 22.92 ps on 7 samples, 3 without a figure | extracted dco, free VCTRL | the bench `edge` of a clean-clone sign-off run | 3.2 |
-| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.732 % | 0.820 % | 0.960 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
-| fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.649 MHz | 2.118 MHz | model fitted to the extracted dco | same runs | 4.4 |
+| wake_error: worst period error, cycles 8 to 64 after 10 us off | at most 1 % | 0.846 % | 0.878 % | 0.951 % | model fitted to the extracted dco | the bench `model` of a clean-clone sign-off run | 4.4 |
+| fine_bandwidth: fine-loop bandwidth after trim, three noise seeds | 2 to 4 MHz | 2.259 MHz | 2.544 MHz | 2.118 MHz | model fitted to the extracted dco | same runs | 4.4 |
 | random_jitter: 10 kHz to 37.5 MHz, estimate | at most 8 ps rms | 1.863 ps | 1.620 ps | 2.168 ps | model (noise budget, ring and mux sources from the schematic stage) | same runs | 4.4, 5.2 |
 | random_jitter_stretch: the same terms | at most 6 ps rms | 1.863 ps | | | model (noise budget) | same runs | 5.2 |
 | model_agreement: model against transistors, response to a 24-code reference step | at most 20 % | 5.73 % | 7.29 % | 7.81 % | model and extracted dco | the bench `loop` of a clean-clone sign-off run | 4.5 |
 | logic_reset: unknown logic outputs after reset | 0 | 0 | | | RTL (Icarus) | logic bench (the bench `logic` of the sign-off) | 6.3 |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | RTL and model | same run | 6.3 |
-| closing_lock: loop closed by the logic from the end of calibration, four ring phases | locked = 1 | 1 (LOCK 52 cycles after TRACK) | 1 (60 cycles) | 1 (46 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
+| closing_lock: loop closed by the logic from the end of calibration, preset start, four ring phases | locked = 1 | 1 (LOCK 43 cycles after TRACK) | 1 (67 cycles) | 1 (47 cycles) | extracted dco | `signoff sim signoff/mdll.toml closing --corner CORNER` | 2.4 |
+| closing_free_lock: the same after the ring ran free 28 cycles at the calibrated codes | locked = 1 | 1 (43 cycles) | 1 (67 cycles) | 1 (52 cycles) | extracted dco | same runs | 2.4 |
+| closing_period: worst period error, 16 cycles before START falls, both starts | at most 1 % | 1.000 % | 0.922 % | 0.737 % | extracted dco | same runs | 2.4 |
+| closing_replaced: worst replaced-cycle error, the same cycles | at most 25 ps | 16.665 ps | 15.365 ps | 12.277 ps | extracted dco | same runs | 2.4 |
 | closing_off_ring: ring frequency in the off-state | at most 1 MHz | 0 MHz | 0 MHz | 0 MHz | extracted dco | same runs | 2.4 |
-| closing_wake: worst period error, cycles 8 to 12 after 4 cycles off | at most 1 % | 6.245 % (missed) | 5.531 % (missed) | 6.800 % (missed) | extracted dco | same runs | 2.4 |
+| closing_wake: worst period error, cycles 8 to 12 after 4 cycles off | at most 1 % | 6.417 % (missed) | 5.432 % (missed) | 6.838 % (missed) | extracted dco | same runs | 2.4 |
 | powerup_refr: power-up from reset with the held bias at VDD, offset-search vote cycles without one REFR_CK edge | 0 | 0 of 160 | 0 of 160 | 0 of 160 (one run, not judged) | extracted dco | `signoff sim signoff/mdll.toml powerup --corner CORNER` | 2.5 |
 | powerup_dofs: DOFS of that search against the DCAL search | at most 1 code | 0 (14, 14) | 2 (14, 16, missed) | 14, 14R (one run, not judged) | extracted dco | same runs | 2.5 |
-| power_on, power_off, wake_transistors | | not built; the off-state draws 1515.4 uW at tt in the closing bench | | | | | |
+| power_on, power_off, wake_transistors | | not built; the off-state draws 1516.1 uW at tt in the closing bench | | | | | |
 | logic_setup_slack: worst setup slack of the routed logic | at least 0 ns | 0.6372 ns | | | routed logic, slow and fast corners with 5 % derate | `signoff sim signoff/mdll.toml flow --corner tt` | 10 |
 | logic_hold_slack: worst hold slack of the routed logic | at least 0 ns | 0.0884 ns | | | the same | same run | 10 |
 | logic_route: route violations and unrouted nets | 0 | 0 | | | the same | same run | 10 |
@@ -105,7 +108,11 @@ samples, two of them over 25 ps, 2.79 to 15.95 ps at ss_hot and 2.70 to
 22.92 ps on seven ff_cold samples, where three samples end without a
 figure. erl takes OFF as STOP, so the ring stops in the off-state and
 waits for the reference, and the loop that the logic closes from the end of
-calibration locks at every corner (closing_lock, closing_off_ring). The wake
+calibration locks at every corner, from the preset VCTRL and from a ring that
+ran free for 28 cycles at the calibrated codes with TRIM 7 (closing_lock,
+closing_free_lock, closing_period, closing_replaced, closing_off_ring). Over
+the 16 cycles before START falls the period error is the replaced cycle's,
+and at tt it reaches closing_period's 1 % in the free start. The wake
 after an off-state misses closing_wake, because VREP returns from VDD far
 more slowly than VCTRL, and power_off also needs an enable on the replica
 regulator. At power-up the logic waits 384 cycles after the hold switch
@@ -220,7 +227,7 @@ draws `doc/img/dco_layout.png`.
 | bench/dco.py | the dco bench: tables and driven band runs, conductances, C_V and pole |
 | bench/model.py | the model bench: block runs at the corner, the fit, the model run closed around the RTL, the noise budget |
 | bench/loop.py | the loop bench with the model agreement (`--full` for loop_full) |
-| bench/closing.py, bench/closing_logic.sv | the closing bench: the loop closed by mdll_logic itself from the end of calibration, its off-state and a wake, with the bench wrapper that loads the calibrated registers |
+| bench/closing.py, bench/closing_logic.sv | the closing bench: the loop closed by mdll_logic itself from the end of calibration, from a preset VCTRL and after 28 free-running cycles, its off-state and a wake, with the bench wrapper that loads the calibrated registers |
 | bench/powerup.py, bench/powerup_logic.sv | the powerup bench: mdll_logic from its reset with the held bias at VDD through the whole detector offset search, with the bench wrapper that starts the logic from reset |
 | bench/loop_direction.py | the correction-sign bench |
 | bench/edge.py | the edge bench: calibration, pinned runs and free-VCTRL runs on mismatch samples |
