@@ -446,7 +446,7 @@ schematic, runs ``signoff sim signoff/mdll.toml closing --corner CORNER``).
      - 8, 4 or 5, 0, then 8
    * - Worst period error, 16 cycles before START falls, preset and free
        start (closing_period at most 1 %)
-     - 0.886 %, 1.000 %
+     - 0.886 %, 0.9999 %
      - 0.778 %, 0.922 %
      - 0.737 %, 0.603 %
    * - Replaced-cycle error over those cycles, preset and free start
@@ -487,7 +487,7 @@ nominal step, so LOCK rises 67 cycles after TRACK there. The period error
 over the 16 cycles before START falls is the replaced cycle's: its offset
 (about -11 ps at tt) and the filter's limit cycle, at about 3.4 ps a code at
 TRIM 7 (the model's locked fine step of 153 kHz at tt, section 4.4), give
-1.000 % at tt in the free start, at closing_period's limit; the replaced
+0.9999 % at tt in the free start, at closing_period's limit; the replaced
 cycle's offset is that of replaced_error (section 3.2). Started from VCTRL at
 1.6 V instead, the loop does not lock in 80 cycles, because VCTRL's fall
 displaces VBP (MDLL design failures log, section 36). The off-state draws

@@ -3523,7 +3523,7 @@ freeze only delays the slew (attempt 4).
      - Free ring 600.8, 603.1 and 601.6 MHz at fine code 64; LOCK 43 and
        43, 67 and 67, 47 and 52 cycles after TRACK (preset, free) at tt,
        ss_hot and ff_cold; period error over the 16 cycles before START
-       falls 0.886 and 1.000 %, 0.778 and 0.922 %, 0.737 and 0.603 %
+       falls 0.886 and 0.9999 %, 0.778 and 0.922 %, 0.737 and 0.603 %
      - ``signoff sim signoff/mdll.toml closing --corner CORNER``
      - yes, in the bench
    * - 2
