@@ -40,11 +40,9 @@ VVP          = "closing_logic.vvp"
 CODES        = "closing_codes.txt"
 WAVES        = "closing.dat"
 TRACK_LINE   = re.compile(r"closing_logic: calibration done, TRACK at ([\d.]+) ns")
-SIGNALS      = ["ck", "ref", "ref_ck", "off", "start", "lock", "sel", "i(vdd)", "f0", "f1", "f2", "f3", "f4", "f5",
-                "f6"]
+SIGNALS      = ["ck", "ref", "REF_CK", "off", "start", "lock", "sel", "i(vdd)"] + measure.CODE_NAMES
 WORST        = ("off_ring_mhz", "off_supply_uw", "wake_error_pct", "closing_error_pct", "replaced_error_ps")
 FREE         = ("locked", "closing_error_pct", "replaced_error_ps", "ring_mhz")
-CODE_DELAY   = 6e-9             # fine code read this long after each reference edge
 
 # ------------------------------------------------------------------------------
 # Measurements
@@ -115,27 +113,20 @@ def closing_error_pct(ck_rise, ref_rise, start_fall, t0=T0, cycles=JUDGED):
     return wake_error_pct(ck_rise, before, anchor, t0, first=1, last=cycles)
 
 
-def replaced_error_ps(ck_rise, sel_rise, ref_rise, start_fall, t0=T0, cycles=JUDGED):
+def replaced_error_ps(times, errors, ref_rise, start_fall, cycles=JUDGED):
     """Replaced-cycle errors, in ps, of the replaced edges that the last
     `cycles` reference edges before the last one ahead of START's fall
-    launch, and the worst of their magnitudes. Each replaced edge is the
-    first CK rise after a SEL rise (measure.replaced_cycles)."""
+    launch, and the worst of their magnitudes, from the replaced edges' times
+    and errors of measure.replaced_cycles."""
     ref_rise = np.asarray(ref_rise, float)
     before = ref_rise[ref_rise < start_fall]
     if len(before) < cycles + 1:
         raise ValueError(f"{len(before)} reference edges before START fell, {cycles + 1} needed")
-    times, errors, _, _ = measure.replaced_cycles(ck_rise, sel_rise, t0)
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
     judged = errors[(times > before[-cycles - 1]) & (times < before[-1])] * 1e12
     if len(judged) != cycles:
         raise ValueError(f"{len(judged)} replaced edges in the {cycles} judged cycles")
     return judged, float(np.max(np.abs(judged)))
-
-
-def cycle_codes(data, ref_rise, level, delay=CODE_DELAY):
-    """Fine code read `delay` after each reference edge inside the record."""
-    times = np.asarray(ref_rise, float) + delay
-    times = times[times <= data["time"][-1]]
-    return measure.sample_code(data["time"], [data[f"f{bit}"] for bit in range(7)], times, level)
 
 
 def count_windows(ref_rise, shift=COUNT_SHIFT):
@@ -277,9 +268,9 @@ def measure_phase(waves, vdd, phase, track, free=0):
     windows = count_windows(ref)
     locked, _ = lock_verdict(ck, windows, np.interp(last_edge, time, data["lock"]) > level, start_fall)
     counts = measure.window_counts(ck, windows) if len(windows) > 1 else []
-    codes = cycle_codes(data, ref, level)
+    _, codes = measure.fine_codes(data, level)
     times, errors, _, _ = measure.replaced_cycles(ck, sel)
-    replaced, worst_replaced = replaced_error_ps(ck, sel, ref, start_fall)
+    replaced, worst_replaced = replaced_error_ps(times, errors, ref, start_fall)
 
     label = (f"# free start ({free} free REF_CK cycles)" if free
              else f"# phase {phase} (reference {phase}/{PHASES} T0 later)")
@@ -291,7 +282,7 @@ def measure_phase(waves, vdd, phase, track, free=0):
           f" {', '.join(f'{t * 1e9:.2f}' for t in lock_fall) or 'no time'} ns", file=sys.stderr)
     print(f"{label}: CK edges in reference cycles 1 to {len(counts)}: {' '.join(str(int(c)) for c in counts)}",
           file=sys.stderr)
-    print(f"{label}: fine code {CODE_DELAY * 1e9:.0f} ns after reference edges 1 to {len(codes)}:"
+    print(f"{label}: fine code {measure.SAMPLE_DELAY * 1e9:.1f} ns after REF_CK edges 1 to {len(codes)}:"
           f" {' '.join(str(int(c)) for c in codes)}", file=sys.stderr)
     print(f"{label}: replaced-cycle error, ps, of replaced edges 1 to {len(errors)}:"
           f" {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)

@@ -407,8 +407,8 @@ off_ring_mhz is the ring frequency from one reference period after OFF rises
 to OFF's fall, and off_supply_uw the analog supply power over the whole
 reference periods of that window. wake_error_pct is the worst CK period error
 from the 8th to the 12th reference cycle after START rises, with the cycles
-of the model's wake_error. The bench prints the fine code 6 ns after every
-reference edge and the error of every replaced cycle.
+of the model's wake_error. The bench prints the fine code 6.7 ns after every
+REF_CK edge and the error of every replaced cycle.
 
 The following table gives the figures (extracted dco with the other blocks
 schematic, runs ``signoff sim signoff/mdll.toml closing --corner CORNER``).

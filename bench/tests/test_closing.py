@@ -214,7 +214,7 @@ def test_combine_needs_runs():
 
 
 # ------------------------------------------------------------------------------
-# replaced cycles and fine codes
+# replaced cycles
 # ------------------------------------------------------------------------------
 
 def replaced_ring(ref, errors, delay=1.6 * NS):
@@ -238,7 +238,8 @@ def test_replaced_error_reads_the_judged_cycles():
     errors[5], errors[25] = 200e-12, 300e-12
     ck, sel = replaced_ring(ref, errors)
     start_fall = ref[25] + 3 * NS
-    judged, worst = closing.replaced_error_ps(ck, sel, ref, start_fall, T0)
+    times, errors, _, _ = closing.measure.replaced_cycles(ck, sel, T0)
+    judged, worst = closing.replaced_error_ps(times, errors, ref, start_fall)
     assert len(judged) == 16
     assert worst == pytest.approx(10, abs=0.01)
     assert judged[0] == pytest.approx(-5, abs=0.01) and judged[-1] == pytest.approx(10, abs=0.01)
@@ -247,23 +248,12 @@ def test_replaced_error_reads_the_judged_cycles():
 def test_replaced_error_needs_enough_cycles():
     ref = reference(30)
     ck, sel = replaced_ring(ref, np.zeros(30))
+    times, errors, _, _ = closing.measure.replaced_cycles(ck, sel, T0)
     with pytest.raises(ValueError):
-        closing.replaced_error_ps(ck, sel, ref, ref[10] + 3 * NS, T0)
+        closing.replaced_error_ps(times, errors, ref, ref[10] + 3 * NS)
+    short_times, short_errors, _, _ = closing.measure.replaced_cycles(ck, sel[:5], T0)
     with pytest.raises(ValueError, match="replaced edges"):
-        closing.replaced_error_ps(ck, sel[:5], ref, ref[25] + 3 * NS, T0)
-
-
-def test_cycle_codes_read_each_bit():
-    time = np.linspace(0, 100 * NS, 1001)
-    codes = [5, 64, 127]
-    edges = np.array([10, 40, 70]) * NS
-    data = {"time": time}
-    for bit in range(7):
-        level = np.zeros_like(time)
-        for edge, code in zip(edges, codes):
-            level[time >= edge] = 1.8 * ((code >> bit) & 1)
-        data[f"f{bit}"] = level
-    assert list(closing.cycle_codes(data, edges - 5 * NS, 0.9)) == codes
+        closing.replaced_error_ps(short_times, short_errors, ref, ref[25] + 3 * NS)
 
 
 # ------------------------------------------------------------------------------
